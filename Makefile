@@ -1,0 +1,41 @@
+PYTHON ?= python3
+SIGNOFF ?= signoff
+BUILD := build
+CORNER ?= tt
+
+LOGIC_SOURCES := $(sort $(wildcard rtl/*.sv))
+
+.PHONY: all model logic test test-model test-logic signoff loop plot clean
+
+all: model logic
+
+model:
+	$(MAKE) -C model all
+
+logic: $(BUILD)/logic/rovic_logic.vvp
+
+$(BUILD)/logic/rovic_logic.vvp: $(LOGIC_SOURCES)
+	mkdir -p $(@D)
+	iverilog -g2012 -Wall -o $@ -s rovic_logic $(LOGIC_SOURCES)
+
+test: all test-model test-logic signoff
+
+test-model:
+	$(MAKE) -C model test
+
+test-logic:
+	tests/logic/run.sh $(BUILD)/logic
+
+signoff:
+	$(SIGNOFF) run signoff/rovic.toml
+
+# closed loop on transistors at one corner, then its plot
+loop: all
+	$(SIGNOFF) sim signoff/rovic.toml loop --corner $(CORNER)
+	$(MAKE) plot
+
+plot:
+	$(PYTHON) doc/plots/lock_transient.py $(BUILD)/signoff/rovic doc/lock_transient.png
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,100 @@
+`timescale 1ps/1ps
+
+module tb_decoder;
+
+  `include "tb_common.svh"
+
+  logic              clk = 1'b0;
+  logic              rst_n;
+  logic              enable = 1'b0;
+  logic [6:0]        phase = 7'b0101010;
+  logic [3:0]        count = 4'd0;
+  logic              sign = 1'b1;
+  logic              open = 1'b0;
+  logic [7:0]        setpoint = 8'd8;
+  logic signed [9:0] phase_error;
+
+  always #(PERIOD / 2) clk = ~clk;
+
+  rovic_tdc_decoder dut (.*);
+
+  function automatic int lowest_bubble_state(input logic [6:0] p);
+    for (int b = 0; b < 7; b++)
+      if (p[b] == p[(b + 6) % 7])
+        return b + ((p[b] != (b % 2 == 1)) ? 7 : 0);
+    return -1;
+  endfunction
+
+  // enter a word as the previous code, then present the next one
+  task automatic gate(input int from, input int to, input bit gate_sign);
+    {count, phase} = tdc_word(from);
+    open = 1'b0;
+    @(posedge clk);
+    #1 {count, phase} = tdc_word(to);
+    sign = gate_sign;
+    #1;
+  endtask
+
+  initial begin
+    int width;
+    int expected;
+
+    #1 rst_n = 1'b0;
+    #10 rst_n = 1'b1;
+
+    // every phase state at several counts
+    for (int c = 0; c < 16; c += 5) begin
+      for (int s = 0; s < 14; s++) begin
+        {count, phase} = tdc_word(14 * c + s);
+        #1;
+        check(dut.state == 4'(s) && dut.code == 8'(14 * c + s),
+              $sformatf("count %0d state %0d decoded as state %0d code %0d", c, s, dut.state, dut.code));
+      end
+    end
+
+    // every phase pattern, bubbles anywhere
+    for (int p = 0; p < 128; p++) begin
+      phase = 7'(p);
+      count = 4'd15;
+      #1;
+      check(!$isunknown(dut.code) && !$isunknown(phase_error), $sformatf("unknown decode of %b", phase));
+      check(int'(dut.state) == lowest_bubble_state(phase) && dut.code < 224,
+            $sformatf("pattern %b gave state %0d", phase, dut.state));
+    end
+
+    // widths with wrap at 224
+    @(posedge clk);
+    #1 enable = 1'b1;
+    for (int from = 0; from < 224; from += 37) begin
+      for (width = 0; width < 224; width += 13) begin
+        gate(from, (from + width) % 224, 1'b1);
+        check(phase_error == 10'(width - 8), $sformatf("ref first %0d to %0d gave %0d", from, (from + width) % 224, phase_error));
+      end
+    end
+    gate(220, 5, 1'b1);
+    check(phase_error == 10'sd1, "wrap 220 to 5 is 9 steps");
+    gate(220, 5, 1'b0);
+    check(phase_error == -10'sd17, "div first 9 steps gives -17");
+    gate(0, 223, 1'b1);
+    check(phase_error == 10'sd215, "widest gate");
+
+    // first valid word after enable only sets the previous code
+    @(posedge clk);
+    #1 enable = 1'b0;
+    @(posedge clk);
+    #1 enable = 1'b1;
+    {count, phase} = tdc_word(100);
+    open = 1'b1;
+    #1 check(phase_error == 10'sd0, "open word before the first valid word");
+    @(posedge clk);
+    #1 open = 1'b0;
+    #1 check(phase_error == 10'sd0, "first valid word gives no error");
+    @(posedge clk);
+    #1 {count, phase} = tdc_word(130);
+    expected = 30 - 8;
+    #1 check(phase_error == 10'(expected), "second valid word gives the width");
+
+    finish_test("decoder");
+  end
+
+endmodule
