@@ -42,7 +42,6 @@ module rovic_tdc_decoder (
   assign difference = {1'b0, code} - {1'b0, previous};
   assign width = difference[8] ? difference[7:0] + 8'd224 : difference[7:0];
 
-  // an open gate holds the GRO, so its count lands in the next difference
   always_comb begin
     if (!enable || !primed)
       phase_error = 10'sd0;
@@ -58,9 +57,11 @@ module rovic_tdc_decoder (
     if (!rst_n) begin
       previous <= 8'd0;
       primed   <= 1'b0;
-    end else if (!enable) begin
+    end else if (!enable || open) begin
+      // After an open gate the next difference would span several gates and
+      // can wrap modulo 224, so the next closed word only primes the decoder.
       primed <= 1'b0;
-    end else if (!open) begin
+    end else begin
       previous <= code;
       primed   <= 1'b1;
     end

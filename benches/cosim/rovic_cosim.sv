@@ -72,7 +72,8 @@ module rovic_cosim #(
   end
 
   // Setup edges are ORed into the reference clock and must end before the
-  // first reference edge at 1 ns.
+  // first reference edge at 1 ns. That edge is the one after the CTRL write,
+  // so the sequencer starts and releases the divider on a reference edge.
   initial begin
     repeat (2) pulse();
     write_register(4'd1, 8'(NDIV));
@@ -84,7 +85,6 @@ module rovic_cosim #(
     write_register(4'd6, 8'(SETPOINT));
     write_register(4'd0, TRACK ? 8'b1001 : 8'b0001);
     wr_en = 1'b0;
-    pulse();
   end
 
 endmodule

@@ -88,7 +88,7 @@ module tb_logic;
     @(posedge clk);
     #1 check(int'(dac_code) - code_before >= 64, $sformatf("open gate moved dac_code by %0d", int'(dac_code) - code_before));
     cycle(10, 1'b1);
-    check(dut.phase_error == 10'sd72, $sformatf("gate after the open one gave %0d, not 72", dut.phase_error));
+    check(dut.phase_error == 10'sd0, $sformatf("word after the open gate gave %0d instead of only priming", dut.phase_error));
     cycle(8, 1'b1);
     check(dut.phase_error == 10'sd0, "back on the set point");
 

@@ -1,0 +1,17 @@
+.param ring_f0=4g ring_kvco=10g ring_band_ratio=0.97 ring_vmid=0.47 ring_sharpness=4
+
+.subckt ring b0 b1 b2 b3 osc vreg vss
+Bband band vss V = 0.5*(8*(1+tanh((v(b3,vss)-0.5*vdd)*200)) + 4*(1+tanh((v(b2,vss)-0.5*vdd)*200))
++ + 2*(1+tanh((v(b1,vss)-0.5*vdd)*200)) + (1+tanh((v(b0,vss)-0.5*vdd)*200)))
+Bfreq freq vss V = max(ring_f0*pow(ring_band_ratio, v(band)-8) + ring_kvco*(v(vreg,vss)-ring_vmid), 1e8)
+
+* phase in cycles
+Bphase vss phase I = v(freq)*1e-12
+Cphase phase vss 1p
+Rphase phase vss 1e15
+
+* The phase must start from zero, because the operating point would otherwise charge it to I*R.
+.ic v(phase)=0
+
+Bosc osc vss V = 0.5*v(vreg,vss)*(1+tanh(ring_sharpness*sin(2*pi*v(phase))))
+.ends

@@ -1,0 +1,483 @@
+#include "measure.hpp"
+
+#include <algorithm>
+#include <cctype>
+#include <cerrno>
+#include <cmath>
+#include <fstream>
+#include <sstream>
+
+namespace rovic {
+
+namespace {
+
+constexpr double pi = 3.14159265358979323846;
+
+std::string lower(std::string text)
+{
+    for (char& c : text)
+        c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
+    return text;
+}
+
+// ngspice names a source current either i(vdd) or vdd#branch
+std::string branch_alias(const std::string& name)
+{
+    const std::string key = lower(name);
+    if (key.size() > 3 && key.compare(0, 2, "i(") == 0 && key.back() == ')')
+        return key.substr(2, key.size() - 3) + "#branch";
+    const std::string suffix = "#branch";
+    if (key.size() > suffix.size() && key.compare(key.size() - suffix.size(), suffix.size(), suffix) == 0)
+        return "i(" + key.substr(0, key.size() - suffix.size()) + ")";
+    return key;
+}
+
+std::vector<std::string> split(const std::string& line)
+{
+    std::vector<std::string> fields;
+    std::istringstream stream(line);
+    std::string field;
+    while (stream >> field)
+        fields.push_back(field);
+    return fields;
+}
+
+double parse_number(const std::string& text, const std::string& where)
+{
+    errno = 0;
+    char* stop = nullptr;
+    const double value = std::strtod(text.c_str(), &stop);
+    if (stop == text.c_str() || *stop != '\0' || errno == ERANGE || !std::isfinite(value))
+        throw BadInput(where + ": cannot read '" + text + "' as a number");
+    return value;
+}
+
+double interpolate(double t0, double v0, double t1, double v1, double t)
+{
+    if (t1 == t0)
+        return v0;
+    return v0 + (v1 - v0) * (t - t0) / (t1 - t0);
+}
+
+std::vector<double> solve(std::vector<std::vector<double>> a, std::vector<double> b)
+{
+    const std::size_t n = b.size();
+    double scale = 0;
+    for (std::size_t i = 0; i < n; ++i)
+        scale = std::max(scale, std::fabs(a[i][i]));
+
+    for (std::size_t col = 0; col < n; ++col) {
+        std::size_t pivot = col;
+        for (std::size_t row = col + 1; row < n; ++row)
+            if (std::fabs(a[row][col]) > std::fabs(a[pivot][col]))
+                pivot = row;
+        if (std::fabs(a[pivot][col]) <= 1e-12 * scale)
+            throw std::invalid_argument("the edge times do not determine the spur fit");
+        std::swap(a[pivot], a[col]);
+        std::swap(b[pivot], b[col]);
+
+        for (std::size_t row = col + 1; row < n; ++row) {
+            const double factor = a[row][col] / a[col][col];
+            for (std::size_t k = col; k < n; ++k)
+                a[row][k] -= factor * a[col][k];
+            b[row] -= factor * b[col];
+        }
+    }
+
+    std::vector<double> x(n);
+    for (std::size_t i = n; i-- > 0;) {
+        double sum = b[i];
+        for (std::size_t k = i + 1; k < n; ++k)
+            sum -= a[i][k] * x[k];
+        x[i] = sum / a[i][i];
+    }
+    return x;
+}
+
+}
+
+bool Waveform::has(const std::string& name) const
+{
+    const std::string key = lower(name);
+    const std::string alias = branch_alias(name);
+    for (const auto& column : names) {
+        const std::string candidate = lower(column);
+        if (candidate == key || candidate == alias)
+            return true;
+    }
+    return false;
+}
+
+const std::vector<double>& Waveform::column(const std::string& name) const
+{
+    const std::string key = lower(name);
+    const std::string alias = branch_alias(name);
+    for (std::size_t i = 0; i < names.size(); ++i)
+        if (lower(names[i]) == key)
+            return columns[i];
+    for (std::size_t i = 0; i < names.size(); ++i)
+        if (lower(names[i]) == alias)
+            return columns[i];
+    throw BadInput(source + ": no column named '" + name + "'");
+}
+
+Waveform parse_waveform(std::istream& in, const std::string& source)
+{
+    Waveform wave;
+    wave.source = source;
+    std::string line;
+    std::size_t line_number = 0;
+
+    while (std::getline(in, line)) {
+        ++line_number;
+        std::replace(line.begin(), line.end(), '\r', ' ');
+        const auto fields = split(line);
+        if (fields.empty())
+            continue;
+        const std::string where = source + " line " + std::to_string(line_number);
+
+        if (wave.names.empty()) {
+            if (lower(fields[0]) != "time")
+                throw BadInput(where + ": the header must start with 'time', found '" + fields[0] + "'");
+            for (std::size_t i = 0; i < fields.size(); ++i)
+                for (std::size_t j = 0; j < i; ++j)
+                    if (lower(fields[i]) == lower(fields[j]))
+                        throw BadInput(where + ": column '" + fields[i] + "' appears twice");
+            wave.names = fields;
+            wave.columns.assign(fields.size(), {});
+            continue;
+        }
+
+        if (fields.size() != wave.names.size())
+            throw BadInput(where + ": " + std::to_string(fields.size()) + " fields, the header has " +
+                           std::to_string(wave.names.size()));
+        for (std::size_t i = 0; i < fields.size(); ++i)
+            wave.columns[i].push_back(parse_number(fields[i], where));
+
+        const auto& time = wave.columns[0];
+        if (time.size() > 1 && !(time.back() > time[time.size() - 2]))
+            throw BadInput(where + ": time does not increase");
+    }
+
+    if (wave.names.empty())
+        throw BadInput(source + ": empty file, no header line");
+    if (wave.rows() == 0)
+        throw BadInput(source + ": header but no data rows");
+    return wave;
+}
+
+Waveform read_waveform(const std::string& path)
+{
+    std::ifstream file(path);
+    if (!file)
+        throw BadInput(path + ": cannot open the waveform file");
+    return parse_waveform(file, path);
+}
+
+std::vector<double> crossings(const std::vector<double>& time, const std::vector<double>& value,
+                              double threshold, Slope slope)
+{
+    std::vector<double> result;
+    for (std::size_t i = 0; i + 1 < time.size() && i + 1 < value.size(); ++i) {
+        const double a = value[i];
+        const double b = value[i + 1];
+        const bool hit = slope == Slope::rising ? (a < threshold && b >= threshold)
+                                                : (a > threshold && b <= threshold);
+        if (hit)
+            result.push_back(time[i] + (threshold - a) / (b - a) * (time[i + 1] - time[i]));
+    }
+    return result;
+}
+
+double value_at(const std::vector<double>& time, const std::vector<double>& value, double t)
+{
+    if (t <= time.front())
+        return value.front();
+    if (t >= time.back())
+        return value.back();
+    const auto upper = std::upper_bound(time.begin(), time.end(), t);
+    const std::size_t i = static_cast<std::size_t>(upper - time.begin());
+    return interpolate(time[i - 1], value[i - 1], time[i], value[i], t);
+}
+
+std::size_t count_in(const std::vector<double>& edges, double start, double stop)
+{
+    const auto first = std::lower_bound(edges.begin(), edges.end(), start);
+    const auto last = std::lower_bound(edges.begin(), edges.end(), stop);
+    return static_cast<std::size_t>(last - first);
+}
+
+std::vector<PhaseSample> phase_errors(const std::vector<double>& ref_edges,
+                                      const std::vector<double>& div_edges, double ref_period,
+                                      double step, double setpoint, double begin, double end)
+{
+    std::vector<PhaseSample> samples;
+    const double reach = 0.5 * ref_period;
+
+    for (const double ref : ref_edges) {
+        PhaseSample sample;
+        sample.ref_time = ref;
+
+        const auto after = std::lower_bound(div_edges.begin(), div_edges.end(), ref);
+        double best = 0;
+        bool found = false;
+        if (after != div_edges.end()) {
+            best = *after;
+            found = true;
+        }
+        if (after != div_edges.begin()) {
+            const double before = *(after - 1);
+            if (!found || ref - before < best - ref)
+                best = before;
+            found = true;
+        }
+
+        if (found && std::fabs(best - ref) <= reach) {
+            sample.div_time = best;
+            sample.error_steps = (best - ref) / step - setpoint;
+            sample.pairing = Pairing::paired;
+        } else if (ref - reach < begin || ref + reach > end) {
+            sample.pairing = Pairing::truncated;
+        }
+        samples.push_back(sample);
+    }
+    return samples;
+}
+
+const PhaseSample* first_paired(const std::vector<PhaseSample>& samples)
+{
+    for (const auto& sample : samples)
+        if (sample.pairing == Pairing::paired)
+            return &sample;
+    return nullptr;
+}
+
+Settling settle(const std::vector<PhaseSample>& samples, double window, std::size_t min_cycles)
+{
+    Settling result;
+    bool excursion = false;
+    std::size_t last_bad = 0;
+    for (std::size_t i = 0; i < samples.size(); ++i) {
+        const auto& sample = samples[i];
+        if (sample.pairing == Pairing::truncated)
+            continue;
+        if (sample.pairing == Pairing::missing || std::fabs(sample.error_steps) > window) {
+            excursion = true;
+            last_bad = i;
+        }
+    }
+
+    std::size_t index = excursion ? last_bad + 1 : 0;
+    while (index < samples.size() && samples[index].pairing == Pairing::truncated)
+        ++index;
+    std::size_t left = 0;
+    for (std::size_t i = index; i < samples.size(); ++i)
+        if (samples[i].pairing == Pairing::paired)
+            ++left;
+
+    result.index = index;
+    result.cycles_left = left;
+    result.last_excursion_time = excursion ? samples[last_bad].ref_time : 0;
+    if (index < samples.size() && left > 0 && left >= min_cycles) {
+        result.settled = true;
+        result.time = samples[index].ref_time;
+    }
+    return result;
+}
+
+double edge_midpoint(const std::vector<double>& edges, double t)
+{
+    const auto next = std::upper_bound(edges.begin(), edges.end(), t);
+    if (next == edges.begin() || next == edges.end())
+        throw std::invalid_argument("no oscillator edge on both sides of the reference edge");
+    return 0.5 * (*(next - 1) + *next);
+}
+
+CycleCount count_cycles(const std::vector<double>& osc_edges, double ref_time, double ref_period,
+                        int n, int periods, double end)
+{
+    CycleCount result;
+    result.start = edge_midpoint(osc_edges, ref_time);
+    result.stop = result.start + periods * ref_period;
+    if (result.stop > end) {
+        std::ostringstream why;
+        why << "the run ends " << (result.stop - end) * 1e9 << " ns before " << periods
+            << " reference periods after the settled edge";
+        throw std::invalid_argument(why.str());
+    }
+    result.count = static_cast<long>(count_in(osc_edges, result.start, result.stop));
+    result.expected = static_cast<long>(periods) * n;
+    result.error = std::labs(result.count - result.expected);
+    return result;
+}
+
+std::vector<unsigned> sample_codes(const std::vector<double>& time,
+                                   const std::vector<const std::vector<double>*>& bits,
+                                   const std::vector<double>& ref_edges, double threshold,
+                                   double guard)
+{
+    std::vector<unsigned> codes;
+    for (const double ref : ref_edges) {
+        unsigned code = 0;
+        for (std::size_t bit = 0; bit < bits.size(); ++bit)
+            if (value_at(time, *bits[bit], ref - guard) > threshold)
+                code |= 1u << bit;
+        codes.push_back(code);
+    }
+    return codes;
+}
+
+CodeChange first_code_change(const std::vector<double>& time,
+                             const std::vector<const std::vector<double>*>& bits,
+                             const std::vector<double>& ref_edges,
+                             const std::vector<unsigned>& codes, double threshold, double guard)
+{
+    CodeChange change;
+    for (std::size_t k = 1; k < codes.size() && k < ref_edges.size(); ++k) {
+        if (codes[k] == codes[k - 1])
+            continue;
+
+        const double from = ref_edges[k - 1] - guard;
+        const double to = ref_edges[k] - guard;
+        double earliest = to;
+        for (std::size_t bit = 0; bit < bits.size(); ++bit) {
+            if (((codes[k] ^ codes[k - 1]) >> bit & 1u) == 0)
+                continue;
+            for (const Slope slope : {Slope::rising, Slope::falling})
+                for (const double t : crossings(time, *bits[bit], threshold, slope))
+                    if (t > from && t <= to)
+                        earliest = std::min(earliest, t);
+        }
+
+        change.found = true;
+        change.ref_index = k;
+        change.time = earliest;
+        change.before = codes[k - 1];
+        change.after = codes[k];
+        break;
+    }
+    return change;
+}
+
+double mean_frequency(const std::vector<double>& edges, double start, double stop)
+{
+    const auto first = std::lower_bound(edges.begin(), edges.end(), start);
+    const auto last = std::upper_bound(edges.begin(), edges.end(), stop);
+    if (last - first < 2)
+        throw std::invalid_argument("fewer than two oscillator edges in a reference cycle");
+    return static_cast<double>(last - first - 1) / (*(last - 1) - *first);
+}
+
+Correction correction_sign(const std::vector<double>& osc_edges,
+                           const std::vector<double>& ref_edges, double ref_period,
+                           double change_time, double initial_error)
+{
+    Correction result;
+    const auto after = std::upper_bound(ref_edges.begin(), ref_edges.end(), change_time);
+    if (after == ref_edges.end())
+        throw std::invalid_argument("no reference edge after the first code change");
+    const double before_end = after == ref_edges.begin() ? change_time : *(after - 1);
+
+    result.before_start = before_end - ref_period;
+    result.after_start = *after + ref_period;
+    result.f_before = mean_frequency(osc_edges, result.before_start, before_end);
+    result.f_after = mean_frequency(osc_edges, result.after_start, result.after_start + ref_period);
+
+    // a change below 1 ppm is edge interpolation noise, not a correction
+    const double change = result.f_after - result.f_before;
+    if (initial_error == 0 || std::fabs(change) <= 1e-6 * std::max(result.f_before, result.f_after))
+        result.sign = 0;
+    else
+        result.sign = (change > 0) == (initial_error > 0) ? 1 : -1;
+    return result;
+}
+
+double spur_dbc(double f_osc, double tie_amplitude)
+{
+    const double sideband = pi * f_osc * tie_amplitude;
+    if (!(sideband > 1e-15))
+        return -300;
+    return 20 * std::log10(sideband);
+}
+
+double SpurFit::dbc(std::size_t harmonic) const
+{
+    return spur_dbc(f_osc, tie_amplitude.at(harmonic - 1));
+}
+
+std::size_t SpurFit::largest_harmonic() const
+{
+    std::size_t best = 0;
+    for (std::size_t h = 2; h <= tie_amplitude.size(); ++h)
+        if (best == 0 || tie_amplitude[h - 1] > tie_amplitude[best - 1])
+            best = h;
+    return best;
+}
+
+SpurFit reference_spur(const std::vector<double>& osc_edges, double start, double ref_period,
+                       int periods, int harmonics)
+{
+    const double stop = start + periods * ref_period;
+    const auto first = std::lower_bound(osc_edges.begin(), osc_edges.end(), start);
+    const auto last = std::lower_bound(osc_edges.begin(), osc_edges.end(), stop);
+    const std::vector<double> edges(first, last);
+    const std::size_t unknowns = 2 + 2 * static_cast<std::size_t>(harmonics);
+    if (edges.size() < 2 * unknowns)
+        throw std::invalid_argument("too few oscillator edges for the spur fit");
+
+    // Fit the line and the harmonics together. A ramp and a sine over whole periods
+    // are not orthogonal, so a line fitted first would take part of the spur.
+    const double omega = 2 * pi / ref_period;
+    const double centre = 0.5 * (edges.size() - 1);
+    const double span = static_cast<double>(edges.size());
+    std::vector<std::vector<double>> normal(unknowns, std::vector<double>(unknowns, 0));
+    std::vector<double> rhs(unknowns, 0);
+    std::vector<double> row(unknowns);
+
+    for (std::size_t k = 0; k < edges.size(); ++k) {
+        row[0] = 1;
+        row[1] = (k - centre) / span;
+        const double phase = omega * (edges[k] - start);
+        for (int h = 1; h <= harmonics; ++h) {
+            row[2 * h] = std::cos(h * phase);
+            row[2 * h + 1] = std::sin(h * phase);
+        }
+        const double y = (edges[k] - edges.front()) * 1e12;
+        for (std::size_t i = 0; i < unknowns; ++i) {
+            rhs[i] += row[i] * y;
+            for (std::size_t j = 0; j < unknowns; ++j)
+                normal[i][j] += row[i] * row[j];
+        }
+    }
+
+    const auto x = solve(normal, rhs);
+    SpurFit fit;
+    fit.edges = edges.size();
+    fit.f_osc = 1e12 * span / x[1];
+    for (int h = 1; h <= harmonics; ++h)
+        fit.tie_amplitude.push_back(1e-12 * std::hypot(x[2 * h], x[2 * h + 1]));
+    return fit;
+}
+
+double mean_power_mw(const std::vector<double>& time, const std::vector<double>& current,
+                     double vdd, double start, double stop)
+{
+    if (!(stop > start) || start < time.front() || stop > time.back())
+        throw std::invalid_argument("the power window is not inside the run");
+
+    double energy = 0;
+    double t0 = start;
+    double i0 = value_at(time, current, start);
+    auto next = std::upper_bound(time.begin(), time.end(), start);
+    for (; next != time.end() && *next < stop; ++next) {
+        const double i1 = current[static_cast<std::size_t>(next - time.begin())];
+        energy += 0.5 * (i0 + i1) * (*next - t0);
+        t0 = *next;
+        i0 = i1;
+    }
+    energy += 0.5 * (i0 + value_at(time, current, stop)) * (stop - t0);
+
+    return -energy * vdd / (stop - start) * 1e3;
+}
+
+}
