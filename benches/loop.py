@@ -1,0 +1,309 @@
+#!/usr/bin/env python3
+import os
+import re
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+LOGIC = sorted((ROOT / "rtl").glob("*.sv")) + [ROOT / "benches/cosim/rovic_cosim.sv"]
+TOOLS = ROOT / "build/model"
+BLOCKS = ["refbuf", "gro_gate", "gro_tdc", "dac", "regulator", "ring", "outbuf", "divider"]
+
+N = 16
+FREF = 250e6
+SETPOINT = 8
+LATE_STEPS = 12
+STOP_NS = 250
+CEILING = "5p"
+FIRST_REF = 1.0e-9
+REF_EDGE = 150e-12
+
+# loop gain per code that GAIN = 32 and GAINMUL = 64 were sized for
+G_DESIGN = 0.108
+
+# band holding 4.0 GHz nearest mid-code, from the ring's tuning curves at tt
+START_BAND = 8
+FIT_CODES = (384, 640)
+
+ABORTS = re.compile(r"Timestep too small|simulation\(s\) aborted|doAnalyses|^\s*Error|ERROR|Fatal|"
+                    r"no such vector|Unable to open|cannot open|Too (few|many) parameters|"
+                    r"singular matrix|iteration limit", re.M)
+
+LOGIC_INPUTS = "ref en sign c3 c2 c1 c0 p6 p5 p4 p3 p2 p1 p0".split()
+LOGIC_OUTPUTS = "swap restart s1 s0 b3 b2 b1 b0 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 lock error error1 error0".split()
+DRIVEN = LOGIC_OUTPUTS[:18]
+
+
+class BenchFailure(Exception):
+    pass
+
+
+def setting(name):
+    value = os.environ.get(f"SIGNOFF_{name}")
+    if not value:
+        raise BenchFailure(f"SIGNOFF_{name} is not set; run this bench through signoff")
+    return value
+
+
+def ngspice(folder, name, deck, stop):
+    (folder / f"{name}.sp").write_text(deck)
+    log = folder / f"{name}.log"
+    with open(log, "w") as stream:
+        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    if done.returncode != 0:
+        raise BenchFailure(f"ngspice exited with {done.returncode} on {name}; see {log}")
+
+    # ngspice can abort a transient and still exit with 0
+    if bad := ABORTS.search(text):
+        raise BenchFailure(f"ngspice printed '{bad[0].strip()}' in {log}")
+    reached = [float(value) for value in re.findall(r"(?m)^final_time\s*=\s*(\S+)", text)]
+    if not reached or reached[-1] < stop * 0.999:
+        raise BenchFailure(f"the transient of {name} did not reach {stop * 1e9:g} ns; see {log}")
+    return text
+
+
+def measured(text, name):
+    found = re.findall(rf"(?mi)^{name}\s*=\s*(\S+)", text)
+    if not found or re.search(rf"(?mi)^\s*\.?meas\w*\s+tran\s+{name}\b.*failed", text):
+        raise BenchFailure(f"measure {name} found nothing")
+    return float(found[-1])
+
+
+def tool(folder, name, arguments):
+    done = subprocess.run([str(TOOLS / name), *arguments], cwd=folder, capture_output=True, text=True)
+    (folder / f"{name}.out").write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        raise BenchFailure(f"{name} failed: {done.stderr.strip()[:300]}")
+    return done.stdout
+
+
+def compile_logic(folder, band, code, gainmul):
+    parameters = {"NDIV": N, "BAND": band, "CODE": code, "GAINMUL": gainmul, "SETPOINT": SETPOINT, "TRACK": 1}
+    command = ["iverilog", "-g2012", "-o", str(folder / "rovic.vvp"), "-s", "rovic_cosim"]
+    command += [f"-Provic_cosim.{key}={value}" for key, value in parameters.items()]
+    command += [str(path) for path in LOGIC]
+    done = subprocess.run(command, capture_output=True, text=True)
+    if done.returncode != 0:
+        raise BenchFailure(f"iverilog failed: {done.stderr.strip()[:300]}")
+
+
+def netlist(folder, standins):
+    """The corner's cells, with the blocks named in standins taken from benches/behavioural."""
+    text = Path(setting("NETLIST")).read_text()
+    for block in standins:
+        text, found = re.subn(rf"(?ims)^\.subckt\s+{block}\s.*?^\.ends\b[^\n]*\n", "", text)
+        if found != 1:
+            raise BenchFailure(f"the netlist does not define {block} once")
+        text += (ROOT / "benches/behavioural" / f"{block}.sp").read_text() + "\n"
+    path = folder / "cells.sp"
+    path.write_text(text)
+    return path
+
+
+def bits(value, width):
+    return [(value >> index) & 1 for index in range(width)]
+
+
+def top(folder, cells, band, code, reference, analog=""):
+    """The whole analog macro with the cosimulated logic, the supply and the reference."""
+    presets = {f"d{index}": bit for index, bit in enumerate(bits(code, 10))}
+    presets |= {f"b{index}": bit for index, bit in enumerate(bits(band, 4))}
+    presets |= {"s1": N == 16, "s0": N == 14, "restart": 1}
+    inputs = " ".join(name + "_d" for name in LOGIC_INPUTS)
+    outputs = " ".join(name + "_q" for name in LOGIC_OUTPUTS)
+    lines = [
+        f".include {setting('HEADER')}",
+        f".include {cells}",
+        analog,
+        f".include {ROOT}/circuits/rovic_analog.sp",
+        ".option method=trap",
+        "",
+        "vsupply vdd 0 {vdd}",
+        f"vref ref_source 0 pwl({reference})",
+        "rref ref_source ref_in 500",
+        "xana ref_in ref en sign p0 p1 p2 p3 p4 p5 p6 c0 c1 c2 c3 swap d0 d1 d2 d3 d4 d5 d6 d7 d8 d9",
+        "+ b0 b1 b2 b3 s0 s1 restart clk_out vdd 0 rovic_analog",
+        "cfabric clk_out 0 20f",
+        "",
+        f"aword [{' '.join(LOGIC_INPUTS)}] [{inputs}] tologic",
+        f"alogic [{inputs}] [{outputs}] logic",
+        f"adrive [{' '.join(name + '_q' for name in DRIVEN)}] [{' '.join(name + '_o' for name in DRIVEN)}] fromlogic",
+        ".model tologic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p",
+        '.model logic d_cosim simulation="ivlng" sim_args=["./rovic.vvp"] delay=80p',
+        ".model fromlogic dac_bridge out_low=0 out_high={vdd} t_rise=15p t_fall=15p",
+    ]
+
+    # output resistance of the logic's drivers
+    lines += [f"rdrive_{name} {name}_o {name} {{2k*rscale}}" for name in DRIVEN]
+
+    # The logic's outputs read 0 at the operating point, so the pins start at the preset to keep the
+    # rail there, and the ring is kicked.
+    lines.append(".ic " + " ".join(f"v({name})={{{'vdd' if level else 0}}}" for name, level in presets.items()))
+    lines.append(".ic v(xana.osc)=0")
+    return "\n".join(lines)
+
+
+def pulses(edges, stop):
+    """PWL points of 0-to-vdd pulses that rise at each edge and fall 2 ns later."""
+    points = [(0.0, 0)]
+    for edge in edges:
+        for moment, level in ((edge, 0), (edge + REF_EDGE, 1), (edge + 2e-9, 1), (edge + 2e-9 + REF_EDGE, 0)):
+            if moment < stop:
+                points.append((moment, level))
+    return " ".join(f"{moment:.6e} {{{level}*vdd}}" for moment, level in points)
+
+
+def control(stop, saves):
+    return "\n".join([
+        f".tran {CEILING} {stop:.6e} 0 {CEILING}",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "run",
+        "let final_time = time[length(time) - 1]",
+        "print final_time",
+        *saves,
+        ".endc",
+        ".end",
+    ])
+
+
+def raw_step(folder, cells):
+    """Raw step from a short priming gate and gates of 1 and 3 ns."""
+    gates = [(0.5e-9, 0.2e-9), (4.5e-9, 1e-9), (8.5e-9, 3e-9)]
+    samples = [3.0e-9, 7.0e-9, 14.0e-9]
+    stop = 15e-9
+    ref = pulses([start for start, _ in gates], stop)
+    div = pulses([start + width for start, width in gates], stop)
+    deck = "\n".join([
+        "raw step of the gro",
+        f".include {setting('HEADER')}",
+        f".include {cells}",
+        ".option method=trap",
+        "vsupply vdd 0 {vdd}",
+        f"vref ref_source 0 pwl({ref})",
+        "rref ref_source ref 1k",
+        f"vdiv div_source 0 pwl({div})",
+        "rdiv div_source div 1k",
+        "xgate ref div 0 en strobe sign vdd 0 gro_gate",
+        "xtdc en strobe p0 p1 p2 p3 p4 p5 p6 c0 c1 c2 c3 vdd 0 gro_tdc",
+        control(stop, ["wrdata gro.txt " + " ".join(f"v(p{k})" for k in range(7)) + " " + " ".join(f"v(c{k})" for k in range(4))]),
+    ])
+    ngspice(folder, "gro", deck, stop)
+    output = tool(folder, "gro_step", ["--wave", "gro.txt", "--vdd", setting("VDD"),
+                                       "--samples", ",".join(f"{t:.4e}" for t in samples),
+                                       "--widths", f"{gates[1][1]:.4e},{gates[2][1]:.4e}"])
+    return measured(output, "gro_step_ps") * 1e-12
+
+
+LOAD_ONLY = """.subckt gro_tdc en strobe p0 p1 p2 p3 p4 p5 p6 c0 c1 c2 c3 vdd vss
+* gate loads of the ring's supply switches and sense flops
+cen en vss 5f
+cstrobe strobe vss 10f
+.ends
+"""
+
+
+def oscillator(folder, name, cells, band, code, stop=14e-9):
+    """The oscillator and divider at a fixed code: the logic sees one reference edge, which starts it."""
+    compile_logic(folder, band, code, 64)
+    deck = "\n".join([
+        f"oscillator at band {band} code {code}",
+        top(folder, cells, band, code, pulses([FIRST_REF], stop), LOAD_ONLY),
+        ".meas tran ref_pin when v(ref)={vdd/2} rise=1",
+        ".meas tran div_first when v(xana.div)={vdd/2} rise=1",
+        ".meas tran div_second when v(xana.div)={vdd/2} rise=2",
+        ".meas tran div_third when v(xana.div)={vdd/2} rise=3",
+        f".meas tran osc_start when v(clk_out)={{vdd/2}} rise=1 td={stop - 6e-9:.4e}",
+        f".meas tran osc_stop when v(clk_out)={{vdd/2}} rise=17 td={stop - 6e-9:.4e}",
+        control(stop, []),
+    ])
+    text = ngspice(folder, name, deck, stop)
+    found = {key: measured(text, key) for key in ("ref_pin", "div_first", "div_second", "div_third", "osc_start", "osc_stop")}
+    found["frequency"] = 16 / (found["osc_stop"] - found["osc_start"])
+    return found
+
+
+def tune(folder, cells, step):
+    """Preset code for N times the reference in the starting band, from two codes and a check."""
+    target = N * FREF
+    low, high = (oscillator(folder, f"dco_{code}", cells, START_BAND, code) for code in FIT_CODES)
+    slope = (high["frequency"] - low["frequency"]) / (FIT_CODES[1] - FIT_CODES[0])
+    if slope <= 0:
+        raise BenchFailure(f"frequency falls with the code ({slope / 1e6:.3g} MHz a code)")
+    code = round(FIT_CODES[0] + (target - low["frequency"]) / slope)
+    if not 32 <= code <= 991:
+        raise BenchFailure(f"band {START_BAND} reaches {target / 1e9:g} GHz only at code {code}")
+    preset = oscillator(folder, f"dco_{code}", cells, START_BAND, code)
+    gain = slope / (FREF * preset["frequency"] * step)
+    gainmul = min(255, max(16, round(64 * G_DESIGN / gain)))
+    print(f"note: band {START_BAND}, code {code}, {preset['frequency'] / 1e9:.4f} GHz, "
+          f"{slope / 1e6:.3f} MHz a code, loop gain {gain:.4f} raw steps a cycle a code, GAINMUL {gainmul}")
+    return code, gainmul, preset
+
+
+def closed_loop(folder, cells, band, code, gainmul, step, preset):
+    """The whole loop from track mode, with the second gate 12 raw steps late."""
+    compile_logic(folder, band, code, gainmul)
+    period = 1 / FREF
+    delay = preset["ref_pin"] - FIRST_REF
+    second = preset["div_second"] - (SETPOINT + LATE_STEPS) * step - delay
+    stop = STOP_NS * 1e-9
+    edges = [FIRST_REF] + [second + k * period for k in range(int((stop - second) / period) + 1)]
+    columns = ["v(ref)", "v(xana.div)", "v(clk_out)", *(f"v(d{k})" for k in range(10)), "v(xana.vset)",
+               "v(xana.vreg)", "i(vsupply)"]
+    deck = "\n".join([
+        f"rovic closed loop at N = {N}",
+        top(folder, cells, band, code, pulses(edges, stop)),
+        control(stop, ["wrdata loop.txt " + " ".join(columns)]),
+    ])
+    started = time.process_time()
+    ngspice(folder, "loop", deck, stop)
+    return time.process_time() - started
+
+
+def main():
+    standins = [block for block in os.environ.get("ROVIC_STANDIN", "").replace(",", " ").split() if block]
+    if standins == ["all"]:
+        standins = BLOCKS
+    if unknown := set(standins) - set(BLOCKS):
+        raise BenchFailure(f"no stand-in for {', '.join(sorted(unknown))}")
+    folder = Path(setting("DIR"))
+    for path in [TOOLS / "loop_measure", TOOLS / "gro_step", *LOGIC]:
+        if not path.exists():
+            raise BenchFailure(f"{path.relative_to(ROOT)} is missing; run make first")
+    cells = netlist(folder, standins)
+    clock = time.time()
+
+    step = raw_step(folder, cells)
+    code, gainmul, preset = tune(folder, cells, step)
+    subprocess.run(["true"])
+    ngspice_seconds = closed_loop(folder, cells, START_BAND, code, gainmul, step, preset)
+
+    output = tool(folder, "loop_measure", [
+        "--wave", "loop.txt", "--step-ps", f"{step * 1e12:.4f}", "--setpoint", str(SETPOINT), "--n", str(N),
+        "--fref-mhz", f"{FREF / 1e6:g}", "--vdd", setting("VDD"), "--window", "3", "--min-cycles", "10",
+        "--ref", "v(ref)", "--div", "v(xana.div)", "--osc", "v(clk_out)", "--code-prefix", "v(d",
+        "--supply", "i(vsupply)", "--trace", "lock_trace.csv"])
+
+    # figures of a run with stand-ins are renamed so that no row of the specification reads them
+    prefix = "behavioural_" if standins else ""
+    for line in output.splitlines():
+        if match := re.match(r"\s*(\w+)\s*=\s*(\S+)\s*$", line):
+            print(f"{prefix}{match[1]} = {match[2]}")
+        elif line.strip():
+            print(line if line.startswith("note:") else f"note: {line}")
+    print(f"note: raw step {step * 1e12:.2f} ps, {len(standins)} stand-ins ({' '.join(standins) or 'none'}), "
+          f"{(time.time() - clock) / 60:.1f} minutes")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except BenchFailure as failure:
+        print(f"loop bench failed: {failure}", file=sys.stderr)
+        sys.exit(1)
