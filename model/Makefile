@@ -8,10 +8,12 @@ MODEL_DEPFLAGS = -MMD -MP -I$(MODEL_DIR)
 MODEL_LIB := $(MODEL_BUILD)/libmeasure.a
 MODEL_CLI := $(MODEL_BUILD)/loop_measure
 MODEL_TEST := $(MODEL_BUILD)/test_measure
+GRO_CLI := $(MODEL_BUILD)/gro_step
+GRO_TEST := $(MODEL_BUILD)/test_gro
 
 .PHONY: all test clean
 
-all: $(MODEL_LIB) $(MODEL_CLI) $(MODEL_TEST)
+all: $(MODEL_LIB) $(MODEL_CLI) $(MODEL_TEST) $(GRO_CLI) $(GRO_TEST)
 
 $(MODEL_BUILD):
 	mkdir -p $@
@@ -25,7 +27,7 @@ $(MODEL_BUILD)/%.o: $(MODEL_DIR)/tools/%.cpp | $(MODEL_BUILD)
 $(MODEL_BUILD)/%.o: $(MODEL_DIR)/tests/%.cpp | $(MODEL_BUILD)
 	$(MODEL_CXX) $(MODEL_CXXFLAGS) $(MODEL_DEPFLAGS) -c $< -o $@
 
-$(MODEL_LIB): $(MODEL_BUILD)/measure.o
+$(MODEL_LIB): $(MODEL_BUILD)/measure.o $(MODEL_BUILD)/gro.o
 	ar rcs $@ $^
 
 $(MODEL_CLI): $(MODEL_BUILD)/loop_measure.o $(MODEL_LIB)
@@ -34,11 +36,18 @@ $(MODEL_CLI): $(MODEL_BUILD)/loop_measure.o $(MODEL_LIB)
 $(MODEL_TEST): $(MODEL_BUILD)/test_measure.o $(MODEL_LIB)
 	$(MODEL_CXX) $(MODEL_CXXFLAGS) $^ -o $@
 
+$(GRO_CLI): $(MODEL_BUILD)/gro_step.o $(MODEL_LIB)
+	$(MODEL_CXX) $(MODEL_CXXFLAGS) $^ -o $@
+
+$(GRO_TEST): $(MODEL_BUILD)/test_gro.o $(MODEL_LIB)
+	$(MODEL_CXX) $(MODEL_CXXFLAGS) $^ -o $@
+
 # the tests run the command line tool, and write their files in the build folder
-test: $(MODEL_CLI) $(MODEL_TEST)
+test: $(MODEL_CLI) $(MODEL_TEST) $(GRO_CLI) $(GRO_TEST)
 	rm -rf $(MODEL_BUILD)/test_files
 	mkdir -p $(MODEL_BUILD)/test_files
 	$(MODEL_TEST) $(MODEL_CLI) $(MODEL_BUILD)/test_files
+	$(GRO_TEST) $(GRO_CLI) $(MODEL_BUILD)/test_files
 
 clean:
 	rm -rf $(MODEL_BUILD)

@@ -154,9 +154,13 @@ Waveform parse_waveform(std::istream& in, const std::string& source)
         for (std::size_t i = 0; i < fields.size(); ++i)
             wave.columns[i].push_back(parse_number(fields[i], where));
 
+        // wrdata prints nine digits, so two close time points can print alike: keep the later one
         const auto& time = wave.columns[0];
-        if (time.size() > 1 && !(time.back() > time[time.size() - 2]))
-            throw BadInput(where + ": time does not increase");
+        if (time.size() > 1 && time.back() < time[time.size() - 2])
+            throw BadInput(where + ": time goes back");
+        if (time.size() > 1 && time.back() == time[time.size() - 2])
+            for (auto& column : wave.columns)
+                column.erase(column.end() - 2);
     }
 
     if (wave.names.empty())

@@ -14,6 +14,7 @@ module rovic_tdc_decoder (
 
   localparam logic signed [9:0] LATE_LIMIT = 10'sd64;
 
+  logic [7:0] whole;
   logic [7:0] code;
   logic [7:0] previous;
   logic       primed;
@@ -36,7 +37,9 @@ module rovic_tdc_decoder (
 
   assign state = {1'b0, bubble} + ((phase[bubble] ^ bubble[0]) ? 4'd7 : 4'd0);
 
-  assign code = 8'(count * 8'd14) + {4'd0, state};
+  // the counter steps as p0 rises (state 0 to 1), so states 1 to 13 read one count ahead
+  assign whole = 8'(count * 8'd14) + {4'd0, state};
+  assign code = (state == 4'd0) ? whole : (whole >= 8'd14) ? whole - 8'd14 : whole + 8'd210;
 
   // width of the last gate, modulo 224
   assign difference = {1'b0, code} - {1'b0, previous};

@@ -10,7 +10,8 @@ Rgro phase vss 1e15
 * code modulo 224, stage state and cycle count
 Bcode code vss V = floor(v(phase)) - 224*floor((floor(v(phase))+0.5)/224)
 Bstate state vss V = v(code) - 14*floor((v(code)+0.5)/14)
-Bcount count vss V = floor((v(code)+0.5)/14)
+* the counter steps as p0 rises, so states 1 to 13 carry the next count
+Bcount count vss V = floor((v(code)+0.5)/14) + (v(state) > 0.5 ? 1 : 0)
 
 Bp0 p0_a vss V = (v(state) > 0.5 && v(state) < 7.5) ? 1 : 0
 Bp1 p1_a vss V = (v(state) > 1.5 && v(state) < 8.5) ? 0 : 1

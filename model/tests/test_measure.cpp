@@ -301,7 +301,11 @@ void rejects_bad_tables()
     throws<BadInput>([&] { parse(header + "0 0 0\n1e-12 nan 0\n"); }, "nan value");
     throws<BadInput>([&] { parse(header + "0 0 0\n1e-12 0\n"); }, "short row");
     throws<BadInput>([&] { parse(header + "0 0 0\n1e-12 0 0 0\n"); }, "long row");
-    throws<BadInput>([&] { parse(header + "0 0 0\n1e-12 0 0\n1e-12 0 0\n"); }, "repeated time");
+    {
+        std::istringstream text(header + "0 0 0\n1e-12 0 0\n1e-12 0.5 0.25\n2e-12 0.7 0\n");
+        const auto wave = parse_waveform(text, "inline");
+        check(wave.rows() == 3 && wave.column("v(ref)")[1] == 0.5, "a repeated time keeps the later row");
+    }
     throws<BadInput>([&] { parse(header + "0 0 0\n2e-12 0 0\n1e-12 0 0\n"); }, "time going back");
     throws<BadInput>([&] { parse(""); }, "empty file");
     throws<BadInput>([&] { parse("\n  \n"); }, "blank file");

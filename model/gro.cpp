@@ -1,0 +1,93 @@
+#include "gro.hpp"
+
+#include <cmath>
+#include <sstream>
+#include <stdexcept>
+
+namespace rovic {
+
+int gro_state(unsigned phase_bits)
+{
+    if (phase_bits >> gro_stages)
+        throw std::invalid_argument("phase word " + std::to_string(phase_bits) + " has more than 7 bits");
+
+    // The logic takes the lowest-numbered bubble when a node was latched
+    // mid-transition, so the search runs upwards and stops at the first.
+    const auto bit = [&](int k) { return (phase_bits >> k) & 1u; };
+    for (int b = 0; b < gro_stages; ++b) {
+        const int before = (b + gro_stages - 1) % gro_stages;
+        if (bit(b) == bit(before))
+            return b + ((bit(b) ^ (b & 1u)) ? gro_stages : 0);
+    }
+    throw std::invalid_argument("phase word " + std::to_string(phase_bits) + " has no bubble");
+}
+
+int gro_code(unsigned phase_bits, unsigned count_bits)
+{
+    if (count_bits >> gro_count_bits)
+        throw std::invalid_argument("count word " + std::to_string(count_bits) + " has more than 4 bits");
+    // the counter steps as p0 rises (state 0 to 1), so states 1 to 13 read one count ahead
+    const int state = gro_state(phase_bits);
+    const int ahead = state == 0 ? 0 : 2 * gro_stages;
+    return (2 * gro_stages * static_cast<int>(count_bits) + state - ahead + gro_range) % gro_range;
+}
+
+int gro_steps(int from, int to)
+{
+    return ((to - from) % gro_range + gro_range) % gro_range;
+}
+
+std::vector<std::string> bus_names(const std::string& prefix, int width)
+{
+    long open = 0;
+    for (const char c : prefix)
+        open += c == '(' ? 1 : c == ')' ? -1 : 0;
+
+    std::vector<std::string> names;
+    for (int bit = 0; bit < width; ++bit)
+        names.push_back(prefix + std::to_string(bit) + (open > 0 ? ")" : ""));
+    return names;
+}
+
+unsigned sample_bits(const Waveform& wave, const std::vector<std::string>& names, double t, double vdd)
+{
+    const auto& time = wave.time();
+    if (t < time.front() || t > time.back()) {
+        std::ostringstream why;
+        why << wave.source << ": sample time " << t << " s lies outside the run";
+        throw std::invalid_argument(why.str());
+    }
+
+    const double threshold = 0.5 * vdd;
+    unsigned bits = 0;
+    for (std::size_t bit = 0; bit < names.size(); ++bit) {
+        const double value = value_at(time, wave.column(names[bit]), t);
+        if (std::fabs(value - threshold) < 0.1 * vdd) {
+            std::ostringstream why;
+            why << wave.source << ": " << names[bit] << " is " << value << " V at " << t
+                << " s, too close to " << threshold << " V to read";
+            throw std::invalid_argument(why.str());
+        }
+        if (value > threshold)
+            bits |= 1u << bit;
+    }
+    return bits;
+}
+
+double raw_step(int word0, int word1, int word2, double width1, double width2)
+{
+    for (const int word : {word0, word1, word2})
+        if (word < 0 || word >= gro_range)
+            throw std::invalid_argument("code " + std::to_string(word) + " is outside 0 to 223");
+    if (!(width2 > width1) || !(width1 > 0))
+        throw std::invalid_argument("the second gate must be wider than the first, and both positive");
+
+    const int steps1 = gro_steps(word0, word1);
+    const int steps2 = gro_steps(word1, word2);
+    if (steps2 <= steps1)
+        throw std::invalid_argument("the wider gate gave " + std::to_string(steps2) + " steps, not more than the " +
+                                    std::to_string(steps1) + " of the narrower one");
+    return (width2 - width1) / (steps2 - steps1);
+}
+
+}
