@@ -29,9 +29,9 @@ test-logic:
 signoff:
 	$(SIGNOFF) run signoff/rovic.toml
 
-# closed loop on transistors at one corner, then its plot
+# closed loop at one corner, then its plot; STANDIN=all or a list of blocks runs behavioural stand-ins
 loop: all
-	$(SIGNOFF) sim signoff/rovic.toml loop --corner $(CORNER)
+	ROVIC_STANDIN="$(STANDIN)" $(SIGNOFF) sim signoff/rovic.toml loop --corner $(CORNER)
 	$(MAKE) plot
 
 plot:

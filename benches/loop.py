@@ -50,8 +50,11 @@ def setting(name):
 def ngspice(folder, name, deck, stop):
     (folder / f"{name}.sp").write_text(deck)
     log = folder / f"{name}.log"
+
+    # interactive mode with quit, because batch mode runs the transient once more for the control block
     with open(log, "w") as stream:
-        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
+        done = subprocess.run(["ngspice", f"{name}.sp"], cwd=folder, stdin=subprocess.DEVNULL, stdout=stream,
+                              stderr=subprocess.STDOUT)
     text = log.read_text(errors="replace")
     if done.returncode != 0:
         raise BenchFailure(f"ngspice exited with {done.returncode} on {name}; see {log}")
@@ -132,7 +135,7 @@ def top(folder, cells, band, code, reference, analog=""):
         f"alogic [{inputs}] [{outputs}] logic",
         f"adrive [{' '.join(name + '_q' for name in DRIVEN)}] [{' '.join(name + '_o' for name in DRIVEN)}] fromlogic",
         ".model tologic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p",
-        '.model logic d_cosim simulation="ivlng" sim_args=["./rovic.vvp"] delay=80p',
+        '.model logic d_cosim simulation="ivlng" sim_args=["./rovic.vvp"] delay=1p',
         ".model fromlogic dac_bridge out_low=0 out_high={vdd} t_rise=15p t_fall=15p",
     ]
 
@@ -166,6 +169,7 @@ def control(stop, saves):
         "let final_time = time[length(time) - 1]",
         "print final_time",
         *saves,
+        "quit",
         ".endc",
         ".end",
     ])
@@ -287,7 +291,7 @@ def main():
         "--wave", "loop.txt", "--step-ps", f"{step * 1e12:.4f}", "--setpoint", str(SETPOINT), "--n", str(N),
         "--fref-mhz", f"{FREF / 1e6:g}", "--vdd", setting("VDD"), "--window", "3", "--min-cycles", "10",
         "--ref", "v(ref)", "--div", "v(xana.div)", "--osc", "v(clk_out)", "--code-prefix", "v(d",
-        "--supply", "i(vsupply)", "--trace", "lock_trace.csv"])
+        "--supply", "i(vsupply)", "--trace", "lock_trace.csv", "--begin-ns", f"{(FIRST_REF + 1e-9) * 1e9:g}"])
 
     # figures of a run with stand-ins are renamed so that no row of the specification reads them
     prefix = "behavioural_" if standins else ""

@@ -47,9 +47,11 @@ double parse_number(const std::string& text, const std::string& where)
     errno = 0;
     char* stop = nullptr;
     const double value = std::strtod(text.c_str(), &stop);
-    if (stop == text.c_str() || *stop != '\0' || errno == ERANGE || !std::isfinite(value))
+    // ngspice writes denormal values such as -1.7e-308, which strtod flags as an underflow
+    const bool underflow = errno == ERANGE && std::fabs(value) < 1e-300;
+    if (stop == text.c_str() || *stop != '\0' || (errno == ERANGE && !underflow) || !std::isfinite(value))
         throw BadInput(where + ": cannot read '" + text + "' as a number");
-    return value;
+    return underflow ? 0.0 : value;
 }
 
 double interpolate(double t0, double v0, double t1, double v1, double t)

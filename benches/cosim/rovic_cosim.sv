@@ -8,7 +8,8 @@ module rovic_cosim #(
   parameter int GAIN     = 32,
   parameter int SETPOINT = 8,
   parameter bit TRACK    = 1,
-  parameter int SETUP_PS = 50
+  parameter int SETUP_PS = 50,
+  parameter int OUTPUT_PS = 80
 ) (
   input  logic [13:0] in_v,
   output logic [21:0] out_v
@@ -49,9 +50,20 @@ module rovic_cosim #(
     .error_code  (error_code)
   );
 
-  // A variable rather than a net, because the cosimulation value-change
-  // callback on a concatenated net missed most of its bit changes.
-  always_comb out_v = {tdc_swap, div_restart, div_sel, band, dac_code, lock, error, error_code};
+  logic [21:0] outputs;
+
+  always_comb outputs = {tdc_swap, div_restart, div_sel, band, dac_code, lock, error, error_code};
+
+  // out_v is a variable rather than a net, because the cosimulation
+  // value-change callback on a concatenated net missed most of its bit
+  // changes. It lags the logic by the clock-to-output delay, except for the
+  // reset state, which is shown at once so that the divider is held from the
+  // start.
+  always @(outputs)
+    if ($time < OUTPUT_PS)
+      out_v = outputs;
+    else
+      out_v <= #OUTPUT_PS outputs;
 
   task automatic pulse();
     #(SETUP_PS / 2) setup_clk = 1'b1;

@@ -296,6 +296,11 @@ void rejects_bad_tables()
         std::istringstream text(header + "0 0 0\n1e-12 1 1\n");
         parse_waveform(text, "inline").column("v(clk_out)");
     }, "missing column");
+    {
+        std::istringstream text(header + "0 0 0\n1e-12 -1.7548223382e-308 0\n");
+        check(parse_waveform(text, "inline").column("v(ref)")[1] == 0.0, "a denormal reads as zero");
+    }
+    throws<BadInput>([&] { parse(header + "0 0 0\n1e-12 1e999 0\n"); }, "overflowing number");
     throws<BadInput>([&] { parse(header + "0 0 0\n1e-12 0.7x 0\n"); }, "garbled number");
     throws<BadInput>([&] { parse(header + "0 0 0\n1e-12 abc 0\n"); }, "word for a number");
     throws<BadInput>([&] { parse(header + "0 0 0\n1e-12 nan 0\n"); }, "nan value");
@@ -685,6 +690,13 @@ void cli_locks()
     check(csv.find("\n9.000000,") != std::string::npos && csv.find(",501\n") != std::string::npos, "trace code after change");
 }
 
+void cli_begin()
+{
+    const auto result = run_cli("--wave " + loop_file("begin.txt", 12, 3.99e9, true) + " --step-ps 25 --begin-ns 2");
+    check(result.status == 0, "cli exits 0 with --begin-ns");
+    near(figure(result, "initial_error_steps"), 9, 1e-3, "the first edge after --begin-ns gives the initial error");
+}
+
 void cli_early_div()
 {
     const auto result = run_cli("--wave " + loop_file("early.txt", -12, 4.01e9, true) + " --step-ps 25");
@@ -768,6 +780,7 @@ int main(int argc, char** argv)
     run_case("spur_from_waveform", spur_from_waveform);
     run_case("supply_power", supply_power);
     run_case("cli_locks", cli_locks);
+    run_case("cli_begin", cli_begin);
     run_case("cli_early_div", cli_early_div);
     run_case("cli_notes", cli_notes);
     run_case("cli_rejects_bad_input", cli_rejects_bad_input);

@@ -1,5 +1,6 @@
 #include "measure.hpp"
 
+#include <algorithm>
 #include <cerrno>
 #include <cmath>
 #include <cstdio>
@@ -16,6 +17,7 @@ const char* const usage =
     "usage: loop_measure --wave FILE --step-ps X [--setpoint 8] [--n 16] [--fref-mhz 250]\n"
     "                    [--vdd 0.7] [--window 3] [--min-cycles 10] [--ref v(ref)] [--div v(div)]\n"
     "                    [--osc v(clk_out)] [--code-prefix v(d] [--supply i(vdd)] [--trace FILE]\n"
+    "                    [--begin-ns T]\n"
     "A column given as none is not read, and the figures that need it are skipped.\n";
 
 constexpr int code_bits = 10;
@@ -27,6 +29,7 @@ struct Options {
     std::string wave;
     std::string trace;
     double step_ps = 0;
+    double begin_ns = 0;
     double setpoint = 8;
     int n = 16;
     double fref_mhz = 250;
@@ -82,6 +85,7 @@ Options parse_options(int argc, char** argv)
         else if (option == "--osc") options.osc = value;
         else if (option == "--code-prefix") options.code_prefix = value;
         else if (option == "--supply") options.supply = value;
+        else if (option == "--begin-ns") options.begin_ns = number(option, value);
         else throw rovic::BadInput("unknown option " + option);
     }
 
@@ -148,7 +152,9 @@ int run(const Options& options)
     const double end = time.back();
 
     // edges
-    const auto ref_edges = rovic::crossings(time, ref, threshold, rovic::Slope::rising);
+    // reference edges before --begin-ns (a priming gate) are left out
+    auto ref_edges = rovic::crossings(time, ref, threshold, rovic::Slope::rising);
+    ref_edges.erase(ref_edges.begin(), std::lower_bound(ref_edges.begin(), ref_edges.end(), options.begin_ns * 1e-9));
     const auto div_edges = rovic::crossings(time, div, threshold, rovic::Slope::rising);
     if (ref_edges.empty())
         throw rovic::BadInput(options.wave + ": no rising edge on " + options.ref);
