@@ -293,6 +293,9 @@ def main():
         "--ref", "v(ref)", "--div", "v(xana.div)", "--osc", "v(clk_out)", "--code-prefix", "v(d",
         "--supply", "i(vsupply)", "--trace", "lock_trace.csv", "--begin-ns", f"{(FIRST_REF + 1e-9) * 1e9:g}"])
 
+    blocks = f"stand-ins for {', '.join(standins)}" if standins else "every block on transistors"
+    (folder / "lock_trace.txt").write_text(f"closed loop at {setting('CORNER')}, {blocks}\n")
+
     # figures of a run with stand-ins are renamed so that no row of the specification reads them
     prefix = "behavioural_" if standins else ""
     for line in output.splitlines():

@@ -1,0 +1,32 @@
+.subckt outbuf osc clk_out clk_div vreg vdd vss
+
+* squarer on the ring rail
+* six fins sharpen the edge into the coupling capacitor and still load osc far less than a ring stage
+Nn1 sq osc vss vss nmos_slvt nfin=6 l=21n
+Np1 sq osc vreg vreg pmos_slvt nfin=6 l=21n
+
+* ac-coupled restorer
+* rf biases x at the trip point of the vdd inverter. its 0.7 ns time constant lets that bias follow supply ripple, which keeps the delay steady
+Cc sq x {6f*cscale}
+Rf x y {100k*rscale}
+Nn2 y x vss vss nmos_slvt nfin=6 l=21n  $ min length for delay, six fins against 6 fF coupling
+Np2 y x vdd vdd pmos_slvt nfin=6 l=21n
+
+* predriver
+Nn3 z y vss vss nmos_slvt nfin=16 l=21n  $ fanout near three
+Np3 z y vdd vdd pmos_slvt nfin=16 l=21n
+
+* fabric driver
+Nn4 clk_out z vss vss nmos_slvt nfin=48 l=21n  $ 20 fF load
+Np4 clk_out z vdd vdd pmos_slvt nfin=48 l=21n
+
+* divider driver
+Nn5 clk_div z vss vss nmos_slvt nfin=6 l=21n  $ 3 fF tspc clock
+Np5 clk_div z vdd vdd pmos_slvt nfin=6 l=21n
+
+* wire loads
+Cw_sq sq vss {cwire}
+Cw_x x vss {cwire}
+Cw_y y vss {cwire}
+Cw_z z vss {cwire}
+.ends
