@@ -31,7 +31,9 @@ ABORTS = re.compile(r"Timestep too small|simulation\(s\) aborted|doAnalyses|^\s*
                     r"no such vector|Unable to open|cannot open|Too (few|many) parameters|"
                     r"singular matrix|iteration limit", re.M)
 
-LOGIC_INPUTS = "ref en sign c3 c2 c1 c0 p6 p5 p4 p3 p2 p1 p0".split()
+LOGIC_INPUTS = "rst_n setup ref en sign c3 c2 c1 c0 p6 p5 p4 p3 p2 p1 p0".split()
+SETUP_EDGES = 10
+SETUP_PERIOD = 50e-12
 LOGIC_OUTPUTS = "swap restart s1 s0 b3 b2 b1 b0 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 lock error error1 error0".split()
 DRIVEN = LOGIC_OUTPUTS[:18]
 
@@ -131,11 +133,14 @@ def top(folder, cells, band, code, reference, analog=""):
         "+ b0 b1 b2 b3 s0 s1 restart clk_out vdd 0 rovic_analog",
         "cfabric clk_out 0 20f",
         "",
+        "* reset and the register writes, which end before the first reference edge",
+        "vrst_n rst_n 0 pwl(0 0 5p 0 7p {vdd})",
+        f"vsetup setup 0 pwl({setup_pulses()})",
         f"aword [{' '.join(LOGIC_INPUTS)}] [{inputs}] tologic",
         f"alogic [{inputs}] [{outputs}] logic",
         f"adrive [{' '.join(name + '_q' for name in DRIVEN)}] [{' '.join(name + '_o' for name in DRIVEN)}] fromlogic",
         ".model tologic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p",
-        '.model logic d_cosim simulation="ivlng" sim_args=["./rovic.vvp"] delay=1p',
+        '.model logic d_cosim simulation="ivlng" sim_args=["./rovic.vvp"] delay=10p',
         ".model fromlogic dac_bridge out_low=0 out_high={vdd} t_rise=15p t_fall=15p",
     ]
 
@@ -147,6 +152,15 @@ def top(folder, cells, band, code, reference, analog=""):
     lines.append(".ic " + " ".join(f"v({name})={{{'vdd' if level else 0}}}" for name, level in presets.items()))
     lines.append(".ic v(xana.osc)=0")
     return "\n".join(lines)
+
+
+def setup_pulses():
+    points = ["0 0"]
+    for index in range(SETUP_EDGES):
+        start = (index + 0.5) * SETUP_PERIOD
+        points += [f"{start:.4e} 0", f"{start + 2e-12:.4e} {{vdd}}", f"{start + SETUP_PERIOD / 2:.4e} {{vdd}}",
+                   f"{start + SETUP_PERIOD / 2 + 2e-12:.4e} 0"]
+    return " ".join(points)
 
 
 def pulses(edges, stop):

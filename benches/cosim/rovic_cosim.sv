@@ -7,19 +7,21 @@ module rovic_cosim #(
   parameter int GAINMUL  = 64,
   parameter int GAIN     = 32,
   parameter int SETPOINT = 8,
-  parameter bit TRACK    = 1,
-  parameter int SETUP_PS = 50,
-  parameter int OUTPUT_PS = 80
+  parameter bit TRACK    = 1
 ) (
-  input  logic [13:0] in_v,
+  input  logic [15:0] in_v,
   output logic [21:0] out_v
 );
 
-  logic       setup_clk = 1'b0;
-  logic       rst_n = 1'b1;
-  logic       wr_en = 1'b0;
-  logic [3:0] wr_addr = 4'd0;
-  logic [7:0] wr_data = 8'd0;
+  // The deck drives reset and a burst of setup clock edges, and nothing here
+  // waits on a delay, because the Icarus shim can't step back in time when
+  // ngspice rejects a time step.
+  logic       rst_n;
+  logic       setup_clk;
+  logic [3:0] setup_step;
+  logic       wr_en;
+  logic [3:0] wr_addr;
+  logic [7:0] wr_data;
 
   logic       tdc_swap;
   logic [9:0] dac_code;
@@ -29,6 +31,9 @@ module rovic_cosim #(
   logic       lock;
   logic       error;
   logic [1:0] error_code;
+
+  assign rst_n     = in_v[15];
+  assign setup_clk = in_v[14];
 
   rovic_logic logic_core (
     .clk         (in_v[13] | setup_clk),
@@ -50,53 +55,30 @@ module rovic_cosim #(
     .error_code  (error_code)
   );
 
-  logic [21:0] outputs;
+  // write sequence, one register a setup edge after two for the reset synchroniser
+  always_ff @(negedge setup_clk or negedge rst_n)
+    if (!rst_n)
+      setup_step <= 4'd0;
+    else if (setup_step != 4'd15)
+      setup_step <= setup_step + 4'd1;
 
-  always_comb outputs = {tdc_swap, div_restart, div_sel, band, dac_code, lock, error, error_code};
-
-  // out_v is a variable rather than a net, because the cosimulation
-  // value-change callback on a concatenated net missed most of its bit
-  // changes. It lags the logic by the clock-to-output delay, except for the
-  // reset state, which is shown at once so that the divider is held from the
-  // start.
-  always @(outputs)
-    if ($time < OUTPUT_PS)
-      out_v = outputs;
-    else
-      out_v <= #OUTPUT_PS outputs;
-
-  task automatic pulse();
-    #(SETUP_PS / 2) setup_clk = 1'b1;
-    #(SETUP_PS / 2) setup_clk = 1'b0;
-  endtask
-
-  task automatic write_register(input logic [3:0] address, input logic [7:0] data);
-    wr_en   = 1'b1;
-    wr_addr = address;
-    wr_data = data;
-    pulse();
-  endtask
-
-  // The reset falls after #0 so that the flops, already waiting, see an edge.
-  initial begin
-    #0 rst_n = 1'b0;
-    #10 rst_n = 1'b1;
+  always_comb begin
+    wr_en = 1'b1;
+    case (setup_step)
+      4'd2:    {wr_addr, wr_data} = {4'd1, 8'(NDIV)};
+      4'd3:    {wr_addr, wr_data} = {4'd2, 8'(BAND)};
+      4'd4:    {wr_addr, wr_data} = {4'd3, 8'(CODE % 256)};
+      4'd5:    {wr_addr, wr_data} = {4'd4, 8'(CODE / 256)};
+      4'd6:    {wr_addr, wr_data} = {4'd8, 8'(GAINMUL)};
+      4'd7:    {wr_addr, wr_data} = {4'd5, 8'(GAIN)};
+      4'd8:    {wr_addr, wr_data} = {4'd6, 8'(SETPOINT)};
+      4'd9:    {wr_addr, wr_data} = {4'd0, TRACK ? 8'b1001 : 8'b0001};
+      default: {wr_en, wr_addr, wr_data} = 13'd0;
+    endcase
   end
 
-  // Setup edges are ORed into the reference clock and must end before the
-  // first reference edge at 1 ns. That edge is the one after the CTRL write,
-  // so the sequencer starts and releases the divider on a reference edge.
-  initial begin
-    repeat (2) pulse();
-    write_register(4'd1, 8'(NDIV));
-    write_register(4'd2, 8'(BAND));
-    write_register(4'd3, 8'(CODE % 256));
-    write_register(4'd4, 8'(CODE / 256));
-    write_register(4'd8, 8'(GAINMUL));
-    write_register(4'd5, 8'(GAIN));
-    write_register(4'd6, 8'(SETPOINT));
-    write_register(4'd0, TRACK ? 8'b1001 : 8'b0001);
-    wr_en = 1'b0;
-  end
+  // a variable rather than a net, because the cosimulation value-change
+  // callback on a concatenated net missed most of its bit changes
+  always_comb out_v = {tdc_swap, div_restart, div_sel, band, dac_code, lock, error, error_code};
 
 endmodule
