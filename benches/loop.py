@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import math
 import os
 import re
 import subprocess
@@ -26,6 +27,9 @@ G_DESIGN = 0.108
 # band holding 4.0 GHz nearest mid-code, from the ring's tuning curves at tt
 START_BAND = 8
 FIT_CODES = (384, 640)
+CODE_RANGE = (64, 960)
+BAND_RATIO = 0.94
+BAND_ATTEMPTS = 4
 
 ABORTS = re.compile(r"Timestep too small|simulation\(s\) aborted|doAnalyses|^\s*Error|ERROR|Fatal|"
                     r"no such vector|Unable to open|cannot open|Too (few|many) parameters|"
@@ -246,21 +250,33 @@ def oscillator(folder, name, cells, band, code, stop=14e-9):
 
 
 def tune(folder, cells, step):
-    """Preset code for N times the reference in the starting band, from two codes and a check."""
+    """Band and preset code for N times the reference, from two codes a band and a check at the code found."""
     target = N * FREF
-    low, high = (oscillator(folder, f"dco_{code}", cells, START_BAND, code) for code in FIT_CODES)
-    slope = (high["frequency"] - low["frequency"]) / (FIT_CODES[1] - FIT_CODES[0])
-    if slope <= 0:
-        raise BenchFailure(f"frequency falls with the code ({slope / 1e6:.3g} MHz a code)")
-    code = round(FIT_CODES[0] + (target - low["frequency"]) / slope)
-    if not 32 <= code <= 991:
-        raise BenchFailure(f"band {START_BAND} reaches {target / 1e9:g} GHz only at code {code}")
-    preset = oscillator(folder, f"dco_{code}", cells, START_BAND, code)
+    band = START_BAND
+    for attempt in range(BAND_ATTEMPTS):
+        low, high = (oscillator(folder, f"dco_{band}_{code}", cells, band, code) for code in FIT_CODES)
+        slope = (high["frequency"] - low["frequency"]) / (FIT_CODES[1] - FIT_CODES[0])
+        if slope <= 0:
+            raise BenchFailure(f"frequency falls with the code in band {band} ({slope / 1e6:.3g} MHz a code)")
+        code = round(FIT_CODES[0] + (target - low["frequency"]) / slope)
+        if CODE_RANGE[0] <= code <= CODE_RANGE[1]:
+            break
+        middle = low["frequency"] + slope * (512 - FIT_CODES[0])
+        shift = round(math.log(middle / target) / math.log(1 / BAND_RATIO))
+        moved = min(15, max(0, band + (shift or (1 if code < CODE_RANGE[0] else -1))))
+        print(f"note: band {band} reaches {target / 1e9:g} GHz only at code {code}, trying band {moved}")
+        if moved == band:
+            raise BenchFailure(f"no band reaches {target / 1e9:g} GHz between codes {CODE_RANGE[0]} and {CODE_RANGE[1]}")
+        band = moved
+    else:
+        raise BenchFailure(f"no band found for {target / 1e9:g} GHz in {BAND_ATTEMPTS} attempts")
+
+    preset = oscillator(folder, f"dco_{band}_{code}", cells, band, code)
     gain = slope / (FREF * preset["frequency"] * step)
     gainmul = min(255, max(16, round(64 * G_DESIGN / gain)))
-    print(f"note: band {START_BAND}, code {code}, {preset['frequency'] / 1e9:.4f} GHz, "
+    print(f"note: band {band}, code {code}, {preset['frequency'] / 1e9:.4f} GHz, "
           f"{slope / 1e6:.3f} MHz a code, loop gain {gain:.4f} raw steps a cycle a code, GAINMUL {gainmul}")
-    return code, gainmul, preset
+    return band, code, gainmul, preset
 
 
 def closed_loop(folder, cells, band, code, gainmul, step, preset):
@@ -278,9 +294,7 @@ def closed_loop(folder, cells, band, code, gainmul, step, preset):
         top(folder, cells, band, code, pulses(edges, stop)),
         control(stop, ["wrdata loop.txt " + " ".join(columns)]),
     ])
-    started = time.process_time()
     ngspice(folder, "loop", deck, stop)
-    return time.process_time() - started
 
 
 def main():
@@ -297,9 +311,8 @@ def main():
     clock = time.time()
 
     step = raw_step(folder, cells)
-    code, gainmul, preset = tune(folder, cells, step)
-    subprocess.run(["true"])
-    ngspice_seconds = closed_loop(folder, cells, START_BAND, code, gainmul, step, preset)
+    band, code, gainmul, preset = tune(folder, cells, step)
+    closed_loop(folder, cells, band, code, gainmul, step, preset)
 
     output = tool(folder, "loop_measure", [
         "--wave", "loop.txt", "--step-ps", f"{step * 1e12:.4f}", "--setpoint", str(SETPOINT), "--n", str(N),

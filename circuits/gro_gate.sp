@@ -1,0 +1,180 @@
+.subckt gro_gate ref div swap en strobe sign vdd vss
+
+* input exchange
+* ref and div each load the same pair of two-fin pass gates
+Nmux1n clock_a swap_bar ref vss nmos_lvt nfin=2 l=21n
+Nmux1p clock_a swap_held ref vdd pmos_lvt nfin=2 l=21n
+Nmux2n clock_a swap_held div vss nmos_lvt nfin=2 l=21n
+Nmux2p clock_a swap_bar div vdd pmos_lvt nfin=2 l=21n
+Nmux3n clock_b swap_bar div vss nmos_lvt nfin=2 l=21n
+Nmux3p clock_b swap_held div vdd pmos_lvt nfin=2 l=21n
+Nmux4n clock_b swap_held ref vss nmos_lvt nfin=2 l=21n
+Nmux4p clock_b swap_bar ref vdd pmos_lvt nfin=2 l=21n
+
+* flop a
+* two-fin evaluate stack for a fast set
+Nfa1 mid_a reset vdd vdd pmos_lvt nfin=1 l=21n
+Nfa2 pre_a clock_a mid_a vdd pmos_lvt nfin=1 l=21n
+Nfa3 pre_a reset vss vss nmos_lvt nfin=1 l=21n
+Nfa4 set_a_n pre_a vdd vdd pmos_lvt nfin=1 l=21n
+Nfa5 set_a_n clock_a foot_a vss nmos_lvt nfin=2 l=21n
+Nfa6 foot_a pre_a vss vss nmos_lvt nfin=2 l=21n
+Nfa7 set_a set_a_n vdd vdd pmos_lvt nfin=1 l=21n
+Nfa8 set_a set_a_n vss vss nmos_lvt nfin=1 l=21n
+
+* flop b
+Nfb1 mid_b reset vdd vdd pmos_lvt nfin=1 l=21n
+Nfb2 pre_b clock_b mid_b vdd pmos_lvt nfin=1 l=21n
+Nfb3 pre_b reset vss vss nmos_lvt nfin=1 l=21n
+Nfb4 set_b_n pre_b vdd vdd pmos_lvt nfin=1 l=21n
+Nfb5 set_b_n clock_b foot_b vss nmos_lvt nfin=2 l=21n
+Nfb6 foot_b pre_b vss vss nmos_lvt nfin=2 l=21n
+Nfb7 set_b set_b_n vdd vdd pmos_lvt nfin=1 l=21n
+Nfb8 set_b set_b_n vss vss nmos_lvt nfin=1 l=21n
+
+* enable, high while exactly one flop is set
+Nxp1 xor_top set_a vdd vdd pmos_lvt nfin=2 l=21n
+Nxp2 xor_top set_b_n vdd vdd pmos_lvt nfin=2 l=21n
+Nxp3 en_n set_b xor_top vdd pmos_lvt nfin=2 l=21n
+Nxp4 en_n set_a_n xor_top vdd pmos_lvt nfin=2 l=21n
+Nxn1 en_n set_a xor_a vss nmos_lvt nfin=2 l=21n
+Nxn2 xor_a set_b_n vss vss nmos_lvt nfin=2 l=21n
+Nxn3 en_n set_b xor_b vss nmos_lvt nfin=2 l=21n
+Nxn4 xor_b set_a_n vss vss nmos_lvt nfin=2 l=21n
+Nenp en en_n vdd vdd pmos_lvt nfin=4 l=21n  $ drives seven footers and the header inverter
+Nenn en en_n vss vss nmos_lvt nfin=4 l=21n
+
+* reset delay
+* rvt at twice min length keeps the delay above 30 ps at ff_cold
+Nrd1 both_n set_a vdd vdd pmos_lvt nfin=1 l=21n
+Nrd2 both_n set_b vdd vdd pmos_lvt nfin=1 l=21n
+Nrd3 both_n set_a both_m vss nmos_lvt nfin=1 l=21n
+Nrd4 both_m set_b vss vss nmos_lvt nfin=1 l=21n
+Nrd5 delay1 both_n vdd vdd pmos_rvt nfin=1 l=42n
+Nrd6 delay1 both_n vss vss nmos_rvt nfin=1 l=42n
+Nrd7 delay2 delay1 vdd vdd pmos_rvt nfin=1 l=42n
+Nrd8 delay2 delay1 vss vss nmos_rvt nfin=1 l=42n
+Nrd9 delay3 delay2 vdd vdd pmos_rvt nfin=1 l=42n
+Nrd10 delay3 delay2 vss vss nmos_rvt nfin=1 l=42n
+Nrd11 reset_n delay3 vdd vdd pmos_rvt nfin=1 l=42n
+Nrd12 reset_n delay3 vss vss nmos_rvt nfin=1 l=42n
+Nrd13 reset reset_n vdd vdd pmos_lvt nfin=2 l=21n
+Nrd14 reset reset_n vss vss nmos_lvt nfin=2 l=21n
+
+* strobe, high from the reset of both flops to the next gate
+Nst1 idle set_a idle_m vdd pmos_lvt nfin=2 l=21n
+Nst2 idle_m set_b vdd vdd pmos_lvt nfin=2 l=21n
+Nst3 idle set_a vss vss nmos_lvt nfin=1 l=21n
+Nst4 idle set_b vss vss nmos_lvt nfin=1 l=21n
+Nst5 busy idle vdd vdd pmos_lvt nfin=2 l=21n
+Nst6 busy idle vss vss nmos_lvt nfin=2 l=21n
+Nst7 strobe busy vdd vdd pmos_lvt nfin=4 l=21n  $ eleven sense-amplifier clocks
+Nst8 strobe busy vss vss nmos_lvt nfin=4 l=21n
+
+* arrival order
+* taken from the flops rather than from ref and div, so a gate longer than the input pulse
+* still reports the right order, and blocked during reset so the clearing flops cannot flip it
+Nor2 order_set_m1 set_b order_set_m2 vdd pmos_lvt nfin=1 l=21n
+Nor3 order_set_m2 reset vdd vdd pmos_lvt nfin=1 l=21n
+Nor4 order_set set_a_n order_set_m1 vdd pmos_lvt nfin=1 l=21n
+Nor5 order_set set_a_n vss vss nmos_lvt nfin=1 l=21n
+Nor6 order_set set_b vss vss nmos_lvt nfin=1 l=21n
+Nor7 order_set reset vss vss nmos_lvt nfin=1 l=21n
+Nor8 order_clear set_b_n order_clear_m1 vdd pmos_lvt nfin=1 l=21n
+Nor9 order_clear_m1 set_a order_clear_m2 vdd pmos_lvt nfin=1 l=21n
+Nor10 order_clear_m2 reset vdd vdd pmos_lvt nfin=1 l=21n
+Nor11 order_clear set_b_n vss vss nmos_lvt nfin=1 l=21n
+Nor12 order_clear set_a vss vss nmos_lvt nfin=1 l=21n
+Nor13 order_clear reset vss vss nmos_lvt nfin=1 l=21n
+Nor14 first_a order_clear first_a_m vdd pmos_lvt nfin=1 l=21n
+Nor15 first_a_m first_a_n vdd vdd pmos_lvt nfin=1 l=21n
+Nor16 first_a order_clear vss vss nmos_lvt nfin=1 l=21n
+Nor17 first_a first_a_n vss vss nmos_lvt nfin=1 l=21n
+Nor18 first_a_n order_set first_b_m vdd pmos_lvt nfin=1 l=21n
+Nor19 first_b_m first_a vdd vdd pmos_lvt nfin=1 l=21n
+Nor20 first_a_n order_set vss vss nmos_lvt nfin=1 l=21n
+Nor21 first_a_n first_a vss vss nmos_lvt nfin=1 l=21n
+
+* sign latch
+* written while reset is high, when the order is frozen, one input is still high and swap_held
+* cannot move
+Nsg1 sign_in swap_bar first_a vss nmos_lvt nfin=1 l=21n
+Nsg2 sign_in swap_held first_a vdd pmos_lvt nfin=1 l=21n
+Nsg3 sign_in swap_held first_a_n vss nmos_lvt nfin=1 l=21n
+Nsg4 sign_in swap_bar first_a_n vdd pmos_lvt nfin=1 l=21n
+Nsg5 sign_p1 sign_in vdd vdd pmos_lvt nfin=2 l=21n
+Nsg6 sign_store reset_n sign_p1 vdd pmos_lvt nfin=2 l=21n
+Nsg7 sign_store reset sign_n1 vss nmos_lvt nfin=2 l=21n
+Nsg8 sign_n1 sign_in vss vss nmos_lvt nfin=2 l=21n
+Nsg9 sign sign_store vdd vdd pmos_lvt nfin=1 l=21n
+Nsg10 sign sign_store vss vss nmos_lvt nfin=1 l=21n
+Nsg11 sign_store sign vdd vdd pmos_sram nfin=1 l=42n  $ weak keeper
+Nsg12 sign_store sign vss vss nmos_sram nfin=1 l=42n
+
+* swap latch
+* swap changes about 100 ps after ref rises, inside a gate, so the latch is open only while
+* ref and div are both low and both flops are clear
+Nsw1 open ref open_m1 vdd pmos_lvt nfin=1 l=21n
+Nsw2 open_m1 div open_m2 vdd pmos_lvt nfin=1 l=21n
+Nsw3 open_m2 busy vdd vdd pmos_lvt nfin=1 l=21n
+Nsw4 open ref vss vss nmos_lvt nfin=1 l=21n
+Nsw5 open div vss vss nmos_lvt nfin=1 l=21n
+Nsw6 open busy vss vss nmos_lvt nfin=1 l=21n
+Nsw7 open_n open vdd vdd pmos_lvt nfin=1 l=21n
+Nsw8 open_n open vss vss nmos_lvt nfin=1 l=21n
+Nsw9 swap_held open swap vss nmos_lvt nfin=1 l=21n
+Nsw10 swap_held open_n swap vdd pmos_lvt nfin=1 l=21n
+Nsw11 swap_bar swap_held vdd vdd pmos_lvt nfin=1 l=21n
+Nsw12 swap_bar swap_held vss vss nmos_lvt nfin=1 l=21n
+Nsw13 swap_held swap_bar vdd vdd pmos_sram nfin=1 l=42n  $ weak keeper
+Nsw14 swap_held swap_bar vss vss nmos_sram nfin=1 l=42n
+
+* wire load
+Cw_clock_a clock_a vss {cwire}
+Cw_clock_b clock_b vss {cwire}
+Cw_mid_a mid_a vss {cwire}
+Cw_pre_a pre_a vss {cwire}
+Cw_set_a_n set_a_n vss {cwire}
+Cw_foot_a foot_a vss {cwire}
+Cw_set_a set_a vss {cwire}
+Cw_mid_b mid_b vss {cwire}
+Cw_pre_b pre_b vss {cwire}
+Cw_set_b_n set_b_n vss {cwire}
+Cw_foot_b foot_b vss {cwire}
+Cw_set_b set_b vss {cwire}
+Cw_xor_top xor_top vss {cwire}
+Cw_xor_a xor_a vss {cwire}
+Cw_xor_b xor_b vss {cwire}
+Cw_en_n en_n vss {cwire}
+Cw_both_n both_n vss {cwire}
+Cw_both_m both_m vss {cwire}
+Cw_delay1 delay1 vss {cwire}
+Cw_delay2 delay2 vss {cwire}
+Cw_delay3 delay3 vss {cwire}
+Cw_reset_n reset_n vss {cwire}
+Cw_reset reset vss {cwire}
+Cw_idle idle vss {cwire}
+Cw_idle_m idle_m vss {cwire}
+Cw_busy busy vss {cwire}
+Cw_order_set order_set vss {cwire}
+Cw_order_set_m1 order_set_m1 vss {cwire}
+Cw_order_set_m2 order_set_m2 vss {cwire}
+Cw_order_clear order_clear vss {cwire}
+Cw_order_clear_m1 order_clear_m1 vss {cwire}
+Cw_order_clear_m2 order_clear_m2 vss {cwire}
+Cw_first_a first_a vss {cwire}
+Cw_first_a_n first_a_n vss {cwire}
+Cw_first_a_m first_a_m vss {cwire}
+Cw_first_b_m first_b_m vss {cwire}
+Cw_sign_in sign_in vss {cwire}
+Cw_sign_n1 sign_n1 vss {cwire}
+Cw_sign_p1 sign_p1 vss {cwire}
+Cw_sign_store sign_store vss {cwire}
+Cw_open_n open_n vss {cwire}
+Cw_open open vss {cwire}
+Cw_open_m1 open_m1 vss {cwire}
+Cw_open_m2 open_m2 vss {cwire}
+Cw_swap_held swap_held vss {cwire}
+Cw_swap_bar swap_bar vss {cwire}
+
+.ends
