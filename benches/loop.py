@@ -18,6 +18,7 @@ SETPOINT = 8
 LATE_STEPS = 12
 STOP_NS = 250
 CEILING = "5p"
+EARLY_REF = 0.05e-9
 FIRST_REF = 1.0e-9
 REF_EDGE = 150e-12
 
@@ -37,9 +38,13 @@ ABORTS = re.compile(r"Timestep too small|simulation\(s\) aborted|doAnalyses|^\s*
 
 LOGIC_INPUTS = "rst_n setup ref en sign c3 c2 c1 c0 p6 p5 p4 p3 p2 p1 p0".split()
 SETUP_EDGES = 10
+SETUP_START = 0.35e-9
 SETUP_PERIOD = 50e-12
 LOGIC_OUTPUTS = "swap restart s1 s0 b3 b2 b1 b0 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 lock error error1 error0".split()
 DRIVEN = LOGIC_OUTPUTS[:18]
+
+
+STANDINS = []
 
 
 class BenchFailure(Exception):
@@ -155,23 +160,33 @@ def top(folder, cells, band, code, reference, analog=""):
     # rail there, and the ring is kicked.
     lines.append(".ic " + " ".join(f"v({name})={{{'vdd' if level else 0}}}" for name, level in presets.items()))
     lines.append(".ic v(xana.osc)=0")
+    if not analog:
+        lines.append(gro_start("xana.xtdc"))
     return "\n".join(lines)
+
+
+def gro_start(instance):
+    """The frozen GRO's nodes float, so the operating point needs them: state 0 of the ring."""
+    if "gro_tdc" in STANDINS:
+        return ""
+    return ".ic " + " ".join(f"v({instance}.ring{k})={{{'vdd' if k % 2 else 0}}}" for k in range(7))
 
 
 def setup_pulses():
     points = ["0 0"]
     for index in range(SETUP_EDGES):
-        start = (index + 0.5) * SETUP_PERIOD
+        start = SETUP_START + index * SETUP_PERIOD
         points += [f"{start:.4e} 0", f"{start + 2e-12:.4e} {{vdd}}", f"{start + SETUP_PERIOD / 2:.4e} {{vdd}}",
                    f"{start + SETUP_PERIOD / 2 + 2e-12:.4e} 0"]
     return " ".join(points)
 
 
-def pulses(edges, stop):
-    """PWL points of 0-to-vdd pulses that rise at each edge and fall 2 ns later."""
+def pulses(edges, stop, width=2e-9):
+    """PWL points of 0-to-vdd pulses that rise at each edge and fall a width later."""
     points = [(0.0, 0)]
     for edge in edges:
-        for moment, level in ((edge, 0), (edge + REF_EDGE, 1), (edge + 2e-9, 1), (edge + 2e-9 + REF_EDGE, 0)):
+        high = width if edge != EARLY_REF else 0.2e-9
+        for moment, level in ((edge, 0), (edge + REF_EDGE, 1), (edge + high, 1), (edge + high + REF_EDGE, 0)):
             if moment < stop:
                 points.append((moment, level))
     return " ".join(f"{moment:.6e} {{{level}*vdd}}" for moment, level in points)
@@ -198,8 +213,8 @@ def raw_step(folder, cells):
     gates = [(0.5e-9, 0.2e-9), (4.5e-9, 1e-9), (8.5e-9, 3e-9)]
     samples = [3.0e-9, 7.0e-9, 14.0e-9]
     stop = 15e-9
-    ref = pulses([start for start, _ in gates], stop)
-    div = pulses([start + width for start, width in gates], stop)
+    ref = pulses([EARLY_REF] + [start for start, _ in gates], stop, 0.3e-9)
+    div = pulses([start + width for start, width in gates], stop, 0.3e-9)
     deck = "\n".join([
         "raw step of the gro",
         f".include {setting('HEADER')}",
@@ -212,6 +227,7 @@ def raw_step(folder, cells):
         "rdiv div_source div 1k",
         "xgate ref div 0 en strobe sign vdd 0 gro_gate",
         "xtdc en strobe p0 p1 p2 p3 p4 p5 p6 c0 c1 c2 c3 vdd 0 gro_tdc",
+        gro_start("xtdc"),
         control(stop, ["wrdata gro.txt " + " ".join(f"v(p{k})" for k in range(7)) + " " + " ".join(f"v(c{k})" for k in range(4))]),
     ])
     ngspice(folder, "gro", deck, stop)
@@ -234,7 +250,7 @@ def oscillator(folder, name, cells, band, code, stop=14e-9):
     compile_logic(folder, band, code, 64)
     deck = "\n".join([
         f"oscillator at band {band} code {code}",
-        top(folder, cells, band, code, pulses([FIRST_REF], stop), LOAD_ONLY),
+        top(folder, cells, band, code, pulses([EARLY_REF, FIRST_REF], stop), LOAD_ONLY),
         ".meas tran ref_pin when v(ref)={vdd/2} rise=1",
         ".meas tran div_first when v(xana.div)={vdd/2} rise=1",
         ".meas tran div_second when v(xana.div)={vdd/2} rise=2",
@@ -286,7 +302,7 @@ def closed_loop(folder, cells, band, code, gainmul, step, preset):
     delay = preset["ref_pin"] - FIRST_REF
     second = preset["div_second"] - (SETPOINT + LATE_STEPS) * step - delay
     stop = STOP_NS * 1e-9
-    edges = [FIRST_REF] + [second + k * period for k in range(int((stop - second) / period) + 1)]
+    edges = [EARLY_REF, FIRST_REF] + [second + k * period for k in range(int((stop - second) / period) + 1)]
     columns = ["v(ref)", "v(xana.div)", "v(clk_out)", *(f"v(d{k})" for k in range(10)), "v(xana.vset)",
                "v(xana.vreg)", "i(vsupply)"]
     deck = "\n".join([
@@ -303,6 +319,7 @@ def main():
         standins = BLOCKS
     if unknown := set(standins) - set(BLOCKS):
         raise BenchFailure(f"no stand-in for {', '.join(sorted(unknown))}")
+    STANDINS.extend(standins)
     folder = Path(setting("DIR"))
     for path in [TOOLS / "loop_measure", TOOLS / "gro_step", *LOGIC]:
         if not path.exists():
