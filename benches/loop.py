@@ -18,7 +18,7 @@ SETPOINT = 8
 LATE_STEPS = 12
 STOP_NS = 250
 CEILING = "5p"
-EARLY_REF = 0.05e-9
+EARLY_REF = 0.0
 FIRST_REF = 1.0e-9
 REF_EDGE = 150e-12
 
@@ -38,8 +38,8 @@ ABORTS = re.compile(r"Timestep too small|simulation\(s\) aborted|doAnalyses|^\s*
 
 LOGIC_INPUTS = "rst_n setup ref en sign c3 c2 c1 c0 p6 p5 p4 p3 p2 p1 p0".split()
 SETUP_EDGES = 10
-SETUP_START = 0.35e-9
-SETUP_PERIOD = 50e-12
+SETUP_START = 0.4e-9
+SETUP_PERIOD = 20e-12
 LOGIC_OUTPUTS = "swap restart s1 s0 b3 b2 b1 b0 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 lock error error1 error0".split()
 DRIVEN = LOGIC_OUTPUTS[:18]
 
@@ -105,29 +105,42 @@ def compile_logic(folder, band, code, gainmul):
 
 
 def netlist(folder, standins):
-    """The corner's cells, with the blocks named in standins taken from benches/behavioural."""
+    """The corner's cells, with the blocks named in standins taken from benches/behavioural.
+
+    A second file, for the operating point, holds the analog core alone: the clocked blocks are loads.
+    """
     text = Path(setting("NETLIST")).read_text()
     for block in standins:
-        text, found = re.subn(rf"(?ims)^\.subckt\s+{block}\s.*?^\.ends\b[^\n]*\n", "", text)
-        if found != 1:
-            raise BenchFailure(f"the netlist does not define {block} once")
-        text += (ROOT / "benches/behavioural" / f"{block}.sp").read_text() + "\n"
-    path = folder / "cells.sp"
-    path.write_text(text)
-    return path
+        text = without(text, block) + (ROOT / "benches/behavioural" / f"{block}.sp").read_text() + "\n"
+    (folder / "cells.sp").write_text(text)
+
+    core = text
+    for block in CLOCKED:
+        core = without(core, block)
+    (folder / "cells_core.sp").write_text(core + CLOCKED_LOADS)
+    return folder / "cells.sp", folder / "cells_core.sp"
+
+
+def without(text, block):
+    text, found = re.subn(rf"(?ims)^\.subckt\s+{block}\s.*?^\.ends\b[^\n]*\n", "", text)
+    if found != 1:
+        raise BenchFailure(f"the netlist does not define {block} once")
+    return text
 
 
 def bits(value, width):
     return [(value >> index) & 1 for index in range(width)]
 
 
-def top(folder, cells, band, code, reference, analog=""):
-    """The whole analog macro with the cosimulated logic, the supply and the reference."""
+def top(cells, band, code, reference, analog="", start=None):
+    """The whole analog macro with the supply and the reference, and the cosimulated logic once started.
+
+    Without start, the logic's pins are held at the preset levels for the operating point. With start,
+    the transient begins from that operating point, because ngspice finds none with the cosimulation.
+    """
     presets = {f"d{index}": bit for index, bit in enumerate(bits(code, 10))}
     presets |= {f"b{index}": bit for index, bit in enumerate(bits(band, 4))}
-    presets |= {"s1": N == 16, "s0": N == 14, "restart": 1}
-    inputs = " ".join(name + "_d" for name in LOGIC_INPUTS)
-    outputs = " ".join(name + "_q" for name in LOGIC_OUTPUTS)
+    presets |= {"s1": N == 16, "s0": N == 14, "restart": 1, "swap": 0}
     lines = [
         f".include {setting('HEADER')}",
         f".include {cells}",
@@ -142,6 +155,21 @@ def top(folder, cells, band, code, reference, analog=""):
         "+ b0 b1 b2 b3 s0 s1 restart clk_out vdd 0 rovic_analog",
         "cfabric clk_out 0 20f",
         "",
+    ]
+
+    # output resistance of the logic's drivers
+    lines += [f"rdrive_{name} {name}_o {name} {{2k*rscale}}" for name in DRIVEN]
+
+    if start is None:
+        lines += [f"vpin_{name} {name}_o 0 {{{'vdd' if presets[name] else 0}}}" for name in DRIVEN]
+        lines.append(".ic v(xana.osc)=0")
+        if "dac" not in STANDINS:
+            lines.append(".nodeset v(xana.xdac.vh)={0.6*vdd/0.7} v(xana.xdac.vl)={0.35*vdd/0.7}")
+        return "\n".join(lines)
+
+    inputs = " ".join(name + "_d" for name in LOGIC_INPUTS)
+    outputs = " ".join(name + "_q" for name in LOGIC_OUTPUTS)
+    lines += [
         "* reset and the register writes, which end before the first reference edge",
         "vrst_n rst_n 0 pwl(0 0 5p 0 7p {vdd})",
         f"vsetup setup 0 pwl({setup_pulses()})",
@@ -151,18 +179,32 @@ def top(folder, cells, band, code, reference, analog=""):
         ".model tologic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p",
         '.model logic d_cosim simulation="ivlng" sim_args=["./rovic.vvp"] delay=10p',
         ".model fromlogic dac_bridge out_low=0 out_high={vdd} t_rise=15p t_fall=15p",
+        start,
     ]
-
-    # output resistance of the logic's drivers
-    lines += [f"rdrive_{name} {name}_o {name} {{2k*rscale}}" for name in DRIVEN]
-
-    # The logic's outputs read 0 at the operating point, so the pins start at the preset to keep the
-    # rail there, and the ring is kicked.
-    lines.append(".ic " + " ".join(f"v({name})={{{'vdd' if level else 0}}}" for name, level in presets.items()))
-    lines.append(".ic v(xana.osc)=0")
-    if not analog:
-        lines.append(gro_start("xana.xtdc"))
     return "\n".join(lines)
+
+
+def operating_point(folder, name, core, band, code, reference):
+    """The analog core at its operating point with the pins at the preset, as .ic lines.
+
+    ngspice finds no operating point for the whole macro, because the clocked blocks hold dynamic
+    nodes, so those start from zero and are cleared by the first reference edge.
+    """
+    deck = "\n".join([f"operating point at band {band} code {code}", top(core, band, code, reference),
+                      control(10e-12, [f"wrdata {name}.txt all"])])
+    ngspice(folder, name, deck, 10e-12)
+    rows = (folder / f"{name}.txt").read_text().split("\n")
+    names, values = rows[0].split(), rows[1].split()
+    if len(names) != len(values) or names[0] != "time":
+        raise BenchFailure(f"{name}.txt has no operating point row")
+
+    # device-internal nodes, branch currents and the nets of the clocked blocks take no initial condition
+    nodes = [f"v({node})={float(value):.6g}" for node, value in zip(names[1:], values[1:])
+             if "#" not in node and node.startswith(("xana.xdac.", "xana.xregulator.", "xana.xring.",
+                                                      "xana.xoutbuf.", "xana.vset", "xana.vreg", "xana.osc"))]
+    if not nodes:
+        raise BenchFailure(f"{name}.txt holds no node of the analog core")
+    return "\n".join(".ic " + " ".join(nodes[k:k + 8]) for k in range(0, len(nodes), 8))
 
 
 def gro_start(instance):
@@ -176,8 +218,8 @@ def setup_pulses():
     points = ["0 0"]
     for index in range(SETUP_EDGES):
         start = SETUP_START + index * SETUP_PERIOD
-        points += [f"{start:.4e} 0", f"{start + 2e-12:.4e} {{vdd}}", f"{start + SETUP_PERIOD / 2:.4e} {{vdd}}",
-                   f"{start + SETUP_PERIOD / 2 + 2e-12:.4e} 0"]
+        points += [f"{start:.4e} 0", f"{start + 1e-12:.4e} {{vdd}}", f"{start + SETUP_PERIOD / 2:.4e} {{vdd}}",
+                   f"{start + SETUP_PERIOD / 2 + 1e-12:.4e} 0"]
     return " ".join(points)
 
 
@@ -187,14 +229,14 @@ def pulses(edges, stop, width=2e-9):
     for edge in edges:
         high = width if edge != EARLY_REF else 0.2e-9
         for moment, level in ((edge, 0), (edge + REF_EDGE, 1), (edge + high, 1), (edge + high + REF_EDGE, 0)):
-            if moment < stop:
+            if moment < stop and (moment, level) != points[-1]:
                 points.append((moment, level))
     return " ".join(f"{moment:.6e} {{{level}*vdd}}" for moment, level in points)
 
 
-def control(stop, saves):
+def control(stop, saves, uic=False):
     return "\n".join([
-        f".tran {CEILING} {stop:.6e} 0 {CEILING}",
+        f".tran {CEILING} {stop:.6e} 0 {CEILING}" + " uic" * uic,
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
@@ -238,26 +280,44 @@ def raw_step(folder, cells):
 
 
 LOAD_ONLY = """.subckt gro_tdc en strobe p0 p1 p2 p3 p4 p5 p6 c0 c1 c2 c3 vdd vss
-* gate loads of the ring's supply switches and sense flops
+* gate loads of the ring's switches and sense flops
 cen en vss 5f
 cstrobe strobe vss 10f
 .ends
 """
 
+CLOCKED = ["refbuf", "gro_gate", "gro_tdc", "divider"]
 
-def oscillator(folder, name, cells, band, code, stop=14e-9):
+
+def load_block(name, ports):
+    """A stand-in for the operating point: each net held near ground, so that no node floats."""
+    return "\n".join([f".subckt {name} {' '.join(ports)} vdd vss",
+                      *(f"rhold_{port} {port} vss 1meg" for port in ports), ".ends"])
+
+
+CLOCKED_LOADS = "\n".join([
+    load_block("refbuf", ["ref_in", "ref"]),
+    load_block("gro_gate", ["ref", "div", "swap", "en", "strobe", "sign"]),
+    load_block("gro_tdc", ["en", "strobe", *(f"p{k}" for k in range(7)), *(f"c{k}" for k in range(4))]),
+    load_block("divider", ["clk", "s0", "s1", "restart", "div"]),
+]) + "\n"
+
+
+def oscillator(folder, name, cells, core, band, code, stop=14e-9):
     """The oscillator and divider at a fixed code: the logic sees one reference edge, which starts it."""
     compile_logic(folder, band, code, 64)
+    reference = pulses([EARLY_REF, FIRST_REF], stop)
+    start = operating_point(folder, f"{name}_op", core, band, code, reference)
     deck = "\n".join([
         f"oscillator at band {band} code {code}",
-        top(folder, cells, band, code, pulses([EARLY_REF, FIRST_REF], stop), LOAD_ONLY),
-        ".meas tran ref_pin when v(ref)={vdd/2} rise=1",
-        ".meas tran div_first when v(xana.div)={vdd/2} rise=1",
-        ".meas tran div_second when v(xana.div)={vdd/2} rise=2",
-        ".meas tran div_third when v(xana.div)={vdd/2} rise=3",
+        top(cells, band, code, reference, LOAD_ONLY, start),
+        ".meas tran ref_pin when v(ref)={vdd/2} rise=2",
+        ".meas tran div_first when v(xana.div)={vdd/2} rise=1 td=" + f"{FIRST_REF:.4e}",
+        ".meas tran div_second when v(xana.div)={vdd/2} rise=2 td=" + f"{FIRST_REF:.4e}",
+        ".meas tran div_third when v(xana.div)={vdd/2} rise=3 td=" + f"{FIRST_REF:.4e}",
         f".meas tran osc_start when v(clk_out)={{vdd/2}} rise=1 td={stop - 6e-9:.4e}",
         f".meas tran osc_stop when v(clk_out)={{vdd/2}} rise=17 td={stop - 6e-9:.4e}",
-        control(stop, []),
+        control(stop, [], uic=True),
     ])
     text = ngspice(folder, name, deck, stop)
     found = {key: measured(text, key) for key in ("ref_pin", "div_first", "div_second", "div_third", "osc_start", "osc_stop")}
@@ -265,12 +325,12 @@ def oscillator(folder, name, cells, band, code, stop=14e-9):
     return found
 
 
-def tune(folder, cells, step):
+def tune(folder, cells, core, step):
     """Band and preset code for N times the reference, from two codes a band and a check at the code found."""
     target = N * FREF
     band = START_BAND
     for attempt in range(BAND_ATTEMPTS):
-        low, high = (oscillator(folder, f"dco_{band}_{code}", cells, band, code) for code in FIT_CODES)
+        low, high = (oscillator(folder, f"dco_{band}_{code}", cells, core, band, code) for code in FIT_CODES)
         slope = (high["frequency"] - low["frequency"]) / (FIT_CODES[1] - FIT_CODES[0])
         if slope <= 0:
             raise BenchFailure(f"frequency falls with the code in band {band} ({slope / 1e6:.3g} MHz a code)")
@@ -287,7 +347,7 @@ def tune(folder, cells, step):
     else:
         raise BenchFailure(f"no band found for {target / 1e9:g} GHz in {BAND_ATTEMPTS} attempts")
 
-    preset = oscillator(folder, f"dco_{band}_{code}", cells, band, code)
+    preset = oscillator(folder, f"dco_{band}_{code}", cells, core, band, code)
     gain = slope / (FREF * preset["frequency"] * step)
     gainmul = min(255, max(16, round(64 * G_DESIGN / gain)))
     print(f"note: band {band}, code {code}, {preset['frequency'] / 1e9:.4f} GHz, "
@@ -295,7 +355,7 @@ def tune(folder, cells, step):
     return band, code, gainmul, preset
 
 
-def closed_loop(folder, cells, band, code, gainmul, step, preset):
+def closed_loop(folder, cells, core, band, code, gainmul, step, preset):
     """The whole loop from track mode, with the second gate 12 raw steps late."""
     compile_logic(folder, band, code, gainmul)
     period = 1 / FREF
@@ -305,10 +365,12 @@ def closed_loop(folder, cells, band, code, gainmul, step, preset):
     edges = [EARLY_REF, FIRST_REF] + [second + k * period for k in range(int((stop - second) / period) + 1)]
     columns = ["v(ref)", "v(xana.div)", "v(clk_out)", *(f"v(d{k})" for k in range(10)), "v(xana.vset)",
                "v(xana.vreg)", "i(vsupply)"]
+    reference = pulses(edges, stop)
+    start = operating_point(folder, "loop_op", core, band, code, reference) + "\n" + gro_start("xana.xtdc")
     deck = "\n".join([
         f"rovic closed loop at N = {N}",
-        top(folder, cells, band, code, pulses(edges, stop)),
-        control(stop, ["wrdata loop.txt " + " ".join(columns)]),
+        top(cells, band, code, reference, start=start),
+        control(stop, ["wrdata loop.txt " + " ".join(columns)], uic=True),
     ])
     ngspice(folder, "loop", deck, stop)
 
@@ -324,12 +386,12 @@ def main():
     for path in [TOOLS / "loop_measure", TOOLS / "gro_step", *LOGIC]:
         if not path.exists():
             raise BenchFailure(f"{path.relative_to(ROOT)} is missing; run make first")
-    cells = netlist(folder, standins)
+    cells, core = netlist(folder, standins)
     clock = time.time()
 
     step = raw_step(folder, cells)
-    band, code, gainmul, preset = tune(folder, cells, step)
-    closed_loop(folder, cells, band, code, gainmul, step, preset)
+    band, code, gainmul, preset = tune(folder, cells, core, step)
+    closed_loop(folder, cells, core, band, code, gainmul, step, preset)
 
     output = tool(folder, "loop_measure", [
         "--wave", "loop.txt", "--step-ps", f"{step * 1e12:.4f}", "--setpoint", str(SETPOINT), "--n", str(N),

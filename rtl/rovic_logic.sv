@@ -27,6 +27,7 @@ module rovic_logic (
   logic [7:0] ndiv;
   logic [3:0] band_preset;
   logic [9:0] code_preset;
+  logic [7:0] code_low;
   logic [7:0] gain;
   logic [7:0] setpoint;
   logic [7:0] lock_window;
@@ -69,6 +70,7 @@ module rovic_logic (
       ndiv            <= 8'd14;
       band_preset     <= 4'd8;
       code_preset     <= 10'd512;
+      code_low        <= 8'd0;
       gain            <= 8'd32;
       setpoint        <= 8'd8;
       lock_window     <= 8'd3;
@@ -78,8 +80,9 @@ module rovic_logic (
         4'd0: ctrl             <= wr_data[3:0];
         4'd1: ndiv             <= wr_data;
         4'd2: band_preset      <= wr_data[3:0];
-        4'd3: code_preset[7:0] <= wr_data;
-        4'd4: code_preset[9:8] <= wr_data[1:0];
+        // the low byte waits for the high byte, so the code never passes through a mixed value
+        4'd3: code_low         <= wr_data;
+        4'd4: code_preset      <= {wr_data[1:0], code_low};
         4'd5: gain             <= wr_data;
         4'd6: setpoint         <= wr_data;
         4'd7: lock_window      <= wr_data;

@@ -55,7 +55,8 @@ module rovic_cosim #(
     .error_code  (error_code)
   );
 
-  // write sequence, one register a setup edge after two for the reset synchroniser
+  // write sequence, one register a setup edge after two for the reset
+  // synchroniser, code first because the oscillator runs on it meanwhile
   always_ff @(negedge setup_clk or negedge rst_n)
     if (!rst_n)
       setup_step <= 4'd0;
@@ -65,10 +66,10 @@ module rovic_cosim #(
   always_comb begin
     wr_en = 1'b1;
     case (setup_step)
-      4'd2:    {wr_addr, wr_data} = {4'd1, 8'(NDIV)};
-      4'd3:    {wr_addr, wr_data} = {4'd2, 8'(BAND)};
-      4'd4:    {wr_addr, wr_data} = {4'd3, 8'(CODE % 256)};
-      4'd5:    {wr_addr, wr_data} = {4'd4, 8'(CODE / 256)};
+      4'd2:    {wr_addr, wr_data} = {4'd3, 8'(CODE % 256)};
+      4'd3:    {wr_addr, wr_data} = {4'd4, 8'(CODE / 256)};
+      4'd4:    {wr_addr, wr_data} = {4'd2, 8'(BAND)};
+      4'd5:    {wr_addr, wr_data} = {4'd1, 8'(NDIV)};
       4'd6:    {wr_addr, wr_data} = {4'd8, 8'(GAINMUL)};
       4'd7:    {wr_addr, wr_data} = {4'd5, 8'(GAIN)};
       4'd8:    {wr_addr, wr_data} = {4'd6, 8'(SETPOINT)};

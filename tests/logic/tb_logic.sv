@@ -51,6 +51,14 @@ module tb_logic;
     write_register(1, 14);
     #1 check(div_sel == 2'b01, "div_sel for N 14");
 
+    // the code changes only when its high byte is written
+    write_register(3, 44);
+    @(posedge clk);
+    #1 check(dac_code == 10'd512, $sformatf("low byte alone moved dac_code to %0d", dac_code));
+    write_register(4, 1);
+    @(posedge clk);
+    #1 check(dac_code == 10'd300, $sformatf("both bytes gave dac_code %0d, not 300", dac_code));
+
     // track start, late div raises the code
     start_track(5, 300);
     repeat (20) cycle(12, 1'b1);
