@@ -18,7 +18,7 @@ SETPOINT = 8
 LATE_STEPS = 12
 STOP_NS = 250
 CEILING = "5p"
-EARLY_REF = 0.0
+EARLY_REF = 0.15e-9
 FIRST_REF = 1.0e-9
 REF_EDGE = 150e-12
 
@@ -31,15 +31,16 @@ FIT_CODES = (384, 640)
 CODE_RANGE = (64, 960)
 BAND_RATIO = 0.94
 BAND_ATTEMPTS = 4
+REFINEMENTS = 3
 
 ABORTS = re.compile(r"Timestep too small|simulation\(s\) aborted|doAnalyses|^\s*Error|ERROR|Fatal|"
                     r"no such vector|Unable to open|cannot open|Too (few|many) parameters|"
                     r"singular matrix|iteration limit", re.M)
 
 LOGIC_INPUTS = "rst_n setup ref en sign c3 c2 c1 c0 p6 p5 p4 p3 p2 p1 p0".split()
-SETUP_EDGES = 10
-SETUP_START = 0.4e-9
-SETUP_PERIOD = 20e-12
+# reset synchroniser, CODE, BAND and NDIV before the early reference pulse, the rest after it
+SETUP_EDGES = [20e-12, 40e-12, 60e-12, 80e-12, 100e-12, 120e-12, 550e-12, 570e-12, 590e-12, 610e-12]
+SETUP_WIDTH = 10e-12
 LOGIC_OUTPUTS = "swap restart s1 s0 b3 b2 b1 b0 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 lock error error1 error0".split()
 DRIVEN = LOGIC_OUTPUTS[:18]
 
@@ -199,9 +200,9 @@ def operating_point(folder, name, core, band, code, reference):
         raise BenchFailure(f"{name}.txt has no operating point row")
 
     # device-internal nodes, branch currents and the nets of the clocked blocks take no initial condition
+    core = ("xana.xdac.", "xana.xregulator.", "xana.xring.", "xana.xoutbuf.", "xana.vset", "xana.vreg", "xana.osc")
     nodes = [f"v({node})={float(value):.6g}" for node, value in zip(names[1:], values[1:])
-             if "#" not in node and node.startswith(("xana.xdac.", "xana.xregulator.", "xana.xring.",
-                                                      "xana.xoutbuf.", "xana.vset", "xana.vreg", "xana.osc"))]
+             if "#" not in node and (node.startswith(core) or node in DRIVEN)]
     if not nodes:
         raise BenchFailure(f"{name}.txt holds no node of the analog core")
     return "\n".join(".ic " + " ".join(nodes[k:k + 8]) for k in range(0, len(nodes), 8))
@@ -216,10 +217,9 @@ def gro_start(instance):
 
 def setup_pulses():
     points = ["0 0"]
-    for index in range(SETUP_EDGES):
-        start = SETUP_START + index * SETUP_PERIOD
-        points += [f"{start:.4e} 0", f"{start + 1e-12:.4e} {{vdd}}", f"{start + SETUP_PERIOD / 2:.4e} {{vdd}}",
-                   f"{start + SETUP_PERIOD / 2 + 1e-12:.4e} 0"]
+    for start in SETUP_EDGES:
+        points += [f"{start:.4e} 0", f"{start + 1e-12:.4e} {{vdd}}", f"{start + SETUP_WIDTH:.4e} {{vdd}}",
+                   f"{start + SETUP_WIDTH + 1e-12:.4e} 0"]
     return " ".join(points)
 
 
@@ -347,7 +347,20 @@ def tune(folder, cells, core, step):
     else:
         raise BenchFailure(f"no band found for {target / 1e9:g} GHz in {BAND_ATTEMPTS} attempts")
 
-    preset = oscillator(folder, f"dco_{band}_{code}", cells, core, band, code)
+    # the tuning curve bends, so the code is refined by secant steps from the nearer fit point
+    nearer = (FIT_CODES[0], low) if abs(code - FIT_CODES[0]) < abs(code - FIT_CODES[1]) else (FIT_CODES[1], high)
+    for refinement in range(REFINEMENTS):
+        preset = oscillator(folder, f"dco_{band}_{code}", cells, core, band, code)
+        error = preset["frequency"] / target - 1
+        if abs(error) < 3e-4 or refinement == REFINEMENTS - 1:
+            break
+        slope = (preset["frequency"] - nearer[1]["frequency"]) / (code - nearer[0])
+        if slope <= 0:
+            raise BenchFailure(f"frequency falls with the code in band {band} near code {code}")
+        moved = min(CODE_RANGE[1], max(CODE_RANGE[0], round(code - (preset["frequency"] - target) / slope)))
+        if moved == code:
+            break
+        nearer, code = (code, preset), moved
     gain = slope / (FREF * preset["frequency"] * step)
     gainmul = min(255, max(16, round(64 * G_DESIGN / gain)))
     print(f"note: band {band}, code {code}, {preset['frequency'] / 1e9:.4f} GHz, "

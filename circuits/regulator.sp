@@ -23,4 +23,9 @@ Npass vreg gate vdd vdd pmos_slvt nfin=1600 l=21n  $ 2 mA at 0.1 V dropout with 
 * 200 pF needs about 10000 um2 of thin-oxide mos capacitor
 Cdec vreg vss {200p*cscale}
 
+* bleed
+* the pass device only sources, so the rail falls at the load's rate after a code step down;
+* 0.47 mA here with the ring's 0.2 mA lets it fall 3 mV/ns
+Rbleed vreg vss {1k*rscale}
+
 .ends regulator
