@@ -17,7 +17,8 @@ FREF = 250e6
 SETPOINT = 8
 LATE_STEPS = 12
 STOP_NS = 250
-CEILING = "5p"
+# time step ceiling, at most 5 ps and a fifth of the raw step once that is known
+CEILING = [5e-12]
 EARLY_REF = 0.15e-9
 FIRST_REF = 1.0e-9
 REF_EDGE = 150e-12
@@ -234,9 +235,10 @@ def pulses(edges, stop, width=2e-9):
     return " ".join(f"{moment:.6e} {{{level}*vdd}}" for moment, level in points)
 
 
-def control(stop, saves, uic=False):
+def control(stop, saves, uic=False, ceiling=None):
+    ceiling = ceiling or CEILING[0]
     return "\n".join([
-        f".tran {CEILING} {stop:.6e} 0 {CEILING}" + " uic" * uic,
+        f".tran {ceiling:.3g} {stop:.6e} 0 {ceiling:.3g}" + " uic" * uic,
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
@@ -251,32 +253,27 @@ def control(stop, saves, uic=False):
 
 
 def raw_step(folder, cells):
-    """Raw step from a short priming gate and gates of 1 and 3 ns."""
-    gates = [(0.5e-9, 0.2e-9), (4.5e-9, 1e-9), (8.5e-9, 3e-9)]
-    samples = [3.0e-9, 7.0e-9, 14.0e-9]
-    stop = 15e-9
-    ref = pulses([EARLY_REF] + [start for start, _ in gates], stop, 0.3e-9)
-    div = pulses([start + width for start, width in gates], stop, 0.3e-9)
+    """Raw step from the period of the free-running GRO, which is 14 steps."""
+    stop = 5e-9
     deck = "\n".join([
         "raw step of the gro",
         f".include {setting('HEADER')}",
         f".include {cells}",
         ".option method=trap",
         "vsupply vdd 0 {vdd}",
-        f"vref ref_source 0 pwl({ref})",
-        "rref ref_source ref 1k",
-        f"vdiv div_source 0 pwl({div})",
-        "rdiv div_source div 1k",
-        "xgate ref div 0 en strobe sign vdd 0 gro_gate",
+        "ven en_source 0 pwl(0 0 0.5n 0 0.55n {vdd} 4.9n {vdd} 4.95n 0)",
+        "ren en_source en 1k",
+        "vstrobe strobe_source 0 pwl(0 {vdd} 0.45n {vdd} 0.5n 0)",
+        "rstrobe strobe_source strobe 1k",
         "xtdc en strobe p0 p1 p2 p3 p4 p5 p6 c0 c1 c2 c3 vdd 0 gro_tdc",
         gro_start("xtdc"),
-        control(stop, ["wrdata gro.txt " + " ".join(f"v(p{k})" for k in range(7)) + " " + " ".join(f"v(c{k})" for k in range(4))]),
+        ".meas tran cycle_first when v(xtdc.ring0)={vdd/2} rise=2 td=0.6n",
+        ".meas tran cycle_last when v(xtdc.ring0)={vdd/2} rise=6 td=0.6n",
+        ".meas tran gro_step_ps param='(cycle_last - cycle_first) / (4 * 14) * 1e12'",
+        # ngspice loses the fast cold ring at a 5 ps ceiling, so this short run takes 2 ps
+        control(stop, [], uic=True, ceiling=2e-12),
     ])
-    ngspice(folder, "gro", deck, stop)
-    output = tool(folder, "gro_step", ["--wave", "gro.txt", "--vdd", setting("VDD"),
-                                       "--samples", ",".join(f"{t:.4e}" for t in samples),
-                                       "--widths", f"{gates[1][1]:.4e},{gates[2][1]:.4e}"])
-    return measured(output, "gro_step_ps") * 1e-12
+    return measured(ngspice(folder, "gro", deck, stop), "gro_step_ps") * 1e-12
 
 
 LOAD_ONLY = """.subckt gro_tdc en strobe p0 p1 p2 p3 p4 p5 p6 c0 c1 c2 c3 vdd vss
@@ -396,13 +393,14 @@ def main():
         raise BenchFailure(f"no stand-in for {', '.join(sorted(unknown))}")
     STANDINS.extend(standins)
     folder = Path(setting("DIR"))
-    for path in [TOOLS / "loop_measure", TOOLS / "gro_step", *LOGIC]:
+    for path in [TOOLS / "loop_measure", *LOGIC]:
         if not path.exists():
             raise BenchFailure(f"{path.relative_to(ROOT)} is missing; run make first")
     cells, core = netlist(folder, standins)
     clock = time.time()
 
     step = raw_step(folder, cells)
+    CEILING[0] = min(5e-12, step / 5)
     band, code, gainmul, preset = tune(folder, cells, core, step)
     closed_loop(folder, cells, core, band, code, gainmul, step, preset)
 

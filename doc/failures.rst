@@ -1,28 +1,64 @@
 Design failures
 ===============
 
-Each entry gives what failed, its cause and the fix. Runs are named by the make target or bench that showed them.
+Each entry gives what failed, its cause and the fix. All were seen at the typical corner unless a corner is named.
+
+Blocks
+------
+
+Ring rail sensitivity too high
+   A plain slvt ring gave K/f of 3.9 per volt at a 0.47 V rail, against 3 per volt, because the drive current rises steeply with the rail near threshold. 540 ohm source degeneration on each device and 72 fins bring it to 2.2 per volt (2.5 cold).
+
+Output buffer delay moved with the supply
+   The first buffer moved 0.59 ps peak-to-peak under 10 mV of supply ripple, because its delay was 41 ps. A larger chain, a 6 fF coupling capacitor and a 100 kohm bias resistor cut the delay and gave 0.31 ps.
+
+DAC references drifted after every code step
+   The first VH and VL followers crossed over near 2 MHz, so the ladder's code-dependent current (up to 104 uA a step) moved the references by tens of mV for hundreds of ns. In the loop that is about 140 MHz of frequency error for 100 ns after a 16-code step. Two-stage followers with 1 nF decoupling and crossover at 100 to 250 MHz keep the excursion below 0.3 mV and settled within 2.2 ns.
+
+GRO held nodes drifted
+   With the supply switches at the rails, the floating virtual rails kept feeding the stopped nodes, which moved about 25 mV over a 4 ns hold. The enable pair now sits next to each stage output, with sram devices.
+
+GRO counter and p0 disagreed
+   A stop inside a stage-0 edge let the counter settle about 70 ps late, after strobe. Stage 0 is buffered once for both the counter and its sense flop, and the reset chain was lengthened.
+
+GRO counter lost its state at ss_hot
+   The counter's dynamic nodes float for a whole reference period at 125 C. A weak keeper was added on each count node.
+
+Gate sign wrong for long gates
+   The order flop sampled the inputs, which are high for only 2 ns, so gates longer than that gave the wrong sign. The order now comes from the flops through a latch that the reset blocks.
+
+Logic
+-----
+
+GRO counter decoded one cycle early
+   The decoder formed 14 * count + s, which assumes that the counter steps as the ring wraps from state 13 to 0. The counter is clocked by p0 rising, which is state 0 to 1, so every word latched in states 1 to 13 read 14 raw steps high against a word latched in state 0. The decoder (logic, C++ measurement and the stand-in) now subtracts one count in states 1 to 13.
+
+A difference taken across several open gates
+   After gates that were still open at the falling edge, the next closed word differed from the last closed one by several gates modulo 224, and the filter took -205 raw steps in one cycle. The decoder now re-primes after any open gate, so the next closed word only sets the previous code.
 
 Closed loop with behavioural stand-ins
 --------------------------------------
 
 Cycle slip at the start of track mode
-   The sequencer released ``div_restart`` on a setup clock edge before the first reference edge, so the first div edge opened a div-first gate that stayed open over the falling edge. Every later gate was then opened by div, the decoder took five saturated errors and then one difference spanning six gates (-205 raw steps), and the loop only recovered after 40 ns. The wrapper now leaves the last register write for the first reference edge, so the divider is released on a reference edge, and the decoder re-primes after any gate that was still open at the falling edge instead of taking a difference across several gates.
-
-GRO counter decoded one cycle early
-   The decoder formed 14 * count + s, which assumes that the counter steps as the ring wraps from state 13 to 0. The counter is clocked by p0 rising, which is state 0 to 1, so every word latched in states 1 to 13 read 14 raw steps high against a word latched in state 0. The decoder (logic, C++ measurement and the stand-in) now subtracts one count in states 1 to 13.
+   The sequencer released ``div_restart`` on a setup clock edge before the first reference edge, so the first div edge opened a div-first gate that stayed open over the falling edge, and every later gate was opened by div. The last register write is now left for the first reference edge, so the divider is released on a reference edge.
 
 Icarus time reversal
-   The first cosimulation wrapper generated its register writes and output delay with Verilog delays. When ngspice rejected a time step after the Icarus shim had advanced to a Verilog event, the shim reported a time reversal and the run went on out of step. Reset and the setup clock now come from the deck, and nothing in the wrapper waits on a delay.
+   The first cosimulation wrapper generated its register writes and an output delay with Verilog delays. When ngspice rejected a time step after the Icarus shim had advanced to a Verilog event, the shim reported a time reversal and the run went on out of step. Reset and the setup clock now come from the deck, and nothing in the wrapper waits on a delay.
 
-Divider released for the first 80 ps
-   The logic's outputs read 0 in ngspice until the cosimulation is first called, and the 80 ps output delay kept the reset state from the pins until then. The kicked ring clocked the released divider, and the spurious first div edge opened a div-first gate before any reference edge. The output delay was moved out of the wrapper, and the pins start at their reset and preset levels through ``.ic``.
+Swapping in transistor blocks
+-----------------------------
 
-Swapping in the transistor ring, output buffer and divider
------------------------------------------------------------
+Stand-in bridges reading transistor edges
+   With the transistor divider alone, and then with the transistor ring, buffer and divider, the transient stopped with "Timestep too small" (time step 6e-24 s) at the end of a bridge edge of a behavioural block that met a transistor edge (the buffer's ``clk_div`` into the divider, then the divider's ``div`` into the gate). The gate, GRO and reference buffer were swapped in together with the oscillator and divider, so no bridge of a stand-in reads a transistor edge.
 
-Time step too small where div falls
-   With the transistor ring, buffer and divider and the other blocks still behavioural, the transient stopped with "Timestep too small" (time step 6e-24 s) exactly where the transistor divider's ``div`` fell into the behavioural gate's bridge (at 11.3, 14.9 and 74.9 ns in three runs with different cosimulation delays). The gate, GRO and reference buffer were swapped in together with the oscillator and divider, so no bridge of a stand-in reads a transistor edge.
+No operating point with the cosimulation
+   With every block on transistors and the cosimulated logic, the operating point failed in gmin and source stepping in most decks, and which deck failed changed with the order of the lines. Without the logic it converged only sometimes, because the clocked blocks hold dynamic nodes. The bench now finds the operating point of the analog core alone (DAC, regulator, ring, buffer) with the logic's pins at the preset, and starts the whole loop from it with ``uic``. The clocked blocks start from zero, and an early reference edge clears the gate.
 
-Behavioural output buffer into the transistor divider
-   With only the divider on transistors, the transient stopped with "Timestep too small" at the end of a 15 ps bridge edge of the behavioural buffer's ``clk_div``. The ring, buffer and divider were swapped in together instead.
+Rail pushed up by the reset code
+   The logic shows its reset code (512) for the first few hundred ps until the register writes land. The regulator, which can only source, lifted the rail by 18 mV, which then decayed at about 0.5 mV/ns. The oscillator fit read the frequency on the decaying rail and chose a preset code 47 codes low, and in the loop the rail fell while the code rose, so the correction sign read -1 and the phase error grew to 19.5 raw steps before it turned, missing lock in 250 ns. The regulator now has a 1 kohm bleed (0.47 mA) so that the rail falls at about 3 mV/ns, CODE takes effect in one step when its high byte is written, the bench writes CODE first and starts the DAC pins at the preset, and the preset code is refined by secant steps.
+
+GRO lost at ff_cold
+   The raw-step run stopped with "Timestep too small" at -40 C at a 5 ps ceiling, where the raw step is 19 ps. That run now takes a 2 ps ceiling, and the fits and the loop take a fifth of the raw step when that is below 5 ps.
+
+Gate and GRO operating point at ss_hot and ff_cold
+   The operating point of the gate and GRO failed at both extreme corners. The raw step now comes from the free-running GRO alone, started from its state 0 with ``uic``.

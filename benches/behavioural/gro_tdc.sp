@@ -13,7 +13,8 @@ Bstate state vss V = v(code) - 14*floor((v(code)+0.5)/14)
 * the counter steps as p0 rises, so states 1 to 13 carry the next count
 Bcount count vss V = floor((v(code)+0.5)/14) + (v(state) > 0.5 ? 1 : 0)
 
-Bp0 p0_a vss V = (v(state) > 0.5 && v(state) < 7.5) ? 1 : 0
+* ring0 is stage 0 before the sense flops, as in the transistor ring
+Bp0 ring0 vss V = (v(state) > 0.5 && v(state) < 7.5) ? 1 : 0
 Bp1 p1_a vss V = (v(state) > 1.5 && v(state) < 8.5) ? 0 : 1
 Bp2 p2_a vss V = (v(state) > 2.5 && v(state) < 9.5) ? 1 : 0
 Bp3 p3_a vss V = (v(state) > 3.5 && v(state) < 10.5) ? 0 : 1
@@ -26,7 +27,7 @@ Bc2 c2_a vss V = floor((v(count)+0.5)/4) - 2*floor((v(count)+0.5)/8)
 Bc3 c3_a vss V = floor((v(count)+0.5)/8) - 2*floor((v(count)+0.5)/16)
 
 * sense flops on strobe
-aword [p0_a p1_a p2_a p3_a p4_a p5_a p6_a c0_a c1_a c2_a c3_a]
+aword [ring0 p1_a p2_a p3_a p4_a p5_a p6_a c0_a c1_a c2_a c3_a]
 + [p0_d p1_d p2_d p3_d p4_d p5_d p6_d c0_d c1_d c2_d c3_d] slicer
 aclock [strobe] [strobe_d] strobe_slicer
 ap0 p0_d strobe_d NULL NULL p0_q NULL sense_ff
