@@ -49,7 +49,7 @@ First review
      - ``run`` always searched and trimmed for about 1.2 us before closing, so the loop could not lock within a 250 ns transistor run.
      - medium
      - CTRL bit 3 (track) with ``run`` loads band, integrator and gain multiplier (GAINMUL) and starts acquisition.
-     - The ``loop`` bench starts in track mode through the write port. Logic testbench track case.
+     - The ``loop`` bench starts in track mode through the real write port. Logic testbench track case.
    * - R8
      - Through the real loop transfer the jitter at ss_hot came to 5.03 ps.
      - medium
@@ -64,7 +64,7 @@ First review
      - An inverter-driven leg sits at VL when its bit is 1, so ``vset`` falls as the code rises and the loop has positive feedback.
      - medium
      - Each leg is driven from the complement of its bit. The sign chain is stated once and G is checked with its sign.
-     - The DAC polarity test in ``make test``. ``loop.correction_sign`` from waveform edges. Logic testbench sign case.
+     - The ``dac`` bench, rows ``dac_polarity`` and ``dac_major_carry`` of the project's configuration. ``loop.correction_sign`` from waveform edges. Logic testbench sign case.
    * - R11
      - A 200 ps model-agreement step is only 5 raw steps at ss_hot, and a step toward div early starts in the dead zone at tt.
      - medium
@@ -92,7 +92,7 @@ Second review
      - ``tdc_swap`` changes about 100 ps after the ref edge that opened the gate. Exchanging the inputs then hands a high ref to the flop waiting for div, and the gate closes at once.
      - high
      - The gate passes ``swap`` through a latch that is transparent only while ref and div are low and both flops are reset.
-     - The ``gate`` bench, a row of the project's own configuration.
+     - The ``gate`` bench, row ``gate_swap`` of the project's configuration: six 200 ps gates with ``swap`` toggling 100 ps after each ref edge.
    * - S2
      - A divider that restarts from zero delays the first div edge by a whole period, so at 20% fast every gate after a restart is ref first and beyond 1.5 ns, and the band search reads fast as slow.
      - high

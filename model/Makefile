@@ -6,6 +6,7 @@ MODEL_CXXFLAGS ?= -std=c++17 -O2 -Wall -Wextra
 MODEL_DEPFLAGS = -MMD -MP -I$(MODEL_DIR)
 
 MODEL_LIB := $(MODEL_BUILD)/libmeasure.a
+MODEL_CLI_OBJ := $(MODEL_BUILD)/cli.o
 MODEL_CLI := $(MODEL_BUILD)/loop_measure
 MODEL_TEST := $(MODEL_BUILD)/test_measure
 GRO_CLI := $(MODEL_BUILD)/gro_step
@@ -30,13 +31,13 @@ $(MODEL_BUILD)/%.o: $(MODEL_DIR)/tests/%.cpp | $(MODEL_BUILD)
 $(MODEL_LIB): $(MODEL_BUILD)/measure.o $(MODEL_BUILD)/gro.o
 	ar rcs $@ $^
 
-$(MODEL_CLI): $(MODEL_BUILD)/loop_measure.o $(MODEL_LIB)
+$(MODEL_CLI): $(MODEL_BUILD)/loop_measure.o $(MODEL_CLI_OBJ) $(MODEL_LIB)
 	$(MODEL_CXX) $(MODEL_CXXFLAGS) $^ -o $@
 
 $(MODEL_TEST): $(MODEL_BUILD)/test_measure.o $(MODEL_LIB)
 	$(MODEL_CXX) $(MODEL_CXXFLAGS) $^ -o $@
 
-$(GRO_CLI): $(MODEL_BUILD)/gro_step.o $(MODEL_LIB)
+$(GRO_CLI): $(MODEL_BUILD)/gro_step.o $(MODEL_CLI_OBJ) $(MODEL_LIB)
 	$(MODEL_CXX) $(MODEL_CXXFLAGS) $^ -o $@
 
 $(GRO_TEST): $(MODEL_BUILD)/test_gro.o $(MODEL_LIB)

@@ -1,70 +1,21 @@
 #include "gro.hpp"
-
-#include <sys/wait.h>
+#include "checks.hpp"
 
 #include <algorithm>
-#include <cmath>
 #include <cstdio>
-#include <cstdlib>
 #include <fstream>
-#include <functional>
-#include <iostream>
 #include <map>
-#include <sstream>
 #include <string>
 #include <vector>
 
 using namespace rovic;
+using namespace rovic::test;
 
 namespace {
 
 constexpr double ns = 1e-9;
 constexpr double ps = 1e-12;
 constexpr double vdd = 0.7;
-
-std::string cli;
-std::string scratch;
-int cases = 0;
-int checks = 0;
-int failures = 0;
-
-// assertion helpers
-void check(bool ok, const std::string& what)
-{
-    ++checks;
-    if (!ok) {
-        ++failures;
-        std::cerr << "FAIL " << what << '\n';
-    }
-}
-
-void near(double got, double want, double tolerance, const std::string& what)
-{
-    std::ostringstream text;
-    text << what << " (got " << got << ", want " << want << " +- " << tolerance << ')';
-    check(std::fabs(got - want) <= tolerance, text.str());
-}
-
-void fails(const std::function<void()>& action, const std::string& what)
-{
-    try {
-        action();
-    } catch (const std::invalid_argument&) {
-        check(true, what);
-        return;
-    } catch (...) {
-    }
-    check(false, what + " (expected std::invalid_argument)");
-}
-
-void run_case(const char* name, void (*body)())
-{
-    ++cases;
-    const int before = failures;
-    body();
-    if (failures != before)
-        std::cerr << "  in " << name << '\n';
-}
 
 // ring model
 // Stage (s - 1) mod 7 flips on step s, starting from p0..p6 = 0101010.
@@ -116,51 +67,6 @@ std::string gro_file(const std::string& name, const std::vector<int>& codes)
     return path;
 }
 
-struct CliResult {
-    int status = -1;
-    std::string out;
-    std::string err;
-    std::map<std::string, double> figures;
-};
-
-std::string read_text(const std::string& path)
-{
-    std::ifstream file(path);
-    std::stringstream text;
-    text << file.rdbuf();
-    return text.str();
-}
-
-CliResult run_cli(const std::string& arguments)
-{
-    CliResult result;
-    const std::string out = scratch + "/gro.out";
-    const std::string err = scratch + "/gro.err";
-    const int raw = std::system((cli + " " + arguments + " >" + out + " 2>" + err).c_str());
-    result.status = WIFEXITED(raw) ? WEXITSTATUS(raw) : -1;
-    result.out = read_text(out);
-    result.err = read_text(err);
-
-    std::istringstream lines(result.out);
-    std::string line;
-    while (std::getline(lines, line)) {
-        const auto equals = line.find(" = ");
-        if (equals != std::string::npos)
-            result.figures[line.substr(0, equals)] = std::strtod(line.c_str() + equals + 3, nullptr);
-    }
-    return result;
-}
-
-double figure(const CliResult& result, const std::string& name)
-{
-    const auto found = result.figures.find(name);
-    if (found == result.figures.end()) {
-        check(false, "cli printed " + name);
-        return std::nan("");
-    }
-    return found->second;
-}
-
 // decode
 void reference_states()
 {
@@ -194,8 +100,8 @@ void bubbles()
     check(gro_state(0x66) == 9, "0110011 has bubbles at 2, 4 and 6");
     check(gro_state(0x42) == 10, "0100001 has bubbles at 3, 4 and 5");
     check(gro_state(0x3a) == 0, "0101110 has bubbles at 0, 4 and 5");
-    fails([] { gro_state(0x80); }, "eighth phase bit");
-    fails([] { gro_code(0x2a, 16); }, "fifth count bit");
+    throws<std::invalid_argument>([] { gro_state(0x80); }, "eighth phase bit");
+    throws<std::invalid_argument>([] { gro_code(0x2a, 16); }, "fifth count bit");
 }
 
 // raw step
@@ -203,9 +109,9 @@ void known_step()
 {
     near(raw_step(200, 16, 136, 1 * ns, 3 * ns) / ps, 25, 1e-9, "25 ps from 40 and 120 steps");
     near(raw_step(0, 40, 160, 1 * ns, 3 * ns) / ps, 25, 1e-9, "25 ps without wrap");
-    fails([] { raw_step(0, 40, 160, 3 * ns, 1 * ns); }, "swapped widths");
-    fails([] { raw_step(0, 40, 80, 1 * ns, 3 * ns); }, "equal step counts");
-    fails([] { raw_step(0, 120, 160, 1 * ns, 3 * ns); }, "wider gate with fewer steps");
+    throws<std::invalid_argument>([] { raw_step(0, 40, 160, 3 * ns, 1 * ns); }, "swapped widths");
+    throws<std::invalid_argument>([] { raw_step(0, 40, 80, 1 * ns, 3 * ns); }, "equal step counts");
+    throws<std::invalid_argument>([] { raw_step(0, 120, 160, 1 * ns, 3 * ns); }, "wider gate with fewer steps");
 }
 
 void reads_words()
@@ -215,8 +121,8 @@ void reads_words()
     const auto counts = bus_names("v(c", 4);
     check(sample_bits(wave, phases, 2 * ns, vdd) == phase_for(200 % 14), "phases of the first word");
     check(sample_bits(wave, counts, 5 * ns, vdd) == 1, "count of the second word");
-    fails([&] { sample_bits(wave, phases, 3 * ns + 1 * ps, vdd); }, "bit read mid-transition");
-    fails([&] { sample_bits(wave, phases, 12 * ns, vdd); }, "sample past the run");
+    throws<std::invalid_argument>([&] { sample_bits(wave, phases, 3 * ns + 1 * ps, vdd); }, "bit read mid-transition");
+    throws<std::invalid_argument>([&] { sample_bits(wave, phases, 12 * ns, vdd); }, "sample past the run");
 }
 
 // command line
@@ -236,7 +142,7 @@ void cli_rejects_bad_input()
 {
     const std::string wave = scratch + "/step.txt";
     const std::string good = " --samples 2e-9,5e-9,8e-9 --widths 1e-9,3e-9";
-    std::ofstream(scratch + "/garbled.txt") << " time v(p0)\n 0 0\n 1e-12 0.7q\n";
+    write_text(scratch + "/garbled.txt", " time v(p0)\n 0 0\n 1e-12 0.7q\n");
 
     const std::map<std::string, std::string> cases = {
         {"missing file", "--wave " + scratch + "/absent.txt" + good},
@@ -259,12 +165,8 @@ void cli_rejects_bad_input()
 
 int main(int argc, char** argv)
 {
-    if (argc != 3) {
-        std::cerr << "usage: test_gro GRO_STEP SCRATCH_DIR\n";
+    if (!start(argc, argv, "usage: test_gro GRO_STEP SCRATCH_DIR", "gro"))
         return 2;
-    }
-    cli = argv[1];
-    scratch = argv[2];
 
     run_case("reference_states", reference_states);
     run_case("every_state", every_state);
@@ -274,6 +176,5 @@ int main(int argc, char** argv)
     run_case("cli_measures", cli_measures);
     run_case("cli_rejects_bad_input", cli_rejects_bad_input);
 
-    std::cout << "test_gro: " << cases << " cases, " << checks << " checks, " << failures << " failed\n";
-    return failures == 0 ? 0 : 1;
+    return finish("test_gro");
 }

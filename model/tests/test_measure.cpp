@@ -1,20 +1,16 @@
 #include "measure.hpp"
-
-#include <sys/wait.h>
+#include "checks.hpp"
 
 #include <algorithm>
 #include <cmath>
 #include <cstdio>
-#include <cstdlib>
-#include <fstream>
-#include <functional>
-#include <iostream>
 #include <map>
 #include <sstream>
 #include <string>
 #include <vector>
 
 using namespace rovic;
+using namespace rovic::test;
 
 namespace {
 
@@ -24,51 +20,6 @@ constexpr double ps = 1e-12;
 constexpr double fref = 250e6;
 constexpr double period = 1 / fref;
 constexpr double vdd = 0.7;
-
-std::string cli;
-std::string scratch;
-int cases = 0;
-int checks = 0;
-int failures = 0;
-
-// assertion helpers
-void check(bool ok, const std::string& what)
-{
-    ++checks;
-    if (!ok) {
-        ++failures;
-        std::cerr << "FAIL " << what << '\n';
-    }
-}
-
-void near(double got, double want, double tolerance, const std::string& what)
-{
-    std::ostringstream text;
-    text << what << " (got " << got << ", want " << want << " +- " << tolerance << ')';
-    check(std::fabs(got - want) <= tolerance, text.str());
-}
-
-template <typename Exception>
-void throws(const std::function<void()>& action, const std::string& what)
-{
-    try {
-        action();
-    } catch (const Exception&) {
-        check(true, what);
-        return;
-    } catch (...) {
-    }
-    check(false, what + " (expected exception)");
-}
-
-void run_case(const char* name, void (*body)())
-{
-    ++cases;
-    const int before = failures;
-    body();
-    if (failures != before)
-        std::cerr << "  in " << name << '\n';
-}
 
 // signal builders
 double clamp01(double x)
@@ -145,56 +96,6 @@ void write_wave(const std::string& path, const std::vector<std::string>& names,
         std::fprintf(file, " \n");
     }
     std::fclose(file);
-}
-
-void write_text(const std::string& path, const std::string& text)
-{
-    std::ofstream(path) << text;
-}
-
-std::string read_text(const std::string& path)
-{
-    std::ifstream file(path);
-    std::stringstream text;
-    text << file.rdbuf();
-    return text.str();
-}
-
-struct CliResult {
-    int status = -1;
-    std::string out;
-    std::string err;
-    std::map<std::string, std::string> figures;
-};
-
-CliResult run_cli(const std::string& arguments)
-{
-    CliResult result;
-    const std::string out = scratch + "/cli.out";
-    const std::string err = scratch + "/cli.err";
-    const int raw = std::system((cli + " " + arguments + " >" + out + " 2>" + err).c_str());
-    result.status = WIFEXITED(raw) ? WEXITSTATUS(raw) : -1;
-    result.out = read_text(out);
-    result.err = read_text(err);
-
-    std::istringstream lines(result.out);
-    std::string line;
-    while (std::getline(lines, line)) {
-        const auto equals = line.find(" = ");
-        if (equals != std::string::npos)
-            result.figures[line.substr(0, equals)] = line.substr(equals + 3);
-    }
-    return result;
-}
-
-double figure(const CliResult& result, const std::string& name)
-{
-    const auto found = result.figures.find(name);
-    if (found == result.figures.end()) {
-        check(false, "cli printed " + name);
-        return std::nan("");
-    }
-    return std::stod(found->second);
 }
 
 std::vector<PhaseSample> error_series(const std::vector<double>& errors)
@@ -757,12 +658,8 @@ void cli_rejects_bad_input()
 
 int main(int argc, char** argv)
 {
-    if (argc != 3) {
-        std::cerr << "usage: test_measure LOOP_MEASURE SCRATCH_DIR\n";
+    if (!start(argc, argv, "usage: test_measure LOOP_MEASURE SCRATCH_DIR", "cli"))
         return 2;
-    }
-    cli = argv[1];
-    scratch = argv[2];
 
     run_case("sine_crossings", sine_crossings);
     run_case("square_crossings", square_crossings);
@@ -785,6 +682,5 @@ int main(int argc, char** argv)
     run_case("cli_notes", cli_notes);
     run_case("cli_rejects_bad_input", cli_rejects_bad_input);
 
-    std::cout << "test_measure: " << cases << " cases, " << checks << " checks, " << failures << " failed\n";
-    return failures == 0 ? 0 : 1;
+    return finish("test_measure");
 }

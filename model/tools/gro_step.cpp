@@ -1,12 +1,8 @@
+#include "cli.hpp"
 #include "gro.hpp"
 
-#include <cerrno>
-#include <cmath>
 #include <cstdio>
-#include <cstdlib>
-#include <exception>
 #include <iostream>
-#include <sstream>
 #include <string>
 #include <vector>
 
@@ -27,46 +23,19 @@ struct Options {
     std::string count_prefix = "v(c";
 };
 
-double number(const std::string& option, const std::string& text)
-{
-    errno = 0;
-    char* stop = nullptr;
-    const double value = std::strtod(text.c_str(), &stop);
-    if (text.empty() || *stop != '\0' || errno == ERANGE || !std::isfinite(value))
-        throw rovic::BadInput(option + " needs a number, got '" + text + "'");
-    return value;
-}
-
-std::vector<double> numbers(const std::string& option, const std::string& text, std::size_t count)
-{
-    std::vector<double> values;
-    std::istringstream stream(text);
-    std::string field;
-    while (std::getline(stream, field, ','))
-        values.push_back(number(option, field));
-    if (values.size() != count || text.back() == ',')
-        throw rovic::BadInput(option + " needs " + std::to_string(count) + " numbers separated by commas, got '" +
-                              text + "'");
-    return values;
-}
-
 Options parse_options(int argc, char** argv)
 {
     Options options;
-    for (int i = 1; i < argc; i += 2) {
-        const std::string option = argv[i];
-        if (i + 1 >= argc)
-            throw rovic::BadInput(option + " needs a value");
-        const std::string value = argv[i + 1];
-
+    rovic::read_options(argc, argv, [&](const std::string& option, const std::string& value) {
         if (option == "--wave") options.wave = value;
-        else if (option == "--samples") options.samples = numbers(option, value, 3);
-        else if (option == "--widths") options.widths = numbers(option, value, 2);
-        else if (option == "--vdd") options.vdd = number(option, value);
+        else if (option == "--samples") options.samples = rovic::numbers(option, value, 3);
+        else if (option == "--widths") options.widths = rovic::numbers(option, value, 2);
+        else if (option == "--vdd") options.vdd = rovic::number(option, value);
         else if (option == "--phase-prefix") options.phase_prefix = value;
         else if (option == "--count-prefix") options.count_prefix = value;
-        else throw rovic::BadInput("unknown option " + option);
-    }
+        else return false;
+        return true;
+    });
 
     if (options.wave.empty() || options.samples.empty() || options.widths.empty())
         throw rovic::BadInput("--wave, --samples and --widths are required");
@@ -110,20 +79,5 @@ int run(const Options& options)
 
 int main(int argc, char** argv)
 {
-    if (argc == 2 && (std::string(argv[1]) == "--help" || std::string(argv[1]) == "-h")) {
-        std::cout << usage;
-        return 0;
-    }
-
-    try {
-        return run(parse_options(argc, argv));
-    } catch (const rovic::BadInput& why) {
-        std::cerr << "gro_step: " << why.what() << '\n';
-        if (argc < 2)
-            std::cerr << usage;
-        return 2;
-    } catch (const std::exception& why) {
-        std::cerr << "gro_step: " << why.what() << '\n';
-        return 1;
-    }
+    return rovic::run_tool("gro_step", usage, argc, argv, [&] { return run(parse_options(argc, argv)); });
 }

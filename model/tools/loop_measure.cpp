@@ -1,11 +1,9 @@
+#include "cli.hpp"
 #include "measure.hpp"
 
 #include <algorithm>
-#include <cerrno>
 #include <cmath>
 #include <cstdio>
-#include <cstdlib>
-#include <exception>
 #include <fstream>
 #include <iostream>
 #include <string>
@@ -43,51 +41,29 @@ struct Options {
     std::string supply = "i(vdd)";
 };
 
-double number(const std::string& option, const std::string& text)
-{
-    errno = 0;
-    char* stop = nullptr;
-    const double value = std::strtod(text.c_str(), &stop);
-    if (text.empty() || *stop != '\0' || errno == ERANGE || !std::isfinite(value))
-        throw rovic::BadInput(option + " needs a number, got '" + text + "'");
-    return value;
-}
-
-int whole(const std::string& option, const std::string& text)
-{
-    const double value = number(option, text);
-    if (value != std::floor(value) || std::fabs(value) > 1e6)
-        throw rovic::BadInput(option + " needs a whole number, got '" + text + "'");
-    return static_cast<int>(value);
-}
-
 Options parse_options(int argc, char** argv)
 {
     Options options;
     bool have_step = false;
-    for (int i = 1; i < argc; i += 2) {
-        const std::string option = argv[i];
-        if (i + 1 >= argc)
-            throw rovic::BadInput(option + " needs a value");
-        const std::string value = argv[i + 1];
-
+    rovic::read_options(argc, argv, [&](const std::string& option, const std::string& value) {
         if (option == "--wave") options.wave = value;
         else if (option == "--trace") options.trace = value;
-        else if (option == "--step-ps") { options.step_ps = number(option, value); have_step = true; }
-        else if (option == "--setpoint") options.setpoint = number(option, value);
-        else if (option == "--n") options.n = whole(option, value);
-        else if (option == "--fref-mhz") options.fref_mhz = number(option, value);
-        else if (option == "--vdd") options.vdd = number(option, value);
-        else if (option == "--window") options.window = number(option, value);
-        else if (option == "--min-cycles") options.min_cycles = whole(option, value);
+        else if (option == "--step-ps") { options.step_ps = rovic::number(option, value); have_step = true; }
+        else if (option == "--setpoint") options.setpoint = rovic::number(option, value);
+        else if (option == "--n") options.n = rovic::whole(option, value);
+        else if (option == "--fref-mhz") options.fref_mhz = rovic::number(option, value);
+        else if (option == "--vdd") options.vdd = rovic::number(option, value);
+        else if (option == "--window") options.window = rovic::number(option, value);
+        else if (option == "--min-cycles") options.min_cycles = rovic::whole(option, value);
         else if (option == "--ref") options.ref = value;
         else if (option == "--div") options.div = value;
         else if (option == "--osc") options.osc = value;
         else if (option == "--code-prefix") options.code_prefix = value;
         else if (option == "--supply") options.supply = value;
-        else if (option == "--begin-ns") options.begin_ns = number(option, value);
-        else throw rovic::BadInput("unknown option " + option);
-    }
+        else if (option == "--begin-ns") options.begin_ns = rovic::number(option, value);
+        else return false;
+        return true;
+    });
 
     if (options.wave.empty())
         throw rovic::BadInput("--wave is required");
@@ -294,20 +270,5 @@ int run(const Options& options)
 
 int main(int argc, char** argv)
 {
-    if (argc == 2 && (std::string(argv[1]) == "--help" || std::string(argv[1]) == "-h")) {
-        std::cout << usage;
-        return 0;
-    }
-
-    try {
-        return run(parse_options(argc, argv));
-    } catch (const rovic::BadInput& why) {
-        std::cerr << "loop_measure: " << why.what() << '\n';
-        if (argc < 2)
-            std::cerr << usage;
-        return 2;
-    } catch (const std::exception& why) {
-        std::cerr << "loop_measure: " << why.what() << '\n';
-        return 1;
-    }
+    return rovic::run_tool("loop_measure", usage, argc, argv, [&] { return run(parse_options(argc, argv)); });
 }
