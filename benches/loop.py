@@ -374,7 +374,8 @@ def closed_loop(folder, cells, core, band, code, gainmul, step, preset):
     stop = STOP_NS * 1e-9
     edges = [EARLY_REF, FIRST_REF] + [second + k * period for k in range(int((stop - second) / period) + 1)]
     columns = ["v(ref)", "v(xana.div)", "v(clk_out)", *(f"v(d{k})" for k in range(10)), "v(xana.vset)",
-               "v(xana.vreg)", "i(vsupply)"]
+               "v(xana.vreg)", "i(vsupply)", "v(en)", "v(sign)", "v(swap)", *(f"v(p{k})" for k in range(7)),
+               *(f"v(c{k})" for k in range(4))]
     reference = pulses(edges, stop)
     start = operating_point(folder, "loop_op", core, band, code, reference) + "\n" + gro_start("xana.xtdc")
     deck = "\n".join([

@@ -36,6 +36,9 @@ GRO counter decoded one cycle early
 A difference taken across several open gates
    After gates that were still open at the falling edge, the next closed word differed from the last closed one by several gates modulo 224, and the filter took -205 raw steps in one cycle. The decoder now re-primes after any open gate, so the next closed word only sets the previous code.
 
+A GRO word below the one before it
+   In the closed loop on transistors at tt, a GRO word twice read below the previous word (the code jumped by about 300 at 116 ns and 196 ns). The decoder took the difference modulo 224 as a gate of about 220 raw steps, and the loop lost lock. No gate within one reference period reaches 216 raw steps (4 ns is 207 steps at ff_cold), so the decoder now takes such a difference as a misread word, gives no error that cycle and primes on the new word. The cause in the GRO or gate is not found yet; the loop bench now writes the word, ``en``, ``sign`` and ``swap`` to its waveform so that the next run shows it.
+
 Closed loop with behavioural stand-ins
 --------------------------------------
 

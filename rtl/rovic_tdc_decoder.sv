@@ -14,6 +14,11 @@ module rovic_tdc_decoder (
 
   localparam logic signed [9:0] LATE_LIMIT = 10'sd64;
 
+  // No gate within one reference period reaches this many raw steps (4 ns is
+  // 207 steps at ff_cold), so a wider difference is a word read below the one
+  // before it.
+  localparam logic [7:0] WIDEST = 8'd216;
+
   logic [7:0] whole;
   logic [7:0] code;
   logic [7:0] previous;
@@ -46,7 +51,7 @@ module rovic_tdc_decoder (
   assign width = difference[8] ? difference[7:0] + 8'd224 : difference[7:0];
 
   always_comb begin
-    if (!enable || !primed)
+    if (!enable || !primed || (!open && width > WIDEST))
       phase_error = 10'sd0;
     else if (open)
       phase_error = LATE_LIMIT;

@@ -66,7 +66,7 @@ module tb_decoder;
     @(posedge clk);
     #1 enable = 1'b1;
     for (int from = 0; from < 224; from += 37) begin
-      for (width = 0; width < 224; width += 13) begin
+      for (width = 0; width <= 216; width += 12) begin
         gate(from, (from + width) % 224, 1'b1);
         check(phase_error == 10'(width - 8), $sformatf("ref first %0d to %0d gave %0d", from, (from + width) % 224, phase_error));
       end
@@ -75,8 +75,10 @@ module tb_decoder;
     check(phase_error == 10'sd1, "wrap 220 to 5 is 9 steps");
     gate(220, 5, 1'b0);
     check(phase_error == -10'sd17, "div first 9 steps gives -17");
+    gate(0, 216, 1'b1);
+    check(phase_error == 10'sd208, "widest gate");
     gate(0, 223, 1'b1);
-    check(phase_error == 10'sd215, "widest gate");
+    check(phase_error == 10'sd0, "a word one step below the last is a misread");
 
     // first valid word after enable only sets the previous code
     @(posedge clk);
