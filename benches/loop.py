@@ -134,7 +134,7 @@ def bits(value, width):
     return [(value >> index) & 1 for index in range(width)]
 
 
-def top(cells, band, code, reference, analog="", start=None):
+def top(cells, band, code, reference, start=None):
     """The whole analog macro with the supply and the reference, and the cosimulated logic once started.
 
     Without start, the logic's pins are held at the preset levels for the operating point. With start,
@@ -146,7 +146,6 @@ def top(cells, band, code, reference, analog="", start=None):
     lines = [
         f".include {setting('HEADER')}",
         f".include {cells}",
-        analog,
         f".include {ROOT}/circuits/rovic_analog.sp",
         ".option method=trap",
         "",
@@ -276,13 +275,6 @@ def raw_step(folder, cells):
     return measured(ngspice(folder, "gro", deck, stop), "gro_step_ps") * 1e-12
 
 
-LOAD_ONLY = """.subckt gro_tdc en strobe p0 p1 p2 p3 p4 p5 p6 c0 c1 c2 c3 vdd vss
-* gate loads of the ring's switches and sense flops
-cen en vss 5f
-cstrobe strobe vss 10f
-.ends
-"""
-
 CLOCKED = ["refbuf", "gro_gate", "gro_tdc", "divider"]
 
 
@@ -307,7 +299,7 @@ def oscillator(folder, name, cells, core, band, code, stop=14e-9):
     start = operating_point(folder, f"{name}_op", core, band, code, reference)
     deck = "\n".join([
         f"oscillator at band {band} code {code}",
-        top(cells, band, code, reference, LOAD_ONLY, start),
+        top(cells, band, code, reference, start),
         ".meas tran ref_pin when v(ref)={vdd/2} rise=2",
         ".meas tran div_first when v(xana.div)={vdd/2} rise=1 td=" + f"{FIRST_REF:.4e}",
         ".meas tran div_second when v(xana.div)={vdd/2} rise=2 td=" + f"{FIRST_REF:.4e}",
