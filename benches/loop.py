@@ -26,8 +26,8 @@ REF_EDGE = 150e-12
 # loop gain per code that GAIN = 32 and GAINMUL = 64 were sized for
 G_DESIGN = 0.108
 
-# band holding 4.0 GHz nearest mid-code, from the ring's tuning curves at tt
-START_BAND = 8
+# band holding 4.0 GHz nearest mid-code, from the ring's tuning curves at each corner
+START_BAND = {"tt": 8, "ss_hot": 8, "ff_cold": 13}
 FIT_CODES = (384, 640)
 CODE_RANGE = (64, 960)
 BAND_RATIO = 0.94
@@ -317,7 +317,7 @@ def oscillator(folder, name, cells, core, band, code, stop=14e-9):
 def tune(folder, cells, core, step):
     """Band and preset code for N times the reference, from two codes a band and a check at the code found."""
     target = N * FREF
-    band = START_BAND
+    band = START_BAND.get(setting("CORNER"), 8)
     for attempt in range(BAND_ATTEMPTS):
         low, high = (oscillator(folder, f"dco_{band}_{code}", cells, core, band, code) for code in FIT_CODES)
         slope = (high["frequency"] - low["frequency"]) / (FIT_CODES[1] - FIT_CODES[0])
