@@ -107,12 +107,50 @@ With run and track set, the logic loads band, integrator and gain multiplier fro
 Performance
 -----------
 
-PERFORMANCE_TABLE
+Figures from the closed loop come from the ``loop`` bench at tt, with every analog block on transistors and the logic as the RTL itself (``make loop``). The loop starts in track mode at N = 16 with the preset band, code and rail, and with div 12 raw steps late.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Limit
+     - Source
+   * - Lock from the preset start, held to the end of a 250 ns run
+     - 44.8 ns
+     - at most 300 ns
+     - transistors, tt
+   * - Oscillator cycles over 10 reference cycles, less 160
+     - 0
+     - 0
+     - transistors, tt
+   * - Sign of the first correction
+     - +1
+     - at least 1
+     - transistors, tt
+   * - Reference spur
+     - -46.4 dBc
+     - at most -35 dBc
+     - transistors, tt
+   * - Raw step of the GRO
+     - 26.7 ps (tt), 38.4 ps (ss_hot), 19.3 ps (ff_cold)
+     - 18 to 40 ps
+     - transistors, GRO alone
+   * - Oscillator at 4.0 GHz
+     - band 8, code 423 (tt), band 8, code 925 (ss_hot), band 13, code 401 (ff_cold)
+     -
+     - transistors, oscillator fit of the ``loop`` bench
+   * - Oscillator gain at 4.0 GHz
+     - 2.15 MHz a code (tt), 1.17 MHz a code (ss_hot), 2.37 MHz a code (ff_cold)
+     -
+     - transistors, oscillator fit of the ``loop`` bench
+
+Range, band overlap, DAC monotonicity with mismatch, periodic jitter, TDC running sum, bandwidth, peaking, lock time from reset, integrated jitter and model agreement are not measured yet. Their rows are open in the pending list of the sign-off configuration.
 
 Power
 -----
 
-POWER_TEXT
+The analog blocks draw 1.30 mW from the 0.7 V supply at tt, locked at 4.0 GHz (``loop`` bench, transistors). The DAC and its reference followers take about 0.5 mW of it, and the regulator's bleed about 0.2 mW. The logic's share needs the flow's power report, which is not built yet.
 
 Area
 ----

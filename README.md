@@ -16,7 +16,23 @@ ROVIC is an integer-N digital PLL that clocks the network-on-chip fabric of a sw
 
 Each figure names the run that made it. "Transistors" means every analog block is the transistor subcircuit in `circuits/`, with the logic as the RTL itself through ngspice `d_cosim`. Nothing is laid out, so no figure comes from an extracted layout.
 
-RESULTS_TABLE
+| Figure | Value | Limit | Run | Source |
+|---|---|---|---|---|
+| Lock from track mode, div 12 raw steps late (`loop.lock_ns`) | 44.8 ns | at most 300 ns | `loop` bench at tt | transistors |
+| Settling within 3 raw steps, held to 250 ns (`loop.settle_ns`) | 44.8 ns | at most 300 ns | `loop` bench at tt | transistors |
+| Initial phase error, from edge times | 11.98 raw steps | 12 | `loop` bench at tt | transistors |
+| Oscillator cycles over 10 reference cycles against 160 (`loop.count_error`) | 0 | 0 | `loop` bench at tt | transistors |
+| First correction reduces the error (`loop.correction_sign`) | +1 | at least 1 | `loop` bench at tt | transistors |
+| Reference spur (`loop.ref_spur_dbc`) | -46.4 dBc | at most -35 dBc | `loop` bench at tt, settled part of the 250 ns run | transistors |
+| Analog supply power, locked at 4.0 GHz (`loop.analog_power_mw`) | 1.30 mW | at most 32 mW (stretch 16 mW) | `loop` bench at tt | transistors |
+| Raw step of the GRO | 26.7 ps | 18 to 40 ps | `loop` bench at tt | transistors |
+| Gate narrower than a 200 ps gap with `swap` toggling inside it (`gate.width_shortfall_ps`) | 8.5 to 13.5 ps | at most 25 ps | `gate` bench at tt, ss_hot, ff_cold | transistors |
+| DAC span, code 0 to 1023 (`dac.span_mv`) | 237.7 to 262.6 mV | at least 200 mV | `dac` bench at tt, ss_hot, ff_cold | transistors |
+| DAC step at the major carry (`dac.carry_step_lsb`) | 0.80 to 1.37 LSB | at least 0.1 LSB | `dac` bench at tt, ss_hot, ff_cold | transistors |
+| Logic outputs unknown after reset (`logic.unknown_outputs`) | 0 | 0 | `logic` bench (Icarus) | RTL |
+| Lock of the same loop with every block behavioural | 44.8 ns | none | `make loop STANDIN=all` at tt | behavioural stand-ins |
+
+The reference spur comes from the time-interval error of `clk_out` edges over the settled part of the 250 ns settling run, at a time step ceiling of 5 ps, not from a separate fine-step run in lock. The lock transient of the transistor run is in `doc/lock_transient.png`, made by `doc/plots/lock_transient.py` from the bench's trace.
 
 The specification's other rows are not met yet, and each is listed with its reason in `signoff/pending`, which CI prints.
 
