@@ -36,8 +36,8 @@ GRO counter decoded one cycle early
 A difference taken across several open gates
    After gates that were still open at the falling edge, the next closed word differed from the last closed one by several gates modulo 224, and the filter took -205 raw steps in one cycle. The decoder now re-primes after any open gate, so the next closed word only sets the previous code.
 
-A GRO word below the one before it
-   In the closed loop on transistors at tt, a GRO word twice read below the previous word (the code jumped by about 300 at 116 ns and 196 ns). The decoder took the difference modulo 224 as a gate of about 220 raw steps, and the loop lost lock. No gate within one reference period reaches 216 raw steps (4 ns is 207 steps at ff_cold), so the decoder now takes such a difference as a misread word, gives no error that cycle and primes on the new word. The cause in the GRO or gate is not found yet; the loop bench now writes the word, ``en``, ``sign`` and ``swap`` to its waveform so that the next run shows it.
+GRO counter bit flipping in lock
+   In the closed loop on transistors at tt, the code twice jumped by about 300 (at 116 ns and 196 ns), because a GRO word read below the previous one and the decoder took the difference modulo 224 as a gate of about 220 raw steps. No gate within one reference period reaches 216 raw steps (4 ns is 207 steps at ff_cold), so the decoder now takes such a difference as a misread word. The words that the loop bench now writes to its waveform showed the cause at ss_hot: the counter went from 3 to 11 between two gates of 6 raw steps, so its top bit flipped with no carry. In lock the ring moves only about 6 raw steps a reference cycle, and the top counter bit holds for about 75 ns, far longer than the 4 ns holds that the block was tested for, and its dynamic nodes do not keep their state that long. That jump (112 raw steps) is below the decoder's limit, and the ss_hot loop did not settle again within the run. Not mended yet: the counter flops need static storage.
 
 Closed loop with behavioural stand-ins
 --------------------------------------
