@@ -162,5 +162,6 @@ Known limitations
 
 * The gate's flops have no power-on reset. The first reference edge clears them, and the closed-loop bench gives one reference edge before the register writes for that reason.
 * The regulator sources current only, so the rail falls at the rate that the ring draws from the decoupling capacitor (about 1 mV/ns at 4 GHz) after a large code decrease.
+* A bit of the GRO's ripple counter can flip while it holds through a long run of short gates in lock (seen at ss_hot), which upsets the loop. The counter flops need static storage.
 * The DAC output noise is 4.5 to 5.9 nV/rtHz against a plan target of 4 nV/rtHz.
 * The DAC reference filter settles in microseconds after power-up, and nothing waits for it yet.
