@@ -22,7 +22,7 @@ Each figure names the run that made it. "Transistors" means every analog block i
 | Settling within 3 raw steps, held to 250 ns (`loop.settle_ns`) | 44.8 ns | at most 300 ns | `loop` bench at tt | transistors |
 | Initial phase error, from edge times | 11.98 raw steps | 12 | `loop` bench at tt | transistors |
 | Oscillator cycles over 10 reference cycles against 160 (`loop.count_error`) | 0 | 0 | `loop` bench at tt | transistors |
-| First correction reduces the error (`loop.correction_sign`) | +1 | at least 1 | `loop` bench at tt | transistors |
+| First correction reduces the error (`loop.correction_sign`) | +1 | at least 1 | `loop` bench at tt, ss_hot and ff_cold | transistors |
 | Reference spur (`loop.ref_spur_dbc`) | -46.4 dBc | at most -35 dBc | `loop` bench at tt, settled part of the 250 ns run | transistors |
 | Analog supply power, locked at 4.0 GHz (`loop.analog_power_mw`) | 1.30 mW | at most 32 mW (stretch 16 mW) | `loop` bench at tt | transistors |
 | Raw step of the GRO | 26.7 ps | 18 to 40 ps | `loop` bench at tt | transistors |
@@ -30,7 +30,10 @@ Each figure names the run that made it. "Transistors" means every analog block i
 | DAC span, code 0 to 1023 (`dac.span_mv`) | 237.7 to 262.6 mV | at least 200 mV | `dac` bench at tt, ss_hot, ff_cold | transistors |
 | DAC step at the major carry (`dac.carry_step_lsb`) | 0.80 to 1.37 LSB | at least 0.1 LSB | `dac` bench at tt, ss_hot, ff_cold | transistors |
 | Logic outputs unknown after reset (`logic.unknown_outputs`) | 0 | 0 | `logic` bench (Icarus) | RTL |
+| Settling at ff_cold, count error, spur | 48.9 ns, 0, -51.5 dBc | as above | `loop` bench at ff_cold | transistors |
 | Lock of the same loop with every block behavioural | 44.8 ns | none | `make loop STANDIN=all` at tt | behavioural stand-ins |
+
+At ss_hot the loop settled within 3 raw steps by 44 ns, then a bit of the GRO counter flipped at 163 ns and the loop had not settled again by the end of the run, so the rows that hold at every corner (settling, count and spur) are still open.
 
 The reference spur comes from the time-interval error of `clk_out` edges over the settled part of the 250 ns settling run, at a time step ceiling of 5 ps, not from a separate fine-step run in lock. The lock transient of the transistor run is in `doc/lock_transient.png`, made by `doc/plots/lock_transient.py` from the bench's trace.
 
