@@ -1,0 +1,55 @@
+"""Threshold mismatch for block benches.
+
+The kit has no mismatch models, so every transistor gets its own BSIM-CMG `delvtrand`, drawn from a
+Gaussian. Each draw is seeded by the seed, the subcircuit and the device name, so a device keeps its
+shift when other devices are added or moved, and every instance of a subcircuit shares it.
+"""
+import random
+import re
+
+SIGMA_V = 0.015
+
+SUBCKT = re.compile(r"(?i)^\s*\.subckt\s+(\S+)")
+ENDS = re.compile(r"(?i)^\s*\.ends\b")
+
+
+def shift(seed, subckt, device, sigma=SIGMA_V):
+    return random.Random(f"{seed}:{subckt}:{device}").gauss(0.0, sigma)
+
+
+def with_mismatch(text, seed, sigma=SIGMA_V):
+    """The netlist with `delvtrand` set on every transistor; seed 0 leaves it unchanged."""
+    if seed == 0:
+        return text
+    lines = text.split("\n")
+    subckt = ""
+    devices = 0
+    for index, line in enumerate(lines):
+        if opened := SUBCKT.match(line):
+            subckt = opened[1].lower()
+            continue
+        if ENDS.match(line):
+            subckt = ""
+            continue
+        if not line[:1] in ("N", "n") or "delvtrand" in line.lower():
+            continue
+
+        # a device may continue on '+' lines, and the parameter goes after its last one
+        last = index
+        while last + 1 < len(lines) and lines[last + 1].lstrip().startswith("+"):
+            last += 1
+        name = line.split()[0].lower()
+        lines[last] = f"{lines[last]} delvtrand={shift(seed, subckt, name, sigma):.6f}"
+        devices += 1
+    if devices == 0:
+        raise ValueError("no transistor found for mismatch")
+    return "\n".join(lines)
+
+
+if __name__ == "__main__":
+    import sys
+
+    if len(sys.argv) != 4:
+        sys.exit("usage: mismatch.py SEED NETLIST OUTPUT")
+    with open(sys.argv[2]) as source, open(sys.argv[3], "w") as target:
+        target.write(with_mismatch(source.read(), int(sys.argv[1])))
