@@ -5,9 +5,12 @@ CORNER ?= tt
 
 LOGIC_SOURCES := $(sort $(wildcard rtl/*.sv))
 
-.PHONY: all model logic test test-model test-logic signoff loop plot clean
+.PHONY: all setup model logic test test-model test-logic signoff loop plot plots clean
 
-all: model logic
+all: setup model logic
+
+setup:
+	PYTHON=$(PYTHON) scripts/setup.sh
 
 model:
 	$(MAKE) -C model all
@@ -36,6 +39,11 @@ loop: all
 
 plot:
 	$(PYTHON) doc/plots/lock_transient.py $(BUILD)/signoff/rovic doc/lock_transient.png
+
+# every plot generator, from the figures of the last signoff run
+plots: setup
+	mkdir -p $(BUILD)/plots
+	$(PYTHON) doc/plots/lock_transient.py $(BUILD)/signoff/rovic $(BUILD)/plots/lock_transient.png
 
 clean:
 	rm -rf $(BUILD)
