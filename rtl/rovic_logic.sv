@@ -1,6 +1,9 @@
 `timescale 1ps/1ps
 
-module rovic_logic (
+module rovic_logic #(
+  // reference cycles from reset to the band search, for the DAC references to settle
+  parameter int REFERENCE_WAIT = 2000
+) (
   input  logic       clk,
   input  logic       rst_n,
   input  logic       wr_en,
@@ -32,26 +35,26 @@ module rovic_logic (
   logic [7:0] setpoint;
   logic [7:0] lock_window;
   logic [7:0] gain_mul_preset;
+  logic       band_written_ok;
+  logic       code_written_ok;
   logic       ndiv_ok;
+  logic       presets_ok;
+  logic [1:0] div_sel_next;
+  logic       restart_request;
 
-  logic [6:0] word_phase;
-  logic [3:0] word_count;
-  logic       word_sign;
-  logic       word_open;
-
+  logic              decode;
+  logic              fresh;
+  logic              gate_open;
+  logic signed [9:0] width;
   logic signed [9:0] phase_error;
   logic              acquire;
   logic              load;
+  logic [9:0]        load_code;
   logic [7:0]        load_gain_mul;
-  logic              search_start;
-  logic              search_done;
-  logic              search_fail;
-  logic [3:0]        search_band;
-  logic              trim_start;
-  logic              trim_done;
-  logic              trim_fail;
-  logic [7:0]        trim_gain_mul;
+  logic [9:0]        hold_code;
+  logic [9:0]        integrator_code;
   logic              locked;
+  logic              lost;
 
   // reset synchroniser
   always_ff @(posedge clk or negedge rst_n) begin
@@ -75,14 +78,22 @@ module rovic_logic (
       setpoint        <= 8'd8;
       lock_window     <= 8'd3;
       gain_mul_preset <= 8'd64;
+      band_written_ok <= 1'b1;
+      code_written_ok <= 1'b1;
     end else if (wr_en) begin
       case (wr_addr)
         4'd0: ctrl             <= wr_data[3:0];
         4'd1: ndiv             <= wr_data;
-        4'd2: band_preset      <= wr_data[3:0];
+        4'd2: begin
+          band_preset     <= wr_data[3:0];
+          band_written_ok <= wr_data[7:4] == 4'd0;
+        end
         // the low byte waits for the high byte, so the code never passes through a mixed value
         4'd3: code_low         <= wr_data;
-        4'd4: code_preset      <= {wr_data[1:0], code_low};
+        4'd4: begin
+          code_preset     <= {wr_data[1:0], code_low};
+          code_written_ok <= wr_data[7:2] == 6'd0;
+        end
         4'd5: gain             <= wr_data;
         4'd6: setpoint         <= wr_data;
         4'd7: lock_window      <= wr_data;
@@ -92,34 +103,32 @@ module rovic_logic (
     end
   end
 
+  // a track start needs presets that the sequencer could have chosen itself
+  assign presets_ok = band_written_ok && code_written_ok && code_preset >= 10'd64 && code_preset <= 10'd959
+                   && gain_mul_preset >= 8'd16;
+
+  assign restart_request = wr_en && wr_addr == 4'd1 && ctrl[0];
+
   // divider mode
   always_comb begin
     ndiv_ok = 1'b1;
     case (ndiv)
-      8'd12:   div_sel = 2'b00;
-      8'd14:   div_sel = 2'b01;
-      8'd16:   div_sel = 2'b10;
+      8'd12:   div_sel_next = 2'b00;
+      8'd14:   div_sel_next = 2'b01;
+      8'd16:   div_sel_next = 2'b10;
       default: begin
-        div_sel = 2'b01;
+        div_sel_next = 2'b01;
         ndiv_ok = 1'b0;
       end
     endcase
   end
 
-  // The TDC word is taken on the falling edge because a gate closed by ref
-  // is still settling at the rising edge.
-  always_ff @(negedge clk or negedge reset_n) begin
-    if (!reset_n) begin
-      word_phase <= 7'd0;
-      word_count <= 4'd0;
-      word_sign  <= 1'b0;
-      word_open  <= 1'b0;
-    end else begin
-      word_phase <= tdc_phase;
-      word_count <= tdc_count;
-      word_sign  <= tdc_sign;
-      word_open  <= tdc_open;
-    end
+  // the mode changes only while the divider is held
+  always_ff @(posedge clk or negedge reset_n) begin
+    if (!reset_n)
+      div_sel <= 2'b01;
+    else if (div_restart)
+      div_sel <= div_sel_next;
   end
 
   always_ff @(posedge clk or negedge reset_n) begin
@@ -132,12 +141,16 @@ module rovic_logic (
   rovic_tdc_decoder decoder (
     .clk         (clk),
     .rst_n       (reset_n),
-    .enable      (acquire),
-    .phase       (word_phase),
-    .count       (word_count),
-    .sign        (word_sign),
-    .open        (word_open),
+    .enable      (decode),
+    .restart     (div_restart),
+    .phase       (tdc_phase),
+    .count       (tdc_count),
+    .sign        (tdc_sign),
+    .open        (tdc_open),
     .setpoint    (setpoint),
+    .fresh       (fresh),
+    .gate_open   (gate_open),
+    .width       (width),
     .phase_error (phase_error)
   );
 
@@ -147,65 +160,53 @@ module rovic_logic (
     .enable          (acquire),
     .load            (load),
     .freeze          (ctrl[2]),
-    .preset_code     (code_preset),
-    .preset_gain_mul (load_gain_mul),
+    .hold_code       (hold_code),
+    .load_code       (load_code),
+    .load_gain_mul   (load_gain_mul),
     .gain            (gain),
     .phase_error     (phase_error),
+    .integrator_code (integrator_code),
     .dac_code        (dac_code)
-  );
-
-  rovic_band_search search (
-    .clk         (clk),
-    .rst_n       (reset_n),
-    .start       (search_start),
-    .phase_error (phase_error),
-    .preset_band (band_preset),
-    .done        (search_done),
-    .fail        (search_fail),
-    .band        (search_band)
-  );
-
-  rovic_gain_trim trim (
-    .clk             (clk),
-    .rst_n           (reset_n),
-    .start           (trim_start),
-    .phase_error     (phase_error),
-    .preset_gain_mul (gain_mul_preset),
-    .done            (trim_done),
-    .fail            (trim_fail),
-    .gain_mul        (trim_gain_mul)
   );
 
   rovic_lock_detect lock_detect (
     .clk         (clk),
     .rst_n       (reset_n),
     .enable      (acquire),
+    .fresh       (fresh),
+    .gate_open   (gate_open),
     .phase_error (phase_error),
     .window      (lock_window),
-    .lock        (locked)
+    .lock        (locked),
+    .lost        (lost)
   );
 
-  rovic_sequencer sequencer (
+  rovic_sequencer #(
+    .REFERENCE_WAIT (REFERENCE_WAIT)
+  ) sequencer (
     .clk             (clk),
     .rst_n           (reset_n),
     .run             (ctrl[0]),
     .open_loop       (ctrl[1]),
     .track           (ctrl[3]),
-    .ndiv_ok         (ndiv_ok),
+    .restart_request (restart_request),
+    .ndiv_ok         (ndiv_ok && div_sel == div_sel_next),
+    .presets_ok      (presets_ok),
     .preset_band     (band_preset),
+    .preset_code     (code_preset),
     .preset_gain_mul (gain_mul_preset),
-    .search_done     (search_done),
-    .search_fail     (search_fail),
-    .search_band     (search_band),
-    .trim_done       (trim_done),
-    .trim_fail       (trim_fail),
-    .trim_gain_mul   (trim_gain_mul),
+    .fresh           (fresh),
+    .gate_open       (gate_open),
+    .width           (width),
     .locked          (locked),
-    .search_start    (search_start),
-    .trim_start      (trim_start),
+    .lost            (lost),
+    .integrator_code (integrator_code),
+    .decode          (decode),
     .acquire         (acquire),
     .load            (load),
+    .load_code       (load_code),
     .load_gain_mul   (load_gain_mul),
+    .hold_code       (hold_code),
     .band            (band),
     .div_restart     (div_restart),
     .lock            (lock),

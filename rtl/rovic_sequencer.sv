@@ -1,127 +1,445 @@
 `timescale 1ps/1ps
 
-module rovic_sequencer (
-  input  logic       clk,
-  input  logic       rst_n,
-  input  logic       run,
-  input  logic       open_loop,
-  input  logic       track,
-  input  logic       ndiv_ok,
-  input  logic [3:0] preset_band,
-  input  logic [7:0] preset_gain_mul,
-  input  logic       search_done,
-  input  logic       search_fail,
-  input  logic [3:0] search_band,
-  input  logic       trim_done,
-  input  logic       trim_fail,
-  input  logic [7:0] trim_gain_mul,
-  input  logic       locked,
-  output logic       search_start,
-  output logic       trim_start,
-  output logic       acquire,
-  output logic       load,
-  output logic [7:0] load_gain_mul,
-  output logic [3:0] band,
-  output logic       div_restart,
-  output logic       lock,
-  output logic       error,
-  output logic [1:0] error_code
+module rovic_sequencer #(
+  parameter int REFERENCE_WAIT = 2000
+) (
+  input  logic              clk,
+  input  logic              rst_n,
+  input  logic              run,
+  input  logic              open_loop,
+  input  logic              track,
+  input  logic              restart_request,
+  input  logic              ndiv_ok,
+  input  logic              presets_ok,
+  input  logic [3:0]        preset_band,
+  input  logic [9:0]        preset_code,
+  input  logic [7:0]        preset_gain_mul,
+  input  logic              fresh,
+  input  logic              gate_open,
+  input  logic signed [9:0] width,
+  input  logic              locked,
+  input  logic              lost,
+  input  logic [9:0]        integrator_code,
+  output logic              decode,
+  output logic              acquire,
+  output logic              load,
+  output logic [9:0]        load_code,
+  output logic [7:0]        load_gain_mul,
+  output logic [9:0]        hold_code,
+  output logic [3:0]        band,
+  output logic              div_restart,
+  output logic              lock,
+  output logic              error,
+  output logic [1:0]        error_code
 );
 
-  typedef enum logic [2:0] {IDLE, OPEN, SEARCH, TRIM, ACQUIRE} state_t;
+  // code window for the band search and every locked state
+  localparam logic [9:0] MID_CODE  = 10'd512;
+  localparam logic [9:0] LOW_CODE  = 10'd256;
+  localparam logic [9:0] HIGH_CODE = 10'd767;
+
+  // rail rule on the integrator
+  localparam logic [9:0] RAIL_LOW  = 10'd64;
+  localparam logic [9:0] RAIL_HIGH = 10'd959;
+  localparam int         RAIL_CYCLES = 8;
+
+  // Trim step D and the scale of the multiplier. 16 G D is at least 20 raw
+  // steps at the smallest G that a multiplier of 255 serves. The scale is
+  // 64 * 16 * D * 0.108, the loop gain in raw steps a cycle a code that the
+  // default GAIN was sized for.
+  localparam logic [9:0]  TRIM_STEP  = 10'd48;
+  localparam logic [12:0] TRIM_SCALE = 13'd5308;
+  localparam logic signed [11:0] TRIM_LEAST = 12'sd21;
+  localparam logic signed [11:0] TRIM_MOST  = 12'sd331;
+
+  localparam logic [3:0] SEARCH_READINGS = 4'd4;
+  localparam logic [3:0] TRIM_READINGS   = 4'd9;
+
+  // the rail falls slowly after a code step down, so the divider is held longer
+  localparam logic [2:0] HOLD_SHORT = 3'd2;
+  localparam logic [2:0] HOLD_LONG  = 3'd7;
+
+  localparam int ACQUIRE_LIMIT = 384;
+  localparam int SEARCH_LIMIT  = 3;
+
+  typedef enum logic [3:0] {
+    IDLE, SETTLE, OPEN, BINARY, CHECK, END_BAND, CODE, TRIM_UP, TRIM_DOWN, DIVIDE, RELEASE, ACQUIRE
+  } state_t;
 
   state_t     state;
-  state_t     state_next;
   logic       run_last;
-  logic       run_rise;
-  logic       ndiv_fault;
-  logic       halted;
-  logic       error_next;
-  logic [1:0] error_code_next;
+  logic       begin_run;
+  logic       settled;
+  logic [11:0] settle_count;
 
-  assign run_rise   = run & ~run_last;
-  assign ndiv_fault = run & ~ndiv_ok;
-  assign halted     = ndiv_fault | (error & ~run_rise);
+  logic       measuring;
+  logic       start;
+  logic       lowered;
+  logic       busy;
+  logic       running;
+  logic       done;
+  logic       linear;
+  logic       slow;
+  logic       fast;
+  logic signed [11:0] slope;
+  logic [10:0] magnitude;
 
-  always_comb begin
-    state_next = state;
-    if (!run || halted)
-      state_next = IDLE;
-    else begin
-      case (state)
-        IDLE:
-          if (open_loop)
-            state_next = OPEN;
-          else if (track)
-            state_next = ACQUIRE;
-          else
-            state_next = SEARCH;
-        OPEN:
-          if (!open_loop)
-            state_next = IDLE;
-        SEARCH:
-          if (search_fail)
-            state_next = IDLE;
-          else if (search_done)
-            state_next = TRIM;
-        TRIM:
-          if (trim_fail)
-            state_next = IDLE;
-          else if (trim_done)
-            state_next = ACQUIRE;
-        default: ;
-      endcase
+  logic [3:0]  trial_band;
+  logic [9:0]  code;
+  logic [3:0]  result;
+  logic [1:0]  step;
+  logic [1:0]  check_step;
+  logic [3:0]  best_band;
+  logic [10:0] best_magnitude;
+  logic        best_slow;
+  logic        best_fast;
+  logic [8:0]  offset;
+  logic [8:0]  code_bit;
+  logic [8:0]  offset_next;
+  logic [9:0]  chosen_code;
+  logic signed [11:0] slope_up;
+  logic signed [11:0] trim_range;
+  logic [15:0] remainder;
+  logic [7:0]  quotient;
+  logic [3:0]  divide_step;
+  logic [7:0]  gain_mul;
+
+  logic [1:0]  searches;
+  logic        rail_search;
+  logic [3:0]  rail_band;
+  logic [3:0]  rail_count;
+  logic [8:0]  acquire_count;
+  logic        at_rail;
+
+
+  assign begin_run = (run && !run_last) || (run && restart_request);
+  assign measuring = state == BINARY || state == CHECK || state == END_BAND || state == CODE
+                  || state == TRIM_UP || state == TRIM_DOWN;
+  assign decode    = measuring || state == DIVIDE || state == RELEASE || state == ACQUIRE;
+  assign acquire   = state == ACQUIRE;
+  assign hold_code = (state == IDLE || state == OPEN) ? preset_code : code;
+  assign load_gain_mul = (state == RELEASE) ? gain_mul : preset_gain_mul;
+  assign load_code = (state == RELEASE) ? chosen_code : preset_code;
+  assign load = (state == IDLE && run && (!error || begin_run) && ndiv_ok && presets_ok && track && !open_loop)
+             || state == RELEASE;
+
+  assign magnitude = linear ? (slope < 0 ? 11'(-slope) : 11'(slope)) : 11'h7FF;
+  assign at_rail = integrator_code > RAIL_HIGH || integrator_code < RAIL_LOW;
+  assign trim_range = slope - slope_up;
+  assign code_bit = 9'd32 << step;
+  assign offset_next = slow ? offset + code_bit : offset;
+
+  rovic_gate_measure measure (
+    .clk       (clk),
+    .rst_n     (rst_n),
+    .start     (start),
+    .hold      (lowered ? HOLD_LONG : HOLD_SHORT),
+    .readings  ((state == TRIM_UP || state == TRIM_DOWN) ? TRIM_READINGS : SEARCH_READINGS),
+    .fresh     (fresh),
+    .gate_open (gate_open),
+    .width     (width),
+    .busy      (busy),
+    .running   (running),
+    .done      (done),
+    .linear    (linear),
+    .slow      (slow),
+    .fast      (fast),
+    .slope     (slope)
+  );
+
+  // reference settling after reset
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      settle_count <= 12'd0;
+      settled      <= REFERENCE_WAIT == 0;
+    end else if (!settled) begin
+      settle_count <= settle_count + 12'd1;
+      settled      <= settle_count == 12'(REFERENCE_WAIT - 1);
     end
   end
-
-  // sticky error, cleared by a new run
-  always_comb begin
-    error_next      = error;
-    error_code_next = error_code;
-    if (ndiv_fault) begin
-      error_next      = 1'b1;
-      error_code_next = 2'd1;
-    end else if (state == SEARCH && search_fail) begin
-      error_next      = 1'b1;
-      error_code_next = 2'd2;
-    end else if (state == TRIM && trim_fail) begin
-      error_next      = 1'b1;
-      error_code_next = 2'd3;
-    end else if (run_rise) begin
-      error_next      = 1'b0;
-      error_code_next = 2'd0;
-    end
-  end
-
-  assign search_start  = (state_next == SEARCH) && (state != SEARCH);
-  assign trim_start    = (state_next == TRIM) && (state != TRIM);
-  assign load          = (state_next == ACQUIRE) && (state != ACQUIRE);
-  assign load_gain_mul = (state == TRIM) ? trim_gain_mul : preset_gain_mul;
-  assign acquire       = (state == ACQUIRE);
-  assign lock          = locked & acquire & ~error;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      state       <= IDLE;
-      run_last    <= 1'b0;
-      error       <= 1'b0;
-      error_code  <= 2'd0;
-      band        <= 4'd8;
-      div_restart <= 1'b1;
+      state          <= IDLE;
+      run_last       <= 1'b0;
+      error          <= 1'b0;
+      error_code     <= 2'd0;
+      band           <= 4'd8;
+      trial_band     <= 4'd8;
+      code           <= 10'd512;
+      lowered        <= 1'b0;
+      start          <= 1'b0;
+      div_restart    <= 1'b1;
+      lock           <= 1'b0;
+      result         <= 4'd0;
+      step           <= 2'd3;
+      check_step     <= 2'd0;
+      best_band      <= 4'd8;
+      best_magnitude <= 11'h7FF;
+      best_slow      <= 1'b0;
+      best_fast      <= 1'b0;
+      offset         <= 9'd0;
+      chosen_code    <= 10'd512;
+      slope_up       <= 12'sd0;
+      remainder      <= 16'd0;
+      quotient       <= 8'd0;
+      divide_step    <= 4'd0;
+      gain_mul       <= 8'd64;
+      searches       <= 2'd0;
+      rail_search    <= 1'b0;
+      rail_band      <= 4'd0;
+      rail_count     <= 4'd0;
+      acquire_count  <= 9'd0;
     end else begin
-      state       <= state_next;
-      run_last    <= run;
-      error       <= error_next;
-      error_code  <= error_code_next;
-      div_restart <= (state_next == IDLE);
+      logic       fail;
+      logic [1:0] fail_code;
+      logic       leave;
+      fail      = 1'b0;
+      fail_code = 2'd0;
+      leave     = 1'b0;
+      run_last <= run;
+      start    <= 1'b0;
 
-      // band follows the step that owns it
-      if (state_next == SEARCH || state_next == TRIM)
-        band <= search_band;
-      else if (load)
-        band <= (state == TRIM) ? search_band : preset_band;
-      else if (state_next != ACQUIRE)
-        band <= preset_band;
+      case (state)
+        IDLE: begin
+          trial_band <= preset_band;
+          code       <= preset_code;
+          searches   <= 2'd0;
+          rail_search <= 1'b0;
+          if (run && (!error || begin_run)) begin
+            if (!ndiv_ok) begin
+              fail      = 1'b1;
+              fail_code = 2'd1;
+            end else if (open_loop)
+              state <= OPEN;
+            else if (track) begin
+              if (presets_ok) begin
+                state         <= ACQUIRE;
+                acquire_count <= 9'd0;
+                rail_count    <= 4'd0;
+              end else begin
+                fail      = 1'b1;
+                fail_code = 2'd1;
+              end
+            end else
+              state <= SETTLE;
+          end
+        end
+
+        SETTLE:
+          if (settled) begin
+            state <= BINARY;
+            searches <= 2'd1;
+            result <= 4'd0;
+            step <= 2'd3;
+            trial_band <= 4'd8;
+            code <= MID_CODE;
+            lowered <= code > MID_CODE;
+          end
+
+        OPEN: begin
+          trial_band <= preset_band;
+          code       <= preset_code;
+          if (!open_loop)
+            state <= IDLE;
+        end
+
+        // binary search of the band at mid code
+        BINARY:
+          if (!busy && !done && !start)
+            start <= 1'b1;
+          else if (done) begin
+            if (step == 2'd0) begin
+              state      <= CHECK;
+              check_step <= 2'd0;
+              result     <= slow ? result : trial_band;
+              trial_band <= slow ? result : trial_band;
+              best_magnitude <= 11'h7FF;
+              lowered <= 1'b0;
+            end else begin
+              result     <= slow ? result : trial_band;
+              trial_band <= (slow ? result : trial_band) | (4'd1 << (step - 2'd1));
+              step       <= step - 2'd1;
+              lowered    <= 1'b0;
+            end
+          end
+
+        // the chosen band and its neighbours, nearest first by slope
+        CHECK:
+          if (!busy && !done && !start)
+            start <= 1'b1;
+          else if (done) begin
+            if (check_step == 2'd0 || magnitude < best_magnitude) begin
+              best_band      <= trial_band;
+              best_magnitude <= magnitude;
+              best_slow      <= slow;
+              best_fast      <= fast;
+            end
+            if (check_step == 2'd0 && result != 4'd0) begin
+              check_step <= 2'd1;
+              trial_band <= result - 4'd1;
+            end else if (check_step != 2'd2 && result != 4'd15) begin
+              check_step <= 2'd2;
+              trial_band <= result + 4'd1;
+            end else
+              state <= END_BAND;
+          end
+
+        // Band 0 and 15 are measured again at the window ends, and the
+        // target is out of reach if it is still beyond.
+        END_BAND:
+          if (best_band != 4'd0 && best_band != 4'd15) begin
+            trial_band  <= best_band;
+            chosen_code <= MID_CODE;
+            state   <= TRIM_UP;
+            code    <= MID_CODE + TRIM_STEP;
+            lowered <= 1'b0;
+          end else if (rail_search && best_band == rail_band) begin
+            fail      = 1'b1;
+            fail_code = 2'd2;
+          end else if (!(best_band == 4'd0 ? best_slow : best_fast)) begin
+            trial_band <= best_band;
+            state      <= CODE;
+            offset     <= 9'd0;
+            step       <= 2'd3;
+            code       <= LOW_CODE + 10'd256;
+            lowered    <= 1'b0;
+          end else if (!busy && !done && !start) begin
+            trial_band <= best_band;
+            code       <= best_band == 4'd0 ? HIGH_CODE : LOW_CODE;
+            lowered    <= best_band != 4'd0;
+            start      <= 1'b1;
+          end else if (done) begin
+            if (best_band == 4'd0 ? slow : fast) begin
+              fail      = 1'b1;
+              fail_code = 2'd2;
+            end else begin
+              state   <= CODE;
+              offset  <= 9'd0;
+              step    <= 2'd3;
+              code    <= LOW_CODE + 10'd256;
+              lowered <= best_band == 4'd0;
+            end
+          end
+
+        // code search within the window for an end band, 32 codes resolution
+        CODE:
+          if (!busy && !done && !start)
+            start <= 1'b1;
+          else if (done) begin
+            if (step == 2'd0) begin
+              chosen_code <= LOW_CODE + 10'(offset_next) + 10'd16;
+              state       <= TRIM_UP;
+              code        <= LOW_CODE + 10'(offset_next) + 10'd16 + TRIM_STEP;
+              lowered     <= 1'b0;
+            end else begin
+              offset  <= offset_next;
+              code    <= LOW_CODE + 10'(offset_next) + 10'(code_bit >> 1);
+              lowered <= !slow;
+              step    <= step - 2'd1;
+            end
+          end
+
+        // gain trim, the step up first so that only one window follows a decrease
+        TRIM_UP:
+          if (!busy && !done && !start)
+            start <= 1'b1;
+          else if (done) begin
+            if (!linear) begin
+              fail      = 1'b1;
+              fail_code = 2'd3;
+            end else begin
+              slope_up <= slope;
+              state    <= TRIM_DOWN;
+              code     <= chosen_code - TRIM_STEP;
+              lowered  <= 1'b1;
+            end
+          end
+
+        TRIM_DOWN:
+          if (!busy && !done && !start)
+            start <= 1'b1;
+          else if (done) begin
+            if (!linear || -trim_range < TRIM_LEAST || -trim_range > TRIM_MOST) begin
+              fail      = 1'b1;
+              fail_code = 2'd3;
+            end else begin
+              state       <= DIVIDE;
+              remainder   <= 16'(TRIM_SCALE) + 16'(12'(-trim_range) >> 1);
+              slope_up    <= -trim_range;
+              quotient    <= 8'd0;
+              divide_step <= 4'd8;
+              code        <= chosen_code;
+              lowered     <= 1'b0;
+            end
+          end
+
+        // multiplier = scale / (slope difference), rounded
+        DIVIDE:
+          if (divide_step == 4'd0) begin
+            gain_mul <= quotient;
+            state    <= RELEASE;
+          end else begin
+            if (remainder >= (16'(slope_up) << (divide_step - 4'd1))) begin
+              remainder <= remainder - (16'(slope_up) << (divide_step - 4'd1));
+              quotient  <= quotient | (8'd1 << (divide_step - 4'd1));
+            end
+            divide_step <= divide_step - 4'd1;
+          end
+
+        RELEASE: begin
+          state         <= ACQUIRE;
+          acquire_count <= 9'd0;
+          rail_count    <= 4'd0;
+        end
+
+        ACQUIRE: begin
+          rail_count <= at_rail ? (rail_count == 4'(RAIL_CYCLES) ? rail_count : rail_count + 4'd1) : 4'd0;
+          acquire_count <= (locked || lost) ? 9'd0 : acquire_count + 9'd1;
+          if ((at_rail && rail_count == 4'(RAIL_CYCLES - 1)) || acquire_count == 9'(ACQUIRE_LIMIT - 1)) begin
+            if (searches == 2'(SEARCH_LIMIT)) begin
+              fail      = 1'b1;
+              fail_code = 2'd2;
+            end else begin
+              leave        = 1'b1;
+              rail_search <= at_rail;
+              rail_band   <= trial_band;
+              searches    <= searches + 2'd1;
+              state       <= BINARY;
+              result      <= 4'd0;
+              step        <= 2'd3;
+              trial_band  <= 4'd8;
+              code        <= MID_CODE;
+              lowered     <= integrator_code > MID_CODE;
+            end
+          end
+        end
+
+        default: state <= IDLE;
+      endcase
+
+      // a failure, a stop or a new run ends the sequence
+      if (fail) begin
+        state      <= IDLE;
+        error      <= 1'b1;
+        error_code <= fail_code;
+      end
+      if (!run)
+        state <= IDLE;
+      if (begin_run) begin
+        if (state != IDLE)
+          state <= IDLE;
+        if (!fail) begin
+          error      <= 1'b0;
+          error_code <= 2'd0;
+        end
+      end
+
+      band <= (state == IDLE || state == OPEN) ? preset_band : trial_band;
+      div_restart <= load ? 1'b0
+                   : (state == IDLE || state == SETTLE || state == RELEASE || state == DIVIDE || fail
+                      || (measuring && !running));
+      lock <= acquire && locked && !error && !fail && run && !begin_run && !leave;
     end
   end
 

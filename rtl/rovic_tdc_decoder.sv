@@ -4,11 +4,15 @@ module rovic_tdc_decoder (
   input  logic              clk,
   input  logic              rst_n,
   input  logic              enable,
+  input  logic              restart,
   input  logic [6:0]        phase,
   input  logic [3:0]        count,
   input  logic              sign,
   input  logic              open,
   input  logic [7:0]        setpoint,
+  output logic              fresh,
+  output logic              gate_open,
+  output logic signed [9:0] width,
   output logic signed [9:0] phase_error
 );
 
@@ -19,14 +23,19 @@ module rovic_tdc_decoder (
   // before it.
   localparam logic [7:0] WIDEST = 8'd216;
 
-  logic [7:0] whole;
-  logic [7:0] code;
-  logic [7:0] previous;
-  logic       primed;
   logic [2:0] bubble;
   logic [3:0] state;
+  logic [7:0] whole;
+  logic [7:0] code;
+
+  logic [7:0] word;
+  logic       word_sign;
+  logic       word_open;
+  logic [7:0] previous;
+  logic       primed;
   logic [8:0] difference;
-  logic [7:0] width;
+  logic [7:0] magnitude;
+  logic       misread;
 
   // phase state from the bubble
   // Several bubbles can be latched when a node is caught mid-transition. The
@@ -46,31 +55,50 @@ module rovic_tdc_decoder (
   assign whole = 8'(count * 8'd14) + {4'd0, state};
   assign code = (state == 4'd0) ? whole : (whole >= 8'd14) ? whole - 8'd14 : whole + 8'd210;
 
-  // width of the last gate, modulo 224
-  assign difference = {1'b0, code} - {1'b0, previous};
-  assign width = difference[8] ? difference[7:0] + 8'd224 : difference[7:0];
-
-  always_comb begin
-    if (!enable || !primed || (!open && width > WIDEST))
-      phase_error = 10'sd0;
-    else if (open)
-      phase_error = LATE_LIMIT;
-    else if (sign)
-      phase_error = $signed({2'b00, width}) - $signed({2'b00, setpoint});
-    else
-      phase_error = -$signed({2'b00, width}) - $signed({2'b00, setpoint});
+  // The word is decoded ahead of the falling-edge register, which leaves the
+  // half cycle to the filter. A gate that closed by ref is still settling at
+  // the rising edge.
+  always_ff @(negedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      word      <= 8'd0;
+      word_sign <= 1'b0;
+      word_open <= 1'b0;
+    end else begin
+      word      <= code;
+      word_sign <= sign;
+      word_open <= open;
+    end
   end
 
+  // width of the last gate, modulo 224
+  assign difference = {1'b0, word} - {1'b0, previous};
+  assign magnitude = difference[8] ? difference[7:0] + 8'd224 : difference[7:0];
+  assign misread = magnitude > WIDEST;
+
+  assign gate_open = enable && word_open;
+  assign fresh = enable && primed && !word_open && !misread;
+  assign width = word_sign ? $signed({2'b00, magnitude}) : -$signed({2'b00, magnitude});
+
+  always_comb begin
+    if (!enable || !primed || (!word_open && misread))
+      phase_error = 10'sd0;
+    else if (word_open)
+      phase_error = LATE_LIMIT;
+    else
+      phase_error = width - $signed({2'b00, setpoint});
+  end
+
+  // After an open gate the next difference would span several gates and can
+  // wrap modulo 224, so the next closed word only primes the decoder. A
+  // divider restart leaves the gate open, and primes it the same way.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       previous <= 8'd0;
       primed   <= 1'b0;
-    end else if (!enable || open) begin
-      // After an open gate the next difference would span several gates and
-      // can wrap modulo 224, so the next closed word only primes the decoder.
+    end else if (!enable || restart || word_open) begin
       primed <= 1'b0;
     end else begin
-      previous <= code;
+      previous <= word;
       primed   <= 1'b1;
     end
   end

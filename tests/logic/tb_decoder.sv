@@ -7,11 +7,15 @@ module tb_decoder;
   logic              clk = 1'b0;
   logic              rst_n;
   logic              enable = 1'b0;
+  logic              restart = 1'b0;
   logic [6:0]        phase = 7'b0101010;
   logic [3:0]        count = 4'd0;
   logic              sign = 1'b1;
   logic              open = 1'b0;
   logic [7:0]        setpoint = 8'd8;
+  logic              fresh;
+  logic              gate_open;
+  logic signed [9:0] width;
   logic signed [9:0] phase_error;
 
   always #(PERIOD / 2) clk = ~clk;
@@ -25,18 +29,20 @@ module tb_decoder;
     return -1;
   endfunction
 
-  // enter a word as the previous code, then present the next one
+  // enter a word as the previous code, then register the next one on the falling edge
   task automatic gate(input int from, input int to, input bit gate_sign);
     {count, phase} = tdc_word(from);
     open = 1'b0;
+    @(negedge clk);
     @(posedge clk);
     #1 {count, phase} = tdc_word(to);
     sign = gate_sign;
+    @(negedge clk);
     #1;
   endtask
 
   initial begin
-    int width;
+    int span;
     int expected;
 
     #1 rst_n = 1'b0;
@@ -66,9 +72,9 @@ module tb_decoder;
     @(posedge clk);
     #1 enable = 1'b1;
     for (int from = 0; from < 224; from += 37) begin
-      for (width = 0; width <= 216; width += 12) begin
-        gate(from, (from + width) % 224, 1'b1);
-        check(phase_error == 10'(width - 8), $sformatf("ref first %0d to %0d gave %0d", from, (from + width) % 224, phase_error));
+      for (span = 0; span <= 216; span += 12) begin
+        gate(from, (from + span) % 224, 1'b1);
+        check(phase_error == 10'(span - 8), $sformatf("ref first %0d to %0d gave %0d", from, (from + span) % 224, phase_error));
       end
     end
     gate(220, 5, 1'b1);
@@ -85,16 +91,54 @@ module tb_decoder;
     #1 enable = 1'b0;
     @(posedge clk);
     #1 enable = 1'b1;
+    sign = 1'b1;
     {count, phase} = tdc_word(100);
     open = 1'b1;
-    #1 check(phase_error == 10'sd0, "open word before the first valid word");
+    @(negedge clk);
+    #1 check(phase_error == 10'sd0 && gate_open && !fresh, "open word before the first valid word");
     @(posedge clk);
     #1 open = 1'b0;
-    #1 check(phase_error == 10'sd0, "first valid word gives no error");
+    @(negedge clk);
+    #1 check(phase_error == 10'sd0 && !fresh && !gate_open, "first valid word gives no error");
     @(posedge clk);
     #1 {count, phase} = tdc_word(130);
+    @(negedge clk);
     expected = 30 - 8;
-    #1 check(phase_error == 10'(expected), "second valid word gives the width");
+    #1 check(phase_error == 10'(expected) && fresh && width == 10'sd30, "second valid word gives the width");
+
+    // a word open at the falling edge gives the late limit once primed
+    @(posedge clk);
+    #1 open = 1'b1;
+    @(negedge clk);
+    #1 check(phase_error == 10'sd64 && gate_open && !fresh, "open gate after a valid word gives the late limit");
+    @(posedge clk);
+    #1 open = 1'b0;
+    {count, phase} = tdc_word(150);
+    @(negedge clk);
+    #1 check(phase_error == 10'sd0 && !fresh, "word after an open gate only primes");
+
+    // a word that changes after the falling edge is not taken until the next one
+    @(posedge clk);
+    #1 {count, phase} = tdc_word(160);
+    @(negedge clk);
+    #1 check(fresh && width == 10'sd10, "ten steps after the primed word");
+    {count, phase} = tdc_word(200);
+    #1 check(width == 10'sd10, "word presented after the falling edge is held off");
+
+    // a divider restart primes the decoder again
+    @(posedge clk);
+    #1 restart = 1'b1;
+    {count, phase} = tdc_word(210);
+    @(negedge clk);
+    @(posedge clk);
+    #1 restart = 1'b0;
+    {count, phase} = tdc_word(215);
+    @(negedge clk);
+    #1 check(!fresh && phase_error == 10'sd0, "first word after a restart only primes");
+    @(posedge clk);
+    #1 {count, phase} = tdc_word(5);
+    @(negedge clk);
+    #1 check(fresh && width == 10'sd14, "restart then 14 steps across the wrap");
 
     finish_test("decoder");
   end

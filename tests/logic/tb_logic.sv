@@ -43,12 +43,16 @@ module tb_logic;
       last_swap = tdc_swap;
     end
 
-    // divider modes
+    // divider modes, registered while the divider is held
     write_register(1, 12);
+    #1 check(div_sel == 2'b01, "div_sel waits for the edge after the write");
+    @(posedge clk);
     #1 check(div_sel == 2'b00, "div_sel for N 12");
     write_register(1, 16);
+    @(posedge clk);
     #1 check(div_sel == 2'b10, "div_sel for N 16");
     write_register(1, 14);
+    @(posedge clk);
     #1 check(div_sel == 2'b01, "div_sel for N 14");
 
     // the code changes only when its high byte is written
@@ -113,7 +117,7 @@ module tb_logic;
     write_register(0, 1);
     repeat (2) @(posedge clk);
     #1 check(!error && error_code == 2'd0, "new run clears the error");
-    check(!div_restart && band == 4'd5 && dac_code == 10'd300, "search stub holds band and code");
+    check(div_restart && band == 4'd5 && dac_code == 10'd300, "search waits for the references with the divider held");
 
     finish_test("logic");
   end

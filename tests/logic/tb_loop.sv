@@ -42,9 +42,9 @@ module tb_loop;
     $display("%s: from cycle %0d, worst TDC error %0d steps, worst phase %0.3f steps from the set point",
              name, settle, worst_error, worst);
 
-    // the tolerance on the real phase only absorbs rounding of the 0.1 step increments
+    // the dither moves the code by one LSB at random, which walks the phase by up to half a step
     check(worst_error <= 1, $sformatf("%s: TDC error above 1 step after cycle %0d", name, settle));
-    check(worst <= 1.0 + 1e-6, $sformatf("%s: phase more than 1 step off after cycle %0d", name, settle));
+    check(worst <= 1.5, $sformatf("%s: phase more than 1.5 steps off after cycle %0d", name, settle));
   endtask
 
   task automatic start_track();

@@ -1,0 +1,130 @@
+`timescale 1ps/1ps
+
+module rovic_gate_measure (
+  input  logic               clk,
+  input  logic               rst_n,
+  input  logic               start,
+  input  logic [2:0]         hold,
+  input  logic [3:0]         readings,
+  input  logic               fresh,
+  input  logic               gate_open,
+  input  logic signed [9:0]  width,
+  output logic               busy,
+  output logic               running,
+  output logic               done,
+  output logic               linear,
+  output logic               slow,
+  output logic               fast,
+  output logic signed [11:0] slope
+);
+
+  // widths up to here are read as a straight phase ramp; a wider gate is
+  // near the falling edge or the 224-step wrap
+  localparam logic signed [9:0] LINEAR = 10'sd96;
+
+  typedef enum logic [1:0] {IDLE, HOLD, SETTLE, READ} phase_t;
+
+  phase_t            phase;
+  logic [2:0]        count;
+  logic [3:0]        remaining;
+  logic              first_open;
+  logic              div_first;
+  logic [3:0]        run_length;
+  logic              run_over;
+  logic signed [9:0] base;
+  logic signed [9:0] span_value;
+  logic [1:0]        span_log;
+  logic              valid;
+  logic signed [11:0] rise;
+
+  assign busy    = phase != IDLE;
+  assign running = phase == SETTLE || phase == READ;
+  assign valid = fresh && width <= LINEAR && width >= -LINEAR;
+
+  // drift over 8 cycles from the longest power-of-two span of the first run
+  assign rise   = 12'(span_value) - 12'(base);
+  assign slope  = rise <<< (2'd3 - span_log);
+  assign linear = run_length >= 4'd2;
+  assign fast   = linear ? slope < 0 : (div_first || first_open);
+  assign slow   = linear ? slope > 0 : !(div_first || first_open);
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      phase      <= IDLE;
+      count      <= 3'd0;
+      remaining  <= 4'd0;
+      done       <= 1'b0;
+      first_open <= 1'b0;
+      div_first  <= 1'b0;
+      run_length <= 4'd0;
+      run_over   <= 1'b0;
+      base       <= 10'sd0;
+      span_value <= 10'sd0;
+      span_log   <= 2'd0;
+    end else begin
+      done <= 1'b0;
+      case (phase)
+        IDLE:
+          if (start) begin
+            phase      <= HOLD;
+            count      <= hold;
+            remaining  <= readings;
+            first_open <= 1'b0;
+            div_first  <= 1'b0;
+            run_length <= 4'd0;
+            run_over   <= 1'b0;
+            span_log   <= 2'd0;
+          end
+
+        HOLD:
+          if (count <= 3'd1) begin
+            phase <= SETTLE;
+            count <= 3'd3;
+          end else
+            count <= count - 3'd1;
+
+        // The divider is released one edge into this phase. The first
+        // falling edge after the release sees the gate that has been open
+        // through the restart. The second tells whether the first div edge
+        // came before the next reference edge.
+        SETTLE: begin
+          count <= count - 3'd1;
+          if (count == 3'd1) begin
+            first_open <= gate_open;
+            phase      <= READ;
+          end
+        end
+
+        READ: begin
+          if (fresh && width < 0)
+            div_first <= 1'b1;
+
+          if (!run_over) begin
+            if (valid) begin
+              if (run_length == 4'd0)
+                base <= width;
+              run_length <= run_length + 4'd1;
+              case (run_length)
+                4'd1: begin span_value <= width; span_log <= 2'd0; end
+                4'd2: begin span_value <= width; span_log <= 2'd1; end
+                4'd4: begin span_value <= width; span_log <= 2'd2; end
+                4'd8: begin span_value <= width; span_log <= 2'd3; end
+                default: ;
+              endcase
+            end else if (run_length != 4'd0)
+              run_over <= 1'b1;
+          end
+
+          remaining <= remaining - 4'd1;
+          if (remaining <= 4'd1) begin
+            phase <= IDLE;
+            done  <= 1'b1;
+          end
+        end
+
+        default: phase <= IDLE;
+      endcase
+    end
+  end
+
+endmodule
