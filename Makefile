@@ -5,7 +5,7 @@ CORNER ?= tt
 
 LOGIC_SOURCES := $(sort $(wildcard rtl/*.sv))
 
-.PHONY: all model logic test test-model test-logic signoff loop plot clean
+.PHONY: all model logic test test-model test-logic timing-estimate signoff loop plot clean
 
 all: model logic
 
@@ -25,6 +25,10 @@ test-model:
 
 test-logic:
 	tests/logic/run.sh $(BUILD)/logic
+
+# synthesis to the slow ASAP7 library and OpenSTA on the half-cycle path, no placement
+timing-estimate:
+	flow/estimate.sh $(BUILD)/estimate
 
 signoff:
 	$(SIGNOFF) run signoff/rovic.toml

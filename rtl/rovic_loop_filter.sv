@@ -18,9 +18,10 @@ module rovic_loop_filter (
   localparam logic signed [29:0] FULL_SCALE = 30'sh3FFFFF;
 
   // integral gain is the proportional gain over 2^INTEGRAL_SHIFT
-  localparam int INTEGRAL_SHIFT = 5;
+  localparam int INTEGRAL_SHIFT = 6;
 
   logic [7:0]         gain_mul;
+  logic signed [9:0]  error_sample;
   logic [15:0]        gain_product;
   logic [21:0]        integrator;
   logic signed [13:0] residue;
@@ -38,7 +39,7 @@ module rovic_loop_filter (
   logic [9:0]         code_next;
 
   // gains in codes with 12 fractional bits
-  assign proportional = 30'(($signed({1'b0, gain_product}) * phase_error) <<< 1);
+  assign proportional = 30'(($signed({1'b0, gain_product}) * error_sample) <<< 1);
   assign integral = freeze ? 30'sd0 : proportional >>> INTEGRAL_SHIFT;
 
   // both sums are formed from the old integrator to keep the half-cycle path short
@@ -69,6 +70,16 @@ module rovic_loop_filter (
       noise <= 23'h1ACE1;
     else
       noise <= {noise[21:0], noise[22] ^ noise[17]};
+  end
+
+  // The error is registered on the rising edge and the code follows a cycle
+  // later, because the filter and modulator do not fit the low phase of the
+  // reference after the falling-edge word register.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n)
+      error_sample <= 10'sd0;
+    else
+      error_sample <= (enable && !load) ? phase_error : 10'sd0;
   end
 
   always_ff @(posedge clk or negedge rst_n) begin

@@ -56,18 +56,13 @@ module rovic_tdc_decoder (
   assign code = (state == 4'd0) ? whole : (whole >= 8'd14) ? whole - 8'd14 : whole + 8'd210;
 
   // The word is decoded ahead of the falling-edge register, which leaves the
-  // half cycle to the filter. A gate that closed by ref is still settling at
-  // the rising edge.
-  always_ff @(negedge clk or negedge rst_n) begin
-    if (!rst_n) begin
-      word      <= 8'd0;
-      word_sign <= 1'b0;
-      word_open <= 1'b0;
-    end else begin
-      word      <= code;
-      word_sign <= sign;
-      word_open <= open;
-    end
+  // half cycle to the difference. A gate that closed by ref is still settling
+  // at the rising edge. These flops have no reset, to keep the reset release
+  // off the half cycle, and nothing reads them while the decoder is disabled.
+  always_ff @(negedge clk) begin
+    word      <= code;
+    word_sign <= sign;
+    word_open <= open;
   end
 
   // width of the last gate, modulo 224

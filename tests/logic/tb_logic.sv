@@ -78,6 +78,7 @@ module tb_logic;
     $display("-4 steps for 20 cycles: dac_code 300 -> %0d", dac_code);
 
     // frozen integrator keeps only the proportional part
+    write_register(5, 32);
     start_track(5, 300);
     write_register(0, 4'b1101);
     repeat (20) cycle(12, 1'b1);
@@ -98,11 +99,28 @@ module tb_logic;
     gro = (gro + 70) % 224;
     present(gro, 1'b1);
     @(posedge clk);
+    #1 code_before = dac_code;
+    @(negedge clk);
+    #1 check(dut.phase_error == 10'sd0, $sformatf("word after the open gate gave %0d instead of only priming", dut.phase_error));
+    @(posedge clk);
     #1 check(int'(dac_code) - code_before >= 64, $sformatf("open gate moved dac_code by %0d", int'(dac_code) - code_before));
-    cycle(10, 1'b1);
-    check(dut.phase_error == 10'sd0, $sformatf("word after the open gate gave %0d instead of only priming", dut.phase_error));
     cycle(8, 1'b1);
     check(dut.phase_error == 10'sd0, "back on the set point");
+
+    // A gate that closed just before the falling edge has a new word on the
+    // pins, but its strobe has not latched yet, so it still reads as open.
+    @(posedge clk);
+    #1 gro = (gro + 30) % 224;
+    present(gro, 1'b1);
+    tdc_open = 1'b1;
+    @(negedge clk);
+    #1 check(dut.phase_error == 10'sd64 && dut.gate_open, $sformatf("gate not yet latched gave %0d", dut.phase_error));
+    #200 tdc_open = 1'b0;
+    @(posedge clk);
+    #1 cycle(8, 1'b1);
+    check(dut.phase_error == 10'sd0 && !dut.fresh, "the latched word after it only primes");
+    cycle(8, 1'b1);
+    check(dut.phase_error == 10'sd0 && dut.fresh, "back on the set point after the late strobe");
 
     // unsupported N
     write_register(0, 0);

@@ -59,10 +59,10 @@ module tb_loop;
     start_reset();
 
     start_track();
-    run_loop(PRESET_CODE, 120, 60, "preset code");
+    run_loop(PRESET_CODE, 240, 160, "preset code");
 
     start_track();
-    run_loop(PRESET_CODE + 6, 120, 60, "code 6 off");
+    run_loop(PRESET_CODE + 6, 240, 160, "code 6 off");
 
     finish_test("loop");
   end
