@@ -4,10 +4,13 @@ module rovic_gate_measure (
   input  logic               clk,
   input  logic               rst_n,
   input  logic               start,
+  input  logic               resume,
   input  logic [2:0]         hold,
   input  logic [3:0]         readings,
   input  logic               fresh,
   input  logic               gate_open,
+  input  logic               gate_sign,
+  input  logic               changed,
   input  logic signed [9:0]  width,
   output logic               busy,
   output logic               running,
@@ -29,6 +32,7 @@ module rovic_gate_measure (
   logic [3:0]        remaining;
   logic              first_open;
   logic              div_first;
+  logic              every_changed;
   logic [3:0]        run_length;
   logic              run_over;
   logic signed [9:0] base;
@@ -45,8 +49,14 @@ module rovic_gate_measure (
   assign rise   = 12'(span_value) - 12'(base);
   assign slope  = rise <<< (2'd3 - span_log);
   assign linear = run_length >= 4'd2;
-  assign fast   = linear ? slope < 0 : (div_first || first_open);
-  assign slow   = linear ? slope > 0 : !(div_first || first_open);
+  // Saturated decisions. A gate latched div first means a fast oscillator. A
+  // second falling edge that finds the gate still open after the restart
+  // means that the first div edge came before the next reference edge, and
+  // every later gate pairs a reference edge with the div edge after its own,
+  // unless gates close less often than once a cycle, which is a slow
+  // oscillator.
+  assign fast   = linear ? slope < 0 : (div_first || (first_open && every_changed));
+  assign slow   = linear ? slope > 0 : !(div_first || (first_open && every_changed));
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -56,6 +66,7 @@ module rovic_gate_measure (
       done       <= 1'b0;
       first_open <= 1'b0;
       div_first  <= 1'b0;
+      every_changed <= 1'b1;
       run_length <= 4'd0;
       run_over   <= 1'b0;
       base       <= 10'sd0;
@@ -66,11 +77,12 @@ module rovic_gate_measure (
       case (phase)
         IDLE:
           if (start) begin
-            phase      <= HOLD;
-            count      <= hold;
+            phase      <= phase_t'(resume ? SETTLE : HOLD);
+            count      <= resume ? 3'd2 : hold;
             remaining  <= readings;
             first_open <= 1'b0;
             div_first  <= 1'b0;
+            every_changed <= 1'b1;
             run_length <= 4'd0;
             run_over   <= 1'b0;
             span_log   <= 2'd0;
@@ -86,7 +98,8 @@ module rovic_gate_measure (
         // The divider is released one edge into this phase. The first
         // falling edge after the release sees the gate that has been open
         // through the restart. The second tells whether the first div edge
-        // came before the next reference edge.
+        // came before the next reference edge. A resumed measurement skips
+        // the readings taken while the rail moves to the new code.
         SETTLE: begin
           count <= count - 3'd1;
           if (count == 3'd1) begin
@@ -96,8 +109,10 @@ module rovic_gate_measure (
         end
 
         READ: begin
-          if (fresh && width < 0)
+          if (!gate_sign)
             div_first <= 1'b1;
+          if (!changed)
+            every_changed <= 1'b0;
 
           if (!run_over) begin
             if (valid) begin

@@ -45,6 +45,8 @@ module rovic_logic #(
   logic              decode;
   logic              fresh;
   logic              gate_open;
+  logic              gate_sign;
+  logic              changed;
   logic signed [9:0] width;
   logic signed [9:0] phase_error;
   logic              acquire;
@@ -150,6 +152,8 @@ module rovic_logic #(
     .setpoint    (setpoint),
     .fresh       (fresh),
     .gate_open   (gate_open),
+    .gate_sign   (gate_sign),
+    .changed     (changed),
     .width       (width),
     .phase_error (phase_error)
   );
@@ -190,13 +194,16 @@ module rovic_logic #(
     .open_loop       (ctrl[1]),
     .track           (ctrl[3]),
     .restart_request (restart_request),
-    .ndiv_ok         (ndiv_ok && div_sel == div_sel_next),
+    .ndiv_ok         (ndiv_ok),
+    .mode_ready      (div_sel == div_sel_next),
     .presets_ok      (presets_ok),
     .preset_band     (band_preset),
     .preset_code     (code_preset),
     .preset_gain_mul (gain_mul_preset),
     .fresh           (fresh),
     .gate_open       (gate_open),
+    .gate_sign       (gate_sign),
+    .changed         (changed),
     .width           (width),
     .locked          (locked),
     .lost            (lost),

@@ -10,12 +10,15 @@ module rovic_sequencer #(
   input  logic              track,
   input  logic              restart_request,
   input  logic              ndiv_ok,
+  input  logic              mode_ready,
   input  logic              presets_ok,
   input  logic [3:0]        preset_band,
   input  logic [9:0]        preset_code,
   input  logic [7:0]        preset_gain_mul,
   input  logic              fresh,
   input  logic              gate_open,
+  input  logic              gate_sign,
+  input  logic              changed,
   input  logic signed [9:0] width,
   input  logic              locked,
   input  logic              lost,
@@ -56,14 +59,14 @@ module rovic_sequencer #(
   localparam logic [3:0] TRIM_READINGS   = 4'd9;
 
   // the rail falls slowly after a code step down, so the divider is held longer
-  localparam logic [2:0] HOLD_SHORT = 3'd2;
+  localparam logic [2:0] HOLD_SHORT = 3'd1;
   localparam logic [2:0] HOLD_LONG  = 3'd7;
 
   localparam int ACQUIRE_LIMIT = 384;
   localparam int SEARCH_LIMIT  = 3;
 
   typedef enum logic [3:0] {
-    IDLE, SETTLE, OPEN, BINARY, CHECK, END_BAND, CODE, TRIM_UP, TRIM_DOWN, DIVIDE, RELEASE, ACQUIRE
+    IDLE, SETTLE, OPEN, BINARY, CHECK, END_BAND, CODE, TRIM_SLOW, TRIM_FAST, DIVIDE, ZERO, RELEASE, ACQUIRE
   } state_t;
 
   state_t     state;
@@ -97,9 +100,13 @@ module rovic_sequencer #(
   logic [8:0]  code_bit;
   logic [8:0]  offset_next;
   logic [9:0]  chosen_code;
-  logic signed [11:0] slope_up;
+  logic [9:0]  start_code;
+  logic signed [11:0] slope_slow;
+  logic [8:0]  divisor;
   logic signed [11:0] trim_range;
-  logic [15:0] remainder;
+  logic [17:0] remainder;
+  logic [17:0] zero_numerator;
+  logic [9:0]  low_code;
   logic [7:0]  quotient;
   logic [3:0]  divide_step;
   logic [7:0]  gain_mul;
@@ -114,18 +121,18 @@ module rovic_sequencer #(
 
   assign begin_run = (run && !run_last) || (run && restart_request);
   assign measuring = state == BINARY || state == CHECK || state == END_BAND || state == CODE
-                  || state == TRIM_UP || state == TRIM_DOWN;
-  assign decode    = measuring || state == DIVIDE || state == RELEASE || state == ACQUIRE;
+                  || state == TRIM_SLOW || state == TRIM_FAST;
+  assign decode    = measuring || state == DIVIDE || state == ZERO || state == RELEASE || state == ACQUIRE;
   assign acquire   = state == ACQUIRE;
   assign hold_code = (state == IDLE || state == OPEN) ? preset_code : code;
   assign load_gain_mul = (state == RELEASE) ? gain_mul : preset_gain_mul;
-  assign load_code = (state == RELEASE) ? chosen_code : preset_code;
-  assign load = (state == IDLE && run && (!error || begin_run) && ndiv_ok && presets_ok && track && !open_loop)
+  assign load_code = (state == RELEASE) ? start_code : preset_code;
+  assign load = (state == IDLE && run && (!error || begin_run) && ndiv_ok && mode_ready && presets_ok && track && !open_loop)
              || state == RELEASE;
 
   assign magnitude = linear ? (slope < 0 ? 11'(-slope) : 11'(slope)) : 11'h7FF;
   assign at_rail = integrator_code > RAIL_HIGH || integrator_code < RAIL_LOW;
-  assign trim_range = slope - slope_up;
+  assign trim_range = slope_slow - slope;
   assign code_bit = 9'd32 << step;
   assign offset_next = slow ? offset + code_bit : offset;
 
@@ -133,10 +140,13 @@ module rovic_sequencer #(
     .clk       (clk),
     .rst_n     (rst_n),
     .start     (start),
+    .resume    (state == TRIM_FAST),
     .hold      (lowered ? HOLD_LONG : HOLD_SHORT),
-    .readings  ((state == TRIM_UP || state == TRIM_DOWN) ? TRIM_READINGS : SEARCH_READINGS),
+    .readings  ((state == TRIM_SLOW || state == TRIM_FAST) ? TRIM_READINGS : SEARCH_READINGS),
     .fresh     (fresh),
     .gate_open (gate_open),
+    .gate_sign (gate_sign),
+    .changed   (changed),
     .width     (width),
     .busy      (busy),
     .running   (running),
@@ -180,8 +190,12 @@ module rovic_sequencer #(
       best_fast      <= 1'b0;
       offset         <= 9'd0;
       chosen_code    <= 10'd512;
-      slope_up       <= 12'sd0;
-      remainder      <= 16'd0;
+      start_code     <= 10'd512;
+      slope_slow     <= 12'sd0;
+      divisor        <= 9'd1;
+      remainder      <= 18'd0;
+      zero_numerator <= 18'd0;
+      low_code       <= 10'd512;
       quotient       <= 8'd0;
       divide_step    <= 4'd0;
       gain_mul       <= 8'd64;
@@ -206,7 +220,7 @@ module rovic_sequencer #(
           code       <= preset_code;
           searches   <= 2'd0;
           rail_search <= 1'b0;
-          if (run && (!error || begin_run)) begin
+          if (run && (!error || begin_run) && (mode_ready || !ndiv_ok)) begin
             if (!ndiv_ok) begin
               fail      = 1'b1;
               fail_code = 2'd1;
@@ -264,7 +278,9 @@ module rovic_sequencer #(
             end
           end
 
-        // the chosen band and its neighbours, nearest first by slope
+        // The band found and the next slower one, the nearer by slope. The
+        // next faster band is faster still than the band found, so it is
+        // never nearer.
         CHECK:
           if (!busy && !done && !start)
             start <= 1'b1;
@@ -275,11 +291,8 @@ module rovic_sequencer #(
               best_slow      <= slow;
               best_fast      <= fast;
             end
-            if (check_step == 2'd0 && result != 4'd0) begin
+            if (check_step == 2'd0 && result != 4'd15) begin
               check_step <= 2'd1;
-              trial_band <= result - 4'd1;
-            end else if (check_step != 2'd2 && result != 4'd15) begin
-              check_step <= 2'd2;
               trial_band <= result + 4'd1;
             end else
               state <= END_BAND;
@@ -288,22 +301,16 @@ module rovic_sequencer #(
         // Band 0 and 15 are measured again at the window ends, and the
         // target is out of reach if it is still beyond.
         END_BAND:
-          if (best_band != 4'd0 && best_band != 4'd15) begin
-            trial_band  <= best_band;
-            chosen_code <= MID_CODE;
-            state   <= TRIM_UP;
-            code    <= MID_CODE + TRIM_STEP;
-            lowered <= 1'b0;
-          end else if (rail_search && best_band == rail_band) begin
+          if (rail_search && best_band == rail_band && (best_band == 4'd0 || best_band == 4'd15)) begin
             fail      = 1'b1;
             fail_code = 2'd2;
-          end else if (!(best_band == 4'd0 ? best_slow : best_fast)) begin
+          end else if (!(best_band == 4'd0 && best_slow) && !(best_band == 4'd15 && best_fast)) begin
             trial_band <= best_band;
             state      <= CODE;
-            offset     <= 9'd0;
-            step       <= 2'd3;
-            code       <= LOW_CODE + 10'd256;
-            lowered    <= 1'b0;
+            offset     <= best_slow ? 9'd256 : 9'd0;
+            step       <= 2'd2;
+            code       <= LOW_CODE + (best_slow ? 10'd256 : 10'd0) + 10'd128;
+            lowered    <= !best_slow;
           end else if (!busy && !done && !start) begin
             trial_band <= best_band;
             code       <= best_band == 4'd0 ? HIGH_CODE : LOW_CODE;
@@ -315,23 +322,28 @@ module rovic_sequencer #(
               fail_code = 2'd2;
             end else begin
               state   <= CODE;
-              offset  <= 9'd0;
-              step    <= 2'd3;
-              code    <= LOW_CODE + 10'd256;
+              offset  <= best_slow ? 9'd256 : 9'd0;
+              step    <= 2'd2;
+              code    <= LOW_CODE + (best_slow ? 10'd256 : 10'd0) + 10'd128;
               lowered <= best_band == 4'd0;
             end
           end
 
-        // code search within the window for an end band, 32 codes resolution
+        // Binary search of the code within the window, 32 codes resolution,
+        // the mid-code decision taken from the check. The trim and the
+        // acquisition start from the bottom of the last bin, on the slow side,
+        // so that the first div edge after a restart follows the reference
+        // edge and the gates pair up.
         CODE:
           if (!busy && !done && !start)
             start <= 1'b1;
           else if (done) begin
             if (step == 2'd0) begin
               chosen_code <= LOW_CODE + 10'(offset_next) + 10'd16;
-              state       <= TRIM_UP;
-              code        <= LOW_CODE + 10'(offset_next) + 10'd16 + TRIM_STEP;
-              lowered     <= 1'b0;
+              start_code  <= LOW_CODE + 10'(offset_next);
+              state       <= TRIM_SLOW;
+              code        <= LOW_CODE + 10'(offset_next) + 10'd16 - TRIM_STEP;
+              lowered     <= 1'b1;
             end else begin
               offset  <= offset_next;
               code    <= LOW_CODE + 10'(offset_next) + 10'(code_bit >> 1);
@@ -340,8 +352,10 @@ module rovic_sequencer #(
             end
           end
 
-        // gain trim, the step up first so that only one window follows a decrease
-        TRIM_UP:
+        // Gain trim. The slow window follows a restart and the long wait
+        // after a code decrease. The fast window carries on from it without
+        // a restart, so its gates keep their pairing as the phase turns.
+        TRIM_SLOW:
           if (!busy && !done && !start)
             start <= 1'b1;
           else if (done) begin
@@ -349,39 +363,62 @@ module rovic_sequencer #(
               fail      = 1'b1;
               fail_code = 2'd3;
             end else begin
-              slope_up <= slope;
-              state    <= TRIM_DOWN;
-              code     <= chosen_code - TRIM_STEP;
-              lowered  <= 1'b1;
+              slope_slow <= slope;
+              state    <= TRIM_FAST;
+              code     <= chosen_code + TRIM_STEP;
+              lowered  <= 1'b0;
             end
           end
 
-        TRIM_DOWN:
+        TRIM_FAST:
           if (!busy && !done && !start)
             start <= 1'b1;
           else if (done) begin
-            if (!linear || -trim_range < TRIM_LEAST || -trim_range > TRIM_MOST) begin
+            if (!linear || trim_range < TRIM_LEAST || trim_range > TRIM_MOST) begin
               fail      = 1'b1;
               fail_code = 2'd3;
             end else begin
-              state       <= DIVIDE;
-              remainder   <= 16'(TRIM_SCALE) + 16'(12'(-trim_range) >> 1);
-              slope_up    <= -trim_range;
-              quotient    <= 8'd0;
-              divide_step <= 4'd8;
-              code        <= chosen_code;
-              lowered     <= 1'b0;
+              state          <= DIVIDE;
+              remainder      <= 18'(TRIM_SCALE) + 18'(trim_range >>> 1);
+              zero_numerator <= (slope_slow <= 0) ? 18'd0
+                              : (slope_slow >= trim_range) ? 18'(trim_range) * 18'(2 * TRIM_STEP)
+                              : 18'(slope_slow) * 18'(2 * TRIM_STEP);
+              divisor        <= 9'(trim_range);
+              quotient       <= 8'd0;
+              divide_step    <= 4'd8;
+              low_code       <= chosen_code - TRIM_STEP;
+              code           <= chosen_code - TRIM_STEP;
+              lowered        <= 1'b1;
             end
           end
 
         // multiplier = scale / (slope difference), rounded
         DIVIDE:
           if (divide_step == 4'd0) begin
-            gain_mul <= quotient;
-            state    <= RELEASE;
+            gain_mul    <= quotient;
+            state       <= ZERO;
+            remainder   <= zero_numerator + 18'(divisor >> 1);
+            quotient    <= 8'd0;
+            divide_step <= 4'd7;
           end else begin
-            if (remainder >= (16'(slope_up) << (divide_step - 4'd1))) begin
-              remainder <= remainder - (16'(slope_up) << (divide_step - 4'd1));
+            if (remainder >= (18'(divisor) << (divide_step - 4'd1))) begin
+              remainder <= remainder - (18'(divisor) << (divide_step - 4'd1));
+              quotient  <= quotient | (8'd1 << (divide_step - 4'd1));
+            end
+            divide_step <= divide_step - 4'd1;
+          end
+
+        // Code where the two trim windows put the frequency error at zero,
+        // less two codes so that acquisition starts on the slow side.
+        ZERO:
+          if (divide_step == 4'd0) begin
+            start_code <= low_code + 10'(quotient) - ((quotient >= 8'd2) ? 10'd2 : 10'(quotient));
+            code       <= low_code + 10'(quotient) - ((quotient >= 8'd2) ? 10'd2 : 10'(quotient));
+            lowered    <= 1'b0;
+            state      <= RELEASE;
+          end else begin
+            if (remainder >= (18'(divisor) << (divide_step - 4'd1))) begin
+              remainder <= remainder - (18'(divisor) << (divide_step - 4'd1));
               quotient  <= quotient | (8'd1 << (divide_step - 4'd1));
             end
             divide_step <= divide_step - 4'd1;
@@ -437,8 +474,8 @@ module rovic_sequencer #(
 
       band <= (state == IDLE || state == OPEN) ? preset_band : trial_band;
       div_restart <= load ? 1'b0
-                   : (state == IDLE || state == SETTLE || state == RELEASE || state == DIVIDE || fail
-                      || (measuring && !running));
+                   : (state == IDLE || state == SETTLE || state == RELEASE || state == DIVIDE || state == ZERO || fail
+                      || (measuring && !running && state != TRIM_FAST && !(state == TRIM_SLOW && done)));
       lock <= acquire && locked && !error && !fail && run && !begin_run && !leave;
     end
   end

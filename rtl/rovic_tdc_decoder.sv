@@ -12,6 +12,8 @@ module rovic_tdc_decoder (
   input  logic [7:0]        setpoint,
   output logic              fresh,
   output logic              gate_open,
+  output logic              gate_sign,
+  output logic              changed,
   output logic signed [9:0] width,
   output logic signed [9:0] phase_error
 );
@@ -32,6 +34,7 @@ module rovic_tdc_decoder (
   logic       word_sign;
   logic       word_open;
   logic [7:0] previous;
+  logic [7:0] last_word;
   logic       primed;
   logic [8:0] difference;
   logic [7:0] magnitude;
@@ -71,6 +74,10 @@ module rovic_tdc_decoder (
   assign misread = magnitude > WIDEST;
 
   assign gate_open = enable && word_open;
+
+  // sign of the last latched gate, and whether a gate closed since the last falling edge
+  assign gate_sign = word_sign;
+  assign changed = word != last_word;
   assign fresh = enable && primed && !word_open && !misread;
   assign width = word_sign ? $signed({2'b00, magnitude}) : -$signed({2'b00, magnitude});
 
@@ -86,6 +93,13 @@ module rovic_tdc_decoder (
   // After an open gate the next difference would span several gates and can
   // wrap modulo 224, so the next closed word only primes the decoder. A
   // divider restart leaves the gate open, and primes it the same way.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n)
+      last_word <= 8'd0;
+    else
+      last_word <= word;
+  end
+
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       previous <= 8'd0;

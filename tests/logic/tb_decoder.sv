@@ -15,6 +15,8 @@ module tb_decoder;
   logic [7:0]        setpoint = 8'd8;
   logic              fresh;
   logic              gate_open;
+  logic              gate_sign;
+  logic              changed;
   logic signed [9:0] width;
   logic signed [9:0] phase_error;
 
