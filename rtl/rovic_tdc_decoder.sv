@@ -20,11 +20,6 @@ module rovic_tdc_decoder (
 
   localparam logic signed [9:0] LATE_LIMIT = 10'sd64;
 
-  // No gate within one reference period reaches this many raw steps (4 ns is
-  // 207 steps at ff_cold), so a wider difference is a word read below the one
-  // before it.
-  localparam logic [7:0] WIDEST = 8'd216;
-
   logic [2:0] bubble;
   logic [3:0] state;
   logic [7:0] whole;
@@ -38,7 +33,6 @@ module rovic_tdc_decoder (
   logic       primed;
   logic [8:0] difference;
   logic [7:0] magnitude;
-  logic       misread;
 
   // phase state from the bubble
   // Several bubbles can be latched when a node is caught mid-transition. The
@@ -71,18 +65,17 @@ module rovic_tdc_decoder (
   // width of the last gate, modulo 224
   assign difference = {1'b0, word} - {1'b0, previous};
   assign magnitude = difference[8] ? difference[7:0] + 8'd224 : difference[7:0];
-  assign misread = magnitude > WIDEST;
 
   assign gate_open = enable && word_open;
 
   // sign of the last latched gate, and whether a gate closed since the last falling edge
   assign gate_sign = word_sign;
   assign changed = word != last_word;
-  assign fresh = enable && primed && !word_open && !misread;
+  assign fresh = enable && primed && !word_open;
   assign width = word_sign ? $signed({2'b00, magnitude}) : -$signed({2'b00, magnitude});
 
   always_comb begin
-    if (!enable || !primed || (!word_open && misread))
+    if (!enable || !primed)
       phase_error = 10'sd0;
     else if (word_open)
       phase_error = LATE_LIMIT;

@@ -86,7 +86,7 @@ module tb_decoder;
     gate(0, 216, 1'b1);
     check(phase_error == 10'sd208, "widest gate");
     gate(0, 223, 1'b1);
-    check(phase_error == 10'sd0, "a word one step below the last is a misread");
+    check(phase_error == 10'sd215, "a word one step below the last is a gate of 223 steps");
 
     // first valid word after enable only sets the previous code
     @(posedge clk);
