@@ -5,7 +5,7 @@ build=${1:-build/logic}
 mkdir -p "$build"
 failed=0
 
-for bench in reset decoder logic loop sequencer; do
+for bench in reset decoder logic loop sequencer dither; do
   if ! iverilog -g2012 -Wall -I tests/logic -o "$build/tb_$bench.vvp" rtl/*.sv "tests/logic/tb_$bench.sv"; then
     echo "FAIL $bench: compile"
     failed=$((failed + 1))
