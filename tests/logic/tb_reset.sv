@@ -45,11 +45,29 @@ module tb_reset;
     check(dut.gain == 8'd29 && dut.setpoint == 8'd8 && dut.lock_window == 8'd3,
           "GAIN, SETPOINT and LOCKWIN reset values");
     check(dut.gain_mul_preset == 8'd64, "GAINMUL reset value");
+    check(dut.ctrl == 4'd0 && dut.ndiv == 8'd14 && dut.band_preset == 4'd8 && dut.code_preset == 10'd512,
+          "CTRL, NDIV, BAND and CODE reset values");
+    check(dut.presets_ok && dut.ndiv_ok, "reset presets accepted");
+    check(dut.filter.gain_mul == 8'd64 && dut.filter.integrator_code == 10'd512, "filter reset values");
+    check(dut.sequencer.state == 0 && !dut.sequencer.settled, "sequencer idle and waiting for the references");
 
     repeat (8) begin
       @(posedge clk);
       #1 check(unknown_bits() == 0, "unknown output bit while idle");
     end
+
+    // run while the references settle, with the TDC inputs still unknown
+    @(negedge clk);
+    wr_en = 1'b1;
+    wr_addr = 4'd0;
+    wr_data = 8'd1;
+    @(posedge clk);
+    #1 wr_en = 1'b0;
+    repeat (16) begin
+      @(posedge clk);
+      #1 check(unknown_bits() == 0, "unknown output bit while the references settle");
+    end
+    check(div_restart && !lock && !error, "divider held while the references settle");
 
     finish_test("reset");
   end
