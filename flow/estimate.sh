@@ -25,12 +25,13 @@ done
 TMPDIR="$build/tmp" yosys -q -l "$build/yosys.log" -p "
   read_slang --top rovic_logic $(ls rtl/*.sv | tr '\n' ' ')
   synth -flatten -booth -extra-map +/choices/kogge-stone.v -top rovic_logic
+  rename -wire -suffix _reg t:\$_*DFF*
   dfflibmap -liberty $sequential -dont_use *x1p*_ASAP7* -dont_use *xp*_ASAP7* -dont_use SDF* -dont_use ICG*
   abc -D 1800 $abc_libraries -dont_use *x1p*_ASAP7* -dont_use *xp*_ASAP7* -dont_use SDF* -dont_use ICG*
   setundef -zero
   hilomap -singleton -hicell TIEHIx1_ASAP7_75t_R H -locell TIELOx1_ASAP7_75t_R L
   opt_clean -purge
-  autoname
+
   stat $(for library in $libraries; do printf -- '-liberty %s ' "$library"; done)
   write_verilog -noattr -noexpr -nohex -nodec $build/rovic_logic.v
 "
