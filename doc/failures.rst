@@ -65,3 +65,21 @@ GRO lost at ff_cold
 
 Gate and GRO operating point at ss_hot and ff_cold
    The operating point of the gate and GRO failed at both extreme corners. The raw step now comes from the free-running GRO alone, started from its state 0 with ``uic``.
+
+Sequencer and filter timing
+---------------------------
+
+Half-cycle path from the TDC word to the DAC code
+   With the product of GAIN and GAINMUL registered, the two sums formed side by side and the word decoded ahead of the falling-edge register, the synthesis estimate at the slow corner (RVT, 5% derate, 1.8 ns low phase) still left -2130 ps of slack from the word register to the code register. The phase error is now registered on the rising edge and the code follows a cycle later, with the integral gain at Kp/64 and GAIN 29 by default. The same estimate gives +334 ps on the half cycle and +632 ps into the code register (``make timing-estimate``).
+
+Trim windows read open after a divider restart
+   The gate is held open by ref while the divider is in restart. When the oscillator runs fast by more than the divider's own delay, the first div edge after the release closes that gate before the next reference edge, and every later gate pairs a reference edge with the div edge after its own. Such gates are nearly a period wide and read open at every falling edge, so the trim window above the chosen code saw no width and ended in error 3 at the typical fit. The code is now searched in every band, both trim windows run after one restart from the slow side (the fast window carries on without a restart), and acquisition starts two codes below the zero crossing that the trim windows give.
+
+Band decisions for very fast and very slow oscillators
+   Div-first gates wider than half a period read open at every falling edge, and so do the gates of an oscillator more than 50% slow, so the band search took a band 77% fast for slow and one 81% slow for fast. A saturated decision now uses the sign of the last latched gate (div first means fast) and whether a gate closed between every pair of falling edges (a slipped fast oscillator closes one each cycle, a very slow one does not).
+
+NDIV write while running gave error 1
+   ``div_sel`` is registered and changes only while the divider is held, so the sequencer, restarted by the write, saw a mode that did not yet match NDIV and raised error 1. It now waits in idle until the mode has been taken.
+
+Acquisition from the bottom of the code bin
+   Started at the bottom of the last 32-code bin, acquisition at N = 14 took 124 cycles with the integral gain at Kp/64, and lock came 300 cycles after the reference wait. Starting from the trimmed zero crossing brings acquisition and lock to 37 to 40 cycles.
