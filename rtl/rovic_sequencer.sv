@@ -55,6 +55,14 @@ module rovic_sequencer #(
   localparam logic signed [11:0] TRIM_LEAST = 12'sd21;
   localparam logic signed [11:0] TRIM_MOST  = 12'sd331;
 
+  // A window with too few linear readings is taken again at half the step.
+  // It happens only at a high loop gain, where half the step still gives
+  // over 100 raw steps of slope difference.
+  localparam logic [9:0]  SHORT_STEP  = 10'd24;
+  localparam logic [12:0] SHORT_SCALE = 13'd2654;
+  localparam logic signed [11:0] SHORT_LEAST = 12'sd11;
+  localparam logic signed [11:0] SHORT_MOST  = 12'sd165;
+
   localparam logic [3:0] SEARCH_READINGS = 4'd4;
   localparam logic [3:0] TRIM_READINGS   = 4'd9;
 
@@ -102,6 +110,11 @@ module rovic_sequencer #(
   logic [9:0]  chosen_code;
   logic [9:0]  start_code;
   logic signed [11:0] slope_slow;
+  logic        short_step;
+  logic [9:0]  trim_step;
+  logic [12:0] trim_scale;
+  logic signed [11:0] trim_least;
+  logic signed [11:0] trim_most;
   logic [8:0]  divisor;
   logic signed [11:0] trim_range;
   logic [17:0] remainder;
@@ -133,6 +146,10 @@ module rovic_sequencer #(
   assign magnitude = linear ? (slope < 0 ? 11'(-slope) : 11'(slope)) : 11'h7FF;
   assign at_rail = integrator_code > RAIL_HIGH || integrator_code < RAIL_LOW;
   assign trim_range = slope_slow - slope;
+  assign trim_step  = short_step ? SHORT_STEP : TRIM_STEP;
+  assign trim_scale = short_step ? SHORT_SCALE : TRIM_SCALE;
+  assign trim_least = short_step ? SHORT_LEAST : TRIM_LEAST;
+  assign trim_most  = short_step ? SHORT_MOST : TRIM_MOST;
   assign code_bit = 9'd32 << step;
   assign offset_next = slow ? offset + code_bit : offset;
 
@@ -192,6 +209,7 @@ module rovic_sequencer #(
       chosen_code    <= 10'd512;
       start_code     <= 10'd512;
       slope_slow     <= 12'sd0;
+      short_step     <= 1'b0;
       divisor        <= 9'd1;
       remainder      <= 18'd0;
       zero_numerator <= 18'd0;
@@ -342,6 +360,7 @@ module rovic_sequencer #(
               chosen_code <= LOW_CODE + 10'(offset_next) + 10'd16;
               start_code  <= LOW_CODE + 10'(offset_next);
               state       <= TRIM_SLOW;
+              short_step  <= 1'b0;
               code        <= LOW_CODE + 10'(offset_next) + 10'd16 - TRIM_STEP;
               lowered     <= 1'b1;
             end else begin
@@ -359,14 +378,18 @@ module rovic_sequencer #(
           if (!busy && !done && !start)
             start <= 1'b1;
           else if (done) begin
-            if (!linear) begin
+            if (!linear && !short_step) begin
+              short_step <= 1'b1;
+              code       <= chosen_code - SHORT_STEP;
+              lowered    <= 1'b0;
+            end else if (!linear) begin
               fail      = 1'b1;
               fail_code = 2'd3;
             end else begin
               slope_slow <= slope;
-              state    <= TRIM_FAST;
-              code     <= chosen_code + TRIM_STEP;
-              lowered  <= 1'b0;
+              state      <= TRIM_FAST;
+              code       <= chosen_code + trim_step;
+              lowered    <= 1'b0;
             end
           end
 
@@ -374,20 +397,25 @@ module rovic_sequencer #(
           if (!busy && !done && !start)
             start <= 1'b1;
           else if (done) begin
-            if (!linear || trim_range < TRIM_LEAST || trim_range > TRIM_MOST) begin
+            if (!linear && !short_step) begin
+              short_step <= 1'b1;
+              state      <= TRIM_SLOW;
+              code       <= chosen_code - SHORT_STEP;
+              lowered    <= 1'b1;
+            end else if (!linear || trim_range < trim_least || trim_range > trim_most) begin
               fail      = 1'b1;
               fail_code = 2'd3;
             end else begin
               state          <= DIVIDE;
-              remainder      <= 18'(TRIM_SCALE) + 18'(trim_range >>> 1);
+              remainder      <= 18'(trim_scale) + 18'(trim_range >>> 1);
               zero_numerator <= (slope_slow <= 0) ? 18'd0
-                              : (slope_slow >= trim_range) ? 18'(trim_range) * 18'(2 * TRIM_STEP)
-                              : 18'(slope_slow) * 18'(2 * TRIM_STEP);
+                              : (slope_slow >= trim_range) ? 18'(trim_range) * 18'(2 * trim_step)
+                              : 18'(slope_slow) * 18'(2 * trim_step);
               divisor        <= 9'(trim_range);
               quotient       <= 8'd0;
               divide_step    <= 4'd8;
-              low_code       <= chosen_code - TRIM_STEP;
-              code           <= chosen_code - TRIM_STEP;
+              low_code       <= chosen_code - trim_step;
+              code           <= chosen_code - trim_step;
               lowered        <= 1'b1;
             end
           end

@@ -33,6 +33,7 @@ module tb_sequencer;
     plant_stopped = 1'b0;
     plant_kick = 0.0;
     plant_fall_rate = 0.02;
+    plant_delay = 60.0;
   endtask
 
   // reset, then run from the band search at N
@@ -114,6 +115,24 @@ module tb_sequencer;
     corner(4.0e9, 5.4e-4, 26.7);
     cold_start(12);
     expect_lock("tt N 12", 12);
+
+    // divider delay from a few ps to more than one oscillator period
+    corner(4.0e9, 5.4e-4, 26.7);
+    plant_delay = 5.0;
+    cold_start(14);
+    expect_lock("divider delay 5 ps", 14);
+    corner(4.0e9, 5.4e-4, 26.7);
+    plant_delay = 320.0;
+    cold_start(14);
+    expect_lock("divider delay 320 ps", 14);
+
+    // loop gain near both ends of the multiplier's range (about 19 and 200)
+    corner(4.0e9, 2.5e-3, 26.7);
+    cold_start(16);
+    expect_lock("high loop gain", 16);
+    corner(4.0e9, 2.33e-4, 26.7);
+    cold_start(16);
+    expect_lock("low loop gain", 16);
 
     // slow corner, low gain and a long raw step
     corner(3.6e9, 3.2e-4, 38.5);
