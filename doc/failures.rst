@@ -70,7 +70,7 @@ Sequencer and filter timing
 ---------------------------
 
 Half-cycle path from the TDC word to the DAC code
-   With the product of GAIN and GAINMUL registered, the two sums formed side by side and the word decoded ahead of the falling-edge register, the synthesis estimate at the slow corner (RVT, 5% derate, 1.8 ns low phase) still left -2130 ps of slack from the word register to the code register. The phase error is now registered on the rising edge and the code follows a cycle later, with the integral gain at Kp/64 and GAIN 29 by default. The same estimate gives +334 ps on the half cycle and +632 ps into the code register (``make timing-estimate``).
+   With the product of GAIN and GAINMUL registered, the two sums formed side by side and the word decoded ahead of the falling-edge register, the synthesis estimate at the slow corner (RVT, 5% derate, 1.8 ns low phase) still left -2130 ps of slack from the word register to the code register. The phase error is now registered on the rising edge and the code follows a cycle later, with the integral gain at Kp/64 and GAIN 29 by default. The same estimate gives +338 ps on the half cycle and +729 ps into the code register (``make timing-estimate``).
 
 Trim windows read open after a divider restart
    The gate is held open by ref while the divider is in restart. When the oscillator runs fast by more than the divider's own delay, the first div edge after the release closes that gate before the next reference edge, and every later gate pairs a reference edge with the div edge after its own. Such gates are nearly a period wide and read open at every falling edge, so the trim window above the chosen code saw no width and ended in error 3 at the typical fit. The code is now searched in every band, both trim windows run after one restart from the slow side (the fast window carries on without a restart), and acquisition starts two codes below the zero crossing that the trim windows give.
@@ -83,3 +83,6 @@ NDIV write while running gave error 1
 
 Acquisition from the bottom of the code bin
    Started at the bottom of the last 32-code bin, acquisition at N = 14 took 124 cycles with the integral gain at Kp/64, and lock came 300 cycles after the reference wait. Starting from the trimmed zero crossing brings acquisition and lock to 37 to 40 cycles.
+
+Trim window saturated at a high loop gain
+   At 4.3 times the design loop gain (a multiplier near 18), the slow trim window drifted 18 raw steps a cycle, and its gates passed half a period after one linear reading, so the trim ended in error 3. A window with fewer than two linear readings is now taken again at half the step (24 codes), which still gives a slope difference far above 20 raw steps at such a gain.

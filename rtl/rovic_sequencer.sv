@@ -56,8 +56,8 @@ module rovic_sequencer #(
   localparam logic signed [11:0] TRIM_MOST  = 12'sd331;
 
   // A window with too few linear readings is taken again at half the step.
-  // It happens only at a high loop gain, where half the step still gives
-  // over 100 raw steps of slope difference.
+  // That happens only at a high loop gain, where half the step still gives a
+  // slope difference far above 20 raw steps.
   localparam logic [9:0]  SHORT_STEP  = 10'd24;
   localparam logic [12:0] SHORT_SCALE = 13'd2654;
   localparam logic signed [11:0] SHORT_LEAST = 12'sd11;
@@ -130,7 +130,6 @@ module rovic_sequencer #(
   logic [3:0]  rail_count;
   logic [8:0]  acquire_count;
   logic        at_rail;
-
 
   assign begin_run = (run && !run_last) || (run && restart_request);
   assign measuring = state == BINARY || state == CHECK || state == END_BAND || state == CODE
