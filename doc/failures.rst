@@ -85,4 +85,4 @@ Acquisition from the bottom of the code bin
    Started at the bottom of the last 32-code bin, acquisition at N = 14 took 124 cycles with the integral gain at Kp/64, and lock came 300 cycles after the reference wait. Starting from the trimmed zero crossing brings acquisition and lock to 37 to 40 cycles.
 
 Trim window saturated at a high loop gain
-   At 4.3 times the design loop gain (a multiplier near 18), the slow trim window drifted 18 raw steps a cycle, and its gates passed half a period after one linear reading, so the trim ended in error 3. A window with fewer than two linear readings is now taken again at half the step (24 codes), which still gives a slope difference far above 20 raw steps at such a gain.
+   At 3.5 times the design loop gain (a multiplier near 18), the slow trim window drifted 18 raw steps a cycle, and its gates passed half a period after one linear reading, so the trim ended in error 3. A window with fewer than two linear readings is now taken again at half the step (24 codes), which still gives a slope difference far above 20 raw steps at such a gain.
