@@ -5,7 +5,7 @@ CORNER ?= tt
 
 LOGIC_SOURCES := $(sort $(wildcard rtl/*.sv))
 
-.PHONY: all setup model logic test test-model test-logic signoff loop plot plots clean
+.PHONY: all setup model logic test test-model test-logic timing-estimate signoff loop plot plots clean
 
 all: setup model logic
 
@@ -28,6 +28,10 @@ test-model:
 
 test-logic:
 	tests/logic/run.sh $(BUILD)/logic
+
+# synthesis to the slow ASAP7 library and OpenSTA on the half-cycle path, no placement
+timing-estimate:
+	flow/estimate.sh $(BUILD)/estimate
 
 signoff:
 	$(SIGNOFF) run signoff/rovic.toml
