@@ -12,9 +12,23 @@ MODEL_TEST := $(MODEL_BUILD)/test_measure
 GRO_CLI := $(MODEL_BUILD)/gro_step
 GRO_TEST := $(MODEL_BUILD)/test_gro
 
+# loop model around the Verilated logic
+VERILATOR ?= verilator
+VERILATOR_ROOT := $(shell $(VERILATOR) --getenv VERILATOR_ROOT 2>/dev/null)
+LOGIC_SOURCES := $(sort $(wildcard $(MODEL_DIR)/../rtl/*.sv))
+VERILATED_DIR := $(MODEL_BUILD)/verilated
+VERILATED_LIB := $(VERILATED_DIR)/libVrovic_logic.a
+VERILATED_INCLUDES := -isystem $(VERILATED_DIR) -isystem $(VERILATOR_ROOT)/include -isystem $(VERILATOR_ROOT)/include/vltstd
+LOOP_OBJECTS := $(addprefix $(MODEL_BUILD)/,fit.o blocks.o spectrum.o analysis.o logic.o loop.o sequences.o)
+LOOP_LIB := $(MODEL_BUILD)/libloop.a
+LOOP_CLI := $(MODEL_BUILD)/rovic_model
+LOOP_TEST := $(MODEL_BUILD)/test_model
+LOGIC_BENCH := $(MODEL_BUILD)/logic_bench
+LOOP_LDLIBS := $(VERILATED_LIB) $(VERILATED_DIR)/libverilated.a -pthread
+
 .PHONY: all test clean
 
-all: $(MODEL_LIB) $(MODEL_CLI) $(MODEL_TEST) $(GRO_CLI) $(GRO_TEST)
+all: $(MODEL_LIB) $(MODEL_CLI) $(MODEL_TEST) $(GRO_CLI) $(GRO_TEST) $(LOOP_CLI)
 
 $(MODEL_BUILD):
 	mkdir -p $@
@@ -28,8 +42,32 @@ $(MODEL_BUILD)/%.o: $(MODEL_DIR)/tools/%.cpp | $(MODEL_BUILD)
 $(MODEL_BUILD)/%.o: $(MODEL_DIR)/tests/%.cpp | $(MODEL_BUILD)
 	$(MODEL_CXX) $(MODEL_CXXFLAGS) $(MODEL_DEPFLAGS) -c $< -o $@
 
+$(MODEL_BUILD)/%.o: $(MODEL_DIR)/bench/%.cpp | $(MODEL_BUILD)
+	$(MODEL_CXX) $(MODEL_CXXFLAGS) $(MODEL_DEPFLAGS) -c $< -o $@
+
 $(MODEL_LIB): $(MODEL_BUILD)/measure.o $(MODEL_BUILD)/gro.o
 	ar rcs $@ $^
+
+# the Verilated model is built with its own make and two jobs
+$(VERILATED_LIB): $(LOGIC_SOURCES) | $(MODEL_BUILD)
+	rm -rf $(VERILATED_DIR)
+	$(VERILATOR) --cc --build -j 2 -O2 --public-flat-rw --top-module rovic_logic -Mdir $(VERILATED_DIR) \
+		-CFLAGS "-std=c++17 -O2" $(LOGIC_SOURCES)
+
+$(MODEL_BUILD)/logic.o: $(MODEL_DIR)/logic.cpp $(VERILATED_LIB)
+	$(MODEL_CXX) $(MODEL_CXXFLAGS) $(MODEL_DEPFLAGS) $(VERILATED_INCLUDES) -c $< -o $@
+
+$(LOOP_LIB): $(LOOP_OBJECTS)
+	ar rcs $@ $^
+
+$(LOOP_CLI): $(MODEL_BUILD)/rovic_model.o $(MODEL_CLI_OBJ) $(LOOP_LIB) $(MODEL_LIB)
+	$(MODEL_CXX) $(MODEL_CXXFLAGS) $^ $(LOOP_LDLIBS) -o $@
+
+$(LOOP_TEST): $(MODEL_BUILD)/test_model.o $(LOOP_LIB) $(MODEL_LIB)
+	$(MODEL_CXX) $(MODEL_CXXFLAGS) $^ $(LOOP_LDLIBS) -o $@
+
+$(LOGIC_BENCH): $(MODEL_BUILD)/logic_bench.o $(LOOP_LIB) $(MODEL_LIB)
+	$(MODEL_CXX) $(MODEL_CXXFLAGS) $^ $(LOOP_LDLIBS) -o $@
 
 $(MODEL_CLI): $(MODEL_BUILD)/loop_measure.o $(MODEL_CLI_OBJ) $(MODEL_LIB)
 	$(MODEL_CXX) $(MODEL_CXXFLAGS) $^ -o $@
