@@ -28,7 +28,7 @@ LOOP_LDLIBS := $(VERILATED_LIB) $(VERILATED_DIR)/libverilated.a -pthread
 
 .PHONY: all test clean
 
-all: $(MODEL_LIB) $(MODEL_CLI) $(MODEL_TEST) $(GRO_CLI) $(GRO_TEST) $(LOOP_CLI)
+all: $(MODEL_LIB) $(MODEL_CLI) $(MODEL_TEST) $(GRO_CLI) $(GRO_TEST) $(LOOP_CLI) $(LOOP_TEST)
 
 $(MODEL_BUILD):
 	mkdir -p $@
@@ -82,11 +82,12 @@ $(GRO_TEST): $(MODEL_BUILD)/test_gro.o $(MODEL_LIB)
 	$(MODEL_CXX) $(MODEL_CXXFLAGS) $^ -o $@
 
 # the tests run the command line tool, and write their files in the build folder
-test: $(MODEL_CLI) $(MODEL_TEST) $(GRO_CLI) $(GRO_TEST)
+test: $(MODEL_CLI) $(MODEL_TEST) $(GRO_CLI) $(GRO_TEST) $(LOOP_CLI) $(LOOP_TEST)
 	rm -rf $(MODEL_BUILD)/test_files
 	mkdir -p $(MODEL_BUILD)/test_files
 	$(MODEL_TEST) $(MODEL_CLI) $(MODEL_BUILD)/test_files
 	$(GRO_TEST) $(GRO_CLI) $(MODEL_BUILD)/test_files
+	$(LOOP_TEST) $(LOOP_CLI) $(MODEL_BUILD)/test_files $(MODEL_DIR)/../tests/cases/fit_tt.txt
 
 clean:
 	rm -rf $(MODEL_BUILD)

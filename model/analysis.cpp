@@ -152,6 +152,28 @@ Response LinearLoop::response() const
     return closed_loop_response(frequency, magnitude);
 }
 
+std::vector<double> LinearLoop::step_response(double initial, int cycles) const
+{
+    // the same loop as open_loop(), as difference equations
+    std::vector<double> phase = {initial};
+    std::vector<double> codes(static_cast<std::size_t>(filter_.latency), 0.0);
+    double integrator = 0;
+    double settling = 0;
+    double held = 0;
+    for (int k = 0; k < cycles; ++k) {
+        const double code = codes[codes.size() - static_cast<std::size_t>(filter_.latency)];
+        settling = a_ * settling + b_ * (1 - a_) * held;
+        held = code;
+        phase.push_back(phase.back() - gain_ * ((1 - b_) * code + settling));
+
+        const double error = phase[phase.size() - 2];
+        integrator += filter_.integral * error;
+        codes.push_back(integrator + filter_.proportional * error);
+    }
+    phase.pop_back();
+    return phase;
+}
+
 double detector_gain(const Fit& fit, double code_gain, int n)
 {
     const double f_out = n * fit.fref;

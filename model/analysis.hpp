@@ -32,6 +32,9 @@ public:
     std::complex<double> error(double f) const;
     Response response() const;
 
+    // phase error a cycle, in raw steps, after an initial error, with no quantization
+    std::vector<double> step_response(double initial, int cycles) const;
+
 private:
     std::complex<double> regulator(std::complex<double> z) const;
 
