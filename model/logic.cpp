@@ -88,16 +88,28 @@ LogicOutputs Logic::outputs() const
     return out;
 }
 
+long Logic::peek(const std::string& scope_name, const std::string& name) const
+{
+    const std::string full = "TOP.rovic_logic" + (scope_name.empty() ? "" : "." + scope_name);
+    const VerilatedScope* scope = state_->context.scopeFind(full.c_str());
+    if (!scope)
+        throw std::runtime_error("the Verilated logic has no scope " + full);
+    const VerilatedVar* var = scope->varFind(name.c_str());
+    if (!var)
+        throw std::runtime_error("the Verilated scope " + full + " has no signal " + name);
+
+    switch (var->entSize()) {
+    case 1: return *static_cast<const std::uint8_t*>(var->datap());
+    case 2: return *static_cast<const std::uint16_t*>(var->datap());
+    case 4: return *static_cast<const std::uint32_t*>(var->datap());
+    default: throw std::runtime_error(full + "." + name + " is wider than 32 bits");
+    }
+}
+
 // The multiplier has no port, so it is read from the loop filter's register by name.
 int Logic::gain_multiplier() const
 {
-    const VerilatedScope* scope = state_->context.scopeFind("TOP.rovic_logic.filter");
-    if (!scope)
-        throw std::runtime_error("the Verilated logic has no scope TOP.rovic_logic.filter");
-    const VerilatedVar* var = scope->varFind("gain_mul");
-    if (!var)
-        throw std::runtime_error("the Verilated loop filter has no register gain_mul");
-    return *static_cast<const std::uint8_t*>(var->datap());
+    return static_cast<int>(peek("filter", "gain_mul"));
 }
 
 }

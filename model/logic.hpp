@@ -1,6 +1,7 @@
 #pragma once
 
 #include <memory>
+#include <string>
 
 namespace rovic {
 
@@ -31,6 +32,9 @@ public:
 
     LogicOutputs outputs() const;
     int gain_multiplier() const;
+
+    // an internal signal of up to 32 bits, unsigned, by scope below the top and name
+    long peek(const std::string& scope, const std::string& name) const;
 
 private:
     struct State;

@@ -47,8 +47,14 @@ Outcome run_to_lock(Loop& loop, int n, long watchdog)
     outcome.band = out.band;
     outcome.code = mean_code(loop, 32);
     outcome.gain_multiplier = loop.logic().gain_multiplier();
-    if (outcome.locked)
+    if (outcome.locked) {
         outcome.lock_time = loop.time() - loop.release_time();
+
+        // the code reached, averaged over the cycles after the flag
+        const long settled = 128;
+        loop.run(settled);
+        outcome.code = mean_code(loop, settled);
+    }
     outcome.residual_ppm = residual_ppm(loop, n, outcome.band, static_cast<int>(std::lround(outcome.code)));
     return outcome;
 }

@@ -29,7 +29,8 @@ struct Outcome {
     long cycles = 0;
 };
 
-// runs until the lock flag rises, the error flag rises or the watchdog (reference cycles) runs out
+// Runs until the lock flag rises, the error flag rises or the watchdog (reference cycles)
+// runs out. After a lock it runs 128 cycles more for the mean code.
 Outcome run_to_lock(Loop& loop, int n, long watchdog);
 
 // mean code over the last cycles of the history

@@ -26,7 +26,7 @@ const char* const usage =
     "  --band B --code C --gainmul M   track-mode presets (step; loop starts from them in place of the cold start)\n"
     "  --late-steps S   first div edge S raw steps beyond the set point (step, default 12)\n"
     "  --cycles K       reference cycles of the step run (default 63)\n"
-    "  --watchdog K     reference cycles allowed to reach lock (default 1000)\n"
+    "  --watchdog K     reference cycles allowed to reach lock (default 4000)\n"
     "  --seed S         seed of the noise sources (default 1)\n"
     "  --noise 0|1      device and reference noise in the time-domain run (default 1, 0 for step)\n"
     "  --csv PATH       phase noise by source (loop) or phase error a cycle (step)\n";
@@ -40,7 +40,7 @@ struct Options {
     int gain_mul = -1;
     double late_steps = 12;
     long cycles = 63;
-    long watchdog = 1000;
+    long watchdog = 4000;
     long seed = 1;
     int noise = -1;
     std::string csv;
