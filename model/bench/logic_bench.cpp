@@ -287,6 +287,22 @@ void stopped_clock(Checks& check)
     check(!relocked, "lock stays low while the oscillator is stopped");
 }
 
+// cycles the linear loop takes to come within 3 raw steps of the set point, and 50 more
+long settle_bound(const Loop& loop, double initial)
+{
+    const Fit& fit = loop.fit();
+    const int band = loop.outputs().band;
+    const int code = loop.outputs().code;
+    const LinearLoop linear(fit, measure_filter(loop.logic().gain_multiplier()),
+                            detector_gain(fit, loop.oscillator().code_gain(band, code), 16), 1.0);
+    const auto response = linear.step_response(initial, 2000);
+    long last = 0;
+    for (std::size_t k = 0; k < response.size(); ++k)
+        if (std::fabs(response[k]) > 3)
+            last = static_cast<long>(k);
+    return last + 50;
+}
+
 // a div edge pushed late once, from lock in track mode
 void late_gate(Checks& check, double close_before_fall)
 {
@@ -298,13 +314,20 @@ void late_gate(Checks& check, double close_before_fall)
     check(worst_error(loop, 32) <= 3, "settled before the disturbance");
 
     // the next gate closes this long before the falling edge (negative: after it)
-    const double lateness = loop.div_edges().back() - loop.ref_edges().back();
+    const double last_div = loop.div_edges().back();
+    double last_ref = 0;
+    for (const double ref : loop.ref_edges())
+        if (ref <= last_div)
+            last_ref = ref;
+    const double lateness = last_div - last_ref;
     const double push = 0.5 / fit.fref - close_before_fall - fit.gate_delay_div - lateness;
+    const long bound = settle_bound(loop, (lateness + push) / fit.gro_step - setpoint_steps);
     loop.delay_oscillator(push);
 
     check(first_code_move(loop, 4) > 0, "the first code change after a late gate speeds the oscillator up");
-    loop.run(150);
-    check(worst_error(loop, 32) <= 3, "settled again within 150 cycles");
+    loop.run(bound);
+    check(worst_error(loop, 32) <= 3, "settled again within " + std::to_string(bound) +
+                                          " cycles, the linear loop's settling from the same error and 50 cycles");
     check(loop.outputs().lock && !loop.outputs().error, "locked again with no error");
 }
 
