@@ -168,6 +168,7 @@ int loop_mode(const Fit& fit, const Options& options)
     const Response high = LinearLoop(fit, filter, g, 1.15).response();
     const LinearLoop linear(fit, filter, g, 1.0);
     const NoiseBudget budget = noise_budget(fit, linear, options.n, code_gain, rail_gain);
+    const NoiseBudget budget_low = noise_budget(fit, LinearLoop(fit, filter, g, 0.85), options.n, code_gain, rail_gain);
 
     note("figures come from the model (event-driven loop with the Verilated logic, then its linear transfer) on the fit " +
          fit.source + ", corner " + fit.corner);
@@ -193,6 +194,7 @@ int loop_mode(const Fit& fit, const Options& options)
     figure("jitter_ps", budget.total_jitter * 1e12, "%.3f");
     for (std::size_t s = 0; s < budget.sources.size(); ++s)
         figure("jitter_" + budget.sources[s] + "_ps", budget.jitter[s] * 1e12, "%.3f");
+    figure("jitter_low_ps", budget_low.total_jitter * 1e12, "%.3f");
 
     if (!options.csv.empty()) {
         std::ofstream csv(options.csv);

@@ -1,0 +1,182 @@
+Loop model
+==========
+
+The loop model is an event-driven C++17 simulator built around the logic itself. The RTL in ``rtl/`` is compiled with Verilator, and the analog blocks around it are small classes whose parameters come from a fit file. It gives the rows of the specification that are taken from the model (bandwidth, peaking, lock time, jitter and divider modes), the band, code and gain multiplier that the closed-loop transistor bench starts from, and the loop that the logic bench closes around the RTL. Every figure it prints says that it comes from the model.
+
+What the model carries
+----------------------
+
+Time advances from event to event: reference edges (both edges clock the logic), oscillator edges, divider edges, the edges that open and close the GRO gate, and the strobe that latches the word.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Model
+   * - Logic
+     - The Verilated ``rovic_logic``, clocked by the reference. The word is presented before each falling edge and the outputs are read after each rising edge. Register writes go out one a cycle, starting two edges after reset release.
+   * - DAC
+     - ``vset`` at every code from ``dac_vset_v``, so the measured steps of the ladder enter.
+   * - Regulator
+     - ``vreg`` settles to the rail of the tuning curves (``rail_v`` against ``vset``) with the fitted pole, and falls no faster than ``regulator_fall_v_per_s``.
+   * - Oscillator
+     - The band's tuning curve, interpolated linearly in ``vreg``. Each period is taken at the rail half a period ahead. White and flicker noise of the ring and of the rail are added to every period.
+   * - Divider
+     - Counts oscillator edges by the fitted count of the mode that ``div_sel`` selects, and gives ``div`` after ``divider_delay_s``. ``div_restart`` holds it, and its release on a reference edge starts the count.
+   * - Gate
+     - ``en`` rises on the first of ref and div and falls on the other, each after its path delay from ``gate_delay_s``. ``swap`` exchanges the two paths, and a gate takes the value that ``swap`` had when the previous gate closed. The sign records which edge came first.
+   * - GRO
+     - Its phase advances only while ``en`` is high and is held in between. The strobe follows the fall of ``en`` by 20 ps and latches the phase, quantised to the raw step, as the seven phase bits and the 4-bit counter that the hardware presents. ``tdc_open`` stays high until the strobe.
+
+The model carries no quantization of its own beyond the GRO and the DAC codes that the logic writes, so TDC and DAC quantization, the delta-sigma modulator and its dither are those of the RTL.
+
+Fit file
+--------
+
+A fit file is plain text, one ``key = value ...`` line each, values separated by white space in SI units. ``#`` starts a comment. A missing key, an unknown key, a key given twice, a wrong count of values or a value that is not a number stops the model with exit code 2 and a message that names the key.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Key
+     - Values
+     - Meaning
+   * - ``corner``
+     - 1 word
+     - corner name, echoed in the output
+   * - ``vdd_v``
+     - 1
+     - supply
+   * - ``fref_hz``
+     - 1
+     - reference frequency
+   * - ``gro_step_s``
+     - 1
+     - GRO raw step
+   * - ``gate_delay_s``
+     - 2
+     - delay from the ref pin and from the div pin to the ``en`` edge that each causes
+   * - ``divider_delay_s``
+     - 1
+     - ``clk_div`` edge to ``div`` edge
+   * - ``divider_counts``
+     - 3
+     - oscillator cycles in a ``div`` period in the modes N = 12, 14 and 16
+   * - ``tuning_codes``
+     - K, at least 3, increasing
+     - DAC codes of the tuning curves
+   * - ``tuning_band_0`` to ``tuning_band_15``
+     - K each
+     - oscillator frequency of each band at those codes
+   * - ``rail_v``
+     - K, increasing
+     - regulated rail at those codes
+   * - ``dac_vset_v``
+     - 1024
+     - ``vset`` at every code
+   * - ``regulator_pole_hz``
+     - 1
+     - small-signal pole of ``vreg`` against a code step
+   * - ``regulator_fall_v_per_s``
+     - 1
+     - falling slew of ``vreg`` after a code step down
+   * - ``ring_pn_dbc_hz_at_1mhz``
+     - 1
+     - free-running ring phase noise at 1 MHz (1/f^2 region) at 3.5 GHz
+   * - ``ring_flicker_corner_hz``
+     - 1
+     - 1/f^3 corner of the ring's phase noise
+   * - ``rail_noise_v_rthz``
+     - 1
+     - white noise density on ``vreg``
+   * - ``rail_flicker_corner_hz``
+     - 1
+     - 1/f corner of the rail noise
+   * - ``ref_floor_dbc_hz``
+     - 1
+     - reference phase noise floor, an input condition
+
+The ring's fractional frequency noise is taken as the same at every frequency, so its phase noise scales with the square of the carrier from the 3.5 GHz point. The files in ``tests/cases/`` are hand-written test cases for the model's tests and the logic bench, written by ``tests/cases/make_fits.py`` from figures typed into it. They are not fits of block simulations.
+
+Command line
+------------
+
+``build/model/rovic_model MODE --fit FILE --n N [options]`` prints ``name = value`` lines on standard output and ``note:`` lines that name the source of the figures. It exits with 0 on success, 1 when a run fails (for example no lock flag within the watchdog) and 2 on a bad command line or fit file.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mode
+     - Run
+     - Figures
+   * - ``cold``
+     - Reset, release, NDIV and ``run``, then reference cycles until the lock or error flag rises
+     - ``lock_time_us`` (reset release to the lock flag, only when locked), ``lock``, ``error_code``, ``band``, ``code`` (mean over 128 cycles after the flag), ``gainmul``, ``residual_ppm`` (frequency error of that band and code on the tuning curves)
+   * - ``loop``
+     - The cold start, 200 cycles more in lock, then the linear loop at the band, code and multiplier reached
+     - ``bandwidth_mhz``, ``peaking_db``, the same at 0.85 and 1.15 of the trimmed gain (``bandwidth_low_mhz``, ``peaking_low_db``, ``bandwidth_high_mhz``, ``peaking_high_db``), ``jitter_ps`` and its share from each source (``jitter_ring_ps``, ``jitter_rail_ps``, ``jitter_dac_ps``, ``jitter_tdc_ps``, ``jitter_ref_ps``), ``jitter_low_ps`` at 0.85 of the trimmed gain, and the filter gains, code latency and detector gain used
+   * - ``step``
+     - Track mode from ``--band``, ``--code`` and ``--gainmul``, with the first ``div`` edge ``--late-steps`` raw steps (12 by default) beyond the set point
+     - ``initial_error_steps``, and the phase error of every reference cycle from edge times in ``--csv``
+   * - ``divider``
+     - The model's divider with the fitted counts, over 16 output periods
+     - ``divide_error``, the largest difference between a count and N
+
+.. list-table::
+   :header-rows: 1
+
+   * - Option
+     - Default
+     - Use
+   * - ``--band``, ``--code``, ``--gainmul``
+     - none
+     - track-mode presets, needed by ``step``; ``loop`` starts from them in place of the cold start and says so
+   * - ``--cycles``
+     - 63
+     - reference cycles written by ``step``
+   * - ``--watchdog``
+     - 4000
+     - reference cycles allowed from reset release to the lock flag
+   * - ``--seed``
+     - 1
+     - seed of the noise sources
+   * - ``--noise``
+     - 1, 0 for ``step``
+     - device and reference noise in the event-driven run
+   * - ``--csv``
+     - none
+     - phase noise by source (``loop``) or phase error a cycle (``step``)
+
+Loop transfer and jitter
+------------------------
+
+Bandwidth, peaking and jitter come from the linear loop at the operating point that the event-driven run reached. The filter is measured from the Verilated logic itself: a second instance is started in track mode with the trimmed multiplier and given words of known error, and its codes give the proportional and integral gains and the cycles from a word to its code. The detector gain is G = K / (fref N fref tstep) raw steps a cycle for each code, with K the slope of the tuning curve at the band and code reached. The open-loop gain is G F(z) R(z) z^-(d+1) / (1 - z^-1), where F is the measured filter, d its latency and R the regulator pole averaged over a reference cycle. A step from this linear loop and a step of the event-driven run agree within 0.5 raw step in the model's tests.
+
+Jitter is an estimate from simulated sensitivities and device noise. Each source is taken to the output through the loop's transfers and integrated from 100 kHz to 100 MHz:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source
+     - Spectrum before the loop
+     - Transfer to the output
+   * - Ring
+     - fitted white and flicker phase noise of the ring
+     - 1 / (1 + L)
+   * - Rail
+     - rail noise times the rail sensitivity from the tuning curve, as frequency noise
+     - 1 / (1 + L)
+   * - DAC
+     - a code step over 12 a sample, first-order shaped, through the code hold and the regulator pole
+     - 1 / (1 + L)
+   * - TDC
+     - a raw step over 12 a sample, first-order shaped by the GRO
+     - L / (1 + L)
+   * - Reference
+     - the floor, raised by N
+     - L / (1 + L)
+
+Left out
+--------
+
+The model does not carry the supply or its ripple, the output buffer and divider noise, GRO stage mismatch and noise, hold loss in the GRO, the settling of the DAC references, or the reset delay of the gate flops (edges of one kind never come within it). The strobe delay of 20 ps is assumed, not fitted. The reference spur is not taken from the model.
