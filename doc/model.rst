@@ -114,7 +114,7 @@ Command line
      - ``lock_time_us`` (reset release to the lock flag, only when locked), ``lock``, ``error_code``, ``band``, ``code`` (mean over 128 cycles after the flag), ``gainmul``, ``residual_ppm`` (frequency error of that band and code on the tuning curves)
    * - ``loop``
      - The cold start, 200 cycles more in lock, then the linear loop at the band, code and multiplier reached
-     - ``bandwidth_mhz``, ``peaking_db``, the same at 0.85 and 1.15 of the trimmed gain (``bandwidth_low_mhz``, ``peaking_low_db``, ``bandwidth_high_mhz``, ``peaking_high_db``), ``jitter_ps`` and its share from each source (``jitter_ring_ps``, ``jitter_rail_ps``, ``jitter_dac_ps``, ``jitter_tdc_ps``, ``jitter_ref_ps``), ``jitter_low_ps`` at 0.85 of the trimmed gain, and the filter gains, code latency and detector gain used
+     - ``bandwidth_mhz``, ``peaking_db``, the same at 0.85 and 1.15 of the trimmed gain (``bandwidth_low_mhz``, ``peaking_low_db``, ``bandwidth_high_mhz``, ``peaking_high_db``), ``jitter_ps`` and its share from each source (``jitter_ring_ps``, ``jitter_rail_ps``, ``jitter_dac_ps``, ``jitter_tdc_ps``, ``jitter_ref_ps``), ``jitter_low_ps`` at 0.85 of the trimmed gain, ``jitter_simulated_ps`` from the spectrum of the ``div`` edges over 32768 cycles of the event-driven run in lock, and the filter gains, code latency and detector gain used
    * - ``step``
      - Track mode from ``--band``, ``--code`` and ``--gainmul``, with the first ``div`` edge ``--late-steps`` raw steps (12 by default) beyond the set point
      - ``initial_error_steps``, and the phase error of every reference cycle from edge times in ``--csv``
@@ -130,7 +130,7 @@ Command line
      - Use
    * - ``--band``, ``--code``, ``--gainmul``
      - none
-     - track-mode presets, needed by ``step``; ``loop`` starts from them in place of the cold start and says so
+     - track-mode presets, needed by ``step``; ``loop`` starts from them in place of the cold start, with the first ``div`` edge ``--late-steps`` beyond the set point, and says so
    * - ``--cycles``
      - 63
      - reference cycles written by ``step``

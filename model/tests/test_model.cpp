@@ -358,6 +358,8 @@ void cli_figures_and_notes()
     check(result.status == 0, "loop from presets runs");
     check(figure(result, "bandwidth_mhz") > 1, "bandwidth printed");
     check(figure(result, "jitter_ps") > 0, "jitter printed");
+    near(figure(result, "jitter_simulated_ps") / figure(result, "jitter_ps"), 1.0, 0.25,
+         "jitter of the event-driven run within 25% of the linear estimate");
     check(result.out.find("note: figures come from the model") != std::string::npos, "model named as the source");
     check(result.out.find("estimate from simulated sensitivities and device noise") != std::string::npos, "jitter said to be an estimate");
     check(read_text(scratch + "/pn.csv").find("frequency_hz,ring,rail,dac,tdc,ref,total") != std::string::npos, "noise table header");

@@ -24,7 +24,7 @@ const char* const usage =
     "  divider   largest divide error over 16 output periods\n"
     "options:\n"
     "  --band B --code C --gainmul M   track-mode presets (step; loop starts from them in place of the cold start)\n"
-    "  --late-steps S   first div edge S raw steps beyond the set point (step, default 12)\n"
+    "  --late-steps S   first div edge S raw steps beyond the set point (track starts, default 12)\n"
     "  --cycles K       reference cycles of the step run (default 63)\n"
     "  --watchdog K     reference cycles allowed to reach lock (default 4000)\n"
     "  --seed S         seed of the noise sources (default 1)\n"
@@ -134,11 +134,34 @@ int cold(const Fit& fit, const Options& options)
     return 0;
 }
 
+constexpr long simulated_cycles = 32768;
+
+// rms of the div edges' time error from 100 kHz to 100 MHz, from their spectrum
+double simulated_jitter(const std::vector<double>& div, double fref, double f0)
+{
+    if (div.size() < 8192)
+        throw std::runtime_error("too few div edges in lock for a spectrum");
+    const double period = mean_period(div);
+    if (std::fabs(period * fref - 1) > 1e-4)
+        throw std::runtime_error("the div period in lock is " + std::to_string(period * 1e9) + " ns, not the reference's");
+    std::vector<double> error;
+    for (std::size_t k = 0; k < div.size(); ++k)
+        error.push_back(div[k] - div[0] - static_cast<double>(k) * period);
+
+    const Spectrum spectrum = noise_spectrum(error, fref, 4096);
+    std::vector<double> ssb;
+    const double radians = 2 * 3.14159265358979323846 * f0;
+    for (const double density : spectrum.density)
+        ssb.push_back(10 * std::log10(std::max(density, 1e-300) * radians * radians / 2));
+    return integrated_jitter(spectrum.frequency, ssb, f0, 1e5, 1e8);
+}
+
 int loop_mode(const Fit& fit, const Options& options)
 {
     Loop loop(fit, loop_options(options));
     const bool preset = options.band >= 0;
     if (preset) {
+        loop.align_first_div((8 + options.late_steps) * fit.gro_step);
         start_track(loop, options.n, options.band, options.code, options.gain_mul);
         loop.run(300);
     } else {
@@ -152,6 +175,12 @@ int loop_mode(const Fit& fit, const Options& options)
         if (!loop.outputs().lock)
             throw std::runtime_error("lock was lost within 200 reference cycles of the cold start");
     }
+
+    // output time error at the div edges of a long run in lock, for the simulated spectrum
+    const std::size_t first_div = loop.div_edges().size();
+    loop.run(simulated_cycles);
+    const std::vector<double> div(loop.div_edges().begin() + static_cast<long>(first_div), loop.div_edges().end());
+    const double simulated = simulated_jitter(div, fit.fref, options.n * fit.fref);
 
     // operating point after the start
     const int band = loop.outputs().band;
@@ -173,11 +202,17 @@ int loop_mode(const Fit& fit, const Options& options)
     note("figures come from the model (event-driven loop with the Verilated logic, then its linear transfer) on the fit " +
          fit.source + ", corner " + fit.corner);
     if (preset)
-        note("the loop started in track mode from the given band, code and gain multiplier, not from the cold start");
+        note("the loop started in track mode from the given band, code and gain multiplier, with the first div edge "
+             "--late-steps beyond the set point, not from the cold start");
     else
         note("the gain multiplier is the logic's own trim in the model's cold start");
     note("jitter is an estimate from simulated sensitivities and device noise (fitted ring phase noise, rail noise, "
          "first-order shaped DAC and TDC quantization, reference floor), integrated from 100 kHz to 100 MHz");
+    if (options.noise)
+        note("jitter_simulated_ps is the same estimate taken from the div edges of " + std::to_string(simulated_cycles) +
+             " reference cycles of the event-driven run in lock, with the fitted noise and the RTL's own quantization");
+    else
+        note("the event-driven run was noiseless, so it gives no simulated jitter");
     figure("band", band, "%.0f");
     figure("code", code, "%.0f");
     figure("gainmul", gain_mul, "%.0f");
@@ -195,6 +230,8 @@ int loop_mode(const Fit& fit, const Options& options)
     for (std::size_t s = 0; s < budget.sources.size(); ++s)
         figure("jitter_" + budget.sources[s] + "_ps", budget.jitter[s] * 1e12, "%.3f");
     figure("jitter_low_ps", budget_low.total_jitter * 1e12, "%.3f");
+    if (options.noise)
+        figure("jitter_simulated_ps", simulated * 1e12, "%.3f");
 
     if (!options.csv.empty()) {
         std::ofstream csv(options.csv);
