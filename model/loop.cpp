@@ -76,7 +76,7 @@ void Loop::delay_oscillator(double seconds)
         schedule_osc(next_osc_ + seconds);
 }
 
-long Loop::run(long cycles, const std::function<bool(const Loop&)>& stop)
+long Loop::run(long cycles, const std::function<bool(Loop&)>& stop)
 {
     const long last = cycle_ + cycles;
     while (cycle_ < last && !events_.empty()) {
@@ -124,7 +124,7 @@ void Loop::on_ref_rise()
     schedule(time_ + period_, Kind::ref_rise);
 
     apply_outputs(before);
-    history_.push_back(CycleRecord{cycle_, time_, -1, outputs_});
+    history_.push_back(CycleRecord{cycle_, time_, outputs_});
 }
 
 void Loop::apply_outputs(const LogicOutputs& before)

@@ -21,7 +21,6 @@ struct LoopOptions {
 struct CycleRecord {
     long cycle = 0;
     double ref_time = 0;
-    double div_time = -1;
     LogicOutputs outputs;
 };
 
@@ -36,7 +35,7 @@ public:
     void release_reset();
 
     // runs whole reference cycles; stop is asked after every rising edge
-    long run(long cycles, const std::function<bool(const Loop&)>& stop = nullptr);
+    long run(long cycles, const std::function<bool(Loop&)>& stop = nullptr);
 
     // puts the first div edge after the next divider release this late after its reference edge
     void align_first_div(double lateness);

@@ -233,10 +233,10 @@ void drift_to_rail(Checks& check)
     // every band drifts 20% faster over 400 cycles, so band 15 needs a code below 64
     const long start = loop.cycle();
     Watch watch;
-    loop.run(1600, [&](const Loop& l) {
+    loop.run(1600, [&](Loop& l) {
         watch(l);
         const double drift = std::min(0.2, 0.0005 * static_cast<double>(l.cycle() - start));
-        const_cast<Loop&>(l).set_frequency_scale(scale * (1 + drift));
+        l.set_frequency_scale(scale * (1 + drift));
         return false;
     });
     check(loop.outputs().error && loop.outputs().error_code == 2, "error code 2 after the drift (error " +
