@@ -125,6 +125,29 @@ void first_order_response()
     throws<BadInput>([&] { closed_loop_response({1e6, 2e6}, {1, 0.9}); }, "never 3 dB down");
 }
 
+// two bumps of 1 and 2 dB, in both orders, before a roll-off at 30 MHz
+void peaking_takes_the_larger_bump()
+{
+    for (const bool larger_first : {true, false}) {
+        std::vector<double> f;
+        std::vector<double> m;
+        const double first = larger_first ? 2.0 : 1.0;
+        const double second = larger_first ? 1.0 : 2.0;
+        for (double x = 1e5; x < 1e9; x *= 1.005) {
+            const double bumps = first * std::exp(-std::pow(std::log(x / 1e6), 2) / 0.02) +
+                                 second * std::exp(-std::pow(std::log(x / 5e6), 2) / 0.02);
+            const double rolloff = x > 30e6 ? -40 * std::log10(x / 30e6) : 0.0;
+            f.push_back(x);
+            m.push_back(std::pow(10.0, (bumps + rolloff) / 20));
+        }
+        const Response response = closed_loop_response(f, m);
+        near(response.peaking_db, 2.0, 0.01, larger_first ? "larger bump first" : "larger bump second");
+        near(response.peak_frequency, larger_first ? 1e6 : 5e6, 0.01 * (larger_first ? 1e6 : 5e6), "peak frequency");
+        const double bandwidth = 30e6 * std::pow(10.0, 3.0 / 40);
+        near(response.bandwidth, bandwidth, 0.01 * bandwidth, "bandwidth past both bumps");
+    }
+}
+
 void jitter_of_flat_noise()
 {
     const std::vector<double> f = {1e4, 1e5, 1e6, 1e7, 1e8, 1e9};
@@ -390,6 +413,7 @@ int main(int argc, char** argv)
     run_case("rejects_bad_fits", rejects_bad_fits);
     run_case("second_order_response", second_order_response);
     run_case("first_order_response", first_order_response);
+    run_case("peaking_takes_the_larger_bump", peaking_takes_the_larger_bump);
     run_case("jitter_of_flat_noise", jitter_of_flat_noise);
     run_case("jitter_of_ring_noise", jitter_of_ring_noise);
     run_case("period_of_edges", period_of_edges);
