@@ -45,7 +45,8 @@ CORNERS = {
         "rail_top": None,
         "about": [
             "Raw step 19 ps lies in the 18 to 20 ps that the plan gives for ff_cold.",
-            "Band 8 at code 512 runs at 4.4 GHz, so N = 12 lands in band 14 or 15.",
+            "Band 8 at code 512 is put at 4.4 GHz, an assumed value, so N = 12 lands",
+            "in band 14 or 15.",
         ],
     },
 }
@@ -53,8 +54,9 @@ CORNERS = {
 COMMON = [
     "Bands are 6% apart in frequency and rise with the rail. The regulator pole",
     "(100 MHz), falling slew (5 mV/ns), ring phase noise (-95 dBc/Hz at 1 MHz), rail",
-    "noise (7 nV/rtHz) and the reference floor (-150 dBc/Hz) are the plan's figures.",
-    "The gate and divider delays and both flicker corners are assumed values.",
+    "noise (7 nV/rtHz) and the reference floor (-150 dBc/Hz) are round figures from",
+    "the plan and the first closed loop. The gate and divider delays and both",
+    "flicker corners are assumed values.",
 ]
 
 
