@@ -91,7 +91,7 @@ Logic bench around the model
 ----------------------------
 
 Open gates gave no phase error
-   The decoder gives zero error while it is not primed, and every open word clears the priming, so the late limit is given only for the first of a run of open words. When every gate straddles the falling edge (after a first div edge that closes the restart gate ahead of its reference edge, or after a div edge pushed 2 ns late), the filter sees zero error and holds its code. In the model this stopped a cold start at ff_cold, N = 12, in acquisition until the search limit raised error 2, and it stalled track starts with the first div edge 100 ps early. Not mended in the logic yet. Giving the late limit for every open word, primed or not, let all of those cases lock in the model.
+   The decoder gives zero error while it is not primed, and every open word clears the priming, so the late limit is given only for the first of a run of open words. When every gate straddles the falling edge (after a first div edge that closes the restart gate ahead of its reference edge, or after a div edge pushed 2 ns late), the filter sees zero error and holds its code. In the model this stopped a cold start at ff_cold, N = 12, in acquisition until the search limit raised error 2, and it stalled track starts with the first div edge 100 ps early. The decoder now gives the late limit for every open word, primed or not, and the logic bench locks in all of those cases.
 
 Lock flag 9 to 12 us after reset release
    The sequencer waits 2000 reference cycles (8 us) after reset for the DAC references before the band search, so the model's cold starts reach the lock flag 8.8 to 11.6 us after reset release at the three hand-written fits, against the 1.5 us of the specification. Not mended yet.

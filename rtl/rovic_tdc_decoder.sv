@@ -74,11 +74,16 @@ module rovic_tdc_decoder (
   assign fresh = enable && primed && !word_open;
   assign width = word_sign ? $signed({2'b00, magnitude}) : -$signed({2'b00, magnitude});
 
+  // An open word saturates late whether or not the decoder is primed, because
+  // every open word clears the priming and a run of them must still pull the
+  // code up.
   always_comb begin
-    if (!enable || !primed)
+    if (!enable)
       phase_error = 10'sd0;
     else if (word_open)
       phase_error = LATE_LIMIT;
+    else if (!primed)
+      phase_error = 10'sd0;
     else
       phase_error = width - $signed({2'b00, setpoint});
   end

@@ -97,7 +97,7 @@ module tb_decoder;
     {count, phase} = tdc_word(100);
     open = 1'b1;
     @(negedge clk);
-    #1 check(phase_error == 10'sd0 && gate_open && !fresh, "open word before the first valid word");
+    #1 check(phase_error == 10'sd64 && gate_open && !fresh, "open word before the first valid word saturates late");
     @(posedge clk);
     #1 open = 1'b0;
     @(negedge clk);
