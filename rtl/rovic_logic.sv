@@ -1,8 +1,9 @@
 `timescale 1ps/1ps
 
 module rovic_logic #(
-  // reference cycles from reset to the band search, for the DAC references to settle
-  parameter int REFERENCE_WAIT = 2000
+  // The DAC reference filters are bypassed in reset, so after the release
+  // only the step of their switches is waited for.
+  parameter int REFERENCE_WAIT = 16
 ) (
   input  logic       clk,
   input  logic       rst_n,

@@ -1,7 +1,7 @@
 `timescale 1ps/1ps
 
 module rovic_sequencer #(
-  parameter int REFERENCE_WAIT = 2000
+  parameter int REFERENCE_WAIT = 16
 ) (
   input  logic              clk,
   input  logic              rst_n,
@@ -77,11 +77,13 @@ module rovic_sequencer #(
     IDLE, SETTLE, OPEN, BINARY, CHECK, END_BAND, CODE, TRIM_SLOW, TRIM_FAST, DIVIDE, ZERO, RELEASE, ACQUIRE
   } state_t;
 
+  localparam int WAIT_WIDTH = $clog2(REFERENCE_WAIT + 2);
+
   state_t     state;
   logic       run_last;
   logic       begin_run;
   logic       settled;
-  logic [11:0] settle_count;
+  logic [WAIT_WIDTH-1:0] settle_count;
 
   logic       measuring;
   logic       start;
@@ -176,11 +178,11 @@ module rovic_sequencer #(
   // reference settling after reset
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      settle_count <= 12'd0;
+      settle_count <= '0;
       settled      <= REFERENCE_WAIT == 0;
     end else if (!settled) begin
-      settle_count <= settle_count + 12'd1;
-      settled      <= settle_count == 12'(REFERENCE_WAIT - 1);
+      settle_count <= settle_count + 1'b1;
+      settled      <= settle_count == WAIT_WIDTH'(REFERENCE_WAIT - 1);
     end
   end
 

@@ -17,6 +17,8 @@ module tb_reset;
   endfunction
 
   initial begin
+    int waited;
+
     // inputs unknown through reset to show that nothing leaks to the outputs
     tdc_phase = 'x;
     tdc_count = 'x;
@@ -51,7 +53,7 @@ module tb_reset;
     check(dut.filter.gain_mul == 8'd64 && dut.filter.integrator_code == 10'd512, "filter reset values");
     check(dut.sequencer.state == 0 && !dut.sequencer.settled, "sequencer idle and waiting for the references");
 
-    repeat (8) begin
+    repeat (4) begin
       @(posedge clk);
       #1 check(unknown_bits() == 0, "unknown output bit while idle");
     end
@@ -63,10 +65,13 @@ module tb_reset;
     wr_data = 8'd1;
     @(posedge clk);
     #1 wr_en = 1'b0;
-    repeat (16) begin
+    waited = 0;
+    while (!dut.sequencer.settled && waited < 100) begin
       @(posedge clk);
       #1 check(unknown_bits() == 0, "unknown output bit while the references settle");
+      waited++;
     end
+    check(waited >= 4 && dut.sequencer.settled, $sformatf("run written %0d cycles before the reference wait ended", waited));
     check(div_restart && !lock && !error, "divider held while the references settle");
 
     finish_test("reset");

@@ -6,7 +6,7 @@ module tb_sequencer;
   `include "tb_top.svh"
   `include "tb_plant.svh"
 
-  localparam int  REFERENCE_WAIT = 2000;
+  localparam int  REFERENCE_WAIT = 16;
   localparam int  LOCK_BUDGET = 300;
   localparam real G_DESIGN = 0.108;
 
