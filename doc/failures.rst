@@ -94,7 +94,13 @@ Open gates gave no phase error
    The decoder gives zero error while it is not primed, and every open word clears the priming, so the late limit is given only for the first of a run of open words. When every gate straddles the falling edge (after a first div edge that closes the restart gate ahead of its reference edge, or after a div edge pushed 2 ns late), the filter sees zero error and holds its code. In the model this stopped a cold start at ff_cold, N = 12, in acquisition until the search limit raised error 2, and it stalled track starts with the first div edge 100 ps early. The decoder now gives the late limit for every open word, primed or not, and the logic bench locks in all of those cases.
 
 Lock flag 9 to 12 us after reset release
-   The sequencer waits 2000 reference cycles (8 us) after reset for the DAC references before the band search, so the model's cold starts reach the lock flag 8.8 to 11.6 us after reset release at the three hand-written fits, against the 1.5 us of the specification. Not mended yet.
+   The sequencer waits 2000 reference cycles (8 us) after reset for the DAC references before the band search, so the model's cold starts reach the lock flag 8.8 to 11.6 us after reset release at the three hand-written fits, against the 1.5 us of the specification. The reference filters are now bypassed while reset is asserted, and the sequencer waits 16 cycles after the release for the step of their switches.
 
 Register writes lost after reset release
    The model's first cold starts wrote NDIV on the first reference edge after reset release, while the logic's reset synchroniser still held the register block, so the divider stayed at N = 14 and the loop slipped a cycle every few reference periods at N = 16. The model now waits two reference edges before its first write.
+
+Acquisition started a period out of step
+   The divider's first edge after a release comes up to one oscillator period early or late, so at the trimmed code it often closes the restart gate just ahead of its reference edge. Every later gate then runs from a reference edge to the div edge after it and reads open, and the filter pulled the phase round by most of a period against the late limit. With the 16-cycle reference wait this took 145 to 194 cycles of acquisition in five of the nine cold starts, and lock came 1.3 to 1.5 us after reset release. The first word after a release (the restart gate) is now not used, and in the next two cycles a gate still open, or a closed gate wider than 96 raw steps, is read as the early limit until a gate closes in time. Acquisition then takes 49 to 70 cycles at every fit and N.
+
+Restart gate kicked the code in track mode
+   Since every open word gives the late limit, the gate held open through the restart gave a late error of 64 raw steps on the first cycle of track mode, and the code jumped about 80 codes for one cycle. The model's step from a 12-step late start then left the linear loop by 4.2 raw steps, and its known-answer test failed. That first word is now not used in any acquisition.

@@ -51,6 +51,8 @@ module rovic_logic #(
   logic signed [9:0] width;
   logic signed [9:0] phase_error;
   logic              acquire;
+  logic              ignore_error;
+  logic              early_pairing;
   logic              load;
   logic [9:0]        load_code;
   logic [7:0]        load_gain_mul;
@@ -151,6 +153,8 @@ module rovic_logic #(
     .sign        (tdc_sign),
     .open        (tdc_open),
     .setpoint    (setpoint),
+    .ignore      (ignore_error),
+    .early       (early_pairing),
     .fresh       (fresh),
     .gate_open   (gate_open),
     .gate_sign   (gate_sign),
@@ -211,6 +215,8 @@ module rovic_logic #(
     .integrator_code (integrator_code),
     .decode          (decode),
     .acquire         (acquire),
+    .ignore_error    (ignore_error),
+    .early_pairing   (early_pairing),
     .load            (load),
     .load_code       (load_code),
     .load_gain_mul   (load_gain_mul),

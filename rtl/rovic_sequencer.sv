@@ -25,6 +25,8 @@ module rovic_sequencer #(
   input  logic [9:0]        integrator_code,
   output logic              decode,
   output logic              acquire,
+  output logic              ignore_error,
+  output logic              early_pairing,
   output logic              load,
   output logic [9:0]        load_code,
   output logic [7:0]        load_gain_mul,
@@ -69,6 +71,9 @@ module rovic_sequencer #(
   // the rail falls slowly after a code step down, so the divider is held longer
   localparam logic [2:0] HOLD_SHORT = 3'd1;
   localparam logic [2:0] HOLD_LONG  = 3'd7;
+
+  // half the reference period at the shortest raw step, in raw steps
+  localparam logic signed [9:0] WIDE = 10'sd96;
 
   localparam int ACQUIRE_LIMIT = 384;
   localparam int SEARCH_LIMIT  = 3;
@@ -132,12 +137,25 @@ module rovic_sequencer #(
   logic [3:0]  rail_count;
   logic [8:0]  acquire_count;
   logic        at_rail;
+  logic [1:0]  since_release;
+  logic        early_start;
+  logic        wide;
 
   assign begin_run = (run && !run_last) || (run && restart_request);
   assign measuring = state == BINARY || state == CHECK || state == END_BAND || state == CODE
                   || state == TRIM_SLOW || state == TRIM_FAST;
   assign decode    = measuring || state == DIVIDE || state == ZERO || state == RELEASE || state == ACQUIRE;
   assign acquire   = state == ACQUIRE;
+
+  // First words of acquisition after the divider is released. The
+  // first word is the gate held open through the restart and is not used.
+  // The trimmed code puts the first div edge within one oscillator period of
+  // its reference edge, so a gate still open or nearly a period wide in the
+  // next two cycles means that div came first. Such words read as early
+  // until a gate closes in time.
+  assign wide = gate_open || (fresh && (width > WIDE || width < -WIDE));
+  assign ignore_error  = since_release == 2'd3;
+  assign early_pairing = wide && (since_release == 2'd2 || since_release == 2'd1 || early_start);
   assign hold_code = (state == IDLE || state == OPEN) ? preset_code : code;
   assign load_gain_mul = (state == RELEASE) ? gain_mul : preset_gain_mul;
   assign load_code = (state == RELEASE) ? start_code : preset_code;
@@ -223,6 +241,8 @@ module rovic_sequencer #(
       rail_band      <= 4'd0;
       rail_count     <= 4'd0;
       acquire_count  <= 9'd0;
+      since_release  <= 2'd0;
+      early_start    <= 1'b0;
     end else begin
       logic       fail;
       logic [1:0] fail_code;
@@ -232,6 +252,10 @@ module rovic_sequencer #(
       leave     = 1'b0;
       run_last <= run;
       start    <= 1'b0;
+
+      if (since_release != 2'd0)
+        since_release <= since_release - 2'd1;
+      early_start <= early_pairing && state == ACQUIRE;
 
       case (state)
         IDLE: begin
@@ -250,6 +274,7 @@ module rovic_sequencer #(
                 state         <= ACQUIRE;
                 acquire_count <= 9'd0;
                 rail_count    <= 4'd0;
+                since_release <= 2'd3;
               end else begin
                 fail      = 1'b1;
                 fail_code = 2'd1;
@@ -457,6 +482,7 @@ module rovic_sequencer #(
           state         <= ACQUIRE;
           acquire_count <= 9'd0;
           rail_count    <= 4'd0;
+          since_release <= 2'd3;
         end
 
         ACQUIRE: begin

@@ -10,6 +10,8 @@ module rovic_tdc_decoder (
   input  logic              sign,
   input  logic              open,
   input  logic [7:0]        setpoint,
+  input  logic              ignore,
+  input  logic              early,
   output logic              fresh,
   output logic              gate_open,
   output logic              gate_sign,
@@ -78,8 +80,10 @@ module rovic_tdc_decoder (
   // every open word clears the priming and a run of them must still pull the
   // code up.
   always_comb begin
-    if (!enable)
+    if (!enable || ignore)
       phase_error = 10'sd0;
+    else if (early)
+      phase_error = -LATE_LIMIT;
     else if (word_open)
       phase_error = LATE_LIMIT;
     else if (!primed)

@@ -13,6 +13,8 @@ module tb_decoder;
   logic              sign = 1'b1;
   logic              open = 1'b0;
   logic [7:0]        setpoint = 8'd8;
+  logic              ignore = 1'b0;
+  logic              early = 1'b0;
   logic              fresh;
   logic              gate_open;
   logic              gate_sign;
@@ -141,6 +143,29 @@ module tb_decoder;
     #1 {count, phase} = tdc_word(5);
     @(negedge clk);
     #1 check(fresh && width == 10'sd14, "restart then 14 steps across the wrap");
+
+    // words taken as early, or not used, at the start of acquisition
+    @(posedge clk);
+    #1 {count, phase} = tdc_word(20);
+    open = 1'b1;
+    early = 1'b1;
+    @(negedge clk);
+    #1 check(phase_error == -10'sd64 && gate_open, "open word read as early gives the early limit");
+    @(posedge clk);
+    #1 open = 1'b0;
+    @(negedge clk);
+    @(posedge clk);
+    #1 {count, phase} = tdc_word(230 % 224);
+    @(negedge clk);
+    #1 check(phase_error == -10'sd64 && fresh && width == 10'sd210, "a gate of nearly a period read as early");
+    ignore = 1'b1;
+    #1 check(phase_error == 10'sd0 && fresh, "an ignored word gives no error");
+    @(posedge clk);
+    #1 ignore = 1'b0;
+    early = 1'b0;
+    open = 1'b1;
+    @(negedge clk);
+    #1 check(phase_error == 10'sd64, "open word saturates late again once early is released");
 
     finish_test("decoder");
   end
