@@ -104,3 +104,6 @@ Acquisition started a period out of step
 
 Restart gate kicked the code in track mode
    Since every open word gives the late limit, the gate held open through the restart gave a late error of 64 raw steps on the first cycle of track mode, and the code jumped about 80 codes for one cycle. The model's step from a 12-step late start then left the linear loop by 4.2 raw steps, and its known-answer test failed. That first word is now not used in any acquisition.
+
+Measurement windows lost to a first div edge ahead of its reference edge
+   The same early first edge left the search and trim windows with open gates only. With the 16-cycle reference wait, the code search at ss_hot, N = 14, saw a slightly slow oscillator that started a period out of step, read it as fast from the saturated rule, and chose a bin 54 codes low, so the fast trim window drifted past the falling edge and the trim ended in error 3. At tt the trim with the fitted falling slew read GAINMUL 95 against 84 with a fast fall, from a slope window cut to four readings. A ref-first gate that reads open still brings in its word one cycle later, and the ring advance between the words of successive falling edges is its width. Such readings now count as linear, in runs of their own kind, and both cases pass.

@@ -11,6 +11,7 @@ module rovic_gate_measure (
   input  logic               gate_open,
   input  logic               gate_sign,
   input  logic               changed,
+  input  logic [7:0]         advance,
   input  logic signed [9:0]  width,
   output logic               busy,
   output logic               running,
@@ -38,12 +39,25 @@ module rovic_gate_measure (
   logic signed [9:0] base;
   logic signed [9:0] span_value;
   logic [1:0]        span_log;
+  logic              closed_reading;
+  logic              open_reading;
   logic              valid;
+  logic              run_open;
+  logic signed [9:0] reading;
   logic signed [11:0] rise;
 
   assign busy    = phase != IDLE;
   assign running = phase == SETTLE || phase == READ;
-  assign valid = fresh && width <= LINEAR && width >= -LINEAR;
+
+  // A ref-first gate that closes after the falling edge, or just ahead of
+  // the next reference edge after a restart, is read open, but its word
+  // still comes in one cycle later. The ring advance over that cycle is its
+  // width, which gives the same drift as closed gates. The two kinds are
+  // never mixed in one run because their widths differ by a period.
+  assign closed_reading = fresh && width <= LINEAR && width >= -LINEAR;
+  assign open_reading   = gate_open && changed && gate_sign;
+  assign valid   = closed_reading || open_reading;
+  assign reading = open_reading ? $signed({2'b00, advance}) : width;
 
   // drift over 8 cycles from the longest power-of-two span of the first run
   assign rise   = 12'(span_value) - 12'(base);
@@ -69,6 +83,7 @@ module rovic_gate_measure (
       every_changed <= 1'b1;
       run_length <= 4'd0;
       run_over   <= 1'b0;
+      run_open   <= 1'b0;
       base       <= 10'sd0;
       span_value <= 10'sd0;
       span_log   <= 2'd0;
@@ -115,15 +130,17 @@ module rovic_gate_measure (
             every_changed <= 1'b0;
 
           if (!run_over) begin
-            if (valid) begin
-              if (run_length == 4'd0)
-                base <= width;
+            if (valid && (run_length == 4'd0 || open_reading == run_open)) begin
+              if (run_length == 4'd0) begin
+                base     <= reading;
+                run_open <= open_reading;
+              end
               run_length <= run_length + 4'd1;
               case (run_length)
-                4'd1: begin span_value <= width; span_log <= 2'd0; end
-                4'd2: begin span_value <= width; span_log <= 2'd1; end
-                4'd4: begin span_value <= width; span_log <= 2'd2; end
-                4'd8: begin span_value <= width; span_log <= 2'd3; end
+                4'd1: begin span_value <= reading; span_log <= 2'd0; end
+                4'd2: begin span_value <= reading; span_log <= 2'd1; end
+                4'd4: begin span_value <= reading; span_log <= 2'd2; end
+                4'd8: begin span_value <= reading; span_log <= 2'd3; end
                 default: ;
               endcase
             end else if (run_length != 4'd0)

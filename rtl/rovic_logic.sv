@@ -48,6 +48,7 @@ module rovic_logic #(
   logic              gate_open;
   logic              gate_sign;
   logic              changed;
+  logic [7:0]        advance;
   logic signed [9:0] width;
   logic signed [9:0] phase_error;
   logic              acquire;
@@ -159,6 +160,7 @@ module rovic_logic #(
     .gate_open   (gate_open),
     .gate_sign   (gate_sign),
     .changed     (changed),
+    .advance     (advance),
     .width       (width),
     .phase_error (phase_error)
   );
@@ -209,6 +211,7 @@ module rovic_logic #(
     .gate_open       (gate_open),
     .gate_sign       (gate_sign),
     .changed         (changed),
+    .advance         (advance),
     .width           (width),
     .locked          (locked),
     .lost            (lost),

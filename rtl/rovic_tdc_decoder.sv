@@ -16,6 +16,7 @@ module rovic_tdc_decoder (
   output logic              gate_open,
   output logic              gate_sign,
   output logic              changed,
+  output logic [7:0]        advance,
   output logic signed [9:0] width,
   output logic signed [9:0] phase_error
 );
@@ -35,6 +36,7 @@ module rovic_tdc_decoder (
   logic       primed;
   logic [8:0] difference;
   logic [7:0] magnitude;
+  logic [8:0] step_difference;
 
   // phase state from the bubble
   // Several bubbles can be latched when a node is caught mid-transition. The
@@ -69,6 +71,10 @@ module rovic_tdc_decoder (
   assign magnitude = difference[8] ? difference[7:0] + 8'd224 : difference[7:0];
 
   assign gate_open = enable && word_open;
+
+  // ring advance since the word of the last falling edge, modulo 224
+  assign step_difference = {1'b0, word} - {1'b0, last_word};
+  assign advance = step_difference[8] ? step_difference[7:0] + 8'd224 : step_difference[7:0];
 
   // sign of the last latched gate, and whether a gate closed since the last falling edge
   assign gate_sign = word_sign;

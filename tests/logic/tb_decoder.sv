@@ -19,6 +19,7 @@ module tb_decoder;
   logic              gate_open;
   logic              gate_sign;
   logic              changed;
+  logic [7:0]        advance;
   logic signed [9:0] width;
   logic signed [9:0] phase_error;
 
@@ -143,6 +144,24 @@ module tb_decoder;
     #1 {count, phase} = tdc_word(5);
     @(negedge clk);
     #1 check(fresh && width == 10'sd14, "restart then 14 steps across the wrap");
+
+    // ring advance between the words of successive falling edges, open or not
+    @(posedge clk);
+    #1 {count, phase} = tdc_word(210);
+    open = 1'b1;
+    @(negedge clk);
+    @(posedge clk);
+    #1 {count, phase} = tdc_word(3);
+    @(negedge clk);
+    #1 check(advance == 8'd17 && gate_open && changed, "open word 17 steps on across the wrap");
+    @(posedge clk);
+    #1 {count, phase} = tdc_word(200);
+    @(negedge clk);
+    #1 check(advance == 8'd197 && changed, "open word 197 steps on");
+    @(posedge clk);
+    @(negedge clk);
+    #1 check(advance == 8'd0 && !changed, "no new word");
+    open = 1'b0;
 
     // words taken as early, or not used, at the start of acquisition
     @(posedge clk);

@@ -126,6 +126,17 @@ module tb_sequencer;
     cold_start(14);
     expect_lock("divider delay 320 ps", 14);
 
+    // The first div edge after every release comes ahead of its reference
+    // edge, as it does when the ring's phase at the release is late.
+    corner(4.0e9, 5.4e-4, 26.7);
+    plant_delay = -150.0;
+    cold_start(16);
+    expect_lock("first div edge 150 ps early", 16);
+    corner(3.6e9, 3.2e-4, 38.5);
+    plant_delay = -200.0;
+    cold_start(12);
+    expect_lock("first div edge 200 ps early at ss_hot", 12);
+
     // loop gain near both ends of the multiplier's range (about 19 and 200)
     corner(4.0e9, 2.5e-3, 26.7);
     cold_start(16);
