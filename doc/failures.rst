@@ -107,3 +107,6 @@ Restart gate kicked the code in track mode
 
 Measurement windows lost to a first div edge ahead of its reference edge
    The same early first edge left the search and trim windows with open gates only. With the 16-cycle reference wait, the code search at ss_hot, N = 14, saw a slightly slow oscillator that started a period out of step, read it as fast from the saturated rule, and chose a bin 54 codes low, so the fast trim window drifted past the falling edge and the trim ended in error 3. At tt the trim with the fitted falling slew read GAINMUL 95 against 84 with a fast fall, from a slope window cut to four readings. A ref-first gate that reads open still brings in its word one cycle later, and the ring advance between the words of successive falling edges is its width. Such readings now count as linear, in runs of their own kind, and both cases pass.
+
+Trim window with one reading before the edge crossing
+   At ff_cold, N = 12, the slow trim window often started with div just ahead of its reference edge. It gave one open reading, crossed the edge and then gave closed readings, and the run of one reading ended the window with no slope, so 7 of 20 seeds of the model's cold start ended in error 3 after the retake at half the step. A lone reading is now dropped, and a reading of the other kind starts the run again. The cold start then locked at all 60 seeds of each fit and N.

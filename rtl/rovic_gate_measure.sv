@@ -143,6 +143,11 @@ module rovic_gate_measure (
                 4'd8: begin span_value <= reading; span_log <= 2'd3; end
                 default: ;
               endcase
+            end else if (run_length == 4'd1) begin
+              // a lone reading is dropped, and a reading of the other kind starts again
+              base       <= reading;
+              run_open   <= open_reading;
+              run_length <= valid ? 4'd1 : 4'd0;
             end else if (run_length != 4'd0)
               run_over <= 1'b1;
           end
