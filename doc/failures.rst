@@ -110,3 +110,6 @@ Measurement windows lost to a first div edge ahead of its reference edge
 
 Trim window with one reading before the edge crossing
    At ff_cold, N = 12, the slow trim window often started with div just ahead of its reference edge. It gave one open reading, crossed the edge and then gave closed readings, and the run of one reading ended the window with no slope, so 7 of 20 seeds of the model's cold start ended in error 3 after the retake at half the step. A lone reading is now dropped, and a reading of the other kind starts the run again. The cold start then locked at all 60 seeds of each fit and N.
+
+Bandwidth under 5 MHz at the low end of the trim tolerance
+   The trim sets the product of the detector gain and GAINMUL/64 to 0.108 raw steps a cycle a code, so the loop gain Kp G is GAIN/32 times that (0.098 at GAIN 29). With the code loaded two cycles after its sample and the 100 MHz regulator pole of the hand-written fits, that gives 6.6 MHz at the trim target (5.4 MHz with neither the extra cycle nor the pole). The trims of the model's cold starts land at 0.92 to 1.03 of the target, mostly from the curvature of the tuning curve across the trim windows, so 0.85 of the trimmed gain gave 4.8 MHz at ss_hot, N = 16. GAIN now defaults to 31 (7.2 MHz at the target), and the model gives 5.25 to 9.22 MHz and at most 1.20 dB of peaking at 0.85, 1 and 1.15 of the trimmed gain at every N and fit. Trims from other noise seeds spread from 0.87 to 1.17 of the target at ss_hot, where that margin is not enough at both ends.
