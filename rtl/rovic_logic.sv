@@ -51,6 +51,7 @@ module rovic_logic #(
   logic [7:0]        advance;
   logic signed [9:0] width;
   logic signed [9:0] phase_error;
+  logic signed [9:0] loop_error;
   logic              acquire;
   logic              ignore_error;
   logic              early_pairing;
@@ -162,7 +163,8 @@ module rovic_logic #(
     .changed     (changed),
     .advance     (advance),
     .width       (width),
-    .phase_error (phase_error)
+    .phase_error (phase_error),
+    .loop_error  (loop_error)
   );
 
   rovic_loop_filter filter (
@@ -175,7 +177,7 @@ module rovic_logic #(
     .load_code       (load_code),
     .load_gain_mul   (load_gain_mul),
     .gain            (gain),
-    .phase_error     (phase_error),
+    .phase_error     (loop_error),
     .integrator_code (integrator_code),
     .dac_code        (dac_code)
   );

@@ -18,7 +18,8 @@ module rovic_tdc_decoder (
   output logic              changed,
   output logic [7:0]        advance,
   output logic signed [9:0] width,
-  output logic signed [9:0] phase_error
+  output logic signed [9:0] phase_error,
+  output logic signed [9:0] loop_error
 );
 
   localparam logic signed [9:0] LATE_LIMIT = 10'sd64;
@@ -86,10 +87,8 @@ module rovic_tdc_decoder (
   // every open word clears the priming and a run of them must still pull the
   // code up.
   always_comb begin
-    if (!enable || ignore)
+    if (!enable)
       phase_error = 10'sd0;
-    else if (early)
-      phase_error = -LATE_LIMIT;
     else if (word_open)
       phase_error = LATE_LIMIT;
     else if (!primed)
@@ -97,6 +96,9 @@ module rovic_tdc_decoder (
     else
       phase_error = width - $signed({2'b00, setpoint});
   end
+
+  // the filter's error, which the lock detector does not need
+  assign loop_error = ignore ? 10'sd0 : early ? -LATE_LIMIT : phase_error;
 
   // After an open gate the next difference would span several gates and can
   // wrap modulo 224, so the next closed word only primes the decoder. A

@@ -22,6 +22,7 @@ module tb_decoder;
   logic [7:0]        advance;
   logic signed [9:0] width;
   logic signed [9:0] phase_error;
+  logic signed [9:0] loop_error;
 
   always #(PERIOD / 2) clk = ~clk;
 
@@ -169,22 +170,22 @@ module tb_decoder;
     open = 1'b1;
     early = 1'b1;
     @(negedge clk);
-    #1 check(phase_error == -10'sd64 && gate_open, "open word read as early gives the early limit");
+    #1 check(loop_error == -10'sd64 && phase_error == 10'sd64 && gate_open, "open word read as early gives the early limit");
     @(posedge clk);
     #1 open = 1'b0;
     @(negedge clk);
     @(posedge clk);
     #1 {count, phase} = tdc_word(230 % 224);
     @(negedge clk);
-    #1 check(phase_error == -10'sd64 && fresh && width == 10'sd210, "a gate of nearly a period read as early");
+    #1 check(loop_error == -10'sd64 && phase_error == 10'sd202 && fresh && width == 10'sd210, "a gate of nearly a period read as early");
     ignore = 1'b1;
-    #1 check(phase_error == 10'sd0 && fresh, "an ignored word gives no error");
+    #1 check(loop_error == 10'sd0 && phase_error == 10'sd202 && fresh, "an ignored word gives no error");
     @(posedge clk);
     #1 ignore = 1'b0;
     early = 1'b0;
     open = 1'b1;
     @(negedge clk);
-    #1 check(phase_error == 10'sd64, "open word saturates late again once early is released");
+    #1 check(loop_error == 10'sd64 && phase_error == 10'sd64, "open word saturates late again once early is released");
 
     finish_test("decoder");
   end
