@@ -80,7 +80,7 @@ module rovic_sequencer #(
   localparam int SEARCH_LIMIT  = 3;
 
   typedef enum logic [3:0] {
-    IDLE, SETTLE, OPEN, BINARY, CHECK, END_BAND, CODE, TRIM_SLOW, TRIM_FAST, DIVIDE, ZERO, RELEASE, ACQUIRE
+    IDLE, SETTLE, OPEN, BINARY, CHECK, END_BAND, CODE, TRIM_SLOW, TRIM_FAST, DIVIDE, RELEASE, ACQUIRE
   } state_t;
 
   localparam int WAIT_WIDTH = $clog2(REFERENCE_WAIT + 2);
@@ -126,9 +126,10 @@ module rovic_sequencer #(
   logic [8:0]  divisor;
   logic signed [11:0] trim_range;
   logic [17:0] remainder;
-  logic [17:0] zero_numerator;
+  logic [17:0] zero_remainder;
   logic [9:0]  low_code;
   logic [7:0]  quotient;
+  logic [7:0]  zero_quotient;
   logic [3:0]  divide_step;
   logic [7:0]  gain_mul;
 
@@ -145,7 +146,7 @@ module rovic_sequencer #(
   assign begin_run = (run && !run_last) || (run && restart_request);
   assign measuring = state == BINARY || state == CHECK || state == END_BAND || state == CODE
                   || state == TRIM_SLOW || state == TRIM_FAST;
-  assign decode    = measuring || state == DIVIDE || state == ZERO || state == RELEASE || state == ACQUIRE;
+  assign decode    = measuring || state == DIVIDE || state == RELEASE || state == ACQUIRE;
   assign acquire   = state == ACQUIRE;
 
   // First words of acquisition after the divider is released. The
@@ -233,9 +234,10 @@ module rovic_sequencer #(
       short_step     <= 1'b0;
       divisor        <= 9'd1;
       remainder      <= 18'd0;
-      zero_numerator <= 18'd0;
+      zero_remainder <= 18'd0;
       low_code       <= 10'd512;
       quotient       <= 8'd0;
+      zero_quotient  <= 8'd0;
       divide_step    <= 4'd0;
       gain_mul       <= 8'd64;
       searches       <= 2'd0;
@@ -436,11 +438,12 @@ module rovic_sequencer #(
             end else begin
               state          <= DIVIDE;
               remainder      <= 18'(trim_scale) + 18'(trim_range >>> 1);
-              zero_numerator <= (slope_slow <= 0) ? 18'd0
-                              : (slope_slow >= trim_range) ? 18'(trim_range) * 18'(2 * trim_step)
-                              : 18'(slope_slow) * 18'(2 * trim_step);
+              zero_remainder <= ((slope_slow <= 0) ? 18'd0
+                               : (slope_slow >= trim_range) ? 18'(trim_range) * 18'(2 * trim_step)
+                               : 18'(slope_slow) * 18'(2 * trim_step)) + 18'(trim_range >>> 1);
               divisor        <= 9'(trim_range);
               quotient       <= 8'd0;
+              zero_quotient  <= 8'd0;
               divide_step    <= 4'd8;
               low_code       <= chosen_code - trim_step;
               code           <= chosen_code - trim_step;
@@ -448,34 +451,25 @@ module rovic_sequencer #(
             end
           end
 
-        // multiplier = scale / (slope difference), rounded
+        // Multiplier = scale / (slope difference), and the code where the two
+        // trim windows put the frequency error at zero, both rounded. The
+        // start code is two codes lower, so that acquisition starts on the
+        // slow side.
         DIVIDE:
           if (divide_step == 4'd0) begin
-            gain_mul    <= quotient;
-            state       <= ZERO;
-            remainder   <= zero_numerator + 18'(divisor >> 1);
-            quotient    <= 8'd0;
-            divide_step <= 4'd7;
-          end else begin
-            if (remainder >= (18'(divisor) << (divide_step - 4'd1))) begin
-              remainder <= remainder - (18'(divisor) << (divide_step - 4'd1));
-              quotient  <= quotient | (8'd1 << (divide_step - 4'd1));
-            end
-            divide_step <= divide_step - 4'd1;
-          end
-
-        // Code where the two trim windows put the frequency error at zero,
-        // less two codes so that acquisition starts on the slow side.
-        ZERO:
-          if (divide_step == 4'd0) begin
-            start_code <= low_code + 10'(quotient) - ((quotient >= 8'd2) ? 10'd2 : 10'(quotient));
-            code       <= low_code + 10'(quotient) - ((quotient >= 8'd2) ? 10'd2 : 10'(quotient));
+            gain_mul   <= quotient;
+            start_code <= low_code + 10'(zero_quotient) - ((zero_quotient >= 8'd2) ? 10'd2 : 10'(zero_quotient));
+            code       <= low_code + 10'(zero_quotient) - ((zero_quotient >= 8'd2) ? 10'd2 : 10'(zero_quotient));
             lowered    <= 1'b0;
             state      <= RELEASE;
           end else begin
             if (remainder >= (18'(divisor) << (divide_step - 4'd1))) begin
               remainder <= remainder - (18'(divisor) << (divide_step - 4'd1));
               quotient  <= quotient | (8'd1 << (divide_step - 4'd1));
+            end
+            if (zero_remainder >= (18'(divisor) << (divide_step - 4'd1))) begin
+              zero_remainder <= zero_remainder - (18'(divisor) << (divide_step - 4'd1));
+              zero_quotient  <= zero_quotient | (8'd1 << (divide_step - 4'd1));
             end
             divide_step <= divide_step - 4'd1;
           end
@@ -531,7 +525,7 @@ module rovic_sequencer #(
 
       band <= (state == IDLE || state == OPEN) ? preset_band : trial_band;
       div_restart <= load ? 1'b0
-                   : (state == IDLE || state == SETTLE || state == RELEASE || state == DIVIDE || state == ZERO || fail
+                   : (state == IDLE || state == SETTLE || state == RELEASE || state == DIVIDE || fail
                       || (measuring && !running && state != TRIM_FAST && !(state == TRIM_SLOW && done)));
       lock <= acquire && locked && !error && !fail && run && !begin_run && !leave;
     end
