@@ -35,7 +35,6 @@ module rovic_gate_measure (
   logic              div_first;
   logic              every_changed;
   logic [3:0]        run_length;
-  logic              run_over;
   logic signed [9:0] base;
   logic signed [9:0] span_value;
   logic [1:0]        span_log;
@@ -45,6 +44,9 @@ module rovic_gate_measure (
   logic              run_open;
   logic signed [9:0] reading;
   logic signed [11:0] rise;
+  logic signed [11:0] run_slope;
+  logic signed [11:0] best_slope;
+  logic [3:0]        best_length;
 
   assign busy    = phase != IDLE;
   assign running = phase == SETTLE || phase == READ;
@@ -59,10 +61,12 @@ module rovic_gate_measure (
   assign valid   = closed_reading || open_reading;
   assign reading = open_reading ? $signed({2'b00, advance}) : width;
 
-  // drift over 8 cycles from the longest power-of-two span of the first run
-  assign rise   = 12'(span_value) - 12'(base);
-  assign slope  = rise <<< (2'd3 - span_log);
-  assign linear = run_length >= 4'd2;
+  // Drift over 8 cycles from the longest power-of-two span of a run. The
+  // longest run of the window is kept, the later one on a tie.
+  assign rise      = 12'(span_value) - 12'(base);
+  assign run_slope = rise <<< (2'd3 - span_log);
+  assign slope     = run_length >= best_length ? run_slope : best_slope;
+  assign linear    = run_length >= 4'd2 || best_length >= 4'd2;
   // Saturated decisions. A gate latched div first means a fast oscillator. A
   // second falling edge that finds the gate still open after the restart
   // means that the first div edge came before the next reference edge, and
@@ -82,7 +86,8 @@ module rovic_gate_measure (
       div_first  <= 1'b0;
       every_changed <= 1'b1;
       run_length <= 4'd0;
-      run_over   <= 1'b0;
+      best_length <= 4'd0;
+      best_slope <= 12'sd0;
       run_open   <= 1'b0;
       base       <= 10'sd0;
       span_value <= 10'sd0;
@@ -99,7 +104,7 @@ module rovic_gate_measure (
             div_first  <= 1'b0;
             every_changed <= 1'b1;
             run_length <= 4'd0;
-            run_over   <= 1'b0;
+            best_length <= 4'd0;
             span_log   <= 2'd0;
           end
 
@@ -129,27 +134,28 @@ module rovic_gate_measure (
           if (!changed)
             every_changed <= 1'b0;
 
-          if (!run_over) begin
-            if (valid && (run_length == 4'd0 || open_reading == run_open)) begin
-              if (run_length == 4'd0) begin
-                base     <= reading;
-                run_open <= open_reading;
-              end
-              run_length <= run_length + 4'd1;
-              case (run_length)
-                4'd1: begin span_value <= reading; span_log <= 2'd0; end
-                4'd2: begin span_value <= reading; span_log <= 2'd1; end
-                4'd4: begin span_value <= reading; span_log <= 2'd2; end
-                4'd8: begin span_value <= reading; span_log <= 2'd3; end
-                default: ;
-              endcase
-            end else if (run_length == 4'd1) begin
-              // a lone reading is dropped, and a reading of the other kind starts again
-              base       <= reading;
-              run_open   <= open_reading;
-              run_length <= valid ? 4'd1 : 4'd0;
-            end else if (run_length != 4'd0)
-              run_over <= 1'b1;
+          if (valid && (run_length == 4'd0 || open_reading == run_open)) begin
+            if (run_length == 4'd0) begin
+              base     <= reading;
+              run_open <= open_reading;
+            end
+            run_length <= run_length + 4'd1;
+            case (run_length)
+              4'd1: begin span_value <= reading; span_log <= 2'd0; end
+              4'd2: begin span_value <= reading; span_log <= 2'd1; end
+              4'd4: begin span_value <= reading; span_log <= 2'd2; end
+              4'd8: begin span_value <= reading; span_log <= 2'd3; end
+              default: ;
+            endcase
+          end else begin
+            // the run ends, and a reading of the other kind starts the next
+            if (run_length >= 4'd2 && run_length > best_length) begin
+              best_length <= run_length;
+              best_slope  <= run_slope;
+            end
+            base       <= reading;
+            run_open   <= open_reading;
+            run_length <= valid ? 4'd1 : 4'd0;
           end
 
           remaining <= remaining - 4'd1;

@@ -141,6 +141,7 @@ module rovic_sequencer #(
   logic        at_rail;
   logic [1:0]  since_release;
   logic        early_start;
+  logic        early_window;
   logic        wide;
 
   assign begin_run = (run && !run_last) || (run && restart_request);
@@ -149,15 +150,18 @@ module rovic_sequencer #(
   assign decode    = measuring || state == DIVIDE || state == RELEASE || state == ACQUIRE;
   assign acquire   = state == ACQUIRE;
 
-  // First words of acquisition after the divider is released. The
-  // first word is the gate held open through the restart and is not used.
-  // The trimmed code puts the first div edge within one oscillator period of
-  // its reference edge, so a gate still open or nearly a period wide in the
-  // next two cycles means that div came first. Such words read as early
-  // until a gate closes in time.
-  assign wide = gate_open || (fresh && (width > WIDE || width < -WIDE));
-  assign ignore_error  = since_release == 2'd3;
-  assign early_pairing = wide && (since_release == 2'd2 || since_release == 2'd1 || early_start);
+  // First words of acquisition after the divider is released. The first
+  // word is the gate held open through the restart and is not used. The
+  // start code puts the first div edge within one oscillator period of its
+  // reference edge, so an open gate before the first closed gate of normal
+  // width means that div came first, and it reads as early. A closed gate
+  // wider than half a period in that time spans a reference edge that div
+  // crossed, and is not used either.
+  assign wide          = width > WIDE || width < -WIDE;
+  assign early_window  = since_release == 2'd2 || since_release == 2'd1 || early_start;
+  assign ignore_error  = since_release == 2'd3 || (early_window && fresh && wide);
+  assign early_pairing = early_window && gate_open;
+
   assign hold_code = (state == IDLE || state == OPEN) ? preset_code : code;
   assign load_gain_mul = (state == RELEASE) ? gain_mul : preset_gain_mul;
   assign load_code = (state == RELEASE) ? start_code : preset_code;
@@ -259,7 +263,7 @@ module rovic_sequencer #(
 
       if (since_release != 2'd0)
         since_release <= since_release - 2'd1;
-      early_start <= early_pairing && state == ACQUIRE;
+      early_start <= early_window && !(fresh && !wide) && state == ACQUIRE;
 
       case (state)
         IDLE: begin

@@ -8,6 +8,7 @@
   real plant_slope     = 5.4e-4;
   real plant_step      = 26.7;
   real plant_delay     = 60.0;
+  real plant_release   = 0.0;
   real plant_rise_tau  = 1600.0;
   real plant_fall_rate = 0.02;
   real plant_drift     = 0.0;
@@ -152,9 +153,10 @@
       div_count = 0;
       pending_count = 0;
     end else begin
+      // the ring's own phase at the release, in oscillator cycles
       if (!released) begin
         released = 1'b1;
-        divider_cycles = 0.0;
+        divider_cycles = plant_release;
         div_count = 0;
       end
       divider_cycles = divider_cycles + plant_kick;

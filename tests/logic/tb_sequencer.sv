@@ -34,6 +34,7 @@ module tb_sequencer;
     plant_kick = 0.0;
     plant_fall_rate = 0.02;
     plant_delay = 60.0;
+    plant_release = 0.0;
   endtask
 
   // reset, then run from the band search at N
@@ -126,16 +127,15 @@ module tb_sequencer;
     cold_start(14);
     expect_lock("divider delay 320 ps", 14);
 
-    // The first div edge after every release comes ahead of its reference
-    // edge, as it does when the ring's phase at the release is late.
+    // the ring most of a period on at every release, so the first div edge comes ahead of its reference edge
     corner(4.0e9, 5.4e-4, 26.7);
-    plant_delay = -150.0;
+    plant_release = 0.85;
     cold_start(16);
-    expect_lock("first div edge 150 ps early", 16);
+    expect_lock("first div edge early at tt", 16);
     corner(3.6e9, 3.2e-4, 38.5);
-    plant_delay = -200.0;
+    plant_release = 0.9;
     cold_start(12);
-    expect_lock("first div edge 200 ps early at ss_hot", 12);
+    expect_lock("first div edge early at ss_hot", 12);
 
     // loop gain near both ends of the multiplier's range (about 19 and 200)
     corner(4.0e9, 2.5e-3, 26.7);
