@@ -55,6 +55,7 @@ module rovic_logic #(
   logic              acquire;
   logic              ignore_error;
   logic              early_pairing;
+  logic              at_edge;
   logic              load;
   logic [9:0]        load_code;
   logic [7:0]        load_gain_mul;
@@ -157,6 +158,7 @@ module rovic_logic #(
     .setpoint    (setpoint),
     .ignore      (ignore_error),
     .early       (early_pairing),
+    .at_edge     (at_edge),
     .fresh       (fresh),
     .gate_open   (gate_open),
     .gate_sign   (gate_sign),
@@ -222,6 +224,7 @@ module rovic_logic #(
     .acquire         (acquire),
     .ignore_error    (ignore_error),
     .early_pairing   (early_pairing),
+    .at_edge         (at_edge),
     .load            (load),
     .load_code       (load_code),
     .load_gain_mul   (load_gain_mul),

@@ -28,6 +28,7 @@ module rovic_sequencer #(
   output logic              acquire,
   output logic              ignore_error,
   output logic              early_pairing,
+  output logic              at_edge,
   output logic              load,
   output logic [9:0]        load_code,
   output logic [7:0]        load_gain_mul,
@@ -156,11 +157,12 @@ module rovic_sequencer #(
   // reference edge, so an open gate before the first closed gate of normal
   // width means that div came first, and it reads as early. A closed gate
   // wider than half a period in that time spans a reference edge that div
-  // crossed, and is not used either.
+  // has just crossed or sits on, and reads as div on that edge.
   assign wide          = width > WIDE || width < -WIDE;
   assign early_window  = since_release == 2'd2 || since_release == 2'd1 || early_start;
-  assign ignore_error  = since_release == 2'd3 || (early_window && fresh && wide);
+  assign ignore_error  = since_release == 2'd3;
   assign early_pairing = early_window && gate_open;
+  assign at_edge       = early_window && fresh && wide;
 
   assign hold_code = (state == IDLE || state == OPEN) ? preset_code : code;
   assign load_gain_mul = (state == RELEASE) ? gain_mul : preset_gain_mul;

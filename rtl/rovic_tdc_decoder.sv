@@ -12,6 +12,7 @@ module rovic_tdc_decoder (
   input  logic [7:0]        setpoint,
   input  logic              ignore,
   input  logic              early,
+  input  logic              at_edge,
   output logic              fresh,
   output logic              gate_open,
   output logic              gate_sign,
@@ -98,7 +99,10 @@ module rovic_tdc_decoder (
   end
 
   // the filter's error, which the lock detector does not need
-  assign loop_error = ignore ? 10'sd0 : early ? -LATE_LIMIT : phase_error;
+  assign loop_error = ignore  ? 10'sd0
+                    : early   ? -LATE_LIMIT
+                    : at_edge ? -$signed({2'b00, setpoint})
+                    : phase_error;
 
   // After an open gate the next difference would span several gates and can
   // wrap modulo 224, so the next closed word only primes the decoder. A
