@@ -115,7 +115,7 @@ Bandwidth under 5 MHz at the low end of the trim tolerance
    The trim sets the product of the detector gain and GAINMUL/64 to 0.108 raw steps a cycle a code, so the loop gain Kp G is GAIN/32 times that (0.098 at GAIN 29). With the code loaded two cycles after its sample and the 100 MHz regulator pole of the hand-written fits, that gives 6.6 MHz at the trim target (5.4 MHz with neither the extra cycle nor the pole). The trims of the model's cold starts land at 0.92 to 1.03 of the target, mostly from the curvature of the tuning curve across the trim windows, so 0.85 of the trimmed gain gave 4.8 MHz at ss_hot, N = 16. GAIN now defaults to 31 (7.2 MHz at the target), and the model gives 5.25 to 9.22 MHz and at most 1.20 dB of peaking at 0.85, 1 and 1.15 of the trimmed gain at every N and fit. Trims from other noise seeds spread from 0.87 to 1.17 of the target at ss_hot, where that margin is not enough at both ends.
 
 Gate across the reference edge read as a late period
-   When div crossed its reference edge at the end of an early start, the gate that spanned the edge closed before the next falling edge and read as a phase error of 210 raw steps at ff_cold, N = 12, so the code jumped about 200 codes for one cycle and lock came 1.11 us after reset release. Until the first closed gate of normal width, a closed gate wider than 96 raw steps is now read as div on its reference edge (minus the set point), and that start locks in 0.99 us. Not using such a gate at all was tried first, and left the ss_hot, N = 12 start with div 0.25 raw step ahead of its reference edge and the code held for 58 cycles, so lock came 1.08 us after reset release.
+   When div crossed its reference edge at the end of an early start, the gate that spanned the edge closed before the next falling edge and read as a phase error of 210 raw steps at ff_cold, N = 12, so the code jumped about 200 codes for one cycle and lock came 1.11 us after reset release. Until the first closed gate of normal width, a closed gate wider than 96 raw steps is now read as div on its reference edge (minus the set point), and that start locks in 1.00 us. Not using such a gate at all was tried first, and left the ss_hot, N = 12 start with div 0.25 raw step ahead of its reference edge and the code held for 58 cycles, so lock came 1.08 us after reset release.
 
 Trim slope from a two-reading run
    In the Icarus sequencer bench with the ring most of a period on at every release (ss_hot, N = 12), the slow trim window gave two open readings, then seven closed ones. Only the first run was used, and its slope of two readings came out 50% off, so GAINMUL read 177 against 208.5. The longest run of the window is now kept, and GAINMUL reads 221.
