@@ -67,6 +67,7 @@ module rovic_gate_measure (
   assign run_slope = rise <<< (2'd3 - span_log);
   assign slope     = run_length >= best_length ? run_slope : best_slope;
   assign linear    = run_length >= 4'd2 || best_length >= 4'd2;
+
   // Saturated decisions. A gate latched div first means a fast oscillator. A
   // second falling edge that finds the gate still open after the restart
   // means that the first div edge came before the next reference edge, and

@@ -74,7 +74,7 @@ module rovic_sequencer #(
   localparam logic [2:0] HOLD_SHORT = 3'd1;
   localparam logic [2:0] HOLD_LONG  = 3'd7;
 
-  // half the reference period at the shortest raw step, in raw steps
+  // wider than any closed gate just after a release, at every raw step
   localparam logic signed [9:0] WIDE = 10'sd96;
 
   localparam int ACQUIRE_LIMIT = 384;
