@@ -94,7 +94,7 @@ Open gates gave no phase error
    The decoder gives zero error while it is not primed, and every open word clears the priming, so the late limit is given only for the first of a run of open words. When every gate straddles the falling edge (after a first div edge that closes the restart gate ahead of its reference edge, or after a div edge pushed 2 ns late), the filter sees zero error and holds its code. In the model this stopped a cold start at ff_cold, N = 12, in acquisition until the search limit raised error 2, and it stalled track starts with the first div edge 100 ps early. The decoder now gives the late limit for every open word, primed or not, and the logic bench locks in all of those cases.
 
 Lock flag 9 to 12 us after reset release
-   The sequencer waits 2000 reference cycles (8 us) after reset for the DAC references before the band search, so the model's cold starts reach the lock flag 8.8 to 11.6 us after reset release at the three hand-written fits, against the 1.5 us of the specification. The reference filters are now bypassed while reset is asserted, and the sequencer waits 16 cycles after the release for the step of their switches.
+   The sequencer waits 2000 reference cycles (8 us) after reset for the DAC references before the band search, so the model's cold starts reach the lock flag 8.8 to 11.6 us after reset release at the three hand-written fits, against the 1.5 us of the specification. The references now settle while reset is held after power-up for the minimum time that the datasheet states, and the sequencer waits 16 cycles after the release.
 
 Register writes lost after reset release
    The model's first cold starts wrote NDIV on the first reference edge after reset release, while the logic's reset synchroniser still held the register block, so the divider stayed at N = 14 and the loop slipped a cycle every few reference periods at N = 16. The model now waits two reference edges before its first write.

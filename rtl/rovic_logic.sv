@@ -1,8 +1,8 @@
 `timescale 1ps/1ps
 
 module rovic_logic #(
-  // The DAC reference filters are bypassed in reset, so after the release
-  // only the step of their switches is waited for.
+  // The DAC reference filters settle while reset is held for its minimum
+  // time after power-up, so the release waits only a few cycles more.
   parameter int REFERENCE_WAIT = 16
 ) (
   input  logic       clk,
