@@ -65,8 +65,9 @@ class Bench:
         return [title, f".include {self.header}", f".include {setting('NETLIST')}", ".option method=trap",
                 "vsupply vdd 0 {vdd}"]
 
-    def pins(self, prefix, values, times=None):
-        """Logic pins through driver resistance; values are 0/1 levels, or (time, level) lists."""
+    @staticmethod
+    def pins(values):
+        """Logic pins through a driver's resistance, each at a level or stepping through (time, level) pairs."""
         lines = []
         for pin, value in values.items():
             if isinstance(value, list):
@@ -75,11 +76,18 @@ class Bench:
                     if level != previous:
                         points += [f"{moment:.6e} {{{previous}*vdd}}", f"{moment + 10e-12:.6e} {{{level}*vdd}}"]
                         previous = level
-                lines.append(f"v{prefix}{pin} {prefix}{pin}_source 0 pwl({' '.join(points)})")
+                lines.append(f"v{pin} {pin}_source 0 pwl({' '.join(points)})")
             else:
-                lines.append(f"v{prefix}{pin} {prefix}{pin}_source 0 {{{value}*vdd}}")
-            lines.append(f"r{prefix}{pin} {prefix}{pin}_source {pin} {DRIVER}")
+                lines.append(f"v{pin} {pin}_source 0 {{{value}*vdd}}")
+            lines.append(f"r{pin} {pin}_source {pin} {DRIVER}")
         return lines
+
+    def dac_start(self):
+        """The reference followers need a start near their levels, where the DAC still has them."""
+        nets = set(re.findall(r"\S+", fit.body(self.netlist, "dac")))
+        if {"vh", "vl"} <= nets:
+            return [".nodeset v(xdac.vh)={0.6*vdd/0.7} v(xdac.vl)={0.35*vdd/0.7}"]
+        return []
 
     def oscillator(self, band, code):
         """DAC, regulator, ring and output buffer, the ring's rail through an ammeter."""
@@ -97,15 +105,15 @@ class Bench:
             "* fabric load and the divider's tspc clock input",
             "cfabric clk_out 0 20f",
             "cdivider clk_div 0 3f",
-            *self.pins("", {"restart": 0}),
-            *self.pins("", {f"b{k}": (band >> k) & 1 for k in range(4)}),
-            ".nodeset v(xdac.vh)={0.6*vdd/0.7} v(xdac.vl)={0.35*vdd/0.7}",
+            *self.pins({"restart": 0}),
+            *self.pins({f"b{k}": (band >> k) & 1 for k in range(4)}),
+            *self.dac_start(),
         ]
 
     def code_pins(self, code):
         if isinstance(code, list):
-            return self.pins("", {f"d{k}": [(moment, (value >> k) & 1) for moment, value in code] for k in range(10)})
-        return self.pins("", {f"d{k}": (code >> k) & 1 for k in range(10)})
+            return self.pins({f"d{k}": [(moment, (value >> k) & 1) for moment, value in code] for k in range(10)})
+        return self.pins({f"d{k}": (code >> k) & 1 for k in range(10)})
 
     def run(self, name, lines, stop=None):
         return fit.run_deck(self.folder / name, name, "\n".join(lines) + "\n", stop)
@@ -147,7 +155,7 @@ class Bench:
                     points += [f"{code * dwell:.6e} {{{level}*vdd}}", f"{code * dwell + edge:.6e} {{{bit}*vdd}}"]
                     level = bit
             lines += [f"vd{k} d{k}_source 0 pwl({' '.join(points)})", f"rd{k} d{k}_source d{k} {DRIVER}"]
-        lines.append(".nodeset v(xdac.vh)={0.6*vdd/0.7} v(xdac.vl)={0.35*vdd/0.7}")
+        lines += self.dac_start()
         stop = 1024 * dwell
         measures = [f".meas tran vset{code} find v(vset) at={(code + 1) * dwell - 20e-12:.6e}" for code in range(1024)]
         text = self.run("dac", lines + self.tran(stop, 50e-12, measures), stop)
@@ -207,7 +215,7 @@ class Bench:
                                                                "vss": "0"}),
             "* gate input",
             "cgate div 0 1f",
-            *self.pins("", {"s0": int(n == 14), "s1": int(n == 16), "restart": [(0, 1), (release, 0)]}),
+            *self.pins({"s0": int(n == 14), "s1": int(n == 16), "restart": [(0, 1), (release, 0)]}),
         ]
         extra = [f"meas tran div{k} when v(div)={self.vdd / 2:.5f} rise={k} td={release:.4e}" for k in range(1, edges + 1)]
         extra += [f"let from = div{edges // 2} - {period:.6e}",
@@ -264,7 +272,7 @@ class Bench:
             "* divider output stage",
             f"vdiv div_source 0 pwl({pulse([early + 0.5e-9, *(moment + gap for moment in gates)], 0.2e-9, 30e-12)})",
             f"rdiv div_source div {DRIVER}",
-            *self.pins("", {"swap": [(0, 0), (2.7e-9, 1)]}),
+            *self.pins({"swap": [(0, 0), (2.7e-9, 1)]}),
             fit.instance(self.netlist, "xgate", "gro_gate", {"ref": "ref", "div": "div", "swap": "swap", "en": "en",
                                                              "strobe": "strobe", "sign": "sign", "vdd": "vdd",
                                                              "vss": "0"}),
@@ -283,7 +291,7 @@ class Bench:
                 f".meas tran open{index} when v(en)={{vdd/2}} rise=1 td={moment:.4e}",
                 f".meas tran close{index} when v(en)={{vdd/2}} fall=1 td={moment:.4e}",
             ]
-        text = self.run("gate", lines + self.tran(stop, CEILING, measures, uic=True), stop)
+        text = self.run("gate", lines + self.tran(stop, 2e-12, measures, uic=True), stop)
         found = {}
         for index in range(len(gates)):
             ref, div, opened, closed = (fit.measured(text, f"{key}{index}") for key in ("ref", "div", "open", "close"))
@@ -355,7 +363,7 @@ class Bench:
         lines += [f"vrail rail 0 {rail:.6f}",
                   fit.instance(self.netlist, "xring", "ring", {**{f"b{k}": f"b{k}" for k in range(4)}, "osc": "osc",
                                                                "vreg": "rail", "vss": "0"}),
-                  *self.pins("", {f"b{k}": (band >> k) & 1 for k in range(4)}),
+                  *self.pins({f"b{k}": (band >> k) & 1 for k in range(4)}),
                   "* each node held through a noiseless 1 ohm, which carries the node's noise current"]
         for node, path in paths.items():
             lines += [f"vhold_{node} hold_{node} 0 dc {samples[0][1][node]:.6f} ac 1",
@@ -401,7 +409,7 @@ class Bench:
             "* the running ring's mean current",
             f"rring vreg 0 {load:.4g}",
             *self.code_pins(code),
-            ".nodeset v(xdac.vh)={0.6*vdd/0.7} v(xdac.vl)={0.35*vdd/0.7}",
+            *self.dac_start(),
             ".control",
             f"noise v(vreg) vsupply dec 10 {RAIL_NOISE_LOW / 10:g} {RAIL_NOISE_HIGH * 10:g}",
             "setplot noise1",
@@ -461,6 +469,22 @@ def worst(rows, key, mode, pick=max):
     values = {n: figure(results, key, mode) for n, results in rows.items()}
     n = pick(values, key=lambda mode_n: values[mode_n])
     return values[n], n
+
+
+def every_mode(folder, fits, mode, options=lambda n: []):
+    """The model at each N; a mode that fails is reported and leaves its rows unprinted, so they fail."""
+    results, failed = {}, []
+    for n in MODES:
+        try:
+            results[n] = model(folder, fits, mode, n, options(n))
+        except FitFailure as failure:
+            print(f"note: {failure}")
+            failed.append(n)
+    return results, failed
+
+
+def missing(keys, failed):
+    print(f"note: {', '.join(keys)} not printed, because the model failed at N = {', '.join(map(str, failed))}")
 
 
 def main():
@@ -541,39 +565,47 @@ def main():
 
 def rows(folder, fits):
     note = "note: from the model, fitted to transistor block runs at this corner"
-    loops = {n: model(folder, fits, "loop", n, ["--csv", str(folder / f"phase_noise_{n}.csv")]) for n in MODES}
+    loops, failed = every_mode(folder, fits, "loop", lambda n: ["--csv", str(folder / f"phase_noise_{n}.csv")])
+    if failed:
+        missing(["bandwidth_mhz", "peaking_db", "their margin figures"], failed)
+    else:
+        # the bandwidth row has two limits, so the worst mode is the one nearest either of them
+        bandwidths = {n: figure(results, "bandwidth_mhz", "loop") for n, results in loops.items()}
+        n = min(bandwidths, key=lambda mode: min(bandwidths[mode] - 5, 10 - bandwidths[mode]))
+        print(f"bandwidth_mhz = {bandwidths[n]:.4g}")
+        print(f"{note}; after the model's own trim, nearest a limit at N = {n}")
+        value, n = worst(loops, "peaking_db", "loop")
+        print(f"peaking_db = {value:.4g}")
+        print(f"{note}; after the model's own trim, worst at N = {n}")
+        for key, pick in (("bandwidth_low_mhz", min), ("bandwidth_high_mhz", max), ("peaking_low_db", max),
+                          ("peaking_high_db", max)):
+            value, n = worst(loops, key, "loop", pick)
+            print(f"{key} = {value:.4g}")
+        print(f"{note}; margin figures at 0.85 (low) and 1.15 (high) of the trimmed gain, worst over N = 12, 14, 16")
 
-    # the bandwidth row has two limits, so the worst mode is the one nearest either of them
-    bandwidths = {n: figure(results, "bandwidth_mhz", "loop") for n, results in loops.items()}
-    n = min(bandwidths, key=lambda mode: min(bandwidths[mode] - 5, 10 - bandwidths[mode]))
-    print(f"bandwidth_mhz = {bandwidths[n]:.4g}")
-    print(f"{note}; after the model's own trim, nearest a limit at N = {n}")
-    value, n = worst(loops, "peaking_db", "loop")
-    print(f"peaking_db = {value:.4g}")
-    print(f"{note}; after the model's own trim, worst at N = {n}")
-    for key, pick in (("bandwidth_low_mhz", min), ("bandwidth_high_mhz", max), ("peaking_low_db", max),
-                      ("peaking_high_db", max)):
-        value, n = worst(loops, key, "loop", pick)
-        print(f"{key} = {value:.4g}")
-    print(f"{note}; margin figures at 0.85 (low) and 1.15 (high) of the trimmed gain, worst over N = 12, 14, 16")
+    if 14 in loops:
+        print(f"jitter_ps = {figure(loops[14], 'jitter_ps', 'loop'):.4g}")
+        for source in ("ring", "rail", "dac", "tdc", "ref"):
+            print(f"jitter_{source}_ps = {figure(loops[14], f'jitter_{source}_ps', 'loop'):.4g}")
+        print(f"{note}; 100 kHz to 100 MHz at 3.5 GHz, an estimate from simulated sensitivities and device noise")
+    else:
+        missing(["jitter_ps"], [14])
 
-    jitter = loops[14]
-    print(f"jitter_ps = {figure(jitter, 'jitter_ps', 'loop'):.4g}")
-    for source in ("ring", "rail", "dac", "tdc", "ref"):
-        print(f"jitter_{source}_ps = {figure(jitter, f'jitter_{source}_ps', 'loop'):.4g}")
-    print(f"{note}; 100 kHz to 100 MHz at 3.5 GHz, an estimate from simulated sensitivities and device noise")
+    colds, failed = every_mode(folder, fits, "cold")
+    if failed:
+        missing(["lock_time_us"], failed)
+    else:
+        value, n = worst(colds, "lock_time_us", "cold")
+        print(f"lock_time_us = {value:.4g}")
+        print(f"{note}; reset release to the lock flag, worst at N = {n}")
 
-    colds = {n: model(folder, fits, "cold", n) for n in MODES}
-    if failed := [str(n) for n, results in colds.items() if figure(results, "lock", "cold") != 1]:
-        print(f"note: the model's cold start did not lock at N = {', '.join(failed)}")
-    value, n = worst(colds, "lock_time_us", "cold")
-    print(f"lock_time_us = {value:.4g}")
-    print(f"{note}; reset release to the lock flag, worst at N = {n}")
-
-    dividers = {n: model(folder, fits, "divider", n) for n in MODES}
-    value, n = worst(dividers, "divide_error", "divider")
-    print(f"divide_error = {value:g}")
-    print(f"{note}; transistor divider counts over 16 output periods, worst at N = {n}")
+    dividers, failed = every_mode(folder, fits, "divider")
+    if failed:
+        missing(["divide_error"], failed)
+    else:
+        value, n = worst(dividers, "divide_error", "divider")
+        print(f"divide_error = {value:g}")
+        print(f"{note}; transistor divider counts over 16 output periods, worst at N = {n}")
 
 
 def print_fits(values, curves, locked, divided, delays, steps, noise_point):

@@ -98,3 +98,18 @@ Lock flag 9 to 12 us after reset release
 
 Register writes lost after reset release
    The model's first cold starts wrote NDIV on the first reference edge after reset release, while the logic's reset synchroniser still held the register block, so the divider stayed at N = 14 and the loop slipped a cycle every few reference periods at N = 16. The model now waits two reference edges before its first write.
+
+Model bench fits
+----------------
+
+DAC sweep by DC analysis
+   A ``.dc`` sweep of the DAC code failed at its first point, because ngspice applies the reference nodesets only to the operating point, and a loop of ``alter`` and ``op`` fell back to a transient operating point at almost every code (about 4 s a code). vset is now read from a staircase transient of 2 ns a code that starts from the one operating point. Against a 4 ns staircase at tt it differs by at most 0.6 uV (0.002 LSB), and it takes about a minute.
+
+Divider clocked from a source lost the time step
+   The output buffer and divider, clocked by a source in place of the ring, stopped with "Timestep too small" at a 5 ps ceiling with trap, and also whenever the source touched a rail of the squarer. The divider deck now takes a 2 ps ceiling with trap damped by ``xmu=0.4``, and a sine that stops 3% short of each rail.
+
+Gate deck lost the time step at ff_cold
+   The deck of the reference buffer, gate and GRO that times the gate's delays stopped with "Timestep too small" 65 ps into the run at ff_cold with a 5 ps ceiling. It now takes a 2 ps ceiling at every corner.
+
+Slow bands outran the tuning window
+   At tt, band 14 at code 64 runs near 2.2 GHz and gave fewer than six clock edges within 3.5 ns, so its period measure failed. Each tuning point now runs 4.5 ns and times three periods after the first nanosecond, which holds down to about 1.4 GHz.

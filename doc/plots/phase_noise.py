@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Generates doc/phase_noise.png from the phase noise by source that `rovic_model loop --csv` writes."""
 import csv
-import re
 import sys
 from pathlib import Path
 
@@ -22,10 +21,8 @@ def newest_spectrum(folder):
 
 def read(path):
     lines = path.read_text().splitlines()
-    title = lines[0].lstrip("# ").strip() if lines and lines[0].startswith("#") else path.parent.name
-
-    # the run's own folder name says the corner, and the rest of a path means nothing in a document
-    title = re.sub(r"/\S*/([^/\s]+)/([^/\s]+)", r"\1/\2", title)
+    title = (f"phase noise at 3.5 GHz by source, from the model on the block fits at {path.parent.name}\n"
+             "an estimate from simulated sensitivities and device noise")
     rows = list(csv.DictReader(line for line in lines if not line.startswith("#")))
     if not rows:
         sys.exit(f"{path} holds no rows")
@@ -50,7 +47,7 @@ def main(source, output):
                       color="black" if name == "total" else None, label=name)
     axes.set_xlabel("offset frequency (Hz)")
     axes.set_ylabel("phase noise (dBc/Hz)")
-    axes.set_title(title, fontsize=8, wrap=True)
+    axes.set_title(title, fontsize=8)
     axes.grid(True, which="both", linewidth=0.3)
     axes.legend(fontsize=8, ncol=3)
     figure.tight_layout()
