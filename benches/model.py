@@ -36,6 +36,8 @@ STEP_DOWN = 96
 STEP_TIMES = (12e-9, 30e-9, 72e-9)
 
 # impulse sensitivity: kicks of 1 fC, seven cycles apart, spread over the cycle
+# 1 fC moves a ring node by about 7% of its swing; at tt, kicks of 0.5 fC gave the same phase
+# noise within 0.02 dB, so the response is still linear
 KICK_CHARGE = 1e-15
 KICK_WIDTH = 4e-12
 KICK_SPACING = 7
