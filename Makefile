@@ -5,7 +5,7 @@ CORNER ?= tt
 
 LOGIC_SOURCES := $(sort $(wildcard rtl/*.sv))
 
-.PHONY: all setup model logic test test-model test-logic timing-estimate signoff loop plot plots clean
+.PHONY: all setup model logic test test-model test-logic test-benches timing-estimate signoff loop plot plots clean
 
 all: setup model logic
 
@@ -21,10 +21,14 @@ $(BUILD)/logic/rovic_logic.vvp: $(LOGIC_SOURCES)
 	mkdir -p $(@D)
 	iverilog -g2012 -Wall -o $@ -s rovic_logic $(LOGIC_SOURCES)
 
-test: all test-model test-logic signoff
+test: all test-model test-logic test-benches signoff
 
 test-model:
 	$(MAKE) -C model test
+
+# arithmetic of the bench scripts
+test-benches:
+	$(PYTHON) tests/fit/test_fit.py
 
 test-logic:
 	tests/logic/run.sh $(BUILD)/logic
