@@ -18,20 +18,26 @@ Rt1 t1 vreg {540*rscale}
 Rt2 t2 vreg {540*rscale}
 Rt3 t3 vreg {540*rscale}
 
+* fixed load
+* 6 fF holds band 0 near 5.4 GHz at ss_hot code 767, so the bank is not spent above 4.6 GHz
+Cf1 n1 vss {6f*cscale}
+Cf2 n2 vss {6f*cscale}
+Cf3 osc vss {6f*cscale}
+
 * band banks
-* unit 2 fF gives about 16 ps of period a band step at 0.47 V
-Ca0 n1 da0 {2f*cscale}
-Ca1 n1 da1 {4f*cscale}
-Ca2 n1 da2 {8f*cscale}
-Ca3 n1 da3 {16f*cscale}
-Cb0 n2 db0 {2f*cscale}
-Cb1 n2 db1 {4f*cscale}
-Cb2 n2 db2 {8f*cscale}
-Cb3 n2 db3 {16f*cscale}
-Cc0 osc dc0 {2f*cscale}
-Cc1 osc dc1 {4f*cscale}
-Cc2 osc dc2 {8f*cscale}
-Cc3 osc dc3 {16f*cscale}
+* unit 2.3 fF puts band 15 at 2.7 GHz at ff_cold code 256, and gives about 20 ps of period a band step
+Ca0 n1 da0 {2.3f*cscale}
+Ca1 n1 da1 {4.6f*cscale}
+Ca2 n1 da2 {9.2f*cscale}
+Ca3 n1 da3 {18.4f*cscale}
+Cb0 n2 db0 {2.3f*cscale}
+Cb1 n2 db1 {4.6f*cscale}
+Cb2 n2 db2 {9.2f*cscale}
+Cb3 n2 db3 {18.4f*cscale}
+Cc0 osc dc0 {2.3f*cscale}
+Cc1 osc dc1 {4.6f*cscale}
+Cc2 osc dc2 {9.2f*cscale}
+Cc3 osc dc3 {18.4f*cscale}
 
 * band switches
 * fins scale with the capacitor so every bit settles alike, min length for low on-resistance

@@ -6,11 +6,14 @@ xtdc en strobe p0 p1 p2 p3 p4 p5 p6 c0 c1 c2 c3 vdd vss gro_tdc
 xdac d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 vset vdd vss dac
 xregulator vset vreg vdd vss regulator
 xring b0 b1 b2 b3 osc vreg vss ring
-xoutbuf osc clk_out clk_div vreg vdd vss outbuf
+xoutbuf osc clk_out clk_div restart vreg vdd vss outbuf
+xdecap vdd vss decap
 xdivider clk_div s0 s1 restart div vdd vss divider
 
 * wires between blocks
 cw_ref ref vss {cwire}
+* clock-tree root of the logic, BUFx12f_ASAP7_75t_R pin A, 2.34 fF in the RVT TT Liberty
+croot ref vss {2.34f*cscale}
 cw_div div vss {cwire}
 cw_en en vss {cwire}
 cw_strobe strobe vss {cwire}

@@ -1,7 +1,8 @@
 .param outbuf_delay=20p outbuf_edge=15p
 
-.subckt outbuf osc clk_out clk_div vreg vdd vss
-Bsense sense vss V = v(osc,vss) - 0.5*v(vreg,vss)
+.subckt outbuf osc clk_out clk_div restart vreg vdd vss
+* parked high while restart is asserted
+Bsense sense vss V = v(restart,vss) > 0.5*vdd ? 1 : v(osc,vss) - 0.5*v(vreg,vss)
 aslice [sense] [sense_d] slicer
 abuf sense_d clk_q delay
 adrive [clk_q clk_q] [clk_out clk_div] drive

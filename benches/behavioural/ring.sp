@@ -1,4 +1,4 @@
-.param ring_f0=4g ring_kvco=10g ring_band_ratio=0.97 ring_vmid=0.47 ring_sharpness=4
+.param ring_f0=3.2g ring_kvco=7g ring_band_ratio=0.94 ring_vmid=0.475 ring_sharpness=4
 
 .subckt ring b0 b1 b2 b3 osc vreg vss
 Bband band vss V = 0.5*(8*(1+tanh((v(b3,vss)-0.5*vdd)*200)) + 4*(1+tanh((v(b2,vss)-0.5*vdd)*200))
