@@ -11,10 +11,12 @@ MODEL_CLI := $(MODEL_BUILD)/loop_measure
 MODEL_TEST := $(MODEL_BUILD)/test_measure
 GRO_CLI := $(MODEL_BUILD)/gro_step
 GRO_TEST := $(MODEL_BUILD)/test_gro
+DCO_CLI := $(MODEL_BUILD)/dco_measure
+DCO_TEST := $(MODEL_BUILD)/test_oscillator
 
 .PHONY: all test clean
 
-all: $(MODEL_LIB) $(MODEL_CLI) $(MODEL_TEST) $(GRO_CLI) $(GRO_TEST)
+all: $(MODEL_LIB) $(MODEL_CLI) $(MODEL_TEST) $(GRO_CLI) $(GRO_TEST) $(DCO_CLI) $(DCO_TEST)
 
 $(MODEL_BUILD):
 	mkdir -p $@
@@ -28,7 +30,7 @@ $(MODEL_BUILD)/%.o: $(MODEL_DIR)/tools/%.cpp | $(MODEL_BUILD)
 $(MODEL_BUILD)/%.o: $(MODEL_DIR)/tests/%.cpp | $(MODEL_BUILD)
 	$(MODEL_CXX) $(MODEL_CXXFLAGS) $(MODEL_DEPFLAGS) -c $< -o $@
 
-$(MODEL_LIB): $(MODEL_BUILD)/measure.o $(MODEL_BUILD)/gro.o
+$(MODEL_LIB): $(MODEL_BUILD)/measure.o $(MODEL_BUILD)/gro.o $(MODEL_BUILD)/oscillator.o
 	ar rcs $@ $^
 
 $(MODEL_CLI): $(MODEL_BUILD)/loop_measure.o $(MODEL_CLI_OBJ) $(MODEL_LIB)
@@ -43,12 +45,19 @@ $(GRO_CLI): $(MODEL_BUILD)/gro_step.o $(MODEL_CLI_OBJ) $(MODEL_LIB)
 $(GRO_TEST): $(MODEL_BUILD)/test_gro.o $(MODEL_LIB)
 	$(MODEL_CXX) $(MODEL_CXXFLAGS) $^ -o $@
 
+$(DCO_CLI): $(MODEL_BUILD)/dco_measure.o $(MODEL_CLI_OBJ) $(MODEL_LIB)
+	$(MODEL_CXX) $(MODEL_CXXFLAGS) $^ -o $@
+
+$(DCO_TEST): $(MODEL_BUILD)/test_oscillator.o $(MODEL_LIB)
+	$(MODEL_CXX) $(MODEL_CXXFLAGS) $^ -o $@
+
 # the tests run the command line tool, and write their files in the build folder
-test: $(MODEL_CLI) $(MODEL_TEST) $(GRO_CLI) $(GRO_TEST)
+test: $(MODEL_CLI) $(MODEL_TEST) $(GRO_CLI) $(GRO_TEST) $(DCO_CLI) $(DCO_TEST)
 	rm -rf $(MODEL_BUILD)/test_files
 	mkdir -p $(MODEL_BUILD)/test_files
 	$(MODEL_TEST) $(MODEL_CLI) $(MODEL_BUILD)/test_files
 	$(GRO_TEST) $(GRO_CLI) $(MODEL_BUILD)/test_files
+	$(DCO_TEST) $(DCO_CLI) $(MODEL_BUILD)/test_files
 
 clean:
 	rm -rf $(MODEL_BUILD)
