@@ -27,6 +27,15 @@ GRO counter lost its state at ss_hot
 Gate sign wrong for long gates
    The order flop sampled the inputs, which are high for only 2 ns, so gates longer than that gave the wrong sign. The order now comes from the flops through a latch that the reset blocks.
 
+Band bank spent above 4.6 GHz
+   With a 2 fF unit and no fixed load, band 15 ran at 3.30 GHz at ff_cold and code 256 (ring alone on an ideal rail), so 3.0 GHz needed a code near 118, outside the locked window of 256 to 767. Band 0 still reached 8.26 GHz at ss_hot and code 767, far above the 4.6 GHz that is needed. Each stage now carries 6 fF of fixed load and a 2.3 fF bank unit, which in the same deck gave 2.70 GHz and 5.39 GHz.
+
+Output buffer idled at mid-rail with the ring stopped
+   With the ring at its operating point, the self-biased restorer sat at its trip point, and the buffer drew 710 uA from vdd with ``clk_div`` at 0.39 V (dco bench at tt). While ``restart`` is asserted, the restorer input is now pulled to vss and its bias loop opened, which leaves 0.1 uA and ``clk_div`` at 0.70 V.
+
+Bias switch skewed the buffer's duty cycle
+   The first bias switch was a single NMOS, which passes the high half of the restorer output poorly, so the bias settled low and the duty cycle moved from 49.7% to 52.6% at 4.17 GHz (tt, ideal rail). A transmission gate gave 49.8%.
+
 Logic
 -----
 
@@ -65,3 +74,9 @@ GRO lost at ff_cold
 
 Gate and GRO operating point at ss_hot and ff_cold
    The operating point of the gate and GRO failed at both extreme corners. The raw step now comes from the free-running GRO alone, started from its state 0 with ``uic``.
+
+Measurements
+------------
+
+Time-interval error read high over whole ripple periods
+   A straight line fitted to edge times over 5 ripple periods takes part of the ripple tone for a frequency error, so a known 2 ps peak-to-peak tone read 2.26 ps. The ripple tone is now fitted beside the line, and the test tone reads 2.00 ps over any window.

@@ -131,6 +131,43 @@ double mean_value(const std::vector<double>& time, const std::vector<double>& va
     return area / (stop - start);
 }
 
+double duty_cycle(const std::vector<double>& rising, const std::vector<double>& falling, double start, double stop)
+{
+    const auto up = window(rising, start, stop);
+    const auto down = window(falling, start, stop);
+    if (up.size() < 3)
+        throw BadInput("fewer than two whole cycles in the window");
+    double high = 0;
+    for (std::size_t k = 0; k + 1 < up.size(); ++k) {
+        const auto fall = std::upper_bound(down.begin(), down.end(), up[k]);
+        if (fall == down.end() || *fall >= up[k + 1])
+            throw BadInput("a cycle has no falling edge");
+        high += *fall - up[k];
+    }
+    return high / (up.back() - up.front());
+}
+
+DelaySpread delay_spread(const std::vector<double>& from, const std::vector<double>& to, double start, double stop)
+{
+    const auto inside = window(from, start, stop);
+    window(to, start, stop);
+    if (inside.size() < 2)
+        throw BadInput("fewer than two edges in the window");
+    double low = std::numeric_limits<double>::infinity();
+    double high = -low;
+    double sum = 0;
+    for (const double edge : inside) {
+        const auto next = std::upper_bound(to.begin(), to.end(), edge);
+        if (next == to.end())
+            throw BadInput("an edge has no following edge to pair with");
+        const double delay = *next - edge;
+        low = std::min(low, delay);
+        high = std::max(high, delay);
+        sum += delay;
+    }
+    return {sum / inside.size(), high - low};
+}
+
 double largest_step(const std::vector<double>& time, double start, double stop)
 {
     double largest = 0;

@@ -14,6 +14,16 @@ double edge_frequency(const std::vector<double>& edges, double start, double sto
 double tie_peak_to_peak(const std::vector<double>& edges, double start, double stop, double modulation = 0);
 double peak_to_peak(const std::vector<double>& time, const std::vector<double>& value, double start, double stop);
 double mean_value(const std::vector<double>& time, const std::vector<double>& value, double start, double stop);
+double duty_cycle(const std::vector<double>& rising, const std::vector<double>& falling, double start, double stop);
+
+struct DelaySpread {
+    double mean = 0;
+    double peak_to_peak = 0;
+};
+
+// each edge of from is paired with the first edge of to that follows it
+DelaySpread delay_spread(const std::vector<double>& from, const std::vector<double>& to, double start, double stop);
+
 double largest_step(const std::vector<double>& time, double start, double stop);
 
 // tuning curves

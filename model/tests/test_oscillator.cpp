@@ -92,6 +92,33 @@ void known_tie()
     throws<BadInput>([] { tie_peak_to_peak(clock_edges(4e9, 0, 0, 20 * ns), 0, 20 * ns, -1e8); }, "negative tone");
 }
 
+void known_duty_and_delay()
+{
+    const auto rising = clock_edges(4e9, 0, 0, 20 * ns);
+    std::vector<double> early, late;
+    for (const double edge : rising) {
+        early.push_back(edge + 100 * ps);
+        late.push_back(edge + 150 * ps);
+    }
+    near(duty_cycle(rising, early, 1 * ns, 19 * ns), 0.4, 1e-9, "40% duty");
+    near(duty_cycle(rising, late, 1 * ns, 19 * ns), 0.6, 1e-9, "60% duty");
+
+    // edges swapped read the complement
+    near(duty_cycle(early, rising, 1 * ns, 19 * ns), 0.6, 1e-9, "swapped edges");
+    throws<BadInput>([&] { duty_cycle(rising, {}, 1 * ns, 19 * ns); }, "no falling edges");
+
+    // 0.3 ps of sinusoidal delay change on 27 ps
+    std::vector<double> output;
+    for (const double edge : rising)
+        output.push_back(edge + 27 * ps + 0.3 * ps * std::sin(2 * pi * 100e6 * edge));
+    const auto spread = delay_spread(rising, output, 1 * ns, 19 * ns);
+    near(spread.mean / ps, 27, 0.01, "mean delay");
+    near(spread.peak_to_peak / ps, 0.6, 0.005, "delay peak-to-peak");
+    const auto reverse = delay_spread(output, rising, 1 * ns, 19 * ns);
+    near(reverse.mean / ps, 250 - 27, 0.01, "pairing goes to the next edge");
+    throws<BadInput>([&] { delay_spread(rising, {0.1 * ns}, 1 * ns, 19 * ns); }, "nothing to pair with");
+}
+
 void known_levels()
 {
     std::vector<double> time, value;
@@ -168,6 +195,11 @@ void cli_measures()
     near(figure(measured, "tie_pp_ps"), 2.0, 0.05, "cli time-interval error");
     near(figure(measured, "supply_pp_mv"), 8.0, 0.01, "cli supply peak-to-peak");
     near(figure(measured, "steps_per_cycle"), 250, 1, "cli steps a cycle");
+    near(figure(measured, "duty_cycle"), 0.5, 0.005, "cli duty cycle");
+
+    const auto delayed = run_cli("--wave " + wave + " --begin 5e-9 --end 55e-9 --input 'v(clk_out)' "
+                                 "--input-threshold 0.35");
+    near(figure(delayed, "delay_ps"), 250, 0.1, "cli delay of a column from itself is one period");
 }
 
 void cli_rejects_bad_input()
@@ -180,6 +212,7 @@ void cli_rejects_bad_input()
         {"window past the end", "--wave " + wave + " --begin 5e-9 --end 95e-9"},
         {"both inputs", "--wave " + wave + " --curves " + scratch + "/dco_curves.csv --begin 5e-9 --end 55e-9"},
         {"no curves file", "--curves " + scratch + "/missing.csv"},
+        {"input without threshold", "--wave " + wave + " --begin 5e-9 --end 55e-9 --input 'v(clk_out)'"},
         {"unknown option", "--wave " + wave + " --begin 5e-9 --end 55e-9 --color red"},
     };
     for (const auto& [what, arguments] : cases) {
@@ -197,6 +230,7 @@ int main(int argc, char** argv)
 
     run_case("known_frequency", known_frequency);
     run_case("known_tie", known_tie);
+    run_case("known_duty_and_delay", known_duty_and_delay);
     run_case("known_levels", known_levels);
     run_case("overlap_either_order", overlap_either_order);
     run_case("overlap_bad_input", overlap_bad_input);

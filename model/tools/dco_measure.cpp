@@ -2,6 +2,7 @@
 #include "measure.hpp"
 #include "oscillator.hpp"
 
+#include <cmath>
 #include <cstdio>
 #include <iostream>
 #include <limits>
@@ -13,9 +14,11 @@ const char* const usage =
     "usage: dco_measure --curves FILE\n"
     "       dco_measure --wave FILE --begin T --end T [--osc v(clk_out)] [--threshold 0.35]\n"
     "                   [--rail none] [--supply none] [--tie 0] [--ripple-hz 0]\n"
+    "                   [--input none] [--input-threshold V]\n"
     "Times are in seconds. The curves file has the columns band,code,frequency_hz. With --tie 1\n"
     "the peak-to-peak time-interval error of the rising edges in the window is printed too,\n"
-    "with a tone at the ripple frequency fitted beside the ideal clock.\n";
+    "with a tone at the ripple frequency fitted beside the ideal clock. With --input, the delay\n"
+    "from each rising edge of that column to the next rising edge of --osc is printed.\n";
 
 struct Options {
     std::string curves;
@@ -28,6 +31,8 @@ struct Options {
     double end = std::numeric_limits<double>::quiet_NaN();
     int tie = 0;
     double ripple_hz = 0;
+    std::string input = "none";
+    double input_threshold = std::numeric_limits<double>::quiet_NaN();
 };
 
 Options parse_options(int argc, char** argv)
@@ -44,6 +49,8 @@ Options parse_options(int argc, char** argv)
         else if (option == "--end") options.end = rovic::number(option, value);
         else if (option == "--tie") options.tie = rovic::whole(option, value);
         else if (option == "--ripple-hz") options.ripple_hz = rovic::number(option, value);
+        else if (option == "--input") options.input = value;
+        else if (option == "--input-threshold") options.input_threshold = rovic::number(option, value);
         else return false;
         return true;
     });
@@ -52,6 +59,8 @@ Options parse_options(int argc, char** argv)
         throw rovic::BadInput("give exactly one of --curves and --wave");
     if (!options.wave.empty() && !(options.end > options.begin && options.begin >= 0))
         throw rovic::BadInput("--begin and --end are required with --wave, and --end must be later");
+    if (options.input != "none" && !std::isfinite(options.input_threshold))
+        throw rovic::BadInput("--input needs --input-threshold");
     if (options.tie != 0 && options.tie != 1)
         throw rovic::BadInput("--tie is 0 or 1");
     return options;
@@ -103,7 +112,9 @@ int waveform(const Options& options)
     const auto& osc = column(wave, options.osc);
     const auto* rail = options.rail == "none" ? nullptr : &column(wave, options.rail);
     const auto* supply = options.supply == "none" ? nullptr : &column(wave, options.supply);
+    const auto* input = options.input == "none" ? nullptr : &column(wave, options.input);
     const auto edges = rovic::crossings(time, osc, options.threshold, rovic::Slope::rising);
+    const auto falls = rovic::crossings(time, osc, options.threshold, rovic::Slope::falling);
 
     // every figure is formed before the first is printed, so a failure prints none
     const double frequency = rovic::edge_frequency(edges, options.begin, options.end);
@@ -111,15 +122,26 @@ int waveform(const Options& options)
     const double rail_v = rail ? rovic::mean_value(time, *rail, options.begin, options.end) : 0;
     const double supply_pp = supply ? rovic::peak_to_peak(time, *supply, options.begin, options.end) : 0;
     const double tie = options.tie ? rovic::tie_peak_to_peak(edges, options.begin, options.end, options.ripple_hz) : 0;
+    const double duty = rovic::duty_cycle(edges, falls, options.begin, options.end);
+    rovic::DelaySpread delay;
+    if (input) {
+        const auto starts = rovic::crossings(time, *input, options.input_threshold, rovic::Slope::rising);
+        delay = rovic::delay_spread(starts, edges, options.begin, options.end);
+    }
 
     print("frequency_ghz", frequency * 1e-9, "%.5f");
     print("steps_per_cycle", steps, "%.1f");
+    print("duty_cycle", duty, "%.4f");
     if (rail)
         print("rail_v", rail_v, "%.5f");
     if (supply)
         print("supply_pp_mv", 1e3 * supply_pp, "%.2f");
     if (options.tie)
         print("tie_pp_ps", 1e12 * tie, "%.3f");
+    if (input) {
+        print("delay_ps", 1e12 * delay.mean, "%.3f");
+        print("delay_pp_ps", 1e12 * delay.peak_to_peak, "%.3f");
+    }
     return 0;
 }
 
