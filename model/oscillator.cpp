@@ -168,6 +168,42 @@ DelaySpread delay_spread(const std::vector<double>& from, const std::vector<doub
     return {sum / inside.size(), high - low};
 }
 
+double tone_amplitude(const std::vector<double>& time, const std::vector<double>& value, double frequency,
+                      double start, double stop)
+{
+    check_samples(time, value, start, stop);
+    if (!(frequency > 0) || frequency * (stop - start) < 1)
+        throw BadInput("the window must hold at least one period of the tone");
+
+    // samples are weighted by their time step, because the simulator's steps are uneven
+    double normal[3][4] = {};
+    for (std::size_t i = 1; i < time.size(); ++i) {
+        if (time[i] <= start || time[i - 1] >= stop)
+            continue;
+        const double t = 0.5 * (time[i] + time[i - 1]);
+        const double weight = time[i] - time[i - 1];
+        const double basis[3] = {1.0, std::sin(2 * pi_value * frequency * t), std::cos(2 * pi_value * frequency * t)};
+        const double sample = 0.5 * (value[i] + value[i - 1]);
+        for (int row = 0; row < 3; ++row) {
+            for (int col = 0; col < 3; ++col)
+                normal[row][col] += weight * basis[row] * basis[col];
+            normal[row][3] += weight * basis[row] * sample;
+        }
+    }
+    for (int pivot = 0; pivot < 3; ++pivot) {
+        if (std::fabs(normal[pivot][pivot]) < 1e-30)
+            throw BadInput("too few samples for the tone");
+        for (int row = 0; row < 3; ++row) {
+            if (row == pivot)
+                continue;
+            const double factor = normal[row][pivot] / normal[pivot][pivot];
+            for (int col = pivot; col < 4; ++col)
+                normal[row][col] -= factor * normal[pivot][col];
+        }
+    }
+    return std::hypot(normal[1][3] / normal[1][1], normal[2][3] / normal[2][2]);
+}
+
 double largest_step(const std::vector<double>& time, double start, double stop)
 {
     double largest = 0;

@@ -24,6 +24,10 @@ struct DelaySpread {
 // each edge of from is paired with the first edge of to that follows it
 DelaySpread delay_spread(const std::vector<double>& from, const std::vector<double>& to, double start, double stop);
 
+// amplitude of the tone at frequency, fitted with an offset over the window
+double tone_amplitude(const std::vector<double>& time, const std::vector<double>& value, double frequency,
+                      double start, double stop);
+
 double largest_step(const std::vector<double>& time, double start, double stop);
 
 // tuning curves

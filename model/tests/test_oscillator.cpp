@@ -130,6 +130,17 @@ void known_levels()
     near(mean_value(time, value, 0, 40 * ns), 0.7, 1e-6, "sine mean");
     near(mean_value(time, value, 0, 5 * ns), 0.7 + 0.01 * 2 / pi, 1e-5, "half a period");
     near(largest_step(time, 0, 40 * ns) / ps, 10, 1e-6, "time step");
+    near(tone_amplitude(time, value, 100e6, 0, 40 * ns) * 1e3, 10.0, 0.01, "10 mV tone");
+
+    // a 0.25 mV tone under 2 mV of ring ripple at 3 GHz, on uneven steps
+    std::vector<double> uneven, rail;
+    for (double t = 0; t <= 50 * ns; t += (uneven.size() % 3 + 1) * 2 * ps) {
+        uneven.push_back(t);
+        rail.push_back(0.47 + 0.25e-3 * std::cos(2 * pi * 100e6 * t + 1) + 2e-3 * std::sin(2 * pi * 3e9 * t));
+    }
+    near(tone_amplitude(uneven, rail, 100e6, 0, 49 * ns) * 1e3, 0.25, 0.01, "0.25 mV tone under ring ripple");
+    near(tone_amplitude(uneven, rail, 50e6, 0, 40 * ns) * 1e3, 0.0, 0.01, "no tone at 50 MHz");
+    throws<BadInput>([&] { tone_amplitude(time, value, 100e6, 0, 5 * ns); }, "half a period");
     throws<BadInput>([&] { peak_to_peak(time, value, 0, 50 * ns); }, "window past the end");
     throws<BadInput>([&] { mean_value(time, {0.7}, 0, 1 * ns); }, "short column");
 }
@@ -196,6 +207,8 @@ void cli_measures()
     near(figure(measured, "supply_pp_mv"), 8.0, 0.01, "cli supply peak-to-peak");
     near(figure(measured, "steps_per_cycle"), 250, 1, "cli steps a cycle");
     near(figure(measured, "duty_cycle"), 0.5, 0.005, "cli duty cycle");
+    const auto toned = run_cli("--wave " + wave + " --begin 5e-9 --end 55e-9 --tone 'v(vdd_pin)' --ripple-hz 1e8");
+    near(figure(toned, "tone_mv"), 4.0, 0.01, "cli supply tone");
 
     const auto delayed = run_cli("--wave " + wave + " --begin 5e-9 --end 55e-9 --input 'v(clk_out)' "
                                  "--input-threshold 0.35");
@@ -212,6 +225,7 @@ void cli_rejects_bad_input()
         {"window past the end", "--wave " + wave + " --begin 5e-9 --end 95e-9"},
         {"both inputs", "--wave " + wave + " --curves " + scratch + "/dco_curves.csv --begin 5e-9 --end 55e-9"},
         {"no curves file", "--curves " + scratch + "/missing.csv"},
+        {"tone without frequency", "--wave " + wave + " --begin 5e-9 --end 55e-9 --tone 'v(vdd_pin)'"},
         {"input without threshold", "--wave " + wave + " --begin 5e-9 --end 55e-9 --input 'v(clk_out)'"},
         {"unknown option", "--wave " + wave + " --begin 5e-9 --end 55e-9 --color red"},
     };

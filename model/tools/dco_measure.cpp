@@ -14,11 +14,12 @@ const char* const usage =
     "usage: dco_measure --curves FILE\n"
     "       dco_measure --wave FILE --begin T --end T [--osc v(clk_out)] [--threshold 0.35]\n"
     "                   [--rail none] [--supply none] [--tie 0] [--ripple-hz 0]\n"
-    "                   [--input none] [--input-threshold V]\n"
+    "                   [--input none] [--input-threshold V] [--tone none]\n"
     "Times are in seconds. The curves file has the columns band,code,frequency_hz. With --tie 1\n"
     "the peak-to-peak time-interval error of the rising edges in the window is printed too,\n"
     "with a tone at the ripple frequency fitted beside the ideal clock. With --input, the delay\n"
-    "from each rising edge of that column to the next rising edge of --osc is printed.\n";
+    "from each rising edge of that column to the next rising edge of --osc is printed. With --tone,\n"
+    "the amplitude of that column at the ripple frequency is printed.\n";
 
 struct Options {
     std::string curves;
@@ -32,6 +33,7 @@ struct Options {
     int tie = 0;
     double ripple_hz = 0;
     std::string input = "none";
+    std::string tone = "none";
     double input_threshold = std::numeric_limits<double>::quiet_NaN();
 };
 
@@ -50,6 +52,7 @@ Options parse_options(int argc, char** argv)
         else if (option == "--tie") options.tie = rovic::whole(option, value);
         else if (option == "--ripple-hz") options.ripple_hz = rovic::number(option, value);
         else if (option == "--input") options.input = value;
+        else if (option == "--tone") options.tone = value;
         else if (option == "--input-threshold") options.input_threshold = rovic::number(option, value);
         else return false;
         return true;
@@ -61,6 +64,8 @@ Options parse_options(int argc, char** argv)
         throw rovic::BadInput("--begin and --end are required with --wave, and --end must be later");
     if (options.input != "none" && !std::isfinite(options.input_threshold))
         throw rovic::BadInput("--input needs --input-threshold");
+    if (options.tone != "none" && !(options.ripple_hz > 0))
+        throw rovic::BadInput("--tone needs --ripple-hz");
     if (options.tie != 0 && options.tie != 1)
         throw rovic::BadInput("--tie is 0 or 1");
     return options;
@@ -113,6 +118,7 @@ int waveform(const Options& options)
     const auto* rail = options.rail == "none" ? nullptr : &column(wave, options.rail);
     const auto* supply = options.supply == "none" ? nullptr : &column(wave, options.supply);
     const auto* input = options.input == "none" ? nullptr : &column(wave, options.input);
+    const auto* tone = options.tone == "none" ? nullptr : &column(wave, options.tone);
     const auto edges = rovic::crossings(time, osc, options.threshold, rovic::Slope::rising);
     const auto falls = rovic::crossings(time, osc, options.threshold, rovic::Slope::falling);
 
@@ -123,6 +129,7 @@ int waveform(const Options& options)
     const double supply_pp = supply ? rovic::peak_to_peak(time, *supply, options.begin, options.end) : 0;
     const double tie = options.tie ? rovic::tie_peak_to_peak(edges, options.begin, options.end, options.ripple_hz) : 0;
     const double duty = rovic::duty_cycle(edges, falls, options.begin, options.end);
+    const double tone_v = tone ? rovic::tone_amplitude(time, *tone, options.ripple_hz, options.begin, options.end) : 0;
     rovic::DelaySpread delay;
     if (input) {
         const auto starts = rovic::crossings(time, *input, options.input_threshold, rovic::Slope::rising);
@@ -138,6 +145,8 @@ int waveform(const Options& options)
         print("supply_pp_mv", 1e3 * supply_pp, "%.2f");
     if (options.tie)
         print("tie_pp_ps", 1e12 * tie, "%.3f");
+    if (tone)
+        print("tone_mv", 1e3 * tone_v, "%.4f");
     if (input) {
         print("delay_ps", 1e12 * delay.mean, "%.3f");
         print("delay_pp_ps", 1e12 * delay.peak_to_peak, "%.3f");
