@@ -333,6 +333,7 @@ def main():
         print(f"kf_per_v_{label} = {kf:.3f}")
         print(f"k_mhz_per_code_{label} = {per_code / 1e6:.3f}")
         print(f"pj_pp_ps_{label} = {found['tie_pp_ps']:.3f}")
+        print(f"rail_tone_mv_{label} = {found['tone_mv']:.4f}")
         print(f"buffer_delay_pp_ps_{label} = {found['delay_pp_ps']:.3f}")
         print(f"duty_{label} = {found['duty_cycle']:.4f}")
         print(f"note: {target / 1e9:.1f} GHz in band {band} at code {code}, rail {rail:.4f} V from the curves; "
