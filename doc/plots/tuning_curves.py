@@ -34,7 +34,7 @@ def read(path):
 def main(folder, output):
     tables = newest_tables(folder)
     order = [corner for corner in CORNERS if corner in tables] + sorted(set(tables) - set(CORNERS))
-    figure, axes = plt.subplots(1, len(order), sharey=True, figsize=(2.6 * len(order) + 0.6, 3.4), dpi=100,
+    figure, axes = plt.subplots(1, len(order), sharey=True, figsize=(2.6 * len(order) + 0.6, 3.4), dpi=80,
                                 squeeze=False)
     for axis, corner in zip(axes[0], order):
         bands = read(tables[corner])
@@ -51,6 +51,7 @@ def main(folder, output):
         axis.tick_params(labelsize=7)
     axes[0][0].set_ylabel("frequency (GHz)", fontsize=8)
     axes[0][0].legend(title="band", fontsize=7, title_fontsize=7)
+    figure.suptitle("dco bench, DAC, regulator, ring and buffer on transistors", fontsize=9)
     figure.tight_layout()
     figure.savefig(output)
 
