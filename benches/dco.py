@@ -30,10 +30,13 @@ TUNE_GUESS_HZ = 9e9
 BANK_FIXED_UNITS = 9.0
 TUNE_RETRIES = 1
 
-# supply ripple: amplitude at the ideal source, 5 ripple periods after the rail has settled
+# supply ripple: amplitude at the ideal source, 5 ripple periods after the rail has settled.
+# The source-only regulator takes about 25 ns to settle from the kicked start at ss_hot, and a rail
+# still moving by 0.4 mV reads as 5 ps of time-interval error.
 RIPPLE_V = 0.01
 RIPPLE_HZ = 100e6
-RIPPLE_SETTLE = 10e-9
+RIPPLE_SETTLE = 30e-9
+RIPPLE_ONSET = 10e-9
 RIPPLE_PERIODS = 5
 STEPS_JITTER = 200
 # at 4.0 GHz the ripple waits, so the supply at the pin is first read with the ring alone
@@ -224,7 +227,7 @@ def locked_point(curves, target):
 def ripple_run(base, label, band, code, rail, target):
     folder = worker_folder(base)
     quiet = QUIET if target == max(TARGETS) else 0
-    begin = quiet + RIPPLE_SETTLE
+    begin = max(RIPPLE_SETTLE, quiet + RIPPLE_ONSET)
     stop = begin + RIPPLE_PERIODS / RIPPLE_HZ
     step = 1 / (STEPS_JITTER * 1.1 * target)
     supply = f"sin({{vdd}} {RIPPLE_V:g} {RIPPLE_HZ:g} {quiet:g})"

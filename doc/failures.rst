@@ -36,6 +36,12 @@ Output buffer idled at mid-rail with the ring stopped
 Bias switch skewed the buffer's duty cycle
    The first bias switch was a single NMOS, which passes the high half of the restorer output poorly, so the bias settled low and the duty cycle moved from 49.7% to 52.6% at 4.17 GHz (tt, ideal rail). A transmission gate gave 49.8%.
 
+Buffer delay moved with the supply at ss_hot
+   Under a 10 mV, 100 MHz ripple on vdd the buffer delay moved 0.71 ps peak-to-peak at ss_hot with the earlier sizes (ring and buffer on an ideal rail), and 0.73 ps once the park devices were added, against 0.5 ps. Ten fins in the restorer, 24 in the predriver and a 50 kohm bias resistor, which lets the trip point follow the ripple faster, gave 0.60 ps at ss_hot and 0.41 ps at tt in the same deck, for 14 uA more supply current at tt.
+
+Rail still settling in the ripple runs
+   The first ripple runs read 5.8 ps of time-interval error at ss_hot and 3.0 GHz, while the rail carried only 0.08 mV of the 100 MHz tone. The rail was still settling from the kicked start (0.37 mV between 10 and 30 ns), because the regulator only sources. The time-interval error is now read from 30 ns.
+
 Logic
 -----
 
