@@ -156,16 +156,22 @@ DelaySpread delay_spread(const std::vector<double>& from, const std::vector<doub
     double low = std::numeric_limits<double>::infinity();
     double high = -low;
     double sum = 0;
+    std::size_t paired = 0;
     for (const double edge : inside) {
         const auto next = std::upper_bound(to.begin(), to.end(), edge);
         if (next == to.end())
-            throw BadInput("an edge has no following edge to pair with");
+            continue;
         const double delay = *next - edge;
         low = std::min(low, delay);
         high = std::max(high, delay);
         sum += delay;
+        ++paired;
     }
-    return {sum / inside.size(), high - low};
+
+    // only the last edge may lose its partner to the end of the waveform
+    if (paired + 1 < inside.size() || paired < 2)
+        throw BadInput("edges have no following edge to pair with");
+    return {sum / paired, high - low};
 }
 
 double tone_amplitude(const std::vector<double>& time, const std::vector<double>& value, double frequency,

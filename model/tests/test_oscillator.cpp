@@ -117,6 +117,12 @@ void known_duty_and_delay()
     const auto reverse = delay_spread(output, rising, 1 * ns, 19 * ns);
     near(reverse.mean / ps, 250 - 27, 0.01, "pairing goes to the next edge");
     throws<BadInput>([&] { delay_spread(rising, {0.1 * ns}, 1 * ns, 19 * ns); }, "nothing to pair with");
+
+    // the last edge of the window may have its partner cut off by the end of the run
+    std::vector<double> cut(output.begin(), output.end() - 1);
+    near(delay_spread(rising, cut, 1 * ns, rising.back()).mean / ps, 27, 0.01, "last partner cut off");
+    std::vector<double> stopped(output.begin(), output.begin() + 40);
+    throws<BadInput>([&] { delay_spread(rising, stopped, 1 * ns, 19 * ns); }, "output stops");
 }
 
 void known_levels()
