@@ -42,6 +42,9 @@ Buffer delay moved with the supply at ss_hot
 Rail still settling in the ripple runs
    The first ripple runs read 5.8 ps of time-interval error at ss_hot and 3.0 GHz, while the rail carried only 0.08 mV of the 100 MHz tone. The rail was still settling from the kicked start (0.37 mV between 10 and 30 ns), because the regulator only sources. The time-interval error is now read from 30 ns.
 
+Supply pin ripple grew with the larger buffer
+   With the restorer and predriver enlarged, vdd at the IP's pin moved 8.47 mV peak-to-peak at tt and 4.0 GHz behind 1 nH and 0.5 ohm (dco bench), against 7.78 mV before and the 8 mV that a 692 to 700 mV window allows. Not mended yet: the decoupling cell needs more capacitance with its damping resistor matched to it.
+
 Logic
 -----
 
