@@ -27,6 +27,24 @@ GRO counter lost its state at ss_hot
 Gate sign wrong for long gates
    The order flop sampled the inputs, which are high for only 2 ns, so gates longer than that gave the wrong sign. The order now comes from the flops through a latch that the reset blocks.
 
+Band bank spent above 4.6 GHz
+   With a 2 fF unit and no fixed load, band 15 ran at 3.30 GHz at ff_cold and code 256 (ring alone on an ideal rail), so 3.0 GHz needed a code near 118, outside the locked window of 256 to 767. Band 0 still reached 8.26 GHz at ss_hot and code 767, far above the 4.6 GHz that is needed. Each stage now carries 6 fF of fixed load and a 2.3 fF bank unit, which in the same deck gave 2.70 GHz and 5.39 GHz.
+
+Output buffer idled at mid-rail with the ring stopped
+   With the ring at its operating point, the self-biased restorer sat at its trip point, and the buffer drew 710 uA from vdd with ``clk_div`` at 0.39 V (dco bench at tt). While ``restart`` is asserted, the restorer input is now pulled to vss and its bias loop opened, which leaves 0.1 uA and ``clk_div`` at 0.70 V.
+
+Bias switch skewed the buffer's duty cycle
+   The first bias switch was a single NMOS, which passes the high half of the restorer output poorly, so the bias settled low and the duty cycle moved from 49.7% to 52.6% at 4.17 GHz (tt, ideal rail). A transmission gate gave 49.8%.
+
+Buffer delay moved with the supply at ss_hot
+   Under a 10 mV, 100 MHz ripple on vdd the buffer delay moved 0.71 ps peak-to-peak at ss_hot with the earlier sizes (ring and buffer on an ideal rail), and 0.73 ps once the park devices were added, against 0.5 ps. Ten fins in the restorer, 24 in the predriver and a 50 kohm bias resistor, which lets the trip point follow the ripple faster, gave 0.60 ps at ss_hot and 0.41 ps at tt in the same deck, for 14 uA more supply current at tt.
+
+Rail still settling in the ripple runs
+   The first ripple runs read 5.8 ps of time-interval error at ss_hot and 3.0 GHz, while the rail carried only 0.08 mV of the 100 MHz tone. The rail was still settling from the kicked start (0.37 mV between 10 and 30 ns), because the regulator only sources. The time-interval error is now read from 30 ns.
+
+Supply pin ripple grew with the larger buffer
+   With the restorer and predriver enlarged, vdd at the IP's pin moved 8.47 mV peak-to-peak at tt and 4.0 GHz behind 1 nH and 0.5 ohm (dco bench), against 7.78 mV before and the 8 mV that a 692 to 700 mV window allows. Not mended yet: the decoupling cell needs more capacitance with its damping resistor matched to it.
+
 Logic
 -----
 
@@ -134,3 +152,9 @@ Gate deck lost the time step at ff_cold
 
 Slow bands outran the tuning window
    At tt, band 14 at code 64 runs near 2.2 GHz and gave fewer than six clock edges within 3.5 ns, so its period measure failed. Each tuning point now runs 4.5 ns and times three periods after the first nanosecond, which holds down to about 1.4 GHz.
+
+Measurements
+------------
+
+Time-interval error read high over whole ripple periods
+   A straight line fitted to edge times over 5 ripple periods takes part of the ripple tone for a frequency error, so a known 2 ps peak-to-peak tone read 2.26 ps. The ripple tone is now fitted beside the line, and the test tone reads 2.00 ps over any window.
