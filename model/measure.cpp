@@ -465,6 +465,117 @@ SpurFit reference_spur(const std::vector<double>& osc_edges, double start, doubl
     return fit;
 }
 
+double SpurTones::worst_dbc() const
+{
+    return std::max(reference_dbc, half_dbc);
+}
+
+SpurTones spur_tones(const std::vector<double>& osc_edges, double start, double ref_period, int periods)
+{
+    if (periods < 2 || periods % 2 != 0)
+        throw std::invalid_argument("the spur needs an even number of reference periods, got " + std::to_string(periods));
+
+    // base period of two reference periods: harmonic 1 is fref/2 and harmonic 2 is fref
+    const auto fit = reference_spur(osc_edges, start, 2 * ref_period, periods / 2, 8);
+    SpurTones tones;
+    tones.f_osc = fit.f_osc;
+    tones.half_dbc = fit.dbc(1);
+    tones.reference_dbc = fit.dbc(2);
+    return tones;
+}
+
+double IdealClock::value(double t) const
+{
+    // square wave through RC in its periodic steady state, crossing vdd/2 on first_edge
+    const double period = 1 / frequency;
+    const double decay = std::exp(-0.5 * period / tau);
+    const double low = vdd * decay / (1 + decay);
+    const double high = vdd / (1 + decay);
+    const double rise_start = first_edge - tau * std::log(2 / (1 + decay));
+    const double u = t - rise_start - period * std::floor((t - rise_start) / period);
+    if (u < 0.5 * period)
+        return vdd - (vdd - low) * std::exp(-u / tau);
+    return high * std::exp(-(u - 0.5 * period) / tau);
+}
+
+double rising_slope(const std::vector<double>& time, const std::vector<double>& value, double threshold,
+                    double start, double stop)
+{
+    std::vector<double> slopes;
+    for (std::size_t i = 0; i + 1 < time.size() && i + 1 < value.size(); ++i)
+        if (time[i] >= start && time[i + 1] <= stop && value[i] < threshold && value[i + 1] >= threshold &&
+            time[i + 1] > time[i])
+            slopes.push_back((value[i + 1] - value[i]) / (time[i + 1] - time[i]));
+    if (slopes.empty())
+        throw std::invalid_argument("no rising crossing inside the window for the edge slope");
+    std::nth_element(slopes.begin(), slopes.begin() + slopes.size() / 2, slopes.end());
+    return slopes[slopes.size() / 2];
+}
+
+SpurTones spur_floor(const std::vector<double>& time, const IdealClock& clock, double start,
+                     double ref_period, int periods)
+{
+    if (!(clock.frequency > 0) || !(clock.tau > 0) || !(clock.vdd > 0))
+        throw std::invalid_argument("the ideal clock needs a positive frequency, edge and supply");
+
+    // the ideal clock is sampled at the run's own time points, one period either side of the window
+    const double margin = 1 / clock.frequency;
+    const double stop = start + periods * ref_period;
+    if (time.empty() || start - margin < time.front() || stop + margin > time.back())
+        throw std::invalid_argument("the floor window is not inside the run");
+    std::vector<double> window;
+    std::vector<double> ideal;
+    for (const double t : time) {
+        if (t < start - margin || t > stop + margin)
+            continue;
+        window.push_back(t);
+        ideal.push_back(clock.value(t));
+    }
+    const auto edges = crossings(window, ideal, 0.5 * clock.vdd, Slope::rising);
+    return spur_tones(edges, start, ref_period, periods);
+}
+
+double peak_to_peak(const std::vector<double>& time, const std::vector<double>& value, double start, double stop)
+{
+    if (!(stop > start) || start < time.front() || stop > time.back())
+        throw std::invalid_argument("the supply window is not inside the run");
+    double lowest = value_at(time, value, start);
+    double highest = lowest;
+    for (std::size_t i = 0; i < time.size() && i < value.size(); ++i)
+        if (time[i] > start && time[i] < stop) {
+            lowest = std::min(lowest, value[i]);
+            highest = std::max(highest, value[i]);
+        }
+    const double last = value_at(time, value, stop);
+    return std::max(highest, last) - std::min(lowest, last);
+}
+
+FlagRise flag_rise(const std::vector<double>& time, const std::vector<double>& value, double threshold)
+{
+    FlagRise result;
+    const auto rises = crossings(time, value, threshold, Slope::rising);
+    const auto falls = crossings(time, value, threshold, Slope::falling);
+    result.rises = rises.size() + (value.front() >= threshold ? 1 : 0);
+    if (value.back() < threshold)
+        return result;
+
+    // held to the end: the last rise with no fall after it, or high throughout
+    result.held = true;
+    result.time = rises.empty() ? time.front() : rises.back();
+    if (!falls.empty() && falls.back() > result.time)
+        result.held = false;
+    return result;
+}
+
+void check_start(double measured, double expected, double tolerance)
+{
+    if (!(std::fabs(measured - expected) <= tolerance)) {
+        std::ostringstream why;
+        why << "the start error is " << measured << " raw steps, not " << expected << " within " << tolerance;
+        throw BadInput(why.str());
+    }
+}
+
 double mean_power_mw(const std::vector<double>& time, const std::vector<double>& current,
                      double vdd, double start, double stop)
 {

@@ -124,6 +124,44 @@ struct SpurFit {
 SpurFit reference_spur(const std::vector<double>& osc_edges, double start, double ref_period,
                        int periods, int harmonics);
 
+// tones at fref and at fref/2, fitted over an even number of reference periods
+struct SpurTones {
+    double f_osc = 0;
+    double reference_dbc = 0;
+    double half_dbc = 0;
+
+    double worst_dbc() const;
+};
+
+SpurTones spur_tones(const std::vector<double>& osc_edges, double start, double ref_period, int periods);
+
+// an ideal clock with RC edges, for the numerical floor of the spur
+struct IdealClock {
+    double first_edge = 0;
+    double frequency = 0;
+    double tau = 0;
+    double vdd = 0;
+
+    double value(double t) const;
+};
+
+double rising_slope(const std::vector<double>& time, const std::vector<double>& value, double threshold,
+                    double start, double stop);
+SpurTones spur_floor(const std::vector<double>& time, const IdealClock& clock, double start,
+                     double ref_period, int periods);
+
+// supply and flags
+double peak_to_peak(const std::vector<double>& time, const std::vector<double>& value, double start, double stop);
+
+struct FlagRise {
+    bool held = false;
+    double time = 0;
+    std::size_t rises = 0;
+};
+
+FlagRise flag_rise(const std::vector<double>& time, const std::vector<double>& value, double threshold);
+void check_start(double measured, double expected, double tolerance);
+
 // supply power
 double mean_power_mw(const std::vector<double>& time, const std::vector<double>& current,
                      double vdd, double start, double stop);

@@ -519,6 +519,117 @@ void supply_power()
     throws<std::invalid_argument>([&] { mean_power_mw(uneven, ramp, vdd, 5 * ns, 11 * ns); }, "power window past the run");
 }
 
+
+void spur_at_half_reference()
+{
+    const double f = 16 * fref;
+    const auto half = [&](double at_ref, double at_half) {
+        std::vector<double> edges;
+        for (long k = 0; k / f < 80 * ns; ++k) {
+            const double ideal = k / f;
+            edges.push_back(ideal + at_ref * std::sin(2 * pi * fref * ideal + 0.3) + at_half * std::cos(pi * fref * ideal));
+        }
+        return spur_tones(edges, 8.06 * ns, period, 16);
+    };
+
+    const auto only_half = half(0, 1 * ps);
+    near(only_half.half_dbc, -38.0163, 0.01, "1 ps TIE at fref/2");
+    check(only_half.reference_dbc < -90, "no tone at fref when only fref/2 is modulated");
+    near(only_half.worst_dbc(), -38.0163, 0.01, "worst tone is the one at fref/2");
+
+    const auto reference_larger = half(0.5 * ps, 0.2 * ps);
+    near(reference_larger.worst_dbc(), spur_dbc(f, 0.5 * ps), 0.01, "worst picks fref when it is larger");
+    near(reference_larger.half_dbc, spur_dbc(f, 0.2 * ps), 0.01, "fref/2 beside a larger fref tone");
+    const auto half_larger = half(0.2 * ps, 0.5 * ps);
+    near(half_larger.worst_dbc(), spur_dbc(f, 0.5 * ps), 0.01, "worst picks fref/2 when it is larger");
+    near(half_larger.reference_dbc, spur_dbc(f, 0.2 * ps), 0.01, "fref beside a larger fref/2 tone");
+
+    std::vector<double> edges;
+    for (long k = 0; k / f < 80 * ns; ++k)
+        edges.push_back(k / f);
+    throws<std::invalid_argument>([&] { spur_tones(edges, 8.06 * ns, period, 15); }, "odd number of periods");
+    throws<std::invalid_argument>([&] { spur_tones(edges, 8.06 * ns, period, 0); }, "no periods");
+}
+
+void ideal_clock_and_floor()
+{
+    IdealClock clock;
+    clock.first_edge = 10.0123 * ns;
+    clock.frequency = 16 * fref * (1 + 3e-6);
+    clock.tau = 8 * ps;
+    clock.vdd = vdd;
+    near(clock.value(clock.first_edge), vdd / 2, 1e-9, "ideal clock crosses vdd/2 on its first edge");
+    near(clock.value(clock.first_edge + 3 / clock.frequency), vdd / 2, 1e-9, "and a whole number of periods later");
+    near(clock.value(clock.first_edge + 0.5 / clock.frequency), vdd / 2, 1e-6, "falls through vdd/2 half a period later");
+    const double h = 1e-15;
+    near((clock.value(clock.first_edge + h) - clock.value(clock.first_edge - h)) / (2 * h), vdd / (2 * clock.tau),
+         1e-3 * vdd / clock.tau, "slope vdd / 2 tau at the crossing");
+
+    const auto fine = grid(90 * ns, 1.25 * ps);
+    std::vector<double> sampled;
+    for (const double t : fine)
+        sampled.push_back(clock.value(t));
+    near(rising_slope(fine, sampled, vdd / 2, 20 * ns, 60 * ns), vdd / (2 * clock.tau), 0.05 * vdd / clock.tau,
+         "rising slope from the samples");
+    throws<std::invalid_argument>([&] { rising_slope(fine, sampled, vdd / 2, 20 * ns, 20.01 * ns); }, "no edge in the window");
+
+    // a grid that restarts on every reference edge samples each edge of a period at its own phase
+    const auto restarting = [](double step) {
+        std::vector<double> time;
+        for (int k = 0; k * period < 90 * ns; ++k)
+            for (int j = 0; j * step < period - 0.5 * step; ++j)
+                time.push_back(k * period + j * step);
+        return time;
+    };
+    const double floor_fine = spur_floor(restarting(1.17 * ps), clock, 12 * ns, period, 16).worst_dbc();
+    const double floor_coarse = spur_floor(restarting(4.7 * ps), clock, 12 * ns, period, 16).worst_dbc();
+    const double floor_uniform = spur_floor(fine, clock, 12 * ns, period, 16).worst_dbc();
+    check(floor_coarse > floor_fine + 12, "a 4.7 ps grid gives a floor over 12 dB above a 1.17 ps grid");
+    check(floor_fine > floor_uniform, "a uniform grid gives the lowest floor");
+
+    IdealClock flat = clock;
+    flat.tau = 0;
+    throws<std::invalid_argument>([&] { spur_floor(fine, flat, 12 * ns, period, 16); }, "ideal clock without an edge");
+    throws<std::invalid_argument>([&] { spur_floor(fine, clock, 80 * ns, period, 16); }, "floor window past the run");
+}
+
+void supply_and_flag()
+{
+    const auto time = grid(40 * ns, 3 * ps);
+    std::vector<double> rail;
+    for (const double t : time)
+        rail.push_back(0.695 + 0.004 * std::sin(2 * pi * 310e6 * t) + (t > 30 * ns ? 0.02 : 0));
+    near(1e3 * peak_to_peak(time, rail, 2 * ns, 25 * ns), 8, 0.02, "8 mV peak-to-peak ripple");
+    near(1e3 * peak_to_peak(time, rail, 2 * ns, 39 * ns), 28, 0.02, "a step inside the window counts");
+    throws<std::invalid_argument>([&] { peak_to_peak(time, rail, 30 * ns, 45 * ns); }, "supply window past the run");
+
+    std::vector<double> held;
+    std::vector<double> dropped;
+    std::vector<double> never;
+    for (const double t : time) {
+        held.push_back(level(t, 17 * ns, 0, vdd, 30 * ps));
+        dropped.push_back(level(t, 17 * ns, 0, vdd, 30 * ps) - level(t, 33 * ns, 0, vdd, 30 * ps));
+        never.push_back(0);
+    }
+    const auto rise = flag_rise(time, held, vdd / 2);
+    check(rise.held && rise.rises == 1, "flag rises once and holds");
+    near(rise.time, 17 * ns, 1 * ps, "flag rise time");
+    check(!flag_rise(time, dropped, vdd / 2).held, "a flag that falls again is not held");
+    const auto none = flag_rise(time, never, vdd / 2);
+    check(!none.held && none.rises == 0, "a flag that never rises");
+}
+
+void start_error()
+{
+    check_start(12, 12, 1);
+    check_start(11.2, 12, 1);
+    check_start(-12.9, -12, 1);
+    throws<BadInput>([] { check_start(2, 12, 1); }, "a start of 2 steps fails against 12");
+    throws<BadInput>([] { check_start(13.5, 12, 1); }, "a start of 13.5 steps fails against 12");
+    throws<BadInput>([] { check_start(-12, 12, 1); }, "a start of the wrong sign fails");
+    throws<BadInput>([] { check_start(std::nan(""), 12, 1); }, "an unmeasured start fails");
+}
+
 // command line
 std::string loop_file(const std::string& name, double initial_error, double f_before, bool fine_code)
 {
@@ -536,6 +647,8 @@ std::string loop_file(const std::string& name, double initial_error, double f_be
     for (int bit = 0; bit < 10; ++bit)
         names.push_back("v(d" + std::to_string(bit) + ")");
     names.push_back("i(vdd)");
+    names.push_back("v(vdd)");
+    names.push_back("v(lock)");
 
     std::vector<std::vector<double>> columns(names.size());
     for (const double t : time) {
@@ -549,6 +662,8 @@ std::string loop_file(const std::string& name, double initial_error, double f_be
             columns[4 + bit].push_back(level(t, 5.3 * ns, was ? vdd : 0, now ? vdd : 0, 30 * ps));
         }
         columns[14].push_back(-0.01);
+        columns[15].push_back(vdd + 0.003 * std::sin(2 * pi * 330e6 * t));
+        columns[16].push_back(level(t, 41 * ns, 0, vdd, 30 * ps));
     }
 
     const std::string path = scratch + "/" + name;
@@ -626,6 +741,49 @@ void cli_notes()
           "note when the code never changes");
 }
 
+void cli_start_and_spur_window()
+{
+    const std::string late = loop_file("late.txt", 12, 3.99e9, true);
+    const auto twelve = run_cli("--wave " + late + " --step-ps 25 --start-steps 12");
+    check(twelve.status == 0, "a start of 12 steps passes the check: " + twelve.err);
+
+    const auto two = run_cli("--wave " + loop_file("two.txt", 2, 3.99e9, true) + " --step-ps 25 --start-steps 12");
+    check(two.status != 0 && two.err.find("start error is 2") != std::string::npos && two.out.empty(),
+          "a start of 2 steps fails the check");
+    const auto wide = run_cli("--wave " + loop_file("two.txt", 2, 3.99e9, true) + " --step-ps 25 --start-steps 12 --start-tolerance 10.5");
+    check(wide.status == 0, "a start of 2 steps within a tolerance of 10.5");
+
+    const auto window = run_cli("--wave " + late + " --step-ps 25 --spur-begin-ns 50 --supply-pin 'v(vdd)'");
+    check(window.status == 0, "cli exits 0 with a spur window");
+    near(figure(window, "spur_periods"), 16, 0, "16 whole periods from 50 ns to 120 ns, made even");
+    near(figure(window, "spur_start_ns"), 50, 0.2, "spur starts between the osc edges around 50 ns");
+    check(figure(window, "ref_spur_floor_dbc") < -100, "floor of a 5 ps grid on a clean clock");
+    check(figure(window, "ref_spur_half_dbc") < -80 && figure(window, "ref_spur_fref_dbc") < -80, "both tones printed");
+    near(figure(window, "supply_pp_mv"), 6, 0.05, "supply pin peak-to-peak over the spur window");
+
+    const auto late_window = run_cli("--wave " + late + " --step-ps 25 --spur-begin-ns 60");
+    check(late_window.status == 0 && late_window.figures.count("ref_spur_dbc") == 0 &&
+          late_window.out.find("only 14 whole reference periods") != std::string::npos,
+          "a window of 14 periods gives no spur");
+    const auto short_window = run_cli("--wave " + late + " --step-ps 25 --spur-cycles 15");
+    check(short_window.status != 0, "an odd number of spur cycles is refused");
+}
+
+void cli_lock_flag()
+{
+    const std::string late = scratch + "/late.txt";
+    const auto flag = run_cli("--wave " + late + " --step-ps 25 --lock-flag 'v(lock)'");
+    check(flag.status == 0, "cli exits 0 with a lock flag");
+    near(figure(flag, "lock_ns"), 41, 1e-3, "lock_ns from the flag");
+    near(figure(flag, "settle_ns"), 21, 1e-3, "settle_ns still from edge times");
+
+    const auto never = run_cli("--wave " + late + " --step-ps 25 --lock-flag 'v(d9)'");
+    check(never.status == 0 && never.figures.count("lock_ns") == 0 && never.out.find("never rises") != std::string::npos,
+          "no lock_ns when the flag never rises");
+    const auto missing = run_cli("--wave " + late + " --step-ps 25 --lock-flag 'v(locked)'");
+    check(missing.status != 0, "a missing flag column fails");
+}
+
 void cli_rejects_bad_input()
 {
     const std::string header = " time v(ref) v(div) v(clk_out) i(vdd)\n";
@@ -676,10 +834,16 @@ int main(int argc, char** argv)
     run_case("spur_from_edges", spur_from_edges);
     run_case("spur_from_waveform", spur_from_waveform);
     run_case("supply_power", supply_power);
+    run_case("spur_at_half_reference", spur_at_half_reference);
+    run_case("ideal_clock_and_floor", ideal_clock_and_floor);
+    run_case("supply_and_flag", supply_and_flag);
+    run_case("start_error", start_error);
     run_case("cli_locks", cli_locks);
     run_case("cli_begin", cli_begin);
     run_case("cli_early_div", cli_early_div);
     run_case("cli_notes", cli_notes);
+    run_case("cli_start_and_spur_window", cli_start_and_spur_window);
+    run_case("cli_lock_flag", cli_lock_flag);
     run_case("cli_rejects_bad_input", cli_rejects_bad_input);
 
     return finish("test_measure");

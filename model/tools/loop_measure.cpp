@@ -15,19 +15,27 @@ const char* const usage =
     "usage: loop_measure --wave FILE --step-ps X [--setpoint 8] [--n 16] [--fref-mhz 250]\n"
     "                    [--vdd 0.7] [--window 3] [--min-cycles 10] [--ref v(ref)] [--div v(div)]\n"
     "                    [--osc v(clk_out)] [--code-prefix v(d] [--supply i(vdd)] [--trace FILE]\n"
-    "                    [--begin-ns T]\n"
-    "A column given as none is not read, and the figures that need it are skipped.\n";
+    "                    [--begin-ns T] [--start-steps X] [--start-tolerance 1] [--spur-begin-ns T]\n"
+    "                    [--spur-cycles 16] [--supply-pin none] [--lock-flag none]\n"
+    "A column given as none is not read, and the figures that need it are skipped.\n"
+    "With --start-steps the tool fails unless the first phase error is X within the tolerance.\n"
+    "With --lock-flag, lock_ns is the rise of that column held to the end of the run.\n";
 
 constexpr int code_bits = 10;
 constexpr int count_periods = 10;
-constexpr int spur_min_periods = 8;
-constexpr int spur_harmonics = 4;
 
 struct Options {
     std::string wave;
     std::string trace;
     double step_ps = 0;
     double begin_ns = 0;
+    double start_steps = 0;
+    bool check_start = false;
+    double start_tolerance = 1;
+    double spur_begin_ns = 0;
+    int spur_cycles = 16;
+    std::string supply_pin = "none";
+    std::string lock_flag = "none";
     double setpoint = 8;
     int n = 16;
     double fref_mhz = 250;
@@ -61,6 +69,12 @@ Options parse_options(int argc, char** argv)
         else if (option == "--code-prefix") options.code_prefix = value;
         else if (option == "--supply") options.supply = value;
         else if (option == "--begin-ns") options.begin_ns = rovic::number(option, value);
+        else if (option == "--start-steps") { options.start_steps = rovic::number(option, value); options.check_start = true; }
+        else if (option == "--start-tolerance") options.start_tolerance = rovic::number(option, value);
+        else if (option == "--spur-begin-ns") options.spur_begin_ns = rovic::number(option, value);
+        else if (option == "--spur-cycles") options.spur_cycles = rovic::whole(option, value);
+        else if (option == "--supply-pin") options.supply_pin = value;
+        else if (option == "--lock-flag") options.lock_flag = value;
         else return false;
         return true;
     });
@@ -73,6 +87,8 @@ Options parse_options(int argc, char** argv)
         throw rovic::BadInput("--n, --fref-mhz and --vdd must be positive");
     if (options.window < 0 || options.min_cycles < 1)
         throw rovic::BadInput("--window must not be negative and --min-cycles must be at least 1");
+    if (options.start_tolerance < 0 || options.spur_cycles < 2 || options.spur_cycles % 2 != 0)
+        throw rovic::BadInput("--start-tolerance must not be negative and --spur-cycles must be even and at least 2");
     if (options.ref == "none" || options.div == "none")
         throw rovic::BadInput("--ref and --div cannot be none");
     return options;
@@ -116,6 +132,8 @@ int run(const Options& options)
     const auto& div = wave.column(options.div);
     const std::vector<double>* osc = used(options.osc) ? &wave.column(options.osc) : nullptr;
     const std::vector<double>* supply = used(options.supply) ? &wave.column(options.supply) : nullptr;
+    const std::vector<double>* supply_pin = used(options.supply_pin) ? &wave.column(options.supply_pin) : nullptr;
+    const std::vector<double>* lock_flag = used(options.lock_flag) ? &wave.column(options.lock_flag) : nullptr;
     std::vector<const std::vector<double>*> bits;
     if (used(options.code_prefix))
         for (int bit = 0; bit < code_bits; ++bit)
@@ -144,16 +162,32 @@ int run(const Options& options)
     const auto settling = rovic::settle(samples, options.window, static_cast<std::size_t>(options.min_cycles));
     const rovic::PhaseSample* initial = rovic::first_paired(samples);
 
+    if (options.check_start) {
+        if (!initial)
+            throw rovic::BadInput("the start error cannot be checked because no ref edge has a div edge paired with it");
+        rovic::check_start(initial->error_steps, options.start_steps, options.start_tolerance);
+    }
+
+    const std::string names = lock_flag ? "settle_ns" : "lock_ns and settle_ns";
     if (settling.settled) {
-        report.figure("lock_ns", format("%.3f", settling.time * 1e9));
+        if (!lock_flag)
+            report.figure("lock_ns", format("%.3f", settling.time * 1e9));
         report.figure("settle_ns", format("%.3f", settling.time * 1e9));
     } else if (!initial) {
-        report.note("lock_ns and settle_ns not measured because no div edge lies within half a reference period of a ref edge");
+        report.note(names + " not measured because no div edge lies within half a reference period of a ref edge");
     } else {
-        report.note("lock_ns and settle_ns not measured because the phase error is last outside " +
+        report.note(names + " not measured because the phase error is last outside " +
                     format("%g", options.window) + " steps at " + format("%.3f", settling.last_excursion_time * 1e9) +
                     " ns, which leaves " + std::to_string(settling.cycles_left) + " reference cycles (" +
                     std::to_string(options.min_cycles) + " needed)");
+    }
+
+    if (lock_flag) {
+        const auto rise = rovic::flag_rise(time, *lock_flag, threshold);
+        if (rise.held)
+            report.figure("lock_ns", format("%.3f", rise.time * 1e9));
+        else
+            report.note("lock_ns not measured because " + options.lock_flag + (rise.rises == 0 ? " never rises" : " falls again before the end"));
     }
 
     if (initial)
@@ -200,7 +234,7 @@ int run(const Options& options)
         }
     }
 
-    // spur and power over whole reference periods in lock
+    // spur, floor, supply and power over whole reference periods in lock
     double start = settling.time;
     int periods = 0;
     std::string spur_gap;
@@ -208,12 +242,13 @@ int run(const Options& options)
         spur_gap = "the loop does not settle";
     } else {
         try {
-            if (osc)
-                start = rovic::edge_midpoint(osc_edges, settling.time);
+            const double from = std::max(settling.time, options.spur_begin_ns * 1e-9);
+            start = osc ? rovic::edge_midpoint(osc_edges, from) : from;
             periods = static_cast<int>(std::floor((end - start) / period + 1e-9));
-            if (periods < spur_min_periods)
-                spur_gap = "only " + std::to_string(periods) + " whole reference periods follow the settled edge (" +
-                           std::to_string(spur_min_periods) + " needed)";
+            periods -= periods % 2;
+            if (periods < options.spur_cycles)
+                spur_gap = "only " + std::to_string(periods) + " whole reference periods follow " +
+                           format("%.3f", from * 1e9) + " ns (" + std::to_string(options.spur_cycles) + " needed)";
         } catch (const std::invalid_argument& why) {
             spur_gap = why.what();
         }
@@ -225,14 +260,32 @@ int run(const Options& options)
         report.note("ref_spur_dbc not measured because " + spur_gap);
     } else {
         try {
-            const auto spur = rovic::reference_spur(osc_edges, start, period, periods, spur_harmonics);
-            const std::size_t harmonic = spur.largest_harmonic();
-            report.figure("ref_spur_dbc", format("%.2f", spur.dbc(1)));
-            report.figure("ref_spur_harmonic", std::to_string(harmonic));
-            report.figure("ref_spur_harmonic_dbc", format("%.2f", spur.dbc(harmonic)));
+            const auto tones = rovic::spur_tones(osc_edges, start, period, periods);
+            rovic::IdealClock clock;
+            clock.first_edge = *std::lower_bound(osc_edges.begin(), osc_edges.end(), start);
+            clock.frequency = tones.f_osc;
+            clock.vdd = options.vdd;
+            clock.tau = 0.5 * options.vdd / rovic::rising_slope(time, *osc, threshold, start, start + periods * period);
+            const auto floor = rovic::spur_floor(time, clock, start, period, periods);
+            report.figure("ref_spur_dbc", format("%.2f", tones.worst_dbc()));
+            report.figure("ref_spur_fref_dbc", format("%.2f", tones.reference_dbc));
+            report.figure("ref_spur_half_dbc", format("%.2f", tones.half_dbc));
+            report.figure("ref_spur_floor_dbc", format("%.2f", floor.worst_dbc()));
+            report.figure("spur_start_ns", format("%.3f", start * 1e9));
+            report.figure("spur_periods", std::to_string(periods));
+            report.figure("ref_spur_floor_tau_ps", format("%.2f", clock.tau * 1e12));
         } catch (const std::invalid_argument& why) {
             report.note(std::string("ref_spur_dbc not measured because ") + why.what());
         }
+    }
+
+    if (!supply_pin) {
+        if (used(options.supply_pin))
+            report.note("supply_pp_mv not measured because no supply pin column was given");
+    } else if (!spur_gap.empty()) {
+        report.note("supply_pp_mv not measured because " + spur_gap);
+    } else {
+        report.figure("supply_pp_mv", format("%.3f", 1e3 * rovic::peak_to_peak(time, *supply_pin, start, start + periods * period)));
     }
 
     if (!supply) {
