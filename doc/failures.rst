@@ -65,3 +65,20 @@ GRO lost at ff_cold
 
 Gate and GRO operating point at ss_hot and ff_cold
    The operating point of the gate and GRO failed at both extreme corners. The raw step now comes from the free-running GRO alone, started from its state 0 with ``uic``.
+
+Loop bench revisions
+--------------------
+
+Fine step for the spur
+   A PWL source with a point every 1.25 ps, meant to hold the step fine over the last cycles of the settling run, gave about four time points for every step in a test deck, because ngspice cuts the step to a tenth of the previous one after every breakpoint. An XSPICE triangle source at 800 GHz held the step at 1.25 ps without that cut, but ngspice integrates to first order after each of its temporary breakpoints. In the tt loop the ring ran 1.3% faster from the moment the fine step began (85 ns), the phase error went from 0 to -16 raw steps and the loop had not settled again by 150 ns. The oscillator deck at the preset code gave 4.0001 GHz at a 5 ps trapezoidal step, 4.0052 GHz at 1.25 ps and 4.0503 GHz with the triangle source.
+
+   Three bench-only 50 GHz sines on their own capacitors then held the trapezoidal step near 1 ps through its truncation error. The 0.13% shift between the 5 ps and the fine step remained: in the tt loop, locked from 48.8 ns, the error drifted from 0.07 to -3.07 raw steps after the fine step began at 70 ns, so the loop left its 3-step window and lock_ns was not measured. That run took 45 minutes under a load of about 9 on 8 cores. The whole tt loop now runs at the coarse step and reads the spur there, so the spur at tt is not yet read at a fine step. In the ss_hot run near lock the same sines left a largest step of 1.37 ps in the spur window, so the sines now run at 60 GHz and a spur window with a step over 1.25 ps gives no spur figure.
+
+Ring slope fitted from two refinement points
+   The behavioural ring of the settling run took its slope on the rail from the preset and the last refinement point, which can be one code apart (0.24 mV on the rail), so the slope was undefined. The slope now comes from the band's fit point nearer the preset, at least 32 codes away.
+
+Cycle count near lock at ss_hot
+   In the ss_hot transistor run from 6 raw steps late (50 GHz sines from 35 ns), the loop settled at 32.8 ns, and the 10 reference cycles that follow held one oscillator cycle more or fewer than 160 (count_error 1). Over those cycles the phase error moved from 0.5 to -2.4 raw steps of 38.4 ps, as the ring sped up when the fine step began. The cause has not been analysed further.
+
+Bare supply network at the IP's pin
+   With vdd fed through 1 nH and 0.5 ohm and no decoupling inside the IP, the supply at the vdd pin swung 84 mV peak-to-peak over the 16 cycles in lock of the ss_hot transistor run, and 24.5 mV in the ss_hot settling run, where only the DAC and regulator are transistors. The damped decoupling cell is not in this branch.

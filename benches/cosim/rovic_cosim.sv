@@ -35,6 +35,9 @@ module rovic_cosim #(
   assign rst_n     = in_v[15];
   assign setup_clk = in_v[14];
 
+  // in_v[12] is the gate's strobe, which stays low from the gate's first edge
+  // until the word is latched, so a gate counts as open until then
+
   rovic_logic logic_core (
     .clk         (in_v[13] | setup_clk),
     .rst_n       (rst_n),
@@ -44,7 +47,7 @@ module rovic_cosim #(
     .tdc_phase   (in_v[6:0]),
     .tdc_count   (in_v[10:7]),
     .tdc_sign    (in_v[11]),
-    .tdc_open    (in_v[12]),
+    .tdc_open    (~in_v[12]),
     .tdc_swap    (tdc_swap),
     .dac_code    (dac_code),
     .band        (band),
