@@ -535,6 +535,18 @@ SpurTones spur_floor(const std::vector<double>& time, const IdealClock& clock, d
     return spur_tones(edges, start, ref_period, periods);
 }
 
+double largest_step(const std::vector<double>& time, double start, double stop)
+{
+    if (!(stop > start) || start < time.front() || stop > time.back())
+        throw std::invalid_argument("the step window is not inside the run");
+    const auto first = std::upper_bound(time.begin(), time.end(), start);
+    const auto last = std::lower_bound(time.begin(), time.end(), stop);
+    double largest = 0;
+    for (auto point = first; point <= last; ++point)
+        largest = std::max(largest, *point - *(point - 1));
+    return largest;
+}
+
 double peak_to_peak(const std::vector<double>& time, const std::vector<double>& value, double start, double stop)
 {
     if (!(stop > start) || start < time.front() || stop > time.back())

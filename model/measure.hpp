@@ -150,6 +150,8 @@ double rising_slope(const std::vector<double>& time, const std::vector<double>& 
 SpurTones spur_floor(const std::vector<double>& time, const IdealClock& clock, double start,
                      double ref_period, int periods);
 
+double largest_step(const std::vector<double>& time, double start, double stop);
+
 // supply and flags
 double peak_to_peak(const std::vector<double>& time, const std::vector<double>& value, double start, double stop);
 

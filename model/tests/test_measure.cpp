@@ -603,6 +603,13 @@ void supply_and_flag()
     near(1e3 * peak_to_peak(time, rail, 2 * ns, 39 * ns), 28, 0.02, "a step inside the window counts");
     throws<std::invalid_argument>([&] { peak_to_peak(time, rail, 30 * ns, 45 * ns); }, "supply window past the run");
 
+    std::vector<double> stepped = grid(10 * ns, 5 * ps);
+    for (long k = 1; k <= 8000; ++k)
+        stepped.push_back(10 * ns + k * 1.25 * ps);
+    near(1e12 * largest_step(stepped, 10.5 * ns, 19 * ns), 1.25, 1e-6, "largest step inside a fine window");
+    near(1e12 * largest_step(stepped, 9.99 * ns, 19 * ns), 5, 1e-6, "a window reaching into the coarse part");
+    throws<std::invalid_argument>([&] { largest_step(stepped, 15 * ns, 25 * ns); }, "step window past the run");
+
     std::vector<double> held;
     std::vector<double> dropped;
     std::vector<double> never;
@@ -758,6 +765,7 @@ void cli_start_and_spur_window()
     near(figure(window, "spur_periods"), 16, 0, "16 whole periods from 50 ns to 120 ns, made even");
     near(figure(window, "spur_start_ns"), 50, 0.2, "spur starts between the osc edges around 50 ns");
     check(figure(window, "ref_spur_floor_dbc") < -100, "floor of a 5 ps grid on a clean clock");
+    near(figure(window, "spur_max_step_ps"), 5, 1e-3, "largest time step in the spur window");
     check(figure(window, "ref_spur_half_dbc") < -80 && figure(window, "ref_spur_fref_dbc") < -80, "both tones printed");
     near(figure(window, "supply_pp_mv"), 6, 0.05, "supply pin peak-to-peak over the spur window");
 

@@ -274,6 +274,7 @@ int run(const Options& options)
             report.figure("spur_start_ns", format("%.3f", start * 1e9));
             report.figure("spur_periods", std::to_string(periods));
             report.figure("ref_spur_floor_tau_ps", format("%.2f", clock.tau * 1e12));
+            report.figure("spur_max_step_ps", format("%.4f", 1e12 * rovic::largest_step(time, start, start + periods * period)));
         } catch (const std::invalid_argument& why) {
             report.note(std::string("ref_spur_dbc not measured because ") + why.what());
         }
