@@ -538,7 +538,7 @@ SpurTones spur_floor(const std::vector<double>& time, const IdealClock& clock, d
 double largest_step(const std::vector<double>& time, double start, double stop)
 {
     if (!(stop > start) || start < time.front() || stop > time.back())
-        throw std::invalid_argument("the step window is not inside the run");
+        throw BadInput("the step window is not inside the run");
     const auto first = std::upper_bound(time.begin(), time.end(), start);
     const auto last = std::lower_bound(time.begin(), time.end(), stop);
     double largest = 0;
@@ -550,7 +550,7 @@ double largest_step(const std::vector<double>& time, double start, double stop)
 double peak_to_peak(const std::vector<double>& time, const std::vector<double>& value, double start, double stop)
 {
     if (!(stop > start) || start < time.front() || stop > time.back())
-        throw std::invalid_argument("the supply window is not inside the run");
+        throw BadInput("the supply window is not inside the run");
     double lowest = value_at(time, value, start);
     double highest = lowest;
     for (std::size_t i = 0; i < time.size() && i < value.size(); ++i)

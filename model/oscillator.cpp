@@ -101,20 +101,6 @@ double tie_peak_to_peak(const std::vector<double>& edges, double start, double s
     return high - low;
 }
 
-double peak_to_peak(const std::vector<double>& time, const std::vector<double>& value, double start, double stop)
-{
-    check_samples(time, value, start, stop);
-    double low = value_at(time, value, start);
-    double high = low;
-    for (std::size_t i = 0; i < time.size(); ++i)
-        if (time[i] >= start && time[i] <= stop) {
-            low = std::min(low, value[i]);
-            high = std::max(high, value[i]);
-        }
-    const double last = value_at(time, value, stop);
-    return std::max(high, last) - std::min(low, last);
-}
-
 double mean_value(const std::vector<double>& time, const std::vector<double>& value, double start, double stop)
 {
     check_samples(time, value, start, stop);
@@ -208,17 +194,6 @@ double tone_amplitude(const std::vector<double>& time, const std::vector<double>
         }
     }
     return std::hypot(normal[1][3] / normal[1][1], normal[2][3] / normal[2][2]);
-}
-
-double largest_step(const std::vector<double>& time, double start, double stop)
-{
-    double largest = 0;
-    for (std::size_t i = 1; i < time.size(); ++i)
-        if (time[i] > start && time[i - 1] < stop)
-            largest = std::max(largest, time[i] - time[i - 1]);
-    if (largest <= 0)
-        throw BadInput("no time step inside the window");
-    return largest;
 }
 
 std::vector<TuningPoint> parse_curves(std::istream& in, const std::string& source)

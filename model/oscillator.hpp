@@ -12,7 +12,6 @@ double edge_frequency(const std::vector<double>& edges, double start, double sto
 // a tone at modulation (0 for none) is fitted beside the ideal clock, so that a window of
 // whole periods is not needed
 double tie_peak_to_peak(const std::vector<double>& edges, double start, double stop, double modulation = 0);
-double peak_to_peak(const std::vector<double>& time, const std::vector<double>& value, double start, double stop);
 double mean_value(const std::vector<double>& time, const std::vector<double>& value, double start, double stop);
 double duty_cycle(const std::vector<double>& rising, const std::vector<double>& falling, double start, double stop);
 
@@ -28,7 +27,6 @@ DelaySpread delay_spread(const std::vector<double>& from, const std::vector<doub
 double tone_amplitude(const std::vector<double>& time, const std::vector<double>& value, double frequency,
                       double start, double stop);
 
-double largest_step(const std::vector<double>& time, double start, double stop);
 
 // tuning curves
 struct TuningPoint {
