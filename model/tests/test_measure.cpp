@@ -601,14 +601,14 @@ void supply_and_flag()
         rail.push_back(0.695 + 0.004 * std::sin(2 * pi * 310e6 * t) + (t > 30 * ns ? 0.02 : 0));
     near(1e3 * peak_to_peak(time, rail, 2 * ns, 25 * ns), 8, 0.02, "8 mV peak-to-peak ripple");
     near(1e3 * peak_to_peak(time, rail, 2 * ns, 39 * ns), 28, 0.02, "a step inside the window counts");
-    throws<std::invalid_argument>([&] { peak_to_peak(time, rail, 30 * ns, 45 * ns); }, "supply window past the run");
+    throws<BadInput>([&] { peak_to_peak(time, rail, 30 * ns, 45 * ns); }, "supply window past the run");
 
     std::vector<double> stepped = grid(10 * ns, 5 * ps);
     for (long k = 1; k <= 8000; ++k)
         stepped.push_back(10 * ns + k * 1.25 * ps);
     near(1e12 * largest_step(stepped, 10.5 * ns, 19 * ns), 1.25, 1e-6, "largest step inside a fine window");
     near(1e12 * largest_step(stepped, 9.99 * ns, 19 * ns), 5, 1e-6, "a window reaching into the coarse part");
-    throws<std::invalid_argument>([&] { largest_step(stepped, 15 * ns, 25 * ns); }, "step window past the run");
+    throws<BadInput>([&] { largest_step(stepped, 15 * ns, 25 * ns); }, "step window past the run");
 
     std::vector<double> held;
     std::vector<double> dropped;
