@@ -46,7 +46,7 @@ loop: all
 	$(MAKE) plot
 
 plot:
-	$(PYTHON) doc/plots/lock_transient.py $(BUILD)/signoff/rovic doc/lock_transient.png
+	$(PYTHON) doc/plots/lock_transient.py $(BUILD)/signoff doc/lock_transient.png
 
 # every plot generator, from the figures of the last signoff run
 plots: setup

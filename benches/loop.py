@@ -43,19 +43,19 @@ NEAR_LOCK_STEPS = 6
 NEAR_LOCK_STOP = 100e-9
 SETTLE_STANDINS = ["refbuf", "gro_gate", "gro_tdc", "ring", "outbuf", "divider"]
 
-# the logic's lock detection is a stub whose flag never rises, so lock_ns comes from edge times
-LOCK_FLAG = None
+# lock_ns is the rise of the logic's own flag, held to the end of the run
+LOCK_FLAG = "v(lock)"
 EARLY_REF = 0.15e-9
 FIRST_REF = 1.0e-9
 REF_EDGE = 150e-12
 
-# loop gain per code that GAIN = 32 and GAINMUL = 64 were sized for
+# loop gain per code that the trim aims at with GAINMUL = 64
 G_DESIGN = 0.108
 
-# band holding 4.0 GHz nearest mid-code, from the ring's tuning curves at each corner
-START_BAND = {"tt": 8, "ss_hot": 8, "ff_cold": 13}
+# band holding 4.0 GHz nearest mid-code, from the dco bench's tuning curves at each corner
+START_BAND = {"tt": 5, "ss_hot": 2, "ff_cold": 10}
 FIT_CODES = (384, 640)
-CODE_RANGE = (64, 960)
+CODE_RANGE = (256, 767)
 BAND_RATIO = 0.94
 BAND_ATTEMPTS = 4
 REFINEMENTS = 3
@@ -283,7 +283,7 @@ def operating_point(cells, name, band, code, reference):
         raise BenchFailure(f"{name}.txt holds no current of the supply inductor")
 
     # device-internal nodes, branch currents and the nets of the clocked blocks take no initial condition
-    core = ("xana.xdac.", "xana.xregulator.", "xana.xring.", "xana.xoutbuf.", "xana.vset", "xana.vreg", "xana.osc")
+    core = ("xana.xdac.", "xana.xregulator.", "xana.xring.", "xana.xoutbuf.", "xana.xdecap.", "xana.vset", "xana.vreg", "xana.osc")
     nodes = [f"v({node})={float(value):.6g}" for node, value in found.items()
              if "#" not in node and (node.startswith(core) or node in DRIVEN or node in ("vdd", "vdd_tap"))]
     if not any(node.startswith("v(xana.") for node in nodes) or not any(node.startswith("v(vdd)=") for node in nodes):

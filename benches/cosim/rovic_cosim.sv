@@ -5,7 +5,7 @@ module rovic_cosim #(
   parameter int BAND     = 8,
   parameter int CODE     = 512,
   parameter int GAINMUL  = 64,
-  parameter int GAIN     = 32,
+  parameter int GAIN     = 31,
   parameter int SETPOINT = 8,
   parameter bit TRACK    = 1
 ) (
