@@ -52,6 +52,8 @@ plot:
 plots: setup
 	mkdir -p $(BUILD)/plots
 	$(PYTHON) doc/plots/lock_transient.py $(BUILD)/signoff/rovic $(BUILD)/plots/lock_transient.png
+	$(PYTHON) doc/plots/tuning_curves.py $(BUILD)/signoff/rovic $(BUILD)/plots/tuning_curves.png
+	$(PYTHON) doc/plots/phase_noise.py $(BUILD)/signoff/rovic $(BUILD)/plots/phase_noise.png
 
 clean:
 	rm -rf $(BUILD)
