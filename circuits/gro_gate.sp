@@ -68,8 +68,13 @@ Nst3 idle set_a vss vss nmos_lvt nfin=1 l=21n
 Nst4 idle set_b vss vss nmos_lvt nfin=1 l=21n
 Nst5 busy idle vdd vdd pmos_lvt nfin=2 l=21n
 Nst6 busy idle vss vss nmos_lvt nfin=2 l=21n
-Nst7 strobe busy vdd vdd pmos_lvt nfin=4 l=21n  $ eleven sense-amplifier clocks
-Nst8 strobe busy vss vss nmos_lvt nfin=4 l=21n
+* two more stages hold strobe back until a full carry of the static counter has settled
+Nst9 busy_n busy vdd vdd pmos_lvt nfin=1 l=21n
+Nst10 busy_n busy vss vss nmos_lvt nfin=1 l=21n
+Nst11 busy_late busy_n vdd vdd pmos_lvt nfin=2 l=21n
+Nst12 busy_late busy_n vss vss nmos_lvt nfin=2 l=21n
+Nst7 strobe busy_late vdd vdd pmos_lvt nfin=4 l=21n  $ eleven sense-amplifier clocks
+Nst8 strobe busy_late vss vss nmos_lvt nfin=4 l=21n
 
 * arrival order
 * taken from the flops rather than from ref and div, so a gate longer than the input pulse
@@ -156,6 +161,8 @@ Cw_reset reset vss {cwire}
 Cw_idle idle vss {cwire}
 Cw_idle_m idle_m vss {cwire}
 Cw_busy busy vss {cwire}
+Cw_busy_n busy_n vss {cwire}
+Cw_busy_late busy_late vss {cwire}
 Cw_order_set order_set vss {cwire}
 Cw_order_set_m1 order_set_m1 vss {cwire}
 Cw_order_set_m2 order_set_m2 vss {cwire}

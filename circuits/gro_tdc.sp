@@ -1,42 +1,52 @@
 .subckt gro_tdc en strobe p0 p1 p2 p3 p4 p5 p6 c0 c1 c2 c3 vdd vss
 
-* header gate drive
-Nenp en_bar en vdd vdd pmos_lvt nfin=2 l=21n
-Nenn en_bar en vss vss nmos_lvt nfin=2 l=21n
+* enable buffers
+* an even chain keeps the rise and fall delays of en alike, and keeps the 84 fins of gating
+* off the gate's own en driver
+Nenbufp en_buf_n en vdd vdd pmos_lvt nfin=3 l=21n
+Nenbufn en_buf_n en vss vss nmos_lvt nfin=3 l=21n
+Nenfootp en_foot en_buf_n vdd vdd pmos_lvt nfin=8 l=21n  $ seven 6-fin footers and the header driver
+Nenfootn en_foot en_buf_n vss vss nmos_lvt nfin=8 l=21n
+Nenheadp en_bar en_foot vdd vdd pmos_lvt nfin=8 l=21n  $ seven 6-fin headers
+Nenheadn en_bar en_foot vss vss nmos_lvt nfin=8 l=21n
+Cw_en_buf_n en_buf_n vss {cwire}
+Cw_en_foot en_foot vss {cwire}
 Cw_en_bar en_bar vss {cwire}
 
 * gated ring
 * the gating pair sits next to the output rather than at the rails, because floating virtual rails
 * kept feeding the stopped nodes and moved them by about 25 mV over a 4 ns hold
-* sram gating devices for low hold leakage, lvt inverters at twice min length for a 26 ps step
-Nup0 top0 ring6 vdd vdd pmos_lvt nfin=1 l=42n
-Nhead0 ring0 en_bar top0 vdd pmos_sram nfin=1 l=21n
-Nfoot0 ring0 en bottom0 vss nmos_sram nfin=1 l=21n
-Ndown0 bottom0 ring6 vss vss nmos_lvt nfin=1 l=42n
-Nup1 top1 ring0 vdd vdd pmos_lvt nfin=1 l=42n
-Nhead1 ring1 en_bar top1 vdd pmos_sram nfin=1 l=21n
-Nfoot1 ring1 en bottom1 vss nmos_sram nfin=1 l=21n
-Ndown1 bottom1 ring0 vss vss nmos_lvt nfin=1 l=42n
-Nup2 top2 ring1 vdd vdd pmos_lvt nfin=1 l=42n
-Nhead2 ring2 en_bar top2 vdd pmos_sram nfin=1 l=21n
-Nfoot2 ring2 en bottom2 vss nmos_sram nfin=1 l=21n
-Ndown2 bottom2 ring1 vss vss nmos_lvt nfin=1 l=42n
-Nup3 top3 ring2 vdd vdd pmos_lvt nfin=1 l=42n
-Nhead3 ring3 en_bar top3 vdd pmos_sram nfin=1 l=21n
-Nfoot3 ring3 en bottom3 vss nmos_sram nfin=1 l=21n
-Ndown3 bottom3 ring2 vss vss nmos_lvt nfin=1 l=42n
-Nup4 top4 ring3 vdd vdd pmos_lvt nfin=1 l=42n
-Nhead4 ring4 en_bar top4 vdd pmos_sram nfin=1 l=21n
-Nfoot4 ring4 en bottom4 vss nmos_sram nfin=1 l=21n
-Ndown4 bottom4 ring3 vss vss nmos_lvt nfin=1 l=42n
-Nup5 top5 ring4 vdd vdd pmos_lvt nfin=1 l=42n
-Nhead5 ring5 en_bar top5 vdd pmos_sram nfin=1 l=21n
-Nfoot5 ring5 en bottom5 vss nmos_sram nfin=1 l=21n
-Ndown5 bottom5 ring4 vss vss nmos_lvt nfin=1 l=42n
-Nup6 top6 ring5 vdd vdd pmos_lvt nfin=1 l=42n
-Nhead6 ring6 en_bar top6 vdd pmos_sram nfin=1 l=21n
-Nfoot6 ring6 en bottom6 vss nmos_sram nfin=1 l=21n
-Ndown6 bottom6 ring5 vss vss nmos_lvt nfin=1 l=42n
+* six fins on every device make the wire load a small share of each node, so doubled wires move
+* the step by about 12% at ss_hot; slvt at 96 nm sets the step near 20 ps at ff_cold and keeps the
+* corner spread lower than lvt; sram gating devices for low hold leakage
+Nup0 top0 ring6 vdd vdd pmos_slvt nfin=6 l=96n
+Nhead0 ring0 en_bar top0 vdd pmos_sram nfin=6 l=21n
+Nfoot0 ring0 en_foot bottom0 vss nmos_sram nfin=6 l=21n
+Ndown0 bottom0 ring6 vss vss nmos_slvt nfin=6 l=96n
+Nup1 top1 ring0 vdd vdd pmos_slvt nfin=6 l=96n
+Nhead1 ring1 en_bar top1 vdd pmos_sram nfin=6 l=21n
+Nfoot1 ring1 en_foot bottom1 vss nmos_sram nfin=6 l=21n
+Ndown1 bottom1 ring0 vss vss nmos_slvt nfin=6 l=96n
+Nup2 top2 ring1 vdd vdd pmos_slvt nfin=6 l=96n
+Nhead2 ring2 en_bar top2 vdd pmos_sram nfin=6 l=21n
+Nfoot2 ring2 en_foot bottom2 vss nmos_sram nfin=6 l=21n
+Ndown2 bottom2 ring1 vss vss nmos_slvt nfin=6 l=96n
+Nup3 top3 ring2 vdd vdd pmos_slvt nfin=6 l=96n
+Nhead3 ring3 en_bar top3 vdd pmos_sram nfin=6 l=21n
+Nfoot3 ring3 en_foot bottom3 vss nmos_sram nfin=6 l=21n
+Ndown3 bottom3 ring2 vss vss nmos_slvt nfin=6 l=96n
+Nup4 top4 ring3 vdd vdd pmos_slvt nfin=6 l=96n
+Nhead4 ring4 en_bar top4 vdd pmos_sram nfin=6 l=21n
+Nfoot4 ring4 en_foot bottom4 vss nmos_sram nfin=6 l=21n
+Ndown4 bottom4 ring3 vss vss nmos_slvt nfin=6 l=96n
+Nup5 top5 ring4 vdd vdd pmos_slvt nfin=6 l=96n
+Nhead5 ring5 en_bar top5 vdd pmos_sram nfin=6 l=21n
+Nfoot5 ring5 en_foot bottom5 vss nmos_sram nfin=6 l=21n
+Ndown5 bottom5 ring4 vss vss nmos_slvt nfin=6 l=96n
+Nup6 top6 ring5 vdd vdd pmos_slvt nfin=6 l=96n
+Nhead6 ring6 en_bar top6 vdd pmos_sram nfin=6 l=21n
+Nfoot6 ring6 en_foot bottom6 vss nmos_sram nfin=6 l=21n
+Ndown6 bottom6 ring5 vss vss nmos_slvt nfin=6 l=96n
 Cw_ring0 ring0 vss {cwire}
 Cw_ring1 ring1 vss {cwire}
 Cw_ring2 ring2 vss {cwire}
@@ -90,89 +100,150 @@ Cw_tap6_n tap6_n vss {cwire}
 Cw_tap0 tap0 vss {cwire}
 
 * ripple counter
-* each count node carries a weak keeper, because the counter clock can rest in either state
-* for a whole reference period and a floating count node lost its state at 125 C
-* the count stage drives two fins so a full carry ripples within the strobe delay at ss_hot
-Ncnt0a s0a count0 vdd vdd pmos_lvt nfin=1 l=21n
-Ncnt0b latch0 tap0 s0a vdd pmos_lvt nfin=1 l=21n
-Ncnt0c latch0 count0 vss vss nmos_lvt nfin=1 l=21n
-Ncnt0d pre0 tap0 vdd vdd pmos_lvt nfin=1 l=21n
-Ncnt0e pre0 latch0 s0b vss nmos_lvt nfin=1 l=21n
-Ncnt0f s0b tap0 vss vss nmos_lvt nfin=1 l=21n
-Ncnt0g count0 pre0 vdd vdd pmos_lvt nfin=2 l=21n
-Ncnt0h count0 tap0 s0c vss nmos_lvt nfin=2 l=21n
-Ncnt0i s0c pre0 vss vss nmos_lvt nfin=2 l=21n
-Ncnt0j count0_bar count0 vdd vdd pmos_lvt nfin=1 l=21n
-Ncnt0k count0_bar count0 vss vss nmos_lvt nfin=1 l=21n
-Ncnt0l count0 count0_bar vdd vdd pmos_sram nfin=1 l=42n
-Ncnt0m count0 count0_bar vss vss nmos_sram nfin=1 l=42n
-Cw_s0a s0a vss {cwire}
-Cw_latch0 latch0 vss {cwire}
-Cw_pre0 pre0 vss {cwire}
-Cw_s0b s0b vss {cwire}
-Cw_s0c s0c vss {cwire}
+* static master-slave toggle flops in clocked-inverter form, so a count holds on either clock level
+* for as long as the ring rests; each stage steps as its clock rises (stage 0 on tap0, stage k on
+* count k-1), and the local complement lags the clock, which only the clocked-inverter form tolerates
+Ncnt0a clock0_n tap0 vdd vdd pmos_lvt nfin=2 l=21n  $ local clock complement, sharp so the overlap stays short
+Ncnt0b clock0_n tap0 vss vss nmos_lvt nfin=2 l=21n
+Ncnt0c mup0 count0_bar vdd vdd pmos_lvt nfin=1 l=21n
+Ncnt0d master0 tap0 mup0 vdd pmos_lvt nfin=1 l=21n
+Ncnt0e master0 clock0_n mdown0 vss nmos_lvt nfin=1 l=21n
+Ncnt0f mdown0 count0_bar vss vss nmos_lvt nfin=1 l=21n
+Ncnt0g master0_bar master0 vdd vdd pmos_lvt nfin=1 l=21n
+Ncnt0h master0_bar master0 vss vss nmos_lvt nfin=1 l=21n
+Ncnt0i mkup0 master0_bar vdd vdd pmos_lvt nfin=1 l=21n
+Ncnt0j master0 clock0_n mkup0 vdd pmos_lvt nfin=1 l=21n
+Ncnt0k master0 tap0 mkdown0 vss nmos_lvt nfin=1 l=21n
+Ncnt0l mkdown0 master0_bar vss vss nmos_lvt nfin=1 l=21n
+Ncnt0m sup0 master0 vdd vdd pmos_lvt nfin=2 l=21n  $ drives the next stage's clock
+Ncnt0n count0 clock0_n sup0 vdd pmos_lvt nfin=2 l=21n
+Ncnt0o count0 tap0 sdown0 vss nmos_lvt nfin=2 l=21n
+Ncnt0p sdown0 master0 vss vss nmos_lvt nfin=2 l=21n
+Ncnt0q count0_bar count0 vdd vdd pmos_lvt nfin=1 l=21n
+Ncnt0r count0_bar count0 vss vss nmos_lvt nfin=1 l=21n
+Ncnt0s skup0 count0_bar vdd vdd pmos_lvt nfin=1 l=21n
+Ncnt0t count0 tap0 skup0 vdd pmos_lvt nfin=1 l=21n
+Ncnt0u count0 clock0_n skdown0 vss nmos_lvt nfin=1 l=21n
+Ncnt0v skdown0 count0_bar vss vss nmos_lvt nfin=1 l=21n
+Cw_clock0_n clock0_n vss {cwire}
+Cw_mup0 mup0 vss {cwire}
+Cw_mdown0 mdown0 vss {cwire}
+Cw_master0 master0 vss {cwire}
+Cw_master0_bar master0_bar vss {cwire}
+Cw_mkup0 mkup0 vss {cwire}
+Cw_mkdown0 mkdown0 vss {cwire}
+Cw_sup0 sup0 vss {cwire}
+Cw_sdown0 sdown0 vss {cwire}
 Cw_count0 count0 vss {cwire}
 Cw_count0_bar count0_bar vss {cwire}
-Ncnt1a s1a count1 vdd vdd pmos_lvt nfin=1 l=21n
-Ncnt1b latch1 count0 s1a vdd pmos_lvt nfin=1 l=21n
-Ncnt1c latch1 count1 vss vss nmos_lvt nfin=1 l=21n
-Ncnt1d pre1 count0 vdd vdd pmos_lvt nfin=1 l=21n
-Ncnt1e pre1 latch1 s1b vss nmos_lvt nfin=1 l=21n
-Ncnt1f s1b count0 vss vss nmos_lvt nfin=1 l=21n
-Ncnt1g count1 pre1 vdd vdd pmos_lvt nfin=2 l=21n
-Ncnt1h count1 count0 s1c vss nmos_lvt nfin=2 l=21n
-Ncnt1i s1c pre1 vss vss nmos_lvt nfin=2 l=21n
-Ncnt1j count1_bar count1 vdd vdd pmos_lvt nfin=1 l=21n
-Ncnt1k count1_bar count1 vss vss nmos_lvt nfin=1 l=21n
-Ncnt1l count1 count1_bar vdd vdd pmos_sram nfin=1 l=42n
-Ncnt1m count1 count1_bar vss vss nmos_sram nfin=1 l=42n
-Cw_s1a s1a vss {cwire}
-Cw_latch1 latch1 vss {cwire}
-Cw_pre1 pre1 vss {cwire}
-Cw_s1b s1b vss {cwire}
-Cw_s1c s1c vss {cwire}
+Cw_skup0 skup0 vss {cwire}
+Cw_skdown0 skdown0 vss {cwire}
+Ncnt1a clock1_n count0 vdd vdd pmos_lvt nfin=2 l=21n  $ local clock complement, sharp so the overlap stays short
+Ncnt1b clock1_n count0 vss vss nmos_lvt nfin=2 l=21n
+Ncnt1c mup1 count1_bar vdd vdd pmos_lvt nfin=1 l=21n
+Ncnt1d master1 count0 mup1 vdd pmos_lvt nfin=1 l=21n
+Ncnt1e master1 clock1_n mdown1 vss nmos_lvt nfin=1 l=21n
+Ncnt1f mdown1 count1_bar vss vss nmos_lvt nfin=1 l=21n
+Ncnt1g master1_bar master1 vdd vdd pmos_lvt nfin=1 l=21n
+Ncnt1h master1_bar master1 vss vss nmos_lvt nfin=1 l=21n
+Ncnt1i mkup1 master1_bar vdd vdd pmos_lvt nfin=1 l=21n
+Ncnt1j master1 clock1_n mkup1 vdd pmos_lvt nfin=1 l=21n
+Ncnt1k master1 count0 mkdown1 vss nmos_lvt nfin=1 l=21n
+Ncnt1l mkdown1 master1_bar vss vss nmos_lvt nfin=1 l=21n
+Ncnt1m sup1 master1 vdd vdd pmos_lvt nfin=2 l=21n  $ drives the next stage's clock
+Ncnt1n count1 clock1_n sup1 vdd pmos_lvt nfin=2 l=21n
+Ncnt1o count1 count0 sdown1 vss nmos_lvt nfin=2 l=21n
+Ncnt1p sdown1 master1 vss vss nmos_lvt nfin=2 l=21n
+Ncnt1q count1_bar count1 vdd vdd pmos_lvt nfin=1 l=21n
+Ncnt1r count1_bar count1 vss vss nmos_lvt nfin=1 l=21n
+Ncnt1s skup1 count1_bar vdd vdd pmos_lvt nfin=1 l=21n
+Ncnt1t count1 count0 skup1 vdd pmos_lvt nfin=1 l=21n
+Ncnt1u count1 clock1_n skdown1 vss nmos_lvt nfin=1 l=21n
+Ncnt1v skdown1 count1_bar vss vss nmos_lvt nfin=1 l=21n
+Cw_clock1_n clock1_n vss {cwire}
+Cw_mup1 mup1 vss {cwire}
+Cw_mdown1 mdown1 vss {cwire}
+Cw_master1 master1 vss {cwire}
+Cw_master1_bar master1_bar vss {cwire}
+Cw_mkup1 mkup1 vss {cwire}
+Cw_mkdown1 mkdown1 vss {cwire}
+Cw_sup1 sup1 vss {cwire}
+Cw_sdown1 sdown1 vss {cwire}
 Cw_count1 count1 vss {cwire}
 Cw_count1_bar count1_bar vss {cwire}
-Ncnt2a s2a count2 vdd vdd pmos_lvt nfin=1 l=21n
-Ncnt2b latch2 count1 s2a vdd pmos_lvt nfin=1 l=21n
-Ncnt2c latch2 count2 vss vss nmos_lvt nfin=1 l=21n
-Ncnt2d pre2 count1 vdd vdd pmos_lvt nfin=1 l=21n
-Ncnt2e pre2 latch2 s2b vss nmos_lvt nfin=1 l=21n
-Ncnt2f s2b count1 vss vss nmos_lvt nfin=1 l=21n
-Ncnt2g count2 pre2 vdd vdd pmos_lvt nfin=2 l=21n
-Ncnt2h count2 count1 s2c vss nmos_lvt nfin=2 l=21n
-Ncnt2i s2c pre2 vss vss nmos_lvt nfin=2 l=21n
-Ncnt2j count2_bar count2 vdd vdd pmos_lvt nfin=1 l=21n
-Ncnt2k count2_bar count2 vss vss nmos_lvt nfin=1 l=21n
-Ncnt2l count2 count2_bar vdd vdd pmos_sram nfin=1 l=42n
-Ncnt2m count2 count2_bar vss vss nmos_sram nfin=1 l=42n
-Cw_s2a s2a vss {cwire}
-Cw_latch2 latch2 vss {cwire}
-Cw_pre2 pre2 vss {cwire}
-Cw_s2b s2b vss {cwire}
-Cw_s2c s2c vss {cwire}
+Cw_skup1 skup1 vss {cwire}
+Cw_skdown1 skdown1 vss {cwire}
+Ncnt2a clock2_n count1 vdd vdd pmos_lvt nfin=2 l=21n  $ local clock complement, sharp so the overlap stays short
+Ncnt2b clock2_n count1 vss vss nmos_lvt nfin=2 l=21n
+Ncnt2c mup2 count2_bar vdd vdd pmos_lvt nfin=1 l=21n
+Ncnt2d master2 count1 mup2 vdd pmos_lvt nfin=1 l=21n
+Ncnt2e master2 clock2_n mdown2 vss nmos_lvt nfin=1 l=21n
+Ncnt2f mdown2 count2_bar vss vss nmos_lvt nfin=1 l=21n
+Ncnt2g master2_bar master2 vdd vdd pmos_lvt nfin=1 l=21n
+Ncnt2h master2_bar master2 vss vss nmos_lvt nfin=1 l=21n
+Ncnt2i mkup2 master2_bar vdd vdd pmos_lvt nfin=1 l=21n
+Ncnt2j master2 clock2_n mkup2 vdd pmos_lvt nfin=1 l=21n
+Ncnt2k master2 count1 mkdown2 vss nmos_lvt nfin=1 l=21n
+Ncnt2l mkdown2 master2_bar vss vss nmos_lvt nfin=1 l=21n
+Ncnt2m sup2 master2 vdd vdd pmos_lvt nfin=2 l=21n  $ drives the next stage's clock
+Ncnt2n count2 clock2_n sup2 vdd pmos_lvt nfin=2 l=21n
+Ncnt2o count2 count1 sdown2 vss nmos_lvt nfin=2 l=21n
+Ncnt2p sdown2 master2 vss vss nmos_lvt nfin=2 l=21n
+Ncnt2q count2_bar count2 vdd vdd pmos_lvt nfin=1 l=21n
+Ncnt2r count2_bar count2 vss vss nmos_lvt nfin=1 l=21n
+Ncnt2s skup2 count2_bar vdd vdd pmos_lvt nfin=1 l=21n
+Ncnt2t count2 count1 skup2 vdd pmos_lvt nfin=1 l=21n
+Ncnt2u count2 clock2_n skdown2 vss nmos_lvt nfin=1 l=21n
+Ncnt2v skdown2 count2_bar vss vss nmos_lvt nfin=1 l=21n
+Cw_clock2_n clock2_n vss {cwire}
+Cw_mup2 mup2 vss {cwire}
+Cw_mdown2 mdown2 vss {cwire}
+Cw_master2 master2 vss {cwire}
+Cw_master2_bar master2_bar vss {cwire}
+Cw_mkup2 mkup2 vss {cwire}
+Cw_mkdown2 mkdown2 vss {cwire}
+Cw_sup2 sup2 vss {cwire}
+Cw_sdown2 sdown2 vss {cwire}
 Cw_count2 count2 vss {cwire}
 Cw_count2_bar count2_bar vss {cwire}
-Ncnt3a s3a count3 vdd vdd pmos_lvt nfin=1 l=21n
-Ncnt3b latch3 count2 s3a vdd pmos_lvt nfin=1 l=21n
-Ncnt3c latch3 count3 vss vss nmos_lvt nfin=1 l=21n
-Ncnt3d pre3 count2 vdd vdd pmos_lvt nfin=1 l=21n
-Ncnt3e pre3 latch3 s3b vss nmos_lvt nfin=1 l=21n
-Ncnt3f s3b count2 vss vss nmos_lvt nfin=1 l=21n
-Ncnt3g count3 pre3 vdd vdd pmos_lvt nfin=2 l=21n
-Ncnt3h count3 count2 s3c vss nmos_lvt nfin=2 l=21n
-Ncnt3i s3c pre3 vss vss nmos_lvt nfin=2 l=21n
-Ncnt3j count3_bar count3 vdd vdd pmos_lvt nfin=1 l=21n
-Ncnt3k count3_bar count3 vss vss nmos_lvt nfin=1 l=21n
-Ncnt3l count3 count3_bar vdd vdd pmos_sram nfin=1 l=42n
-Ncnt3m count3 count3_bar vss vss nmos_sram nfin=1 l=42n
-Cw_s3a s3a vss {cwire}
-Cw_latch3 latch3 vss {cwire}
-Cw_pre3 pre3 vss {cwire}
-Cw_s3b s3b vss {cwire}
-Cw_s3c s3c vss {cwire}
+Cw_skup2 skup2 vss {cwire}
+Cw_skdown2 skdown2 vss {cwire}
+Ncnt3a clock3_n count2 vdd vdd pmos_lvt nfin=2 l=21n  $ local clock complement, sharp so the overlap stays short
+Ncnt3b clock3_n count2 vss vss nmos_lvt nfin=2 l=21n
+Ncnt3c mup3 count3_bar vdd vdd pmos_lvt nfin=1 l=21n
+Ncnt3d master3 count2 mup3 vdd pmos_lvt nfin=1 l=21n
+Ncnt3e master3 clock3_n mdown3 vss nmos_lvt nfin=1 l=21n
+Ncnt3f mdown3 count3_bar vss vss nmos_lvt nfin=1 l=21n
+Ncnt3g master3_bar master3 vdd vdd pmos_lvt nfin=1 l=21n
+Ncnt3h master3_bar master3 vss vss nmos_lvt nfin=1 l=21n
+Ncnt3i mkup3 master3_bar vdd vdd pmos_lvt nfin=1 l=21n
+Ncnt3j master3 clock3_n mkup3 vdd pmos_lvt nfin=1 l=21n
+Ncnt3k master3 count2 mkdown3 vss nmos_lvt nfin=1 l=21n
+Ncnt3l mkdown3 master3_bar vss vss nmos_lvt nfin=1 l=21n
+Ncnt3m sup3 master3 vdd vdd pmos_lvt nfin=2 l=21n  $ drives the next stage's clock
+Ncnt3n count3 clock3_n sup3 vdd pmos_lvt nfin=2 l=21n
+Ncnt3o count3 count2 sdown3 vss nmos_lvt nfin=2 l=21n
+Ncnt3p sdown3 master3 vss vss nmos_lvt nfin=2 l=21n
+Ncnt3q count3_bar count3 vdd vdd pmos_lvt nfin=1 l=21n
+Ncnt3r count3_bar count3 vss vss nmos_lvt nfin=1 l=21n
+Ncnt3s skup3 count3_bar vdd vdd pmos_lvt nfin=1 l=21n
+Ncnt3t count3 count2 skup3 vdd pmos_lvt nfin=1 l=21n
+Ncnt3u count3 clock3_n skdown3 vss nmos_lvt nfin=1 l=21n
+Ncnt3v skdown3 count3_bar vss vss nmos_lvt nfin=1 l=21n
+Cw_clock3_n clock3_n vss {cwire}
+Cw_mup3 mup3 vss {cwire}
+Cw_mdown3 mdown3 vss {cwire}
+Cw_master3 master3 vss {cwire}
+Cw_master3_bar master3_bar vss {cwire}
+Cw_mkup3 mkup3 vss {cwire}
+Cw_mkdown3 mkdown3 vss {cwire}
+Cw_sup3 sup3 vss {cwire}
+Cw_sdown3 sdown3 vss {cwire}
 Cw_count3 count3 vss {cwire}
 Cw_count3_bar count3_bar vss {cwire}
+Cw_skup3 skup3 vss {cwire}
+Cw_skdown3 skdown3 vss {cwire}
+
 
 * mid-rail reference
 * rvt at twice min length to keep the self-biased inverter current low
