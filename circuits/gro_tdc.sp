@@ -88,8 +88,18 @@ Ntapp6 tap6_n ring6 vdd vdd pmos_sram nfin=1 l=42n
 Ntapn6 tap6_n ring6 vss vss nmos_sram nfin=1 l=42n
 * stage 0 is regenerated once more, and this single copy feeds both the counter and the p0 flop,
 * so the latched p0 and the count agree even when the ring stops inside a stage 0 edge
-Ntap0p tap0 tap0_n vdd vdd pmos_lvt nfin=2 l=21n
-Ntap0n tap0 tap0_n vss vss nmos_lvt nfin=2 l=21n
+* the copy is a latch that closes with the ring, because a held ring node drifts toward mid-rail
+* over a few hundred ns at 125 C and would otherwise clock the counter while the ring rests
+Ntap0a tap0_up tap0_n vdd vdd pmos_lvt nfin=3 l=21n  $ counter clock and p0 flop
+Ntap0b tap0 en_bar tap0_up vdd pmos_lvt nfin=3 l=21n
+Ntap0c tap0 en_foot tap0_down vss nmos_lvt nfin=3 l=21n
+Ntap0d tap0_down tap0_n vss vss nmos_lvt nfin=3 l=21n
+Ntap0e tap0_keep tap0 vdd vdd pmos_lvt nfin=1 l=21n
+Ntap0f tap0_keep tap0 vss vss nmos_lvt nfin=1 l=21n
+Ntap0g tap0_keep_up tap0_keep vdd vdd pmos_lvt nfin=1 l=21n
+Ntap0h tap0 en_foot tap0_keep_up vdd pmos_lvt nfin=1 l=21n
+Ntap0i tap0 en_bar tap0_keep_down vss nmos_lvt nfin=1 l=21n
+Ntap0j tap0_keep_down tap0_keep vss vss nmos_lvt nfin=1 l=21n
 Cw_tap0_n tap0_n vss {cwire}
 Cw_tap1_n tap1_n vss {cwire}
 Cw_tap2_n tap2_n vss {cwire}
@@ -98,6 +108,11 @@ Cw_tap4_n tap4_n vss {cwire}
 Cw_tap5_n tap5_n vss {cwire}
 Cw_tap6_n tap6_n vss {cwire}
 Cw_tap0 tap0 vss {cwire}
+Cw_tap0_up tap0_up vss {cwire}
+Cw_tap0_down tap0_down vss {cwire}
+Cw_tap0_keep tap0_keep vss {cwire}
+Cw_tap0_keep_up tap0_keep_up vss {cwire}
+Cw_tap0_keep_down tap0_keep_down vss {cwire}
 
 * ripple counter
 * static master-slave toggle flops in clocked-inverter form, so a count holds on either clock level
