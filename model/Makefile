@@ -11,10 +11,12 @@ MODEL_CLI := $(MODEL_BUILD)/loop_measure
 MODEL_TEST := $(MODEL_BUILD)/test_measure
 GRO_CLI := $(MODEL_BUILD)/gro_step
 GRO_TEST := $(MODEL_BUILD)/test_gro
+TDC_CLI := $(MODEL_BUILD)/tdc_ramp
+TDC_TEST := $(MODEL_BUILD)/test_tdc
 
 .PHONY: all test clean
 
-all: $(MODEL_LIB) $(MODEL_CLI) $(MODEL_TEST) $(GRO_CLI) $(GRO_TEST)
+all: $(MODEL_LIB) $(MODEL_CLI) $(MODEL_TEST) $(GRO_CLI) $(GRO_TEST) $(TDC_CLI) $(TDC_TEST)
 
 $(MODEL_BUILD):
 	mkdir -p $@
@@ -40,15 +42,22 @@ $(MODEL_TEST): $(MODEL_BUILD)/test_measure.o $(MODEL_LIB)
 $(GRO_CLI): $(MODEL_BUILD)/gro_step.o $(MODEL_CLI_OBJ) $(MODEL_LIB)
 	$(MODEL_CXX) $(MODEL_CXXFLAGS) $^ -o $@
 
+$(TDC_CLI): $(MODEL_BUILD)/tdc_ramp.o $(MODEL_CLI_OBJ) $(MODEL_LIB)
+	$(MODEL_CXX) $(MODEL_CXXFLAGS) $^ -o $@
+
 $(GRO_TEST): $(MODEL_BUILD)/test_gro.o $(MODEL_LIB)
 	$(MODEL_CXX) $(MODEL_CXXFLAGS) $^ -o $@
 
+$(TDC_TEST): $(MODEL_BUILD)/test_tdc.o $(MODEL_LIB)
+	$(MODEL_CXX) $(MODEL_CXXFLAGS) $^ -o $@
+
 # the tests run the command line tool, and write their files in the build folder
-test: $(MODEL_CLI) $(MODEL_TEST) $(GRO_CLI) $(GRO_TEST)
+test: $(MODEL_CLI) $(MODEL_TEST) $(GRO_CLI) $(GRO_TEST) $(TDC_CLI) $(TDC_TEST)
 	rm -rf $(MODEL_BUILD)/test_files
 	mkdir -p $(MODEL_BUILD)/test_files
 	$(MODEL_TEST) $(MODEL_CLI) $(MODEL_BUILD)/test_files
 	$(GRO_TEST) $(GRO_CLI) $(MODEL_BUILD)/test_files
+	$(TDC_TEST) $(TDC_CLI) $(MODEL_BUILD)/test_files
 
 clean:
 	rm -rf $(MODEL_BUILD)

@@ -1,5 +1,6 @@
 #include "gro.hpp"
 
+#include <algorithm>
 #include <cmath>
 #include <sstream>
 #include <stdexcept>
@@ -88,6 +89,79 @@ double raw_step(int word0, int word1, int word2, double width1, double width2)
         throw std::invalid_argument("the wider gate gave " + std::to_string(steps2) + " steps, not more than the " +
                                     std::to_string(steps1) + " of the narrower one");
     return (width2 - width1) / (steps2 - steps1);
+}
+
+std::vector<Gate> pair_gates(const std::vector<double>& ref_edges, const std::vector<double>& div_edges,
+                             double max_width, double guard, double end)
+{
+    if (ref_edges.empty())
+        throw std::invalid_argument("no ref edge at the gate pins");
+    if (ref_edges.size() != div_edges.size())
+        throw std::invalid_argument(std::to_string(ref_edges.size()) + " ref edges but " +
+                                    std::to_string(div_edges.size()) + " div edges at the gate pins");
+
+    std::vector<Gate> gates;
+    for (std::size_t k = 0; k < ref_edges.size(); ++k) {
+        Gate gate;
+        gate.ref_time = ref_edges[k];
+        gate.div_time = div_edges[k];
+        gate.width = std::fabs(gate.div_time - gate.ref_time);
+        gate.close_time = std::max(gate.ref_time, gate.div_time);
+        if (gate.width > max_width)
+            throw std::invalid_argument("gate " + std::to_string(k) + " is wider than the longest gate allowed");
+        if (!gates.empty() && std::min(gate.ref_time, gate.div_time) <= gates.back().close_time)
+            throw std::invalid_argument("gate " + std::to_string(k) + " opens before gate " + std::to_string(k - 1) +
+                                        " has closed");
+        gates.push_back(gate);
+    }
+
+    // each word is read just before the next gate opens, or a guard before the end of the run
+    for (std::size_t k = 0; k < gates.size(); ++k) {
+        const double next = k + 1 < gates.size() ? std::min(gates[k + 1].ref_time, gates[k + 1].div_time) : end;
+        gates[k].sample_time = next - guard;
+        if (gates[k].sample_time <= gates[k].close_time + guard)
+            throw std::invalid_argument("no time to read the word of gate " + std::to_string(k));
+    }
+    return gates;
+}
+
+RampError ramp_error(const std::vector<std::optional<int>>& words, const std::vector<double>& widths, double step,
+                     double misread_steps)
+{
+    if (words.size() != widths.size() + 1)
+        throw std::invalid_argument("a ramp of " + std::to_string(widths.size()) + " gates needs " +
+                                    std::to_string(widths.size() + 1) + " words");
+    if (widths.empty())
+        throw std::invalid_argument("no gate in the ramp");
+    if (!(step > 0))
+        throw std::invalid_argument("the raw step must be positive");
+    if (!words.front())
+        throw std::invalid_argument("the word before the ramp could not be read");
+
+    // a word that could not be read is dropped, so the next difference spans both gates
+    RampError result;
+    int last = *words.front();
+    double time = 0;
+    double sum = 0;
+    for (std::size_t k = 0; k < widths.size(); ++k) {
+        time += widths[k];
+        const auto& word = words[k + 1];
+        if (!word) {
+            ++result.misread;
+            result.running.push_back(sum);
+            continue;
+        }
+        const double error = gro_steps(last, *word) - time / step;
+        if (std::fabs(error) > misread_steps)
+            ++result.misread;
+        sum += error;
+        last = *word;
+        time = 0;
+        result.running.push_back(sum);
+        result.sum_error = std::max(result.sum_error, std::fabs(sum));
+    }
+    result.mean_error = sum / static_cast<double>(widths.size());
+    return result;
 }
 
 }

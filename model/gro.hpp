@@ -2,6 +2,7 @@
 
 #include "measure.hpp"
 
+#include <optional>
 #include <string>
 #include <vector>
 
@@ -22,5 +23,28 @@ unsigned sample_bits(const Waveform& wave, const std::vector<std::string>& names
 
 // raw step
 double raw_step(int word0, int word1, int word2, double width1, double width2);
+
+// gates from edges at the gate's input pins
+struct Gate {
+    double ref_time = 0;
+    double div_time = 0;
+    double width = 0;
+    double close_time = 0;
+    double sample_time = 0;
+};
+
+std::vector<Gate> pair_gates(const std::vector<double>& ref_edges, const std::vector<double>& div_edges,
+                             double max_width, double guard, double end);
+
+// running sum of codes against the input time
+struct RampError {
+    std::vector<double> running;
+    double sum_error = 0;
+    double mean_error = 0;
+    int misread = 0;
+};
+
+RampError ramp_error(const std::vector<std::optional<int>>& words, const std::vector<double>& widths, double step,
+                     double misread_steps);
 
 }
