@@ -27,6 +27,21 @@ GRO counter lost its state at ss_hot
 Gate sign wrong for long gates
    The order flop sampled the inputs, which are high for only 2 ns, so gates longer than that gave the wrong sign. The order now comes from the flops through a latch that the reset blocks.
 
+GRO counter lost a held count
+   The weak keepers held each ripple-counter stage only while its clock was low, so a count held with the clock high flipped after about 40 ns at ss_hot. Every stage is now a static master-slave toggle flop in clocked-inverter form, which holds on either clock level. Its full carry takes about 91 ps at ss_hot (126 ps with doubled wire loads) from the rise of the stage-0 copy, so strobe gained two stages and now rises 154 ps after en falls at ss_hot (210 ps with doubled wires).
+
+GRO raw step out of range with doubled wire loads
+   With 1-fin ring devices the wire capacitance was about half of each ring node, and the step at ss_hot went from 38.3 ps to 56.6 ps with doubled wires while ff_cold sat at 19.3 ps. Six fins on every ring device, slvt inverters at 96 nm and sram gating bring the free-running step to 20.0 ps at ff_cold, 33.7 ps at ss_hot and 37.6 ps at ss_hot with doubled wires. The gating now loads en with 84 fins, so the block buffers en with an even chain of its own.
+
+Held ring nodes drifted to mid-rail
+   With the six-fin ring a node held low rises about 1 mV/ns at ss_hot and settles near 0.36 V after about 430 ns, because more leakage flows into the floating node than out of it. Over a 4 ns hold the drift is 2.3 mV at ss_hot and at ff, 0.735 V, 125 C. Over a long rest it would clock the counter through the stage-0 copy, so that copy is now a latch that is open only while the ring runs.
+
+Running sum of the GRO drifted by a fixed amount each gate
+   In the tdc bench at tt the code of every ramp gate read 0.28 to 0.36 raw step (7.3 to 9.5 ps) short of the input time at the gate pins, so the running sum drifted to 17.9 and 23.8 raw steps over 64 gates (seeds 1 and 2). en rises through one side of the gate's XOR and falls through the other, so the ring runs shorter than the input time, and the difference changes with mismatch by about 0.08 raw step between seeds. Swapping ref and div cancels the mismatch of the two input paths only. Not mended yet.
+
+Transient stopped in the tdc bench
+   ngspice stopped with a time step too small on the tdc deck at step ceilings of 10 ps and more, both on input edges and just after a gate where nothing switched, with a 10 fF input capacitance and with the gear method too. A ceiling only inside the gates could not be used, and every run takes 5 ps (4 ps at the fast process), which makes the bench about 13 CPU minutes a seed at tt.
+
 Logic
 -----
 

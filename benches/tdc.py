@@ -1,0 +1,220 @@
+#!/usr/bin/env python3
+import os
+import re
+import subprocess
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+from mismatch import with_mismatch  # noqa: E402
+
+TOOL = ROOT / "build/model/tdc_ramp"
+SEEDS = (1, 2, 3)
+WORKERS = 2
+
+PERIOD = 4e-9
+HIGH = 2e-9
+EDGE = 30e-12
+SWAP_DELAY = 100e-12
+PRIMER = (1e-9, 0.2e-9)
+LONG_GATES = ((5e-9, 1e-9), (9e-9, 3e-9))
+RAMP_START = 17e-9
+RAMP_GATES = 64
+RAMP_FIRST = 150e-12
+RAMP_SLOPE = 3.3e-12
+TAIL = 1.5e-9
+
+# ngspice stops with a time step too small on this deck at ceilings of 10 ps and more, both while the
+# gate switches and just after, so every run takes the loop bench's 5 ps ceiling (4 ps at the fast
+# process, where the ring is quickest); the corners of an unloaded source hold the first nanosecond,
+# where every node but the ring starts from zero, at 2 ps
+STARTUP = 0.9e-9
+STARTUP_STEP = 2e-12
+
+# logic flop input and wire on every output, and on ref the input of a BUFx12f clock root
+# (2.34 fF, A pin in the typical RVT Liberty of the kit) with 1 fF of wire
+LOGIC_LOAD = "1f"
+CLOCK_ROOT_LOAD = "3.4f"
+
+ABORTS = re.compile(r"Timestep too small|simulation\(s\) aborted|doAnalyses|^\s*Error|ERROR|Fatal|"
+                    r"no such vector|Unable to open|cannot open|Too (few|many) parameters|"
+                    r"singular matrix|iteration limit|measure .* failed", re.M)
+
+
+class BenchFailure(Exception):
+    pass
+
+
+def setting(name):
+    value = os.environ.get(f"SIGNOFF_{name}")
+    if not value:
+        raise BenchFailure(f"SIGNOFF_{name} is not set; run this bench through signoff")
+    return value
+
+
+def gates():
+    """Open time and signed width (div less ref) of every gate."""
+    ramp = [(RAMP_START + k * PERIOD, RAMP_FIRST + k * RAMP_SLOPE) for k in range(RAMP_GATES)]
+    return [PRIMER, *LONG_GATES, *ramp]
+
+
+def pulses(edges, stop):
+    points = [(0.0, 0)]
+    for edge in edges:
+        for moment, level in ((edge, 0), (edge + EDGE, 1), (edge + HIGH, 1), (edge + HIGH + EDGE, 0)):
+            if moment < stop:
+                points.append((moment, level))
+    return " ".join(f"{moment:.6e} {{{level}*vdd}}" for moment, level in points)
+
+
+def swap_points(stop):
+    """swap toggles 100 ps after every reference edge, as the logic drives it."""
+    points, level, moment = [(0.0, 0)], 0, RAMP_START % PERIOD + SWAP_DELAY
+    while moment < stop:
+        points += [(moment, level), (moment + EDGE, 1 - level)]
+        level, moment = 1 - level, moment + PERIOD
+    return " ".join(f"{moment:.6e} {{{level}*vdd}}" for moment, level in points)
+
+
+def startup_points():
+    times = [k * STARTUP_STEP for k in range(1, int(STARTUP / STARTUP_STEP) + 1)]
+    return " ".join(f"{t:.6e} {index % 2}m" for index, t in enumerate(times))
+
+
+def ceiling():
+    return 4e-12 if setting("PROCESS") == "ff" else 5e-12
+
+
+def deck(seed, cells, stop):
+    ref_edges = [open_time for open_time, _ in gates()]
+    div_edges = [open_time + width for open_time, width in gates()]
+    ring = " ".join(f"v(xtdc.ring{k})={{{'vdd' if k % 2 else 0}}}" for k in range(7))
+    outputs = [f"p{k}" for k in range(7)] + [f"c{k}" for k in range(4)] + ["sign"]
+    columns = ["v(ref)", "v(div)", "v(strobe)", "v(en)", "v(sign)"] + [f"v({name})" for name in outputs[:11]]
+    return "\n".join([
+        f"tdc ramp, seed {seed}",
+        f".include {setting('HEADER')}",
+        f".include {cells}",
+        ".option method=trap",
+        "",
+        "vsupply vdd 0 {vdd}",
+        "",
+        "* reference and divider edges through a source impedance into the buffers that drive the gate",
+        f"vref ref_source 0 pwl({pulses(ref_edges, stop)})",
+        "rref ref_source ref_in 500",
+        "xrefbuf ref_in ref vdd 0 refbuf",
+        f"vdiv div_source 0 pwl({pulses(div_edges, stop)})",
+        "rdiv div_source div_in 500",
+        "xdivbuf div_in div vdd 0 refbuf",
+        f"cclock ref 0 {{{CLOCK_ROOT_LOAD}*cscale}}",
+        "cw_ref ref 0 {cwire}",
+        "cw_div div 0 {cwire}",
+        "",
+        f"vswap swap_source 0 pwl({swap_points(stop)})",
+        "rswap swap_source swap {2k*rscale}",
+        "cw_swap swap 0 {cwire}",
+        "",
+        "xgate ref div swap en strobe sign vdd 0 gro_gate",
+        "xtdc en strobe p0 p1 p2 p3 p4 p5 p6 c0 c1 c2 c3 vdd 0 gro_tdc",
+        "cw_en en 0 {cwire}",
+        "cw_strobe strobe 0 {cwire}",
+        *(f"cload_{name} {name} 0 {{{LOGIC_LOAD}*cscale}}" for name in outputs),
+        "",
+        f"vfine fine 0 pwl({startup_points()})",
+        "rfine fine 0 1k",
+        "",
+        "* the gate and the GRO have no operating point at the extreme corners, so the ring starts in its state 0",
+        f".ic {ring}",
+        f".tran 1p {stop:.6e} 0 {ceiling():.3g} uic",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "run",
+        "let final_time = time[length(time) - 1]",
+        "print final_time",
+        f"wrdata ramp.txt {' '.join(columns)}",
+        "quit",
+        ".endc",
+        ".end",
+    ])
+
+
+def ngspice(folder, deck_text, stop):
+    (folder / "ramp.sp").write_text(deck_text)
+    log = folder / "ramp.log"
+    with open(log, "w") as stream:
+        done = subprocess.run(["ngspice", "ramp.sp"], cwd=folder, stdin=subprocess.DEVNULL, stdout=stream,
+                              stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    if done.returncode != 0:
+        raise BenchFailure(f"ngspice exited with {done.returncode}; see {log}")
+
+    # ngspice can abort a transient and still exit with 0
+    if bad := ABORTS.search(text):
+        raise BenchFailure(f"ngspice printed '{bad[0].strip()}' in {log}")
+    reached = [float(value) for value in re.findall(r"(?m)^final_time\s*=\s*(\S+)", text)]
+    if not reached or reached[-1] < stop * 0.999:
+        raise BenchFailure(f"the transient did not reach {stop * 1e9:g} ns; see {log}")
+
+
+def measure(folder):
+    done = subprocess.run([str(TOOL), "--wave", "ramp.txt", "--vdd", setting("VDD"), "--trace", "ramp_trace.csv"],
+                          cwd=folder, capture_output=True, text=True)
+    (folder / "tdc_ramp.out").write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        raise BenchFailure(f"tdc_ramp failed in {folder}: {done.stderr.strip()[:300]}")
+    figures = dict(re.findall(r"(?m)^(\w+) = (\S+)$", done.stdout))
+    for name in ("raw_step_ps", "sum_error_steps", "misread_words", "gate_error_steps"):
+        if name not in figures:
+            raise BenchFailure(f"tdc_ramp printed no {name} in {folder}")
+    return figures
+
+
+def seed_run(seed, netlist):
+    folder = Path(setting("DIR")) / f"seed{seed}"
+    folder.mkdir(parents=True, exist_ok=True)
+    cells = folder / "cells.sp"
+    cells.write_text(with_mismatch(netlist, seed))
+    stop = gates()[-1][0] + TAIL
+    ngspice(folder, deck(seed, cells, stop), stop)
+    figures = measure(folder)
+    return seed, figures
+
+
+def main():
+    if not TOOL.exists():
+        raise BenchFailure("build/model/tdc_ramp is missing; run make first")
+    netlist = Path(setting("NETLIST")).read_text()
+    for block in ("refbuf", "gro_gate", "gro_tdc"):
+        if not re.search(rf"(?im)^\.subckt\s+{block}\s", netlist):
+            raise BenchFailure(f"the netlist does not define {block}")
+    started = time.time()
+
+    with ThreadPoolExecutor(WORKERS) as pool:
+        results = list(pool.map(lambda seed: seed_run(seed, netlist), SEEDS))
+
+    # every seed's figure is judged on its own
+    for seed, figures in results:
+        for name in ("raw_step_ps", "sum_error_steps", "misread_words"):
+            print(f"{name} = {figures[name]}")
+    for seed, figures in results:
+        error = float(figures["gate_error_steps"])
+        step = float(figures["raw_step_ps"])
+        print(f"note: seed {seed}: raw step {step:.2f} ps, running sum within {figures['sum_error_steps']} raw steps, "
+              f"{figures['misread_words']} misread words, mean error {error:+.4f} raw step a gate "
+              f"({error * step:+.3f} ps, start and stop skew with hold loss)")
+    print(f"note: {len(SEEDS)} seeds of 15 mV threshold mismatch, {RAMP_GATES} gates from "
+          f"{RAMP_FIRST * 1e12:g} ps in {RAMP_SLOPE * 1e12:g} ps steps, {(time.time() - started) / 60:.1f} minutes")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except BenchFailure as failure:
+        print(f"tdc bench failed: {failure}", file=sys.stderr)
+        sys.exit(1)
