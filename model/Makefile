@@ -13,6 +13,8 @@ GRO_CLI := $(MODEL_BUILD)/gro_step
 GRO_TEST := $(MODEL_BUILD)/test_gro
 DCO_CLI := $(MODEL_BUILD)/dco_measure
 DCO_TEST := $(MODEL_BUILD)/test_oscillator
+TDC_CLI := $(MODEL_BUILD)/tdc_ramp
+TDC_TEST := $(MODEL_BUILD)/test_tdc
 
 # loop model around the Verilated logic
 VERILATOR ?= verilator
@@ -30,7 +32,7 @@ LOOP_LDLIBS := $(VERILATED_LIB) $(VERILATED_DIR)/libverilated.a -pthread
 
 .PHONY: all test clean
 
-all: $(MODEL_LIB) $(MODEL_CLI) $(MODEL_TEST) $(GRO_CLI) $(GRO_TEST) $(LOOP_CLI) $(LOOP_TEST) $(LOGIC_BENCH) $(DCO_CLI) $(DCO_TEST)
+all: $(MODEL_LIB) $(MODEL_CLI) $(MODEL_TEST) $(GRO_CLI) $(GRO_TEST) $(LOOP_CLI) $(LOOP_TEST) $(LOGIC_BENCH) $(DCO_CLI) $(DCO_TEST) $(TDC_CLI) $(TDC_TEST)
 
 $(MODEL_BUILD):
 	mkdir -p $@
@@ -80,6 +82,9 @@ $(MODEL_TEST): $(MODEL_BUILD)/test_measure.o $(MODEL_LIB)
 $(GRO_CLI): $(MODEL_BUILD)/gro_step.o $(MODEL_CLI_OBJ) $(MODEL_LIB)
 	$(MODEL_CXX) $(MODEL_CXXFLAGS) $^ -o $@
 
+$(TDC_CLI): $(MODEL_BUILD)/tdc_ramp.o $(MODEL_CLI_OBJ) $(MODEL_LIB)
+	$(MODEL_CXX) $(MODEL_CXXFLAGS) $^ -o $@
+
 $(GRO_TEST): $(MODEL_BUILD)/test_gro.o $(MODEL_LIB)
 	$(MODEL_CXX) $(MODEL_CXXFLAGS) $^ -o $@
 
@@ -89,14 +94,18 @@ $(DCO_CLI): $(MODEL_BUILD)/dco_measure.o $(MODEL_CLI_OBJ) $(MODEL_LIB)
 $(DCO_TEST): $(MODEL_BUILD)/test_oscillator.o $(MODEL_LIB)
 	$(MODEL_CXX) $(MODEL_CXXFLAGS) $^ -o $@
 
+$(TDC_TEST): $(MODEL_BUILD)/test_tdc.o $(MODEL_LIB)
+	$(MODEL_CXX) $(MODEL_CXXFLAGS) $^ -o $@
+
 # the tests run the command line tool, and write their files in the build folder
-test: $(MODEL_CLI) $(MODEL_TEST) $(GRO_CLI) $(GRO_TEST) $(LOOP_CLI) $(LOOP_TEST) $(DCO_CLI) $(DCO_TEST)
+test: $(MODEL_CLI) $(MODEL_TEST) $(GRO_CLI) $(GRO_TEST) $(LOOP_CLI) $(LOOP_TEST) $(DCO_CLI) $(DCO_TEST) $(TDC_CLI) $(TDC_TEST)
 	rm -rf $(MODEL_BUILD)/test_files
 	mkdir -p $(MODEL_BUILD)/test_files
 	$(MODEL_TEST) $(MODEL_CLI) $(MODEL_BUILD)/test_files
 	$(GRO_TEST) $(GRO_CLI) $(MODEL_BUILD)/test_files
 	$(LOOP_TEST) $(LOOP_CLI) $(MODEL_BUILD)/test_files $(MODEL_DIR)/../tests/cases/fit_tt.txt
 	$(DCO_TEST) $(DCO_CLI) $(MODEL_BUILD)/test_files
+	$(TDC_TEST) $(TDC_CLI) $(MODEL_BUILD)/test_files
 
 clean:
 	rm -rf $(MODEL_BUILD)
