@@ -91,7 +91,7 @@ double raw_step(int word0, int word1, int word2, double width1, double width2)
     return (width2 - width1) / (steps2 - steps1);
 }
 
-std::vector<Gate> pair_gates(const std::vector<double>& ref_edges, const std::vector<double>& div_edges,
+std::vector<RampGate> pair_gates(const std::vector<double>& ref_edges, const std::vector<double>& div_edges,
                              double max_width, double guard, double end)
 {
     if (ref_edges.empty())
@@ -100,9 +100,9 @@ std::vector<Gate> pair_gates(const std::vector<double>& ref_edges, const std::ve
         throw std::invalid_argument(std::to_string(ref_edges.size()) + " ref edges but " +
                                     std::to_string(div_edges.size()) + " div edges at the gate pins");
 
-    std::vector<Gate> gates;
+    std::vector<RampGate> gates;
     for (std::size_t k = 0; k < ref_edges.size(); ++k) {
-        Gate gate;
+        RampGate gate;
         gate.ref_time = ref_edges[k];
         gate.div_time = div_edges[k];
         gate.width = std::fabs(gate.div_time - gate.ref_time);

@@ -25,7 +25,7 @@ unsigned sample_bits(const Waveform& wave, const std::vector<std::string>& names
 double raw_step(int word0, int word1, int word2, double width1, double width2);
 
 // gates from edges at the gate's input pins
-struct Gate {
+struct RampGate {
     double ref_time = 0;
     double div_time = 0;
     double width = 0;
@@ -33,7 +33,7 @@ struct Gate {
     double sample_time = 0;
 };
 
-std::vector<Gate> pair_gates(const std::vector<double>& ref_edges, const std::vector<double>& div_edges,
+std::vector<RampGate> pair_gates(const std::vector<double>& ref_edges, const std::vector<double>& div_edges,
                              double max_width, double guard, double end);
 
 // running sum of codes against the input time

@@ -14,7 +14,7 @@ const char* const usage =
     "usage: tdc_ramp --wave FILE [--vdd 0.7] [--ref v(ref)] [--div v(div)] [--strobe v(strobe)]\n"
     "                [--phase-prefix v(p] [--count-prefix v(c] [--guard-ps 100] [--misread-steps 2]\n"
     "                [--max-width-ps 3500] [--trace FILE]\n"
-    "Gates are paired from the rising edges of ref and div at the gate's pins. Gate 0 primes the\n"
+    "Gates are paired from the rising edges of ref and div at the gate's pins. RampGate 0 primes the\n"
     "GRO, gates 1 and 2 are the two long gates that give the raw step, and every later gate is\n"
     "one gate of the ramp.\n";
 
