@@ -132,6 +132,11 @@ Nns9 s9 b9 vl vss nmos_slvt nfin=1880 l=21n
 * the termination carries an always-on nmos of a leg's size, and every rung a transmission
 * gate of twice a leg's widths, so each branch keeps its 2:1 ratio as the switches move
 * over corners and against rscale
+* the always-on gates take vdd through a low-pass, because 1.6 pF of gate capacitance
+* on the rung nodes otherwise couples supply ripple straight into vset
+Rrung vdd rungon {100k*rscale}
+Crung rungon vss {2p*cscale}
+Cw_rungon rungon vss {cwire}
 Rl0 s0 n0 {1600*rscale}
 Rl1 s1 n1 {1600*rscale}
 Rl2 s2 n2 {1600*rscale}
@@ -143,34 +148,34 @@ Rl7 s7 n7 {1600*rscale}
 Rl8 s8 n8 {1600*rscale}
 Rl9 s9 vset {1600*rscale}
 Rterm n0 term {1600*rscale}
-Nterm term vdd vl vss nmos_slvt nfin=1880 l=21n  $ a leg's nmos at a leg's gate drive
+Nterm term rungon vl vss nmos_slvt nfin=1880 l=21n  $ a leg's nmos at a leg's gate drive
 Rs0 n0 r0 {800*rscale}
 Nrp0 r0 vss n1 vdd pmos_lvt nfin=3520 l=21n  $ twice a leg's pmos
-Nrn0 r0 vdd n1 vss nmos_slvt nfin=3760 l=21n  $ twice a leg's nmos
+Nrn0 r0 rungon n1 vss nmos_slvt nfin=3760 l=21n  $ twice a leg's nmos
 Rs1 n1 r1 {800*rscale}
 Nrp1 r1 vss n2 vdd pmos_lvt nfin=3520 l=21n
-Nrn1 r1 vdd n2 vss nmos_slvt nfin=3760 l=21n
+Nrn1 r1 rungon n2 vss nmos_slvt nfin=3760 l=21n
 Rs2 n2 r2 {800*rscale}
 Nrp2 r2 vss n3 vdd pmos_lvt nfin=3520 l=21n
-Nrn2 r2 vdd n3 vss nmos_slvt nfin=3760 l=21n
+Nrn2 r2 rungon n3 vss nmos_slvt nfin=3760 l=21n
 Rs3 n3 r3 {800*rscale}
 Nrp3 r3 vss n4 vdd pmos_lvt nfin=3520 l=21n
-Nrn3 r3 vdd n4 vss nmos_slvt nfin=3760 l=21n
+Nrn3 r3 rungon n4 vss nmos_slvt nfin=3760 l=21n
 Rs4 n4 r4 {800*rscale}
 Nrp4 r4 vss n5 vdd pmos_lvt nfin=3520 l=21n
-Nrn4 r4 vdd n5 vss nmos_slvt nfin=3760 l=21n
+Nrn4 r4 rungon n5 vss nmos_slvt nfin=3760 l=21n
 Rs5 n5 r5 {800*rscale}
 Nrp5 r5 vss n6 vdd pmos_lvt nfin=3520 l=21n
-Nrn5 r5 vdd n6 vss nmos_slvt nfin=3760 l=21n
+Nrn5 r5 rungon n6 vss nmos_slvt nfin=3760 l=21n
 Rs6 n6 r6 {800*rscale}
 Nrp6 r6 vss n7 vdd pmos_lvt nfin=3520 l=21n
-Nrn6 r6 vdd n7 vss nmos_slvt nfin=3760 l=21n
+Nrn6 r6 rungon n7 vss nmos_slvt nfin=3760 l=21n
 Rs7 n7 r7 {800*rscale}
 Nrp7 r7 vss n8 vdd pmos_lvt nfin=3520 l=21n
-Nrn7 r7 vdd n8 vss nmos_slvt nfin=3760 l=21n
+Nrn7 r7 rungon n8 vss nmos_slvt nfin=3760 l=21n
 Rs8 n8 r8 {800*rscale}
 Nrp8 r8 vss vset vdd pmos_lvt nfin=3520 l=21n
-Nrn8 r8 vdd vset vss nmos_slvt nfin=3760 l=21n
+Nrn8 r8 rungon vset vss nmos_slvt nfin=3760 l=21n
 
 * wire loads
 Cw_term term vss {cwire}
