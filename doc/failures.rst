@@ -27,6 +27,24 @@ GRO counter lost its state at ss_hot
 Gate sign wrong for long gates
    The order flop sampled the inputs, which are high for only 2 ns, so gates longer than that gave the wrong sign. The order now comes from the flops through a latch that the reset blocks.
 
+DAC reference out of regulation at ss_hot
+   With 100 pF in place of 1 nF, the first followers were stable only with 4 to 5 ohm peaks near 1 GHz, and at ss_hot the vh follower reached 9.4 ohm at dc at code 0. At 0.57 V from a 0.665 V supply its pair and load were out of saturation, and the pass device carried only the ladder current. An lvt pair, a 400 ohm bleed from vh to vl that holds both pass devices near 0.6 mA, a wider pass device and second stage, and 1 ohm in series with each 100 pF bring every code and corner below 1.3 ohm up to 250 MHz, with peaks of 2.1 ohm.
+
+Always-on rung switches coupled supply ripple into vset
+   The rung switches' nmos gates tied to vdd put about 1.6 pF between vdd and the ladder nodes, and vset took -17.5 dB of a 100 MHz supply ripple (-54 dB before). The gates now take vdd through 100 kohm and 2 pF, which gives -45 dB.
+
+DAC carry lost with a reference offset
+   At ss_hot with mismatch seed 2 the vh follower sat 75 mV low, which raised each leg's pmos resistance above its nmos, and the step at code 256 fell to 0.08 LSB. The leg switches are now twice as wide (about 4.8 ohm at tt), which gives 0.22 LSB in the same case.
+
+DAC output noise over 4 nV/rtHz
+   With an 800 ohm unit and 190 uA tails vset carried 4.7 nV/rtHz at tt, of which the ladder gave 3.6. The follower tails are now 2.5 times larger and the unit is 700 ohm, which gives 3.9 nV/rtHz at tt. At ss_hot the ladder alone gives 4.3 nV/rtHz, and vset carries 5.1, so that case is still open.
+
+Regulator out of headroom at the top of the rail
+   With the 1 kohm bleed replaced by a 0.1 mA sink, the single-stage regulator reached only 10 to 20 MHz at ss_hot with vset at 0.565 V. Its slvt pair and mirror left saturation, and the rail settled 31 mV above vset. An lvt pair sets the tail lower, an 800-fin pass device at twice the minimum length keeps the gate within reach, and 50 pF in place of 200 pF gives 96 MHz and 88 degrees there.
+
+Regulator ripple through its bias
+   The regulator's reference current came from a resistor to vdd, so a 100 MHz supply ripple moved the tail current, and the pass gate followed vdd by only 85%. The rail took -29.6 dB at ss_hot and code 767. The bias resistor is split around 5 pF, which gives -34.5 dB.
+
 Logic
 -----
 
@@ -65,3 +83,9 @@ GRO lost at ff_cold
 
 Gate and GRO operating point at ss_hot and ff_cold
    The operating point of the gate and GRO failed at both extreme corners. The raw step now comes from the free-running GRO alone, started from its state 0 with ``uic``.
+
+Block benches
+-------------
+
+DAC sweep operating points
+   Each ngspice ``op`` starts from scratch and reached its solution only through gmin stepping, about 0.2 s a code, and a failed op fell back to a transient op of about 25 s. A dc sweep cannot step the code, because Newton fails where a bit inverter crosses its threshold. The sweep now alters the bits in place, starts in gmin stepping (``noopiter``, ``gminfactor=3``) and solves a code whose op fails again in a run of its own with the references preset.
