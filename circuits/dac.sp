@@ -9,8 +9,10 @@ Cw_vbn vbn vss {cwire}
 Cw_vbp vbp vss {cwire}
 
 * reference divider
-Rdiv1 vdd tap_h {100k*rscale}
-Rdiv2 tap_h tap_l {250k*rscale}
+* vh sits at 0.59/0.7 of vdd, 10 mV under the even split, because at ss_hot a follower offset
+* of 15 mV otherwise leaves its pass device too little drain voltage for 1 ohm
+Rdiv1 vdd tap_h {110k*rscale}
+Rdiv2 tap_h tap_l {240k*rscale}
 Rdiv3 tap_l vss {350k*rscale}
 Cw_tap_h tap_h vss {cwire}
 Cw_tap_l tap_l vss {cwire}
@@ -43,7 +45,7 @@ Nlh1 hdiode hdiode vdd vdd pmos_slvt nfin=480 l=21n  $ low vsg leaves drain room
 Nlh2 hfirst hdiode vdd vdd pmos_slvt nfin=480 l=21n  $ matched to nlh1
 Nah hgate hfirst vdd vdd pmos_slvt nfin=192 l=21n  $ the load's current density for no offset at balance
 Nsh hgate vbn vss vss nmos_lvt nfin=40 l=42n  $ 100 uA keeps the pass gate pole above 1.5 GHz
-Nph vh hgate vdd vdd pmos_slvt nfin=360 l=21n  $ 0.6 to 1.0 mA at 0.1 V headroom, gm for 1 ohm at ss_hot
+Nph vh hgate vdd vdd pmos_slvt nfin=360 l=21n  $ 1.0 to 1.4 mA at 0.1 V headroom, gm for 1 ohm at ss_hot
 Cw_th th vss {cwire}
 Cw_hdiode hdiode vss {cwire}
 Cw_hfirst hfirst vss {cwire}
@@ -57,7 +59,7 @@ Nll1 ldiode ldiode vss vss nmos_lvt nfin=80 l=21n  $ lvt and narrow to lower the
 Nll2 lfirst ldiode vss vss nmos_lvt nfin=80 l=21n  $ matched to nll1
 Nal lgate lfirst vss vss nmos_lvt nfin=16 l=21n  $ half the load at half its current for no offset at balance
 Nsl lgate vbp vdd vdd pmos_lvt nfin=20 l=42n  $ 45 uA puts the pass gate pole near 1.5 GHz
-Npl vl lgate vss vss nmos_slvt nfin=60 l=21n  $ sinks 0.6 to 1.1 mA, small for a high gate pole
+Npl vl lgate vss vss nmos_slvt nfin=120 l=21n  $ sinks 1.0 to 1.6 mA with its gate low enough for the second stage at ss_hot
 Cw_tl tl vss {cwire}
 Cw_ldiode ldiode vss {cwire}
 Cw_lfirst lfirst vss {cwire}
@@ -65,7 +67,7 @@ Cw_lgate lgate vss {cwire}
 
 * reference decoupling and bleed
 * each 100 pF needs about 10000 um2 of thin-oxide mos capacitor
-* the bleed holds both pass devices near 0.6 mA at every code, so their gm and the loop
+* the bleed holds both pass devices near 1 mA at every code, so their gm and the loop
 * gain barely move with the ladder current
 * a dc solution needs nodesets of 0.6 V on vh and 0.35 V on vl, because ngspice otherwise
 * falls back to a transient op that ends long before the filters settle
@@ -73,7 +75,7 @@ Chdec vh hesr {100p*cscale}
 Rhesr hesr vss {1*rscale}
 Cldec vl lesr {100p*cscale}
 Rlesr lesr vss {1*rscale}
-Rbleed vh vl {400*rscale}
+Rbleed vh vl {250*rscale}
 Cw_vh vh vss {cwire}
 Cw_vl vl vss {cwire}
 Cw_hesr hesr vss {cwire}
