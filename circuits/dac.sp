@@ -9,10 +9,8 @@ Cw_vbn vbn vss {cwire}
 Cw_vbp vbp vss {cwire}
 
 * reference divider
-* vh sits at 0.59/0.7 of vdd, 10 mV under the even split, because at ss_hot a follower offset
-* of 15 mV otherwise leaves its pass device too little drain voltage for 1 ohm
-Rdiv1 vdd tap_h {110k*rscale}
-Rdiv2 tap_h tap_l {240k*rscale}
+Rdiv1 vdd tap_h {100k*rscale}
+Rdiv2 tap_h tap_l {250k*rscale}
 Rdiv3 tap_l vss {350k*rscale}
 Cw_tap_h tap_h vss {cwire}
 Cw_tap_l tap_l vss {cwire}
@@ -38,28 +36,28 @@ Cw_fl2 fl2 vss {cwire}
 * two wide-band gain stages ahead of the pass device, with the output as the dominant pole
 * the 1 ohm in series with each 100 pF adds a zero near 1.6 GHz, which damps the crossover
 * at 0.5 to 1.5 GHz, and the output stays below 2 ohm up to 250 MHz at every code
-Nth th vbn vss vss nmos_lvt nfin=200 l=42n  $ 50x mirror, 475 uA for a pair quiet enough for 4 nV/rtHz at vset
-Nih1 hdiode fh2 th vss nmos_lvt nfin=400 l=21n  $ lvt for a lower tail node, which leaves the pair and load drain room at ss_hot
-Nih2 hfirst vh th vss nmos_lvt nfin=400 l=21n  $ matched to nih1
-Nlh1 hdiode hdiode vdd vdd pmos_slvt nfin=480 l=21n  $ low vsg leaves drain room for the pair at 0.6 V
-Nlh2 hfirst hdiode vdd vdd pmos_slvt nfin=480 l=21n  $ matched to nlh1
+Nth th vbn vss vss nmos_lvt nfin=80 l=42n  $ 20x mirror for a 190 uA tail
+Nih1 hdiode fh2 th vss nmos_lvt nfin=160 l=21n  $ lvt for a lower tail node, which leaves the pair and load drain room at ss_hot
+Nih2 hfirst vh th vss nmos_lvt nfin=160 l=21n  $ matched to nih1
+Nlh1 hdiode hdiode vdd vdd pmos_slvt nfin=192 l=21n  $ low vsg leaves drain room for the pair at 0.6 V
+Nlh2 hfirst hdiode vdd vdd pmos_slvt nfin=192 l=21n  $ matched to nlh1
 Nah hgate hfirst vdd vdd pmos_slvt nfin=192 l=21n  $ the load's current density for no offset at balance
 Nsh hgate vbn vss vss nmos_lvt nfin=40 l=42n  $ 100 uA keeps the pass gate pole above 1.5 GHz
-Nph vh hgate vdd vdd pmos_slvt nfin=360 l=21n  $ 1.0 to 1.4 mA at 0.1 V headroom, gm for 1 ohm at ss_hot
+Nph vh hgate vdd vdd pmos_slvt nfin=360 l=21n  $ 0.6 to 1.0 mA at 0.1 V headroom, gm for 1 ohm at ss_hot
 Cw_th th vss {cwire}
 Cw_hdiode hdiode vss {cwire}
 Cw_hfirst hfirst vss {cwire}
 Cw_hgate hgate vss {cwire}
 
 * vl follower
-Ntl tl vbp vdd vdd pmos_lvt nfin=200 l=42n  $ 50x mirror, 400 uA with 0.17 V across it
-Nil1 ldiode fl2 tl vdd pmos_slvt nfin=400 l=21n  $ wide slvt pair in weak inversion for gm
-Nil2 lfirst vl tl vdd pmos_slvt nfin=400 l=21n  $ matched to nil1
-Nll1 ldiode ldiode vss vss nmos_lvt nfin=80 l=21n  $ lvt and narrow to lower the load noise, l=42n leaves no drain room at ss_hot
-Nll2 lfirst ldiode vss vss nmos_lvt nfin=80 l=21n  $ matched to nll1
+Ntl tl vbp vdd vdd pmos_lvt nfin=80 l=42n  $ 20x mirror, 160 uA with 0.17 V across it
+Nil1 ldiode fl2 tl vdd pmos_slvt nfin=160 l=21n  $ wide slvt pair in weak inversion for gm
+Nil2 lfirst vl tl vdd pmos_slvt nfin=160 l=21n  $ matched to nil1
+Nll1 ldiode ldiode vss vss nmos_lvt nfin=32 l=21n  $ lvt and narrow to lower the load noise
+Nll2 lfirst ldiode vss vss nmos_lvt nfin=32 l=21n  $ matched to nll1
 Nal lgate lfirst vss vss nmos_lvt nfin=16 l=21n  $ half the load at half its current for no offset at balance
 Nsl lgate vbp vdd vdd pmos_lvt nfin=20 l=42n  $ 45 uA puts the pass gate pole near 1.5 GHz
-Npl vl lgate vss vss nmos_slvt nfin=120 l=21n  $ sinks 1.0 to 1.6 mA with its gate low enough for the second stage at ss_hot
+Npl vl lgate vss vss nmos_slvt nfin=60 l=21n  $ sinks 0.6 to 1.1 mA, small for a high gate pole
 Cw_tl tl vss {cwire}
 Cw_ldiode ldiode vss {cwire}
 Cw_lfirst lfirst vss {cwire}
@@ -67,7 +65,7 @@ Cw_lgate lgate vss {cwire}
 
 * reference decoupling and bleed
 * each 100 pF needs about 10000 um2 of thin-oxide mos capacitor
-* the bleed holds both pass devices near 1 mA at every code, so their gm and the loop
+* the bleed holds both pass devices near 0.6 mA at every code, so their gm and the loop
 * gain barely move with the ladder current
 * a dc solution needs nodesets of 0.6 V on vh and 0.35 V on vl, because ngspice otherwise
 * falls back to a transient op that ends long before the filters settle
@@ -75,7 +73,7 @@ Chdec vh hesr {100p*cscale}
 Rhesr hesr vss {1*rscale}
 Cldec vl lesr {100p*cscale}
 Rlesr lesr vss {1*rscale}
-Rbleed vh vl {250*rscale}
+Rbleed vh vl {400*rscale}
 Cw_vh vh vss {cwire}
 Cw_vl vl vss {cwire}
 Cw_hesr hesr vss {cwire}
@@ -130,7 +128,7 @@ Nps9 s9 b9 vh vdd pmos_lvt nfin=1760 l=21n
 Nns9 s9 b9 vl vss nmos_slvt nfin=1880 l=21n
 
 * r-2r ladder
-* unit 700 ohm holds the ladder noise near 3.4 nV/rtHz at tt
+* unit 800 ohm holds the ladder noise near 3.6 nV/rtHz at tt
 * the termination carries an always-on nmos of a leg's size, and every rung a transmission
 * gate of twice a leg's widths, so each branch keeps its 2:1 ratio as the switches move
 * over corners and against rscale
@@ -139,43 +137,43 @@ Nns9 s9 b9 vl vss nmos_slvt nfin=1880 l=21n
 Rrung vdd rungon {100k*rscale}
 Crung rungon vss {2p*cscale}
 Cw_rungon rungon vss {cwire}
-Rl0 s0 n0 {1400*rscale}
-Rl1 s1 n1 {1400*rscale}
-Rl2 s2 n2 {1400*rscale}
-Rl3 s3 n3 {1400*rscale}
-Rl4 s4 n4 {1400*rscale}
-Rl5 s5 n5 {1400*rscale}
-Rl6 s6 n6 {1400*rscale}
-Rl7 s7 n7 {1400*rscale}
-Rl8 s8 n8 {1400*rscale}
-Rl9 s9 vset {1400*rscale}
-Rterm n0 term {1400*rscale}
+Rl0 s0 n0 {1600*rscale}
+Rl1 s1 n1 {1600*rscale}
+Rl2 s2 n2 {1600*rscale}
+Rl3 s3 n3 {1600*rscale}
+Rl4 s4 n4 {1600*rscale}
+Rl5 s5 n5 {1600*rscale}
+Rl6 s6 n6 {1600*rscale}
+Rl7 s7 n7 {1600*rscale}
+Rl8 s8 n8 {1600*rscale}
+Rl9 s9 vset {1600*rscale}
+Rterm n0 term {1600*rscale}
 Nterm term rungon vl vss nmos_slvt nfin=1880 l=21n  $ a leg's nmos at a leg's gate drive
-Rs0 n0 r0 {700*rscale}
+Rs0 n0 r0 {800*rscale}
 Nrp0 r0 vss n1 vdd pmos_lvt nfin=3520 l=21n  $ twice a leg's pmos
 Nrn0 r0 rungon n1 vss nmos_slvt nfin=3760 l=21n  $ twice a leg's nmos
-Rs1 n1 r1 {700*rscale}
+Rs1 n1 r1 {800*rscale}
 Nrp1 r1 vss n2 vdd pmos_lvt nfin=3520 l=21n
 Nrn1 r1 rungon n2 vss nmos_slvt nfin=3760 l=21n
-Rs2 n2 r2 {700*rscale}
+Rs2 n2 r2 {800*rscale}
 Nrp2 r2 vss n3 vdd pmos_lvt nfin=3520 l=21n
 Nrn2 r2 rungon n3 vss nmos_slvt nfin=3760 l=21n
-Rs3 n3 r3 {700*rscale}
+Rs3 n3 r3 {800*rscale}
 Nrp3 r3 vss n4 vdd pmos_lvt nfin=3520 l=21n
 Nrn3 r3 rungon n4 vss nmos_slvt nfin=3760 l=21n
-Rs4 n4 r4 {700*rscale}
+Rs4 n4 r4 {800*rscale}
 Nrp4 r4 vss n5 vdd pmos_lvt nfin=3520 l=21n
 Nrn4 r4 rungon n5 vss nmos_slvt nfin=3760 l=21n
-Rs5 n5 r5 {700*rscale}
+Rs5 n5 r5 {800*rscale}
 Nrp5 r5 vss n6 vdd pmos_lvt nfin=3520 l=21n
 Nrn5 r5 rungon n6 vss nmos_slvt nfin=3760 l=21n
-Rs6 n6 r6 {700*rscale}
+Rs6 n6 r6 {800*rscale}
 Nrp6 r6 vss n7 vdd pmos_lvt nfin=3520 l=21n
 Nrn6 r6 rungon n7 vss nmos_slvt nfin=3760 l=21n
-Rs7 n7 r7 {700*rscale}
+Rs7 n7 r7 {800*rscale}
 Nrp7 r7 vss n8 vdd pmos_lvt nfin=3520 l=21n
 Nrn7 r7 rungon n8 vss nmos_slvt nfin=3760 l=21n
-Rs8 n8 r8 {700*rscale}
+Rs8 n8 r8 {800*rscale}
 Nrp8 r8 vss vset vdd pmos_lvt nfin=3520 l=21n
 Nrn8 r8 rungon vset vss nmos_slvt nfin=3760 l=21n
 

@@ -37,7 +37,10 @@ DAC carry lost with a reference offset
    At ss_hot with mismatch seed 2 the vh follower sat 75 mV low, which raised each leg's pmos resistance above its nmos, and the step at code 256 fell to 0.08 LSB. The leg switches are now twice as wide (about 4.8 ohm at tt), which gives 0.22 LSB in the same case.
 
 DAC output noise over 4 nV/rtHz
-   With an 800 ohm unit and 190 uA tails vset carried 4.7 nV/rtHz at tt, of which the ladder gave 3.6. The follower tails are now 2.5 times larger and the unit is 700 ohm, which gives 3.9 nV/rtHz at tt. At ss_hot the ladder alone gives 4.3 nV/rtHz, and vset carries 5.1, so that case is still open.
+   With an 800 ohm unit and 190 uA follower tails vset carries 4.7 nV/rtHz at tt and 6.3 at ss_hot, of which the ladder gives 3.6 at tt. Tails 2.5 times larger and a 700 ohm unit gave 3.9 nV/rtHz at tt (5.1 at ss_hot), but that version lost lock in the closed loop (see the next entry) and was taken back, so the noise is still open.
+
+Closed loop lost lock after a DAC revision
+   With the larger followers, the 700 ohm unit, vh at 0.59/0.7 of vdd and a 250 ohm bleed, the tt loop took a code step from 489 to 567 and then to 725 in its first cycles and was still 3.3 raw steps off at 249 ns. A step across a carry makes vset overshoot by about 44 mV for under a nanosecond (the same in the version that locks), the 300 MHz regulator follows it, and the rail then falls only at the rate of the ring and the sink, about 5 mV/ns. The DAC was taken back to the version that locks at tt in 44.8 ns. Not mended yet: 2 to 3 pF on vset cuts the overshoot to about 4 mV at that step (17 mV at the major carry) and needs a closed-loop run.
 
 Regulator out of headroom at the top of the rail
    With the 1 kohm bleed replaced by a 0.1 mA sink, the single-stage regulator reached only 10 to 20 MHz at ss_hot with vset at 0.565 V. Its slvt pair and mirror left saturation, and the rail settled 31 mV above vset. An lvt pair sets the tail lower, an 800-fin pass device at twice the minimum length keeps the gate within reach, and 50 pF in place of 200 pF gives 96 MHz and 88 degrees there.

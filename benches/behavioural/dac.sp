@@ -1,4 +1,4 @@
-.param dac_low=0.5 dac_high=0.842857143 dac_sharpness=200
+.param dac_low=0.5 dac_high=0.857142857 dac_sharpness=200
 
 .subckt dac d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 vset vdd vss
 Bcode code vss V = 0.5*(512*(1+tanh((v(d9,vss)-0.5*v(vdd,vss))*dac_sharpness)) +
