@@ -29,6 +29,7 @@ test-model:
 # arithmetic of the bench scripts
 test-benches:
 	$(PYTHON) tests/fit/test_fit.py
+	$(PYTHON) tests/benches/test_dco_dac.py
 
 test-logic:
 	tests/logic/run.sh $(BUILD)/logic

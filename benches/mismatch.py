@@ -39,7 +39,10 @@ def with_mismatch(text, seed, sigma=SIGMA_V):
         while last + 1 < len(lines) and lines[last + 1].lstrip().startswith("+"):
             last += 1
         name = line.split()[0].lower()
-        lines[last] = f"{lines[last]} delvtrand={shift(seed, subckt, name, sigma):.6f}"
+
+        # an inline comment runs to the end of the line, so the parameter goes ahead of it
+        body, marker, comment = lines[last].partition(" $")
+        lines[last] = f"{body} delvtrand={shift(seed, subckt, name, sigma):.6f}{marker}{comment}"
         devices += 1
     if devices == 0:
         raise ValueError("no transistor found for mismatch")

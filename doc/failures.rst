@@ -60,6 +60,27 @@ Running sum of the GRO drifted by a fixed amount each gate
 Transient stopped in the tdc bench
    ngspice stopped with a time step too small on the tdc deck at step ceilings of 10 ps and more, both on input edges and just after a gate where nothing switched, with a 10 fF input capacitance and with the gear method too. A ceiling only inside the gates could not be used, and every run takes 5 ps (4 ps at the fast process), which makes the bench about 13 CPU minutes a seed at tt.
 
+DAC reference out of regulation at ss_hot
+   With 100 pF in place of 1 nF, the first followers were stable only with 4 to 5 ohm peaks near 1 GHz, and at ss_hot the vh follower reached 9.4 ohm at dc at code 0. At 0.57 V from a 0.665 V supply its pair and load were out of saturation, and the pass device carried only the ladder current. An lvt pair, a 400 ohm bleed from vh to vl that holds both pass devices near 0.6 mA, a wider pass device and second stage, and 1 ohm in series with each 100 pF bring every code and corner to at most 1.43 ohm up to 250 MHz (vh at ss_hot), with peaks of 2.75 ohm near 700 MHz.
+
+Always-on rung switches coupled supply ripple into vset
+   The rung switches' nmos gates tied to vdd put about 1.6 pF between vdd and the ladder nodes, and vset took -17.5 dB of a 100 MHz supply ripple (-54 dB before). The gates now take vdd through 100 kohm and 2 pF, which gives -45 dB.
+
+DAC carry lost with a reference offset
+   At ss_hot with mismatch seed 2 the vh follower sat 75 mV low, which raised each leg's pmos resistance above its nmos, and the step at code 256 fell to 0.08 LSB. The leg switches are now twice as wide (about 4.8 ohm at tt), which gives 0.32 LSB in the same case.
+
+DAC output noise over 4 nV/rtHz
+   With an 800 ohm unit and 190 uA follower tails vset carries 4.7 nV/rtHz at tt and 6.3 at ss_hot, of which the ladder gives 3.6 at tt. Tails 2.5 times larger and a 700 ohm unit gave 3.9 nV/rtHz at tt (5.1 at ss_hot), but that version lost lock in the closed loop (see the next entry) and was taken back, so the noise is still open.
+
+Closed loop lost lock after a DAC revision
+   With the larger followers, the 700 ohm unit, vh at 0.59/0.7 of vdd and a 250 ohm bleed, the tt loop took a code step from 489 to 567 and then to 725 in its first cycles and was still 3.3 raw steps off at 249 ns. A step across a carry makes vset overshoot by about 44 mV for under a nanosecond (the same in the version that locks), the 300 MHz regulator follows it, and the rail then falls only at the rate of the ring and the sink, about 5 mV/ns. The DAC was taken back to the version that locks at tt in 44.8 ns. Not mended yet: 2 to 3 pF on vset cuts the overshoot to about 4 mV at that step (17 mV at the major carry) and needs a closed-loop run.
+
+Regulator out of headroom at the top of the rail
+   With the 1 kohm bleed replaced by a 0.1 mA sink, the single-stage regulator reached only 10 to 20 MHz at ss_hot with vset at 0.565 V. Its slvt pair and mirror left saturation, and the rail settled 31 mV above vset. An lvt pair sets the tail lower, an 800-fin pass device at twice the minimum length keeps the gate within reach, and 50 pF in place of 200 pF gives 96 MHz and 88 degrees there.
+
+Regulator ripple through its bias
+   The regulator's reference current came from a resistor to vdd, so a 100 MHz supply ripple moved the tail current, and the pass gate followed vdd by only 85%. The rail took -29.6 dB at ss_hot and code 767. The bias resistor is split around 5 pF, which gives -34.5 dB.
+
 Logic
 -----
 
@@ -190,3 +211,9 @@ Cycle count near lock at ss_hot
 
 Bare supply network at the IP's pin
    With vdd fed through 1 nH and 0.5 ohm and no decoupling inside the IP, the supply at the vdd pin swung 84 mV peak-to-peak over the 16 cycles in lock of the ss_hot transistor run, and 24.5 mV in the ss_hot settling run, where only the DAC and regulator are transistors. The damped decoupling cell is not in this branch.
+
+Block benches
+-------------
+
+DAC sweep operating points
+   Each ngspice ``op`` starts from scratch and reached its solution only through gmin stepping, about 0.2 s a code, and a failed op fell back to a transient op of about 25 s. A dc sweep cannot step the code, because Newton fails where a bit inverter crosses its threshold. The sweep now alters the bits in place, starts in gmin stepping (``noopiter``, ``gminfactor=3``) and solves a code whose op fails again in a run of its own with the references preset.
