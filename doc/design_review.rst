@@ -19,7 +19,7 @@ First review
      - The R-2R ladder draws 0 to 153 uA from its references, changing by 40 uA across a carry. Behind 10 ohm the smallest step is -0.49 LSB.
      - high
      - VH and VL come from followers of at most 2 ohm, fed from a two-section RC filter of vdd. Leg on-resistance at most 0.2% of 2R or compensated.
-     - Built in the first-cut DAC. The row ``dco.dac_min_step_lsb`` is pending until the ``dco`` bench exists.
+     - ``dco.dac_min_step_lsb`` from a sweep of every code over three mismatch seeds at every corner, with the largest code-to-code change of reference current printed beside it. ``dac_zout`` rows hold each reference under 2 ohm up to 250 MHz.
    * - R2
      - A div-first gate closes on the ref edge, inside the logic's capture window, so phases, counter and sign change while they are read.
      - high
@@ -29,7 +29,7 @@ First review
      - A per-gate error of fixed sign grows 64 times over the running sum. Hold droop and gate-path skew were each worth several raw steps.
      - high
      - Hold loss plus start and stop asymmetry at most 0.005 raw step a gate. Identical ref and div paths, exchanged by ``swap`` on alternate gates.
-     - ``swap`` is built into the first-cut gate. The row ``tdc.sum_error_steps`` is pending until the ``tdc`` bench exists.
+     - ``tdc.sum_error_steps`` over 64 gates of a slow ramp and three mismatch seeds at every corner, with the mean error a gate printed beside it. It misses (en start and stop skew) and is listed as pending.
    * - R4
      - Benches and faults came to 90 to 300 minutes of CI against a 30-minute aim.
      - high
@@ -39,12 +39,12 @@ First review
      - At ff_cold, 3.0 GHz lies only near the end codes of band 0, so comparing mid-codes raises error 2 at a legal corner.
      - high
      - End bands are measured again at their end code less 64. A rail-triggered search that picks the same end band stops with error 2.
-     - Pending: the band search is a stub in this version.
+     - The end bands are measured again at codes 256 and 767 (see L19). Logic bench cases around the model: a target outside every band (error 2), a target reachable only near an end code, drift to a rail (error 2 with ``lock`` low). ``model.lock_time_us`` at N = 12 at ff_cold.
    * - R6
      - At 3.0 GHz the ripple budget reaches 4.2 to 4.5 ps, because K/f is largest there and the single reference pole passes ripple to ``vset``.
      - high
      - K/f at most 3 per volt at the locked rail, two filter sections on the DAC references, budget worked at 3.0 GHz.
-     - Two filter sections are built into the first-cut DAC. The row ``dco.pj_pp_ps`` is pending until the ``dco`` bench exists.
+     - ``dco.pj_pp_ps`` at 3.0, 3.5 and 4.0 GHz at every corner, with K/f at the locked rail printed beside it, and the project's row on the rail's ripple (``regulator_ripple``).
    * - R7
      - ``run`` always searched and trimmed for about 1.2 us before closing, so the loop could not lock within a 250 ns transistor run.
      - medium
@@ -54,12 +54,12 @@ First review
      - Through the real loop transfer the jitter at ss_hot came to 5.03 ps.
      - medium
      - Rail noise at most 7 nV/rtHz in all, delta-sigma modulation of the DAC code, budget at the low end of the gain window.
-     - The delta-sigma modulator is built in the loop filter. The row ``model.jitter_ps`` is pending until the model exists.
+     - ``model.jitter_ps`` at every corner from the ``model`` bench, with the rail noise from ``.noise`` of the DAC and regulator and each source's share printed. The modulator carries dither (L12).
    * - R9
      - The raw step, DAC step and K/f together spread the loop gain 4 to 5 times, against a trim window of 0.5 to 2.
      - medium
      - The multiplier spans 0.25 to 4 times its design value.
-     - GAINMUL spans 16 to 255 (0.25 to 3.98). Pending: gain trim is a stub in this version.
+     - GAINMUL spans 16 to 255 (0.25 to 3.98). Logic bench cases at the three corner fits, a gain out of range and a gain of the wrong sign (error 3). ``model.bandwidth_mhz`` after the model's own trim at every corner.
    * - R10
      - An inverter-driven leg sits at VL when its bit is 1, so ``vset`` falls as the code rises and the loop has positive feedback.
      - medium
@@ -69,12 +69,12 @@ First review
      - A 200 ps model-agreement step is only 5 raw steps at ss_hot, and a step toward div early starts in the dead zone at tt.
      - medium
      - The preset step is 12 raw steps toward div late at every corner, with edge times taken from waveforms.
-     - The ``loop`` bench starts 12 raw steps late. The row ``loop.step_error_pct`` is pending until the model exists.
+     - The ``loop`` bench starts 12 raw steps late and fails unless the measured start is within one step of that. ``loop.step_error_pct`` is pending, because the loop bench does not yet run the model beside the transistors.
    * - R12
      - Bandwidth and peaking hold only between 0.74 and 1.20 of the target gain, which a 55 degree margin rule does not guard.
      - medium
      - Word captured on the falling edge, crossover near 4.3 MHz, trim step sized for 10% error.
-     - Pending until the model exists.
+     - ``model.bandwidth_mhz`` and ``model.peaking_db`` after the model's own trim at every corner and N, with the figures at 0.85 and 1.15 of the trimmed gain printed beside them.
 
 Second review
 -------------
@@ -97,19 +97,149 @@ Second review
      - A divider that restarts from zero delays the first div edge by a whole period, so at 20% fast every gate after a restart is ref first and beyond 1.5 ns, and the band search reads fast as slow.
      - high
      - The divider is preset on restart so that div rises on one of the first output edges after the release.
-     - Built into the first-cut divider. The transistor deck of restart, divider and gate with a fast and a slow oscillator is pending.
+     - Built into the divider. The sequencer reads a restart gate that the first div edge closes early as an early reading, with Icarus and logic bench cases for a first div edge ahead of its reference edge. The transistor deck of restart, divider and gate with a fast and a slow oscillator is not built.
    * - S3
      - In an end band far from the target, open-loop gain trim drifts by 5 to 11 ns over its 16 cycles and the slope is meaningless.
      - medium
      - In an end band, search the code until the drift over the whole trim stays below 1.5 ns, then trim and acquire there.
-     - Pending: band search and gain trim are stubs in this version.
+     - The sequencer searches the code in every band, the end bands included, before the trim, so that the trim's drift stays within its window. Logic bench case with a target reachable only near an end code.
    * - S4
      - The DAC reference filter needs about 8 us to settle after power-up, and the sequencer does not wait for it.
      - medium
-     - Still open. The minimum reset time after supply is valid must be stated and the model's cold start must include the reference settling, or the filter resistors must be bypassed during reset.
-     - Pending.
+     - Reset must be held for at least 300 us after the supply is valid, which the datasheet states. The references then settle while the logic is held, and the sequencer waits 16 cycles after the release.
+     - The project's row ``dac_power_up`` (vset within a quarter LSB after a 1 us supply ramp: 185 us at tt, 265 us at ss_hot, 119 us at ff_cold, against 300 us).
    * - S5
      - A gate that never closes leaves the word unchanged, which reads as an error of minus the set point, so the code falls and ``lock`` stays high.
      - medium
-     - ``en`` is sampled with the word on the falling edge (``tdc_open``). A gate still open gives a saturated late-div error of +64 raw steps.
-     - Logic testbench case with the gate still open. Loss of lock on a stopped clock is pending until lock detection is built.
+     - ``tdc_open`` is sampled with the word on the falling edge. A gate still open gives a saturated late-div error of +64 raw steps.
+     - Logic testbench case with the gate still open, and the logic bench's stopped-clock case around the model (``lock`` falls within 6 cycles). Every open word gives the late limit, primed or not.
+
+Review of the first closed loop
+-------------------------------
+
+The first loop on transistors locked at tt. Its netlists, benches, measurement code and logic were then reviewed in the same way, one reviewer each for the circuits, the benches and the logic, with short block decks and a synthesis where reading could not settle a case. A review of the resulting revisions found L19 to L23.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - Stage 0 of the GRO counter, its clock held high after a toggle at ss, 0.665 V, 125 C, flips its count at 39.9 ns. In lock the top bit rests about 75 ns, and the ss_hot loop took a 110-step error at 163 ns.
+     - high
+     - Every counter stage is a static master-slave flop on the tap and its complement, and the stage-0 copy is latched while the ring is stopped. Strobe waits two stages more for a full carry.
+     - No miscount in 16 ns free runs at every corner. The 1 us hold deck stops with "Timestep too small" near 450 ns and is listed (``gro_hold_bench``).
+   * - L2
+     - Each DAC reference carried 1 nF as the follower's dominant pole, 2.3 nF with the filters and regulator.
+     - high
+     - Followers compensated in their own loops with 100 pF and 1 ohm on each reference.
+     - ``dac_zout`` rows (at most 2 ohm up to 250 MHz at every corner), ``dco.dac_min_step_lsb``, ``dco.pj_pp_ps``. Capacitance by block is in the datasheet.
+   * - L3
+     - Decode, difference, two multiplies and two add-and-clamp stages had to fit the 1.8 ns low phase, estimated at 4.25 ns at the slow corner.
+     - high
+     - GAIN times GAINMUL registered, sums side by side, decode ahead of the falling-edge register. The path still missed by 2.13 ns, so the code is loaded one cycle later (L20).
+     - ``make timing-estimate``: +318 ps on the half cycle and +609 ps into the code register at the slow corner with a 5% derate. ``flow.setup_slack_ns`` is pending.
+   * - L4
+     - The loop bench refined its preset code and set GAINMUL from its own fitted slope, which is the trim the logic lacked.
+     - medium
+     - Presets from the model's cold start at the corner.
+     - Not built: the bench still takes its preset from its own oscillator fits, listed as ``loop_preset_from_model``. The model's cold start is run by the ``model`` bench.
+   * - L5
+     - A start 2 steps late instead of 12 reads as lock in about 5 ns with no correction made.
+     - medium
+     - The bench fails unless the measured start is 12 raw steps within one.
+     - ``loop`` bench start check, and a measurement test with a start of 2 steps.
+   * - L6
+     - The spur was read at a 5 ps step and at fref only, so a tone at fref/2 from ``swap`` went unseen.
+     - medium
+     - Spur as the larger of the tones at fref and fref/2 over at least 16 cycles in lock, with the numerical floor of an ideal edge sampled the same way printed beside it.
+     - ``loop.ref_spur_dbc`` and the printed floor, and a measurement test with a tone at fref/2. At tt the cycles are still read at the 5 ps step (``loop_spur_fine_step``).
+   * - L7
+     - Three whole transistor loops took 37 to 45 minutes side by side.
+     - medium
+     - The whole transistor loop at tt only. At ss_hot and ff_cold a behavioural settling run fitted at the corner and a transistor run near lock, side by side in the ``loop`` bench.
+     - The CI time of each landing.
+   * - L8
+     - Leg switches of 6.4 ohm (ff_cold) to 15 ohm (ss_hot) against a ladder trimmed for 9.5 ohm gave -0.81 LSB at the passives crossing.
+     - medium
+     - An always-on switch of the leg's size in series with the termination and one of twice the width in every rung.
+     - ``dco.dac_min_step_lsb`` at every corner over three seeds. The passives crossing is not run yet (``corner_crossings``).
+   * - L9
+     - At the ss_hot preset (code 925, 103 mV below vdd) the regulator crossed over at 31 MHz.
+     - medium
+     - Locked codes held within 256 to 767 by the bank (L19), and a regulator of at least 60 MHz at the top of the rail.
+     - ``regulator_bandwidth`` and ``regulator_phase_margin`` at vset = vdd - 0.1 V at every corner. ``model.bandwidth_mhz``.
+   * - L10
+     - Decoder and lock detector were enabled only in acquisition.
+     - medium
+     - The decoder runs in search, trim and acquisition and is primed again at every divider restart.
+     - Icarus decoder and sequencer testbenches, and the logic bench's cold starts at each N.
+   * - L11
+     - A gate closing tens of ps before the falling edge read as a zero-width gate (-8 steps).
+     - medium
+     - A gate counts as open until its strobe has latched the word (``tdc_open`` from the inverse of ``strobe``).
+     - ``gate_close`` deck (gates closing 18 to 58 ps before the edge, word valid 132 to 212 ps after en falls) and the logic bench's straddling and closing cases.
+   * - L12
+     - A constant fraction of 3/32 gave a 7.8 MHz tone, and a zero fraction never toggled.
+     - medium
+     - Pseudo-random dither on the modulator.
+     - Icarus dither testbench: the 96/1024 tone found undithered, and no line above 0.1 code with dither at six fractions. ``model.jitter_ps``.
+   * - L13
+     - vdd was an ideal source in the closed-loop bench.
+     - medium
+     - vdd through 1 nH and 0.5 ohm in the ``loop`` and ``dco`` benches.
+     - ``loop.supply_pp_mv`` and ``dco.supply_pp_mv`` printed, the project's ``supply_pin_ripple`` row.
+   * - L14
+     - The decoder's misread guard let misreads of 16 steps or more through.
+     - low
+     - The guard is removed now that the counter is static.
+     - ``tdc.misread_words``, which still counts a few words and is listed.
+   * - L15
+     - The 1 kohm bleed drew 0.47 mA of the 1.30 mW.
+     - low
+     - A sink of 55 to 95 uA in place of the bleed.
+     - ``loop.analog_power_mw``.
+   * - L16
+     - With the ring stopped the buffer sat at 0.33 V and drew 0.72 mA.
+     - low
+     - The restorer input is parked at a rail while ``restart`` is asserted.
+     - The project's ``buffer_park_current`` and ``buffer_park_level`` rows in the ``dco`` bench.
+   * - L17
+     - ``div_sel`` and ``lock`` came from logic, an NDIV write while locked took effect without a restart, GAINMUL topped out at 3.98.
+     - low
+     - Registered outputs, NDIV writes restart the sequence, span stated as 0.25 to 3.98.
+     - Icarus sequencer cases (NDIV write while locked) and the reset test.
+   * - L18
+     - The raw step reached 56.8 ps at ss_hot with doubled wire loads.
+     - low
+     - Six fins on every GRO ring device.
+     - ``tdc_raw_step`` (18 to 40 ps) at every corner. 37.6 ps at ss_hot with doubled loads in a GRO deck; the wire-load rerun is not done yet.
+   * - L19
+     - At ff_cold 3.0 GHz needed band 0 near code 118, outside the window of 256 to 767.
+     - high
+     - The bank is moved down (6 fF fixed and a 2.3 fF unit a stage), and the end bands are measured again at codes 256 and 767.
+     - The project's ``bank_low`` and ``bank_high`` rows, ``dco.f_min_ghz`` and ``dco.f_max_ghz``, the locked code at 3.0 and 4.0 GHz printed by the ``dco`` bench, ``model.lock_time_us`` at N = 12.
+   * - L20
+     - With the code loaded a cycle later and Ki = Kp/32, 0.85 of the target gain peaked 2.12 dB and 1.15 gave 10.4 MHz.
+     - high
+     - Ki = Kp/64 and GAIN moved to 31, after the model showed 4.8 MHz at 0.85 of the trimmed gain with 29.
+     - ``model.bandwidth_mhz`` and ``model.peaking_db`` with both ends of the trim tolerance printed.
+   * - L21
+     - After a 96-code step down a weak bleed let the rail fall 0.67 of the step in 8 cycles, and the trim read G 0.65 low.
+     - high
+     - Each trim window starts at least 6 cycles after a code decrease, and the model carries the rail's falling slew from a step-down deck.
+     - The ``model`` bench's step-down fit, the logic bench's trim after a code step down, ``model.bandwidth_mhz``.
+   * - L22
+     - A bare 1 nH supply rang between 622 and 733 mV at 4 GHz.
+     - high
+     - A ``decap`` cell of 50 pF in series with 4.5 ohm inside the IP.
+     - The project's ``supply_pin_ripple`` row, which misses by 0.5 mV at tt and is listed.
+   * - L23
+     - A fine-step run in lock and the model's fits would take the tt loop bench to 44 to 48 minutes.
+     - medium
+     - Spur from the end of the settling run, runs at ss_hot and ff_cold side by side.
+     - The minutes printed by the ``loop`` bench and the CI time.
