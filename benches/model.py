@@ -25,7 +25,8 @@ WORKERS = 2
 
 # logic pins are driven through the output resistance of a logic cell
 DRIVER = "{2k*rscale}"
-TUNING_STOP = 4.5e-9
+# the slowest band runs near 1.4 GHz at ss_hot, and three periods must follow the settling time
+TUNING_STOP = 6e-9
 SETTLE = 1e-9
 CEILING = 5e-12
 
