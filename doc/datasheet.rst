@@ -14,7 +14,7 @@ Operating conditions
    * - Condition
      - Value
    * - Supply
-     - 0.70 V, 5% either way
+     - 0.70 V, 5% either way, at the source of a 1 nH and 0.5 ohm supply path (the IP holds 50 pF in series with 4.5 ohm across vdd)
    * - Junction temperature
      - -40 to 125 C
    * - Reference
@@ -45,7 +45,7 @@ Pins
    * - rst_n
      - in
      - 1
-     - asynchronous reset, active low, released synchronously
+     - asynchronous reset, active low, released synchronously, held at least 300 us after the supply is valid
    * - wr_en, wr_addr, wr_data
      - in
      - 1, 4, 8
@@ -72,23 +72,23 @@ Registers
    * - 0
      - CTRL
      - 0
-     - bit 0 run, bit 1 open loop from BAND and CODE, bit 2 freeze integrator, bit 3 track
+     - bit 0 run, bit 1 open loop from BAND and CODE, bit 2 freeze integrator, bit 3 track. A rise of run clears the error and starts a new sequence.
    * - 1
      - NDIV
      - 14
-     - N, one of 12, 14 and 16. Any other value sets error code 1 when run is set.
+     - N, one of 12, 14 and 16. A write while run is set restarts the sequence. ``div_sel`` is registered and changes only while the divider is held.
    * - 2
      - BAND
      - 8
-     - band for open loop and track (frequency falls as the band rises)
+     - band for open loop and track (frequency falls as the band rises), bits 7 to 4 must be 0
    * - 3, 4
      - CODE
      - 512
-     - DAC code for open loop and track, low 8 bits and high 2 bits. The low byte is held until the high byte is written, so the code changes in one step.
+     - DAC code for open loop and track, low 8 bits and high 2 bits. The low byte is held until the high byte is written, so the code changes in one step. Bits 7 to 2 of the high byte must be 0.
    * - 5
      - GAIN
-     - 32
-     - proportional gain, GAIN/32 codes a raw step at GAINMUL 64. The integral gain is 1/32 of it.
+     - 31
+     - proportional gain, GAIN/32 codes a raw step at GAINMUL 64. The integral gain is 1/64 of it.
    * - 6
      - SETPOINT
      - 8
@@ -102,7 +102,51 @@ Registers
      - 64
      - gain multiplier for track, 64 is 1.0, 16 to 255 spans 0.25 to 3.98
 
-With run and track set, the logic loads band, integrator and gain multiplier from BAND, CODE and GAINMUL, releases the divider on the next reference edge and closes the loop at once. Run without track enters the band search, which is a stub in this version, so the oscillator stays at BAND and CODE. Loss of lock and lock detection are stubs too, and ``lock`` stays low.
+Error codes
+-----------
+
+``error`` is sticky until reset or a new run, and ``lock`` is never high while ``error`` is.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - Meaning
+   * - 1
+     - NDIV is not 12, 14 or 16 when run is set, or a track start with a BAND or CODE write out of range, a CODE outside 64 to 959, or GAINMUL below 16
+   * - 2
+     - the target lies outside every band (band 0 still slow at code 767, or band 15 still fast at code 256), a search started by the rail rule picks the same end band, or three searches end without lock
+   * - 3
+     - the gain trim reads a slope of the wrong sign, a window still saturated after its retake at half the step, or a multiplier outside 16 to 255
+
+Start-up
+--------
+
+Reset must be held low for at least 300 us after the supply is valid, so that the DAC reference filters settle while the logic is held (the ``dac_power_up`` deck gives 185 us at tt, 265 us at ss_hot and 119 us at ff_cold for vset to come within a quarter LSB). After the release the sequencer waits 16 reference cycles, then runs with ``run`` set:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Reference cycles
+   * - Binary band search over the four band bits at mid code, each decision after a divider restart
+     - 44
+   * - Check of the chosen band against its slower neighbour
+     - 22
+   * - End band measured again at code 256 or 767, when band 0 or 15 is chosen
+     - 0 or about 11
+   * - Code search within 256 to 767
+     - 39 to 45
+   * - Gain trim, a slow and a fast window (a window saturated at the full step is taken again at half the step)
+     - 36, or about 52 with the retake
+   * - Division and release
+     - 10
+   * - Acquisition and the 32-cycle lock count
+     - 40 to 72
+
+That is 201 to 233 reference cycles from the release to the lock flag in the model's cold starts on the test fits, within the 300 planned. With run and track set, the logic loads band, integrator and gain multiplier from BAND, CODE and GAINMUL, releases the divider on the next reference edge and closes the loop at once. The closed-loop transistor bench starts this way.
+
+The code is loaded one reference cycle after the TDC word is sampled, because the half-cycle path from the falling-edge word register could not close at the slow corner. ``lock`` rises after 32 consecutive errors within LOCKWIN of the set point and falls after 4 consecutive errors beyond four times LOCKWIN, after which the loop acquires again. A gate that is still open at the falling edge counts as a late error of 64 raw steps, so a stopped oscillator drops ``lock`` within a few cycles. An integrator held above code 959 or below 64 for 8 cycles in acquisition or lock starts the band search again.
 
 Performance
 -----------
