@@ -141,6 +141,9 @@ Acquisition from the bottom of the code bin
 Trim window saturated at a high loop gain
    At 3.5 times the design loop gain (a multiplier near 18), the slow trim window drifted 18 raw steps a cycle, and its gates passed half a period after one linear reading, so the trim ended in error 3. A window with fewer than two linear readings is now taken again at half the step (24 codes), which still gives a slope difference far above 20 raw steps at such a gain.
 
+Gain trim read on the DAC's major carries
+   The chosen code is 16 above a multiple of 32, so trim windows 48 codes either side of it sat on multiples of 32. In the transistor DAC sweeps code 512 is 5 mV (about 20 LSB) above its neighbours at tt and 3.4 mV at ff_cold, and 256 and 768 are also off by 2 to 3 mV. A window on code 512 took the frequency of a code some 20 higher, so the slope difference and GAINMUL depended on which side of a bin boundary the code search ended. At tt, N = 14 GAINMUL was 113 to 115 or 80 to 82 by seed and the trimmed bandwidth reached 11.1 MHz, and at ff_cold, N = 14 and 16 it reached 10.2 MHz. The trim step is now 45 codes (23 for the half step), so both windows sit on odd codes, with the scale and the error 3 limits of the slope difference scaled to match. Over seeds 1 to 6 at N = 12, 14 and 16 the model's trimmed bandwidth is now 6.4 to 7.7 MHz on both transistor fits.
+
 Logic bench around the model
 ----------------------------
 

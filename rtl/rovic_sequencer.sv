@@ -53,19 +53,22 @@ module rovic_sequencer #(
   // Trim step D and the scale of the multiplier. 16 G D is at least 20 raw
   // steps at the smallest G that a multiplier of 255 serves. The scale is
   // 64 * 16 * D * 0.108, the loop gain in raw steps a cycle a code that the
-  // default GAIN was sized for.
-  localparam logic [9:0]  TRIM_STEP  = 10'd48;
-  localparam logic [12:0] TRIM_SCALE = 13'd5308;
-  localparam logic signed [11:0] TRIM_LEAST = 12'sd21;
-  localparam logic signed [11:0] TRIM_MOST  = 12'sd331;
+  // default GAIN was sized for. D is odd so that both windows sit on odd
+  // codes. The chosen code is 16 above a multiple of 32, and an even D put
+  // the windows on the DAC's major carries (256, 512, 768), where a
+  // transistor DAC is off its neighbours by up to 20 LSB.
+  localparam logic [9:0]  TRIM_STEP  = 10'd45;
+  localparam logic [12:0] TRIM_SCALE = 13'd4977;
+  localparam logic signed [11:0] TRIM_LEAST = 12'sd20;
+  localparam logic signed [11:0] TRIM_MOST  = 12'sd310;
 
   // A window with too few linear readings is taken again at half the step.
   // That happens only at a high loop gain, where half the step still gives a
   // slope difference far above 20 raw steps.
-  localparam logic [9:0]  SHORT_STEP  = 10'd24;
-  localparam logic [12:0] SHORT_SCALE = 13'd2654;
+  localparam logic [9:0]  SHORT_STEP  = 10'd23;
+  localparam logic [12:0] SHORT_SCALE = 13'd2544;
   localparam logic signed [11:0] SHORT_LEAST = 12'sd11;
-  localparam logic signed [11:0] SHORT_MOST  = 12'sd165;
+  localparam logic signed [11:0] SHORT_MOST  = 12'sd158;
 
   localparam logic [3:0] SEARCH_READINGS = 4'd4;
   localparam logic [3:0] TRIM_READINGS   = 4'd9;
