@@ -41,25 +41,26 @@ The specification's other rows are not met yet, and each is listed with its reas
 
 ## Using it
 
-The project needs these tools on the path: `signoff` (the sign-off command of this machine), ngspice 45 with OSDI and `d_cosim`, Icarus Verilog 13, Verilator 5, Yosys, g++ and Python 3 (with matplotlib for the plot only). `PDK_ROOT` must hold `asap7`. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs these tools on the path: `signoff` (the sign-off command of this machine), ngspice 45 with OSDI and `d_cosim`, Icarus Verilog 13, Verilator 5, Yosys, g++ and Python 3. `PDK_ROOT` must hold `asap7`. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`, which CI prints.
 
-Two commands set everything up:
+Two commands set everything up. Both first run `scripts/setup.sh`, which installs g++, make and rsync from the system's packages where they are missing and matplotlib from PyPI (`requirements.txt`) for the plot generators.
 
 | Command | What it does |
 |---|---|
-| `make loop` | Builds the logic and the measurement tools, runs the closed loop on transistors at the typical corner (`signoff sim ... loop --corner tt`), and plots `doc/lock_transient.png` |
-| `make test` | Builds everything, runs the C++ measurement tests and the logic testbenches, then `signoff run signoff/rovic.toml` |
+| `make loop` | Builds the logic, the model and the measurement tools, runs the closed loop on transistors at the typical corner (`signoff sim ... loop --corner tt`), and plots `doc/lock_transient.png` |
+| `make test` | Builds everything, runs the C++ tests, the bench arithmetic tests and the logic testbenches, then `signoff run signoff/rovic.toml` |
 
-`make loop STANDIN=all` runs the same closed loop with the behavioural stand-in of every block, and `STANDIN="dac ring"` swaps only those blocks. Figures of such a run are printed with a `behavioural_` prefix, so no specification row reads them. `make loop CORNER=ss_hot` runs another corner.
+`make plots` runs every plot generator on the figures of the last sign-off run (CI does this after `make test`). `make timing-estimate` synthesises the logic onto the kit's slow Liberty and times the word-to-code path. `make loop STANDIN=all` runs the closed loop with the behavioural stand-in of every block, and `STANDIN="dac ring"` swaps only those blocks. Figures of such a run are printed with a `behavioural_` prefix, so no specification row reads them. `make loop CORNER=ss_hot` runs another corner.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | `circuits/` | one subcircuit per block, `rovic_analog.sp` that connects them, and the wire-load includes |
-| `rtl/` | the logic: register block, TDC decoder, PI filter with delta-sigma modulator, sequencer and its stubs |
-| `benches/` | the closed-loop bench script, the gate and DAC benches, the behavioural stand-ins and the cosimulation wrapper |
-| `model/` | C++ waveform measurements (edge times, lock, count, sign, spur, power, GRO decode) and their tests |
+| `rtl/` | the logic: register block, TDC decoder, sequencer (band search, gain trim, acquisition, lock), PI filter with a dithered delta-sigma modulator |
+| `benches/` | the `loop`, `dco`, `tdc` and `model` bench scripts, the block decks, the behavioural stand-ins, the cosimulation wrapper and the mismatch helper |
+| `model/` | the C++ event-driven loop model around the Verilated logic, the waveform measurements and their known-answer tests, the logic bench |
+| `flow/` | the synthesis timing estimate |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `tests/` | logic testbenches in `tests/logic/`, cases written here in `tests/cases/`, deliberate-bug patches in `tests/faults/` |
-| `doc/` | datasheet, design review table, design failures, plots and their generators |
+| `tests/` | logic testbenches in `tests/logic/`, the logic bench script, bench arithmetic tests, cases written here in `tests/cases/` |
+| `doc/` | datasheet, model reference, design review table, design failures, plots and their generators |
