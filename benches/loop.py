@@ -43,8 +43,9 @@ NEAR_LOCK_STEPS = 6
 NEAR_LOCK_STOP = 100e-9
 SETTLE_STANDINS = ["refbuf", "gro_gate", "gro_tdc", "ring", "outbuf", "divider"]
 
-# lock_ns is the rise of the logic's own flag, held to the end of the run
-LOCK_FLAG = "v(lock)"
+# The whole tt run ends at 135 ns, before the flag's 32-cycle count can end after settling, so
+# lock_ns still comes from edge times; v(lock) is saved for the trace.
+LOCK_FLAG = None
 EARLY_REF = 0.15e-9
 FIRST_REF = 1.0e-9
 REF_EDGE = 150e-12
