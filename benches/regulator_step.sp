@@ -10,7 +10,7 @@ rstep step stepped 100
 xdac high high high high high stepped stepped high low high vset vdd 0 dac
 xregulator vset vreg vdd 0 regulator
 xring low low low high osc vreg 0 ring
-xoutbuf osc clk_out clk_div vreg vdd 0 outbuf
+xoutbuf osc clk_out clk_div 0 vreg vdd 0 outbuf
 cout clk_out 0 20f
 cdivider clk_div 0 2f
 
