@@ -2,6 +2,7 @@
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
@@ -16,6 +17,7 @@ PRESETS = ["v(x1.vh)={0.6*vdd/0.7}", "v(x1.vl)={0.35*vdd/0.7}",
            "v(x1.fh1)={0.6*vdd/0.7}", "v(x1.fh2)={0.6*vdd/0.7}",
            "v(x1.fl1)={0.35*vdd/0.7}", "v(x1.fl2)={0.35*vdd/0.7}"]
 RETRIES = 2
+SWEEP_WORKERS = 2
 
 
 class SweepFailure(Exception):
@@ -139,13 +141,14 @@ def dac_sweep(folder, header, netlist, seeds=(1, 2, 3)):
     if not re.search(r"(?mi)^\s*\.subckt\s+dac\s", netlist):
         raise SweepFailure("the netlist holds no dac subcircuit")
 
-    nominal, current = sweep(folder, "dac_sweep_seed0", header, netlist, 0, vdd)
-    steps = [smallest_step_lsb(nominal)]
-    current_steps = [largest_step(current)]
-    for seed in seeds:
-        vset, current = sweep(folder, f"dac_sweep_seed{seed}", header, netlist, seed, vdd)
-        steps.append(smallest_step_lsb(vset))
-        current_steps.append(largest_step(current))
+    # two sweeps side by side, because a seed whose operating points fall back to a transient
+    # can take several times as long as the others
+    runs = [0, *seeds]
+    with ThreadPoolExecutor(SWEEP_WORKERS) as pool:
+        results = list(pool.map(lambda seed: sweep(folder, f"dac_sweep_seed{seed}", header, netlist, seed, vdd), runs))
+    nominal = results[0][0]
+    steps = [smallest_step_lsb(vset) for vset, _ in results]
+    current_steps = [largest_step(current) for _, current in results]
     return {
         "dac_min_step_lsb": min(steps),
         "dac_max_current_step_ua": max(current_steps) * 1e6,

@@ -192,6 +192,9 @@ Gate deck lost the time step at ff_cold
 Slow bands outran the tuning window
    At tt, band 14 at code 64 runs near 2.2 GHz and gave fewer than six clock edges within 3.5 ns, so its period measure failed. Each tuning point now runs 4.5 ns and times three periods after the first nanosecond, which holds down to about 1.4 GHz.
 
+Slowest band too slow for the tuning run
+   After the bank moved down, band 15 at code 64 runs near 1.4 GHz at ss_hot, and the fifth rising edge after the 1 ns settling time did not come within the 4.5 ns run, so the model bench stopped with a failed measure. The tuning runs now last 6 ns.
+
 Measurements
 ------------
 
@@ -215,8 +218,17 @@ Cycle count near lock at ss_hot
 Bare supply network at the IP's pin
    With vdd fed through 1 nH and 0.5 ohm and no decoupling inside the IP, the supply at the vdd pin swung 84 mV peak-to-peak over the 16 cycles in lock of the ss_hot transistor run, and 24.5 mV in the ss_hot settling run, where only the DAC and regulator are transistors. The damped decoupling cell is not in this branch.
 
+Spur window still settling at tt
+   With the integral gain at Kp/64 and the code loaded a cycle after its sample, the tt loop from 12 raw steps late is within 3 raw steps from 52.9 ns but still drifts by about 2 raw steps up to 133 ns, the end of the whole transistor run. The spur's 16 cycles then hold part of the settling, and the fref/2 reading is -28.6 dBc against -46.7 dBc at fref. The logic's lock flag, whose 32-cycle count ends near 180 ns, cannot rise within the run either, so lock_ns is read from edge times. Not mended: a run of 250 ns gives a window in lock at the cost of about 20 minutes of CI.
+
+Runs near lock too short for the spur
+   At ss_hot and ff_cold the transistor run from 6 raw steps late settles at 37 and 41 ns, which leaves 14 whole reference periods before its end at 100 ns, so no spur is read there. Not mended.
+
 Block benches
 -------------
 
 DAC sweep operating points
    Each ngspice ``op`` starts from scratch and reached its solution only through gmin stepping, about 0.2 s a code, and a failed op fell back to a transient op of about 25 s. A dc sweep cannot step the code, because Newton fails where a bit inverter crosses its threshold. The sweep now alters the bits in place, starts in gmin stepping (``noopiter``, ``gminfactor=3``) and solves a code whose op fails again in a run of its own with the references preset.
+
+DAC sweep handed a path for the netlist
+   The dco bench passed the path of the cells to the DAC sweep, which expects their text, so the sweep found no dac subcircuit and the whole bench failed at every corner in the first full run. The bench now reads the file first.

@@ -14,30 +14,50 @@ ROVIC is an integer-N digital PLL that clocks the network-on-chip fabric of a sw
 
 ## Results
 
-Each figure names the run that made it. "Transistors" means every analog block is the transistor subcircuit in `circuits/`, with the logic as the RTL itself through ngspice `d_cosim`. Nothing is laid out, so no figure comes from an extracted layout.
+Each figure names the run that made it. "Transistors" means the schematic subcircuits in `circuits/` (nothing is laid out, so no figure comes from an extracted layout). "Model" means the C++ loop model around the Verilated logic, fitted by the `model` bench to transistor runs of the blocks at the same corner. The full run is `signoff run signoff/rovic.toml` by `.ci/run` on a clean clone of commit 8b90b92. Benches changed after it were run again alone with `signoff sim signoff/rovic.toml BENCH --corner C` on the final sources, and those figures say so. Rows that are not met are listed with their reasons in `signoff/pending`.
 
-| Figure | Value | Limit | Run | Source |
-|---|---|---|---|---|
-| Lock from track mode, div 12 raw steps late (`loop.lock_ns`) | 44.8 ns | at most 300 ns | `loop` bench at tt | transistors |
-| Settling within 3 raw steps, held to 250 ns (`loop.settle_ns`) | 44.8 ns | at most 300 ns | `loop` bench at tt | transistors |
-| Initial phase error, from edge times | 11.98 raw steps | 12 | `loop` bench at tt | transistors |
-| Oscillator cycles over 10 reference cycles against 160 (`loop.count_error`) | 0 | 0 | `loop` bench at tt | transistors |
-| First correction reduces the error (`loop.correction_sign`) | +1 | at least 1 | `loop` bench at tt, ss_hot and ff_cold | transistors |
-| Reference spur (`loop.ref_spur_dbc`) | -46.4 dBc | at most -35 dBc | `loop` bench at tt, settled part of the 250 ns run | transistors |
-| Analog supply power, locked at 4.0 GHz (`loop.analog_power_mw`) | 1.30 mW | at most 32 mW (stretch 16 mW) | `loop` bench at tt | transistors |
-| Raw step of the GRO | 26.7 ps | 18 to 40 ps | `loop` bench at tt | transistors |
-| Gate narrower than a 200 ps gap with `swap` toggling inside it (`gate.width_shortfall_ps`) | 8.5 to 13.5 ps | at most 25 ps | `gate` bench at tt, ss_hot, ff_cold | transistors |
-| DAC span, code 0 to 1023 (`dac.span_mv`) | 237.7 to 262.6 mV | at least 200 mV | `dac` bench at tt, ss_hot, ff_cold | transistors |
-| DAC step at the major carry (`dac.carry_step_lsb`) | 0.80 to 1.37 LSB | at least 0.1 LSB | `dac` bench at tt, ss_hot, ff_cold | transistors |
-| Logic outputs unknown after reset (`logic.unknown_outputs`) | 0 | 0 | `logic` bench (Icarus) | RTL |
-| Settling at ff_cold, count error, spur | 48.9 ns, 0, -51.5 dBc | as above | `loop` bench at ff_cold | transistors |
-| Lock of the same loop with every block behavioural | 44.8 ns | none | `make loop STANDIN=all` at tt | behavioural stand-ins |
+| Row | Figure | tt | ss_hot | ff_cold | Limit | Run, source |
+|---|---|---|---|---|---|---|
+| lock_typical | `loop.lock_ns` | 52.9 ns | | | at most 300 ns | transistors; the full run read the logic's lock flag, which cannot rise within its 135 ns, and printed no value, so the bench takes lock_ns from the same edge times as settle_ns again |
+| lock_settle | `loop.settle_ns` | 52.9 ns | 172.6 ns | 112.9 ns | at most 300 ns | full run; tt transistors, ss_hot and ff_cold settling run with a fitted ring, buffer and divider |
+| lock_count | `loop.count_error` | 0 | 1 | 0 | 0 | full run, transistors |
+| lock_sign | `loop.correction_sign` | 1 | 1 | 1 | at least 1 | full run, transistors |
+| ref_spur | `loop.ref_spur_dbc` | -28.6 dBc (fref/2), -46.7 dBc (fref) | not measured | not measured | at most -35 dBc | full run, transistors; at tt the window is not yet in lock (see pending) |
+| power_analog | `loop.analog_power_mw` | 1.56 mW | | | at most 32 mW (stretch 16) | full run, transistors |
+| range_low | `dco.f_min_ghz` | 1.65 GHz | 1.35 GHz | DCO_FF_FMIN | at most 3.0 GHz | `dco` bench alone, transistors |
+| range_high | `dco.f_max_ghz` | 6.73 GHz | 5.63 GHz | DCO_FF_FMAX | at least 4.0 GHz | `dco` bench alone, transistors |
+| band_overlap | `dco.band_overlap_mhz` | 1036 MHz | 638 MHz | DCO_FF_OVL | at least 1 MHz | `dco` bench alone, transistors |
+| dac_monotonic | `dco.dac_min_step_lsb` | 0.73 | 0.22 | DCO_FF_DAC | at least 0.1 LSB | `dco` bench alone, transistors, worst of 3 seeds |
+| periodic_jitter | `dco.pj_pp_ps` | 0.68 ps | 1.37 ps | DCO_FF_PJ | at most 4 ps | `dco` bench alone, transistors |
+| tdc_running_sum | `tdc.sum_error_steps` | 23.8 | 39.8 | 40.0 | at most 1.5 raw steps | full run, transistors, worst of 3 seeds |
+| bandwidth | `model.bandwidth_mhz` | 6.92 MHz | 8.03 MHz | 6.88 MHz | 5 to 10 MHz | `model` bench alone, model |
+| peaking | `model.peaking_db` | 1.04 dB | 1.06 dB | 1.04 dB | at most 2 dB | `model` bench alone, model |
+| lock_time | `model.lock_time_us` | 0.99 us | 0.88 us | 1.13 us | at most 1.5 us | `model` bench alone, model |
+| jitter | `model.jitter_ps` | 3.09 ps | 4.17 ps | 2.37 ps | at most 5 ps | `model` bench alone, model, an estimate from simulated sensitivities and device noise |
+| divider_modes | `model.divide_error` | 0 | 0 | 0 | 0 | `model` bench alone, model on transistor divider counts |
+| model_agreement | `loop.step_error_pct` | not measured | | | at most 20% | |
+| logic_bench | `logic.failures` | 0 | | | 0 | full run, Verilated logic around the model |
+| logic_reset | `logic.unknown_outputs` | 0 | | | 0 | full run, Icarus |
 
-At ss_hot the loop settled within 3 raw steps by 44 ns, then a bit of the GRO counter flipped at 163 ns and the loop had not settled again by the end of the run, so the rows that hold at every corner (settling, count and spur) are still open.
+The project's own rows:
 
-The reference spur comes from the time-interval error of `clk_out` edges over the settled part of the 250 ns settling run, at a time step ceiling of 5 ps, not from a separate fine-step run in lock. The lock transient of the transistor run is in `doc/lock_transient.png`, made by `doc/plots/lock_transient.py` from the bench's trace.
+| Row | Figure | tt | ss_hot | ff_cold | Limit | Run |
+|---|---|---|---|---|---|---|
+| gate_swap | `gate.width_shortfall_ps` | 10.9 ps | 14.0 ps | 8.9 ps | at most 25 ps | full run |
+| dac_polarity | `dac.span_mv` | 249.9 mV | 236.9 mV | 262.4 mV | at least 200 mV | full run |
+| dac_major_carry | `dac.carry_step_lsb` | 0.89 LSB | 0.83 LSB | 0.90 LSB | at least 0.1 LSB | full run |
+| dac_reference_vh, dac_reference_vl | `dac_zout` up to 250 MHz | 0.33, 0.34 ohm | 1.43, 1.03 ohm | 0.16, 0.20 ohm | at most 2 ohm | full run |
+| dac_noise | `dac_noise.dac_noise_nv` | 4.71 | 6.31 | 3.67 | at most 4 nV/rtHz | full run |
+| dac_power_up | `dac_power_up.settle_us` | 185 us | 265 us | 119 us | at most 300 us | `dac_power_up` deck alone |
+| regulator_bandwidth | `regulator_ac.reg_bw_mhz` | 297 MHz | 96 MHz | 707 MHz | at least 60 MHz | full run |
+| regulator_phase_margin | `regulator_ac.reg_pm_deg` | 79.9 | 88.5 | 71.5 | at least 60 degrees | full run |
+| regulator_noise | `regulator_noise.reg_noise_nv` | 2.59 | 3.84 | 1.85 | at most 5 nV/rtHz | full run |
+| tdc_raw_step | `tdc.raw_step_ps` | 26.3 ps | 33.9 ps | 20.4 ps | 18 to 40 ps | full run |
+| tdc_misread | `tdc.misread_words` | 1 | 5 | 3 | 0 | full run, worst of 3 seeds |
+| gate_word_delay | `gate_close.word_delay_ps` | 165 ps | 212 ps | 132 ps | at most 1000 ps | full run |
+| refbuf_duty | `refbuf.duty_pct` | 50.0% | 49.9% | 50.0% | 45 to 55% | full run |
 
-The specification's other rows are not met yet, and each is listed with its reason in `signoff/pending`, which CI prints.
+The GRO and the loop are described in `doc/datasheet.rst`, the model in `doc/model.rst`, the review findings and what covers each in `doc/design_review.rst`, and every design failure with its cause and fix in `doc/failures.rst`. The plots are `doc/tuning_curves.png`, `doc/lock_transient.png` and `doc/phase_noise.png`, each made by the script of the same name in `doc/plots/`.
 
 ## Using it
 
