@@ -219,7 +219,7 @@ Bare supply network at the IP's pin
    With vdd fed through 1 nH and 0.5 ohm and no decoupling inside the IP, the supply at the vdd pin swung 84 mV peak-to-peak over the 16 cycles in lock of the ss_hot transistor run, and 24.5 mV in the ss_hot settling run, where only the DAC and regulator are transistors. The damped decoupling cell is not in this branch.
 
 Spur window still settling at tt
-   With the integral gain at Kp/64 and the code loaded a cycle after its sample, the tt loop from 12 raw steps late is within 3 raw steps from 52.9 ns but still drifts by about 2 raw steps up to 133 ns, the end of the whole transistor run. The spur's 16 cycles then hold part of the settling, and the fref/2 reading is -28.6 dBc against -46.7 dBc at fref. The logic's lock flag, whose 32-cycle count ends near 180 ns, cannot rise within the run either, so lock_ns is read from edge times. Not mended: a run of 250 ns gives a window in lock at the cost of about 20 minutes of CI.
+   With the integral gain at Kp/64 and the code loaded a cycle after its sample, the tt loop from 12 raw steps late is within 3 raw steps from 52.9 ns but still drifts by about 2 raw steps up to 133 ns, the end of the whole transistor run. The spur's 16 cycles then hold part of the settling, and the fref/2 reading is -28.6 dBc against -46.7 dBc at fref. The logic's lock flag, whose 32-cycle count ends near 180 ns, cannot rise within the run either, so lock_ns is read from edge times. A 250 ns run of the same bench, made outside CI, raised the lock flag at 224.9 ns and read -33.7 dBc at fref/2 over 48 cycles, so the tone is not the settling alone. Not mended.
 
 Runs near lock too short for the spur
    At ss_hot and ff_cold the transistor run from 6 raw steps late settles at 37 and 41 ns, which leaves 14 whole reference periods before its end at 100 ns, so no spur is read there. Not mended.
