@@ -175,7 +175,7 @@ Every figure is from the schematic transistors or from the loop model fitted to 
      - -28.6 dBc
      - not measured
      - not measured
-     - ``loop`` bench, transistors (at tt from a window that is still settling)
+     - ``loop`` bench, transistors (not read at ss_hot and ff_cold, where the run near lock is 2 periods short)
    * - Tuning range, slowest band at code 64 to fastest at code 960
      - 1.65 to 6.73 GHz
      - 1.35 to 5.63 GHz
@@ -230,5 +230,6 @@ Known limitations
 * The GRO's running sum drifts about 0.3 raw step a gate at tt (0.6 at ss_hot), because en starts and stops the ring through different halves of the gate's exclusive-or. The TDC running-sum row is not met.
 * A few GRO words of 64 are read short in the ``tdc`` bench (1 to 5 a seed), cause not found.
 * The DAC output noise is 4.7 nV/rtHz at tt and 6.3 nV/rtHz at ss_hot against a target of 4.
-* The closed-loop transistor run at tt ends at 135 ns, before the logic's lock flag can rise, so the lock time on transistors is taken from edge times and the reference spur from cycles that still settle.
+* The reference spur at fref/2 is -28.6 dBc at tt in the 135 ns transistor run and -33.7 dBc over 48 cycles of a 250 ns run, against -35 dBc. Its cause is not found yet.
+* The closed-loop transistor run at tt ends at 135 ns, before the logic's lock flag can rise, so the lock time on transistors is taken from edge times. In a 250 ns run the flag rose at 224.9 ns.
 * The gate's flops have no power-on reset. The first reference edge clears them.

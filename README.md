@@ -22,7 +22,7 @@ Each figure names the run that made it. "Transistors" means the schematic subcir
 | lock_settle | `loop.settle_ns` | 52.9 ns | 172.6 ns | 112.9 ns | at most 300 ns | full run; tt transistors, ss_hot and ff_cold settling run with a fitted ring, buffer and divider |
 | lock_count | `loop.count_error` | 0 | 1 | 0 | 0 | full run, transistors |
 | lock_sign | `loop.correction_sign` | 1 | 1 | 1 | at least 1 | full run, transistors |
-| ref_spur | `loop.ref_spur_dbc` | -28.6 dBc (fref/2), -46.7 dBc (fref); -33.7 dBc (fref/2) in a 250 ns run outside CI | not measured | not measured | at most -35 dBc | full run, transistors; at tt the window is not yet in lock (see pending) |
+| ref_spur | `loop.ref_spur_dbc` | -28.6 dBc (fref/2), -46.7 dBc (fref); -33.7 dBc (fref/2) in a 250 ns run outside CI | not measured | not measured | at most -35 dBc | full run, transistors; the fref/2 tone misses at tt and is not read at ss_hot and ff_cold (see pending) |
 | power_analog | `loop.analog_power_mw` | 1.56 mW | | | at most 32 mW (stretch 16) | full run, transistors |
 | range_low | `dco.f_min_ghz` | 1.65 GHz | 1.35 GHz | DCO_FF_FMIN | at most 3.0 GHz | `dco` bench alone, transistors |
 | range_high | `dco.f_max_ghz` | 6.73 GHz | 5.63 GHz | DCO_FF_FMAX | at least 4.0 GHz | `dco` bench alone, transistors |
