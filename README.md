@@ -57,7 +57,7 @@ The project's own rows:
 | gate_word_delay | `gate_close.word_delay_ps` | 165 ps | 212 ps | 132 ps | at most 1000 ps | full run |
 | refbuf_duty | `refbuf.duty_pct` | 50.0% | 49.9% | 50.0% | 45 to 55% | full run |
 
-The GRO and the loop are described in `doc/datasheet.rst`, the model in `doc/model.rst`, the review findings and what covers each in `doc/design_review.rst`, and every design failure with its cause and fix in `doc/failures.rst`. The plots are `doc/tuning_curves.png`, `doc/lock_transient.png` and `doc/phase_noise.png`, each made by the script of the same name in `doc/plots/`.
+The GRO and the loop are described in `doc/datasheet.rst`, the model in `doc/model.rst`, the review findings and what covers each in `doc/design_review.rst`, and every design failure with its cause and fix in `doc/failures.rst`. The plots are `doc/tuning_curves.png` (the `dco` bench at tt, transistors), `doc/lock_transient.png` (the `loop` bench at tt in the full run, transistors) and `doc/phase_noise.png` (the `model` bench at tt, model), each made by the script of the same name in `doc/plots/`.
 
 ## Using it
 
