@@ -179,17 +179,17 @@ Every figure is from the schematic transistors or from the loop model fitted to 
    * - Tuning range, slowest band at code 64 to fastest at code 960
      - 1.65 to 6.73 GHz
      - 1.35 to 5.63 GHz
-     - DCO_FF_FMIN to DCO_FF_FMAX GHz
-     - ``dco`` bench, transistors
+     - 2.32 to 8.09 GHz
+     - ``dco`` bench, transistors (ff_cold from a run before the DAC revision)
    * - Periodic jitter, 10 mV at 100 MHz on vdd, worst of 3.0, 3.5 and 4.0 GHz
      - 0.68 ps
      - 1.37 ps
-     - DCO_FF_PJ ps
+     - 0.85 ps
      - ``dco`` bench, transistors
    * - Smallest DAC step, worst of 3 mismatch seeds
      - 0.73 LSB
      - 0.22 LSB
-     - DCO_FF_DAC LSB
+     - 0.61 LSB
      - ``dco`` bench, transistors
    * - GRO raw step
      - 26.3 ps
@@ -212,7 +212,7 @@ Every figure is from the schematic transistors or from the loop model fitted to 
      - 2.37 ps
      - ``model`` bench, model, an estimate from simulated sensitivities and device noise
 
-The ring's phase noise is the largest share of the jitter (about 2.5 ps at tt). The reference is taken to have a phase noise floor of -150 dBc/Hz, which the model states as an input condition.
+The ff_cold figures of the ``dco`` bench come from a run of the same ring, buffer and decoupling before the DAC revision, and the smallest DAC step there from three of the four sweeps of an unfinished run on the final sources. The ring's phase noise is the largest share of the jitter (about 2.5 ps at tt). The reference is taken to have a phase noise floor of -150 dBc/Hz, which the model states as an input condition.
 
 Power
 -----

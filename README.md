@@ -24,11 +24,11 @@ Each figure names the run that made it. "Transistors" means the schematic subcir
 | lock_sign | `loop.correction_sign` | 1 | 1 | 1 | at least 1 | full run, transistors |
 | ref_spur | `loop.ref_spur_dbc` | -28.6 dBc (fref/2), -46.7 dBc (fref); -33.7 dBc (fref/2) in a 250 ns run outside CI | not measured | not measured | at most -35 dBc | full run, transistors; the fref/2 tone misses at tt and is not read at ss_hot and ff_cold (see pending) |
 | power_analog | `loop.analog_power_mw` | 1.56 mW | | | at most 32 mW (stretch 16) | full run, transistors |
-| range_low | `dco.f_min_ghz` | 1.65 GHz | 1.35 GHz | DCO_FF_FMIN | at most 3.0 GHz | `dco` bench alone, transistors |
-| range_high | `dco.f_max_ghz` | 6.73 GHz | 5.63 GHz | DCO_FF_FMAX | at least 4.0 GHz | `dco` bench alone, transistors |
-| band_overlap | `dco.band_overlap_mhz` | 1036 MHz | 638 MHz | DCO_FF_OVL | at least 1 MHz | `dco` bench alone, transistors |
-| dac_monotonic | `dco.dac_min_step_lsb` | 0.73 | 0.22 | DCO_FF_DAC | at least 0.1 LSB | `dco` bench alone, transistors, worst of 3 seeds |
-| periodic_jitter | `dco.pj_pp_ps` | 0.68 ps | 1.37 ps | DCO_FF_PJ | at most 4 ps | `dco` bench alone, transistors |
+| range_low | `dco.f_min_ghz` | 1.65 GHz | 1.35 GHz | 2.32 GHz* | at most 3.0 GHz | `dco` bench alone, transistors |
+| range_high | `dco.f_max_ghz` | 6.73 GHz | 5.63 GHz | 8.09 GHz* | at least 4.0 GHz | `dco` bench alone, transistors |
+| band_overlap | `dco.band_overlap_mhz` | 1036 MHz | 638 MHz | 1506 MHz* | at least 1 MHz | `dco` bench alone, transistors |
+| dac_monotonic | `dco.dac_min_step_lsb` | 0.73 | 0.22 | 0.61** | at least 0.1 LSB | `dco` bench alone, transistors, worst of 3 seeds |
+| periodic_jitter | `dco.pj_pp_ps` | 0.68 ps | 1.37 ps | 0.85 ps* | at most 4 ps | `dco` bench alone, transistors |
 | tdc_running_sum | `tdc.sum_error_steps` | 23.8 | 39.8 | 40.0 | at most 1.5 raw steps | full run, transistors, worst of 3 seeds |
 | bandwidth | `model.bandwidth_mhz` | 6.92 MHz | 8.03 MHz | 6.88 MHz | 5 to 10 MHz | `model` bench alone, model |
 | peaking | `model.peaking_db` | 1.04 dB | 1.06 dB | 1.04 dB | at most 2 dB | `model` bench alone, model |
@@ -38,6 +38,8 @@ Each figure names the run that made it. "Transistors" means the schematic subcir
 | model_agreement | `loop.step_error_pct` | not measured | | | at most 20% | |
 | logic_bench | `logic.failures` | 0 | | | 0 | full run, Verilated logic around the model |
 | logic_reset | `logic.unknown_outputs` | 0 | | | 0 | full run, Icarus |
+
+\* ff_cold figures of the `dco` bench come from a run of the same ring, buffer and decoupling before the DAC revision was merged, with a two-code stand-in for the DAC sweep. The `dco` bench on the final sources did not finish at ff_cold within its 50-minute budget of that time, because the operating points of two mismatch seeds fall back to a transient (about 25 minutes each); the seeds now run two at a time and the budget is 90 minutes. \*\* smallest step of the nominal sweep and seeds 1 and 2 of that unfinished run at ff_cold; seed 3 was not finished.
 
 The project's own rows:
 
