@@ -353,7 +353,9 @@ def main():
     print(f"note: with the ring stopped at {park[1]['v(osc)']:.3f} V the buffer draws "
           f"{park[1]['i(vprobe)'] * 1e6:.2f} uA and holds clk_div at {park[1]['v(clk_div)']:.3f} V in restart, "
           f"{park[0]['i(vprobe)'] * 1e6:.1f} uA and {park[0]['v(clk_div)']:.3f} V out of it")
-    print(f"note: codes {CODES[0]} to {CODES[-1]} measured, DAC vset {dac['dac_vset_v']}")
+    vset = dac["dac_vset_v"]
+    print(f"note: codes {CODES[0]} to {CODES[-1]} measured, DAC vset {vset[0]:.5f} V at code 0 to {vset[-1]:.5f} V "
+          f"at code {len(vset) - 1}")
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"note: {(time.time() - clock) / 60:.1f} minutes, {(children.ru_utime + children.ru_stime) / 60:.1f} CPU "
           f"minutes in ngspice and the measurements")
