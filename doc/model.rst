@@ -121,6 +121,9 @@ Command line
    * - ``divider``
      - The model's divider with the fitted counts, over 16 output periods
      - ``divide_error``, the largest difference between a count and N
+   * - ``spur``
+     - The cold start (or track mode from presets), 200 cycles more in lock, then ``--windows`` windows of 16 reference cycles, each starting on a reference edge
+     - ``spur_fref_dbc`` and ``spur_half_dbc`` (worst window), ``spur_fref_mean_dbc`` and ``spur_half_mean_dbc`` (power mean of the windows), ``spur_dbc`` (the larger worst tone), ``spur_windows``, ``code_swing`` (largest code change from one cycle to the next) and ``f_osc_ghz``
 
 .. list-table::
    :header-rows: 1
@@ -140,8 +143,11 @@ Command line
    * - ``--seed``
      - 1
      - seed of the noise sources
+   * - ``--windows``
+     - 64
+     - 16-cycle windows read by ``spur``
    * - ``--noise``
-     - 1, 0 for ``step``
+     - 1, 0 for ``step`` and ``spur``
      - device and reference noise in the event-driven run
    * - ``--csv``
      - none
@@ -176,7 +182,14 @@ Jitter is an estimate from simulated sensitivities and device noise. Each source
      - the floor, raised by N
      - L / (1 + L)
 
+Reference spur
+--------------
+
+The ``spur`` mode reads the oscillator's own edge times in lock the way the loop bench reads the transistor output: a line and the tones at fref and fref/2 are fitted together over 16 reference cycles, and the time-interval error amplitude a of a tone gives pi f a in dBc. The run is noiseless by default, because the transistor transient is noiseless too. A tone at fref/2 comes from anything that alternates from one cycle to the next, such as the GRO's first-order shaped quantization through the proportional path, the delta-sigma's shaped error and the ref and div path difference of the gate, which ``swap`` exchanges every cycle. Because these are noise-like, one 16-cycle window differs from the next, so both the worst window and the power mean are printed.
+
+The model carries no supply network and no coupling from the gate or the GRO into the ring, so its spur is a lower bound of the transistor figure.
+
 Left out
 --------
 
-The model does not carry the supply or its ripple, the output buffer and divider noise, GRO stage mismatch and noise, hold loss in the GRO, the settling of the DAC references, or the reset delay of the gate flops (edges of one kind never come within it). The strobe delay of 20 ps is assumed, not fitted. The reference spur is not taken from the model.
+The model does not carry the supply or its ripple, the output buffer and divider noise, GRO stage mismatch and noise, hold loss in the GRO, the settling of the DAC references, or the reset delay of the gate flops (edges of one kind never come within it). The strobe delay of 20 ps is assumed, not fitted. The reference spur row is read from transistors; the model's ``spur`` mode serves to find its causes.

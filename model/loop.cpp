@@ -161,6 +161,8 @@ void Loop::on_ref_fall()
 
 void Loop::on_osc()
 {
+    if (record_osc_)
+        osc_edges_.push_back(time_);
     if (divider_.clock())
         schedule(time_ + divider_.delay(), Kind::div);
 

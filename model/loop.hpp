@@ -62,6 +62,10 @@ public:
     const std::vector<double>& ref_edges() const { return ref_edges_; }
     const std::vector<double>& div_edges() const { return div_edges_; }
 
+    // oscillator edge times, kept only while recording
+    void record_osc(bool on) { record_osc_ = on; }
+    const std::vector<double>& osc_edges() const { return osc_edges_; }
+
 private:
     enum class Kind { ref_rise, ref_fall, osc, div, gate_ref, gate_div, strobe };
 
@@ -115,6 +119,8 @@ private:
     bool osc_running_ = true;
     std::vector<double> ref_edges_;
     std::vector<double> div_edges_;
+    bool record_osc_ = false;
+    std::vector<double> osc_edges_;
 
     // latched word and its state
     GroWord word_;

@@ -484,6 +484,40 @@ SpurTones spur_tones(const std::vector<double>& osc_edges, double start, double 
     return tones;
 }
 
+double SpurWindows::worst_dbc() const
+{
+    return std::max(reference_worst_dbc, half_worst_dbc);
+}
+
+SpurWindows spur_windows(const std::vector<double>& osc_edges, double start, double ref_period, int periods,
+                         int windows)
+{
+    if (windows < 1)
+        throw std::invalid_argument("the spur needs at least one window, got " + std::to_string(windows));
+    const double stop = start + static_cast<double>(windows) * periods * ref_period;
+    if (osc_edges.empty() || start < osc_edges.front() || stop > osc_edges.back())
+        throw std::invalid_argument("the spur windows are not inside the oscillator edges");
+
+    const auto power = [](double dbc) { return std::pow(10.0, dbc / 10); };
+    SpurWindows result;
+    result.windows = windows;
+    double reference_sum = 0;
+    double half_sum = 0;
+    for (int w = 0; w < windows; ++w) {
+        const auto tones = spur_tones(osc_edges, start + static_cast<double>(w) * periods * ref_period, ref_period,
+                                      periods);
+        if (w == 0 || tones.reference_dbc > result.reference_worst_dbc)
+            result.reference_worst_dbc = tones.reference_dbc;
+        if (w == 0 || tones.half_dbc > result.half_worst_dbc)
+            result.half_worst_dbc = tones.half_dbc;
+        reference_sum += power(tones.reference_dbc);
+        half_sum += power(tones.half_dbc);
+    }
+    result.reference_mean_dbc = 10 * std::log10(reference_sum / windows);
+    result.half_mean_dbc = 10 * std::log10(half_sum / windows);
+    return result;
+}
+
 double IdealClock::value(double t) const
 {
     // square wave through RC in its periodic steady state, crossing vdd/2 on first_edge

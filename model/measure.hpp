@@ -135,6 +135,20 @@ struct SpurTones {
 
 SpurTones spur_tones(const std::vector<double>& osc_edges, double start, double ref_period, int periods);
 
+// the same tones over consecutive windows of a long run, worst and power mean
+struct SpurWindows {
+    int windows = 0;
+    double reference_worst_dbc = 0;
+    double reference_mean_dbc = 0;
+    double half_worst_dbc = 0;
+    double half_mean_dbc = 0;
+
+    double worst_dbc() const;
+};
+
+SpurWindows spur_windows(const std::vector<double>& osc_edges, double start, double ref_period, int periods,
+                         int windows);
+
 // an ideal clock with RC edges, for the numerical floor of the spur
 struct IdealClock {
     double first_edge = 0;

@@ -551,6 +551,43 @@ void spur_at_half_reference()
     throws<std::invalid_argument>([&] { spur_tones(edges, 8.06 * ns, period, 0); }, "no periods");
 }
 
+void spur_over_windows()
+{
+    const double f = 16 * fref;
+    const double start = 8.06 * ns;
+    const double window = 16 * period;
+
+    // fref/2 tone of one amplitude in the first window and another in the second, fref tone steady
+    const auto two_windows = [&](double first, double second) {
+        std::vector<double> edges;
+        for (long k = 0; k / f < 150 * ns; ++k) {
+            const double ideal = k / f;
+            const double half = ideal < start + window ? first : second;
+            edges.push_back(ideal + 0.1 * ps * std::sin(2 * pi * fref * ideal + 0.3) + half * std::cos(pi * fref * ideal));
+        }
+        return edges;
+    };
+
+    const auto falling = spur_windows(two_windows(1 * ps, 0.5 * ps), start, period, 16, 2);
+    const auto rising = spur_windows(two_windows(0.5 * ps, 1 * ps), start, period, 16, 2);
+    const double mean = 10 * std::log10(0.5 * (std::pow(10, spur_dbc(f, 1 * ps) / 10) + std::pow(10, spur_dbc(f, 0.5 * ps) / 10)));
+    near(falling.half_worst_dbc, -38.0163, 0.01, "worst fref/2 window first");
+    near(rising.half_worst_dbc, -38.0163, 0.01, "worst fref/2 window last");
+    near(falling.half_mean_dbc, mean, 0.01, "power mean of the fref/2 windows");
+    near(rising.half_mean_dbc, mean, 0.01, "power mean in the other order");
+    // the 1 ps tone at fref/2 moves the small fref tone by a few hundredths of a dB through the edge times
+    near(falling.reference_worst_dbc, spur_dbc(f, 0.1 * ps), 0.1, "steady fref tone, worst");
+    near(falling.reference_mean_dbc, spur_dbc(f, 0.1 * ps), 0.1, "steady fref tone, mean");
+    near(falling.worst_dbc(), -38.0163, 0.01, "worst of both tones");
+    check(falling.windows == 2, "two windows");
+
+    const auto edges = two_windows(1 * ps, 1 * ps);
+    throws<std::invalid_argument>([&] { spur_windows(edges, start, period, 16, 0); }, "no windows");
+    throws<std::invalid_argument>([&] { spur_windows(edges, start, period, 16, 3); }, "windows past the edges");
+    throws<std::invalid_argument>([&] { spur_windows(edges, start, period, 15, 2); }, "odd window length");
+    throws<std::invalid_argument>([&] { spur_windows({}, start, period, 16, 1); }, "no edges");
+}
+
 void ideal_clock_and_floor()
 {
     IdealClock clock;
@@ -843,6 +880,7 @@ int main(int argc, char** argv)
     run_case("spur_from_waveform", spur_from_waveform);
     run_case("supply_power", supply_power);
     run_case("spur_at_half_reference", spur_at_half_reference);
+    run_case("spur_over_windows", spur_over_windows);
     run_case("ideal_clock_and_floor", ideal_clock_and_floor);
     run_case("supply_and_flag", supply_and_flag);
     run_case("start_error", start_error);

@@ -387,6 +387,17 @@ void cli_figures_and_notes()
     check(result.out.find("estimate from simulated sensitivities and device noise") != std::string::npos, "jitter said to be an estimate");
     check(read_text(scratch + "/pn.csv").find("frequency_hz,ring,rail,dac,tdc,ref,total") != std::string::npos, "noise table header");
 
+    result = run_cli("spur --fit " + fit_path + " --n 16 --windows 4");
+    check(result.status == 0, "spur after the cold start runs");
+    near(figure(result, "spur_windows"), 4, 0, "four spur windows");
+    check(figure(result, "spur_dbc") == std::max(figure(result, "spur_fref_dbc"), figure(result, "spur_half_dbc")),
+          "spur is the larger tone");
+    check(figure(result, "spur_half_dbc") < -20 && figure(result, "spur_half_dbc") > -120, "fref/2 tone in range");
+    near(figure(result, "f_osc_ghz"), 4.0, 1e-4, "spur windows at 4.0 GHz");
+    check(result.out.find("noiseless like a transistor transient") != std::string::npos, "spur run said to be noiseless");
+    result = run_cli("spur --fit " + fit_path + " --n 16 --windows 0");
+    check(result.status == 2, "no spur windows refused");
+
     result = run_cli("loop --fit " + fit_path + " --n 13");
     check(result.status == 2, "N = 13 refused");
     result = run_cli("step --fit " + fit_path + " --n 16 --band 8 --code 512");

@@ -22,13 +22,15 @@ const char* const usage =
     "  loop      closed-loop bandwidth, peaking and jitter after the cold start\n"
     "  step      phase error a reference cycle from track mode (--csv needed)\n"
     "  divider   largest divide error over 16 output periods\n"
+    "  spur      tones at fref and fref/2 over 16-cycle windows in lock, after the cold start\n"
     "options:\n"
     "  --band B --code C --gainmul M   track-mode presets (step; loop starts from them in place of the cold start)\n"
     "  --late-steps S   first div edge S raw steps beyond the set point (track starts, default 12)\n"
     "  --cycles K       reference cycles of the step run (default 63)\n"
     "  --watchdog K     reference cycles allowed to reach lock (default 4000)\n"
     "  --seed S         seed of the noise sources (default 1)\n"
-    "  --noise 0|1      device and reference noise in the time-domain run (default 1, 0 for step)\n"
+    "  --windows W      16-cycle windows of the spur run (default 64)\n"
+    "  --noise 0|1      device and reference noise in the time-domain run (default 1, 0 for step and spur)\n"
     "  --csv PATH       phase noise by source (loop) or phase error a cycle (step)\n";
 
 struct Options {
@@ -42,6 +44,7 @@ struct Options {
     long cycles = 63;
     long watchdog = 4000;
     long seed = 1;
+    long windows = 64;
     int noise = -1;
     std::string csv;
 };
@@ -52,7 +55,8 @@ Options parse(int argc, char** argv)
         throw BadInput("no mode given");
     Options options;
     options.mode = argv[1];
-    if (options.mode != "cold" && options.mode != "loop" && options.mode != "step" && options.mode != "divider")
+    if (options.mode != "cold" && options.mode != "loop" && options.mode != "step" && options.mode != "divider" &&
+        options.mode != "spur")
         throw BadInput("unknown mode " + options.mode);
 
     read_options(argc - 1, argv + 1, [&](const std::string& option, const std::string& value) {
@@ -65,6 +69,7 @@ Options parse(int argc, char** argv)
         else if (option == "--cycles") options.cycles = whole(option, value);
         else if (option == "--watchdog") options.watchdog = whole(option, value);
         else if (option == "--seed") options.seed = whole(option, value);
+        else if (option == "--windows") options.windows = whole(option, value);
         else if (option == "--noise") options.noise = whole(option, value);
         else if (option == "--csv") options.csv = value;
         else return false;
@@ -84,9 +89,9 @@ Options parse(int argc, char** argv)
     if (options.noise != -1 && options.noise != 0 && options.noise != 1)
         throw BadInput("--noise takes 0 or 1");
     if (options.noise == -1)
-        options.noise = options.mode == "step" ? 0 : 1;
-    if (options.cycles < 1 || options.watchdog < 1 || options.seed < 0)
-        throw BadInput("--cycles and --watchdog must be positive, --seed not negative");
+        options.noise = options.mode == "step" || options.mode == "spur" ? 0 : 1;
+    if (options.cycles < 1 || options.watchdog < 1 || options.windows < 1 || options.seed < 0)
+        throw BadInput("--cycles, --watchdog and --windows must be positive, --seed not negative");
     return options;
 }
 
@@ -295,6 +300,62 @@ int step(const Fit& fit, const Options& options)
     return 0;
 }
 
+int spur(const Fit& fit, const Options& options)
+{
+    constexpr int window_cycles = 16;
+    Loop loop(fit, loop_options(options));
+    const bool preset = options.band >= 0;
+    if (preset) {
+        loop.align_first_div((8 + options.late_steps) * fit.gro_step);
+        start_track(loop, options.n, options.band, options.code, options.gain_mul);
+        loop.run(300);
+    } else {
+        start_cold(loop, options.n);
+        const Outcome outcome = run_to_lock(loop, options.n, options.watchdog);
+        if (!outcome.locked)
+            throw std::runtime_error("the cold start reached no lock flag within " + std::to_string(options.watchdog) +
+                                     " reference cycles");
+        loop.run(200);
+    }
+    if (!loop.outputs().lock)
+        throw std::runtime_error("the loop is not in lock where the spur windows begin");
+
+    // windows start on a reference edge, with one spare cycle at the end
+    loop.record_osc(true);
+    loop.run(1);
+    const double start = loop.ref_edges().back();
+    const std::size_t first_cycle = loop.history().size();
+    loop.run(options.windows * window_cycles + 2);
+    loop.record_osc(false);
+    if (!loop.outputs().lock)
+        throw std::runtime_error("lock was lost inside the spur windows");
+    const SpurWindows tones = spur_windows(loop.osc_edges(), start, 1 / fit.fref, window_cycles,
+                                           static_cast<int>(options.windows));
+
+    // code swing from one cycle to the next, over the same cycles
+    int swing = 0;
+    const auto& history = loop.history();
+    for (std::size_t k = first_cycle + 1; k < history.size(); ++k)
+        swing = std::max(swing, std::abs(history[k].outputs.code - history[k - 1].outputs.code));
+
+    note("figures come from the model (event-driven loop with the Verilated logic) on the fit " + fit.source +
+         ", corner " + fit.corner + (preset ? ", from track mode" : ", after the cold start"));
+    note("the spur is read from the model's oscillator edges as the loop bench reads transistor edges: tones at fref "
+         "and fref/2 fitted over " + std::to_string(window_cycles) + "-cycle windows, worst and power mean over " +
+         std::to_string(options.windows) + " consecutive windows" +
+         (options.noise ? ", with device and reference noise" : ", noiseless like a transistor transient"));
+    figure("spur_windows", static_cast<double>(tones.windows), "%.0f");
+    figure("spur_dbc", tones.worst_dbc(), "%.2f");
+    figure("spur_fref_dbc", tones.reference_worst_dbc, "%.2f");
+    figure("spur_half_dbc", tones.half_worst_dbc, "%.2f");
+    figure("spur_fref_mean_dbc", tones.reference_mean_dbc, "%.2f");
+    figure("spur_half_mean_dbc", tones.half_mean_dbc, "%.2f");
+    figure("code_swing", swing, "%.0f");
+    figure("f_osc_ghz", mean_frequency(loop.osc_edges(), start, start + tones.windows * window_cycles / fit.fref) / 1e9,
+           "%.6f");
+    return 0;
+}
+
 int divider(const Fit& fit, const Options& options)
 {
     Divider divider(fit);
@@ -339,6 +400,8 @@ int main(int argc, char** argv)
             return loop_mode(fit, options);
         if (options.mode == "step")
             return step(fit, options);
+        if (options.mode == "spur")
+            return spur(fit, options);
         return divider(fit, options);
     });
 }
