@@ -29,7 +29,7 @@ double mean(const std::vector<int>& codes, std::size_t from, std::size_t to)
 
 std::complex<double> LoopFilter::at(std::complex<double> z) const
 {
-    return proportional + integral / (1.0 - 1.0 / z);
+    return proportional + proportional_next / z + integral / (1.0 - 1.0 / z);
 }
 
 LoopFilter measure_filter(int gain_multiplier)
@@ -79,6 +79,7 @@ LoopFilter measure_filter(int gain_multiplier)
 
     LoopFilter filter;
     double proportional = 0;
+    double proportional_next = 0;
     double integral = 0;
     int latency = -1;
     for (std::size_t i = 0; i < impulses.size(); ++i) {
@@ -99,8 +100,10 @@ LoopFilter measure_filter(int gain_multiplier)
         const double step = after - before;
         integral += step / impulses[i];
         proportional += (codes[jump] - before - step) / impulses[i];
+        proportional_next += (codes[jump + 1] - before - step) / impulses[i];
     }
     filter.proportional = proportional / static_cast<double>(impulses.size());
+    filter.proportional_next = proportional_next / static_cast<double>(impulses.size());
     filter.integral = integral / static_cast<double>(impulses.size());
     filter.latency = latency;
     if (!(filter.proportional > 0) || !(filter.integral > 0))
@@ -160,6 +163,7 @@ std::vector<double> LinearLoop::step_response(double initial, int cycles) const
     double integrator = 0;
     double settling = 0;
     double held = 0;
+    double previous = 0;
     for (int k = 0; k < cycles; ++k) {
         const double code = codes[codes.size() - static_cast<std::size_t>(filter_.latency)];
         settling = a_ * settling + b_ * (1 - a_) * held;
@@ -168,7 +172,8 @@ std::vector<double> LinearLoop::step_response(double initial, int cycles) const
 
         const double error = phase[phase.size() - 2];
         integrator += filter_.integral * error;
-        codes.push_back(integrator + filter_.proportional * error);
+        codes.push_back(integrator + filter_.proportional * error + filter_.proportional_next * previous);
+        previous = error;
     }
     phase.pop_back();
     return phase;

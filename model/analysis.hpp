@@ -13,6 +13,7 @@ namespace rovic {
 // proportional-integral filter as the logic applies it, in codes per raw step
 struct LoopFilter {
     double proportional = 0;
+    double proportional_next = 0;
     double integral = 0;
     int latency = 1;
 

@@ -23,6 +23,8 @@ module rovic_loop_filter (
   logic [7:0]         gain_mul;
   logic signed [9:0]  error_sample;
   logic [15:0]        gain_product;
+  logic signed [29:0] product;
+  logic signed [29:0] product_previous;
   logic [21:0]        integrator;
   logic signed [13:0] residue;
   logic [22:0]        noise;
@@ -38,9 +40,12 @@ module rovic_loop_filter (
   logic signed [11:0] code_sum;
   logic [9:0]         code_next;
 
-  // gains in codes with 12 fractional bits
-  assign proportional = 30'(($signed({1'b0, gain_product}) * error_sample) <<< 1);
-  assign integral = freeze ? 30'sd0 : proportional >>> INTEGRAL_SHIFT;
+  // Gains in codes with 12 fractional bits. The proportional path adds the product
+  // of the previous cycle, which puts a zero at fref/2 for the GRO's shaped quantization
+  // and for the ref and div path difference that swap exchanges every cycle.
+  assign product = 30'($signed({1'b0, gain_product}) * error_sample);
+  assign proportional = product + product_previous;
+  assign integral = freeze ? 30'sd0 : (product <<< 1) >>> INTEGRAL_SHIFT;
 
   // both sums are formed from the old integrator to keep the half-cycle path short
   assign integrator_sum = $signed({8'd0, integrator}) + integral;
@@ -80,6 +85,13 @@ module rovic_loop_filter (
       error_sample <= 10'sd0;
     else
       error_sample <= (enable && !load) ? phase_error : 10'sd0;
+  end
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n)
+      product_previous <= 30'sd0;
+    else
+      product_previous <= (enable && !load) ? product : 30'sd0;
   end
 
   always_ff @(posedge clk or negedge rst_n) begin

@@ -130,10 +130,13 @@ void expect_error(Checks& check, Loop& loop, int code, long cycles)
 // sign of the first code change after a disturbance
 int first_code_move(Loop& loop, long cycles)
 {
+    // Moves of up to 4 codes are taken as the code's own swing in lock (dither and the
+    // shaped quantization), which comes before the response to the late gate.
+    const int swing = 4;
     const int before = loop.outputs().code;
     int move = 0;
     loop.run(cycles, [&](const Loop& l) {
-        if (l.outputs().code != before)
+        if (std::abs(l.outputs().code - before) > swing)
             move = l.outputs().code > before ? 1 : -1;
         return move != 0;
     });

@@ -316,6 +316,7 @@ void filter_from_the_logic()
     near(doubled.integral / base.integral, 2.0, 0.06, "integral gain follows GAINMUL");
     check(base.integral < base.proportional / 8, "integral gain well below the proportional");
     check(base.latency >= 1, "code follows the word on a later edge");
+    near(base.proportional_next / base.proportional, 1.0, 0.05, "proportional product held for a second cycle");
 }
 
 void step_matches_linear_loop()

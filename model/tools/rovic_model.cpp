@@ -221,7 +221,8 @@ int loop_mode(const Fit& fit, const Options& options)
     figure("band", band, "%.0f");
     figure("code", code, "%.0f");
     figure("gainmul", gain_mul, "%.0f");
-    figure("kp_codes_per_step", filter.proportional);
+    figure("kp_codes_per_step", filter.proportional + filter.proportional_next);
+    figure("kp_next_codes_per_step", filter.proportional_next);
     figure("ki_codes_per_step", filter.integral);
     figure("code_latency_cycles", filter.latency, "%.0f");
     figure("detector_gain_steps_per_code", g);

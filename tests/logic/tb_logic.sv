@@ -103,9 +103,14 @@ module tb_logic;
     @(negedge clk);
     #1 check(dut.phase_error == 10'sd0, $sformatf("word after the open gate gave %0d instead of only priming", dut.phase_error));
     @(posedge clk);
-    #1 check(int'(dac_code) - code_before >= 64, $sformatf("open gate moved dac_code by %0d", int'(dac_code) - code_before));
+    #1 check(int'(dac_code) - code_before >= 32, $sformatf("open gate moved dac_code by %0d", int'(dac_code) - code_before));
     cycle(8, 1'b1);
     check(dut.phase_error == 10'sd0, "back on the set point");
+
+    // the proportional path holds the same product for a second cycle
+    @(posedge clk);
+    #1 check(int'(dac_code) - code_before >= 32,
+             $sformatf("open gate moved dac_code by %0d in the second cycle", int'(dac_code) - code_before));
 
     // A gate that closed just before the falling edge has a new word on the
     // pins, but its strobe has not latched yet, so it still reads as open.
