@@ -221,6 +221,11 @@ Bare supply network at the IP's pin
 Spur window still settling at tt
    With the integral gain at Kp/64 and the code loaded a cycle after its sample, the tt loop from 12 raw steps late is within 3 raw steps from 52.9 ns but still drifts by about 2 raw steps up to 133 ns, the end of the whole transistor run. The spur's 16 cycles then hold part of the settling, and the fref/2 reading is -28.6 dBc against -46.7 dBc at fref. The logic's lock flag, whose 32-cycle count ends near 180 ns, cannot rise within the run either, so lock_ns is read from edge times. A 250 ns run of the same bench, made outside CI, raised the lock flag at 224.9 ns and read -33.7 dBc at fref/2 over 48 cycles, so the tone is not the settling alone. Not mended.
 
+Tone at fref/2 from the proportional path
+   In lock the code moved by 1 to 3 codes from one cycle to the next, and the whole tt transistor loop read its spur at fref/2. The model's ``spur`` mode on ``fit_tt.txt`` at N = 16 (noiseless, 64 windows of 16 cycles) gave -44.9 dBc in the worst window and -52.6 dBc as the power mean, about 16 dB under the transistor figure, so the model shows the tone but not its level. Test builds of the logic with one candidate switched off at a time gave, worst and mean: -41.8 and -50.1 dBc without dither, -43.2 and -49.1 dBc with the fraction rounded in place of the modulator, -44.3 and -54.6 dBc with equal ref and div gate delays, and -40.2 and -46.4 dBc with the 7 ps difference of the transistor gate. The modulator is therefore not the cause, while the GRO's shaped quantization and the swap-alternating gate offset both reach the code through the proportional gain.
+
+   The proportional path now adds the product of the previous cycle, which puts a zero at fref/2 and leaves the integral path as it was. The model then gives -45.6 and -56.4 dBc at tt, -51.0 and -58.8 dBc at ss_hot, -51.3 and -57.5 dBc at ff_cold, and -48.2 and -57.6 dBc with the 7 ps gate difference. The extra half cycle of delay raised the bandwidth at 1.15 of the trimmed gain to 10.28 MHz at tt and N = 12, so GAIN now defaults to 30, which gives 5.28 to 9.84 MHz and at most 1.27 dB of peaking over the three fits and modes. The tt transistor loop (``signoff sim signoff/rovic.toml loop --corner tt``) then read -41.93 dBc at fref/2 and -50.53 dBc at fref over 20 cycles from 53.0 ns, against a floor of -74.46 dBc.
+
 Runs near lock too short for the spur
    At ss_hot and ff_cold the transistor run from 6 raw steps late settles at 37 and 41 ns, which leaves 14 whole reference periods before its end at 100 ns, so no spur is read there. Not mended.
 

@@ -156,7 +156,7 @@ Command line
 Loop transfer and jitter
 ------------------------
 
-Bandwidth, peaking and jitter come from the linear loop at the operating point that the event-driven run reached. The filter is measured from the Verilated logic itself: a second instance is started in track mode with the trimmed multiplier and given words of known error, and its codes give the proportional and integral gains and the cycles from a word to its code. The detector gain is G = K / (fref N fref tstep) raw steps a cycle for each code, with K the slope of the tuning curve at the band and code reached. The open-loop gain is G F(z) R(z) z^-(d+1) / (1 - z^-1), where F is the measured filter, d its latency and R the regulator pole averaged over a reference cycle. A step from this linear loop and a step of the event-driven run agree within 0.5 raw step in the model's tests.
+Bandwidth, peaking and jitter come from the linear loop at the operating point that the event-driven run reached. The filter is measured from the Verilated logic itself: a second instance is started in track mode with the trimmed multiplier and given words of known error, and its codes give the two proportional taps, the integral gain and the cycles from a word to its code. The logic holds each proportional product for two cycles, so the two taps are equal and F(z) = Kp (1 + z^-1) / 2 + Ki / (1 - z^-1), with a zero at fref/2. ``kp_codes_per_step`` is the sum of the taps and ``kp_next_codes_per_step`` the second. The detector gain is G = K / (fref N fref tstep) raw steps a cycle for each code, with K the slope of the tuning curve at the band and code reached. The open-loop gain is G F(z) R(z) z^-(d+1) / (1 - z^-1), where F is the measured filter, d its latency and R the regulator pole averaged over a reference cycle. A step from this linear loop and a step of the event-driven run agree within 0.5 raw step in the model's tests.
 
 Jitter is an estimate from simulated sensitivities and device noise. Each source is taken to the output through the loop's transfers and integrated from 100 kHz to 100 MHz:
 
@@ -192,4 +192,4 @@ The model carries no supply network and no coupling from the gate or the GRO int
 Left out
 --------
 
-The model does not carry the supply or its ripple, the output buffer and divider noise, GRO stage mismatch and noise, hold loss in the GRO, the settling of the DAC references, or the reset delay of the gate flops (edges of one kind never come within it). The strobe delay of 20 ps is assumed, not fitted. The reference spur row is read from transistors; the model's ``spur`` mode serves to find its causes.
+The model does not carry the supply or its ripple, the output buffer and divider noise, GRO stage mismatch and noise, hold loss in the GRO, the settling of the DAC references, or the reset delay of the gate flops (edges of one kind never come within it). The strobe delay of 20 ps is assumed, not fitted. The reference spur row is read from transistors, and the model's ``spur`` mode serves to find its causes.
