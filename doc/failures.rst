@@ -226,6 +226,8 @@ Tone at fref/2 from the proportional path
 
    The proportional path now adds the product of the previous cycle, which puts a zero at fref/2 and leaves the integral path as it was. The model then gives -45.6 and -56.4 dBc at tt, -51.0 and -58.8 dBc at ss_hot, -51.3 and -57.5 dBc at ff_cold, and -48.2 and -57.6 dBc with the 7 ps gate difference. The extra half cycle of delay raised the bandwidth at 1.15 of the trimmed gain to 10.28 MHz at tt and N = 12, so GAIN now defaults to 30, which gives 5.28 to 9.84 MHz and at most 1.27 dB of peaking over the three fits and modes. The tt transistor loop (``signoff sim signoff/rovic.toml loop --corner tt``) then read -41.93 dBc at fref/2 and -50.53 dBc at fref over 20 cycles from 53.0 ns, against a floor of -74.46 dBc.
 
+   On the fit that the model bench made from transistor block runs at tt (gate paths 34.4 and 27.3 ps, 1.8 MHz a code), the model gives -38.6 and -46.4 dBc at fref/2 before the change and -40.4 and -46.9 dBc after it, close to the transistor figure. A test build with the fraction rounded in place of the modulator still gives -39.9 and -45.4 dBc there with equal gate delays, while the code moves by one LSB. What remains at fref/2 is therefore the code stepping between two adjacent codes, about 0.9 MHz either side at 4.0 GHz. A modulator with a zero at fref/2 (error fed back two cycles later) gained only 1.4 dB in the mean there and raised the simulated jitter from 5.5 to 6.7 ps, so it was not kept.
+
 Runs near lock too short for the spur
    At ss_hot and ff_cold the transistor run from 6 raw steps late settles at 37 and 41 ns, which leaves 14 whole reference periods before its end at 100 ns, so no spur is read there. Not mended.
 
