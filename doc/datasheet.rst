@@ -87,8 +87,8 @@ Registers
      - DAC code for open loop and track, low 8 bits and high 2 bits. The low byte is held until the high byte is written, so the code changes in one step. Bits 7 to 2 of the high byte must be 0.
    * - 5
      - GAIN
-     - 31
-     - proportional gain, GAIN/32 codes a raw step at GAINMUL 64. The integral gain is 1/64 of it.
+     - 30
+     - proportional gain, GAIN/32 codes a raw step at GAINMUL 64, applied as half in the cycle of the error and half in the next, which places a zero at fref/2. The integral gain is 1/64 of it.
    * - 6
      - SETPOINT
      - 8

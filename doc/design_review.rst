@@ -226,7 +226,7 @@ The first loop on transistors locked at tt. Its netlists, benches, measurement c
    * - L20
      - With the code loaded a cycle later and Ki = Kp/32, 0.85 of the target gain peaked 2.12 dB and 1.15 gave 10.4 MHz.
      - high
-     - Ki = Kp/64 and GAIN moved to 31, after the model showed 4.8 MHz at 0.85 of the trimmed gain with 29.
+     - Ki = Kp/64 and GAIN moved to 31, after the model showed 4.8 MHz at 0.85 of the trimmed gain with 29. The later two-tap proportional path (a zero at fref/2 against the spur) added half a cycle of delay, and GAIN moved to 30, which gives 5.28 to 9.84 MHz over the three test fits and modes in the model.
      - ``model.bandwidth_mhz`` and ``model.peaking_db`` with both ends of the trim tolerance printed.
    * - L21
      - After a 96-code step down a weak bleed let the rail fall 0.67 of the step in 8 cycles, and the trim read G 0.65 low.
