@@ -185,4 +185,30 @@ Spectrum noise_spectrum(const std::vector<double>& samples, double rate, std::si
     return spectrum;
 }
 
+double edge_jitter(const std::vector<double>& edges, double rate, double f_low, double f_high, std::size_t segment)
+{
+    if (!(f_low > 0) || !(f_high > f_low) || !(rate > 0))
+        throw BadInput("edge jitter: rate and band must be positive, with the band's top above its bottom");
+    if (f_high > rate / 2)
+        throw BadInput("edge jitter: the band reaches above half the edge rate");
+    const double period = mean_period(edges);
+    std::vector<double> error;
+    for (std::size_t k = 0; k < edges.size(); ++k)
+        error.push_back(edges[k] - edges[0] - static_cast<double>(k) * period);
+    const Spectrum spectrum = noise_spectrum(error, rate, segment);
+    if (f_low < 1.5 * spectrum.resolution)
+        throw BadInput("edge jitter: the band starts within the first bins of the spectrum");
+
+    // A tone spreads over three bins of the Hann window, so the bins are summed, each
+    // weighted by its share of the band, in place of a power law between them.
+    double variance = 0;
+    for (std::size_t k = 0; k < spectrum.frequency.size(); ++k) {
+        const double low = std::max(f_low, spectrum.frequency[k] - spectrum.resolution / 2);
+        const double high = std::min(f_high, spectrum.frequency[k] + spectrum.resolution / 2);
+        if (high > low)
+            variance += spectrum.density[k] * (high - low);
+    }
+    return std::sqrt(variance);
+}
+
 }

@@ -29,4 +29,8 @@ struct Spectrum {
 
 Spectrum noise_spectrum(const std::vector<double>& samples, double rate, std::size_t segment);
 
+// rms time error of edges spaced about 1/rate against their own line, from f_low to f_high,
+// summed over the bins of their averaged spectrum
+double edge_jitter(const std::vector<double>& edges, double rate, double f_low, double f_high, std::size_t segment);
+
 }

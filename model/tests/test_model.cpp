@@ -229,6 +229,54 @@ void spectrum_of_tones()
     near(power_near(0.25 - spectrum.resolution), 0.005, 0.0005, "power of the 0.1 tone at rate/4");
 }
 
+// div edges at 250 MHz with a time error of tones and white noise
+std::vector<double> edges_with(const std::vector<std::pair<double, double>>& tones, double white, std::size_t count)
+{
+    std::mt19937_64 random(11);
+    std::normal_distribution<double> normal(0.0, white);
+    std::vector<double> edges;
+    for (std::size_t k = 0; k < count; ++k) {
+        const double t = 4e-9 * static_cast<double>(k);
+        double error = white > 0 ? normal(random) : 0.0;
+        for (const auto& [frequency, amplitude] : tones)
+            error += amplitude * std::sin(2 * pi * frequency * t + 0.4);
+        edges.push_back(1e-6 + t + error);
+    }
+    return edges;
+}
+
+void jitter_of_edges()
+{
+    const std::size_t count = 32768;
+    near(edge_jitter(edges_with({{10.3e6, 3e-12}}, 0, count), 250e6, 1e5, 1e8, 8192), 3e-12 / std::sqrt(2.0),
+         0.02e-12, "3 ps tone at 10.3 MHz");
+    near(edge_jitter(edges_with({{10.3e6, 3e-12}, {1.7e6, 2e-12}}, 0, count), 250e6, 1e5, 1e8, 8192),
+         std::sqrt(6.5) * 1e-12, 0.03e-12, "3 and 2 ps tones");
+
+    // tones outside the band are left out
+    near(edge_jitter(edges_with({{10.3e6, 1e-12}, {20e3, 10e-12}}, 0, count), 250e6, 1e5, 1e8, 8192),
+         1e-12 / std::sqrt(2.0), 0.03e-12, "10 ps tone at 20 kHz left out");
+    near(edge_jitter(edges_with({{10.3e6, 1e-12}, {115e6, 10e-12}}, 0, count), 250e6, 1e5, 1e8, 8192),
+         1e-12 / std::sqrt(2.0), 0.03e-12, "10 ps tone at 115 MHz left out");
+
+    // white time error keeps the band's share of its variance
+    const double share = std::sqrt((1e8 - 1e5) / 125e6);
+    near(edge_jitter(edges_with({}, 2e-12, count), 250e6, 1e5, 1e8, 8192), 2e-12 * share, 0.05e-12,
+         "2 ps white time error over 100 kHz to 100 MHz");
+    near(edge_jitter(edges_with({}, 2e-12, count), 250e6, 1e6, 1e7, 8192), 2e-12 * std::sqrt(9e6 / 125e6), 0.03e-12,
+         "the same from 1 to 10 MHz");
+
+    std::vector<double> garbled = edges_with({}, 0, count);
+    throws<BadInput>([&] { edge_jitter(std::vector<double>(garbled.begin(), garbled.begin() + 4096), 250e6, 1e5, 1e8, 8192); },
+                     "fewer edges than a segment");
+    throws<BadInput>([&] { edge_jitter(garbled, 250e6, 1e5, 2e8, 8192); }, "band above half the edge rate");
+    throws<BadInput>([&] { edge_jitter(garbled, 250e6, 3e4, 1e8, 8192); }, "band within the first bins");
+    garbled[100] = std::nan("");
+    throws<BadInput>([&] { edge_jitter(garbled, 250e6, 1e5, 1e8, 8192); }, "edge not a number");
+    garbled[100] = garbled[99];
+    throws<BadInput>([&] { edge_jitter(garbled, 250e6, 1e5, 1e8, 8192); }, "repeated edge");
+}
+
 // blocks
 void regulator_rises_and_slews_down()
 {
@@ -431,6 +479,7 @@ int main(int argc, char** argv)
     run_case("period_of_edges", period_of_edges);
     run_case("spectrum_of_white_noise", spectrum_of_white_noise);
     run_case("spectrum_of_tones", spectrum_of_tones);
+    run_case("jitter_of_edges", jitter_of_edges);
     run_case("regulator_rises_and_slews_down", regulator_rises_and_slews_down);
     run_case("oscillator_follows_the_fit", oscillator_follows_the_fit);
     run_case("gro_words_decode", gro_words_decode);

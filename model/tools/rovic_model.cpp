@@ -141,24 +141,15 @@ int cold(const Fit& fit, const Options& options)
 
 constexpr long simulated_cycles = 32768;
 
-// rms of the div edges' time error from 100 kHz to 100 MHz, from their spectrum
-double simulated_jitter(const std::vector<double>& div, double fref, double f0)
+// div edges sample the output once a reference cycle, so the band must stay below fref/2
+double simulated_jitter(const std::vector<double>& div, double fref)
 {
-    if (div.size() < 8192)
+    if (div.size() < 16384)
         throw std::runtime_error("too few div edges in lock for a spectrum");
     const double period = mean_period(div);
     if (std::fabs(period * fref - 1) > 1e-4)
         throw std::runtime_error("the div period in lock is " + std::to_string(period * 1e9) + " ns, not the reference's");
-    std::vector<double> error;
-    for (std::size_t k = 0; k < div.size(); ++k)
-        error.push_back(div[k] - div[0] - static_cast<double>(k) * period);
-
-    const Spectrum spectrum = noise_spectrum(error, fref, 4096);
-    std::vector<double> ssb;
-    const double radians = 2 * 3.14159265358979323846 * f0;
-    for (const double density : spectrum.density)
-        ssb.push_back(10 * std::log10(std::max(density, 1e-300) * radians * radians / 2));
-    return integrated_jitter(spectrum.frequency, ssb, f0, 1e5, 1e8);
+    return edge_jitter(div, fref, 1e5, 1e8, 8192);
 }
 
 int loop_mode(const Fit& fit, const Options& options)
@@ -185,7 +176,7 @@ int loop_mode(const Fit& fit, const Options& options)
     const std::size_t first_div = loop.div_edges().size();
     loop.run(simulated_cycles);
     const std::vector<double> div(loop.div_edges().begin() + static_cast<long>(first_div), loop.div_edges().end());
-    const double simulated = simulated_jitter(div, fit.fref, options.n * fit.fref);
+    const double simulated = simulated_jitter(div, fit.fref);
 
     // operating point after the start
     const int band = loop.outputs().band;
