@@ -114,7 +114,7 @@ Command line
      - ``lock_time_us`` (reset release to the lock flag, only when locked), ``lock``, ``error_code``, ``band``, ``code`` (mean over 128 cycles after the flag), ``gainmul``, ``residual_ppm`` (frequency error of that band and code on the tuning curves)
    * - ``loop``
      - The cold start, 200 cycles more in lock, then the linear loop at the band, code and multiplier reached
-     - ``bandwidth_mhz``, ``peaking_db``, the same at 0.85 and 1.15 of the trimmed gain (``bandwidth_low_mhz``, ``peaking_low_db``, ``bandwidth_high_mhz``, ``peaking_high_db``), ``jitter_ps`` and its share from each source (``jitter_ring_ps``, ``jitter_rail_ps``, ``jitter_dac_ps``, ``jitter_tdc_ps``, ``jitter_ref_ps``), ``jitter_low_ps`` at 0.85 of the trimmed gain, ``jitter_simulated_ps`` from the spectrum of the ``div`` edges over 32768 cycles of the event-driven run in lock, and the filter gains, code latency and detector gain used
+     - ``bandwidth_mhz``, ``peaking_db``, the same at 0.85 and 1.15 of the trimmed gain (``bandwidth_low_mhz``, ``peaking_low_db``, ``bandwidth_high_mhz``, ``peaking_high_db``), ``jitter_ps`` and its share from each source (``jitter_ring_ps``, ``jitter_rail_ps``, ``jitter_dac_ps``, ``jitter_tdc_ps``, ``jitter_ref_ps``), ``jitter_low_ps`` at 0.85 of the trimmed gain, ``jitter_simulated_ps`` from the ``div`` edges of the event-driven run in lock (see below), and the filter gains, code latency and detector gain used
    * - ``step``
      - Track mode from ``--band``, ``--code`` and ``--gainmul``, with the first ``div`` edge ``--late-steps`` raw steps (12 by default) beyond the set point
      - ``initial_error_steps``, and the phase error of every reference cycle from edge times in ``--csv``
@@ -182,6 +182,68 @@ Jitter is an estimate from simulated sensitivities and device noise. Each source
      - the floor, raised by N
      - L / (1 + L)
 
+Simulated jitter
+----------------
+
+``jitter_simulated_ps`` is the same quantity read from the event-driven run, with the fitted noise sources switched on and the RTL's own GRO and DAC quantization. After the cold start and 200 cycles in lock, the ``div`` edges of 32768 reference cycles are taken against their own least-squares line. Their time error is turned into a spectrum (Hann windows of 8192 cycles, half overlapped), and the bins from 100 kHz to 100 MHz are summed, each weighted by its share of the band, so a tone counts in full. The reference edges of the run are ideal and the reference noise enters at the gate, as the floor does in the linear loop. Both figures are times, so neither depends on how the carrier is scaled, and each is taken at the N of its run. The jitter row reads ``jitter_ps`` at N = 14 (3.5 GHz).
+
+The two figures carry the same sources but treat quantization differently. The linear estimate takes GRO and DAC quantization as white, first-order shaped noise and the DAC as its mean slope over 32 codes. The event-driven run carries the logic's codes one by one and the DAC table value of each code. ``div`` samples the output once a reference cycle, so ring noise above fref/2 folds into the simulated band, which adds little at these bandwidths. The window opens settled: over the four quarters of the 32768 cycles the mean time error moved by at most 0.03 ps in the runs below.
+
+The table gives both figures on the fit that the model bench wrote from transistor block runs at tt (``rovic_model loop --fit FIT --n N``, seed 1). Two copies of that fit differ only in ``dac_vset_v``: in one the table is replaced by a fifth-order polynomial fitted through it, in the other codes 501 to 599 are replaced by readings of the DAC schematic 8 ns after each code step (see Design failures). Neither copy is committed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - DAC table
+     - N
+     - Code in lock
+     - ``jitter_ps``
+     - ``jitter_simulated_ps``
+   * - as fitted
+     - 12
+     - 510
+     - 3.34
+     - 20.35
+   * - as fitted
+     - 14
+     - 572
+     - 3.19
+     - 3.90
+   * - as fitted
+     - 16
+     - 584
+     - 3.18
+     - 5.54
+   * - polynomial
+     - 12
+     - 491
+     - 3.26
+     - 3.35
+   * - polynomial
+     - 14
+     - 554
+     - 3.19
+     - 3.26
+   * - polynomial
+     - 16
+     - 567
+     - 3.20
+     - 3.27
+   * - settled, codes 501 to 599
+     - 14
+     - 555
+     - 3.27
+     - 3.37
+   * - settled, codes 501 to 599
+     - 16
+     - 567
+     - 3.16
+     - 3.22
+
+With the polynomial table the two figures agree within 0.1 ps at every N, and they still do with one noise source removed from the fit: 1.49 against 1.43 ps at N = 14 without ring noise, 3.00 against 2.92 ps without rail noise. The white treatment of GRO and DAC quantization therefore holds at these operating points, and no TDC limit cycle appears. With the table as fitted, the simulated figure keeps an excess of 2.2 to 2.4 ps at N = 14 and 4.5 to 4.7 ps at N = 16 (taken in quadrature) whether ring noise is on or off. It comes from single codes of the table that the delta-sigma dither visits, which the linear estimate cannot see. At N = 12 the dither crosses code 512, whose reading is 21 LSB high, and every visit kicks the phase, so the error becomes a sawtooth near 11 MHz.
+
+The simulated figure is the better estimate when the DAC table holds static, settled values, because it carries the logic's codes as they are. Neither figure carries the DAC's glitch after a code step.
+
 Reference spur
 --------------
 
@@ -192,4 +254,4 @@ The model carries no supply network and no coupling from the gate or the GRO int
 Left out
 --------
 
-The model does not carry the supply or its ripple, the output buffer and divider noise, GRO stage mismatch and noise, hold loss in the GRO, the settling of the DAC references, or the reset delay of the gate flops (edges of one kind never come within it). The strobe delay of 20 ps is assumed, not fitted. The reference spur row is read from transistors, and the model's ``spur`` mode serves to find its causes.
+The model does not carry the supply or its ripple, the output buffer and divider noise, GRO stage mismatch and noise, hold loss in the GRO, the settling of the DAC references, the ladder's glitch after a code step, or the reset delay of the gate flops (edges of one kind never come within it). The strobe delay of 20 ps is assumed, not fitted. The reference spur row is read from transistors, and the model's ``spur`` mode serves to find its causes.
