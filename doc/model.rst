@@ -114,7 +114,7 @@ Command line
      - ``lock_time_us`` (reset release to the lock flag, only when locked), ``lock``, ``error_code``, ``band``, ``code`` (mean over 128 cycles after the flag), ``gainmul``, ``residual_ppm`` (frequency error of that band and code on the tuning curves)
    * - ``loop``
      - The cold start, 200 cycles more in lock, then the linear loop at the band, code and multiplier reached
-     - ``bandwidth_mhz``, ``peaking_db``, the same at 0.85 and 1.15 of the trimmed gain (``bandwidth_low_mhz``, ``peaking_low_db``, ``bandwidth_high_mhz``, ``peaking_high_db``), ``jitter_ps`` and its share from each source (``jitter_ring_ps``, ``jitter_rail_ps``, ``jitter_dac_ps``, ``jitter_tdc_ps``, ``jitter_ref_ps``), ``jitter_low_ps`` at 0.85 of the trimmed gain, ``jitter_simulated_ps`` from the ``div`` edges of the event-driven run in lock (see below), and the filter gains, code latency and detector gain used
+     - ``bandwidth_mhz``, ``peaking_db``, the same at 0.85 and 1.15 of the trimmed gain (``bandwidth_low_mhz``, ``peaking_low_db``, ``bandwidth_high_mhz``, ``peaking_high_db``), ``jitter_ps`` and its share from each source (``jitter_ring_ps``, ``jitter_rail_ps``, ``jitter_dac_ps``, ``jitter_tdc_ps``, ``jitter_ref_ps``), ``jitter_low_ps`` at 0.85 of the trimmed gain, ``jitter_simulated_ps`` from the ``div`` edges of the event-driven run in lock (see below), the codes that run spans (``code_low``, ``code_high``) and ``dac_step_error_lsb``, and the filter gains, code latency and detector gain used
    * - ``step``
      - Track mode from ``--band``, ``--code`` and ``--gainmul``, with the first ``div`` edge ``--late-steps`` raw steps (12 by default) beyond the set point
      - ``initial_error_steps``, and the phase error of every reference cycle from edge times in ``--csv``
@@ -187,7 +187,7 @@ Simulated jitter
 
 ``jitter_simulated_ps`` is the same quantity read from the event-driven run, with the fitted noise sources switched on and the RTL's own GRO and DAC quantization. After the cold start and 200 cycles in lock, the ``div`` edges of 32768 reference cycles are taken against their own least-squares line. Their time error is turned into a spectrum (Hann windows of 8192 cycles, half overlapped), and the bins from 100 kHz to 100 MHz are summed, each weighted by its share of the band, so a tone counts in full. The reference edges of the run are ideal and the reference noise enters at the gate, as the floor does in the linear loop. Both figures are times, so neither depends on how the carrier is scaled, and each is taken at the N of its run. The jitter row reads ``jitter_ps`` at N = 14 (3.5 GHz).
 
-The two figures carry the same sources but treat quantization differently. The linear estimate takes GRO and DAC quantization as white, first-order shaped noise and the DAC as its mean slope over 32 codes. The event-driven run carries the logic's codes one by one and the DAC table value of each code. ``div`` samples the output once a reference cycle, so ring noise above fref/2 folds into the simulated band, which adds little at these bandwidths. The window opens settled: over the four quarters of the 32768 cycles the mean time error moved by at most 0.03 ps in the runs below.
+The two figures carry the same sources but treat quantization differently. The linear estimate takes GRO and DAC quantization as white, first-order shaped noise and the DAC as its mean slope over 32 codes. The event-driven run carries the logic's codes one by one and the DAC table value of each code. ``div`` samples the output once a reference cycle, so ring noise above fref/2 folds into the simulated band. That fold is not separated out, but it is bounded by the 0.1 ps agreement below. The window opens settled: over the four quarters of the 32768 cycles the mean time error moved by at most 0.03 ps in the runs below.
 
 The table gives both figures on the fit that the model bench wrote from transistor block runs at tt (``rovic_model loop --fit FIT --n N``, seed 1). Two copies of that fit differ only in ``dac_vset_v``: in one the table is replaced by a fifth-order polynomial fitted through it, in the other codes 501 to 599 are replaced by readings of the DAC schematic 8 ns after each code step (see Design failures). Neither copy is committed.
 
@@ -240,7 +240,7 @@ The table gives both figures on the fit that the model bench wrote from transist
      - 3.16
      - 3.22
 
-With the polynomial table the two figures agree within 0.1 ps at every N, and they still do with one noise source removed from the fit: 1.49 against 1.43 ps at N = 14 without ring noise, 3.00 against 2.92 ps without rail noise. The white treatment of GRO and DAC quantization therefore holds at these operating points, and no TDC limit cycle appears. With the table as fitted, the simulated figure keeps an excess of 2.2 to 2.4 ps at N = 14 and 4.5 to 4.7 ps at N = 16 (taken in quadrature) whether ring noise is on or off. It comes from single codes of the table that the delta-sigma dither visits, which the linear estimate cannot see. At N = 12 the dither crosses code 512, whose reading is 21 LSB high, and every visit kicks the phase, so the error becomes a sawtooth near 11 MHz.
+With the polynomial table the two figures agree within 0.1 ps at every N, and they still do with one noise source removed from the fit: 1.49 against 1.43 ps at N = 14 without ring noise, 3.00 against 2.92 ps without rail noise. The white treatment of GRO and DAC quantization therefore holds at these operating points, and no TDC limit cycle appears. With the table as fitted, the simulated figure keeps an excess of 2.2 to 2.4 ps at N = 14 and 4.5 to 4.7 ps at N = 16 (taken in quadrature) whether ring noise is on or off. It comes from single codes of the table that the delta-sigma dither visits, which the linear estimate cannot see. ``dac_step_error_lsb`` gives the largest departure of one DAC step within the codes of the simulated window from the mean step around them. It reads 20.40, 1.12 and 2.50 at N = 12, 14 and 16 with the table as fitted, and 0.02 and 0.04 at N = 14 and 16 with the settled readings. A simulated figure that departs from ``jitter_ps`` while this reads well above zero points at the DAC table. At N = 12 the dither crosses code 512, whose reading is 21 LSB high, and every visit kicks the phase, so the error becomes a sawtooth near 11 MHz.
 
 The simulated figure is the better estimate when the DAC table holds static, settled values, because it carries the logic's codes as they are. Neither figure carries the DAC's glitch after a code step.
 

@@ -2,6 +2,7 @@
 #include "logic.hpp"
 #include "measure.hpp"
 
+#include <algorithm>
 #include <cmath>
 #include <vector>
 
@@ -177,6 +178,25 @@ std::vector<double> LinearLoop::step_response(double initial, int cycles) const
     }
     phase.pop_back();
     return phase;
+}
+
+double dac_step_error(const Fit& fit, int low, int high)
+{
+    const int top = static_cast<int>(fit.vset.size()) - 1;
+    if (low < 0 || high > top || !(low < high))
+        throw BadInput("DAC step error: the codes must lie in the table, the first below the last");
+    const int first = std::max(0, low - 16);
+    const int last = std::min(top, high + 16);
+    const double mean = (fit.vset[static_cast<std::size_t>(last)] - fit.vset[static_cast<std::size_t>(first)]) / (last - first);
+    if (!(mean > 0))
+        throw BadInput("DAC step error: vset does not rise over the codes");
+
+    double worst = 0;
+    for (int code = low; code < high; ++code) {
+        const double step = fit.vset[static_cast<std::size_t>(code + 1)] - fit.vset[static_cast<std::size_t>(code)];
+        worst = std::max(worst, std::fabs(step / mean - 1));
+    }
+    return worst;
 }
 
 double detector_gain(const Fit& fit, double code_gain, int n)

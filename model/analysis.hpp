@@ -46,6 +46,10 @@ private:
     double b_;
 };
 
+// largest departure of one DAC step between codes low and high from the mean step over
+// low - 16 to high + 16, in those mean steps
+double dac_step_error(const Fit& fit, int low, int high);
+
 // raw steps a reference cycle for each code: G = T_ref K / (f_out step)
 double detector_gain(const Fit& fit, double code_gain, int n);
 

@@ -8,6 +8,7 @@
 #include "sequences.hpp"
 #include "spectrum.hpp"
 
+#include <algorithm>
 #include <cmath>
 #include <random>
 #include <sstream>
@@ -277,6 +278,34 @@ void jitter_of_edges()
     throws<BadInput>([&] { edge_jitter(garbled, 250e6, 1e5, 1e8, 8192); }, "repeated edge");
 }
 
+void dac_step_error_of_tables()
+{
+    Fit fit = read_fit(fit_path);
+    const double lsb = (fit.vset[540] - fit.vset[480]) / 60;
+    near(dac_step_error(fit, 500, 520), 0, 0.005, "straight ladder");
+
+    fit.vset[510] += 5 * lsb;
+    near(dac_step_error(fit, 500, 520), 5, 0.01, "one code 5 LSB high");
+    fit.vset[530] += 10 * lsb;
+    near(dac_step_error(fit, 500, 520), 5, 0.01, "a code beyond the span left out");
+
+    // unequal errors in both orders
+    Fit first = read_fit(fit_path);
+    first.vset[505] += 3 * lsb;
+    first.vset[515] -= 7 * lsb;
+    near(dac_step_error(first, 500, 520), 7, 0.01, "3 LSB high, then 7 LSB low");
+    Fit second = read_fit(fit_path);
+    second.vset[505] -= 7 * lsb;
+    second.vset[515] += 3 * lsb;
+    near(dac_step_error(second, 500, 520), 7, 0.01, "7 LSB low, then 3 LSB high");
+
+    throws<BadInput>([&] { dac_step_error(fit, 520, 500); }, "codes in the wrong order");
+    throws<BadInput>([&] { dac_step_error(fit, 1000, 1024); }, "code beyond the table");
+    Fit falling = read_fit(fit_path);
+    std::reverse(falling.vset.begin(), falling.vset.end());
+    throws<BadInput>([&] { dac_step_error(falling, 500, 520); }, "falling vset");
+}
+
 // blocks
 void regulator_rises_and_slews_down()
 {
@@ -434,6 +463,8 @@ void cli_figures_and_notes()
          "jitter of the event-driven run within 25% of the linear estimate");
     check(result.out.find("note: figures come from the model") != std::string::npos, "model named as the source");
     check(result.out.find("estimate from simulated sensitivities and device noise") != std::string::npos, "jitter said to be an estimate");
+    check(figure(result, "code_high") >= figure(result, "code_low"), "code span of the simulated window");
+    near(figure(result, "dac_step_error_lsb"), 0, 0.01, "straight ladder of the hand-written fit");
     check(read_text(scratch + "/pn.csv").find("frequency_hz,ring,rail,dac,tdc,ref,total") != std::string::npos, "noise table header");
 
     result = run_cli("spur --fit " + fit_path + " --n 16 --windows 4");
@@ -480,6 +511,7 @@ int main(int argc, char** argv)
     run_case("spectrum_of_white_noise", spectrum_of_white_noise);
     run_case("spectrum_of_tones", spectrum_of_tones);
     run_case("jitter_of_edges", jitter_of_edges);
+    run_case("dac_step_error_of_tables", dac_step_error_of_tables);
     run_case("regulator_rises_and_slews_down", regulator_rises_and_slews_down);
     run_case("oscillator_follows_the_fit", oscillator_follows_the_fit);
     run_case("gro_words_decode", gro_words_decode);

@@ -5,6 +5,7 @@
 #include "measure.hpp"
 #include "sequences.hpp"
 
+#include <algorithm>
 #include <cmath>
 #include <cstdio>
 #include <fstream>
@@ -174,9 +175,17 @@ int loop_mode(const Fit& fit, const Options& options)
 
     // output time error at the div edges of a long run in lock, for the simulated spectrum
     const std::size_t first_div = loop.div_edges().size();
+    const std::size_t first_cycle = loop.history().size();
     loop.run(simulated_cycles);
     const std::vector<double> div(loop.div_edges().begin() + static_cast<long>(first_div), loop.div_edges().end());
     const double simulated = simulated_jitter(div, fit.fref);
+    int code_low = dac_codes - 1;
+    int code_high = 0;
+    for (std::size_t k = first_cycle; k < loop.history().size(); ++k) {
+        code_low = std::min(code_low, loop.history()[k].outputs.code);
+        code_high = std::max(code_high, loop.history()[k].outputs.code);
+    }
+    const double step_error = code_high > code_low ? dac_step_error(fit, code_low, code_high) : 0.0;
 
     // operating point after the start
     const int band = loop.outputs().band;
@@ -206,9 +215,12 @@ int loop_mode(const Fit& fit, const Options& options)
          "first-order shaped DAC and TDC quantization, reference floor), integrated from 100 kHz to 100 MHz");
     if (options.noise)
         note("jitter_simulated_ps is the same estimate taken from the div edges of " + std::to_string(simulated_cycles) +
-             " reference cycles of the event-driven run in lock, with the fitted noise and the RTL's own quantization");
+             " reference cycles of the event-driven run in lock, with the fitted noise and the RTL's own quantization, "
+             "summed over their spectrum from 100 kHz to 100 MHz");
     else
         note("the event-driven run was noiseless, so it gives no simulated jitter");
+    note("code_low and code_high span the codes of those cycles, and dac_step_error_lsb is the largest departure of "
+         "one DAC step between them from the mean step, which the linear estimate takes");
     figure("band", band, "%.0f");
     figure("code", code, "%.0f");
     figure("gainmul", gain_mul, "%.0f");
@@ -229,6 +241,9 @@ int loop_mode(const Fit& fit, const Options& options)
     figure("jitter_low_ps", budget_low.total_jitter * 1e12, "%.3f");
     if (options.noise)
         figure("jitter_simulated_ps", simulated * 1e12, "%.3f");
+    figure("code_low", code_low, "%.0f");
+    figure("code_high", code_high, "%.0f");
+    figure("dac_step_error_lsb", step_error, "%.2f");
 
     if (!options.csv.empty()) {
         std::ofstream csv(options.csv);
