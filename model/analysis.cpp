@@ -227,7 +227,9 @@ NoiseBudget noise_budget(const Fit& fit, const LinearLoop& loop, int n, double c
         // one-sided phase spectra at the output, rad^2/Hz
         const double ring = levels.ring_white * f0 * f0 * (1 + fit.ring_flicker_corner / f) / (f * f) * high;
         const double rail = rail_gain * rail_gain * levels.rail_white * (1 + fit.rail_flicker_corner / f) / (f * f) * high;
-        const double code = (1.0 / 12) * (2 / fref) * shaping;
+        // The modulator's whole LSB of dither doubles the error power of a plain quantizer
+        // to 1/6 LSB^2, all of it shaped.
+        const double code = (1.0 / 6) * (2 / fref) * shaping;
         const double dac = code_gain * code_gain * code * hold * pole / (f * f) * high;
         const double time = fit.gro_step * fit.gro_step / 12 * (2 / fref) * shaping;
         const double tdc = std::pow(2 * pi * f0, 2) * time * low;

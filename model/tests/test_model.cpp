@@ -446,6 +446,13 @@ void noise_lines_at_high_offset()
     const double free_running = -95 - 20 * std::log10(f / 1e6) + 10 * std::log10(1 + fit.ring_flicker_corner / f);
     near(budget.ssb_dbc[0][at], free_running, 1.0, "ring line at 40 MHz against the fit");
 
+    // the DAC line is the dithered modulator's 1/6 LSB^2, shaped, held and through the regulator pole
+    const double x = pi * f / fit.fref;
+    const double shaped = 4 * std::pow(std::sin(x), 2);
+    const double dac = 2.15e6 * 2.15e6 * (1.0 / 6) * (2 / fit.fref) * shaped * std::pow(std::sin(x) / x, 2) /
+                       (1 + std::pow(f / fit.regulator_pole, 2)) / (f * f) * std::norm(linear.error(f));
+    near(budget.ssb_dbc[2][at], 10 * std::log10(dac / 2), 0.05, "DAC line at 40 MHz");
+
     // well inside the bandwidth the reference line is its floor raised by N
     const double floor = -150 + 20 * std::log10(14.0);
     near(budget.ssb_dbc[4][0], floor, 0.5, "reference line at 100 kHz");
