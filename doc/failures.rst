@@ -82,7 +82,7 @@ Regulator ripple through its bias
    The regulator's reference current came from a resistor to vdd, so a 100 MHz supply ripple moved the tail current, and the pass gate followed vdd by only 85%. The rail took -29.6 dB at ss_hot and code 767. The bias resistor is split around 5 pF, which gives -34.5 dB.
 
 DAC glitch at the major carry
-   An ngspice transient of the DAC schematic at tt, made outside CI with the model bench's deck stepped at 8 ns a code over codes 500 to 599 and back, read vset 236 LSB high 0.5 ns after the step from 511 to 512, decaying with about 0.55 ns. The glitch areas are 217 LSB ns for that step, -52 LSB ns for the step back, and 17 to 33 LSB ns across each 16-code boundary, against a median of 2 LSB ns. A test build of the model that adds the area of each code step as a vset offset held for one reference cycle, with the settled DAC readings, gave ``jitter_simulated_ps`` of 3.28 ps at N = 14 and 3.76 ps at N = 16 on the tt transistor fit. With band 9 moved down by 1.14%, so that the cold start at N = 12 locks at code 508 and the dither crosses 512, it gave 48.9 ps (49.0 ps at seed 2) against a linear estimate of 3.30 ps, ten times the 5 ps limit of the specification. The design therefore meets the jitter limit at the codes that the tt cold starts reach, but misses it wherever the locked code sits next to the major carry, and the jitter row, read at N = 14, does not catch that. The deck drives every bit through 2 kohm with 50 ps edges at the same instant, so the glitch of the real register outputs may differ. Not mended. Thermometer-coded upper bits or matched bit timing would be needed in the DAC, and the model carries no glitch.
+   An ngspice transient of the DAC schematic at tt, made outside CI with the model bench's deck stepped at 8 ns a code over codes 500 to 599 and back, read vset 236 LSB high 0.5 ns after the step from 511 to 512, decaying with about 0.55 ns. The glitch areas are 217 LSB ns for that step, -52 LSB ns for the step back, and 17 to 33 LSB ns across each 16-code boundary, against a median of 2 LSB ns. A test build of the model that adds the area of each code step as a vset offset held for one reference cycle, with the settled DAC readings, gave ``jitter_simulated_ps`` of 3.28 ps at N = 14 and 3.76 ps at N = 16 on the tt transistor fit. With band 9 moved down by 1.14%, so that the cold start at N = 12 locks at code 508 and the dither crosses 512, it gave 48.9 ps (49.0 ps at seed 2) against a linear estimate of 3.34 ps, ten times the 5 ps limit of the specification. The design therefore meets the jitter limit at the codes that the tt cold starts reach, but misses it wherever the locked code sits next to the major carry, and the jitter row, read at N = 14, does not catch that. The deck drives every bit through 2 kohm with 50 ps edges at the same instant, so the glitch of the real register outputs may differ. Not mended. Thermometer-coded upper bits or matched bit timing would be needed in the DAC, and the model carries no glitch.
 
 Logic
 -----
@@ -199,7 +199,7 @@ Slowest band too slow for the tuning run
    After the bank moved down, band 15 at code 64 runs near 1.4 GHz at ss_hot, and the fifth rising edge after the 1 ns settling time did not come within the 4.5 ns run, so the model bench stopped with a failed measure. The tuning runs now last 6 ns.
 
 DAC table read before the code settled
-   The DAC sweep reads vset 1.98 ns after each step of its 2 ns staircase. After a step that flips several bits the ladder has not settled by then, so the tt fit holds code 512 21 LSB high, codes 560, 568 and 584 2.3 to 3.3 LSB low and the other multiples of four near them about 0.9 LSB low. The DAC run of the previous entry read the same values 1.98 ns after each step (within 0.5 LSB) and a monotonic ladder 8 ns after each step, with steps of 1.00 to 1.21 LSB. In the model the delta-sigma dither moves the code across these codes, so the event-driven run takes their errors as unshaped code noise, and ``jitter_simulated_ps`` read 20.35, 3.90 and 5.54 ps at N = 12, 14 and 16 against 3.34, 3.19 and 3.18 ps from the linear estimate. Code 512 is also a tuning code, so its reading moves the rail against vset over the codes around it. The loop at N = 12 locked at code 510 with the fitted table and at code 493 with the settled readings. Not mended. The sweep needs at least 5 ns a code, where the worst step is within 0.1 LSB.
+   The DAC sweep reads vset 1.98 ns after each step of its 2 ns staircase. After a step that flips several bits the ladder has not settled by then, so the tt fit holds code 512 21 LSB high, codes 560, 568 and 584 2.3 to 3.3 LSB low and the other multiples of four near them about 0.9 LSB low. The DAC run of the previous entry read the same values 1.98 ns after each step (within 0.5 LSB) and a monotonic ladder 8 ns after each step, with steps of 1.00 to 1.21 LSB. In the model the delta-sigma dither moves the code across these codes, so the event-driven run takes their errors as unshaped code noise, and ``jitter_simulated_ps`` read 20.35, 3.90 and 5.54 ps at N = 12, 14 and 16 against 3.38, 3.22 and 3.20 ps from the linear estimate. Code 512 is also a tuning code, so its reading moves the rail against vset over the codes around it. The loop at N = 12 locked at code 510 with the fitted table and at code 493 with the settled readings. Not mended. The sweep needs at least 5 ns a code, where the worst step is within 0.1 LSB.
 
 Measurements
 ------------
@@ -209,6 +209,9 @@ Time-interval error read high over whole ripple periods
 
 Simulated jitter read tones low
    The event-driven jitter was integrated as a power law drawn between the bins of a Hann-windowed spectrum, which read a 3 ps tone at 10.3 MHz as 1.87 ps rms against 2.12 ps. The bins are now summed, each weighted by its share of the band, and the test tone reads 2.12 ps. The noise-like figures of the tt transistor fit moved by less than 1%.
+
+DAC line counted a plain quantizer
+   The linear estimate took the DAC code error as one LSB squared over 12, first-order shaped. The logic's modulator adds a whole LSB of dither ahead of its quantizer, which doubles that to one over 6, so the DAC line was 3 dB low. A run of the modulator's arithmetic with a slowly moving fraction gave a code error variance of 0.333 LSB squared against 1/3 expected for the shaped 1/6. The line now uses 1/6. ``jitter_dac_ps`` then reads 0.53 to 0.73 ps on the three hand-written fits and the tt transistor fit, and ``jitter_ps`` on the tt transistor fit rose by 0.03 ps at each N.
 
 Loop bench revisions
 --------------------

@@ -173,7 +173,7 @@ Jitter is an estimate from simulated sensitivities and device noise. Each source
      - rail noise times the rail sensitivity from the tuning curve, as frequency noise
      - 1 / (1 + L)
    * - DAC
-     - a code step over 12 a sample, first-order shaped, through the code hold and the regulator pole
+     - a code step squared over 6 a sample, first-order shaped, through the code hold and the regulator pole
      - 1 / (1 + L)
    * - TDC
      - a raw step over 12 a sample, first-order shaped by the GRO
@@ -202,45 +202,47 @@ The table gives both figures on the fit that the model bench wrote from transist
    * - as fitted
      - 12
      - 510
-     - 3.34
+     - 3.38
      - 20.35
    * - as fitted
      - 14
      - 572
-     - 3.19
+     - 3.22
      - 3.90
    * - as fitted
      - 16
      - 584
-     - 3.18
+     - 3.20
      - 5.54
    * - polynomial
      - 12
      - 491
-     - 3.26
+     - 3.29
      - 3.35
    * - polynomial
      - 14
      - 554
-     - 3.19
+     - 3.21
      - 3.26
    * - polynomial
      - 16
      - 567
-     - 3.20
+     - 3.22
      - 3.27
    * - settled, codes 501 to 599
      - 14
      - 555
-     - 3.27
+     - 3.30
      - 3.37
    * - settled, codes 501 to 599
      - 16
      - 567
-     - 3.16
+     - 3.18
      - 3.22
 
-With the polynomial table the two figures agree within 0.1 ps at every N, and they still do with one noise source removed from the fit: 1.49 against 1.43 ps at N = 14 without ring noise, 3.00 against 2.92 ps without rail noise. The white treatment of GRO and DAC quantization therefore holds at these operating points, and no TDC limit cycle appears. With the table as fitted, the simulated figure keeps an excess of 2.2 to 2.4 ps at N = 14 and 4.5 to 4.7 ps at N = 16 (taken in quadrature) whether ring noise is on or off. It comes from single codes of the table that the delta-sigma dither visits, which the linear estimate cannot see. ``dac_step_error_lsb`` gives the largest departure of one DAC step within the codes of the simulated window from the mean step around them. It reads 20.40, 1.12 and 2.50 at N = 12, 14 and 16 with the table as fitted, and 0.02 and 0.04 at N = 14 and 16 with the settled readings. A simulated figure that departs from ``jitter_ps`` while this reads well above zero points at the DAC table. At N = 12 the dither crosses code 512, whose reading is 21 LSB high, and every visit kicks the phase, so the error becomes a sawtooth near 11 MHz.
+With the polynomial table the two figures agree within 0.06 ps at every N, and they still do with one noise source removed from the fit: 1.49 against 1.49 ps at N = 14 without ring noise, 3.00 against 2.94 ps without rail noise. Without any noise the quantization alone (the same run with ``--noise 0``, read by a scratch program around the model's library, because ``loop`` gives no simulated figure for a noiseless run) gives 0.84 ps at N = 14 and 16 against 0.76 and 0.73 ps from the linear DAC and TDC lines, and its spectrum holds no bin above 0.5% of its power. A test build that feeds the regulator from the logic's unquantized control word in lock gives 0.52 and 0.58 ps for the GRO alone, against TDC lines of 0.50 and 0.48 ps. The white treatment of GRO and DAC quantization therefore holds at these operating points to within about 15% of the quantization's own share, and no TDC limit cycle appears.
+
+With the table as fitted, the simulated figure keeps an excess of 2.2 to 2.4 ps at N = 14 and 4.5 to 4.7 ps at N = 16 (taken in quadrature) whether ring noise is on or off. It comes from single codes of the table that the delta-sigma dither visits, which the linear estimate cannot see. ``dac_step_error_lsb`` gives the largest departure of one DAC step within the codes of the simulated window from the mean step around them. It reads 20.40, 1.12 and 2.50 at N = 12, 14 and 16 with the table as fitted, and 0.02 and 0.04 at N = 14 and 16 with the settled readings. A simulated figure that departs from ``jitter_ps`` while this reads well above zero points at the DAC table. At N = 12 the dither crosses code 512, whose reading is 21 LSB high, and every visit kicks the phase, so the error becomes a sawtooth near 11 MHz.
 
 The simulated figure is the better estimate when the DAC table holds static, settled values, because it carries the logic's codes as they are. Neither figure carries the DAC's glitch after a code step.
 
