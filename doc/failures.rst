@@ -82,7 +82,7 @@ Regulator ripple through its bias
    The regulator's reference current came from a resistor to vdd, so a 100 MHz supply ripple moved the tail current, and the pass gate followed vdd by only 85%. The rail took -29.6 dB at ss_hot and code 767. The bias resistor is split around 5 pF, which gives -34.5 dB.
 
 DAC glitch at the major carry
-   An ngspice transient of the DAC schematic at tt, made outside CI with the model bench's deck stepped at 8 ns a code over codes 500 to 599 and back, read vset 236 LSB high 0.5 ns after the step from 511 to 512, decaying with about 0.55 ns. The glitch areas are 217 LSB ns for that step, -52 LSB ns for the step back, and 17 to 33 LSB ns across each 16-code boundary, against a median of 2 LSB ns. A test build of the model that adds the area of each code step as a vset offset held for one reference cycle, with the settled DAC readings, gave ``jitter_simulated_ps`` of 3.28 ps at N = 14 and 3.76 ps at N = 16 on the tt transistor fit. With band 9 moved down by 1.14%, so that the cold start at N = 12 locks at code 508 and the dither crosses 512, it gave 48.9 ps (49.0 ps at seed 2) against a linear estimate of 3.34 ps, ten times the 5 ps limit of the specification. The design therefore meets the jitter limit at the codes that the tt cold starts reach, but misses it wherever the locked code sits next to the major carry, and the jitter row, read at N = 14, does not catch that. The deck drives every bit through 2 kohm with 50 ps edges at the same instant, so the glitch of the real register outputs may differ. Not mended. Thermometer-coded upper bits or matched bit timing would be needed in the DAC, and the model carries no glitch.
+   An ngspice transient of the DAC schematic at tt, made outside CI with the DAC and load of the model bench's deck stepped at 8 ns a code over codes 500 to 599 and back, read vset 236 LSB high 0.5 ns after the step from 511 to 512, decaying with about 0.55 ns. The glitch areas are 217 LSB ns for that step, -52 LSB ns for the step back, and 16 to 33 LSB ns across each 16-code boundary, against a median of 2 LSB ns. A test build of the model that adds the area of each code step as a vset offset held for one reference cycle (a step of several codes takes the sum of its single steps), with the settled DAC readings, gave ``jitter_simulated_ps`` of 3.28 ps at N = 14 and 3.76 ps at N = 16 on the tt transistor fit. With band 9 moved down by 1.14%, so that the cold start at N = 12 locks at code 508 and the dither crosses 512, it gave 48.9 ps (49.0 ps at seed 2) against a linear estimate of 3.34 ps, ten times the 5 ps limit of the specification. The design therefore meets the jitter limit at the codes that the tt cold starts reach at N = 14 and 16 (at N = 12 the settled cold start locks at code 493, outside the run), but misses it wherever the locked code sits next to the major carry, and the jitter row, read at N = 14, does not catch that. The deck drives every bit through 2 kohm with 50 ps edges at the same instant, so the glitch of the real register outputs may differ. Not mended. Thermometer-coded upper bits or matched bit timing would be needed in the DAC, and the model carries no glitch.
 
 Logic
 -----
@@ -211,7 +211,7 @@ Simulated jitter read tones low
    The event-driven jitter was integrated as a power law drawn between the bins of a Hann-windowed spectrum, which read a 3 ps tone at 10.3 MHz as 1.87 ps rms against 2.12 ps. The bins are now summed, each weighted by its share of the band, and the test tone reads 2.12 ps. The noise-like figures of the tt transistor fit moved by less than 1%.
 
 DAC line counted a plain quantizer
-   The linear estimate took the DAC code error as one LSB squared over 12, first-order shaped. The logic's modulator adds a whole LSB of dither ahead of its quantizer, which doubles that to one over 6, so the DAC line was 3 dB low. A run of the modulator's arithmetic with a slowly moving fraction gave a code error variance of 0.333 LSB squared against 1/3 expected for the shaped 1/6. The line now uses 1/6. ``jitter_dac_ps`` then reads 0.53 to 0.73 ps on the three hand-written fits and the tt transistor fit, and ``jitter_ps`` on the tt transistor fit rose by 0.03 ps at each N.
+   The linear estimate took the DAC code error as one LSB squared over 12, first-order shaped. The logic's modulator adds a whole LSB of dither ahead of its quantizer, which doubles that to one over 6, so the DAC line was 3 dB low. A short script of the modulator's arithmetic, run outside CI with a slowly moving fraction, gave a code error variance of 0.333 LSB squared against 1/3 expected for the shaped 1/6. The line now uses 1/6. ``jitter_dac_ps`` then reads 0.53 to 0.73 ps on the three hand-written fits and the tt transistor fit, and ``jitter_ps`` on the tt transistor fit rose by 0.03 ps at each N.
 
 Loop bench revisions
 --------------------
