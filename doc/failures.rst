@@ -82,7 +82,7 @@ Regulator ripple through its bias
    The regulator's reference current came from a resistor to vdd, so a 100 MHz supply ripple moved the tail current, and the pass gate followed vdd by only 85%. The rail took -29.6 dB at ss_hot and code 767. The bias resistor is split around 5 pF, which gives -34.5 dB.
 
 DAC glitch at the major carry
-   An ngspice transient of the DAC schematic at tt, made outside CI with the DAC and load of the model bench's deck stepped at 8 ns a code over codes 500 to 599 and back, read vset 236 LSB high 0.5 ns after the step from 511 to 512, decaying with about 0.55 ns. The glitch areas are 217 LSB ns for that step, -52 LSB ns for the step back, and 16 to 33 LSB ns across each 16-code boundary, against a median of 2 LSB ns. A test build of the model that adds the area of each code step as a vset offset held for one reference cycle (a step of several codes takes the sum of its single steps), with the settled DAC readings, gave ``jitter_simulated_ps`` of 3.28 ps at N = 14 and 3.76 ps at N = 16 on the tt transistor fit. With band 9 moved down by 1.14%, so that the cold start at N = 12 locks at code 508 and the dither crosses 512, it gave 48.9 ps (49.0 ps at seed 2) against a linear estimate of 3.34 ps, ten times the 5 ps limit of the specification. The design therefore meets the jitter limit at the codes that the tt cold starts reach at N = 14 and 16 (at N = 12 the settled cold start locks at code 493, outside the run), but misses it wherever the locked code sits next to the major carry, and the jitter row, read at N = 14, does not catch that. The deck drives every bit through 2 kohm with 50 ps edges at the same instant, so the glitch of the real register outputs may differ. Not mended. Thermometer-coded upper bits or matched bit timing would be needed in the DAC, and the model carries no glitch.
+   Transients of the DAC schematic at tt, made outside CI with the DAC and load of the model bench's deck stepped at 8 ns a code over codes 440 to 599 in both directions, read vset 236 LSB high 0.5 ns after the step from 511 to 512, decaying with about 0.55 ns. The glitch areas are 217 LSB ns for that step, -52 LSB ns for the step back, and 16 to 33 LSB ns across each 16-code boundary from 447 to 592, against a median of 2 LSB ns. A test build of the model that adds the area of each code step as a vset offset held for one reference cycle (a step of several codes takes the sum of its single steps), with the settled DAC readings, gave ``jitter_simulated_ps`` of 3.47, 3.28 and 3.77 ps at N = 12, 14 and 16 on the tt transistor fit (3.49, 3.26 and 3.81 ps at seed 2). With band 9 moved down by 1.14%, so that the cold start at N = 12 locks at code 508 and the dither crosses 512, it gave 48.9 ps (49.0 ps at seed 2) against a linear estimate of 3.34 ps, ten times the 5 ps limit of the specification. The design therefore meets the jitter limit at the codes that the tt cold starts reach, but misses it wherever the locked code sits next to the major carry, and the jitter row, read at N = 14, does not catch that. The deck drives every bit through 2 kohm with 50 ps edges at the same instant, so the glitch of the real register outputs may differ. Not mended. Thermometer-coded upper bits or matched bit timing would be needed in the DAC, and the model carries no glitch.
 
 Logic
 -----
@@ -199,7 +199,7 @@ Slowest band too slow for the tuning run
    After the bank moved down, band 15 at code 64 runs near 1.4 GHz at ss_hot, and the fifth rising edge after the 1 ns settling time did not come within the 4.5 ns run, so the model bench stopped with a failed measure. The tuning runs now last 6 ns.
 
 DAC table read before the code settled
-   The DAC sweep reads vset 1.98 ns after each step of its 2 ns staircase. After a step that flips several bits the ladder has not settled by then, so the tt fit holds code 512 21 LSB high, codes 560, 568 and 584 2.3 to 3.3 LSB low and the other multiples of four near them about 0.9 LSB low. The DAC run of the previous entry read the same values 1.98 ns after each step (within 0.5 LSB) and a monotonic ladder 8 ns after each step, with steps of 1.00 to 1.21 LSB. In the model the delta-sigma dither moves the code across these codes, so the event-driven run takes their errors as unshaped code noise, and ``jitter_simulated_ps`` read 20.35, 3.90 and 5.54 ps at N = 12, 14 and 16 against 3.38, 3.22 and 3.20 ps from the linear estimate. Code 512 is also a tuning code, so its reading moves the rail against vset over the codes around it. The loop at N = 12 locked at code 510 with the fitted table and at code 493 with the settled readings. Not mended. The sweep needs at least 5 ns a code, where the worst step is within 0.1 LSB.
+   The DAC sweep reads vset 1.98 ns after each step of its 2 ns staircase. After a step that flips several bits the ladder has not settled by then, so the tt fit holds code 512 21 LSB high, codes 560, 568 and 584 2.3 to 3.3 LSB low and the other multiples of four near them about 0.9 LSB low. The DAC runs of the entry on the glitch at the major carry read the table's values within 0.5 LSB 1.98 ns after each upward step from 500 to 599, and a monotonic ladder 8 ns after each step from 441 to 599, with steps of 1.00 to 1.21 LSB. In the model the delta-sigma dither moves the code across these codes, so the event-driven run takes their errors as unshaped code noise, and ``jitter_simulated_ps`` read 20.35, 3.90 and 5.54 ps at N = 12, 14 and 16 against 3.38, 3.22 and 3.20 ps from the linear estimate. Code 512 is also a tuning code, so its reading moves the rail against vset over the codes around it. The loop at N = 12 locked at code 510 with the fitted table and at code 492 with the settled readings. Not mended. The sweep needs at least 5 ns a code, where the worst step is within 0.1 LSB.
 
 Measurements
 ------------

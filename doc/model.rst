@@ -189,7 +189,7 @@ Simulated jitter
 
 The two figures carry the same sources but treat quantization differently. The linear estimate takes GRO and DAC quantization as white, first-order shaped noise and the DAC as its mean slope over 32 codes. The event-driven run carries the logic's codes one by one and the DAC table value of each code. ``div`` samples the output once a reference cycle, so ring noise above fref/2 folds into the simulated band. That fold is not separated out, but it is bounded by the 0.1 ps agreement below. The window opens settled: over the four quarters of the 32768 cycles the mean time error moved by at most 0.03 ps in the runs below.
 
-The table gives both figures on the fit that the model bench wrote from transistor block runs at tt (``rovic_model loop --fit FIT --n N``, seed 1). Two copies of that fit differ only in ``dac_vset_v``: in one the table is replaced by a fifth-order polynomial fitted through it, in the other codes 501 to 599 are replaced by readings of the DAC schematic 8 ns after each code step (see Design failures). Neither copy is committed.
+The table gives both figures on the fit that the model bench wrote from transistor block runs at tt (``rovic_model loop --fit FIT --n N``, seed 1). Two copies of that fit differ only in ``dac_vset_v``: in one the table is replaced by a fifth-order polynomial fitted through it, in the other codes 441 to 599 are replaced by readings of the DAC schematic 8 ns after each code step (see Design failures). Neither copy is committed.
 
 .. list-table::
    :header-rows: 1
@@ -229,12 +229,17 @@ The table gives both figures on the fit that the model bench wrote from transist
      - 567
      - 3.22
      - 3.27
-   * - settled, codes 501 to 599
+   * - settled
+     - 12
+     - 492
+     - 3.42
+     - 3.48
+   * - settled
      - 14
      - 555
-     - 3.30
-     - 3.37
-   * - settled, codes 501 to 599
+     - 3.29
+     - 3.36
+   * - settled
      - 16
      - 567
      - 3.18
@@ -242,7 +247,7 @@ The table gives both figures on the fit that the model bench wrote from transist
 
 With the polynomial table the two figures agree within 0.06 ps at every N, and they still do with one noise source removed from the fit: 1.49 against 1.49 ps at N = 14 without ring noise, 3.00 against 2.94 ps without rail noise. Without any noise the quantization alone (the same run with ``--noise 0``, read by a scratch program around the model's library, because ``loop`` gives no simulated figure for a noiseless run) gives 0.84 ps at N = 14 and 16 against 0.76 and 0.73 ps from the linear DAC and TDC lines, and its spectrum holds no bin above 0.5% of its power. A test build that feeds the regulator from the logic's unquantized control word in lock gives 0.52 and 0.58 ps for the GRO alone, against TDC lines of 0.50 and 0.48 ps. The white treatment of GRO and DAC quantization therefore holds at these operating points to within about 15% of the quantization's own share, and no TDC limit cycle appears.
 
-With the table as fitted, the simulated figure keeps an excess of 2.2 to 2.4 ps at N = 14 and 4.5 to 4.7 ps at N = 16 (taken in quadrature) whether ring noise is on or off. It comes from single codes of the table that the delta-sigma dither visits, which the linear estimate cannot see. ``dac_step_error_lsb`` gives the largest departure of one DAC step within the codes of the simulated window from the mean step around them. It reads 20.40, 1.12 and 2.50 at N = 12, 14 and 16 with the table as fitted, and 0.02 and 0.04 at N = 14 and 16 with the settled readings. A simulated figure that departs from ``jitter_ps`` while this reads well above zero points at the DAC table. At N = 12 the dither crosses code 512, whose reading is 21 LSB high, and every visit kicks the phase, so the error becomes a sawtooth near 11 MHz.
+With the table as fitted, the simulated figure keeps an excess of 2.2 to 2.4 ps at N = 14 and 4.5 to 4.7 ps at N = 16 (taken in quadrature) whether ring noise is on or off. It comes from single codes of the table that the delta-sigma dither visits, which the linear estimate cannot see. ``dac_step_error_lsb`` gives the largest departure of one DAC step within the codes of the simulated window from the mean step around them. It reads 20.40, 1.12 and 2.50 at N = 12, 14 and 16 with the table as fitted, and 0.02, 0.02 and 0.04 with the settled readings. A simulated figure that departs from ``jitter_ps`` while this reads well above zero points at the DAC table. At N = 12 the dither crosses code 512, whose reading is 21 LSB high, and every visit kicks the phase, so the error becomes a sawtooth near 11 MHz.
 
 The simulated figure is the better estimate when the DAC table holds static, settled values, because it carries the logic's codes as they are. Neither figure carries the DAC's glitch after a code step.
 
