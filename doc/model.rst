@@ -187,7 +187,7 @@ Simulated jitter
 
 ``jitter_simulated_ps`` is the same quantity read from the event-driven run, with the fitted noise sources switched on and the RTL's own GRO and DAC quantization. After the cold start and 200 cycles in lock, the ``div`` edges of 32768 reference cycles are taken against their own least-squares line. Their time error is turned into a spectrum (Hann windows of 8192 cycles, half overlapped), and the bins from 100 kHz to 100 MHz are summed, each weighted by its share of the band, so a tone counts in full. The reference edges of the run are ideal and the reference noise enters at the gate, as the floor does in the linear loop. Both figures are times, so neither depends on how the carrier is scaled, and each is taken at the N of its run. The jitter row reads ``jitter_ps`` at N = 14 (3.5 GHz).
 
-The two figures carry the same sources but treat quantization differently. The linear estimate takes GRO and DAC quantization as white, first-order shaped noise and the DAC as its mean slope over 32 codes. The event-driven run carries the logic's codes one by one and the DAC table value of each code. ``div`` samples the output once a reference cycle, so ring noise above fref/2 folds into the simulated band. That fold is not separated out, but it is bounded by the 0.1 ps agreement below. The window opens settled: over the four quarters of the 32768 cycles the mean time error moved by at most 0.03 ps in the runs below.
+The two figures carry the same sources but treat quantization differently. The linear estimate takes GRO and DAC quantization as white, first-order shaped noise and the DAC as its mean slope over 32 codes. The event-driven run carries the logic's codes one by one and the DAC table value of each code. ``div`` samples the output once a reference cycle, so ring noise above fref/2 folds into the simulated band. That fold is not separated out, but it is bounded by the agreement below. The window opens settled: over the four quarters of the 32768 cycles the mean time error moved by at most 0.03 ps in the runs with the table as fitted.
 
 The table gives both figures on the fit that the model bench wrote from transistor block runs at tt (``rovic_model loop --fit FIT --n N``, seed 1). Two copies of that fit differ only in ``dac_vset_v``: in one the table is replaced by a fifth-order polynomial fitted through it, in the other codes 441 to 599 are replaced by readings of the DAC schematic 8 ns after each code step (see Design failures). Neither copy is committed.
 
