@@ -2,6 +2,7 @@
 #include "logic.hpp"
 #include "measure.hpp"
 
+#include <algorithm>
 #include <cmath>
 #include <vector>
 
@@ -179,6 +180,25 @@ std::vector<double> LinearLoop::step_response(double initial, int cycles) const
     return phase;
 }
 
+double dac_step_error(const Fit& fit, int low, int high)
+{
+    const int top = static_cast<int>(fit.vset.size()) - 1;
+    if (low < 0 || high > top || !(low < high))
+        throw BadInput("DAC step error: the codes must lie in the table, the first below the last");
+    const int first = std::max(0, low - 16);
+    const int last = std::min(top, high + 16);
+    const double mean = (fit.vset[static_cast<std::size_t>(last)] - fit.vset[static_cast<std::size_t>(first)]) / (last - first);
+    if (!(mean > 0))
+        throw BadInput("DAC step error: vset does not rise over the codes");
+
+    double worst = 0;
+    for (int code = low; code < high; ++code) {
+        const double step = fit.vset[static_cast<std::size_t>(code + 1)] - fit.vset[static_cast<std::size_t>(code)];
+        worst = std::max(worst, std::fabs(step / mean - 1));
+    }
+    return worst;
+}
+
 double detector_gain(const Fit& fit, double code_gain, int n)
 {
     const double f_out = n * fit.fref;
@@ -207,7 +227,9 @@ NoiseBudget noise_budget(const Fit& fit, const LinearLoop& loop, int n, double c
         // one-sided phase spectra at the output, rad^2/Hz
         const double ring = levels.ring_white * f0 * f0 * (1 + fit.ring_flicker_corner / f) / (f * f) * high;
         const double rail = rail_gain * rail_gain * levels.rail_white * (1 + fit.rail_flicker_corner / f) / (f * f) * high;
-        const double code = (1.0 / 12) * (2 / fref) * shaping;
+        // The modulator's whole LSB of dither doubles the error power of a plain quantizer
+        // to 1/6 LSB^2, all of it shaped.
+        const double code = (1.0 / 6) * (2 / fref) * shaping;
         const double dac = code_gain * code_gain * code * hold * pole / (f * f) * high;
         const double time = fit.gro_step * fit.gro_step / 12 * (2 / fref) * shaping;
         const double tdc = std::pow(2 * pi * f0, 2) * time * low;

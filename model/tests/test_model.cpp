@@ -8,6 +8,7 @@
 #include "sequences.hpp"
 #include "spectrum.hpp"
 
+#include <algorithm>
 #include <cmath>
 #include <random>
 #include <sstream>
@@ -229,6 +230,82 @@ void spectrum_of_tones()
     near(power_near(0.25 - spectrum.resolution), 0.005, 0.0005, "power of the 0.1 tone at rate/4");
 }
 
+// div edges at 250 MHz with a time error of tones and white noise
+std::vector<double> edges_with(const std::vector<std::pair<double, double>>& tones, double white, std::size_t count)
+{
+    std::mt19937_64 random(11);
+    std::normal_distribution<double> normal(0.0, white);
+    std::vector<double> edges;
+    for (std::size_t k = 0; k < count; ++k) {
+        const double t = 4e-9 * static_cast<double>(k);
+        double error = white > 0 ? normal(random) : 0.0;
+        for (const auto& [frequency, amplitude] : tones)
+            error += amplitude * std::sin(2 * pi * frequency * t + 0.4);
+        edges.push_back(1e-6 + t + error);
+    }
+    return edges;
+}
+
+void jitter_of_edges()
+{
+    const std::size_t count = 32768;
+    near(edge_jitter(edges_with({{10.3e6, 3e-12}}, 0, count), 250e6, 1e5, 1e8, 8192), 3e-12 / std::sqrt(2.0),
+         0.02e-12, "3 ps tone at 10.3 MHz");
+    near(edge_jitter(edges_with({{10.3e6, 3e-12}, {1.7e6, 2e-12}}, 0, count), 250e6, 1e5, 1e8, 8192),
+         std::sqrt(6.5) * 1e-12, 0.03e-12, "3 and 2 ps tones");
+
+    // tones outside the band are left out
+    near(edge_jitter(edges_with({{10.3e6, 1e-12}, {20e3, 10e-12}}, 0, count), 250e6, 1e5, 1e8, 8192),
+         1e-12 / std::sqrt(2.0), 0.03e-12, "10 ps tone at 20 kHz left out");
+    near(edge_jitter(edges_with({{10.3e6, 1e-12}, {115e6, 10e-12}}, 0, count), 250e6, 1e5, 1e8, 8192),
+         1e-12 / std::sqrt(2.0), 0.03e-12, "10 ps tone at 115 MHz left out");
+
+    // white time error keeps the band's share of its variance
+    const double share = std::sqrt((1e8 - 1e5) / 125e6);
+    near(edge_jitter(edges_with({}, 2e-12, count), 250e6, 1e5, 1e8, 8192), 2e-12 * share, 0.05e-12,
+         "2 ps white time error over 100 kHz to 100 MHz");
+    near(edge_jitter(edges_with({}, 2e-12, count), 250e6, 1e6, 1e7, 8192), 2e-12 * std::sqrt(9e6 / 125e6), 0.03e-12,
+         "the same from 1 to 10 MHz");
+
+    std::vector<double> garbled = edges_with({}, 0, count);
+    throws<BadInput>([&] { edge_jitter(std::vector<double>(garbled.begin(), garbled.begin() + 4096), 250e6, 1e5, 1e8, 8192); },
+                     "fewer edges than a segment");
+    throws<BadInput>([&] { edge_jitter(garbled, 250e6, 1e5, 2e8, 8192); }, "band above half the edge rate");
+    throws<BadInput>([&] { edge_jitter(garbled, 250e6, 3e4, 1e8, 8192); }, "band within the first bins");
+    garbled[100] = std::nan("");
+    throws<BadInput>([&] { edge_jitter(garbled, 250e6, 1e5, 1e8, 8192); }, "edge not a number");
+    garbled[100] = garbled[99];
+    throws<BadInput>([&] { edge_jitter(garbled, 250e6, 1e5, 1e8, 8192); }, "repeated edge");
+}
+
+void dac_step_error_of_tables()
+{
+    Fit fit = read_fit(fit_path);
+    const double lsb = (fit.vset[540] - fit.vset[480]) / 60;
+    near(dac_step_error(fit, 500, 520), 0, 0.005, "straight ladder");
+
+    fit.vset[510] += 5 * lsb;
+    near(dac_step_error(fit, 500, 520), 5, 0.01, "one code 5 LSB high");
+    fit.vset[530] += 10 * lsb;
+    near(dac_step_error(fit, 500, 520), 5, 0.01, "a code beyond the span left out");
+
+    // unequal errors in both orders
+    Fit first = read_fit(fit_path);
+    first.vset[505] += 3 * lsb;
+    first.vset[515] -= 7 * lsb;
+    near(dac_step_error(first, 500, 520), 7, 0.01, "3 LSB high, then 7 LSB low");
+    Fit second = read_fit(fit_path);
+    second.vset[505] -= 7 * lsb;
+    second.vset[515] += 3 * lsb;
+    near(dac_step_error(second, 500, 520), 7, 0.01, "7 LSB low, then 3 LSB high");
+
+    throws<BadInput>([&] { dac_step_error(fit, 520, 500); }, "codes in the wrong order");
+    throws<BadInput>([&] { dac_step_error(fit, 1000, 1024); }, "code beyond the table");
+    Fit falling = read_fit(fit_path);
+    std::reverse(falling.vset.begin(), falling.vset.end());
+    throws<BadInput>([&] { dac_step_error(falling, 500, 520); }, "falling vset");
+}
+
 // blocks
 void regulator_rises_and_slews_down()
 {
@@ -369,6 +446,13 @@ void noise_lines_at_high_offset()
     const double free_running = -95 - 20 * std::log10(f / 1e6) + 10 * std::log10(1 + fit.ring_flicker_corner / f);
     near(budget.ssb_dbc[0][at], free_running, 1.0, "ring line at 40 MHz against the fit");
 
+    // the DAC line is the dithered modulator's 1/6 LSB^2, shaped, held and through the regulator pole
+    const double x = pi * f / fit.fref;
+    const double shaped = 4 * std::pow(std::sin(x), 2);
+    const double dac = 2.15e6 * 2.15e6 * (1.0 / 6) * (2 / fit.fref) * shaped * std::pow(std::sin(x) / x, 2) /
+                       (1 + std::pow(f / fit.regulator_pole, 2)) / (f * f) * std::norm(linear.error(f));
+    near(budget.ssb_dbc[2][at], 10 * std::log10(dac / 2), 0.05, "DAC line at 40 MHz");
+
     // well inside the bandwidth the reference line is its floor raised by N
     const double floor = -150 + 20 * std::log10(14.0);
     near(budget.ssb_dbc[4][0], floor, 0.5, "reference line at 100 kHz");
@@ -386,6 +470,8 @@ void cli_figures_and_notes()
          "jitter of the event-driven run within 25% of the linear estimate");
     check(result.out.find("note: figures come from the model") != std::string::npos, "model named as the source");
     check(result.out.find("estimate from simulated sensitivities and device noise") != std::string::npos, "jitter said to be an estimate");
+    check(figure(result, "code_high") >= figure(result, "code_low"), "code span of the simulated window");
+    near(figure(result, "dac_step_error_lsb"), 0, 0.01, "straight ladder of the hand-written fit");
     check(read_text(scratch + "/pn.csv").find("frequency_hz,ring,rail,dac,tdc,ref,total") != std::string::npos, "noise table header");
 
     result = run_cli("spur --fit " + fit_path + " --n 16 --windows 4");
@@ -431,6 +517,8 @@ int main(int argc, char** argv)
     run_case("period_of_edges", period_of_edges);
     run_case("spectrum_of_white_noise", spectrum_of_white_noise);
     run_case("spectrum_of_tones", spectrum_of_tones);
+    run_case("jitter_of_edges", jitter_of_edges);
+    run_case("dac_step_error_of_tables", dac_step_error_of_tables);
     run_case("regulator_rises_and_slews_down", regulator_rises_and_slews_down);
     run_case("oscillator_follows_the_fit", oscillator_follows_the_fit);
     run_case("gro_words_decode", gro_words_decode);

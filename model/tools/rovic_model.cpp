@@ -5,6 +5,7 @@
 #include "measure.hpp"
 #include "sequences.hpp"
 
+#include <algorithm>
 #include <cmath>
 #include <cstdio>
 #include <fstream>
@@ -141,24 +142,15 @@ int cold(const Fit& fit, const Options& options)
 
 constexpr long simulated_cycles = 32768;
 
-// rms of the div edges' time error from 100 kHz to 100 MHz, from their spectrum
-double simulated_jitter(const std::vector<double>& div, double fref, double f0)
+// div edges sample the output once a reference cycle, so the band must stay below fref/2
+double simulated_jitter(const std::vector<double>& div, double fref)
 {
-    if (div.size() < 8192)
+    if (div.size() < 16384)
         throw std::runtime_error("too few div edges in lock for a spectrum");
     const double period = mean_period(div);
     if (std::fabs(period * fref - 1) > 1e-4)
         throw std::runtime_error("the div period in lock is " + std::to_string(period * 1e9) + " ns, not the reference's");
-    std::vector<double> error;
-    for (std::size_t k = 0; k < div.size(); ++k)
-        error.push_back(div[k] - div[0] - static_cast<double>(k) * period);
-
-    const Spectrum spectrum = noise_spectrum(error, fref, 4096);
-    std::vector<double> ssb;
-    const double radians = 2 * 3.14159265358979323846 * f0;
-    for (const double density : spectrum.density)
-        ssb.push_back(10 * std::log10(std::max(density, 1e-300) * radians * radians / 2));
-    return integrated_jitter(spectrum.frequency, ssb, f0, 1e5, 1e8);
+    return edge_jitter(div, fref, 1e5, 1e8, 8192);
 }
 
 int loop_mode(const Fit& fit, const Options& options)
@@ -183,9 +175,17 @@ int loop_mode(const Fit& fit, const Options& options)
 
     // output time error at the div edges of a long run in lock, for the simulated spectrum
     const std::size_t first_div = loop.div_edges().size();
+    const std::size_t first_cycle = loop.history().size();
     loop.run(simulated_cycles);
     const std::vector<double> div(loop.div_edges().begin() + static_cast<long>(first_div), loop.div_edges().end());
-    const double simulated = simulated_jitter(div, fit.fref, options.n * fit.fref);
+    const double simulated = simulated_jitter(div, fit.fref);
+    int code_low = dac_codes - 1;
+    int code_high = 0;
+    for (std::size_t k = first_cycle; k < loop.history().size(); ++k) {
+        code_low = std::min(code_low, loop.history()[k].outputs.code);
+        code_high = std::max(code_high, loop.history()[k].outputs.code);
+    }
+    const double step_error = code_high > code_low ? dac_step_error(fit, code_low, code_high) : 0.0;
 
     // operating point after the start
     const int band = loop.outputs().band;
@@ -215,9 +215,12 @@ int loop_mode(const Fit& fit, const Options& options)
          "first-order shaped DAC and TDC quantization, reference floor), integrated from 100 kHz to 100 MHz");
     if (options.noise)
         note("jitter_simulated_ps is the same estimate taken from the div edges of " + std::to_string(simulated_cycles) +
-             " reference cycles of the event-driven run in lock, with the fitted noise and the RTL's own quantization");
+             " reference cycles of the event-driven run in lock, with the fitted noise and the RTL's own quantization, "
+             "summed over their spectrum from 100 kHz to 100 MHz");
     else
         note("the event-driven run was noiseless, so it gives no simulated jitter");
+    note("code_low and code_high span the codes of those cycles, and dac_step_error_lsb is the largest departure of "
+         "one DAC step between them from the mean step, which the linear estimate takes");
     figure("band", band, "%.0f");
     figure("code", code, "%.0f");
     figure("gainmul", gain_mul, "%.0f");
@@ -238,6 +241,9 @@ int loop_mode(const Fit& fit, const Options& options)
     figure("jitter_low_ps", budget_low.total_jitter * 1e12, "%.3f");
     if (options.noise)
         figure("jitter_simulated_ps", simulated * 1e12, "%.3f");
+    figure("code_low", code_low, "%.0f");
+    figure("code_high", code_high, "%.0f");
+    figure("dac_step_error_lsb", step_error, "%.2f");
 
     if (!options.csv.empty()) {
         std::ofstream csv(options.csv);
