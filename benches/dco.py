@@ -280,7 +280,8 @@ def dac_figures(base):
         raise BenchFailure(f"benches/dco_dac.py is missing or broken: {missing}")
     folder = base / "dac"
     folder.mkdir(exist_ok=True)
-    figures = dac_sweep(folder, setting("HEADER"), Path(setting("NETLIST")).read_text(), seeds=(1, 2, 3))
+    # one worker, because the bench runs this beside its own tuning runs
+    figures = dac_sweep(folder, setting("HEADER"), Path(setting("NETLIST")).read_text(), seeds=(1, 2, 3), workers=1)
     for key in ("dac_min_step_lsb", "dac_max_current_step_ua", "dac_vset_v"):
         if key not in figures:
             raise BenchFailure(f"the DAC sweep returned no {key}")

@@ -9,6 +9,7 @@ import time
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import dco_dac  # noqa: E402
 import fit  # noqa: E402
 from fit import FitFailure  # noqa: E402
 
@@ -143,29 +144,14 @@ class Bench:
                 "current": fit.measured(text, "ring_current")}
 
     def dac_sweep(self):
-        """vset at every code: a slow staircase, 2 ns a code, which settles the references to 0.01 LSB."""
-        dwell, edge = 2e-9, 50e-12
-        lines = self.start("dac sweep over every code")
-        lines.append(fit.instance(self.netlist, "xdac", "dac", {**{f"d{k}": f"d{k}" for k in range(10)},
-                                                                "vset": "vset", "vdd": "vdd", "vss": "0"}))
-        lines.append("* input of the regulator")
-        lines.append("cregulator vset 0 1f")
-        for k in range(10):
-            points, level = ["0 0"], 0
-            for code in range(1, 1024):
-                bit = (code >> k) & 1
-                if bit != level:
-                    points += [f"{code * dwell:.6e} {{{level}*vdd}}", f"{code * dwell + edge:.6e} {{{bit}*vdd}}"]
-                    level = bit
-            lines += [f"vd{k} d{k}_source 0 pwl({' '.join(points)})", f"rd{k} d{k}_source d{k} {DRIVER}"]
-        lines += self.dac_start()
-        stop = 1024 * dwell
-        measures = [f".meas tran vset{code} find v(vset) at={(code + 1) * dwell - 20e-12:.6e}" for code in range(1024)]
-        text = self.run("dac", lines + self.tran(stop, 50e-12, measures), stop)
-        values = [fit.measured(text, f"vset{code}") for code in range(1024)]
-        if values[-1] <= values[0]:
+        """vset at every code from operating points, so no code step's glitch reaches the table."""
+        try:
+            vset, _ = dco_dac.sweep(self.folder, "dac", self.header, self.netlist, 0, self.vdd)
+        except dco_dac.SweepFailure as failure:
+            raise FitFailure(f"DAC sweep: {failure}") from None
+        if vset[-1] <= vset[0]:
             raise FitFailure("vset does not rise from code 0 to code 1023")
-        return values
+        return vset
 
     def regulator_steps(self):
         """Pole from a small code step up, falling slew from a 96-code step down, ring running."""

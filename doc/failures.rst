@@ -232,3 +232,9 @@ DAC sweep operating points
 
 DAC sweep handed a path for the netlist
    The dco bench passed the path of the cells to the DAC sweep, which expects their text, so the sweep found no dac subcircuit and the whole bench failed at every corner in the first full run. The bench now reads the file first.
+
+DAC sweep by continuation through a bit's threshold
+   A ``.dc`` sweep of a code source, with each bit pin driven by a bench source from it, fell back to gmin stepping at every code, because a whole bit swing in one step leaves Newton to jump the bit inverter and the leg switches at once (0.6 s a code, slower than an ``op`` of its own). With the bit swing cut into quarters or 22 mV steps it still fell back at most codes, because the inverter flips within about 3 mV. The codes are now visited in Gray order, so one leg switches at each step, each bit's threshold is found first from a sweep of that bit alone, and the moving bit crosses 12 mV either side of it in 3 mV steps (16 points a code). One sweep of 1024 codes takes about 65 s at tt, against about 190 s for an ``op`` per code, and at tt the two give the same vset within 1e-5 LSB at codes 0, 1, 127, 128, 255, 256, 511, 512, 683, 767, 1022 and 1023.
+
+Bit threshold read from the largest vset step
+   The threshold sweep first required one 2 mV step to hold half of the bit's vset swing. At ss_hot vset dips while both switches of the leg conduct, the largest step held 0.54 of the swing for one seed, and the bench stopped. A quarter of the swing is now required.
