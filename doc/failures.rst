@@ -238,3 +238,6 @@ DAC sweep by continuation through a bit's threshold
 
 Bit threshold read from the largest vset step
    The threshold sweep first required one 2 mV step to hold half of the bit's vset swing. At ss_hot vset dips while both switches of the leg conduct, the largest step held 0.54 of the swing for one seed, and the bench stopped. A quarter of the swing is now required.
+
+DAC output noise, three more attempts
+   A breakdown of the ``dac_noise`` deck at tt puts 3.6 nV/rtHz at vset from the ladder (mostly the last leg and rung), 2.7 from the two follower input pairs and loads, and 0.8 from the 200 kohm filter resistors, so 4.7 in all, largest at 1 MHz. Each attempt below changed a copy of the DAC and ran the ``dac_noise`` deck at tt and ss_hot (4 nV/rtHz allowed). Follower tails and pairs 2.5 times larger gave 4.15 and 5.39. With that, a 400 ohm unit and every ladder switch twice as wide gave 3.26 and 4.29, but the smallest step of the nominal sweep at ss_hot fell from 0.67 to 0.31 LSB, because the references' output resistance weighs twice as much against the ladder. Twice the second filter capacitors and 2 pF on vset (a pole near 200 MHz at tt) then gave 3.18 and 4.25, because the capacitor lowers only the top of the band and the largest density is at 1 MHz. A 320 ohm unit, switches 2.5 times as wide, tails four times larger and twice the filter capacitance gave 2.75 and 3.64, but the nominal step at code 64 at ss_hot fell to 0.11 LSB and the span to 237 mV (246 before), so the monotonic row would not hold with mismatch, and the continuation sweep fell back to gmin stepping at most codes. None of these is in the circuit. Meeting the row needs followers whose output resistance falls with the ladder, which was not reached. Not mended.
