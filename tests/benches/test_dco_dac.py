@@ -124,6 +124,12 @@ class Thresholds(unittest.TestCase):
         rows = [(0.30 + 0.002 * k, 0.4 if k < 5 else 0.39) for k in range(40)]
         self.assertAlmostEqual(dco_dac.switching_point(table(rows, "v-sweep v(vset)")), 0.309, places=9)
 
+    def test_larger_of_two_jumps_in_either_order(self):
+        def curve(first, second):
+            return [(0.30 + 0.002 * k, 0.35 + first * (k >= 10) + second * (k >= 30)) for k in range(40)]
+        self.assertAlmostEqual(dco_dac.switching_point(table(curve(3e-4, 1e-4), "v-sweep v(vset)")), 0.319, places=9)
+        self.assertAlmostEqual(dco_dac.switching_point(table(curve(1e-4, 3e-4), "v-sweep v(vset)")), 0.359, places=9)
+
     def test_gradual_curve_fails(self):
         rows = [(0.30 + 0.002 * k, 0.35 + 1e-6 * k) for k in range(40)]
         with self.assertRaises(dco_dac.SweepFailure):
