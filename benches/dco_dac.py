@@ -134,8 +134,8 @@ def threshold_deck(header, cells, vdd):
     return "\n".join(lines)
 
 
-def switching_point(text):
-    """Input level midway across the largest vset change of a threshold table."""
+def switching_point(text, end=None):
+    """Input level midway across the largest vset change of a threshold table that reaches end."""
     lines = text.splitlines()
     if not lines or lines[0].split() != ["v-sweep", "v(vset)"]:
         raise SweepFailure(f"the threshold table starts with '{lines[0] if lines else ''}'")
@@ -147,6 +147,8 @@ def switching_point(text):
         points.append(tuple(float(field) for field in fields))
     if len(points) < 3:
         raise SweepFailure("the threshold table holds fewer than three points")
+    if end is not None and points[-1][0] < end - 1.5 * THRESHOLD_STEP:
+        raise SweepFailure(f"the threshold sweep stopped at {points[-1][0]:.3f} V")
     jumps = [(abs(high[1] - low[1]), (low[0] + high[0]) / 2) for low, high in zip(points, points[1:])]
     largest, level = max(jumps)
 
@@ -170,7 +172,7 @@ def thresholds(folder, header, cells, vdd):
         table = folder / f"threshold{index}.txt"
         if not table.exists():
             raise SweepFailure(f"the threshold sweep of bit {index} wrote nothing; see {folder}")
-        levels.append(switching_point(table.read_text()))
+        levels.append(switching_point(table.read_text(), THRESHOLD_RANGE[1] * vdd))
     return levels
 
 

@@ -130,6 +130,12 @@ class Thresholds(unittest.TestCase):
         self.assertAlmostEqual(dco_dac.switching_point(table(curve(3e-4, 1e-4), "v-sweep v(vset)")), 0.319, places=9)
         self.assertAlmostEqual(dco_dac.switching_point(table(curve(1e-4, 3e-4), "v-sweep v(vset)")), 0.359, places=9)
 
+    def test_sweep_short_of_its_end_fails(self):
+        rows = [(0.30 + 0.002 * k, 0.35 if k < 17 else 0.3503) for k in range(40)]
+        self.assertAlmostEqual(dco_dac.switching_point(table(rows, "v-sweep v(vset)"), 0.378), 0.333, places=9)
+        with self.assertRaises(dco_dac.SweepFailure):
+            dco_dac.switching_point(table(rows[:30], "v-sweep v(vset)"), 0.378)
+
     def test_gradual_curve_fails(self):
         rows = [(0.30 + 0.002 * k, 0.35 + 1e-6 * k) for k in range(40)]
         with self.assertRaises(dco_dac.SweepFailure):
