@@ -251,3 +251,12 @@ DAC sweep operating points
 
 DAC sweep handed a path for the netlist
    The dco bench passed the path of the cells to the DAC sweep, which expects their text, so the sweep found no dac subcircuit and the whole bench failed at every corner in the first full run. The bench now reads the file first.
+
+DAC sweep by continuation through a bit's threshold
+   A ``.dc`` sweep of a code source, with each bit pin driven by a bench source from it, fell back to gmin stepping at every code, because a whole bit swing in one step leaves Newton to jump the bit inverter and the leg switches at once (0.6 s a code, slower than an ``op`` of its own). With the bit swing cut into quarters or 22 mV steps it still fell back at most codes, because the inverter flips within about 3 mV. The codes are now visited in Gray order, so one leg switches at each step, each bit's threshold is found first from a sweep of that bit alone, and the moving bit crosses 12 mV either side of it in 3 mV steps (16 points a code). One sweep of 1024 codes takes about 65 s at tt, against about 190 s for an ``op`` per code, and at tt the two give the same vset within 1e-5 LSB at codes 0, 1, 127, 128, 255, 256, 511, 512, 683, 767, 1022 and 1023.
+
+Bit threshold read from the largest vset step
+   The threshold sweep first required one 2 mV step to hold half of the bit's vset swing. At ss_hot vset dips while both switches of the leg conduct, the largest step held 0.54 of the swing for one seed, and the bench stopped. A quarter of the swing is now required.
+
+DAC output noise, three more attempts
+   A breakdown of the ``dac_noise`` deck at tt puts 3.6 nV/rtHz at vset from the ladder (mostly the last leg and rung), 2.7 from the two follower input pairs and loads, and 0.8 from the 200 kohm filter resistors, so 4.7 in all, largest at 1 MHz. Each attempt below changed a copy of the DAC and ran the ``dac_noise`` deck at tt and ss_hot (4 nV/rtHz allowed). Follower tails and pairs 2.5 times larger gave 4.15 and 5.39. With that, a 400 ohm unit and every ladder switch twice as wide gave 3.26 and 4.29, but the smallest step of the nominal sweep at ss_hot fell from 0.67 to 0.31 LSB, because the references' output resistance weighs twice as much against the ladder. Twice the second filter capacitors and 2 pF on vset (a pole near 200 MHz at tt) then gave 3.18 and 4.25, because the capacitor lowers only the top of the band and the largest density is at 1 MHz. A 320 ohm unit, switches 2.5 times as wide, tails four times larger and twice the filter capacitance gave 2.75 and 3.64, but the nominal step at code 64 at ss_hot fell to 0.11 LSB and the span to 237 mV (246 before), so the monotonic row would not hold with mismatch, and the continuation sweep fell back to gmin stepping at most codes. None of these is in the circuit. Meeting the row needs followers whose output resistance falls with the ladder, which was not reached. Not mended.
