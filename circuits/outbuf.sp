@@ -12,7 +12,7 @@ Np0 sq sq1 sqp vreg pmos_slvt nfin=24 l=21n  $ twice the nmos, series pair
 Nr1 sqp restart vreg vreg pmos_slvt nfin=24 l=21n  $ gate at 0 V when running, so vdd ripple never reaches its drive
 
 * ac-coupled restorer
-* rf biases x at the trip point of the vdd inverter, with a time constant near 1.2 ns against the 10 ns ripple period
+* rf biases x at the trip point of the vdd inverter, with a time constant near 1 ns against the 10 ns ripple period
 Cc sq x {16f*cscale}
 Rf x bias {50k*rscale}
 Nbias_n bias run y vss nmos_slvt nfin=1 l=21n  $ bias gate opens in restart, a few kohm against 50 kohm

@@ -38,12 +38,13 @@ Bias switch skewed the buffer's duty cycle
 
 Buffer delay moved with the supply at ss_hot
    Under a 10 mV, 100 MHz ripple on vdd the buffer delay moved 0.71 ps peak-to-peak at ss_hot with the earlier sizes (ring and buffer on an ideal rail), and 0.73 ps once the park devices were added, against 0.5 ps. Ten fins in the restorer, 24 in the predriver and a 50 kohm bias resistor, which lets the trip point follow the ripple faster, gave 0.60 ps at ss_hot and 0.41 ps at tt in the same deck, for 14 uA more supply current at tt.
+   The dco bench then read 0.62 ps at ss_hot and 3.0 GHz, with about 19 ps of the delay on vdd (restorer 4.6 ps, predriver 5.7 ps, fabric driver 8.7 ps). A rising edge on vdd moves most with the supply, and the osc rising edge passed two of them. A 72-fin driver behind a 32-fin predriver gave 0.56 ps. Moving one inversion onto the ring rail (a second squarer stage) and driving both drivers from the restorer removed the predriver, and gave 0.44 ps with 20 fins in the restorer and 48 in the driver. With 28 and 72 fins and a 16 fF coupling capacitor the buffer moves 0.32 to 0.33 ps at ss_hot, 0.23 to 0.25 ps at tt and 0.17 to 0.18 ps at ff_cold (3.0, 3.5 and 4.0 GHz at ss_hot, 3.0 and 4.0 GHz elsewhere, read over 20 ns of ripple in a shortened copy of the dco bench's ripple deck, transistors). The second squarer stage is a NOR with restart, so the coupling capacitor is static in restart and the park device needs no strength against a running ring.
 
 Rail still settling in the ripple runs
    The first ripple runs read 5.8 ps of time-interval error at ss_hot and 3.0 GHz, while the rail carried only 0.08 mV of the 100 MHz tone. The rail was still settling from the kicked start (0.37 mV between 10 and 30 ns), because the regulator only sources. The time-interval error is now read from 30 ns.
 
 Supply pin ripple grew with the larger buffer
-   With the restorer and predriver enlarged, vdd at the IP's pin moved 8.47 mV peak-to-peak at tt and 4.0 GHz behind 1 nH and 0.5 ohm (dco bench), against 7.78 mV before and the 8 mV that a 692 to 700 mV window allows. Not mended yet: the decoupling cell needs more capacitance with its damping resistor matched to it.
+   With the restorer and predriver enlarged, vdd at the IP's pin moved 8.47 mV peak-to-peak at tt and 4.0 GHz behind 1 nH and 0.5 ohm (dco bench), against 7.78 mV before and the 8 mV that a 692 to 700 mV window allows. The edge currents of the buffer flowed through the 4.5 ohm damping resistor, which was the only path at 4 GHz and above. A bare 20 pF now takes those currents, and 80 pF with 3.9 ohm damps the resonance with the package (peak of 5.2 ohm near 560 MHz, against 5.9 ohm before). The supply at the pin then moves 0.90 mV peak-to-peak with the new buffer (ripple and park decks of the dco bench run alone through benches/supply_ripple.py at tt, band 5, code 574, transistors).
 
 GRO counter lost a held count
    The weak keepers held each ripple-counter stage only while its clock was low, so a count held with the clock high flipped after about 40 ns at ss_hot. Every stage is now a static master-slave toggle flop in clocked-inverter form, which holds on either clock level. Its full carry takes about 91 ps at ss_hot (126 ps with doubled wire loads) from the rise of the stage-0 copy, so strobe gained two stages and now rises 154 ps after en falls at ss_hot (210 ps with doubled wires).
