@@ -1,6 +1,8 @@
 #!/usr/bin/env python3
+import math
 import os
 import re
+import resource
 import subprocess
 import sys
 import time
@@ -13,7 +15,7 @@ from mismatch import with_mismatch  # noqa: E402
 
 TOOL = ROOT / "build/model/tdc_ramp"
 SEEDS = (1, 2, 3)
-WORKERS = 2
+MISREAD_STEPS = 2
 
 PERIOD = 4e-9
 HIGH = 2e-9
@@ -27,12 +29,22 @@ RAMP_FIRST = 150e-12
 RAMP_SLOPE = 3.3e-12
 TAIL = 1.5e-9
 
-# ngspice stops with a time step too small on this deck at ceilings of 10 ps and more, both while the
-# gate switches and just after, so every run takes the loop bench's 5 ps ceiling (4 ps at the fast
-# process, where the ring is quickest); the corners of an unloaded source hold the first nanosecond,
-# where every node but the ring starts from zero, at 2 ps
+# ngspice stopped with a time step too small on this deck at ceilings of 10 ps and more while the gate
+# switched and just after it, so every gate and every input edge runs inside a window where three
+# bench-only sines on their own capacitors hold the step under about 5 ps (4 ps at the fast process)
+# through the truncation error; between the windows only the held GRO rests and the step may grow
+# to the coarse ceiling
+COARSE_CEILING = 40e-12
+FINE_FREQUENCY = {"ff": 36e9}
+FINE_FREQUENCY_DEFAULT = 29e9
+LEAD = 80e-12
+OPEN_TAIL = 400e-12
+CLOSE_TAIL = 200e-12
+RAMP_TIME = 20e-12
+
+# the first nanosecond, where every node but the ring starts from zero, runs at about 2 ps
 STARTUP = 0.9e-9
-STARTUP_STEP = 2e-12
+STARTUP_SPEEDUP = 2.5
 
 # logic flop input and wire on every output, and on ref the input of a BUFx12f clock root
 # (2.34 fF, A pin in the typical RVT Liberty of the kit) with 1 fF of wire
@@ -79,13 +91,44 @@ def swap_points(stop):
     return " ".join(f"{moment:.6e} {{{level}*vdd}}" for moment, level in points)
 
 
-def startup_points():
-    times = [k * STARTUP_STEP for k in range(1, int(STARTUP / STARTUP_STEP) + 1)]
-    return " ".join(f"{t:.6e} {index % 2}m" for index, t in enumerate(times))
+def windows(stop):
+    """Spans that hold an input edge, a gate or the word latching after it, merged."""
+    spans = []
+    for open_time, width in gates():
+        close = open_time + width
+        spans.append((open_time - LEAD, close + OPEN_TAIL))
+        spans.append((open_time + HIGH - LEAD, close + HIGH + CLOSE_TAIL))
+    spans.sort()
+    merged = [list(spans[0])]
+    for begin, end in spans[1:]:
+        if begin <= merged[-1][1] + 2 * RAMP_TIME:
+            merged[-1][1] = max(merged[-1][1], end)
+        else:
+            merged.append([begin, end])
+    return [(begin, min(end, stop)) for begin, end in merged if begin < stop]
 
 
-def ceiling():
-    return 4e-12 if setting("PROCESS") == "ff" else 5e-12
+def window_points(stop):
+    points = []
+    for begin, end in windows(stop):
+        points += [(begin - RAMP_TIME, 0), (begin, 1), (end, 1), (end + RAMP_TIME, 0)]
+    return " ".join(f"{moment:.6e} {level}" for moment, level in points)
+
+
+def sines(name, window, frequency):
+    lines = []
+    for k in range(3):
+        lines += [f"b{name}{k} {name}{k} 0 v = v({window}) * sin({2 * math.pi * frequency:.6e} * time + {k * math.pi / 3:.8f})",
+                  f"c{name}{k} {name}{k} 0 1p"]
+    return lines
+
+
+def fine_sources(stop):
+    frequency = FINE_FREQUENCY.get(setting("PROCESS"), FINE_FREQUENCY_DEFAULT)
+    return [f"vstartup startup 0 pwl(0 1 {STARTUP:.6e} 1 {STARTUP + RAMP_TIME:.6e} 0)",
+            *sines("first", "startup", frequency * STARTUP_SPEEDUP),
+            f"vwindow window 0 pwl({window_points(stop)})",
+            *sines("fine", "window", frequency)]
 
 
 def deck(seed, cells, stop):
@@ -93,7 +136,7 @@ def deck(seed, cells, stop):
     div_edges = [open_time + width for open_time, width in gates()]
     ring = " ".join(f"v(xtdc.ring{k})={{{'vdd' if k % 2 else 0}}}" for k in range(7))
     outputs = [f"p{k}" for k in range(7)] + [f"c{k}" for k in range(4)] + ["sign"]
-    columns = ["v(ref)", "v(div)", "v(strobe)", "v(en)", "v(sign)"] + [f"v({name})" for name in outputs[:11]]
+    columns = ["v(ref)", "v(div)", "v(strobe)", "v(en)", "v(sign)", "v(xtdc.ring0)"] + [f"v({name})" for name in outputs[:11]]
     return "\n".join([
         f"tdc ramp, seed {seed}",
         f".include {setting('HEADER')}",
@@ -123,12 +166,11 @@ def deck(seed, cells, stop):
         "cw_strobe strobe 0 {cwire}",
         *(f"cload_{name} {name} 0 {{{LOGIC_LOAD}*cscale}}" for name in outputs),
         "",
-        f"vfine fine 0 pwl({startup_points()})",
-        "rfine fine 0 1k",
+        *fine_sources(stop),
         "",
         "* the gate and the GRO have no operating point at the extreme corners, so the ring starts in its state 0",
         f".ic {ring}",
-        f".tran 1p {stop:.6e} 0 {ceiling():.3g} uic",
+        f".tran 1p {stop:.6e} 0 {COARSE_CEILING:.3g} uic",
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
@@ -162,7 +204,8 @@ def ngspice(folder, deck_text, stop):
 
 
 def measure(folder):
-    done = subprocess.run([str(TOOL), "--wave", "ramp.txt", "--vdd", setting("VDD"), "--trace", "ramp_trace.csv"],
+    done = subprocess.run([str(TOOL), "--wave", "ramp.txt", "--vdd", setting("VDD"), "--misread-steps", str(MISREAD_STEPS),
+                           "--ring", "v(xtdc.ring0)", "--trace", "ramp_trace.csv"],
                           cwd=folder, capture_output=True, text=True)
     (folder / "tdc_ramp.out").write_text(done.stdout + done.stderr)
     if done.returncode != 0:
@@ -174,6 +217,35 @@ def measure(folder):
     return figures
 
 
+def misread_gates(trace, limit=MISREAD_STEPS):
+    """Ramp gates whose code is more than limit raw steps from their input time, or unreadable."""
+    rows = trace.strip().split("\n")
+    if not rows or rows[0].split(",")[:6] != ["gate", "ref_ns", "div_ns", "width_ps", "word", "running_error_steps"]:
+        raise BenchFailure("the ramp trace has no header")
+    found, before = [], 0.0
+    for row in rows[1:]:
+        fields = row.split(",")
+        if len(fields) != 6:
+            raise BenchFailure(f"unreadable ramp trace line '{row}'")
+        try:
+            gate, running = int(fields[0]), float(fields[5])
+        except ValueError:
+            raise BenchFailure(f"unreadable ramp trace line '{row}'") from None
+        if not fields[4]:
+            found.append((gate, None, None))
+        elif abs(running - before) > limit:
+            found.append((gate, running - before, int(fields[4])))
+        before = running
+    return found
+
+
+def workers():
+    value = os.environ.get("TDC_WORKERS", str(len(SEEDS)))
+    if not value.isdigit() or int(value) < 1:
+        raise BenchFailure(f"TDC_WORKERS is '{value}', not a positive count")
+    return int(value)
+
+
 def seed_run(seed, netlist):
     folder = Path(setting("DIR")) / f"seed{seed}"
     folder.mkdir(parents=True, exist_ok=True)
@@ -182,6 +254,7 @@ def seed_run(seed, netlist):
     stop = gates()[-1][0] + TAIL
     ngspice(folder, deck(seed, cells, stop), stop)
     figures = measure(folder)
+    figures["misreads"] = misread_gates((folder / "ramp_trace.csv").read_text())
     return seed, figures
 
 
@@ -194,7 +267,7 @@ def main():
             raise BenchFailure(f"the netlist does not define {block}")
     started = time.time()
 
-    with ThreadPoolExecutor(WORKERS) as pool:
+    with ThreadPoolExecutor(workers()) as pool:
         results = list(pool.map(lambda seed: seed_run(seed, netlist), SEEDS))
 
     # every seed's figure is judged on its own
@@ -207,8 +280,14 @@ def main():
         print(f"note: seed {seed}: raw step {step:.2f} ps, running sum within {figures['sum_error_steps']} raw steps, "
               f"{figures['misread_words']} misread words, mean error {error:+.4f} raw step a gate "
               f"({error * step:+.3f} ps, start and stop skew with hold loss)")
+        for gate, error, word in figures["misreads"]:
+            if error is None:
+                print(f"note: seed {seed}: ramp gate {gate} gave no readable word")
+            else:
+                print(f"note: seed {seed}: ramp gate {gate} read {error:+.2f} raw steps from its input time (word {word})")
     print(f"note: {len(SEEDS)} seeds of 15 mV threshold mismatch, {RAMP_GATES} gates from "
-          f"{RAMP_FIRST * 1e12:g} ps in {RAMP_SLOPE * 1e12:g} ps steps, {(time.time() - started) / 60:.1f} minutes")
+          f"{RAMP_FIRST * 1e12:g} ps in {RAMP_SLOPE * 1e12:g} ps steps, {(time.time() - started) / 60:.1f} minutes, "
+          f"{resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime / 60:.1f} CPU minutes")
     return 0
 
 

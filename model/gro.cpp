@@ -91,6 +91,35 @@ double raw_step(int word0, int word1, int word2, double width1, double width2)
     return (width2 - width1) / (steps2 - steps1);
 }
 
+RingSpan ring_span(const std::vector<double>& edges, double start, double stop)
+{
+    if (!std::is_sorted(edges.begin(), edges.end()))
+        throw std::invalid_argument("ring edges are not in time order");
+    const auto first = std::lower_bound(edges.begin(), edges.end(), start);
+    const auto last = std::upper_bound(edges.begin(), edges.end(), stop);
+    const long count = last - first;
+
+    // an even number of half periods, so the rise and fall delays of the node cancel
+    const int half_periods = static_cast<int>((count - 1) / 2 * 2);
+    if (count < 3 || half_periods < 2)
+        throw std::invalid_argument("fewer than three ring edges between " + std::to_string(start) + " and " +
+                                    std::to_string(stop) + " s");
+    return {*(first + half_periods) - *first, half_periods};
+}
+
+double ring_step(const std::vector<RingSpan>& spans)
+{
+    double time = 0;
+    int half_periods = 0;
+    for (const auto& span : spans) {
+        time += span.time;
+        half_periods += span.half_periods;
+    }
+    if (half_periods <= 0 || !(time > 0))
+        throw std::invalid_argument("no whole ring period to take the raw step from");
+    return time / (half_periods * gro_stages);
+}
+
 std::vector<RampGate> pair_gates(const std::vector<double>& ref_edges, const std::vector<double>& div_edges,
                              double max_width, double guard, double end)
 {

@@ -24,6 +24,15 @@ unsigned sample_bits(const Waveform& wave, const std::vector<std::string>& names
 // raw step
 double raw_step(int word0, int word1, int word2, double width1, double width2);
 
+// raw step from the edges of one ring node while the ring runs free, over whole periods
+struct RingSpan {
+    double time = 0;
+    int half_periods = 0;
+};
+
+RingSpan ring_span(const std::vector<double>& edges, double start, double stop);
+double ring_step(const std::vector<RingSpan>& spans);
+
 // gates from edges at the gate's input pins
 struct RampGate {
     double ref_time = 0;

@@ -70,6 +70,7 @@ struct Case {
     int mid_rail_gate = -100;
     bool drop_div = false;
     double strobe_late = 0;
+    double ring_scale = 1;
 };
 
 // ideal GRO behind gates: a primer, 1 and 3 ns gates, then a ramp from 150 ps in 3.1 ps steps
@@ -79,8 +80,9 @@ std::string tdc_file(const std::string& name, const Case& c)
     for (int k = 0; k < c.ramp_gates; ++k)
         gates.emplace_back((13 + 4 * k) * ns, 150 * ps + k * 3.1 * ps);
 
-    Signal ref, div, strobe;
+    Signal ref, div, strobe, ring;
     std::vector<Signal> bits(11);
+    double ring_phase = 0.5;
     strobe.points = {{0.0, vdd}};
     double phase = 0.5;
     for (std::size_t g = 0; g < gates.size(); ++g) {
@@ -93,6 +95,14 @@ std::string tdc_file(const std::string& name, const Case& c)
         }
         strobe.move(open, 0);
         strobe.move(open + width + 150 * ps + c.strobe_late, vdd);
+
+        // ring0 turns every 7 steps while the gate is open
+        const double ring_step = c.ring_scale * step;
+        const double ring_end = ring_phase + width / ring_step;
+        for (double turn = std::floor((ring_phase - 3.5) / 7) * 7 + 10.5; turn <= ring_end; turn += 7)
+            if (turn > ring_phase)
+                ring.move(open + (turn - ring_phase) * ring_step, ring.points.back().second > 0 ? 0 : vdd);
+        ring_phase = ring_end;
 
         phase += (width + (g >= 3 ? c.offset * step : 0)) / step;
         unsigned word = word_bits(phase);
@@ -109,7 +119,7 @@ std::string tdc_file(const std::string& name, const Case& c)
 
     const double end = gates.back().first + 3 * ns;
     std::set<double> grid = {end};
-    for (const Signal* signal : {&ref, &div, &strobe})
+    for (const Signal* signal : {&ref, &div, &strobe, &ring})
         for (const auto& point : signal->points)
             grid.insert(point.first);
     for (const auto& signal : bits)
@@ -118,7 +128,7 @@ std::string tdc_file(const std::string& name, const Case& c)
 
     const std::string path = scratch + "/" + name;
     std::ofstream file(path);
-    file << " time v(ref) v(div) v(strobe)";
+    file << " time v(ref) v(div) v(strobe) v(xtdc.ring0)";
     for (const auto& column : bus_names("v(p", 7))
         file << ' ' << column;
     for (const auto& column : bus_names("v(c", 4))
@@ -130,7 +140,7 @@ std::string tdc_file(const std::string& name, const Case& c)
             break;
         std::snprintf(text, sizeof text, " %.12e", t);
         file << text;
-        for (const Signal* signal : {&ref, &div, &strobe}) {
+        for (const Signal* signal : {&ref, &div, &strobe, &ring}) {
             std::snprintf(text, sizeof text, " %.9e", signal->at(t));
             file << text;
         }
@@ -157,6 +167,28 @@ void pairs_gates()
     throws<std::invalid_argument>([] { pair_gates({1 * ns, 1.3 * ns}, {1.4 * ns, 1.5 * ns}, 3.5 * ns, 100 * ps, 9 * ns); },
                                   "overlapping gates");
     throws<std::invalid_argument>([] { pair_gates({}, {}, 3.5 * ns, 100 * ps, 9 * ns); }, "no gate");
+}
+
+// raw step from ring edges
+void ring_steps()
+{
+    // a node turns every 7 steps, with rise and fall delays that differ by 4 ps
+    std::vector<double> edges;
+    for (int k = 0; k < 20; ++k)
+        edges.push_back(1 * ns + k * 7 * step + (k % 2 ? 4 * ps : 0));
+    const auto whole = ring_span(edges, 1 * ns, 1 * ns + 19 * 7 * step + 10 * ps);
+    check(whole.half_periods == 18, "an even number of half periods");
+    near(ring_step({whole}) / ps, 25, 1e-9, "step from whole periods, rise and fall delays cancel");
+    near(ring_step({whole, ring_span(edges, 1 * ns, 1.6 * ns)}) / ps, 25, 1e-9, "two spans pool");
+
+    std::vector<double> slow;
+    for (int k = 0; k < 20; ++k)
+        slow.push_back(1 * ns + k * 14 * step);
+    near(ring_step({ring_span(slow, 0, 10 * ns)}) / ps, 50, 1e-9, "a ring half as fast gives twice the step");
+
+    throws<std::invalid_argument>([&] { ring_span(edges, 1.1 * ns, 1.2 * ns); }, "too few edges");
+    throws<std::invalid_argument>([&] { ring_span({2 * ns, 1 * ns, 3 * ns}, 0, 4 * ns); }, "edges out of order");
+    throws<std::invalid_argument>([] { ring_step({}); }, "no span");
 }
 
 // running sum
@@ -199,6 +231,7 @@ void cli_ideal()
     const auto result = run_cli("--wave " + tdc_file("ideal.txt", {}) + " --vdd 0.7");
     check(result.status == 0, "cli exits 0: " + result.err);
     near(figure(result, "raw_step_ps"), 25, 1e-3, "raw step from the long gates");
+    near(figure(result, "count_step_ps"), 25, 0.7, "the long gates' codes give it within two codes");
     check(figure(result, "sum_error_steps") < 1, "ideal GRO within one step");
     near(figure(result, "misread_words"), 0, 0, "no misread");
     near(figure(result, "ramp_gates"), 32, 0, "32 ramp gates");
@@ -244,6 +277,8 @@ void cli_rejects_bad_input()
     late.strobe_late = 4 * ns;
     Case primer;
     primer.mid_rail_gate = -2;
+    Case slow_ring;
+    slow_ring.ring_scale = 1.1;
     write_text(scratch + "/garbled_tdc.txt", " time v(ref)\n 0 0\n 1e-12 0.7q\n");
 
     const std::map<std::string, std::string> cases = {
@@ -256,6 +291,9 @@ void cli_rejects_bad_input()
         {"strobe low at the read", "--wave " + tdc_file("late.txt", late)},
         {"unreadable long-gate word", "--wave " + tdc_file("primer.txt", primer)},
         {"no wave", "--vdd 0.7"},
+        {"missing ring column", "--wave " + wave + " --ring 'v(nothing)'"},
+        {"codes against a ring 10% slower", "--wave " + tdc_file("slow_ring.txt", slow_ring)},
+        {"no ring edge in a long gate", "--wave " + wave + " --settle-ps 2900"},
     };
     for (const auto& bad : cases) {
         const auto result = run_cli(bad.second);
@@ -271,6 +309,7 @@ int main(int argc, char** argv)
         return 2;
 
     run_case("pairs_gates", pairs_gates);
+    run_case("ring_steps", ring_steps);
     run_case("running_sum", running_sum);
     run_case("cli_ideal", cli_ideal);
     run_case("cli_offset", cli_offset);

@@ -1,6 +1,8 @@
 #include "cli.hpp"
 #include "gro.hpp"
 
+#include <algorithm>
+#include <cmath>
 #include <cstdio>
 #include <fstream>
 #include <iostream>
@@ -13,10 +15,11 @@ namespace {
 const char* const usage =
     "usage: tdc_ramp --wave FILE [--vdd 0.7] [--ref v(ref)] [--div v(div)] [--strobe v(strobe)]\n"
     "                [--phase-prefix v(p] [--count-prefix v(c] [--guard-ps 100] [--misread-steps 2]\n"
-    "                [--max-width-ps 3500] [--trace FILE]\n"
-    "Gates are paired from the rising edges of ref and div at the gate's pins. RampGate 0 primes the\n"
+    "                [--max-width-ps 3500] [--ring v(xtdc.ring0)] [--settle-ps 200] [--trace FILE]\n"
+    "Gates are paired from the rising edges of ref and div at the gate's pins. Gate 0 primes the\n"
     "GRO, gates 1 and 2 are the two long gates that give the raw step, and every later gate is\n"
-    "one gate of the ramp.\n";
+    "one gate of the ramp. The raw step is taken from the edges of one ring node over whole periods\n"
+    "inside the two long gates, and their codes must agree with it.\n";
 
 struct Options {
     std::string wave;
@@ -29,6 +32,8 @@ struct Options {
     double guard = 100e-12;
     double misread_steps = 2;
     double max_width = 3.5e-9;
+    std::string ring = "v(xtdc.ring0)";
+    double settle = 200e-12;
     std::string trace;
 };
 
@@ -46,6 +51,8 @@ Options parse_options(int argc, char** argv)
         else if (option == "--guard-ps") options.guard = rovic::number(option, value) * 1e-12;
         else if (option == "--misread-steps") options.misread_steps = rovic::number(option, value);
         else if (option == "--max-width-ps") options.max_width = rovic::number(option, value) * 1e-12;
+        else if (option == "--ring") options.ring = value;
+        else if (option == "--settle-ps") options.settle = rovic::number(option, value) * 1e-12;
         else if (option == "--trace") options.trace = value;
         else return false;
         return true;
@@ -53,8 +60,9 @@ Options parse_options(int argc, char** argv)
 
     if (options.wave.empty())
         throw rovic::BadInput("--wave is required");
-    if (options.vdd <= 0 || options.guard <= 0 || options.misread_steps <= 0 || options.max_width <= 0)
-        throw rovic::BadInput("--vdd, --guard-ps, --misread-steps and --max-width-ps must be positive");
+    if (options.vdd <= 0 || options.guard <= 0 || options.misread_steps <= 0 || options.max_width <= 0 ||
+        options.settle <= 0)
+        throw rovic::BadInput("--vdd, --guard-ps, --misread-steps, --max-width-ps and --settle-ps must be positive");
     return options;
 }
 
@@ -70,7 +78,7 @@ int run(const Options& options)
     const rovic::Waveform wave = rovic::read_waveform(options.wave);
     const auto phase_names = rovic::bus_names(options.phase_prefix, rovic::gro_stages);
     const auto count_names = rovic::bus_names(options.count_prefix, rovic::gro_count_bits);
-    std::vector<std::string> needed = {options.ref, options.div, options.strobe};
+    std::vector<std::string> needed = {options.ref, options.div, options.strobe, options.ring};
     needed.insert(needed.end(), phase_names.begin(), phase_names.end());
     needed.insert(needed.end(), count_names.begin(), count_names.end());
     for (const auto& name : needed)
@@ -103,7 +111,24 @@ int run(const Options& options)
         }
     }
 
-    const double step = rovic::raw_step(*words[0], *words[1], *words[2], gates[1].width, gates[2].width);
+    // the codes of the long gates resolve the step to two codes in about 80, which over a ramp of some
+    // 600 steps is worth several steps of running sum, so the step comes from the ring's own edges
+    auto ring_edges = rovic::crossings(time, wave.column(options.ring), threshold, rovic::Slope::rising);
+    const auto falling = rovic::crossings(time, wave.column(options.ring), threshold, rovic::Slope::falling);
+    ring_edges.insert(ring_edges.end(), falling.begin(), falling.end());
+    std::sort(ring_edges.begin(), ring_edges.end());
+    std::vector<rovic::RingSpan> spans;
+    for (std::size_t k = 1; k <= 2; ++k) {
+        const double open = std::min(gates[k].ref_time, gates[k].div_time);
+        spans.push_back(rovic::ring_span(ring_edges, open + options.settle, gates[k].close_time - 0.25 * options.settle));
+    }
+    const double step = rovic::ring_step(spans);
+    const double count_step = rovic::raw_step(*words[0], *words[1], *words[2], gates[1].width, gates[2].width);
+    const int count_steps = rovic::gro_steps(*words[1], *words[2]) - rovic::gro_steps(*words[0], *words[1]);
+    const double expected = (gates[2].width - gates[1].width) / step;
+    if (std::fabs(count_steps - expected) > 2.5)
+        throw std::invalid_argument("the long gates differ by " + std::to_string(count_steps) + " codes, against " +
+                                    fixed(expected, 2) + " raw steps of the ring's own period");
 
     std::vector<std::optional<int>> ramp_words(words.begin() + 2, words.end());
     std::vector<double> widths;
@@ -125,6 +150,7 @@ int run(const Options& options)
     }
 
     std::cout << "raw_step_ps = " << fixed(step * 1e12, 4) << '\n'
+              << "count_step_ps = " << fixed(count_step * 1e12, 4) << '\n'
               << "sum_error_steps = " << fixed(ramp.sum_error, 4) << '\n'
               << "misread_words = " << ramp.misread << '\n'
               << "gate_error_steps = " << fixed(ramp.mean_error, 5) << '\n'
