@@ -32,15 +32,33 @@ Nfb6 foot_b pre_b vss vss nmos_lvt nfin=2 l=21n
 Nfb7 set_b set_b_n vdd vdd pmos_lvt nfin=1 l=21n
 Nfb8 set_b set_b_n vss vss nmos_lvt nfin=1 l=21n
 
+* enable inputs
+* en opens on the true output of the first flop and closes on the complement of the second, so a
+* complement taken straight from the flop closed the gate one inverter early; the complement now
+* passes two inverters and the true output one, sized so that en is about 2 ps wider than its
+* input at tt, which the GRO's own start and stop take back
+Nta1 true_a set_a_n vdd vdd pmos_lvt nfin=1 l=21n  $ slowest lvt stage, sets the open delay
+Nta2 true_a set_a_n vss vss nmos_lvt nfin=1 l=21n
+Nca1 comp_a_m set_a_n vdd vdd pmos_lvt nfin=2 l=21n  $ sets the close delay against the one-fin true stage
+Nca2 comp_a_m set_a_n vss vss nmos_lvt nfin=2 l=21n
+Nca3 comp_a comp_a_m vdd vdd pmos_lvt nfin=2 l=21n  $ same load as true_a in the xor
+Nca4 comp_a comp_a_m vss vss nmos_lvt nfin=2 l=21n
+Ntb1 true_b set_b_n vdd vdd pmos_lvt nfin=1 l=21n
+Ntb2 true_b set_b_n vss vss nmos_lvt nfin=1 l=21n
+Ncb1 comp_b_m set_b_n vdd vdd pmos_lvt nfin=2 l=21n
+Ncb2 comp_b_m set_b_n vss vss nmos_lvt nfin=2 l=21n
+Ncb3 comp_b comp_b_m vdd vdd pmos_lvt nfin=2 l=21n
+Ncb4 comp_b comp_b_m vss vss nmos_lvt nfin=2 l=21n
+
 * enable, high while exactly one flop is set
-Nxp1 xor_top set_a vdd vdd pmos_lvt nfin=2 l=21n
-Nxp2 xor_top set_b_n vdd vdd pmos_lvt nfin=2 l=21n
-Nxp3 en_n set_b xor_top vdd pmos_lvt nfin=2 l=21n
-Nxp4 en_n set_a_n xor_top vdd pmos_lvt nfin=2 l=21n
-Nxn1 en_n set_a xor_a vss nmos_lvt nfin=2 l=21n
-Nxn2 xor_a set_b_n vss vss nmos_lvt nfin=2 l=21n
-Nxn3 en_n set_b xor_b vss nmos_lvt nfin=2 l=21n
-Nxn4 xor_b set_a_n vss vss nmos_lvt nfin=2 l=21n
+Nxp1 xor_top true_a vdd vdd pmos_lvt nfin=2 l=21n
+Nxp2 xor_top comp_b vdd vdd pmos_lvt nfin=2 l=21n
+Nxp3 en_n true_b xor_top vdd pmos_lvt nfin=2 l=21n
+Nxp4 en_n comp_a xor_top vdd pmos_lvt nfin=2 l=21n
+Nxn1 en_n true_a xor_a vss nmos_lvt nfin=2 l=21n
+Nxn2 xor_a comp_b vss vss nmos_lvt nfin=2 l=21n
+Nxn3 en_n true_b xor_b vss nmos_lvt nfin=2 l=21n
+Nxn4 xor_b comp_a vss vss nmos_lvt nfin=2 l=21n
 Nenp en en_n vdd vdd pmos_lvt nfin=4 l=21n  $ drives seven footers and the header inverter
 Nenn en en_n vss vss nmos_lvt nfin=4 l=21n
 
@@ -147,6 +165,12 @@ Cw_pre_b pre_b vss {cwire}
 Cw_set_b_n set_b_n vss {cwire}
 Cw_foot_b foot_b vss {cwire}
 Cw_set_b set_b vss {cwire}
+Cw_true_a true_a vss {cwire}
+Cw_comp_a_m comp_a_m vss {cwire}
+Cw_comp_a comp_a vss {cwire}
+Cw_true_b true_b vss {cwire}
+Cw_comp_b_m comp_b_m vss {cwire}
+Cw_comp_b comp_b vss {cwire}
 Cw_xor_top xor_top vss {cwire}
 Cw_xor_a xor_a vss {cwire}
 Cw_xor_b xor_b vss {cwire}
