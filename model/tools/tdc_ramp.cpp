@@ -112,7 +112,8 @@ int run(const Options& options)
     }
 
     // the codes of the long gates resolve the step to two codes in about 80, which over a ramp of some
-    // 600 steps is worth several steps of running sum, so the step comes from the ring's own edges
+    // 600 steps is worth several steps of running sum, so the step comes from the ring's own edges;
+    // the codes must still agree within their quantization and a misread middle word (counted twice)
     auto ring_edges = rovic::crossings(time, wave.column(options.ring), threshold, rovic::Slope::rising);
     const auto falling = rovic::crossings(time, wave.column(options.ring), threshold, rovic::Slope::falling);
     ring_edges.insert(ring_edges.end(), falling.begin(), falling.end());
@@ -126,7 +127,7 @@ int run(const Options& options)
     const double count_step = rovic::raw_step(*words[0], *words[1], *words[2], gates[1].width, gates[2].width);
     const int count_steps = rovic::gro_steps(*words[1], *words[2]) - rovic::gro_steps(*words[0], *words[1]);
     const double expected = (gates[2].width - gates[1].width) / step;
-    if (std::fabs(count_steps - expected) > 2.5)
+    if (std::fabs(count_steps - expected) > 5)
         throw std::invalid_argument("the long gates differ by " + std::to_string(count_steps) + " codes, against " +
                                     fixed(expected, 2) + " raw steps of the ring's own period");
 
