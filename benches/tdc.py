@@ -31,11 +31,13 @@ TAIL = 1.5e-9
 
 # ngspice stopped with a time step too small on this deck at ceilings of 10 ps and more while the gate
 # switched and just after it, so every gate and every input edge runs inside a window where three
-# bench-only sines on their own capacitors hold the step under about 5 ps (4 ps at the fast process)
+# bench-only sines on their own capacitors hold the step under about 5 ps (3 ps at the fast process)
 # through the truncation error; between the windows only the held GRO rests and the step may grow
 # to the coarse ceiling
+# at ff_cold a step near 3.5 ps stopped runs about 100 ps after the gate closed, with or without
+# trap damping and with 2 fF on the inputs, so the fast process takes 48 GHz sines
 COARSE_CEILING = 40e-12
-FINE_FREQUENCY = {"ff": 36e9}
+FINE_FREQUENCY = {"ff": 48e9}
 FINE_FREQUENCY_DEFAULT = 29e9
 LEAD = 80e-12
 OPEN_TAIL = 400e-12

@@ -55,10 +55,10 @@ Held ring nodes drifted to mid-rail
    With the six-fin ring a node held low rises about 1 mV/ns at ss_hot and settles near 0.36 V after about 430 ns, because more leakage flows into the floating node than out of it. Over a 4 ns hold the drift is 2.3 mV at ss_hot and at ff, 0.735 V, 125 C. Over a long rest it would clock the counter through the stage-0 copy, so that copy is now a latch that is open only while the ring runs.
 
 Running sum of the GRO drifted by a fixed amount each gate
-   In the tdc bench at tt the code of every ramp gate read 0.28 to 0.36 raw step (7.3 to 9.5 ps) short of the input time at the gate pins, so the running sum drifted to 17.9 and 23.8 raw steps over 64 gates (seeds 1 and 2). en rises through one side of the gate's XOR and falls through the other, so the ring runs shorter than the input time, and the difference changes with mismatch by about 0.08 raw step between seeds. Swapping ref and div cancels the mismatch of the two input paths only. Not mended yet.
+   In the tdc bench at tt the code of every ramp gate read 0.28 to 0.36 raw step (7.3 to 9.5 ps) short of the input time at the gate pins, so the running sum drifted to 17.9 and 23.8 raw steps over 64 gates (seeds 1 and 2). en rises through one side of the gate's XOR and falls through the other, so the ring runs shorter than the input time, and the difference changes with mismatch by about 0.08 raw step between seeds. Swapping ref and div cancels the mismatch of the two input paths only. The enable paths are now matched (see GRO TDC bench below).
 
 Transient stopped in the tdc bench
-   ngspice stopped with a time step too small on the tdc deck at step ceilings of 10 ps and more, both on input edges and just after a gate where nothing switched, with a 10 fF input capacitance and with the gear method too. A ceiling only inside the gates could not be used, and every run takes 5 ps (4 ps at the fast process), which makes the bench about 13 CPU minutes a seed at tt.
+   ngspice stopped with a time step too small on the tdc deck at step ceilings of 10 ps and more, both on input edges and just after a gate where nothing switched, with a 10 fF input capacitance and with the gear method too. A ceiling only inside the gates could not be used, and every run took 5 ps (4 ps at the fast process), which made the bench about 13 CPU minutes a seed at tt. The bench now holds the fine step in windows instead (see GRO TDC bench below).
 
 DAC reference out of regulation at ss_hot
    With 100 pF in place of 1 nF, the first followers were stable only with 4 to 5 ohm peaks near 1 GHz, and at ss_hot the vh follower reached 9.4 ohm at dc at code 0. At 0.57 V from a 0.665 V supply its pair and load were out of saturation, and the pass device carried only the ladder current. An lvt pair, a 400 ohm bleed from vh to vl that holds both pass devices near 0.6 mA, a wider pass device and second stage, and 1 ohm in series with each 100 pF bring every code and corner to at most 1.43 ohm up to 250 MHz (vh at ss_hot), with peaks of 2.75 ohm near 700 MHz.
@@ -232,3 +232,24 @@ DAC sweep operating points
 
 DAC sweep handed a path for the netlist
    The dco bench passed the path of the cells to the DAC sweep, which expects their text, so the sweep found no dac subcircuit and the whole bench failed at every corner in the first full run. The bench now reads the file first.
+
+GRO TDC bench
+-------------
+
+Enable closed one inverter early
+   In the tdc bench deck without mismatch at tt, en was 12.7 to 14.0 ps narrower than its input at the gate pins (it rose 37 to 40 ps after ref and fell 23 to 27 ps after div), and the running sum lost 0.70 raw step a gate. The XOR opened en on the true output of the first flop and closed it on the complement of the second, which comes one heavily loaded inverter earlier. Each flop now feeds the XOR through one inverter for its true output and two for its complement. With a one-fin true stage and two-fin complement stages en is 1.9 ps wider than its input at tt and 3.3 ps at ss_hot, and without mismatch the running sum stays within 1.39 raw steps at tt.
+
+Raw step read from the codes of the long gates
+   The codes of the 1 and 3 ns gates give the raw step to within two codes in about 80. Without mismatch at tt they gave 25.97 ps against 25.30 ps from the ring's own period, which over the 640 raw steps of the ramp is 17 raw steps of running sum. The bench now takes the step from the edges of ring0 over whole periods inside the same two gates, and fails when the codes differ from it by more than 5.
+
+Fine time step over the whole tdc run
+   A 5 ps ceiling throughout took about 13 CPU minutes a seed at tt, and the bench 36 to 40 minutes a corner in a full run. The step is now held under about 5 ps only in windows around each input edge, gate and word latch, by three bench-only sines (29 GHz, 48 GHz at the fast process) on their own capacitors through the truncation error, and grows to 40 ps while the GRO rests. ``signoff sim ... tdc`` took 17.1 CPU minutes for the three seeds at tt and 21.4 at ss_hot with other runs beside it, and the seeds now run side by side.
+
+Windowed run stopped at ff_cold
+   With 36 GHz sines at ff_cold the step sat near 3.5 ps, and seed 1 stopped at 261.46 ns with a time step too small on ``ref_in``, about 100 ps after the div edge of gate 62. Damping trap (``xmu=0.4``) made it worse (seeds 1 and 3 stopped at 29.26 and 61.29 ns, each about 100 ps after a div edge), and 2 fF on both inputs stopped seed 1 at 53.29 ns. 48 GHz sines (about 3 ps) ran seed 1 to the end. The cause inside the gate and GRO has not been found.
+
+Words read short after a stop on a stage-0 edge
+   At tt and ss_hot a word now and then reads 1.5 to 2.4 raw steps short and the next one as far long, which gives the misread words of the tdc bench (seed 2, gate 16, -2.39 and seed 3, gate 10, +2.20 after -1.70 at ss_hot). At each such gate ring0 had switched just before the stop while p0 and the counter still showed its old level (without mismatch at tt, gate 55: ring0 at 0.08 V and p0 read 1). The stage-0 copy in the GRO block passes ring0 through the sram tap inverter and closes its latch on ``en_foot`` and ``en_bar``, which stop the ring at the same moment, so a stage-0 edge in the last tap delay before the stop is lost to both p0 and the counter. A copy of the GRO block whose latch closes on ``en_foot`` delayed by three rvt inverters at 42 nm and one lvt inverter gave, without mismatch at ss_hot, no misread (2 before) and at most 1.43 raw steps on any gate (2.20 before). Not mended in the GRO block yet.
+
+Running sum still beyond 1.5 raw steps
+   Three attempts were made, each in the tdc bench deck. (1) Complement stages of two fins and a two-fin true stage: en 5.5 ps wider than its input at tt, and without mismatch the running sum reached 11.1 raw steps at tt and 9.0 at ff_cold. (2) A one-fin true stage, the present sizes: without mismatch 1.39 raw steps at tt and 5.32 at ss_hot, and with mismatch (``signoff sim signoff/rovic.toml tdc``) 1.66 to 4.15 at tt and 1.95 to 9.46 at ss_hot. (3) Other sizes and the late stage-0 latch above: three-fin first complement stages, an slvt true stage, or an slvt first complement stage (en width over four gates at tt and ss_hot) moved the en width at ss_hot 1.35 to 1.4 times as far as at tt, while the GRO's own start and stop need about 2.2 ps of extra width at tt and 0.7 ps at ss_hot. Interpolated between the measured sizes, no size leaves less than about 2.8 raw steps at both corners without mismatch, and the late latch left 5.48 at ss_hot. With mismatch the mean error a gate moves by 1 to 2 ps between seeds (+5.0 ps and +0.9 ps at ss_hot), from the XOR, the en driver and the GRO's enable chain and gating, which are shared by every gate, so swap cannot cancel them. The row needs less than about 0.2 ps a gate and is out of reach without a way to cancel that shared offset.
