@@ -114,6 +114,62 @@ Cw_tap0_keep tap0_keep vss {cwire}
 Cw_tap0_keep_up tap0_keep_up vss {cwire}
 Cw_tap0_keep_down tap0_keep_down vss {cwire}
 
+* rest timers and ring keepers
+* rest charges through 1 Mohm (and rest_bar discharges) while the ring is held, and each gate resets
+* both, so the keepers turn on gradually 18 to 40 ns into a hold, far beyond the 3.8 ns rests of lock;
+* a held ring node drifts toward vdd by about 1 mV/ns at 125 C and would cross the tap thresholds
+* after a few hundred ns
+Rrest vdd rest {1meg*rscale}
+Crest rest vss {40f*cscale}
+Nrestclear rest en_foot vss vss nmos_lvt nfin=2 l=21n  $ clears 40 fF within the shortest gate
+Rrestbar rest_bar vss {1meg*rscale}
+Crestbar rest_bar vdd {40f*cscale}
+Nrestset rest_bar en_buf_n vdd vdd pmos_lvt nfin=2 l=21n
+Cw_rest rest vss {cwire}
+Cw_rest_bar rest_bar vss {cwire}
+Nkeep0a ring0 rest keep0_down vss nmos_sram nfin=1 l=21n  $ minimum sram, so the idle keeper adds little load and leakage to the ring
+Nkeep0b keep0_down tap0_n vss vss nmos_sram nfin=1 l=21n
+Nkeep0c ring0 rest_bar keep0_up vdd pmos_sram nfin=1 l=21n
+Nkeep0d keep0_up tap0_n vdd vdd pmos_sram nfin=1 l=21n
+Nkeep1a ring1 rest keep1_down vss nmos_sram nfin=1 l=21n
+Nkeep1b keep1_down tap1_n vss vss nmos_sram nfin=1 l=21n
+Nkeep1c ring1 rest_bar keep1_up vdd pmos_sram nfin=1 l=21n
+Nkeep1d keep1_up tap1_n vdd vdd pmos_sram nfin=1 l=21n
+Nkeep2a ring2 rest keep2_down vss nmos_sram nfin=1 l=21n
+Nkeep2b keep2_down tap2_n vss vss nmos_sram nfin=1 l=21n
+Nkeep2c ring2 rest_bar keep2_up vdd pmos_sram nfin=1 l=21n
+Nkeep2d keep2_up tap2_n vdd vdd pmos_sram nfin=1 l=21n
+Nkeep3a ring3 rest keep3_down vss nmos_sram nfin=1 l=21n
+Nkeep3b keep3_down tap3_n vss vss nmos_sram nfin=1 l=21n
+Nkeep3c ring3 rest_bar keep3_up vdd pmos_sram nfin=1 l=21n
+Nkeep3d keep3_up tap3_n vdd vdd pmos_sram nfin=1 l=21n
+Nkeep4a ring4 rest keep4_down vss nmos_sram nfin=1 l=21n
+Nkeep4b keep4_down tap4_n vss vss nmos_sram nfin=1 l=21n
+Nkeep4c ring4 rest_bar keep4_up vdd pmos_sram nfin=1 l=21n
+Nkeep4d keep4_up tap4_n vdd vdd pmos_sram nfin=1 l=21n
+Nkeep5a ring5 rest keep5_down vss nmos_sram nfin=1 l=21n
+Nkeep5b keep5_down tap5_n vss vss nmos_sram nfin=1 l=21n
+Nkeep5c ring5 rest_bar keep5_up vdd pmos_sram nfin=1 l=21n
+Nkeep5d keep5_up tap5_n vdd vdd pmos_sram nfin=1 l=21n
+Nkeep6a ring6 rest keep6_down vss nmos_sram nfin=1 l=21n
+Nkeep6b keep6_down tap6_n vss vss nmos_sram nfin=1 l=21n
+Nkeep6c ring6 rest_bar keep6_up vdd pmos_sram nfin=1 l=21n
+Nkeep6d keep6_up tap6_n vdd vdd pmos_sram nfin=1 l=21n
+Cw_keep0_down keep0_down vss {cwire}
+Cw_keep0_up keep0_up vss {cwire}
+Cw_keep1_down keep1_down vss {cwire}
+Cw_keep1_up keep1_up vss {cwire}
+Cw_keep2_down keep2_down vss {cwire}
+Cw_keep2_up keep2_up vss {cwire}
+Cw_keep3_down keep3_down vss {cwire}
+Cw_keep3_up keep3_up vss {cwire}
+Cw_keep4_down keep4_down vss {cwire}
+Cw_keep4_up keep4_up vss {cwire}
+Cw_keep5_down keep5_down vss {cwire}
+Cw_keep5_up keep5_up vss {cwire}
+Cw_keep6_down keep6_down vss {cwire}
+Cw_keep6_up keep6_up vss {cwire}
+
 * ripple counter
 * static master-slave toggle flops in clocked-inverter form, so a count holds on either clock level
 * for as long as the ring rests; each stage steps as its clock rises (stage 0 on tap0, stage k on
