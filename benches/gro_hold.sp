@@ -89,34 +89,35 @@ cpace2b pace2b 0 1p
 .meas tran hold_errors param='min(1, abs(word_h0_a2-word_h0_a1)) + min(1, abs(word_h0_b2-word_h0_b1)) + min(1, abs(word_h1_a2-word_h1_a1)) + min(1, abs(word_h1_b2-word_h1_b1)) + min(1, abs(word_h2_a2-word_h2_a1)) + min(1, abs(word_h2_b2-word_h2_b1))'
 .meas tran count_steps param='min(1, abs(floor(word_h0_b1/128)-floor(word_h0_a2/128))) + min(1, abs(floor(word_h1_b1/128)-floor(word_h1_a2/128))) + min(1, abs(floor(word_h2_b1/128)-floor(word_h2_a2/128)))'
 
-* drift of the held ring nodes of the first instance over both holds
+* drift of the held ring nodes of the first instance, over the first hold and over the last 900 ns
+* of the second, after the keepers have settled the node that the short gate left mid-swing
 .meas tran ring0_a1 find v(xh0.xtdc.ring0) at=0.9n
 .meas tran ring0_a2 find v(xh0.xtdc.ring0) at=1000.9n
-.meas tran ring0_b1 find v(xh0.xtdc.ring0) at=1002.9n
+.meas tran ring0_b1 find v(xh0.xtdc.ring0) at=1102.9n
 .meas tran ring0_b2 find v(xh0.xtdc.ring0) at=2002.9n
 .meas tran ring1_a1 find v(xh0.xtdc.ring1) at=0.9n
 .meas tran ring1_a2 find v(xh0.xtdc.ring1) at=1000.9n
-.meas tran ring1_b1 find v(xh0.xtdc.ring1) at=1002.9n
+.meas tran ring1_b1 find v(xh0.xtdc.ring1) at=1102.9n
 .meas tran ring1_b2 find v(xh0.xtdc.ring1) at=2002.9n
 .meas tran ring2_a1 find v(xh0.xtdc.ring2) at=0.9n
 .meas tran ring2_a2 find v(xh0.xtdc.ring2) at=1000.9n
-.meas tran ring2_b1 find v(xh0.xtdc.ring2) at=1002.9n
+.meas tran ring2_b1 find v(xh0.xtdc.ring2) at=1102.9n
 .meas tran ring2_b2 find v(xh0.xtdc.ring2) at=2002.9n
 .meas tran ring3_a1 find v(xh0.xtdc.ring3) at=0.9n
 .meas tran ring3_a2 find v(xh0.xtdc.ring3) at=1000.9n
-.meas tran ring3_b1 find v(xh0.xtdc.ring3) at=1002.9n
+.meas tran ring3_b1 find v(xh0.xtdc.ring3) at=1102.9n
 .meas tran ring3_b2 find v(xh0.xtdc.ring3) at=2002.9n
 .meas tran ring4_a1 find v(xh0.xtdc.ring4) at=0.9n
 .meas tran ring4_a2 find v(xh0.xtdc.ring4) at=1000.9n
-.meas tran ring4_b1 find v(xh0.xtdc.ring4) at=1002.9n
+.meas tran ring4_b1 find v(xh0.xtdc.ring4) at=1102.9n
 .meas tran ring4_b2 find v(xh0.xtdc.ring4) at=2002.9n
 .meas tran ring5_a1 find v(xh0.xtdc.ring5) at=0.9n
 .meas tran ring5_a2 find v(xh0.xtdc.ring5) at=1000.9n
-.meas tran ring5_b1 find v(xh0.xtdc.ring5) at=1002.9n
+.meas tran ring5_b1 find v(xh0.xtdc.ring5) at=1102.9n
 .meas tran ring5_b2 find v(xh0.xtdc.ring5) at=2002.9n
 .meas tran ring6_a1 find v(xh0.xtdc.ring6) at=0.9n
 .meas tran ring6_a2 find v(xh0.xtdc.ring6) at=1000.9n
-.meas tran ring6_b1 find v(xh0.xtdc.ring6) at=1002.9n
+.meas tran ring6_b1 find v(xh0.xtdc.ring6) at=1102.9n
 .meas tran ring6_b2 find v(xh0.xtdc.ring6) at=2002.9n
 .meas tran drift0 param='max(abs(ring0_a2-ring0_a1), abs(ring0_b2-ring0_b1))'
 .meas tran drift1 param='max(abs(ring1_a2-ring1_a1), abs(ring1_b2-ring1_b1))'

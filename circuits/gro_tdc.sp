@@ -114,46 +114,49 @@ Cw_tap0_keep tap0_keep vss {cwire}
 Cw_tap0_keep_up tap0_keep_up vss {cwire}
 Cw_tap0_keep_down tap0_keep_down vss {cwire}
 
-* rest timers and ring keepers
-* rest charges through 1 Mohm (and rest_bar discharges) while the ring is held, and each gate resets
-* both, so the keepers turn on gradually 18 to 40 ns into a hold, far beyond the 3.8 ns rests of lock;
-* a held ring node drifts toward vdd by about 1 mV/ns at 125 C and would cross the tap thresholds
-* after a few hundred ns
+* rest timer and ring keepers
+* rest charges through 1 Mohm while the ring is held and each gate clears it, so the keepers turn on
+* 18 to 40 ns into a hold, far beyond the 3.8 ns rests of lock; a held ring node drifts toward vdd by
+* about 1 mV/ns at 125 C and would cross the tap thresholds after a few hundred ns
+* two inverters square the ramp, because keepers driven from the ramp itself moved the half-switched
+* node of a 3.8 ns rest by 0.03 raw step at ss_hot
 Rrest vdd rest {1meg*rscale}
 Crest rest vss {40f*cscale}
 Nrestclear rest en_foot vss vss nmos_lvt nfin=2 l=21n  $ clears 40 fF within the shortest gate
-Rrestbar rest_bar vss {1meg*rscale}
-Crestbar rest_bar vdd {40f*cscale}
-Nrestset rest_bar en_buf_n vdd vdd pmos_lvt nfin=2 l=21n
+Nrestinvp rest_n rest vdd vdd pmos_lvt nfin=1 l=21n
+Nrestinvn rest_n rest vss vss nmos_lvt nfin=1 l=21n
+Nkeepp keep rest_n vdd vdd pmos_lvt nfin=1 l=21n
+Nkeepn keep rest_n vss vss nmos_lvt nfin=1 l=21n
 Cw_rest rest vss {cwire}
-Cw_rest_bar rest_bar vss {cwire}
-Nkeep0a ring0 rest keep0_down vss nmos_sram nfin=1 l=21n  $ minimum sram, so the idle keeper adds little load and leakage to the ring
+Cw_rest_n rest_n vss {cwire}
+Cw_keep keep vss {cwire}
+Nkeep0a ring0 keep keep0_down vss nmos_sram nfin=1 l=21n  $ minimum sram, so the idle keeper adds little load and leakage to the ring
 Nkeep0b keep0_down tap0_n vss vss nmos_sram nfin=1 l=21n
-Nkeep0c ring0 rest_bar keep0_up vdd pmos_sram nfin=1 l=21n
+Nkeep0c ring0 rest_n keep0_up vdd pmos_sram nfin=1 l=21n
 Nkeep0d keep0_up tap0_n vdd vdd pmos_sram nfin=1 l=21n
-Nkeep1a ring1 rest keep1_down vss nmos_sram nfin=1 l=21n
+Nkeep1a ring1 keep keep1_down vss nmos_sram nfin=1 l=21n
 Nkeep1b keep1_down tap1_n vss vss nmos_sram nfin=1 l=21n
-Nkeep1c ring1 rest_bar keep1_up vdd pmos_sram nfin=1 l=21n
+Nkeep1c ring1 rest_n keep1_up vdd pmos_sram nfin=1 l=21n
 Nkeep1d keep1_up tap1_n vdd vdd pmos_sram nfin=1 l=21n
-Nkeep2a ring2 rest keep2_down vss nmos_sram nfin=1 l=21n
+Nkeep2a ring2 keep keep2_down vss nmos_sram nfin=1 l=21n
 Nkeep2b keep2_down tap2_n vss vss nmos_sram nfin=1 l=21n
-Nkeep2c ring2 rest_bar keep2_up vdd pmos_sram nfin=1 l=21n
+Nkeep2c ring2 rest_n keep2_up vdd pmos_sram nfin=1 l=21n
 Nkeep2d keep2_up tap2_n vdd vdd pmos_sram nfin=1 l=21n
-Nkeep3a ring3 rest keep3_down vss nmos_sram nfin=1 l=21n
+Nkeep3a ring3 keep keep3_down vss nmos_sram nfin=1 l=21n
 Nkeep3b keep3_down tap3_n vss vss nmos_sram nfin=1 l=21n
-Nkeep3c ring3 rest_bar keep3_up vdd pmos_sram nfin=1 l=21n
+Nkeep3c ring3 rest_n keep3_up vdd pmos_sram nfin=1 l=21n
 Nkeep3d keep3_up tap3_n vdd vdd pmos_sram nfin=1 l=21n
-Nkeep4a ring4 rest keep4_down vss nmos_sram nfin=1 l=21n
+Nkeep4a ring4 keep keep4_down vss nmos_sram nfin=1 l=21n
 Nkeep4b keep4_down tap4_n vss vss nmos_sram nfin=1 l=21n
-Nkeep4c ring4 rest_bar keep4_up vdd pmos_sram nfin=1 l=21n
+Nkeep4c ring4 rest_n keep4_up vdd pmos_sram nfin=1 l=21n
 Nkeep4d keep4_up tap4_n vdd vdd pmos_sram nfin=1 l=21n
-Nkeep5a ring5 rest keep5_down vss nmos_sram nfin=1 l=21n
+Nkeep5a ring5 keep keep5_down vss nmos_sram nfin=1 l=21n
 Nkeep5b keep5_down tap5_n vss vss nmos_sram nfin=1 l=21n
-Nkeep5c ring5 rest_bar keep5_up vdd pmos_sram nfin=1 l=21n
+Nkeep5c ring5 rest_n keep5_up vdd pmos_sram nfin=1 l=21n
 Nkeep5d keep5_up tap5_n vdd vdd pmos_sram nfin=1 l=21n
-Nkeep6a ring6 rest keep6_down vss nmos_sram nfin=1 l=21n
+Nkeep6a ring6 keep keep6_down vss nmos_sram nfin=1 l=21n
 Nkeep6b keep6_down tap6_n vss vss nmos_sram nfin=1 l=21n
-Nkeep6c ring6 rest_bar keep6_up vdd pmos_sram nfin=1 l=21n
+Nkeep6c ring6 rest_n keep6_up vdd pmos_sram nfin=1 l=21n
 Nkeep6d keep6_up tap6_n vdd vdd pmos_sram nfin=1 l=21n
 Cw_keep0_down keep0_down vss {cwire}
 Cw_keep0_up keep0_up vss {cwire}

@@ -54,6 +54,12 @@ GRO raw step out of range with doubled wire loads
 Held ring nodes drifted to mid-rail
    With the six-fin ring a node held low rises about 1 mV/ns at ss_hot and settles near 0.36 V after about 430 ns, because more leakage flows into the floating node than out of it. Over a 4 ns hold the drift is 2.3 mV at ss_hot and at ff, 0.735 V, 125 C. Over a long rest it would clock the counter through the stage-0 copy, so that copy is now a latch that is open only while the ring runs.
 
+Held ring nodes reached the tap thresholds in a long rest
+   A 1 us hold deck stopped with a time step too small near 450 ns at ss_hot. The drift is real. With the ring held in its state 0 from an operating point (block deck at ss_hot, no gate), every node held low rose by about 1.1 mV/ns, to 0.29 V at 318 ns, 0.45 V at 568 ns and 0.60 V at 818 ns, while the nodes held high stayed within 6 mV of vdd. No sizing of the gating devices can hold both states, because the gating device limits the leak toward either rail. A rest timer (1 Mohm into 40 fF, cleared by every gate) now turns on a keeper on each ring node, driven by that node's own tap, 18 to 40 ns into a rest. Keepers driven from the ramp itself moved the half-switched node of every 3.8 ns rest and raised the hold loss at ss_hot from 0.021 to 0.051 raw step, so two inverters now square the ramp.
+
+Hold deck without an operating point
+   With five GRO instances (three held counts and the two hold-loss instances) the operating point failed at tt in gmin and source stepping, while each instance alone converged in about 3 s. The hold loss went into a deck of its own. Breakpoints every 2 or 5 ps around the strobe edge still lost the time step at tt, where a 5 ps ceiling did not, so both decks bound the step with 40 GHz sines on their own capacitors only around edges and gates.
+
 Running sum of the GRO drifted by a fixed amount each gate
    In the tdc bench at tt the code of every ramp gate read 0.28 to 0.36 raw step (7.3 to 9.5 ps) short of the input time at the gate pins, so the running sum drifted to 17.9 and 23.8 raw steps over 64 gates (seeds 1 and 2). en rises through one side of the gate's XOR and falls through the other, so the ring runs shorter than the input time, and the difference changes with mismatch by about 0.08 raw step between seeds. Swapping ref and div cancels the mismatch of the two input paths only. Not mended yet.
 
