@@ -58,7 +58,10 @@ Held ring nodes reached the tap thresholds in a long rest
    A 1 us hold deck stopped with a time step too small near 450 ns at ss_hot. The drift is real. With the ring held in its state 0 from an operating point (block deck at ss_hot, no gate), every node held low rose by about 1.1 mV/ns, to 0.29 V at 318 ns, 0.45 V at 568 ns and 0.60 V at 818 ns, while the nodes held high stayed within 6 mV of vdd. No sizing of the gating devices can hold both states, because the gating device limits the leak toward either rail. A rest timer (1 Mohm into 40 fF, cleared by every gate) now turns on a keeper on each ring node, driven by that node's own tap, 18 to 40 ns into a rest. Keepers driven from the ramp itself moved the half-switched node of every 3.8 ns rest and raised the hold loss at ss_hot from 0.021 to 0.051 raw step, so two inverters now square the ramp.
 
 Hold deck without an operating point
-   With five GRO instances (three held counts and the two hold-loss instances) the operating point failed at tt in gmin and source stepping, while each instance alone converged in about 3 s. The hold loss went into a deck of its own. Breakpoints every 2 or 5 ps around the strobe edge still lost the time step at tt, where a 5 ps ceiling did not, so both decks bound the step with 40 GHz sines on their own capacitors only around edges and gates.
+   With five GRO instances (three held counts and the two hold-loss instances) the operating point failed at tt in gmin and source stepping, while each instance alone converged in about 3 s, so the hold loss went into a deck of its own. At ff_cold (-40 C) neither deck finds an operating point, even with one instance or with ten times the iteration limits. Started with ``uic`` from the same initial state, the hold deck ran at ff_cold and no word changed, but the node next to rise began at 0.34 V in place of 0 V, so the held state is not the one set and that run is not used. Not mended: the rows of both decks are not measured at ff_cold. Breakpoints every 2 or 5 ps around the strobe edge lost the time step at tt, where a 5 ps ceiling did not, so both decks bound the step with 40 GHz sines on their own capacitors only around edges and gates.
+
+GRO hold loss over the rest of lock
+   The gro_hold_loss deck compares the phase of two GRO instances after five rests of 3.8 ns and of 0.3 ns between identical gates, so start and stop asymmetry cancels. At ss_hot the held GRO gains phase over each 3.8 ns rest, against the 0.005 raw step that the running sum allows. The circuit of the first closed loop, without keepers, gave 0.021 raw step. With the keepers in place but never turned on (a patched copy of the block) it gave 0.025, so the keepers' own load and leakage add about 0.004. Three changes were tried in the same deck at ss_hot. Keepers driven from the rest ramp itself gave 0.051, also 0.050 at ss, 0.735 V, 125 C and 0.040 at ff, 0.735 V, 125 C (0.001 at tt). Headers at twice the length on top of that, which halve their leakage, gave 0.051 with the step at 37.7 ps, so header leakage does not set the loss. Keepers behind two inverters gave 0.028, 0.032 at ss, 0.735 V, 125 C and 0.020 at ff, 0.735 V, 125 C. Not mended: the mechanism that remains is not found.
 
 Running sum of the GRO drifted by a fixed amount each gate
    In the tdc bench at tt the code of every ramp gate read 0.28 to 0.36 raw step (7.3 to 9.5 ps) short of the input time at the gate pins, so the running sum drifted to 17.9 and 23.8 raw steps over 64 gates (seeds 1 and 2). en rises through one side of the gate's XOR and falls through the other, so the ring runs shorter than the input time, and the difference changes with mismatch by about 0.08 raw step between seeds. Swapping ref and div cancels the mismatch of the two input paths only. Not mended yet.
