@@ -15,6 +15,8 @@ DCO_CLI := $(MODEL_BUILD)/dco_measure
 DCO_TEST := $(MODEL_BUILD)/test_oscillator
 TDC_CLI := $(MODEL_BUILD)/tdc_ramp
 TDC_TEST := $(MODEL_BUILD)/test_tdc
+AGREEMENT_CLI := $(MODEL_BUILD)/loop_agreement
+AGREEMENT_TEST := $(MODEL_BUILD)/test_agreement
 
 # loop model around the Verilated logic
 VERILATOR ?= verilator
@@ -32,7 +34,7 @@ LOOP_LDLIBS := $(VERILATED_LIB) $(VERILATED_DIR)/libverilated.a -pthread
 
 .PHONY: all test clean
 
-all: $(MODEL_LIB) $(MODEL_CLI) $(MODEL_TEST) $(GRO_CLI) $(GRO_TEST) $(LOOP_CLI) $(LOOP_TEST) $(LOGIC_BENCH) $(DCO_CLI) $(DCO_TEST) $(TDC_CLI) $(TDC_TEST)
+all: $(MODEL_LIB) $(MODEL_CLI) $(MODEL_TEST) $(GRO_CLI) $(GRO_TEST) $(LOOP_CLI) $(LOOP_TEST) $(LOGIC_BENCH) $(DCO_CLI) $(DCO_TEST) $(TDC_CLI) $(TDC_TEST) $(AGREEMENT_CLI) $(AGREEMENT_TEST)
 
 $(MODEL_BUILD):
 	mkdir -p $@
@@ -49,7 +51,7 @@ $(MODEL_BUILD)/%.o: $(MODEL_DIR)/tests/%.cpp | $(MODEL_BUILD)
 $(MODEL_BUILD)/%.o: $(MODEL_DIR)/bench/%.cpp | $(MODEL_BUILD)
 	$(MODEL_CXX) $(MODEL_CXXFLAGS) $(MODEL_DEPFLAGS) -c $< -o $@
 
-$(MODEL_LIB): $(MODEL_BUILD)/measure.o $(MODEL_BUILD)/gro.o $(MODEL_BUILD)/oscillator.o
+$(MODEL_LIB): $(MODEL_BUILD)/measure.o $(MODEL_BUILD)/gro.o $(MODEL_BUILD)/oscillator.o $(MODEL_BUILD)/agreement.o
 	ar rcs $@ $^
 
 # the Verilated model is built with its own make and two jobs
@@ -97,8 +99,14 @@ $(DCO_TEST): $(MODEL_BUILD)/test_oscillator.o $(MODEL_LIB)
 $(TDC_TEST): $(MODEL_BUILD)/test_tdc.o $(MODEL_LIB)
 	$(MODEL_CXX) $(MODEL_CXXFLAGS) $^ -o $@
 
+$(AGREEMENT_CLI): $(MODEL_BUILD)/loop_agreement.o $(MODEL_CLI_OBJ) $(MODEL_LIB)
+	$(MODEL_CXX) $(MODEL_CXXFLAGS) $^ -o $@
+
+$(AGREEMENT_TEST): $(MODEL_BUILD)/test_agreement.o $(MODEL_LIB)
+	$(MODEL_CXX) $(MODEL_CXXFLAGS) $^ -o $@
+
 # the tests run the command line tool, and write their files in the build folder
-test: $(MODEL_CLI) $(MODEL_TEST) $(GRO_CLI) $(GRO_TEST) $(LOOP_CLI) $(LOOP_TEST) $(DCO_CLI) $(DCO_TEST) $(TDC_CLI) $(TDC_TEST)
+test: $(MODEL_CLI) $(MODEL_TEST) $(GRO_CLI) $(GRO_TEST) $(LOOP_CLI) $(LOOP_TEST) $(DCO_CLI) $(DCO_TEST) $(TDC_CLI) $(TDC_TEST) $(AGREEMENT_CLI) $(AGREEMENT_TEST)
 	rm -rf $(MODEL_BUILD)/test_files
 	mkdir -p $(MODEL_BUILD)/test_files
 	$(MODEL_TEST) $(MODEL_CLI) $(MODEL_BUILD)/test_files
@@ -106,6 +114,7 @@ test: $(MODEL_CLI) $(MODEL_TEST) $(GRO_CLI) $(GRO_TEST) $(LOOP_CLI) $(LOOP_TEST)
 	$(LOOP_TEST) $(LOOP_CLI) $(MODEL_BUILD)/test_files $(MODEL_DIR)/../tests/cases/fit_tt.txt
 	$(DCO_TEST) $(DCO_CLI) $(MODEL_BUILD)/test_files
 	$(TDC_TEST) $(TDC_CLI) $(MODEL_BUILD)/test_files
+	$(AGREEMENT_TEST) $(AGREEMENT_CLI) $(MODEL_BUILD)/test_files
 
 clean:
 	rm -rf $(MODEL_BUILD)
