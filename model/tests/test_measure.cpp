@@ -773,6 +773,16 @@ void cli_start_and_spur_window()
     check(late_window.status == 0 && late_window.figures.count("ref_spur_dbc") == 0 &&
           late_window.out.find("only 14 whole reference periods") != std::string::npos,
           "a window of 14 periods gives no spur");
+    const auto counted = run_cli("--wave " + late + " --step-ps 25 --count-begin-ns 50");
+    near(figure(counted, "count_error"), 0, 0, "count from a later start");
+    near(figure(counted, "count_start_ns"), 50, 0.2, "the count starts between the osc edges around 50 ns");
+    const auto early_count = run_cli("--wave " + late + " --step-ps 25 --count-begin-ns 3");
+    near(figure(early_count, "count_start_ns"), 21, 0.2, "a count start before settling is taken at settling");
+    const auto past_end = run_cli("--wave " + late + " --step-ps 25 --count-begin-ns 85");
+    check(past_end.status == 0 && past_end.figures.count("count_error") == 0 &&
+          past_end.out.find("count_error not measured because the run ends") != std::string::npos,
+          "a count that runs past the end gives no count_error");
+
     const auto short_window = run_cli("--wave " + late + " --step-ps 25 --spur-cycles 15");
     check(short_window.status != 0, "an odd number of spur cycles is refused");
 }

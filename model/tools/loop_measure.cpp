@@ -16,10 +16,11 @@ const char* const usage =
     "                    [--vdd 0.7] [--window 3] [--min-cycles 10] [--ref v(ref)] [--div v(div)]\n"
     "                    [--osc v(clk_out)] [--code-prefix v(d] [--supply i(vdd)] [--trace FILE]\n"
     "                    [--begin-ns T] [--start-steps X] [--start-tolerance 1] [--spur-begin-ns T]\n"
-    "                    [--spur-cycles 16] [--supply-pin none] [--lock-flag none]\n"
+    "                    [--spur-cycles 16] [--supply-pin none] [--lock-flag none] [--count-begin-ns T]\n"
     "A column given as none is not read, and the figures that need it are skipped.\n"
     "With --start-steps the tool fails unless the first phase error is X within the tolerance.\n"
-    "With --lock-flag, lock_ns is the rise of that column held to the end of the run.\n";
+    "With --lock-flag, lock_ns is the rise of that column held to the end of the run.\n"
+    "The count starts where the loop settles, or at --count-begin-ns if that is later.\n";
 
 constexpr int code_bits = 10;
 constexpr int count_periods = 10;
@@ -33,6 +34,7 @@ struct Options {
     bool check_start = false;
     double start_tolerance = 1;
     double spur_begin_ns = 0;
+    double count_begin_ns = 0;
     int spur_cycles = 16;
     std::string supply_pin = "none";
     std::string lock_flag = "none";
@@ -72,6 +74,7 @@ Options parse_options(int argc, char** argv)
         else if (option == "--start-steps") { options.start_steps = rovic::number(option, value); options.check_start = true; }
         else if (option == "--start-tolerance") options.start_tolerance = rovic::number(option, value);
         else if (option == "--spur-begin-ns") options.spur_begin_ns = rovic::number(option, value);
+        else if (option == "--count-begin-ns") options.count_begin_ns = rovic::number(option, value);
         else if (option == "--spur-cycles") options.spur_cycles = rovic::whole(option, value);
         else if (option == "--supply-pin") options.supply_pin = value;
         else if (option == "--lock-flag") options.lock_flag = value;
@@ -202,8 +205,10 @@ int run(const Options& options)
         report.note("count_error not measured because the loop does not settle");
     } else {
         try {
-            const auto count = rovic::count_cycles(osc_edges, settling.time, period, options.n, count_periods, end);
+            const double from = std::max(settling.time, options.count_begin_ns * 1e-9);
+            const auto count = rovic::count_cycles(osc_edges, from, period, options.n, count_periods, end);
             report.figure("count_error", std::to_string(count.error));
+            report.figure("count_start_ns", format("%.3f", count.start * 1e9));
         } catch (const std::invalid_argument& why) {
             report.note(std::string("count_error not measured because ") + why.what());
         }
