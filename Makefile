@@ -30,6 +30,7 @@ test-model:
 test-benches:
 	$(PYTHON) tests/fit/test_fit.py
 	$(PYTHON) tests/benches/test_dco_dac.py
+	$(PYTHON) tests/benches/test_loop.py
 
 test-logic:
 	tests/logic/run.sh $(BUILD)/logic

@@ -1,12 +1,16 @@
 #!/usr/bin/env python3
-import math
 import os
 import re
+import resource
 import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import fit  # noqa: E402
+import model as blocks  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 LOGIC = sorted((ROOT / "rtl").glob("*.sv")) + [ROOT / "benches/cosim/rovic_cosim.sv"]
@@ -25,41 +29,39 @@ CEILING = [5e-12]
 SUPPLY_L = 1e-9
 SUPPLY_R = 0.5
 
-# the spur is read from the last reference cycles of a run, at a forced fine step
+# the spur is read from the last reference cycles of a run, at the run's own step, and only where the
+# numerical floor of the same measurement lies this far under the limit
 SPUR_CYCLES = 16
-FINE_STEP = 1.25e-12
-FINE_FREQUENCY = 60e9
-FINE_SPAN = (SPUR_CYCLES + 0.25) / FREF
-SPUR_MARGIN = 0.5e-9
+SPUR_LIMIT = -35
+FLOOR_MARGIN = 20
 
-# whole transistor loop from 12 raw steps late, at the coarse step throughout, because a fine step from
-# part way through moves the ring's frequency by 0.13% and the loop leaves its 3-step window
-WHOLE_STOP = 135e-9
+# tt: the whole transistor loop from 12 raw steps late, run on until the logic's lock flag has risen and held
+WHOLE_STOP = 270e-9
 
 # ss_hot and ff_cold: a behavioural settling run beside a transistor run that starts near lock
 SPLIT_CORNERS = ("ss_hot", "ff_cold")
 SETTLE_STOP = 250e-9
-NEAR_LOCK_STEPS = 6
-NEAR_LOCK_STOP = 100e-9
+NEAR_LOCK_STEPS = 5
 SETTLE_STANDINS = ["refbuf", "gro_gate", "gro_tdc", "ring", "outbuf", "divider"]
 
-# The whole tt run ends at 135 ns, before the flag's 32-cycle count can end after settling, so
-# lock_ns still comes from edge times; v(lock) is saved for the trace.
-LOCK_FLAG = None
+# the near-lock run ends this many cycles after the model's settling from the same start, past the spur window
+NEAR_LOCK_MARGIN = 6
+SETTLE_WINDOW = 3
+SETTLE_CYCLES = 10
+
+LOCK_FLAG = "v(lock)"
 EARLY_REF = 0.15e-9
 FIRST_REF = 1.0e-9
 REF_EDGE = 150e-12
 
-# loop gain per code that the trim aims at with GAINMUL = 64
-G_DESIGN = 0.108
-
-# band holding 4.0 GHz nearest mid-code, from the dco bench's tuning curves at each corner
-START_BAND = {"tt": 5, "ss_hot": 2, "ff_cold": 10}
-FIT_CODES = (384, 640)
 CODE_RANGE = (256, 767)
-BAND_RATIO = 0.94
-BAND_ATTEMPTS = 4
-REFINEMENTS = 3
+# second point of the behavioural ring's slope, this far from the preset toward mid-code
+SLOPE_SPAN = 64
+
+# the cold start reads the tuning curves, DAC, rail, GRO, gate and divider; these noise keys are stated
+# placeholders, because the model runs it with noise off
+NOISE_PLACEHOLDERS = {"ring_pn_dbc_hz_at_1mhz": -95, "ring_flicker_corner_hz": 1e6, "rail_noise_v_rthz": 7e-9,
+                      "rail_flicker_corner_hz": 100e3, "ref_floor_dbc_hz": -150}
 
 ABORTS = re.compile(r"Timestep too small|simulation\(s\) aborted|doAnalyses|^\s*Error|ERROR|Fatal|"
                     r"no such vector|Unable to open|cannot open|Too (few|many) parameters|"
@@ -193,18 +195,6 @@ def supply(current=None):
     if current is None:
         return "\n".join(lines + [f"lsupply vdd_tap vdd {SUPPLY_L:g}"])
     return "\n".join(lines + [f"lsupply vdd_tap vdd {SUPPLY_L:g} ic={current:.6g}"])
-
-
-def fine_step(begin):
-    """Bench-only sources that hold the time step under FINE_STEP from begin to the end of the run.
-
-    Three 60 GHz sines, 60 degrees apart and each on its own capacitor, bound the step through the truncation
-    error of trapezoidal integration. Breakpoints every step would do it too, but a PWL source costs four
-    points a step, and the temporary breakpoints of an XSPICE source force first-order integration, which
-    moved the ring's frequency by 1.3%.
-    """
-    return "\n".join(f"vfine{k} fine{k} 0 sin(0 1 {FINE_FREQUENCY:g} {begin:.6e} 0 {60 * k})\ncfine{k} fine{k} 0 1p"
-                     for k in range(3))
 
 
 def top(cells, band, code, reference, start=None, logic="rovic", current=None, core=False):
@@ -442,52 +432,180 @@ def parallel(*calls):
     return [future.result() for future in futures]
 
 
-def tune(cells, step):
-    """Band and preset code for N times the reference, from two codes a band and a check at the code found."""
-    target = N * FREF
-    band = START_BAND.get(setting("CORNER"), 8)
-    for attempt in range(BAND_ATTEMPTS):
-        low, high = parallel(*(lambda code=code: oscillator(cells, f"dco_{band}_{code}", band, code) for code in FIT_CODES))
-        slope = (high["frequency"] - low["frequency"]) / (FIT_CODES[1] - FIT_CODES[0])
-        if slope <= 0:
-            raise BenchFailure(f"frequency falls with the code in band {band} ({slope / 1e6:.3g} MHz a code)")
-        code = round(FIT_CODES[0] + (target - low["frequency"]) / slope)
-        if CODE_RANGE[0] <= code <= CODE_RANGE[1]:
-            break
-        middle = low["frequency"] + slope * (512 - FIT_CODES[0])
-        shift = round(math.log(middle / target) / math.log(1 / BAND_RATIO))
-        moved = min(15, max(0, band + (shift or (1 if code < CODE_RANGE[0] else -1))))
-        print(f"note: band {band} reaches {target / 1e9:g} GHz only at code {code}, trying band {moved}")
-        if moved == band:
-            raise BenchFailure(f"no band reaches {target / 1e9:g} GHz between codes {CODE_RANGE[0]} and {CODE_RANGE[1]}")
-        band = moved
-    else:
-        raise BenchFailure(f"no band found for {target / 1e9:g} GHz in {BAND_ATTEMPTS} attempts")
+def staircase(dwell=2e-9, carry_dwell=8e-9):
+    """Start of each code's step in the DAC sweep, and the end of the sweep."""
+    starts, moment = [], 0.0
+    for code in range(1024):
+        starts.append(moment)
+        moment += carry_dwell if code and code % 8 == 0 else dwell
+    return starts, moment
 
-    # the tuning curve bends, so the code is refined by secant steps from the nearer fit point
-    nearer = (FIT_CODES[0], low) if abs(code - FIT_CODES[0]) < abs(code - FIT_CODES[1]) else (FIT_CODES[1], high)
-    for refinement in range(REFINEMENTS):
-        preset = oscillator(cells, f"dco_{band}_{code}", band, code)
-        error = preset["frequency"] / target - 1
-        if abs(error) < 3e-4 or refinement == REFINEMENTS - 1:
-            break
-        slope = (preset["frequency"] - nearer[1]["frequency"]) / (code - nearer[0])
-        if slope <= 0:
-            raise BenchFailure(f"frequency falls with the code in band {band} near code {code}")
-        moved = min(CODE_RANGE[1], max(CODE_RANGE[0], round(code - (preset["frequency"] - target) / slope)))
-        if moved == code:
-            break
-        nearer, code = (code, preset), moved
-    gain = slope / (FREF * preset["frequency"] * step)
-    gainmul = min(255, max(16, round(64 * G_DESIGN / gain)))
-    print(f"note: band {band}, code {code}, {preset['frequency'] / 1e9:.4f} GHz, "
-          f"{slope / 1e6:.3f} MHz a code, loop gain {gain:.4f} raw steps a cycle a code, GAINMUL {gainmul}")
 
-    # the ring's slope on the rail comes from the fit point nearer the preset, at least 32 codes away
-    spans = sorted((abs(code - point), point, fit) for point, fit in zip(FIT_CODES, (low, high)) if abs(code - point) >= 32)
-    if not spans:
-        raise BenchFailure(f"code {code} lies within 32 codes of both fit points")
-    return band, code, gainmul, preset, spans[0][2]
+def settled_after(errors, window, cycles):
+    """First cycle from which the phase error stays within the window, with at least `cycles` of them left."""
+    if not errors or any(error != error for error in errors):
+        raise BenchFailure("the step response is empty or holds an unmeasured cycle")
+    outside = [k for k, error in enumerate(errors) if abs(error) > window]
+    settled = outside[-1] + 1 if outside else 0
+    if settled + cycles > len(errors):
+        raise BenchFailure(f"the response does not stay within {window:g} raw steps for {cycles} cycles")
+    return settled
+
+
+class FitBench(blocks.Bench):
+    """The model bench's block runs, with a DAC staircase that waits out the reference transients at carries.
+
+    After the major carry at code 512 vset is still 4.4 mV high 2 ns later and within 0.05 mV after 8 ns
+    (tt), so a plain 2 ns staircase puts code 512 about 17 LSB high and bends the tuning curve between
+    the tuning codes. Every code that ends a carry of three or more bits is held for 8 ns.
+    """
+
+    def dac_sweep(self):
+        edge = 50e-12
+        starts, stop = staircase()
+        lines = self.start("dac sweep over every code, held longer after carries")
+        lines.append(fit.instance(self.netlist, "xdac", "dac", {**{f"d{k}": f"d{k}" for k in range(10)},
+                                                                "vset": "vset", "vdd": "vdd", "vss": "0"}))
+        lines.append("* input of the regulator")
+        lines.append("cregulator vset 0 1f")
+        for k in range(10):
+            points, level = ["0 0"], 0
+            for code in range(1, 1024):
+                bit = (code >> k) & 1
+                if bit != level:
+                    points += [f"{starts[code]:.6e} {{{level}*vdd}}", f"{starts[code] + edge:.6e} {{{bit}*vdd}}"]
+                    level = bit
+            lines += [f"vd{k} d{k}_source 0 pwl({' '.join(points)})", f"rd{k} d{k}_source d{k} {blocks.DRIVER}"]
+        lines += self.dac_start()
+        ends = starts[1:] + [stop]
+        measures = [f".meas tran vset{code} find v(vset) at={ends[code] - 20e-12:.6e}" for code in range(1024)]
+        text = self.run("dac", lines + self.tran(stop, 50e-12, measures), stop)
+        values = [fit.measured(text, f"vset{code}") for code in range(1024)]
+        if values[-1] <= values[0]:
+            raise fit.FitFailure("vset does not rise from code 0 to code 1023")
+        return values
+
+
+def block_fits(folder, corner):
+    """The model bench's block runs on transistors at this corner, two at a time, and the fit file they give.
+
+    The divider runs in mode 16 alone, because the cold start at N = 16 reads no other count.
+    """
+    bench = FitBench(folder, setting("HEADER"), Path(setting("NETLIST")).read_text())
+    pool = ThreadPoolExecutor(2)
+    try:
+        dac = pool.submit(bench.dac_sweep)
+        regulator = pool.submit(bench.regulator_steps)
+        tuning = {(band, code): pool.submit(bench.tuning_point, band, code) for band in range(blocks.BANDS)
+                  for code in blocks.TUNING_CODES}
+        gro = pool.submit(bench.gro_step)
+        gate = pool.submit(bench.gate_delays)
+        curves = {key: job.result() for key, job in tuning.items()}
+        locked = blocks.locked_point(curves, N * FREF)
+        count, divider_delay, counts = bench.divider(N, locked[2])
+        vset = dac.result()
+        pole, fall, _ = regulator.result()
+        step = gro.result()
+        delays = gate.result()
+    finally:
+        pool.shutdown(wait=True, cancel_futures=True)
+
+    values = {
+        "corner": corner,
+        "vdd_v": bench.vdd,
+        "fref_hz": FREF,
+        "gro_step_s": step,
+        "gate_delay_s": [sum(delays[k][0] for k in delays) / len(delays), sum(delays[k][1] for k in delays) / len(delays)],
+        "divider_delay_s": divider_delay,
+        "divider_counts": [12, 14, count],
+        "tuning_codes": list(blocks.TUNING_CODES),
+        **{f"tuning_band_{band}": [curves[band, code]["frequency"] for code in blocks.TUNING_CODES]
+           for band in range(blocks.BANDS)},
+        "rail_v": [sum(curves[band, code]["rail"] for band in range(blocks.BANDS)) / blocks.BANDS
+                   for code in blocks.TUNING_CODES],
+        "dac_vset_v": vset,
+        "regulator_pole_hz": pole,
+        "regulator_fall_v_per_s": fall,
+        **NOISE_PLACEHOLDERS,
+    }
+    header = [f"block fits at {corner} from the loop bench, every block on transistors (schematic)",
+              "written by benches/loop.py through the block runs of benches/model.py; the divider ran in mode 16 "
+              "alone, so the counts of modes 12 and 14 are nominal",
+              "the noise keys are placeholders, not fits: the cold start and the step run have noise off"]
+    path = folder / "fit.txt"
+    path.write_text(fit.fit_file(values, header))
+    print(f"note: block fits: divider mode {N} counts {' '.join(map(str, counts))}, raw step {step * 1e12:.2f} ps, "
+          f"model bench's own locked point band {locked[0]} code {locked[1]}")
+    return path, step
+
+
+def rovic_model(folder, name, arguments):
+    output = tool(folder, "rovic_model", arguments, f"{name}.out")
+    return dict(re.findall(r"(?m)^(\w+) = (\S+)$", output))
+
+
+def cold_start(folder, fits):
+    """Band, code and GAINMUL where the model's cold start locks, with the Verilated logic on the fitted blocks."""
+    found = rovic_model(folder, "model_cold", ["cold", "--fit", str(fits), "--n", str(N), "--noise", "0"])
+    if found.get("lock") != "1":
+        raise BenchFailure("the model's cold start did not lock")
+    try:
+        band, code, gainmul = (int(found[key]) for key in ("band", "code", "gainmul"))
+    except (KeyError, ValueError):
+        raise BenchFailure("the model's cold start printed no whole band, code and gainmul") from None
+    if not CODE_RANGE[0] <= code <= CODE_RANGE[1]:
+        print(f"note: the cold start locked at code {code}, outside {CODE_RANGE[0]} to {CODE_RANGE[1]}")
+    try:
+        residual = float(found["residual_ppm"])
+    except (KeyError, ValueError):
+        raise BenchFailure("the model's cold start printed no residual_ppm") from None
+    print(f"note: model cold start locked in {found.get('lock_time_us', '?')} us at band {band}, code {code}, "
+          f"GAINMUL {gainmul}, residual {residual:g} ppm in the model")
+    return band, code, gainmul, residual
+
+
+def matched_code(fits, band, code, model_ppm, frequency):
+    """Code at which the model's ring runs at a measured frequency, from the fitted band's local slope."""
+    values = dict(re.findall(r"(?m)^(\w+) = (.+)$", fits.read_text()))
+    codes = [float(x) for x in values["tuning_codes"].split()]
+    curve = [float(x) for x in values[f"tuning_band_{band}"].split()]
+    k = min(max(1, sum(point <= code for point in codes)), len(codes) - 1)
+    slope = (curve[k] - curve[k - 1]) / (codes[k] - codes[k - 1])
+    if slope <= 0:
+        raise BenchFailure(f"the fitted band {band} does not rise with the code near {code}")
+    return round(code + (frequency - N * FREF * (1 + model_ppm * 1e-6)) / slope)
+
+
+def model_settling(folder, fits, band, code, gainmul, late):
+    """Cycle after which the model's response from late raw steps stays within the settling window."""
+    path = folder / f"model_step_{late}.csv"
+    rovic_model(folder, f"model_step_{late}", ["step", "--fit", str(fits), "--n", str(N), "--band", str(band),
+                                               "--code", str(code), "--gainmul", str(gainmul), "--late-steps",
+                                               f"{late:g}", "--cycles", "63", "--csv", str(path)])
+    rows = [line.split(",") for line in path.read_text().splitlines() if line.strip() and not line.startswith("#")]
+    if not rows or rows[0] != ["cycle", "ref_time_s", "error_steps"] or any(len(row) != 3 for row in rows):
+        raise BenchFailure(f"{path.name} is not a step response")
+    try:
+        errors = [float(row[2]) for row in rows[1:]]
+    except ValueError:
+        raise BenchFailure(f"{path.name} holds a value that is not a number") from None
+    return settled_after(errors, SETTLE_WINDOW, SETTLE_CYCLES)
+
+
+def agreement(folder, fits, band, code, gainmul, trace, name="model_step"):
+    """The model's response to the same 12-step start against a transistor or settling trace, cycle by cycle."""
+    rows = [line.split(",") for line in (folder / trace).read_text().splitlines()[1:] if line.strip()]
+    paired = [k for k, row in enumerate(rows) if row[1] != "nan"]
+    if not paired:
+        raise BenchFailure(f"{trace} holds no paired cycle")
+    cycles = paired[-1] - paired[0] + 1
+    rovic_model(folder, name, ["step", "--fit", str(fits), "--n", str(N), "--band", str(band), "--code", str(code),
+                               "--gainmul", str(gainmul), "--late-steps", f"{LATE_STEPS:g}", "--cycles", str(cycles),
+                               "--csv", f"{name}.csv"])
+    output = tool(folder, "loop_agreement", ["--model", f"{name}.csv", "--trace", trace, "--start-steps",
+                                             f"{LATE_STEPS:g}", "--fref-mhz", f"{FREF / 1e6:g}"],
+                  f"loop_agreement_{name}.out")
+    return dict(re.findall(r"(?m)^(\w+) = (\S+)$", output))
 
 
 WAVE_COLUMNS = ["v(ref)", "v(xana.div)", "v(clk_out)", *(f"v(d{k})" for k in range(10)), "v(xana.vset)",
@@ -495,7 +613,7 @@ WAVE_COLUMNS = ["v(ref)", "v(xana.div)", "v(clk_out)", *(f"v(d{k})" for k in ran
                 *(f"v(p{k})" for k in range(7)), *(f"v(c{k})" for k in range(4))]
 
 
-def closed_loop(cells, name, band, code, gainmul, step, preset, late, stop, fine_from=None):
+def closed_loop(cells, name, band, code, gainmul, step, preset, late, stop):
     """The whole loop from track mode, with the second gate late raw steps late."""
     compile_logic(cells.folder, name, band, code, gainmul)
     period = 1 / FREF
@@ -507,27 +625,26 @@ def closed_loop(cells, name, band, code, gainmul, step, preset, late, stop, fine
     deck = "\n".join([
         f"rovic closed loop at N = {N}",
         top(cells, band, code, reference, start + "\n" + gro_start(cells, "xana.xtdc"), logic=name, current=current),
-        fine_step(fine_from) if fine_from is not None else "",
         control(stop, [f"wrdata {name}.txt " + " ".join(WAVE_COLUMNS)], uic=True),
     ])
     cells.ngspice(name, deck, stop)
 
 
-def measure(cells, name, step, late, spur_from=None, trace=None):
-    """Figures of one closed-loop run from its waveform, as a dict, and the tool's notes."""
+def measure(cells, name, step, late, stop, trace):
+    """Figures of one closed-loop run from its waveform, as a dict, and the tool's notes.
+
+    The spur and the count come from the last SPUR_CYCLES reference cycles of the run.
+    """
+    window = stop - (SPUR_CYCLES + 0.6) / FREF
     arguments = [
         "--wave", f"{name}.txt", "--step-ps", f"{step * 1e12:.4f}", "--setpoint", str(SETPOINT), "--n", str(N),
-        "--fref-mhz", f"{FREF / 1e6:g}", "--vdd", setting("VDD"), "--window", "3", "--min-cycles", "10",
-        "--ref", "v(ref)", "--div", "v(xana.div)", "--osc", "v(clk_out)", "--code-prefix", "v(d",
-        "--supply", "i(vsupply)", "--supply-pin", "v(vdd)", "--begin-ns", f"{(FIRST_REF + 1e-9) * 1e9:g}",
-        "--start-steps", f"{late:g}", "--start-tolerance", f"{START_TOLERANCE:g}",
-        "--spur-cycles", str(SPUR_CYCLES)]
-    if spur_from is not None:
-        arguments += ["--spur-begin-ns", f"{spur_from * 1e9:.4f}"]
-    if trace:
-        arguments += ["--trace", trace]
-    if LOCK_FLAG:
-        arguments += ["--lock-flag", LOCK_FLAG]
+        "--fref-mhz", f"{FREF / 1e6:g}", "--vdd", setting("VDD"), "--window", str(SETTLE_WINDOW),
+        "--min-cycles", str(SETTLE_CYCLES), "--ref", "v(ref)", "--div", "v(xana.div)", "--osc", "v(clk_out)",
+        "--code-prefix", "v(d", "--supply", "i(vsupply)", "--supply-pin", "v(vdd)",
+        "--begin-ns", f"{(FIRST_REF + 1e-9) * 1e9:g}", "--start-steps", f"{late:g}",
+        "--start-tolerance", f"{START_TOLERANCE:g}", "--spur-cycles", str(SPUR_CYCLES),
+        "--spur-begin-ns", f"{window * 1e9:.4f}", "--count-begin-ns", f"{window * 1e9:.4f}",
+        "--lock-flag", LOCK_FLAG, "--trace", trace]
     output = tool(cells.folder, "loop_measure", arguments, f"loop_measure_{name}.out")
 
     figures, notes = {}, []
@@ -537,12 +654,13 @@ def measure(cells, name, step, late, spur_from=None, trace=None):
         elif line.strip():
             notes.append(line[5:].strip() if line.startswith("note:") else line.strip())
 
-    # a spur read at a coarser step than FINE_STEP is left out
-    largest = float(figures.get("spur_max_step_ps", "inf"))
-    if spur_from is not None and "ref_spur_dbc" in figures and largest > FINE_STEP * 1e12 * 1.001:
-        for key in [key for key in figures if key.startswith("ref_spur")]:
-            del figures[key]
-        notes.append(f"ref_spur_dbc left out because the spur window holds a time step of {largest:g} ps")
+    # a spur whose numerical floor is not far enough under the limit is left out
+    if "ref_spur_dbc" in figures:
+        floor = float(figures["ref_spur_floor_dbc"])
+        if floor > SPUR_LIMIT - FLOOR_MARGIN:
+            del figures["ref_spur_dbc"]
+            notes.append(f"ref_spur_dbc left out because its numerical floor of {floor:g} dBc at this step lies "
+                         f"less than {FLOOR_MARGIN} dB under {SPUR_LIMIT} dBc")
     return figures, notes
 
 
@@ -574,6 +692,47 @@ def report(figures, notes, names, prefix, run):
         print(f"note: {run}: {note}")
 
 
+def matched(folder, fits, band, code, gainmul, model_ppm, preset, trace, prefix):
+    """The same comparison with the model's ring started at the transistor preset's own frequency."""
+    moved = matched_code(fits, band, code, model_ppm, preset["frequency"])
+    compared = agreement(folder, fits, band, moved, gainmul, trace, "model_step_matched")
+    print(f"{prefix}matched_step_error_pct = {compared['step_error_pct']}")
+    print(f"note: matched_step_error_pct runs the model at code {moved} in place of {code}, where the fitted ring "
+          f"runs at the {preset['frequency'] / 1e9:.5f} GHz of the transistor preset; it shows how much of "
+          f"step_error_pct the preset's residual accounts for, and is not the row")
+
+
+class Clock:
+    """Wall and CPU minutes of each part of the bench; CPU counts the finished ngspice and tool processes."""
+
+    def __init__(self):
+        self.parts = []
+        self.wall = time.time()
+        self.cpu = self.used()
+
+    @staticmethod
+    def used():
+        children = resource.getrusage(resource.RUSAGE_CHILDREN)
+        return children.ru_utime + children.ru_stime
+
+    def lap(self, part):
+        wall, cpu = time.time(), self.used()
+        self.parts.append((part, (wall - self.wall) / 60, (cpu - self.cpu) / 60))
+        self.wall, self.cpu = wall, cpu
+
+    def report(self):
+        for part, wall, cpu in self.parts:
+            print(f"minutes_{part} = {wall:.1f}")
+            print(f"cpu_minutes_{part} = {cpu:.1f}")
+        print(f"minutes_total = {sum(wall for _, wall, _ in self.parts):.1f}")
+        print(f"cpu_minutes_total = {sum(cpu for _, _, cpu in self.parts):.1f}")
+
+
+def spread_code(code):
+    """Second code of the behavioural ring's slope, toward mid-code."""
+    return code + SLOPE_SPAN if code < 512 else code - SLOPE_SPAN
+
+
 def main():
     standins = [block for block in os.environ.get("ROVIC_STANDIN", "").replace(",", " ").split() if block]
     if standins == ["all"]:
@@ -582,33 +741,63 @@ def main():
         raise BenchFailure(f"no stand-in for {', '.join(sorted(unknown))}")
     folder = Path(setting("DIR"))
     corner = setting("CORNER")
-    for path in [TOOLS / "loop_measure", *LOGIC]:
+    for path in [TOOLS / "loop_measure", TOOLS / "rovic_model", TOOLS / "loop_agreement", *LOGIC]:
         if not path.exists():
             raise BenchFailure(f"{path.relative_to(ROOT)} is missing; run make first")
-    clock = time.time()
+    clock = Clock()
+
+    # preset from the model's cold start on blocks fitted here
+    fits, step = block_fits(folder / "fits", corner)
+    print(f"fit_gro_step_ps = {step * 1e12:.3f}")
+    band, code, gainmul, model_ppm = cold_start(folder, fits)
+    print(f"preset_band = {band}")
+    print(f"preset_code = {code}")
+    print(f"preset_gainmul = {gainmul}")
+    clock.lap("block_fits")
 
     cells = Cells(folder, standins)
-    step = raw_step(cells)
+    if "gro_tdc" in standins:
+        step = raw_step(cells)
     CEILING[0] = min(5e-12, step / 5)
-    band, code, gainmul, preset, nearer = tune(cells, step)
-    fitted_minutes = (time.time() - clock) / 60
+    split = corner in SPLIT_CORNERS and not standins
+    if split:
+        preset, nearer = parallel(lambda: oscillator(cells, f"dco_{band}_{code}", band, code),
+                                  lambda: oscillator(cells, f"dco_{band}_{spread_code(code)}", band, spread_code(code)))
+    else:
+        preset = oscillator(cells, f"dco_{band}_{code}", band, code)
+    print(f"preset_error_ppm = {(preset['frequency'] / (N * FREF) - 1) * 1e6:.1f}")
+    print(f"note: preset_error_ppm from the oscillator and divider on transistors at band {band}, code {code}: "
+          f"{preset['frequency'] / 1e9:.5f} GHz against {N * FREF / 1e9:g} GHz")
+    clock.lap("preset_oscillator")
 
     # figures of a run with stand-ins are renamed so that no row of the specification reads them
     prefix = "behavioural_" if standins else ""
-    blocks = f"stand-ins for {', '.join(standins)}" if standins else "every block on transistors"
-    if corner not in SPLIT_CORNERS or standins:
+    blocks_used = f"stand-ins for {', '.join(standins)}" if standins else "every block on transistors"
+    if not split:
         closed_loop(cells, "loop", band, code, gainmul, step, preset, LATE_STEPS, WHOLE_STOP)
-        figures, notes = measure(cells, "loop", step, LATE_STEPS, trace="lock_trace.csv")
-        (folder / "lock_trace.txt").write_text(f"closed loop at {corner}, {blocks}\n")
-        report(figures, notes, figures, prefix, f"closed loop from {LATE_STEPS} raw steps late, {blocks}")
+        clock.lap("closed_loop")
+        figures, notes = measure(cells, "loop", step, LATE_STEPS, WHOLE_STOP, "lock_trace.csv")
+        (folder / "lock_trace.txt").write_text(f"closed loop at {corner}, {blocks_used}\n")
+        run = f"closed loop from {LATE_STEPS} raw steps late, {blocks_used}, {WHOLE_STOP * 1e9:g} ns"
+        report(figures, notes, figures, prefix, run)
+        compared = agreement(folder, fits, band, code, gainmul, "lock_trace.csv")
+        report(compared, [], compared, prefix, run)
+        print(f"note: step_error_pct compares the model's step run with the {run}, cycle by cycle")
+        matched(folder, fits, band, code, gainmul, model_ppm, preset, "lock_trace.csv", prefix)
+        clock.lap("model_agreement")
     else:
-        fine_from = NEAR_LOCK_STOP - FINE_SPAN
+        settled_cycle = model_settling(folder, fits, band, code, gainmul, NEAR_LOCK_STEPS)
+        delay = preset["ref_pin"] - FIRST_REF
+        second = preset["div_second"] - (SETPOINT + NEAR_LOCK_STEPS) * step - delay
+        near_stop = second + (settled_cycle + SPUR_CYCLES + 1 + NEAR_LOCK_MARGIN) / FREF
+        print(f"note: the model settles from {NEAR_LOCK_STEPS} raw steps late after cycle {settled_cycle}, "
+              f"so the transistor run near lock ends at {near_stop * 1e9:.1f} ns")
         (settle_cells, fitted, check), _ = parallel(
             lambda: settling_run(folder / "settle", band, code, gainmul, step, preset, nearer),
-            lambda: closed_loop(cells, "lock", band, code, gainmul, step, preset, NEAR_LOCK_STEPS, NEAR_LOCK_STOP,
-                                fine_from))
-        settled, settle_notes = measure(settle_cells, "settle", step, LATE_STEPS)
-        locked, lock_notes = measure(cells, "lock", step, NEAR_LOCK_STEPS, fine_from + SPUR_MARGIN, "lock_trace.csv")
+            lambda: closed_loop(cells, "lock", band, code, gainmul, step, preset, NEAR_LOCK_STEPS, near_stop))
+        clock.lap("settling_and_near_lock_runs")
+        settled, settle_notes = measure(settle_cells, "settle", step, LATE_STEPS, SETTLE_STOP, "settle_trace.csv")
+        locked, lock_notes = measure(cells, "lock", step, NEAR_LOCK_STEPS, near_stop, "lock_trace.csv")
         (folder / "lock_trace.txt").write_text(f"transistor run near lock at {corner}\n")
 
         settle_run = (f"settling run from {LATE_STEPS} raw steps late with stand-ins for "
@@ -617,25 +806,31 @@ def main():
         report(settled, settle_notes, ["lock_ns", "settle_ns"], "", settle_run)
         if "initial_error_steps" in settled:
             print(f"settling_initial_error_steps = {settled['initial_error_steps']}")
-        report(locked, lock_notes, [name for name in locked if name not in ("lock_ns", "settle_ns")], "", lock_run)
+        near_names = [name for name in locked if name not in ("lock_ns", "settle_ns")]
+        report(locked, lock_notes, near_names, "", lock_run)
         for name in ("lock_ns", "settle_ns"):
             if name in locked:
                 print(f"near_lock_{name} = {locked[name]}")
-        print(f"note: lock_ns and settle_ns come from the {settle_run}; count_error, correction_sign, ref_spur_dbc, "
-              f"supply_pp_mv and analog_power_mw from the {lock_run}")
+        compared = agreement(settle_cells.folder, fits, band, code, gainmul, "settle_trace.csv")
+        report(compared, [], compared, "", settle_run)
+        matched(settle_cells.folder, fits, band, code, gainmul, model_ppm, preset, "settle_trace.csv", "")
+        print(f"note: lock_ns, settle_ns and step_error_pct come from the {settle_run}; count_error, "
+              f"correction_sign, ref_spur_dbc, supply_pp_mv and analog_power_mw from the {lock_run}, the count and "
+              f"the spur over its last {SPUR_CYCLES} reference cycles")
         print(f"note: fitted ring {fitted['ring_f0'] / 1e9:.4f} GHz at {fitted['ring_vmid']:.4f} V on the rail, "
               f"{fitted['ring_kvco'] / 1e9:.3f} GHz/V, divider delay {fitted['div_delay'] * 1e12:.1f} ps; "
               f"stand-in oscillator at the preset {check['frequency'] / 1e9:.4f} GHz")
+        clock.lap("model_agreement")
 
     print(f"note: raw step {step * 1e12:.2f} ps, {len(standins)} stand-ins ({' '.join(standins) or 'none'}), "
-          f"supply {SUPPLY_L * 1e9:g} nH and {SUPPLY_R:g} ohm, fits {fitted_minutes:.1f} minutes, "
-          f"{(time.time() - clock) / 60:.1f} minutes in all")
+          f"supply {SUPPLY_L * 1e9:g} nH and {SUPPLY_R:g} ohm, preset from the model's cold start at {corner}")
+    clock.report()
     return 0
 
 
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except BenchFailure as failure:
+    except (BenchFailure, fit.FitFailure) as failure:
         print(f"loop bench failed: {failure}", file=sys.stderr)
         sys.exit(1)

@@ -213,7 +213,7 @@ Ring slope fitted from two refinement points
    The behavioural ring of the settling run took its slope on the rail from the preset and the last refinement point, which can be one code apart (0.24 mV on the rail), so the slope was undefined. The slope now comes from the band's fit point nearer the preset, at least 32 codes away.
 
 Cycle count near lock at ss_hot
-   In the ss_hot transistor run from 6 raw steps late (50 GHz sines from 35 ns), the loop settled at 32.8 ns, and the 10 reference cycles that follow held one oscillator cycle more or fewer than 160 (count_error 1). Over those cycles the phase error moved from 0.5 to -2.4 raw steps of 38.4 ps, as the ring sped up when the fine step began. The cause has not been analysed further.
+   In the ss_hot transistor run from 6 raw steps late (50 GHz sines from 35 ns), the loop settled at 32.8 ns, and the 10 reference cycles that follow held one oscillator cycle more or fewer than 160 (count_error 1). Over those cycles the phase error moved from 0.5 to -2.4 raw steps of 38.4 ps, as the ring sped up when the fine step began. In the next ss_hot run (60 GHz sines from 36 ns) the error moved from 2.64 raw steps at the settling edge (36.96 ns) to -1.08 ten cycles later, which is 3.7 steps of 33.6 ps, or 125 ps. That is half of the 250 ps oscillator period, so an oscillator edge crossed the end of a count window that is fixed to the reference, and the count read 161 although no cycle was lost. The window began where the phase was still settling. The count now covers the first 10 of the last 16 reference cycles of the run, in lock, and no run uses the fine step.
 
 Bare supply network at the IP's pin
    With vdd fed through 1 nH and 0.5 ohm and no decoupling inside the IP, the supply at the vdd pin swung 84 mV peak-to-peak over the 16 cycles in lock of the ss_hot transistor run, and 24.5 mV in the ss_hot settling run, where only the DAC and regulator are transistors. The damped decoupling cell is not in this branch.
