@@ -55,6 +55,9 @@ FIRST_REF = 1.0e-9
 REF_EDGE = 150e-12
 
 CODE_RANGE = (256, 767)
+# tuning codes of the fits, denser than the model bench's around the locked window, where the cold start
+# takes its code and the gain trim its slope
+TUNING_CODES = (64, 256, 384, 512, 640, 767, 960)
 # second point of the behavioural ring's slope, this far from the preset toward mid-code
 SLOPE_SPAN = 64
 
@@ -486,6 +489,24 @@ class FitBench(blocks.Bench):
         return values
 
 
+def locked_point(curves, target):
+    """Band, code and rail for a frequency: the band whose interpolated code lies nearest mid-scale."""
+    best = None
+    for band in range(blocks.BANDS):
+        frequencies = [curves[band, code]["frequency"] for code in TUNING_CODES]
+        if not all(b > a for a, b in zip(frequencies, frequencies[1:])):
+            raise BenchFailure(f"band {band} does not rise with the code")
+        if frequencies[0] <= target <= frequencies[-1]:
+            code = fit.interpolate(frequencies, list(TUNING_CODES), target)
+            if best is None or abs(code - 512) < abs(best[1] - 512):
+                best = (band, code)
+    if best is None:
+        raise BenchFailure(f"no band reaches {target / 1e9:g} GHz")
+    band, code = best
+    rail = fit.interpolate(list(TUNING_CODES), [curves[band, point]["rail"] for point in TUNING_CODES], code)
+    return band, round(code), rail
+
+
 def block_fits(folder, corner):
     """The model bench's block runs on transistors at this corner, two at a time, and the fit file they give.
 
@@ -497,11 +518,11 @@ def block_fits(folder, corner):
         dac = pool.submit(bench.dac_sweep)
         regulator = pool.submit(bench.regulator_steps)
         tuning = {(band, code): pool.submit(bench.tuning_point, band, code) for band in range(blocks.BANDS)
-                  for code in blocks.TUNING_CODES}
+                  for code in TUNING_CODES}
         gro = pool.submit(bench.gro_step)
         gate = pool.submit(bench.gate_delays)
         curves = {key: job.result() for key, job in tuning.items()}
-        locked = blocks.locked_point(curves, N * FREF)
+        locked = locked_point(curves, N * FREF)
         count, divider_delay, counts = bench.divider(N, locked[2])
         vset = dac.result()
         pole, fall, _ = regulator.result()
@@ -518,11 +539,11 @@ def block_fits(folder, corner):
         "gate_delay_s": [sum(delays[k][0] for k in delays) / len(delays), sum(delays[k][1] for k in delays) / len(delays)],
         "divider_delay_s": divider_delay,
         "divider_counts": [12, 14, count],
-        "tuning_codes": list(blocks.TUNING_CODES),
-        **{f"tuning_band_{band}": [curves[band, code]["frequency"] for code in blocks.TUNING_CODES]
+        "tuning_codes": list(TUNING_CODES),
+        **{f"tuning_band_{band}": [curves[band, code]["frequency"] for code in TUNING_CODES]
            for band in range(blocks.BANDS)},
         "rail_v": [sum(curves[band, code]["rail"] for band in range(blocks.BANDS)) / blocks.BANDS
-                   for code in blocks.TUNING_CODES],
+                   for code in TUNING_CODES],
         "dac_vset_v": vset,
         "regulator_pole_hz": pole,
         "regulator_fall_v_per_s": fall,
@@ -786,12 +807,14 @@ def main():
         matched(folder, fits, band, code, gainmul, model_ppm, preset, "lock_trace.csv", prefix)
         clock.lap("model_agreement")
     else:
-        settled_cycle = model_settling(folder, fits, band, code, gainmul, NEAR_LOCK_STEPS)
+        moved = matched_code(fits, band, code, model_ppm, preset["frequency"])
+        settled_cycle = model_settling(folder, fits, band, moved, gainmul, NEAR_LOCK_STEPS)
         delay = preset["ref_pin"] - FIRST_REF
         second = preset["div_second"] - (SETPOINT + NEAR_LOCK_STEPS) * step - delay
         near_stop = second + (settled_cycle + SPUR_CYCLES + 1 + NEAR_LOCK_MARGIN) / FREF
-        print(f"note: the model settles from {NEAR_LOCK_STEPS} raw steps late after cycle {settled_cycle}, "
-              f"so the transistor run near lock ends at {near_stop * 1e9:.1f} ns")
+        print(f"note: the model at code {moved}, where its ring runs at the transistor preset's frequency, settles "
+              f"from {NEAR_LOCK_STEPS} raw steps late after cycle {settled_cycle}, so the transistor run near lock "
+              f"ends at {near_stop * 1e9:.1f} ns")
         (settle_cells, fitted, check), _ = parallel(
             lambda: settling_run(folder / "settle", band, code, gainmul, step, preset, nearer),
             lambda: closed_loop(cells, "lock", band, code, gainmul, step, preset, NEAR_LOCK_STEPS, near_stop))
