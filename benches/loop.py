@@ -68,7 +68,7 @@ NOISE_PLACEHOLDERS = {"ring_pn_dbc_hz_at_1mhz": -95, "ring_flicker_corner_hz": 1
 
 ABORTS = re.compile(r"Timestep too small|simulation\(s\) aborted|doAnalyses|^\s*Error|ERROR|Fatal|"
                     r"no such vector|Unable to open|cannot open|Too (few|many) parameters|"
-                    r"singular matrix|iteration limit", re.M)
+                    r"(?<!Warning: )singular matrix|iteration limit", re.M)
 
 # the gate's strobe stands for tdc_open, inverted inside the wrapper
 LOGIC_INPUTS = "rst_n setup ref xana.strobe sign c3 c2 c1 c0 p6 p5 p4 p3 p2 p1 p0".split()

@@ -30,6 +30,18 @@ class Settling(unittest.TestCase):
                 loop.settled_after(errors, 3, 10)
 
 
+class Aborts(unittest.TestCase):
+    def test_warning_in_gmin_stepping_passes(self):
+        log = "Note: Starting dynamic gmin stepping\nWarning: singular matrix:  check node n.x#di\n" \
+              "Note: Dynamic gmin stepping completed\n"
+        self.assertIsNone(loop.ABORTS.search(log))
+
+    def test_failures_are_caught(self):
+        for line in ("singular matrix:  check node x", "Error: singular matrix", "doAnalyses: TRAN:  Timestep too small",
+                     "simulation(s) aborted"):
+            self.assertIsNotNone(loop.ABORTS.search(line), line)
+
+
 class Staircase(unittest.TestCase):
     def test_carries_are_held_longer(self):
         starts, stop = loop.staircase(2e-9, 8e-9)
