@@ -224,6 +224,22 @@ Spur window still settling at tt
 Runs near lock too short for the spur
    At ss_hot and ff_cold the transistor run from 6 raw steps late settles at 37 and 41 ns, which leaves 14 whole reference periods before its end at 100 ns, so no spur is read there. Not mended.
 
+Preset from the model's cold start 0.55% fast
+   The first loop bench run that took its preset from the model's cold start at tt locked the model at band 5, code 584, where the oscillator on transistors ran at 4.0219 GHz (5470 ppm fast). The DAC table came from a staircase of 2 ns a code, and after the major carry at code 512 vset is still 4.4 mV high 2 ns later and settled within 0.05 mV only after 8 ns (DAC deck at tt), so code 512 read about 17 LSB high and the fitted curve between codes 512 and 767 bent. The model's own step run from code 584, with that table mended by hand, swung to -11 raw steps and had not settled after 63 cycles. The staircase of the loop bench's fits now holds every code that ends a carry of three or more bits for 8 ns, and the cold start at tt locks at code 567.
+
+Residual of the preset on transistors
+   At the cold start's preset the whole analog macro runs 2481 ppm slow at tt (band 5, code 567) and 2636 ppm slow at ss_hot (band 2, code 460). In the macro the supply network drops vdd by 1.1 mV at 2.2 mA, and vset, which follows vdd, sits 0.8 mV under the DAC table (0.48753 V against 0.48833 V at tt), which accounts for about 0.15%. The rest comes from the tuning runs (ideal supply, the divider as 3 fF) and the straight lines between tuning codes. The preset is not refined, so the loop starts with that frequency error as well as the 12-step phase error. Not mended.
+
+Run near lock ended before its spur window
+   At ss_hot the run near lock was sized from the model's settling at the preset code (cycle 8 from 5 raw steps late), so it ended at 128.9 ns, but on transistors the loop settled only at 89.0 ns, because its integral path had to make up the preset's residual of -2636 ppm. Only 8 reference periods followed, and the run gave no count, spur, supply or power figure. The run is now sized from the model at the code where its ring runs at the measured frequency of the transistor preset.
+
+Model against transistors on the 12-step start
+   ``loop.step_error_pct`` needs the model and the transistors within 20% of the 12-step start on every cycle. Three comparisons were made.
+
+   With the model at the cold start's own preset, the gap was 30.57% at tt (3.67 raw steps at cycle 40, whole transistor run) and 28.15% at ss_hot (3.38 steps at cycle 10, settling run), because the model's ring starts at 4.0 GHz and the transistors' 0.25% slow.
+
+   With the model's code moved so that its ring starts at the measured frequency of the transistor preset (code 561 at tt, 455 at ss_hot), the same runs gave 21.09% at tt (2.53 steps at cycle 23) and 36.23% at ss_hot (4.35 steps at cycle 28). At tt the model follows the initial ramp within a step, but the transistor error alternates by about 0.6 raw steps from cycle to cycle, the pattern of the fref/2 tone, which the model does not carry. At ss_hot the settling run overshoots to -3.8 raw steps where the model stays above zero, so its loop gain is higher than the model's.
+
 Block benches
 -------------
 
