@@ -55,9 +55,9 @@ FIRST_REF = 1.0e-9
 REF_EDGE = 150e-12
 
 CODE_RANGE = (256, 767)
-# tuning codes of the fits, denser than the model bench's around the locked window, where the cold start
-# takes its code and the gain trim its slope
-TUNING_CODES = (64, 256, 384, 512, 640, 767, 960)
+# Seven codes a band (64 to 960 with 384 and 640) moved the tt preset from 2481 to 3428 ppm slow, so the
+# fits keep the model bench's five.
+TUNING_CODES = blocks.TUNING_CODES
 # second point of the behavioural ring's slope, this far from the preset toward mid-code
 SLOPE_SPAN = 64
 
