@@ -240,6 +240,8 @@ Model against transistors on the 12-step start
 
    With the model's code moved so that its ring starts at the measured frequency of the transistor preset (code 561 at tt, 455 at ss_hot), the same runs gave 21.09% at tt (2.53 steps at cycle 23) and 36.23% at ss_hot (4.35 steps at cycle 28). At tt the model follows the initial ramp within a step, but the transistor error alternates by about 0.6 raw steps from cycle to cycle, the pattern of the fref/2 tone, which the model does not carry. At ss_hot the settling run overshoots to -3.8 raw steps where the model stays above zero, so its loop gain is higher than the model's.
 
+   With seven tuning codes a band in the fits (384 and 640 added), meant to give the cold start and the gain trim the local slope, the tt cold start locked at code 565 with GAINMUL 92, and the transistor preset ran 3428 ppm slow instead of 2481. The model at that preset's frequency settled within 3 raw steps only after cycle 30 and stayed near 2.3 steps until cycle 45, so the lock flag would have come near 300 ns, and the run was stopped and the fits taken back to five codes. Not mended: the gap is set by the preset's residual, which the bench does not refine, and by the cycle-to-cycle alternation of the transistor loop.
+
 Block benches
 -------------
 
