@@ -44,8 +44,9 @@ SETTLE_STOP = 250e-9
 NEAR_LOCK_STEPS = 5
 SETTLE_STANDINS = ["refbuf", "gro_gate", "gro_tdc", "ring", "outbuf", "divider"]
 
-# the near-lock run ends this many cycles after the model's settling from the same start, past the spur window
-NEAR_LOCK_MARGIN = 6
+# The near-lock run ends this many cycles past the model's settling and the spur window. At ss_hot the
+# transistors settled 8 cycles after the model at the preset's measured frequency (89.0 ns against cycle 13).
+NEAR_LOCK_MARGIN = 12
 SETTLE_WINDOW = 3
 SETTLE_CYCLES = 10
 
