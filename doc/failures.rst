@@ -222,7 +222,7 @@ Spur window still settling at tt
    With the integral gain at Kp/64 and the code loaded a cycle after its sample, the tt loop from 12 raw steps late is within 3 raw steps from 52.9 ns but still drifts by about 2 raw steps up to 133 ns, the end of the whole transistor run. The spur's 16 cycles then hold part of the settling, and the fref/2 reading is -28.6 dBc against -46.7 dBc at fref. The logic's lock flag, whose 32-cycle count ends near 180 ns, cannot rise within the run either, so lock_ns is read from edge times. A 250 ns run of the same bench, made outside CI, raised the lock flag at 224.9 ns and read -33.7 dBc at fref/2 over 48 cycles, so the tone is not the settling alone. Not mended.
 
 Runs near lock too short for the spur
-   At ss_hot and ff_cold the transistor run from 6 raw steps late settles at 37 and 41 ns, which leaves 14 whole reference periods before its end at 100 ns, so no spur is read there. Not mended.
+   At ss_hot and ff_cold the transistor run from 6 raw steps late settled at 37 and 41 ns, which left 14 whole reference periods before its end at 100 ns, so no spur was read there. The run now starts 5 raw steps late at the coarse step and its end is sized from the model's settling. At ss_hot it settled at 89.0 ns, and with 6 cycles of margin it ended at 148.9 ns, which again left 14 periods (count_error 0 and correction_sign 1 from the same run). The margin is now 12 cycles, which ends the ss_hot run at about 173 ns, and that run has not been made yet.
 
 Preset from the model's cold start 0.55% fast
    The first loop bench run that took its preset from the model's cold start at tt locked the model at band 5, code 584, where the oscillator on transistors ran at 4.0219 GHz (5470 ppm fast). The DAC table came from a staircase of 2 ns a code, and after the major carry at code 512 vset is still 4.4 mV high 2 ns later and settled within 0.05 mV only after 8 ns (DAC deck at tt), so code 512 read about 17 LSB high and the fitted curve between codes 512 and 767 bent. The model's own step run from code 584, with that table mended by hand, swung to -11 raw steps and had not settled after 63 cycles. The staircase of the loop bench's fits now holds every code that ends a carry of three or more bits for 8 ns, and the cold start at tt locks at code 567.
