@@ -31,6 +31,7 @@ test-benches:
 	$(PYTHON) tests/fit/test_fit.py
 	$(PYTHON) tests/benches/test_dco_dac.py
 	$(PYTHON) tests/benches/test_tdc_bench.py
+	$(PYTHON) tests/benches/test_loop.py
 
 test-logic:
 	tests/logic/run.sh $(BUILD)/logic

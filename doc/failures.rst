@@ -235,7 +235,7 @@ Ring slope fitted from two refinement points
    The behavioural ring of the settling run took its slope on the rail from the preset and the last refinement point, which can be one code apart (0.24 mV on the rail), so the slope was undefined. The slope now comes from the band's fit point nearer the preset, at least 32 codes away.
 
 Cycle count near lock at ss_hot
-   In the ss_hot transistor run from 6 raw steps late (50 GHz sines from 35 ns), the loop settled at 32.8 ns, and the 10 reference cycles that follow held one oscillator cycle more or fewer than 160 (count_error 1). Over those cycles the phase error moved from 0.5 to -2.4 raw steps of 38.4 ps, as the ring sped up when the fine step began. The cause has not been analysed further.
+   In the ss_hot transistor run from 6 raw steps late (50 GHz sines from 35 ns), the loop settled at 32.8 ns, and the 10 reference cycles that follow held one oscillator cycle more or fewer than 160 (count_error 1). Over those cycles the phase error moved from 0.5 to -2.4 raw steps of 38.4 ps, as the ring sped up when the fine step began. In the next ss_hot run (60 GHz sines from 36 ns) the error moved from 2.64 raw steps at the settling edge (36.96 ns) to -1.08 ten cycles later, which is 3.7 steps of 33.6 ps, or 125 ps. That is half of the 250 ps oscillator period, so an oscillator edge crossed the end of a count window that is fixed to the reference, and the count read 161 although no cycle was lost. The window began where the phase was still settling. The count now covers the first 10 of the last 16 reference cycles of the run, in lock, and no run uses the fine step.
 
 Bare supply network at the IP's pin
    With vdd fed through 1 nH and 0.5 ohm and no decoupling inside the IP, the supply at the vdd pin swung 84 mV peak-to-peak over the 16 cycles in lock of the ss_hot transistor run, and 24.5 mV in the ss_hot settling run, where only the DAC and regulator are transistors. The damped decoupling cell is not in this branch.
@@ -251,7 +251,25 @@ Tone at fref/2 from the proportional path
    On the fit that the model bench made from transistor block runs at tt (gate paths 34.4 and 27.3 ps, 1.8 MHz a code), the model gives -38.6 and -46.4 dBc at fref/2 before the change and -40.4 and -46.9 dBc after it, close to the transistor figure. A test build with the fraction rounded in place of the modulator still gives -39.9 and -45.4 dBc there with equal gate delays, while the code moves by one LSB. What remains at fref/2 is therefore the code stepping between two adjacent codes, about 0.9 MHz either side at 4.0 GHz. A modulator with a zero at fref/2 (error fed back two cycles later) gained only 1.4 dB in the mean there and raised the simulated jitter from 5.5 to 6.7 ps, so it was not kept.
 
 Runs near lock too short for the spur
-   At ss_hot and ff_cold the transistor run from 6 raw steps late settles at 37 and 41 ns, which leaves 14 whole reference periods before its end at 100 ns, so no spur is read there. Not mended.
+   At ss_hot and ff_cold the transistor run from 6 raw steps late settled at 37 and 41 ns, which left 14 whole reference periods before its end at 100 ns, so no spur was read there. The run now starts 5 raw steps late at the coarse step and its end is sized from the model's settling. At ss_hot it settled at 89.0 ns, and with 6 cycles of margin it ended at 148.9 ns, which again left 14 periods (count_error 0 and correction_sign 1 from the same run). The margin is now 12 cycles, which ends the ss_hot run at about 173 ns, and that run has not been made yet.
+
+Preset from the model's cold start 0.55% fast
+   The first loop bench run that took its preset from the model's cold start at tt locked the model at band 5, code 584, where the oscillator on transistors ran at 4.0219 GHz (5470 ppm fast). The DAC table came from a staircase of 2 ns a code, and after the major carry at code 512 vset is still 4.4 mV high 2 ns later and settled within 0.05 mV only after 8 ns (DAC deck at tt), so code 512 read about 17 LSB high and the fitted curve between codes 512 and 767 bent. The model's own step run from code 584, with that table mended by hand, swung to -11 raw steps and had not settled after 63 cycles. The staircase of the loop bench's fits now holds every code that ends a carry of three or more bits for 8 ns, and the cold start at tt locks at code 567.
+
+Residual of the preset on transistors
+   At the cold start's preset the whole analog macro runs 2481 ppm slow at tt (band 5, code 567) and 2636 ppm slow at ss_hot (band 2, code 460). In the macro the supply network drops vdd by 1.1 mV at 2.2 mA, and vset, which follows vdd, sits 0.8 mV under the DAC table (0.48753 V against 0.48833 V at tt), which accounts for about 0.15%. The rest comes from the tuning runs (ideal supply, the divider as 3 fF) and the straight lines between tuning codes. The preset is not refined, so the loop starts with that frequency error as well as the 12-step phase error. Not mended.
+
+Run near lock ended before its spur window
+   At ss_hot the run near lock was sized from the model's settling at the preset code (cycle 8 from 5 raw steps late), so it ended at 128.9 ns, but on transistors the loop settled only at 89.0 ns, because its integral path had to make up the preset's residual of -2636 ppm. Only 8 reference periods followed, and the run gave no count, spur, supply or power figure. The run is now sized from the model at the code where its ring runs at the measured frequency of the transistor preset.
+
+Model against transistors on the 12-step start
+   ``loop.step_error_pct`` needs the model and the transistors within 20% of the 12-step start on every cycle. Three comparisons were made.
+
+   With the model at the cold start's own preset, the gap was 30.57% at tt (3.67 raw steps at cycle 40, whole transistor run) and 28.15% at ss_hot (3.38 steps at cycle 10, settling run), because the model's ring starts at 4.0 GHz and the transistors' 0.25% slow.
+
+   With the model's code moved so that its ring starts at the measured frequency of the transistor preset (code 561 at tt, 455 at ss_hot), the same runs gave 21.09% at tt (2.53 steps at cycle 23) and 36.23% at ss_hot (4.35 steps at cycle 28). At tt the model follows the initial ramp within a step, but the transistor error alternates by about 0.6 raw steps from cycle to cycle, the pattern of the fref/2 tone, which the model does not carry. At ss_hot the settling run overshoots to -3.8 raw steps where the model stays above zero, so its loop gain is higher than the model's.
+
+   With seven tuning codes a band in the fits (384 and 640 added), meant to give the cold start and the gain trim the local slope, the tt cold start locked at code 565 with GAINMUL 92, and the transistor preset ran 3428 ppm slow instead of 2481. The model at that preset's frequency settled within 3 raw steps only after cycle 30 and stayed near 2.3 steps until cycle 45, so the lock flag would have come near 300 ns, and the run was stopped and the fits taken back to five codes. Not mended: the gap is set by the preset's residual, which the bench does not refine, and by the cycle-to-cycle alternation of the transistor loop.
 
 Block benches
 -------------
