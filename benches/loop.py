@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import math
 import os
 import re
 import resource
@@ -24,6 +25,15 @@ LATE_STEPS = 12
 START_TOLERANCE = 1
 # time step ceiling, at most 5 ps and a fifth of the raw step once that is known
 CEILING = [5e-12]
+
+# At ff_cold the near-lock run stopped with a time step too small about 80 ps after a div edge at the
+# 4 ps ceiling, as the tdc bench did, and passed at 3 ps. At the fast process every reference edge opens
+# a window in which bench-only 48 GHz sines on their own capacitors hold the step near 3 ps through the
+# truncation error; the rest of the cycle keeps the ceiling.
+FINE_FREQUENCY = {"ff": 48e9}
+FINE_LEAD = 100e-12
+FINE_TAIL = 900e-12
+FINE_RAMP = 20e-12
 
 # supply network between the ideal source and the IP's vdd pin
 SUPPLY_L = 1e-9
@@ -310,6 +320,23 @@ def pulses(edges, stop, width=2e-9):
             if moment < stop and (moment, level) != points[-1]:
                 points.append((moment, level))
     return " ".join(f"{moment:.6e} {{{level}*vdd}}" for moment, level in points)
+
+
+def fine_windows(edges, stop):
+    """Sines that hold the step fine from just before each reference edge until the word has latched."""
+    frequency = FINE_FREQUENCY.get(os.environ.get("SIGNOFF_PROCESS", ""))
+    if not frequency:
+        return []
+    points = []
+    for edge in edges:
+        begin, end = edge - FINE_LEAD, min(edge + FINE_TAIL, stop)
+        if begin - FINE_RAMP > (points[-1][0] if points else 0):
+            points += [(begin - FINE_RAMP, 0), (begin, 1), (end, 1), (end + FINE_RAMP, 0)]
+    lines = [f"vfine fine 0 pwl({' '.join(f'{moment:.6e} {level}' for moment, level in points)})"]
+    for k in range(3):
+        lines += [f"bfine{k} fine{k} 0 v = v(fine) * sin({2 * math.pi * frequency:.6e} * time + {k * math.pi / 3:.8f})",
+                  f"cfine{k} fine{k} 0 1p"]
+    return lines
 
 
 def control(stop, saves, uic=False, ceiling=None):
@@ -647,6 +674,7 @@ def closed_loop(cells, name, band, code, gainmul, step, preset, late, stop):
     deck = "\n".join([
         f"rovic closed loop at N = {N}",
         top(cells, band, code, reference, start + "\n" + gro_start(cells, "xana.xtdc"), logic=name, current=current),
+        *(fine_windows(edges[1:], stop) if not cells.standins else []),
         control(stop, [f"wrdata {name}.txt " + " ".join(WAVE_COLUMNS)], uic=True),
     ])
     cells.ngspice(name, deck, stop)
