@@ -191,6 +191,20 @@ def worst_count(counts, n):
     return max(counts, key=lambda count: (abs(count - n), count))
 
 
+def nearest_limit(values, low, high):
+    """Key of the value nearest either limit of a band, or furthest outside it."""
+    if not values:
+        raise FitFailure("no value to judge against the band")
+    return min(values, key=lambda key: min(values[key] - low, high - values[key]))
+
+
+def largest(values):
+    """Key of the largest value."""
+    if not values:
+        raise FitFailure("no value to pick the largest of")
+    return max(values, key=lambda key: values[key])
+
+
 def kick_shift(before, last_before, first_after, last_after, cycles):
     """Timing shift of an edge train from a kick between two windows of `cycles` periods each.
 

@@ -558,19 +558,26 @@ def rows(folder, fits):
     if failed:
         missing(["bandwidth_mhz", "peaking_db", "their margin figures"], failed)
     else:
-        # the bandwidth row has two limits, so the worst mode is the one nearest either of them
-        bandwidths = {n: figure(results, "bandwidth_mhz", "loop") for n, results in loops.items()}
-        n = min(bandwidths, key=lambda mode: min(bandwidths[mode] - 5, 10 - bandwidths[mode]))
-        print(f"bandwidth_mhz = {bandwidths[n]:.4g}")
-        print(f"{note}; after the model's own trim, nearest a limit at N = {n}")
-        value, n = worst(loops, "peaking_db", "loop")
-        print(f"peaking_db = {value:.4g}")
-        print(f"{note}; after the model's own trim, worst at N = {n}")
+        # both rows hold over the trim tolerance, so each is judged at 0.85, 1 and 1.15 of the trimmed gain
+        ends = {"bandwidth_mhz": "trimmed gain", "bandwidth_low_mhz": "0.85 of it", "bandwidth_high_mhz": "1.15 of it"}
+        bandwidths = {(n, key): figure(results, key, "loop") for n, results in loops.items() for key in ends}
+        n, key = fit.nearest_limit(bandwidths, 5, 10)
+        print(f"bandwidth_mhz = {bandwidths[n, key]:.4g}")
+        print(f"{note}; nearest a limit at N = {n} and {ends[key]}, over N = 12, 14, 16 at 0.85, 1 and 1.15 of the "
+              f"trimmed gain")
+        ends = {"peaking_db": "trimmed gain", "peaking_low_db": "0.85 of it", "peaking_high_db": "1.15 of it"}
+        peakings = {(n, key): figure(results, key, "loop") for n, results in loops.items() for key in ends}
+        n, key = fit.largest(peakings)
+        print(f"peaking_db = {peakings[n, key]:.4g}")
+        print(f"{note}; worst at N = {n} and {ends[key]}")
+        trimmed = {n: figure(results, "bandwidth_mhz", "loop") for n, results in loops.items()}
+        print(f"bandwidth_trimmed_mhz = {trimmed[fit.nearest_limit(trimmed, 5, 10)]:.4g}")
         for key, pick in (("bandwidth_low_mhz", min), ("bandwidth_high_mhz", max), ("peaking_low_db", max),
                           ("peaking_high_db", max)):
             value, n = worst(loops, key, "loop", pick)
             print(f"{key} = {value:.4g}")
-        print(f"{note}; margin figures at 0.85 (low) and 1.15 (high) of the trimmed gain, worst over N = 12, 14, 16")
+        print(f"{note}; bandwidth nearest a limit at the trimmed gain, and the figures at 0.85 (low) and 1.15 (high) "
+              f"of it, worst over N = 12, 14, 16")
 
     if 14 in loops:
         print(f"jitter_ps = {figure(loops[14], 'jitter_ps', 'loop'):.4g}")

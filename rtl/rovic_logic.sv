@@ -82,7 +82,7 @@ module rovic_logic #(
       band_preset     <= 4'd8;
       code_preset     <= 10'd512;
       code_low        <= 8'd0;
-      gain            <= 8'd30;
+      gain            <= 8'd29;
       setpoint        <= 8'd8;
       lock_window     <= 8'd3;
       gain_mul_preset <= 8'd64;

@@ -83,6 +83,24 @@ class Arithmetic(unittest.TestCase):
         self.assertEqual(fit.worst_count([17, 14, 16], 16), 14)
         self.assertEqual(fit.worst_count([16, 16], 16), 16)
 
+    def test_nearest_limit_in_both_orders(self):
+        self.assertEqual(fit.nearest_limit({"a": 5.2, "b": 7.0, "c": 9.9}, 5, 10), "c")
+        self.assertEqual(fit.nearest_limit({"c": 9.9, "b": 7.0, "a": 5.2}, 5, 10), "c")
+        self.assertEqual(fit.nearest_limit({"a": 5.05, "b": 9.9}, 5, 10), "a")
+        self.assertEqual(fit.nearest_limit({"b": 9.9, "a": 5.05}, 5, 10), "a")
+
+    def test_nearest_limit_outside_the_band(self):
+        self.assertEqual(fit.nearest_limit({"low": 4.0, "high": 10.5}, 5, 10), "low")
+        self.assertEqual(fit.nearest_limit({(12, "x"): 9.0, (14, "y"): 10.17}, 5, 10), (14, "y"))
+        with self.assertRaises(FitFailure):
+            fit.nearest_limit({}, 5, 10)
+
+    def test_largest_in_both_orders(self):
+        self.assertEqual(fit.largest({"a": 1.1, "b": 1.3, "c": 1.2}), "b")
+        self.assertEqual(fit.largest({"c": 1.2, "b": 1.3, "a": 1.1}), "b")
+        with self.assertRaises(FitFailure):
+            fit.largest({})
+
     def test_kick_shift_sign_and_size(self):
         period = 280e-12
         for delay in (1.5e-12, -0.7e-12):

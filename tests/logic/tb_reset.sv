@@ -44,7 +44,7 @@ module tb_reset;
     check(div_sel == 2'b01, "div_sel for NDIV 14");
     check(div_restart == 1'b1, "divider held in IDLE");
     check({lock, error, error_code} == 4'b0000, "status reset values");
-    check(dut.gain == 8'd30 && dut.setpoint == 8'd8 && dut.lock_window == 8'd3,
+    check(dut.gain == 8'd29 && dut.setpoint == 8'd8 && dut.lock_window == 8'd3,
           "GAIN, SETPOINT and LOCKWIN reset values");
     check(dut.gain_mul_preset == 8'd64, "GAINMUL reset value");
     check(dut.ctrl == 4'd0 && dut.ndiv == 8'd14 && dut.band_preset == 4'd8 && dut.code_preset == 10'd512,
