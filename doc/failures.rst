@@ -184,6 +184,9 @@ Trim window with one reading before the edge crossing
 Bandwidth under 5 MHz at the low end of the trim tolerance
    The trim sets the product of the detector gain and GAINMUL/64 to 0.108 raw steps a cycle a code, so the loop gain Kp G is GAIN/32 times that (0.098 at GAIN 29). With the code loaded two cycles after its sample and the 100 MHz regulator pole of the hand-written fits, that gives 6.6 MHz at the trim target (5.4 MHz with neither the extra cycle nor the pole). The trims of the model's cold starts land at 0.92 to 1.03 of the target, mostly from the curvature of the tuning curve across the trim windows, so 0.85 of the trimmed gain gave 4.8 MHz at ss_hot, N = 16. GAIN now defaults to 31 (7.2 MHz at the target), and the model gives 5.25 to 9.22 MHz and at most 1.20 dB of peaking at 0.85, 1 and 1.15 of the trimmed gain at every N and fit. Trims from other noise seeds spread from 0.87 to 1.17 of the target at ss_hot, where that margin is not enough at both ends.
 
+Bandwidth over 10 MHz at the high end of the trim tolerance
+   With GAIN 30 the ``model`` bench on transistor block fits at ss_hot gave 10.17 MHz at 1.15 of the trimmed gain for N = 14, where the trim landed higher than at N = 12 and 16 (8.27 MHz at the trimmed gain), while ff_cold gave 5.34 MHz at 0.85 of it. The bench printed both ends only beside the rows, so the rows read the trimmed gain alone and passed. The rows now take the figure nearest a limit over N = 12, 14 and 16 at 0.85, 1 and 1.15 of the trimmed gain, and GAIN defaults to 29. On the same three fits (``rovic_model loop``) that gives 5.18 to 9.75 MHz and at most 1.26 dB of peaking.
+
 Gate across the reference edge read as a late period
    When div crossed its reference edge at the end of an early start, the gate that spanned the edge closed before the next falling edge and read as a phase error of 210 raw steps at ff_cold, N = 12, so the code jumped about 200 codes for one cycle and lock came 1.11 us after reset release. Until the first closed gate of normal width, a closed gate wider than 96 raw steps is now read as div on its reference edge (minus the set point), and that start locks in 1.00 us. Not using such a gate at all was tried first, and left the ss_hot, N = 12 start with div 0.25 raw step ahead of its reference edge and the code held for 58 cycles, so lock came 1.08 us after reset release.
 
@@ -252,6 +255,9 @@ Tone at fref/2 from the proportional path
 
 Runs near lock too short for the spur
    At ss_hot and ff_cold the transistor run from 6 raw steps late settled at 37 and 41 ns, which left 14 whole reference periods before its end at 100 ns, so no spur was read there. The run now starts 5 raw steps late at the coarse step and its end is sized from the model's settling. At ss_hot it settled at 89.0 ns, and with 6 cycles of margin it ended at 148.9 ns, which again left 14 periods (count_error 0 and correction_sign 1 from the same run). The margin is now 12 cycles, which ends the ss_hot run at about 173 ns, and that run has not been made yet.
+
+Near-lock run stopped at ff_cold
+   At ff_cold the transistor run near lock stopped with a time step too small at 17.96 ns, about 80 ps after a div edge and 50 ps after en fell, at the 4 ps ceiling (a fifth of the 20 ps raw step). The same deck ran past that point at a 3 ps ceiling and failed at once with gear integration. A 3 ps ceiling throughout would cost a third more time, so at the fast process a window from 0.1 ns before each reference edge to 0.9 ns after it carries three bench-only 48 GHz sines on their own capacitors, which hold the step near 3 ps there through the truncation error, as in the ``tdc`` bench. The deck cut at 19 ns then ran through.
 
 Preset from the model's cold start 0.55% fast
    The first loop bench run that took its preset from the model's cold start at tt locked the model at band 5, code 584, where the oscillator on transistors ran at 4.0219 GHz (5470 ppm fast). The DAC table came from a staircase of 2 ns a code, and after the major carry at code 512 vset is still 4.4 mV high 2 ns later and settled within 0.05 mV only after 8 ns (DAC deck at tt), so code 512 read about 17 LSB high and the fitted curve between codes 512 and 767 bent. The model's own step run from code 584, with that table mended by hand, swung to -11 raw steps and had not settled after 63 cycles. The staircase of the loop bench's fits now holds every code that ends a carry of three or more bits for 8 ns, and the cold start at tt locks at code 567.
