@@ -508,8 +508,27 @@ def locked_point(curves, target):
     return band, round(code), rail
 
 
+def rail_load(curves, band, code):
+    """The stand-in ring's rail current: a line through the band's two tuning points around the code.
+
+    Each tuning point gives the mean current of the transistor ring and output buffer through an ammeter
+    on their rail. Past the ends of the tuning codes the line runs through the nearest two points.
+    """
+    k = min(max(1, sum(point <= code for point in TUNING_CODES)), len(TUNING_CODES) - 1)
+    low, high = curves[band, TUNING_CODES[k - 1]], curves[band, TUNING_CODES[k]]
+    swing = high["rail"] - low["rail"]
+    if swing < 1e-3:
+        raise BenchFailure(f"the tuning points of band {band} around code {code} lie {swing * 1e3:.2f} mV apart "
+                           f"on the rail")
+    if not (low["current"] > 0 and high["current"] > 0):
+        raise BenchFailure(f"the ring of band {band} draws no current at its tuning points around code {code}")
+    return {"ring_iload": low["current"], "ring_vload": low["rail"],
+            "ring_gload": (high["current"] - low["current"]) / swing}
+
+
 def block_fits(folder, corner):
-    """The model bench's block runs on transistors at this corner, two at a time, and the fit file they give.
+    """The model bench's block runs on transistors at this corner, two at a time, the fit file they give,
+    and the tuning points (frequency, rail and ring current by band and code).
 
     The divider runs in mode 16 alone, because the cold start at N = 16 reads no other count.
     """
@@ -558,7 +577,7 @@ def block_fits(folder, corner):
     path.write_text(fit.fit_file(values, header))
     print(f"note: block fits: divider mode {N} counts {' '.join(map(str, counts))}, raw step {step * 1e12:.2f} ps, "
           f"model bench's own locked point band {locked[0]} code {locked[1]}")
-    return path, step
+    return path, step, curves
 
 
 def rovic_model(folder, name, arguments):
@@ -686,17 +705,21 @@ def measure(cells, name, step, late, stop, trace):
     return figures, notes
 
 
-def settling_run(folder, band, code, gainmul, step, preset, nearer):
+def settling_run(folder, band, code, gainmul, step, preset, nearer, load):
     """Settling from 12 raw steps late with the oscillator, dividers and clocked blocks behavioural.
 
-    The ring is fitted to the transistor runs at this corner around the preset code. Its rail is taken from
-    a first run of the stand-ins, because the stand-in ring draws no current from the regulator.
+    The ring is fitted to the transistor runs at this corner around the preset code. It draws the rail
+    current of the transistor ring and output buffer (load, from rail_load), which sets the regulator's
+    pole and falling slew as in the block fits; without it the rail rose with a pole near 14 MHz against
+    the fitted 57 MHz and fell at 0.1 mV/ns against 2.9 at ss_hot. Its rail at the preset is taken from a
+    first run of the stand-ins, where the regulator's offset is the stand-ins' own.
     """
     swing = preset["vreg"] - nearer["vreg"]
     if abs(swing) < 1e-3:
         raise BenchFailure(f"the fit points lie {swing * 1e3:.2f} mV apart on the rail")
     fitted = {"ring_f0": preset["frequency"], "ring_kvco": (preset["frequency"] - nearer["frequency"]) / swing,
-              "ring_vmid": preset["vreg"], "ring_band_ratio": 1, "gro_step": step, "div_delay": preset["div_delay"]}
+              "ring_vmid": preset["vreg"], "ring_band_ratio": 1, "gro_step": step, "div_delay": preset["div_delay"],
+              **load}
 
     unloaded = oscillator(Cells(folder, SETTLE_STANDINS, fitted), "fit_rail", band, code)
     fitted["ring_vmid"] = unloaded["vreg"]
@@ -769,7 +792,7 @@ def main():
     clock = Clock()
 
     # preset from the model's cold start on blocks fitted here
-    fits, step = block_fits(folder / "fits", corner)
+    fits, step, curves = block_fits(folder / "fits", corner)
     print(f"fit_gro_step_ps = {step * 1e12:.3f}")
     band, code, gainmul, model_ppm = cold_start(folder, fits)
     print(f"preset_band = {band}")
@@ -817,7 +840,8 @@ def main():
               f"from {NEAR_LOCK_STEPS} raw steps late after cycle {settled_cycle}, so the transistor run near lock "
               f"ends at {near_stop * 1e9:.1f} ns")
         (settle_cells, fitted, check), _ = parallel(
-            lambda: settling_run(folder / "settle", band, code, gainmul, step, preset, nearer),
+            lambda: settling_run(folder / "settle", band, code, gainmul, step, preset, nearer,
+                                 rail_load(curves, band, code)),
             lambda: closed_loop(cells, "lock", band, code, gainmul, step, preset, NEAR_LOCK_STEPS, near_stop))
         clock.lap("settling_and_near_lock_runs")
         settled, settle_notes = measure(settle_cells, "settle", step, LATE_STEPS, SETTLE_STOP, "settle_trace.csv")
@@ -842,7 +866,9 @@ def main():
               f"correction_sign, ref_spur_dbc, supply_pp_mv and analog_power_mw from the {lock_run}, the count and "
               f"the spur over its last {SPUR_CYCLES} reference cycles")
         print(f"note: fitted ring {fitted['ring_f0'] / 1e9:.4f} GHz at {fitted['ring_vmid']:.4f} V on the rail, "
-              f"{fitted['ring_kvco'] / 1e9:.3f} GHz/V, divider delay {fitted['div_delay'] * 1e12:.1f} ps; "
+              f"{fitted['ring_kvco'] / 1e9:.3f} GHz/V, rail current {fitted['ring_iload'] * 1e6:.1f} uA at "
+              f"{fitted['ring_vload']:.4f} V and {fitted['ring_gload'] * 1e3:.3f} mA/V, divider delay "
+              f"{fitted['div_delay'] * 1e12:.1f} ps; "
               f"stand-in oscillator at the preset {check['frequency'] / 1e9:.4f} GHz")
         clock.lap("model_agreement")
 

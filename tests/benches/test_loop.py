@@ -107,5 +107,46 @@ class MatchedCode(unittest.TestCase):
             loop.matched_code(path, 5, 540, 0, 4.0e9)
 
 
+class RailLoad(unittest.TestCase):
+    @staticmethod
+    def curves(current=lambda rail: 1e-4 + 8e-4 * (rail - 0.4)):
+        return {(2, code): {"frequency": 3e9 + 1e6 * code, "rail": 0.35 + 0.0002 * code,
+                            "current": current(0.35 + 0.0002 * code)} for code in loop.TUNING_CODES}
+
+    def test_line_through_the_points_around_the_code(self):
+        # codes 256 and 512 lie at 0.4012 and 0.4524 V
+        load = loop.rail_load(self.curves(), 2, 469)
+        self.assertAlmostEqual(load["ring_vload"], 0.4012, places=9)
+        self.assertAlmostEqual(load["ring_iload"], 1e-4 + 8e-4 * 0.0012, places=12)
+        self.assertAlmostEqual(load["ring_gload"], 8e-4, places=9)
+
+    def test_bent_curve_takes_the_local_secant(self):
+        curves = self.curves(lambda rail: 1e-3 * rail * rail)
+        load = loop.rail_load(curves, 2, 600)
+        low, high = curves[2, 512], curves[2, 767]
+        self.assertAlmostEqual(load["ring_vload"], low["rail"], places=12)
+        self.assertAlmostEqual(load["ring_gload"], 1e-3 * (low["rail"] + high["rail"]), places=9)
+
+    def test_codes_past_the_ends_take_the_end_segments(self):
+        curves = self.curves()
+        self.assertAlmostEqual(loop.rail_load(curves, 2, 10)["ring_vload"], curves[2, 64]["rail"], places=12)
+        self.assertAlmostEqual(loop.rail_load(curves, 2, 1000)["ring_vload"], curves[2, 767]["rail"], places=12)
+
+    def test_flat_rail_or_no_current_fails(self):
+        flat = self.curves()
+        for code in loop.TUNING_CODES:
+            flat[2, code]["rail"] = 0.45 + 1e-7 * code
+        with self.assertRaises(loop.BenchFailure):
+            loop.rail_load(flat, 2, 469)
+        with self.assertRaises(loop.BenchFailure):
+            loop.rail_load(self.curves(lambda rail: 0.0), 2, 469)
+
+    def test_standin_ring_takes_every_key(self):
+        text = (Path(loop.ROOT) / "benches/behavioural/ring.sp").read_text()
+        for name in loop.rail_load(self.curves(), 2, 469):
+            self.assertRegex(text, rf"(?m)^\.param\b.*\b{name}=")
+        self.assertRegex(text, r"(?m)^Bload vreg vss I = ")
+
+
 if __name__ == "__main__":
     unittest.main()
