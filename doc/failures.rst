@@ -271,6 +271,11 @@ Model against transistors on the 12-step start
 
    With seven tuning codes a band in the fits (384 and 640 added), meant to give the cold start and the gain trim the local slope, the tt cold start locked at code 565 with GAINMUL 92, and the transistor preset ran 3428 ppm slow instead of 2481. The model at that preset's frequency settled within 3 raw steps only after cycle 30 and stayed near 2.3 steps until cycle 45, so the lock flag would have come near 300 ns, and the run was stopped and the fits taken back to five codes. Not mended: the gap is set by the preset's residual, which the bench does not refine, and by the cycle-to-cycle alternation of the transistor loop.
 
+Settling run less damped than the model at ss_hot
+   The ss_hot settling run (DAC and regulator on transistors, the rest fitted stand-ins) overshot to -4.8 raw steps with the code falling from 497 to 463, where the model overshot to -1.33, so ``step_error_pct`` was 29.12 (3.49 steps at cycle 28) and ``matched_step_error_pct`` 45.69 (run m1_loop_ss_hot). The entry above read this as a higher loop gain in the transistors. It is not: the code moved as in the model (469, 482, 494, 496 over cycles 2 to 4, the same Kp), but in that run vreg followed vset with a pole near 14 MHz (half its 6.3 mV swing in about 8 ns) where the fits give 57.5 MHz, and fell at about 0.1 mV/ns where the fits give 2.9, so at 90 ns the rail was still 4 mV above its target, some 50 ns after the code had turned down. The stand-in ring draws no current from the rail, so the regulator carried only its bleed current, while in the block fits the transistor ring and output buffer draw 126 to 166 uA from it around the preset (tuning points of band 2 at codes 256 and 512); 166 uA on the 50 pF of the rail is the fitted 3.3 mV/ns. The model's step run with the pole at 14 MHz overshot to -2.4 and a fall of 0.12 mV/ns set the gap to 75%, so the model follows the regulator it was fitted on. In the whole tt transistor run, whose ring loads the rail, the model agreed within 18.63% (run m1_loop_tt), and the near-lock ss_hot transistor run does not overshoot.
+
+   Fix: the stand-in ring now draws the mean rail current of the transistor ring and output buffer, a line through the preset band's two tuning points around the preset code (``rail_load`` in benches/loop.py, 125.8 uA at 0.3942 V and 0.689 mA/V at ss_hot), with a test. With that load the stand-in's rail at the preset sits at 0.4420 V, where the transistor preset's rail was (0.4559 V unloaded). A copy of the old settle deck with the load and ``ring_vmid`` moved by hand gave no overshoot and 7.37% against the model at code 464. The loop bench at ss_hot (worktree h-agree, ``signoff sim -j 1 signoff/rovic.toml loop --corner ss_hot``, 15.8 minutes) then gave ``step_error_pct`` 15.84 (1.90 steps at cycle 17), ``matched_step_error_pct`` 12.04, ``settle_ns`` 64.69 (168.65 before) and ``lock_ns`` 192.71 (the lock flag never rose before). The settling run now reaches -0.13 raw steps at most, and the gap left is the preset's residual (-2264.9 ppm), which the model at code 469 does not have.
+
 Block benches
 -------------
 
