@@ -137,6 +137,10 @@ Reset must be held low for at least 300 us after the supply is valid, so that th
      - 0 or about 11
    * - Code search within 256 to 767
      - 39 to 45
+   * - Neighbouring band read at the guard edge, when the code search ends in a bin next to 512
+     - 0 or about 11
+   * - Code search of that band's half of the window, when the read clears the guard
+     - 0 or 39 to 45
    * - Gain trim, a slow and a fast window (a window saturated at the full step is taken again at half the step)
      - 36, or about 52 with the retake
    * - Division and release
@@ -144,7 +148,9 @@ Reset must be held low for at least 300 us after the supply is valid, so that th
    * - Acquisition and the 32-cycle lock count
      - 40 to 72
 
-That is 201 to 233 reference cycles from the release to the lock flag in the model's cold starts on the test fits, within the 300 planned. With run and track set, the logic loads band, integrator and gain multiplier from BAND, CODE and GAINMUL, releases the divider on the next reference edge and closes the loop at once. The closed-loop transistor bench starts this way.
+That is 213 to 299 reference cycles (0.85 to 1.20 us) from the release to the lock flag in the model's cold starts (``rovic_model cold``) on the three fits of the logic bench at N = 12, 14 and 16, within the 300 planned. The longest are the starts that move to a neighbouring band.
+
+The DAC's step from 511 to 512 carries a glitch about ten times larger in area than that of any other step, and a locked code whose dither crosses it misses the jitter limit. The sequencer therefore keeps the start code out of the two 32-code bins next to 512. If the code search ends in the bin below 512, the slower band is read at code 544, and if it ends in the bin above, the faster band is read at code 480. Band 0 and 15 have one neighbour only and always move inward. When the read places the target beyond the guard, that band's half of the window is searched and the trim runs there. The first band and bin are kept when the read does not clear the guard, or when the second search ends in a bin at either end of the window, so a target that no neighbour can move lands where it did before. The guard is one search bin, well beyond the dither of about one code and the few codes that the integrator wanders in lock, and it needs no finer search. With run and track set, the logic loads band, integrator and gain multiplier from BAND, CODE and GAINMUL, releases the divider on the next reference edge and closes the loop at once. The closed-loop transistor bench starts this way.
 
 The code is loaded one reference cycle after the TDC word is sampled, because the half-cycle path from the falling-edge word register could not close at the slow corner. ``lock`` rises after 32 consecutive errors within LOCKWIN of the set point and falls after 4 consecutive errors beyond four times LOCKWIN, after which the loop acquires again. A gate that is still open at the falling edge counts as a late error of 64 raw steps, so a stopped oscillator drops ``lock`` within a few cycles. An integrator held above code 959 or below 64 for 8 cycles in acquisition or lock starts the band search again.
 
@@ -233,3 +239,4 @@ Known limitations
 * The reference spur at fref/2 is -28.6 dBc at tt in the 135 ns transistor run and -33.7 dBc over 48 cycles of a 250 ns run, against -35 dBc. Its cause is not found yet.
 * The closed-loop transistor run at tt ends at 135 ns, before the logic's lock flag can rise, so the lock time on transistors is taken from edge times. In a 250 ns run the flag rose at 224.9 ns.
 * The gate's flops have no power-on reset. The first reference edge clears them.
+* The carry guard holds only at the start. In lock and in track mode the code follows temperature and supply and can reach 512, which the rail rule (codes 64 and 959) does not see. Bands closer than about 64 codes or farther apart than about 220 codes leave the code next to 512.

@@ -92,10 +92,13 @@ Regulator ripple through its bias
    The regulator's reference current came from a resistor to vdd, so a 100 MHz supply ripple moved the tail current, and the pass gate followed vdd by only 85%. The rail took -29.6 dB at ss_hot and code 767. The bias resistor is split around 5 pF, which gives -34.5 dB.
 
 DAC glitch at the major carry
-   Transients of the DAC schematic at tt, made outside CI with the DAC and load of the model bench's deck stepped at 8 ns a code over codes 440 to 599 in both directions, read vset 236 LSB high 0.5 ns after the step from 511 to 512, decaying with about 0.55 ns. The glitch areas are 217 LSB ns for that step, -52 LSB ns for the step back, and 16 to 33 LSB ns across each 16-code boundary from 447 to 592, against a median of 2 LSB ns. A test build of the model that adds the area of each code step as a vset offset held for one reference cycle (a step of several codes takes the sum of its single steps), with the settled DAC readings, gave ``jitter_simulated_ps`` of 3.47, 3.28 and 3.77 ps at N = 12, 14 and 16 on the tt transistor fit (3.49, 3.26 and 3.81 ps at seed 2). With band 9 moved down by 1.14%, so that the cold start at N = 12 locks at code 508 and the dither crosses 512, it gave 48.9 ps (49.0 ps at seed 2) against a linear estimate of 3.34 ps, ten times the 5 ps limit of the specification. The design therefore meets the jitter limit at the codes that the tt cold starts reach, but misses it wherever the locked code sits next to the major carry, and the jitter row, read at N = 14, does not catch that. The deck drives every bit through 2 kohm with 50 ps edges at the same instant, so the glitch of the real register outputs may differ. Not mended. Thermometer-coded upper bits or matched bit timing would be needed in the DAC, and the model carries no glitch.
+   Transients of the DAC schematic at tt, made outside CI with the DAC and load of the model bench's deck stepped at 8 ns a code over codes 440 to 599 in both directions, read vset 236 LSB high 0.5 ns after the step from 511 to 512, decaying with about 0.55 ns. The glitch areas are 217 LSB ns for that step, -52 LSB ns for the step back, and 16 to 33 LSB ns across each 16-code boundary from 447 to 592, against a median of 2 LSB ns. A test build of the model that adds the area of each code step as a vset offset held for one reference cycle (a step of several codes takes the sum of its single steps), with the settled DAC readings, gave ``jitter_simulated_ps`` of 3.47, 3.28 and 3.77 ps at N = 12, 14 and 16 on the tt transistor fit (3.49, 3.26 and 3.81 ps at seed 2). With band 9 moved down by 1.14%, so that the cold start at N = 12 locks at code 508 and the dither crosses 512, it gave 48.9 ps (49.0 ps at seed 2) against a linear estimate of 3.34 ps, ten times the 5 ps limit of the specification. The design therefore meets the jitter limit at the codes that the tt cold starts reach, but misses it wherever the locked code sits next to the major carry, and the jitter row, read at N = 14, does not catch that. The deck drives every bit through 2 kohm with 50 ps edges at the same instant, so the glitch of the real register outputs may differ. Not mended in the DAC. Thermometer-coded upper bits or matched bit timing would be needed there, and the model carries no glitch. The sequencer now keeps the start code away from 512 (see Locked code next to the major carry under Logic).
 
 Logic
 -----
+
+Locked code next to the major carry
+   The band search picks the band whose frequency at code 512 is nearest the target, so a locked code within a few codes of the DAC's worst carry was common. Before this change the model's cold starts locked at codes 512 to 527 in five of the nine starts on the logic bench fits, and at 496 (tt, N = 12) and 541 (ff_cold, N = 14) on the transistor fits of the model bench (``rovic_model cold``). A code search that ends in either 32-code bin next to 512 now reads the neighbouring band at the guard edge and, if the target lies beyond it, searches that band's half of the window. The same starts now lock at least 31 codes from 512, and a move adds 31 to 67 reference cycles, so the slowest start on the logic bench fits locks 1.20 us after reset release (ss_hot, N = 12). The guard acts only at calibration. Not mended: the code can drift to 512 over temperature in lock, which the rail rule does not catch, and bands closer than about 64 codes or farther apart than about 220 leave the code where it was.
 
 GRO counter decoded one cycle early
    The decoder formed 14 * count + s, which assumes that the counter steps as the ring wraps from state 13 to 0. The counter is clocked by p0 rising, which is state 0 to 1, so every word latched in states 1 to 13 read 14 raw steps high against a word latched in state 0. The decoder (logic, C++ measurement and the stand-in) now subtracts one count in states 1 to 13.

@@ -45,6 +45,14 @@ module rovic_sequencer #(
   localparam logic [9:0] LOW_CODE  = 10'd256;
   localparam logic [9:0] HIGH_CODE = 10'd767;
 
+  // The DAC's glitch at the 511 to 512 carry is about ten times that of any
+  // other step, so a code search that ends in either bin next to 512 is taken
+  // again in the neighbouring band. The code then starts some 32 codes or
+  // more from the carry, well clear of the dither and the wander in lock.
+  localparam logic [8:0] BELOW_CARRY = 9'd224;
+  localparam logic [8:0] ABOVE_CARRY = 9'd256;
+  localparam logic [8:0] LAST_BIN    = 9'd480;
+
   // rail rule on the integrator
   localparam logic [9:0] RAIL_LOW  = 10'd64;
   localparam logic [9:0] RAIL_HIGH = 10'd959;
@@ -137,6 +145,17 @@ module rovic_sequencer #(
   logic [3:0]  divide_step;
   logic [7:0]  gain_mul;
 
+  logic        moved;
+  logic        moved_up;
+  logic        guard_edge;
+  logic [3:0]  first_band;
+  logic        first_above;
+  logic        near_carry;
+  logic        move_up;
+  logic        beyond_guard;
+  logic        move_back;
+  logic [8:0]  final_offset;
+
   logic [1:0]  searches;
   logic        rail_search;
   logic [3:0]  rail_band;
@@ -182,6 +201,13 @@ module rovic_sequencer #(
   assign trim_most  = short_step ? SHORT_MOST : TRIM_MOST;
   assign code_bit = 9'd32 << step;
   assign offset_next = slow ? offset + code_bit : offset;
+
+  // carry guard
+  assign near_carry   = offset_next == BELOW_CARRY || offset_next == ABOVE_CARRY;
+  assign move_up      = trial_band == 4'd0 || (offset_next == BELOW_CARRY && trial_band != 4'd15);
+  assign beyond_guard = moved_up ? slow : !slow;
+  assign move_back    = guard_edge || (moved && (near_carry || offset_next == 9'd0 || offset_next == LAST_BIN));
+  assign final_offset = move_back ? (first_above ? ABOVE_CARRY : BELOW_CARRY) : offset_next;
 
   rovic_gate_measure measure (
     .clk       (clk),
@@ -249,6 +275,11 @@ module rovic_sequencer #(
       zero_quotient  <= 8'd0;
       divide_step    <= 4'd0;
       gain_mul       <= 8'd64;
+      moved          <= 1'b0;
+      moved_up       <= 1'b0;
+      guard_edge     <= 1'b0;
+      first_band     <= 4'd8;
+      first_above    <= 1'b0;
       searches       <= 2'd0;
       rail_search    <= 1'b0;
       rail_band      <= 4'd0;
@@ -301,6 +332,8 @@ module rovic_sequencer #(
           if (settled) begin
             state <= BINARY;
             searches <= 2'd1;
+            moved <= 1'b0;
+            guard_edge <= 1'b0;
             result <= 4'd0;
             step <= 2'd3;
             trial_band <= 4'd8;
@@ -391,16 +424,41 @@ module rovic_sequencer #(
         // acquisition start from the bottom of the last bin, on the slow side,
         // so that the first div edge after a restart follows the reference
         // edge and the gates pair up.
+        //
+        // A bin just below 512 moves the search to the slower band, where
+        // the code lies in the upper half, and a bin just above 512 to the
+        // faster band and the lower half. Band 0 and 15 have one neighbour
+        // only. The new band is first read at the guard edge (544 or 480),
+        // so that a neighbour still within the guard costs one decision. If
+        // it is, or if the search ends next to 512 or in a bin at a window
+        // end, the trim goes back to the first band and bin.
         CODE:
           if (!busy && !done && !start)
             start <= 1'b1;
           else if (done) begin
-            if (step == 2'd0) begin
-              chosen_code <= LOW_CODE + 10'(offset_next) + 10'd16;
-              start_code  <= LOW_CODE + 10'(offset_next);
+            if (guard_edge && beyond_guard) begin
+              guard_edge <= 1'b0;
+              code       <= LOW_CODE + 10'(offset) + 10'd128;
+              lowered    <= !moved_up;
+            end else if (step == 2'd0 && !moved && near_carry) begin
+              moved       <= 1'b1;
+              moved_up    <= move_up;
+              guard_edge  <= 1'b1;
+              first_band  <= trial_band;
+              first_above <= offset_next == ABOVE_CARRY;
+              trial_band  <= move_up ? trial_band + 4'd1 : trial_band - 4'd1;
+              offset      <= move_up ? 9'd256 : 9'd0;
+              step        <= 2'd2;
+              code        <= LOW_CODE + 10'(move_up ? ABOVE_CARRY + 9'd32 : BELOW_CARRY);
+              lowered     <= !move_up;
+            end else if (guard_edge || step == 2'd0) begin
+              guard_edge  <= 1'b0;
+              trial_band  <= move_back ? first_band : trial_band;
+              chosen_code <= LOW_CODE + 10'(final_offset) + 10'd16;
+              start_code  <= LOW_CODE + 10'(final_offset);
               state       <= TRIM_SLOW;
               short_step  <= 1'b0;
-              code        <= LOW_CODE + 10'(offset_next) + 10'd16 - TRIM_STEP;
+              code        <= LOW_CODE + 10'(final_offset) + 10'd16 - TRIM_STEP;
               lowered     <= 1'b1;
             end else begin
               offset  <= offset_next;
@@ -502,6 +560,8 @@ module rovic_sequencer #(
               rail_search <= at_rail;
               rail_band   <= trial_band;
               searches    <= searches + 2'd1;
+              moved       <= 1'b0;
+              guard_edge  <= 1'b0;
               state       <= BINARY;
               result      <= 4'd0;
               step        <= 2'd3;

@@ -221,6 +221,20 @@ void near_end_code(Checks& check)
     check(loop.outputs().band == 15, "band 15 chosen (" + std::to_string(loop.outputs().band) + ")");
 }
 
+// N = 16 reached in band 8 at a code next to the DAC's major carry
+void near_major_carry(Checks& check, int code)
+{
+    const Fit fit = corner_fit("tt");
+    Loop probe(fit, LoopOptions{false, 1});
+    Loop loop(fit, noisy(static_cast<std::uint64_t>(code)));
+    loop.set_frequency_scale(16 * fit.fref / probe.oscillator().code_frequency(8, code));
+    start_cold(loop, 16);
+    expect_lock(check, loop, 16, true);
+    const int locked_code = loop.outputs().code;
+    check(locked_code < 480 || locked_code >= 544, "locked code at least 32 codes from 512 (band " +
+          std::to_string(loop.outputs().band) + ", code " + std::to_string(locked_code) + ")");
+}
+
 void drift_to_rail(Checks& check)
 {
     const Fit fit = corner_fit("tt");
@@ -386,6 +400,9 @@ int main(int argc, char** argv)
     cases.emplace_back("track_div_early", track_div_early);
     cases.emplace_back("outside_every_band", outside_every_band);
     cases.emplace_back("near_end_code", near_end_code);
+    for (const int code : {508, 516})
+        cases.emplace_back("near_major_carry_" + std::to_string(code),
+                           [code](Checks& c) { near_major_carry(c, code); });
     cases.emplace_back("drift_to_rail", drift_to_rail);
     cases.emplace_back("gain_out_of_range", gain_out_of_range);
     cases.emplace_back("gain_wrong_sign", gain_wrong_sign);

@@ -14,6 +14,7 @@ module tb_sequencer;
   int cycles = 0;
   int lock_with_error = 0;
   int reset_release = 0;
+  int carry_targets[5] = '{505, 508, 512, 515, 519};
 
   always @(posedge clk) begin
     cycles++;
@@ -27,6 +28,7 @@ module tb_sequencer;
 
   task automatic corner(input real center, input real slope, input real step);
     plant_center = center;
+    plant_ratio = 0.94;
     plant_slope = slope;
     plant_step = step;
     plant_drift = 0.0;
@@ -78,6 +80,19 @@ module tb_sequencer;
     check(dut.filter.gain_mul >= 0.85 * expected && dut.filter.gain_mul <= 1.15 * expected,
           $sformatf("%s: GAINMUL %0d outside 15%% of %0.1f", name, dut.filter.gain_mul, expected));
     check(code >= 200 && code <= 820, $sformatf("%s: locked code %0d far outside 256 to 767", name, code));
+  endtask
+
+  // plant centre that puts 4.0 GHz at a code of a band
+  function automatic real center_for(input int band_code, input int code);
+    return 4.0e9 / (0.94 ** (band_code - 8)) / (1.0 + 5.4e-4 * (code - 512));
+  endfunction
+
+  task automatic expect_clear_of_carry(input string name);
+    int code;
+    expect_lock(name, 16);
+    code = dut.filter.integrator_code;
+    check(code <= 512 - 32 || code >= 512 + 32,
+          $sformatf("%s: locked code %0d within 32 codes of the major carry", name, code));
   endtask
 
   task automatic expect_error(input string name, input int code, input int limit);
@@ -172,6 +187,35 @@ module tb_sequencer;
     plant_fall_rate = 0.0048;
     cold_start(16);
     expect_lock("trim with a slow falling rail", 16);
+
+    // target within the carry guard in the first band found
+    foreach (carry_targets[i]) begin
+      corner(center_for(8, carry_targets[i]), 5.4e-4, 26.7);
+      cold_start(16);
+      expect_clear_of_carry($sformatf("band 8 code %0d", carry_targets[i]));
+    end
+    corner(center_for(0, 516), 5.4e-4, 26.7);
+    cold_start(16);
+    expect_clear_of_carry("band 0 code 516");
+    check(band == 4'd1, "carry guard from band 0 did not move to band 1");
+    corner(center_for(15, 505), 5.4e-4, 26.7);
+    cold_start(16);
+    expect_clear_of_carry("band 15 code 505");
+    check(band == 4'd14, "carry guard from band 15 did not move to band 14");
+
+    // neighbouring bands 330 codes away, then 9 codes away, so the first band is kept
+    corner(4.0e9 / (1.0 + 5.4e-4 * (508 - 512)), 5.4e-4, 26.7);
+    plant_ratio = 0.85;
+    cold_start(16);
+    expect_lock("carry guard, neighbours outside the window", 16);
+    check(band == 4'd8 && dut.filter.integrator_code >= 480 && dut.filter.integrator_code < 544,
+          "neighbours outside the window: band 8 not kept");
+    corner(4.0e9 / (1.0 + 5.4e-4 * (508 - 512)), 5.4e-4, 26.7);
+    plant_ratio = 0.995;
+    cold_start(16);
+    expect_lock("carry guard, neighbours within the guard", 16);
+    check(dut.filter.integrator_code >= 480 && dut.filter.integrator_code < 544,
+          "neighbours within the guard: first band not kept");
 
     // every band too fast, then every band too slow
     corner(7.0e9, 5.4e-4, 26.7);
