@@ -150,7 +150,9 @@ Reset must be held low for at least 300 us after the supply is valid, so that th
 
 That is 213 to 299 reference cycles (0.85 to 1.20 us) from the release to the lock flag in the model's cold starts (``rovic_model cold``) on the three fits of the logic bench at N = 12, 14 and 16, within the 300 planned. The longest are the starts that move to a neighbouring band.
 
-The DAC's step from 511 to 512 carries a glitch about ten times larger in area than that of any other step, and a locked code whose dither crosses it misses the jitter limit. The sequencer therefore keeps the start code out of the two 32-code bins next to 512. If the code search ends in the bin below 512, the slower band is read at code 544, and if it ends in the bin above, the faster band is read at code 480. Band 0 and 15 have one neighbour only and always move inward. When the read places the target beyond the guard, that band's half of the window is searched and the trim runs there. The first band and bin are kept when the read does not clear the guard, or when the second search ends in a bin at either end of the window, so a target that no neighbour can move lands where it did before. The guard is one search bin, well beyond the dither of about one code and the few codes that the integrator wanders in lock, and it needs no finer search. With run and track set, the logic loads band, integrator and gain multiplier from BAND, CODE and GAINMUL, releases the divider on the next reference edge and closes the loop at once. The closed-loop transistor bench starts this way.
+The DAC's step from 511 to 512 carries a glitch about ten times larger in area than that of any other step, and a locked code whose dither crosses it misses the jitter limit. The sequencer therefore keeps the start code out of the two 32-code bins next to 512. If the code search ends in the bin below 512, the slower band is read at code 544, and if it ends in the bin above, the faster band is read at code 480. Band 0 and 15 have one neighbour only and always move inward. When the read places the target beyond the guard, that band's half of the window is searched and the trim runs there. The first band and bin are kept when the read does not clear the guard, or when the second search ends in a bin at either end of the window, so a target that no neighbour can move lands where it did before. The guard is one search bin, well beyond the dither of about one code and the few codes that the integrator wanders in lock, and it needs no finer search.
+
+With run and track set, the logic loads band, integrator and gain multiplier from BAND, CODE and GAINMUL, releases the divider on the next reference edge and closes the loop at once. The closed-loop transistor bench starts this way.
 
 The code is loaded one reference cycle after the TDC word is sampled, because the half-cycle path from the falling-edge word register could not close at the slow corner. ``lock`` rises after 32 consecutive errors within LOCKWIN of the set point and falls after 4 consecutive errors beyond four times LOCKWIN, after which the loop acquires again. A gate that is still open at the falling edge counts as a late error of 64 raw steps, so a stopped oscillator drops ``lock`` within a few cycles. An integrator held above code 959 or below 64 for 8 cycles in acquisition or lock starts the band search again.
 
