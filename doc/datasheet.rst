@@ -210,7 +210,7 @@ Every figure is from the schematic transistors or from the loop model fitted to 
      - 6.88 MHz, 1.04 dB
      - ``model`` bench, model
    * - Reset release to lock flag, worst over N
-     - 0.99 us
+     - 1.04 us
      - 0.88 us
      - 1.13 us
      - ``model`` bench, model

@@ -32,7 +32,7 @@ Each figure names the run that made it. "Transistors" means the schematic subcir
 | tdc_running_sum | `tdc.sum_error_steps` | 23.8 | 39.8 | 40.0 | at most 1.5 raw steps | full run, transistors, worst of 3 seeds |
 | bandwidth | `model.bandwidth_mhz` | 6.92 MHz | 8.03 MHz | 6.88 MHz | 5 to 10 MHz | `model` bench alone, model |
 | peaking | `model.peaking_db` | 1.04 dB | 1.06 dB | 1.04 dB | at most 2 dB | `model` bench alone, model |
-| lock_time | `model.lock_time_us` | 0.99 us | 0.88 us | 1.13 us | at most 1.5 us | `model` bench alone, model |
+| lock_time | `model.lock_time_us` | 1.04 us | 0.88 us | 1.13 us | at most 1.5 us | `model` bench alone, model |
 | jitter | `model.jitter_ps` | 3.09 ps | 4.17 ps | 2.37 ps | at most 5 ps | `model` bench alone, model, an estimate from simulated sensitivities and device noise |
 | divider_modes | `model.divide_error` | 0 | 0 | 0 | 0 | `model` bench alone, model on transistor divider counts |
 | model_agreement | `loop.step_error_pct` | not measured | | | at most 20% | |
