@@ -59,7 +59,7 @@ Held ring nodes reached the tap thresholds in a long rest
    A 1 us hold deck stopped with a time step too small near 450 ns at ss_hot. The drift is real. With the ring held in its state 0 from an operating point (block deck at ss_hot, no gate), every node held low rose by about 1.1 mV/ns, to 0.29 V at 318 ns, 0.45 V at 568 ns and 0.60 V at 818 ns, while the nodes held high stayed within 6 mV of vdd. No sizing of the gating devices can hold both states, because the gating device limits the leak toward either rail. A rest timer (1 Mohm into 40 fF, cleared by every gate) now turns on a keeper on each ring node, driven by that node's own tap, 18 to 40 ns into a rest. Keepers driven from the ramp itself moved the half-switched node of every 3.8 ns rest and raised the hold loss at ss_hot from 0.021 to 0.051 raw step, so two inverters now square the ramp.
 
 Hold deck without an operating point
-   With five GRO instances (three held counts and the two hold-loss instances) the operating point failed at tt in gmin and source stepping, while each instance alone converged in about 3 s, so the hold loss went into a deck of its own. At ff_cold (-40 C) neither deck finds an operating point, even with one instance or with ten times the iteration limits. Started with ``uic`` from the same initial state, the hold deck ran at ff_cold and no word changed, but the node next to rise began at 0.34 V in place of 0 V, so the held state is not the one set and that run is not used. Not mended: the rows of both decks are not measured at ff_cold. Breakpoints every 2 or 5 ps around the strobe edge lost the time step at tt, where a 5 ps ceiling did not, so both decks bound the step with 40 GHz sines on their own capacitors only around edges and gates.
+   With five GRO instances (three held counts and the two hold-loss instances) the operating point failed at tt in gmin and source stepping, while each instance alone converged in about 3 s, so the hold loss went into a deck of its own. At ff_cold (-40 C) neither deck finds an operating point, even with one instance or with ten times the iteration limits. Started with ``uic`` from the same initial state, the hold deck ran at ff_cold and no word changed, but the node next to rise began at 0.34 V in place of 0 V, so the held state is not the one set and that run is not used. Not mended: the rows of both decks are not measured at ff_cold. A probe of the hold deck run directly in ngspice at ff_cold (schematic) repeated the ``uic`` start. With only the deck's own initial state, every ring node held low sat at 0.340 V and every one held high at 0.725 V when the first words were read (0.9 ns), because the nodes without an initial value start at 0 V. The probe then set all 571 node voltages of a tt operating point of the same deck (its transient operating point, scaled by vdd/0.7) and started with ``uic``. ring0 rose to 0.26 V within 10 ps and fell back, and at 0.9 ns every ring node of the three instances was within 4.2 uV of its rail and the words read 1962, 1322 and 682, the counts that the deck sets. Over the first 1 us hold no word changed and the ring nodes moved by less than 5 uV. The run then stopped with a time step too small at 1006.8 ns, 4.6 ns after the short gate, with 40 GHz and with 48 GHz step sines alike, so the second hold and the rows are still not read. The list of node voltages is tied to the present netlist and is not in either deck. Breakpoints every 2 or 5 ps around the strobe edge lost the time step at tt, where a 5 ps ceiling did not, so both decks bound the step with 40 GHz sines on their own capacitors only around edges and gates.
 
 GRO hold loss over the rest of lock
    The gro_hold_loss deck compares the phase of two GRO instances after five rests of 3.8 ns and of 0.3 ns between identical gates, so start and stop asymmetry cancels. At ss_hot the held GRO gains phase over each 3.8 ns rest, against the 0.005 raw step that the running sum allows. The circuit of the first closed loop, without keepers, gave 0.021 raw step. With the keepers in place but never turned on (a patched copy of the block) it gave 0.025, so the keepers' own load and leakage add about 0.004. Three changes were tried in the same deck at ss_hot. Keepers driven from the rest ramp itself gave 0.051, also 0.050 at ss, 0.735 V, 125 C and 0.040 at ff, 0.735 V, 125 C (0.001 at tt). Headers at twice the length on top of that, which halve their leakage, gave 0.051 with the step at 37.7 ps, so header leakage does not set the loss. Keepers behind two inverters gave 0.028, 0.032 at ss, 0.735 V, 125 C and 0.020 at ff, 0.735 V, 125 C. Not mended: the mechanism that remains is not found.
