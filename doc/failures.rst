@@ -327,12 +327,12 @@ Words read short after a stop on a stage-0 edge
         - 25.64 to 25.71, 34.16 to 34.25, 20.18 to 20.24 ps
         - 2.70 to 3.80, 3.34 to 9.05, 1.38 to 17.2
       * - five rvt and one lvt inverter
-        - ff_cold
-        - 0 (seeds 2 and 3), seed 1 stopped
-        - 20.18 to 20.24 ps
-        - 1.11 to 2.54
+        - tt, ss_hot, ff_cold
+        - 0, 0, 0 (seeds 2 and 3, seed 1 stopped)
+        - 25.64 to 25.71, 34.16 to 34.25, 20.18 to 20.24 ps
+        - 2.70 to 3.80, 3.34 to 9.05, 1.11 to 2.54
 
-   At ff_cold, seed 1 read gate 58 13.52 raw steps long, which is one counter step. ring0 had risen to 0.66 V through the stop while p0 stayed 0. The tap had not finished switching when the four-inverter delay closed the latch, so the counter's clock stage took part of the edge and the keeper returned ``tap0`` to its old level before strobe. Five rvt inverters give the tap about two inverter delays more. Seeds 2 and 3 then read no misread word at ff_cold, but seed 1 stopped with a time step too small at 118.7 ns (117.8 ns with two fins on the last rvt stage), so the rows cannot be read there. Not mended. The GRO block keeps the latch that closes on ``en_foot`` and ``en_bar``, because every version tried makes ff_cold worse. The five-inverter delay needs a tdc run that completes at ff_cold, then tt and ss_hot, before it can replace it.
+   At ff_cold, seed 1 read gate 58 13.52 raw steps long, which is one counter step. ring0 had risen to 0.66 V through the stop while p0 stayed 0. The tap had not finished switching when the four-inverter delay closed the latch, so the counter's clock stage took part of the edge and the keeper returned ``tap0`` to its old level before strobe. Five rvt inverters give the tap about two inverter delays more. Seeds 2 and 3 then read no misread word at ff_cold, but seed 1 stopped with a time step too small at 118.7 ns (117.8 ns with two fins on the last rvt stage), so the rows cannot be read there. Not mended. The GRO block keeps the latch that closes on ``en_foot`` and ``en_bar``, because every version tried makes ff_cold worse. The six-inverter delay reads the same at tt and ss_hot as the four-inverter one, and needs a tdc run that completes at ff_cold before it can replace the present latch.
 
 Running sum still beyond 1.5 raw steps
    Three attempts were made, each in the tdc bench deck. (1) Complement stages of two fins and a two-fin true stage: en 5.5 ps wider than its input at tt, and without mismatch the running sum reached 11.1 raw steps at tt and 9.0 at ff_cold. (2) A one-fin true stage, the present sizes: without mismatch 1.39 raw steps at tt and 5.32 at ss_hot, and with mismatch (``signoff sim signoff/rovic.toml tdc``) 1.66 to 4.15 at tt and 1.95 to 9.46 at ss_hot. (3) Other sizes and the late stage-0 latch above: three-fin first complement stages, an slvt true stage, or an slvt first complement stage (en width over four gates at tt and ss_hot) moved the en width at ss_hot 1.35 to 1.4 times as far as at tt, while the GRO's own start and stop need about 2.2 ps of extra width at tt and 0.7 ps at ss_hot. Interpolated between the measured sizes, no size leaves less than about 2.8 raw steps at both corners without mismatch, and the late latch left 5.48 at ss_hot. With mismatch the mean error a gate moves by 1 to 2 ps between seeds (+5.0 ps and +0.9 ps at ss_hot), from the XOR, the en driver and the GRO's enable chain and gating, which are shared by every gate, so swap cannot cancel them. The row needs less than about 0.2 ps a gate and is out of reach without a way to cancel that shared offset.
