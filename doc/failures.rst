@@ -59,7 +59,7 @@ Held ring nodes reached the tap thresholds in a long rest
    A 1 us hold deck stopped with a time step too small near 450 ns at ss_hot. The drift is real. With the ring held in its state 0 from an operating point (block deck at ss_hot, no gate), every node held low rose by about 1.1 mV/ns, to 0.29 V at 318 ns, 0.45 V at 568 ns and 0.60 V at 818 ns, while the nodes held high stayed within 6 mV of vdd. No sizing of the gating devices can hold both states, because the gating device limits the leak toward either rail. A rest timer (1 Mohm into 40 fF, cleared by every gate) now turns on a keeper on each ring node, driven by that node's own tap, 18 to 40 ns into a rest. Keepers driven from the ramp itself moved the half-switched node of every 3.8 ns rest and raised the hold loss at ss_hot from 0.021 to 0.051 raw step, so two inverters now square the ramp.
 
 Hold deck without an operating point
-   With five GRO instances (three held counts and the two hold-loss instances) the operating point failed at tt in gmin and source stepping, while each instance alone converged in about 3 s, so the hold loss went into a deck of its own. At ff_cold (-40 C) neither deck finds an operating point, even with one instance or with ten times the iteration limits. Started with ``uic`` from the same initial state, the hold deck ran at ff_cold and no word changed, but the node next to rise began at 0.34 V in place of 0 V, so the held state is not the one set and that run is not used. Not mended: the rows of both decks are not measured at ff_cold. Breakpoints every 2 or 5 ps around the strobe edge lost the time step at tt, where a 5 ps ceiling did not, so both decks bound the step with 40 GHz sines on their own capacitors only around edges and gates.
+   With five GRO instances (three held counts and the two hold-loss instances) the operating point failed at tt in gmin and source stepping, while each instance alone converged in about 3 s, so the hold loss went into a deck of its own. At ff_cold (-40 C) neither deck finds an operating point, even with one instance or with ten times the iteration limits. Started with ``uic`` from the same initial state, the hold deck ran at ff_cold and no word changed, but the node next to rise began at 0.34 V in place of 0 V, so the held state is not the one set and that run is not used. Not mended: the rows of both decks are not measured at ff_cold. A probe of the hold deck run directly in ngspice at ff_cold (schematic) repeated the ``uic`` start. With only the deck's own initial state, every ring node held low sat at 0.340 V and every one held high at 0.725 V when the first words were read (0.9 ns), because the nodes without an initial value start at 0 V. The probe then set all 571 node voltages of a tt operating point of the same deck (its transient operating point, scaled by vdd/0.7) and started with ``uic``. ring0 rose to 0.26 V within 10 ps and fell back, and at 0.9 ns every ring node of the three instances was within 4.2 uV of its rail and the words read 1962, 1322 and 682, the counts that the deck sets. Over the first 1 us hold no word changed and the ring nodes moved by less than 5 uV. The run then stopped with a time step too small at 1006.8 ns, 4.6 ns after the short gate, with 40 GHz and with 48 GHz step sines alike, so the second hold and the rows are still not read. The list of node voltages is tied to the present netlist and is not in either deck. Breakpoints every 2 or 5 ps around the strobe edge lost the time step at tt, where a 5 ps ceiling did not, so both decks bound the step with 40 GHz sines on their own capacitors only around edges and gates.
 
 GRO hold loss over the rest of lock
    The gro_hold_loss deck compares the phase of two GRO instances after five rests of 3.8 ns and of 0.3 ns between identical gates, so start and stop asymmetry cancels. At ss_hot the held GRO gains phase over each 3.8 ns rest, against the 0.005 raw step that the running sum allows. The circuit of the first closed loop, without keepers, gave 0.021 raw step. With the keepers in place but never turned on (a patched copy of the block) it gave 0.025, so the keepers' own load and leakage add about 0.004. Three changes were tried in the same deck at ss_hot. Keepers driven from the rest ramp itself gave 0.051, also 0.050 at ss, 0.735 V, 125 C and 0.040 at ff, 0.735 V, 125 C (0.001 at tt). Headers at twice the length on top of that, which halve their leakage, gave 0.051 with the step at 37.7 ps, so header leakage does not set the loss. Keepers behind two inverters gave 0.028, 0.032 at ss, 0.735 V, 125 C and 0.020 at ff, 0.735 V, 125 C. Not mended: the mechanism that remains is not found.
@@ -319,7 +319,34 @@ Windowed run stopped at ff_cold
    With 36 GHz sines at ff_cold the step sat near 3.5 ps, and seed 1 stopped at 261.46 ns with a time step too small on ``ref_in``, about 100 ps after the div edge of gate 62. Damping trap (``xmu=0.4``) made it worse (seeds 1 and 3 stopped at 29.26 and 61.29 ns, each about 100 ps after a div edge), and 2 fF on both inputs stopped seed 1 at 53.29 ns. 48 GHz sines (about 3 ps) ran seed 1 to the end. The cause inside the gate and GRO has not been found.
 
 Words read short after a stop on a stage-0 edge
-   At tt and ss_hot a word now and then reads 1.5 to 2.4 raw steps short and the next one as far long, which gives the misread words of the tdc bench (seed 2, gate 16, -2.39 and seed 3, gate 10, +2.20 after -1.70 at ss_hot). At each such gate ring0 had switched just before the stop while p0 and the counter still showed its old level (without mismatch at tt, gate 55: ring0 at 0.08 V and p0 read 1). The stage-0 copy in the GRO block passes ring0 through the sram tap inverter and closes its latch on ``en_foot`` and ``en_bar``, which stop the ring at the same moment, so a stage-0 edge in the last tap delay before the stop is lost to both p0 and the counter. A copy of the GRO block whose latch closes on ``en_foot`` delayed by three rvt inverters at 42 nm and one lvt inverter gave, without mismatch at ss_hot, no misread (2 before) and at most 1.43 raw steps on any gate (2.20 before). Not mended in the GRO block yet.
+   At tt and ss_hot a word now and then reads 1.5 to 2.4 raw steps short and the next one as far long, which gives the misread words of the tdc bench (seed 2, gate 16, -2.39 and seed 3, gate 10, +2.20 after -1.70 at ss_hot). At each such gate ring0 had switched just before the stop while p0 and the counter still showed its old level (without mismatch at tt, gate 55: ring0 at 0.08 V and p0 read 1). The stage-0 copy in the GRO block passes ring0 through the sram tap inverter and closes its latch on ``en_foot`` and ``en_bar``, which stop the ring at the same moment, so a stage-0 edge in the last tap delay before the stop is lost to both p0 and the counter. A copy of the GRO block whose latch closes on ``en_foot`` delayed by three rvt inverters at 42 nm and one lvt inverter gave, without mismatch at ss_hot, no misread (2 before) and at most 1.43 raw steps on any gate (2.20 before).
+   That latch was then placed in the GRO block and run in the tdc bench (three mismatch seeds, transistors). The table gives the worst seed, and the running sum as the range over the seeds.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Latch closes on
+        - Corner
+        - Misread words
+        - Raw step
+        - Running sum (raw steps)
+      * - ``en_foot`` and ``en_bar``
+        - tt, ss_hot, ff_cold
+        - 1, 1, 0
+        - 25.65 to 25.72, 34.2, 20.2 ps
+        - 3.04 to 4.07, 4.57 to 10.3, 1.26 to 3.92
+      * - three rvt and one lvt inverter
+        - tt, ss_hot, ff_cold
+        - 0, 0, 1
+        - 25.64 to 25.71, 34.16 to 34.25, 20.18 to 20.24 ps
+        - 2.70 to 3.80, 3.34 to 9.05, 1.38 to 17.2
+      * - five rvt and one lvt inverter
+        - tt, ss_hot, ff_cold
+        - 0, 0, 0 (seeds 2 and 3, seed 1 stopped)
+        - 25.64 to 25.71, 34.16 to 34.25, 20.18 to 20.24 ps
+        - 2.70 to 3.80, 3.34 to 9.05, 1.11 to 2.54
+
+   At ff_cold, seed 1 read gate 58 13.52 raw steps long, which is one counter step. ring0 had risen to 0.66 V through the stop while p0 stayed 0. The tap had not finished switching when the four-inverter delay closed the latch, so the counter's clock stage took part of the edge and the keeper returned ``tap0`` to its old level before strobe. Five rvt inverters give the tap about two inverter delays more. Seeds 2 and 3 then read no misread word at ff_cold, but seed 1 stopped with a time step too small at 118.7 ns (117.8 ns with two fins on the last rvt stage), so the rows cannot be read there. Not mended. The GRO block keeps the latch that closes on ``en_foot`` and ``en_bar``, because every version tried makes ff_cold worse. The six-inverter delay reads the same at tt and ss_hot as the four-inverter one, and needs a tdc run that completes at ff_cold before it can replace the present latch.
 
 Running sum still beyond 1.5 raw steps
    Three attempts were made, each in the tdc bench deck. (1) Complement stages of two fins and a two-fin true stage: en 5.5 ps wider than its input at tt, and without mismatch the running sum reached 11.1 raw steps at tt and 9.0 at ff_cold. (2) A one-fin true stage, the present sizes: without mismatch 1.39 raw steps at tt and 5.32 at ss_hot, and with mismatch (``signoff sim signoff/rovic.toml tdc``) 1.66 to 4.15 at tt and 1.95 to 9.46 at ss_hot. (3) Other sizes and the late stage-0 latch above: three-fin first complement stages, an slvt true stage, or an slvt first complement stage (en width over four gates at tt and ss_hot) moved the en width at ss_hot 1.35 to 1.4 times as far as at tt, while the GRO's own start and stop need about 2.2 ps of extra width at tt and 0.7 ps at ss_hot. Interpolated between the measured sizes, no size leaves less than about 2.8 raw steps at both corners without mismatch, and the late latch left 5.48 at ss_hot. With mismatch the mean error a gate moves by 1 to 2 ps between seeds (+5.0 ps and +0.9 ps at ss_hot), from the XOR, the en driver and the GRO's enable chain and gating, which are shared by every gate, so swap cannot cancel them. The row needs less than about 0.2 ps a gate and is out of reach without a way to cancel that shared offset.
