@@ -259,6 +259,9 @@ Tone at fref/2 from the proportional path
 Runs near lock too short for the spur
    At ss_hot and ff_cold the transistor run from 6 raw steps late settled at 37 and 41 ns, which left 14 whole reference periods before its end at 100 ns, so no spur was read there. The run now starts 5 raw steps late at the coarse step and its end is sized from the model's settling. At ss_hot it settled at 89.0 ns, and with 6 cycles of margin it ended at 148.9 ns, which again left 14 periods (count_error 0 and correction_sign 1 from the same run). The margin is now 12 cycles, which ends the ss_hot run at about 173 ns, and that run has not been made yet.
 
+Transistor loop at a stale proportional gain
+   The cosimulation wrapper of the ``loop`` bench wrote GAIN = 31 into the logic before track mode, a value left from before the two-tap proportional path, while the model runs at the logic's reset value (30, now 29). The transistor runs and the settling runs of every loop bench figure before this change therefore ran about 7% above the model's loop gain, which the model agreement row then read as a gap. The wrapper no longer writes GAIN.
+
 Near-lock run stopped at ff_cold
    At ff_cold the transistor run near lock stopped with a time step too small at 17.96 ns, about 80 ps after a div edge and 50 ps after en fell, at the 4 ps ceiling (a fifth of the 20 ps raw step). The same deck ran past that point at a 3 ps ceiling and failed at once with gear integration. A 3 ps ceiling throughout would cost a third more time, so at the fast process a window from 0.1 ns before each reference edge to 0.9 ns after it carries three bench-only 48 GHz sines on their own capacitors, which hold the step near 3 ps there through the truncation error, as in the ``tdc`` bench. The deck cut at 19 ns then ran through.
 

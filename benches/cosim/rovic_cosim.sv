@@ -5,7 +5,6 @@ module rovic_cosim #(
   parameter int BAND     = 8,
   parameter int CODE     = 512,
   parameter int GAINMUL  = 64,
-  parameter int GAIN     = 31,
   parameter int SETPOINT = 8,
   parameter bit TRACK    = 1
 ) (
@@ -59,7 +58,8 @@ module rovic_cosim #(
   );
 
   // write sequence, one register a setup edge after two for the reset
-  // synchroniser, code first because the oscillator runs on it meanwhile
+  // synchroniser, code first because the oscillator runs on it meanwhile;
+  // GAIN keeps its reset value, as in the model
   always_ff @(negedge setup_clk or negedge rst_n)
     if (!rst_n)
       setup_step <= 4'd0;
@@ -74,7 +74,6 @@ module rovic_cosim #(
       4'd4:    {wr_addr, wr_data} = {4'd2, 8'(BAND)};
       4'd5:    {wr_addr, wr_data} = {4'd1, 8'(NDIV)};
       4'd6:    {wr_addr, wr_data} = {4'd8, 8'(GAINMUL)};
-      4'd7:    {wr_addr, wr_data} = {4'd5, 8'(GAIN)};
       4'd8:    {wr_addr, wr_data} = {4'd6, 8'(SETPOINT)};
       4'd9:    {wr_addr, wr_data} = {4'd0, TRACK ? 8'b1001 : 8'b0001};
       default: {wr_en, wr_addr, wr_data} = 13'd0;
