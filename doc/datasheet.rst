@@ -14,7 +14,7 @@ Operating conditions
    * - Condition
      - Value
    * - Supply
-     - 0.70 V, 5% either way, at the source of a 1 nH and 0.5 ohm supply path (the IP holds 50 pF in series with 4.5 ohm across vdd)
+     - 0.70 V, 5% either way, at the source of a 1 nH and 0.5 ohm supply path (the IP holds a bare 20 pF and 80 pF in series with 3.9 ohm across vdd)
    * - Junction temperature
      - -40 to 125 C
    * - Reference
@@ -87,7 +87,7 @@ Registers
      - DAC code for open loop and track, low 8 bits and high 2 bits. The low byte is held until the high byte is written, so the code changes in one step. Bits 7 to 2 of the high byte must be 0.
    * - 5
      - GAIN
-     - 30
+     - 29
      - proportional gain, GAIN/32 codes a raw step at GAINMUL 64, applied as half in the cycle of the error and half in the next, which places a zero at fref/2. The integral gain is 1/64 of it.
    * - 6
      - SETPOINT
@@ -230,7 +230,7 @@ The analog blocks draw 1.56 mW from the supply at tt, locked at 4.0 GHz (``loop`
 Area
 ----
 
-The area report is not written yet. The on-chip capacitance, at 10 fF/um2 of thin-oxide MOS capacitor, is 322 pF in the DAC (120 pF of reference filters, two 100 pF reference capacitors and 2 pF of rung filter, about 32 200 um2), 55 pF in the regulator (about 5 500 um2) and 50 pF in the supply decoupling (about 5 000 um2).
+The area report is not written yet. The on-chip capacitance, at 10 fF/um2 of thin-oxide MOS capacitor, is 322 pF in the DAC (120 pF of reference filters, two 100 pF reference capacitors and 2 pF of rung filter, about 32 200 um2), 55 pF in the regulator (about 5 500 um2) and 100 pF in the supply decoupling (about 10 000 um2).
 
 Known limitations
 -----------------

@@ -132,7 +132,7 @@ The first loop on transistors locked at tt. Its netlists, benches, measurement c
      - Stage 0 of the GRO counter, its clock held high after a toggle at ss, 0.665 V, 125 C, flips its count at 39.9 ns. In lock the top bit rests about 75 ns, and the ss_hot loop took a 110-step error at 163 ns.
      - high
      - Every counter stage is a static master-slave flop on the tap and its complement, and the stage-0 copy is latched while the ring is stopped. Strobe waits two stages more for a full carry.
-     - No miscount in 16 ns free runs at every corner. The 1 us hold deck stops with "Timestep too small" near 450 ns and is listed (``gro_hold_bench``).
+     - The project's ``gro_hold`` rows: a 1 us hold of three counter states with tap0 low and the next three with tap0 high. No word changed at ss_hot, nor at 125 C and 0.735 V at any process. The deck finds no operating point at tt and ff_cold, which is listed. The ``gro_hold_loss`` rows read 0.0097 raw step at tt and 0.028 at ss_hot against 0.005 and are listed.
    * - L2
      - Each DAC reference carried 1 nF as the follower's dominant pole, 2.3 nF with the filters and regulator.
      - high
@@ -147,7 +147,7 @@ The first loop on transistors locked at tt. Its netlists, benches, measurement c
      - The loop bench refined its preset code and set GAINMUL from its own fitted slope, which is the trim the logic lacked.
      - medium
      - Presets from the model's cold start at the corner.
-     - Not built: the bench still takes its preset from its own oscillator fits, listed as ``loop_preset_from_model``. The model's cold start is run by the ``model`` bench.
+     - The ``loop`` bench fits the blocks at its corner, takes band, code and GAINMUL from ``rovic_model cold`` on that fit and prints the oscillator's frequency error on transistors at that preset (``preset_error_ppm``).
    * - L5
      - A start 2 steps late instead of 12 reads as lock in about 5 ns with no correction made.
      - medium
@@ -157,7 +157,7 @@ The first loop on transistors locked at tt. Its netlists, benches, measurement c
      - The spur was read at a 5 ps step and at fref only, so a tone at fref/2 from ``swap`` went unseen.
      - medium
      - Spur as the larger of the tones at fref and fref/2 over at least 16 cycles in lock, with the numerical floor of an ideal edge sampled the same way printed beside it.
-     - ``loop.ref_spur_dbc`` and the printed floor, and a measurement test with a tone at fref/2. At tt the cycles are still read at the 5 ps step (``loop_spur_fine_step``).
+     - ``loop.ref_spur_dbc`` at every corner with its floor printed (at most -72 dBc at the 5 ps step, so more than 20 dB under the limit without a finer step), and a measurement test with a tone at fref/2.
    * - L7
      - Three whole transistor loops took 37 to 45 minutes side by side.
      - medium
@@ -167,7 +167,7 @@ The first loop on transistors locked at tt. Its netlists, benches, measurement c
      - Leg switches of 6.4 ohm (ff_cold) to 15 ohm (ss_hot) against a ladder trimmed for 9.5 ohm gave -0.81 LSB at the passives crossing.
      - medium
      - An always-on switch of the leg's size in series with the termination and one of twice the width in every rung.
-     - ``dco.dac_min_step_lsb`` at every corner over three seeds. The passives crossing is not run yet (``corner_crossings``).
+     - ``dco.dac_min_step_lsb`` at every corner over three seeds, swept by DC continuation. The passives crossing is not run yet (``corner_crossings``).
    * - L9
      - At the ss_hot preset (code 925, 103 mV below vdd) the regulator crossed over at 31 MHz.
      - medium
@@ -197,7 +197,7 @@ The first loop on transistors locked at tt. Its netlists, benches, measurement c
      - The decoder's misread guard let misreads of 16 steps or more through.
      - low
      - The guard is removed now that the counter is static.
-     - ``tdc.misread_words``, which still counts a few words and is listed.
+     - ``tdc.misread_words``, 1 word at tt and ss_hot and none at ff_cold, listed with its cause (the stage-0 latch closes with the ring).
    * - L15
      - The 1 kohm bleed drew 0.47 mA of the 1.30 mW.
      - low
@@ -226,8 +226,8 @@ The first loop on transistors locked at tt. Its netlists, benches, measurement c
    * - L20
      - With the code loaded a cycle later and Ki = Kp/32, 0.85 of the target gain peaked 2.12 dB and 1.15 gave 10.4 MHz.
      - high
-     - Ki = Kp/64 and GAIN moved to 31, after the model showed 4.8 MHz at 0.85 of the trimmed gain with 29. The later two-tap proportional path (a zero at fref/2 against the spur) added half a cycle of delay, and GAIN moved to 30, which gives 5.28 to 9.84 MHz over the three test fits and modes in the model.
-     - ``model.bandwidth_mhz`` and ``model.peaking_db`` with both ends of the trim tolerance printed.
+     - Ki = Kp/64 and GAIN moved to 31, after the model showed 4.8 MHz at 0.85 of the trimmed gain with 29. The later two-tap proportional path (a zero at fref/2 against the spur) added half a cycle of delay, and GAIN moved to 30. On the transistor block fits of all three corners 1.15 of the trimmed gain then gave 10.17 MHz at ss_hot, so GAIN moved to 29.
+     - ``model.bandwidth_mhz`` and ``model.peaking_db``, each the worst over N = 12, 14 and 16 at 0.85, 1 and 1.15 of the trimmed gain.
    * - L21
      - After a 96-code step down a weak bleed let the rail fall 0.67 of the step in 8 cycles, and the trim read G 0.65 low.
      - high
@@ -236,8 +236,8 @@ The first loop on transistors locked at tt. Its netlists, benches, measurement c
    * - L22
      - A bare 1 nH supply rang between 622 and 733 mV at 4 GHz.
      - high
-     - A ``decap`` cell of 50 pF in series with 4.5 ohm inside the IP.
-     - The project's ``supply_pin_ripple`` row, which misses by 0.5 mV at tt and is listed.
+     - A ``decap`` cell inside the IP, a bare 20 pF beside 80 pF damped by 3.9 ohm.
+     - The project's ``supply_pin_ripple`` row, 0.9 mV at tt against 8 mV, after the decoupling was split into a bare 20 pF and 80 pF damped by 3.9 ohm.
    * - L23
      - A fine-step run in lock and the model's fits would take the tt loop bench to 44 to 48 minutes.
      - medium
