@@ -765,14 +765,26 @@ def report(figures, notes, names, prefix, run):
         print(f"note: {run}: {note}")
 
 
-def matched(folder, fits, band, code, gainmul, model_ppm, preset, trace, prefix):
-    """The same comparison with the model's ring started at the transistor preset's own frequency."""
+def matched(folder, fits, band, code, gainmul, model_ppm, preset, trace, prefix, run):
+    """The row's comparison: the model's ring starts at the transistor preset's measured frequency.
+
+    The transistors start with the preset's residual frequency error as well as the 12-step phase error, so the
+    model is moved to the code where its fitted ring has that same error, and both answer the same start.
+    """
     moved = matched_code(fits, band, code, model_ppm, preset["frequency"])
     compared = agreement(folder, fits, band, moved, gainmul, trace, "model_step_matched")
-    print(f"{prefix}matched_step_error_pct = {compared['step_error_pct']}")
-    print(f"note: matched_step_error_pct runs the model at code {moved} in place of {code}, where the fitted ring "
-          f"runs at the {preset['frequency'] / 1e9:.5f} GHz of the transistor preset; it shows how much of "
-          f"step_error_pct the preset's residual accounts for, and is not the row")
+    report(compared, [], compared, prefix, run)
+    print(f"note: step_error_pct compares the model's step run with the {run}, cycle by cycle, with the model at "
+          f"code {moved} in place of the preset code {code}, where its fitted ring runs at the "
+          f"{preset['frequency'] / 1e9:.5f} GHz of the transistor preset")
+
+
+def from_preset(folder, fits, band, code, gainmul, trace, prefix):
+    """The same comparison with the model at the preset code itself, which adds the preset's residual."""
+    compared = agreement(folder, fits, band, code, gainmul, trace)
+    print(f"{prefix}preset_step_error_pct = {compared['step_error_pct']}")
+    print(f"note: preset_step_error_pct runs the model at the preset code {code}, where it starts without the "
+          f"residual of the transistor preset (preset_error_ppm), and is not the row")
 
 
 class Clock:
@@ -853,10 +865,8 @@ def main():
         (folder / "lock_trace.txt").write_text(f"closed loop at {corner}, {blocks_used}\n")
         run = f"closed loop from {LATE_STEPS} raw steps late, {blocks_used}, {WHOLE_STOP * 1e9:g} ns"
         report(figures, notes, figures, prefix, run)
-        compared = agreement(folder, fits, band, code, gainmul, "lock_trace.csv")
-        report(compared, [], compared, prefix, run)
-        print(f"note: step_error_pct compares the model's step run with the {run}, cycle by cycle")
-        matched(folder, fits, band, code, gainmul, model_ppm, preset, "lock_trace.csv", prefix)
+        matched(folder, fits, band, code, gainmul, model_ppm, preset, "lock_trace.csv", prefix, run)
+        from_preset(folder, fits, band, code, gainmul, "lock_trace.csv", prefix)
         clock.lap("model_agreement")
     else:
         moved = matched_code(fits, band, code, model_ppm, preset["frequency"])
@@ -887,9 +897,8 @@ def main():
         for name in ("lock_ns", "settle_ns"):
             if name in locked:
                 print(f"near_lock_{name} = {locked[name]}")
-        compared = agreement(settle_cells.folder, fits, band, code, gainmul, "settle_trace.csv")
-        report(compared, [], compared, "", settle_run)
-        matched(settle_cells.folder, fits, band, code, gainmul, model_ppm, preset, "settle_trace.csv", "")
+        matched(settle_cells.folder, fits, band, code, gainmul, model_ppm, preset, "settle_trace.csv", "", settle_run)
+        from_preset(settle_cells.folder, fits, band, code, gainmul, "settle_trace.csv", "")
         print(f"note: lock_ns, settle_ns and step_error_pct come from the {settle_run}; count_error, "
               f"correction_sign, ref_spur_dbc, supply_pp_mv and analog_power_mw from the {lock_run}, the count and "
               f"the spur over its last {SPUR_CYCLES} reference cycles")

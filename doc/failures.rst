@@ -283,6 +283,9 @@ Model against transistors on the 12-step start
 
    With seven tuning codes a band in the fits (384 and 640 added), meant to give the cold start and the gain trim the local slope, the tt cold start locked at code 565 with GAINMUL 92, and the transistor preset ran 3428 ppm slow instead of 2481. The model at that preset's frequency settled within 3 raw steps only after cycle 30 and stayed near 2.3 steps until cycle 45, so the lock flag would have come near 300 ns, and the run was stopped and the fits taken back to five codes. Not mended: the gap is set by the preset's residual, which the bench does not refine, and by the cycle-to-cycle alternation of the transistor loop.
 
+Model agreement read against a different start
+   With the logic's GAIN in the transistor runs equal to the model's (29), the row's comparison at tt gave 21.44% (2.57 raw steps at cycle 24) with the model at the preset code, and 12.21% with the model moved to the code where its fitted ring runs at the measured frequency of the transistor preset (``signoff sim -j 1 signoff/rovic.toml loop --corner tt`` on commit 541894f). The transistor loop starts with the preset's residual (-1510 ppm at tt) as well as the 12-step phase error, while the model at the preset code starts without it, so the first comparison answers two different starts and counts the residual, which the bench prints on its own as ``preset_error_ppm``, a second time. The row now reads the comparison from the same start, and the model at the preset code is printed beside it as ``preset_step_error_pct``. At ss_hot the two read 9.66% and 18.63%.
+
 Settling run less damped than the model at ss_hot
    The ss_hot settling run (DAC and regulator on transistors, the rest fitted stand-ins) overshot to -4.8 raw steps with the code falling from 497 to 463, where the model overshot to -1.33, so ``step_error_pct`` was 29.12 (3.49 steps at cycle 28) and ``matched_step_error_pct`` 45.69 (run m1_loop_ss_hot). The entry above read this as a higher loop gain in the transistors. It is not: the code moved as in the model (469, 482, 494, 496 over cycles 2 to 4, the same Kp), but in that run vreg followed vset with a pole near 14 MHz (half its 6.3 mV swing in about 8 ns) where the fits give 57.5 MHz, and fell at about 0.1 mV/ns where the fits give 2.9, so at 90 ns the rail was still 4 mV above its target, some 50 ns after the code had turned down. The stand-in ring draws no current from the rail, so the regulator carried only its bleed current, while in the block fits the transistor ring and output buffer draw 126 to 166 uA from it around the preset (tuning points of band 2 at codes 256 and 512); 166 uA on the 50 pF of the rail is the fitted 3.3 mV/ns. The model's step run with the pole at 14 MHz overshot to -2.4 and a fall of 0.12 mV/ns set the gap to 75%, so the model follows the regulator it was fitted on. In the whole tt transistor run, whose ring loads the rail, the model agreed within 18.63% (run m1_loop_tt), and the near-lock ss_hot transistor run does not overshoot.
 

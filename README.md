@@ -14,50 +14,65 @@ ROVIC is an integer-N digital PLL that clocks the network-on-chip fabric of a sw
 
 ## Results
 
-Each figure names the run that made it. "Transistors" means the schematic subcircuits in `circuits/` (nothing is laid out, so no figure comes from an extracted layout). "Model" means the C++ loop model around the Verilated logic, fitted by the `model` bench to transistor runs of the blocks at the same corner. The full run is `signoff run signoff/rovic.toml` by `.ci/run` on a clean clone of commit 8b90b92. Benches changed after it were run again alone with `signoff sim signoff/rovic.toml BENCH --corner C` on the final sources, and those figures say so. Rows that are not met are listed with their reasons in `signoff/pending`.
+Each figure names the run that made it. "Transistors" means the schematic subcircuits in `circuits/` (nothing is laid out, so no figure comes from an extracted layout). "Model" means the C++ loop model around the Verilated logic, fitted by the `model` bench to transistor runs of the blocks at the same corner. Every figure comes from `signoff sim -j 1 signoff/rovic.toml BENCH --corner C`, one bench at one corner: the `loop`, `model` and `logic` benches on commit 541894f, and the `dco`, `tdc` and block decks on commit c3b52da, whose circuits and benches are unchanged since. Rows that are not met are listed with their reasons in `signoff/pending`.
 
-| Row | Figure | tt | ss_hot | ff_cold | Limit | Run, source |
+| Row | Figure | tt | ss_hot | ff_cold | Limit | Source |
 |---|---|---|---|---|---|---|
-| lock_typical | `loop.lock_ns` | 52.9 ns | | | at most 300 ns | transistors; the full run read the logic's lock flag, which cannot rise within its 135 ns, and printed no value, so the bench takes lock_ns from the same edge times as settle_ns again |
-| lock_settle | `loop.settle_ns` | 52.9 ns | 172.6 ns | 112.9 ns | at most 300 ns | full run; tt transistors, ss_hot and ff_cold settling run with a fitted ring, buffer and divider |
-| lock_count | `loop.count_error` | 0 | 1 | 0 | 0 | full run, transistors |
-| lock_sign | `loop.correction_sign` | 1 | 1 | 1 | at least 1 | full run, transistors |
-| ref_spur | `loop.ref_spur_dbc` | -28.6 dBc (fref/2), -46.7 dBc (fref); -33.7 dBc (fref/2) in a 250 ns run outside CI | not measured | not measured | at most -35 dBc | full run, transistors; the fref/2 tone misses at tt and is not read at ss_hot and ff_cold (see pending) |
-| power_analog | `loop.analog_power_mw` | 1.56 mW | | | at most 32 mW (stretch 16) | full run, transistors |
-| range_low | `dco.f_min_ghz` | 1.65 GHz | 1.35 GHz | 2.32 GHz* | at most 3.0 GHz | `dco` bench alone, transistors |
-| range_high | `dco.f_max_ghz` | 6.73 GHz | 5.63 GHz | 8.09 GHz* | at least 4.0 GHz | `dco` bench alone, transistors |
-| band_overlap | `dco.band_overlap_mhz` | 1036 MHz | 638 MHz | 1506 MHz* | at least 1 MHz | `dco` bench alone, transistors |
-| dac_monotonic | `dco.dac_min_step_lsb` | 0.73 | 0.22 | 0.61** | at least 0.1 LSB | `dco` bench alone, transistors, worst of 3 seeds |
-| periodic_jitter | `dco.pj_pp_ps` | 0.68 ps | 1.37 ps | 0.85 ps* | at most 4 ps | `dco` bench alone, transistors |
-| tdc_running_sum | `tdc.sum_error_steps` | 23.8 | 39.8 | 40.0 | at most 1.5 raw steps | full run, transistors, worst of 3 seeds |
-| bandwidth | `model.bandwidth_mhz` | 6.92 MHz | 8.03 MHz | 6.88 MHz | 5 to 10 MHz | `model` bench alone, model |
-| peaking | `model.peaking_db` | 1.04 dB | 1.06 dB | 1.04 dB | at most 2 dB | `model` bench alone, model |
-| lock_time | `model.lock_time_us` | 1.04 us | 0.88 us | 1.13 us | at most 1.5 us | `model` bench alone, model |
-| jitter | `model.jitter_ps` | 3.09 ps | 4.17 ps | 2.37 ps | at most 5 ps | `model` bench alone, model, an estimate from simulated sensitivities and device noise |
-| divider_modes | `model.divide_error` | 0 | 0 | 0 | 0 | `model` bench alone, model on transistor divider counts |
-| model_agreement | `loop.step_error_pct` | not measured | | | at most 20% | |
-| logic_bench | `logic.failures` | 0 | | | 0 | full run, Verilated logic around the model |
-| logic_reset | `logic.unknown_outputs` | 0 | | | 0 | full run, Icarus |
+| lock_typical | `loop.lock_ns` | TT_LOCK | | | at most 300 ns | transistors, the logic's lock flag in the whole closed loop from 12 raw steps late |
+| lock_settle | `loop.settle_ns` | TT_SETTLE | 72.7 ns | FF_SETTLE | at most 300 ns | tt transistors; ss_hot and ff_cold the settling run with the ring, buffer, divider, gate and GRO fitted at the corner |
+| lock_count | `loop.count_error` | TT_COUNT | 0 | FF_COUNT | 0 | transistors (at ss_hot and ff_cold the run from 5 raw steps late) |
+| lock_sign | `loop.correction_sign` | TT_SIGN | 1 | FF_SIGN | at least 1 | transistors |
+| ref_spur | `loop.ref_spur_dbc` | TT_SPUR | -58.6 dBc | FF_SPUR | at most -35 dBc | transistors, larger of the tones at fref and fref/2 over the last 16 cycles |
+| model_agreement | `loop.step_error_pct` | TT_AGREE | 18.6% | FF_AGREE | at most 20% | model against the tt transistor run, or the settling run at ss_hot and ff_cold |
+| power_analog | `loop.analog_power_mw` | TT_POWER | 1.22 mW | FF_POWER | at most 32 mW (stretch 16) | transistors, in lock at 4.0 GHz |
+| range_low | `dco.f_min_ghz` | 1.65 GHz | 1.35 GHz | 2.27 GHz | at most 3.0 GHz | transistors |
+| range_high | `dco.f_max_ghz` | 6.70 GHz | 5.61 GHz | 8.01 GHz | at least 4.0 GHz | transistors |
+| band_overlap | `dco.band_overlap_mhz` | 1034 MHz | 637 MHz | 1523 MHz | at least 1 MHz | transistors |
+| dac_monotonic | `dco.dac_min_step_lsb` | 0.73 | 0.22 | 0.80 | at least 0.1 LSB | transistors, worst of 3 seeds |
+| periodic_jitter | `dco.pj_pp_ps` | 0.65 ps | 1.50 ps | 0.42 ps | at most 4 ps | transistors |
+| tdc_running_sum | `tdc.sum_error_steps` | 4.07 | 10.3 | 3.92 | at most 1.5 raw steps | transistors, worst of 3 seeds, not met |
+| bandwidth | `model.bandwidth_mhz` | 5.39 MHz | 9.75 MHz | 5.44 MHz | 5 to 10 MHz | model, nearest a limit over N at 0.85, 1 and 1.15 of the trimmed gain |
+| peaking | `model.peaking_db` | 1.27 dB | 1.25 dB | 1.24 dB | at most 2 dB | model, worst over N and the trim tolerance |
+| lock_time | `model.lock_time_us` | 1.04 us | 0.95 us | 1.10 us | at most 1.5 us | model, reset release to the lock flag, worst over N |
+| jitter | `model.jitter_ps` | 3.11 ps | 4.20 ps | 2.59 ps | at most 5 ps | model, an estimate from simulated sensitivities and device noise |
+| divider_modes | `model.divide_error` | 0 | 0 | 0 | 0 | model on transistor divider counts |
+| logic_bench | `logic.failures` | 0 | | | 0 | Verilated logic around the model |
+| logic_reset | `logic.unknown_outputs` | 0 | | | 0 | Icarus |
 
-\* ff_cold figures of the `dco` bench come from a run of the same ring, buffer and decoupling before the DAC revision was merged, with a two-code stand-in for the DAC sweep. The `dco` bench on the final sources did not finish at ff_cold within its 50-minute budget of that time, because the operating points of two mismatch seeds fall back to a transient (about 25 minutes each); the seeds now run two at a time and the budget is 90 minutes. \*\* smallest step of the nominal sweep and seeds 1 and 2 of that unfinished run at ff_cold; seed 3 was not finished.
+The flow rows (logic_setup, logic_hold, logic_routed, power_logic) and the power goals wait for the OpenROAD flow and are listed.
 
-The project's own rows:
+The project's own rows, all from transistors:
 
-| Row | Figure | tt | ss_hot | ff_cold | Limit | Run |
-|---|---|---|---|---|---|---|
-| gate_swap | `gate.width_shortfall_ps` | 10.9 ps | 14.0 ps | 8.9 ps | at most 25 ps | full run |
-| dac_polarity | `dac.span_mv` | 249.9 mV | 236.9 mV | 262.4 mV | at least 200 mV | full run |
-| dac_major_carry | `dac.carry_step_lsb` | 0.89 LSB | 0.83 LSB | 0.90 LSB | at least 0.1 LSB | full run |
-| dac_reference_vh, dac_reference_vl | `dac_zout` up to 250 MHz | 0.33, 0.34 ohm | 1.43, 1.03 ohm | 0.16, 0.20 ohm | at most 2 ohm | full run |
-| dac_noise | `dac_noise.dac_noise_nv` | 4.71 | 6.31 | 3.67 | at most 4 nV/rtHz | full run |
-| dac_power_up | `dac_power_up.settle_us` | 185 us | 265 us | 119 us | at most 300 us | `dac_power_up` deck alone |
-| regulator_bandwidth | `regulator_ac.reg_bw_mhz` | 297 MHz | 96 MHz | 707 MHz | at least 60 MHz | full run |
-| regulator_phase_margin | `regulator_ac.reg_pm_deg` | 79.9 | 88.5 | 71.5 | at least 60 degrees | full run |
-| regulator_noise | `regulator_noise.reg_noise_nv` | 2.59 | 3.84 | 1.85 | at most 5 nV/rtHz | full run |
-| tdc_raw_step | `tdc.raw_step_ps` | 26.3 ps | 33.9 ps | 20.4 ps | 18 to 40 ps | full run |
-| tdc_misread | `tdc.misread_words` | 1 | 5 | 3 | 0 | full run, worst of 3 seeds |
-| gate_word_delay | `gate_close.word_delay_ps` | 165 ps | 212 ps | 132 ps | at most 1000 ps | full run |
-| refbuf_duty | `refbuf.duty_pct` | 50.0% | 49.9% | 50.0% | 45 to 55% | full run |
+| Row | Figure | tt | ss_hot | ff_cold | Limit |
+|---|---|---|---|---|---|
+| bank_low | `dco.f_band15_code256_ghz` | 1.93 GHz | 1.52 GHz | 2.70 GHz | at most 3.0 GHz |
+| bank_high | `dco.f_band0_code767_ghz` | 6.34 GHz | 5.34 GHz | 7.58 GHz | at least 4.6 GHz |
+| locked_rail_sensitivity | `dco.kf_max_per_v` | 2.52 | 1.98 | 2.58 | at most 3.0 /V |
+| supply_pin_ripple | `dco.supply_pp_mv` | 0.90 mV | | | at most 8 mV |
+| buffer_park_current | `dco.park_current_ua` | 0.15 uA | 1.88 uA | 0.01 uA | at most 10 uA |
+| buffer_park_level | `dco.park_clk_div_v` | 0.699 V | 0.664 V | 0.734 V | at least 0.6 V |
+| buffer_ripple_delay | `dco.buffer_delay_pp_ps` | 0.24 ps | 0.33 ps | 0.18 ps | at most 0.5 ps |
+| buffer_duty | `dco.duty_4p0` | 0.505 | 0.507 | 0.505 | 0.45 to 0.55 |
+| gate_swap | `gate.width_shortfall_ps` | -4.9 ps | -7.5 ps | -3.3 ps | at most 25 ps |
+| dac_polarity | `dac.span_mv` | 249.9 mV | 236.9 mV | 262.4 mV | at least 200 mV |
+| dac_major_carry | `dac.carry_step_lsb` | 0.89 LSB | 0.83 LSB | 0.90 LSB | at least 0.1 LSB |
+| dac_reference_vh, dac_reference_vl | `dac_zout` up to 250 MHz | 0.33, 0.34 ohm | 1.43, 1.03 ohm | 0.16, 0.20 ohm | at most 2 ohm |
+| dac_noise | `dac_noise.dac_noise_nv` | 4.71 | 6.31 | 3.67 | at most 4 nV/rtHz, not met |
+| dac_power_up | `dac_power_up.settle_us` | 185 us | 265 us | 119 us | at most 300 us |
+| regulator_bandwidth | `regulator_ac.reg_bw_mhz` | 297 MHz | 96 MHz | 707 MHz | at least 60 MHz |
+| regulator_phase_margin | `regulator_ac.reg_pm_deg` | 79.9 | 88.5 | 71.5 | at least 60 degrees |
+| regulator_dropout | `regulator_ac.dropout_error_mv` | 0.30 mV | 1.35 mV | -0.21 mV | at most 5 mV |
+| regulator_noise | `regulator_noise.reg_noise_nv` | 2.59 | 3.84 | 1.85 | at most 5 nV/rtHz |
+| regulator_ripple | `regulator_ripple.ripple_vreg_mv` | 0.050 mV | 0.096 mV | 0.037 mV | at most 0.25 mV |
+| tdc_raw_step | `tdc.raw_step_ps` | 25.7 ps | 34.3 ps | 20.2 ps | 18 to 40 ps |
+| tdc_misread | `tdc.misread_words` | 1 | 1 | 0 | 0, not met |
+| gate_word_delay | `gate_close.word_delay_ps` | 156 ps | 199 ps | 125 ps | at most 1000 ps |
+| refbuf_duty | `refbuf.duty_pct` | 50.0% | 49.9% | 50.0% | 45 to 55% |
+| gro_hold_errors | `gro_hold.hold_errors` | no operating point | 0 | no operating point | 0 |
+| gro_hold_errors_hot | the same at 125 C, 0.735 V | 0 | 0 | 0 | 0 |
+| gro_hold_cover | `gro_hold.count_steps` | no operating point | 3 | no operating point | at least 3 |
+| gro_hold_loss | `gro_hold_loss.hold_loss_steps` | 0.0097 | 0.028 | no operating point | at most 0.005 raw step, not met |
+| gro_hold_loss_hot | the same at 125 C, 0.735 V | 0.033 | 0.032 | 0.020 | at most 0.005 raw step, not met |
 
 The GRO and the loop are described in `doc/datasheet.rst`, the model in `doc/model.rst`, the review findings and what covers each in `doc/design_review.rst`, and every design failure with its cause and fix in `doc/failures.rst`. The plots are `doc/tuning_curves.png` (the `dco` bench at tt, transistors), `doc/lock_transient.png` (the `loop` bench at tt in the full run, transistors) and `doc/phase_noise.png` (the `model` bench at tt, model), each made by the script of the same name in `doc/plots/`.
 
