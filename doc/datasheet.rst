@@ -159,7 +159,7 @@ The code is loaded one reference cycle after the TDC word is sampled, because th
 Performance
 -----------
 
-Every figure is from the schematic transistors or from the loop model fitted to them, and names its run. The README's results table gives every row of the specification at each corner. The closed loop on transistors starts in track mode at N = 16 with div 12 raw steps late, vdd fed through 1 nH and 0.5 ohm.
+Every figure is from the schematic transistors or from the loop model fitted to them. Each comes from ``signoff sim -j 1 signoff/rovic.toml BENCH --corner C``, one bench at one corner, the ``loop`` and ``model`` benches on commit 541894f and the ``dco`` and ``tdc`` benches on commit c3b52da, whose sources are unchanged since. The README's results table gives every row of the specification at each corner. The closed loop on transistors starts in track mode at N = 16 with div 12 raw steps late, vdd fed through 1 nH and 0.5 ohm.
 
 .. list-table::
    :header-rows: 1
@@ -169,63 +169,78 @@ Every figure is from the schematic transistors or from the loop model fitted to 
      - ss_hot
      - ff_cold
      - Source
+   * - Lock flag from the track-mode start 12 raw steps late
+     - 197.4 ns
+     - 200.7 ns
+     - 197.0 ns
+     - ``loop`` bench; transistors at tt, a settling run with the ring, buffer, divider, gate and GRO fitted at the corner elsewhere
    * - Settling within 3 raw steps, held to the end of the run
-     - 52.9 ns
-     - 172.6 ns
-     - 112.9 ns
-     - ``loop`` bench; transistors at tt, a settling run with the ring, buffer and divider fitted at the corner elsewhere
+     - 69.4 ns
+     - 72.7 ns
+     - 65.0 ns
+     - the same runs
    * - Oscillator cycles over 10 reference cycles, less 160
      - 0
-     - 1
      - 0
-     - ``loop`` bench, transistors
+     - 0
+     - ``loop`` bench, transistors (at ss_hot and ff_cold from 5 raw steps late)
    * - Reference spur, larger of the tones at fref and fref/2
-     - -28.6 dBc
-     - not measured
-     - not measured
-     - ``loop`` bench, transistors (not read at ss_hot and ff_cold, where the run near lock is 2 periods short)
+     - -55.1 dBc
+     - -58.6 dBc
+     - -44.8 dBc
+     - ``loop`` bench, transistors, the last 16 cycles at a step whose floor is -87, -85 and -71 dBc
+   * - Model against transistors from the same start, largest gap
+     - 12.2%
+     - 9.7%
+     - 16.1%
+     - ``loop`` bench, model against the runs above
    * - Tuning range, slowest band at code 64 to fastest at code 960
-     - 1.65 to 6.73 GHz
-     - 1.35 to 5.63 GHz
-     - 2.32 to 8.09 GHz
-     - ``dco`` bench, transistors (ff_cold from a run before the DAC revision)
+     - 1.65 to 6.70 GHz
+     - 1.35 to 5.61 GHz
+     - 2.27 to 8.01 GHz
+     - ``dco`` bench, transistors
    * - Periodic jitter, 10 mV at 100 MHz on vdd, worst of 3.0, 3.5 and 4.0 GHz
-     - 0.68 ps
-     - 1.37 ps
-     - 0.85 ps
+     - 0.65 ps
+     - 1.50 ps
+     - 0.42 ps
      - ``dco`` bench, transistors
    * - Smallest DAC step, worst of 3 mismatch seeds
      - 0.73 LSB
      - 0.22 LSB
-     - 0.61 LSB
+     - 0.80 LSB
      - ``dco`` bench, transistors
    * - GRO raw step
-     - 26.3 ps
-     - 33.9 ps
-     - 20.4 ps
+     - 25.7 ps
+     - 34.3 ps
+     - 20.2 ps
      - ``tdc`` bench, transistors
-   * - Closed-loop bandwidth and peaking after trim, worst over N
-     - 6.92 MHz, 1.04 dB
-     - 8.03 MHz, 1.06 dB
-     - 6.88 MHz, 1.04 dB
+   * - Closed-loop bandwidth after trim, nearest a limit over N at 0.85, 1 and 1.15 of the trimmed gain
+     - 5.39 MHz
+     - 9.75 MHz
+     - 5.44 MHz
+     - ``model`` bench, model
+   * - Peaking, worst over N and the trim tolerance
+     - 1.27 dB
+     - 1.25 dB
+     - 1.24 dB
      - ``model`` bench, model
    * - Reset release to lock flag, worst over N
      - 1.04 us
-     - 0.88 us
-     - 1.13 us
+     - 0.95 us
+     - 1.10 us
      - ``model`` bench, model
    * - Integrated jitter, 100 kHz to 100 MHz at 3.5 GHz
-     - 3.09 ps
-     - 4.17 ps
-     - 2.37 ps
+     - 3.11 ps
+     - 4.20 ps
+     - 2.59 ps
      - ``model`` bench, model, an estimate from simulated sensitivities and device noise
 
-The ff_cold figures of the ``dco`` bench come from a run of the same ring, buffer and decoupling before the DAC revision, and the smallest DAC step there from three of the four sweeps of an unfinished run on the final sources. The ring's phase noise is the largest share of the jitter (about 2.5 ps at tt). The reference is taken to have a phase noise floor of -150 dBc/Hz, which the model states as an input condition.
+The ring's phase noise is the largest share of the jitter (2.73 ps at tt, 3.85 ps at ss_hot). The reference is taken to have a phase noise floor of -150 dBc/Hz, which the model states as an input condition. The jitter row does not carry the DAC's glitch at the major carry, which the sequencer keeps away from the start code (see Start-up).
 
 Power
 -----
 
-The analog blocks draw 1.56 mW from the supply at tt, locked at 4.0 GHz (``loop`` bench of the full run, transistors). The DAC and its reference followers take about 1.2 mA of it (``dac_zout`` deck) and the regulator about 0.46 mA of its own. The logic's share needs the flow's power report, which is not built yet.
+The analog blocks draw 1.56 mW from the supply at tt, 1.22 mW at ss_hot and 2.15 mW at ff_cold, locked at 4.0 GHz (``loop`` bench, transistors). The DAC and its reference followers take about 1.2 mA of it (``dac_zout`` deck) and the regulator about 0.46 mA of its own. The logic's share needs the flow's power report, which is not built yet.
 
 Area
 ----
@@ -235,10 +250,9 @@ The area report is not written yet. The on-chip capacitance, at 10 fF/um2 of thi
 Known limitations
 -----------------
 
-* The GRO's running sum drifts about 0.3 raw step a gate at tt (0.6 at ss_hot), because en starts and stops the ring through different halves of the gate's exclusive-or. The TDC running-sum row is not met.
-* A few GRO words of 64 are read short in the ``tdc`` bench (1 to 5 a seed), cause not found.
+* The GRO's running sum drifts 3.0 to 4.1 raw steps over 64 gates at tt and up to 10.3 at ss_hot (three mismatch seeds), because en opens and closes the ring through paths whose offset every gate shares, so swap cannot cancel it. The TDC running-sum row is not met.
+* One GRO word of 64 reads short in the ``tdc`` bench at tt and at ss_hot (worst of three seeds), because the stage-0 latch closes with the ring and can miss a stage-0 edge in the last tap delay.
+* The GRO gains 0.010 raw step over a 3.8 ns rest at tt and 0.028 at ss_hot, against 0.005. The 1 us hold deck finds no operating point at tt and ff_cold, though at ss_hot and at 125 C and 0.735 V no held word changed.
 * The DAC output noise is 4.7 nV/rtHz at tt and 6.3 nV/rtHz at ss_hot against a target of 4.
-* The reference spur at fref/2 is -28.6 dBc at tt in the 135 ns transistor run and -33.7 dBc over 48 cycles of a 250 ns run, against -35 dBc. Its cause is not found yet.
-* The closed-loop transistor run at tt ends at 135 ns, before the logic's lock flag can rise, so the lock time on transistors is taken from edge times. In a 250 ns run the flag rose at 224.9 ns.
+* The DAC's step from 511 to 512 carries a glitch of 217 LSB ns at tt. The carry guard holds only at the start. In lock and in track mode the code follows temperature and supply and can reach 512, which the rail rule (codes 64 and 959) does not see. Bands closer than about 64 codes or farther apart than about 220 codes leave the code next to 512.
 * The gate's flops have no power-on reset. The first reference edge clears them.
-* The carry guard holds only at the start. In lock and in track mode the code follows temperature and supply and can reach 512, which the rail rule (codes 64 and 959) does not see. Bands closer than about 64 codes or farther apart than about 220 codes leave the code next to 512.

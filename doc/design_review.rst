@@ -69,12 +69,12 @@ First review
      - A 200 ps model-agreement step is only 5 raw steps at ss_hot, and a step toward div early starts in the dead zone at tt.
      - medium
      - The preset step is 12 raw steps toward div late at every corner, with edge times taken from waveforms.
-     - The ``loop`` bench starts 12 raw steps late and fails unless the measured start is within one step of that. ``loop.step_error_pct`` is pending, because the loop bench does not yet run the model beside the transistors.
+     - The ``loop`` bench starts 12 raw steps late and fails unless the measured start is within one step of that. ``loop.step_error_pct`` compares the model's response with the transistors' (the settling run at ss_hot and ff_cold) from the same start at every corner.
    * - R12
      - Bandwidth and peaking hold only between 0.74 and 1.20 of the target gain, which a 55 degree margin rule does not guard.
      - medium
      - Word captured on the falling edge, crossover near 4.3 MHz, trim step sized for 10% error.
-     - ``model.bandwidth_mhz`` and ``model.peaking_db`` after the model's own trim at every corner and N, with the figures at 0.85 and 1.15 of the trimmed gain printed beside them.
+     - ``model.bandwidth_mhz`` and ``model.peaking_db`` at every corner, each the worst over N at 0.85, 1 and 1.15 of the trimmed gain.
 
 Second review
 -------------
@@ -162,7 +162,7 @@ The first loop on transistors locked at tt. Its netlists, benches, measurement c
      - Three whole transistor loops took 37 to 45 minutes side by side.
      - medium
      - The whole transistor loop at tt only. At ss_hot and ff_cold a behavioural settling run fitted at the corner and a transistor run near lock, side by side in the ``loop`` bench.
-     - The CI time of each landing.
+     - The minutes printed by the ``loop`` bench and the CI time. In the runs of commit 541894f, made beside other runs on the same 8 cores, the bench took 26.3 minutes at tt, 17.4 at ss_hot and 32.9 at ff_cold.
    * - L8
      - Leg switches of 6.4 ohm (ff_cold) to 15 ohm (ss_hot) against a ladder trimmed for 9.5 ohm gave -0.81 LSB at the passives crossing.
      - medium
@@ -242,4 +242,4 @@ The first loop on transistors locked at tt. Its netlists, benches, measurement c
      - A fine-step run in lock and the model's fits would take the tt loop bench to 44 to 48 minutes.
      - medium
      - Spur from the end of the settling run, runs at ss_hot and ff_cold side by side.
-     - The minutes printed by the ``loop`` bench and the CI time.
+     - The minutes printed by the ``loop`` bench. At tt the whole run of 270 ns at the 5 ps step, fits included, took 26.3 minutes beside other runs (commit 541894f), and its spur floor of -87 dBc left no need of a finer step.

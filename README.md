@@ -14,17 +14,17 @@ ROVIC is an integer-N digital PLL that clocks the network-on-chip fabric of a sw
 
 ## Results
 
-Each figure names the run that made it. "Transistors" means the schematic subcircuits in `circuits/` (nothing is laid out, so no figure comes from an extracted layout). "Model" means the C++ loop model around the Verilated logic, fitted by the `model` bench to transistor runs of the blocks at the same corner. Every figure comes from `signoff sim -j 1 signoff/rovic.toml BENCH --corner C`, one bench at one corner: the `loop`, `model` and `logic` benches on commit 541894f, and the `dco`, `tdc` and block decks on commit c3b52da, whose circuits and benches are unchanged since. Rows that are not met are listed with their reasons in `signoff/pending`.
+Each figure names the run that made it. "Transistors" means the schematic subcircuits in `circuits/` (nothing is laid out, so no figure comes from an extracted layout). "Model" means the C++ loop model around the Verilated logic, fitted by the `model` bench to transistor runs of the blocks at the same corner. Every figure comes from `signoff sim -j 1 signoff/rovic.toml BENCH --corner C`, one bench at one corner: the `loop`, `model` and `logic` benches on commit 541894f (the `loop` bench printed the row of model_agreement then as `matched_step_error_pct`, renamed since without change), and the `dco`, `tdc` and block decks on commit c3b52da, whose circuits and benches are unchanged since. Rows that are not met are listed with their reasons in `signoff/pending`.
 
 | Row | Figure | tt | ss_hot | ff_cold | Limit | Source |
 |---|---|---|---|---|---|---|
-| lock_typical | `loop.lock_ns` | TT_LOCK | | | at most 300 ns | transistors, the logic's lock flag in the whole closed loop from 12 raw steps late |
-| lock_settle | `loop.settle_ns` | TT_SETTLE | 72.7 ns | FF_SETTLE | at most 300 ns | tt transistors; ss_hot and ff_cold the settling run with the ring, buffer, divider, gate and GRO fitted at the corner |
-| lock_count | `loop.count_error` | TT_COUNT | 0 | FF_COUNT | 0 | transistors (at ss_hot and ff_cold the run from 5 raw steps late) |
-| lock_sign | `loop.correction_sign` | TT_SIGN | 1 | FF_SIGN | at least 1 | transistors |
-| ref_spur | `loop.ref_spur_dbc` | TT_SPUR | -58.6 dBc | FF_SPUR | at most -35 dBc | transistors, larger of the tones at fref and fref/2 over the last 16 cycles |
-| model_agreement | `loop.step_error_pct` | TT_AGREE | 18.6% | FF_AGREE | at most 20% | model against the tt transistor run, or the settling run at ss_hot and ff_cold |
-| power_analog | `loop.analog_power_mw` | TT_POWER | 1.22 mW | FF_POWER | at most 32 mW (stretch 16) | transistors, in lock at 4.0 GHz |
+| lock_typical | `loop.lock_ns` | 197.4 ns | | | at most 300 ns | transistors, the logic's lock flag in the whole closed loop from 12 raw steps late |
+| lock_settle | `loop.settle_ns` | 69.4 ns | 72.7 ns | 65.0 ns | at most 300 ns | tt transistors; ss_hot and ff_cold the settling run with the ring, buffer, divider, gate and GRO fitted at the corner |
+| lock_count | `loop.count_error` | 0 | 0 | 0 | 0 | transistors (at ss_hot and ff_cold the run from 5 raw steps late) |
+| lock_sign | `loop.correction_sign` | 1 | 1 | 1 | at least 1 | transistors |
+| ref_spur | `loop.ref_spur_dbc` | -55.1 dBc | -58.6 dBc | -44.8 dBc | at most -35 dBc | transistors, larger of the tones at fref and fref/2 over the last 16 cycles |
+| model_agreement | `loop.step_error_pct` | 12.2% | 9.7% | 16.1% | at most 20% | model against the tt transistor run, or the settling run at ss_hot and ff_cold |
+| power_analog | `loop.analog_power_mw` | 1.56 mW | 1.22 mW | 2.15 mW | at most 32 mW (stretch 16) | transistors, in lock at 4.0 GHz |
 | range_low | `dco.f_min_ghz` | 1.65 GHz | 1.35 GHz | 2.27 GHz | at most 3.0 GHz | transistors |
 | range_high | `dco.f_max_ghz` | 6.70 GHz | 5.61 GHz | 8.01 GHz | at least 4.0 GHz | transistors |
 | band_overlap | `dco.band_overlap_mhz` | 1034 MHz | 637 MHz | 1523 MHz | at least 1 MHz | transistors |
@@ -74,7 +74,7 @@ The project's own rows, all from transistors:
 | gro_hold_loss | `gro_hold_loss.hold_loss_steps` | 0.0097 | 0.028 | no operating point | at most 0.005 raw step, not met |
 | gro_hold_loss_hot | the same at 125 C, 0.735 V | 0.033 | 0.032 | 0.020 | at most 0.005 raw step, not met |
 
-The GRO and the loop are described in `doc/datasheet.rst`, the model in `doc/model.rst`, the review findings and what covers each in `doc/design_review.rst`, and every design failure with its cause and fix in `doc/failures.rst`. The plots are `doc/tuning_curves.png` (the `dco` bench at tt, transistors), `doc/lock_transient.png` (the `loop` bench at tt in the full run, transistors) and `doc/phase_noise.png` (the `model` bench at tt, model), each made by the script of the same name in `doc/plots/`.
+The GRO and the loop are described in `doc/datasheet.rst`, the model in `doc/model.rst`, the review findings and what covers each in `doc/design_review.rst`, and every design failure with its cause and fix in `doc/failures.rst`. The plots are `doc/tuning_curves.png` (the `dco` bench at tt, transistors), `doc/lock_transient.png` (the `loop` bench at tt, transistors) and `doc/phase_noise.png` (the `model` bench at tt, model), each made by the script of the same name in `doc/plots/`.
 
 ## Using it
 
