@@ -159,7 +159,7 @@ The code is loaded one reference cycle after the TDC word is sampled, because th
 Performance
 -----------
 
-Every figure is from the schematic transistors or from the loop model fitted to them. Each comes from ``signoff sim -j 1 signoff/rovic.toml BENCH --corner C``, one bench at one corner, the ``loop`` and ``model`` benches on commit 541894f and the ``dco`` and ``tdc`` benches on commit c3b52da, whose sources are unchanged since. The README's results table gives every row of the specification at each corner. The closed loop on transistors starts in track mode at N = 16 with div 12 raw steps late, vdd fed through 1 nH and 0.5 ohm.
+Every figure is from the schematic transistors or from the loop model fitted to them. Each comes from ``signoff sim -j 1 signoff/rovic.toml BENCH --corner C``, one bench at one corner, the ``loop`` and ``model`` benches on commit 541894f and the ``dco`` and ``tdc`` benches on commit c3b52da, whose sources are unchanged since. The full sign-off run on commit 93b4ddb gave the same figures. The README's results table gives every row of the specification at each corner. The closed loop on transistors starts in track mode at N = 16 with div 12 raw steps late, vdd fed through 1 nH and 0.5 ohm.
 
 .. list-table::
    :header-rows: 1
