@@ -517,24 +517,6 @@ class FitBench(blocks.Bench):
         return values
 
 
-def locked_point(curves, target):
-    """Band, code and rail for a frequency: the band whose interpolated code lies nearest mid-scale."""
-    best = None
-    for band in range(blocks.BANDS):
-        frequencies = [curves[band, code]["frequency"] for code in TUNING_CODES]
-        if not all(b > a for a, b in zip(frequencies, frequencies[1:])):
-            raise BenchFailure(f"band {band} does not rise with the code")
-        if frequencies[0] <= target <= frequencies[-1]:
-            code = fit.interpolate(frequencies, list(TUNING_CODES), target)
-            if best is None or abs(code - 512) < abs(best[1] - 512):
-                best = (band, code)
-    if best is None:
-        raise BenchFailure(f"no band reaches {target / 1e9:g} GHz")
-    band, code = best
-    rail = fit.interpolate(list(TUNING_CODES), [curves[band, point]["rail"] for point in TUNING_CODES], code)
-    return band, round(code), rail
-
-
 def rail_load(curves, band, code):
     """The stand-in ring's rail current: a line through the band's two tuning points around the code.
 
@@ -569,7 +551,7 @@ def block_fits(folder, corner):
         gro = pool.submit(bench.gro_step)
         gate = pool.submit(bench.gate_delays)
         curves = {key: job.result() for key, job in tuning.items()}
-        locked = locked_point(curves, N * FREF)
+        locked = blocks.locked_point(curves, N * FREF)
         count, divider_delay, counts = bench.divider(N, locked[2])
         vset = dac.result()
         pole, fall, _ = regulator.result()

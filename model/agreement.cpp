@@ -1,9 +1,7 @@
 #include "agreement.hpp"
 #include "measure.hpp"
 
-#include <cerrno>
 #include <cmath>
-#include <cstdlib>
 #include <fstream>
 #include <sstream>
 
@@ -27,12 +25,7 @@ double value(const std::string& text, const std::string& where, bool allow_nan)
 {
     if (allow_nan && text == "nan")
         return std::nan("");
-    errno = 0;
-    char* stop = nullptr;
-    const double parsed = std::strtod(text.c_str(), &stop);
-    if (text.empty() || *stop != '\0' || errno == ERANGE || !std::isfinite(parsed))
-        throw BadInput(where + ": '" + text + "' is not a number");
-    return parsed;
+    return parse_number(text, where);
 }
 
 std::string trimmed(std::string line)

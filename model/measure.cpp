@@ -42,18 +42,6 @@ std::vector<std::string> split(const std::string& line)
     return fields;
 }
 
-double parse_number(const std::string& text, const std::string& where)
-{
-    errno = 0;
-    char* stop = nullptr;
-    const double value = std::strtod(text.c_str(), &stop);
-    // ngspice writes denormal values such as -1.7e-308, which strtod flags as an underflow
-    const bool underflow = errno == ERANGE && std::fabs(value) < 1e-300;
-    if (stop == text.c_str() || *stop != '\0' || (errno == ERANGE && !underflow) || !std::isfinite(value))
-        throw BadInput(where + ": cannot read '" + text + "' as a number");
-    return underflow ? 0.0 : value;
-}
-
 double interpolate(double t0, double v0, double t1, double v1, double t)
 {
     if (t1 == t0)
@@ -96,6 +84,18 @@ std::vector<double> solve(std::vector<std::vector<double>> a, std::vector<double
     return x;
 }
 
+}
+
+double parse_number(const std::string& text, const std::string& where)
+{
+    errno = 0;
+    char* stop = nullptr;
+    const double value = std::strtod(text.c_str(), &stop);
+    // ngspice writes denormal values such as -1.7e-308, which strtod flags as an underflow
+    const bool underflow = errno == ERANGE && std::fabs(value) < 1e-300;
+    if (stop == text.c_str() || *stop != '\0' || (errno == ERANGE && !underflow) || !std::isfinite(value))
+        throw BadInput(where + ": cannot read '" + text + "' as a number");
+    return underflow ? 0.0 : value;
 }
 
 bool Waveform::has(const std::string& name) const

@@ -25,6 +25,9 @@ struct Waveform {
     const std::vector<double>& column(const std::string& name) const;
 };
 
+// a whole field as a finite number; a denormal reads as zero
+double parse_number(const std::string& text, const std::string& where);
+
 Waveform parse_waveform(std::istream& in, const std::string& source);
 Waveform read_waveform(const std::string& path);
 
