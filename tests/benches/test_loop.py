@@ -62,23 +62,23 @@ class LockedPoint(unittest.TestCase):
                 frequency = (5e9 + 1e6 * (code - 512)) * 0.94 ** band
                 if band == falling_band:
                     frequency = 5e9 - 1e6 * code
-                curves[band, code] = {"frequency": frequency, "rail": 0.3 + 0.0004 * code}
+                curves[band, code] = {"frequency": frequency, "rail": 0.3 + 0.0004 * code, "current": 1e-4}
         return curves
 
     def test_band_nearest_mid_scale(self):
-        band, code, rail = loop.locked_point(self.curves(), 4e9)
+        band, code, rail, _ = loop.blocks.locked_point(self.curves(), 4e9)
         # band 3 reaches 4 GHz at code 328 and band 4 at code 635
         self.assertEqual(band, 4)
         self.assertAlmostEqual(code, round(512 + (4e9 / 0.94 ** 4 - 5e9) / 1e6), delta=1)
         self.assertAlmostEqual(rail, 0.3 + 0.0004 * code, delta=0.0004)
 
     def test_falling_band_fails(self):
-        with self.assertRaises(loop.BenchFailure):
-            loop.locked_point(self.curves(falling_band=3), 4e9)
+        with self.assertRaises(loop.fit.FitFailure):
+            loop.blocks.locked_point(self.curves(falling_band=3), 4e9)
 
     def test_unreachable_frequency_fails(self):
-        with self.assertRaises(loop.BenchFailure):
-            loop.locked_point(self.curves(), 9e9)
+        with self.assertRaises(loop.fit.FitFailure):
+            loop.blocks.locked_point(self.curves(), 9e9)
 
 
 class MatchedCode(unittest.TestCase):
