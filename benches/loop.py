@@ -463,6 +463,15 @@ def parallel(*calls):
     return [future.result() for future in futures]
 
 
+def staircase(dwell=2e-9, carry_dwell=8e-9):
+    """Start of each code's step in the DAC sweep, and the end of the sweep."""
+    starts, moment = [], 0.0
+    for code in range(1024):
+        starts.append(moment)
+        moment += carry_dwell if code and code % 8 == 0 else dwell
+    return starts, moment
+
+
 def settled_after(errors, window, cycles):
     """First cycle from which the phase error stays within the window, with at least `cycles` of them left."""
     if not errors or any(error != error for error in errors):
@@ -472,6 +481,40 @@ def settled_after(errors, window, cycles):
     if settled + cycles > len(errors):
         raise BenchFailure(f"the response does not stay within {window:g} raw steps for {cycles} cycles")
     return settled
+
+
+class FitBench(blocks.Bench):
+    """The model bench's block runs, with a DAC staircase that waits out the reference transients at carries.
+
+    After the major carry at code 512 vset is still 4.4 mV high 2 ns later and within 0.05 mV after 8 ns
+    (tt), so a plain 2 ns staircase puts code 512 about 17 LSB high and bends the tuning curve between
+    the tuning codes. Every code that ends a carry of three or more bits is held for 8 ns.
+    """
+
+    def dac_sweep(self):
+        edge = 50e-12
+        starts, stop = staircase()
+        lines = self.start("dac sweep over every code, held longer after carries")
+        lines.append(fit.instance(self.netlist, "xdac", "dac", {**{f"d{k}": f"d{k}" for k in range(10)},
+                                                                "vset": "vset", "vdd": "vdd", "vss": "0"}))
+        lines.append("* input of the regulator")
+        lines.append("cregulator vset 0 1f")
+        for k in range(10):
+            points, level = ["0 0"], 0
+            for code in range(1, 1024):
+                bit = (code >> k) & 1
+                if bit != level:
+                    points += [f"{starts[code]:.6e} {{{level}*vdd}}", f"{starts[code] + edge:.6e} {{{bit}*vdd}}"]
+                    level = bit
+            lines += [f"vd{k} d{k}_source 0 pwl({' '.join(points)})", f"rd{k} d{k}_source d{k} {blocks.DRIVER}"]
+        lines += self.dac_start()
+        ends = starts[1:] + [stop]
+        measures = [f".meas tran vset{code} find v(vset) at={ends[code] - 20e-12:.6e}" for code in range(1024)]
+        text = self.run("dac", lines + self.tran(stop, 50e-12, measures), stop)
+        values = [fit.measured(text, f"vset{code}") for code in range(1024)]
+        if values[-1] <= values[0]:
+            raise fit.FitFailure("vset does not rise from code 0 to code 1023")
+        return values
 
 
 def rail_load(curves, band, code):
@@ -498,7 +541,7 @@ def block_fits(folder, corner):
 
     The divider runs in mode 16 alone, because the cold start at N = 16 reads no other count.
     """
-    bench = blocks.Bench(folder, setting("HEADER"), Path(setting("NETLIST")).read_text())
+    bench = FitBench(folder, setting("HEADER"), Path(setting("NETLIST")).read_text())
     pool = ThreadPoolExecutor(2)
     try:
         dac = pool.submit(bench.dac_sweep)

@@ -42,6 +42,17 @@ class Aborts(unittest.TestCase):
             self.assertIsNotNone(loop.ABORTS.search(line), line)
 
 
+class Staircase(unittest.TestCase):
+    def test_carries_are_held_longer(self):
+        starts, stop = loop.staircase(2e-9, 8e-9)
+        self.assertEqual(len(starts), 1024)
+        self.assertAlmostEqual(starts[512] - starts[511], 2e-9, delta=1e-15)
+        self.assertAlmostEqual(starts[513] - starts[512], 8e-9, delta=1e-15)
+        self.assertAlmostEqual(starts[9] - starts[8], 8e-9, delta=1e-15)
+        self.assertAlmostEqual(starts[8] - starts[7], 2e-9, delta=1e-15)
+        self.assertAlmostEqual(stop, 2e-9 * 1024 + 6e-9 * 127, delta=1e-15)
+
+
 class LockedPoint(unittest.TestCase):
     def curves(self, falling_band=None):
         # band b runs 6% slower than band b - 1, 1 MHz a code in band 0 at 5 GHz mid-scale
