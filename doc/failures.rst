@@ -266,7 +266,7 @@ Near-lock run stopped at ff_cold
    At ff_cold the transistor run near lock stopped with a time step too small at 17.96 ns, about 80 ps after a div edge and 50 ps after en fell, at the 4 ps ceiling (a fifth of the 20 ps raw step). The same deck ran past that point at a 3 ps ceiling and failed at once with gear integration. A 3 ps ceiling throughout would cost a third more time, so at the fast process a window from 0.1 ns before each reference edge to 0.9 ns after it carries three bench-only 48 GHz sines on their own capacitors, which hold the step near 3 ps there through the truncation error, as in the ``tdc`` bench. The deck cut at 19 ns then ran through.
 
 Preset from the model's cold start 0.55% fast
-   The first loop bench run that took its preset from the model's cold start at tt locked the model at band 5, code 584, where the oscillator on transistors ran at 4.0219 GHz (5470 ppm fast). The DAC table came from a staircase of 2 ns a code, and after the major carry at code 512 vset is still 4.4 mV high 2 ns later and settled within 0.05 mV only after 8 ns (DAC deck at tt), so code 512 read about 17 LSB high and the fitted curve between codes 512 and 767 bent. The model's own step run from code 584, with that table mended by hand, swung to -11 raw steps and had not settled after 63 cycles. The staircase of the loop bench's fits now holds every code that ends a carry of three or more bits for 8 ns, and the cold start at tt locks at code 567.
+   The first loop bench run that took its preset from the model's cold start at tt locked the model at band 5, code 584, where the oscillator on transistors ran at 4.0219 GHz (5470 ppm fast). The DAC table came from a staircase of 2 ns a code, and after the major carry at code 512 vset is still 4.4 mV high 2 ns later and settled within 0.05 mV only after 8 ns (DAC deck at tt), so code 512 read about 17 LSB high and the fitted curve between codes 512 and 767 bent. The model's own step run from code 584, with that table mended by hand, swung to -11 raw steps and had not settled after 63 cycles. The staircase of the loop bench's fits now holds every code that ends a carry of three or more bits for 8 ns, and the cold start at tt locks at code 567. The model bench later moved to a DC sweep by continuation, while the loop bench keeps this staircase, so the two benches fit the same DAC differently (up to 1.3 LSB near code 60, 0.05 to 0.37 LSB at the presets). A change of the loop bench to the model bench's DC sweep kept every preset band and code but moved GAINMUL from 96 to 98 at tt and from 59 to 58 at ff_cold, and the full run of that commit (48e81b4) read the model agreement at ff_cold as 22.26% against 16.07%, over the 20% of the row. The change was taken back. Not mended: the agreement at ff_cold moves by 6 points for one step of GAINMUL, which needs its own study before the two sweeps can be made one.
 
 Residual of the preset on transistors
    At the cold start's preset the whole analog macro runs 2481 ppm slow at tt (band 5, code 567) and 2636 ppm slow at ss_hot (band 2, code 460). In the macro the supply network drops vdd by 1.1 mV at 2.2 mA, and vset, which follows vdd, sits 0.8 mV under the DAC table (0.48753 V against 0.48833 V at tt), which accounts for about 0.15%. The rest comes from the tuning runs (ideal supply, the divider as 3 fF) and the straight lines between tuning codes. The preset is not refined, so the loop starts with that frequency error as well as the 12-step phase error. Not mended.
