@@ -5,7 +5,7 @@ CORNER ?= tt
 
 LOGIC_SOURCES := $(sort $(wildcard rtl/*.sv))
 
-.PHONY: all setup model logic test test-model test-logic test-benches timing-estimate signoff loop plot plots clean
+.PHONY: all setup model logic test test-model test-logic test-benches timing-estimate signoff loop plot plots wire-loads clean
 
 all: setup model logic
 
@@ -32,6 +32,7 @@ test-benches:
 	$(PYTHON) tests/benches/test_dco_dac.py
 	$(PYTHON) tests/benches/test_tdc_bench.py
 	$(PYTHON) tests/benches/test_loop.py
+	$(PYTHON) tests/benches/test_wire_loads.py
 
 test-logic:
 	tests/logic/run.sh $(BUILD)/logic
@@ -57,6 +58,16 @@ plots: setup
 	$(PYTHON) doc/plots/lock_transient.py $(BUILD)/signoff/rovic $(BUILD)/plots/lock_transient.png
 	$(PYTHON) doc/plots/tuning_curves.py $(BUILD)/signoff/rovic $(BUILD)/plots/tuning_curves.png
 	$(PYTHON) doc/plots/phase_noise.py $(BUILD)/signoff/rovic $(BUILD)/plots/phase_noise.png
+
+# every row again with doubled wire loads, against the single-load run that make signoff leaves;
+# a FAIL verdict is a finding for the table, a configuration error is not
+WIRE_SINGLE ?= $(BUILD)/signoff/rovic/spec/values.csv
+WIRE_DOUBLE := $(BUILD)/signoff/rovic_wire_double
+wire-loads: all
+	test -s $(WIRE_SINGLE)
+	$(SIGNOFF) run signoff/rovic.toml -D wire=double --out $(WIRE_DOUBLE); test $$? -le 1
+	$(PYTHON) scripts/wire_loads.py --single $(WIRE_SINGLE) --double $(WIRE_DOUBLE)/spec/values.csv \
+		--output doc/wire_loads_table.rst
 
 clean:
 	rm -rf $(BUILD)
