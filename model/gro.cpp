@@ -107,6 +107,21 @@ RingSpan ring_span(const std::vector<double>& edges, double start, double stop)
     return {*(first + half_periods) - *first, half_periods};
 }
 
+std::vector<RingSpan> ring_spans(const std::vector<double>& edges, const std::vector<std::pair<double, double>>& windows)
+{
+    // a slow ring can turn fewer than three times in the short gate, and the long gate still serves
+    std::vector<RingSpan> spans;
+    for (const auto& [start, stop] : windows) {
+        const long count = std::upper_bound(edges.begin(), edges.end(), stop) -
+                           std::lower_bound(edges.begin(), edges.end(), start);
+        if (count >= 3)
+            spans.push_back(ring_span(edges, start, stop));
+    }
+    if (spans.empty())
+        throw std::invalid_argument("no gate holds three ring edges");
+    return spans;
+}
+
 double ring_step(const std::vector<RingSpan>& spans)
 {
     double time = 0;

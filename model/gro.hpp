@@ -4,6 +4,7 @@
 
 #include <optional>
 #include <string>
+#include <utility>
 #include <vector>
 
 namespace rovic {
@@ -31,6 +32,8 @@ struct RingSpan {
 };
 
 RingSpan ring_span(const std::vector<double>& edges, double start, double stop);
+// the spans of the windows that hold three ring edges or more, at least one
+std::vector<RingSpan> ring_spans(const std::vector<double>& edges, const std::vector<std::pair<double, double>>& windows);
 double ring_step(const std::vector<RingSpan>& spans);
 
 // gates from edges at the gate's input pins

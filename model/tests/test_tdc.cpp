@@ -189,6 +189,13 @@ void ring_steps()
     throws<std::invalid_argument>([&] { ring_span(edges, 1.1 * ns, 1.2 * ns); }, "too few edges");
     throws<std::invalid_argument>([&] { ring_span({2 * ns, 1 * ns, 3 * ns}, 0, 4 * ns); }, "edges out of order");
     throws<std::invalid_argument>([] { ring_step({}); }, "no span");
+
+    const auto pooled = ring_spans(edges, {{1.1 * ns, 1.2 * ns}, {1 * ns, 1 * ns + 19 * 7 * step + 10 * ps}});
+    check(pooled.size() == 1 && pooled[0].half_periods == 18, "a window with too few edges is left out");
+    check(ring_spans(edges, {{1 * ns, 1.6 * ns}, {1 * ns, 1 * ns + 19 * 7 * step + 10 * ps}}).size() == 2,
+          "both windows with whole periods are kept");
+    throws<std::invalid_argument>([&] { ring_spans(edges, {{1.1 * ns, 1.2 * ns}, {5 * ns, 6 * ns}}); },
+                                  "no window with three edges");
 }
 
 // running sum

@@ -118,12 +118,12 @@ int run(const Options& options)
     const auto falling = rovic::crossings(time, wave.column(options.ring), threshold, rovic::Slope::falling);
     ring_edges.insert(ring_edges.end(), falling.begin(), falling.end());
     std::sort(ring_edges.begin(), ring_edges.end());
-    std::vector<rovic::RingSpan> spans;
+    std::vector<std::pair<double, double>> windows;
     for (std::size_t k = 1; k <= 2; ++k) {
         const double open = std::min(gates[k].ref_time, gates[k].div_time);
-        spans.push_back(rovic::ring_span(ring_edges, open + options.settle, gates[k].close_time - 0.25 * options.settle));
+        windows.emplace_back(open + options.settle, gates[k].close_time - 0.25 * options.settle);
     }
-    const double step = rovic::ring_step(spans);
+    const double step = rovic::ring_step(rovic::ring_spans(ring_edges, windows));
     const double count_step = rovic::raw_step(*words[0], *words[1], *words[2], gates[1].width, gates[2].width);
     const int count_steps = rovic::gro_steps(*words[1], *words[2]) - rovic::gro_steps(*words[0], *words[1]);
     const double expected = (gates[2].width - gates[1].width) / step;
