@@ -36,12 +36,14 @@ TAIL = 1.5e-9
 # to the coarse ceiling
 # at ff_cold a step near 3.5 ps stopped runs about 100 ps after the gate closed, with or without
 # trap damping and with 2 fF on the inputs, so the fast process takes 48 GHz sines
+# with doubled wire loads the word and its strobe still move 450 to 520 ps after an edge, and
+# windows of 400 and 200 ps lost the time step there at tt and ss_hot
 COARSE_CEILING = 40e-12
 FINE_FREQUENCY = {"ff": 48e9}
 FINE_FREQUENCY_DEFAULT = 29e9
 LEAD = 80e-12
-OPEN_TAIL = 400e-12
-CLOSE_TAIL = 200e-12
+OPEN_TAIL = 700e-12
+CLOSE_TAIL = 500e-12
 RAMP_TIME = 20e-12
 
 # the first nanosecond, where every node but the ring starts from zero, runs at about 2 ps

@@ -57,7 +57,7 @@ class Windows(unittest.TestCase):
     def test_windows_leave_most_of_the_ramp_coarse(self):
         stop = tdc.gates()[-1][0] + tdc.TAIL
         fine = sum(end - begin for begin, end in tdc.windows(stop) if begin >= tdc.RAMP_START)
-        self.assertLess(fine, 0.45 * (stop - tdc.RAMP_START))
+        self.assertLess(fine, 0.5 * (stop - tdc.RAMP_START))
         self.assertGreater(fine, 0.2 * (stop - tdc.RAMP_START))
 
     def test_windows_merge_and_keep_order(self):
