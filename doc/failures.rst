@@ -356,3 +356,12 @@ Words read short after a stop on a stage-0 edge
 
 Running sum still beyond 1.5 raw steps
    Three attempts were made, each in the tdc bench deck. (1) Complement stages of two fins and a two-fin true stage: en 5.5 ps wider than its input at tt, and without mismatch the running sum reached 11.1 raw steps at tt and 9.0 at ff_cold. (2) A one-fin true stage, the present sizes: without mismatch 1.39 raw steps at tt and 5.32 at ss_hot, and with mismatch (``signoff sim signoff/rovic.toml tdc``) 1.66 to 4.15 at tt and 1.95 to 9.46 at ss_hot. (3) Other sizes and the late stage-0 latch above: three-fin first complement stages, an slvt true stage, or an slvt first complement stage (en width over four gates at tt and ss_hot) moved the en width at ss_hot 1.35 to 1.4 times as far as at tt, while the GRO's own start and stop need about 2.2 ps of extra width at tt and 0.7 ps at ss_hot. Interpolated between the measured sizes, no size leaves less than about 2.8 raw steps at both corners without mismatch, and the late latch left 5.48 at ss_hot. With mismatch the mean error a gate moves by 1 to 2 ps between seeds (+5.0 ps and +0.9 ps at ss_hot), from the XOR, the en driver and the GRO's enable chain and gating, which are shared by every gate, so swap cannot cancel them. The row needs less than about 0.2 ps a gate and is out of reach without a way to cancel that shared offset.
+
+Wire loads and crossings
+------------------------
+
+tdc bench stopped with doubled wire loads
+   In the full run with doubled wire loads (commit 46002d3) the tdc deck stopped with a time step too small at tt (25.63, 145.7 and 235.8 ns) and at ss_hot (49.63 ns), each 450 to 520 ps after a gate closed or after the falling edge that follows it. The word, its strobe and the counter carry move longer with doubled wires, and the fine-step window ended 400 ps after the close and 200 ps after the falling edge. The windows now end 700 and 500 ps after those edges, and the doubled runs reach the end at tt and ss_hot. About 46% of each ramp period now runs at the fine step, against 29% before.
+
+Raw step not read from the 1 ns gate of a slow ring
+   With doubled wire loads at ss_hot the ring's half period is about 270 ps, and seed 2 turned only twice in the part of the 1 ns gate that the raw step reads (from 200 ps after the open to 50 ps before the close), so the measurement failed. The raw step now pools the long gates that hold three ring edges or more, and fails only when neither does. On the failing run it read 38.20 ps from the 3 ns gate alone (seeds 1 and 3, which had both gates, 38.30 and 38.32 ps).
