@@ -1,0 +1,117 @@
+Planted faults
+==============
+
+The sign-off configuration lists three faults. The faults check plants each one in a copy of the project, rebuilds what it touches and reruns the specification row that must catch it, at every corner. A fault counts as caught only when that row passes without it and fails with it. Every fault is a patch that the check applies to the copy, and the product carries no switch for it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 34 20 15 15
+
+   * - Fault
+     - Slip
+     - Row that catches it
+     - Without the fault (tt)
+     - With the fault (tt)
+   * - ``band_weight``
+     - The band capacitor ``Cc3`` of the ring is 9.2 fF, the weight of the bit-2 line, in place of 18.4 fF. Band code 8 then switches 46 fF into the ring against 48.3 fF for band code 7.
+     - ``band_monotonic`` (``ring_bands.band_step_min_pct``, at least 1%)
+     - 3.99%
+     - -1.56% (band 8 at 3.472 GHz, band 7 at 3.418 GHz)
+   * - ``dac_leg_phase``
+     - The bit-8 leg switches of the DAC take ``d8`` ahead of its inverter in place of ``b8``, so the leg connects vl when ``d8`` is high. Codes 0 and 1023 give the levels of codes 256 and 767.
+     - ``dac_polarity`` (``dac.span_mv``, at least 200 mV)
+     - 249.9 mV
+     - 124.8 mV
+   * - ``band_search_sign``
+     - The binary band search of the sequencer takes the slow reading with the wrong sign, so each reading moves the search away from the target band. The build remakes the Verilated logic and the logic bench.
+     - ``logic_bench`` (``logic.failures``, at most 0)
+     - 0 checks
+     - 18 checks
+
+The figures come from ``signoff sim -j 1 signoff/rovic.toml BENCH --corner tt`` on commit 1177ee1, once in the project and once in a copy with the patch applied. The ring and DAC figures are from the schematic. The logic figure is from the logic bench, which closes the Verilated logic around the loop model.
+
+With ``dac_leg_phase`` the span reads 118.3 mV at ss_hot and 131.0 mV at ff_cold, against 236.9 mV and 262.4 mV without it. The step from code 511 to 512 still rises (1027 LSB of the shortened span), so ``dac_major_carry`` passes. Bit 8 is chosen because a slip in bit k narrows the span by 2^(k+1) LSB. Bits 0 to 6 then leave the span above 200 mV at every corner, and bit 7 leaves about 197 mV at ff_cold, too near the limit to be a sure catch.
+
+With ``band_search_sign`` 16 cases of the logic bench miss. Every cold start, at each corner's fit and each N, ends in band 0 or band 15 without lock (error code 3). The cases near the end code and the major carry, the drift to the rail, the stopped clock and the trim after a step down miss their lock too, and the case outside every band ends with error code 3 in place of 2. The reset test still passes.
+
+Band order bench
+----------------
+
+The ``ring_bands`` bench runs 16 copies of the ring, one for each band code, side by side in one transient. Every ring drives its own output buffer (``restart`` deasserted, fabric and divider loads as in the ``dco`` bench) and starts from the kick that the ``dco`` bench uses. The band bits reach the ring through 100 ohm to vdd or ground. All rings share one rail, which follows vset of a DAC at code 512 through an ideal buffer in place of the regulator. The trapezoidal step is at most 2 ps, which gives at least 50 steps a cycle up to 10 GHz. Each frequency is read over six cycles from the third rising edge of ``osc`` through half the rail. A measure that finds no edge voids the run, because every frequency rests on two of them.
+
+``band_step_min_pct`` is the smallest fall in frequency from band b to band b + 1 over the 15 steps. The ``band_monotonic`` row requires at least 1%, because the band search reads the bands as ordered.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Rail (V)
+     - Band 0 (GHz)
+     - Band 15 (GHz)
+     - Smallest step (%)
+     - Smallest step, ``dco`` curves (%)
+     - Run time (s)
+   * - tt
+     - 0.4748
+     - 5.800
+     - 2.270
+     - 3.99
+     - 3.96
+     - 41
+   * - ss_hot
+     - 0.4509
+     - 4.960
+     - 1.733
+     - 4.35
+     - 4.32
+     - 34
+   * - ff_cold
+     - 0.4986
+     - 6.925
+     - 3.197
+     - 3.47
+     - 3.46
+     - 54
+
+The bench figures are from ``signoff sim -j 1`` on commit 1177ee1 (schematic). The last column is from the tuning curves at code 512 that the ``dco`` bench wrote in the full run of commit 46002d3, where the regulated rail lay within 1.1 mV of the bench's rail. Every band frequency of the bench lies within 0.5% of those curves. In every corner the smallest step is the one from band 14 to band 15.
+
+Effect of the band fault on the model
+-------------------------------------
+
+``band_weight`` raises bands 8 to 15 by 6.2% to 8.8% at tt (``ring_bands`` bench), so the model's tuning curves, the bands chosen by the cold starts and the points at which the ring noise is estimated all change. No model row leaves its limit, and the fault is caught by ``band_monotonic`` alone.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Without the fault
+     - With the fault
+   * - ``model.bandwidth_mhz``
+     - 5.385
+     - 5.482
+   * - ``model.peaking_db``
+     - 1.271
+     - 1.260
+   * - ``model.lock_time_us``
+     - 1.040
+     - 0.956
+   * - ``model.jitter_ps``
+     - 3.112
+     - 3.289
+   * - ``model.divide_error``
+     - 0
+     - 0
+   * - Cold start at N = 12
+     - band 10, code 607
+     - band 11, code 556
+   * - Cold start at N = 14
+     - band 7, code 561, GAINMUL 98
+     - band 7, code 560, GAINMUL 92
+   * - Cold start at N = 16
+     - band 5, code 575, GAINMUL 96, 0.948 us
+     - band 5, code 575, GAINMUL 100, 0.864 us
+   * - 3.5 GHz point of the noise estimate
+     - band 7, code 561
+     - band 8, code 526
+
+Both columns come from the ``model`` bench at tt (``signoff sim -j 1``, commit 1177ee1), with the loop model fitted to the schematic blocks, the second in a copy with the patch applied. The jitter estimate is taken at the 3.5 GHz point, which moves from band 7 to band 8, and its ring share rises from 2.73 ps to 2.92 ps.
