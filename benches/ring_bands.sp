@@ -154,8 +154,19 @@ cw_osc15 osc15 0 {cwire}
 cfabric15 clk_out15 0 20f
 cdivider15 clk_div15 0 {3f*cscale}
 
+* band 15 on the rail of dac code 256, the low end of the locked code window
+xdac256 low low low low low low low low high15 low vset256 vdd 0 dac
+erail256 rail256 0 vset256 0 1
+ehalf256 half256 0 rail256 0 0.5
+xring16 high15 high15 high15 high15 osc16 rail256 0 ring
+xoutbuf16 osc16 clk_out16 clk_div16 restart rail256 vdd 0 outbuf
+cw_osc16 osc16 0 {cwire}
+cfabric16 clk_out16 0 20f
+cdivider16 clk_div16 0 {3f*cscale}
+
 * the dac references need a start near their levels, and every ring a kick
 .nodeset v(xdac.vh)={0.6*vdd/0.7} v(xdac.vl)={0.35*vdd/0.7}
+.nodeset v(xdac256.vh)={0.6*vdd/0.7} v(xdac256.vl)={0.35*vdd/0.7}
 .ic v(osc0)=0 v(xring0.n1)={0.5*vdd} v(xring0.n2)=0
 .ic v(osc1)=0 v(xring1.n1)={0.5*vdd} v(xring1.n2)=0
 .ic v(osc2)=0 v(xring2.n1)={0.5*vdd} v(xring2.n2)=0
@@ -172,6 +183,7 @@ cdivider15 clk_div15 0 {3f*cscale}
 .ic v(osc13)=0 v(xring13.n1)={0.5*vdd} v(xring13.n2)=0
 .ic v(osc14)=0 v(xring14.n1)={0.5*vdd} v(xring14.n2)=0
 .ic v(osc15)=0 v(xring15.n1)={0.5*vdd} v(xring15.n2)=0
+.ic v(osc16)=0 v(xring16.n1)={0.5*vdd} v(xring16.n2)=0
 
 * 2 ps keeps 50 steps a cycle up to 10 GHz
 .option method=trap
@@ -227,6 +239,11 @@ cdivider15 clk_div15 0 {3f*cscale}
 .meas tran stop15 when v(osc15)=v(half) rise=9
 .meas tran freq15 param='6/(stop15-start15)'
 
+* four cycles of the slowest ring, which runs near 1.5 GHz at ss_hot
+.meas tran start16 when v(osc16)=v(half256) rise=2
+.meas tran stop16 when v(osc16)=v(half256) rise=6
+.meas tran freq16 param='4/(stop16-start16)'
+
 * fall in frequency from each band to the next
 .meas tran fall0 param='100*(freq0-freq1)/freq0'
 .meas tran fall1 param='100*(freq1-freq2)/freq1'
@@ -247,6 +264,8 @@ cdivider15 clk_div15 0 {3f*cscale}
 .meas tran f_band0_ghz param='freq0*1e-9'
 .meas tran f_band15_ghz param='freq15*1e-9'
 .meas tran rail_v avg v(rail) from=1n to=6.5n
+.meas tran f_band15_code256_ghz param='freq16*1e-9'
+.meas tran rail_code256_v avg v(rail256) from=1n to=6.5n
 
 .control
 set num_threads=1
