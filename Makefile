@@ -5,7 +5,8 @@ CORNER ?= tt
 
 LOGIC_SOURCES := $(sort $(wildcard rtl/*.sv))
 
-.PHONY: all setup model logic test test-model test-logic test-benches timing-estimate signoff loop plot plots clean
+.PHONY: all setup model logic test test-model test-logic test-benches timing-estimate signoff loop plot plots clean \
+	crossings crossings-decks crossings-corners crossings-tdc crossings-model crossings-dco crossings-doc
 
 all: setup model logic
 
@@ -32,6 +33,7 @@ test-benches:
 	$(PYTHON) tests/benches/test_dco_dac.py
 	$(PYTHON) tests/benches/test_tdc_bench.py
 	$(PYTHON) tests/benches/test_loop.py
+	$(PYTHON) tests/benches/test_crossings.py
 
 test-logic:
 	tests/logic/run.sh $(BUILD)/logic
@@ -57,6 +59,49 @@ plots: setup
 	$(PYTHON) doc/plots/lock_transient.py $(BUILD)/signoff/rovic $(BUILD)/plots/lock_transient.png
 	$(PYTHON) doc/plots/tuning_curves.py $(BUILD)/signoff/rovic $(BUILD)/plots/tuning_curves.png
 	$(PYTHON) doc/plots/phase_noise.py $(BUILD)/signoff/rovic $(BUILD)/plots/phase_noise.png
+
+# corner crossings, run once outside CI; each run leaves NAME_BENCH.status, so make runs it once
+# and a failed run does not stop the others
+CROSSINGS := ss_cold ff_hot_low_supply ff_hot ss_small_passives ff_large_passives
+CROSSING_ss_cold := --corner ss_hot --at temp=-40
+CROSSING_ff_hot_low_supply := --corner ff_cold --at vdd=0.665 --at temp=125
+CROSSING_ff_hot := --corner ff_cold --at temp=125
+CROSSING_ss_small_passives := --corner ss_hot --at rscale=0.8 --at cscale=0.8
+CROSSING_ff_large_passives := --corner ff_cold --at rscale=1.2 --at cscale=1.2
+CROSSING_tt := --corner tt
+CROSSING_ss_hot := --corner ss_hot
+CROSSING_ff_cold := --corner ff_cold
+CROSSING_DECKS := refbuf gate gate_close gro_hold gro_hold_loss dac dac_zout dac_noise dac_power_up \
+	regulator_ac regulator_noise regulator_ripple regulator_step
+CROSSING_DIR := $(BUILD)/crossings
+TDC_WORKERS ?= 2
+
+crossing_stamps = $(foreach bench,$(2),$(foreach name,$(1),$(CROSSING_DIR)/$(name)_$(bench).status))
+
+define crossing_rule
+$(CROSSING_DIR)/$(1)_$(2).status:
+	@mkdir -p $(CROSSING_DIR)
+	SIGNOFF="$(SIGNOFF)" TDC_WORKERS=$(TDC_WORKERS) scripts/crossing_run.sh $$@ $(2) $(CROSSING_$(1))
+endef
+$(foreach name,$(CROSSINGS) tt ss_hot ff_cold,$(foreach bench,$(CROSSING_DECKS) tdc model dco,\
+	$(eval $(call crossing_rule,$(name),$(bench)))))
+
+crossings-decks: $(call crossing_stamps,$(CROSSINGS),$(CROSSING_DECKS))
+crossings-corners: $(call crossing_stamps,tt ss_hot ff_cold,$(CROSSING_DECKS))
+crossings-tdc: $(call crossing_stamps,$(CROSSINGS),tdc)
+crossings-model: $(call crossing_stamps,$(CROSSINGS),model)
+crossings-dco: $(call crossing_stamps,$(CROSSINGS),dco)
+
+# the document records every run, and the target fails if any run could not be read
+crossings: all
+	$(MAKE) crossings-decks crossings-corners
+	$(MAKE) -j1 crossings-tdc
+	$(MAKE) -j1 crossings-model
+	$(MAKE) -j1 crossings-dco
+	$(MAKE) crossings-doc
+
+crossings-doc:
+	$(PYTHON) scripts/crossings.py $(CROSSING_DIR) doc/crossings.rst
 
 clean:
 	rm -rf $(BUILD)
