@@ -68,6 +68,8 @@ CROSSING_ff_hot_low_supply := --corner ff_cold --at vdd=0.665 --at temp=125
 CROSSING_ff_hot := --corner ff_cold --at temp=125
 CROSSING_ss_small_passives := --corner ss_hot --at rscale=0.8 --at cscale=0.8
 CROSSING_ff_large_passives := --corner ff_cold --at rscale=1.2 --at cscale=1.2
+CROSSING_CORNER_ss_small_passives := ss_small_passives
+CROSSING_CORNER_ff_large_passives := ff_large_passives
 CROSSING_tt := --corner tt
 CROSSING_ss_hot := --corner ss_hot
 CROSSING_ff_cold := --corner ff_cold
@@ -81,7 +83,8 @@ crossing_stamps = $(foreach bench,$(2),$(foreach name,$(1),$(CROSSING_DIR)/$(nam
 define crossing_rule
 $(CROSSING_DIR)/$(1)_$(2).status:
 	@mkdir -p $(CROSSING_DIR)
-	SIGNOFF="$(SIGNOFF)" TDC_WORKERS=$(TDC_WORKERS) scripts/crossing_run.sh $$@ $(2) $(CROSSING_$(1))
+	SIGNOFF="$(SIGNOFF)" TDC_WORKERS=$(TDC_WORKERS) CROSSING_CORNER=$(CROSSING_CORNER_$(1)) \
+		scripts/crossing_run.sh $$@ $(2) $(CROSSING_$(1))
 endef
 $(foreach name,$(CROSSINGS) tt ss_hot ff_cold,$(foreach bench,$(CROSSING_DECKS) tdc model dco,\
 	$(eval $(call crossing_rule,$(name),$(bench)))))

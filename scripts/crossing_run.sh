@@ -1,17 +1,28 @@
 #!/bin/sh
-# usage: crossing_run.sh STATUS BENCH SIGNOFF-ARGUMENTS...
+# usage: [CROSSING_CORNER=NAME] crossing_run.sh STATUS BENCH SIGNOFF-ARGUMENTS...
 # Runs one bench at one crossing and always exits 0, so that make goes on to the next run.
 # The exit code, wall time and commit go into STATUS, which the document generator reads.
+# signoff sim refuses --at rscale or cscale for a deck whose own text never names them, even where
+# its cells do, so such a run is made again at the crossing's named corner in scripts/crossing_corners.toml.
 status=$1
 bench=$2
 shift 2
 out=${status%.status}
+config=signoff/rovic.toml
 commit=$(git rev-parse --short=12 HEAD)
 if [ -n "$(git status --porcelain -- circuits benches signoff model rtl)" ]; then
     commit="$commit+modified"
 fi
 start=$(date +%s)
-${SIGNOFF:-signoff} sim -j 1 signoff/rovic.toml "$bench" "$@" --out "$out" > "$out.console" 2>&1
+rm -f "$out.refused"
+${SIGNOFF:-signoff} sim -j 1 $config "$bench" "$@" --out "$out" > "$out.console" 2>&1
 code=$?
-echo "exit $code seconds $(( $(date +%s) - start )) commit $commit bench $bench arguments $*" > "$status.part"
+if [ $code -ne 0 ] && [ -n "$CROSSING_CORNER" ] && grep -q "never uses {[rc]scale}" "$out.console"; then
+    mv "$out.console" "$out.refused"
+    config=scripts/crossing_corners.toml
+    set -- --corner "$CROSSING_CORNER"
+    ${SIGNOFF:-signoff} sim -j 1 $config "$bench" "$@" --out "$out" > "$out.console" 2>&1
+    code=$?
+fi
+echo "exit $code seconds $(( $(date +%s) - start )) commit $commit config $config bench $bench arguments $*" > "$status.part"
 mv "$status.part" "$status"

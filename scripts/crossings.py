@@ -2,6 +2,7 @@
 import csv
 import math
 import re
+import subprocess
 import sys
 import tomllib
 from dataclasses import dataclass, field
@@ -11,7 +12,8 @@ ROOT = Path(__file__).resolve().parents[1]
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 VALUE_LINE = re.compile(r"\s*(?:(?:const|[a-z]+\d+)\.)?([A-Za-z_]\w*)\s*=\s*(\S*)(.*)")
 ROW_LINE = re.compile(r"row ([\w.+-]+), (met|missed|measured|not measured)(?: on the schematic)?: (.*)")
-STATUS_LINE = re.compile(r"exit (\d+) seconds (\d+) commit (\S+) bench (\S+) arguments (.*)")
+STATUS_LINE = re.compile(r"exit (\d+) seconds (\d+) commit (\S+)(?: config (\S+))? bench (\S+) arguments (.*)")
+CORNER_CONFIG = "scripts/crossing_corners.toml"
 FIGURE_WORD = re.compile(r"[A-Za-z_]\w*=[^\s,(]+(?:\(sigma [^)]*\))?")
 
 
@@ -95,6 +97,9 @@ class Run:
     figures: dict = field(default_factory=dict)
     points: dict = field(default_factory=dict)
     groups: list = field(default_factory=list)
+    config: str = ""
+    refusal: str = ""
+    scales: set = field(default_factory=set)
 
     @property
     def readable(self):
@@ -111,7 +116,8 @@ def read_status(text):
     match = STATUS_LINE.fullmatch(text.strip())
     if not match:
         raise Unreadable(f"status line not understood: '{text.strip()[:80]}'")
-    return {"exit": int(match[1]), "seconds": int(match[2]), "commit": match[3], "bench": match[4], "arguments": match[5]}
+    return {"exit": int(match[1]), "seconds": int(match[2]), "commit": match[3], "config": match[4] or "signoff/rovic.toml",
+            "bench": match[5], "arguments": match[6]}
 
 
 def read_console(text, bench):
@@ -172,6 +178,12 @@ def read_conditions(text):
     return Point(process[1].lower(), float(params["vdd"]), float(temp[-1]), float(params["rscale"]), float(params["cscale"]))
 
 
+def scales_used(text):
+    """rscale and cscale where an element value uses them, not where a .param sets them."""
+    body = "\n".join(line for line in text.splitlines() if not line.lower().startswith(".param"))
+    return {name.lower() for name in re.findall(r"(?i)\{[^}\n]*?\b([rc]scale)\b", body)}
+
+
 def point_folder(where):
     return re.sub(r"[^\w.+-]", "_", where)
 
@@ -194,8 +206,15 @@ def read_run(folder, condition, bench, spec):
     try:
         told = read_status(status.read_text())
         run.exit_code, run.seconds, run.commit = told["exit"], told["seconds"], told["commit"]
-        if told["bench"] != bench or told["arguments"] != condition.arguments:
-            raise Unreadable(f"the status names bench {told['bench']} with '{told['arguments']}'")
+        run.config = told["config"]
+        expected = condition.arguments if run.config == "signoff/rovic.toml" else f"--corner {condition.name}"
+        if told["bench"] != bench or told["arguments"] != expected or run.config not in ("signoff/rovic.toml", CORNER_CONFIG):
+            raise Unreadable(f"the status names bench {told['bench']} with '{told['arguments']}' from {run.config}")
+        refused = out.with_name(out.name + ".refused")
+        if run.config == CORNER_CONFIG:
+            if not refused.exists():
+                raise Unreadable("the run used the named corners, but the refusal of the first attempt is missing")
+            run.refusal = refused.read_text().strip().removeprefix("SIGNOFF ERROR: ")
         console = out.with_name(out.name + ".console")
         if not console.exists():
             raise Unreadable("the console output is missing")
@@ -222,6 +241,8 @@ def read_run(folder, condition, bench, spec):
             if not header.exists():
                 raise Unreadable(f"{place.name} has no {header.name}")
             run.points[place.name] = read_conditions(header.read_text())
+            netlist = [header.read_text()] + [path.read_text() for path in [place / "cells.spice"] if path.exists()]
+            run.scales |= scales_used("\n".join(netlist))
             if log.exists():
                 run.figures[place.name] = read_figures(log.read_text(errors="replace"))
         if not run.points:
@@ -239,6 +260,21 @@ def read_run(folder, condition, bench, spec):
     except (Unreadable, OSError) as error:
         run.problem = str(error)
     return run
+
+
+def same_design(commits):
+    """Whether the circuits, benches, configuration, model and logic are alike at every commit."""
+    plain = sorted({commit.split("+")[0] for commit in commits})
+    if any("+" in commit for commit in commits):
+        return False
+    for commit in plain[1:]:
+        done = subprocess.run(["git", "diff", "--quiet", plain[0], commit, "--", *DESIGN], cwd=ROOT)
+        if done.returncode != 0:
+            return False
+    return True
+
+
+DESIGN = ["circuits", "benches", "signoff", "model", "rtl"]
 
 
 def load_config(root):
@@ -344,14 +380,20 @@ def write(folder, runs, known, notes):
         "The three locked corners move process, supply, temperature and the passive spread together. "
         "The crossings below combine them in the other ways that the specification's ranges allow "
         "(supply 0.665 to 0.735 V, junction -40 to 125 C, rscale and cscale 0.8 to 1.2). "
-        "Each block's shortest bench was run once at each crossing, outside CI, on the schematic with estimated wire loads "
-        "(no layout exists). Every figure on this page is from the schematic.",
+        "Every deck bench of the blocks was run once at each crossing, outside CI, and so were the tdc, model and dco benches "
+        "where time allowed. All runs use the schematic with estimated wire loads (no layout exists), so every figure on this page "
+        "is from the schematic, or from the model fitted to schematic runs for the model bench's loop rows.",
         "",
         f"This page is generated by scripts/crossings.py through ``make crossings`` from the runs in {folder}. "
         f"The runs were made at commit {', '.join(commits) or 'none'} "
-        f"and took {minutes:.0f} minutes of wall time in all, one ``signoff sim -j 1`` call for each bench at each crossing.",
+        f"with one ``signoff sim -j 1`` call for each bench at each crossing, and their wall times add up to {minutes:.0f} minutes.",
         "",
     ]
+    if len(commits) > 1:
+        lines += [("The circuits, benches, configuration, model and logic are the same at each of these commits, "
+                   "which differ only in the crossing scripts and documents." if same_design(commits) else
+                   "Note that the circuits, benches or configuration differ between these commits, or a run was made "
+                   "with uncommitted changes to them (marked +modified)."), ""]
 
     lines += ["Crossings", "---------", ""]
     lines += ["A crossing starts from the locked corner that its process belongs to and overrides the conditions it names. "
@@ -369,6 +411,19 @@ def write(folder, runs, known, notes):
     lines += ["The three locked corners (tt, ss_hot, ff_cold) were run again with the deck benches in the same set, "
               "so that each crossing stands beside its corner from the same circuits. "
               "The tdc, model and dco benches were run at the crossings only.", ""]
+    named = [run for run in runs.values() if run.readable and run.config == CORNER_CONFIG]
+    if named:
+        lines += ["signoff sim refuses ``--at rscale`` or ``--at cscale`` for a deck whose own text never names the parameter, "
+                  "even where its cells use it. Those runs were made again at the same conditions as a named corner "
+                  f"(``--corner NAME`` from {CORNER_CONFIG}, which includes the project's configuration and adds the two "
+                  "passive crossings as corners). They are: "
+                  + "; ".join(f"{bench} at {', '.join(run.condition.name for run in named if run.bench == bench)}"
+                              for bench in dict.fromkeys(run.bench for run in named)) + ".", ""]
+    unscaled = [run for run in runs.values() if run.readable and run.condition.name.endswith("passives") and not run.scales]
+    if unscaled:
+        lines += ["The netlists of these runs hold no resistor or capacitor that scales with rscale or cscale, so at the passive "
+                  "crossings they give their base corner's figures: "
+                  + ", ".join(sorted({run.bench for run in unscaled})) + ".", ""]
     with_own = [(name, entry["at"]) for name, entry in SPEC.items() if entry.get("at") and entry["figure"].split(".", 1)[0] in BENCHES]
     if with_own:
         lines += ["Rows with conditions of their own keep each one that a crossing does not set "

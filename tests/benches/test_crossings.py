@@ -78,6 +78,40 @@ class KnownRun(unittest.TestCase):
         self.assertFalse(run.made)
 
 
+class NamedCorner(unittest.TestCase):
+    crossing = crossings.CROSSINGS[3]
+    refusal = "SIGNOFF ERROR: the deck of bench refbuf never uses {cscale}, which this row or its corners set\n"
+
+    def lay_out(self, folder, refused=True):
+        status = "exit 0 seconds 50 commit 1a49817366e8 config scripts/crossing_corners.toml bench refbuf " \
+                 "arguments --corner ss_small_passives\n"
+        deck = DECK.replace(".temp -40.0", ".temp 125").replace("rscale=1.2", "rscale=0.8").replace("cscale=1.2", "cscale=0.8")
+        lay_out(folder, status=status, console=CONSOLE.replace("ss_hot temp=-40.0", "ss_small_passives"),
+                values=VALUES.replace("ss_hot temp=-40.0", "ss_small_passives"), deck=deck + "cload out 0 {2f*cscale}\n")
+        for old in folder.glob("ss_cold_refbuf*"):
+            old.rename(folder / old.name.replace("ss_cold", "ss_small_passives"))
+        spec = folder / "ss_small_passives_refbuf" / "spec" / "refbuf"
+        (spec / "ss_hot_temp_-40.0").rename(spec / "ss_small_passives")
+        if refused:
+            (folder / "ss_small_passives_refbuf.refused").write_text(self.refusal)
+
+    def test_run_at_the_named_corner(self):
+        with tempfile.TemporaryDirectory() as name:
+            self.lay_out(Path(name))
+            run = crossings.read_run(Path(name), self.crossing, "refbuf", SPEC)
+        self.assertEqual(run.problem, "")
+        self.assertEqual(run.config, crossings.CORNER_CONFIG)
+        self.assertEqual(run.scales, {"cscale"})
+        self.assertTrue(run.refusal.startswith("the deck of bench refbuf never uses {cscale}"))
+        self.assertEqual(run.rows["refbuf_duty"].where, "ss_small_passives")
+
+    def test_named_corner_without_the_refusal(self):
+        with tempfile.TemporaryDirectory() as name:
+            self.lay_out(Path(name), refused=False)
+            run = crossings.read_run(Path(name), self.crossing, "refbuf", SPEC)
+        self.assertFalse(run.readable)
+
+
 class Garbled(unittest.TestCase):
     cases = {
         "status": {"status": "exit zero\n"},
