@@ -356,3 +356,20 @@ Words read short after a stop on a stage-0 edge
 
 Running sum still beyond 1.5 raw steps
    Three attempts were made, each in the tdc bench deck. (1) Complement stages of two fins and a two-fin true stage: en 5.5 ps wider than its input at tt, and without mismatch the running sum reached 11.1 raw steps at tt and 9.0 at ff_cold. (2) A one-fin true stage, the present sizes: without mismatch 1.39 raw steps at tt and 5.32 at ss_hot, and with mismatch (``signoff sim signoff/rovic.toml tdc``) 1.66 to 4.15 at tt and 1.95 to 9.46 at ss_hot. (3) Other sizes and the late stage-0 latch above: three-fin first complement stages, an slvt true stage, or an slvt first complement stage (en width over four gates at tt and ss_hot) moved the en width at ss_hot 1.35 to 1.4 times as far as at tt, while the GRO's own start and stop need about 2.2 ps of extra width at tt and 0.7 ps at ss_hot. Interpolated between the measured sizes, no size leaves less than about 2.8 raw steps at both corners without mismatch, and the late latch left 5.48 at ss_hot. With mismatch the mean error a gate moves by 1 to 2 ps between seeds (+5.0 ps and +0.9 ps at ss_hot), from the XOR, the en driver and the GRO's enable chain and gating, which are shared by every gate, so swap cannot cancel them. The row needs less than about 0.2 ps a gate and is out of reach without a way to cancel that shared offset.
+
+Corner crossings
+----------------
+
+Each entry below is a row or run that fails at a crossing of the corners and holds at the locked corners, from the crossing runs (schematic, no layout). The figures and the other crossing results are in Corner crossings.
+
+TDC ramp stopped at slow and cold
+   At ss, 0.665 V, -40 C the tdc bench's ramp deck stopped at 6.46 ns with a time step too small, in a quiet interval after the first 1 ns gate with ref and div high and the GRO held, so no seed was read. The GRO ran in that gate at 27.0 ps a raw step (ring0 period of 378 ps), inside 18 to 40 ps. The stop is read as the same loss of convergence that keeps the hold decks from an operating point at -40 C, on held nodes whose only path to a rail is sub-threshold leakage. Not mended.
+
+TDC seed stopped at fast and hot with a low supply
+   At ff, 0.665 V, 125 C seed 2 of the tdc bench stopped at 203.79 ns with a time step too small on ``ref_in``, as in Windowed run stopped at ff_cold, so the bench gave no figure. Seeds 1 and 3 completed with raw steps of 29.64 and 29.67 ps. Not mended.
+
+Hold decks without an operating point at slow and cold
+   The gro_hold and gro_hold_loss decks find no operating point at ss, -40 C (singular matrix at the counter's stacked node ``mkup0``, then at ``keep6_up``), as at tt and ff_cold, and the same holds at ff, -40 C with the passives at 1.2. The ``gro_hold_errors_hot`` row keeps its own 0.735 V there but takes -40 C from the crossing, so it fails in the same way. Not mended.
+
+DAC vl reference short of loop gain with small resistors
+   At ss, 0.665 V, 125 C with rscale and cscale at 0.8 the vl reference reads 2.05 ohm against 2 ohm, at code 511 and at 1 kHz, so the follower's loop gain is short rather than its bandwidth. The 320 ohm bleed and the ladder draw 0.95 mA through the pass device ``Npl`` (0.64 mA at ss_hot), its gate rises from 0.37 to 0.45 V, and the 45 uA PMOS source ``Nsl`` is left 0.21 V, where its output conductance rises from 18 to 55 uS and the second stage's gain halves. A longer ``Nsl``, or a bleed that does not grow as the resistors shrink, is expected to restore the gain, but neither was tried. Not mended.
