@@ -264,6 +264,10 @@ def read_run(folder, condition, bench, spec):
     return run
 
 
+def condition_text(key, value):
+    return {"temp": f"{value} C", "vdd": f"{value} V"}.get(key, f"{key} {value}")
+
+
 def commit_list(commits):
     if not commits:
         return "no commit"
@@ -433,17 +437,19 @@ def write(folder, runs, known, notes):
         rows.append([condition.name, point.process, f"{point.vdd:g} V", f"{point.temp:g} C", f"{point.rscale:g}",
                      f"{point.cscale:g}", f"``{condition.arguments}``", confirmed])
     lines += table(["Name", "Process", "vdd", "Temperature", "rscale", "cscale", "signoff sim arguments", "Conditions read back"], rows)
-    lines += ["The three locked corners (tt, ss_hot, ff_cold) were run again with the deck benches in the same set, "
-              "so that each crossing stands beside its corner from the same circuits. "
-              "The tdc, model and dco benches were run at the crossings only.", ""]
+    compared = [bench for bench in BENCHES if all(runs[corner.name, bench].made for corner in CORNERS)]
+    if compared:
+        lines += ["The locked corners were run again in the same set with the "
+                  f"{', '.join(compared[:-1]) + ' and ' + compared[-1] if len(compared) > 1 else compared[0]} "
+                  f"bench{'es' if len(compared) > 1 else ''}, so that each crossing stands beside its corner from the same circuits. "
+                  "The other benches were run at the crossings only, for time, and their corner columns read not run.", ""]
     named = [run for run in runs.values() if run.readable and run.config == CORNER_CONFIG]
     if named:
         lines += ["signoff sim refuses ``--at rscale`` or ``--at cscale`` for a deck whose own text never names the parameter, "
                   "even where its cells use it. Those runs were made again at the same conditions as a named corner "
                   f"(``--corner NAME`` from {CORNER_CONFIG}, which includes the project's configuration and adds the two "
-                  "passive crossings as corners). They are: "
-                  + "; ".join(f"{bench} at {', '.join(run.condition.name for run in named if run.bench == bench)}"
-                              for bench in dict.fromkeys(run.bench for run in named)) + ".", ""]
+                  "passive crossings as corners). They are the "
+                  + ", ".join(dict.fromkeys(run.bench for run in named)) + " benches.", ""]
     unscaled = [run for run in runs.values() if run.readable and run.condition.name.endswith("passives") and not run.scales]
     if unscaled:
         lines += ["The netlists of these runs hold no resistor or capacitor that scales with rscale or cscale, so at the passive "
@@ -452,7 +458,7 @@ def write(folder, runs, known, notes):
     with_own = [(name, entry["at"]) for name, entry in SPEC.items() if entry.get("at") and entry["figure"].split(".", 1)[0] in BENCHES]
     if with_own:
         lines += ["Rows with conditions of their own keep each one that a crossing does not set "
-                  f"({'; '.join(name + ' at ' + ', '.join(f'{key} {value}' for key, value in at.items()) for name, at in with_own)}). "
+                  f"({'; '.join(name + ' at ' + ' and '.join(condition_text(key, value) for key, value in at.items()) for name, at in with_own)}). "
                   "Their place is given with every failure below.", ""]
 
     found = failures(runs, known)
@@ -500,10 +506,10 @@ def write(folder, runs, known, notes):
     for bench in BENCHES:
         body.append([bench, *(run_cell(runs.get((condition.name, bench))) for condition in CORNERS + CROSSINGS)])
     lines += table(["Bench", *(condition.name for condition in CORNERS + CROSSINGS)], body)
-    missing = [run for run in runs.values() if not run.made and (run.condition in CROSSINGS or run.bench not in COMMANDS)]
+    missing = [run for run in runs.values() if not run.made and run.condition in CROSSINGS]
     if missing:
         lines += ["Runs not made", "-------------", ""]
-        lines += ["These runs were not made, so their crossings are not closed for the bench:", ""]
+        lines += ["These crossing runs were not made, so the crossings are not closed for their benches:", ""]
         for bench in BENCHES:
             names = [run.condition.name for run in missing if run.bench == bench]
             if names:
