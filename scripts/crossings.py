@@ -348,8 +348,9 @@ def header_line(first="Row"):
     return [first, "Limit", *(corner.name for corner in CORNERS), *(crossing.name for crossing in CROSSINGS)]
 
 
-def failures(runs, known):
-    """(run, row or '', kind) of every failure at a crossing, kind 'new' or 'known'."""
+def failures(runs, known, notes):
+    """(run, row or '', kind) of every failure at a crossing, kind 'new' or 'known'. Where a note is kept for the whole
+    run, its rows that gave no figure make one entry, with the row names joined by commas."""
     found = []
     for crossing in CROSSINGS:
         for bench in BENCHES:
@@ -359,19 +360,21 @@ def failures(runs, known):
             if run.problem:
                 found.append((run, "", "new"))
                 continue
-            bad = [name for name, result in run.rows.items() if result.status in ("missed", "not measured")]
+            bad = [name for name, result in run.rows.items() if result.status in ("missed", "not measured")
+                   and not (SPEC[name].get("corners") and crossing.corner not in SPEC[name]["corners"])]
+            together = [name for name in bad if run.rows[name].status == "not measured"] if f"{crossing.name}.{bench}" in notes else []
+            if together:
+                found.append((run, ", ".join(together), "new" if set(together) - known else "known"))
             for name in bad:
-                entry = SPEC[name]
-                if entry.get("corners") and crossing.corner not in entry["corners"]:
-                    continue
-                found.append((run, name, "known" if name in known else "new"))
+                if name not in together:
+                    found.append((run, name, "known" if name in known else "new"))
             if run.fault and not bad:
                 found.append((run, "", "new"))
     return found
 
 
 def describe(run, row, notes):
-    key = f"{run.condition.name}.{run.bench}" + (f".{row}" if row else "")
+    key = f"{run.condition.name}.{run.bench}" + (f".{row}" if row and ", " not in row else "")
     if key in notes:
         notes[key][1] = True
         return notes[key][0]
@@ -461,7 +464,7 @@ def write(folder, runs, known, notes):
                   f"({'; '.join(name + ' at ' + ' and '.join(condition_text(key, value) for key, value in at.items()) for name, at in with_own)}). "
                   "Their place is given with every failure below.", ""]
 
-    found = failures(runs, known)
+    found = failures(runs, known, notes)
     new = [item for item in found if item[2] == "new"]
     old = [item for item in found if item[2] == "known"]
     lines += ["Failures at the crossings", "-------------------------", ""]
@@ -519,6 +522,8 @@ def write(folder, runs, known, notes):
 
 
 def failure_line(run, row, notes):
+    if ", " in row:
+        return [run.condition.name, run.bench, row, "none", "see each row", describe(run, row, notes)]
     entry = SPEC.get(row, {})
     result = run.rows.get(row) if row else None
     figure = figure_text(result.value) if result and not math.isnan(result.value) else "none"
