@@ -268,6 +268,13 @@ def condition_text(key, value):
     return {"temp": f"{value} C", "vdd": f"{value} V"}.get(key, f"{key} {value}")
 
 
+def in_history(commits):
+    """The commits, oldest first, as far as git knows them."""
+    done = subprocess.run(["git", "rev-list", "--abbrev-commit", "--abbrev=12", "HEAD"], cwd=ROOT, capture_output=True, text=True)
+    order = done.stdout.split()[::-1]
+    return sorted(commits, key=lambda commit: (order.index(commit.split("+")[0]) if commit.split("+")[0] in order else len(order), commit))
+
+
 def commit_list(commits):
     if not commits:
         return "no commit"
@@ -404,7 +411,7 @@ def plain_fault(text):
 
 
 def write(folder, runs, known, notes):
-    commits = sorted({run.commit for run in runs.values() if run.commit})
+    commits = in_history({run.commit for run in runs.values() if run.commit})
     made = [run for run in runs.values() if run.made]
     minutes = sum(run.seconds for run in made) / 60
     lines = ["Corner crossings", "================", ""]
