@@ -385,3 +385,6 @@ Divider left reset off the clock grid with small passives
 
 DAC sweep without a first operating point with large passives
    At ff, 0.735 V, -40 C with rscale and cscale at 1.2 the model bench's DAC sweep found no operating point at the first point of the bit-0 threshold sweep (0.184 V on the bit), although the deck sets nodesets on both references, and the bench stopped. The other nine threshold sweeps converged, and every DAC deck ran at this crossing. The cause is not found. Not mended.
+
+Tuning window too short for the ring at slow and cold
+   At ss, 0.665 V, -40 C the dco bench stopped at band 13 and code 64, where its fixed 2.5 ns window held fewer than three rising edges. The ring oscillated at 1.00 GHz on a 0.348 V rail there (0.91 GHz in band 15), below the roughly 1.2 GHz that the window can read, so none of the dco rows was read at this crossing. Not mended.
