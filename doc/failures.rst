@@ -388,3 +388,6 @@ DAC sweep without a first operating point with large passives
 
 Tuning window too short for the ring at slow and cold
    At ss, 0.665 V, -40 C the dco bench stopped at band 13 and code 64, where its fixed 2.5 ns window held fewer than three rising edges. The ring oscillated at 1.00 GHz on a 0.348 V rail there (0.91 GHz in band 15), below the roughly 1.2 GHz that the window can read, so none of the dco rows was read at this crossing. Not mended.
+
+DAC not monotonic with small resistors
+   At ss, 0.665 V, 125 C with rscale and cscale at 0.8 the dco bench's DAC sweep read a smallest step of -0.65 LSB, from mismatch seed 2 at code 63 to 64, with about -0.6 LSB at 31 to 32, 95 to 96 and 127 to 128 and a span of 0.18 mV a code. Without mismatch the smallest step was 0.03 LSB at code 87. The switches' resistance does not scale with the ladder's, so with rscale at 0.8 at the slow process and 125 C they weigh 25% more against 2R than at ss_hot, and a reference offset that shrinks the span takes the carries of bit 6 below zero (see DAC carry lost with a reference offset). Not mended.
