@@ -384,7 +384,7 @@ Divider left reset off the clock grid with small passives
    At ss, 0.665 V, 125 C with rscale and cscale at 0.8 the model bench's divider deck at N = 16 gave a first output period of 13.46 clock periods after restart fell, and the bench stopped. In a 6 ns copy of the deck ``clk_div`` fell 0.61 ns after the release and ``div`` rose 44 ps later, before the first rising edge of ``clk_div``, and then every 16 periods from 5.03 ns. A race between the release of restart and the restorer's first edge, which comes sooner with the smaller coupling time constant, is suspected but not confirmed. Not mended.
 
 DAC sweep without a first operating point with large passives
-   At ff, 0.735 V, -40 C with rscale and cscale at 1.2 the model bench's DAC sweep found no operating point at the first point of the bit-0 threshold sweep (0.184 V on the bit), although the deck sets nodesets on both references, and the bench stopped. The other nine threshold sweeps converged, and every DAC deck ran at this crossing. The cause is not found. Not mended.
+   At ff, 0.735 V, -40 C with rscale and cscale at 1.2 the model bench's DAC sweep found no operating point at the first point of the bit-0 threshold sweep (0.184 V on the bit), although the deck sets nodesets on both references, and the bench stopped. The other nine threshold sweeps converged, and every DAC deck ran at this crossing. The dco bench, which shares the sweep, stopped in the same place, so neither bench gave a row there. The cause is not found. Not mended.
 
 Tuning window too short for the ring at slow and cold
    At ss, 0.665 V, -40 C the dco bench stopped at band 13 and code 64, where its fixed 2.5 ns window held fewer than three rising edges. The ring oscillated at 1.00 GHz on a 0.348 V rail there (0.91 GHz in band 15), below the roughly 1.2 GHz that the window can read, so none of the dco rows was read at this crossing. Not mended.
