@@ -95,6 +95,9 @@ crossings-tdc: $(call crossing_stamps,$(CROSSINGS),tdc)
 crossings-model: $(call crossing_stamps,$(CROSSINGS),model)
 crossings-dco: $(call crossing_stamps,$(CROSSINGS),dco)
 
+# the command benches run one at a time, because each starts two ngspice workers of its own
+# (make -j2 crossings-tdc TDC_WORKERS=1 runs two single-worker tdc runs side by side instead)
+
 # the document records every run, and the target fails if any run could not be read
 crossings: all
 	$(MAKE) crossings-decks crossings-corners

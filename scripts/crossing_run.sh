@@ -1,9 +1,6 @@
 #!/bin/sh
 # usage: [CROSSING_CORNER=NAME] crossing_run.sh STATUS BENCH SIGNOFF-ARGUMENTS...
-# Runs one bench at one crossing and always exits 0, so that make goes on to the next run.
-# The exit code, wall time and commit go into STATUS, which the document generator reads.
-# signoff sim refuses --at rscale or cscale for a deck whose own text never names them, even where
-# its cells do, so such a run is made again at the crossing's named corner in scripts/crossing_corners.toml.
+# Always exits 0, so that make goes on to the next run; the outcome goes into STATUS.
 status=$1
 bench=$2
 shift 2
@@ -17,6 +14,8 @@ start=$(date +%s)
 rm -f "$out.refused"
 ${SIGNOFF:-signoff} sim -j 1 $config "$bench" "$@" --out "$out" > "$out.console" 2>&1
 code=$?
+# signoff sim refuses --at rscale or cscale for a deck whose own text never names them, even where
+# its cells do, so such a run is made again at the crossing's named corner
 if [ $code -ne 0 ] && [ -n "$CROSSING_CORNER" ] && grep -q "never uses {[rc]scale}" "$out.console"; then
     mv "$out.console" "$out.refused"
     config=scripts/crossing_corners.toml
