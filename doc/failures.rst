@@ -365,3 +365,38 @@ tdc bench stopped with doubled wire loads
 
 Raw step not read from the 1 ns gate of a slow ring
    With doubled wire loads at ss_hot the ring's half period is about 270 ps, and seed 2 turned only twice in the part of the 1 ns gate that the raw step reads (from 200 ps after the open to 50 ps before the close), so the measurement failed. The raw step now pools the long gates that hold three ring edges or more, and fails only when neither does. On the failing run it read 38.20 ps from the 3 ns gate alone (seeds 1 and 3, which had both gates, 38.30 and 38.32 ps).
+
+Corner crossings
+----------------
+
+Each entry below is a row or run that fails at a crossing of the corners and holds at the locked corners, from the crossing runs (schematic, no layout). The figures and the other crossing results are in Corner crossings.
+
+TDC ramp stopped at slow and cold
+   At ss, 0.665 V, -40 C the tdc bench's ramp deck stopped at 6.46 ns with a time step too small, in a quiet interval after the first 1 ns gate with ref and div high and the GRO held, so no seed was read. The GRO ran in that gate at 27.0 ps a raw step (ring0 period of 378 ps), inside 18 to 40 ps. The stop is read as the same loss of convergence that keeps the hold decks from an operating point at -40 C, on held nodes whose only path to a rail is sub-threshold leakage. Not mended.
+
+TDC seed stopped at fast and hot with a low supply
+   At ff, 0.665 V, 125 C seed 2 of the tdc bench stopped at 203.79 ns with a time step too small on ``ref_in``, as in Windowed run stopped at ff_cold, so the bench gave no figure. Seeds 1 and 3 completed with raw steps of 29.64 and 29.67 ps. Not mended.
+
+Hold decks without an operating point at slow and cold
+   The gro_hold and gro_hold_loss decks find no operating point at ss, -40 C (singular matrix at the counter's stacked node ``mkup0``, then at ``keep6_up``), as at tt and ff_cold, and the same holds at ff, -40 C with the passives at 1.2. The ``gro_hold_errors_hot`` row keeps its own 0.735 V there but takes -40 C from the crossing, so it fails in the same way. Not mended.
+
+DAC vl reference short of loop gain with small resistors
+   At ss, 0.665 V, 125 C with rscale and cscale at 0.8 the vl reference reads 2.05 ohm against 2 ohm, at code 511 and at 1 kHz, so the follower's loop gain is short rather than its bandwidth. The 320 ohm bleed and the ladder draw 0.95 mA through the pass device ``Npl`` (0.64 mA at ss_hot), its gate rises from 0.37 to 0.45 V, and the 45 uA PMOS source ``Nsl`` is left 0.21 V, where its output conductance rises from 18 to 55 uS and the second stage's gain halves. A longer ``Nsl``, or a bleed that does not grow as the resistors shrink, is expected to restore the gain, but neither was tried. Not mended.
+
+Oscillator bank short of 3.0 GHz when fast and hot
+   At ff and 125 C the ring is faster at the low end of the rail than at ff_cold, because near a 0.39 V rail the drop in threshold with temperature outweighs the loss of mobility. In the model bench's tuning decks band 15 ran at 3.05 GHz at code 256 with a 0.665 V supply, where 3.0 GHz needs code 223, and at 3.30 GHz at code 256 and 3.00 GHz at code 64 with 0.735 V. 3.0 GHz therefore lies below the locked window of codes 256 to 767. The model's cold start at N = 12 ended with error code 2 at 0.665 V, and at 0.735 V the bench stopped before the loop with no band reaching 3 GHz between codes 64 and 960, so bandwidth, peaking and lock time were not read at either crossing. The dco bench agrees, with band 15 at code 256 at 3.04 GHz (0.665 V) and 3.29 GHz (0.735 V) against the 3.0 GHz of the bank_low row, and 3.0 GHz at codes 229 and 69. Covering 3.0 GHz there would take roughly 10% more load in the slowest band, or a lower rail at the bottom of the window, which was not tried. Not mended.
+
+Divider deck without an operating point at slow and cold
+   At ss, 0.665 V, -40 C the model bench's divider deck at N = 16 found no operating point (gmin and source stepping failed, and the transient operating point stopped on the output buffer's squarer node ``sq1``), and at N = 12 and 14 it converged only through gmin stepping. The bench stops at the first failed deck, so no loop row was read there. The divider's dynamic nodes and the squarer, which the sine's offset biases at its trip point, are read as the cause, the same loss of convergence at -40 C on nodes held by leakage alone as in the hold decks. Not mended.
+
+Divider left reset off the clock grid with small passives
+   At ss, 0.665 V, 125 C with rscale and cscale at 0.8 the model bench's divider deck at N = 16 gave a first output period of 13.46 clock periods after restart fell, and the bench stopped. In a 6 ns copy of the deck ``clk_div`` fell 0.61 ns after the release and ``div`` rose 44 ps later, before the first rising edge of ``clk_div``, and then every 16 periods from 5.03 ns. A race between the release of restart and the restorer's first edge, which comes sooner with the smaller coupling time constant, is suspected but not confirmed. Not mended.
+
+DAC sweep without a first operating point with large passives
+   At ff, 0.735 V, -40 C with rscale and cscale at 1.2 the model bench's DAC sweep found no operating point at the first point of the bit-0 threshold sweep (0.184 V on the bit), although the deck sets nodesets on both references, and the bench stopped. The other nine threshold sweeps converged, and every DAC deck ran at this crossing. The dco bench, which shares the sweep, stopped in the same place, so neither bench gave a row there. The cause is not found. Not mended.
+
+Tuning window too short for the ring at slow and cold
+   At ss, 0.665 V, -40 C the dco bench stopped at band 13 and code 64, where its fixed 2.5 ns window held fewer than three rising edges. The ring oscillated at 1.00 GHz on a 0.348 V rail there (0.91 GHz in band 15), below the roughly 1.2 GHz that the window can read, so none of the dco rows was read at this crossing. Not mended.
+
+DAC not monotonic with small resistors
+   At ss, 0.665 V, 125 C with rscale and cscale at 0.8 the dco bench's DAC sweep read a smallest step of -0.65 LSB, from mismatch seed 2 at code 63 to 64, with about -0.6 LSB at 31 to 32, 95 to 96 and 127 to 128 and a span of 0.18 mV a code. Without mismatch the smallest step was 0.03 LSB at code 87. The switches' resistance does not scale with the ladder's, so with rscale at 0.8 at the slow process and 125 C they weigh 25% more against 2R than at ss_hot, and a reference offset that shrinks the span takes the carries of bit 6 below zero (see DAC carry lost with a reference offset). Not mended.
