@@ -372,10 +372,10 @@ Corner crossings
 Each entry below is a row or run that fails at a crossing of the corners and holds at the locked corners, from the crossing runs (schematic, no layout). The figures and the other crossing results are in Corner crossings.
 
 TDC ramp stopped at slow and cold
-   At ss, 0.665 V, -40 C the tdc bench's ramp deck stopped at 6.46 ns with a time step too small, in a quiet interval after the first 1 ns gate with ref and div high and the GRO held, so no seed was read. The GRO ran in that gate at 27.0 ps a raw step (ring0 period of 378 ps), inside 18 to 40 ps. The stop is read as the same loss of convergence that keeps the hold decks from an operating point at -40 C, on held nodes whose only path to a rail is sub-threshold leakage. Not mended.
+   At ss, 0.665 V, -40 C the tdc bench's ramp deck stopped at 6.46 ns with a time step too small, 460 ps after the first 1 ns gate closed, so no seed was read. The fine-step window then ended 400 ps after the close. With the windows lengthened for doubled wire loads (tdc bench stopped with doubled wire loads) all three seeds ran through at this crossing, with raw steps of 26.95 to 27.02 ps.
 
 TDC seed stopped at fast and hot with a low supply
-   At ff, 0.665 V, 125 C seed 2 of the tdc bench stopped at 203.79 ns with a time step too small on ``ref_in``, as in Windowed run stopped at ff_cold, so the bench gave no figure. Seeds 1 and 3 completed with raw steps of 29.64 and 29.67 ps. Not mended.
+   At ff, 0.665 V, 125 C seed 2 of the tdc bench stopped at 203.79 ns with a time step too small on ``ref_in``, as in Windowed run stopped at ff_cold, so the bench gave no figure. With the longer windows it stopped at 203.87 ns, 570 ps after the falling edge of div and just past the end of its window, so the step still grows while something in the gate or GRO is moving. Seeds 1 and 3 completed with raw steps of 29.64 and 29.67 ps. Not mended.
 
 Hold decks without an operating point at slow and cold
    The gro_hold and gro_hold_loss decks find no operating point at ss, -40 C (singular matrix at the counter's stacked node ``mkup0``, then at ``keep6_up``), as at tt and ff_cold, and the same holds at ff, -40 C with the passives at 1.2. The ``gro_hold_errors_hot`` row keeps its own 0.735 V there but takes -40 C from the crossing, so it fails in the same way. Not mended.

@@ -67,7 +67,7 @@ BLOCKS = [
     ("GRO and TDC", ["gate_close", "gro_hold", "gro_hold_loss", "tdc"]),
     ("DAC", ["dac", "dac_zout", "dac_noise", "dac_power_up"]),
     ("Regulator", ["regulator_ac", "regulator_noise", "regulator_ripple", "regulator_step"]),
-    ("Ring, output buffer and decoupling", ["dco"]),
+    ("Ring, output buffer and decoupling", ["ring_bands", "dco"]),
     ("Divider and loop model", ["model"]),
 ]
 COMMANDS = {"tdc", "model", "dco"}
