@@ -237,6 +237,244 @@ Every figure is from the schematic transistors or from the loop model fitted to 
 
 The ring's phase noise is the largest share of the jitter (2.73 ps at tt, 3.85 ps at ss_hot). The reference is taken to have a phase noise floor of -150 dBc/Hz, which the model states as an input condition. The jitter row does not carry the DAC's glitch at the major carry, which the sequencer keeps away from the start code (see Start-up).
 
+Margins
+-------
+
+The margin of a row is the distance from its worst figure to the nearest limit, negative where the limit is missed. It is given with single wire loads (0.15 fF on every internal net), with doubled loads, and at the worst of the five corner crossings (ss at -40 C; ff at 125 C with 0.665 V and with 0.735 V; ss and ff with the resistors and capacitors at the other end of their spread). Every figure comes from the schematic. The single-load figures are from the full sign-off run of commit 46002d3, with the ``tdc`` bench from ``signoff sim`` on commit 96d2fab and the ``ring_bands`` bench on commit 4da9d74. The doubled figures are from ``signoff run signoff/rovic.toml -D wire=double`` on commit 96d2fab and ``ring_bands`` on 4da9d74. The crossing figures are from the ``make crossings`` runs, in which the ``loop`` bench was not run and the ``model`` bench stopped before its bandwidth, peaking and lock-time rows. Wire loads, Corner crossings and Mismatch sweeps give every figure and the cause of each miss.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Single loads
+     - Doubled loads
+     - Worst crossing
+   * - range_low
+     - +0.732 GHz (ff_cold)
+     - +0.739 GHz (ff_cold)
+     - +0.0076 GHz (ff hot)
+   * - range_high
+     - +1.61 GHz (ss_hot)
+     - +1.44 GHz (ss_hot)
+     - +3.89 GHz (ff hot, 0.665 V)
+   * - band_overlap
+     - +636 MHz (ss_hot)
+     - +638 MHz (ss_hot)
+     - +1002 MHz (ff hot)
+   * - dac_monotonic
+     - +0.124 LSB (ss_hot)
+     - +0.124 LSB (ss_hot)
+     - -0.75 LSB (ss, passives 0.8)
+   * - periodic_jitter
+     - +2.5 ps (ss_hot)
+     - +2.5 ps (ss_hot)
+     - +3.02 ps (ss, passives 0.8)
+   * - tdc_running_sum
+     - -8.8 steps (ss_hot)
+     - -16 steps (ss_hot, seeds 1 and 2; seed 3 stopped)
+     - -10.4 steps (ss, passives 0.8)
+   * - bandwidth
+     - +0.255 MHz (ss_hot)
+     - +0.135 MHz (tt)
+     - not read (model bench stopped)
+   * - peaking
+     - +0.729 dB (tt)
+     - +0.704 dB (ss_hot)
+     - not read (model bench stopped)
+   * - lock_time
+     - +0.396 us (ff_cold)
+     - +0.344 us (ff_cold)
+     - not read (model bench stopped)
+   * - jitter
+     - +0.798 ps (ss_hot)
+     - +0.112 ps (ss_hot)
+     - +1.44 ps (ff hot, 0.665 V)
+   * - divider_modes
+     - +0 cycles (ff_cold)
+     - +0 cycles (ff_cold)
+     - +0 cycles (ff hot, 0.665 V)
+   * - lock_typical
+     - +103 ns (tt)
+     - not measured (no lock flag within the run)
+     - loop not run at the crossings
+   * - lock_settle
+     - +227 ns (ss_hot)
+     - +203 ns (tt)
+     - loop not run at the crossings
+   * - lock_count
+     - +0 cycles (ff_cold)
+     - +0 cycles (ff_cold)
+     - loop not run at the crossings
+   * - lock_sign
+     - +0 (ff_cold)
+     - +0 (ff_cold)
+     - loop not run at the crossings
+   * - model_agreement
+     - +3.93% (ff_cold)
+     - -0.24% (ff_cold)
+     - loop not run at the crossings
+   * - ref_spur
+     - +9.79 dBc (ff_cold)
+     - +3.67 dBc (ff_cold)
+     - loop not run at the crossings
+   * - power_analog
+     - +30.4 mW (tt)
+     - +30.5 mW (tt)
+     - loop not run at the crossings
+   * - power_analog_stretch
+     - +14.4 mW (tt)
+     - +14.5 mW (tt)
+     - loop not run at the crossings
+   * - logic_bench
+     - +0 checks (tt)
+     - +0 checks (tt)
+     - no corners
+   * - logic_reset
+     - +0 outputs (tt)
+     - +0 outputs (tt)
+     - no corners
+   * - logic_setup
+     - not measured
+     - not measured
+     - flow not built
+   * - logic_hold
+     - not measured
+     - not measured
+     - flow not built
+   * - logic_routed
+     - not measured
+     - not measured
+     - flow not built
+   * - power_logic
+     - not measured
+     - not measured
+     - flow not built
+   * - gate_swap
+     - +28.3 ps (ff_cold)
+     - +30.1 ps (ff_cold)
+     - +28.3 ps (ff, passives 1.2)
+   * - dac_polarity
+     - +36.9 mV (ss_hot)
+     - +36.9 mV (ss_hot)
+     - +36.8 mV (ss, passives 0.8)
+   * - dac_major_carry
+     - +0.727 LSB (ss_hot)
+     - +0.727 LSB (ss_hot)
+     - +0.38 LSB (ss, passives 0.8)
+   * - band_monotonic
+     - +2.47% (ff_cold)
+     - +2.21% (ff_cold)
+     - +2.39% (ff hot)
+   * - bank_low_hot
+     - -0.285 GHz (ff_cold temp=125)
+     - -0.276 GHz (ff_cold temp=125)
+     - -0.285 GHz (ff hot)
+   * - bank_low
+     - +0.304 GHz (ff_cold)
+     - +0.312 GHz (ff_cold)
+     - -0.291 GHz (ff hot)
+   * - bank_high
+     - +0.743 GHz (ss_hot)
+     - +0.577 GHz (ss_hot)
+     - +2.93 GHz (ss, passives 0.8)
+   * - locked_rail_sensitivity
+     - +0.417 1/V (ff_cold)
+     - +0.413 1/V (ff_cold)
+     - +0.564 1/V (ss, passives 0.8)
+   * - supply_pin_ripple
+     - +7.1 mV (tt)
+     - +7.09 mV (tt)
+     - +6.77 mV (ff hot)
+   * - buffer_park_current
+     - +8.12 uA (ss_hot)
+     - +8.12 uA (ss_hot)
+     - +6.01 uA (ff hot)
+   * - buffer_park_level
+     - +0.0641 V (ss_hot)
+     - +0.0641 V (ss_hot)
+     - +0.0637 V (ff hot, 0.665 V)
+   * - buffer_ripple_delay
+     - +0.167 ps (ss_hot)
+     - +0.14 ps (ss_hot)
+     - +0.079 ps (ss, passives 0.8)
+   * - buffer_duty
+     - +0.0434 (ss_hot)
+     - +0.0432 (ss_hot)
+     - +0.0398 (ff hot)
+   * - tdc_misread
+     - -1 words (ss_hot)
+     - -6 words (tt)
+     - -3 words (ss, passives 0.8)
+   * - tdc_raw_step
+     - +2.19 ps (ff_cold)
+     - +1.7 ps (ss_hot, seeds 1 and 2; seed 3 stopped)
+     - +2.19 ps (ff, passives 1.2)
+   * - gate_word_delay
+     - +801 ps (ss_hot)
+     - +729 ps (ss_hot)
+     - +786 ps (ss cold)
+   * - refbuf_duty
+     - +4.95% (ss_hot)
+     - +4.95% (ss_hot)
+     - +4.97% (ss, passives 0.8)
+   * - regulator_bandwidth
+     - +35.7 MHz (ss_hot)
+     - +35.7 MHz (ss_hot)
+     - +78 MHz (ss, passives 0.8)
+   * - regulator_phase_margin
+     - +11.5 deg (ff_cold)
+     - +11.5 deg (ff_cold)
+     - +12.8 deg (ff, passives 1.2)
+   * - regulator_dropout
+     - +3.65 mV (ss_hot)
+     - +3.65 mV (ss_hot)
+     - +4.21 mV (ss cold)
+   * - regulator_noise
+     - +1.16 nV/rtHz (ss_hot)
+     - +1.16 nV/rtHz (ss_hot)
+     - +1.57 nV/rtHz (ss, passives 0.8)
+   * - regulator_ripple
+     - +0.154 mV (ss_hot)
+     - +0.154 mV (ss_hot)
+     - +0.114 mV (ss, passives 0.8)
+   * - dac_reference_vh
+     - +0.573 ohm (ss_hot)
+     - +0.57 ohm (ss_hot)
+     - +0.935 ohm (ss, passives 0.8)
+   * - dac_reference_vl
+     - +0.967 ohm (ss_hot)
+     - +0.963 ohm (ss_hot)
+     - -0.0539 ohm (ss, passives 0.8)
+   * - dac_noise
+     - -2.31 nV/rtHz (ss_hot)
+     - -2.31 nV/rtHz (ss_hot)
+     - -1.59 nV/rtHz (ss, passives 0.8)
+   * - dac_power_up
+     - +35.5 us (ss_hot)
+     - +35.5 us (ss_hot; the ff_cold deck stopped)
+     - +32.4 us (ff, passives 1.2)
+   * - gro_hold_errors
+     - +0 words (ss_hot; no operating point at tt and ff_cold)
+     - +0 words (ss_hot; no operating point at tt and ff_cold)
+     - +0 words (ff hot, 0.665 V)
+   * - gro_hold_errors_hot
+     - +0 words (ff_cold temp=125 vdd=0.735)
+     - +0 words (ff_cold temp=125 vdd=0.735)
+     - +0 words (ff hot, 0.665 V)
+   * - gro_hold_cover
+     - +0 gates (ss_hot; no operating point at tt and ff_cold)
+     - +0 gates (ss_hot; no operating point at tt and ff_cold)
+     - +0 gates (ff hot, 0.665 V)
+   * - gro_hold_loss
+     - -0.023 raw steps (ss_hot; no operating point at ff_cold)
+     - -0.0218 raw steps (ss_hot; no operating point at ff_cold)
+     - -0.0334 raw steps (ss, passives 0.8)
+   * - gro_hold_loss_hot
+     - -0.0282 raw steps (tt temp=125 vdd=0.735)
+     - -0.0391 raw steps (tt temp=125 vdd=0.735)
+     - -0.0293 raw steps (ss, passives 0.8)
+
+
 Power
 -----
 
@@ -256,3 +494,7 @@ Known limitations
 * The DAC output noise is 4.7 nV/rtHz at tt and 6.3 nV/rtHz at ss_hot against a target of 4.
 * The DAC's step from 511 to 512 carries a glitch of 217 LSB ns at tt. The carry guard holds only at the start. In lock and in track mode the code follows temperature and supply and can reach 512, which the rail rule (codes 64 and 959) does not see. Bands closer than about 64 codes or farther apart than about 220 codes leave the code next to 512.
 * The gate's flops have no power-on reset. The first reference edge clears them.
+* At the fast process and 125 C the ring runs faster at the bottom of its rail than when cold, because the threshold falls faster than the mobility near a 0.39 V rail. Band 15 then runs at 3.28 GHz at code 256 (``bank_low_hot``, ``ring_bands`` bench), and 3.0 GHz lies below the locked code window, so a cold start at N = 12 ends in error 2 at ff and 125 C. The band unit of 2.3 fF is too small by about a fifth.
+* With the resistors and capacitors 20% small at the slow process and 125 C, the DAC is not monotonic (-0.65 LSB with mismatch, 0.03 LSB without) and the vl reference reaches 2.05 ohm, because the switches do not scale with the ladder and the larger ladder current starves the vl follower's second stage.
+* With doubled wire loads the tt transistor loop did not raise the lock flag within its 270 ns run, and the model agreed with the ff_cold settling run within 20.24% against 20%.
+* Several benches lose the time step or the operating point at -40 C and at some crossings (the hold decks, the divider deck at ss and -40 C, one ``tdc`` seed at ff, 0.665 V, 125 C), so those rows are not read there. Corner crossings lists every case.

@@ -73,6 +73,72 @@ The project's own rows, all from transistors:
 | gro_hold_cover | `gro_hold.count_steps` | no operating point | 3 | no operating point | at least 3 |
 | gro_hold_loss | `gro_hold_loss.hold_loss_steps` | 0.0097 | 0.028 | no operating point | at most 0.005 raw step, not met |
 | gro_hold_loss_hot | the same at 125 C, 0.735 V | 0.033 | 0.032 | 0.020 | at most 0.005 raw step, not met |
+| band_monotonic | `ring_bands.band_step_min_pct` | 3.99% | 4.35% | 3.47% | at least 1% |
+| bank_low_hot | `ring_bands.f_band15_code256_ghz` at 125 C | 2.23 GHz | 1.52 GHz | 3.28 GHz | at most 3.0 GHz, not met |
+
+### Margins
+
+The margin of a row is the distance from its worst figure to the nearest limit, negative where the limit is missed. The table gives it with single wire loads (0.15 fF on every internal net), with doubled loads, and at the worst of the five corner crossings, each with the corner or crossing where it is smallest. All three come from the schematic. Single loads: the full run of `.ci/run` on a clean clone of commit 46002d3, with the `tdc` bench from `signoff sim` on commit 96d2fab (its fine-step windows changed in between) and the `ring_bands` bench on commit 4da9d74. Doubled loads: `signoff run signoff/rovic.toml -D wire=double` on commit 96d2fab, and `ring_bands` on 4da9d74. Crossings: the `make crossings` runs, where the `loop` bench was not run and the `model` bench stopped before its bandwidth, peaking and lock-time rows at every crossing. The table was printed by `scripts/margins.py` from those runs, and figures that a run left only in its logs are typed in with their source. The rows that miss with doubled loads and at the crossings are discussed in the documents Wire loads and Corner crossings in `doc/`, and the 16-seed mismatch sweeps of the `tdc` and `dco` benches in Mismatch sweeps.
+
+| Row | Single loads | Doubled loads | Worst crossing |
+|---|---|---|---|
+| range_low | +0.732 GHz (ff_cold) | +0.739 GHz (ff_cold) | +0.0076 GHz (ff hot) |
+| range_high | +1.61 GHz (ss_hot) | +1.44 GHz (ss_hot) | +3.89 GHz (ff hot, 0.665 V) |
+| band_overlap | +636 MHz (ss_hot) | +638 MHz (ss_hot) | +1002 MHz (ff hot) |
+| dac_monotonic | +0.124 LSB (ss_hot) | +0.124 LSB (ss_hot) | -0.75 LSB (ss, passives 0.8) |
+| periodic_jitter | +2.5 ps (ss_hot) | +2.5 ps (ss_hot) | +3.02 ps (ss, passives 0.8) |
+| tdc_running_sum | -8.8 steps (ss_hot) | -16 steps (ss_hot, seeds 1 and 2; seed 3 stopped) | -10.4 steps (ss, passives 0.8) |
+| bandwidth | +0.255 MHz (ss_hot) | +0.135 MHz (tt) | not read (model bench stopped) |
+| peaking | +0.729 dB (tt) | +0.704 dB (ss_hot) | not read (model bench stopped) |
+| lock_time | +0.396 us (ff_cold) | +0.344 us (ff_cold) | not read (model bench stopped) |
+| jitter | +0.798 ps (ss_hot) | +0.112 ps (ss_hot) | +1.44 ps (ff hot, 0.665 V) |
+| divider_modes | +0 cycles (ff_cold) | +0 cycles (ff_cold) | +0 cycles (ff hot, 0.665 V) |
+| lock_typical | +103 ns (tt) | not measured (no lock flag within the run) | loop not run at the crossings |
+| lock_settle | +227 ns (ss_hot) | +203 ns (tt) | loop not run at the crossings |
+| lock_count | +0 cycles (ff_cold) | +0 cycles (ff_cold) | loop not run at the crossings |
+| lock_sign | +0 (ff_cold) | +0 (ff_cold) | loop not run at the crossings |
+| model_agreement | +3.93% (ff_cold) | -0.24% (ff_cold) | loop not run at the crossings |
+| ref_spur | +9.79 dBc (ff_cold) | +3.67 dBc (ff_cold) | loop not run at the crossings |
+| power_analog | +30.4 mW (tt) | +30.5 mW (tt) | loop not run at the crossings |
+| power_analog_stretch | +14.4 mW (tt) | +14.5 mW (tt) | loop not run at the crossings |
+| logic_bench | +0 checks (tt) | +0 checks (tt) | no corners |
+| logic_reset | +0 outputs (tt) | +0 outputs (tt) | no corners |
+| logic_setup | not measured | not measured | flow not built |
+| logic_hold | not measured | not measured | flow not built |
+| logic_routed | not measured | not measured | flow not built |
+| power_logic | not measured | not measured | flow not built |
+| gate_swap | +28.3 ps (ff_cold) | +30.1 ps (ff_cold) | +28.3 ps (ff, passives 1.2) |
+| dac_polarity | +36.9 mV (ss_hot) | +36.9 mV (ss_hot) | +36.8 mV (ss, passives 0.8) |
+| dac_major_carry | +0.727 LSB (ss_hot) | +0.727 LSB (ss_hot) | +0.38 LSB (ss, passives 0.8) |
+| band_monotonic | +2.47% (ff_cold) | +2.21% (ff_cold) | +2.39% (ff hot) |
+| bank_low_hot | -0.285 GHz (ff_cold temp=125) | -0.276 GHz (ff_cold temp=125) | -0.285 GHz (ff hot) |
+| bank_low | +0.304 GHz (ff_cold) | +0.312 GHz (ff_cold) | -0.291 GHz (ff hot) |
+| bank_high | +0.743 GHz (ss_hot) | +0.577 GHz (ss_hot) | +2.93 GHz (ss, passives 0.8) |
+| locked_rail_sensitivity | +0.417 1/V (ff_cold) | +0.413 1/V (ff_cold) | +0.564 1/V (ss, passives 0.8) |
+| supply_pin_ripple | +7.1 mV (tt) | +7.09 mV (tt) | +6.77 mV (ff hot) |
+| buffer_park_current | +8.12 uA (ss_hot) | +8.12 uA (ss_hot) | +6.01 uA (ff hot) |
+| buffer_park_level | +0.0641 V (ss_hot) | +0.0641 V (ss_hot) | +0.0637 V (ff hot, 0.665 V) |
+| buffer_ripple_delay | +0.167 ps (ss_hot) | +0.14 ps (ss_hot) | +0.079 ps (ss, passives 0.8) |
+| buffer_duty | +0.0434 (ss_hot) | +0.0432 (ss_hot) | +0.0398 (ff hot) |
+| tdc_misread | -1 words (ss_hot) | -6 words (tt) | -3 words (ss, passives 0.8) |
+| tdc_raw_step | +2.19 ps (ff_cold) | +1.7 ps (ss_hot, seeds 1 and 2; seed 3 stopped) | +2.19 ps (ff, passives 1.2) |
+| gate_word_delay | +801 ps (ss_hot) | +729 ps (ss_hot) | +786 ps (ss cold) |
+| refbuf_duty | +4.95% (ss_hot) | +4.95% (ss_hot) | +4.97% (ss, passives 0.8) |
+| regulator_bandwidth | +35.7 MHz (ss_hot) | +35.7 MHz (ss_hot) | +78 MHz (ss, passives 0.8) |
+| regulator_phase_margin | +11.5 deg (ff_cold) | +11.5 deg (ff_cold) | +12.8 deg (ff, passives 1.2) |
+| regulator_dropout | +3.65 mV (ss_hot) | +3.65 mV (ss_hot) | +4.21 mV (ss cold) |
+| regulator_noise | +1.16 nV/rtHz (ss_hot) | +1.16 nV/rtHz (ss_hot) | +1.57 nV/rtHz (ss, passives 0.8) |
+| regulator_ripple | +0.154 mV (ss_hot) | +0.154 mV (ss_hot) | +0.114 mV (ss, passives 0.8) |
+| dac_reference_vh | +0.573 ohm (ss_hot) | +0.57 ohm (ss_hot) | +0.935 ohm (ss, passives 0.8) |
+| dac_reference_vl | +0.967 ohm (ss_hot) | +0.963 ohm (ss_hot) | -0.0539 ohm (ss, passives 0.8) |
+| dac_noise | -2.31 nV/rtHz (ss_hot) | -2.31 nV/rtHz (ss_hot) | -1.59 nV/rtHz (ss, passives 0.8) |
+| dac_power_up | +35.5 us (ss_hot) | +35.5 us (ss_hot; the ff_cold deck stopped) | +32.4 us (ff, passives 1.2) |
+| gro_hold_errors | +0 words (ss_hot; no operating point at tt and ff_cold) | +0 words (ss_hot; no operating point at tt and ff_cold) | +0 words (ff hot, 0.665 V) |
+| gro_hold_errors_hot | +0 words (ff_cold temp=125 vdd=0.735) | +0 words (ff_cold temp=125 vdd=0.735) | +0 words (ff hot, 0.665 V) |
+| gro_hold_cover | +0 gates (ss_hot; no operating point at tt and ff_cold) | +0 gates (ss_hot; no operating point at tt and ff_cold) | +0 gates (ff hot, 0.665 V) |
+| gro_hold_loss | -0.023 raw steps (ss_hot; no operating point at ff_cold) | -0.0218 raw steps (ss_hot; no operating point at ff_cold) | -0.0334 raw steps (ss, passives 0.8) |
+| gro_hold_loss_hot | -0.0282 raw steps (tt temp=125 vdd=0.735) | -0.0391 raw steps (tt temp=125 vdd=0.735) | -0.0293 raw steps (ss, passives 0.8) |
+
 
 The GRO and the loop are described in `doc/datasheet.rst`, the model in `doc/model.rst`, the review findings and what covers each in `doc/design_review.rst`, and every design failure with its cause and fix in `doc/failures.rst`. The plots are `doc/tuning_curves.png` (the `dco` bench at tt, transistors), `doc/lock_transient.png` (the `loop` bench at tt, transistors) and `doc/phase_noise.png` (the `model` bench at tt, model), each made by the script of the same name in `doc/plots/`.
 
@@ -87,7 +153,7 @@ Two commands set everything up. Both first run `scripts/setup.sh`, which install
 | `make loop` | Builds the logic, the model and the measurement tools, runs the closed loop on transistors at the typical corner (`signoff sim ... loop --corner tt`), and plots `doc/lock_transient.png` |
 | `make test` | Builds everything, runs the C++ tests, the bench arithmetic tests and the logic testbenches, then `signoff run signoff/rovic.toml` |
 
-`make plots` runs every plot generator on the figures of the last sign-off run (CI does this after `make test`). `make timing-estimate` synthesises the logic onto the kit's slow Liberty and times the word-to-code path. `make loop STANDIN=all` runs the closed loop with the behavioural stand-in of every block, and `STANDIN="dac ring"` swaps only those blocks. Figures of such a run are printed with a `behavioural_` prefix, so no specification row reads them. `make loop CORNER=ss_hot` runs another corner.
+`make wire-loads` reruns every row with doubled wire loads and writes the table of Wire loads (it needs the single-load run of `make signoff` first). `make crossings` runs each block's benches at the five corner crossings and writes Corner crossings. `make sweeps` runs the `tdc` and `dco` mismatch cases over 16 seeds at every corner and writes Mismatch sweeps. These three take hours and stay outside CI. `make plots` runs every plot generator on the figures of the last sign-off run (CI does this after `make test`). `make timing-estimate` synthesises the logic onto the kit's slow Liberty and times the word-to-code path. `make loop STANDIN=all` runs the closed loop with the behavioural stand-in of every block, and `STANDIN="dac ring"` swaps only those blocks. Figures of such a run are printed with a `behavioural_` prefix, so no specification row reads them. `make loop CORNER=ss_hot` runs another corner.
 
 ## Layout of the repository
 
@@ -99,5 +165,6 @@ Two commands set everything up. Both first run `scripts/setup.sh`, which install
 | `model/` | the C++ event-driven loop model around the Verilated logic, the waveform measurements and their known-answer tests, the logic bench |
 | `flow/` | the synthesis timing estimate |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `tests/` | logic testbenches in `tests/logic/`, the logic bench script, bench arithmetic tests, cases written here in `tests/cases/` |
+| `tests/` | logic testbenches in `tests/logic/`, the logic bench script, bench arithmetic tests, cases written here in `tests/cases/`, deliberate-bug patches of the faults check in `tests/faults/` |
+| `scripts/` | set-up, the runners and document generators of the wire-load, crossing and sweep runs |
 | `doc/` | datasheet, model reference, design review table, design failures, plots and their generators |
