@@ -4,10 +4,12 @@ The kit has no mismatch models, so every transistor gets its own BSIM-CMG `delvt
 Gaussian. Each draw is seeded by the seed, the subcircuit and the device name, so a device keeps its
 shift when other devices are added or moved, and every instance of a subcircuit shares it.
 """
+import os
 import random
 import re
 
 SIGMA_V = 0.015
+DEFAULT_SEEDS = (1, 2, 3)
 
 SUBCKT = re.compile(r"(?i)^\s*\.subckt\s+(\S+)")
 ENDS = re.compile(r"(?i)^\s*\.ends\b")
@@ -47,6 +49,28 @@ def with_mismatch(text, seed, sigma=SIGMA_V):
     if devices == 0:
         raise ValueError("no transistor found for mismatch")
     return "\n".join(lines)
+
+
+def parse_seeds(text):
+    """Seeds from a list such as "1-16" or "1,4,9-12", in the order given."""
+    seeds = []
+    for part in text.split(","):
+        found = re.fullmatch(r"\s*(\d+)\s*(?:-\s*(\d+)\s*)?", part)
+        if not found:
+            raise ValueError(f"'{text}' is not a list of seeds such as 1-16 or 1,4,9-12")
+        first, last = int(found[1]), int(found[2] or found[1])
+        if first < 1 or last < first:
+            raise ValueError(f"'{part.strip()}' in '{text}' is not a range of seeds from 1 up")
+        seeds += range(first, last + 1)
+    if len(set(seeds)) != len(seeds):
+        raise ValueError(f"'{text}' names a seed twice")
+    return tuple(seeds)
+
+
+def seeds_from_environment(default=DEFAULT_SEEDS):
+    """ROVIC_SEEDS when it is set, else the default; seed 0 is the run without mismatch and is never listed."""
+    text = os.environ.get("ROVIC_SEEDS")
+    return default if text is None else parse_seeds(text)
 
 
 if __name__ == "__main__":

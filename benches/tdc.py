@@ -11,7 +11,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
-from mismatch import with_mismatch  # noqa: E402
+from mismatch import seeds_from_environment, with_mismatch  # noqa: E402
 
 TOOL = ROOT / "build/model/tdc_ramp"
 SEEDS = (1, 2, 3)
@@ -241,8 +241,15 @@ def misread_gates(trace, limit=MISREAD_STEPS):
     return found
 
 
+def seeds():
+    try:
+        return seeds_from_environment(SEEDS)
+    except ValueError as garbled:
+        raise BenchFailure(f"ROVIC_SEEDS: {garbled}") from None
+
+
 def workers():
-    value = os.environ.get("TDC_WORKERS", str(len(SEEDS)))
+    value = os.environ.get("TDC_WORKERS", str(len(seeds())))
     if not value.isdigit() or int(value) < 1:
         raise BenchFailure(f"TDC_WORKERS is '{value}', not a positive count")
     return int(value)
@@ -261,6 +268,7 @@ def seed_run(seed, netlist):
 
 
 def main():
+    chosen = seeds()
     if not TOOL.exists():
         raise BenchFailure("build/model/tdc_ramp is missing; run make first")
     netlist = Path(setting("NETLIST")).read_text()
@@ -270,7 +278,7 @@ def main():
     started = time.time()
 
     with ThreadPoolExecutor(workers()) as pool:
-        results = list(pool.map(lambda seed: seed_run(seed, netlist), SEEDS))
+        results = list(pool.map(lambda seed: seed_run(seed, netlist), chosen))
 
     # every seed's figure is judged on its own
     for seed, figures in results:
@@ -287,7 +295,10 @@ def main():
                 print(f"note: seed {seed}: ramp gate {gate} gave no readable word")
             else:
                 print(f"note: seed {seed}: ramp gate {gate} read {error:+.2f} raw steps from its input time (word {word})")
-    print(f"note: {len(SEEDS)} seeds of 15 mV threshold mismatch, {RAMP_GATES} gates from "
+    for seed, figures in results:
+        print(f"note: seed {seed} figures: raw_step_ps {figures['raw_step_ps']} sum_error_steps "
+              f"{figures['sum_error_steps']} misread_words {figures['misread_words']}")
+    print(f"note: {len(chosen)} seeds of 15 mV threshold mismatch, {RAMP_GATES} gates from "
           f"{RAMP_FIRST * 1e12:g} ps in {RAMP_SLOPE * 1e12:g} ps steps, {(time.time() - started) / 60:.1f} minutes, "
           f"{resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime / 60:.1f} CPU minutes")
     return 0
