@@ -2,10 +2,14 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 BUILD := build
 CORNER ?= tt
+SWEEP_SEEDS ?= 1-16
+SWEEP_CORNERS ?= tt ss_hot ff_cold
+SWEEPS := $(BUILD)/sweeps
 
 LOGIC_SOURCES := $(sort $(wildcard rtl/*.sv))
 
-.PHONY: all setup model logic test test-model test-logic test-benches timing-estimate signoff loop plot plots clean
+.PHONY: all setup model logic test test-model test-logic test-benches timing-estimate signoff loop plot plots sweeps sweep-tdc \
+	sweep-dco sweep-doc clean
 
 all: setup model logic
 
@@ -32,6 +36,7 @@ test-benches:
 	$(PYTHON) tests/benches/test_dco_dac.py
 	$(PYTHON) tests/benches/test_tdc_bench.py
 	$(PYTHON) tests/benches/test_loop.py
+	$(PYTHON) tests/benches/test_mismatch_sweeps.py
 
 test-logic:
 	tests/logic/run.sh $(BUILD)/logic
@@ -57,6 +62,25 @@ plots: setup
 	$(PYTHON) doc/plots/lock_transient.py $(BUILD)/signoff/rovic $(BUILD)/plots/lock_transient.png
 	$(PYTHON) doc/plots/tuning_curves.py $(BUILD)/signoff/rovic $(BUILD)/plots/tuning_curves.png
 	$(PYTHON) doc/plots/phase_noise.py $(BUILD)/signoff/rovic $(BUILD)/plots/phase_noise.png
+
+# sixteen mismatch seeds of the tdc and dco benches at every corner, one corner at a time with two
+# ngspice runs; signoff's verdict is ignored because rows already known to fail would stop the
+# sweep, and the generator fails on any run that left no figures
+sweeps: all
+	$(MAKE) sweep-tdc
+	$(MAKE) sweep-dco
+	$(MAKE) sweep-doc
+
+sweep-tdc sweep-dco: sweep-%: all
+	mkdir -p $(SWEEPS)
+	for corner in $(SWEEP_CORNERS); do \
+		git describe --always --dirty --abbrev=12 > $(SWEEPS)/$*_$$corner.commit; \
+		ROVIC_SEEDS=$(SWEEP_SEEDS) TDC_WORKERS=2 DAC_WORKERS=2 $(SIGNOFF) sim -j 1 signoff/sweeps.toml $* \
+			--corner $$corner --out $(SWEEPS)/$*_$$corner || true; \
+	done
+
+sweep-doc:
+	$(PYTHON) scripts/mismatch_sweeps.py --seeds $(SWEEP_SEEDS) $(SWEEPS) doc/mismatch_sweeps.rst
 
 clean:
 	rm -rf $(BUILD)

@@ -13,6 +13,8 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
+from mismatch import seeds_from_environment  # noqa: E402
+
 TOOL = ROOT / "build/model/dco_measure"
 
 BANDS = range(16)
@@ -273,16 +275,29 @@ def parked(base):
     return results
 
 
-def dac_figures(base):
+def dac_workers():
+    value = os.environ.get("DAC_WORKERS", "1")
+    if not value.isdigit() or int(value) < 1:
+        raise BenchFailure(f"DAC_WORKERS is '{value}', not a positive count")
+    return int(value)
+
+
+def dac_seeds():
+    try:
+        return seeds_from_environment()
+    except ValueError as garbled:
+        raise BenchFailure(f"ROVIC_SEEDS: {garbled}") from None
+
+
+def dac_figures(base, seeds, workers):
     try:
         from dco_dac import dac_sweep
     except ImportError as missing:
         raise BenchFailure(f"benches/dco_dac.py is missing or broken: {missing}")
     folder = base / "dac"
     folder.mkdir(exist_ok=True)
-    # one worker, because the bench runs this beside its own tuning runs
-    figures = dac_sweep(folder, setting("HEADER"), Path(setting("NETLIST")).read_text(), seeds=(1, 2, 3), workers=1)
-    for key in ("dac_min_step_lsb", "dac_max_current_step_ua", "dac_vset_v"):
+    figures = dac_sweep(folder, setting("HEADER"), Path(setting("NETLIST")).read_text(), seeds=seeds, workers=workers)
+    for key in ("dac_min_step_lsb", "dac_max_current_step_ua", "dac_vset_v", "dac_runs"):
         if key not in figures:
             raise BenchFailure(f"the DAC sweep returned no {key}")
     return figures
@@ -291,12 +306,18 @@ def dac_figures(base):
 def main():
     base = Path(setting("DIR"))
     corner = setting("CORNER")
+    seeds, workers = dac_seeds(), dac_workers()
     if not TOOL.exists():
         raise BenchFailure(f"{TOOL.relative_to(ROOT)} is missing; run make first")
     clock = time.time()
 
     with ThreadPoolExecutor(WORKERS) as pool:
-        dac = pool.submit(dac_figures, base)
+        dac = pool.submit(dac_figures, base, seeds, workers)
+
+        # a DAC sweep with more than one worker finishes before the tuning starts, so the bench never
+        # runs more ngspice at once than the larger of the two worker counts
+        if workers > 1:
+            dac.result()
         park = pool.submit(parked, base)
         runs = [pool.submit(tune, base, band, code) for band in BANDS for code in CODES]
         curves = {}
@@ -354,6 +375,9 @@ def main():
     print(f"note: with the ring stopped at {park[1]['v(osc)']:.3f} V the buffer draws "
           f"{park[1]['i(vprobe)'] * 1e6:.2f} uA and holds clk_div at {park[1]['v(clk_div)']:.3f} V in restart, "
           f"{park[0]['i(vprobe)'] * 1e6:.1f} uA and {park[0]['v(clk_div)']:.3f} V out of it")
+    for seed, step, current in dac["dac_runs"]:
+        print(f"note: dac seed {seed}{' (no mismatch)' if seed == 0 else ''}: smallest step {step:.4f} LSB, "
+              f"largest current step {current:.3f} uA")
     vset = dac["dac_vset_v"]
     print(f"note: codes {CODES[0]} to {CODES[-1]} measured, DAC vset {vset[0]:.5f} V at code 0 to {vset[-1]:.5f} V "
           f"at code {len(vset) - 1}")

@@ -326,7 +326,8 @@ def largest_step(values):
 def dac_sweep(folder, header, netlist, seeds=(1, 2, 3), workers=SWEEP_WORKERS):
     """Every code at the corner of header, without mismatch and for each seed.
 
-    The smallest step is the worst of every run. The current is the DAC's supply current, whose
+    The smallest step is the worst of every run, and dac_runs holds each run's own figures with
+    seed 0 for the run without mismatch. The current is the DAC's supply current, whose
     code-to-code change is the change in the current that the references deliver to the ladder.
     """
     folder = Path(folder)
@@ -345,4 +346,5 @@ def dac_sweep(folder, header, netlist, seeds=(1, 2, 3), workers=SWEEP_WORKERS):
         "dac_min_step_lsb": min(steps),
         "dac_max_current_step_ua": max(current_steps) * 1e6,
         "dac_vset_v": nominal,
+        "dac_runs": [(seed, step, current * 1e6) for seed, step, current in zip(runs, steps, current_steps)],
     }

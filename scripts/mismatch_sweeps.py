@@ -1,0 +1,344 @@
+#!/usr/bin/env python3
+import argparse
+import math
+import re
+import statistics
+import sys
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+from mismatch import SIGMA_V, parse_seeds  # noqa: E402
+
+CORNERS = ("tt", "ss_hot", "ff_cold")
+CONFIGS = (ROOT / "signoff/rovic.toml", ROOT / "signoff/rovic.limits.toml")
+CI_SEEDS = (1, 2, 3)
+
+TDC_SEED = re.compile(r"note: seed (\d+) figures: (.*)")
+TDC_FIELDS = re.compile(r"raw_step_ps (\S+) sum_error_steps (\S+) misread_words (\S+)")
+TDC_DONE = re.compile(r"(?m)^note: (\d+) seeds of 15 mV threshold mismatch, .*, ([\d.]+) minutes, ([\d.]+) CPU minutes$")
+DCO_SEED = re.compile(r"note: dac seed (\d+)(?: \(no mismatch\))?: (.*)")
+DCO_FIELDS = re.compile(r"smallest step (\S+) LSB, largest current step (\S+) uA")
+DCO_DONE = re.compile(r"(?m)^note: ([\d.]+) minutes, ([\d.]+) CPU minutes in ngspice and the measurements$")
+FAILED = re.compile(r"(?m)^(tdc|dco) bench failed: (.*)$")
+
+
+class ParseFailure(Exception):
+    pass
+
+
+@dataclass
+class Row:
+    bench: str
+    name: str
+    figure: str
+    title: str
+    unit: str
+    digits: int
+    low: float = None
+    high: float = None
+
+    def meets(self, value):
+        return (self.low is None or value >= self.low) and (self.high is None or value <= self.high)
+
+    def margin(self, value):
+        """Distance inside the limits; negative outside them. Rows without a limit rank by value."""
+        if self.low is None and self.high is None:
+            return -value
+        return min(value - self.low if self.low is not None else math.inf,
+                   self.high - value if self.high is not None else math.inf)
+
+    def limit(self):
+        if self.low is not None and self.high is not None:
+            return f"{self.low:g} to {self.high:g}"
+        if self.low is not None:
+            return f"at least {self.low:g}"
+        if self.high is not None:
+            return f"at most {self.high:g}"
+        return "none"
+
+
+ROWS = {
+    "tdc": [Row("tdc", "raw_step_ps", "tdc.raw_step_ps", "Raw step", "ps", 2),
+            Row("tdc", "sum_error_steps", "tdc.sum_error_steps", "Running sum error", "raw steps", 2),
+            Row("tdc", "misread_words", "tdc.misread_words", "Misread words", "words", 0)],
+    "dco": [Row("dco", "dac_min_step_lsb", "dco.dac_min_step_lsb", "DAC smallest step", "LSB", 4),
+            Row("dco", "dac_max_current_step_ua", "dco.dac_max_current_step_ua", "DAC largest current step", "uA", 2)],
+}
+
+
+@dataclass
+class Run:
+    bench: str
+    corner: str
+    state: str
+    reason: str = ""
+    figures: dict = field(default_factory=dict)
+    nominal: dict = field(default_factory=dict)
+    minutes: float = None
+    cpu_minutes: float = None
+    commit: str = ""
+
+
+def number(text, where):
+    try:
+        value = float(text)
+    except ValueError:
+        raise ParseFailure(f"{where}: '{text}' is not a number") from None
+    if not math.isfinite(value):
+        raise ParseFailure(f"{where}: '{text}' is not a finite number")
+    return value
+
+
+def printed(text, name):
+    return [float(value) for value in re.findall(rf"(?m)^{name} = (\S+)$", text)]
+
+
+def parse_tdc(text, seeds):
+    """Figures by seed from a finished tdc log, checked against the figures signoff judged."""
+    figures = {}
+    for line in text.splitlines():
+        if not line.startswith("note: seed ") or " figures:" not in line:
+            continue
+        found = TDC_SEED.fullmatch(line)
+        fields = TDC_FIELDS.fullmatch(found[2]) if found else None
+        if not fields:
+            raise ParseFailure(f"unreadable seed line '{line}'")
+        seed = int(found[1])
+        if seed in figures:
+            raise ParseFailure(f"seed {seed} is printed twice")
+        figures[seed] = {name: number(value, f"seed {seed} {name}") for name, value in
+                         zip(("raw_step_ps", "sum_error_steps", "misread_words"), fields.groups())}
+    if list(figures) != list(seeds):
+        raise ParseFailure(f"the log holds seeds {sorted(figures)}, not {list(seeds)}")
+    for name in ("raw_step_ps", "sum_error_steps", "misread_words"):
+        if printed(text, name) != [figures[seed][name] for seed in seeds]:
+            raise ParseFailure(f"the printed {name} figures differ from the seed lines")
+    return figures
+
+
+def parse_dco(text, seeds):
+    """Figures by seed, and those of the run without mismatch, from a finished dco log."""
+    figures = {}
+    for line in text.splitlines():
+        if not line.startswith("note: dac seed "):
+            continue
+        found = DCO_SEED.fullmatch(line)
+        fields = DCO_FIELDS.fullmatch(found[2]) if found else None
+        if not fields:
+            raise ParseFailure(f"unreadable seed line '{line}'")
+        seed = int(found[1])
+        if seed in figures:
+            raise ParseFailure(f"seed {seed} is printed twice")
+        figures[seed] = {"dac_min_step_lsb": number(fields[1], f"seed {seed} smallest step"),
+                         "dac_max_current_step_ua": number(fields[2], f"seed {seed} current step")}
+    if list(figures) != [0, *seeds]:
+        raise ParseFailure(f"the log holds DAC runs {sorted(figures)}, not 0 and {list(seeds)}")
+
+    # the bench prints the worst of every run, at more digits than the seed lines
+    for name, worst, digits in (("dac_min_step_lsb", min, 4), ("dac_max_current_step_ua", max, 3)):
+        judged = printed(text, name)
+        if len(judged) != 1:
+            raise ParseFailure(f"the log prints {name} {len(judged)} times")
+        if abs(worst(run[name] for run in figures.values()) - judged[0]) > 0.6 * 10 ** -digits:
+            raise ParseFailure(f"the printed {name} is not the worst of the seed lines")
+    return {seed: values for seed, values in figures.items() if seed}, figures[0]
+
+
+def read_run(folder, bench, corner, seeds):
+    run = Run(bench, corner, "not run")
+    if not folder.exists():
+        return run
+    commit = folder.with_name(folder.name + ".commit")
+    if not commit.exists():
+        raise ParseFailure(f"{commit} is missing, so the commit of the run is unknown")
+    run.commit = commit.read_text().strip()
+    log = folder / "spec" / bench / corner / "command.log"
+    if not log.exists():
+        run.state, run.reason = "stopped", "the bench left no log"
+        return run
+    text = log.read_text(errors="replace")
+    if failed := FAILED.search(text):
+        run.state, run.reason = "failed", failed[2]
+        return run
+    done = (TDC_DONE if bench == "tdc" else DCO_DONE).search(text)
+    if not done:
+        run.state, run.reason = "stopped", "the bench stopped before its last line (time-out or interrupted)"
+        return run
+    if bench == "tdc":
+        if int(done[1]) != len(seeds):
+            raise ParseFailure(f"{log} reports {done[1]} seeds, not {len(seeds)}")
+        run.figures = parse_tdc(text, seeds)
+        run.minutes, run.cpu_minutes = float(done[2]), float(done[3])
+    else:
+        run.figures, run.nominal = parse_dco(text, seeds)
+        run.minutes, run.cpu_minutes = float(done[1]), float(done[2])
+    run.state = "finished"
+    return run
+
+
+def limits():
+    rows = {}
+    for path in CONFIGS:
+        for spec in tomllib.loads(path.read_text()).get("spec", []):
+            rows[spec["figure"]] = (spec.get("min"), spec.get("max"), spec["name"])
+    return rows
+
+
+def fixed(value, digits):
+    return f"{value:.{digits}f}"
+
+
+def table(header, rows):
+    widths = [max(len(str(cell)) for cell in column) for column in zip(header, *rows)]
+    rule = "  ".join("=" * width for width in widths)
+    line = lambda cells: "  ".join(str(cell).ljust(width) for cell, width in zip(cells, widths)).rstrip()
+    return [rule, line(header), rule, *map(line, rows), rule, ""]
+
+
+def worst_seeds(row, figures):
+    margins = {seed: row.margin(values[row.name]) for seed, values in figures.items()}
+    least = min(margins.values())
+    return [seed for seed, margin in margins.items() if margin == least]
+
+
+def summary(row, run, seeds):
+    values = [run.figures[seed][row.name] for seed in seeds]
+    worst = worst_seeds(row, run.figures)
+    misses = [seed for seed in seeds if not row.meets(run.figures[seed][row.name])]
+    every = "no limit" if row.limit() == "none" else ("yes" if not misses else f"no ({len(misses)} of {len(seeds)})")
+    shown = ", ".join(map(str, worst[:4])) + (f" and {len(worst) - 4} more" if len(worst) > 4 else "")
+    return [run.corner, fixed(min(values), row.digits), fixed(max(values), row.digits),
+            fixed(statistics.mean(values), row.digits + 1), fixed(statistics.stdev(values), row.digits + 1),
+            shown, row.limit(), every], misses
+
+
+def commits(runs):
+    found = sorted({run.commit for run in runs if run.commit})
+    return ", ".join(f"``{commit[:12]}``" for commit in found) or "none"
+
+
+def document(runs, seeds):
+    known = limits()
+    for rows in ROWS.values():
+        for row in rows:
+            if row.figure in known:
+                row.low, row.high, _ = known[row.figure]
+    first, last = seeds[0], seeds[-1]
+    span = f"{first} to {last}" if list(seeds) == list(range(first, last + 1)) else ", ".join(map(str, seeds))
+    lines = [
+        "Mismatch sweeps",
+        "===============",
+        "",
+        ".. This file is generated by scripts/mismatch_sweeps.py (make sweeps, or make sweep-doc after the runs).",
+        "",
+        f"The tdc bench and the DAC sweep of the dco bench were run over mismatch seeds {span} at every corner. "
+        f"Every transistor carries its own threshold shift, drawn from a Gaussian of {SIGMA_V * 1e3:g} mV sigma "
+        "through the BSIM-CMG parameter delvtrand and seeded by the seed, the subcircuit and the device name. "
+        "The figures come from the schematic netlists with no layout parasitics, run in ngspice with one thread "
+        f"through signoff sim on commit {commits(runs)}. The CI runs seeds 1, 2 and 3 of the same benches, so the "
+        "first three seeds of every table repeat the CI's figures.",
+        "",
+        "The statistics are taken over the seeds alone, with the sample standard deviation. The worst seed is the one "
+        "with the least margin to its limit, or the largest value for a row without a limit, and tied seeds are all "
+        "named. A row is met only when every seed meets it.",
+        "",
+    ]
+
+    for bench, heading, about in (
+            ("tdc", "TDC ramp", "Each seed runs the GRO TDC through two long gates, which give the raw step, and "
+                                "64 ramp gates, which give the running sum error and the misread words."),
+            ("dco", "DAC steps", "Each seed sweeps every DAC code. The tuning curves and the supply ripple runs of "
+                                 "the dco bench carry no mismatch and are not reported here. The run without mismatch "
+                                 "is listed under each corner's table but stays out of the statistics.")):
+        lines += [heading, "-" * len(heading), "", about, ""]
+        rows = ROWS[bench]
+        finished = [run for run in runs if run.bench == bench and run.state == "finished"]
+        if not finished:
+            lines += ["No corner of this bench finished.", ""]
+            continue
+
+        lines += ["Figures by seed", "~~~~~~~~~~~~~~~", ""]
+        for run in finished:
+            header = ["Seed", *(f"{row.title} ({row.unit})" for row in rows)]
+            body = [[str(seed), *(fixed(run.figures[seed][row.name], row.digits) for row in rows)] for seed in seeds]
+            if run.nominal:
+                body.append(["none", *(fixed(run.nominal[row.name], row.digits) for row in rows)])
+            lines += [f"{run.corner}:", "", *table(header, body)]
+
+        lines += ["Spread", "~~~~~~", ""]
+        all_misses = []
+        for row in rows:
+            body = []
+            for run in finished:
+                cells, misses = summary(row, run, seeds)
+                body.append(cells)
+                all_misses += [(row, run, seed) for seed in misses]
+            lines += [f"{row.title} ({row.unit}):", "",
+                      *table(["Corner", "Min", "Max", "Mean", "Std dev", "Worst seed", "Limit", "Every seed meets"],
+                             body)]
+
+        lines += ["Misses", "~~~~~~", ""]
+        if not all_misses:
+            lines += ["Every seed meets every row at every corner that finished.", ""]
+        else:
+            lines += ["These seeds miss their row:", ""]
+            for row in rows:
+                for run in finished:
+                    missed = [seed for miss_row, miss_run, seed in all_misses if miss_row is row and miss_run is run]
+                    if not missed:
+                        continue
+                    listed = ", ".join(f"{seed} ({fixed(run.figures[seed][row.name], row.digits)})" for seed in missed)
+                    ci = [seed for seed in CI_SEEDS if seed in missed]
+                    seen = "also missed by the CI's seeds" if ci else "not seen with the CI's seeds 1 to 3"
+                    lines.append(f"* {row.title} at {run.corner}, limit {row.limit()} {row.unit}, "
+                                 f"{seen}: seeds {listed}.")
+            lines.append("")
+
+    lines += ["Runs", "----", "",
+              "Each corner ran alone, two ngspice runs at a time. The times are those the benches report.", ""]
+    body = []
+    for run in runs:
+        minutes = fixed(run.minutes, 1) if run.minutes is not None else "none"
+        cpu = fixed(run.cpu_minutes, 1) if run.cpu_minutes is not None else "none"
+        body.append([run.bench, run.corner, run.state, minutes, cpu, run.commit[:12] or "none"])
+    lines += table(["Bench", "Corner", "State", "Wall minutes", "CPU minutes", "Commit"], body)
+
+    lines += ["Not run", "-------", ""]
+    missing = [run for run in runs if run.state != "finished"]
+    for run in missing:
+        reason = f" ({run.reason})" if run.reason else ""
+        lines.append(f"* {run.bench} bench at {run.corner}: {run.state}{reason}.")
+    lines += ["* Extracted layouts, since no block has a layout yet.",
+              "* Mismatch in the other benches, and in the tuning and supply ripple runs of the dco bench.",
+              ""]
+    return "\n".join(lines)
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("sweeps", type=Path)
+    parser.add_argument("output", type=Path)
+    parser.add_argument("--seeds", default="1-16")
+    arguments = parser.parse_args()
+    seeds = parse_seeds(arguments.seeds)
+    if len(seeds) < 2:
+        raise ParseFailure("a spread needs at least two seeds")
+    runs = [read_run(arguments.sweeps / f"{bench}_{corner}", bench, corner, seeds)
+            for bench in ROWS for corner in CORNERS]
+    arguments.output.write_text(document(runs, seeds))
+    missing = [f"{run.bench} at {run.corner} ({run.state})" for run in runs if run.state != "finished"]
+    if missing:
+        print(f"{arguments.output} written without {', '.join(missing)}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (ParseFailure, ValueError) as failure:
+        print(f"mismatch_sweeps: {failure}", file=sys.stderr)
+        sys.exit(1)
