@@ -89,11 +89,11 @@ class Parsing(unittest.TestCase):
 
     def test_spread_and_worst_seed(self):
         run = sweeps.Run("tdc", "tt", "finished", figures=sweeps.parse_tdc(TDC_LOG, (1, 2)))
-        row = sweeps.Row("tdc", "sum_error_steps", "tdc.sum_error_steps", "Running sum error", "raw steps", 2, high=1.5)
+        row = sweeps.Row("tdc", "sum_error_steps", "tdc.sum_error_steps", "Running sum error", "raw steps", "sum", 2, high=1.5)
         cells, misses = sweeps.summary(row, run, (1, 2))
         self.assertEqual(cells, ["tt", "1.20", "3.04", "2.120", "1.301", "1", "at most 1.5", "no (1 of 2)"])
         self.assertEqual(misses, [1])
-        step = sweeps.Row("tdc", "raw_step_ps", "tdc.raw_step_ps", "Raw step", "ps", 2, low=18, high=40)
+        step = sweeps.Row("tdc", "raw_step_ps", "tdc.raw_step_ps", "Raw step", "ps", "step", 2, low=18, high=40)
         self.assertEqual(sweeps.worst_seeds(step, run.figures), [1])
 
 
