@@ -82,6 +82,7 @@ class Run:
     reason: str = ""
     figures: dict = field(default_factory=dict)
     nominal: dict = field(default_factory=dict)
+    lost: dict = field(default_factory=dict)
     minutes: float = None
     cpu_minutes: float = None
     commit: str = ""
@@ -152,6 +153,25 @@ def parse_dco(text, seeds):
     return {seed: values for seed, values in figures.items() if seed}, figures[0]
 
 
+def seed_outputs(folder, seeds):
+    """Figures of the seeds that a failed tdc run measured, and the first error of every other seed."""
+    figures, lost = {}, {}
+    for seed in seeds:
+        output = folder / f"seed{seed}" / "tdc_ramp.out"
+        if output.exists():
+            text = output.read_text(errors="replace")
+            values = {name: printed(text, name) for name in ("raw_step_ps", "sum_error_steps", "misread_words")}
+            if any(len(found) != 1 for found in values.values()):
+                raise ParseFailure(f"{output} does not print each figure once")
+            figures[seed] = {name: found[0] for name, found in values.items()}
+            continue
+        log = folder / f"seed{seed}" / "ramp.log"
+        error = re.search(r"(?m)^.*(Timestep too small|aborted|Error|ERROR|Fatal).*$",
+                          log.read_text(errors="replace")) if log.exists() else None
+        lost[seed] = error[0].strip()[:120] if error else "no measurement"
+    return figures, lost
+
+
 def read_run(folder, bench, corner, seeds):
     run = Run(bench, corner, "not run")
     if not folder.exists():
@@ -167,6 +187,8 @@ def read_run(folder, bench, corner, seeds):
     text = log.read_text(errors="replace")
     if failed := FAILED.search(text):
         run.state, run.reason = "failed", failed[2]
+        if bench == "tdc":
+            run.figures, run.lost = seed_outputs(log.parent, seeds)
         return run
     done = (TDC_DONE if bench == "tdc" else DCO_DONE).search(text)
     if not done and "Traceback" in text:
@@ -213,10 +235,13 @@ def worst_seeds(row, figures):
 
 
 def summary(row, run, seeds):
+    seeds = [seed for seed in seeds if seed in run.figures]
     values = [run.figures[seed][row.name] for seed in seeds]
     worst = worst_seeds(row, run.figures)
     misses = [seed for seed in seeds if not row.meets(run.figures[seed][row.name])]
     every = "no limit" if row.limit() == "none" else ("yes" if not misses else f"no ({len(misses)} of {len(seeds)})")
+    if run.lost and row.limit() != "none":
+        every = f"no ({len(misses) + len(run.lost)} of {len(seeds) + len(run.lost)}, with {len(run.lost)} lost)"
     shown = ", ".join(map(str, worst[:4])) + (f" and {len(worst) - 4} more" if len(worst) > 4 else "")
     return [run.corner, fixed(min(values), row.digits), fixed(max(values), row.digits),
             fixed(statistics.mean(values), row.digits + 1), fixed(statistics.stdev(values), row.digits + 1),
@@ -264,7 +289,7 @@ def document(runs, seeds):
                                  "is listed under each corner's table but stays out of the statistics.")):
         lines += [heading, "-" * len(heading), "", about, ""]
         rows = ROWS[bench]
-        finished = [run for run in runs if run.bench == bench and run.state == "finished"]
+        finished = [run for run in runs if run.bench == bench and len(run.figures) >= 2]
         if not finished:
             lines += ["No corner of this bench finished.", ""]
             continue
@@ -275,8 +300,8 @@ def document(runs, seeds):
                       f"{row.short} is the number of {row.title.lower()}" for row in rows) + ".",
                   ""]
         header = ["Seed", *(f"{run.corner} {row.short}" for run in finished for row in rows)]
-        body = [[str(seed), *(fixed(run.figures[seed][row.name], row.digits) for run in finished for row in rows)]
-                for seed in seeds]
+        body = [[str(seed), *(fixed(run.figures[seed][row.name], row.digits) if seed in run.figures else "lost"
+                              for run in finished for row in rows)] for seed in seeds]
         if any(run.nominal for run in finished):
             body.append(["no mismatch", *(fixed(run.nominal[row.name], row.digits) for run in finished for row in rows)])
         lines += table(header, body)
@@ -294,8 +319,17 @@ def document(runs, seeds):
                              body)]
 
         lines += ["Misses", "~~~~~~", ""]
+        partial = [run for run in finished if run.lost]
+        if partial:
+            lines += ["The bench failed at these corners, where the seeds marked lost gave no figures. The figures of "
+                      "the other seeds are read from their own measurement output, which the bench prints unchanged.",
+                      ""]
+            for run in partial:
+                lines += [f"* {run.corner}: " + "; ".join(f"seed {seed}, {reason}" for seed, reason in run.lost.items())
+                          + "."]
+            lines.append("")
         if not all_misses:
-            lines += ["Every seed meets every row at every corner that finished.", ""]
+            lines += ["Every seed that gave figures meets every row.", ""]
         else:
             lines += ["These seeds miss their row:", ""]
             for row in rows:

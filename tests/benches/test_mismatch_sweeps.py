@@ -87,6 +87,24 @@ class Parsing(unittest.TestCase):
             with self.assertRaises(sweeps.ParseFailure):
                 sweeps.read_run(base / "tdc_tt", "tdc", "tt", (1, 2))
 
+    def test_failed_tdc_run_keeps_the_seeds_it_measured(self):
+        with tempfile.TemporaryDirectory() as folder:
+            base = Path(folder)
+            run_folder(base, "tdc", "ff_cold", "tdc bench failed: ngspice printed 'Timestep too small' in seed2\n")
+            corner = base / "tdc_ff_cold" / "spec" / "tdc" / "ff_cold"
+            (corner / "seed1").mkdir()
+            (corner / "seed1" / "tdc_ramp.out").write_text(
+                "raw_step_ps = 20.1\ncount_step_ps = 20.4\nsum_error_steps = 1.3\nmisread_words = 0\n")
+            (corner / "seed2").mkdir()
+            (corner / "seed2" / "ramp.log").write_text("doAnalyses: TRAN:  Timestep too small; time = 1.2e-07\n")
+            run = sweeps.read_run(base / "tdc_ff_cold", "tdc", "ff_cold", (1, 2))
+            self.assertEqual(run.state, "failed")
+            self.assertEqual(run.figures, {1: {"raw_step_ps": 20.1, "sum_error_steps": 1.3, "misread_words": 0}})
+            self.assertIn("Timestep too small", run.lost[2])
+            (corner / "seed1" / "tdc_ramp.out").write_text("raw_step_ps = 20.1\n")
+            with self.assertRaises(sweeps.ParseFailure):
+                sweeps.read_run(base / "tdc_ff_cold", "tdc", "ff_cold", (1, 2))
+
     def test_spread_and_worst_seed(self):
         run = sweeps.Run("tdc", "tt", "finished", figures=sweeps.parse_tdc(TDC_LOG, (1, 2)))
         row = sweeps.Row("tdc", "sum_error_steps", "tdc.sum_error_steps", "Running sum error", "raw steps", "sum", 2, high=1.5)
