@@ -154,7 +154,7 @@ def parse_dco(text, seeds):
 
 
 def seed_outputs(folder, seeds):
-    """Figures of the seeds that a failed tdc run measured, and the first error of every other seed."""
+    """Figures of the seeds that an unfinished tdc run measured, and why every other seed gave none."""
     figures, lost = {}, {}
     for seed in seeds:
         output = folder / f"seed{seed}" / "tdc_ramp.out"
@@ -166,9 +166,11 @@ def seed_outputs(folder, seeds):
             figures[seed] = {name: found[0] for name, found in values.items()}
             continue
         log = folder / f"seed{seed}" / "ramp.log"
-        error = re.search(r"(?m)^.*(Timestep too small|aborted|Error|ERROR|Fatal).*$",
-                          log.read_text(errors="replace")) if log.exists() else None
-        lost[seed] = error[0].strip()[:120] if error else "no measurement"
+        if not log.exists():
+            lost[seed] = "not started"
+            continue
+        error = re.search(r"(?m)^.*(Timestep too small|aborted|Error|ERROR|Fatal).*$", log.read_text(errors="replace"))
+        lost[seed] = error[0].strip()[:120] if error else "not finished"
     return figures, lost
 
 
@@ -196,6 +198,8 @@ def read_run(folder, bench, corner, seeds):
         return run
     if not done:
         run.state, run.reason = "stopped", "the bench stopped before its last line (time-out or interrupted)"
+        if bench == "tdc":
+            run.figures, run.lost = seed_outputs(log.parent, seeds)
         return run
     if bench == "tdc":
         if int(done[1]) != len(seeds):
@@ -321,8 +325,9 @@ def document(runs, seeds):
         lines += ["Misses", "~~~~~~", ""]
         partial = [run for run in finished if run.lost]
         if partial:
-            lines += ["The bench failed at these corners, where the seeds marked lost gave no figures. The figures of "
-                      "the other seeds are read from their own measurement output, which the bench prints unchanged.",
+            lines += ["The bench did not finish at these corners, and the seeds marked lost gave no figures. The "
+                      "figures of the other seeds are read from their own measurement output, which the bench prints "
+                      "unchanged.",
                       ""]
             for run in partial:
                 lines += [f"* {run.corner}: " + "; ".join(f"seed {seed}, {reason}" for seed, reason in run.lost.items())
