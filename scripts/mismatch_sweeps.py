@@ -43,6 +43,7 @@ class Row:
     digits: int
     low: float = None
     high: float = None
+    spec: str = ""
 
     def meets(self, value):
         return (self.low is None or value >= self.low) and (self.high is None or value <= self.high)
@@ -248,7 +249,7 @@ def summary(row, run, seeds):
     misses = [seed for seed in seeds if not row.meets(run.figures[seed][row.name])]
     every = "no limit" if row.limit() == "none" else ("yes" if not misses else f"no ({len(misses)} of {len(seeds)})")
     if run.lost and row.limit() != "none":
-        every = f"no ({len(misses) + len(run.lost)} of {len(seeds) + len(run.lost)}, with {len(run.lost)} lost)"
+        every = f"no ({len(misses)} of {len(seeds)}, {len(run.lost)} lost)" if misses else f"unknown ({len(run.lost)} lost)"
     shown = ", ".join(map(str, worst[:4])) + (f" and {len(worst) - 4} more" if len(worst) > 4 else "")
     return [run.corner, fixed(min(values), row.digits), fixed(max(values), row.digits),
             fixed(statistics.mean(values), row.digits + 1), fixed(statistics.stdev(values), row.digits + 1),
@@ -283,7 +284,7 @@ def document(runs, seeds):
     for rows in ROWS.values():
         for row in rows:
             if row.figure in known:
-                row.low, row.high, _ = known[row.figure]
+                row.low, row.high, row.spec = known[row.figure]
     first, last = seeds[0], seeds[-1]
     span = f"{first} to {last}" if list(seeds) == list(range(first, last + 1)) else ", ".join(map(str, seeds))
     every = all(run.state == "finished" for run in runs)
@@ -311,7 +312,9 @@ def document(runs, seeds):
                                 "64 ramp gates, which give the running sum error and the misread words."),
             ("dco", "DAC steps", "Each seed sweeps every DAC code. The tuning curves and the supply ripple runs of "
                                  "the dco bench carry no mismatch and are not reported here. The run without mismatch "
-                                 "is listed under each corner's table but stays out of the statistics.")):
+                                 "is listed at the foot of the table of seeds but stays out of the statistics. The "
+                                 "largest current step is the largest change of the DAC's supply current between "
+                                 "neighbouring codes, which no row limits.")):
         lines += [heading, "-" * len(heading), "", about, ""]
         rows = ROWS[bench]
         finished = [run for run in runs if run.bench == bench and len(run.figures) >= 2]
@@ -339,7 +342,8 @@ def document(runs, seeds):
                 cells, misses = summary(row, run, seeds)
                 body.append(cells)
                 all_misses += [(row, run, seed) for seed in misses]
-            lines += [f"{row.heading()}:", "",
+            named = f"row ``{row.spec}``" if row.spec else "no row of the specification"
+            lines += [f"{row.heading()}, {named}:", "",
                       *table(["Corner", "Min", "Max", "Mean", "Std dev", "Worst seed", "Limit", "Every seed meets"],
                              body)]
 
@@ -351,8 +355,11 @@ def document(runs, seeds):
                       "unchanged.",
                       ""]
             for run in partial:
-                lines += [f"* {run.corner}: " + "; ".join(f"seed {seed}, {reason}" for seed, reason in run.lost.items())
-                          + "."]
+                reasons = {}
+                for seed, reason in run.lost.items():
+                    reasons.setdefault(reason, []).append(str(seed))
+                lines += [f"* {run.corner}: " + "; ".join(f"{reason}, seed{'s' if len(lost) > 1 else ''} {', '.join(lost)}"
+                                                         for reason, lost in reasons.items()) + "."]
             lines.append("")
         if not all_misses:
             lines += ["Every seed that gave figures meets every row.", ""]
