@@ -5,6 +5,7 @@ CORNER ?= tt
 SWEEP_SEEDS ?= 1-16
 SWEEP_CORNERS ?= tt ss_hot ff_cold
 SWEEPS := $(BUILD)/sweeps
+SWEEP_PART ?=
 
 LOGIC_SOURCES := $(sort $(wildcard rtl/*.sv))
 
@@ -65,7 +66,8 @@ plots: setup
 
 # sixteen mismatch seeds of the tdc and dco benches at every corner, one corner at a time with two
 # ngspice runs; signoff's verdict is ignored because rows already known to fail would stop the
-# sweep, and the generator fails on any run that left no figures
+# sweep, and the generator fails on any seed that left no figures. A seed that stops a run takes
+# the seeds after it along, and SWEEP_PART=2 SWEEP_SEEDS=... runs the rest beside the first run.
 sweeps: all
 	$(MAKE) sweep-tdc
 	$(MAKE) sweep-dco
@@ -74,9 +76,11 @@ sweeps: all
 sweep-tdc sweep-dco: sweep-%: all
 	mkdir -p $(SWEEPS)
 	for corner in $(SWEEP_CORNERS); do \
-		git describe --always --dirty --abbrev=12 > $(SWEEPS)/$*_$$corner.commit; \
+		run=$(SWEEPS)/$*_$${corner}$(if $(SWEEP_PART),_part$(SWEEP_PART)); \
+		git describe --always --dirty --abbrev=12 > $$run.commit; \
+		echo "$(SWEEP_SEEDS)" > $$run.seeds; \
 		ROVIC_SEEDS=$(SWEEP_SEEDS) TDC_WORKERS=2 DAC_WORKERS=2 $(SIGNOFF) sim -j 1 signoff/sweeps.toml $* \
-			--corner $$corner --out $(SWEEPS)/$*_$$corner || true; \
+			--corner $$corner --out $$run || true; \
 	done
 
 sweep-doc:
