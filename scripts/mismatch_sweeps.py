@@ -173,7 +173,7 @@ def seed_outputs(folder, seeds):
             continue
         log = folder / f"seed{seed}" / "ramp.log"
         if not log.exists():
-            lost[seed] = "not started"
+            lost[seed] = "not started before the run stopped"
             continue
         error = re.search(r"(?m)^.*(Timestep too small|aborted|Error|ERROR|Fatal).*$", log.read_text(errors="replace"))
         lost[seed] = error[0].strip()[:120] if error else "not finished"
