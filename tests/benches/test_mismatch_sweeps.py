@@ -36,8 +36,8 @@ note: 30.1 minutes, 61.0 CPU minutes in ngspice and the measurements
 """
 
 
-def run_folder(base, bench, corner, log):
-    folder = base / f"{bench}_{corner}"
+def run_folder(base, bench, corner, log, part=""):
+    folder = base / f"{bench}_{corner}{part}"
     (folder / "spec" / bench / corner).mkdir(parents=True)
     (folder / "spec" / bench / corner / "command.log").write_text(log)
     folder.with_name(folder.name + ".commit").write_text("0123456789abcdef0123456789abcdef01234567\n")
@@ -104,6 +104,21 @@ class Parsing(unittest.TestCase):
             (corner / "seed1" / "tdc_ramp.out").write_text("raw_step_ps = 20.1\n")
             with self.assertRaises(sweeps.ParseFailure):
                 sweeps.read_run(base / "tdc_ff_cold", "tdc", "ff_cold", (1, 2))
+
+    def test_a_later_part_covers_the_seeds_a_stopped_run_lost(self):
+        with tempfile.TemporaryDirectory() as folder:
+            base = Path(folder)
+            run_folder(base, "dco", "tt", "Traceback (most recent call last):\ndco_dac.SweepFailure: dac_sweep_seed3: "
+                                          "no operating point at codes [512] after 8 restarts; see dac\n")
+            run_folder(base, "dco", "tt", DCO_LOG, "_part2")
+            (base / "dco_tt_part2.seeds").write_text("1-2\n")
+            first = sweeps.read_run(base / "dco_tt", "dco", "tt", (1, 2, 3))
+            self.assertEqual((first.state, first.lost), ("failed", {3: "no operating point at codes [512] after 8 restarts"}))
+            later = sweeps.read_run(base / "dco_tt_part2", "dco", "tt", (1, 2, 3))
+            self.assertEqual(later.seeds, (1, 2))
+            whole = sweeps.combine([first, later], (1, 2, 3))
+            self.assertEqual((whole.state, sorted(whole.figures), list(whole.lost)), ("incomplete", [1, 2], [3]))
+            self.assertEqual(sweeps.combine([later], (1, 2)).state, "finished")
 
     def test_spread_and_worst_seed(self):
         run = sweeps.Run("tdc", "tt", "finished", figures=sweeps.parse_tdc(TDC_LOG, (1, 2)))
