@@ -356,3 +356,20 @@ Words read short after a stop on a stage-0 edge
 
 Running sum still beyond 1.5 raw steps
    Three attempts were made, each in the tdc bench deck. (1) Complement stages of two fins and a two-fin true stage: en 5.5 ps wider than its input at tt, and without mismatch the running sum reached 11.1 raw steps at tt and 9.0 at ff_cold. (2) A one-fin true stage, the present sizes: without mismatch 1.39 raw steps at tt and 5.32 at ss_hot, and with mismatch (``signoff sim signoff/rovic.toml tdc``) 1.66 to 4.15 at tt and 1.95 to 9.46 at ss_hot. (3) Other sizes and the late stage-0 latch above: three-fin first complement stages, an slvt true stage, or an slvt first complement stage (en width over four gates at tt and ss_hot) moved the en width at ss_hot 1.35 to 1.4 times as far as at tt, while the GRO's own start and stop need about 2.2 ps of extra width at tt and 0.7 ps at ss_hot. Interpolated between the measured sizes, no size leaves less than about 2.8 raw steps at both corners without mismatch, and the late latch left 5.48 at ss_hot. With mismatch the mean error a gate moves by 1 to 2 ps between seeds (+5.0 ps and +0.9 ps at ss_hot), from the XOR, the en driver and the GRO's enable chain and gating, which are shared by every gate, so swap cannot cancel them. The row needs less than about 0.2 ps a gate and is out of reach without a way to cancel that shared offset.
+
+Mismatch sweeps
+---------------
+
+These come from the sixteen-seed sweeps of the tdc bench and the DAC sweep of the dco bench on the schematic (make sweeps). The Mismatch sweeps page holds every seed's figures.
+
+More misread words at ff_cold
+   With seeds 1 to 3 the tdc bench read no misread word at ff_cold, but seeds 4, 7, 8, 10, 12, 14 and 16 read 1 to 3 each. Each such gate read 2.01 to 2.37 raw steps early or late against its input time, just beyond the 2 raw steps that count as a misread (seed 4: gates 10, 31 and 60). The cause was not examined. Not mended.
+
+Running sum of seed 5 at tt
+   Seed 5 gave 12.64 raw steps of running sum at tt against 1.51 to 4.18 for the other fifteen seeds, and 9.14 at ff_cold. Its mean error is +0.198 raw step a gate (+4.98 ps), the shared offset described under Running sum still beyond 1.5 raw steps, and 64 gates add it up. Not mended.
+
+tdc bench stopped at ss_hot with seed 5
+   ngspice stopped with a time step too small at 213.79 ns on node ``ref_in``. Ramp gate 50 had closed at 213.31 ns at the sources, and the fine-step window around it had ended 54 ps before the stop, where the step may grow back to the coarse ceiling. The bench then cancelled seeds 8 to 16. Not mended.
+
+DAC sweep failed with seed 5 at tt and ff_cold
+   At tt the continuation sweep stopped at Gray indices 50, 197, 310, 721, 724, 745, 749, 750 and 760. The ninth stop used up the eight restarts, so the codes beyond index 760 (the lowest of them is code 512) had no operating point. At ff_cold the threshold sweep of bit 1 failed an operating point after gmin and source stepping. Either failure stops the dco bench, so seed 5 gives no smallest step at those corners. Not mended.
