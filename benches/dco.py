@@ -289,14 +289,28 @@ def dac_seeds():
         raise BenchFailure(f"ROVIC_SEEDS: {garbled}") from None
 
 
+def dac_note(seed, step, current):
+    return (f"note: dac seed {seed}{' (no mismatch)' if seed == 0 else ''}: smallest step {step:.4f} LSB, "
+            f"largest current step {current:.3f} uA")
+
+
 def dac_figures(base, seeds, workers):
     try:
-        from dco_dac import dac_sweep
+        from dco_dac import SweepFailure, dac_sweep
     except ImportError as missing:
         raise BenchFailure(f"benches/dco_dac.py is missing or broken: {missing}")
     folder = base / "dac"
     folder.mkdir(exist_ok=True)
-    figures = dac_sweep(folder, setting("HEADER"), Path(setting("NETLIST")).read_text(), seeds=seeds, workers=workers)
+    try:
+        figures = dac_sweep(folder, setting("HEADER"), Path(setting("NETLIST")).read_text(), seeds=seeds,
+                            workers=workers)
+    except SweepFailure as failure:
+        for seed, step, current in failure.runs:
+            print(dac_note(seed, step, current))
+        for seed, reason in failure.failures:
+            print(f"note: dac seed {seed} failed: {reason}")
+        raise BenchFailure(f"the DAC sweep failed at seed{'s' if len(failure.failures) > 1 else ''} "
+                           f"{', '.join(str(seed) for seed, _ in failure.failures)}") from None
     for key in ("dac_min_step_lsb", "dac_max_current_step_ua", "dac_vset_v", "dac_runs"):
         if key not in figures:
             raise BenchFailure(f"the DAC sweep returned no {key}")
@@ -376,8 +390,7 @@ def main():
           f"{park[1]['i(vprobe)'] * 1e6:.2f} uA and holds clk_div at {park[1]['v(clk_div)']:.3f} V in restart, "
           f"{park[0]['i(vprobe)'] * 1e6:.1f} uA and {park[0]['v(clk_div)']:.3f} V out of it")
     for seed, step, current in dac["dac_runs"]:
-        print(f"note: dac seed {seed}{' (no mismatch)' if seed == 0 else ''}: smallest step {step:.4f} LSB, "
-              f"largest current step {current:.3f} uA")
+        print(dac_note(seed, step, current))
     vset = dac["dac_vset_v"]
     print(f"note: codes {CODES[0]} to {CODES[-1]} measured, DAC vset {vset[0]:.5f} V at code 0 to {vset[-1]:.5f} V "
           f"at code {len(vset) - 1}")

@@ -32,7 +32,9 @@ SWEEP_WORKERS = 2
 
 
 class SweepFailure(Exception):
-    pass
+    def __init__(self, message, runs=(), failures=()):
+        super().__init__(message)
+        self.runs, self.failures = list(runs), list(failures)
 
 
 def supply(header):
@@ -336,9 +338,22 @@ def dac_sweep(folder, header, netlist, seeds=(1, 2, 3), workers=SWEEP_WORKERS):
     if not re.search(r"(?mi)^\s*\.subckt\s+dac\s", netlist):
         raise SweepFailure("the netlist holds no dac subcircuit")
 
+    def attempt(seed):
+        try:
+            return sweep(folder, f"dac_sweep_seed{seed}", header, netlist, seed, vdd), None
+        except SweepFailure as failure:
+            return None, str(failure)
+
+    # every seed runs even when one fails, and the failure carries the figures of the others
     runs = [0, *seeds]
     with ThreadPoolExecutor(workers) as pool:
-        results = list(pool.map(lambda seed: sweep(folder, f"dac_sweep_seed{seed}", header, netlist, seed, vdd), runs))
+        outcomes = list(pool.map(attempt, runs))
+    done = [(seed, result) for seed, (result, _) in zip(runs, outcomes) if result]
+    figures = [(seed, smallest_step_lsb(vset), largest_step(current) * 1e6) for seed, (vset, current) in done]
+    failures = [(seed, reason) for seed, (_, reason) in zip(runs, outcomes) if reason]
+    if failures:
+        raise SweepFailure("; ".join(reason for _, reason in failures), figures, failures)
+    results = [result for _, result in done]
     nominal = results[0][0]
     steps = [smallest_step_lsb(vset) for vset, _ in results]
     current_steps = [largest_step(current) for _, current in results]

@@ -24,6 +24,7 @@ TDC_FIELDS = re.compile(r"raw_step_ps (\S+) sum_error_steps (\S+) misread_words 
 TDC_DONE = re.compile(r"(?m)^note: (\d+) seeds of 15 mV threshold mismatch, .*, ([\d.]+) minutes, ([\d.]+) CPU minutes$")
 DCO_SEED = re.compile(r"note: dac seed (\d+)(?: \(no mismatch\))?: (.*)")
 DCO_FIELDS = re.compile(r"smallest step (\S+) LSB, largest current step (\S+) uA")
+DCO_LOST = re.compile(r"(?m)^note: dac seed (\d+) failed: (.*)$")
 DCO_DONE = re.compile(r"(?m)^note: ([\d.]+) minutes, ([\d.]+) CPU minutes in ngspice and the measurements$")
 FAILED = re.compile(r"(?m)^(tdc|dco) bench failed: (.*)$")
 
@@ -131,11 +132,10 @@ def parse_tdc(text, seeds):
     return figures
 
 
-def parse_dco(text, seeds):
-    """Figures by seed, and those of the run without mismatch, from a finished dco log."""
+def dco_seed_lines(text):
     figures = {}
     for line in text.splitlines():
-        if not line.startswith("note: dac seed "):
+        if not line.startswith("note: dac seed ") or DCO_LOST.match(line):
             continue
         found = DCO_SEED.fullmatch(line)
         fields = DCO_FIELDS.fullmatch(found[2]) if found else None
@@ -146,6 +146,12 @@ def parse_dco(text, seeds):
             raise ParseFailure(f"seed {seed} is printed twice")
         figures[seed] = {"dac_min_step_lsb": number(fields[1], f"seed {seed} smallest step"),
                          "dac_max_current_step_ua": number(fields[2], f"seed {seed} current step")}
+    return figures
+
+
+def parse_dco(text, seeds):
+    """Figures by seed, and those of the run without mismatch, from a finished dco log."""
+    figures = dco_seed_lines(text)
     if list(figures) != [0, *seeds]:
         raise ParseFailure(f"the log holds DAC runs {sorted(figures)}, not 0 and {list(seeds)}")
 
@@ -200,6 +206,14 @@ def read_run(folder, bench, corner, seeds):
         run.state, run.reason = "failed", failed[2]
         if bench == "tdc":
             run.figures, run.lost = seed_outputs(log.parent, seeds)
+        else:
+            figures = dco_seed_lines(text)
+            lost = {int(seed): re.sub(r"^dac_sweep_seed\d+: ", "", reason).split("; see")[0]
+                    for seed, reason in DCO_LOST.findall(text)}
+            if (figures or lost) and sorted([*figures, *lost]) != [0, *seeds]:
+                raise ParseFailure(f"{log} accounts for DAC runs {sorted([*figures, *lost])}, not 0 and {list(seeds)}")
+            run.nominal = figures.pop(0, {})
+            run.figures, run.lost = figures, lost
         return run
     done = (TDC_DONE if bench == "tdc" else DCO_DONE).search(text)
     if not done and "Traceback" in text:

@@ -120,6 +120,19 @@ class Parsing(unittest.TestCase):
             self.assertEqual((whole.state, sorted(whole.figures), list(whole.lost)), ("incomplete", [1, 2], [3]))
             self.assertEqual(sweeps.combine([later], (1, 2)).state, "finished")
 
+    def test_dco_run_that_lost_a_seed(self):
+        log = DCO_LOG.replace("note: dac seed 2: smallest step 0.2210 LSB, largest current step 101.500 uA",
+                              "note: dac seed 2 failed: dac_sweep_seed2: no operating point at codes [7]; see x")
+        log = log.replace("note: 30.1 minutes", "dco bench failed: the DAC sweep failed at seed 2\nnote: 30.1 minutes")
+        with tempfile.TemporaryDirectory() as folder:
+            base = Path(folder)
+            run_folder(base, "dco", "tt", log)
+            run = sweeps.read_run(base / "dco_tt", "dco", "tt", (1, 2))
+            self.assertEqual((run.state, list(run.figures), run.lost), ("failed", [1], {2: "no operating point at codes [7]"}))
+            self.assertEqual(run.nominal["dac_min_step_lsb"], 0.8)
+            with self.assertRaises(sweeps.ParseFailure):
+                sweeps.read_run(base / "dco_tt", "dco", "tt", (1, 2, 3))
+
     def test_spread_and_worst_seed(self):
         run = sweeps.Run("tdc", "tt", "finished", figures=sweeps.parse_tdc(TDC_LOG, (1, 2)))
         row = sweeps.Row("tdc", "sum_error_steps", "tdc.sum_error_steps", "Running sum error", "raw steps", "sum", 2, high=1.5)
