@@ -267,6 +267,11 @@ def seed_run(seed, netlist):
     return seed, figures
 
 
+def seed_figures(seed, figures):
+    return (f"note: seed {seed} figures: raw_step_ps {figures['raw_step_ps']} sum_error_steps "
+            f"{figures['sum_error_steps']} misread_words {figures['misread_words']}")
+
+
 def main():
     chosen = seeds()
     if not TOOL.exists():
@@ -277,8 +282,21 @@ def main():
             raise BenchFailure(f"the netlist does not define {block}")
     started = time.time()
 
+    def attempt(seed):
+        try:
+            return seed_run(seed, netlist), None
+        except BenchFailure as failure:
+            return None, f"seed {seed}: {failure}"
+
+    # every seed runs even when one fails, so a failure still shows the others
     with ThreadPoolExecutor(workers()) as pool:
-        results = list(pool.map(lambda seed: seed_run(seed, netlist), chosen))
+        outcomes = list(pool.map(attempt, chosen))
+    results = [result for result, _ in outcomes if result]
+    failures = [reason for _, reason in outcomes if reason]
+    if failures:
+        for seed, figures in results:
+            print(seed_figures(seed, figures))
+        raise BenchFailure("; ".join(failures))
 
     # every seed's figure is judged on its own
     for seed, figures in results:
@@ -296,8 +314,7 @@ def main():
             else:
                 print(f"note: seed {seed}: ramp gate {gate} read {error:+.2f} raw steps from its input time (word {word})")
     for seed, figures in results:
-        print(f"note: seed {seed} figures: raw_step_ps {figures['raw_step_ps']} sum_error_steps "
-              f"{figures['sum_error_steps']} misread_words {figures['misread_words']}")
+        print(seed_figures(seed, figures))
     print(f"note: {len(chosen)} seeds of 15 mV threshold mismatch, {RAMP_GATES} gates from "
           f"{RAMP_FIRST * 1e12:g} ps in {RAMP_SLOPE * 1e12:g} ps steps, {(time.time() - started) / 60:.1f} minutes, "
           f"{resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime / 60:.1f} CPU minutes")
