@@ -66,8 +66,8 @@ plots: setup
 
 # sixteen mismatch seeds of the tdc and dco benches at every corner, one corner at a time with two
 # ngspice runs; signoff's verdict is ignored because rows already known to fail would stop the
-# sweep, and the generator fails on any seed that left no figures. A seed that stops a run takes
-# the seeds after it along, and SWEEP_PART=2 SWEEP_SEEDS=... runs the rest beside the first run.
+# sweep, and the generator fails on any seed that left no figures. SWEEP_PART=2 SWEEP_SEEDS=...
+# reruns some seeds beside the first run, and the generator merges the two.
 sweeps: all
 	$(MAKE) sweep-tdc
 	$(MAKE) sweep-dco

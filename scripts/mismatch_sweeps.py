@@ -449,16 +449,19 @@ def document(parts, seeds):
     lines += table(["Run", "Seeds", "State", "Wall minutes", "CPU minutes", "Commit"], body)
     for run in every_part:
         if run.state in ("failed", "stopped"):
-            lines.append(f"* {run.folder} {run.state}: {run.reason}.")
+            reason = re.sub(r"^[\w.]*Failure: ", "", run.reason).split("; see")[0].replace(f"{ROOT}/", "")
+            if run.bench == "dco" and run.lost:
+                reason = "; ".join(f"seed {seed}, {cause}" for seed, cause in sorted(run.lost.items()))
+            lines.append(f"* {run.folder} {run.state}: {reason}.")
     lines.append("")
 
-    lines += ["Not run", "-------", ""]
+    lines += ["Not run", "-------", "", "These gave no figures:", ""]
     for run in runs:
         if run.state == "not run":
             lines.append(f"* The {run.bench} bench at {run.corner}.")
         elif run.lost:
             lost = [seed for seed in seeds if seed in run.lost]
-            lines.append(f"* The {run.bench} bench at {run.corner} for seed{'s' if len(lost) > 1 else ''} {spans(lost)}.")
+            lines.append(f"* The {run.bench} bench at {run.corner}, seed{'s' if len(lost) > 1 else ''} {spans(lost)}.")
     lines += ["* Extracted layouts, since no block has a layout yet.",
               "* Mismatch in the other benches, and in the tuning and supply ripple runs of the dco bench.",
               ""]
