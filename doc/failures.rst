@@ -371,5 +371,7 @@ Running sum of seed 5 at tt
 tdc bench stopped at ss_hot with seed 5
    ngspice stopped with a time step too small at 213.79 ns on node ``ref_in``. Ramp gate 50 had closed at 213.31 ns at the sources, and the fine-step window around it had ended 54 ps before the stop, where the step may grow back to the coarse ceiling. The bench then cancelled seeds 8 to 16. Not mended.
 
-DAC sweep failed with seed 5 at tt and ff_cold
-   At tt the continuation sweep stopped at Gray indices 50, 197, 310, 721, 724, 745, 749, 750 and 760. The ninth stop used up the eight restarts, so the codes beyond index 760 (the lowest of them is code 512) had no operating point. At ff_cold the threshold sweep of bit 1 failed an operating point after gmin and source stepping. Either failure stops the dco bench, so seed 5 gives no smallest step at those corners. Not mended.
+DAC sweep failed at six seeds at tt and ff_cold
+   The DAC sweep of the dco bench found every code at all sixteen seeds at ss_hot, but gave no smallest step for seeds 5 and 11 at tt and seeds 5, 6, 12 and 14 at ff_cold. At tt with seed 5 the continuation sweep stopped at Gray indices 50, 197, 310, 721, 724, 745, 749, 750 and 760. The ninth stop used up the eight restarts, so the codes beyond index 760 (the lowest of them is code 512) had no operating point. Every other failure was the threshold sweep of one bit alone (bit 8 at tt, bits 1 and 4 at ff_cold), which found no operating point after gmin and source stepping. Seeds 1 to 3 complete the sweep at every corner, so the CI does not show these. The dac_monotonic row cannot be judged at those six seeds. Not mended.
+
+   A failing seed first stopped the whole DAC sweep and lost the figures of every other seed. The sweep now runs every seed and the dco bench prints the others before it fails, and the tdc bench does the same.

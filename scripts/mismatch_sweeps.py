@@ -351,8 +351,9 @@ def document(parts, seeds):
         "Mismatch sweeps",
         "===============",
         "",
-        f"The tdc bench and the DAC sweep of the dco bench were run over mismatch seeds {span} "
-        f"{'at every corner' if every else 'at the corners that the Runs section lists as finished'}. "
+        f"The tdc bench and the DAC sweep of the dco bench were run over mismatch seeds {span} at "
+        f"{', '.join(CORNERS[:-1])} and {CORNERS[-1]}. "
+        f"{'' if every else 'Some seeds gave no figures, and the Not run section lists them. '}"
         f"Every transistor carries its own threshold shift, drawn from a Gaussian of {SIGMA_V * 1e3:g} mV sigma "
         "through the BSIM-CMG parameter delvtrand and seeded by the seed, the subcircuit and the device name. "
         "The figures come from the schematic netlists with no layout parasitics, run in ngspice with one thread "
