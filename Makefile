@@ -2,11 +2,16 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 BUILD := build
 CORNER ?= tt
+SWEEP_SEEDS ?= 1-16
+SWEEP_CORNERS ?= tt ss_hot ff_cold
+SWEEPS := $(BUILD)/sweeps
+SWEEP_PART ?=
 
 LOGIC_SOURCES := $(sort $(wildcard rtl/*.sv))
 
 .PHONY: all setup model logic test test-model test-logic test-benches timing-estimate signoff loop plot plots wire-loads clean \
-	crossings crossings-decks crossings-corners crossings-tdc crossings-model crossings-dco crossings-doc
+	crossings crossings-decks crossings-corners crossings-tdc crossings-model crossings-dco crossings-doc \
+	sweeps sweep-tdc sweep-dco sweep-doc
 
 all: setup model logic
 
@@ -35,6 +40,7 @@ test-benches:
 	$(PYTHON) tests/benches/test_loop.py
 	$(PYTHON) tests/benches/test_wire_loads.py
 	$(PYTHON) tests/benches/test_crossings.py
+	$(PYTHON) tests/benches/test_mismatch_sweeps.py
 
 test-logic:
 	tests/logic/run.sh $(BUILD)/logic
@@ -119,6 +125,28 @@ crossings: all
 
 crossings-doc:
 	$(PYTHON) scripts/crossings.py $(CROSSING_DIR) doc/crossings.rst
+
+# sixteen mismatch seeds of the tdc and dco benches at every corner, one corner at a time with two
+# ngspice runs; signoff's verdict is ignored because rows already known to fail would stop the
+# sweep, and the generator fails on any seed that left no figures. SWEEP_PART=2 SWEEP_SEEDS=...
+# reruns some seeds beside the first run, and the generator merges the two.
+sweeps: all
+	$(MAKE) sweep-tdc
+	$(MAKE) sweep-dco
+	$(MAKE) sweep-doc
+
+sweep-tdc sweep-dco: sweep-%: all
+	mkdir -p $(SWEEPS)
+	for corner in $(SWEEP_CORNERS); do \
+		run=$(SWEEPS)/$*_$${corner}$(if $(SWEEP_PART),_part$(SWEEP_PART)); \
+		git describe --always --dirty --abbrev=12 > $$run.commit; \
+		echo "$(SWEEP_SEEDS)" > $$run.seeds; \
+		ROVIC_SEEDS=$(SWEEP_SEEDS) TDC_WORKERS=2 DAC_WORKERS=2 $(SIGNOFF) sim -j 1 benches/sweeps.toml $* \
+			--corner $$corner --out $$run || true; \
+	done
+
+sweep-doc:
+	$(PYTHON) scripts/mismatch_sweeps.py --seeds $(SWEEP_SEEDS) $(SWEEPS) doc/mismatch_sweeps.rst
 
 clean:
 	rm -rf $(BUILD)

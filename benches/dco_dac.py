@@ -32,7 +32,9 @@ SWEEP_WORKERS = 2
 
 
 class SweepFailure(Exception):
-    pass
+    def __init__(self, message, runs=(), failures=()):
+        super().__init__(message)
+        self.runs, self.failures = list(runs), list(failures)
 
 
 def supply(header):
@@ -326,7 +328,8 @@ def largest_step(values):
 def dac_sweep(folder, header, netlist, seeds=(1, 2, 3), workers=SWEEP_WORKERS):
     """Every code at the corner of header, without mismatch and for each seed.
 
-    The smallest step is the worst of every run. The current is the DAC's supply current, whose
+    The smallest step is the worst of every run, and dac_runs holds each run's own figures with
+    seed 0 for the run without mismatch. The current is the DAC's supply current, whose
     code-to-code change is the change in the current that the references deliver to the ladder.
     """
     folder = Path(folder)
@@ -335,9 +338,22 @@ def dac_sweep(folder, header, netlist, seeds=(1, 2, 3), workers=SWEEP_WORKERS):
     if not re.search(r"(?mi)^\s*\.subckt\s+dac\s", netlist):
         raise SweepFailure("the netlist holds no dac subcircuit")
 
+    def attempt(seed):
+        try:
+            return sweep(folder, f"dac_sweep_seed{seed}", header, netlist, seed, vdd), None
+        except SweepFailure as failure:
+            return None, str(failure)
+
+    # every seed runs even when one fails, and the failure carries the figures of the others
     runs = [0, *seeds]
     with ThreadPoolExecutor(workers) as pool:
-        results = list(pool.map(lambda seed: sweep(folder, f"dac_sweep_seed{seed}", header, netlist, seed, vdd), runs))
+        outcomes = list(pool.map(attempt, runs))
+    done = [(seed, result) for seed, (result, _) in zip(runs, outcomes) if result]
+    figures = [(seed, smallest_step_lsb(vset), largest_step(current) * 1e6) for seed, (vset, current) in done]
+    failures = [(seed, reason) for seed, (_, reason) in zip(runs, outcomes) if reason]
+    if failures:
+        raise SweepFailure("; ".join(reason for _, reason in failures), figures, failures)
+    results = [result for _, result in done]
     nominal = results[0][0]
     steps = [smallest_step_lsb(vset) for vset, _ in results]
     current_steps = [largest_step(current) for _, current in results]
@@ -345,4 +361,5 @@ def dac_sweep(folder, header, netlist, seeds=(1, 2, 3), workers=SWEEP_WORKERS):
         "dac_min_step_lsb": min(steps),
         "dac_max_current_step_ua": max(current_steps) * 1e6,
         "dac_vset_v": nominal,
+        "dac_runs": [(seed, step, current * 1e6) for seed, step, current in zip(runs, steps, current_steps)],
     }

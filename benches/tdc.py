@@ -11,7 +11,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
-from mismatch import with_mismatch  # noqa: E402
+from mismatch import seeds_from_environment, with_mismatch  # noqa: E402
 
 TOOL = ROOT / "build/model/tdc_ramp"
 SEEDS = (1, 2, 3)
@@ -243,8 +243,15 @@ def misread_gates(trace, limit=MISREAD_STEPS):
     return found
 
 
+def seeds():
+    try:
+        return seeds_from_environment(SEEDS)
+    except ValueError as garbled:
+        raise BenchFailure(f"ROVIC_SEEDS: {garbled}") from None
+
+
 def workers():
-    value = os.environ.get("TDC_WORKERS", str(len(SEEDS)))
+    value = os.environ.get("TDC_WORKERS", str(len(seeds())))
     if not value.isdigit() or int(value) < 1:
         raise BenchFailure(f"TDC_WORKERS is '{value}', not a positive count")
     return int(value)
@@ -262,7 +269,13 @@ def seed_run(seed, netlist):
     return seed, figures
 
 
+def seed_figures(seed, figures):
+    return (f"note: seed {seed} figures: raw_step_ps {figures['raw_step_ps']} sum_error_steps "
+            f"{figures['sum_error_steps']} misread_words {figures['misread_words']}")
+
+
 def main():
+    chosen = seeds()
     if not TOOL.exists():
         raise BenchFailure("build/model/tdc_ramp is missing; run make first")
     netlist = Path(setting("NETLIST")).read_text()
@@ -271,8 +284,21 @@ def main():
             raise BenchFailure(f"the netlist does not define {block}")
     started = time.time()
 
+    def attempt(seed):
+        try:
+            return seed_run(seed, netlist), None
+        except BenchFailure as failure:
+            return None, f"seed {seed}: {failure}"
+
+    # every seed runs even when one fails, so a failure still shows the others
     with ThreadPoolExecutor(workers()) as pool:
-        results = list(pool.map(lambda seed: seed_run(seed, netlist), SEEDS))
+        outcomes = list(pool.map(attempt, chosen))
+    results = [result for result, _ in outcomes if result]
+    failures = [reason for _, reason in outcomes if reason]
+    if failures:
+        for seed, figures in results:
+            print(seed_figures(seed, figures))
+        raise BenchFailure("; ".join(failures))
 
     # every seed's figure is judged on its own
     for seed, figures in results:
@@ -289,7 +315,9 @@ def main():
                 print(f"note: seed {seed}: ramp gate {gate} gave no readable word")
             else:
                 print(f"note: seed {seed}: ramp gate {gate} read {error:+.2f} raw steps from its input time (word {word})")
-    print(f"note: {len(SEEDS)} seeds of 15 mV threshold mismatch, {RAMP_GATES} gates from "
+    for seed, figures in results:
+        print(seed_figures(seed, figures))
+    print(f"note: {len(chosen)} seeds of 15 mV threshold mismatch, {RAMP_GATES} gates from "
           f"{RAMP_FIRST * 1e12:g} ps in {RAMP_SLOPE * 1e12:g} ps steps, {(time.time() - started) / 60:.1f} minutes, "
           f"{resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime / 60:.1f} CPU minutes")
     return 0

@@ -400,3 +400,22 @@ Tuning window too short for the ring at slow and cold
 
 DAC not monotonic with small resistors
    At ss, 0.665 V, 125 C with rscale and cscale at 0.8 the dco bench's DAC sweep read a smallest step of -0.65 LSB, from mismatch seed 2 at code 63 to 64, with about -0.6 LSB at 31 to 32, 95 to 96 and 127 to 128 and a span of 0.18 mV a code. Without mismatch the smallest step was 0.03 LSB at code 87. The switches' resistance does not scale with the ladder's, so with rscale at 0.8 at the slow process and 125 C they weigh 25% more against 2R than at ss_hot, and a reference offset that shrinks the span takes the carries of bit 6 below zero (see DAC carry lost with a reference offset). Not mended.
+
+Mismatch sweeps
+---------------
+
+These come from the sixteen-seed sweeps of the tdc bench and the DAC sweep of the dco bench on the schematic (make sweeps). The Mismatch sweeps page holds every seed's figures.
+
+More misread words at ff_cold
+   With seeds 1 to 3 the tdc bench read no misread word at ff_cold, but seeds 4, 7, 8, 10, 12, 14 and 16 read 1 to 3 each. Each such gate read 2.01 to 2.37 raw steps early or late against its input time, just beyond the 2 raw steps that count as a misread (seed 4: gates 10, 31 and 60). The cause was not examined. Not mended.
+
+Running sum of seed 5 at tt
+   Seed 5 gave 12.64 raw steps of running sum at tt against 1.51 to 4.18 for the other fifteen seeds, and 9.14 at ff_cold. Its mean error is +0.198 raw step a gate (+4.98 ps), the shared offset described under Running sum still beyond 1.5 raw steps, and 64 gates add it up. Not mended.
+
+tdc bench stopped at ss_hot with seed 5
+   ngspice stopped with a time step too small at 213.79 ns on node ``ref_in``. Ramp gate 50 had closed at 213.31 ns at the sources, and the fine-step window around it had ended 54 ps before the stop, where the step may grow back to the coarse ceiling. The bench then cancelled seeds 8 to 16. Not mended.
+
+DAC sweep failed at six seeds at tt and ff_cold
+   The DAC sweep of the dco bench found every code at all sixteen seeds at ss_hot, but gave no smallest step for seeds 5 and 11 at tt and seeds 5, 6, 12 and 14 at ff_cold. At tt with seed 5 the continuation sweep stopped at Gray indices 50, 197, 310, 721, 724, 745, 749, 750 and 760. The ninth stop used up the eight restarts, so the codes beyond index 760 (the lowest of them is code 512) had no operating point. Every other failure was the threshold sweep of one bit alone (bit 8 at tt, bits 1 and 4 at ff_cold), which found no operating point after gmin and source stepping. Seeds 1 to 3 complete the sweep at every corner, so the CI does not show these. The dac_monotonic row cannot be judged at those six seeds. Not mended.
+
+   A failing seed first stopped the whole DAC sweep and lost the figures of every other seed. The sweep now runs every seed and the dco bench prints the others before it fails, and the tdc bench does the same.
