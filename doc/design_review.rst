@@ -167,7 +167,7 @@ The first loop on transistors locked at tt. Its netlists, benches, measurement c
      - Leg switches of 6.4 ohm (ff_cold) to 15 ohm (ss_hot) against a ladder trimmed for 9.5 ohm gave -0.81 LSB at the passives crossing.
      - medium
      - An always-on switch of the leg's size in series with the termination and one of twice the width in every rung.
-     - ``dco.dac_min_step_lsb`` at every corner over three seeds, swept by DC continuation. The passives crossing is not run yet (``corner_crossings``).
+     - ``dco.dac_min_step_lsb`` at every corner over three seeds, swept by DC continuation, and over 16 seeds in Mismatch sweeps (0.14 LSB at worst, ss_hot). At the passives crossing (ss, 125 C, resistors and capacitors at 0.8) the DAC is still not monotonic, -0.65 LSB with mismatch and 0.03 LSB without (Corner crossings), which is listed (``crossing_dac_monotonic``).
    * - L9
      - At the ss_hot preset (code 925, 103 mV below vdd) the regulator crossed over at 31 MHz.
      - medium
@@ -217,7 +217,7 @@ The first loop on transistors locked at tt. Its netlists, benches, measurement c
      - The raw step reached 56.8 ps at ss_hot with doubled wire loads.
      - low
      - Six fins on every GRO ring device.
-     - ``tdc_raw_step`` (18 to 40 ps) at every corner. 37.6 ps at ss_hot with doubled loads in a GRO deck; the wire-load rerun is not done yet.
+     - ``tdc_raw_step`` (18 to 40 ps) at every corner. In the rerun of every row with doubled wire loads it reads 38.2 to 38.3 ps at ss_hot (two seeds, the third stopped on the time step, which is listed) and 28.1 to 28.2 ps at tt (Wire loads).
    * - L19
      - At ff_cold 3.0 GHz needed band 0 near code 118, outside the window of 256 to 767.
      - high
