@@ -497,4 +497,5 @@ Known limitations
 * At the fast process and 125 C the ring runs faster at the bottom of its rail than when cold, because the threshold falls faster than the mobility near a 0.39 V rail. Band 15 then runs at 3.28 GHz at code 256 (``bank_low_hot``, ``ring_bands`` bench), and 3.0 GHz lies below the locked code window, so a cold start at N = 12 ends in error 2 at ff and 125 C. The band unit of 2.3 fF is too small by about a fifth.
 * With the resistors and capacitors 20% small at the slow process and 125 C, the DAC is not monotonic (-0.65 LSB with mismatch, 0.03 LSB without) and the vl reference reaches 2.05 ohm, because the switches do not scale with the ladder and the larger ladder current starves the vl follower's second stage.
 * With doubled wire loads the tt transistor loop did not raise the lock flag within its 270 ns run, and the model agreed with the ff_cold settling run within 20.24% against 20%.
+* Over 16 mismatch seeds the ``tdc`` bench misreads up to 3 words of 64 at ff_cold (7 of 16 seeds), where the three seeds of the sign-off run read none, and the smallest DAC step falls to 0.14 LSB at ss_hot (Mismatch sweeps).
 * Several benches lose the time step or the operating point at -40 C and at some crossings (the hold decks, the divider deck at ss and -40 C, one ``tdc`` seed at ff, 0.665 V, 125 C), so those rows are not read there. Corner crossings lists every case.
