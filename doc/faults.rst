@@ -32,7 +32,7 @@ The figures come from ``signoff sim -j 1 signoff/rovic.toml BENCH --corner tt`` 
 
 The faults check of ``signoff run signoff/rovic.toml --only spec,faults -j 1`` on commit b066efc caught all three faults in 84 s, after 128 minutes of the clean specification check that it compares against. ``band_weight`` read -1.56% at tt, -1.83% at ss_hot and -1.11% at ff_cold, and ``dac_leg_phase`` read 124.8 mV, 118.3 mV and 131.0 mV. With ``--only faults`` alone the check runs the whole clean specification check again for every fault, so ``spec`` is named with it.
 
-Without ``dac_leg_phase`` the span is 236.9 mV at ss_hot and 262.4 mV at ff_cold. With it the step from code 511 to 512 still rises (1027 LSB of the shortened span), so ``dac_major_carry`` passes. Bit 8 is chosen because a slip in bit k narrows the span by 2^(k+1) LSB. Bits 0 to 6 would leave the span above 200 mV at every corner, and bit 7 leaves about 197 mV at ff_cold, too near the limit to be a sure catch.
+Without ``dac_leg_phase`` the span is 236.9 mV at ss_hot and 262.4 mV at ff_cold. With it the step from code 511 to 512 still rises (1027 LSB of the shortened span), so ``dac_major_carry`` passes. Bit 8 is chosen because a slip in bit k narrows the span by 2^(k+1) LSB. Bits 0 to 6 would leave the span above 200 mV at every corner, and bit 7 about 197 mV at ff_cold, too near the limit to be a sure catch.
 
 With ``band_search_sign`` 16 cases of the logic bench miss. Every cold start, at each corner's fit and each N, ends in band 0 or band 15 without lock (error code 3). The cases near the end code and the major carry, the drift to the rail, the stopped clock and the trim after a step down miss their lock too, and the case outside every band ends with error code 3 in place of 2. The reset test still passes.
 
