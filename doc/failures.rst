@@ -384,7 +384,7 @@ DAC vl reference short of loop gain with small resistors
    At ss, 0.665 V, 125 C with rscale and cscale at 0.8 the vl reference reads 2.05 ohm against 2 ohm, at code 511 and at 1 kHz, so the follower's loop gain is short rather than its bandwidth. The 320 ohm bleed and the ladder draw 0.95 mA through the pass device ``Npl`` (0.64 mA at ss_hot), its gate rises from 0.37 to 0.45 V, and the 45 uA PMOS source ``Nsl`` is left 0.21 V, where its output conductance rises from 18 to 55 uS and the second stage's gain halves. A longer ``Nsl``, or a bleed that does not grow as the resistors shrink, is expected to restore the gain, but neither was tried. Not mended.
 
 Oscillator bank short of 3.0 GHz when fast and hot
-   At ff and 125 C the ring is faster at the low end of the rail than at ff_cold, because near a 0.39 V rail the drop in threshold with temperature outweighs the loss of mobility. In the model bench's tuning decks band 15 ran at 3.05 GHz at code 256 with a 0.665 V supply, where 3.0 GHz needs code 223, and at 3.30 GHz at code 256 and 3.00 GHz at code 64 with 0.735 V. 3.0 GHz therefore lies below the locked window of codes 256 to 767. The model's cold start at N = 12 ended with error code 2 at 0.665 V, and at 0.735 V the bench stopped before the loop with no band reaching 3 GHz between codes 64 and 960, so bandwidth, peaking and lock time were not read at either crossing. The dco bench agrees, with band 15 at code 256 at 3.04 GHz (0.665 V) and 3.29 GHz (0.735 V) against the 3.0 GHz of the bank_low row, and 3.0 GHz at codes 229 and 69. Covering 3.0 GHz there would take roughly 10% more load in the slowest band, or a lower rail at the bottom of the window, which was not tried. Not mended. The band capacitors were then scaled from a 2.3 fF to a 2.8 fF unit in a copy of the ring, with the switches unchanged, and the ``ring_bands`` deck (schematic, commit b8b35e5 with that change) read band 15 at 2.94 GHz on the rail of code 256 at ff, 0.735 V, 125 C, against 3.28 GHz, band 0 unchanged at 6.93 GHz (ff_cold, code 512) and the smallest band step 3.84% against 3.47%. The change is not made, because it moves the presets, the model fits and every loop row, and needs a full rerun. A unit nearer 3 fF, with the switches scaled alike, would leave more than the 60 MHz of margin that 2.8 fF gives.
+   At ff and 125 C the ring is faster at the low end of the rail than at ff_cold, because near a 0.39 V rail the drop in threshold with temperature outweighs the loss of mobility. In the model bench's tuning decks band 15 ran at 3.05 GHz at code 256 with a 0.665 V supply, where 3.0 GHz needs code 223, and at 3.30 GHz at code 256 and 3.00 GHz at code 64 with 0.735 V. 3.0 GHz therefore lies below the locked window of codes 256 to 767. The model's cold start at N = 12 ended with error code 2 at 0.665 V, and at 0.735 V the bench stopped before the loop with no band reaching 3 GHz between codes 64 and 960, so bandwidth, peaking and lock time were not read at either crossing. The dco bench agrees, with band 15 at code 256 at 3.04 GHz (0.665 V) and 3.29 GHz (0.735 V) against the 3.0 GHz of the bank_low row, and 3.0 GHz at codes 229 and 69. Covering 3.0 GHz there would take roughly 10% more load in the slowest band, or a lower rail at the bottom of the window. The band capacitors were then scaled from a 2.3 fF to a 2.8 fF unit in a copy of the ring, with the switches unchanged, and the ``ring_bands`` deck (schematic, commit b8b35e5 with that change) read band 15 at 2.94 GHz on the rail of code 256 at ff, 0.735 V, 125 C, against 3.28 GHz, band 0 unchanged at 6.93 GHz (ff_cold, code 512) and the smallest band step 3.84% against 3.47%. The change is not made, because it moves the presets, the model fits and every loop row, and needs a full rerun. A unit nearer 3 fF, with the switches scaled alike, would leave more than the 60 MHz of margin that 2.8 fF gives. Not mended.
 
 Divider deck without an operating point at slow and cold
    At ss, 0.665 V, -40 C the model bench's divider deck at N = 16 found no operating point (gmin and source stepping failed, and the transient operating point stopped on the output buffer's squarer node ``sq1``), and at N = 12 and 14 it converged only through gmin stepping. The bench stops at the first failed deck, so no loop row was read there. The divider's dynamic nodes and the squarer, which the sine's offset biases at its trip point, are read as the cause, the same loss of convergence at -40 C on nodes held by leakage alone as in the hold decks. Not mended.
