@@ -14,7 +14,7 @@ ROVIC is an integer-N digital PLL that clocks the network-on-chip fabric of a sw
 
 ## Results
 
-Each figure names the run that made it. "Transistors" means the schematic subcircuits in `circuits/` (nothing is laid out, so no figure comes from an extracted layout). "Model" means the C++ loop model around the Verilated logic, fitted by the `model` bench to transistor runs of the blocks at the same corner. Every figure comes from `signoff sim -j 1 signoff/rovic.toml BENCH --corner C`, one bench at one corner: the `loop`, `model` and `logic` benches on commit 541894f (the `loop` bench printed the row of model_agreement then as `matched_step_error_pct`, renamed since without change), and the `dco`, `tdc` and block decks on commit c3b52da, whose circuits and benches are unchanged since. The full run of `.ci/run` on a clean clone of commit c0bbec7, with an empty HOME on 8 cores (with `make loop` running beside it for its first 18 minutes), gave the same figures, caught the three planted faults (Planted faults in `doc/`), ended in SIGNOFF OPEN and took 27 minutes. A second full run on commit b8b35e5 gave the same figures in 40 minutes, because the sign-off started the `loop` bench later. Rows that are not met are listed with their reasons in `signoff/pending`.
+Each figure names the run that made it. "Transistors" means the schematic subcircuits in `circuits/` (nothing is laid out, so no figure comes from an extracted layout). "Model" means the C++ loop model around the Verilated logic, fitted by the `model` bench to transistor runs of the blocks at the same corner. Every figure comes from `signoff sim -j 1 signoff/rovic.toml BENCH --corner C`, one bench at one corner: the `loop`, `model` and `logic` benches on commit 541894f (the `loop` bench printed the row of model_agreement then as `matched_step_error_pct`, renamed since without change), and the `dco`, `tdc` and block decks on commit c3b52da, whose circuits and benches are unchanged since. The full run of `.ci/run` on a clean clone of commit c0bbec7, with an empty HOME on 8 cores (with `make loop` running beside it for its first 18 minutes), gave the same figures, caught the three planted faults (Planted faults in `doc/`), ended in SIGNOFF OPEN and took 27 minutes. A second full run on commit b8b35e5 gave the same figures in 40 minutes, with the `loop` bench started 17 minutes into the run. Rows that are not met are listed with their reasons in `signoff/pending`.
 
 | Row | Figure | tt | ss_hot | ff_cold | Limit | Source |
 |---|---|---|---|---|---|---|
