@@ -109,44 +109,41 @@ def printed(text, name):
     return [float(value) for value in re.findall(rf"(?m)^{name} = (\S+)$", text)]
 
 
-def parse_tdc(text, seeds):
-    """Figures by seed from a finished tdc log, checked against the figures signoff judged."""
+def seed_lines(text, prefix, seed_pattern, fields_pattern, names, skip=None):
+    """Figures by seed from the bench's note lines of one kind."""
     figures = {}
     for line in text.splitlines():
-        if not line.startswith("note: seed ") or " figures:" not in line:
+        if not line.startswith(prefix) or (skip and skip(line)):
             continue
-        found = TDC_SEED.fullmatch(line)
-        fields = TDC_FIELDS.fullmatch(found[2]) if found else None
+        found = seed_pattern.fullmatch(line)
+        fields = fields_pattern.fullmatch(found[2]) if found else None
         if not fields:
             raise ParseFailure(f"unreadable seed line '{line}'")
         seed = int(found[1])
         if seed in figures:
             raise ParseFailure(f"seed {seed} is printed twice")
-        figures[seed] = {name: number(value, f"seed {seed} {name}") for name, value in
-                         zip(("raw_step_ps", "sum_error_steps", "misread_words"), fields.groups())}
+        figures[seed] = {name: number(value, f"seed {seed} {label}") for (name, label), value in
+                         zip(names, fields.groups())}
+    return figures
+
+
+def parse_tdc(text, seeds):
+    """Figures by seed from a finished tdc log, checked against the figures signoff judged."""
+    names = [(name, name) for name in ("raw_step_ps", "sum_error_steps", "misread_words")]
+    figures = seed_lines(text, "note: seed ", TDC_SEED, TDC_FIELDS, names,
+                         skip=lambda line: " figures:" not in line)
     if list(figures) != list(seeds):
         raise ParseFailure(f"the log holds seeds {sorted(figures)}, not {list(seeds)}")
-    for name in ("raw_step_ps", "sum_error_steps", "misread_words"):
+    for name, _label in names:
         if printed(text, name) != [figures[seed][name] for seed in seeds]:
             raise ParseFailure(f"the printed {name} figures differ from the seed lines")
     return figures
 
 
 def dco_seed_lines(text):
-    figures = {}
-    for line in text.splitlines():
-        if not line.startswith("note: dac seed ") or DCO_LOST.match(line):
-            continue
-        found = DCO_SEED.fullmatch(line)
-        fields = DCO_FIELDS.fullmatch(found[2]) if found else None
-        if not fields:
-            raise ParseFailure(f"unreadable seed line '{line}'")
-        seed = int(found[1])
-        if seed in figures:
-            raise ParseFailure(f"seed {seed} is printed twice")
-        figures[seed] = {"dac_min_step_lsb": number(fields[1], f"seed {seed} smallest step"),
-                         "dac_max_current_step_ua": number(fields[2], f"seed {seed} current step")}
-    return figures
+    return seed_lines(text, "note: dac seed ", DCO_SEED, DCO_FIELDS,
+                      [("dac_min_step_lsb", "smallest step"), ("dac_max_current_step_ua", "current step")],
+                      skip=lambda line: bool(DCO_LOST.match(line)))
 
 
 def parse_dco(text, seeds):
@@ -451,6 +448,7 @@ def document(parts, seeds):
     for run in every_part:
         if run.state in ("failed", "stopped"):
             reason = re.sub(r"^[\w.]*Failure: ", "", run.reason).split("; see")[0].replace(f"{ROOT}/", "")
+            reason = re.sub(r"/\S*?/(build/sweeps/)", r"\1", reason)
             if run.bench == "dco" and run.lost:
                 reason = "; ".join(f"seed {seed}, {cause}" for seed, cause in sorted(run.lost.items()))
             lines.append(f"* {run.folder} {run.state}: {reason}.")
