@@ -9,7 +9,7 @@ SWEEP_PART ?=
 
 LOGIC_SOURCES := $(sort $(wildcard rtl/*.sv))
 
-.PHONY: all setup model logic test test-model test-logic test-benches timing-estimate signoff loop plot plots wire-loads clean \
+.PHONY: all setup model logic test test-model test-logic test-benches timing-estimate signoff loop plot plots wire-loads area clean \
 	crossings crossings-decks crossings-corners crossings-tdc crossings-model crossings-dco crossings-doc \
 	sweeps sweep-tdc sweep-dco sweep-doc
 
@@ -41,6 +41,7 @@ test-benches:
 	$(PYTHON) tests/benches/test_wire_loads.py
 	$(PYTHON) tests/benches/test_crossings.py
 	$(PYTHON) tests/benches/test_mismatch_sweeps.py
+	$(PYTHON) tests/benches/test_area_report.py
 
 test-logic:
 	tests/logic/run.sh $(BUILD)/logic
@@ -76,6 +77,11 @@ wire-loads: all
 	$(SIGNOFF) run signoff/rovic.toml -D wire=double --out $(WIRE_DOUBLE); test $$? -le 1
 	$(PYTHON) scripts/wire_loads.py --single $(WIRE_SINGLE) --double $(WIRE_DOUBLE)/spec/values.csv \
 		--output doc/wire_loads_table.rst
+
+# area report from the schematic device counts and the log of a flow run, which FLOW_RUN names
+area:
+	@test -n "$(FLOW_LOG)" -a -n "$(FLOW_RUN)" || { echo "make area needs FLOW_LOG=<flow log> FLOW_RUN=<text naming the run>" >&2; exit 1; }
+	$(PYTHON) scripts/area_report.py --flow-log "$(FLOW_LOG)" --flow-run "$(FLOW_RUN)" --output doc/area.rst
 
 # corner crossings, run once outside CI; each run leaves NAME_BENCH.status, so make runs it once
 # and a failed run does not stop the others
