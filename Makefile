@@ -9,7 +9,7 @@ SWEEP_PART ?=
 
 LOGIC_SOURCES := $(sort $(wildcard rtl/*.sv))
 
-.PHONY: all setup model logic test test-model test-logic test-benches timing-estimate signoff loop plot plots wire-loads area clean \
+.PHONY: all setup model logic test test-model test-logic test-benches flow timing-estimate signoff loop plot plots wire-loads area clean \
 	crossings crossings-decks crossings-corners crossings-tdc crossings-model crossings-dco crossings-doc \
 	sweeps sweep-tdc sweep-dco sweep-doc
 
@@ -41,10 +41,15 @@ test-benches:
 	$(PYTHON) tests/benches/test_wire_loads.py
 	$(PYTHON) tests/benches/test_crossings.py
 	$(PYTHON) tests/benches/test_mismatch_sweeps.py
+	$(PYTHON) tests/benches/test_flow_figures.py
 	$(PYTHON) tests/benches/test_area_report.py
 
 test-logic:
 	tests/logic/run.sh $(BUILD)/logic
+
+# the logic through the stock OpenROAD flow and its sign-off timing, as the flow bench runs it
+flow:
+	sh flow/run.sh $(BUILD)/flow
 
 # synthesis to the slow ASAP7 library and OpenSTA on the half-cycle path, no placement
 timing-estimate:

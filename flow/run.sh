@@ -30,4 +30,4 @@ for corner in slow fast; do
   grep -E '^[a-z_]+ = ' "$out/timing_$corner.log"
 done
 
-$PYTHON_EXE "$root/flow/figures.py" --logs "$logs" --reports "$reports" --timing "$out"/timing_slow.log "$out"/timing_fast.log
+python3 "$root/flow/figures.py" --logs "$logs" --reports "$reports" --timing "$out"/timing_slow.log "$out"/timing_fast.log
