@@ -140,7 +140,7 @@ The margin of a row is the distance from its worst figure to the nearest limit, 
 | gro_hold_loss_hot | -0.0282 raw steps (tt temp=125 vdd=0.735) | -0.0391 raw steps (tt temp=125 vdd=0.735) | -0.0293 raw steps (ss, passives 0.8) |
 
 
-The GRO and the loop are described in `doc/datasheet.rst`, the model in `doc/model.rst`, the review findings and what covers each in `doc/design_review.rst`, and every design failure with its cause and fix in `doc/failures.rst`. The plots are `doc/tuning_curves.png` (the `dco` bench at tt, transistors), `doc/lock_transient.png` (the `loop` bench at tt, transistors) and `doc/phase_noise.png` (the `model` bench at tt, model), each made by the script of the same name in `doc/plots/`.
+The GRO and the loop are described in `doc/datasheet.rst`, the model in `doc/model.rst`, the review findings and what covers each in `doc/design_review.rst`, and every design failure with its cause and fix in `doc/failures.rst`. The plots are `doc/tuning_curves.png` (the `dco` bench at tt, transistors), `doc/lock_transient.png` (the `loop` bench at tt, transistors), `doc/phase_noise.png` (the `model` bench at tt, model) and `doc/logic_layout.png` (the flow bench's routed logic, drawn with KLayout under `$PYTHON_EXE`), each made by the script of the same name in `doc/plots/`.
 
 ## Using it
 
