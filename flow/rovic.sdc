@@ -29,8 +29,9 @@ set_input_delay -clock strobe -max [expr {150 + 400}] $tdc_inputs
 set_input_delay -clock strobe -min 100 $tdc_inputs
 
 # outputs into the analog blocks
-# The DAC code must reach the switches within 700 ps of the reference edge,
-# which the loop model counts as part of the code's load delay.
+# The DAC code must reach the switches within 700 ps of the reference edge.
+# The loop model loads the code at the edge, and 700 ps costs 2.5 degrees of
+# phase at a 10 MHz bandwidth.
 set_output_delay -clock ref -max 3300 [get_ports dac_code*]
 set_output_delay -clock ref -min 0 [get_ports dac_code*]
 set_load 2 [get_ports {dac_code* band* div_sel* div_restart tdc_swap}]

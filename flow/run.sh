@@ -8,16 +8,23 @@ results="$out/results/asap7/rovic/base"
 logs="$out/logs/asap7/rovic/base"
 reports="$out/reports/asap7/rovic/base"
 
-# the detailed router's result depends on its thread count, so the count is fixed
-cores=4
+# The thread count is fixed, so that every machine routes the same layout.
+threads=8
 started=$(date +%s)
-echo "flow: synthesis to routing on $cores threads"
-TMPDIR=/tmp make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$out" \
-  NUM_CORES=$cores OR_SEED=1 finish > "$out/flow.log" 2>&1 || {
-  tail -n 40 "$out/flow.log"
-  echo "flow: the stock flow stopped" >&2
-  exit 1
+flow() {
+  TMPDIR=/tmp make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$out" \
+    NUM_CORES=$threads OR_SEED=1 "$@" >> "$out/flow.log" 2>&1 || {
+    tail -n 40 "$out/flow.log"
+    echo "flow: the stock flow stopped in $*" >&2
+    exit 1
+  }
 }
+
+# the stages' own metrics are skipped, the final report keeps them
+echo "flow: synthesis to detailed routing on $threads threads"
+flow SKIP_REPORT_METRICS=1 route
+echo "flow: routed after $(( ($(date +%s) - started) / 60 )) minutes"
+flow finish
 echo "flow: finished in $(( ($(date +%s) - started) / 60 )) minutes"
 
 # sign-off timing, one library corner a session
