@@ -20,10 +20,7 @@ flow() {
   }
 }
 
-# the stages' own metrics are skipped, the final report keeps them
-echo "flow: synthesis to detailed routing on $threads threads"
-flow SKIP_REPORT_METRICS=1 route
-echo "flow: routed after $(( ($(date +%s) - started) / 60 )) minutes"
+echo "flow: synthesis to the final report on $threads threads"
 flow finish
 echo "flow: finished in $(( ($(date +%s) - started) / 60 )) minutes"
 
