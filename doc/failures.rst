@@ -419,3 +419,12 @@ DAC sweep failed at six seeds at tt and ff_cold
    The DAC sweep of the dco bench found every code at all sixteen seeds at ss_hot, but gave no smallest step for seeds 5 and 11 at tt and seeds 5, 6, 12 and 14 at ff_cold. At tt with seed 5 the continuation sweep stopped at Gray indices 50, 197, 310, 721, 724, 745, 749, 750 and 760. The ninth stop used up the eight restarts, so the codes beyond index 760 (the lowest of them is code 512) had no operating point. Every other failure was the threshold sweep of one bit alone (bit 8 at tt, bits 1 and 4 at ff_cold), which found no operating point after gmin and source stepping. Seeds 1 to 3 complete the sweep at every corner, so the CI does not show these. The dac_monotonic row cannot be judged at those six seeds. Not mended.
 
    A failing seed first stopped the whole DAC sweep and lost the figures of every other seed. The sweep now runs every seed and the dco bench prints the others before it fails, and the tdc bench does the same.
+
+Logic layout
+------------
+
+Code path missed the slow corner after the clock tree
+   The first flow run mapped every sum of the filter and modulator onto the kit's full-adder cells, which the flow's adder map builds as ripple chains. The path from the error register to the DAC code register then took 4.28 ns at the slow corner with the 5% derate, and the slack was -143 ps after the clock tree and -83 ps after routing, which repair could not recover. The adder map is now switched off so that Yosys keeps its own adders (Kogge-Stone carry). Synthesis alone then leaves +274 ps at the slow corner for 22% more cell area (850 against 698 um2), and the routed logic meets setup at both corners (Layout of the logic in the datasheet).
+
+TDC word window taken from a guessed gate close
+   The first SDC placed the strobe 900 ps after ref with the word settled 300 ps later, and the word path from the pins through the decoder to the falling-edge register missed the slow corner by 112 ps. The window now follows from the gate in lock, at most 11 raw steps of 40 ps wide, with en falling about 60 ps after div and strobe 144 ps after en at ss_hot (``gate_close`` deck, ``signoff sim`` at ss_hot). The decoder then has about 1 ns of the low phase left at a 45% high phase, and the word path meets setup with 289 ps to spare on the first layout.

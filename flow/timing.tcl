@@ -39,17 +39,34 @@ puts "half_cycle_slack_${corner}_ns = [ns $half]"
 set word [worst "TDC word" [find_timing_paths -path_delay max -from [get_clocks strobe] -sort_by_slack]]
 puts "tdc_word_slack_${corner}_ns = [ns $word]"
 
+# endpoints that no setup check reaches
+set unconstrained 0
+foreach endpoint [concat [all_outputs] [get_pins -of_objects [all_registers] -filter "name == D"]] {
+  if {[llength [find_timing_paths -path_delay max -to $endpoint]] == 0} {
+    incr unconstrained
+    puts "note: no setup check reaches [get_full_name $endpoint]"
+  }
+}
+puts "unconstrained_endpoints_${corner} = $unconstrained"
+
 # spread of the DAC code's arrival at its pins, which sets the width of a carry glitch
 set latest 0.0
 set earliest 1.0
 foreach port [get_ports dac_code*] {
   # a path end lives only until the next search, so each arrival is read at once
-  set late [[lindex [find_timing_paths -path_delay max -to $port] 0] data_arrival_time]
-  set early [[lindex [find_timing_paths -path_delay min -to $port] 0] data_arrival_time]
-  set latest [expr {max($latest, $late)}]
-  set earliest [expr {min($earliest, $early)}]
+  set late [lindex [find_timing_paths -path_delay max -to $port] 0]
+  if {$late eq ""} {
+    puts "note: no code spread, because [get_full_name $port] has no setup path"
+    set latest ""
+    break
+  }
+  set latest [expr {max($latest, [$late data_arrival_time])}]
+  set early [lindex [find_timing_paths -path_delay min -to $port] 0]
+  set earliest [expr {min($earliest, [$early data_arrival_time])}]
 }
-puts "dac_code_spread_${corner}_ns = [ns [expr {$latest - $earliest}]]"
+if {$latest ne ""} {
+  puts "dac_code_spread_${corner}_ns = [ns [expr {$latest - $earliest}]]"
+}
 
 report_checks -path_delay max -format full -digits 1 -group_path_count 3
 report_checks -path_delay min -format full -digits 1 -group_path_count 3
