@@ -11,7 +11,7 @@ LOGIC_SOURCES := $(sort $(wildcard rtl/*.sv))
 
 .PHONY: all setup model logic test test-model test-logic test-benches flow timing-estimate signoff loop plot plots wire-loads area clean \
 	crossings crossings-decks crossings-corners crossings-tdc crossings-model crossings-dco crossings-doc \
-	sweeps sweep-tdc sweep-dco sweep-doc
+	sweeps sweep-tdc sweep-dco sweep-doc power-blocks
 
 all: setup model logic
 
@@ -158,6 +158,11 @@ sweep-tdc sweep-dco: sweep-%: all
 
 sweep-doc:
 	$(PYTHON) scripts/mismatch_sweeps.py --seeds $(SWEEP_SEEDS) $(SWEEPS) doc/mismatch_sweeps.rst
+
+# supply power of each analog block at tt, open loop at 4.0 GHz, outside CI
+power-blocks:
+	$(SIGNOFF) sim -j 1 benches/sweeps.toml power_blocks --corner tt --out $(BUILD)/power_blocks
+	@awk '/^[a-z_]+_(mw|v|ghz|ps) +=/ {print $$1 " = " $$3}' $(BUILD)/power_blocks/spec/power_blocks/tt/run.log
 
 clean:
 	rm -rf $(BUILD)
