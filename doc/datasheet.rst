@@ -3,10 +3,10 @@ ROVIC datasheet
 
 ROVIC is an integer-N digital PLL for the network-on-chip clock of a switch ASIC. It multiplies a 250 MHz reference by 12, 14 or 16 to give 3.0, 3.5 or 4.0 GHz, from one 0.7 V supply, on the ASAP7 predictive FinFET models. The phase detector is a gated ring oscillator TDC whose phase is held between gates. A digital proportional-integral filter sets a 10-bit R-2R DAC through a first-order delta-sigma modulator, and the DAC sets the regulated rail of a three-stage ring oscillator with 16 capacitor bands.
 
-This is a pre-layout design. Every figure below names its run and whether it comes from transistors or from the loop model fitted to them. No figure comes from an extracted layout.
+The analog blocks are schematic subcircuits with estimated wire loads and are not laid out. Their figures come from transistor simulation of the schematic, or from the loop model fitted to it. The logic is placed and routed by the stock OpenROAD flow, and its timing, route and power figures come from the routed layout with the flow's RC extraction. Every figure below names its run and its source.
 
-Operating conditions
---------------------
+Operating and input conditions
+------------------------------
 
 .. list-table::
    :header-rows: 1
@@ -14,15 +14,21 @@ Operating conditions
    * - Condition
      - Value
    * - Supply
-     - 0.70 V, 5% either way, at the source of a 1 nH and 0.5 ohm supply path (the IP holds a bare 20 pF and 80 pF in series with 3.9 ohm across vdd)
+     - 0.70 V, 5% either way, at the source of a supply path of 1 nH and 0.5 ohm
+   * - Decoupling inside the IP
+     - a bare 20 pF, and 80 pF in series with 3.9 ohm, across vdd
    * - Junction temperature
      - -40 to 125 C
    * - Reference
      - 250 MHz, 150 ps edges, 500 ohm source, phase noise floor taken as -150 dBc/Hz
+   * - Reference duty at the logic clock
+     - 45 to 55% (the logic's timing constraints assume it, see Logic interface)
    * - Output load
      - 20 fF fabric clock
+   * - Register port and reset
+     - synchronous to the reference, as given in Logic interface
    * - Corners simulated
-     - tt (0.70 V, 25 C), ss_hot (0.665 V, 125 C), ff_cold (0.735 V, -40 C), with resistors and capacitors at 1.0, 1.2 and 0.8 of nominal
+     - tt (0.70 V, 25 C), ss_hot (0.665 V, 125 C), ff_cold (0.735 V, -40 C), with resistors and capacitors at 1.0, 1.2 and 0.8 of nominal. The logic is timed at the slow and fast libraries of the ASAP7 standard cells and its power is read at the typical library.
 
 Pins
 ----
@@ -72,7 +78,7 @@ Registers
    * - 0
      - CTRL
      - 0
-     - bit 0 run, bit 1 open loop from BAND and CODE, bit 2 freeze integrator, bit 3 track. A rise of run clears the error and starts a new sequence.
+     - bit 0 run, bit 1 open loop from BAND and CODE, bit 2 freeze integrator, bit 3 track (see Modes). A rise of run clears the error and starts a new sequence.
    * - 1
      - NDIV
      - 14
@@ -101,6 +107,33 @@ Registers
      - GAINMUL
      - 64
      - gain multiplier for track, 64 is 1.0, 16 to 255 spans 0.25 to 3.98
+
+Modes
+-----
+
+The mode is set by the bits of CTRL. Open loop takes precedence over track, and freeze can be combined with any closed-loop mode.
+
+.. list-table::
+   :header-rows: 1
+
+   * - CTRL
+     - Mode
+     - Behaviour
+   * - run clear
+     - idle
+     - The sequencer is idle, the divider is held in restart, the band and the DAC code follow BAND and CODE, and ``lock`` is low.
+   * - run
+     - run
+     - The start-up sequence runs when run rises (band search, code search, gain trim, division and acquisition, see Start-up), and the loop then stays closed with ``lock`` flagged.
+   * - run and open loop
+     - open loop
+     - The band and the DAC code are taken from BAND and CODE, the divider runs and the loop stays open. ``lock`` stays low.
+   * - run and freeze
+     - freeze
+     - The integrator holds its value and only the proportional path acts on the code.
+   * - run and track
+     - track
+     - Band, integrator and gain multiplier are loaded from BAND, CODE and GAINMUL, the divider is released on the next reference edge and the loop is closed at once, without the search or the trim. Presets outside their ranges end in error 1.
 
 Error codes
 -----------
@@ -156,91 +189,625 @@ With run and track set, the logic loads band, integrator and gain multiplier fro
 
 The code is loaded one reference cycle after the TDC word is sampled, because the half-cycle path from the falling-edge word register could not close at the slow corner. ``lock`` rises after 32 consecutive errors within LOCKWIN of the set point and falls after 4 consecutive errors beyond four times LOCKWIN, after which the loop acquires again. A gate that is still open at the falling edge counts as a late error of 64 raw steps, so a stopped oscillator drops ``lock`` within a few cycles. An integrator held above code 959 or below 64 for 8 cycles in acquisition or lock starts the band search again.
 
-Performance
------------
+Logic interface
+---------------
 
-Every figure is from the schematic transistors or from the loop model fitted to them. Each comes from ``signoff sim -j 1 signoff/rovic.toml BENCH --corner C``, one bench at one corner, the ``loop`` and ``model`` benches on commit 541894f and the ``dco`` and ``tdc`` benches on commit c3b52da, whose sources are unchanged since. The full sign-off run on commit 93b4ddb gave the same figures. The README's results table gives every row of the specification at each corner. The closed loop on transistors starts in track mode at N = 16 with div 12 raw steps late, vdd fed through 1 nH and 0.5 ohm.
+The logic (``rovic_logic``) is clocked by the buffered reference on both edges. The TDC word is taken by a register on the falling edge, and every other register, the output registers among them, on the rising edge. The constraints below are those of the logic's SDC, which the flow bench signs at the slow and fast libraries. Every path carries a derate of 5% (1.05 late, 0.95 early). Times are from the rising edge of the reference at the logic's clock pin.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 8 7 19 16 34
+
+   * - Port
+     - Direction
+     - Width
+     - Other side
+     - Edge
+     - Timing window
+   * - clk
+     - in
+     - 1
+     - refbuf (``ref``)
+     - both
+     - 4 ns period with the high phase drawn at 2.2 ns (55%), so the half cycle from the falling edge to the rising edge gets the 1.8 ns low phase of a 45% duty. 20 ps uncertainty and 20 ps transition, clock propagated through the routed tree.
+   * - rst_n
+     - in
+     - 1
+     - host
+     - asynchronous, released through two rising-edge flops
+     - false path
+   * - wr_en, wr_addr, wr_data
+     - in
+     - 1, 4, 8
+     - host register port
+     - rising, captured
+     - valid 1.6 ns after the edge (maximum input delay) and held until 0.1 ns after it (minimum input delay), driven by a BUFx2_ASAP7_75t_R
+   * - tdc_phase, tdc_count
+     - in
+     - 7, 4
+     - gro_tdc (``p0`` to ``p6``, ``c0`` to ``c3``)
+     - falling, captured
+     - A virtual clock ``strobe`` rises 0.65 ns after the reference edge, because in lock a gate is at most 11 raw steps of 40 ps wide, ``en`` falls within 0.5 ns of the edge and the strobe follows 0.15 ns later. The word is valid 0.55 ns after the strobe (maximum input delay). That is 0.15 ns for the word's pins to cross mid-rail (0.13 ns at ss_hot), plus 0.4 ns that stands for the earlier falling edge of a 45% duty. Minimum input delay 0.1 ns.
+   * - tdc_sign
+     - in
+     - 1
+     - gro_gate (``sign``)
+     - falling, captured
+     - as the word
+   * - tdc_open
+     - in
+     - 1
+     - gro_gate (``strobe``, inverted)
+     - falling, captured
+     - as the word. A gate that closes later than the window is flagged by ``tdc_open``.
+   * - dac_code
+     - out
+     - 10
+     - dac (``d0`` to ``d9``)
+     - rising, launched
+     - at the pins within 0.7 ns of the edge (maximum output delay 3.3 ns), minimum output delay 0, 2 fF load. The loop model loads the code at the edge, and 0.7 ns costs 2.5 degrees of phase at a 10 MHz bandwidth.
+   * - band
+     - out
+     - 4
+     - ring (``b0`` to ``b3``)
+     - rising, launched
+     - within 3 ns of the edge, ahead of the next gate (maximum output delay 1.0 ns), minimum 0, 2 fF
+   * - div_sel
+     - out
+     - 2
+     - divider (``s0``, ``s1``)
+     - rising, launched
+     - as band
+   * - div_restart
+     - out
+     - 1
+     - divider and outbuf (``restart``)
+     - rising, launched
+     - as band
+   * - tdc_swap
+     - out
+     - 1
+     - gro_gate (``swap``)
+     - rising, launched
+     - as band
+   * - lock, error, error_code
+     - out
+     - 1, 1, 2
+     - host status
+     - rising, launched
+     - within 2 ns of the edge (maximum output delay 2.0 ns), minimum 0, 5 fF
+
+The word is decoded ahead of its falling-edge register. The phase error, the difference to the previous word less the set point, is formed in the half cycle that follows and taken by the filter and the lock detector at the rising edge. The filter and the modulator then have a whole cycle to the code register, so the code follows the word one reference cycle after it is sampled (see Start-up). The half-cycle paths all start at the falling-edge word register.
+
+Specification rows
+------------------
+
+The table gives every row of the specification and its two goals. A row is judged at tt, ss_hot and ff_cold unless the specification names one corner, and a row judged at one corner leaves the other two columns empty. The margin is the distance from the worst figure to the nearest limit, negative where the limit is missed. The source is the schematic (transistor simulation of the schematic subcircuits with estimated wire loads), the model (the C++ loop model around the Verilated logic, fitted by the ``model`` bench to transistor runs of the blocks at the same corner), the RTL, or the routed logic (the placed and routed standard cells with the flow's RC extraction).
+
+Each figure comes from ``signoff sim -j 1 signoff/rovic.toml BENCH --corner C``, one bench at one corner, on the commit in the run column. The ``loop``, ``model`` and ``logic`` benches ran on commit 541894f (the ``loop`` bench printed the model_agreement figure then as ``matched_step_error_pct``, renamed since without change). The ``dco`` and ``tdc`` benches and the block decks ran on commit c3b52da, whose circuits are unchanged since. The full run of ``.ci/run`` on a clean clone of commit c0bbec7, whose circuits, benches, logic and model are those of commit 899e0fa, gave the same figures. It was made before the flow bench was added. The flow rows come from ``signoff sim -j 1 signoff/rovic.toml flow`` on commit 899e0fa, whose circuits, logic and flow are those of this datasheet. The flow bench runs once and prints the worst of the slow and fast libraries, which the table gives in the tt column.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 10 10 12 11 10 11 8
+
+   * - Row
+     - tt
+     - ss_hot
+     - ff_cold
+     - Limit
+     - Margin
+     - Source
+     - Run
+     - Met
+   * - range_low
+     - 1.65 GHz
+     - 1.35 GHz
+     - 2.27 GHz
+     - at most 3.0 GHz
+     - +0.73 GHz
+     - schematic
+     - ``dco``, c3b52da
+     - met
+   * - range_high
+     - 6.70 GHz
+     - 5.61 GHz
+     - 8.01 GHz
+     - at least 4.0 GHz
+     - +1.61 GHz
+     - schematic
+     - ``dco``, c3b52da
+     - met
+   * - band_overlap
+     - 1034 MHz
+     - 637 MHz
+     - 1523 MHz
+     - at least 1 MHz
+     - +636 MHz
+     - schematic
+     - ``dco``, c3b52da
+     - met
+   * - dac_monotonic
+     - 0.73 LSB
+     - 0.22 LSB
+     - 0.80 LSB
+     - at least 0.1 LSB
+     - +0.12 LSB
+     - schematic, worst of 3 seeds
+     - ``dco``, c3b52da
+     - met
+   * - periodic_jitter
+     - 0.65 ps
+     - 1.50 ps
+     - 0.42 ps
+     - at most 4 ps
+     - +2.50 ps
+     - schematic
+     - ``dco``, c3b52da
+     - met
+   * - tdc_running_sum
+     - 4.07 steps
+     - 10.3 steps
+     - 3.92 steps
+     - at most 1.5 raw steps
+     - -8.8 steps
+     - schematic, worst of 3 seeds
+     - ``tdc``, c3b52da
+     - not met
+   * - bandwidth
+     - 5.39 MHz
+     - 9.75 MHz
+     - 5.44 MHz
+     - 5 to 10 MHz
+     - +0.25 MHz
+     - model
+     - ``model``, 541894f
+     - met
+   * - peaking
+     - 1.27 dB
+     - 1.25 dB
+     - 1.24 dB
+     - at most 2 dB
+     - +0.73 dB
+     - model
+     - ``model``, 541894f
+     - met
+   * - lock_time
+     - 1.04 us
+     - 0.95 us
+     - 1.10 us
+     - at most 1.5 us
+     - +0.40 us
+     - model
+     - ``model``, 541894f
+     - met
+   * - jitter
+     - 3.11 ps
+     - 4.20 ps
+     - 2.59 ps
+     - at most 5 ps
+     - +0.80 ps
+     - model
+     - ``model``, 541894f
+     - met
+   * - divider_modes
+     - 0 cycles
+     - 0 cycles
+     - 0 cycles
+     - 0
+     - 0 cycles
+     - model on schematic divider counts
+     - ``model``, 541894f
+     - met
+   * - lock_typical
+     - 197.4 ns
+     -
+     -
+     - at most 300 ns
+     - +102.6 ns
+     - schematic, whole closed loop
+     - ``loop``, 541894f
+     - met
+   * - lock_settle
+     - 69.4 ns
+     - 72.7 ns
+     - 65.0 ns
+     - at most 300 ns
+     - +227.3 ns
+     - schematic
+     - ``loop``, 541894f
+     - met
+   * - lock_count
+     - 0 cycles
+     - 0 cycles
+     - 0 cycles
+     - 0
+     - 0 cycles
+     - schematic
+     - ``loop``, 541894f
+     - met
+   * - lock_sign
+     - 1
+     - 1
+     - 1
+     - at least 1
+     - 0
+     - schematic
+     - ``loop``, 541894f
+     - met
+   * - model_agreement
+     - 12.2%
+     - 9.7%
+     - 16.1%
+     - at most 20%
+     - +3.9%
+     - model against schematic
+     - ``loop``, 541894f
+     - met
+   * - ref_spur
+     - -55.1 dBc
+     - -58.6 dBc
+     - -44.8 dBc
+     - at most -35 dBc
+     - +9.8 dB
+     - schematic
+     - ``loop``, 541894f
+     - met
+   * - power_analog
+     - 1.56 mW
+     -
+     -
+     - at most 32 mW
+     - +30.44 mW
+     - schematic, locked at 4.0 GHz
+     - ``loop``, 541894f
+     - met
+   * - power_analog_stretch
+     - 1.56 mW
+     -
+     -
+     - at most 16 mW (stretch)
+     - +14.44 mW
+     - schematic, locked at 4.0 GHz
+     - ``loop``, 541894f
+     - met
+   * - logic_bench
+     - 0 checks
+     -
+     -
+     - 0
+     - 0 checks
+     - RTL, Verilated around the model
+     - ``logic``, 541894f
+     - met
+   * - logic_reset
+     - 0 outputs
+     -
+     -
+     - 0
+     - 0 outputs
+     - RTL, Icarus
+     - ``logic``, 541894f
+     - met
+   * - logic_setup
+     - +0.2385 ns
+     -
+     -
+     - at least 0 ns
+     - +0.2385 ns
+     - routed logic
+     - ``flow``, 899e0fa
+     - met
+   * - logic_hold
+     - +0.0181 ns
+     -
+     -
+     - at least 0 ns
+     - +0.0181 ns
+     - routed logic
+     - ``flow``, 899e0fa
+     - met
+   * - logic_routed
+     - 0 violations
+     -
+     -
+     - 0
+     - 0 violations
+     - routed logic
+     - ``flow``, 899e0fa
+     - met
+   * - power_logic
+     - 0.794 mW printed, row not measured
+     -
+     -
+     - at most 32 mW
+     - not judged
+     - routed logic, typical library
+     - ``flow``, 899e0fa
+     - not met (not measured)
+   * - goal power_total_mw (power_analog + power_logic)
+     - not evaluated (2.35 mW from the printed figures)
+     -
+     -
+     - at most 32 mW
+     - not judged
+     - schematic and routed logic
+     - ``loop``, 541894f, and ``flow``, 899e0fa
+     - not met (not evaluated)
+   * - goal power_stretch_margin_mw (16 - power_total_mw)
+     - not evaluated (13.65 mW from the printed figures)
+     -
+     -
+     - none (positive within the 16 mW stretch)
+     - not evaluated (13.65 mW from the printed figures)
+     - schematic and routed logic
+     - ``loop``, 541894f, and ``flow``, 899e0fa
+     - not met (not evaluated)
+
+Notes on the rows:
+
+* lock_typical is the logic's lock flag in the whole closed loop on the schematic, started in track mode at N = 16 with div 12 raw steps late and vdd fed through 1 nH and 0.5 ohm. The ss_hot and ff_cold settling runs, with the ring, buffer, divider, gate and GRO fitted at the corner, raise the flag at 200.7 ns and 197.0 ns.
+* lock_settle is the settling within 3 raw steps, held to the end of the run, from the same start. At tt it is the whole closed loop on the schematic, and at ss_hot and ff_cold the settling run above.
+* lock_count is the count of oscillator cycles over 10 reference cycles in lock, less 10 N. At ss_hot and ff_cold the run starts 5 raw steps late.
+* ref_spur is the larger of the tones at fref and fref/2 over the last 16 cycles, at a step whose floor is -87, -85 and -71 dBc.
+* model_agreement is the model against the tt schematic run, or against the settling run at ss_hot and ff_cold.
+* bandwidth is the value nearest a limit over N = 12, 14 and 16 at 0.85, 1 and 1.15 of the trimmed gain, and peaking the worst over N and the same trim tolerance. lock_time is the worst over N from reset release to the lock flag.
+* jitter is integrated from 100 kHz to 100 MHz at 3.5 GHz, an estimate from simulated sensitivities and device noise. The ring's phase noise is its largest share (2.73 ps at tt, 3.85 ps at ss_hot). The reference is taken to have a phase noise floor of -150 dBc/Hz, which the model states as an input condition. The row does not carry the DAC's glitch at the major carry, which the sequencer keeps away from the start code (see Start-up).
+* The tuning range at code 64 of the slowest band and code 960 of the fastest is 1.65 to 6.70 GHz at tt, 1.35 to 5.61 GHz at ss_hot and 2.27 to 8.01 GHz at ff_cold. periodic_jitter is for 10 mV at 100 MHz on vdd, worst of 3.0, 3.5 and 4.0 GHz.
+* logic_setup and logic_hold are the worst slacks over every endpoint of the routed logic, asynchronous checks included, at the slow and fast libraries with the 5% derate. Layout of the logic gives each corner.
+
+The project's own rows are all from the schematic, from the ``dco`` and ``tdc`` benches and the block decks on commit c3b52da and the ``ring_bands`` bench on commit 4da9d74. The full run of commit c0bbec7 gave the same figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+     - Limit
+   * - bank_low
+     - ``dco.f_band15_code256_ghz``
+     - 1.93 GHz
+     - 1.52 GHz
+     - 2.70 GHz
+     - at most 3.0 GHz
+   * - bank_high
+     - ``dco.f_band0_code767_ghz``
+     - 6.34 GHz
+     - 5.34 GHz
+     - 7.58 GHz
+     - at least 4.6 GHz
+   * - locked_rail_sensitivity
+     - ``dco.kf_max_per_v``
+     - 2.52
+     - 1.98
+     - 2.58
+     - at most 3.0 /V
+   * - supply_pin_ripple
+     - ``dco.supply_pp_mv``
+     - 0.90 mV
+     -
+     -
+     - at most 8 mV
+   * - buffer_park_current
+     - ``dco.park_current_ua``
+     - 0.15 uA
+     - 1.88 uA
+     - 0.01 uA
+     - at most 10 uA
+   * - buffer_park_level
+     - ``dco.park_clk_div_v``
+     - 0.699 V
+     - 0.664 V
+     - 0.734 V
+     - at least 0.6 V
+   * - buffer_ripple_delay
+     - ``dco.buffer_delay_pp_ps``
+     - 0.24 ps
+     - 0.33 ps
+     - 0.18 ps
+     - at most 0.5 ps
+   * - buffer_duty
+     - ``dco.duty_4p0``
+     - 0.505
+     - 0.507
+     - 0.505
+     - 0.45 to 0.55
+   * - gate_swap
+     - ``gate.width_shortfall_ps``
+     - -4.9 ps
+     - -7.5 ps
+     - -3.3 ps
+     - at most 25 ps
+   * - dac_polarity
+     - ``dac.span_mv``
+     - 249.9 mV
+     - 236.9 mV
+     - 262.4 mV
+     - at least 200 mV
+   * - dac_major_carry
+     - ``dac.carry_step_lsb``
+     - 0.89 LSB
+     - 0.83 LSB
+     - 0.90 LSB
+     - at least 0.1 LSB
+   * - dac_reference_vh, dac_reference_vl
+     - ``dac_zout`` up to 250 MHz
+     - 0.33, 0.34 ohm
+     - 1.43, 1.03 ohm
+     - 0.16, 0.20 ohm
+     - at most 2 ohm
+   * - dac_noise
+     - ``dac_noise.dac_noise_nv``
+     - 4.71
+     - 6.31
+     - 3.67
+     - at most 4 nV/rtHz, not met
+   * - dac_power_up
+     - ``dac_power_up.settle_us``
+     - 185 us
+     - 265 us
+     - 119 us
+     - at most 300 us
+   * - regulator_bandwidth
+     - ``regulator_ac.reg_bw_mhz``
+     - 297 MHz
+     - 96 MHz
+     - 707 MHz
+     - at least 60 MHz
+   * - regulator_phase_margin
+     - ``regulator_ac.reg_pm_deg``
+     - 79.9
+     - 88.5
+     - 71.5
+     - at least 60 degrees
+   * - regulator_dropout
+     - ``regulator_ac.dropout_error_mv``
+     - 0.30 mV
+     - 1.35 mV
+     - -0.21 mV
+     - at most 5 mV
+   * - regulator_noise
+     - ``regulator_noise.reg_noise_nv``
+     - 2.59
+     - 3.84
+     - 1.85
+     - at most 5 nV/rtHz
+   * - regulator_ripple
+     - ``regulator_ripple.ripple_vreg_mv``
+     - 0.050 mV
+     - 0.096 mV
+     - 0.037 mV
+     - at most 0.25 mV
+   * - tdc_raw_step
+     - ``tdc.raw_step_ps``
+     - 25.7 ps
+     - 34.3 ps
+     - 20.2 ps
+     - 18 to 40 ps
+   * - tdc_misread
+     - ``tdc.misread_words``
+     - 1
+     - 1
+     - 0
+     - 0, not met
+   * - gate_word_delay
+     - ``gate_close.word_delay_ps``
+     - 156 ps
+     - 199 ps
+     - 125 ps
+     - at most 1000 ps
+   * - refbuf_duty
+     - ``refbuf.duty_pct``
+     - 50.0%
+     - 49.9%
+     - 50.0%
+     - 45 to 55%
+   * - gro_hold_errors
+     - ``gro_hold.hold_errors``
+     - no operating point
+     - 0
+     - no operating point
+     - 0
+   * - gro_hold_errors_hot
+     - the same at 125 C, 0.735 V
+     - 0
+     - 0
+     - 0
+     - 0
+   * - gro_hold_cover
+     - ``gro_hold.count_steps``
+     - no operating point
+     - 3
+     - no operating point
+     - at least 3
+   * - gro_hold_loss
+     - ``gro_hold_loss.hold_loss_steps``
+     - 0.0097
+     - 0.028
+     - no operating point
+     - at most 0.005 raw step, not met
+   * - gro_hold_loss_hot
+     - the same at 125 C, 0.735 V
+     - 0.033
+     - 0.032
+     - 0.020
+     - at most 0.005 raw step, not met
+   * - band_monotonic
+     - ``ring_bands.band_step_min_pct``
+     - 3.99%
+     - 4.35%
+     - 3.47%
+     - at least 1%
+   * - bank_low_hot
+     - ``ring_bands.f_band15_code256_ghz`` at 125 C
+     - 2.23 GHz
+     - 1.52 GHz
+     - 3.28 GHz
+     - at most 3.0 GHz, not met
+
+Layout of the logic
+-------------------
+
+The logic is taken through the stock OpenROAD flow on its ASAP7 platform, from synthesis through detailed routing to the final report, in one call of the flow by the flow bench. Synthesis is made with Yosys at the slow corner. Yosys's own adders are used in place of the kit's full-adder cells, because those cells made every sum a ripple chain, which missed the slow corner on the path from the error register to the DAC code. The core is placed at 50% utilization and a density of 0.60. The flow works with the slow, fast and typical libraries together. Synthesis uses the slow one, hold repair is set by the fast one, and the power report is read at the typical one. Setup and hold are repaired to margins of 30 ps and 20 ps, so that the single-corner sign-off timing still closes. The router runs on a fixed 8 threads with a fixed seed, so that every machine routes the same layout.
+
+Sign-off timing is run on the routed database by a separate OpenROAD session for each library corner, with the slow (SS) or fast (FF) RVT libraries, the logic's SDC, the clock propagated through the routed tree and the parasitics of the flow's RC extraction (SPEF). The SDC's 5% derate applies to every path. Besides the worst setup and hold slack over every endpoint, the session prints the slack of the half cycle from the falling-edge word register to the rising edge, the slack of the TDC word into its falling-edge register, and the spread of the DAC code's arrival at its pins, which sets the width of a glitch when several code bits change at once.
+
+Every figure below is from the routed logic with the flow's RC extraction, made by ``signoff sim -j 1 signoff/rovic.toml flow`` on commit 899e0fa.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - tt
-     - ss_hot
-     - ff_cold
-     - Source
-   * - Lock flag from the track-mode start 12 raw steps late
-     - 197.4 ns
-     - 200.7 ns
-     - 197.0 ns
-     - ``loop`` bench; transistors at tt, a settling run with the ring, buffer, divider, gate and GRO fitted at the corner elsewhere
-   * - Settling within 3 raw steps, held to the end of the run
-     - 69.4 ns
-     - 72.7 ns
-     - 65.0 ns
-     - the same runs
-   * - Oscillator cycles over 10 reference cycles, less 160
-     - 0
-     - 0
-     - 0
-     - ``loop`` bench, transistors (at ss_hot and ff_cold from 5 raw steps late)
-   * - Reference spur, larger of the tones at fref and fref/2
-     - -55.1 dBc
-     - -58.6 dBc
-     - -44.8 dBc
-     - ``loop`` bench, transistors, the last 16 cycles at a step whose floor is -87, -85 and -71 dBc
-   * - Model against transistors from the same start, largest gap
-     - 12.2%
-     - 9.7%
-     - 16.1%
-     - ``loop`` bench, model against the runs above
-   * - Tuning range, slowest band at code 64 to fastest at code 960
-     - 1.65 to 6.70 GHz
-     - 1.35 to 5.61 GHz
-     - 2.27 to 8.01 GHz
-     - ``dco`` bench, transistors
-   * - Periodic jitter, 10 mV at 100 MHz on vdd, worst of 3.0, 3.5 and 4.0 GHz
-     - 0.65 ps
-     - 1.50 ps
-     - 0.42 ps
-     - ``dco`` bench, transistors
-   * - Smallest DAC step, worst of 3 mismatch seeds
-     - 0.73 LSB
-     - 0.22 LSB
-     - 0.80 LSB
-     - ``dco`` bench, transistors
-   * - GRO raw step
-     - 25.7 ps
-     - 34.3 ps
-     - 20.2 ps
-     - ``tdc`` bench, transistors
-   * - Closed-loop bandwidth after trim, nearest a limit over N at 0.85, 1 and 1.15 of the trimmed gain
-     - 5.39 MHz
-     - 9.75 MHz
-     - 5.44 MHz
-     - ``model`` bench, model
-   * - Peaking, worst over N and the trim tolerance
-     - 1.27 dB
-     - 1.25 dB
-     - 1.24 dB
-     - ``model`` bench, model
-   * - Reset release to lock flag, worst over N
-     - 1.04 us
-     - 0.95 us
-     - 1.10 us
-     - ``model`` bench, model
-   * - Integrated jitter, 100 kHz to 100 MHz at 3.5 GHz
-     - 3.11 ps
-     - 4.20 ps
-     - 2.59 ps
-     - ``model`` bench, model, an estimate from simulated sensitivities and device noise
+     - Slow library
+     - Fast library
+   * - Worst setup slack, every endpoint
+     - +0.2385 ns
+     - +0.5242 ns
+   * - Worst hold slack, every endpoint
+     - +0.0544 ns
+     - +0.0181 ns
+   * - Half cycle, falling-edge word register to the rising edge
+     - +0.2385 ns
+     - +1.0438 ns
+   * - TDC word into the falling-edge register
+     - +0.4467 ns
+     - +0.7282 ns
+   * - Spread of the DAC code's arrival at its pins
+     - 0.0570 ns
+     - 0.0242 ns
 
-The ring's phase noise is the largest share of the jitter (2.73 ps at tt, 3.85 ps at ss_hot). The reference is taken to have a phase noise floor of -150 dBc/Hz, which the model states as an input condition. The jitter row does not carry the DAC's glitch at the major carry, which the sequencer keeps away from the start code (see Start-up).
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - Detailed-route violations
+     - 0
+   * - Nets with antenna violations after routing
+     - 0
+   * - Standard-cell area
+     - 888.2 um2 (7630 instances)
+   * - Core area
+     - 1688.7 um2 (die 2045.0 um2), 52.6% utilization
+   * - Power at the typical library, 250 MHz
+     - 0.794 mW as printed (sign-off did not take it as the power_logic row, see Power)
+
+The worst setup path at the slow library is the half cycle from the word register (``decoder.word[0]``) to the lock detector's flag, and at the fast library the DAC code's output (``dac_code[0]``). The worst hold path at the slow library is the register port (``wr_data[7]`` into ``band_written_ok``), and at the fast library a path from the sequencer's gain multiplier to the filter's (``sequencer.gain_mul[5]`` to ``filter.gain_mul[5]``). The sessions report no violation of maximum slew, capacitance or fanout. The flow's setup check reports one input without an input delay, which is ``rst_n``, whose paths are false.
+
+The detailed router left 1540 violations after its first iteration and none after its fourth, over 19 713 um of wire and 64 475 vias. The global router found no antenna diode cell in the platform's LEF, so an antenna violation could not have been repaired with a diode, and the check after detailed routing found none. The flow took 16 minutes on its 8 threads, and the whole bench 16.6 minutes.
+
+The picture ``doc/logic_layout.png`` is drawn from the flow bench's final GDS by ``doc/plots/logic_layout.py`` with KLayout. It keeps the layer names of the platform's layer list and draws each metal from M1 to M7 in its own colour over the cell outlines.
+
+No LVS of the routed logic is run, because the flow's ``make lvs`` fails as installed. No DRC is run beyond the detailed router's own check, whose count is the route violation figure above. The logic's power is taken at the flow's default switching activity (see Known limitations).
+
+The flow bench carries its own planted fault, ``code_output_edge``. It takes the DAC code's output delay from the falling edge of the reference, although the code register launches on the rising edge, so the code is required 1.1 ns before its own launch and the setup slack falls far below zero. The faults check plants it in a copy of the project and requires logic_setup to fail, as described in Planted faults.
 
 Margins
 -------
 
-The margin of a row is the distance from its worst figure to the nearest limit, negative where the limit is missed. It is given with single wire loads (0.15 fF on every internal net), with doubled loads, and at the worst of the five corner crossings (ss at -40 C; ff at 125 C with 0.665 V and with 0.735 V; ss and ff with the resistors and capacitors at the other end of their spread). Every figure comes from the schematic. The single-load figures are from the full sign-off run of commit 46002d3, with the ``tdc`` bench from ``signoff sim`` on commit 96d2fab and the ``ring_bands`` bench on commit 4da9d74. The doubled figures are from ``signoff run signoff/rovic.toml -D wire=double`` on commit 96d2fab and ``ring_bands`` on 4da9d74. The crossing figures are from the ``make crossings`` runs, in which the ``loop`` bench was not run and the ``model`` bench stopped before its bandwidth, peaking and lock-time rows. Wire loads, Corner crossings and Mismatch sweeps give every figure and the cause of each miss.
+The margin of a row is the distance from its worst figure to the nearest limit, negative where the limit is missed. It is given with single wire loads (0.15 fF on every internal net), with doubled loads, and at the worst of the five corner crossings (ss at -40 C, ff at 125 C with 0.665 V and with 0.735 V, and ss and ff with the resistors and capacitors at the other end of their spread). The analog figures come from the schematic, and the model rows from the model fitted to it. The single-load figures are from the full sign-off run of commit 46002d3, with the ``tdc`` bench from ``signoff sim`` on commit 96d2fab and the ``ring_bands`` bench on commit 4da9d74. The doubled figures are from ``signoff run signoff/rovic.toml -D wire=double`` on commit 96d2fab and ``ring_bands`` on 4da9d74. The crossing figures are from the ``make crossings`` runs, in which the ``loop`` bench was not run and the ``model`` bench stopped before its bandwidth, peaking and lock-time rows. The flow rows have no wire-load or corner dependence, because the routed logic is timed at the library's own corners. Their margins, in the single-load column, are from the routed logic with the flow's RC extraction (``flow`` bench on commit 899e0fa). The documents Wire loads, Corner crossings and Mismatch sweeps give every analog figure and the cause of each miss.
 
 .. list-table::
    :header-rows: 1
@@ -334,21 +901,21 @@ The margin of a row is the distance from its worst figure to the nearest limit, 
      - +0 outputs (tt)
      - no corners
    * - logic_setup
-     - not measured
-     - not measured
-     - flow not built
+     - +0.2385 ns (slow library)
+     - no wire-load dependence
+     - no wire-load or corner dependence (the routed logic is timed at the library's own corners)
    * - logic_hold
-     - not measured
-     - not measured
-     - flow not built
+     - +0.0181 ns (fast library)
+     - no wire-load dependence
+     - no wire-load or corner dependence (the routed logic is timed at the library's own corners)
    * - logic_routed
-     - not measured
-     - not measured
-     - flow not built
+     - +0 violations
+     - no wire-load dependence
+     - no wire-load or corner dependence (the routed logic is timed at the library's own corners)
    * - power_logic
-     - not measured
-     - not measured
-     - flow not built
+     - not measured (0.794 mW printed, see Power)
+     - no wire-load dependence
+     - no wire-load or corner dependence (the routed logic is timed at the library's own corners)
    * - gate_swap
      - +28.3 ps (ff_cold)
      - +30.1 ps (ff_cold)
@@ -478,12 +1045,98 @@ The margin of a row is the distance from its worst figure to the nearest limit, 
 Power
 -----
 
-The analog blocks draw 1.56 mW from the supply at tt, 1.22 mW at ss_hot and 2.15 mW at ff_cold, locked at 4.0 GHz (``loop`` bench, transistors). The DAC and its reference followers take about 1.2 mA of it (``dac_zout`` deck) and the regulator about 0.46 mA of its own. The logic's share needs the flow's power report, which is not built yet.
+The specification states power at the typical corner and 4.0 GHz, at most 32 mW in all and 16 mW as a stretch. The analog blocks draw 1.56 mW from the supply at tt locked at 4.0 GHz, 1.22 mW at ss_hot and 2.15 mW at ff_cold (``loop`` bench on commit 541894f, schematic). The split among the analog blocks below is estimated, because no deck yet measures each block's supply current in the same operating point. The DAC and its reference followers take about 1.2 mA (``dac_zout`` deck on commit c3b52da, schematic) and the regulator about 0.46 mA of its own. The rest is the difference.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Power at tt
+     - Source and run
+   * - DAC and reference followers
+     - about 0.84 mW (1.2 mA), estimated
+     - schematic, ``dac_zout`` deck, c3b52da
+   * - Regulator
+     - about 0.32 mW (0.46 mA), estimated
+     - schematic
+   * - Reference buffer, gate, GRO, ring, output buffer and divider
+     - about 0.40 mW, the difference, estimated
+     - schematic
+   * - Analog blocks, locked at 4.0 GHz
+     - 1.56 mW
+     - schematic, ``loop`` bench, 541894f
+   * - Logic at 250 MHz, typical library
+     - 0.794 mW as printed, row not measured
+     - routed logic, ``flow`` bench, 899e0fa
+   * - Total
+     - 2.35 mW from the printed figures, goal not evaluated
+     - against 32 mW, and 16 mW as a stretch
+
+The logic's figure is the total of the flow's power report at the typical library, which the bench converts from watts to mW: 0.794 mW, of which 0.134 mW is in the flops, 0.536 mW in the combinational cells and 0.124 mW in the clock tree, and 0.9 uW is leakage (``flow`` bench on commit 899e0fa, routed logic with the flow's RC extraction). The sign-off did not take it as the power_logic row. It printed "row power_logic, not measured: power_mw is 0.794 against at most 32 mW, so it seems not to be printed in mW; if it is right, give the [[bench]] as_printed = ["power_mw"]". The power_logic row is therefore not met, as not measured, and the goals power_total_mw and power_stretch_margin_mw are not evaluated until the flow bench declares the figure as printed. From the printed figures the total would be 2.35 mW, 29.65 mW inside the limit and 13.65 mW inside the stretch. The logic's figure is taken at the flow's default switching activity (see Known limitations).
 
 Area
 ----
 
-The area report is not written yet. The on-chip capacitance, at 10 fF/um2 of thin-oxide MOS capacitor, is 322 pF in the DAC (120 pF of reference filters, two 100 pF reference capacitors and 2 pF of rung filter, about 32 200 um2), 55 pF in the regulator (about 5 500 um2) and 100 pF in the supply decoupling (about 10 000 um2).
+No analog block is laid out, so the analog area is an estimate from the device counts of the schematic subcircuits (commit d0b2afd, whose circuits are those of this datasheet), as given in the Area report. The logic's area is that of the routed layout from the flow bench on commit 899e0fa. The Area report's own logic row was read from a trial flow log and is not used here.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Estimated area (um2)
+     - Source
+   * - refbuf
+     - 0.131
+     - Area report, schematic device counts
+   * - gro_gate
+     - 1.99
+     - the same
+   * - gro_tdc
+     - 167
+     - the same
+   * - dac
+     - 49 673
+     - the same
+   * - regulator
+     - 8 292
+     - the same
+   * - ring
+     - 30
+     - the same
+   * - outbuf
+     - 13.2
+     - the same
+   * - divider
+     - 1.15
+     - the same
+   * - decap
+     - 15 000
+     - the same
+   * - analog blocks
+     - 73 179
+     - the same
+   * - logic, core area
+     - 1 689
+     - routed logic, flow bench (standard cells 888.2 um2)
+   * - total
+     - 74 868
+     -
+
+The on-chip capacitance is 477.2 pF, and its MOS capacitors take 98% of the estimated analog area. The DAC holds 322 pF (120 pF of reference filters, two 100 pF reference capacitors and 2 pF of rung filter), the regulator 55 pF and the supply decoupling 100 pF. The estimate rests on these densities:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Figure
+   * - Transistor
+     - 0.00729 um2 a fin-gate, from the cell of the smallest inverter of the standard-cell library
+   * - MOS capacitor
+     - 10 fF/um2, thin oxide
+   * - Resistor
+     - 200 ohm a square, 0.1 um wide on a 0.2 um pitch, an assumption because the ASAP7 kit has no resistor device
+   * - Overhead
+     - 1.5 times the device area, for routing, spacing and wells inside each block
 
 Known limitations
 -----------------
@@ -499,3 +1152,9 @@ Known limitations
 * With doubled wire loads the tt transistor loop did not raise the lock flag within its 270 ns run, and the model agreed with the ff_cold settling run within 20.24% against 20%.
 * Over 16 mismatch seeds the ``tdc`` bench misreads up to 3 words of 64 at ff_cold (7 of 16 seeds), where the three seeds of the sign-off run read none, and the smallest DAC step falls to 0.14 LSB at ss_hot (Mismatch sweeps).
 * Several benches lose the time step or the operating point at -40 C and at some crossings (the hold decks, the divider deck at ss and -40 C, one ``tdc`` seed at ff, 0.665 V, 125 C), so those rows are not read there. Corner crossings lists every case.
+* With the resistors and capacitors at 0.8 at ss and 125 C, the divider's first period after restart was 13.46 clock periods at N = 16, so the ``model`` bench stopped there. A race between the release of restart and the restorer's first edge is suspected, not confirmed (Corner crossings).
+* No LVS of the routed logic is run, because the flow's ``make lvs`` fails as installed. No DRC is run beyond the detailed router's own check.
+* The logic's power is taken at the flow's default switching activity. The flow reads no activity file from a simulation of the logic and sets no activity before its power report, so the figure does not follow the loop's own toggling. The activity that ``report_power`` assumes without an activity file could not be found in the OpenROAD manual, so it is not stated here.
+* The power_logic row is not measured, because the sign-off doubts a figure of 0.794 mW against a limit of 32 mW until the flow bench declares it as printed, and the two power goals are not evaluated (see Power).
+* The closed-loop benches run the logic as RTL without cell delays. The routed logic's delays enter the loop only through the windows of its SDC (the DAC code at the pins within 0.7 ns of the reference edge).
+* The Area report's logic row was read from a trial flow log, not a flow run. The Area section takes the logic's area from the flow bench instead.

@@ -14,7 +14,7 @@ ROVIC is an integer-N digital PLL that clocks the network-on-chip fabric of a sw
 
 ## Results
 
-Each figure names the run that made it. "Transistors" means the schematic subcircuits in `circuits/` (nothing is laid out, so no figure comes from an extracted layout). "Model" means the C++ loop model around the Verilated logic, fitted by the `model` bench to transistor runs of the blocks at the same corner. Every figure comes from `signoff sim -j 1 signoff/rovic.toml BENCH --corner C`, one bench at one corner: the `loop`, `model` and `logic` benches on commit 541894f (the `loop` bench printed the row of model_agreement then as `matched_step_error_pct`, renamed since without change), and the `dco`, `tdc` and block decks on commit c3b52da, whose circuits and benches are unchanged since. The full run of `.ci/run` on a clean clone of commit c0bbec7, with an empty HOME on 8 cores (with `make loop` running beside it for its first 18 minutes), gave the same figures, caught the three planted faults (Planted faults in `doc/`), ended in SIGNOFF OPEN and took 27 minutes. A second full run on commit b8b35e5 gave the same figures in 40 minutes, with the `loop` bench started 17 minutes into the run. Rows that are not met are listed with their reasons in `signoff/pending`.
+Each figure names the run that made it. "Transistors" means the schematic subcircuits in `circuits/` with estimated wire loads (no analog block is laid out). "Model" means the C++ loop model around the Verilated logic, fitted by the `model` bench to transistor runs of the blocks at the same corner. "Routed logic" means the logic placed and routed by the stock OpenROAD flow, timed and measured with the flow's RC extraction. Every figure comes from `signoff sim -j 1 signoff/rovic.toml BENCH --corner C`, one bench at one corner: the `loop`, `model` and `logic` benches on commit 541894f (the `loop` bench printed the row of model_agreement then as `matched_step_error_pct`, renamed since without change), the `dco`, `tdc` and block decks on commit c3b52da, whose circuits are unchanged since, and the `flow` bench (`signoff sim -j 1 signoff/rovic.toml flow`) on commit 899e0fa. The full run of `.ci/run` on a clean clone of commit c0bbec7, whose circuits, benches, logic and model are those of commit 899e0fa, with an empty HOME on 8 cores (with `make loop` running beside it for its first 18 minutes), gave the same figures, caught the three planted faults of that time (Planted faults), ended in SIGNOFF OPEN and took 27 minutes. It was made before the flow bench was added. A second full run on commit b8b35e5 gave the same figures in 40 minutes, with the `loop` bench started 17 minutes into the run. Rows that are not met are listed with their reasons in `signoff/pending`.
 
 | Row | Figure | tt | ss_hot | ff_cold | Limit | Source |
 |---|---|---|---|---|---|---|
@@ -38,8 +38,14 @@ Each figure names the run that made it. "Transistors" means the schematic subcir
 | divider_modes | `model.divide_error` | 0 | 0 | 0 | 0 | model on transistor divider counts |
 | logic_bench | `logic.failures` | 0 | | | 0 | Verilated logic around the model |
 | logic_reset | `logic.unknown_outputs` | 0 | | | 0 | Icarus |
+| logic_setup | `flow.setup_slack_ns` | +0.2385 ns | | | at least 0 | routed logic, worst of the slow (+0.2385 ns) and fast (+0.5242 ns) libraries with 5% derate |
+| logic_hold | `flow.hold_slack_ns` | +0.0181 ns | | | at least 0 | routed logic, worst of the slow (+0.0544 ns) and fast (+0.0181 ns) libraries with 5% derate |
+| logic_routed | `flow.route_violations` | 0 | | | 0 | routed logic, detailed-route violations (antenna nets 0) |
+| power_logic | `flow.power_mw` | not measured (0.794 mW printed) | | | at most 32 mW | routed logic at the typical library, not met: see below |
+| goal power_total_mw | power_analog + power_logic | not evaluated | | | at most 32 mW | not met, power_logic not measured (2.35 mW from the printed figures) |
+| goal power_stretch_margin_mw | 16 - power_total_mw | not evaluated | | | | not met, power_logic not measured (13.65 mW from the printed figures) |
 
-The flow rows (logic_setup, logic_hold, logic_routed, power_logic) and the power goals wait for the OpenROAD flow and are listed.
+The flow bench printed a logic power of 0.794 mW, the total of the flow's power report at the typical library in mW, at the flow's default switching activity. The sign-off did not take it as the power_logic row and printed "row power_logic, not measured: power_mw is 0.794 against at most 32 mW, so it seems not to be printed in mW; if it is right, give the [[bench]] as_printed = ["power_mw"]". The row is therefore not met and the two power goals are not evaluated. The routed logic has 888 um2 of standard cells in a core of 1689 um2. No LVS of the routed logic is run, because the flow's `make lvs` fails as installed, and no DRC beyond the detailed router's own check. The datasheet gives every flow figure in its section Layout of the logic.
 
 The project's own rows, all from transistors:
 
@@ -78,7 +84,7 @@ The project's own rows, all from transistors:
 
 ### Margins
 
-The margin of a row is the distance from its worst figure to the nearest limit, negative where the limit is missed. The table gives it with single wire loads (0.15 fF on every internal net), with doubled loads, and at the worst of the five corner crossings, each with the corner or crossing where it is smallest. All three come from the schematic. Single loads: the full run of `.ci/run` on a clean clone of commit 46002d3, with the `tdc` bench from `signoff sim` on commit 96d2fab (its fine-step windows changed in between) and the `ring_bands` bench on commit 4da9d74. Doubled loads: `signoff run signoff/rovic.toml -D wire=double` on commit 96d2fab, and `ring_bands` on 4da9d74. Crossings: the `make crossings` runs, where the `loop` bench was not run and the `model` bench stopped before its bandwidth, peaking and lock-time rows at every crossing. The table was printed by `scripts/margins.py` from those runs, and figures that a run left only in its logs are typed in with their source. The rows that miss with doubled loads and at the crossings are discussed in the documents Wire loads and Corner crossings in `doc/`, and the 16-seed mismatch sweeps of the `tdc` and `dco` benches in Mismatch sweeps.
+The margin of a row is the distance from its worst figure to the nearest limit, negative where the limit is missed. The table gives it with single wire loads (0.15 fF on every internal net), with doubled loads, and at the worst of the five corner crossings, each with the corner or crossing where it is smallest. In all three the analog rows come from the schematic and the model rows from the model fitted to it. The flow rows come from the routed logic of the `flow` bench on commit 899e0fa and have no wire-load or corner dependence, because the routed logic is timed at the library's own corners. Single loads: the full run of `.ci/run` on a clean clone of commit 46002d3, with the `tdc` bench from `signoff sim` on commit 96d2fab (its fine-step windows changed in between) and the `ring_bands` bench on commit 4da9d74. Doubled loads: `signoff run signoff/rovic.toml -D wire=double` on commit 96d2fab, and `ring_bands` on 4da9d74. Crossings: the `make crossings` runs, where the `loop` bench was not run and the `model` bench stopped before its bandwidth, peaking and lock-time rows at every crossing. The table was printed by `scripts/margins.py` from those runs, and figures that a run left only in its logs are typed in with their source. The rows that miss with doubled loads and at the crossings are discussed in the documents Wire loads and Corner crossings, and the 16-seed mismatch sweeps of the `tdc` and `dco` benches in Mismatch sweeps.
 
 | Row | Single loads | Doubled loads | Worst crossing |
 |---|---|---|---|
@@ -103,10 +109,10 @@ The margin of a row is the distance from its worst figure to the nearest limit, 
 | power_analog_stretch | +14.4 mW (tt) | +14.5 mW (tt) | loop not run at the crossings |
 | logic_bench | +0 checks (tt) | +0 checks (tt) | no corners |
 | logic_reset | +0 outputs (tt) | +0 outputs (tt) | no corners |
-| logic_setup | not measured | not measured | flow not built |
-| logic_hold | not measured | not measured | flow not built |
-| logic_routed | not measured | not measured | flow not built |
-| power_logic | not measured | not measured | flow not built |
+| logic_setup | +0.2385 ns (slow library) | no wire-load dependence | no wire-load or corner dependence (the routed logic is timed at the library's own corners) |
+| logic_hold | +0.0181 ns (fast library) | no wire-load dependence | no wire-load or corner dependence (the routed logic is timed at the library's own corners) |
+| logic_routed | +0 violations | no wire-load dependence | no wire-load or corner dependence (the routed logic is timed at the library's own corners) |
+| power_logic | not measured (0.794 mW printed) | no wire-load dependence | no wire-load or corner dependence (the routed logic is timed at the library's own corners) |
 | gate_swap | +28.3 ps (ff_cold) | +30.1 ps (ff_cold) | +28.3 ps (ff, passives 1.2) |
 | dac_polarity | +36.9 mV (ss_hot) | +36.9 mV (ss_hot) | +36.8 mV (ss, passives 0.8) |
 | dac_major_carry | +0.727 LSB (ss_hot) | +0.727 LSB (ss_hot) | +0.38 LSB (ss, passives 0.8) |
@@ -140,11 +146,11 @@ The margin of a row is the distance from its worst figure to the nearest limit, 
 | gro_hold_loss_hot | -0.0282 raw steps (tt temp=125 vdd=0.735) | -0.0391 raw steps (tt temp=125 vdd=0.735) | -0.0293 raw steps (ss, passives 0.8) |
 
 
-The GRO and the loop are described in `doc/datasheet.rst`, the model in `doc/model.rst`, the review findings and what covers each in `doc/design_review.rst`, and every design failure with its cause and fix in `doc/failures.rst`. The plots are `doc/tuning_curves.png` (the `dco` bench at tt, transistors), `doc/lock_transient.png` (the `loop` bench at tt, transistors), `doc/phase_noise.png` (the `model` bench at tt, model) and `doc/logic_layout.png` (the flow bench's routed logic, drawn with KLayout under `$PYTHON_EXE`), each made by the script of the same name in `doc/plots/`.
+The GRO, the loop and the routed logic are described in the datasheet, the model in Loop model, the review findings and what covers each in Design review, every design failure with its cause and fix in Design failures, the area estimate in Area report and the faults of the faults check in Planted faults. The plots are `doc/tuning_curves.png` (the `dco` bench at tt, transistors), `doc/lock_transient.png` (the `loop` bench at tt, transistors), `doc/phase_noise.png` (the `model` bench at tt, model) and `doc/logic_layout.png` (the flow bench's routed logic, drawn with KLayout under `$PYTHON_EXE`), each made by the script of the same name in `doc/plots/`.
 
 ## Using it
 
-The project needs these tools on the path: `signoff` (the sign-off command of this machine), ngspice 45 with OSDI and `d_cosim`, Icarus Verilog 13, Verilator 5, Yosys, g++ and Python 3. `PDK_ROOT` must hold `asap7`. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`, which CI prints.
+The project needs these tools on the path: `signoff` (the sign-off command of this machine), ngspice 45 with OSDI and `d_cosim`, Icarus Verilog 13, Verilator 5, Yosys, OpenROAD (`openroad`), g++ and Python 3. `PDK_ROOT` must hold `asap7`, and `FLOW_HOME` must name the `flow` folder of the OpenROAD flow scripts with their ASAP7 platform. The layout plot needs KLayout's Python module (`klayout`) in the Python that `PYTHON_EXE` names. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`, which CI prints.
 
 Two commands set everything up. Both first run `scripts/setup.sh`, which installs g++, make and rsync from the system's packages where they are missing and matplotlib from PyPI (`requirements.txt`) for the plot generators.
 
@@ -163,8 +169,8 @@ Two commands set everything up. Both first run `scripts/setup.sh`, which install
 | `rtl/` | the logic: register block, TDC decoder, sequencer (band search, gain trim, acquisition, lock), PI filter with a dithered delta-sigma modulator |
 | `benches/` | the `loop`, `dco`, `tdc` and `model` bench scripts, the block decks, the behavioural stand-ins, the cosimulation wrapper and the mismatch helper |
 | `model/` | the C++ event-driven loop model around the Verilated logic, the waveform measurements and their known-answer tests, the logic bench |
-| `flow/` | the synthesis timing estimate |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `flow/` | the OpenROAD flow configuration, the logic's SDC, the flow bench script, the sign-off timing script, the figure reader, and the synthesis timing estimate |
+| `signoff/` | the sign-off configuration with the planted faults, the locked limits and the pending list |
 | `tests/` | logic testbenches in `tests/logic/`, the logic bench script, bench arithmetic tests, cases written here in `tests/cases/`, deliberate-bug patches of the faults check in `tests/faults/` |
 | `scripts/` | set-up, the runners and document generators of the wire-load, crossing and sweep runs |
-| `doc/` | datasheet, model reference, design review table, design failures, plots and their generators |
+| `doc/` | datasheet, model reference, design review table, design failures, area report, planted faults, wire loads, corner crossings, mismatch sweeps, plots and their generators |
