@@ -750,7 +750,7 @@ The project's own rows are all from the schematic, from the ``dco`` and ``tdc`` 
 Layout of the logic
 -------------------
 
-The logic is taken through the stock OpenROAD flow on its ASAP7 platform, from synthesis through detailed routing to the final report, in one call of the flow by the flow bench. Synthesis is made with Yosys at the slow corner. Yosys's own adders are used in place of the kit's full-adder cells, because those cells made every sum a ripple chain, which missed the slow corner on the path from the error register to the DAC code. The core is placed at 50% utilization and a density of 0.60. The flow works with the slow, fast and typical libraries together. Synthesis uses the slow one, hold repair is set by the fast one, and the power report is read at the typical one. Setup and hold are repaired to margins of 30 ps and 20 ps, so that the single-corner sign-off timing still closes. The router runs on a fixed 8 threads with a fixed seed, so that every machine routes the same layout.
+The logic is taken through the stock OpenROAD flow on its ASAP7 platform, from synthesis through detailed routing to the final report, in one call of the flow by the flow bench. Synthesis is made with Yosys at the slow corner. Yosys's own adders are used in place of the kit's full-adder cells, because those cells made every sum a ripple chain, which missed the slow corner on the path from the error register to the DAC code. The core is placed at 50% utilization and a density of 0.60. The flow works with the slow, fast and typical libraries together. Synthesis uses the slow one, hold repair is set by the fast one, and the power report is read at the typical one. Setup and hold are repaired to margins of 30 ps and 20 ps, so that the single-corner sign-off timing still closes. The flow runs on a fixed 8 threads with a fixed seed, so that every machine routes the same layout.
 
 Sign-off timing is run on the routed database by a separate OpenROAD session for each library corner, with the slow (SS) or fast (FF) RVT libraries, the logic's SDC, the clock propagated through the routed tree and the parasitics of the flow's RC extraction (SPEF). The SDC's 5% derate applies to every path. Besides the worst setup and hold slack over every endpoint, the session prints the slack of the half cycle from the falling-edge word register to the rising edge, the slack of the TDC word into its falling-edge register, and the spread of the DAC code's arrival at its pins, which sets the width of a glitch when several code bits change at once.
 
@@ -1045,34 +1045,69 @@ The margin of a row is the distance from its worst figure to the nearest limit, 
 Power
 -----
 
-The specification states power at the typical corner and 4.0 GHz, at most 32 mW in all and 16 mW as a stretch. The analog blocks draw 1.56 mW from the supply at tt locked at 4.0 GHz, 1.22 mW at ss_hot and 2.15 mW at ff_cold (``loop`` bench on commit 541894f, schematic). The split among the analog blocks below is estimated, because no deck yet measures each block's supply current in the same operating point. The DAC and its reference followers take about 1.2 mA (``dac_zout`` deck on commit c3b52da, schematic) and the regulator about 0.46 mA of its own. The rest is the difference.
+The specification states power at the typical corner and 4.0 GHz, at most 32 mW in all and 16 mW as a stretch. The analog blocks draw 1.56 mW from the supply at tt locked at 4.0 GHz, 1.22 mW at ss_hot and 2.15 mW at ff_cold (``loop`` bench on commit 541894f, schematic).
+
+The split by block comes from the ``power_blocks`` deck as given in the document Power by block. The deck runs the blocks open loop at tt in band 5 at code 575 with N = 16 (4.0022 GHz), each block's supply fed through its own zero-volt source, and the figures are from the schematic, printed by ``signoff sim -j 1 benches/sweeps.toml power_blocks --corner tt`` on commit 92a9d9a. The rail current of the ring and of the output buffer's squarer is counted at 0.7 V, because the regulator's pass device draws it from the supply, so the regulator row keeps only its bias, amplifier and bleed.
 
 .. list-table::
    :header-rows: 1
 
-   * - Part
+   * - Block
      - Power at tt
+     - Operating point
      - Source and run
-   * - DAC and reference followers
-     - about 0.84 mW (1.2 mA), estimated
-     - schematic, ``dac_zout`` deck, c3b52da
-   * - Regulator
-     - about 0.32 mW (0.46 mA), estimated
-     - schematic
-   * - Reference buffer, gate, GRO, ring, output buffer and divider
-     - about 0.40 mW, the difference, estimated
-     - schematic
-   * - Analog blocks, locked at 4.0 GHz
+   * - refbuf
+     - 0.000506 mW
+     - open loop, 4.0 GHz
+     - schematic, ``power_blocks``, 92a9d9a
+   * - gro_gate
+     - 0.00238 mW
+     - open loop, gates about 300 ps wide (about 206 ps in lock), so an upper estimate
+     - the same
+   * - gro_tdc
+     - 0.00678 mW
+     - the same, an upper estimate
+     - the same
+   * - dac
+     - 0.979 mW (1.40 mA)
+     - open loop, code 575
+     - the same
+   * - regulator, own share
+     - 0.313 mW (0.447 mA)
+     - open loop
+     - the same
+   * - ring
+     - 0.129 mW (0.091 mW on the rail, 0.039 mW across the pass device)
+     - open loop, band 5
+     - the same
+   * - outbuf
+     - 0.104 mW
+     - open loop, 20 fF fabric load
+     - the same
+   * - divider
+     - 0.00526 mW
+     - open loop, N = 16
+     - the same
+   * - Analog blocks
+     - 1.540 mW
+     - open loop
+     - the same
+   * - Analog blocks
      - 1.56 mW
+     - locked at 4.0 GHz
      - schematic, ``loop`` bench, 541894f
-   * - Logic at 250 MHz, typical library
+   * - Logic at 250 MHz
      - 0.794 mW as printed, row not measured
+     - typical library, the flow's default switching activity
      - routed logic, ``flow`` bench, 899e0fa
-   * - Total
+   * - Total, locked analog blocks and logic
      - 2.35 mW from the printed figures, goal not evaluated
      - against 32 mW, and 16 mW as a stretch
+     -
 
-The logic's figure is the total of the flow's power report at the typical library, which the bench converts from watts to mW: 0.794 mW, of which 0.134 mW is in the flops, 0.536 mW in the combinational cells and 0.124 mW in the clock tree, and 0.9 uW is leakage (``flow`` bench on commit 899e0fa, routed logic with the flow's RC extraction). The sign-off did not take it as the power_logic row. It printed "row power_logic, not measured: power_mw is 0.794 against at most 32 mW, so it seems not to be printed in mW; if it is right, give the [[bench]] as_printed = ["power_mw"]". The power_logic row is therefore not met, as not measured, and the goals power_total_mw and power_stretch_margin_mw are not evaluated until the flow bench declares the figure as printed. From the printed figures the total would be 2.35 mW, 29.65 mW inside the limit and 13.65 mW inside the stretch. The logic's figure is taken at the flow's default switching activity (see Known limitations).
+The DAC and the regulator take 84% of the open-loop total, most of it as standing bias in the DAC's two reference followers and the regulator's amplifier. The open-loop total lies 1.3% under the locked figure of the ``loop`` bench. The ``loop`` bench feeds vdd through 1 nH and 0.5 ohm with the decoupling, drives slower reference edges and moves the DAC code every cycle in lock, and the gap has not been split among these differences.
+
+The logic's figure, 0.794 mW, is the total of the flow's power report at the typical library, converted by the bench from watts to mW (``flow`` bench on commit 899e0fa, routed logic with the flow's RC extraction). Of it, 0.134 mW is in the flops, 0.536 mW in the combinational cells and 0.124 mW in the clock tree, and 0.9 uW is leakage. The sign-off did not take it as the power_logic row. It printed "row power_logic, not measured: power_mw is 0.794 against at most 32 mW, so it seems not to be printed in mW; if it is right, give the [[bench]] as_printed = ["power_mw"]". The power_logic row is therefore not met, as not measured, and the goals power_total_mw and power_stretch_margin_mw are not evaluated until the flow bench declares the figure as printed. From the printed figures the total would be 2.35 mW, 29.65 mW inside the limit and 13.65 mW inside the stretch. The logic's figure is taken at the flow's default switching activity (see Known limitations).
 
 Area
 ----
@@ -1157,4 +1192,5 @@ Known limitations
 * The logic's power is taken at the flow's default switching activity. The flow reads no activity file from a simulation of the logic and sets no activity before its power report, so the figure does not follow the loop's own toggling. The activity that ``report_power`` assumes without an activity file could not be found in the OpenROAD manual, so it is not stated here.
 * The power_logic row is not measured, because the sign-off doubts a figure of 0.794 mW against a limit of 32 mW until the flow bench declares it as printed, and the two power goals are not evaluated (see Power).
 * The closed-loop benches run the logic as RTL without cell delays. The routed logic's delays enter the loop only through the windows of its SDC (the DAC code at the pins within 0.7 ns of the reference edge).
+* The split of power by block is taken open loop, where the gates are about 300 ps wide against about 206 ps in lock, and its total lies 1.3% under the locked total. The gap has not been split among its causes (Power by block).
 * The Area report's logic row was read from a trial flow log, not a flow run. The Area section takes the logic's area from the flow bench instead.
