@@ -41,11 +41,11 @@ Each figure names the run that made it. "Transistors" means the schematic subcir
 | logic_setup | `flow.setup_slack_ns` | +0.2385 ns | | | at least 0 | routed logic, worst of the slow (+0.2385 ns) and fast (+0.5242 ns) libraries with 5% derate |
 | logic_hold | `flow.hold_slack_ns` | +0.0181 ns | | | at least 0 | routed logic, worst of the slow (+0.0544 ns) and fast (+0.0181 ns) libraries with 5% derate |
 | logic_routed | `flow.route_violations` | 0 | | | 0 | routed logic, detailed-route violations (antenna nets 0) |
-| power_logic | `flow.power_mw` | not measured (0.794 mW printed) | | | at most 32 mW | routed logic at the typical library, not met: see below |
-| goal power_total_mw | power_analog + power_logic | not evaluated | | | at most 32 mW | not met, power_logic not measured (2.35 mW from the printed figures) |
-| goal power_stretch_margin_mw | 16 - power_total_mw | not evaluated | | | | not met, power_logic not measured (13.65 mW from the printed figures) |
+| power_logic | `flow.power_mw` | 0.794 mW | | | at most 32 mW | routed logic at the typical library, the flow's power report at its default switching activity |
+| goal power_total_mw | power_analog + power_logic | 2.35 mW | | | at most 32 mW | 1.56 mW of analog blocks (transistors) and 0.794 mW of logic (routed logic) |
+| goal power_stretch_margin_mw | 16 - power_total_mw | 13.65 mW | | | | the stretch goal of 16 mW is met with that margin |
 
-The flow bench printed a logic power of 0.794 mW, the total of the flow's power report at the typical library in mW, at the flow's default switching activity. The sign-off did not take it as the power_logic row and printed "row power_logic, not measured: power_mw is 0.794 against at most 32 mW, so it seems not to be printed in mW; if it is right, give the [[bench]] as_printed = ["power_mw"]". The row is therefore not met and the two power goals are not evaluated. The routed logic has 888 um2 of standard cells in a core of 1689 um2. No LVS of the routed logic is run, because the flow's `make lvs` fails as installed, and no DRC beyond the detailed router's own check. The datasheet gives every flow figure in its section Layout of the logic.
+The flow bench prints the logic's power as the total of the flow's power report at the typical library, in mW, at the flow's default switching activity (no activity file is read). Its first run was refused by the sign-off as a figure that "seems not to be printed in mW", because 0.794 mW lies so far under the 32 mW limit, and the bench now declares the figure as printed (`as_printed`). The routed logic has 888 um2 of standard cells in a core of 1689 um2. No LVS of the routed logic is run, because the flow's `make lvs` fails as installed, and no DRC beyond the detailed router's own check. The datasheet gives every flow figure in its section Layout of the logic.
 
 The project's own rows, all from transistors:
 
@@ -112,7 +112,7 @@ The margin of a row is the distance from its worst figure to the nearest limit, 
 | logic_setup | +0.2385 ns (slow library) | no wire-load dependence | no wire-load or corner dependence (the routed logic is timed at the library's own corners) |
 | logic_hold | +0.0181 ns (fast library) | no wire-load dependence | no wire-load or corner dependence (the routed logic is timed at the library's own corners) |
 | logic_routed | +0 violations | no wire-load dependence | no wire-load or corner dependence (the routed logic is timed at the library's own corners) |
-| power_logic | not measured (0.794 mW printed) | no wire-load dependence | no wire-load or corner dependence (the routed logic is timed at the library's own corners) |
+| power_logic | +31.2 mW (tt) | no wire-load dependence | no wire-load or corner dependence (the routed logic is timed at the library's own corners) |
 | gate_swap | +28.3 ps (ff_cold) | +30.1 ps (ff_cold) | +28.3 ps (ff, passives 1.2) |
 | dac_polarity | +36.9 mV (ss_hot) | +36.9 mV (ss_hot) | +36.8 mV (ss, passives 0.8) |
 | dac_major_carry | +0.727 LSB (ss_hot) | +0.727 LSB (ss_hot) | +0.38 LSB (ss, passives 0.8) |
