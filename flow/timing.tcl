@@ -64,7 +64,9 @@ foreach port [get_ports dac_code*] {
   set early [lindex [find_timing_paths -path_delay min -to $port] 0]
   set earliest [expr {min($earliest, [$early data_arrival_time])}]
 }
-if {$latest ne ""} {
+if {$latest ne "" && $latest < $earliest} {
+  puts "note: no code spread, because the latest arrival comes before the earliest"
+} elseif {$latest ne ""} {
   puts "dac_code_spread_${corner}_ns = [ns [expr {$latest - $earliest}]]"
 }
 
