@@ -430,4 +430,4 @@ TDC word window taken from a guessed gate close
    The first SDC placed the strobe 900 ps after ref with the word settled 300 ps later, and the word path from the pins through the decoder to the falling-edge register missed the slow corner by 112 ps. The window now follows from the gate in lock, at most 11 raw steps of 40 ps wide, with en falling about 60 ps after div and strobe 144 ps after en at ss_hot (``gate_close`` deck, ``signoff sim`` at ss_hot). The decoder then has about 1 ns of the low phase left at a 45% high phase, and the word path meets setup with 289 ps to spare on the first layout.
 
 Layout fault left the code outputs untimed
-   The first version of the planted layout fault moved only the maximum output delay of the DAC code to the falling edge. The minimum delay that follows it on the rising edge, written without ``-add_delay``, then replaced it, so OpenSTA found no setup check to the code pins at all, and the flow bench stopped in the code-spread step with no figure printed. A slip of that kind hides a path rather than failing it, so the timing script now counts every output and register input that no setup check reaches (``unconstrained_endpoints``, with each one named) and notes a code spread it cannot take instead of stopping. The planted fault moves both delays, as a designer copying the edge would, and fails on setup slack.
+   The first version of the planted layout fault moved only the maximum output delay of the DAC code to the falling edge. With the minimum delay that follows it still on the rising edge, written without ``-add_delay``, OpenSTA found no setup path to the code pins at all, and the flow bench stopped in the code-spread step with no figure printed. A slip of that kind hides a path rather than failing it, so the timing script now counts every output and register input that no setup check reaches (``unconstrained_endpoints``, with each one named) and notes a code spread it cannot take instead of stopping. The planted fault moves both delays, as a designer copying the edge would, and fails on setup slack.
