@@ -516,32 +516,32 @@ Each figure comes from ``signoff sim -j 1 signoff/rovic.toml BENCH --corner C``,
      - ``flow``, 899e0fa
      - met
    * - power_logic
-     - 0.794 mW printed, row not measured
+     - 0.794 mW
      -
      -
      - at most 32 mW
-     - not judged
+     - +31.2 mW
      - routed logic, typical library
      - ``flow``, 899e0fa
-     - not met (not measured)
+     - met
    * - goal power_total_mw (power_analog + power_logic)
-     - not evaluated (2.35 mW from the printed figures)
+     - 2.35 mW
      -
      -
      - at most 32 mW
-     - not judged
+     - +29.6 mW
      - schematic and routed logic
      - ``loop``, 541894f, and ``flow``, 899e0fa
-     - not met (not evaluated)
+     - met
    * - goal power_stretch_margin_mw (16 - power_total_mw)
-     - not evaluated (13.65 mW from the printed figures)
+     - 13.65 mW
      -
      -
      - none (positive within the 16 mW stretch)
-     - not evaluated (13.65 mW from the printed figures)
+     - 13.65 mW inside the stretch
      - schematic and routed logic
      - ``loop``, 541894f, and ``flow``, 899e0fa
-     - not met (not evaluated)
+     - met
 
 Notes on the rows:
 
@@ -792,7 +792,7 @@ Every figure below is from the routed logic with the flow's RC extraction, made 
    * - Core area
      - 1688.7 um2 (die 2045.0 um2), 52.6% utilization
    * - Power at the typical library, 250 MHz
-     - 0.794 mW as printed (sign-off did not take it as the power_logic row, see Power)
+     - 0.794 mW (see Power)
 
 The worst setup path at the slow library is the half cycle from the word register (``decoder.word[0]``) to the lock detector's flag, and at the fast library the DAC code's output (``dac_code[0]``). The worst hold path at the slow library is the register port (``wr_data[7]`` into ``band_written_ok``), and at the fast library a path from the sequencer's gain multiplier to the filter's (``sequencer.gain_mul[5]`` to ``filter.gain_mul[5]``). The sessions report no violation of maximum slew, capacitance or fanout. The flow's setup check reports one input without an input delay, which is ``rst_n``, whose paths are false.
 
@@ -913,7 +913,7 @@ The margin of a row is the distance from its worst figure to the nearest limit, 
      - no wire-load dependence
      - no wire-load or corner dependence (the routed logic is timed at the library's own corners)
    * - power_logic
-     - not measured (0.794 mW printed, see Power)
+     - +31.2 mW (tt)
      - no wire-load dependence
      - no wire-load or corner dependence (the routed logic is timed at the library's own corners)
    * - gate_swap
@@ -1097,22 +1097,22 @@ The split by block comes from the ``power_blocks`` deck as given in the document
      - locked at 4.0 GHz
      - schematic, ``loop`` bench, 541894f
    * - Logic at 250 MHz
-     - 0.794 mW as printed, row not measured
+     - 0.794 mW
      - typical library, the flow's default switching activity
      - routed logic, ``flow`` bench, 899e0fa
    * - Total, locked analog blocks and logic
-     - 2.35 mW from the printed figures, goal not evaluated
+     - 2.35 mW
      - against 32 mW, and 16 mW as a stretch
      -
 
 The DAC and the regulator take 84% of the open-loop total, most of it as standing bias in the DAC's two reference followers and the regulator's amplifier. The open-loop total lies 1.3% under the locked figure of the ``loop`` bench. The ``loop`` bench feeds vdd through 1 nH and 0.5 ohm with the decoupling, drives slower reference edges and moves the DAC code every cycle in lock, and the gap has not been split among these differences.
 
-The logic's figure, 0.794 mW, is the total of the flow's power report at the typical library, converted by the bench from watts to mW (``flow`` bench on commit 899e0fa, routed logic with the flow's RC extraction). Of it, 0.134 mW is in the flops, 0.536 mW in the combinational cells and 0.124 mW in the clock tree, and 0.9 uW is leakage. The sign-off did not take it as the power_logic row. It printed "row power_logic, not measured: power_mw is 0.794 against at most 32 mW, so it seems not to be printed in mW; if it is right, give the [[bench]] as_printed = ["power_mw"]". The power_logic row is therefore not met, as not measured, and the goals power_total_mw and power_stretch_margin_mw are not evaluated until the flow bench declares the figure as printed. From the printed figures the total would be 2.35 mW, 29.65 mW inside the limit and 13.65 mW inside the stretch. The logic's figure is taken at the flow's default switching activity (see Known limitations).
+The logic's figure, 0.794 mW, is the total of the flow's power report at the typical library, converted by the bench from watts to mW (``flow`` bench on commit 899e0fa, routed logic with the flow's RC extraction). Of it, 0.134 mW is in the flops, 0.536 mW in the combinational cells and 0.124 mW in the clock tree, and 0.9 uW is leakage. The bench declares the figure as printed (``as_printed``), because the sign-off doubts a figure so far under the 32 mW limit, and refused it as a unit error in the first run. The total of 2.35 mW lies 29.65 mW inside the limit and 13.65 mW inside the stretch. The logic's figure is taken at the flow's default switching activity (see Known limitations).
 
 Area
 ----
 
-No analog block is laid out, so the analog area is an estimate from the device counts of the schematic subcircuits (commit d0b2afd, whose circuits are those of this datasheet), as given in the Area report. The logic's area is that of the routed layout from the flow bench on commit 899e0fa. The Area report's own logic row was read from a trial flow log and is not used here.
+No analog block is laid out, so the analog area is an estimate from the device counts of the schematic subcircuits (commit d0b2afd, whose circuits are those of this datasheet), as given in the Area report. The logic's area is that of the routed layout from the flow bench on commit 899e0fa. The Area report reads the logic's area from the same run.
 
 .. list-table::
    :header-rows: 1
@@ -1189,8 +1189,6 @@ Known limitations
 * Several benches lose the time step or the operating point at -40 C and at some crossings (the hold decks, the divider deck at ss and -40 C, one ``tdc`` seed at ff, 0.665 V, 125 C), so those rows are not read there. Corner crossings lists every case.
 * With the resistors and capacitors at 0.8 at ss and 125 C, the divider's first period after restart was 13.46 clock periods at N = 16, so the ``model`` bench stopped there. A race between the release of restart and the restorer's first edge is suspected, not confirmed (Corner crossings).
 * No LVS of the routed logic is run, because the flow's ``make lvs`` fails as installed. No DRC is run beyond the detailed router's own check.
-* The logic's power is taken at the flow's default switching activity. The flow reads no activity file from a simulation of the logic and sets no activity before its power report, so the figure does not follow the loop's own toggling. The activity that ``report_power`` assumes without an activity file could not be found in the OpenROAD manual, so it is not stated here.
-* The power_logic row is not measured, because the sign-off doubts a figure of 0.794 mW against a limit of 32 mW until the flow bench declares it as printed, and the two power goals are not evaluated (see Power).
+* The logic's power is taken at the flow's default switching activity. The flow reads no activity file from a simulation of the logic and sets no activity before its power report, so the figure does not follow the loop's own toggling. OpenROAD's ``report_activity_annotation`` on the routed logic (read at the typical library with its extraction) counts all 25 043 pins as unannotated, so ``report_power`` takes OpenSTA's default activity at every pin. That default is not stated here, because it was not found in the documentation at hand.
 * The closed-loop benches run the logic as RTL without cell delays. The routed logic's delays enter the loop only through the windows of its SDC (the DAC code at the pins within 0.7 ns of the reference edge).
 * The split of power by block is taken open loop, where the gates are about 300 ps wide against about 206 ps in lock, and its total lies 1.3% under the locked total. The gap has not been split among its causes (Power by block).
-* The Area report's logic row was read from a trial flow log, not a flow run. The Area section takes the logic's area from the flow bench instead.
