@@ -1189,6 +1189,6 @@ Known limitations
 * Several benches lose the time step or the operating point at -40 C and at some crossings (the hold decks, the divider deck at ss and -40 C, one ``tdc`` seed at ff, 0.665 V, 125 C), so those rows are not read there. Corner crossings lists every case.
 * With the resistors and capacitors at 0.8 at ss and 125 C, the divider's first period after restart was 13.46 clock periods at N = 16, so the ``model`` bench stopped there. A race between the release of restart and the restorer's first edge is suspected, not confirmed (Corner crossings).
 * No LVS of the routed logic is run, because the flow's ``make lvs`` fails as installed. No DRC is run beyond the detailed router's own check.
-* The logic's power is taken at the flow's default switching activity. The flow reads no activity file from a simulation of the logic and sets no activity before its power report, so the figure does not follow the loop's own toggling. OpenROAD's ``report_activity_annotation`` on the routed logic (read at the typical library with its extraction) counts all 25 043 pins as unannotated, so ``report_power`` takes OpenSTA's default activity at every pin. That default is not stated here, because it was not found in the documentation at hand.
+* The logic's power is taken at the flow's default switching activity. The flow reads no activity file from a simulation of the logic and sets no activity before its power report, so the figure does not follow the loop's own toggling. ``report_activity_annotation``, run once by hand in an OpenROAD session on the routed logic of the ``flow`` bench on commit 899e0fa (typical library, the flow's extraction), counts all 25 043 pins as unannotated, so ``report_power`` takes OpenSTA's default activity at every pin. That default is not stated here, because it was not found in the documentation at hand.
 * The closed-loop benches run the logic as RTL without cell delays. The routed logic's delays enter the loop only through the windows of its SDC (the DAC code at the pins within 0.7 ns of the reference edge).
 * The split of power by block is taken open loop, where the gates are about 300 ps wide against about 206 ps in lock, and its total lies 1.3% under the locked total. The gap has not been split among its causes (Power by block).
