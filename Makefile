@@ -56,8 +56,12 @@ flow:
 timing-estimate:
 	flow/estimate.sh $(BUILD)/estimate
 
+# With one slot a core the sign-off started the dco, tdc and model benches first and the closed
+# loop, the longest bench, only after the tdc bench had finished, 30 minutes into .ci/run on an
+# 8-core machine. More slots than cores start the loop with the first benches.
+SIGNOFF_JOBS ?= 16
 signoff:
-	$(SIGNOFF) run signoff/rovic.toml
+	$(SIGNOFF) run -j $(SIGNOFF_JOBS) signoff/rovic.toml
 
 # closed loop at one corner, then its plot; STANDIN=all or a list of blocks runs behavioural stand-ins
 loop: all
