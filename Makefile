@@ -77,7 +77,7 @@ plots: setup
 	$(PYTHON) doc/plots/lock_transient.py $(BUILD)/signoff/rovic $(BUILD)/plots/lock_transient.png
 	$(PYTHON) doc/plots/tuning_curves.py $(BUILD)/signoff/rovic $(BUILD)/plots/tuning_curves.png
 	$(PYTHON) doc/plots/phase_noise.py $(BUILD)/signoff/rovic $(BUILD)/plots/phase_noise.png
-	$(PYTHON_EXE) doc/plots/logic_layout.py $(BUILD)/signoff/rovic $(BUILD)/plots/logic_layout.png
+	$(PYTHON_EXE) doc/plots/logic_layout.py $(BUILD)/signoff/rovic/spec $(BUILD)/plots/logic_layout.png
 
 # every row again with doubled wire loads, against the single-load run that make signoff leaves;
 # a FAIL verdict is a finding for the table, a configuration error is not
