@@ -11,10 +11,8 @@ reports="$out/reports/asap7/rovic/base"
 # The thread count is fixed, so that every machine routes the same layout.
 threads=8
 started=$(date +%s)
-# The flow runs at a lower priority, so that the closed-loop and deck benches that share the
-# machine with it keep their pace.
 flow() {
-  TMPDIR=/tmp nice -n 10 make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$out" \
+  TMPDIR=/tmp make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$out" \
     NUM_CORES=$threads OR_SEED=1 "$@" >> "$out/flow.log" 2>&1 || {
     tail -n 40 "$out/flow.log"
     echo "flow: the stock flow stopped in $*" >&2
