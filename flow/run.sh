@@ -11,17 +11,13 @@ reports="$out/reports/asap7/rovic/base"
 # The thread count is fixed, so that every machine routes the same layout.
 threads=8
 started=$(date +%s)
-flow() {
-  TMPDIR=/tmp make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$out" \
-    NUM_CORES=$threads OR_SEED=1 "$@" >> "$out/flow.log" 2>&1 || {
-    tail -n 40 "$out/flow.log"
-    echo "flow: the stock flow stopped in $*" >&2
-    exit 1
-  }
-}
-
 echo "flow: synthesis to the final report on $threads threads"
-flow finish
+TMPDIR=/tmp make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$out" \
+  NUM_CORES=$threads OR_SEED=1 finish > "$out/flow.log" 2>&1 || {
+  tail -n 40 "$out/flow.log"
+  echo "flow: the stock flow stopped" >&2
+  exit 1
+}
 echo "flow: finished in $(( ($(date +%s) - started) / 60 )) minutes"
 
 # sign-off timing, one library corner a session
