@@ -56,12 +56,13 @@ flow:
 timing-estimate:
 	flow/estimate.sh $(BUILD)/estimate
 
-# With one slot a core the sign-off started the dco, tdc and model benches first and the closed
-# loop, the longest bench, only after the tdc bench had finished, 30 minutes into .ci/run on an
-# 8-core machine. More slots than cores start the loop with the first benches.
-SIGNOFF_JOBS ?= 16
+# The sign-off starts its jobs in the order of the rows, so the dco, tdc and model benches come
+# before the closed loop, the longest bench. Twelve slots start all four at once. The whole sign-off
+# runs at a lower priority and the loop and model benches, whose block fits the loop shares, take
+# back the normal one where the user may raise a priority, so the loop keeps its cores.
+SIGNOFF_JOBS ?= 12
 signoff:
-	$(SIGNOFF) run -j $(SIGNOFF_JOBS) signoff/rovic.toml
+	nice -n 10 $(SIGNOFF) run -j $(SIGNOFF_JOBS) signoff/rovic.toml
 
 # closed loop at one corner, then its plot; STANDIN=all or a list of blocks runs behavioural stand-ins
 loop: all

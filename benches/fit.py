@@ -1,6 +1,10 @@
 """Deck running and the small arithmetic behind the model's block fits."""
+import fcntl
+import hashlib
 import math
+import os
 import re
+import shutil
 import subprocess
 from pathlib import Path
 
@@ -16,9 +20,41 @@ class FitFailure(Exception):
 
 
 def run_deck(folder, name, deck, stop=None):
-    """Runs one deck in its own folder and returns the log, failing on any abort or short transient."""
+    """Runs one deck in its own folder and returns the log, failing on any abort or short transient.
+
+    The model and loop benches fit the same blocks at the same corner, so a deck that another bench of
+    the same sign-off run has already simulated, byte for byte once its includes are read in, is taken
+    from that run rather than simulated again.
+    """
     folder.mkdir(parents=True, exist_ok=True)
     (folder / f"{name}.sp").write_text(deck)
+    store = shared_runs()
+    if store is None:
+        return simulate(folder, name, stop)
+
+    entry = store / hashlib.sha256((simulator() + expanded(deck)).encode()).hexdigest()[:32]
+    store.mkdir(parents=True, exist_ok=True)
+    with open(f"{entry}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if (entry / "done").exists():
+            for path in entry.iterdir():
+                if path.name != "done":
+                    shutil.copy2(path, folder / path.name)
+            text = (folder / f"{name}.log").read_text(errors="replace")
+            check_log(text, name, 0, stop)
+            return text
+
+        before = {path.name for path in folder.iterdir()}
+        text = simulate(folder, name, stop)
+        entry.mkdir(exist_ok=True)
+        for path in folder.iterdir():
+            if path.is_file() and (path.name not in before or path.name == f"{name}.log"):
+                shutil.copy2(path, entry / path.name)
+        (entry / "done").write_text(f"{folder}\n")
+        return text
+
+
+def simulate(folder, name, stop):
     log = folder / f"{name}.log"
     with open(log, "w") as stream:
         done = subprocess.run(["ngspice", f"{name}.sp"], cwd=folder, stdin=subprocess.DEVNULL, stdout=stream,
@@ -26,6 +62,46 @@ def run_deck(folder, name, deck, stop=None):
     text = log.read_text(errors="replace")
     check_log(text, name, done.returncode, stop)
     return text
+
+
+def shared_runs():
+    """The folder of runs shared by the benches of one sign-off run, beside the benches' own folders."""
+    run = os.environ.get("SIGNOFF_DIR")
+    if not run:
+        return None
+    return Path(run).resolve().parent.parent / ".shared_runs"
+
+
+def simulator():
+    """The ngspice binary and its start-up files, which a shared run must also have in common."""
+    binary = shutil.which("ngspice")
+    if binary is None:
+        raise FitFailure("ngspice is not on the path")
+    status = os.stat(binary)
+    words = [f"{binary} {status.st_size} {status.st_mtime_ns}"]
+    if folder := os.environ.get("SPICE_USERINIT_DIR"):
+        words += sorted(f"{path.name}\n{path.read_text(errors='replace')}" for path in Path(folder).iterdir()
+                        if path.is_file())
+    return "\n".join(words) + "\n"
+
+
+def expanded(deck, base=None, depth=0):
+    """The deck with every .include read in and the included comments dropped, so that two copies of one
+    file, each headed by the name of its own bench, give the same text."""
+    if depth > 4:
+        raise FitFailure("includes nested more than four deep")
+    lines = []
+    for line in deck.splitlines():
+        if match := re.match(r"(?i)^\s*\.include\s+(\S+)", line):
+            path = Path(match[1].strip("'\""))
+            if not path.is_absolute():
+                if base is None:
+                    raise FitFailure(f"the include {path} of a shared run is not an absolute path")
+                path = base / path
+            lines.append(expanded(path.read_text(errors="replace"), path.parent, depth + 1))
+        elif depth == 0 or not line.lstrip().startswith("*"):
+            lines.append(line)
+    return "\n".join(lines)
 
 
 def check_log(text, name, returncode=0, stop=None):

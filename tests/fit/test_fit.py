@@ -1,5 +1,9 @@
 import math
+import os
+import stat
 import sys
+import tempfile
+import threading
 import unittest
 from pathlib import Path
 
@@ -210,6 +214,84 @@ class FitFile(unittest.TestCase):
         del values["rail_v"]
         with self.assertRaises(FitFailure):
             fit.fit_file(values)
+
+
+# a stand-in simulator that counts its runs, prints the deck's final time and writes one data file
+STAND_IN = """#!/bin/sh
+echo run >> "$COUNT"
+echo "final_time = 1e-9"
+echo data > wave.txt
+"""
+
+
+class SharedRuns(unittest.TestCase):
+    def setUp(self):
+        self.scratch = Path(tempfile.mkdtemp())
+        tools = self.scratch / "tools"
+        tools.mkdir()
+        (tools / "ngspice").write_text(STAND_IN)
+        (tools / "ngspice").chmod(stat.S_IRWXU)
+        self.count = self.scratch / "count"
+        self.saved = dict(os.environ)
+        os.environ.update({"PATH": f"{tools}:{os.environ['PATH']}", "COUNT": str(self.count),
+                           "SIGNOFF_DIR": str(self.scratch / "spec/model/tt")})
+        os.environ.pop("SPICE_USERINIT_DIR", None)
+
+    def tearDown(self):
+        os.environ.clear()
+        os.environ.update(self.saved)
+
+    def bench(self, name, cells):
+        folder = self.scratch / "spec" / name / "tt"
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / "cells.spice").write_text(f"* the cells of bench {name}\n{cells}")
+        return folder
+
+    def deck(self, folder):
+        return f"tuning point\n.include {folder / 'cells.spice'}\n.tran 1p 1n\n.end\n"
+
+    def runs(self):
+        return len(self.count.read_text().split()) if self.count.exists() else 0
+
+    def test_same_deck_runs_once(self):
+        model, loop = self.bench("model", ".subckt ring a b\n.ends\n"), self.bench("loop", ".subckt ring a b\n.ends\n")
+        first = fit.run_deck(model / "tune", "tune", self.deck(model), 1e-9)
+        second = fit.run_deck(loop / "tune", "tune", self.deck(loop), 1e-9)
+        self.assertEqual(self.runs(), 1)
+        self.assertEqual(first, second)
+        self.assertEqual((loop / "tune/wave.txt").read_text(), "data\n")
+
+    def test_other_cells_run_again(self):
+        model, loop = self.bench("model", ".subckt ring a b\n.ends\n"), self.bench("loop", ".subckt ring a c\n.ends\n")
+        fit.run_deck(model / "tune", "tune", self.deck(model), 1e-9)
+        fit.run_deck(loop / "tune", "tune", self.deck(loop), 1e-9)
+        self.assertEqual(self.runs(), 2)
+
+    def test_side_by_side_runs_once(self):
+        folders = [self.bench(name, ".subckt ring a b\n.ends\n") for name in ("model", "loop", "dco")]
+        threads = [threading.Thread(target=fit.run_deck, args=(folder / "tune", "tune", self.deck(folder), 1e-9))
+                   for folder in folders]
+        for thread in threads:
+            thread.start()
+        for thread in threads:
+            thread.join()
+        self.assertEqual(self.runs(), 1)
+
+    def test_short_run_is_not_shared(self):
+        model, loop = self.bench("model", ".subckt ring a b\n.ends\n"), self.bench("loop", ".subckt ring a b\n.ends\n")
+        with self.assertRaises(FitFailure):
+            fit.run_deck(model / "tune", "tune", self.deck(model), 2e-9)
+        with self.assertRaises(FitFailure):
+            fit.run_deck(loop / "tune", "tune", self.deck(loop), 2e-9)
+        self.assertEqual(self.runs(), 2)
+
+    def test_outside_signoff_no_store(self):
+        del os.environ["SIGNOFF_DIR"]
+        model = self.bench("model", ".subckt ring a b\n.ends\n")
+        fit.run_deck(model / "tune", "tune", self.deck(model), 1e-9)
+        fit.run_deck(model / "tune", "tune", self.deck(model), 1e-9)
+        self.assertEqual(self.runs(), 2)
+        self.assertFalse((self.scratch / "spec/.shared_runs").exists())
 
 
 if __name__ == "__main__":
