@@ -19,6 +19,10 @@ class FitFailure(Exception):
     pass
 
 
+# runs simulated here and runs taken from another bench, for the bench's note
+SHARING = {"simulated": 0, "taken": 0}
+
+
 def run_deck(folder, name, deck, stop=None):
     """Runs one deck in its own folder and returns the log, failing on any abort or short transient.
 
@@ -42,6 +46,7 @@ def run_deck(folder, name, deck, stop=None):
                     shutil.copy2(path, folder / path.name)
             text = (folder / f"{name}.log").read_text(errors="replace")
             check_log(text, name, 0, stop)
+            SHARING["taken"] += 1
             return text
 
         before = {path.name for path in folder.iterdir()}
@@ -51,6 +56,7 @@ def run_deck(folder, name, deck, stop=None):
             if path.is_file() and (path.name not in before or path.name == f"{name}.log"):
                 shutil.copy2(path, entry / path.name)
         (entry / "done").write_text(f"{folder}\n")
+        SHARING["simulated"] += 1
         return text
 
 

@@ -820,6 +820,8 @@ def main():
     print(f"preset_band = {band}")
     print(f"preset_code = {code}")
     print(f"preset_gainmul = {gainmul}")
+    print(f"note: block fits: {fit.SHARING['simulated']} runs simulated here and {fit.SHARING['taken']} taken from the "
+          f"model bench's identical runs")
     clock.lap("block_fits")
 
     cells = Cells(folder, standins)

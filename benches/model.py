@@ -542,7 +542,8 @@ def main():
     if spread > 10e-12:
         raise FitFailure(f"the divider delay differs by {spread * 1e12:.1f} ps between modes")
     print_fits(values, curves, locked, divided, delays, steps, (noise_band, noise_code, 1 / period))
-    print(f"note: fits took {(time.time() - clock) / 60:.1f} minutes")
+    print(f"note: fits took {(time.time() - clock) / 60:.1f} minutes; {fit.SHARING['simulated']} block runs "
+          f"simulated here and {fit.SHARING['taken']} taken from the loop bench's identical runs")
 
     if not MODEL.exists():
         raise FitFailure(f"{MODEL.relative_to(ROOT)} is missing, so no model row can be printed; the fit file is "
