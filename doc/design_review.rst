@@ -243,3 +243,98 @@ The first loop on transistors locked at tt. Its netlists, benches, measurement c
      - medium
      - Spur from the end of the settling run, runs at ss_hot and ff_cold side by side.
      - The minutes printed by the ``loop`` bench. At tt the whole run of 270 ns at the 5 ps step, fits included, took 26.3 minutes beside other runs (commit 541894f), and its spur floor of -87 dBc left no need of a finer step.
+
+Review of the calibrated loop
+-----------------------------
+
+The calibrated loop (band search, gain trim, the model fitted at three corners, the doubled wire loads, the crossings and the 16-seed sweeps) was reviewed by reading the circuits, the benches, the model and the logic, and by running a few short decks, the logic's synthesis and the measurement cases. The findings M11 to M16 came from working cases through the revised plan. Where the last column says pending, the finding's fix is not built yet and its key in the pending list says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - At ss_hot the held GRO gains 0.028 raw step over every rest, 1.79 raw steps over 64 gates. At tt the rise-against-fall delay of the XOR, the enable driver and the GRO's enable buffers adds 1 to 2 ps a gate with mismatch. Both repeat every gate, and swap cancels neither.
+     - high
+     - The enable's polarity alternates from gate to gate (chopping), and the hold loss is traced to its mechanism and mended in the ring's gating or keepers. A per-gate offset trimmed in the decoder after lock is the fallback.
+     - ``tdc_running_sum`` at every corner and the 16-seed sweep, ``gro_hold_loss`` at every corner, the TDC error budget. Pending (``review_m1_running_sum``).
+   * - M2
+     - At ss_hot strobe rises 143 ps after en falls and the output pins settle up to 271 ps after it, so a gate closing within about 130 ps of the falling edge is registered with bits from two gates (an error of 14 x 2^k raw steps).
+     - high
+     - A ``busy`` flag from a completion replica of the slowest sense flop, with a margin of three sigma of the output delay spread at ss_hot.
+     - Pending (``review_m2_word_busy``).
+   * - M3
+     - The stage-0 copy latches with the ring's stop, so a stage-0 edge in the last tap-plus-latch delay is lost (1 word at tt and ss_hot on the CI seeds, up to 3 in 7 of 16 seeds at ff_cold).
+     - high
+     - p0 read from its tap like p1 to p6, and the race with the counter resolved by the decoder.
+     - ``tdc_misread`` at every corner and the 16-seed sweep. Pending (``rovic:spec:tdc_misread``, ``sweep_tdc_misread``).
+   * - M4
+     - Band 15 at code 256 runs at 3.29 GHz at ff, 0.735 V, 125 C, so N = 12 ends in error 2 at a legal operating point, and bank_high's worst case (ss, -40 C) was never read.
+     - high
+     - A 3.0 fF band unit with its switches scaled to 4, 8, 16 and 32 fins, and the ring_bands deck driving the ring through the regulator.
+     - ``bank_low_hot`` at every corner and a row of band 0 at -40 C. Pending (``rovic:spec:bank_low_hot``, ``review_m4_bank_high_cold``).
+   * - M5
+     - At ss, 125 C with passives at 0.8 the smallest DAC step is -0.65 LSB with mismatch, and in lock the code can drift onto the 217 LSB ns glitch of the major carry.
+     - high
+     - Matched switch overdrive, a current-sink bleed, and the carry glitch removed in the DAC. A carry-zone rule in the logic is a stopgap only.
+     - Pending (``dac_carry_glitch``, ``crossing_dac_monotonic``, ``review_m5_carry_drift``).
+   * - M6
+     - The ss_hot and ff_cold settling runs replace the reference buffer, the gate and the GRO with an ideal integrator, so lock_settle and model_agreement there compare the model with another model.
+     - high
+     - The whole transistor loop at every corner where it fits in 30 minutes, elsewhere stand-ins only for the ring, the output buffer and the divider.
+     - Pending (``review_m6_transistor_tdc_in_loop``).
+   * - M7
+     - The model's agreement starts the model at a rounded code and hides its own frequency error (1343 to 2265 ppm at the preset).
+     - medium
+     - Both runs answer the same pure 12-raw-step phase step, and the model's preset error is printed beside the row.
+     - Pending (``review_m7_agreement_start``).
+   * - M8
+     - The hold decks solve for an operating point that is singular at tt and ff_cold, so their rows are read at ss_hot only.
+     - medium
+     - Both decks start with uic from a full state and hold the step fine around the short gate.
+     - ``gro_hold_errors``, ``gro_hold_cover`` and ``gro_hold_loss`` at every corner. Pending (``rovic:spec:gro_hold_errors``, ``rovic:spec:gro_hold_cover``).
+   * - M9
+     - An NDIV write during a search takes a decision from a measurement it never started, an NDIV write of the same N loads the preset without a restart, LOCKWIN and SETPOINT take any value, and a stopped reference leaves lock high.
+     - medium
+     - A new run clears the measurement, every NDIV write restarts, ranges with error 1, and a reference watchdog.
+     - Pending (``review_m9_logic_edges``).
+   * - M10
+     - The dither takes 12 bits of an LFSR shifted one bit a cycle, so successive words share eleven bits and the in-band code noise is 2.7 to 3.1 dB above the budget's line.
+     - low
+     - The generator advances a whole word each cycle, or the model carries the measured dither spectrum.
+     - Pending (``review_m10_dither_word``).
+   * - M11
+     - A chop ahead of the GRO cancels the gate's fixed 2 ps of extra width as well, leaving the GRO's own -2 ps a gate (about 5 raw steps over 64 gates at tt).
+     - high
+     - The polarity is undone at or before the GRO's en, the fixed width sits after that point, and the GRO's own term is held to 0.005 raw step a gate with mismatch from a two-instance deck.
+     - A row of the GRO's fixed term and ``tdc_running_sum``. Pending (``review_m11_gro_fixed_term``).
+   * - M12
+     - With one completion flag, a slow trim window at ss_hot still lets the gate measurement take its advance from a settling word.
+     - high
+     - Two flags, ``open`` and ``busy``, and neither the decoder nor the gate measurement uses a word registered while busy.
+     - Pending (``review_m2_word_busy``).
+   * - M13
+     - The counter's lowest bit flips once a ring cycle, so it cannot settle the race between p0 and the counter.
+     - high
+     - A second toggle flop on p0's falling edge with its own sense flop.
+     - Pending (``rovic:spec:tdc_misread``).
+   * - M14
+     - At ss_hot neighbouring bands lie 260 to 340 codes apart, so a carry-zone move from 512 has no target inside the window and clear of a carry.
+     - medium
+     - The carry glitch is removed in the DAC; a stopgap rule moves only to a legal neighbour.
+     - Pending (``review_m5_carry_drift``).
+   * - M15
+     - A reference-loss detector clocked in the reference domain never acts when the reference stops.
+     - high
+     - A clockless watchdog in the reference buffer that clears the lock flop asynchronously and latches error with code 0.
+     - Pending (``review_m9_logic_edges``).
+   * - M16
+     - A sharp stand-in divider edge into the transistor gate stops the transient.
+     - medium
+     - The stand-in's output is a smooth edge, a sine 3% short of the rails.
+     - Pending (``review_m6_transistor_tdc_in_loop``).
