@@ -47,6 +47,24 @@ Nup6 top6 ring5 vdd vdd pmos_slvt nfin=6 l=96n
 Nhead6 ring6 en_bar top6 vdd pmos_sram nfin=6 l=21n
 Nfoot6 ring6 en_foot bottom6 vss nmos_sram nfin=6 l=21n
 Ndown6 bottom6 ring5 vss vss nmos_slvt nfin=6 l=96n
+* stack nodes held at the rails in a rest
+* top and bottom float between two off devices in a rest and creep back to the rails through the
+* slvt input devices, which couples into the held ring nodes and makes the first turn after a long
+* rest faster than after a short one; clamped at every stop, they start every gate alike
+Nclamptop0 top0 en_foot vdd vdd pmos_lvt nfin=1 l=21n  $ minimum, so the clamp adds little to the stack node and to en_foot
+Nclampbottom0 bottom0 en_bar vss vss nmos_lvt nfin=1 l=21n
+Nclamptop1 top1 en_foot vdd vdd pmos_lvt nfin=1 l=21n
+Nclampbottom1 bottom1 en_bar vss vss nmos_lvt nfin=1 l=21n
+Nclamptop2 top2 en_foot vdd vdd pmos_lvt nfin=1 l=21n
+Nclampbottom2 bottom2 en_bar vss vss nmos_lvt nfin=1 l=21n
+Nclamptop3 top3 en_foot vdd vdd pmos_lvt nfin=1 l=21n
+Nclampbottom3 bottom3 en_bar vss vss nmos_lvt nfin=1 l=21n
+Nclamptop4 top4 en_foot vdd vdd pmos_lvt nfin=1 l=21n
+Nclampbottom4 bottom4 en_bar vss vss nmos_lvt nfin=1 l=21n
+Nclamptop5 top5 en_foot vdd vdd pmos_lvt nfin=1 l=21n
+Nclampbottom5 bottom5 en_bar vss vss nmos_lvt nfin=1 l=21n
+Nclamptop6 top6 en_foot vdd vdd pmos_lvt nfin=1 l=21n
+Nclampbottom6 bottom6 en_bar vss vss nmos_lvt nfin=1 l=21n
 Cw_ring0 ring0 vss {cwire}
 Cw_ring1 ring1 vss {cwire}
 Cw_ring2 ring2 vss {cwire}
