@@ -59,8 +59,11 @@ def model_copy(variant, process):
     return path
 
 
-def probed_gro(path):
-    """gro_tdc with a 0 V probe in series with every device terminal on a ring node."""
+def probed_gro(path, shifts=()):
+    """gro_tdc with a 0 V probe in series with every device terminal on a ring node.
+
+    shifts: (pattern, volts) pairs that add a threshold shift to the devices whose names match,
+    to see how much of the drift one group of devices carries."""
     lines = []
     probes = []
     terminals = "dgsb"
@@ -75,6 +78,9 @@ def probed_gro(path):
                     probe = f"{node}_{name}_{terminals[index]}"
                     fields[1 + index] = probe
                     probes.append((f"vp_{name}_{terminals[index]}", node, probe))
+            for pattern, volts in shifts:
+                if re.fullmatch(pattern, name):
+                    fields.append(f"delvtrand={volts}")
             line = " ".join(fields)
         lines.append(line)
     text = "\n".join(lines) + "\n"
@@ -84,7 +90,7 @@ def probed_gro(path):
     return probes
 
 
-def deck(corner, variant, probes):
+def deck(corner, variant, probes, folder):
     process, temp, vdd, scale = CORNERS[corner]
     models = model_copy(variant, process)
     body = (ROOT / "benches/gro_hold_loss.sp").read_text()
@@ -115,16 +121,16 @@ def deck(corner, variant, probes):
         f".param cscale={scale}",
         f".include {ROOT / 'circuits/wire_single.sp'}",
         f".include {ROOT / 'circuits/refbuf.sp'}",
-        f".include {BUILD / corner / variant / 'gro_tdc_probed.sp'}",
+        f".include {folder / 'gro_tdc_probed.sp'}",
     ]
     return "\n".join(header + lines[1:] + measures + [".end"]) + "\n"
 
 
-def run(corner, variant):
-    folder = BUILD / corner / variant
+def run(corner, variant, shifts=(), label=""):
+    folder = BUILD / corner / (variant + label)
     folder.mkdir(parents=True, exist_ok=True)
-    probes = probed_gro(folder / "gro_tdc_probed.sp")
-    (folder / "run.sp").write_text(deck(corner, variant, probes))
+    probes = probed_gro(folder / "gro_tdc_probed.sp", shifts)
+    (folder / "run.sp").write_text(deck(corner, variant, probes, folder))
     (folder / ".spiceinit").write_text(
         f"set num_threads=1\nset ng_nomodcheck\nosdi {PDK / 'osdi/bsimcmg.osdi'}\n")
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
@@ -166,12 +172,16 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--corner", nargs="+", default=["tt", "ss_hot", "ff_cold"])
     parser.add_argument("--variant", nargs="+", default=list(VARIANTS))
+    parser.add_argument("--shift", nargs="*", default=[], metavar="PATTERN=VOLTS",
+                        help="threshold shift on the devices whose names match, such as nhead.=0.1")
     arguments = parser.parse_args()
+    shifts = [(item.split("=")[0], float(item.split("=")[1])) for item in arguments.shift]
+    label = "".join(f"_{pattern.strip('.*')}{volts:+g}" for pattern, volts in shifts)
     BUILD.mkdir(parents=True, exist_ok=True)
     for corner in arguments.corner:
         for variant in arguments.variant:
-            values, probes = run(corner, variant)
-            report(corner, variant, values, probes)
+            values, probes = run(corner, variant, shifts, label)
+            report(corner, variant + label, values, probes)
 
 
 if __name__ == "__main__":
