@@ -147,11 +147,11 @@ def generate(deck_path):
             raise SystemExit(f"{deck_path}: generation run failed")
         voltages = last_point(raw)
     block = state_block(voltages, CORNER["vdd"])
-    body = strip_state(text)
-    marker = "\n.option method"
+    body = re.sub(r"\n+\.option method", "\n\n.option method", strip_state(text), count=1)
+    marker = "\n\n.option method"
     if marker not in body:
         raise SystemExit(f"{deck_path}: no .option line to place the state ahead of")
-    body = body.replace(marker, "\n" + block + marker, 1)
+    body = body.replace(marker, "\n\n" + block + marker, 1)
     deck_path.write_text(body)
     count = block.count("=")
     print(f"{deck_path.relative_to(ROOT)}: {count} node voltages")
