@@ -12,7 +12,7 @@ LOGIC_SOURCES := $(sort $(wildcard rtl/*.sv))
 
 .PHONY: all setup model logic test test-model test-logic test-benches flow timing-estimate signoff loop plot plots wire-loads area clean \
 	crossings crossings-decks crossings-corners crossings-tdc crossings-model crossings-dco crossings-doc \
-	sweeps sweep-tdc sweep-dco sweep-doc power-blocks
+	sweeps sweep-tdc sweep-dco sweep-doc power-blocks hold-state hold-leakage
 
 all: setup model logic
 
@@ -169,6 +169,14 @@ sweep-doc:
 power-blocks:
 	$(SIGNOFF) sim -j 1 benches/sweeps.toml power_blocks --corner tt --out $(BUILD)/power_blocks
 	@awk '/^[a-z_]+_(mw|v|ghz|ps) +=/ {print $$1 " = " $$3}' $(BUILD)/power_blocks/spec/power_blocks/tt/run.log
+
+# held state of the GRO hold decks, written into the decks; run after any change to the GRO
+hold-state:
+	$(PYTHON) scripts/gro_hold_state.py
+
+# currents into the held ring nodes by device and by leakage path, outside CI
+hold-leakage:
+	$(PYTHON) scripts/gro_hold_leakage.py --corner $(CORNER)
 
 clean:
 	rm -rf $(BUILD)

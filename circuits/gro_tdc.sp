@@ -47,6 +47,28 @@ Nup6 top6 ring5 vdd vdd pmos_slvt nfin=6 l=96n
 Nhead6 ring6 en_bar top6 vdd pmos_sram nfin=6 l=21n
 Nfoot6 ring6 en_foot bottom6 vss nmos_sram nfin=6 l=21n
 Ndown6 bottom6 ring5 vss vss nmos_slvt nfin=6 l=96n
+Cw_ring0 ring0 vss {cwire}
+Cw_ring1 ring1 vss {cwire}
+Cw_ring2 ring2 vss {cwire}
+Cw_ring3 ring3 vss {cwire}
+Cw_ring4 ring4 vss {cwire}
+Cw_ring5 ring5 vss {cwire}
+Cw_ring6 ring6 vss {cwire}
+Cw_top0 top0 vss {cwire}
+Cw_top1 top1 vss {cwire}
+Cw_top2 top2 vss {cwire}
+Cw_top3 top3 vss {cwire}
+Cw_top4 top4 vss {cwire}
+Cw_top5 top5 vss {cwire}
+Cw_top6 top6 vss {cwire}
+Cw_bottom0 bottom0 vss {cwire}
+Cw_bottom1 bottom1 vss {cwire}
+Cw_bottom2 bottom2 vss {cwire}
+Cw_bottom3 bottom3 vss {cwire}
+Cw_bottom4 bottom4 vss {cwire}
+Cw_bottom5 bottom5 vss {cwire}
+Cw_bottom6 bottom6 vss {cwire}
+
 * stack nodes held in a rest
 * a stack node left floating creeps back to its rail through the slvt input device and couples into
 * the held ring nodes, which makes the first turn after a long rest faster than after a short one;
@@ -94,8 +116,9 @@ Cw_top5_clamp top5_clamp vss {cwire}
 Cw_bottom5_clamp bottom5_clamp vss {cwire}
 Cw_top6_clamp top6_clamp vss {cwire}
 Cw_bottom6_clamp bottom6_clamp vss {cwire}
+
 * charge-cancelling dummies
-* a gating device that turns off at a stop leaves its channel charge on the held node, up to 70 mV
+* a gating device that turns off at a stop leaves its channel charge on the held node, up to 77 mV
 * beyond the rail at ss_hot, and the node then leaks back during the rest; a half-size dummy with
 * source and drain on the node, switched just after it, takes that charge back; en_late falls after
 * en_bar rises, and en_bar rises after en_foot falls
@@ -116,27 +139,6 @@ Ndummyhead5 ring5 en_late ring5 vdd pmos_sram nfin=3 l=21n
 Ndummyfoot5 ring5 en_bar ring5 vss nmos_sram nfin=3 l=21n
 Ndummyhead6 ring6 en_late ring6 vdd pmos_sram nfin=3 l=21n
 Ndummyfoot6 ring6 en_bar ring6 vss nmos_sram nfin=3 l=21n
-Cw_ring0 ring0 vss {cwire}
-Cw_ring1 ring1 vss {cwire}
-Cw_ring2 ring2 vss {cwire}
-Cw_ring3 ring3 vss {cwire}
-Cw_ring4 ring4 vss {cwire}
-Cw_ring5 ring5 vss {cwire}
-Cw_ring6 ring6 vss {cwire}
-Cw_top0 top0 vss {cwire}
-Cw_top1 top1 vss {cwire}
-Cw_top2 top2 vss {cwire}
-Cw_top3 top3 vss {cwire}
-Cw_top4 top4 vss {cwire}
-Cw_top5 top5 vss {cwire}
-Cw_top6 top6 vss {cwire}
-Cw_bottom0 bottom0 vss {cwire}
-Cw_bottom1 bottom1 vss {cwire}
-Cw_bottom2 bottom2 vss {cwire}
-Cw_bottom3 bottom3 vss {cwire}
-Cw_bottom4 bottom4 vss {cwire}
-Cw_bottom5 bottom5 vss {cwire}
-Cw_bottom6 bottom6 vss {cwire}
 
 * phase taps
 * every ring node sees the same inverter load, and the taps keep sense-amplifier kickback off the held nodes
