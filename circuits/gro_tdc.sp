@@ -69,77 +69,6 @@ Cw_bottom4 bottom4 vss {cwire}
 Cw_bottom5 bottom5 vss {cwire}
 Cw_bottom6 bottom6 vss {cwire}
 
-* stack nodes held in a rest
-* a stack node left floating creeps back to its rail through the slvt input device and couples into
-* the held ring nodes, which makes the first turn after a long rest faster than after a short one;
-* in a rest the node on the off side of each stage is tied to that stage's output level, so neither
-* gating device of a held node has any voltage across it
-Nclamptop0 top0 en_bar top0_clamp vss nmos_lvt nfin=1 l=21n  $ minimum, a small load on the input and on en_bar
-Nclamptopin0 top0_clamp ring6 vss vss nmos_lvt nfin=1 l=21n
-Nclampbottom0 bottom0 en_foot bottom0_clamp vdd pmos_lvt nfin=1 l=21n
-Nclampbottomin0 bottom0_clamp ring6 vdd vdd pmos_lvt nfin=1 l=21n
-Nclamptop1 top1 en_bar top1_clamp vss nmos_lvt nfin=1 l=21n
-Nclamptopin1 top1_clamp ring0 vss vss nmos_lvt nfin=1 l=21n
-Nclampbottom1 bottom1 en_foot bottom1_clamp vdd pmos_lvt nfin=1 l=21n
-Nclampbottomin1 bottom1_clamp ring0 vdd vdd pmos_lvt nfin=1 l=21n
-Nclamptop2 top2 en_bar top2_clamp vss nmos_lvt nfin=1 l=21n
-Nclamptopin2 top2_clamp ring1 vss vss nmos_lvt nfin=1 l=21n
-Nclampbottom2 bottom2 en_foot bottom2_clamp vdd pmos_lvt nfin=1 l=21n
-Nclampbottomin2 bottom2_clamp ring1 vdd vdd pmos_lvt nfin=1 l=21n
-Nclamptop3 top3 en_bar top3_clamp vss nmos_lvt nfin=1 l=21n
-Nclamptopin3 top3_clamp ring2 vss vss nmos_lvt nfin=1 l=21n
-Nclampbottom3 bottom3 en_foot bottom3_clamp vdd pmos_lvt nfin=1 l=21n
-Nclampbottomin3 bottom3_clamp ring2 vdd vdd pmos_lvt nfin=1 l=21n
-Nclamptop4 top4 en_bar top4_clamp vss nmos_lvt nfin=1 l=21n
-Nclamptopin4 top4_clamp ring3 vss vss nmos_lvt nfin=1 l=21n
-Nclampbottom4 bottom4 en_foot bottom4_clamp vdd pmos_lvt nfin=1 l=21n
-Nclampbottomin4 bottom4_clamp ring3 vdd vdd pmos_lvt nfin=1 l=21n
-Nclamptop5 top5 en_bar top5_clamp vss nmos_lvt nfin=1 l=21n
-Nclamptopin5 top5_clamp ring4 vss vss nmos_lvt nfin=1 l=21n
-Nclampbottom5 bottom5 en_foot bottom5_clamp vdd pmos_lvt nfin=1 l=21n
-Nclampbottomin5 bottom5_clamp ring4 vdd vdd pmos_lvt nfin=1 l=21n
-Nclamptop6 top6 en_bar top6_clamp vss nmos_lvt nfin=1 l=21n
-Nclamptopin6 top6_clamp ring5 vss vss nmos_lvt nfin=1 l=21n
-Nclampbottom6 bottom6 en_foot bottom6_clamp vdd pmos_lvt nfin=1 l=21n
-Nclampbottomin6 bottom6_clamp ring5 vdd vdd pmos_lvt nfin=1 l=21n
-Cw_top0_clamp top0_clamp vss {cwire}
-Cw_bottom0_clamp bottom0_clamp vss {cwire}
-Cw_top1_clamp top1_clamp vss {cwire}
-Cw_bottom1_clamp bottom1_clamp vss {cwire}
-Cw_top2_clamp top2_clamp vss {cwire}
-Cw_bottom2_clamp bottom2_clamp vss {cwire}
-Cw_top3_clamp top3_clamp vss {cwire}
-Cw_bottom3_clamp bottom3_clamp vss {cwire}
-Cw_top4_clamp top4_clamp vss {cwire}
-Cw_bottom4_clamp bottom4_clamp vss {cwire}
-Cw_top5_clamp top5_clamp vss {cwire}
-Cw_bottom5_clamp bottom5_clamp vss {cwire}
-Cw_top6_clamp top6_clamp vss {cwire}
-Cw_bottom6_clamp bottom6_clamp vss {cwire}
-
-* charge-cancelling dummies
-* a gating device that turns off at a stop leaves its channel charge on the held node, up to 77 mV
-* beyond the rail at ss_hot, and the node then leaks back during the rest; a half-size dummy with
-* source and drain on the node, switched just after it, takes that charge back; en_late falls after
-* en_bar rises, and en_bar rises after en_foot falls
-Nlatep en_late en_bar vdd vdd pmos_lvt nfin=4 l=21n  $ seven 3-fin dummies
-Nlaten en_late en_bar vss vss nmos_lvt nfin=4 l=21n
-Cw_en_late en_late vss {cwire}
-Ndummyhead0 ring0 en_late ring0 vdd pmos_sram nfin=3 l=21n  $ half the header
-Ndummyfoot0 ring0 en_bar ring0 vss nmos_sram nfin=3 l=21n  $ half the footer
-Ndummyhead1 ring1 en_late ring1 vdd pmos_sram nfin=3 l=21n
-Ndummyfoot1 ring1 en_bar ring1 vss nmos_sram nfin=3 l=21n
-Ndummyhead2 ring2 en_late ring2 vdd pmos_sram nfin=3 l=21n
-Ndummyfoot2 ring2 en_bar ring2 vss nmos_sram nfin=3 l=21n
-Ndummyhead3 ring3 en_late ring3 vdd pmos_sram nfin=3 l=21n
-Ndummyfoot3 ring3 en_bar ring3 vss nmos_sram nfin=3 l=21n
-Ndummyhead4 ring4 en_late ring4 vdd pmos_sram nfin=3 l=21n
-Ndummyfoot4 ring4 en_bar ring4 vss nmos_sram nfin=3 l=21n
-Ndummyhead5 ring5 en_late ring5 vdd pmos_sram nfin=3 l=21n
-Ndummyfoot5 ring5 en_bar ring5 vss nmos_sram nfin=3 l=21n
-Ndummyhead6 ring6 en_late ring6 vdd pmos_sram nfin=3 l=21n
-Ndummyfoot6 ring6 en_bar ring6 vss nmos_sram nfin=3 l=21n
-
 * phase taps
 * every ring node sees the same inverter load, and the taps keep sense-amplifier kickback off the held nodes
 * sram taps because lvt taps let a half-switched held node move by up to 8 mV
