@@ -449,6 +449,8 @@ Hold loss traced to the stack nodes and the stop kick
    Two terms remain. First, the node between the gating device and the slvt input device on the off side of each stage (``top`` of a stage whose output is low, ``bottom`` of one whose output is high) floats in a rest about a threshold from its rail and creeps back through the input device's off current. In the third rest of the diagnosis at tt, ``bottom1`` fell from 0.274 to 0.250 V and ``top6`` rose from 0.478 to 0.499 V while no ring node moved by more than 0.21 mV/ns, and at ff_cold only ``bottom6`` moved (0.270 to 0.257 V). The first turn after a long rest then finds these nodes nearer their rails, so every stage's first edge is earlier. Clamping them alone took the loss from 0.0283 to 0.0091 at ss_hot and from 0.0102 to 0.0042 at tt. Second, the gating pair leaves its channel charge on the held node as it turns off. At ss_hot the held-high nodes sat 25 to 77 mV above vdd just after the stop (``ring3`` 0.742 V) and leaked back at up to 4.3 mV/ns, mostly through the sram header (5.9 nA out of ``ring3``) and the idle keeper pmos (1.0 nA). Once the stack nodes are clamped, a held-low node whose header has the whole supply across it rises at about 1.5 mV/ns (1.77 nA from ``Nhead4`` at ss_hot), because a 6-fin sram header leaks 1.83 nA at ss_hot against 0.16 nA for the sram footer (op points of one device at vdd across it). A threshold 0.1 V higher on the headers alone (``--shift nhead.=-0.1``) moved the loss with clamps from 0.0091 to 0.0057 at ss_hot, and the idle keepers then carried most of what was left.
 
 Hold loss, four changes
-   Each change is on top of the uic decks. (A) Stack nodes clamped in a rest, every ``top`` to vdd and every ``bottom`` to ground (commit 5e4db82): 0.0091 raw step at ss_hot (raw step 33.98 ps), 0.0029 at ff_cold (20.13 ps), 0.0042 at tt (25.51 ps, diagnosis), and at 125 C and 0.735 V 0.0178 at ss and 0.0138 at ff. (B) A on top of that, rvt footers and keeper nmos, whose off current at half the supply matches the sram header's (1.44 against 1.50 nA at ss_hot, 3.43 against 2.43 nA at ff and 125 C), run on commit 5e4db82 with only the device types changed: 0.0130 at ss_hot (32.19 ps), 0.0164 at ss, 125 C, 0.735 V and 0.0113 at ff, 125 C, 0.735 V (diagnosis). The mid-swing node stayed put, but the kicked held-low nodes leaked back faster. (C) A with half-size sram dummies on every ring node, source and drain on the node, the nmos switched by en_bar and the pmos by a new en_late that falls after en_bar rises, so each takes back the channel charge its gating device leaves at a stop (commit 5e4db82 with the dummies added): 0.0024 at ss_hot (35.38 ps), 0.0078 at ss, 125 C, 0.735 V and 0.0050 at ff, 125 C, 0.735 V (diagnosis). (D) C with the clamps made conditional, so that in a rest ``top`` goes to ground only when the stage's input is high and ``bottom`` to vdd only when it is low, and neither gating device of a held node has any voltage across it (commit b14a421): 0.0028 at ss_hot (36.41 ps), 0.0007 at tt (27.18 ps), and at 125 C and 0.735 V 0.0082 at ss (32.34 ps), 0.0102 at tt (29.19 ps) and 0.0028 at ff (27.66 ps, diagnosis). D is kept.
+   Each change is on top of the uic decks. (A) Stack nodes clamped in a rest, every ``top`` to vdd and every ``bottom`` to ground (commit 5e4db82): 0.0091 raw step at ss_hot (raw step 33.98 ps), 0.0029 at ff_cold (20.13 ps), 0.0042 at tt (25.51 ps, diagnosis), and at 125 C and 0.735 V 0.0178 at ss and 0.0138 at ff. (B) A on top of that, rvt footers and keeper nmos, whose off current at half the supply matches the sram header's (1.44 against 1.50 nA at ss_hot, 3.43 against 2.43 nA at ff and 125 C), run on commit 5e4db82 with only the device types changed: 0.0130 at ss_hot (32.19 ps), 0.0164 at ss, 125 C, 0.735 V and 0.0113 at ff, 125 C, 0.735 V (diagnosis). The mid-swing node stayed put, but the kicked held-low nodes leaked back faster. (C) A with half-size sram dummies on every ring node, source and drain on the node, the nmos switched by en_bar and the pmos by a new en_late that falls after en_bar rises, so each takes back the channel charge its gating device leaves at a stop (commit 5e4db82 with the dummies added): 0.0024 at ss_hot (35.38 ps), 0.0078 at ss, 125 C, 0.735 V and 0.0050 at ff, 125 C, 0.735 V (diagnosis). (D) C with the clamps made conditional, so that in a rest ``top`` goes to ground only when the stage's input is high and ``bottom`` to vdd only when it is low, and neither gating device of a held node has any voltage across it (commit b14a421): 0.0028 at ss_hot (36.41 ps), 0.0007 at tt (27.18 ps), and at 125 C and 0.735 V 0.0082 at ss (32.34 ps), 0.0102 at tt (29.19 ps) and 0.0028 at ff (27.66 ps, diagnosis). On commit c105d43, whose circuit is that of b14a421, it gave 0.0019 at ff_cold and 0.0028 at ff, 125 C, 0.735 V. D meets gro_hold_loss at every corner.
 
-   Not mended at 125 C and 0.735 V at tt and ss. There the node next to the one left mid-swing has a mid-swing input, so its clamps are half on, and in the diagnosis at ss that node (``ring4``, 0.095 V with ``top4`` at 0.723 V) rose at 0.87 mV/ns, while a kicked node 23 mV above vdd (``ring5``) fell at 0.78 mV/ns. The dummies cancel the stop kick only in part, because the split of the channel charge between the ring node and the stack node depends on the edge rates of en_bar and en_late. The raw step at ss_hot rose from 33.83 to 36.41 ps with the dummies' overlap and the clamps' gates on the ring nodes, which leaves less room under 40 ps with doubled wire loads (38.20 ps before).
+   D is not adopted, and the GRO is back to the circuit of commit 4e28519. Its stack nodes start every gate at a rail rather than at the threshold they reach while the ring runs, so each gate starts slower. The tdc bench at tt (``TDC_WORKERS=2 signoff sim -j 1 signoff/rovic.toml tdc --corner tt`` on commit 06697a0, circuit of b14a421) read a mean gate error of -0.296 to -0.353 raw step and running sums of 18.93 to 22.58 raw steps over three seeds, against 3.04 to 4.07 with the present circuit, with raw steps of 27.45 to 27.55 ps (25.7 ps) and at most 1 misread word (1). The running sums of the present circuit correspond to a mean gate error of about +0.05 raw step, so D moves the GRO's fixed start and stop term by about -0.35 raw step (about 10 ps) at tt. The gate's fixed width makes up for that term, and D would need it widened by that much at each corner, which has not been measured at ss_hot or ff_cold.
+
+   Not mended at 125 C and 0.735 V at tt and ss, even with D. There the node next to the one left mid-swing has a mid-swing input, so its clamps are half on, and in the diagnosis at ss that node (``ring4``, 0.095 V with ``top4`` at 0.723 V) rose at 0.87 mV/ns, while a kicked node 23 mV above vdd (``ring5``) fell at 0.78 mV/ns. The dummies cancel the stop kick only in part, because the split of the channel charge between the ring node and the stack node depends on the edge rates of en_bar and en_late. The raw step at ss_hot rose from 33.83 to 36.41 ps with the dummies' overlap and the clamps' gates on the ring nodes, which leaves less room under 40 ps with doubled wire loads (38.20 ps before).
