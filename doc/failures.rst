@@ -441,7 +441,7 @@ GRO hold
 Each figure below is from the schematic. The hold-loss figures come from ``signoff sim -j 1 signoff/rovic.toml gro_hold_loss --corner C``, which runs the corner and its 125 C, 0.735 V variant, unless a line names ``scripts/gro_hold_leakage.py``, a diagnosis that runs the same deck with a 0 V probe on every device terminal of a ring node and, where stated, with one leakage path switched off in a copy of the models (build/hold_leakage, never part of the sign-off).
 
 Hold decks singular when cold
-   The gro_hold and gro_hold_loss decks set a few nodes with initial conditions and then solved a DC point, which is singular at tt and ff_cold at nodes between two off devices (``mkup0``, ``keep6_up``). Both decks now start with ``uic`` from a full state in which every node of the GRO, the counter, the sense flops and the drivers has a value. ``scripts/gro_hold_state.py`` sets the ring in its state 0 and each count, solves the deck at ss_hot, where the DC point exists, runs it 0.5 ns into the hold and writes every node voltage back into the deck as a fraction of vdd. It must be run again after any change to the GRO, because a node without a value starts at 0 V. The 40 GHz sines keep the step fine around each gate as before, and each run took 115 to 150 s.
+   The gro_hold and gro_hold_loss decks set a few nodes with initial conditions and then solved a DC point, which is singular at tt and ff_cold at nodes between two off devices (``mkup0``, ``keep6_up``). Both decks now start with ``uic`` from a full state in which every node of the GRO, the counter, the sense flops and the drivers has a value. ``scripts/gro_hold_state.py`` sets the ring in its state 0 and each count, solves the deck at ss_hot, where the DC point exists, runs it 0.5 ns into the hold and writes every node voltage back into the deck as a fraction of vdd. It must be run again after any change to the GRO, because a node without a value starts at 0 V. The 40 GHz sines keep the step fine around each gate as before. With the present GRO the hold deck at ff_cold still lost the time step 4.6 ns after the short gate (1006.79 ns, on ``xh0.en_in``), while the ring left mid-swing relaxed, so a 5 GHz sine decaying over 20 ns now holds the step near 15 ps through that rest, and a hold run takes about 270 to 300 s at ff_cold (115 to 150 s for a hold-loss run). On commit 23384af, with the GRO of commit 4e28519, gro_hold_errors and gro_hold_errors_hot read 0 words and gro_hold_cover 3 gates at tt, ss_hot and ff_cold, and gro_hold_loss read 0.0101 raw step at tt, 0.0283 at ss_hot and 0.0044 at ff_cold, and 0.0328, 0.0326 and 0.0197 at 125 C and 0.735 V (hold-loss figures on commit 2b4e73a, whose hold-loss deck is that of 23384af).
 
 Hold loss traced to the stack nodes and the stop kick
    The loss is subthreshold conduction, not gate leakage. On the circuit of commit 4e28519 with the ``uic`` decks, the diagnosis gave a hold shift of -0.02820 raw step at ss_hot with the kit's models, -0.02813 with gate tunnelling off (``igcmod = 0``; ``igbmod`` is already 0), -0.02818 with GIDL off and -0.02820 with the junction currents at zero. At tt it gave -0.01020, and -0.01018 with gate tunnelling off. At ff_cold it gave -0.00456, and the run with gate tunnelling off stopped on the time step at 25.44 ns.
