@@ -456,4 +456,4 @@ Hold loss, four changes
    Not mended at 125 C and 0.735 V at tt and ss, even with D. There the node next to the one left mid-swing has a mid-swing input, so its clamps are half on, and in the diagnosis at ss that node (``ring4``, 0.095 V with ``top4`` at 0.723 V) rose at 0.87 mV/ns, while a kicked node 23 mV above vdd (``ring5``) fell at 0.78 mV/ns. The dummies cancel the stop kick only in part, because the split of the channel charge between the ring node and the stack node depends on the edge rates of en_bar and en_late. The raw step at ss_hot rose from 33.83 to 36.41 ps with the dummies' overlap and the clamps' gates on the ring nodes, which leaves less room under 40 ps with doubled wire loads (38.20 ps before).
 
 Hold loss at 0.735 V when cold
-   With the present GRO the hold-loss deck at ss and -40 C (``signoff sim -j 1 signoff/rovic.toml gro_hold_loss --corner ss_hot --at temp=-40`` on commit 7558ce7) read 0.0026 raw step at 0.665 V and 0.0173 at 0.735 V (raw step 22.51 ps), and ff_cold at 0.735 V reads 0.0044. Leakage is negligible at -40 C (a 6-fin sram header leaks about 0.1 pA at ff, -40 C), so part of the loss at 0.735 V is a term that the diagnosis above does not explain, such as the ring stopping at another phase of a stage in the faster ring, or the deck's own step control. It was not examined. Not mended.
+   With the present GRO the hold-loss deck at ss and -40 C (``signoff sim -j 1 signoff/rovic.toml gro_hold_loss --corner ss_hot --at temp=-40`` on commit 7558ce7) read 0.0026 raw step at 0.665 V and 0.0173 at 0.735 V (raw step 22.51 ps), and ff_cold at 0.735 V reads 0.0044. Leakage is negligible at -40 C (a 6-fin sram header leaks about 0.2 pA at ff, -40 C), so part of the loss at 0.735 V is a term that the diagnosis above does not explain, such as the ring stopping at another phase of a stage in the faster ring, or the deck's own step control. It was not examined. Not mended.
