@@ -706,9 +706,9 @@ The project's own rows are all from the schematic, from the ``dco`` and ``tdc`` 
      - 45 to 55%
    * - gro_hold_errors
      - ``gro_hold.hold_errors``
-     - no operating point
      - 0
-     - no operating point
+     - 0
+     - 0
      - 0
    * - gro_hold_errors_hot
      - the same at 125 C, 0.735 V
@@ -718,21 +718,21 @@ The project's own rows are all from the schematic, from the ``dco`` and ``tdc`` 
      - 0
    * - gro_hold_cover
      - ``gro_hold.count_steps``
-     - no operating point
      - 3
-     - no operating point
+     - 3
+     - 3
      - at least 3
    * - gro_hold_loss
      - ``gro_hold_loss.hold_loss_steps``
-     - 0.0097
-     - 0.028
-     - no operating point
+     - 0.0101
+     - 0.0283
+     - 0.0044
      - at most 0.005 raw step, not met
    * - gro_hold_loss_hot
      - the same at 125 C, 0.735 V
-     - 0.033
-     - 0.032
-     - 0.020
+     - 0.0328
+     - 0.0326
+     - 0.0197
      - at most 0.005 raw step, not met
    * - band_monotonic
      - ``ring_bands.band_step_min_pct``
@@ -1021,7 +1021,7 @@ The margin of a row is the distance from its worst figure to the nearest limit, 
      - +35.5 us (ss_hot; the ff_cold deck stopped)
      - +32.4 us (ff, passives 1.2)
    * - gro_hold_errors
-     - +0 words (ss_hot; no operating point at tt and ff_cold)
+     - +0 words (every corner)
      - +0 words (ss_hot; no operating point at tt and ff_cold)
      - +0 words (ff hot, 0.665 V)
    * - gro_hold_errors_hot
@@ -1029,15 +1029,15 @@ The margin of a row is the distance from its worst figure to the nearest limit, 
      - +0 words (ff_cold temp=125 vdd=0.735)
      - +0 words (ff hot, 0.665 V)
    * - gro_hold_cover
-     - +0 gates (ss_hot; no operating point at tt and ff_cold)
+     - +0 gates (every corner)
      - +0 gates (ss_hot; no operating point at tt and ff_cold)
      - +0 gates (ff hot, 0.665 V)
    * - gro_hold_loss
-     - -0.023 raw steps (ss_hot; no operating point at ff_cold)
+     - -0.0233 raw steps (ss_hot)
      - -0.0218 raw steps (ss_hot; no operating point at ff_cold)
      - -0.0334 raw steps (ss, passives 0.8)
    * - gro_hold_loss_hot
-     - -0.0282 raw steps (tt temp=125 vdd=0.735)
+     - -0.0278 raw steps (tt temp=125 vdd=0.735)
      - -0.0391 raw steps (tt temp=125 vdd=0.735)
      - -0.0293 raw steps (ss, passives 0.8)
 
@@ -1178,7 +1178,7 @@ Known limitations
 
 * The GRO's running sum drifts 3.0 to 4.1 raw steps over 64 gates at tt and up to 10.3 at ss_hot (three mismatch seeds), because en opens and closes the ring through paths whose offset every gate shares, so swap cannot cancel it. The TDC running-sum row is not met.
 * One GRO word of 64 reads short in the ``tdc`` bench at tt and at ss_hot (worst of three seeds), because the stage-0 latch closes with the ring and can miss a stage-0 edge in the last tap delay.
-* The GRO gains 0.010 raw step over a 3.8 ns rest at tt and 0.028 at ss_hot, against 0.005. The 1 us hold deck finds no operating point at tt and ff_cold, though at ss_hot and at 125 C and 0.735 V no held word changed.
+* The GRO gains 0.0101 raw step over a 3.8 ns rest at tt and 0.0283 at ss_hot, against 0.005 (0.0044 at ff_cold), by subthreshold conduction of the floating stack nodes and the charge that the gating pair leaves on the held node as it stops (Design failures, GRO hold). No held word changed over the 1 us hold at any corner or at 125 C and 0.735 V. These figures are from ``signoff sim -j 1 signoff/rovic.toml gro_hold --corner C`` on commit 23384af and ``gro_hold_loss`` on commit 2b4e73a, both on the schematic with the GRO of commit 4e28519.
 * The DAC output noise is 4.7 nV/rtHz at tt and 6.3 nV/rtHz at ss_hot against a target of 4.
 * The DAC's step from 511 to 512 carries a glitch of 217 LSB ns at tt. The carry guard holds only at the start. In lock and in track mode the code follows temperature and supply and can reach 512, which the rail rule (codes 64 and 959) does not see. Bands closer than about 64 codes or farther apart than about 220 codes leave the code next to 512.
 * The gate's flops have no power-on reset. The first reference edge clears them.
