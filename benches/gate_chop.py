@@ -117,8 +117,9 @@ def measure(folder, vdd):
     half = vdd / 2
     ref_up = crossings(times, column["v(ref)"], half, True)
     div_up = crossings(times, column["v(div)"], half, True)
-    en_up = crossings(times, column["v(en)"], half, True)
-    en_down = crossings(times, column["v(en)"], half, False)
+    # en may pulse in the first picoseconds, while the nodes leave the zero state of the start
+    en_up = [moment for moment in crossings(times, column["v(en)"], half, True) if moment > FIRST / 2]
+    en_down = [moment for moment in crossings(times, column["v(en)"], half, False) if moment > FIRST / 2]
     if not (len(ref_up) == len(div_up) == len(en_up) == len(en_down) == GATES):
         raise BenchFailure(f"{len(en_up)} en pulses for {GATES} gates in {folder}")
 

@@ -72,7 +72,7 @@ def instance(name):
 def deck(cells):
     a_gates = [FIRST, *short_gates(), READ]
     b_gates = [FIRST, long_gate(), READ]
-    columns = ["v(a_en)", "v(b_en)", "v(xa.ring0)", "v(xb.ring0)"]
+    columns = ["v(a_en)", "v(b_en)", "v(xa.ring0)", *(f"v(xb.ring{k})" for k in range(7))]
     return "\n".join([
         "gro fixed term, five short gates against one long gate",
         f".include {setting('HEADER')}",
@@ -157,8 +157,19 @@ def measure(folder, vdd):
     step = period / 14
     lead = (a_phase - b_phase) * period
     fixed = (lead - (widths["a"] - widths["b"])) / step / (SHORT_GATES - 1)
+
+    # spread of the fourteen edges of the last whole period in the read gate against even steps
+    edges = []
+    for k in range(7):
+        for rising in (True, False):
+            edges += crossings(times, column[f"v(xb.ring{k})"], vdd / 2, rising)
+    edges = sorted(edge for edge in edges if moment - period <= edge < moment)
+    if len(edges) != 14:
+        raise BenchFailure(f"{len(edges)} ring edges in the last period of the read gate, not 14, in {folder}")
+    spread = [(edge - edges[0]) / step - index for index, edge in enumerate(edges)]
+    stage_spread = max(spread) - min(spread)
     return {"step_ps": step * 1e12, "lead_ps": lead * 1e12, "width_ps": (widths["a"] - widths["b"]) * 1e12,
-            "fixed_steps": fixed}
+            "fixed_steps": fixed, "stage_spread_steps": stage_spread}
 
 
 def run(seed, netlist, vdd):
@@ -208,7 +219,8 @@ def main():
     for seed, figures in results:
         print(f"note: seed {seed}: step {figures['step_ps']:.3f} ps, instance a leads b by {figures['lead_ps']:+.3f} ps "
               f"with {figures['width_ps']:+.3f} ps more en width, fixed term {figures['fixed_steps']:+.5f} raw step "
-              f"a gate ({figures['fixed_steps'] * figures['step_ps']:+.3f} ps)")
+              f"a gate ({figures['fixed_steps'] * figures['step_ps']:+.3f} ps), edges of the running ring within "
+              f"{figures['stage_spread_steps']:.3f} raw step of even steps")
     if failures:
         raise BenchFailure("; ".join(failures))
     print(f"fixed_term_steps = {max(abs(figures['fixed_steps']) for _, figures in results):.5f}")

@@ -84,25 +84,33 @@ Nenp drive xor_out vdd vdd pmos_lvt nfin=4 l=21n  $ carries en in either polarit
 Nenn drive xor_out vss vss nmos_lvt nfin=4 l=21n
 
 * polarity undone
-* en takes the driver while chop is low and its complement while chop is high, and the other one
-* drives a copy of en's load, so the driver and its complement carry the same load in both states;
-* the passes are open only while chop and its late copy agree and reset is low, and a pull-down
-* holds en otherwise; with chop high the flops clear through a state that lets the xor out for a
-* moment, and reset shuts the pass before that reaches en
-Ndrivep drive_n drive vdd vdd pmos_lvt nfin=4 l=21n  $ drives en as the driver does
+* the mux takes the driver while chop is low and its complement while chop is high, and the other
+* one drives a copy of the mux's load, so the driver and its complement carry the same load in both
+* states; the passes are open only while chop and its late copy agree and reset is low, and a
+* pull-down holds the mux otherwise; with chop high the flops clear through a state that lets the
+* xor out for a moment, and reset shuts the pass before that reaches en
+Ndrivep drive_n drive vdd vdd pmos_lvt nfin=4 l=21n  $ drives the mux as the driver does
 Ndriven drive_n drive vss vss nmos_lvt nfin=4 l=21n
-Npass0n en pass0 drive vss nmos_lvt nfin=4 l=21n
-Npass0p en pass0_n drive vdd pmos_lvt nfin=4 l=21n
-Npass1n en pass1 drive_n vss nmos_lvt nfin=4 l=21n
-Npass1p en pass1_n drive_n vdd pmos_lvt nfin=4 l=21n
-Nhold en hold vss vss nmos_lvt nfin=2 l=21n
-Nspare0n en_copy pass0 drive_n vss nmos_lvt nfin=4 l=21n
-Nspare0p en_copy pass0_n drive_n vdd pmos_lvt nfin=4 l=21n
-Nspare1n en_copy pass1 drive vss nmos_lvt nfin=4 l=21n
-Nspare1p en_copy pass1_n drive vdd pmos_lvt nfin=4 l=21n
-Nspare2 en_copy hold vss vss nmos_lvt nfin=2 l=21n
-Ncopyp en_copy_n en_copy vdd vdd pmos_lvt nfin=3 l=21n  $ the gro's first enable buffer
-Ncopyn en_copy_n en_copy vss vss nmos_lvt nfin=3 l=21n
+Npass0n mux pass0 drive vss nmos_lvt nfin=4 l=21n
+Npass0p mux pass0_n drive vdd pmos_lvt nfin=4 l=21n
+Npass1n mux pass1 drive_n vss nmos_lvt nfin=4 l=21n
+Npass1p mux pass1_n drive_n vdd pmos_lvt nfin=4 l=21n
+Nhold mux hold vss vss nmos_lvt nfin=2 l=21n
+Nspare0n mux_copy pass0 drive_n vss nmos_lvt nfin=4 l=21n
+Nspare0p mux_copy pass0_n drive_n vdd pmos_lvt nfin=4 l=21n
+Nspare1n mux_copy pass1 drive vss nmos_lvt nfin=4 l=21n
+Nspare1p mux_copy pass1_n drive vdd pmos_lvt nfin=4 l=21n
+Nspare2 mux_copy hold vss vss nmos_lvt nfin=2 l=21n
+Ncopyp mux_copy_n mux_copy vdd vdd pmos_lvt nfin=1 l=21n  $ the same input as the fixed-width stage
+Ncopyn mux_copy_n mux_copy vss vss nmos_lvt nfin=2 l=21n
+
+* fixed width
+* en rises fast and falls slowly, which makes up for the part of the gate that the chop leaves
+* and for the gro's own start and stop
+Nopenp en_n mux vdd vdd pmos_lvt nfin=1 l=21n  $ weak rise, so en falls late
+Nopenn en_n mux vss vss nmos_lvt nfin=2 l=21n
+Nclosep en en_n vdd vdd pmos_lvt nfin=2 l=21n
+Nclosen en en_n vss vss nmos_lvt nfin=1 l=21n  $ weak fall
 
 * pass selection
 Nps1 pass0_m1 chop vdd vdd pmos_lvt nfin=2 l=21n
@@ -285,8 +293,10 @@ Cw_xor_b_true xor_b_true vss {cwire}
 Cw_xor_b_comp xor_b_comp vss {cwire}
 Cw_drive drive vss {cwire}
 Cw_drive_n drive_n vss {cwire}
-Cw_en_copy en_copy vss {cwire}
-Cw_en_copy_n en_copy_n vss {cwire}
+Cw_mux mux vss {cwire}
+Cw_mux_copy mux_copy vss {cwire}
+Cw_mux_copy_n mux_copy_n vss {cwire}
+Cw_en_n en_n vss {cwire}
 Cw_pass0 pass0 vss {cwire}
 Cw_pass0_n pass0_n vss {cwire}
 Cw_pass0_m1 pass0_m1 vss {cwire}
