@@ -17,7 +17,7 @@ EDGE = 30e-12
 SWAP_DELAY = 100e-12
 FIRST = 1e-9
 WIDTH = 200e-12
-GATES = 13
+GATES = 9
 CEILING = 2e-12
 STATES = ((0, 0), (1, 0), (0, 1), (1, 1))
 
