@@ -44,26 +44,165 @@ Terms that repeat every gate
 
 A term of fixed sign in every gate adds 64 times into the sum. The chop leaves four such terms: the part of the gate that the chop does not reverse, the GRO's own enable chain and gating, and the hold loss of the resting GRO. The fourth, the rise-against-fall offset of the XOR and the driver, repeats only without the chop.
 
-TERMS_TABLE
+The gate's terms come from benches/gate_chop.py (``signoff sim -j 1 benches/sweeps.toml gate_chop --corner C`` on commit d1384b9, whose circuits are those of commit 02be189). It drives the gate and a GRO through the reference buffers with nine 200 ps gates, 2 ns apart, with ``swap`` toggling 100 ps after each reference edge as the logic drives it, and reads the width of ``en`` at the GRO pin against the input time at the gate pins. The first gate is dropped and the other eight are two whole cycles of the four states. It runs without mismatch and with seeds 1, 2 and 3. The GRO's term comes from the ``gro_fixed`` bench and the hold loss from the ``gro_hold_loss`` deck, both described below. Every figure is in ps a gate, with the raw step a gate in parentheses, taken at 25.7, 34.2 and 20.2 ps (tt, ss_hot, ff_cold). A positive figure is a count longer than the input time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Term
+     - tt
+     - ss_hot
+     - ff_cold
+   * - Gate, part the chop leaves (mean of the four states), no mismatch
+     - +1.82 (+0.071)
+     - +2.14 (+0.063)
+     - +2.23 (+0.110)
+   * - Gate, part the chop leaves, seeds 1 to 3
+     - +1.70 to +2.15 (+0.066 to +0.084)
+     - +2.00 to +2.81 (+0.058 to +0.082)
+     - +2.07 to +2.36 (+0.102 to +0.117)
+   * - XOR, driver and true against complement paths (the part the chop reverses), no mismatch
+     - 1.87 (0.073)
+     - 2.66 (0.078)
+     - 1.38 (0.068)
+   * - The same, seeds 1 to 3
+     - 0.93 to 3.15 (0.036 to 0.123)
+     - 1.13 to 4.46 (0.033 to 0.130)
+     - 0.72 to 2.24 (0.036 to 0.111)
+   * - GRO enable chain and gating, no mismatch
+     - -1.98 (-0.078)
+     - +0.04 (+0.001)
+     - +1.77 (+0.088)
+   * - GRO enable chain and gating, seeds 1 to 3
+     - +0.28, -1.89, -1.37 (+0.011, -0.074, -0.054)
+     - -1.38, -3.34, -2.67 (-0.040, -0.098, -0.078)
+     - +0.19, -1.38, -2.05 (+0.009, -0.068, -0.101)
+   * - Hold loss over each 3.8 ns rest
+     - (0.0097, magnitude)
+     - (+0.028, a gain)
+     - not measured
+
+The part the chop reverses is a repeating term only without the chop. It is half the difference between the mean of the two states with ``chop`` low and the mean of the two with ``chop`` high, so it is the offset that each gate of the former unchopped gate would have carried, with the gate's present sizes.
+
+The GRO's term comes from benches/gro_fixed_term.py (the ``gro_fixed`` bench, ``signoff sim -j 1 signoff/rovic.toml gro_fixed --corner C``). Two GRO instances share every transistor's threshold shift and are driven through 500 ohm from ideal sources with 30 ps edges. After a common 0.8 ns gate, instance a runs five 200 ps gates 0.5 ns apart and instance b one 1 ns gate that ends with a's last, and both then run a 1 ns gate in which the phase of ``ring0`` is read. The lead of a over b, less the difference of their ``en`` widths at the GRO pins, is four starts and stops, and the bench prints a quarter of it in raw steps, worst magnitude over the seeds, against the ``gro_fixed_term`` row (at most 0.005). The figures without mismatch were read from the same deck in a copy of the bench run outside the sign-off, on the same circuits.
+
+The hold-loss figures are those of the ``gro_hold_loss`` deck on the main line, not rerun here. The deck has no operating point at ff_cold (see Hold deck without an operating point in the design failures).
 
 Bounded terms
 -------------
 
 A bounded term does not grow with the number of gates. The GRO is never reset, so each count runs from the phase at which the last one stopped.
 
-BOUNDED_TABLE
+.. list-table::
+   :header-rows: 1
 
-Quantization of the first start and the last stop takes at most one raw step. The spread of the ring's edges against even steps enters the sum at the first start and the last stop only. The alternating part of the gate's error reaches its largest partial sum after two or three gates of the four-gate cycle, which is the residual of a sum over a number of gates that is not a multiple of four.
+   * - Term
+     - tt
+     - ss_hot
+     - ff_cold
+     - Source
+   * - Quantization of the first start and the last stop
+     - 1
+     - 1
+     - 1
+     - bound
+   * - Edges of the running ring against even steps, seeds 1 to 3
+     - 0.19 to 0.25
+     - 0.20 to 0.25
+     - 0.17 to 0.22
+     - ``gro_fixed``, commit d1384b9
+   * - Alternating part of the gate, largest partial sum, no mismatch
+     - 0.16
+     - 0.17
+     - 0.15
+     - ``gate_chop``, commit d1384b9
+   * - The same, seeds 1 to 3
+     - 0.14 to 0.25
+     - 0.15 to 0.26
+     - 0.13 to 0.22
+     - ``gate_chop``, commit d1384b9
+
+All figures are in raw steps. The edge spread is the range, over the fourteen edges of the last whole period of the gate that the ``gro_fixed`` bench reads, of each edge's time against fourteen even steps. It holds the difference of rising and falling stages as well as the stage mismatch. The alternating part is taken from the four states' mean widths in the order that the gate runs them (swap and chop at 00, 11, 01, 10), as the largest magnitude of a partial sum of their deviations from the mean, over every start and length up to eight gates.
+
+Quantization of the first start and the last stop takes at most one raw step. The spread of the ring's edges against even steps enters the sum at the first start and the last stop only. The alternating part of the gate's error is what a sum over a number of gates that is not a multiple of four leaves of the four-gate cycle.
 
 Budget
 ------
 
-BUDGET_TABLE
+The budget adds the repeating terms 64 times and the bounded terms once, in raw steps. The repeating terms are the gate's part that the chop leaves, the GRO's term and the hold loss, and the hold loss is added at its full magnitude at tt, where its sign was not taken.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - tt
+     - ss_hot
+     - ff_cold
+   * - Repeating terms a gate, no mismatch
+     - +0.003
+     - +0.092
+     - +0.198, hold loss not included
+   * - The same over 64 gates
+     - +0.17
+     - +5.89
+     - +12.7
+   * - Repeating terms over 64 gates, seeds 1, 2 and 3
+     - +5.55, +0.56, +2.53
+     - +2.95, -0.29, +2.05
+     - +7.15, +2.59, +1.00, hold loss not included
+   * - Bounded terms, worst seed
+     - 1.50
+     - 1.51
+     - 1.44
+   * - Budget, worst seed
+     - 7.05
+     - 4.46
+     - 8.59
+   * - Specification
+     - 1.5
+     - 1.5
+     - 1.5
+
+Without the chop, the part of the gate that the chop reverses would repeat as well. With the present sizes that is 0.036 to 0.123 raw step a gate over the seeds at tt, or 2.3 to 7.9 raw steps over 64 gates, which the chop turns into the alternating term of at most 0.25 raw step.
+
+The chop therefore removes the gate's shared offset, and the budget is then held by two things. The bounded terms alone take the whole 1.5 raw steps in the worst case, because quantization may take one step and the ring's uneven edges and the gate's alternating part add about half a step. With the bounded terms at their worst nothing is left for the repeating terms, and with quantization at half a step about 0.5 raw step is left, 0.008 raw step a gate for all repeating terms together (0.2 ps at tt). The gate's remaining part and the GRO's term each move by 1 to 3 ps a gate with corner and mismatch, and the hold loss at ss_hot alone gives 1.79 raw steps.
+
+The GRO's term from the ``gro_fixed`` bench depends on where the five short gates stop. Without mismatch it read -0.078, +0.001 and +0.088 raw step a gate at the three corners, and with mismatch the seeds at ss_hot and ff_cold lie 1.4 to 3.8 ps below the run without mismatch at the same corner, while the gate's own spread over the seeds stays within 0.7 ps. A 200 ps gate is 7.9, 5.9 and 10.0 raw steps at the three corners, so the four stops of the short gates land on different stages at each corner and with each seed, and the footers switch one inverter ahead of the headers, so a stop on a falling stage and one on a rising stage are not alike. At tt the bench's figures agree with the drift of the tdc bench within 0.9 ps a gate (see below). The GRO rows of the budget hold this uncertainty.
 
 Running-sum bench
 -----------------
 
-TDC_RESULT
+The tdc bench at tt with the chopped gate (``TDC_WORKERS=2 signoff sim -j 1 signoff/rovic.toml tdc --corner tt`` on commit 02be189, schematic, 34.6 CPU minutes) is given beside the figures of the same seeds with the unchopped gate, from the Mismatch sweeps page. The mean error is the bench's own figure, the drift of the running sum a gate.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Seed
+     - Raw step (ps)
+     - Running sum (raw steps)
+     - Misread words
+     - Mean error a gate (raw step)
+     - Unchopped gate: running sum, misread words
+   * - 1
+     - 25.70
+     - 6.37
+     - 1 (gate 18, +2.33 raw steps)
+     - +0.090
+     - 3.80, 0
+   * - 2
+     - 25.65
+     - 2.38
+     - 0
+     - +0.036
+     - 4.07, 0
+   * - 3
+     - 25.72
+     - 3.58
+     - 1 (gate 35, +2.16 raw steps)
+     - +0.047
+     - 3.04, 1
+
+The mean errors agree with the repeating terms of each seed: the gate's term and the GRO's term of seeds 1, 2 and 3 add up to +2.0, 0.0 and +0.8 ps a gate, against +2.3, +0.9 and +1.2 ps read by the bench, which also holds the hold loss. Seed 1 is worse than with the unchopped gate, and its GRO term is about 2 ps above those of seeds 2 and 3.
 
 Open items
 ----------
