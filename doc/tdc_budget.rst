@@ -207,4 +207,10 @@ The mean errors agree with the repeating terms of each seed: the gate's term and
 Open items
 ----------
 
-OPEN_ITEMS
+The running-sum row is not met. Three pieces of work stand before it.
+
+* The GRO's own start and stop. The footers switch on ``en_foot`` and the headers one inverter later on ``en_bar``, so the GRO's term changes with the stage at which a gate stops, and with it the ``gro_fixed`` figure changes by several ps a gate between corners and seeds. Driving the headers straight from ``en`` through a four-fin inverter moved the term at tt without mismatch from -1.98 to +1.70 ps a gate (a copy of the block in the ``gro_fixed`` deck), so the footer and header timing sets most of it. Footers and headers switched at the same moment need ``en`` and its complement from matched paths, which the gate already has (the driver and its complement ahead of the mux), but bringing both to the GRO needs a new port on both blocks.
+* The hold loss of the resting GRO, which alone spends 1.79 raw steps at ss_hot.
+* A ``gro_fixed`` deck that averages over the stage at which the short gates stop, so that its figure is the fixed term and not a sample of four stop positions.
+
+The gate's properties were read again on commit d1384b9 at ff_cold: the ``gate`` deck gave a width shortfall of -0.90 ps (at most 25) with swap toggling inside the gate, and the ``gate_close`` deck put strobe 59.3 and 60.6 ps after ``en`` falls in its two gates, and the word at most 107.3 ps after it (at most 1000). The sign logic and the swap latch are unchanged. The reset delay was not measured again; its chain is unchanged and carries two more gate inputs. Between gates ``en`` stayed below 7.8 mV at tt, 11.5 mV at ss_hot and 3.0 mV at ff_cold in the ``gate_chop`` runs, through every change of ``chop`` and every clear of the flops.
