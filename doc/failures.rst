@@ -358,7 +358,7 @@ Running sum still beyond 1.5 raw steps
    Three attempts were made, each in the tdc bench deck. (1) Complement stages of two fins and a two-fin true stage: en 5.5 ps wider than its input at tt, and without mismatch the running sum reached 11.1 raw steps at tt and 9.0 at ff_cold. (2) A one-fin true stage, the present sizes: without mismatch 1.39 raw steps at tt and 5.32 at ss_hot, and with mismatch (``signoff sim signoff/rovic.toml tdc``) 1.66 to 4.15 at tt and 1.95 to 9.46 at ss_hot. (3) Other sizes and the late stage-0 latch above: three-fin first complement stages, an slvt true stage, or an slvt first complement stage (en width over four gates at tt and ss_hot) moved the en width at ss_hot 1.35 to 1.4 times as far as at tt, while the GRO's own start and stop need about 2.2 ps of extra width at tt and 0.7 ps at ss_hot. Interpolated between the measured sizes, no size leaves less than about 2.8 raw steps at both corners without mismatch, and the late latch left 5.48 at ss_hot. With mismatch the mean error a gate moves by 1 to 2 ps between seeds (+5.0 ps and +0.9 ps at ss_hot), from the XOR, the en driver and the GRO's enable chain and gating, which are shared by every gate, so swap cannot cancel them. The row needs less than about 0.2 ps a gate and is out of reach without a way to cancel that shared offset.
 
 Chopped enable narrower than its input
-   With the enable's polarity chopped and ``en`` taken straight from the polarity mux, ``en`` averaged over the four states of swap and chop was 4.2 ps narrower than its input at the gate pins at tt, without mismatch (benches/gate_chop.py, schematic, circuits of commit c88c929). The chop takes back the difference of the true and complement paths, which had made ``en`` 1.9 ps wider, and what stays after the mux was not broken down. The GRO needs about 2 ps of extra width at tt. Skewing the mux's passes did not widen ``en`` (two-fin NMOS and six-fin PMOS gave -4.4 ps, one and eight -4.6 ps). A skewed inverter pair after the mux, weak rise then weak fall, gave +6.5, +3.6, +1.8 and +0.5 ps with one-fin PMOS and three-, two-, two- and one-fin NMOS in the first stage and four-, three-, two- and three-fin PMOS with a one-fin NMOS in the second. The gate keeps the pair of one and two fins then two and one, +1.8 ps at tt.
+   With the enable's polarity chopped and ``en`` taken straight from the polarity mux, ``en`` averaged over the four states of swap and chop was 4.2 ps narrower than its input at the gate pins at tt, without mismatch (benches/gate_chop.py, schematic, circuits of commit c88c929). The chop takes back the difference of the true and complement paths, which had made ``en`` 1.9 ps wider, and what stays after the mux was not broken down. The GRO needs about 2 ps of extra width at tt. Skewing the mux's passes did not widen ``en`` (two-fin NMOS and six-fin PMOS gave -4.4 ps, one and eight -4.6 ps). A skewed inverter pair after the mux, weak rise then weak fall, in a copy of the gate over one cycle of the four states, gave +6.5, +3.6, +1.8 and +0.5 ps with one-fin PMOS and three-, two-, two- and one-fin NMOS in the first stage and four-, three-, two- and three-fin PMOS with a one-fin NMOS in the second. The gate keeps the pair of one and two fins then two and one, +1.8 ps at tt.
 
 GRO fixed term over 0.005 raw step
    The ``gro_fixed`` bench (five 200 ps gates against one of 1 ns, two instances sharing their mismatch) read the GRO's own start and stop at +0.011, -0.074 and -0.054 raw step a gate at tt over seeds 1 to 3, -0.040 to -0.098 at ss_hot and +0.009 to -0.101 at ff_cold (``signoff sim -j 1 signoff/rovic.toml gro_fixed``, commit d1384b9, schematic), against 0.005. Without mismatch it read -0.078, +0.001 and +0.088. The figure moves with the stage at which the short gates stop, because the footers switch on ``en_foot`` and the headers one inverter later on ``en_bar``, so a stop on a falling stage and one on a rising stage are not alike. Headers driven straight from ``en`` through a four-fin inverter, in a copy of the block, moved the term at tt without mismatch to +0.067 raw step. Not mended: footers and headers switched at the same moment need ``en`` and its complement from matched paths in the gate, which takes a new port on both blocks.

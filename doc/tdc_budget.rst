@@ -1,7 +1,7 @@
 TDC error budget
 ================
 
-The loop reads the phase error as the GRO's count over the gate, and the filter sums 64 gates before it acts, so an error that repeats in every gate grows 64 times while an error that stays bounded does not. The specification's running-sum row (``tdc_running_sum``) allows 1.5 raw steps between the sum of 64 codes and the input time at the gate pins. This page lists every term of that sum, measured on the schematic with wire loads estimated and no layout, and shows the budget with the enable's polarity chopped.
+The specification's running-sum row (``tdc_running_sum``) compares the sum of 64 gated codes with the input time at the gate pins and allows 1.5 raw steps, so an error that repeats in every gate counts 64 times while an error that stays bounded counts once. This page lists every term of that sum, measured on the schematic with wire loads estimated and no layout, and shows the budget with the enable's polarity chopped.
 
 Enable path
 -----------
@@ -37,12 +37,12 @@ Because ``chop`` toggles at half the rate of ``swap``, the gates cycle through t
 
 The polarity is undone inside the gate, ahead of ``en``. Inverting ``en`` itself would run the ring during the rest, because the GRO's gating takes ``en``'s edges directly. The skewed pair that sets the fixed width sits after the mux, so the chop does not cancel it.
 
-Changing ``chop`` moves the XOR's resting level, so the change is sequenced. Both mux passes close on ``chop`` itself and a pull-down holds the mux low, the XOR's inputs are exchanged two slow inverters later, and the new pass opens six slow inverters later, after the driver and its complement have settled. The passes are also closed while ``reset`` is high. With ``chop`` high, a flop that clears drops its true output one inverter before its complement rises, and in that moment the XNOR leaves its resting level. Reset reaches the passes about three stages before that state reaches the mux.
+Changing ``chop`` moves the XOR's resting level, so the change is sequenced. Both mux passes close on ``chop`` itself and a pull-down holds the mux low, the XOR's inputs are exchanged two slow inverters later, and the new pass opens six slow inverters later, after the driver and its complement have settled. The passes are also closed while ``reset`` is high. With ``chop`` high, a flop that clears drops its true output one inverter before its complement rises, and in that moment the XNOR leaves its resting level. Counted in stages, reset reaches the passes about three stages before that state reaches the mux.
 
 Terms that repeat every gate
 ----------------------------
 
-A term of fixed sign in every gate adds 64 times into the sum. The chop leaves four such terms: the part of the gate that the chop does not reverse, the GRO's own enable chain and gating, and the hold loss of the resting GRO. The fourth, the rise-against-fall offset of the XOR and the driver, repeats only without the chop.
+Without the chop four terms repeat in every gate: the rise-against-fall offset of the XOR and the driver together with the difference of the true and complement paths, the part of the gate that the chop does not reverse, the GRO's own enable chain and gating, and the hold loss of the resting GRO. The chop turns the first into an alternating term.
 
 The gate's terms come from benches/gate_chop.py (``signoff sim -j 1 benches/sweeps.toml gate_chop --corner C`` on commit d1384b9, whose circuits are those of commit 02be189). It drives the gate and a GRO through the reference buffers with nine 200 ps gates, 2 ns apart, with ``swap`` toggling 100 ps after each reference edge as the logic drives it, and reads the width of ``en`` at the GRO pin against the input time at the gate pins. The first gate is dropped and the other eight are two whole cycles of the four states. It runs without mismatch and with seeds 1, 2 and 3. The GRO's term comes from the ``gro_fixed`` bench and the hold loss from the ``gro_hold_loss`` deck, both described below. Every figure is in ps a gate, with the raw step a gate in parentheses, taken at 25.7, 34.2 and 20.2 ps (tt, ss_hot, ff_cold). A positive figure is a count longer than the input time.
 
@@ -82,9 +82,9 @@ The gate's terms come from benches/gate_chop.py (``signoff sim -j 1 benches/swee
      - (+0.028, a gain)
      - not measured
 
-The part the chop reverses is a repeating term only without the chop. It is half the difference between the mean of the two states with ``chop`` low and the mean of the two with ``chop`` high, so it is the offset that each gate of the former unchopped gate would have carried, with the gate's present sizes.
+The part the chop reverses is a repeating term only without the chop. It is half the difference between the mean of the two states with ``chop`` low and the mean of the two with ``chop`` high, so a gate held at ``chop`` low would carry it on top of the part that the chop leaves.
 
-The GRO's term comes from benches/gro_fixed_term.py (the ``gro_fixed`` bench, ``signoff sim -j 1 signoff/rovic.toml gro_fixed --corner C``). Two GRO instances share every transistor's threshold shift and are driven through 500 ohm from ideal sources with 30 ps edges. After a common 0.8 ns gate, instance a runs five 200 ps gates 0.5 ns apart and instance b one 1 ns gate that ends with a's last, and both then run a 1 ns gate in which the phase of ``ring0`` is read. The lead of a over b, less the difference of their ``en`` widths at the GRO pins, is four starts and stops, and the bench prints a quarter of it in raw steps, worst magnitude over the seeds, against the ``gro_fixed_term`` row (at most 0.005). The figures without mismatch were read from the same deck in a copy of the bench run outside the sign-off, on the same circuits.
+The GRO's term comes from benches/gro_fixed_term.py (the ``gro_fixed`` bench, ``signoff sim -j 1 signoff/rovic.toml gro_fixed --corner C``). Two GRO instances share every transistor's threshold shift and are driven through 500 ohm from ideal sources with 30 ps edges. After a common 0.8 ns gate, instance a runs five 200 ps gates 0.5 ns apart and instance b one 1 ns gate that ends with a's last, and both then run a 1 ns gate in which the phase of ``ring0`` is read. The lead of a over b, less the difference of their ``en`` widths at the GRO pins, is four starts and stops, and the bench prints a quarter of it in raw steps, worst magnitude over the seeds, against the ``gro_fixed_term`` row (at most 0.005). The figures without mismatch were read from the same deck, run outside the sign-off with the GRO of commit d1384b9.
 
 The hold-loss figures are those of the ``gro_hold_loss`` deck on the main line, not rerun here. The deck has no operating point at ff_cold (see Hold deck without an operating point in the design failures).
 
