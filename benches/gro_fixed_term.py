@@ -17,7 +17,7 @@ EDGE = 30e-12
 # gate of their total width that ends with a's last, so both rest alike before the gate that is read
 FIRST = (2.0e-9, 0.8e-9)
 SHORT_START = 3.3e-9
-# 190 ps is about seven and a half raw steps at tt (5.6 at ss_hot, 9.5 at ff_cold), so the four stops fall
+# 190 ps is about seven and a half raw steps at tt (5.6 at ss_hot, 9.4 at ff_cold), so the four stops fall
 # on rising and falling stages alike; at 200 ps, close to an even count at all three corners, every
 # short gate stopped on the same kind of stage
 SHORT_WIDTH = 190e-12

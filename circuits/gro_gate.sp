@@ -52,7 +52,7 @@ Ncb4 comp_b comp_b_m vss vss nmos_lvt nfin=2 l=21n
 
 * chop exchange
 * flop a reaches the xor straight or with its true and complement paths exchanged, which turns the
-* xor into an xnor; flop b passes an always-on pair and an always-off pair, so both sides see the
+* xor into an xnor, and flop b passes an always-on and an always-off pair, so both sides see the
 * same switches
 Nxca1 xor_a_true chop_early_n true_a vss nmos_lvt nfin=2 l=21n
 Nxca2 xor_a_true chop_early true_a vdd pmos_lvt nfin=2 l=21n
@@ -86,9 +86,10 @@ Nenn drive xor_out vss vss nmos_lvt nfin=4 l=21n
 * polarity undone
 * the mux takes the driver while chop is low and its complement while chop is high, and the other
 * one drives a copy of the mux's load, so the driver and its complement carry the same load in both
-* states; the passes are open only while chop and its late copy agree and reset is low, and a
-* pull-down holds the mux otherwise; with chop high the flops clear through a state that lets the
-* xor out for a moment, and reset shuts the pass before that reaches en
+* states
+* the passes are open only while chop and its late copy agree and reset is low, and a pull-down
+* holds the mux otherwise, because with chop high the flops clear through a state that lets the
+* xor out for a moment and reset shuts the pass before that reaches en
 Ndrivep drive_n drive vdd vdd pmos_lvt nfin=4 l=21n  $ drives the mux as the driver does
 Ndriven drive_n drive vss vss nmos_lvt nfin=4 l=21n
 Npass0n mux pass0 drive vss nmos_lvt nfin=4 l=21n
@@ -249,8 +250,8 @@ Nch19 chop swap_bar chop_skdown vss nmos_lvt nfin=1 l=21n
 Nch20 chop_skdown chop_bar vss vss nmos_lvt nfin=1 l=21n
 
 * chop delays
-* the pass closes on chop itself, the xor exchange follows two slow stages later and the other
-* pass opens six stages later, once the driver and its complement have settled
+* the pass closes on chop itself, the xor exchange follows one and two slow stages later and the
+* other pass opens five or six stages later, once the driver and its complement have settled
 Ncd1 chop_early_n chop vdd vdd pmos_rvt nfin=1 l=42n
 Ncd2 chop_early_n chop vss vss nmos_rvt nfin=1 l=42n
 Ncd3 chop_early chop_early_n vdd vdd pmos_rvt nfin=1 l=42n

@@ -37,7 +37,7 @@ Because ``chop`` toggles at half the rate of ``swap``, the gates cycle through t
 
 The polarity is undone inside the gate, ahead of ``en``. Inverting ``en`` itself would run the ring during the rest, because the GRO's gating takes ``en``'s edges directly. The skewed pair that sets the fixed width sits after the mux, so the chop does not cancel it.
 
-Changing ``chop`` moves the XOR's resting level, so the change is sequenced. Both mux passes close on ``chop`` itself and a pull-down holds the mux low, the XOR's inputs are exchanged two slow inverters later, and the new pass opens six slow inverters later, after the driver and its complement have settled. The passes are also closed while ``reset`` is high. With ``chop`` high, a flop that clears drops its true output one inverter before its complement rises, and in that moment the XNOR leaves its resting level. Counted in stages, reset reaches the passes about three stages before that state reaches the mux.
+Changing ``chop`` moves the XOR's resting level, so the change is sequenced. Both mux passes close on ``chop`` itself and a pull-down holds the mux low, the XOR's inputs are exchanged one and two slow inverters later, and the new pass opens five or six slow inverters later, after the driver and its complement have settled. The passes are also closed while ``reset`` is high. With ``chop`` high, a flop that clears drops its true output one inverter before its complement rises, and in that moment the XNOR leaves its resting level. Counted in stages, reset reaches the passes about three stages before that state reaches the mux.
 
 Terms that repeat every gate
 ----------------------------
@@ -213,4 +213,4 @@ The running-sum row is not met. Three pieces of work stand before it.
 * The hold loss of the resting GRO, which alone spends 1.79 raw steps at ss_hot.
 * A ``gro_fixed`` deck that averages over the stage at which the short gates stop, so that its figure is the fixed term and not a sample of four stop positions.
 
-The gate's properties were read again on commit d1384b9 at ff_cold: the ``gate`` deck gave a width shortfall of -0.90 ps (at most 25) with swap toggling inside the gate, and the ``gate_close`` deck put strobe 59.3 and 60.6 ps after ``en`` falls in its two gates, and the word at most 107.3 ps after it (at most 1000). The sign logic and the swap latch are unchanged. The reset delay was not measured again; its chain is unchanged and carries two more gate inputs. Between gates ``en`` stayed below 7.8 mV at tt, 11.5 mV at ss_hot and 3.0 mV at ff_cold in the ``gate_chop`` runs, through every change of ``chop`` and every clear of the flops.
+The gate's properties were read again on commit d1384b9 at ff_cold: the ``gate`` deck gave a width shortfall of -0.90 ps (at most 25) with swap toggling inside the gate, and the ``gate_close`` deck put strobe 59.3 and 60.6 ps after ``en`` falls in its two gates, and the word at most 107.3 ps after it (at most 1000). The sign logic and the swap latch are unchanged. The reset delay was not measured again. Its chain is unchanged and carries two more gate inputs. Between gates ``en`` stayed below 7.8 mV at tt, 11.5 mV at ss_hot and 3.0 mV at ff_cold in the ``gate_chop`` runs, through every change of ``chop`` and every clear of the flops.
