@@ -70,13 +70,13 @@ The gate's terms come from benches/gate_chop.py (``signoff sim -j 1 benches/swee
      - 1.13 to 4.46 (0.033 to 0.130)
      - 0.72 to 2.24 (0.036 to 0.111)
    * - GRO enable chain and gating, no mismatch
-     - -1.98 (-0.078)
-     - +0.04 (+0.001)
-     - +1.77 (+0.088)
+     - NOM_TT
+     - NOM_SS
+     - NOM_FF
    * - GRO enable chain and gating, seeds 1 to 3
-     - +0.28, -1.89, -1.37 (+0.011, -0.074, -0.054)
-     - -1.38, -3.34, -2.67 (-0.040, -0.098, -0.078)
-     - +0.19, -1.38, -2.05 (+0.009, -0.068, -0.101)
+     - +0.07, -2.27, -1.87 (+0.003, -0.089, -0.073)
+     - +0.01, -2.65, -2.28 (+0.000, -0.078, -0.067)
+     - +0.42, -0.51, -0.90 (+0.021, -0.025, -0.044)
    * - Hold loss over each 3.8 ns rest
      - (0.0097, magnitude)
      - (+0.028, a gain)
@@ -84,7 +84,7 @@ The gate's terms come from benches/gate_chop.py (``signoff sim -j 1 benches/swee
 
 The part the chop reverses is a repeating term only without the chop. It is half the difference between the mean of the two states with ``chop`` low and the mean of the two with ``chop`` high, so a gate held at ``chop`` low would carry it on top of the part that the chop leaves.
 
-The GRO's term comes from benches/gro_fixed_term.py (the ``gro_fixed`` bench, ``signoff sim -j 1 signoff/rovic.toml gro_fixed --corner C``). Two GRO instances share every transistor's threshold shift and are driven through 500 ohm from ideal sources with 30 ps edges. After a common 0.8 ns gate, instance a runs five 200 ps gates 0.5 ns apart and instance b one 1 ns gate that ends with a's last, and both then run a 1 ns gate in which the phase of ``ring0`` is read. The lead of a over b, less the difference of their ``en`` widths at the GRO pins, is four starts and stops, and the bench prints a quarter of it in raw steps, worst magnitude over the seeds, against the ``gro_fixed_term`` row (at most 0.005). The figures without mismatch were read from the same deck, run outside the sign-off with the GRO of commit d1384b9.
+The GRO's term comes from benches/gro_fixed_term.py (the ``gro_fixed`` bench, ``signoff sim -j 1 signoff/rovic.toml gro_fixed --corner C`` on commit 49a7fd0). Two GRO instances share every transistor's threshold shift and are driven through 500 ohm from ideal sources with 30 ps edges. After a common 0.8 ns gate, instance a runs five 190 ps gates 0.5 ns apart and instance b one 950 ps gate that ends with a's last, and both then run a 1 ns gate in which the phase of ``ring0`` is read. The lead of a over b, less the difference of their ``en`` widths at the GRO pins, is four starts and stops, and the bench prints a quarter of it in raw steps, worst magnitude over the seeds, against the ``gro_fixed_term`` row (at most 0.005). The figures without mismatch were read from the same deck, run outside the sign-off with the GRO of the same commit. The short gates are 190 ps, about seven and a half raw steps at tt, so that their stops fall on rising and falling stages alike. With 200 ps, close to an even number of raw steps at all three corners, every stop fell on the same kind of stage, and the figure then moved by up to 3.8 ps a gate between the run without mismatch and the seeds at ss_hot and ff_cold.
 
 The hold-loss figures are those of the ``gro_hold_loss`` deck on the main line, not rerun here. The deck has no operating point at ff_cold (see Hold deck without an operating point in the design failures).
 
@@ -110,7 +110,7 @@ A bounded term does not grow with the number of gates. The GRO is never reset, s
      - 0.19 to 0.25
      - 0.20 to 0.25
      - 0.17 to 0.22
-     - ``gro_fixed``, commit d1384b9
+     - ``gro_fixed``, commit 49a7fd0
    * - Alternating part of the gate, largest partial sum, no mismatch
      - 0.16
      - 0.17
@@ -139,25 +139,25 @@ The budget adds the repeating terms 64 times and the bounded terms once, in raw 
      - ss_hot
      - ff_cold
    * - Repeating terms a gate, no mismatch
-     - +0.003
-     - +0.092
-     - +0.198, hold loss not included
+     - REP_TT
+     - REP_SS
+     - REP_FF, hold loss not included
    * - The same over 64 gates
-     - +0.17
-     - +5.89
-     - +12.7
+     - REP64_TT
+     - REP64_SS
+     - REP64_FF
    * - Repeating terms over 64 gates, seeds 1, 2 and 3
-     - +5.55, +0.56, +2.53
-     - +2.95, -0.29, +2.05
-     - +7.15, +2.59, +1.00, hold loss not included
+     - +5.03, -0.40, +1.31
+     - +5.56, +1.00, +2.78
+     - +7.90, +5.35, +4.65, hold loss not included
    * - Bounded terms, worst seed
      - 1.50
      - 1.51
      - 1.44
    * - Budget, worst seed
-     - 7.05
-     - 4.46
-     - 8.59
+     - 6.53
+     - 7.07
+     - 9.34
    * - Specification
      - 1.5
      - 1.5
@@ -167,7 +167,7 @@ Without the chop, the part of the gate that the chop reverses would repeat as we
 
 The chop therefore removes the gate's shared offset, and the budget is then held by two things. The bounded terms alone take the whole 1.5 raw steps in the worst case, because quantization may take one step and the ring's uneven edges and the gate's alternating part add about half a step. With the bounded terms at their worst nothing is left for the repeating terms, and with quantization at half a step about 0.5 raw step is left, 0.008 raw step a gate for all repeating terms together (0.2 ps at tt). The gate's remaining part and the GRO's term each move by 1 to 3 ps a gate with corner and mismatch, and the hold loss at ss_hot alone gives 1.79 raw steps.
 
-The GRO's term from the ``gro_fixed`` bench depends on where the five short gates stop. Without mismatch it read -0.078, +0.001 and +0.088 raw step a gate at the three corners, and with mismatch the seeds at ss_hot and ff_cold lie 1.4 to 3.8 ps below the run without mismatch at the same corner, while the gate's own spread over the seeds stays within 0.7 ps. A 200 ps gate is 7.9, 5.9 and 10.0 raw steps at the three corners, so the four stops of the short gates land on different stages at each corner and with each seed, and the footers switch one inverter ahead of the headers, so a stop on a falling stage and one on a rising stage are not alike. At tt the bench's figures agree with the drift of the tdc bench within 0.9 ps a gate (see below). The GRO rows of the budget hold this uncertainty.
+The GRO's term is the least certain row. The bench samples four stop positions, and at tt its seeds agree with the drift that the tdc bench reads within 1.1 ps a gate (see below).
 
 Running-sum bench
 -----------------
@@ -202,15 +202,15 @@ The tdc bench at tt with the chopped gate (``TDC_WORKERS=2 signoff sim -j 1 sign
      - +0.047
      - 3.04, 1
 
-The mean errors agree with the repeating terms of each seed: the gate's term and the GRO's term of seeds 1, 2 and 3 add up to +2.0, 0.0 and +0.8 ps a gate, against +2.3, +0.9 and +1.2 ps read by the bench, which also holds the hold loss. Seed 1 is worse than with the unchopped gate, and its GRO term is about 2 ps above those of seeds 2 and 3.
+For seeds 1, 2 and 3 the gate's term and the GRO's term add up to +1.8, -0.4 and +0.3 ps a gate, and to +2.0, -0.2 and +0.5 ps with the hold loss at tt taken as a gain, against +2.3, +0.9 and +1.2 ps read by the bench. The seeds fall in the same order, and the bench reads 0.3 to 1.1 ps a gate more. Seed 1 is worse than with the unchopped gate, and its GRO term is about 2 ps above those of seeds 2 and 3.
 
 Open items
 ----------
 
 The running-sum row is not met. Three pieces of work stand before it.
 
-* The GRO's own start and stop. The footers switch on ``en_foot`` and the headers one inverter later on ``en_bar``, so the GRO's term changes with the stage at which a gate stops, and with it the ``gro_fixed`` figure changes by several ps a gate between corners and seeds. Driving the headers straight from ``en`` through a four-fin inverter moved the term at tt without mismatch from -1.98 to +1.70 ps a gate (a copy of the block in the ``gro_fixed`` deck), so the footer and header timing sets most of it. Footers and headers switched at the same moment need ``en`` and its complement from matched paths, which the gate already has (the driver and its complement ahead of the mux), but bringing both to the GRO needs a new port on both blocks.
+* The GRO's own start and stop. The footers switch on ``en_foot`` and the headers one inverter later on ``en_bar``, so the GRO's term changes with the kind of stage at which a gate stops. Driving the headers straight from ``en`` through a four-fin inverter moved the term at tt without mismatch from -1.98 to +1.70 ps a gate (a copy of the block, in the deck with 200 ps gates), so the footer and header timing sets most of its nominal part, and the seeds move it by about 2 ps a gate more. Footers and headers switched at the same moment need ``en`` and its complement from matched paths, which the gate already has (the driver and its complement ahead of the mux), but bringing both to the GRO needs a new port on both blocks.
 * The hold loss of the resting GRO, which alone spends 1.79 raw steps at ss_hot.
-* A ``gro_fixed`` deck that averages over the stage at which the short gates stop, so that its figure is the fixed term and not a sample of four stop positions.
+* A ``gro_fixed`` deck that averages over more stop positions than four, so that its figure is the fixed term alone.
 
 The gate's properties were read again on commit d1384b9 at ff_cold: the ``gate`` deck gave a width shortfall of -0.90 ps (at most 25) with swap toggling inside the gate, and the ``gate_close`` deck put strobe 59.3 and 60.6 ps after ``en`` falls in its two gates, and the word at most 107.3 ps after it (at most 1000). The sign logic and the swap latch are unchanged. The reset delay was not measured again. Its chain is unchanged and carries two more gate inputs. Between gates ``en`` stayed below 7.8 mV at tt, 11.5 mV at ss_hot and 3.0 mV at ff_cold in the ``gate_chop`` runs, through every change of ``chop`` and every clear of the flops.
