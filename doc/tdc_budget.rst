@@ -33,11 +33,11 @@ A static toggle, clocked by the latched ``swap``, holds ``chop``. It changes on 
 
 Flop b passes an always-on and an always-off pair of switches, so both flops see the same load at the XOR. The driver and its complement drive equal loads in both states, because the side that the mux does not take drives a copy of the mux's load.
 
-Because ``chop`` toggles at half the rate of ``swap``, the gates cycle through the four states of the two bits. A term that changes sign with ``swap``, one that changes sign with ``chop``, and the cross term that changes sign with their product all cancel over four gates. Had ``chop`` followed ``swap`` itself, the product would be the same in every gate, and the cross term (the difference between the XOR's two pull-down stacks, and between the straight and crossed switches of flop a) would add up over 64 gates.
+Because ``chop`` toggles at half the rate of ``swap``, the gates cycle through the four states of the two bits. A term that changes sign with ``swap``, one that changes sign with ``chop``, and the cross term that changes sign with their product all cancel over four gates. Had ``chop`` followed ``swap`` itself, the product would be the same in every gate, and the cross term (the difference between the XOR's two pull-down stacks, and between the straight and crossed switches of flop a) would add up over 64 gates. The ``gate_chop`` bench below reads that term at -1.16 ps a gate at tt without mismatch, and -0.91 to -1.69 ps over the corners and seeds, so it would have added about 2.9 raw steps at tt.
 
 The polarity is undone inside the gate, ahead of ``en``. Inverting ``en`` itself would run the ring during the rest, because the GRO's gating takes ``en``'s edges directly. The skewed pair that sets the fixed width sits after the mux, so the chop does not cancel it.
 
-Changing ``chop`` moves the XOR's resting level, so the change is sequenced. Both mux passes close on ``chop`` itself and a pull-down holds the mux low, the XOR's inputs are exchanged one and two slow inverters later, and the new pass opens five or six slow inverters later, after the driver and its complement have settled. The passes are also closed while ``reset`` is high. With ``chop`` high, a flop that clears drops its true output one inverter before its complement rises, and in that moment the XNOR leaves its resting level. Counted in stages, reset reaches the passes about three stages before that state reaches the mux.
+Changing ``chop`` moves the XOR's resting level, so the change is sequenced. The open pass closes on ``chop`` itself and a pull-down holds the mux low, the XOR's inputs are exchanged one and two slow inverters later, and the new pass opens five or six slow inverters later, after the driver and its complement have settled. The passes are also closed while ``reset`` is high. With ``chop`` high, a flop that clears drops its true output one inverter before its complement rises, and in that moment the XNOR leaves its resting level. Counted in stages, reset reaches the passes about three stages before that state reaches the mux.
 
 Terms that repeat every gate
 ----------------------------
@@ -70,8 +70,8 @@ The gate's terms come from benches/gate_chop.py (``signoff sim -j 1 benches/swee
      - 1.13 to 4.46 (0.033 to 0.130)
      - 0.72 to 2.24 (0.036 to 0.111)
    * - GRO enable chain and gating, no mismatch
-     - NOM_TT
-     - NOM_SS
+     - -0.93 (-0.037)
+     - -1.67 (-0.049)
      - NOM_FF
    * - GRO enable chain and gating, seeds 1 to 3
      - +0.07, -2.27, -1.87 (+0.003, -0.089, -0.073)
@@ -139,12 +139,12 @@ The budget adds the repeating terms 64 times and the bounded terms once, in raw 
      - ss_hot
      - ff_cold
    * - Repeating terms a gate, no mismatch
-     - REP_TT
-     - REP_SS
+     - +0.044
+     - +0.042
      - REP_FF, hold loss not included
    * - The same over 64 gates
-     - REP64_TT
-     - REP64_SS
+     - +2.80
+     - +2.69
      - REP64_FF
    * - Repeating terms over 64 gates, seeds 1, 2 and 3
      - +5.03, -0.40, +1.31
@@ -203,6 +203,38 @@ The tdc bench at tt with the chopped gate (``TDC_WORKERS=2 signoff sim -j 1 sign
      - 3.04, 1
 
 For seeds 1, 2 and 3 the gate's term and the GRO's term add up to +1.8, -0.4 and +0.3 ps a gate, and to +2.0, -0.2 and +0.5 ps with the hold loss at tt taken as a gain, against +2.3, +0.9 and +1.2 ps read by the bench. The seeds fall in the same order, and the bench reads 0.3 to 1.1 ps a gate more. Seed 1 is worse than with the unchopped gate, and its GRO term is about 2 ps above those of seeds 2 and 3.
+
+At ss_hot the same bench (``TDC_WORKERS=2 signoff sim -j 1 signoff/rovic.toml tdc --corner ss_hot`` on commit ab13550, whose circuits are those of commit 02be189 apart from comments, 35.1 CPU minutes) read:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Seed
+     - Raw step (ps)
+     - Running sum (raw steps)
+     - Misread words
+     - Mean error a gate (raw step)
+     - Unchopped gate: running sum, misread words
+   * - 1
+     - 34.25
+     - 7.29
+     - 0
+     - +0.114
+     - 10.31, 0
+   * - 2
+     - 34.18
+     - 5.20
+     - 2 (gates 43 and 49, +2.04 and +2.46 raw steps)
+     - +0.071
+     - 4.57, 1
+   * - 3
+     - 34.27
+     - 6.34
+     - 4 (gates 5, 6, 8 and 9, -2.29, +2.62, -2.58 and +2.33 raw steps)
+     - +0.094
+     - 7.04, 1
+
+The drift of +2.4 to +3.9 ps a gate is the gate's +2.0 to +2.8 ps and the hold loss of about +1.0 ps, with the GRO's term between 0 and -2.7 ps. The fixed width was set against the GRO's -1.98 ps at tt from the first deck with 200 ps gates, and the deck with 190 ps gates reads -0.93 ps there, so the gate's pair is about 1 ps too wide at tt as well (the tt drifts of +0.9 to +2.3 ps a gate agree). The pair of one and one fins then three and one, +0.47 ps in the same copy of the gate, would centre tt, but it was not run in the tdc bench.
 
 Open items
 ----------
