@@ -366,6 +366,9 @@ GRO fixed term over 0.005 raw step
 Running sum with the chopped gate
    With the enable's polarity chopped, the tdc bench at tt read 6.37, 2.38 and 3.58 raw steps over seeds 1 to 3, against 3.80, 4.07 and 3.04 before, with misread words 1, 0 and 1 and a mean error of +0.090, +0.036 and +0.047 raw step a gate (``TDC_WORKERS=2 signoff sim -j 1 signoff/rovic.toml tdc --corner tt``, commit 02be189, schematic). The chop cancels the gate's shared offset, which with the present sizes is 0.036 to 0.123 raw step a gate over those seeds (``gate_chop`` bench), and the drift left follows the GRO's own term and the gate's part after the polarity mux (see GRO fixed term over 0.005 raw step and the TDC error budget). Not mended.
 
+More misread words at ss_hot with the chopped gate
+   With the chopped gate the tdc bench at ss_hot read 0, 2 and 4 misread words over seeds 1 to 3, against 0, 1 and 1 before (commit ab13550, schematic). Seed 3 read gates 5, 6, 8 and 9 alternately short and long by 2.3 to 2.6 raw steps, the pattern of a stop on a stage-0 edge (see Words read short after a stop on a stage-0 edge). The chopped gate's ``en`` falls through a one-fin NMOS, more slowly than before, which may give the stage-0 race more room, but the cause was not examined. Not mended.
+
 Wire loads and crossings
 ------------------------
 

@@ -72,7 +72,7 @@ The gate's terms come from benches/gate_chop.py (``signoff sim -j 1 benches/swee
    * - GRO enable chain and gating, no mismatch
      - -0.93 (-0.037)
      - -1.67 (-0.049)
-     - NOM_FF
+     - -0.32 (-0.016)
    * - GRO enable chain and gating, seeds 1 to 3
      - +0.07, -2.27, -1.87 (+0.003, -0.089, -0.073)
      - +0.01, -2.65, -2.28 (+0.000, -0.078, -0.067)
@@ -141,11 +141,11 @@ The budget adds the repeating terms 64 times and the bounded terms once, in raw 
    * - Repeating terms a gate, no mismatch
      - +0.044
      - +0.042
-     - REP_FF, hold loss not included
+     - +0.094, hold loss not included
    * - The same over 64 gates
      - +2.80
      - +2.69
-     - REP64_FF
+     - +6.03
    * - Repeating terms over 64 gates, seeds 1, 2 and 3
      - +5.03, -0.40, +1.31
      - +5.56, +1.00, +2.78
@@ -234,7 +234,7 @@ At ss_hot the same bench (``TDC_WORKERS=2 signoff sim -j 1 signoff/rovic.toml td
      - +0.094
      - 7.04, 1
 
-The drift of +2.4 to +3.9 ps a gate is the gate's +2.0 to +2.8 ps and the hold loss of about +1.0 ps, with the GRO's term between 0 and -2.7 ps. The fixed width was set against the GRO's -1.98 ps at tt from the first deck with 200 ps gates, and the deck with 190 ps gates reads -0.93 ps there, so the gate's pair is about 1 ps too wide at tt as well (the tt drifts of +0.9 to +2.3 ps a gate agree). The pair of one and one fins then three and one, +0.47 ps in the same copy of the gate, would centre tt, but it was not run in the tdc bench.
+For these seeds the gate's term, the GRO's term and the hold loss (+0.96 ps) add up to +3.0, +0.6 and +1.5 ps a gate, against +3.9, +2.4 and +3.2 ps read by the bench, so at ss_hot the bench reads 0.9 to 1.9 ps a gate more than the terms measured one by one, and the budget does not account for that part. The fixed width was set against the GRO's -1.98 ps at tt from the first deck with 200 ps gates, and the deck with 190 ps gates reads -0.93 ps there, so the gate's pair is about 1 ps too wide at tt as well (the tt drifts of +0.9 to +2.3 ps a gate agree). The pair of one and one fins then three and one, +0.47 ps in the same copy of the gate, would centre tt, but it was not run in the tdc bench.
 
 Open items
 ----------
