@@ -129,7 +129,7 @@ Quantization of the first start and the last stop takes at most one raw step. Th
 Budget
 ------
 
-The budget adds the repeating terms 64 times and the bounded terms once, in raw steps. The repeating terms are the gate's part that the chop leaves, the GRO's term and the hold loss, and the hold loss is added at its full magnitude at tt, where its sign was not taken.
+The budget adds the repeating terms 64 times and the bounded terms once, in raw steps, from the schematic runs named above (the gate on commit d1384b9, the GRO on commit 49a7fd0). The repeating terms are the gate's part that the chop leaves, the GRO's term and the hold loss, and the hold loss is added at its full magnitude at tt, where its sign was not taken.
 
 .. list-table::
    :header-rows: 1
