@@ -457,3 +457,20 @@ Hold loss, four changes
 
 Hold loss at 0.735 V when cold
    With the present GRO the hold-loss deck at ss and -40 C (``signoff sim -j 1 signoff/rovic.toml gro_hold_loss --corner ss_hot --at temp=-40`` on commit 7558ce7) read 0.0026 raw step at 0.665 V and 0.0173 at 0.735 V (raw step 22.51 ps), and ff_cold at 0.735 V reads 0.0044. Leakage is negligible at -40 C (a 6-fin sram header leaks about 0.2 pA at ff, -40 C), so part of the loss at 0.735 V is a term that the diagnosis above does not explain, such as the ring stopping at another phase of a stage in the faster ring, or the deck's own step control. It was not examined. Not mended.
+
+Chopped enable
+--------------
+
+A gate that alternates the enable's polarity from one gate to the next was built and measured on commits c88c929 to 7e6f633, which the history of the main line records but whose circuit it does not take. The product's gate is still the unchopped one, because with the chop the running sum still missed at tt and ss_hot and the ss_hot run misread more words. The TDC error budget gives the measured terms.
+
+Chopped enable narrower than its input
+   With the enable's polarity chopped and ``en`` taken straight from the polarity mux, ``en`` averaged over the four states of swap and chop was 4.2 ps narrower than its input at the gate pins at tt, without mismatch (benches/gate_chop.py, schematic, circuits of commit c88c929). The chop takes back the difference of the true and complement paths, which had made ``en`` 1.9 ps wider, and what stays after the mux was not broken down. The GRO needs about 2 ps of extra width at tt. Skewing the mux's passes did not widen ``en`` (two-fin NMOS and six-fin PMOS gave -4.4 ps, one and eight -4.6 ps). A skewed inverter pair after the mux, weak rise then weak fall, in a copy of the gate over one cycle of the four states, gave +6.5, +3.6, +1.8 and +0.5 ps with one-fin PMOS and three-, two-, two- and one-fin NMOS in the first stage and four-, three-, two- and three-fin PMOS with a one-fin NMOS in the second. The gate keeps the pair of one and two fins then two and one, +1.8 ps at tt.
+
+GRO fixed term over 0.005 raw step
+   The ``gro_fixed`` bench (five short gates against one of their total width, two instances sharing their mismatch) read the GRO's own start and stop at +0.003, -0.089 and -0.073 raw step a gate at tt over seeds 1 to 3, +0.000 to -0.078 at ss_hot and +0.021 to -0.044 at ff_cold with 190 ps gates (``signoff sim -j 1 signoff/rovic.toml gro_fixed``, commit 49a7fd0, schematic), against 0.005. Seed 1 is near zero at every corner and seeds 2 and 3 near -2 ps at tt and ss_hot, so the term follows the mismatch of the GRO's own enable chain and gating, as the tdc bench's drift does. With 200 ps gates the figure changed by up to 3.8 ps a gate between the run without mismatch and the seeds at ss_hot and ff_cold, because 200 ps is close to an even number of raw steps at all three corners and every stop fell on the same kind of stage, while the footers switch on ``en_foot`` and the headers one inverter later on ``en_bar``. Headers driven straight from ``en`` through a four-fin inverter, in a copy of the block, moved the term at tt without mismatch from -0.078 to +0.067 raw step with the 200 ps deck. Not mended: footers and headers switched at the same moment need ``en`` and its complement from matched paths in the gate, which takes a new port on both blocks, and the mismatch part needs faster edges at the gating devices or fewer stages in the chain, which were not tried.
+
+Running sum with the chopped gate
+   With the enable's polarity chopped, the tdc bench at tt read 6.37, 2.38 and 3.58 raw steps over seeds 1 to 3, against 3.80, 4.07 and 3.04 before, with misread words 1, 0 and 1 and a mean error of +0.090, +0.036 and +0.047 raw step a gate (``TDC_WORKERS=2 signoff sim -j 1 signoff/rovic.toml tdc --corner tt``, commit 02be189, schematic). The chop cancels the gate's shared offset, which with the present sizes is 0.036 to 0.123 raw step a gate over those seeds (``gate_chop`` bench), and the drift left follows the GRO's own term and the gate's part after the polarity mux (see GRO fixed term over 0.005 raw step and the TDC error budget). Not mended.
+
+More misread words at ss_hot with the chopped gate
+   With the chopped gate the tdc bench at ss_hot read 0, 2 and 4 misread words over seeds 1 to 3, against 0, 1 and 1 before (commit ab13550, schematic). Seed 3 read gates 5, 6, 8 and 9 alternately short and long by 2.3 to 2.6 raw steps, the pattern of a stop on a stage-0 edge (see Words read short after a stop on a stage-0 edge). The chopped gate's ``en`` falls through a one-fin NMOS, more slowly than before, which may give the stage-0 race more room, but the cause was not examined. Not mended.
