@@ -146,7 +146,7 @@ The margin of a row is the distance from its worst figure to the nearest limit, 
 | gro_hold_loss_hot | -0.0278 raw steps (tt temp=125 vdd=0.735) | -0.0391 raw steps (tt temp=125 vdd=0.735) | -0.0293 raw steps (ss, passives 0.8) |
 
 
-The GRO, the loop and the routed logic are described in the datasheet, the model in Loop model, the review findings and what covers each in Design review, every design failure with its cause and fix in Design failures, the area estimate in Area report and the faults of the faults check in Planted faults. The plots are `doc/tuning_curves.png` (the `dco` bench at tt, transistors), `doc/lock_transient.png` (the `loop` bench at tt, transistors), `doc/phase_noise.png` (the `model` bench at tt, model) and `doc/logic_layout.png` (the flow bench's routed logic, drawn with KLayout under `$PYTHON_EXE`), each made by the script of the same name in `doc/plots/`.
+The GRO, the loop and the routed logic are described in the datasheet, the model in Loop model, the review findings and what covers each in Design review, every design failure with its cause and fix in Design failures, the area estimate in Area report, the terms of the TDC's running sum in TDC error budget and the faults of the faults check in Planted faults. The plots are `doc/tuning_curves.png` (the `dco` bench at tt, transistors), `doc/lock_transient.png` (the `loop` bench at tt, transistors), `doc/phase_noise.png` (the `model` bench at tt, model) and `doc/logic_layout.png` (the flow bench's routed logic, drawn with KLayout under `$PYTHON_EXE`), each made by the script of the same name in `doc/plots/`.
 
 ## Using it
 
@@ -173,4 +173,4 @@ Two commands set everything up. Both first run `scripts/setup.sh`, which install
 | `signoff/` | the sign-off configuration with the planted faults, the locked limits and the pending list |
 | `tests/` | logic testbenches in `tests/logic/`, the logic bench script, bench arithmetic tests, cases written here in `tests/cases/`, deliberate-bug patches of the faults check in `tests/faults/` |
 | `scripts/` | set-up, the runners and document generators of the wire-load, crossing and sweep runs |
-| `doc/` | datasheet, model reference, design review table, design failures, area report, power by block, planted faults, wire loads, corner crossings, mismatch sweeps, plots and their generators |
+| `doc/` | datasheet, model reference, design review table, design failures, TDC error budget, area report, power by block, planted faults, wire loads, corner crossings, mismatch sweeps, plots and their generators |
