@@ -262,7 +262,7 @@ The calibrated loop (band search, gain trim, the model fitted at three corners, 
      - At ss_hot the held GRO gains 0.028 raw step over every rest, 1.79 raw steps over 64 gates. At tt the rise-against-fall delay of the XOR, the enable driver and the GRO's enable buffers adds 1 to 2 ps a gate with mismatch. Both repeat every gate, and swap cancels neither.
      - high
      - The enable's polarity alternates from gate to gate (chopping), and the hold loss is traced to its mechanism and mended in the ring's gating or keepers. A per-gate offset trimmed in the decoder after lock is the fallback.
-     - ``tdc_running_sum`` at every corner and the 16-seed sweep, ``gro_hold_loss`` at every corner, the TDC error budget. Pending (``review_m1_running_sum``).
+     - ``tdc_running_sum`` at every corner and the 16-seed sweep, ``gro_hold_loss`` at every corner, and the TDC error budget, which measures every term at three corners. The hold loss is traced to subthreshold conduction of the ring's stack nodes and the charge left by the gating pair as it stops (Design failures, GRO hold). A chopped gate was built and measured but not adopted (Design failures, Chopped enable). Pending (``review_m1_running_sum``).
    * - M2
      - At ss_hot strobe rises 143 ps after en falls and the output pins settle up to 271 ps after it, so a gate closing within about 130 ps of the falling edge is registered with bits from two gates (an error of 14 x 2^k raw steps).
      - high
@@ -297,7 +297,7 @@ The calibrated loop (band search, gain trim, the model fitted at three corners, 
      - The hold decks solve for an operating point that is singular at tt and ff_cold, so their rows are read at ss_hot only.
      - medium
      - Both decks start with uic from a full state and hold the step fine around the short gate.
-     - ``gro_hold_errors``, ``gro_hold_cover`` and ``gro_hold_loss`` at every corner. Pending (``rovic:spec:gro_hold_errors``, ``rovic:spec:gro_hold_cover``).
+     - ``gro_hold_errors``, ``gro_hold_errors_hot`` and ``gro_hold_cover`` are read and met at every corner, and ``gro_hold_loss`` is read at every corner and met at ff_cold only (run of ``.ci/run`` on a clean clone of commit 1e76b57). The loss at tt and ss_hot is pending (``rovic:spec:gro_hold_loss``).
    * - M9
      - An NDIV write during a search takes a decision from a measurement it never started, an NDIV write of the same N loads the preset without a restart, LOCKWIN and SETPOINT take any value, and a stopped reference leaves lock high.
      - medium
