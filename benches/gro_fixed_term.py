@@ -52,12 +52,12 @@ def long_gate():
     return (close - SHORT_GATES * SHORT_WIDTH, SHORT_GATES * SHORT_WIDTH)
 
 
-def pulses(gates):
+def pulses(gates, inverted=False):
     points = [(0.0, 0)]
     for open_time, width in gates:
         points += [(open_time - EDGE / 2, 0), (open_time + EDGE / 2, 1),
                    (open_time + width - EDGE / 2, 1), (open_time + width + EDGE / 2, 0)]
-    return " ".join(f"{moment:.6e} {{{level}*vdd}}" for moment, level in points)
+    return " ".join(f"{moment:.6e} {{{1 - level if inverted else level}*vdd}}" for moment, level in points)
 
 
 def instance(name):
@@ -66,7 +66,9 @@ def instance(name):
     return [
         f"r{name} {name}_source {name}_en 500",
         f"cw_{name}_en {name}_en 0 {{cwire}}",
-        f"x{name} {name}_en strobe {' '.join(outputs)} vdd 0 gro_tdc",
+        f"r{name}_n {name}_source_n {name}_en_n 500",
+        f"cw_{name}_en_n {name}_en_n 0 {{cwire}}",
+        f"x{name} {name}_en {name}_en_n strobe {' '.join(outputs)} vdd 0 gro_tdc",
         *(f"cload_{output} {output} 0 {{1f*cscale}}" for output in outputs),
         f".ic {ring}",
     ]
@@ -86,9 +88,11 @@ def deck(cells):
         "vstrobe strobe 0 0",
         "cw_strobe strobe 0 {cwire}",
         "",
-        "* ideal en edges behind 500 ohm, alike for rise and fall",
+        "* ideal en and en_n edges behind 500 ohm, alike for rise and fall",
         f"va a_source 0 pwl({pulses(a_gates)})",
+        f"va_n a_source_n 0 pwl({pulses(a_gates, inverted=True)})",
         f"vb b_source 0 pwl({pulses(b_gates)})",
+        f"vb_n b_source_n 0 pwl({pulses(b_gates, inverted=True)})",
         *instance("a"),
         *instance("b"),
         "",

@@ -1,4 +1,4 @@
-.subckt gro_gate ref div swap en strobe sign vdd vss
+.subckt gro_gate ref div swap en en_n strobe sign vdd vss
 
 * input exchange
 * ref and div each load the same pair of two-fin pass gates
@@ -101,17 +101,23 @@ Nspare0n mux_copy pass0 drive_n vss nmos_lvt nfin=4 l=21n
 Nspare0p mux_copy pass0_n drive_n vdd pmos_lvt nfin=4 l=21n
 Nspare1n mux_copy pass1 drive vss nmos_lvt nfin=4 l=21n
 Nspare1p mux_copy pass1_n drive vdd pmos_lvt nfin=4 l=21n
-Nspare2 mux_copy hold vss vss nmos_lvt nfin=2 l=21n
-Ncopyp mux_copy_n mux_copy vdd vdd pmos_lvt nfin=1 l=21n  $ the same input as the fixed-width stage
-Ncopyn mux_copy_n mux_copy vss vss nmos_lvt nfin=2 l=21n
+Nspare2 mux_copy hold_n vdd vdd pmos_lvt nfin=2 l=21n  $ holds the copy high, so en_n rests high
 
 * fixed width
 * en rises fast and falls slowly, which makes up for the part of the gate that the chop leaves
 * and for the gro's own start and stop
-Nopenp en_n mux vdd vdd pmos_lvt nfin=1 l=21n  $ weak rise, so en falls late
-Nopenn en_n mux vss vss nmos_lvt nfin=2 l=21n
-Nclosep en en_n vdd vdd pmos_lvt nfin=2 l=21n
-Nclosen en en_n vss vss nmos_lvt nfin=1 l=21n  $ weak fall
+Nopenp width_n mux vdd vdd pmos_lvt nfin=1 l=21n  $ weak rise, so en falls late
+Nopenn width_n mux vss vss nmos_lvt nfin=2 l=21n
+Nclosep en width_n vdd vdd pmos_lvt nfin=2 l=21n
+Nclosen en width_n vss vss nmos_lvt nfin=1 l=21n  $ weak fall
+
+* complement of en
+* the copy of the mux carries the complement of the mux, and this pair mirrors the one above with
+* its fast and weak devices exchanged, so en_n falls as en rises and rises as en falls
+Ncopyp copy_m mux_copy vdd vdd pmos_lvt nfin=2 l=21n
+Ncopyn copy_m mux_copy vss vss nmos_lvt nfin=1 l=21n  $ weak fall, so en_n rises late
+Ncompp en_n copy_m vdd vdd pmos_lvt nfin=1 l=21n  $ weak rise
+Ncompn en_n copy_m vss vss nmos_lvt nfin=2 l=21n
 
 * pass selection
 Nps1 pass0_m1 chop vdd vdd pmos_lvt nfin=2 l=21n
@@ -134,6 +140,8 @@ Nps17 hold_m pass0 vdd vdd pmos_lvt nfin=1 l=21n
 Nps18 hold pass1 hold_m vdd pmos_lvt nfin=1 l=21n
 Nps19 hold pass0 vss vss nmos_lvt nfin=1 l=21n
 Nps20 hold pass1 vss vss nmos_lvt nfin=1 l=21n
+Nps21 hold_n hold vdd vdd pmos_lvt nfin=1 l=21n
+Nps22 hold_n hold vss vss nmos_lvt nfin=1 l=21n
 
 * reset delay
 * rvt at twice min length keeps the delay above 30 ps at ff_cold
@@ -296,8 +304,8 @@ Cw_drive drive vss {cwire}
 Cw_drive_n drive_n vss {cwire}
 Cw_mux mux vss {cwire}
 Cw_mux_copy mux_copy vss {cwire}
-Cw_mux_copy_n mux_copy_n vss {cwire}
-Cw_en_n en_n vss {cwire}
+Cw_width_n width_n vss {cwire}
+Cw_copy_m copy_m vss {cwire}
 Cw_pass0 pass0 vss {cwire}
 Cw_pass0_n pass0_n vss {cwire}
 Cw_pass0_m1 pass0_m1 vss {cwire}
@@ -308,6 +316,7 @@ Cw_pass1_m1 pass1_m1 vss {cwire}
 Cw_pass1_m2 pass1_m2 vss {cwire}
 Cw_hold hold vss {cwire}
 Cw_hold_m hold_m vss {cwire}
+Cw_hold_n hold_n vss {cwire}
 Cw_both_n both_n vss {cwire}
 Cw_both_m both_m vss {cwire}
 Cw_delay1 delay1 vss {cwire}
