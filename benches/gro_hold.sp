@@ -6,19 +6,23 @@ vsupply vdd 0 {vdd}
 * each count (to 15, 4 and 9), and the new state is held with tap0 high; the word is latched before
 * and after each hold
 ven_hold en_hold_source 0 pwl(0 0 1002n 0 1002.03n {vdd} 1002.13n {vdd} 1002.16n 0)
+ven_hold_n en_hold_n_source 0 pwl(0 {vdd} 1002n {vdd} 1002.03n 0 1002.13n 0 1002.16n {vdd})
 vstrobe_hold strobe_hold_source 0 pwl(0 0 0.5n 0 0.53n {vdd} 1001n {vdd} 1001.03n 0 1001.3n 0
 + 1001.33n {vdd} 1001.97n {vdd} 1002n 0 1002.3n 0 1002.33n {vdd} 2003n {vdd} 2003.03n 0 2003.3n 0
 + 2003.33n {vdd})
 
 * every instance has its own buffers behind 500 ohm, as the gate's drivers, and 1 fF word loads
-.subckt held en_source strobe_source p0 p1 p2 p3 p4 p5 p6 c0 c1 c2 c3 vdd params: b0=0 b1=0 b2=0 b3=0
+.subckt held en_source en_n_source strobe_source p0 p1 p2 p3 p4 p5 p6 c0 c1 c2 c3 vdd params: b0=0 b1=0 b2=0 b3=0
 ren en_source en_in 500
 xenbuf en_in en vdd 0 refbuf
+ren_n en_n_source en_n_in 500
+xenbuf_n en_n_in en_n vdd 0 refbuf
 rstrobe strobe_source strobe_in 500
 xstrobebuf strobe_in strobe vdd 0 refbuf
 cw_en en 0 {cwire}
+cw_en_n en_n 0 {cwire}
 cw_strobe strobe 0 {cwire}
-xtdc en strobe p0 p1 p2 p3 p4 p5 p6 c0 c1 c2 c3 vdd 0 gro_tdc
+xtdc en en_n strobe p0 p1 p2 p3 p4 p5 p6 c0 c1 c2 c3 vdd 0 gro_tdc
 cload_p0 p0 0 {1f*cscale}
 cload_p1 p1 0 {1f*cscale}
 cload_p2 p2 0 {1f*cscale}
@@ -32,8 +36,8 @@ cload_c2 c2 0 {1f*cscale}
 cload_c3 c3 0 {1f*cscale}
 
 * ring in its state 0 (ring0 next to rise, tap0 low), every counter stage static on its clock level
-.ic v(en)=0 v(xenbuf.ref_n)={vdd} v(strobe)=0 v(xstrobebuf.ref_n)={vdd}
-+ v(xtdc.en_buf_n)={vdd} v(xtdc.en_foot)=0 v(xtdc.en_bar)={vdd}
+.ic v(en)=0 v(xenbuf.ref_n)={vdd} v(en_n)={vdd} v(xenbuf_n.ref_n)=0 v(strobe)=0 v(xstrobebuf.ref_n)={vdd}
++ v(xtdc.en_buf_n)={vdd} v(xtdc.en_foot)=0 v(xtdc.en_bar_buf)=0 v(xtdc.en_bar)={vdd}
 + v(xtdc.ring0)=0 v(xtdc.ring1)={vdd} v(xtdc.ring2)=0 v(xtdc.ring3)={vdd} v(xtdc.ring4)=0 v(xtdc.ring5)={vdd} v(xtdc.ring6)=0
 + v(xtdc.tap0_n)={vdd} v(xtdc.tap1_n)=0 v(xtdc.tap2_n)={vdd} v(xtdc.tap3_n)=0 v(xtdc.tap4_n)={vdd} v(xtdc.tap5_n)=0 v(xtdc.tap6_n)={vdd}
 + v(xtdc.top0)={vdd} v(xtdc.top1)={vdd} v(xtdc.top2)={vdd} v(xtdc.top3)={vdd} v(xtdc.top4)={vdd} v(xtdc.top5)={vdd} v(xtdc.top6)={vdd}
@@ -49,9 +53,9 @@ cload_c3 c3 0 {1f*cscale}
 + v(xtdc.hold_c0)={vdd} v(xtdc.hold_c1)={vdd} v(xtdc.hold_c2)={vdd} v(xtdc.hold_c3)={vdd}
 .ends
 
-xh0 en_hold_source strobe_hold_source h0p0 h0p1 h0p2 h0p3 h0p4 h0p5 h0p6 h0c0 h0c1 h0c2 h0c3 vdd held b0=0 b1=0 b2=0 b3=0
-xh1 en_hold_source strobe_hold_source h1p0 h1p1 h1p2 h1p3 h1p4 h1p5 h1p6 h1c0 h1c1 h1c2 h1c3 vdd held b0=1 b1=0 b2=1 b3=0
-xh2 en_hold_source strobe_hold_source h2p0 h2p1 h2p2 h2p3 h2p4 h2p5 h2p6 h2c0 h2c1 h2c2 h2c3 vdd held b0=0 b1=1 b2=0 b3=1
+xh0 en_hold_source en_hold_n_source strobe_hold_source h0p0 h0p1 h0p2 h0p3 h0p4 h0p5 h0p6 h0c0 h0c1 h0c2 h0c3 vdd held b0=0 b1=0 b2=0 b3=0
+xh1 en_hold_source en_hold_n_source strobe_hold_source h1p0 h1p1 h1p2 h1p3 h1p4 h1p5 h1p6 h1c0 h1c1 h1c2 h1c3 vdd held b0=1 b1=0 b2=1 b3=0
+xh2 en_hold_source en_hold_n_source strobe_hold_source h2p0 h2p1 h2p2 h2p3 h2p4 h2p5 h2p6 h2c0 h2c1 h2c2 h2c3 vdd held b0=0 b1=1 b2=0 b3=1
 
 * bench-only 40 GHz sines, each on its own capacitor, hold the step near 2 ps through the
 * truncation error around every edge and gate and die away in the holds; the devices lose the
