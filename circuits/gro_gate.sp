@@ -107,17 +107,17 @@ Nspare2 mux_copy hold_n vdd vdd pmos_lvt nfin=2 l=21n  $ holds the copy high, so
 * en rises fast and falls slowly, which makes up for the part of the gate that the chop leaves
 * and for the gro's own start and stop
 Nopenp width_n mux vdd vdd pmos_lvt nfin=1 l=21n  $ weak rise, so en falls late
-Nopenn width_n mux vss vss nmos_lvt nfin=2 l=21n
-Nclosep en width_n vdd vdd pmos_lvt nfin=2 l=21n
+Nopenn width_n mux vss vss nmos_lvt nfin=1 l=21n  $ trimmed against the gro's start and stop
+Nclosep en width_n vdd vdd pmos_lvt nfin=3 l=21n
 Nclosen en width_n vss vss nmos_lvt nfin=1 l=21n  $ weak fall
 
 * complement of en
 * the copy of the mux carries the complement of the mux, and this pair mirrors the one above with
 * its fast and weak devices exchanged, so en_n falls as en rises and rises as en falls
-Ncopyp copy_m mux_copy vdd vdd pmos_lvt nfin=2 l=21n
+Ncopyp copy_m mux_copy vdd vdd pmos_lvt nfin=1 l=21n
 Ncopyn copy_m mux_copy vss vss nmos_lvt nfin=1 l=21n  $ weak fall, so en_n rises late
 Ncompp en_n copy_m vdd vdd pmos_lvt nfin=1 l=21n  $ weak rise
-Ncompn en_n copy_m vss vss nmos_lvt nfin=2 l=21n
+Ncompn en_n copy_m vss vss nmos_lvt nfin=3 l=21n
 
 * pass selection
 Nps1 pass0_m1 chop vdd vdd pmos_lvt nfin=2 l=21n
