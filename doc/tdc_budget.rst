@@ -6,9 +6,19 @@ The specification's running-sum row (``tdc_running_sum``) compares the sum of 64
 Enable path
 -----------
 
-Each gate opens on the first of ``ref`` and ``div`` and closes on the other. Two TSPC flops take the inputs, and ``swap`` exchanges the inputs between the flops on alternate gates. Each flop drives the XOR through a one-inverter true path and a two-inverter complement path. The XOR and its driver feed a mux that undoes the polarity, and a skewed inverter pair after the mux gives ``en`` its fixed extra width. The GRO buffers ``en`` through three inverters of its own to its footers, headers, stage-0 latch and rest-timer clear.
+Each gate opens on the first of ``ref`` and ``div`` and closes on the other. Two TSPC flops take the inputs, and ``swap`` exchanges the inputs between the flops on alternate gates. Each flop drives the XOR through a one-inverter true path and a two-inverter complement path. The XOR and its driver feed a mux that undoes the polarity, and a skewed inverter pair after the mux gives ``en`` its fixed extra width. A copy of the mux, which carries the complement, feeds a mirrored pair that gives ``en_n``. The GRO buffers ``en`` through two inverters to its footers, stage-0 latch and rest-timer clear, and ``en_n`` through two equal inverters to its headers, so that footers and headers switch together.
 
-The gate's ports are unchanged (``ref``, ``div``, ``swap``, ``en``, ``strobe``, ``sign``), so the chopped gate needs no change in the top level or in any deck.
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Ports, in order
+   * - ``gro_gate``
+     - ``ref``, ``div``, ``swap``, ``en``, ``en_n``, ``strobe``, ``sign``, ``vdd``, ``vss``
+   * - ``gro_tdc``
+     - ``en``, ``en_n``, ``strobe``, ``p0`` to ``p6``, ``c0`` to ``c3``, ``vdd``, ``vss``
+
+``en_n`` rests high between gates, because a pull-up holds the copy of the mux while its passes are closed. The copy takes the driver's complement while the mux takes the driver, and the other way round, and the complement is one inverter behind the driver. ``en_n`` therefore lags ``en`` by about 4 to 5 ps while ``chop`` is low and leads it by as much while ``chop`` is high (a copy of the ``gate_chop`` deck at tt without mismatch, commit 71c405e). Over four gates the skew averages to -0.18 ps at the opening and +0.67 ps at the close at the gating devices.
 
 Chopping
 ~~~~~~~~
@@ -42,9 +52,9 @@ Changing ``chop`` moves the XOR's resting level, so the change is sequenced. The
 Terms that repeat every gate
 ----------------------------
 
-Without the chop four terms repeat in every gate: the rise-against-fall offset of the XOR and the driver together with the difference of the true and complement paths, the part of the gate that the chop does not reverse, the GRO's own enable chain and gating, and the hold loss of the resting GRO. The chop turns the first into an alternating term.
+Without the chop four terms repeat in every gate: the rise-against-fall offset of the XOR and the driver together with the difference of the true and complement paths, the part of the gate that the chop does not reverse, the GRO's own start and stop, and the hold loss of the resting GRO. The chop turns the first into an alternating term.
 
-The gate's terms come from benches/gate_chop.py (``signoff sim -j 1 benches/sweeps.toml gate_chop --corner C`` on commit d1384b9, whose circuits are those of commit 02be189). It drives the gate and a GRO through the reference buffers with nine 200 ps gates, 2 ns apart, with ``swap`` toggling 100 ps after each reference edge as the logic drives it, and reads the width of ``en`` at the GRO pin against the input time at the gate pins. The first gate is dropped and the other eight are two whole cycles of the four states. It runs without mismatch and with seeds 1, 2 and 3. The GRO's term comes from the ``gro_fixed`` bench and the hold loss from the ``gro_hold_loss`` deck, both described below. Every figure is in ps a gate, with the raw step a gate in parentheses, taken at 25.7, 34.2 and 20.2 ps (tt, ss_hot, ff_cold). A positive figure is a count longer than the input time.
+The gate's terms come from benches/gate_chop.py (``signoff sim -j 1 benches/sweeps.toml gate_chop --corner C`` on commit d1384b9, whose circuits are those of commit 02be189, with ``en`` alone driving the GRO and the pair of one and two fins then two and one). It drives the gate and a GRO through the reference buffers with nine 200 ps gates, 2 ns apart, with ``swap`` toggling 100 ps after each reference edge as the logic drives it, and reads the width of ``en`` at the GRO pin against the input time at the gate pins. The first gate is dropped and the other eight are two whole cycles of the four states. It runs without mismatch and with seeds 1, 2 and 3. The GRO's term comes from the ``gro_fixed`` bench and the hold loss from the ``gro_hold_loss`` deck, both described below. Every figure is in ps a gate, with the raw step a gate in parentheses, taken at 25.7, 34.2 and 20.2 ps (tt, ss_hot, ff_cold). A positive figure is a count longer than the input time.
 
 .. list-table::
    :header-rows: 1
@@ -69,14 +79,18 @@ The gate's terms come from benches/gate_chop.py (``signoff sim -j 1 benches/swee
      - 0.93 to 3.15 (0.036 to 0.123)
      - 1.13 to 4.46 (0.033 to 0.130)
      - 0.72 to 2.24 (0.036 to 0.111)
-   * - GRO enable chain and gating, no mismatch
-     - -0.93 (-0.037)
-     - -1.67 (-0.049)
-     - -0.32 (-0.016)
-   * - GRO enable chain and gating, seeds 1 to 3
-     - +0.07, -2.27, -1.87 (+0.003, -0.089, -0.073)
-     - +0.01, -2.65, -2.28 (+0.000, -0.078, -0.067)
-     - +0.42, -0.51, -0.90 (+0.021, -0.025, -0.044)
+   * - Gate with ``en_n`` added, part the chop leaves, no mismatch
+     - +1.87 (+0.073)
+     - not run
+     - not run
+   * - GRO start and stop, matched enables, no mismatch
+     - not run
+     - not run
+     - not run
+   * - GRO start and stop, matched enables, seeds 1 to 3
+     - -1.67, -2.27, -2.57 (-0.065, -0.089, -0.100)
+     - -2.32, -2.57, -3.29 (-0.068, -0.075, -0.096)
+     - -1.54, -1.14, -2.43 (-0.076, -0.056, -0.120)
    * - Hold loss over each 3.8 ns rest
      - (0.0097, magnitude)
      - (+0.028, a gain)
@@ -84,7 +98,7 @@ The gate's terms come from benches/gate_chop.py (``signoff sim -j 1 benches/swee
 
 The part the chop reverses is a repeating term only without the chop. It is half the difference between the mean of the two states with ``chop`` low and the mean of the two with ``chop`` high, so a gate held at ``chop`` low would carry it on top of the part that the chop leaves.
 
-The GRO's term comes from benches/gro_fixed_term.py (the ``gro_fixed`` bench, ``signoff sim -j 1 signoff/rovic.toml gro_fixed --corner C`` on commit 49a7fd0). Two GRO instances share every transistor's threshold shift and are driven through 500 ohm from ideal sources with 30 ps edges. After a common 0.8 ns gate, instance a runs five 190 ps gates 0.5 ns apart and instance b one 950 ps gate that ends with a's last, and both then run a 1 ns gate in which the phase of ``ring0`` is read. The lead of a over b, less the difference of their ``en`` widths at the GRO pins, is four starts and stops, and the bench prints a quarter of it in raw steps, worst magnitude over the seeds, against the ``gro_fixed_term`` row (at most 0.005). The figures without mismatch were read from the same deck, run outside the sign-off with the GRO of the same commit. The short gates are 190 ps, about seven and a half raw steps at tt, so that their stops fall on rising and falling stages alike. With 200 ps, close to an even number of raw steps at all three corners, every stop fell on the same kind of stage, and the figure then moved by up to 3.8 ps a gate between the run without mismatch and the seeds at ss_hot and ff_cold.
+The gate with ``en_n`` added was read with ``CHOP_NOMINAL_ONLY=1 signoff sim -j 1 benches/sweeps.toml gate_chop --corner tt`` on commit 71c405e, whose pair is still that of commit 02be189. The GRO's term comes from benches/gro_fixed_term.py (the ``gro_fixed`` bench, ``TDC_WORKERS=2 signoff sim -j 1 signoff/rovic.toml gro_fixed --corner C`` on commit bbe7cc5, one worker at ss_hot and ff_cold). Two GRO instances share every transistor's threshold shift and are driven through 500 ohm from ideal sources with 30 ps edges, ``en_n`` from the exact complement of ``en``'s source. After a common 0.8 ns gate, instance a runs five 190 ps gates 0.5 ns apart and instance b one 950 ps gate that ends with a's last, and both then run a 1 ns gate in which the phase of ``ring0`` is read. The lead of a over b, less the difference of their ``en`` widths at the GRO pins, is four starts and stops, and the bench prints a quarter of it in raw steps, worst magnitude over the seeds, against the ``gro_fixed_term`` row (at most 0.005). The short gates are 190 ps, about seven and a half raw steps at tt, so that their stops fall on rising and falling stages alike. With 200 ps, close to an even number of raw steps at all three corners, every stop fell on the same kind of stage, and the figure then moved by up to 3.8 ps a gate between the run without mismatch and the seeds at ss_hot and ff_cold.
 
 The hold-loss figures are those of the ``gro_hold_loss`` deck on the main line, not rerun here. The deck has no operating point at ff_cold (see Hold deck without an operating point in the design failures).
 
@@ -110,7 +124,7 @@ A bounded term does not grow with the number of gates. The GRO is never reset, s
      - 0.19 to 0.25
      - 0.20 to 0.25
      - 0.17 to 0.22
-     - ``gro_fixed``, commit 49a7fd0
+     - ``gro_fixed``, commit bbe7cc5
    * - Alternating part of the gate, largest partial sum, no mismatch
      - 0.16
      - 0.17
@@ -129,7 +143,7 @@ Quantization of the first start and the last stop takes at most one raw step. Th
 Budget
 ------
 
-The budget adds the repeating terms 64 times and the bounded terms once, in raw steps, from the schematic runs named above (the gate on commit d1384b9, the GRO on commit 49a7fd0). The repeating terms are the gate's part that the chop leaves, the GRO's term and the hold loss, and the hold loss is added at its full magnitude at tt, where its sign was not taken.
+The budget adds the repeating terms 64 times and the bounded terms once, in raw steps, from the schematic runs named above (the gate's seeds on commit d1384b9, the GRO with matched enables on commit bbe7cc5). The repeating terms are the gate's part that the chop leaves, the GRO's term and the hold loss, and the hold loss is added at its full magnitude at tt, where its sign was not taken. The gate's seeds were not read again with ``en_n`` added or with the re-trimmed pair, so the budget holds the pair of one and two fins then two and one.
 
 .. list-table::
    :header-rows: 1
@@ -138,26 +152,18 @@ The budget adds the repeating terms 64 times and the bounded terms once, in raw 
      - tt
      - ss_hot
      - ff_cold
-   * - Repeating terms a gate, no mismatch
-     - +0.044
-     - +0.042
-     - +0.094, hold loss not included
-   * - The same over 64 gates
-     - +2.80
-     - +2.69
-     - +6.03
    * - Repeating terms over 64 gates, seeds 1, 2 and 3
-     - +5.03, -0.40, +1.31
-     - +5.56, +1.00, +2.78
-     - +7.90, +5.35, +4.65, hold loss not included
+     - +0.68, -0.37, -0.42
+     - +1.23, +1.18, +0.92
+     - +1.69, +3.33, -0.21, hold loss not included
    * - Bounded terms, worst seed
      - 1.50
      - 1.51
      - 1.44
    * - Budget, worst seed
-     - 6.53
-     - 7.07
-     - 9.34
+     - 2.18
+     - 2.74
+     - 4.77
    * - Specification
      - 1.5
      - 1.5
@@ -165,12 +171,62 @@ The budget adds the repeating terms 64 times and the bounded terms once, in raw 
 
 Without the chop, the part of the gate that the chop reverses would repeat as well. With the present sizes that is 0.036 to 0.123 raw step a gate over the seeds at tt, or 2.3 to 7.9 raw steps over 64 gates, which the chop turns into the alternating term of at most 0.25 raw step.
 
-The chop therefore removes the gate's shared offset, and the budget is then held by two things. The bounded terms alone take the whole 1.5 raw steps in the worst case, because quantization may take one step and the ring's uneven edges and the gate's alternating part add about half a step. With the bounded terms at their worst nothing is left for the repeating terms, and with quantization at half a step about 0.5 raw step is left, 0.008 raw step a gate for all repeating terms together (0.2 ps at tt). The gate's remaining part and the GRO's term each move by 1 to 3 ps a gate with corner and mismatch, and the hold loss at ss_hot alone gives 1.79 raw steps.
+The chop therefore removes the gate's shared offset, and the budget is then held by two things. The bounded terms alone take the whole 1.5 raw steps in the worst case, because quantization may take one step and the ring's uneven edges and the gate's alternating part add about half a step. With the bounded terms at their worst nothing is left for the repeating terms, and with quantization at half a step about 0.5 raw step is left, 0.008 raw step a gate for all repeating terms together (0.2 ps at tt). The gate's remaining part moves by 1 to 3 ps a gate with corner and mismatch, the GRO's term by 0.9 to 1.3 ps a gate over the seeds, and the hold loss at ss_hot alone gives 1.79 raw steps.
 
-The GRO's term is the least certain row. The bench samples four stop positions, and at tt its seeds agree with the drift that the tdc bench reads within 1.1 ps a gate (see below).
+The budget no longer predicts the bench. With matched enables the tdc bench at tt read 0.8 to 2.3 ps a gate more than the sum of the terms (see below), against 0.3 to 1.1 ps with the GRO's former term. The skew of ``en_n`` against ``en`` in the real gate and the gate's terms with ``en_n`` added, neither of which the budget holds, are the first candidates.
 
 Running-sum bench
 -----------------
+
+With matched enables the tdc bench read the figures below at tt, first with the fixed-width pair unchanged (one and two fins then two and one, commit 71c405e) and then with the pair re-trimmed to one and one fins then three and one, mirrored on ``en_n`` (commit 5a9e24c). The mean error is the bench's own figure, the drift of the running sum a gate. The runs were ``TDC_WORKERS=2 signoff sim -j 1 signoff/rovic.toml tdc --corner tt`` on commit 71c405e (28.9 CPU minutes) and ``TDC_WORKERS=3`` with the same command on commit 5a9e24c (29.3 CPU minutes), on the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Seed
+     - Pair
+     - Raw step (ps)
+     - Running sum (raw steps)
+     - Misread words
+     - Mean error a gate (raw step)
+   * - 1
+     - unchanged
+     - 25.70
+     - 3.35
+     - 1 (gate 28, +2.04 raw steps)
+     - +0.043
+   * - 2
+     - unchanged
+     - 25.65
+     - 5.31
+     - 3 (gates 17, 48 and 49, +2.45, -2.54 and +2.34 raw steps)
+     - +0.083
+   * - 3
+     - unchanged
+     - 25.72
+     - 4.56
+     - 0
+     - +0.063
+   * - 1
+     - re-trimmed
+     - 25.70
+     - 3.10
+     - 0
+     - +0.043
+   * - 2
+     - re-trimmed
+     - 25.65
+     - 1.98
+     - 0
+     - +0.020
+   * - 3
+     - re-trimmed
+     - 25.72
+     - 2.56
+     - 2 (gates 52 and 64, -2.02 and -2.56 raw steps)
+     - +0.000
+
+The re-trimmed pair took the mean error of seeds 2 and 3 down by 1.6 ps a gate and left seed 1 at +1.10 ps, so the three seeds now spread over 1.1 ps a gate, about the spread of the GRO's term. Every seed still misses the 1.5 raw steps of the running-sum row, and seed 3 reads two misread words. The ``gate_chop`` bench was not run on the re-trimmed pair.
 
 The tdc bench at tt with the chopped gate (``TDC_WORKERS=2 signoff sim -j 1 signoff/rovic.toml tdc --corner tt`` on commit 02be189, schematic, 34.6 CPU minutes) is given beside the figures of the same seeds with the unchopped gate, from the Mismatch sweeps page. The mean error is the bench's own figure, the drift of the running sum a gate.
 
@@ -241,7 +297,8 @@ Open items
 
 The running-sum row is not met. Three pieces of work stand before it.
 
-* The GRO's own start and stop. The footers switch on ``en_foot`` and the headers one inverter later on ``en_bar``, so the GRO's term changes with the kind of stage at which a gate stops. Driving the headers straight from ``en`` through a four-fin inverter moved the term at tt without mismatch from -1.98 to +1.70 ps a gate (a copy of the block, in the deck with 200 ps gates), so the footer and header timing sets most of its nominal part, and the seeds move it by about 2 ps a gate more. Footers and headers switched at the same moment need ``en`` and its complement from matched paths, which the gate already has (the driver and its complement ahead of the mux), but bringing both to the GRO needs a new port on both blocks.
+* The GRO's own start and stop. With footers and headers on matched enables the seeds still move the term by 0.9 to 1.3 ps a gate, which no trim of the gate's width can follow.
+* The skew of ``en_n`` against ``en``, which alternates by about 10 ps with ``chop``, and the part of the bench's drift that the measured terms do not explain.
 * The hold loss of the resting GRO, which alone spends 1.79 raw steps at ss_hot.
 * A ``gro_fixed`` deck that averages over more stop positions than four, so that its figure is the fixed term alone.
 
