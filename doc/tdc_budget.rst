@@ -302,4 +302,4 @@ The running-sum row is not met. Three pieces of work stand before it.
 * The hold loss of the resting GRO, which alone spends 1.79 raw steps at ss_hot.
 * A ``gro_fixed`` deck that averages over more stop positions than four, so that its figure is the fixed term alone.
 
-The gate's properties were read again on commit d1384b9 at ff_cold: the ``gate`` deck gave a width shortfall of -0.90 ps (at most 25) with swap toggling inside the gate, and the ``gate_close`` deck put strobe 59.3 and 60.6 ps after ``en`` falls in its two gates, and the word at most 107.3 ps after it (at most 1000). The sign logic and the swap latch are unchanged. The reset delay was not measured again. Its chain is unchanged and carries two more gate inputs. Between gates ``en`` stayed below 7.8 mV at tt, 11.5 mV at ss_hot and 3.0 mV at ff_cold in the ``gate_chop`` runs, through every change of ``chop`` and every clear of the flops.
+The gate's properties were read again with ``en_n`` and the re-trimmed pair (commit 5a9e24c) at ff_cold. The ``gate`` deck gave a width shortfall of +0.05 ps (at most 25) with swap toggling inside the gate, and the ``gate_close`` deck put strobe 59.0 and 60.3 ps after ``en`` falls in its two gates and the word at most 107.0 ps after it (at most 1000), both with ``signoff sim -j 1 signoff/rovic.toml BENCH --corner ff_cold``. The sign logic, the swap latch and the reset chain are unchanged, and the reset delay was not measured again. The new inverter that holds the copy of the mux hangs on the hold signal, not on reset. The GRO's stage-0 latch and rest-timer clear still take ``en_foot`` and ``en_bar``. The hold decks and the closed loop were brought to the new ports but not run. Between gates ``en`` stayed below 7.8 mV at tt, 11.5 mV at ss_hot and 3.0 mV at ff_cold in the ``gate_chop`` runs, through every change of ``chop`` and every clear of the flops.
