@@ -364,15 +364,15 @@ GRO fixed term over 0.005 raw step
    The ``gro_fixed`` bench (five short gates against one of their total width, two instances sharing their mismatch) read the GRO's own start and stop at +0.003, -0.089 and -0.073 raw step a gate at tt over seeds 1 to 3, +0.000 to -0.078 at ss_hot and +0.021 to -0.044 at ff_cold with 190 ps gates (``signoff sim -j 1 signoff/rovic.toml gro_fixed``, commit 49a7fd0, schematic), against 0.005. Seed 1 is near zero at every corner and seeds 2 and 3 near -2 ps at tt and ss_hot, so the term follows the mismatch of the GRO's own enable chain and gating, as the tdc bench's drift does. With 200 ps gates the figure changed by up to 3.8 ps a gate between the run without mismatch and the seeds at ss_hot and ff_cold, because 200 ps is close to an even number of raw steps at all three corners and every stop fell on the same kind of stage, while the footers switch on ``en_foot`` and the headers one inverter later on ``en_bar``. Headers driven straight from ``en`` through a four-fin inverter, in a copy of the block, moved the term at tt without mismatch from -0.078 to +0.067 raw step with the 200 ps deck. The footers and headers were then driven from matched enables (see GRO fixed term with matched enables).
 
 GRO fixed term with matched enables
-   The gate now gives ``en_n``, the complement of ``en``, from the copy of its polarity mux through a skewed pair that mirrors the one on ``en``, and the GRO drives its headers from ``en_n`` through a two-inverter chain equal to the footers' chain from ``en`` (commit bbe7cc5). The ``gro_fixed`` bench, which drives ``en`` and ``en_n`` from ideal complementary sources, then read -0.065, -0.089 and -0.100 raw step a gate at tt over seeds 1 to 3 (-1.67, -2.27 and -2.57 ps), -0.068, -0.075 and -0.096 at ss_hot (-2.32, -2.57 and -3.29 ps) and -0.076, -0.056 and -0.120 at ff_cold (-1.54, -1.14 and -2.43 ps), against 0.005 (``TDC_WORKERS=2 signoff sim -j 1 signoff/rovic.toml gro_fixed --corner tt``, ``TDC_WORKERS=1`` at ss_hot and ff_cold, commit bbe7cc5, schematic). The spread over the seeds fell from 2.3 to 0.9 ps at tt and from 2.7 to 1.0 ps at ss_hot and stayed at 1.3 ps at ff_cold, but the term is now negative at every seed and corner, so its mean is larger than before. The mean can be trimmed in the gate's fixed width, the spread cannot. Not mended: the spread alone is 0.035 to 0.064 raw step a gate, several times the row.
+   The gate now gives ``en_n``, the complement of ``en``, from the copy of its polarity mux through a skewed pair that mirrors the one on ``en``, and the GRO drives its headers from ``en_n`` through a two-inverter chain equal to the footers' chain from ``en`` (commit bbe7cc5). The ``gro_fixed`` bench, which drives ``en`` and ``en_n`` from ideal complementary sources, then read -0.065, -0.089 and -0.100 raw step a gate at tt over seeds 1 to 3 (-1.67, -2.27 and -2.57 ps), -0.068, -0.075 and -0.096 at ss_hot (-2.32, -2.57 and -3.29 ps) and -0.076, -0.056 and -0.120 at ff_cold (-1.54, -1.14 and -2.43 ps), against 0.005 (``TDC_WORKERS=2 signoff sim -j 1 signoff/rovic.toml gro_fixed --corner tt`` on commit bbe7cc5, and ``TDC_WORKERS=1`` at ss_hot and ff_cold on commits ec5b8e2 and 71c405e, which hold the same GRO and bench, schematic). The spread over the seeds fell from 2.3 to 0.9 ps at tt and from 2.7 to 1.0 ps at ss_hot and stayed at 1.3 ps at ff_cold, but the term is now negative at every seed and corner, so its mean is larger than before. The mean can be trimmed in the gate's fixed width, the spread cannot. Not mended: the spread alone is 0.035 to 0.064 raw step a gate, several times the row.
 
 Complement of en skewed with the chop
-   ``en_n`` is taken from the copy of the polarity mux, which carries the driver's complement while the mux takes the driver and the driver while the mux takes the complement. Because the complement is one inverter behind the driver, ``en_n`` lags ``en`` while ``chop`` is low and leads it while ``chop`` is high. In a copy of the ``gate_chop`` deck without mismatch at tt, written to print ``en_n`` and the GRO's ``en_foot`` and ``en_bar`` (commit 71c405e, schematic), ``en_n`` fell 4.2 ps after ``en`` rose with ``chop`` low and 5.3 ps before it with ``chop`` high, and rose 5.3 ps after and 3.7 ps before ``en`` fell. At the gating devices ``en_bar`` crossed -0.18 ps from ``en_foot`` at the opening and +0.67 ps at the close, averaged over the eight gates. The chop cancels the alternating part over four gates, so the footers and headers switch together on average but not in each gate. Not mended: a per-gate match needs a complement that does not pass the driver's extra inverter, for example a pass gate sized as an inverter in the ``en`` branch, which was not tried.
+   ``en_n`` is taken from the copy of the polarity mux, which carries the driver's complement while the mux takes the driver and the driver while the mux takes the complement. Because the complement is one inverter behind the driver, ``en_n`` lags ``en`` while ``chop`` is low and leads it while ``chop`` is high. In a copy of the ``gate_chop`` deck without mismatch at tt, written to print ``en_n`` and the GRO's ``en_foot`` and ``en_bar`` (commit ec5b8e2, schematic), ``en_n`` fell 4.2 ps after ``en`` rose with ``chop`` low and 5.3 ps before it with ``chop`` high, and rose 5.3 ps after and 3.7 ps before ``en`` fell. At the gating devices ``en_bar`` crossed -0.18 ps from ``en_foot`` at the opening and +0.67 ps at the close, averaged over the eight gates. The chop cancels the alternating part over four gates, so the footers and headers switch together on average but not in each gate. Not mended: a per-gate match needs a complement that does not pass the driver's extra inverter, for example a pass gate sized as an inverter in the ``en`` branch, which was not tried.
 
 Running sum with the chopped gate
    With the enable's polarity chopped, the tdc bench at tt read 6.37, 2.38 and 3.58 raw steps over seeds 1 to 3, against 3.80, 4.07 and 3.04 before, with misread words 1, 0 and 1 and a mean error of +0.090, +0.036 and +0.047 raw step a gate (``TDC_WORKERS=2 signoff sim -j 1 signoff/rovic.toml tdc --corner tt``, commit 02be189, schematic). The chop cancels the gate's shared offset, which with the present sizes is 0.036 to 0.123 raw step a gate over those seeds (``gate_chop`` bench), and the drift left follows the GRO's own term and the gate's part after the polarity mux (see GRO fixed term over 0.005 raw step and the TDC error budget).
 
-   With footers and headers on matched enables and the fixed-width pair unchanged (commit 71c405e, ``gate_chop`` without mismatch at tt +1.87 ps for the part the chop leaves, ``CHOP_NOMINAL_ONLY=1 signoff sim -j 1 benches/sweeps.toml gate_chop --corner tt``), the tdc bench at tt read 3.35, 5.31 and 4.56 raw steps over seeds 1 to 3, misread words 1, 3 and 0, and a mean error of +0.043, +0.083 and +0.063 raw step a gate (+1.10, +2.13 and +1.61 ps) (``TDC_WORKERS=2 signoff sim -j 1 signoff/rovic.toml tdc --corner tt``, commit 71c405e, schematic, 28.9 CPU minutes). The bench read 0.8 to 2.3 ps a gate more than the sum of the gate's seed terms (commit d1384b9), the GRO's new terms and the hold loss, and the mean drift showed the pair about 1.6 ps too wide.
+   With footers and headers on matched enables and the fixed-width pair unchanged (``gate_chop`` on commit ec5b8e2 without mismatch at tt +1.87 ps for the part the chop leaves, ``CHOP_NOMINAL_ONLY=1 signoff sim -j 1 benches/sweeps.toml gate_chop --corner tt``), the tdc bench at tt read 3.35, 5.31 and 4.56 raw steps over seeds 1 to 3, misread words 1, 3 and 0, and a mean error of +0.043, +0.083 and +0.063 raw step a gate (+1.10, +2.13 and +1.61 ps) (``TDC_WORKERS=2 signoff sim -j 1 signoff/rovic.toml tdc --corner tt``, commit 71c405e, schematic, 28.9 CPU minutes). The bench read 0.8 to 2.3 ps a gate more than the sum of the gate's seed terms (commit d1384b9), the GRO's new terms and the hold loss, and the mean drift showed the pair about 1.6 ps too wide.
 
    The pair was then re-trimmed to one and one fins then three and one, the pair that gave 1.35 ps less width than the present one in the copy of the gate (see Chopped enable narrower than its input), and the pair on ``en_n`` mirrored to one and one then one and three (commit 5a9e24c). The tdc bench at tt read 3.10, 1.98 and 2.56 raw steps, misread words 0, 0 and 2 (seed 3, gates 52 and 64, -2.02 and -2.56 raw steps), and a mean error of +0.043, +0.020 and +0.000 raw step a gate (``TDC_WORKERS=3 signoff sim -j 1 signoff/rovic.toml tdc --corner tt``, commit 5a9e24c, schematic, 29.3 CPU minutes). Seeds 2 and 3 moved by 1.6 ps a gate and seed 1 did not move, which the bench's figures do not explain. Not mended: with the seeds spread over 1.1 ps a gate, the best centring of the pair still leaves 1.4 raw steps of drift over 64 gates at the outer seeds, and the row allows 1.5 with the bounded terms included.
 

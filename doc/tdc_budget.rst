@@ -18,7 +18,7 @@ Each gate opens on the first of ``ref`` and ``div`` and closes on the other. Two
    * - ``gro_tdc``
      - ``en``, ``en_n``, ``strobe``, ``p0`` to ``p6``, ``c0`` to ``c3``, ``vdd``, ``vss``
 
-``en_n`` rests high between gates, because a pull-up holds the copy of the mux while its passes are closed. The copy takes the driver's complement while the mux takes the driver, and the other way round, and the complement is one inverter behind the driver. ``en_n`` therefore lags ``en`` by about 4 to 5 ps while ``chop`` is low and leads it by as much while ``chop`` is high (a copy of the ``gate_chop`` deck at tt without mismatch, commit 71c405e). Over four gates the skew averages to -0.18 ps at the opening and +0.67 ps at the close at the gating devices.
+``en_n`` rests high between gates, because a pull-up holds the copy of the mux while its passes are closed. The copy takes the driver's complement while the mux takes the driver, and the other way round, and the complement is one inverter behind the driver. ``en_n`` therefore lags ``en`` by about 4 to 5 ps while ``chop`` is low and leads it by as much while ``chop`` is high (a copy of the ``gate_chop`` deck at tt without mismatch, commit ec5b8e2). Over four gates the skew averages to -0.18 ps at the opening and +0.67 ps at the close at the gating devices.
 
 Chopping
 ~~~~~~~~
@@ -98,7 +98,7 @@ The gate's terms come from benches/gate_chop.py (``signoff sim -j 1 benches/swee
 
 The part the chop reverses is a repeating term only without the chop. It is half the difference between the mean of the two states with ``chop`` low and the mean of the two with ``chop`` high, so a gate held at ``chop`` low would carry it on top of the part that the chop leaves.
 
-The gate with ``en_n`` added was read with ``CHOP_NOMINAL_ONLY=1 signoff sim -j 1 benches/sweeps.toml gate_chop --corner tt`` on commit 71c405e, whose pair is still that of commit 02be189. The GRO's term comes from benches/gro_fixed_term.py (the ``gro_fixed`` bench, ``TDC_WORKERS=2 signoff sim -j 1 signoff/rovic.toml gro_fixed --corner C`` on commit bbe7cc5, one worker at ss_hot and ff_cold). Two GRO instances share every transistor's threshold shift and are driven through 500 ohm from ideal sources with 30 ps edges, ``en_n`` from the exact complement of ``en``'s source. After a common 0.8 ns gate, instance a runs five 190 ps gates 0.5 ns apart and instance b one 950 ps gate that ends with a's last, and both then run a 1 ns gate in which the phase of ``ring0`` is read. The lead of a over b, less the difference of their ``en`` widths at the GRO pins, is four starts and stops, and the bench prints a quarter of it in raw steps, worst magnitude over the seeds, against the ``gro_fixed_term`` row (at most 0.005). The short gates are 190 ps, about seven and a half raw steps at tt, so that their stops fall on rising and falling stages alike. With 200 ps, close to an even number of raw steps at all three corners, every stop fell on the same kind of stage, and the figure then moved by up to 3.8 ps a gate between the run without mismatch and the seeds at ss_hot and ff_cold.
+The gate with ``en_n`` added was read with ``CHOP_NOMINAL_ONLY=1 signoff sim -j 1 benches/sweeps.toml gate_chop --corner tt`` on commit ec5b8e2, whose pair is still that of commit 02be189. The GRO's term comes from benches/gro_fixed_term.py (the ``gro_fixed`` bench, ``TDC_WORKERS=2 signoff sim -j 1 signoff/rovic.toml gro_fixed --corner C`` at tt on commit bbe7cc5, and with one worker at ss_hot and ff_cold on commits ec5b8e2 and 71c405e, which hold the same GRO and bench). Two GRO instances share every transistor's threshold shift and are driven through 500 ohm from ideal sources with 30 ps edges, ``en_n`` from the exact complement of ``en``'s source. After a common 0.8 ns gate, instance a runs five 190 ps gates 0.5 ns apart and instance b one 950 ps gate that ends with a's last, and both then run a 1 ns gate in which the phase of ``ring0`` is read. The lead of a over b, less the difference of their ``en`` widths at the GRO pins, is four starts and stops, and the bench prints a quarter of it in raw steps, worst magnitude over the seeds, against the ``gro_fixed_term`` row (at most 0.005). The short gates are 190 ps, about seven and a half raw steps at tt, so that their stops fall on rising and falling stages alike. With 200 ps, close to an even number of raw steps at all three corners, every stop fell on the same kind of stage, and the figure then moved by up to 3.8 ps a gate between the run without mismatch and the seeds at ss_hot and ff_cold.
 
 The hold-loss figures are those of the ``gro_hold_loss`` deck on the main line, not rerun here. The deck has no operating point at ff_cold (see Hold deck without an operating point in the design failures).
 
@@ -295,11 +295,11 @@ For these seeds the gate's term, the GRO's term and the hold loss (+0.96 ps) add
 Open items
 ----------
 
-The running-sum row is not met. Three pieces of work stand before it.
+The running-sum row is not met. Four pieces of work stand before it.
 
 * The GRO's own start and stop. With footers and headers on matched enables the seeds still move the term by 0.9 to 1.3 ps a gate, which no trim of the gate's width can follow.
 * The skew of ``en_n`` against ``en``, which alternates by about 10 ps with ``chop``, and the part of the bench's drift that the measured terms do not explain.
 * The hold loss of the resting GRO, which alone spends 1.79 raw steps at ss_hot.
 * A ``gro_fixed`` deck that averages over more stop positions than four, so that its figure is the fixed term alone.
 
-The gate's properties were read again with ``en_n`` and the re-trimmed pair (commit 5a9e24c) at ff_cold. The ``gate`` deck gave a width shortfall of +0.05 ps (at most 25) with swap toggling inside the gate, and the ``gate_close`` deck put strobe 59.0 and 60.3 ps after ``en`` falls in its two gates and the word at most 107.0 ps after it (at most 1000), both with ``signoff sim -j 1 signoff/rovic.toml BENCH --corner ff_cold``. The sign logic, the swap latch and the reset chain are unchanged, and the reset delay was not measured again. The new inverter that holds the copy of the mux hangs on the hold signal, not on reset. The GRO's stage-0 latch and rest-timer clear still take ``en_foot`` and ``en_bar``. The hold decks and the closed loop were brought to the new ports but not run. Between gates ``en`` stayed below 7.8 mV at tt, 11.5 mV at ss_hot and 3.0 mV at ff_cold in the ``gate_chop`` runs, through every change of ``chop`` and every clear of the flops.
+The gate's properties were read again at ff_cold on commit eae84af, whose circuits are those of commit 5a9e24c with ``en_n`` and the re-trimmed pair. The ``gate`` deck gave a width shortfall of +0.05 ps (at most 25) with swap toggling inside the gate, and the ``gate_close`` deck put strobe 59.0 and 60.3 ps after ``en`` falls in its two gates and the word at most 107.0 ps after it (at most 1000), both with ``signoff sim -j 1 signoff/rovic.toml BENCH --corner ff_cold``. The sign logic, the swap latch and the reset chain are unchanged, and the reset delay was not measured again. The new inverter that holds the copy of the mux hangs on the hold signal, not on reset. The GRO's stage-0 latch and rest-timer clear still take ``en_foot`` and ``en_bar``. The hold decks and the closed loop were brought to the new ports but not run. Between gates ``en`` stayed below 7.8 mV at tt, 11.5 mV at ss_hot and 3.0 mV at ff_cold in the ``gate_chop`` runs, through every change of ``chop`` and every clear of the flops.
