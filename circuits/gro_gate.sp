@@ -85,8 +85,8 @@ Nenn drive xor_out vss vss nmos_lvt nfin=4 l=21n
 
 * polarity undone
 * the mux takes the driver while chop is low and its complement while chop is high, and the other
-* one drives a copy of the mux's load, so the driver and its complement carry the same load in both
-* states
+* one drives a copy of the mux that gives en_n, so the driver and its complement carry the same load
+* in both states
 * the passes are open only while chop and its late copy agree and reset is low, and a pull-down
 * holds the mux otherwise, because with chop high the flops clear through a state that lets the
 * xor out for a moment and reset shuts the pass before that reaches en
@@ -114,10 +114,12 @@ Nclosen en width_n vss vss nmos_lvt nfin=1 l=21n  $ weak fall
 * complement of en
 * the copy of the mux carries the complement of the mux, and this pair mirrors the one above with
 * its fast and weak devices exchanged, so en_n falls as en rises and rises as en falls
+* the copy takes the other driver, one inverter apart, so en_n lags en by about 5 ps with chop low
+* and leads it with chop high, and the two match only over the four states
 Ncopyp copy_m mux_copy vdd vdd pmos_lvt nfin=1 l=21n
 Ncopyn copy_m mux_copy vss vss nmos_lvt nfin=1 l=21n  $ weak fall, so en_n rises late
 Ncompp en_n copy_m vdd vdd pmos_lvt nfin=1 l=21n  $ weak rise
-Ncompn en_n copy_m vss vss nmos_lvt nfin=3 l=21n
+Ncompn en_n copy_m vss vss nmos_lvt nfin=3 l=21n  $ mirrors the three-fin rise of en
 
 * pass selection
 Nps1 pass0_m1 chop vdd vdd pmos_lvt nfin=2 l=21n
