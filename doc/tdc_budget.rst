@@ -228,6 +228,34 @@ With matched enables the tdc bench read the figures below at tt, first with the 
 
 The re-trimmed pair took the mean error of seeds 2 and 3 down by 1.6 ps a gate and left seed 1 at +1.10 ps, so the three seeds now spread over 1.1 ps a gate, about the spread of the GRO's term. Every seed still misses the 1.5 raw steps of the running-sum row, and seed 3 reads two misread words. The ``gate_chop`` bench was not run on the re-trimmed pair.
 
+At ss_hot the re-trimmed gate (``TDC_WORKERS=3 signoff sim -j 1 signoff/rovic.toml tdc --corner ss_hot`` on commit eae84af, whose circuits are those of commit 5a9e24c, schematic, 28.8 CPU minutes) read:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Seed
+     - Raw step (ps)
+     - Running sum (raw steps)
+     - Misread words
+     - Mean error a gate (raw step)
+   * - 1
+     - 34.25
+     - 2.00
+     - 1 (gate 63, +2.11 raw steps)
+     - +0.004
+   * - 2
+     - 34.18
+     - 5.52
+     - 3 (gates 3, 49 and 64, -2.10, +2.46 and +2.02 raw steps)
+     - +0.086
+   * - 3
+     - 34.27
+     - 4.92
+     - 0
+     - +0.063
+
+Against the ss_hot run before the change (below), seeds 1 and 3 improved and seed 2 did not. At ss_hot the seeds spread over 2.8 ps a gate, so the pair that centres tt leaves seed 2 at +0.086 raw step a gate there.
+
 The tdc bench at tt with the chopped gate (``TDC_WORKERS=2 signoff sim -j 1 signoff/rovic.toml tdc --corner tt`` on commit 02be189, schematic, 34.6 CPU minutes) is given beside the figures of the same seeds with the unchopped gate, from the Mismatch sweeps page. The mean error is the bench's own figure, the drift of the running sum a gate.
 
 .. list-table::
