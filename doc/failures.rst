@@ -435,6 +435,12 @@ Layout fault left the code outputs untimed
 Benches ran past their minutes in a full run
    The run of ``.ci/run`` on a clean clone of commit bb17086 (8 cores at 2.0 GHz, empty HOME) ended its specification check in errors after 95 minutes. The sign-off kept eight jobs running, one a core, and started them in the order of the rows that read them, so the ``dco``, ``tdc`` and ``model`` benches ran first with the ``tdc`` and ``dco`` benches' own workers beside them (a load of about 19 on 8 cores). The ``model`` bench at tt passed its 30 minutes and the ``dco`` bench at ff_cold its 45, the closed loop started only 30 minutes in, and the short ``gate`` and ``ring_bands`` decks passed their 5 and 3 minutes while the loop and the flow ran beside them. The flow bench itself finished in 28 minutes with the same figures as its single run. The configuration now triples every time-out (``patience = 3``), and ``make signoff`` gives the sign-off 16 slots so that the loop starts with the first benches. A second whole run with the flow at a lower priority (``nice -n 10``) left the flow in floorplanning 54 minutes in, starved by the deck benches, so the flow runs at normal priority again, as in the first run. That whole run, the landing run of commit 4e28519, did not finish within CI's 120 minutes: with 16 slots and the benches' own workers the load stayed near 40 on 8 cores, so the loop, the longest path, ran at a fraction of a core. The sign-off now takes 12 slots, which start the dco, tdc, model and loop benches together, and runs at ``nice -n 10`` while the loop and model benches run at the normal priority, so the loop keeps its cores and the rest of the machine takes the other benches. The model and loop benches fit the same blocks at each corner (the loop keeps its own DAC staircase), and a block run that one of them has simulated is now taken by the other from a folder of shared runs in the sign-off's output, keyed by the deck with its includes read in (``fit.run_deck``). The run of ``.ci/run`` on a clean clone of commit 1e76b57 with these settings ended in SIGNOFF OPEN in 79 minutes. The model bench took 37 to 45 of its 89 block runs from the loop bench, the fits took 6.6 to 8.3 minutes a corner in the loop bench, and the specification check (63 minutes) ended with the loop bench at ff_cold, whose near-lock transistor run took 52.0 minutes. The faults check took 16 minutes. The run is still over the 60-minute bound, because the closed-loop transistor runs at tt and ff_cold alone take 39 and 52 minutes.
 
+Short decks past their time-outs at low priority
+   In a whole run made while other simulations shared the machine, the ``gate`` deck at tt (3.5 CPU minutes alone) had 3.1 CPU minutes after 30 minutes at ``nice -n 10`` and would have been stopped at its tripled 10 minutes. Every deck's time-out is now 20 minutes, an hour with the configuration's patience.
+
+Sweeps configuration refused
+   ``benches/sweeps.toml`` set ``patience = 4`` beside the ``patience = 3`` of the configuration it includes, and the sign-off refused it, so ``make sweeps`` and ``make power-blocks`` could not run. It now takes the included patience.
+
 GRO hold
 --------
 
@@ -474,3 +480,6 @@ Running sum with the chopped gate
 
 More misread words at ss_hot with the chopped gate
    With the chopped gate the tdc bench at ss_hot read 0, 2 and 4 misread words over seeds 1 to 3, against 0, 1 and 1 before (commit ab13550, schematic). Seed 3 read gates 5, 6, 8 and 9 alternately short and long by 2.3 to 2.6 raw steps, the pattern of a stop on a stage-0 edge (see Words read short after a stop on a stage-0 edge). The chopped gate's ``en`` falls through a one-fin NMOS, more slowly than before, which may give the stage-0 race more room, but the cause was not examined. Not mended.
+
+Matched enables on the chopped gate
+   On top of the chopped gate, an ``en_n`` output from the gate's mux copy to a new GRO input drove the headers through a chain equal to the footers', and the gate's fixed-width pair was re-trimmed (commits bbe7cc5 to 133b6d4, schematic, recorded in the history but not taken). The tdc bench read 1.98 to 3.10 raw steps at tt and 2.00 to 5.52 at ss_hot over seeds 1 to 3 (``signoff sim -j 1 signoff/rovic.toml tdc``, commits 5a9e24c and eae84af), and the ``gro_fixed`` bench read the GRO's own term at -0.065 to -0.100 raw step a gate at tt, -0.068 to -0.096 at ss_hot and -0.056 to -0.120 at ff_cold, a smaller spread between seeds but still about 20 times the 0.005 allowed. ``en_n`` takes the other driver in the mux copy, so it lags ``en`` by 4 to 5 ps with chop low and leads it by as much with chop high. The model, loop and hold benches and the tdc bench at ff_cold were not run on it. Not mended.
