@@ -482,4 +482,4 @@ More misread words at ss_hot with the chopped gate
    With the chopped gate the tdc bench at ss_hot read 0, 2 and 4 misread words over seeds 1 to 3, against 0, 1 and 1 before (commit ab13550, schematic). Seed 3 read gates 5, 6, 8 and 9 alternately short and long by 2.3 to 2.6 raw steps, the pattern of a stop on a stage-0 edge (see Words read short after a stop on a stage-0 edge). The chopped gate's ``en`` falls through a one-fin NMOS, more slowly than before, which may give the stage-0 race more room, but the cause was not examined. Not mended.
 
 Matched enables on the chopped gate
-   On top of the chopped gate, an ``en_n`` output from the gate's mux copy to a new GRO input drove the headers through a chain equal to the footers', and the gate's fixed-width pair was re-trimmed (commits bbe7cc5 to 133b6d4, schematic, recorded in the history but not taken). The tdc bench read 1.98 to 3.10 raw steps at tt and 2.00 to 5.52 at ss_hot over seeds 1 to 3 (``signoff sim -j 1 signoff/rovic.toml tdc``, commits 5a9e24c and eae84af), and the ``gro_fixed`` bench read the GRO's own term at -0.065 to -0.100 raw step a gate at tt, -0.068 to -0.096 at ss_hot and -0.056 to -0.120 at ff_cold, a smaller spread between seeds but still about 20 times the 0.005 allowed. ``en_n`` takes the other driver in the mux copy, so it lags ``en`` by 4 to 5 ps with chop low and leads it by as much with chop high. The model, loop and hold benches and the tdc bench at ff_cold were not run on it. Not mended.
+   On top of the chopped gate, an ``en_n`` output from the gate's mux copy to a new GRO input drove the headers through a chain equal to the footers', and the gate's fixed-width pair was re-trimmed (commits bbe7cc5 to 133b6d4, schematic, recorded in the history but not taken). The tdc bench read 1.98 to 3.10 raw steps at tt and 2.00 to 5.52 at ss_hot over seeds 1 to 3 (``signoff sim -j 1 signoff/rovic.toml tdc``, commits 5a9e24c and eae84af), and the ``gro_fixed`` bench read the GRO's own term at -0.065 to -0.100 raw step a gate at tt, -0.068 to -0.096 at ss_hot and -0.056 to -0.120 at ff_cold, a smaller spread between seeds but still about 20 times the 0.005 allowed. ``en_n`` takes the other driver in the mux copy, so it is 4 to 5 ps later than ``en`` with chop low and as much earlier with chop high. The model, loop and hold benches and the tdc bench at ff_cold were not run on it. Not mended.

@@ -86,7 +86,7 @@ The gate's terms come from benches/gate_chop.py (``signoff sim -j 1 benches/swee
 
 The part the chop reverses is a repeating term only without the chop. It is half the difference between the mean of the two states with ``chop`` low and the mean of the two with ``chop`` high, so a gate held at ``chop`` low would carry it on top of the part that the chop leaves.
 
-The GRO's term comes from benches/gro_fixed_term.py (the ``gro_fixed`` bench, ``signoff sim -j 1 signoff/rovic.toml gro_fixed --corner C`` on commit 49a7fd0). Two GRO instances share every transistor's threshold shift and are driven through 500 ohm from ideal sources with 30 ps edges. After a common 0.8 ns gate, instance a runs five 190 ps gates 0.5 ns apart and instance b one 950 ps gate that ends with a's last, and both then run a 1 ns gate in which the phase of ``ring0`` is read. The lead of a over b, less the difference of their ``en`` widths at the GRO pins, is four starts and stops, and the bench prints a quarter of it in raw steps, worst magnitude over the seeds, against the ``gro_fixed_term`` row (at most 0.005). The figures without mismatch were read from the same deck, run outside the sign-off with the GRO of the same commit. The short gates are 190 ps, about seven and a half raw steps at tt, so that their stops fall on rising and falling stages alike. With 200 ps, close to an even number of raw steps at all three corners, every stop fell on the same kind of stage, and the figure then moved by up to 3.8 ps a gate between the run without mismatch and the seeds at ss_hot and ff_cold.
+The GRO's term comes from benches/gro_fixed_term.py (the ``gro_fixed`` bench, ``signoff sim -j 1 signoff/rovic.toml gro_fixed --corner C`` on commit 49a7fd0). Two GRO instances share every transistor's threshold shift and are driven through 500 ohm from ideal sources with 30 ps edges. After a common 0.8 ns gate, instance a runs five 190 ps gates 0.5 ns apart and instance b one 950 ps gate that ends with a's last, and both then run a 1 ns gate in which the phase of ``ring0`` is read. The phase advance of a over b, less the difference of their ``en`` widths at the GRO pins, is four starts and stops, and the bench prints a quarter of it in raw steps, worst magnitude over the seeds, against the ``gro_fixed_term`` row (at most 0.005). The figures without mismatch were read from the same deck, run outside the sign-off with the GRO of the same commit. The short gates are 190 ps, about seven and a half raw steps at tt, so that their stops fall on rising and falling stages alike. With 200 ps, close to an even number of raw steps at all three corners, every stop fell on the same kind of stage, and the figure then moved by up to 3.8 ps a gate between the run without mismatch and the seeds at ss_hot and ff_cold.
 
 The hold-loss figures at tt and ss_hot are those of the ``gro_hold_loss`` deck as it stood on commit 4e28519. The deck now starts from a full state and runs at ff_cold too, where it reads 0.0044 raw step, and 0.0101 and 0.0283 at tt and ss_hot (commit 2b4e73a, GRO Hold in the design failures). The budget below was added up before that figure existed, so its ff_cold column leaves the hold loss out.
 
