@@ -48,15 +48,16 @@ FLOOR_MARGIN = 20
 # tt: the whole transistor loop from 12 raw steps late, run on until the logic's lock flag has risen and held
 WHOLE_STOP = 270e-9
 
-# ss_hot and ff_cold: a behavioural settling run beside a transistor run that starts near lock
+# ss_hot and ff_cold: the same run with the oscillator, output buffer and divider stood in by a phase
+# model fitted to transistor runs at the corner; the reference buffer, gate, GRO, DAC and regulator stay
+# on transistors
 SPLIT_CORNERS = ("ss_hot", "ff_cold")
-SETTLE_STOP = 250e-9
-NEAR_LOCK_STEPS = 5
-SETTLE_STANDINS = ["refbuf", "gro_gate", "gro_tdc", "ring", "outbuf", "divider"]
 
-# The near-lock run ends this many cycles past the model's settling and the spur window. At ss_hot the
-# transistors settled 8 cycles after the model at the preset's measured frequency (89.0 ns against cycle 13).
-NEAR_LOCK_MARGIN = 12
+# The whole transistor loop at tt is the longest run of the sign-off, so its block fits take four
+# workers and the other corners two, eight in all.
+FIT_WORKERS = {"tt": 4}
+SETTLE_STANDINS = ["ring", "outbuf", "divider"]
+PHASE_STANDINS = set(SETTLE_STANDINS)
 SETTLE_WINDOW = 3
 SETTLE_CYCLES = 10
 
@@ -156,6 +157,9 @@ class Cells:
     def __init__(self, folder, standins, fitted=None):
         self.folder = folder
         self.standins = list(standins)
+        if PHASE_STANDINS & set(standins) and not PHASE_STANDINS <= set(standins):
+            raise BenchFailure(f"the stand-ins of {', '.join(SETTLE_STANDINS)} pass the ring's phase between them, "
+                               f"so they stand in together")
         folder.mkdir(parents=True, exist_ok=True)
         text = Path(setting("NETLIST")).read_text()
         for block in self.standins:
@@ -472,17 +476,6 @@ def staircase(dwell=2e-9, carry_dwell=8e-9):
     return starts, moment
 
 
-def settled_after(errors, window, cycles):
-    """First cycle from which the phase error stays within the window, with at least `cycles` of them left."""
-    if not errors or any(error != error for error in errors):
-        raise BenchFailure("the step response is empty or holds an unmeasured cycle")
-    outside = [k for k, error in enumerate(errors) if abs(error) > window]
-    settled = outside[-1] + 1 if outside else 0
-    if settled + cycles > len(errors):
-        raise BenchFailure(f"the response does not stay within {window:g} raw steps for {cycles} cycles")
-    return settled
-
-
 class FitBench(blocks.Bench):
     """The model bench's block runs, with a DAC staircase that waits out the reference transients at carries.
 
@@ -536,13 +529,13 @@ def rail_load(curves, band, code):
 
 
 def block_fits(folder, corner):
-    """The model bench's block runs on transistors at this corner, two at a time, the fit file they give,
+    """The model bench's block runs on transistors at this corner, the fit file they give,
     and the tuning points (frequency, rail and ring current by band and code).
 
     The divider runs in mode 16 alone, because the cold start at N = 16 reads no other count.
     """
     bench = FitBench(folder, setting("HEADER"), Path(setting("NETLIST")).read_text())
-    pool = ThreadPoolExecutor(2)
+    pool = ThreadPoolExecutor(FIT_WORKERS.get(corner, 2))
     try:
         dac = pool.submit(bench.dac_sweep)
         regulator = pool.submit(bench.regulator_steps)
@@ -611,51 +604,26 @@ def cold_start(folder, fits):
         raise BenchFailure("the model's cold start printed no residual_ppm") from None
     print(f"note: model cold start locked in {found.get('lock_time_us', '?')} us at band {band}, code {code}, "
           f"GAINMUL {gainmul}, residual {residual:g} ppm in the model")
-    return band, code, gainmul, residual
+    return band, code, gainmul
 
 
-def matched_code(fits, band, code, model_ppm, frequency):
-    """Code at which the model's ring runs at a measured frequency, from the fitted band's local slope."""
-    values = dict(re.findall(r"(?m)^(\w+) = (.+)$", fits.read_text()))
-    codes = [float(x) for x in values["tuning_codes"].split()]
-    curve = [float(x) for x in values[f"tuning_band_{band}"].split()]
-    k = min(max(1, sum(point <= code for point in codes)), len(codes) - 1)
-    slope = (curve[k] - curve[k - 1]) / (codes[k] - codes[k - 1])
-    if slope <= 0:
-        raise BenchFailure(f"the fitted band {band} does not rise with the code near {code}")
-    return round(code + (frequency - N * FREF * (1 + model_ppm * 1e-6)) / slope)
-
-
-def model_settling(folder, fits, band, code, gainmul, late):
-    """Cycle after which the model's response from late raw steps stays within the settling window."""
-    path = folder / f"model_step_{late}.csv"
-    rovic_model(folder, f"model_step_{late}", ["step", "--fit", str(fits), "--n", str(N), "--band", str(band),
-                                               "--code", str(code), "--gainmul", str(gainmul), "--late-steps",
-                                               f"{late:g}", "--cycles", "63", "--csv", str(path)])
-    rows = [line.split(",") for line in path.read_text().splitlines() if line.strip() and not line.startswith("#")]
-    if not rows or rows[0] != ["cycle", "ref_time_s", "error_steps"] or any(len(row) != 3 for row in rows):
-        raise BenchFailure(f"{path.name} is not a step response")
-    try:
-        errors = [float(row[2]) for row in rows[1:]]
-    except ValueError:
-        raise BenchFailure(f"{path.name} holds a value that is not a number") from None
-    return settled_after(errors, SETTLE_WINDOW, SETTLE_CYCLES)
-
-
-def agreement(folder, fits, band, code, gainmul, trace, name="model_step"):
-    """The model's response to the same 12-step start against a transistor or settling trace, cycle by cycle."""
+def agreement(folder, fits, band, code, gainmul, trace, name="model_step", start_hz=None):
+    """The model's response to the same 12-step start against a transistor or settling trace, cycle by cycle,
+    and the model's own figures."""
     rows = [line.split(",") for line in (folder / trace).read_text().splitlines()[1:] if line.strip()]
     paired = [k for k, row in enumerate(rows) if row[1] != "nan"]
     if not paired:
         raise BenchFailure(f"{trace} holds no paired cycle")
     cycles = paired[-1] - paired[0] + 1
-    rovic_model(folder, name, ["step", "--fit", str(fits), "--n", str(N), "--band", str(band), "--code", str(code),
-                               "--gainmul", str(gainmul), "--late-steps", f"{LATE_STEPS:g}", "--cycles", str(cycles),
-                               "--csv", f"{name}.csv"])
+    arguments = ["step", "--fit", str(fits), "--n", str(N), "--band", str(band), "--code", str(code), "--gainmul",
+                 str(gainmul), "--late-steps", f"{LATE_STEPS:g}", "--cycles", str(cycles), "--csv", f"{name}.csv"]
+    if start_hz:
+        arguments += ["--start-hz", f"{start_hz:.3f}"]
+    model = rovic_model(folder, name, arguments)
     output = tool(folder, "loop_agreement", ["--model", f"{name}.csv", "--trace", trace, "--start-steps",
                                              f"{LATE_STEPS:g}", "--fref-mhz", f"{FREF / 1e6:g}"],
                   f"loop_agreement_{name}.out")
-    return dict(re.findall(r"(?m)^(\w+) = (\S+)$", output))
+    return dict(re.findall(r"(?m)^(\w+) = (\S+)$", output)), model
 
 
 WAVE_COLUMNS = ["v(ref)", "v(xana.div)", "v(clk_out)", *(f"v(d{k})" for k in range(10)), "v(xana.vset)",
@@ -675,7 +643,7 @@ def closed_loop(cells, name, band, code, gainmul, step, preset, late, stop):
     deck = "\n".join([
         f"rovic closed loop at N = {N}",
         top(cells, band, code, reference, start + "\n" + gro_start(cells, "xana.xtdc"), logic=name, current=current),
-        *(fine_windows(edges[1:], stop) if not cells.standins else []),
+        *(fine_windows(edges[1:], stop) if "gro_tdc" not in cells.standins else []),
         control(stop, [f"wrdata {name}.txt " + " ".join(WAVE_COLUMNS)], uic=True),
     ])
     cells.ngspice(name, deck, stop)
@@ -716,26 +684,26 @@ def measure(cells, name, step, late, stop, trace):
 
 
 def settling_run(folder, band, code, gainmul, step, preset, nearer, load):
-    """Settling from 12 raw steps late with the oscillator, dividers and clocked blocks behavioural.
+    """The closed loop from 12 raw steps late with the ring, output buffer and divider stood in.
 
-    The ring is fitted to the transistor runs at this corner around the preset code. It draws the rail
-    current of the transistor ring and output buffer (load, from rail_load), which sets the regulator's
-    pole and falling slew as in the block fits; without it the rail rose with a pole near 14 MHz against
-    the fitted 57 MHz and fell at 0.1 mV/ns against 2.9 at ss_hot. Its rail at the preset is taken from a
-    first run of the stand-ins, where the regulator's offset is the stand-ins' own.
+    The stand-in ring is a phase model fitted to the two transistor oscillator runs around the preset code.
+    It draws the rail current of the transistor ring and output buffer (load, from rail_load), which sets the
+    regulator's pole and falling slew; without it the rail rose with a pole near 14 MHz against the fitted
+    57 MHz and fell at 0.1 mV/ns against 2.9 at ss_hot. Its rail at the preset is taken from a first run of
+    the stand-ins, where the regulator's offset is the stand-ins' own, and a second run gives the divider's
+    edge times from which the start is set 12 raw steps late.
     """
     swing = preset["vreg"] - nearer["vreg"]
     if abs(swing) < 1e-3:
         raise BenchFailure(f"the fit points lie {swing * 1e3:.2f} mV apart on the rail")
     fitted = {"ring_f0": preset["frequency"], "ring_kvco": (preset["frequency"] - nearer["frequency"]) / swing,
-              "ring_vmid": preset["vreg"], "ring_band_ratio": 1, "gro_step": step, "div_delay": preset["div_delay"],
-              **load}
+              "ring_vmid": preset["vreg"], "ring_band_ratio": 1, **load}
 
     unloaded = oscillator(Cells(folder, SETTLE_STANDINS, fitted), "fit_rail", band, code)
     fitted["ring_vmid"] = unloaded["vreg"]
     cells = Cells(folder, SETTLE_STANDINS, fitted)
     check = oscillator(cells, "fit_check", band, code)
-    closed_loop(cells, "settle", band, code, gainmul, step, check, LATE_STEPS, SETTLE_STOP)
+    closed_loop(cells, "settle", band, code, gainmul, step, check, LATE_STEPS, WHOLE_STOP)
     return cells, fitted, check
 
 
@@ -747,26 +715,29 @@ def report(figures, notes, names, prefix, run):
         print(f"note: {run}: {note}")
 
 
-def matched(folder, fits, band, code, gainmul, model_ppm, preset, trace, prefix, run):
-    """The row's comparison: the model's ring starts at the transistor preset's measured frequency.
+def matched(folder, fits, band, code, gainmul, preset, trace, prefix, run):
+    """The row's comparison: the model's ring is scaled to start at the transistor preset's measured frequency.
 
-    The transistors start with the preset's residual frequency error as well as the 12-step phase error, so the
-    model is moved to the code where its fitted ring has that same error, and both answer the same start.
+    The transistors start with the preset's residual frequency error as well as the 12-step phase error, so
+    both runs answer the same phase step from the same frequency. The model's own error at the preset is
+    printed beside the row.
     """
-    moved = matched_code(fits, band, code, model_ppm, preset["frequency"])
-    compared = agreement(folder, fits, band, moved, gainmul, trace, "model_step_matched")
+    compared, model = agreement(folder, fits, band, code, gainmul, trace, "model_step_matched", preset["frequency"])
+    if "preset_error_ppm" not in model:
+        raise BenchFailure("the model's step run printed no preset_error_ppm")
     report(compared, [], compared, prefix, run)
-    print(f"note: step_error_pct compares the model's step run with the {run}, cycle by cycle, with the model at "
-          f"code {moved} in place of the preset code {code}, where its fitted ring runs at the "
-          f"{preset['frequency'] / 1e9:.5f} GHz of the transistor preset")
+    print(f"{prefix}model_preset_error_ppm = {model['preset_error_ppm']}")
+    print(f"note: step_error_pct compares the model's step run with the {run}, cycle by cycle, with the model's "
+          f"ring scaled to the {preset['frequency'] / 1e9:.6f} GHz of the transistor preset at code {code}; "
+          f"model_preset_error_ppm is the fitted ring's own error there")
 
 
 def from_preset(folder, fits, band, code, gainmul, trace, prefix):
-    """The same comparison with the model at the preset code itself, which adds the preset's residual."""
-    compared = agreement(folder, fits, band, code, gainmul, trace)
+    """The same comparison with the model's ring unscaled, which adds the model's own preset error."""
+    compared, _ = agreement(folder, fits, band, code, gainmul, trace)
     print(f"{prefix}preset_step_error_pct = {compared['step_error_pct']}")
-    print(f"note: preset_step_error_pct runs the model at the preset code {code}, where it starts without the "
-          f"residual of the transistor preset (preset_error_ppm), and is not the row")
+    print(f"note: preset_step_error_pct runs the model at the preset code {code} with its fitted ring unscaled, "
+          f"where it starts without the residual of the transistor preset (preset_error_ppm), and is not the row")
 
 
 class Clock:
@@ -816,7 +787,7 @@ def main():
     # preset from the model's cold start on blocks fitted here
     fits, step, curves = block_fits(folder / "fits", corner)
     print(f"fit_gro_step_ps = {step * 1e12:.3f}")
-    band, code, gainmul, model_ppm = cold_start(folder, fits)
+    band, code, gainmul = cold_start(folder, fits)
     print(f"preset_band = {band}")
     print(f"preset_code = {code}")
     print(f"preset_gainmul = {gainmul}")
@@ -849,47 +820,28 @@ def main():
         (folder / "lock_trace.txt").write_text(f"closed loop at {corner}, {blocks_used}\n")
         run = f"closed loop from {LATE_STEPS} raw steps late, {blocks_used}, {WHOLE_STOP * 1e9:g} ns"
         report(figures, notes, figures, prefix, run)
-        matched(folder, fits, band, code, gainmul, model_ppm, preset, "lock_trace.csv", prefix, run)
+        matched(folder, fits, band, code, gainmul, preset, "lock_trace.csv", prefix, run)
         from_preset(folder, fits, band, code, gainmul, "lock_trace.csv", prefix)
         clock.lap("model_agreement")
     else:
-        moved = matched_code(fits, band, code, model_ppm, preset["frequency"])
-        settled_cycle = model_settling(folder, fits, band, moved, gainmul, NEAR_LOCK_STEPS)
-        delay = preset["ref_pin"] - FIRST_REF
-        second = preset["div_second"] - (SETPOINT + NEAR_LOCK_STEPS) * step - delay
-        near_stop = second + (settled_cycle + SPUR_CYCLES + 1 + NEAR_LOCK_MARGIN) / FREF
-        print(f"note: the model at code {moved}, where its ring runs at the transistor preset's frequency, settles "
-              f"from {NEAR_LOCK_STEPS} raw steps late after cycle {settled_cycle}, so the transistor run near lock "
-              f"ends at {near_stop * 1e9:.1f} ns")
-        (settle_cells, fitted, check), _ = parallel(
-            lambda: settling_run(folder / "settle", band, code, gainmul, step, preset, nearer,
-                                 rail_load(curves, band, code)),
-            lambda: closed_loop(cells, "lock", band, code, gainmul, step, preset, NEAR_LOCK_STEPS, near_stop))
-        clock.lap("settling_and_near_lock_runs")
-        settled, settle_notes = measure(settle_cells, "settle", step, LATE_STEPS, SETTLE_STOP, "settle_trace.csv")
-        locked, lock_notes = measure(cells, "lock", step, NEAR_LOCK_STEPS, near_stop, "lock_trace.csv")
-        (folder / "lock_trace.txt").write_text(f"transistor run near lock at {corner}\n")
+        settle_cells, fitted, check = settling_run(folder / "settle", band, code, gainmul, step, preset, nearer,
+                                                   rail_load(curves, band, code))
+        clock.lap("closed_loop")
+        figures, notes = measure(settle_cells, "settle", step, LATE_STEPS, WHOLE_STOP, "lock_trace.csv")
+        (settle_cells.folder / "lock_trace.txt").write_text(
+            f"closed loop at {corner}, stand-ins for {', '.join(SETTLE_STANDINS)}\n")
+        run = (f"closed loop from {LATE_STEPS} raw steps late, {WHOLE_STOP * 1e9:g} ns, with stand-ins for "
+               f"{', '.join(SETTLE_STANDINS)} fitted at {corner} and every other block on transistors")
 
-        settle_run = (f"settling run from {LATE_STEPS} raw steps late with stand-ins for "
-                      f"{', '.join(SETTLE_STANDINS)} fitted at {corner}")
-        lock_run = f"transistor run from {NEAR_LOCK_STEPS} raw steps late, every block on transistors"
-        report(settled, settle_notes, ["lock_ns", "settle_ns"], "", settle_run)
-        if "initial_error_steps" in settled:
-            print(f"settling_initial_error_steps = {settled['initial_error_steps']}")
-        near_names = [name for name in locked if name not in ("lock_ns", "settle_ns")]
-        report(locked, lock_notes, near_names, "", lock_run)
-        for name in ("lock_ns", "settle_ns"):
-            if name in locked:
-                print(f"near_lock_{name} = {locked[name]}")
-        matched(settle_cells.folder, fits, band, code, gainmul, model_ppm, preset, "settle_trace.csv", "", settle_run)
-        from_preset(settle_cells.folder, fits, band, code, gainmul, "settle_trace.csv", "")
-        print(f"note: lock_ns, settle_ns and step_error_pct come from the {settle_run}; count_error, "
-              f"correction_sign, ref_spur_dbc, supply_pp_mv and analog_power_mw from the {lock_run}, the count and "
-              f"the spur over its last {SPUR_CYCLES} reference cycles")
+        # the stand-ins draw no supply current of their own, so the run's supply figures are not the IP's
+        for name in ("analog_power_mw", "supply_pp_mv"):
+            figures.pop(name, None)
+        report(figures, notes, figures, "", run)
+        matched(settle_cells.folder, fits, band, code, gainmul, check, "lock_trace.csv", "", run)
+        from_preset(settle_cells.folder, fits, band, code, gainmul, "lock_trace.csv", "")
         print(f"note: fitted ring {fitted['ring_f0'] / 1e9:.4f} GHz at {fitted['ring_vmid']:.4f} V on the rail, "
               f"{fitted['ring_kvco'] / 1e9:.3f} GHz/V, rail current {fitted['ring_iload'] * 1e6:.1f} uA at "
-              f"{fitted['ring_vload']:.4f} V and {fitted['ring_gload'] * 1e3:.3f} mA/V, divider delay "
-              f"{fitted['div_delay'] * 1e12:.1f} ps; "
+              f"{fitted['ring_vload']:.4f} V and {fitted['ring_gload'] * 1e3:.3f} mA/V; "
               f"stand-in oscillator at the preset {check['frequency'] / 1e9:.4f} GHz")
         clock.lap("model_agreement")
 

@@ -92,6 +92,7 @@ public:
 
     void set_band(int band) { band_ = band; }
     void set_scale(double scale) { scale_ = scale; }
+    double scale() const { return scale_; }
     int band() const { return band_; }
     double period(double vreg);
 

@@ -75,4 +75,11 @@ double residual_ppm(const Loop& loop, int n, int band, int code)
     return (loop.oscillator().code_frequency(band, code) - target) / target * 1e6;
 }
 
+double match_start(Loop& loop, int band, int code, double frequency)
+{
+    const double own = loop.oscillator().code_frequency(band, code);
+    loop.set_frequency_scale(frequency / own);
+    return (own - frequency) / frequency * 1e6;
+}
+
 }

@@ -39,4 +39,8 @@ double mean_code(const Loop& loop, long cycles);
 // preset frequency error of a band and code, in ppm of N fref
 double residual_ppm(const Loop& loop, int n, int band, int code);
 
+// Scales every band so that the ring runs at frequency at this band and code, and returns the fitted
+// ring's own error there against that frequency, in ppm.
+double match_start(Loop& loop, int band, int code, double frequency);
+
 }

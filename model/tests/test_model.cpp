@@ -396,6 +396,30 @@ void filter_from_the_logic()
     near(base.proportional_next / base.proportional, 1.0, 0.05, "proportional product held for a second cycle");
 }
 
+void start_frequency_is_matched()
+{
+    const Fit fit = read_fit(fit_path);
+    LoopOptions options;
+    options.noise = false;
+    Loop loop(fit, options);
+    const double own = loop.oscillator().code_frequency(8, 512);
+    near(match_start(loop, 8, 512, own * 1.002), -1e6 * 0.002 / 1.002, 1e-6, "own error against the matched frequency");
+
+    const std::string csv = scratch + "/matched_step.csv";
+    char hz[32];
+    std::snprintf(hz, sizeof hz, "%.6f", own * 1.002);
+    const CliResult result = run_cli("step --fit " + fit_path + " --n 16 --band 8 --code 512 --gainmul 64 --cycles 8 "
+                                     "--start-hz " + hz + " --csv " + csv);
+    check(result.status == 0, "step with a matched start runs");
+    near(figure(result, "preset_error_ppm"), -1e6 * 0.002 / 1.002, 0.1, "printed own error");
+    const std::string rows = read_text(csv);
+    const auto first = rows.find("\n0,");
+    check(first != std::string::npos, "first cycle of the matched step");
+    if (first != std::string::npos)
+        near(std::stod(rows.substr(rows.find(',', rows.find(',', first + 1) + 1) + 1)), 12, 0.05,
+             "the scaled ring still starts 12 raw steps late");
+}
+
 void step_matches_linear_loop()
 {
     const Fit fit = read_fit(fit_path);
@@ -489,6 +513,8 @@ void cli_figures_and_notes()
     check(result.status == 2, "N = 13 refused");
     result = run_cli("step --fit " + fit_path + " --n 16 --band 8 --code 512");
     check(result.status == 2, "step without all presets refused");
+    result = run_cli("cold --fit " + fit_path + " --n 16 --start-hz 4e9");
+    check(result.status == 2, "a start frequency outside the step mode refused");
     result = run_cli("cold --n 16");
     check(result.status == 2, "no fit refused");
     result = run_cli("sweep --fit " + fit_path + " --n 16");
@@ -508,6 +534,7 @@ int main(int argc, char** argv)
     fit_path = argv[3];
 
     run_case("reads_fit", reads_fit);
+    run_case("start_frequency_is_matched", start_frequency_is_matched);
     run_case("rejects_bad_fits", rejects_bad_fits);
     run_case("second_order_response", second_order_response);
     run_case("first_order_response", first_order_response);

@@ -28,6 +28,7 @@ const char* const usage =
     "  --band B --code C --gainmul M   track-mode presets (step; loop starts from them in place of the cold start)\n"
     "  --late-steps S   first div edge S raw steps beyond the set point (track starts, default 12)\n"
     "  --cycles K       reference cycles of the step run (default 63)\n"
+    "  --start-hz F     step: scales the ring so that it runs at F at the preset code\n"
     "  --watchdog K     reference cycles allowed to reach lock (default 4000)\n"
     "  --seed S         seed of the noise sources (default 1)\n"
     "  --windows W      16-cycle windows of the spur run (default 64)\n"
@@ -42,6 +43,7 @@ struct Options {
     int code = -1;
     int gain_mul = -1;
     double late_steps = 12;
+    double start_hz = 0;
     long cycles = 63;
     long watchdog = 4000;
     long seed = 1;
@@ -68,6 +70,7 @@ Options parse(int argc, char** argv)
         else if (option == "--gainmul") options.gain_mul = whole(option, value);
         else if (option == "--late-steps") options.late_steps = number(option, value);
         else if (option == "--cycles") options.cycles = whole(option, value);
+        else if (option == "--start-hz") options.start_hz = number(option, value);
         else if (option == "--watchdog") options.watchdog = whole(option, value);
         else if (option == "--seed") options.seed = whole(option, value);
         else if (option == "--windows") options.windows = whole(option, value);
@@ -87,6 +90,8 @@ Options parse(int argc, char** argv)
         throw BadInput("--band, --code or --gainmul out of range");
     if (options.mode == "step" && (!presets || options.csv.empty()))
         throw BadInput("step needs --band, --code, --gainmul and --csv");
+    if (options.start_hz != 0 && (options.mode != "step" || options.start_hz < 0))
+        throw BadInput("--start-hz is a positive frequency of the step mode");
     if (options.noise != -1 && options.noise != 0 && options.noise != 1)
         throw BadInput("--noise takes 0 or 1");
     if (options.noise == -1)
@@ -269,6 +274,8 @@ int loop_mode(const Fit& fit, const Options& options)
 int step(const Fit& fit, const Options& options)
 {
     Loop loop(fit, loop_options(options));
+    if (options.start_hz > 0)
+        figure("preset_error_ppm", match_start(loop, options.band, options.code, options.start_hz), "%.1f");
     const double setpoint = 8;
     loop.align_first_div((setpoint + options.late_steps) * fit.gro_step);
     start_track(loop, options.n, options.band, options.code, options.gain_mul);

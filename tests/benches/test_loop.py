@@ -1,33 +1,11 @@
 import sys
 import tempfile
 import unittest
+import unittest.mock
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "benches"))
 import loop  # noqa: E402
-
-
-class Settling(unittest.TestCase):
-    def test_last_excursion_sets_the_cycle(self):
-        errors = [12, 9, 6, 3.5, 2, -3.2, 1, 0.5] + [0.2] * 10
-        self.assertEqual(loop.settled_after(errors, 3, 10), 6)
-
-    def test_excursion_of_either_sign(self):
-        for sign in (1, -1):
-            errors = [sign * 5, 0, 0, sign * 4] + [0] * 12
-            self.assertEqual(loop.settled_after(errors, 3, 10), 4)
-
-    def test_a_start_inside_the_window_is_settled_at_once(self):
-        self.assertEqual(loop.settled_after([2.9] * 12, 3, 10), 0)
-
-    def test_too_few_cycles_after_settling_fail(self):
-        with self.assertRaises(loop.BenchFailure):
-            loop.settled_after([12, 6] + [0] * 9, 3, 10)
-
-    def test_empty_or_unmeasured_response_fails(self):
-        for errors in ([], [12, float("nan")] + [0] * 12):
-            with self.assertRaises(loop.BenchFailure):
-                loop.settled_after(errors, 3, 10)
 
 
 class Aborts(unittest.TestCase):
@@ -81,32 +59,6 @@ class LockedPoint(unittest.TestCase):
             loop.blocks.locked_point(self.curves(), 9e9)
 
 
-class MatchedCode(unittest.TestCase):
-    def fits(self, curve):
-        folder = tempfile.mkdtemp()
-        path = Path(folder) / "fit.txt"
-        path.write_text("tuning_codes = 64 256 512 767 960\n"
-                        f"tuning_band_5 = {' '.join(f'{value:.9g}' for value in curve)}\n")
-        return path
-
-    def test_code_moves_by_the_local_slope(self):
-        # 2 MHz a code between 512 and 767, 1 MHz a code below
-        curve = [3.6e9, 3.694e9, 3.95e9, 4.46e9, 4.6e9]
-        path = self.fits(curve)
-        self.assertEqual(loop.matched_code(path, 5, 540, 0, 4.0e9 + 10e6), 545)
-        self.assertEqual(loop.matched_code(path, 5, 540, 0, 4.0e9 - 10e6), 535)
-        self.assertEqual(loop.matched_code(path, 5, 300, 0, 4.0e9 - 10e6), 290)
-
-    def test_model_residual_counts(self):
-        path = self.fits([3.6e9, 3.694e9, 3.95e9, 4.46e9, 4.6e9])
-        self.assertEqual(loop.matched_code(path, 5, 540, 2500, 4.0e9), 535)
-
-    def test_falling_band_fails(self):
-        path = self.fits([4.6e9, 4.46e9, 3.95e9, 3.694e9, 3.6e9])
-        with self.assertRaises(loop.BenchFailure):
-            loop.matched_code(path, 5, 540, 0, 4.0e9)
-
-
 class RailLoad(unittest.TestCase):
     @staticmethod
     def curves(current=lambda rail: 1e-4 + 8e-4 * (rail - 0.4)):
@@ -140,6 +92,14 @@ class RailLoad(unittest.TestCase):
             loop.rail_load(flat, 2, 469)
         with self.assertRaises(loop.BenchFailure):
             loop.rail_load(self.curves(lambda rail: 0.0), 2, 469)
+
+    def test_phase_standins_stand_in_together(self):
+        with tempfile.TemporaryDirectory() as folder, unittest.mock.patch.dict(
+                "os.environ", {"SIGNOFF_NETLIST": str(Path(folder) / "cells.sp")}):
+            (Path(folder) / "cells.sp").write_text("")
+            for partial in (["ring"], ["ring", "outbuf"], ["divider", "dac"]):
+                with self.assertRaises(loop.BenchFailure):
+                    loop.Cells(Path(folder) / "run", partial)
 
     def test_standin_ring_takes_every_key(self):
         text = (Path(loop.ROOT) / "benches/behavioural/ring.sp").read_text()
