@@ -66,7 +66,7 @@ signoff:
 
 # closed loop at one corner, then its plot; STANDIN=all or a list of blocks runs behavioural stand-ins
 loop: all
-	ROVIC_STANDIN="$(STANDIN)" $(SIGNOFF) sim signoff/rovic.toml loop --corner $(CORNER)
+	ROVIC_STANDIN="$(STANDIN)" SIGNOFF="$(SIGNOFF)" scripts/loop_follow.sh $(CORNER)
 	$(MAKE) plot
 
 plot:

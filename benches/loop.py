@@ -92,6 +92,14 @@ DRIVEN = LOGIC_OUTPUTS[:18]
 
 
 RUNNING = []
+STARTED = time.time()
+PROGRESS_SECONDS = 60
+
+
+def progress(text):
+    """A line of the bench's progress file, which make loop prints while the bench runs."""
+    with open(Path(setting("DIR")) / "progress.txt", "a") as stream:
+        stream.write(f"{(time.time() - STARTED) / 60:5.1f} min  {text}\n")
 
 
 class BenchFailure(Exception):
@@ -116,13 +124,23 @@ def ngspice(folder, name, deck, stop):
     # interactive mode with quit, because batch mode runs the transient once more for the control block
     try:
         with open(log, "w") as stream:
-            done = subprocess.run(["ngspice", f"{name}.sp"], cwd=folder, stdin=subprocess.DEVNULL, stdout=stream,
-                                  stderr=subprocess.STDOUT)
+            run = subprocess.Popen(["ngspice", f"{name}.sp"], cwd=folder, stdin=subprocess.DEVNULL, stdout=stream,
+                                   stderr=subprocess.STDOUT)
+            shown = None
+            while True:
+                try:
+                    code = run.wait(timeout=PROGRESS_SECONDS)
+                    break
+                except subprocess.TimeoutExpired:
+                    found = re.findall(r"(?m)^progress: (.*)$", log.read_text(errors="replace"))
+                    if found and found[-1] != shown:
+                        shown = found[-1]
+                        progress(f"{name}: {shown}")
     finally:
         RUNNING.remove(name)
     text = log.read_text(errors="replace")
-    if done.returncode != 0:
-        raise BenchFailure(f"ngspice exited with {done.returncode} on {name}; see {log}")
+    if code != 0:
+        raise BenchFailure(f"ngspice exited with {code} on {name}; see {log}")
 
     # ngspice can abort a transient and still exit with 0
     if bad := ABORTS.search(text):
@@ -633,6 +651,8 @@ WAVE_COLUMNS = ["v(ref)", "v(xana.div)", "v(clk_out)", *(f"v(d{k})" for k in ran
 
 def closed_loop(cells, name, band, code, gainmul, step, preset, late, stop):
     """The whole loop from track mode, with the second gate late raw steps late."""
+    progress(f"{name}: closed loop to {stop * 1e9:g} ns started, "
+             f"{'stand-ins for ' + ', '.join(cells.standins) if cells.standins else 'every block on transistors'}")
     compile_logic(cells.folder, name, band, code, gainmul)
     period = 1 / FREF
     delay = preset["ref_pin"] - FIRST_REF
@@ -757,6 +777,7 @@ class Clock:
         wall, cpu = time.time(), self.used()
         self.parts.append((part, (wall - self.wall) / 60, (cpu - self.cpu) / 60))
         self.wall, self.cpu = wall, cpu
+        progress(f"{part.replace('_', ' ')} done in {self.parts[-1][1]:.1f} minutes")
 
     def report(self):
         for part, wall, cpu in self.parts:
@@ -783,6 +804,7 @@ def main():
         if not path.exists():
             raise BenchFailure(f"{path.relative_to(ROOT)} is missing; run make first")
     clock = Clock()
+    progress(f"loop bench at {corner}: block fits started")
 
     # preset from the model's cold start on blocks fitted here
     fits, step, curves = block_fits(folder / "fits", corner)

@@ -80,6 +80,16 @@ module rovic_cosim #(
     endcase
   end
 
+  // progress in the ngspice log, which the loop bench follows
+  int unsigned ref_cycles = 0;
+  always @(posedge in_v[13]) begin
+    ref_cycles = ref_cycles + 1;
+    if (ref_cycles % 8 == 0) begin
+      $display("progress: reference cycle %0d at %0d ns", ref_cycles, $time / 1000);
+      $fflush;
+    end
+  end
+
   // a variable rather than a net, because the cosimulation value-change
   // callback on a concatenated net missed most of its bit changes
   always_comb out_v = {tdc_swap, div_restart, div_sel, band, dac_code, lock, error, error_code};

@@ -34,7 +34,7 @@ def read(path):
 def main(folder, output):
     tables = newest_tables(folder)
     order = [corner for corner in CORNERS if corner in tables] + sorted(set(tables) - set(CORNERS))
-    figure, axes = plt.subplots(1, len(order), sharey=True, figsize=(2.6 * len(order) + 0.6, 3.4), dpi=80,
+    figure, axes = plt.subplots(1, len(order), sharey=True, figsize=(3.4 * len(order) + 0.6, 4.0), dpi=100,
                                 squeeze=False)
     for axis, corner in zip(axes[0], order):
         bands = read(tables[corner])
