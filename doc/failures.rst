@@ -291,6 +291,19 @@ Settling run less damped than the model at ss_hot
 
    Fix: the stand-in ring now draws the mean rail current of the transistor ring and output buffer, a line through the preset band's two tuning points around the preset code (``rail_load`` in benches/loop.py, 125.8 uA at 0.3942 V and 0.689 mA/V at ss_hot), with a test. With that load the stand-in's rail at the preset sits at 0.4420 V, where the transistor preset's rail was (0.4559 V unloaded). A copy of the old settle deck with the load and ``ring_vmid`` moved by hand gave no overshoot and 7.37% against the model at code 464. The loop bench at ss_hot (worktree h-agree, ``signoff sim -j 1 signoff/rovic.toml loop --corner ss_hot``, 15.8 minutes) then gave ``step_error_pct`` 15.84 (1.90 steps at cycle 17), ``matched_step_error_pct`` 12.04, ``settle_ns`` 64.69 (168.65 before) and ``lock_ns`` 192.71 (the lock flag never rose before). The settling run now reaches -0.13 raw steps at most, and the gap left is the preset's residual (-2264.9 ppm), which the model at code 469 does not have.
 
+Ideal TDC in the ss_hot and ff_cold settling runs
+   The settling run at ss_hot and ff_cold stood in the reference buffer, the gate and the GRO as well as the ring, buffer and divider, so its TDC was an ideal integrator with no hold loss, no enable offset and no misread, and lock_settle and model_agreement there compared the model with another model. Beside it a transistor run near lock gave the count and the spur.
+
+   Fix: one run from 12 raw steps late with only the ring, output buffer and divider stood in. The ring is a phase model fitted to two transistor oscillator runs around the preset code, the buffer turns its phase into a sine on clk_out, and the divider's div is a sine of the divided phase, so every row at those corners comes from a loop closed on the schematic reference buffer, gate, GRO, DAC and regulator.
+
+Stand-in divider stopped at its first time point
+   The first phase-model divider divided the phase by a node that held N. Under uic that node starts at zero, so the first Newton iteration divided by zero and the run stopped with a time step too small at its initial time point. N is now written into the expression from s0 and s1.
+
+Loop bench over its minutes
+   In the run of ``.ci/run`` on commit 1e76b57 the ``loop`` bench was the longest path of the sign-off: 62.9 minutes at ff_cold, of which the transistor run near lock took 52.0, and 48.9 at tt, of which the whole transistor loop took 38.6. The whole macro costs about 8.6 CPU seconds a simulated nanosecond. A 14 ns oscillator run of the whole macro at tt took 4167 time points (3.4 ps on average under a 4.6 ps ceiling) and 16158 Newton iterations, with 89% of its time in loading the devices. A reltol of 2e-3 or an abstol of 1e-10 saved 9% and 3% of the iterations, trtol = 20 changed nothing, Gear integration moved the ring by 1830 ppm, and a 10 ps ceiling lost the time step, so none was taken.
+
+   Fix: at ss_hot and ff_cold the run with the ring, buffer and divider stood in (above) replaces both runs. The same 14 ns oscillator run with those stand-ins takes 3376 time points and 12407 iterations, and the GRO, gate, DAC and regulator set its step. The tt block fits take four workers and the other corners two. The whole transistor loop at tt still takes about 31 CPU minutes.
+
 Block benches
 -------------
 
