@@ -38,7 +38,11 @@ TAIL = 1.5e-9
 # trap damping and with 2 fF on the inputs, so the fast process takes 48 GHz sines
 # with doubled wire loads the word and its strobe still move 450 to 520 ps after an edge, and
 # windows of 400 and 200 ps lost the time step there at tt and ss_hot
+# a sense flop whose tap crosses vmid as strobe rises can hang for over a nanosecond and then
+# flip, and at ss_hot with doubled loads one flipped 1.2 ns after strobe inside a 40 ps step and lost
+# the time step, so the rest between the windows of a gate runs under sines 2.5 times slower
 COARSE_CEILING = 40e-12
+SETTLE_SLOWDOWN = 2.5
 FINE_FREQUENCY = {"ff": 48e9}
 FINE_FREQUENCY_DEFAULT = 29e9
 LEAD = 80e-12
@@ -112,9 +116,19 @@ def windows(stop):
     return [(begin, min(end, stop)) for begin, end in merged if begin < stop]
 
 
-def window_points(stop):
+def settle_spans(stop):
+    """Rests from the window after a gate opens to the window of the falling edges."""
+    spans = []
+    for open_time, width in gates():
+        begin, end = open_time + width + OPEN_TAIL, open_time + HIGH - LEAD
+        if begin < end and begin < stop:
+            spans.append((begin, min(end, stop)))
+    return spans
+
+
+def window_points(spans):
     points = []
-    for begin, end in windows(stop):
+    for begin, end in spans:
         points += [(begin - RAMP_TIME, 0), (begin, 1), (end, 1), (end + RAMP_TIME, 0)]
     return " ".join(f"{moment:.6e} {level}" for moment, level in points)
 
@@ -131,8 +145,10 @@ def fine_sources(stop):
     frequency = FINE_FREQUENCY.get(setting("PROCESS"), FINE_FREQUENCY_DEFAULT)
     return [f"vstartup startup 0 pwl(0 1 {STARTUP:.6e} 1 {STARTUP + RAMP_TIME:.6e} 0)",
             *sines("first", "startup", frequency * STARTUP_SPEEDUP),
-            f"vwindow window 0 pwl({window_points(stop)})",
-            *sines("fine", "window", frequency)]
+            f"vwindow window 0 pwl({window_points(windows(stop))})",
+            *sines("fine", "window", frequency),
+            f"vsettle settle 0 pwl({window_points(settle_spans(stop))})",
+            *sines("settle", "settle", frequency / SETTLE_SLOWDOWN)]
 
 
 def deck(seed, cells, stop):
