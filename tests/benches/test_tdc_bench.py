@@ -60,6 +60,16 @@ class Windows(unittest.TestCase):
         self.assertLess(fine, 0.5 * (stop - tdc.RAMP_START))
         self.assertGreater(fine, 0.2 * (stop - tdc.RAMP_START))
 
+    def test_rest_between_the_windows_of_a_gate_settles(self):
+        stop = tdc.gates()[-1][0] + tdc.TAIL
+        covered = tdc.windows(stop) + tdc.settle_spans(stop)
+        inside = lambda moment: any(begin <= moment <= end for begin, end in covered)
+        for open_time, width in tdc.gates():
+            moment = open_time - tdc.LEAD
+            while moment < min(open_time + width + tdc.HIGH, stop):
+                self.assertTrue(inside(moment), f"{moment * 1e9:.3f} ns runs at the coarse ceiling")
+                moment += 10e-12
+
     def test_windows_merge_and_keep_order(self):
         spans = tdc.windows(tdc.gates()[-1][0] + tdc.TAIL)
         for (_, end), (begin, _) in zip(spans, spans[1:]):
