@@ -807,7 +807,7 @@ The flow bench carries its own planted fault, ``code_output_edge``. It takes the
 Margins
 -------
 
-The margin of a row is the distance from its worst figure to the nearest limit, negative where the limit is missed. It is given with single wire loads (0.15 fF on every internal net), with doubled loads, and at the worst of the five corner crossings (ss at -40 C, ff at 125 C with 0.665 V and with 0.735 V, and ss and ff with the resistors and capacitors at the other end of their spread). The analog figures come from the schematic, and the model rows from the model fitted to it. The single-load figures are from the full sign-off run of commit 46002d3, with the ``tdc`` bench from ``signoff sim`` on commit 96d2fab and the ``ring_bands`` bench on commit 4da9d74. The doubled figures are from ``signoff run signoff/rovic.toml -D wire=double`` on commit 96d2fab and ``ring_bands`` on 4da9d74. The crossing figures are from the ``make crossings`` runs, in which the ``loop`` bench was not run and the ``model`` bench stopped before its bandwidth, peaking and lock-time rows. The flow rows have no wire-load or corner dependence, because the routed logic is timed at the library's own corners. Their margins, in the single-load column, are from the routed logic with the flow's RC extraction (``flow`` bench on commit 899e0fa). The documents Wire loads, Corner crossings and Mismatch sweeps give every analog figure and the cause of each miss.
+The margin of a row is the distance from its worst figure to the nearest limit, negative where the limit is missed. It is given with single wire loads (0.15 fF on every internal net), with doubled loads, and at the worst of the five corner crossings (ss at -40 C, ff at 125 C with 0.665 V and with 0.735 V, and ss and ff with the resistors and capacitors at the other end of their spread). The analog figures come from the schematic, and the model rows from the model fitted to it. The single-load figures are from the full sign-off run of commit 46002d3, with the ``tdc`` bench from ``signoff sim`` on commit 96d2fab and the ``ring_bands`` bench on commit 4da9d74. The doubled figures are from ``signoff run signoff/rovic.toml -D wire=double`` on commit 96d2fab and ``ring_bands`` on 4da9d74, with the ``tdc`` bench from ``signoff sim`` on commit d9b895d and the hold decks on 55dabed. The crossing figures are from the ``make crossings`` runs, in which the ``loop`` bench was not run and the ``model`` bench stopped before its bandwidth, peaking and lock-time rows. The flow rows have no wire-load or corner dependence, because the routed logic is timed at the library's own corners. Their margins, in the single-load column, are from the routed logic with the flow's RC extraction (``flow`` bench on commit 899e0fa). The documents Wire loads, Corner crossings and Mismatch sweeps give every analog figure and the cause of each miss.
 
 .. list-table::
    :header-rows: 1
@@ -838,7 +838,7 @@ The margin of a row is the distance from its worst figure to the nearest limit, 
      - +3.02 ps (ss, passives 0.8)
    * - tdc_running_sum
      - -8.8 steps (ss_hot)
-     - -16 steps (ss_hot, seeds 1 and 2; seed 3 stopped)
+     - -16 steps (ss_hot)
      - -10.4 steps (ss, passives 0.8)
    * - bandwidth
      - +0.255 MHz (ss_hot)
@@ -974,7 +974,7 @@ The margin of a row is the distance from its worst figure to the nearest limit, 
      - -3 words (ss, passives 0.8)
    * - tdc_raw_step
      - +2.19 ps (ff_cold)
-     - +1.7 ps (ss_hot, seeds 1 and 2; seed 3 stopped)
+     - +1.68 ps (ss_hot)
      - +2.19 ps (ff, passives 1.2)
    * - gate_word_delay
      - +801 ps (ss_hot)
@@ -1022,7 +1022,7 @@ The margin of a row is the distance from its worst figure to the nearest limit, 
      - +32.4 us (ff, passives 1.2)
    * - gro_hold_errors
      - +0 words (every corner)
-     - +0 words (ss_hot; no operating point at tt and ff_cold)
+     - +0 words (every corner)
      - +0 words (ff hot, 0.665 V)
    * - gro_hold_errors_hot
      - +0 words (ff_cold temp=125 vdd=0.735)
@@ -1030,15 +1030,15 @@ The margin of a row is the distance from its worst figure to the nearest limit, 
      - +0 words (ff hot, 0.665 V)
    * - gro_hold_cover
      - +0 gates (every corner)
-     - +0 gates (ss_hot; no operating point at tt and ff_cold)
+     - +0 gates (every corner)
      - +0 gates (ff hot, 0.665 V)
    * - gro_hold_loss
      - -0.0233 raw steps (ss_hot)
-     - -0.0218 raw steps (ss_hot; no operating point at ff_cold)
+     - -0.0225 raw steps (ss_hot)
      - -0.0334 raw steps (ss, passives 0.8)
    * - gro_hold_loss_hot
      - -0.0278 raw steps (tt temp=125 vdd=0.735)
-     - -0.0391 raw steps (tt temp=125 vdd=0.735)
+     - -0.0389 raw steps (tt temp=125 vdd=0.735)
      - -0.0293 raw steps (ss, passives 0.8)
 
 

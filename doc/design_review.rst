@@ -217,7 +217,7 @@ The first loop on transistors locked at tt. Its netlists, benches, measurement c
      - The raw step reached 56.8 ps at ss_hot with doubled wire loads.
      - low
      - Six fins on every GRO ring device.
-     - ``tdc_raw_step`` (18 to 40 ps) at every corner. In the rerun of every row with doubled wire loads it reads 38.2 to 38.3 ps at ss_hot (two seeds, the third stopped on the time step, which is listed) and 28.1 to 28.2 ps at tt (Wire loads).
+     - ``tdc_raw_step`` (18 to 40 ps) at every corner. With doubled wire loads it reads 38.2 to 38.3 ps at ss_hot and 28.1 to 28.2 ps at tt (Wire loads).
    * - L19
      - At ff_cold 3.0 GHz needed band 0 near code 118, outside the window of 256 to 767.
      - high

@@ -366,6 +366,13 @@ tdc bench stopped with doubled wire loads
 Raw step not read from the 1 ns gate of a slow ring
    With doubled wire loads at ss_hot the ring's half period is about 270 ps, and seed 2 turned only twice in the part of the 1 ns gate that the raw step reads (from 200 ps after the open to 50 ps before the close), so the measurement failed. The raw step now pools the long gates that hold three ring edges or more, and fails only when neither does. On the failing run it read 38.20 ps from the 3 ns gate alone (seeds 1 and 3, which had both gates, 38.30 and 38.32 ps).
 
+tdc bench stopped on a late sense flop
+   With doubled wire loads seed 3 of the tdc bench stopped with a time step too small at ss_hot at 114.76 ns, about 1.5 ns after ramp gate 25 closed (``signoff sim -j 2 signoff/rovic.toml tdc --corner ss_hot -D wire=double`` on commit 55dabed, the same stop as in the full run on commit 96d2fab). ngspice named ``ref_in``, which does not move there. That seed's deck was run again up to the stop with every node saved. The gate had stopped the ring with ``ring4`` at 0.40 V, so its sram tap fell slowly and crossed ``vmid`` just as strobe rose, 480 ps after ref. The p4 sense flop was left with ``oa_p4`` at 0.30 V and ``ob_p4`` at 0.61 V and both pull-down paths nearly off, and it crept for 1.2 ns until it flipped at 114.72 ns. The fine window had ended 700 ps after the close, so the flip fell inside a 40 ps step and the step collapsed.
+
+   The bench now runs three more sines, at the fine frequency divided by 2.5, from the end of the window after each gate to the window of the falling edges. They hold the step near 11 ps there (7 ps at the fast process), and the doubled runs reach the end at tt, ss_hot and ff_cold (Wire loads). At ss_hot seeds 1 and 2 read the same figures as before to the printed digits, and seed 3 read 38.32 ps, 14.49 raw steps and 4 misread words. The transient takes 12.5% more time points a seed at ss_hot (44509 against 39554), and the bench at ss_hot with single loads took 26.6 CPU minutes against 25.5 before, on a machine less loaded than for the earlier run. A flop that hangs past the window of the falling edges, about 2.2 ns after strobe, still meets the coarse ceiling.
+
+   The flop is not mended. The bit is that of a stage stopped mid-swing, so either level is within one raw step, but it settled 1.2 ns after strobe, against the 0.55 ns in which the word must be valid (ROVIC datasheet, Logic interface), and about 0.1 ns before the falling edge of a 45% duty. With the finer step of the mended bench the same flop flipped 0.96 ns after strobe, so the length of the hang is not a firm figure.
+
 Corner crossings
 ----------------
 

@@ -84,7 +84,7 @@ The project's own rows, all from transistors:
 
 ### Margins
 
-The margin of a row is the distance from its worst figure to the nearest limit, negative where the limit is missed. The table gives it with single wire loads (0.15 fF on every internal net), with doubled loads, and at the worst of the five corner crossings, each with the corner or crossing where it is smallest. In all three the analog rows come from the schematic and the model rows from the model fitted to it. The flow rows come from the routed logic of the `flow` bench on commit 899e0fa and have no wire-load or corner dependence, because the routed logic is timed at the library's own corners. Single loads: the full run of `.ci/run` on a clean clone of commit 46002d3, with the `tdc` bench from `signoff sim` on commit 96d2fab (its fine-step windows changed in between) and the `ring_bands` bench on commit 4da9d74. Doubled loads: `signoff run signoff/rovic.toml -D wire=double` on commit 96d2fab, and `ring_bands` on 4da9d74. Crossings: the `make crossings` runs, where the `loop` bench was not run and the `model` bench stopped before its bandwidth, peaking and lock-time rows at every crossing. The table was printed by `scripts/margins.py` from those runs, and figures that a run left only in its logs are typed in with their source. The rows that miss with doubled loads and at the crossings are discussed in the documents Wire loads and Corner crossings, and the 16-seed mismatch sweeps of the `tdc` and `dco` benches in Mismatch sweeps.
+The margin of a row is the distance from its worst figure to the nearest limit, negative where the limit is missed. The table gives it with single wire loads (0.15 fF on every internal net), with doubled loads, and at the worst of the five corner crossings, each with the corner or crossing where it is smallest. In all three the analog rows come from the schematic and the model rows from the model fitted to it. The flow rows come from the routed logic of the `flow` bench on commit 899e0fa and have no wire-load or corner dependence, because the routed logic is timed at the library's own corners. Single loads: the full run of `.ci/run` on a clean clone of commit 46002d3, with the `tdc` bench from `signoff sim` on commit 96d2fab (its fine-step windows changed in between) and the `ring_bands` bench on commit 4da9d74. Doubled loads: `signoff run signoff/rovic.toml -D wire=double` on commit 96d2fab, and `ring_bands` on 4da9d74, with the `tdc` bench from `signoff sim` on commit d9b895d and the hold decks on 55dabed. Crossings: the `make crossings` runs, where the `loop` bench was not run and the `model` bench stopped before its bandwidth, peaking and lock-time rows at every crossing. The table was printed by `scripts/margins.py` from those runs, and figures that a run left only in its logs are typed in with their source. The rows that miss with doubled loads and at the crossings are discussed in the documents Wire loads and Corner crossings, and the 16-seed mismatch sweeps of the `tdc` and `dco` benches in Mismatch sweeps.
 
 | Row | Single loads | Doubled loads | Worst crossing |
 |---|---|---|---|
@@ -93,7 +93,7 @@ The margin of a row is the distance from its worst figure to the nearest limit, 
 | band_overlap | +636 MHz (ss_hot) | +638 MHz (ss_hot) | +1002 MHz (ff hot) |
 | dac_monotonic | +0.124 LSB (ss_hot) | +0.124 LSB (ss_hot) | -0.75 LSB (ss, passives 0.8) |
 | periodic_jitter | +2.5 ps (ss_hot) | +2.5 ps (ss_hot) | +3.02 ps (ss, passives 0.8) |
-| tdc_running_sum | -8.8 steps (ss_hot) | -16 steps (ss_hot, seeds 1 and 2; seed 3 stopped) | -10.4 steps (ss, passives 0.8) |
+| tdc_running_sum | -8.8 steps (ss_hot) | -16 steps (ss_hot) | -10.4 steps (ss, passives 0.8) |
 | bandwidth | +0.255 MHz (ss_hot) | +0.135 MHz (tt) | not read (model bench stopped) |
 | peaking | +0.729 dB (tt) | +0.704 dB (ss_hot) | not read (model bench stopped) |
 | lock_time | +0.396 us (ff_cold) | +0.344 us (ff_cold) | not read (model bench stopped) |
@@ -127,7 +127,7 @@ The margin of a row is the distance from its worst figure to the nearest limit, 
 | buffer_ripple_delay | +0.167 ps (ss_hot) | +0.14 ps (ss_hot) | +0.079 ps (ss, passives 0.8) |
 | buffer_duty | +0.0434 (ss_hot) | +0.0432 (ss_hot) | +0.0398 (ff hot) |
 | tdc_misread | -1 words (ss_hot) | -6 words (tt) | -3 words (ss, passives 0.8) |
-| tdc_raw_step | +2.19 ps (ff_cold) | +1.7 ps (ss_hot, seeds 1 and 2; seed 3 stopped) | +2.19 ps (ff, passives 1.2) |
+| tdc_raw_step | +2.19 ps (ff_cold) | +1.68 ps (ss_hot) | +2.19 ps (ff, passives 1.2) |
 | gate_word_delay | +801 ps (ss_hot) | +729 ps (ss_hot) | +786 ps (ss cold) |
 | refbuf_duty | +4.95% (ss_hot) | +4.95% (ss_hot) | +4.97% (ss, passives 0.8) |
 | regulator_bandwidth | +35.7 MHz (ss_hot) | +35.7 MHz (ss_hot) | +78 MHz (ss, passives 0.8) |
@@ -139,11 +139,11 @@ The margin of a row is the distance from its worst figure to the nearest limit, 
 | dac_reference_vl | +0.967 ohm (ss_hot) | +0.963 ohm (ss_hot) | -0.0539 ohm (ss, passives 0.8) |
 | dac_noise | -2.31 nV/rtHz (ss_hot) | -2.31 nV/rtHz (ss_hot) | -1.59 nV/rtHz (ss, passives 0.8) |
 | dac_power_up | +35.5 us (ss_hot) | +35.5 us (ss_hot; the ff_cold deck stopped) | +32.4 us (ff, passives 1.2) |
-| gro_hold_errors | +0 words (every corner) | +0 words (ss_hot; no operating point at tt and ff_cold) | +0 words (ff hot, 0.665 V) |
+| gro_hold_errors | +0 words (every corner) | +0 words (every corner) | +0 words (ff hot, 0.665 V) |
 | gro_hold_errors_hot | +0 words (ff_cold temp=125 vdd=0.735) | +0 words (ff_cold temp=125 vdd=0.735) | +0 words (ff hot, 0.665 V) |
-| gro_hold_cover | +0 gates (every corner) | +0 gates (ss_hot; no operating point at tt and ff_cold) | +0 gates (ff hot, 0.665 V) |
-| gro_hold_loss | -0.0233 raw steps (ss_hot) | -0.0218 raw steps (ss_hot; no operating point at ff_cold) | -0.0334 raw steps (ss, passives 0.8) |
-| gro_hold_loss_hot | -0.0278 raw steps (tt temp=125 vdd=0.735) | -0.0391 raw steps (tt temp=125 vdd=0.735) | -0.0293 raw steps (ss, passives 0.8) |
+| gro_hold_cover | +0 gates (every corner) | +0 gates (every corner) | +0 gates (ff hot, 0.665 V) |
+| gro_hold_loss | -0.0233 raw steps (ss_hot) | -0.0225 raw steps (ss_hot) | -0.0334 raw steps (ss, passives 0.8) |
+| gro_hold_loss_hot | -0.0278 raw steps (tt temp=125 vdd=0.735) | -0.0389 raw steps (tt temp=125 vdd=0.735) | -0.0293 raw steps (ss, passives 0.8) |
 
 
 The GRO, the loop and the routed logic are described in the datasheet, the model in Loop model, the review findings and what covers each in Design review, every design failure with its cause and fix in Design failures, the area estimate in Area report, the terms of the TDC's running sum in TDC error budget and the faults of the faults check in Planted faults. The plots are `doc/tuning_curves.png` (the `dco` bench at tt, transistors), `doc/lock_transient.png` (the `loop` bench at tt, transistors), `doc/phase_noise.png` (the `model` bench at tt, model) and `doc/logic_layout.png` (the flow bench's routed logic, drawn with KLayout under `$PYTHON_EXE`), each made by the script of the same name in `doc/plots/`.
