@@ -53,6 +53,10 @@ WHOLE_STOP = 270e-9
 # on transistors
 SPLIT_CORNERS = ("ss_hot", "ff_cold")
 
+# No row reads the lock flag there, so the run ends once the spur window has followed the settling by a
+# margin: it settled within 73 ns at ss_hot and ff_cold, and the window takes the last 66 ns.
+STANDIN_STOP = 200e-9
+
 # The whole transistor loop at tt is the longest run of the sign-off, so its block fits take four
 # workers and the other corners two, eight in all.
 FIT_WORKERS = {"tt": 4}
@@ -723,7 +727,7 @@ def settling_run(folder, band, code, gainmul, step, preset, nearer, load):
     fitted["ring_vmid"] = unloaded["vreg"]
     cells = Cells(folder, SETTLE_STANDINS, fitted)
     check = oscillator(cells, "fit_check", band, code)
-    closed_loop(cells, "settle", band, code, gainmul, step, check, LATE_STEPS, WHOLE_STOP)
+    closed_loop(cells, "settle", band, code, gainmul, step, check, LATE_STEPS, STANDIN_STOP)
     return cells, fitted, check
 
 
@@ -849,10 +853,10 @@ def main():
         settle_cells, fitted, check = settling_run(folder / "settle", band, code, gainmul, step, preset, nearer,
                                                    rail_load(curves, band, code))
         clock.lap("closed_loop")
-        figures, notes = measure(settle_cells, "settle", step, LATE_STEPS, WHOLE_STOP, "lock_trace.csv")
+        figures, notes = measure(settle_cells, "settle", step, LATE_STEPS, STANDIN_STOP, "lock_trace.csv")
         (settle_cells.folder / "lock_trace.txt").write_text(
             f"closed loop at {corner}, stand-ins for {', '.join(SETTLE_STANDINS)}\n")
-        run = (f"closed loop from {LATE_STEPS} raw steps late, {WHOLE_STOP * 1e9:g} ns, with stand-ins for "
+        run = (f"closed loop from {LATE_STEPS} raw steps late, {STANDIN_STOP * 1e9:g} ns, with stand-ins for "
                f"{', '.join(SETTLE_STANDINS)} fitted at {corner} and every other block on transistors")
 
         # the stand-ins draw no supply current of their own, so the run's supply figures are not the IP's
