@@ -48,20 +48,20 @@ FLOOR_MARGIN = 20
 # tt: the whole transistor loop from 12 raw steps late, run on until the logic's lock flag has risen and held
 WHOLE_STOP = 270e-9
 
-# ss_hot and ff_cold: the same run with the oscillator, output buffer and divider stood in by a phase
-# model fitted to transistor runs at the corner; the reference buffer, gate, GRO, DAC and regulator stay
-# on transistors
+# ss_hot and ff_cold: a behavioural settling run beside a run with only the ring, output buffer and
+# divider stood in by a phase model, which replaces the transistor run near lock
 SPLIT_CORNERS = ("ss_hot", "ff_cold")
+SETTLE_STOP = 250e-9
+SETTLE_STANDINS = ["refbuf", "gro_gate", "gro_tdc", "ring", "outbuf", "divider"]
+PHASE_STANDINS = ["ring", "outbuf", "divider"]
 
-# No row reads the lock flag there, so the run ends once the spur window has followed the settling by a
-# margin: it settled within 73 ns at ss_hot and ff_cold, and the window takes the last 66 ns.
-STANDIN_STOP = 200e-9
+# No row reads the lock flag of the phase-model run, so it ends once the spur window has followed the
+# settling by a margin: it settled within 73 ns at ss_hot and ff_cold, and the window takes the last 66 ns.
+PHASE_STOP = 200e-9
 
 # The whole transistor loop at tt is the longest run of the sign-off, so its block fits take four
 # workers and the other corners two, eight in all.
 FIT_WORKERS = {"tt": 4}
-SETTLE_STANDINS = ["ring", "outbuf", "divider"]
-PHASE_STANDINS = set(SETTLE_STANDINS)
 SETTLE_WINDOW = 3
 SETTLE_CYCLES = 10
 
@@ -176,16 +176,17 @@ class Cells:
     A second file, for the operating point, holds the analog core alone: the clocked blocks are loads.
     """
 
-    def __init__(self, folder, standins, fitted=None):
+    def __init__(self, folder, standins, fitted=None, phase=False):
         self.folder = folder
         self.standins = list(standins)
-        if PHASE_STANDINS & set(standins) and not PHASE_STANDINS <= set(standins):
-            raise BenchFailure(f"the stand-ins of {', '.join(SETTLE_STANDINS)} pass the ring's phase between them, "
-                               f"so they stand in together")
+        self.phase = phase
+        if phase and sorted(standins) != sorted(PHASE_STANDINS):
+            raise BenchFailure(f"the phase-model stand-ins of {', '.join(PHASE_STANDINS)} pass the ring's phase "
+                               f"between them, so they stand in together and alone")
         folder.mkdir(parents=True, exist_ok=True)
         text = Path(setting("NETLIST")).read_text()
         for block in self.standins:
-            standin = (ROOT / "benches/behavioural" / f"{block}.sp").read_text()
+            standin = (ROOT / "benches" / ("phase" if phase else "behavioural") / f"{block}.sp").read_text()
             for name, value in (fitted or {}).items():
                 standin, found = re.subn(rf"(?m)^(\.param\b.*\b{name}=)\S+", rf"\g<1>{value:.6g}", standin)
                 if found > 1:
@@ -455,6 +456,7 @@ def oscillator(cells, name, band, code, stop=14e-9):
     deck = "\n".join([
         f"oscillator at band {band} code {code}",
         top(cells, band, code, reference, start, logic=name, current=current),
+        *(fine_windows([FIRST_REF], stop) if cells.phase else []),
         ".meas tran ref_pin when v(ref)={vdd/2} rise=2",
         ".meas tran div_first when v(xana.div)={vdd/2} rise=1 td=" + f"{FIRST_REF:.4e}",
         ".meas tran div_second when v(xana.div)={vdd/2} rise=2 td=" + f"{FIRST_REF:.4e}",
@@ -626,7 +628,7 @@ def cold_start(folder, fits):
         raise BenchFailure("the model's cold start printed no residual_ppm") from None
     print(f"note: model cold start locked in {found.get('lock_time_us', '?')} us at band {band}, code {code}, "
           f"GAINMUL {gainmul}, residual {residual:g} ppm in the model")
-    return band, code, gainmul
+    return band, code, gainmul, residual
 
 
 def agreement(folder, fits, band, code, gainmul, trace, name="model_step", start_hz=None):
@@ -708,27 +710,45 @@ def measure(cells, name, step, late, stop, trace):
 
 
 def settling_run(folder, band, code, gainmul, step, preset, nearer, load):
-    """The closed loop from 12 raw steps late with the ring, output buffer and divider stood in.
+    """Settling from 12 raw steps late with the oscillator, dividers and clocked blocks behavioural.
 
-    The stand-in ring is a phase model fitted to the two transistor oscillator runs around the preset code.
-    It draws the rail current of the transistor ring and output buffer (load, from rail_load), which sets the
-    regulator's pole and falling slew; without it the rail rose with a pole near 14 MHz against the fitted
-    57 MHz and fell at 0.1 mV/ns against 2.9 at ss_hot. Its rail at the preset is taken from a first run of
-    the stand-ins, where the regulator's offset is the stand-ins' own, and a second run gives the divider's
-    edge times from which the start is set 12 raw steps late.
+    The ring is fitted to the transistor runs at this corner around the preset code. It draws the rail
+    current of the transistor ring and output buffer (load, from rail_load), which sets the regulator's
+    pole and falling slew as in the block fits; without it the rail rose with a pole near 14 MHz against
+    the fitted 57 MHz and fell at 0.1 mV/ns against 2.9 at ss_hot. Its rail at the preset is taken from a
+    first run of the stand-ins, where the regulator's offset is the stand-ins' own.
     """
-    swing = preset["vreg"] - nearer["vreg"]
-    if abs(swing) < 1e-3:
-        raise BenchFailure(f"the fit points lie {swing * 1e3:.2f} mV apart on the rail")
-    fitted = {"ring_f0": preset["frequency"], "ring_kvco": (preset["frequency"] - nearer["frequency"]) / swing,
-              "ring_vmid": preset["vreg"], "ring_band_ratio": 1, **load}
-
+    fitted = {**ring_fit(preset, nearer, load), "gro_step": step, "div_delay": preset["div_delay"]}
     unloaded = oscillator(Cells(folder, SETTLE_STANDINS, fitted), "fit_rail", band, code)
     fitted["ring_vmid"] = unloaded["vreg"]
     cells = Cells(folder, SETTLE_STANDINS, fitted)
     check = oscillator(cells, "fit_check", band, code)
-    closed_loop(cells, "settle", band, code, gainmul, step, check, LATE_STEPS, STANDIN_STOP)
+    closed_loop(cells, "settle", band, code, gainmul, step, check, LATE_STEPS, SETTLE_STOP)
     return cells, fitted, check
+
+
+def phase_run(folder, band, code, gainmul, step, preset, nearer, load):
+    """The closed loop from 12 raw steps late with only the ring, output buffer and divider stood in.
+
+    The ring is the same fit as in the settling run, as a phase model whose phase the buffer and divider
+    stand-ins turn into their sines, so the reference buffer, gate, GRO, DAC and regulator stay on
+    transistors.
+    """
+    fitted = ring_fit(preset, nearer, load)
+    unloaded = oscillator(Cells(folder, PHASE_STANDINS, fitted, phase=True), "fit_rail", band, code)
+    fitted["ring_vmid"] = unloaded["vreg"]
+    cells = Cells(folder, PHASE_STANDINS, fitted, phase=True)
+    check = oscillator(cells, "fit_check", band, code)
+    closed_loop(cells, "lock", band, code, gainmul, step, check, LATE_STEPS, PHASE_STOP)
+    return cells, check
+
+
+def ring_fit(preset, nearer, load):
+    swing = preset["vreg"] - nearer["vreg"]
+    if abs(swing) < 1e-3:
+        raise BenchFailure(f"the fit points lie {swing * 1e3:.2f} mV apart on the rail")
+    return {"ring_f0": preset["frequency"], "ring_kvco": (preset["frequency"] - nearer["frequency"]) / swing,
+            "ring_vmid": preset["vreg"], "ring_band_ratio": 1, **load}
 
 
 def report(figures, notes, names, prefix, run):
@@ -739,20 +759,41 @@ def report(figures, notes, names, prefix, run):
         print(f"note: {run}: {note}")
 
 
-def matched(folder, fits, band, code, gainmul, preset, trace, prefix, run):
-    """The row's comparison: the model's ring is scaled to start at the transistor preset's measured frequency.
+def matched_code(fits, band, code, model_ppm, frequency):
+    """Code at which the model's ring runs at a measured frequency, from the fitted band's local slope."""
+    values = dict(re.findall(r"(?m)^(\w+) = (.+)$", fits.read_text()))
+    codes = [float(x) for x in values["tuning_codes"].split()]
+    curve = [float(x) for x in values[f"tuning_band_{band}"].split()]
+    k = min(max(1, sum(point <= code for point in codes)), len(codes) - 1)
+    slope = (curve[k] - curve[k - 1]) / (codes[k] - codes[k - 1])
+    if slope <= 0:
+        raise BenchFailure(f"the fitted band {band} does not rise with the code near {code}")
+    return round(code + (frequency - N * FREF * (1 + model_ppm * 1e-6)) / slope)
 
-    The transistors start with the preset's residual frequency error as well as the 12-step phase error, so
-    both runs answer the same phase step from the same frequency. The model's own error at the preset is
-    printed beside the row.
+
+def matched(folder, fits, band, code, gainmul, model_ppm, preset, trace, prefix, run):
+    """The row's comparison: the model's ring starts at the transistor preset's measured frequency.
+
+    The transistors start with the preset's residual frequency error as well as the 12-step phase error, so the
+    model is moved to the code where its fitted ring has that same error, and both answer the same start.
     """
-    compared, model = agreement(folder, fits, band, code, gainmul, trace, "model_step_matched", preset["frequency"])
+    moved = matched_code(fits, band, code, model_ppm, preset["frequency"])
+    compared, _ = agreement(folder, fits, band, moved, gainmul, trace, "model_step_matched")
+    report(compared, [], compared, prefix, run)
+    print(f"note: step_error_pct compares the model's step run with the {run}, cycle by cycle, with the model at "
+          f"code {moved} in place of the preset code {code}, where its fitted ring runs at the "
+          f"{preset['frequency'] / 1e9:.5f} GHz of the transistor preset")
+
+
+def exact_start(folder, fits, band, code, gainmul, start, trace, prefix, label, run):
+    """The same comparison with the model's ring scaled to the run's start frequency, and the model's own error."""
+    compared, model = agreement(folder, fits, band, code, gainmul, trace, f"model_step_{label}", start["frequency"])
     if "preset_error_ppm" not in model:
         raise BenchFailure("the model's step run printed no preset_error_ppm")
-    report(compared, [], compared, prefix, run)
+    print(f"{prefix}{label}_step_error_pct = {compared['step_error_pct']}")
     print(f"{prefix}model_preset_error_ppm = {model['preset_error_ppm']}")
-    print(f"note: step_error_pct compares the model's step run with the {run}, cycle by cycle, with the model's "
-          f"ring scaled to the {preset['frequency'] / 1e9:.6f} GHz of the transistor preset at code {code}; "
+    print(f"note: {label}_step_error_pct compares the model with the {run}, with the model's ring scaled to the "
+          f"{start['frequency'] / 1e9:.6f} GHz of that run's start at code {code}, and is not the row; "
           f"model_preset_error_ppm is the fitted ring's own error there")
 
 
@@ -813,7 +854,7 @@ def main():
     # preset from the model's cold start on blocks fitted here
     fits, step, curves = block_fits(folder / "fits", corner)
     print(f"fit_gro_step_ps = {step * 1e12:.3f}")
-    band, code, gainmul = cold_start(folder, fits)
+    band, code, gainmul, model_ppm = cold_start(folder, fits)
     print(f"preset_band = {band}")
     print(f"preset_code = {code}")
     print(f"preset_gainmul = {gainmul}")
@@ -846,29 +887,47 @@ def main():
         (folder / "lock_trace.txt").write_text(f"closed loop at {corner}, {blocks_used}\n")
         run = f"closed loop from {LATE_STEPS} raw steps late, {blocks_used}, {WHOLE_STOP * 1e9:g} ns"
         report(figures, notes, figures, prefix, run)
-        matched(folder, fits, band, code, gainmul, preset, "lock_trace.csv", prefix, run)
+        matched(folder, fits, band, code, gainmul, model_ppm, preset, "lock_trace.csv", prefix, run)
+        exact_start(folder, fits, band, code, gainmul, preset, "lock_trace.csv", prefix, "exact_start", run)
         from_preset(folder, fits, band, code, gainmul, "lock_trace.csv", prefix)
         clock.lap("model_agreement")
     else:
-        settle_cells, fitted, check = settling_run(folder / "settle", band, code, gainmul, step, preset, nearer,
-                                                   rail_load(curves, band, code))
-        clock.lap("closed_loop")
-        figures, notes = measure(settle_cells, "settle", step, LATE_STEPS, STANDIN_STOP, "lock_trace.csv")
-        (settle_cells.folder / "lock_trace.txt").write_text(
-            f"closed loop at {corner}, stand-ins for {', '.join(SETTLE_STANDINS)}\n")
-        run = (f"closed loop from {LATE_STEPS} raw steps late, {STANDIN_STOP * 1e9:g} ns, with stand-ins for "
-               f"{', '.join(SETTLE_STANDINS)} fitted at {corner} and every other block on transistors")
+        load = rail_load(curves, band, code)
+        (settle_cells, fitted, check), (lock_cells, lock_check) = parallel(
+            lambda: settling_run(folder / "settle", band, code, gainmul, step, preset, nearer, load),
+            lambda: phase_run(folder / "lock", band, code, gainmul, step, preset, nearer, load))
+        clock.lap("settling_and_phase_model_runs")
+        settled, settle_notes = measure(settle_cells, "settle", step, LATE_STEPS, SETTLE_STOP, "settle_trace.csv")
+        locked, lock_notes = measure(lock_cells, "lock", step, LATE_STEPS, PHASE_STOP, "lock_trace.csv")
+        (lock_cells.folder / "lock_trace.txt").write_text(
+            f"closed loop at {corner}, stand-ins for {', '.join(PHASE_STANDINS)}\n")
 
-        # the stand-ins draw no supply current of their own, so the run's supply figures are not the IP's
-        for name in ("analog_power_mw", "supply_pp_mv"):
-            figures.pop(name, None)
-        report(figures, notes, figures, "", run)
-        matched(settle_cells.folder, fits, band, code, gainmul, check, "lock_trace.csv", "", run)
-        from_preset(settle_cells.folder, fits, band, code, gainmul, "lock_trace.csv", "")
+        settle_run = (f"settling run from {LATE_STEPS} raw steps late with stand-ins for "
+                      f"{', '.join(SETTLE_STANDINS)} fitted at {corner}")
+        lock_run = (f"closed loop from {LATE_STEPS} raw steps late to {PHASE_STOP * 1e9:g} ns with stand-ins for "
+                    f"{', '.join(PHASE_STANDINS)} fitted at {corner} and every other block on transistors")
+        report(settled, settle_notes, ["lock_ns", "settle_ns"], "", settle_run)
+        if "initial_error_steps" in settled:
+            print(f"settling_initial_error_steps = {settled['initial_error_steps']}")
+
+        # the stand-ins draw no supply current of their own, so that run's supply figures are not the IP's
+        lock_names = [name for name in locked if name not in ("lock_ns", "settle_ns", "analog_power_mw", "supply_pp_mv")]
+        report(locked, lock_notes, lock_names, "", lock_run)
+        for name in ("lock_ns", "settle_ns"):
+            if name in locked:
+                print(f"phase_model_{name} = {locked[name]}")
+        matched(settle_cells.folder, fits, band, code, gainmul, model_ppm, preset, "settle_trace.csv", "", settle_run)
+        exact_start(lock_cells.folder, fits, band, code, gainmul, lock_check, "lock_trace.csv", "", "phase_model",
+                    lock_run)
+        from_preset(settle_cells.folder, fits, band, code, gainmul, "settle_trace.csv", "")
+        print(f"note: lock_ns, settle_ns and step_error_pct come from the {settle_run}; count_error, "
+              f"correction_sign and ref_spur_dbc from the {lock_run}, the count and the spur over its last "
+              f"{SPUR_CYCLES} reference cycles")
         print(f"note: fitted ring {fitted['ring_f0'] / 1e9:.4f} GHz at {fitted['ring_vmid']:.4f} V on the rail, "
               f"{fitted['ring_kvco'] / 1e9:.3f} GHz/V, rail current {fitted['ring_iload'] * 1e6:.1f} uA at "
-              f"{fitted['ring_vload']:.4f} V and {fitted['ring_gload'] * 1e3:.3f} mA/V; "
-              f"stand-in oscillator at the preset {check['frequency'] / 1e9:.4f} GHz")
+              f"{fitted['ring_vload']:.4f} V and {fitted['ring_gload'] * 1e3:.3f} mA/V, divider delay "
+              f"{fitted['div_delay'] * 1e12:.1f} ps; stand-in oscillator at the preset {check['frequency'] / 1e9:.4f} "
+              f"GHz in the settling run and {lock_check['frequency'] / 1e9:.4f} GHz in the phase-model run")
         clock.lap("model_agreement")
 
     print(f"note: raw step {step * 1e12:.2f} ps, {len(standins)} stand-ins ({' '.join(standins) or 'none'}), "

@@ -1,18 +1,34 @@
-.param div_start=0.7 div_sharpness=36
+.param div_delay=30p div_edge=15p
 
-* A sharp edge from a digital bridge into the transistor gate stopped the transient, so div is a
-* sine of the divided phase, 3% short of the rails and steepened by tanh to an edge of about 30 ps.
-* The clk pin carries the ring's phase in cycles from the outbuf stand-in.
 .subckt divider clk s0 s1 restart div vdd vss
-* phase at the release of restart, held after it
-Breset reset vss V = 0.5*(1+tanh(40*(v(restart,vss)/vdd-0.5)))
-Btrack vss held I = 0.1*v(reset,vss)*(v(clk,vss)-v(held,vss))
-Cheld held vss 1p
-Rheld held vss 1e15
-.ic v(held)=0
+aslice [clk s0 s1 restart] [clk_d s0_d s1_d restart_d] slicer
 
-* div rises div_start cycles after the release and then every N cycles, at half duty
-* the ratio is written out, because a node holding it starts from zero under uic
-Bturn turn vss V = (v(clk,vss)-v(held,vss)-div_start)/(v(s1,vss) > 0.5*vdd ? 16 : (v(s0,vss) > 0.5*vdd ? 14 : 12))
-Bdiv div vss V = vdd*(0.5+0.47*tanh(div_sharpness*sin(2*pi*v(turn,vss)))/tanh(div_sharpness))
+* johnson counter of 6, 7 or 8 stages gives N = 12, 14 or 16 at half duty
+aq0 feed clk_d NULL restart_d q0 NULL count_ff
+aq1 q0 clk_d NULL restart_d q1 NULL count_ff
+aq2 q1 clk_d NULL restart_d q2 NULL count_ff
+aq3 q2 clk_d NULL restart_d q3 NULL count_ff
+aq4 q3 clk_d NULL restart_d q4 NULL count_ff
+aq5 q4 clk_d NULL restart_d q5 NULL count_ff
+aq6 q5 clk_d NULL restart_d q6 NULL count_ff
+aq7 q6 clk_d NULL restart_d q7 NULL count_ff
+
+* tap select, s1 s0 = 11 runs as 16
+as0_n s0_d s0_n inverter
+as1_n s1_d s1_n inverter
+atap12 [s1_n s0_n q5] tap12 and3
+atap14 [s1_n s0_d q6] tap14 and3
+atap16 [s1_d q7] tap16 and2
+afeed [tap12 tap14 tap16] feed nor3
+
+adrive [q0] [div] drive
+
+.model slicer adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
+.model count_ff d_dff clk_delay={div_delay-2p-div_edge/2} set_delay=1p reset_delay=1p rise_delay=1p
++ fall_delay=1p ic=0 data_load=0 clk_load=0 set_load=0 reset_load=0
+.model inverter d_inverter rise_delay=1p fall_delay=1p input_load=0
+.model and2 d_and rise_delay=1p fall_delay=1p input_load=0
+.model and3 d_and rise_delay=1p fall_delay=1p input_load=0
+.model nor3 d_nor rise_delay=1p fall_delay=1p input_load=0
+.model drive dac_bridge out_low=0 out_high={vdd} t_rise={div_edge} t_fall={div_edge}
 .ends

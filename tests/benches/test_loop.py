@@ -59,6 +59,32 @@ class LockedPoint(unittest.TestCase):
             loop.blocks.locked_point(self.curves(), 9e9)
 
 
+class MatchedCode(unittest.TestCase):
+    def fits(self, curve):
+        folder = tempfile.mkdtemp()
+        path = Path(folder) / "fit.txt"
+        path.write_text("tuning_codes = 64 256 512 767 960\n"
+                        f"tuning_band_5 = {' '.join(f'{value:.9g}' for value in curve)}\n")
+        return path
+
+    def test_code_moves_by_the_local_slope(self):
+        # 2 MHz a code between 512 and 767, 1 MHz a code below
+        curve = [3.6e9, 3.694e9, 3.95e9, 4.46e9, 4.6e9]
+        path = self.fits(curve)
+        self.assertEqual(loop.matched_code(path, 5, 540, 0, 4.0e9 + 10e6), 545)
+        self.assertEqual(loop.matched_code(path, 5, 540, 0, 4.0e9 - 10e6), 535)
+        self.assertEqual(loop.matched_code(path, 5, 300, 0, 4.0e9 - 10e6), 290)
+
+    def test_model_residual_counts(self):
+        path = self.fits([3.6e9, 3.694e9, 3.95e9, 4.46e9, 4.6e9])
+        self.assertEqual(loop.matched_code(path, 5, 540, 2500, 4.0e9), 535)
+
+    def test_falling_band_fails(self):
+        path = self.fits([4.6e9, 4.46e9, 3.95e9, 3.694e9, 3.6e9])
+        with self.assertRaises(loop.BenchFailure):
+            loop.matched_code(path, 5, 540, 0, 4.0e9)
+
+
 class RailLoad(unittest.TestCase):
     @staticmethod
     def curves(current=lambda rail: 1e-4 + 8e-4 * (rail - 0.4)):
@@ -97,9 +123,14 @@ class RailLoad(unittest.TestCase):
         with tempfile.TemporaryDirectory() as folder, unittest.mock.patch.dict(
                 "os.environ", {"SIGNOFF_NETLIST": str(Path(folder) / "cells.sp")}):
             (Path(folder) / "cells.sp").write_text("")
-            for partial in (["ring"], ["ring", "outbuf"], ["divider", "dac"]):
+            for partial in (["ring"], ["ring", "outbuf"], ["ring", "outbuf", "divider", "dac"]):
                 with self.assertRaises(loop.BenchFailure):
-                    loop.Cells(Path(folder) / "run", partial)
+                    loop.Cells(Path(folder) / "run", partial, phase=True)
+
+    def test_phase_ring_takes_every_key(self):
+        text = (Path(loop.ROOT) / "benches/phase/ring.sp").read_text()
+        for name in loop.rail_load(self.curves(), 2, 469):
+            self.assertRegex(text, rf"(?m)^\.param\b.*\b{name}=")
 
     def test_standin_ring_takes_every_key(self):
         text = (Path(loop.ROOT) / "benches/behavioural/ring.sp").read_text()
