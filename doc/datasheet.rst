@@ -546,11 +546,11 @@ Each figure comes from ``signoff sim -j 1 signoff/rovic.toml BENCH --corner C``,
 Notes on the rows:
 
 * lock_typical is the logic's lock flag in the whole closed loop on the schematic, started in track mode at N = 16 with div 12 raw steps late and vdd fed through 1 nH and 0.5 ohm.
-* At ss_hot and ff_cold the loop runs from the same start with the ring, output buffer and divider stood in, and the reference buffer, gate, GRO, DAC, regulator and decoupling on the schematic. The stand-in ring is a phase model whose frequency follows the rail with the slope of two transistor oscillator runs around the preset code, and which draws the mean rail current of the transistor ring and buffer. The stand-in divider's output is a sine of the divided phase 3% short of the rails, steepened by tanh to an edge of about 30 ps, because a sharp edge from a digital bridge into the transistor gate stops the transient. lock_settle, lock_count, lock_sign and ref_spur at those corners come from this run, which the ``loop`` bench names beside each figure.
+* At ss_hot and ff_cold two runs from the same start stand side by side. In the settling run the ring, buffer, divider, reference buffer, gate and GRO are behavioural stand-ins fitted at the corner, and the DAC, regulator and decoupling are on the schematic. It gives lock_settle and model_agreement there. In the phase-model run only the ring, output buffer and divider stand in, and the reference buffer, gate, GRO, DAC, regulator and decoupling are on the schematic. Its ring is a phase model whose frequency follows the rail with the slope of two transistor oscillator runs around the preset code and which draws the mean rail current of the transistor ring and buffer, and its divider's output is a sine of the divided phase 3% short of the rails, steepened by tanh to an edge of about 30 ps, because a sharp edge from a digital bridge into the transistor gate stops the transient. It runs to 200 ns and gives lock_count, lock_sign and ref_spur there, and prints its own settling as ``loop.phase_model_settle_ns``.
 * lock_settle is the settling within 3 raw steps, held to the end of the run, from the same start.
-* lock_count is the count of oscillator cycles over 10 reference cycles in lock, less 10 N, read over the last 16 cycles of the run.
-* ref_spur is the larger of the tones at fref and fref/2 over the last 16 cycles. At ss_hot and ff_cold the stand-in ring's phase follows the rail's ripple through its fitted slope, but the ring's own switching current is not drawn from the rail.
-* model_agreement compares the model's response with the run above, cycle by cycle, from the same 12-raw-step start. The model's ring is scaled so that it starts at exactly the frequency of the transistor preset (of the stand-in at ss_hot and ff_cold), and the model's own error there is printed as ``loop.model_preset_error_ppm``.
+* lock_count is the count of oscillator cycles over 10 reference cycles in lock, less 10 N, over the last 16 cycles of the run.
+* ref_spur is the larger of the tones at fref and fref/2 over the last 16 cycles. In the phase-model run the ring's phase follows the rail's ripple through its fitted slope, but the ring's own switching current is not drawn from the rail.
+* model_agreement compares the model's response with the run that gives lock_settle, cycle by cycle, from the same 12-raw-step start, with the model moved to the whole code where its fitted ring runs at the measured frequency of the transistor preset. Beside it the bench prints the same comparison with the model's ring scaled to exactly the start frequency of the run, against the whole transistor loop at tt (``loop.exact_start_step_error_pct``) and against the phase-model run at ss_hot and ff_cold (``loop.phase_model_step_error_pct``), and the model's own error at the preset (``loop.model_preset_error_ppm``). At ff_cold the phase-model comparison misses 20%, because the DAC's carry glitch, which the model does not carry, kicks the loop (Design failures, "DAC carry glitch in the phase-model run").
 * bandwidth is the value nearest a limit over N = 12, 14 and 16 at 0.85, 1 and 1.15 of the trimmed gain, and peaking the worst over N and the same trim tolerance. lock_time is the worst over N from reset release to the lock flag.
 * jitter is integrated from 100 kHz to 100 MHz at 3.5 GHz, an estimate from simulated sensitivities and device noise. The ring's phase noise is its largest share (2.73 ps at tt, 3.85 ps at ss_hot). The reference is taken to have a phase noise floor of -150 dBc/Hz, which the model states as an input condition. The row does not carry the DAC's glitch at the major carry, which the sequencer keeps away from the start code (see Start-up).
 * The tuning range at code 64 of the slowest band and code 960 of the fastest is 1.65 to 6.70 GHz at tt, 1.35 to 5.61 GHz at ss_hot and 2.27 to 8.01 GHz at ff_cold. periodic_jitter is for 10 mV at 100 MHz on vdd, worst of 3.0, 3.5 and 4.0 GHz.

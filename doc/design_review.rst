@@ -161,7 +161,7 @@ The first loop on transistors locked at tt. Its netlists, benches, measurement c
    * - L7
      - Three whole transistor loops took 37 to 45 minutes side by side.
      - medium
-     - The whole transistor loop at tt only. At ss_hot and ff_cold the loop with the ring, buffer and divider stood in (Review of the calibrated loop, M6).
+     - The whole transistor loop at tt only. At ss_hot and ff_cold a behavioural settling run and a run with only the ring, buffer and divider stood in, side by side (Review of the calibrated loop, M6).
      - The minutes printed by the ``loop`` bench and the CI time. In the runs of commit 541894f, made beside other runs on the same 8 cores, the bench took 26.3 minutes at tt, 17.4 at ss_hot and 32.9 at ff_cold.
    * - L8
      - Leg switches of 6.4 ohm (ff_cold) to 15 ohm (ss_hot) against a ladder trimmed for 9.5 ohm gave -0.81 LSB at the passives crossing.
@@ -241,7 +241,7 @@ The first loop on transistors locked at tt. Its netlists, benches, measurement c
    * - L23
      - A fine-step run in lock and the model's fits would take the tt loop bench to 44 to 48 minutes.
      - medium
-     - Spur from the end of the whole run at tt, and of the run with the ring, buffer and divider stood in at ss_hot and ff_cold.
+     - Spur from the end of the whole run at tt, and of the phase-model run at ss_hot and ff_cold.
      - The minutes printed by the ``loop`` bench. At tt the whole run of 270 ns at the 5 ps step, fits included, took 26.3 minutes beside other runs (commit 541894f), and its spur floor of -87 dBc left no need of a finer step.
 
 Review of the calibrated loop
@@ -287,12 +287,12 @@ The calibrated loop (band search, gain trim, the model fitted at three corners, 
      - The ss_hot and ff_cold settling runs replace the reference buffer, the gate and the GRO with an ideal integrator, so lock_settle and model_agreement there compare the model with another model.
      - high
      - The whole transistor loop at every corner where it fits in 30 minutes, elsewhere stand-ins only for the ring, the output buffer and the divider.
-     - At ss_hot and ff_cold the ``loop`` bench closes the loop on the schematic reference buffer, gate, GRO, DAC and regulator, with a phase-model ring, buffer and divider fitted at the corner, and names those stand-ins beside lock_settle, lock_count, lock_sign, ref_spur and model_agreement. The whole transistor loop stays at tt only, because it alone takes about 31 CPU minutes (Design failures, "Loop bench over its minutes").
+     - In part. At ss_hot and ff_cold the ``loop`` bench closes the loop on the schematic reference buffer, gate, GRO, DAC and regulator with a phase-model ring, buffer and divider fitted at the corner, and lock_count, lock_sign and ref_spur come from that run. lock_settle and model_agreement there still come from the behavioural settling run, because against the phase-model run at ff_cold the model misses 20% on the DAC's carry glitch (Design failures, "DAC carry glitch in the phase-model run"). Pending (``review_m6_transistor_tdc_in_loop``).
    * - M7
      - The model's agreement starts the model at a rounded code and hides its own frequency error (1343 to 2265 ppm at the preset).
      - medium
      - Both runs answer the same pure 12-raw-step phase step, and the model's preset error is printed beside the row.
-     - The model's ring is scaled to the measured start frequency of the run it is compared with (``rovic_model step --start-hz``), and ``loop.model_preset_error_ppm`` is printed beside model_agreement at every corner. A model test checks the scaled start still lands 12 raw steps late. The doubled-load figure is still to be rerun (``wire_double_model_agreement``).
+     - In part. The comparison with the model's ring scaled to the measured start frequency (``rovic_model step --start-hz``) and the model's own preset error (``loop.model_preset_error_ppm``) are printed beside the row at every corner, and a model test checks that the scaled start still lands 12 raw steps late. The row keeps the whole-code start, because with the scaled start the ff_cold figure misses on the DAC's carry glitch. Pending (``review_m7_agreement_start``).
    * - M8
      - The hold decks solve for an operating point that is singular at tt and ff_cold, so their rows are read at ss_hot only.
      - medium
@@ -337,4 +337,4 @@ The calibrated loop (band search, gain trim, the model fitted at three corners, 
      - A sharp stand-in divider edge into the transistor gate stops the transient.
      - medium
      - The stand-in's output is a smooth edge, a sine 3% short of the rails.
-     - The stand-in divider's div is a sine of the divided phase 3% short of the rails, steepened by tanh to an edge of about 30 ps, and the ss_hot and ff_cold runs into the transistor gate reach their end.
+     - The phase-model divider's div is a sine of the divided phase 3% short of the rails, steepened by tanh to an edge of about 30 ps, and the ss_hot and ff_cold runs into the transistor gate reach their end.

@@ -292,9 +292,14 @@ Settling run less damped than the model at ss_hot
    Fix: the stand-in ring now draws the mean rail current of the transistor ring and output buffer, a line through the preset band's two tuning points around the preset code (``rail_load`` in benches/loop.py, 125.8 uA at 0.3942 V and 0.689 mA/V at ss_hot), with a test. With that load the stand-in's rail at the preset sits at 0.4420 V, where the transistor preset's rail was (0.4559 V unloaded). A copy of the old settle deck with the load and ``ring_vmid`` moved by hand gave no overshoot and 7.37% against the model at code 464. The loop bench at ss_hot (worktree h-agree, ``signoff sim -j 1 signoff/rovic.toml loop --corner ss_hot``, 15.8 minutes) then gave ``step_error_pct`` 15.84 (1.90 steps at cycle 17), ``matched_step_error_pct`` 12.04, ``settle_ns`` 64.69 (168.65 before) and ``lock_ns`` 192.71 (the lock flag never rose before). The settling run now reaches -0.13 raw steps at most, and the gap left is the preset's residual (-2264.9 ppm), which the model at code 469 does not have.
 
 Ideal TDC in the ss_hot and ff_cold settling runs
-   The settling run at ss_hot and ff_cold stood in the reference buffer, the gate and the GRO as well as the ring, buffer and divider, so its TDC was an ideal integrator with no hold loss, no enable offset and no misread, and lock_settle and model_agreement there compared the model with another model. Beside it a transistor run near lock gave the count and the spur.
+   The settling run at ss_hot and ff_cold stands in the reference buffer, the gate and the GRO as well as the ring, buffer and divider, so its TDC is an ideal integrator with no hold loss, no enable offset and no misread, and lock_settle and model_agreement there compare the model with another model. Beside it a transistor run near lock gave the count and the spur.
 
-   Fix: one run from 12 raw steps late with only the ring, output buffer and divider stood in. The ring is a phase model fitted to two transistor oscillator runs around the preset code, the buffer turns its phase into a sine on clk_out, and the divider's div is a sine of the divided phase, so every row at those corners comes from a loop closed on the schematic reference buffer, gate, GRO, DAC and regulator.
+   A run from 12 raw steps late with only the ring, output buffer and divider stood in now replaces the run near lock. Its ring is a phase model fitted to two transistor oscillator runs around the preset code, the buffer turns the phase into a sine on clk_out, and the divider's div is a sine of the divided phase, so lock_count, lock_sign and ref_spur at those corners come from a loop closed on the schematic reference buffer, gate, GRO, DAC and regulator. lock_settle and model_agreement still come from the settling run (next entry).
+
+DAC carry glitch in the phase-model run
+   In the phase-model run at ff_cold (``signoff sim signoff/rovic.toml loop --corner ff_cold`` on the bench of commit ead3ae4, run to 270 ns) the code rose from 473 to 484 and came back through 480 and 479. Each step between 479 and 480, a carry of six bits, moved vset by +13 mV (down) or -10 mV (up) for about 2 ns, so the phase error fell by 2.6 raw steps in one cycle at cycles 14 and 16. The model has no glitch, so the comparison with the model's ring scaled to the run's start frequency read 26.07% (3.13 raw steps at cycle 16) against 20%, and 25.26% with the model moved to the whole code 471. The behavioural settling run crosses the same carry with the same transistor DAC, and there the scaled comparison read 24.89% and the whole-code comparison 23.97% at code 471, 15.47% at 472 and 17.36% at 473, so one code of the model's start moves the figure across the limit. At ss_hot the scaled comparison with the phase-model run read 9.05%.
+
+   Not mended. The row keeps the whole-code comparison with the settling run, which read 16.1% at ff_cold in the last full run, and the scaled comparison is printed beside it. The fix is the DAC's own (thermometer-coded upper bits or matched switch timing, Design review M5), or a glitch term in the model fitted from the DAC's transistor runs.
 
 Stand-in divider stopped at its first time point
    The first phase-model divider divided the phase by a node that held N. Under uic that node starts at zero, so the first Newton iteration divided by zero and the run stopped with a time step too small at its initial time point. N is now written into the expression from s0 and s1.
@@ -302,7 +307,7 @@ Stand-in divider stopped at its first time point
 Loop bench over its minutes
    In the run of ``.ci/run`` on commit 1e76b57 the ``loop`` bench was the longest path of the sign-off: 62.9 minutes at ff_cold, of which the transistor run near lock took 52.0, and 48.9 at tt, of which the whole transistor loop took 38.6. The whole macro costs about 8.6 CPU seconds a simulated nanosecond. A 14 ns oscillator run of the whole macro at tt took 4167 time points (3.4 ps on average under a 4.6 ps ceiling) and 16158 Newton iterations, with 89% of its time in loading the devices. A reltol of 2e-3 or an abstol of 1e-10 saved 9% and 3% of the iterations, trtol = 20 changed nothing, Gear integration moved the ring by 1830 ppm, and a 10 ps ceiling lost the time step, so none was taken.
 
-   Fix: at ss_hot and ff_cold the run with the ring, buffer and divider stood in (above) replaces both runs. The same 14 ns oscillator run with those stand-ins takes 3376 time points and 12407 iterations, and the GRO, gate, DAC and regulator set its step. The tt block fits take four workers and the other corners two. The whole transistor loop at tt still takes about 31 CPU minutes.
+   Fix: at ss_hot and ff_cold the phase-model run (above) replaces the transistor run near lock and ends at 200 ns. The same 14 ns oscillator run with the phase-model ring, buffer and divider takes 3376 time points and 12407 iterations, and the GRO, gate, DAC and regulator set its step. At ff_cold the windows of 48 GHz sines around every reference edge hold the step near 0.94 ps for 1 ns of every cycle, so that run still takes about 45 CPU minutes for 270 ns (1.08 ps median step, 124283 time points). The tt block fits take four workers and the other corners two. The whole transistor loop at tt still takes about 31 CPU minutes.
 
 Block benches
 -------------

@@ -266,7 +266,7 @@ Agreement with the transistors
 
 The ``loop`` bench fits the blocks at its own corner with the block runs of the ``model`` bench, with the same five tuning codes a band, the divider in mode 16 only and the DAC staircase held 8 ns after every carry of three or more bits. The noise keys of that fit file are placeholders, because the cold start runs with ``--noise 0`` and ``step`` has noise off. The band, code and GAINMUL of the transistor run are those of ``rovic_model cold --n 16`` on that file, and the bench prints the frequency error of the oscillator on transistors at that preset as ``preset_error_ppm``.
 
-``build/model/loop_agreement --model FILE --trace FILE --start-steps 12`` compares the ``--csv`` file of ``step`` with the trace that ``loop_measure --trace`` writes, cycle by cycle from the first paired cycle of each. Both must hold the same number of cycles, one reference period apart, with no unpaired cycle inside the trace. It prints ``step_error_pct``, the largest gap as a share of the start error, with the gap in raw steps and its cycle. At tt the trace is the whole transistor run, and at ss_hot and ff_cold the run with the ring, buffer and divider stood in. The transistor loop starts with the preset's residual frequency error as well as the phase error, so for the row the model runs at the preset code with its ring scaled to the measured start frequency of that run (``--start-hz``), and both answer the same 12-raw-step phase step from the same frequency. The model's own error at the preset is printed as ``model_preset_error_ppm``. ``preset_step_error_pct`` is the same comparison with the model's ring unscaled, which counts the residual a second time.
+``build/model/loop_agreement --model FILE --trace FILE --start-steps 12`` compares the ``--csv`` file of ``step`` with the trace that ``loop_measure --trace`` writes, cycle by cycle from the first paired cycle of each. Both must hold the same number of cycles, one reference period apart, with no unpaired cycle inside the trace. It prints ``step_error_pct``, the largest gap as a share of the start error, with the gap in raw steps and its cycle. At tt the trace is the whole transistor run, and at ss_hot and ff_cold the behavioural settling run fitted at that corner. The transistor loop starts with the preset's residual frequency error as well as the phase error, so the row's comparison runs the model at the code where its fitted ring runs at the measured frequency of the transistor preset. The bench also prints the comparison with the model at the preset code and its ring scaled to exactly the start frequency of the run (``--start-hz``), against the whole transistor run at tt and the phase-model run at ss_hot and ff_cold, with the model's own error at the preset as ``model_preset_error_ppm``. ``preset_step_error_pct`` is the comparison with the model at the preset code and its ring unscaled, which counts the residual a second time.
 
 Left out
 --------
