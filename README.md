@@ -20,9 +20,9 @@ Each figure names the run that made it. "Transistors" means the schematic subcir
 |---|---|---|---|---|---|---|
 | lock_typical | `loop.lock_ns` | 197.4 ns | | | at most 300 ns | transistors, the logic's lock flag in the whole closed loop from 12 raw steps late |
 | lock_settle | `loop.settle_ns` | 69.4 ns | 72.7 ns | 65.0 ns | at most 300 ns | tt transistors; ss_hot and ff_cold the settling run with the ring, buffer, divider, gate and GRO fitted at the corner |
-| lock_count | `loop.count_error` | 0 | 0 | 0 | 0 | transistors (at ss_hot and ff_cold the run from 5 raw steps late) |
-| lock_sign | `loop.correction_sign` | 1 | 1 | 1 | at least 1 | transistors |
-| ref_spur | `loop.ref_spur_dbc` | -55.1 dBc | -58.6 dBc | -44.8 dBc | at most -35 dBc | transistors, larger of the tones at fref and fref/2 over the last 16 cycles |
+| lock_count | `loop.count_error` | 0 | 0 | 0 | 0 | transistors at tt; at ss_hot and ff_cold the phase-model run (ring, buffer and divider stood in, the rest on transistors) |
+| lock_sign | `loop.correction_sign` | 1 | 1 | 1 | at least 1 | transistors at tt; the phase-model run at ss_hot and ff_cold |
+| ref_spur | `loop.ref_spur_dbc` | -55.1 dBc | -58.6 dBc | -44.8 dBc | at most -35 dBc | larger of the tones at fref and fref/2 over the last 16 cycles; transistors at tt, the phase-model run at ss_hot and ff_cold |
 | model_agreement | `loop.step_error_pct` | 12.2% | 9.7% | 16.1% | at most 20% | model against the tt transistor run, or the settling run at ss_hot and ff_cold |
 | power_analog | `loop.analog_power_mw` | 1.56 mW | 1.22 mW | 2.15 mW | at most 32 mW (stretch 16) | transistors, in lock at 4.0 GHz |
 | range_low | `dco.f_min_ghz` | 1.65 GHz | 1.35 GHz | 2.27 GHz | at most 3.0 GHz | transistors |
