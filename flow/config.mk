@@ -20,10 +20,22 @@ export FAST_LIB_FILES    = $(BC_NLDM_LIB_FILES)
 export TYPICAL_LIB_FILES = $(TC_NLDM_LIB_FILES)
 
 # about 6800 cells, a quarter of the area in asynchronous-reset flops
-export CORE_UTILIZATION  = 50
+export CORE_UTILIZATION  = 40
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN       = 2
-export PLACE_DENSITY     = 0.60
+export PLACE_DENSITY     = 0.65
+
+# Each cell is padded by two sites a side in global placement and one in
+# detailed placement. Abutting cells took the router's pin access six times as long.
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 2
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
+
+# routing layers and global-route capacities
+# Nothing was ever routed above M5. The global router keeps M2 mostly for pin
+# access (fastroute.tcl), which left the detailed router's second pass with
+# 63 violations against 162.
+export MAX_ROUTING_LAYER = M5
+export FASTROUTE_TCL     = $(FLOW_DIR)fastroute.tcl
 
 # the flow repairs to these margins so that sign-off's single-corner timing still closes
 export SETUP_SLACK_MARGIN = 30
