@@ -284,7 +284,7 @@ Specification rows
 
 The table gives every row of the specification and its two goals. A row is judged at tt, ss_hot and ff_cold unless the specification names one corner, and a row judged at one corner leaves the other two columns empty. The margin is the distance from the worst figure to the nearest limit, negative where the limit is missed. The source is the schematic (transistor simulation of the schematic subcircuits with estimated wire loads), the model (the C++ loop model around the Verilated logic, fitted by the ``model`` bench to transistor runs of the blocks at the same corner), the RTL, or the routed logic (the placed and routed standard cells with the flow's RC extraction).
 
-Each figure comes from ``signoff sim -j 1 signoff/rovic.toml BENCH --corner C``, one bench at one corner, on the commit in the run column. The ``loop``, ``model`` and ``logic`` benches ran on commit 541894f (the ``loop`` bench printed the model_agreement figure then as ``matched_step_error_pct``, renamed since without change). The ``dco`` and ``tdc`` benches and the block decks ran on commit c3b52da, whose circuits are unchanged since. The full run of ``.ci/run`` on a clean clone of commit c0bbec7, whose circuits, benches, logic and model are those of commit 899e0fa, gave the same figures. It was made before the flow bench was added. The flow rows come from ``signoff sim -j 1 signoff/rovic.toml flow`` on commit 899e0fa, whose circuits, logic and flow are those of this datasheet. The flow bench runs once and prints the worst of the slow and fast libraries, which the table gives in the tt column.
+Each figure comes from ``signoff sim -j 1 signoff/rovic.toml BENCH --corner C``, one bench at one corner, on the commit in the run column. The ``loop``, ``model`` and ``logic`` benches ran on commit 541894f (the ``loop`` bench printed the model_agreement figure then as ``matched_step_error_pct``, renamed since without change). The ``dco`` and ``tdc`` benches and the block decks ran on commit c3b52da, whose circuits are unchanged since. The full run of ``.ci/run`` on a clean clone of commit c0bbec7, whose circuits, benches, logic and model are those of commit 899e0fa, gave the same figures. It was made before the flow bench was added. The flow rows come from ``signoff sim -j 1 signoff/rovic.toml flow`` on commit 53adf57, whose circuits, logic and flow are those of this datasheet. The flow bench runs once and prints the worst of the slow and fast libraries, which the table gives in the tt column.
 
 .. list-table::
    :header-rows: 1
@@ -489,22 +489,22 @@ Each figure comes from ``signoff sim -j 1 signoff/rovic.toml BENCH --corner C``,
      - ``logic``, 541894f
      - met
    * - logic_setup
-     - +0.2385 ns
+     - +0.2343 ns
      -
      -
      - at least 0 ns
-     - +0.2385 ns
+     - +0.2343 ns
      - routed logic
-     - ``flow``, 899e0fa
+     - ``flow``, 53adf57
      - met
    * - logic_hold
-     - +0.0181 ns
+     - +0.0193 ns
      -
      -
      - at least 0 ns
-     - +0.0181 ns
+     - +0.0193 ns
      - routed logic
-     - ``flow``, 899e0fa
+     - ``flow``, 53adf57
      - met
    * - logic_routed
      - 0 violations
@@ -513,34 +513,34 @@ Each figure comes from ``signoff sim -j 1 signoff/rovic.toml BENCH --corner C``,
      - 0
      - 0 violations
      - routed logic
-     - ``flow``, 899e0fa
+     - ``flow``, 53adf57
      - met
    * - power_logic
-     - 0.794 mW
+     - 0.830 mW
      -
      -
      - at most 32 mW
      - +31.2 mW
      - routed logic, typical library
-     - ``flow``, 899e0fa
+     - ``flow``, 53adf57
      - met
    * - goal power_total_mw (power_analog + power_logic)
-     - 2.35 mW
+     - 2.39 mW
      -
      -
      - at most 32 mW
      - +29.6 mW
      - schematic and routed logic
-     - ``loop``, 541894f, and ``flow``, 899e0fa
+     - ``loop``, 541894f, and ``flow``, 53adf57
      - met
    * - goal power_stretch_margin_mw (16 - power_total_mw)
-     - 13.65 mW
+     - 13.61 mW
      -
      -
      - none (positive within the 16 mW stretch)
-     - 13.65 mW inside the stretch
+     - 13.61 mW inside the stretch
      - schematic and routed logic
-     - ``loop``, 541894f, and ``flow``, 899e0fa
+     - ``loop``, 541894f, and ``flow``, 53adf57
      - met
 
 Notes on the rows:
@@ -750,11 +750,11 @@ The project's own rows are all from the schematic, from the ``dco`` and ``tdc`` 
 Layout of the logic
 -------------------
 
-The logic is taken through the stock OpenROAD flow on its ASAP7 platform, from synthesis through detailed routing to the final report, in one call of the flow by the flow bench. Synthesis is made with Yosys at the slow corner. Yosys's own adders are used in place of the kit's full-adder cells, because those cells made every sum a ripple chain, which missed the slow corner on the path from the error register to the DAC code. The core is placed at 50% utilization and a density of 0.60. The flow works with the slow, fast and typical libraries together. Synthesis uses the slow one, hold repair is set by the fast one, and the power report is read at the typical one. Setup and hold are repaired to margins of 30 ps and 20 ps, so that the single-corner sign-off timing still closes. The flow runs on a fixed 8 threads with a fixed seed, so that every machine routes the same layout.
+The logic is taken through the stock OpenROAD flow on its ASAP7 platform, from synthesis through detailed routing to the final report, in one call of the flow by the flow bench. Synthesis is made with Yosys at the slow corner. Yosys's own adders are used in place of the kit's full-adder cells, because those cells made every sum a ripple chain, which missed the slow corner on the path from the error register to the DAC code. The core is drawn at 40% utilization and placed at a density of 0.65, with every cell padded by two sites a side in global placement and one in detailed placement. Signals are routed on M2 to M5, and the global router counts 40% of the M2 tracks against 75% on the other layers, so that long horizontal wires take M4 and M2 is left to pin access. The flow works with the slow, fast and typical libraries together. Synthesis uses the slow one, hold repair is set by the fast one, and the power report is read at the typical one. Setup and hold are repaired to margins of 30 ps and 20 ps, so that the single-corner sign-off timing still closes. The flow runs on a fixed 8 threads with a fixed seed, so that every machine routes the same layout.
 
 Sign-off timing is run on the routed database by a separate OpenROAD session for each library corner, with the slow (SS) or fast (FF) RVT libraries, the logic's SDC, the clock propagated through the routed tree and the parasitics of the flow's RC extraction (SPEF). The SDC's 5% derate applies to every path. Besides the worst setup and hold slack over every endpoint, the session prints the slack of the half cycle from the falling-edge word register to the rising edge, the slack of the TDC word into its falling-edge register, and the spread of the DAC code's arrival at its pins, which sets the width of a glitch when several code bits change at once.
 
-Every figure below is from the routed logic with the flow's RC extraction, made by ``signoff sim -j 1 signoff/rovic.toml flow`` on commit 899e0fa.
+Every figure below is from the routed logic with the flow's RC extraction, made by ``signoff sim -j 1 signoff/rovic.toml flow`` on commit 53adf57.
 
 .. list-table::
    :header-rows: 1
@@ -763,20 +763,20 @@ Every figure below is from the routed logic with the flow's RC extraction, made 
      - Slow library
      - Fast library
    * - Worst setup slack, every endpoint
-     - +0.2385 ns
-     - +0.5242 ns
+     - +0.2343 ns
+     - +0.5249 ns
    * - Worst hold slack, every endpoint
-     - +0.0544 ns
-     - +0.0181 ns
+     - +0.0500 ns
+     - +0.0193 ns
    * - Half cycle, falling-edge word register to the rising edge
-     - +0.2385 ns
-     - +1.0438 ns
+     - +0.2343 ns
+     - +1.0443 ns
    * - TDC word into the falling-edge register
-     - +0.4467 ns
-     - +0.7282 ns
+     - +0.4230 ns
+     - +0.7211 ns
    * - Spread of the DAC code's arrival at its pins
-     - 0.0570 ns
-     - 0.0242 ns
+     - 0.0560 ns
+     - 0.0255 ns
 
 .. list-table::
    :header-rows: 1
@@ -788,17 +788,17 @@ Every figure below is from the routed logic with the flow's RC extraction, made 
    * - Nets with antenna violations after routing
      - 0
    * - Standard-cell area
-     - 888.2 um2 (7630 instances)
+     - 893.1 um2 (7665 instances)
    * - Core area
-     - 1688.7 um2 (die 2045.0 um2), 52.6% utilization
+     - 2111.8 um2 (die 2508.7 um2), 42.3% utilization
    * - Power at the typical library, 250 MHz
-     - 0.794 mW (see Power)
+     - 0.830 mW (see Power)
 
-The worst setup path at the slow library is the half cycle from the word register (``decoder.word[0]``) to the lock detector's flag, and at the fast library the DAC code's output (``dac_code[0]``). The worst hold path at the slow library is the register port (``wr_data[7]`` into ``band_written_ok``), and at the fast library a path from the sequencer's gain multiplier to the filter's (``sequencer.gain_mul[5]`` to ``filter.gain_mul[5]``). The sessions report no violation of maximum slew, capacitance or fanout. The flow's setup check reports one input without an input delay, which is ``rst_n``, whose paths are false.
+The worst setup path at the slow library is the half cycle from the word register (``decoder.word[0]``) to the lock detector's flag, and at the fast library the DAC code's output (``dac_code[2]``). The worst hold path at the slow library is the register port (``wr_addr[1]`` into ``code_preset[7]``), and at the fast library the sequencer's quotient register feeding itself (``sequencer.quotient[0]``). The sessions report no violation of maximum slew, capacitance or fanout. The flow's setup check reports one input without an input delay, which is ``rst_n``, whose paths are false.
 
-The detailed router left 1540 violations after its first iteration and none after its fourth, over 19 713 um of wire and 64 475 vias. The global router found no antenna diode cell in the platform's LEF, so an antenna violation could not have been repaired with a diode, and the check after detailed routing found none. The flow took 16 minutes on its 8 threads, and the whole bench 16.6 minutes.
+The detailed router left 1272 violations after its first iteration, 63 after its second, 28 after its third and none after its fourth, over 22 353 um of wire and 63 138 vias. The global router found no antenna diode cell in the platform's LEF, so an antenna violation could not have been repaired with a diode, and the check after detailed routing found none. The flow took 23 minutes and 40 CPU-minutes on its 8 threads, of which the detailed router took 11.7 minutes and 24.0 CPU-minutes, and the whole bench 23.3 minutes. Other simulations shared the 8 cores during that run, at a load between 8 and 20. The core is 423 um2 larger than that of commit 899e0fa at 50% utilization, which is 0.6% of the IP's estimated area. The longer clock wires of the larger core raise the logic's power from 0.794 mW to 0.830 mW, of which 0.032 mW is in the clock tree. The trial runs that chose this configuration are given in Design failures, "Detailed routing took four iterations at every density".
 
-The picture ``doc/logic_layout.png`` is drawn from the flow bench's final GDS by ``doc/plots/logic_layout.py`` with KLayout. It keeps the layer names of the platform's layer list and draws each metal from M1 to M7 in its own colour over the cell outlines.
+The picture ``doc/logic_layout.png`` is drawn from the final GDS of the flow bench on commit 53adf57 by ``doc/plots/logic_layout.py`` with KLayout. It keeps the layer names of the platform's layer list and draws each metal from M1 to M7 in its own colour over the cell outlines. Signals end at M5, and M6 carries only the power grid.
 
 No LVS of the routed logic is run, because the flow's ``make lvs`` fails as installed. No DRC is run beyond the detailed router's own check, whose count is the route violation figure above. The logic's power is taken at the flow's default switching activity (see Known limitations).
 
@@ -807,7 +807,7 @@ The flow bench carries its own planted fault, ``code_output_edge``. It takes the
 Margins
 -------
 
-The margin of a row is the distance from its worst figure to the nearest limit, negative where the limit is missed. It is given with single wire loads (0.15 fF on every internal net), with doubled loads, and at the worst of the five corner crossings (ss at -40 C, ff at 125 C with 0.665 V and with 0.735 V, and ss and ff with the resistors and capacitors at the other end of their spread). The analog figures come from the schematic, and the model rows from the model fitted to it. The single-load figures are from the full sign-off run of commit 46002d3, with the ``tdc`` bench from ``signoff sim`` on commit 96d2fab and the ``ring_bands`` bench on commit 4da9d74. The doubled figures are from ``signoff run signoff/rovic.toml -D wire=double`` on commit 96d2fab and ``ring_bands`` on 4da9d74. The crossing figures are from the ``make crossings`` runs, in which the ``loop`` bench was not run and the ``model`` bench stopped before its bandwidth, peaking and lock-time rows. The flow rows have no wire-load or corner dependence, because the routed logic is timed at the library's own corners. Their margins, in the single-load column, are from the routed logic with the flow's RC extraction (``flow`` bench on commit 899e0fa). The documents Wire loads, Corner crossings and Mismatch sweeps give every analog figure and the cause of each miss.
+The margin of a row is the distance from its worst figure to the nearest limit, negative where the limit is missed. It is given with single wire loads (0.15 fF on every internal net), with doubled loads, and at the worst of the five corner crossings (ss at -40 C, ff at 125 C with 0.665 V and with 0.735 V, and ss and ff with the resistors and capacitors at the other end of their spread). The analog figures come from the schematic, and the model rows from the model fitted to it. The single-load figures are from the full sign-off run of commit 46002d3, with the ``tdc`` bench from ``signoff sim`` on commit 96d2fab and the ``ring_bands`` bench on commit 4da9d74. The doubled figures are from ``signoff run signoff/rovic.toml -D wire=double`` on commit 96d2fab and ``ring_bands`` on 4da9d74. The crossing figures are from the ``make crossings`` runs, in which the ``loop`` bench was not run and the ``model`` bench stopped before its bandwidth, peaking and lock-time rows. The flow rows have no wire-load or corner dependence, because the routed logic is timed at the library's own corners. Their margins, in the single-load column, are from the routed logic with the flow's RC extraction (``flow`` bench on commit 53adf57). The documents Wire loads, Corner crossings and Mismatch sweeps give every analog figure and the cause of each miss.
 
 .. list-table::
    :header-rows: 1
@@ -901,11 +901,11 @@ The margin of a row is the distance from its worst figure to the nearest limit, 
      - +0 outputs (tt)
      - no corners
    * - logic_setup
-     - +0.2385 ns (slow library)
+     - +0.2343 ns (slow library)
      - no wire-load dependence
      - no wire-load or corner dependence (the routed logic is timed at the library's own corners)
    * - logic_hold
-     - +0.0181 ns (fast library)
+     - +0.0193 ns (fast library)
      - no wire-load dependence
      - no wire-load or corner dependence (the routed logic is timed at the library's own corners)
    * - logic_routed
@@ -1097,22 +1097,22 @@ The split by block comes from the ``power_blocks`` deck as given in the document
      - locked at 4.0 GHz
      - schematic, ``loop`` bench, 541894f
    * - Logic at 250 MHz
-     - 0.794 mW
+     - 0.830 mW
      - typical library, the flow's default switching activity
-     - routed logic, ``flow`` bench, 899e0fa
+     - routed logic, ``flow`` bench, 53adf57
    * - Total, locked analog blocks and logic
-     - 2.35 mW
+     - 2.39 mW
      - against 32 mW, and 16 mW as a stretch
      -
 
 The DAC and the regulator take 84% of the open-loop total, most of it as standing bias in the DAC's two reference followers and the regulator's amplifier. The open-loop total lies 1.3% under the locked figure of the ``loop`` bench. The ``loop`` bench feeds vdd through 1 nH and 0.5 ohm with the decoupling, drives slower reference edges and moves the DAC code every cycle in lock, and the gap has not been split among these differences.
 
-The logic's figure, 0.794 mW, is the total of the flow's power report at the typical library, converted by the bench from watts to mW (``flow`` bench on commit 899e0fa, routed logic with the flow's RC extraction). Of it, 0.134 mW is in the flops, 0.536 mW in the combinational cells and 0.124 mW in the clock tree, and 0.9 uW is leakage. The bench declares the figure as printed (``as_printed``), because the sign-off doubts a figure so far under the 32 mW limit, and refused it as a unit error in the first run. The total of 2.35 mW lies 29.65 mW inside the limit and 13.65 mW inside the stretch. The logic's figure is taken at the flow's default switching activity (see Known limitations).
+The logic's figure, 0.830 mW, is the total of the flow's power report at the typical library, converted by the bench from watts to mW (``flow`` bench on commit 53adf57, routed logic with the flow's RC extraction). Of it, 0.134 mW is in the flops, 0.540 mW in the combinational cells and 0.156 mW in the clock tree, and 0.9 uW is leakage. The bench declares the figure as printed (``as_printed``), because the sign-off doubts a figure so far under the 32 mW limit, and refused it as a unit error in the first run. The total of 2.39 mW lies 29.61 mW inside the limit and 13.61 mW inside the stretch. The logic's figure is taken at the flow's default switching activity (see Known limitations).
 
 Area
 ----
 
-No analog block is laid out, so the analog area is an estimate from the device counts of the schematic subcircuits (commit d0b2afd, whose circuits are those of this datasheet), as given in the Area report. The logic's area is that of the routed layout from the flow bench on commit 899e0fa. The Area report reads the logic's area from the same run.
+No analog block is laid out, so the analog area is an estimate from the device counts of the schematic subcircuits (commit d0b2afd, whose circuits are those of this datasheet), as given in the Area report. The logic's area is that of the routed layout from the flow bench on commit 53adf57. The Area report reads the logic's area from the same run.
 
 .. list-table::
    :header-rows: 1
@@ -1151,10 +1151,10 @@ No analog block is laid out, so the analog area is an estimate from the device c
      - 73 179
      - the same
    * - logic, core area
-     - 1 689
-     - routed logic, flow bench (standard cells 888.2 um2)
+     - 2 112
+     - routed logic, flow bench (standard cells 893.1 um2)
    * - total
-     - 74 868
+     - 75 291
      -
 
 The on-chip capacitance is 477.2 pF, and its MOS capacitors take 98% of the estimated analog area. The DAC holds 322 pF (120 pF of reference filters, two 100 pF reference capacitors and 2 pF of rung filter), the regulator 55 pF and the supply decoupling 100 pF. The estimate rests on these densities:

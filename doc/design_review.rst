@@ -142,7 +142,7 @@ The first loop on transistors locked at tt. Its netlists, benches, measurement c
      - Decode, difference, two multiplies and two add-and-clamp stages had to fit the 1.8 ns low phase, estimated at 4.25 ns at the slow corner.
      - high
      - GAIN times GAINMUL registered, sums side by side, decode ahead of the falling-edge register. The path still missed by 2.13 ns, so the code is loaded one cycle later (L20).
-     - ``make timing-estimate``: +318 ps on the half cycle and +609 ps into the code register at the slow corner with a 5% derate. The ``flow`` bench on the routed logic (``flow.setup_slack_ns``): +239 ps at the slow library and +524 ps at the fast one with the 5% derate, the half cycle the worst path at the slow library (``signoff sim`` on commit 899e0fa).
+     - ``make timing-estimate``: +318 ps on the half cycle and +609 ps into the code register at the slow corner with a 5% derate. The ``flow`` bench on the routed logic (``flow.setup_slack_ns``): +234 ps at the slow library and +525 ps at the fast one with the 5% derate, the half cycle the worst path at the slow library (``signoff sim`` on commit 53adf57).
    * - L4
      - The loop bench refined its preset code and set GAINMUL from its own fitted slope, which is the trim the logic lacked.
      - medium

@@ -432,6 +432,9 @@ TDC word window taken from a guessed gate close
 Layout fault left the code outputs untimed
    The first version of the planted layout fault moved only the maximum output delay of the DAC code to the falling edge. With the minimum delay that follows it still on the rising edge, written without ``-add_delay``, OpenSTA found no setup path to the code pins at all, and the flow bench stopped in the code-spread step with no figure printed. A slip of that kind hides a path rather than failing it, so the timing script now counts every output and register input that no setup check reaches (``unconstrained_endpoints``, with each one named) and notes a code spread it cannot take instead of stopping. The planted fault moves both delays, as a designer copying the edge would, and fails on setup slack.
 
+Detailed routing took four iterations at every density
+   At 50% utilization and a density of 0.60 the detailed router took about 10 of the flow's 18 minutes and 35 CPU-minutes. Its first iteration left 1300 to 1800 violations, most of them end-of-line keep-outs and rechecks on M2 at the pins, and its second iteration reroutes every tile that still holds one, so each of the two cost 11 to 15 CPU-minutes wherever the cells were. Four trial runs of ``sh flow/run.sh`` with the configuration of commit 55dabed changed, two at a time on a machine shared with other simulations, gave these detailed-route CPU times. At 35% and 0.45 it took 34.8 CPU-minutes and six iterations (1287, 126 and 47 violations, then 1 twice). At 40% and 0.65 with cells padded by two sites a side in global placement and one in detailed placement it took 27.5 (1360, 102, 46), and pin access fell from 3.6 CPU-minutes to 0.5. With routing also stopped at M5 it took 30.0 (1437, 162, 58). With M2 further counted at 40% of its tracks in the global router it took 26.1 (1272, 63, 28), which is the configuration now used. The first two iterations stay near 11 CPU-minutes each in every trial, so the flow is cheaper by about a quarter in CPU and not by the half that one or two iterations would give.
+
 Benches ran past their minutes in a full run
    The run of ``.ci/run`` on a clean clone of commit bb17086 (8 cores at 2.0 GHz, empty HOME) ended its specification check in errors after 95 minutes. The sign-off kept eight jobs running, one a core, and started them in the order of the rows that read them, so the ``dco``, ``tdc`` and ``model`` benches ran first with the ``tdc`` and ``dco`` benches' own workers beside them (a load of about 19 on 8 cores). The ``model`` bench at tt passed its 30 minutes and the ``dco`` bench at ff_cold its 45, the closed loop started only 30 minutes in, and the short ``gate`` and ``ring_bands`` decks passed their 5 and 3 minutes while the loop and the flow ran beside them. The flow bench itself finished in 28 minutes with the same figures as its single run. The configuration now triples every time-out (``patience = 3``), and ``make signoff`` gives the sign-off 16 slots so that the loop starts with the first benches. A second whole run with the flow at a lower priority (``nice -n 10``) left the flow in floorplanning 54 minutes in, starved by the deck benches, so the flow runs at normal priority again, as in the first run. That whole run, the landing run of commit 4e28519, did not finish within CI's 120 minutes: with 16 slots and the benches' own workers the load stayed near 40 on 8 cores, so the loop, the longest path, ran at a fraction of a core. The sign-off now takes 12 slots, which start the dco, tdc, model and loop benches together, and runs at ``nice -n 10`` while the loop and model benches run at the normal priority, so the loop keeps its cores and the rest of the machine takes the other benches. The model and loop benches fit the same blocks at each corner (the loop keeps its own DAC staircase), and a block run that one of them has simulated is now taken by the other from a folder of shared runs in the sign-off's output, keyed by the deck with its includes read in (``fit.run_deck``). The run of ``.ci/run`` on a clean clone of commit 1e76b57 with these settings ended in SIGNOFF OPEN in 79 minutes. The model bench took 37 to 45 of its 89 block runs from the loop bench, the fits took 6.6 to 8.3 minutes a corner in the loop bench, and the specification check (63 minutes) ended with the loop bench at ff_cold, whose near-lock transistor run took 52.0 minutes. The faults check took 16 minutes. The run is still over the 60-minute bound, because the closed-loop transistor runs at tt and ff_cold alone take 39 and 52 minutes.
 

@@ -41,9 +41,9 @@ Power by block
      - 1.540
    * - Logic, routed, at 250 MHz
      - ``flow.power_mw``
-     - 0.794
+     - 0.830
 
-Every analog figure is from the schematic transistors, because nothing analog is laid out. The figures were printed by ``make power-blocks``, which runs ``signoff sim -j 1 benches/sweeps.toml power_blocks --corner tt --out build/power_blocks``, on commit 92a9d9a. The run took 2.4 minutes on one core. The ``power_blocks`` bench sits in the configuration for runs outside CI, because no row of the specification reads it. The logic's figure is the total of the flow's power report at the typical library, from the ``flow`` bench (``signoff sim -j 1 signoff/rovic.toml flow`` on commit 899e0fa, the routed logic with the flow's RC extraction, at the flow's default switching activity).
+Every analog figure is from the schematic transistors, because nothing analog is laid out. The figures were printed by ``make power-blocks``, which runs ``signoff sim -j 1 benches/sweeps.toml power_blocks --corner tt --out build/power_blocks``, on commit 92a9d9a. The run took 2.4 minutes on one core. The ``power_blocks`` bench sits in the configuration for runs outside CI, because no row of the specification reads it. The logic's figure is the total of the flow's power report at the typical library, from the ``flow`` bench (``signoff sim -j 1 signoff/rovic.toml flow`` on commit 53adf57, the routed logic with the flow's RC extraction, at the flow's default switching activity).
 
 The deck connects the blocks as the macro does, with the same wire loads, the logic's clock root on ref and 20 fF of fabric load on clk_out. The ring runs in band 5 at DAC code 575 with the divider at N = 16 (s1 high, s0 low), and it measured 4.0022 GHz, 550 ppm fast, on a rail of 0.4907 V. The band, code and mode pins are tied to the supply or to ground through 100 ohm. Restart falls at 0.5 ns through 2 kohm, before the first reference edge. A 250 MHz reference with 30 ps edges comes through 500 ohm into the reference buffer, and swap toggles through 2 kohm 100 ps after every rising reference edge, as the logic drives it. The supply is the ideal 0.7 V source connected straight to the blocks, without the package lead and without the decoupling cell, whose capacitors carry no average current.
 

@@ -38,14 +38,14 @@ Each figure names the run that made it. "Transistors" means the schematic subcir
 | divider_modes | `model.divide_error` | 0 | 0 | 0 | 0 | model on transistor divider counts |
 | logic_bench | `logic.failures` | 0 | | | 0 | Verilated logic around the model |
 | logic_reset | `logic.unknown_outputs` | 0 | | | 0 | Icarus |
-| logic_setup | `flow.setup_slack_ns` | +0.2385 ns | | | at least 0 | routed logic, worst of the slow (+0.2385 ns) and fast (+0.5242 ns) libraries with 5% derate |
-| logic_hold | `flow.hold_slack_ns` | +0.0181 ns | | | at least 0 | routed logic, worst of the slow (+0.0544 ns) and fast (+0.0181 ns) libraries with 5% derate |
+| logic_setup | `flow.setup_slack_ns` | +0.2343 ns | | | at least 0 | routed logic, worst of the slow (+0.2343 ns) and fast (+0.5249 ns) libraries with 5% derate |
+| logic_hold | `flow.hold_slack_ns` | +0.0193 ns | | | at least 0 | routed logic, worst of the slow (+0.0500 ns) and fast (+0.0193 ns) libraries with 5% derate |
 | logic_routed | `flow.route_violations` | 0 | | | 0 | routed logic, detailed-route violations (antenna nets 0) |
-| power_logic | `flow.power_mw` | 0.794 mW | | | at most 32 mW | routed logic at the typical library, the flow's power report at its default switching activity |
-| goal power_total_mw | power_analog + power_logic | 2.35 mW | | | at most 32 mW | 1.56 mW of analog blocks (transistors) and 0.794 mW of logic (routed logic) |
-| goal power_stretch_margin_mw | 16 - power_total_mw | 13.65 mW | | | | the stretch goal of 16 mW is met with that margin |
+| power_logic | `flow.power_mw` | 0.830 mW | | | at most 32 mW | routed logic at the typical library, the flow's power report at its default switching activity |
+| goal power_total_mw | power_analog + power_logic | 2.39 mW | | | at most 32 mW | 1.56 mW of analog blocks (transistors) and 0.830 mW of logic (routed logic) |
+| goal power_stretch_margin_mw | 16 - power_total_mw | 13.61 mW | | | | the stretch goal of 16 mW is met with that margin |
 
-The flow bench prints the logic's power as the total of the flow's power report at the typical library, in mW, at the flow's default switching activity (no activity file is read). Its first run was refused by the sign-off as a figure that "seems not to be printed in mW", because 0.794 mW lies so far under the 32 mW limit, and the bench now declares the figure as printed (`as_printed`). The routed logic has 888 um2 of standard cells in a core of 1689 um2. No LVS of the routed logic is run, because the flow's `make lvs` fails as installed, and no DRC beyond the detailed router's own check. The datasheet gives every flow figure in its section Layout of the logic.
+The flow bench prints the logic's power as the total of the flow's power report at the typical library, in mW, at the flow's default switching activity (no activity file is read). Its first run was refused by the sign-off as a figure that "seems not to be printed in mW", because 0.794 mW lies so far under the 32 mW limit, and the bench now declares the figure as printed (`as_printed`). The flow rows come from `signoff sim -j 1 signoff/rovic.toml flow` on commit 53adf57, the routed logic with the flow's RC extraction. The routed logic has 893 um2 of standard cells in a core of 2112 um2. The core is drawn at 40% utilization with padded cells, which keeps the detailed router's work short. At 50% utilization without padding the core was 1689 um2, so the layout costs 423 um2 more, 0.6% of the IP's estimated 75 291 um2. No LVS of the routed logic is run, because the flow's `make lvs` fails as installed, and no DRC beyond the detailed router's own check. The datasheet gives every flow figure in its section Layout of the logic.
 
 The project's own rows, all from transistors:
 
@@ -84,7 +84,7 @@ The project's own rows, all from transistors:
 
 ### Margins
 
-The margin of a row is the distance from its worst figure to the nearest limit, negative where the limit is missed. The table gives it with single wire loads (0.15 fF on every internal net), with doubled loads, and at the worst of the five corner crossings, each with the corner or crossing where it is smallest. In all three the analog rows come from the schematic and the model rows from the model fitted to it. The flow rows come from the routed logic of the `flow` bench on commit 899e0fa and have no wire-load or corner dependence, because the routed logic is timed at the library's own corners. Single loads: the full run of `.ci/run` on a clean clone of commit 46002d3, with the `tdc` bench from `signoff sim` on commit 96d2fab (its fine-step windows changed in between) and the `ring_bands` bench on commit 4da9d74. Doubled loads: `signoff run signoff/rovic.toml -D wire=double` on commit 96d2fab, and `ring_bands` on 4da9d74. Crossings: the `make crossings` runs, where the `loop` bench was not run and the `model` bench stopped before its bandwidth, peaking and lock-time rows at every crossing. The table was printed by `scripts/margins.py` from those runs, and figures that a run left only in its logs are typed in with their source. The rows that miss with doubled loads and at the crossings are discussed in the documents Wire loads and Corner crossings, and the 16-seed mismatch sweeps of the `tdc` and `dco` benches in Mismatch sweeps.
+The margin of a row is the distance from its worst figure to the nearest limit, negative where the limit is missed. The table gives it with single wire loads (0.15 fF on every internal net), with doubled loads, and at the worst of the five corner crossings, each with the corner or crossing where it is smallest. In all three the analog rows come from the schematic and the model rows from the model fitted to it. The flow rows come from the routed logic of the `flow` bench on commit 53adf57 and have no wire-load or corner dependence, because the routed logic is timed at the library's own corners. Single loads: the full run of `.ci/run` on a clean clone of commit 46002d3, with the `tdc` bench from `signoff sim` on commit 96d2fab (its fine-step windows changed in between) and the `ring_bands` bench on commit 4da9d74. Doubled loads: `signoff run signoff/rovic.toml -D wire=double` on commit 96d2fab, and `ring_bands` on 4da9d74. Crossings: the `make crossings` runs, where the `loop` bench was not run and the `model` bench stopped before its bandwidth, peaking and lock-time rows at every crossing. The table was printed by `scripts/margins.py` from those runs, and figures that a run left only in its logs are typed in with their source. The rows that miss with doubled loads and at the crossings are discussed in the documents Wire loads and Corner crossings, and the 16-seed mismatch sweeps of the `tdc` and `dco` benches in Mismatch sweeps.
 
 | Row | Single loads | Doubled loads | Worst crossing |
 |---|---|---|---|
@@ -109,8 +109,8 @@ The margin of a row is the distance from its worst figure to the nearest limit, 
 | power_analog_stretch | +14.4 mW (tt) | +14.5 mW (tt) | loop not run at the crossings |
 | logic_bench | +0 checks (tt) | +0 checks (tt) | no corners |
 | logic_reset | +0 outputs (tt) | +0 outputs (tt) | no corners |
-| logic_setup | +0.2385 ns (slow library) | no wire-load dependence | no wire-load or corner dependence (the routed logic is timed at the library's own corners) |
-| logic_hold | +0.0181 ns (fast library) | no wire-load dependence | no wire-load or corner dependence (the routed logic is timed at the library's own corners) |
+| logic_setup | +0.2343 ns (slow library) | no wire-load dependence | no wire-load or corner dependence (the routed logic is timed at the library's own corners) |
+| logic_hold | +0.0193 ns (fast library) | no wire-load dependence | no wire-load or corner dependence (the routed logic is timed at the library's own corners) |
 | logic_routed | +0 violations | no wire-load dependence | no wire-load or corner dependence (the routed logic is timed at the library's own corners) |
 | power_logic | +31.2 mW (tt) | no wire-load dependence | no wire-load or corner dependence (the routed logic is timed at the library's own corners) |
 | gate_swap | +28.3 ps (ff_cold) | +30.1 ps (ff_cold) | +28.3 ps (ff, passives 1.2) |
@@ -159,7 +159,7 @@ Two commands set everything up. Both first run `scripts/setup.sh`, which install
 | `make loop` | Builds the logic, the model and the measurement tools, runs the closed loop on transistors at the typical corner (`signoff sim ... loop --corner tt`), and plots `doc/lock_transient.png`. On a clean clone of commit edd5158 with an empty HOME it took 41 minutes on 8 cores and printed the figures of the CI run, and it prints nothing between its start and its result |
 | `make test` | Builds everything, runs the C++ tests, the bench arithmetic tests and the logic testbenches, then `signoff run -j 12 signoff/rovic.toml` at a lower priority (`nice -n 10`). Twelve slots start the closed loop with the first benches, the loop and model benches take back the normal priority, and every time-out is tripled by the configuration's `patience` |
 
-`make wire-loads` reruns every row with doubled wire loads and writes the table of Wire loads (it needs the single-load run of `make signoff` first). `make crossings` runs each block's benches at the five corner crossings and writes Corner crossings. `make sweeps` runs the `tdc` and `dco` mismatch cases over 16 seeds at every corner and writes Mismatch sweeps. These three take hours and stay outside CI. `make power-blocks` prints the supply power of each analog block at tt from the `power_blocks` deck in a few minutes, also outside CI (Power, Power by block). `make plots` runs every plot generator on the figures of the last sign-off run (CI does this after `make test`). `make flow` takes the logic through the stock OpenROAD flow and its sign-off timing into `build/flow`, as the `flow` bench does (about 15 minutes on 8 cores). `make area FLOW_LOG=... FLOW_RUN=...` writes the Area report from a flow bench's log. `make timing-estimate` synthesises the logic onto the kit's slow Liberty and times the word-to-code path. `make loop STANDIN=all` runs the closed loop with the behavioural stand-in of every block, and `STANDIN="dac ring"` swaps only those blocks. Figures of such a run are printed with a `behavioural_` prefix, so no specification row reads them. `make loop CORNER=ss_hot` runs another corner.
+`make wire-loads` reruns every row with doubled wire loads and writes the table of Wire loads (it needs the single-load run of `make signoff` first). `make crossings` runs each block's benches at the five corner crossings and writes Corner crossings. `make sweeps` runs the `tdc` and `dco` mismatch cases over 16 seeds at every corner and writes Mismatch sweeps. These three take hours and stay outside CI. `make power-blocks` prints the supply power of each analog block at tt from the `power_blocks` deck in a few minutes, also outside CI (Power, Power by block). `make plots` runs every plot generator on the figures of the last sign-off run (CI does this after `make test`). `make flow` takes the logic through the stock OpenROAD flow and its sign-off timing into `build/flow`, as the `flow` bench does (23 minutes and 40 CPU-minutes on 8 cores that other simulations shared). `make area FLOW_LOG=... FLOW_RUN=...` writes the Area report from a flow bench's log. `make timing-estimate` synthesises the logic onto the kit's slow Liberty and times the word-to-code path. `make loop STANDIN=all` runs the closed loop with the behavioural stand-in of every block, and `STANDIN="dac ring"` swaps only those blocks. Figures of such a run are printed with a `behavioural_` prefix, so no specification row reads them. `make loop CORNER=ss_hot` runs another corner.
 
 ## Layout of the repository
 
