@@ -30,14 +30,14 @@ The sign-off configuration lists four faults. The faults check plants each one i
    * - ``code_output_edge``
      - Both output delays of the DAC code in the logic's SDC are taken from the falling edge of ref, although the code register launches on the rising edge. The flow repairs against that constraint and the sign-off timing of the flow bench reads it.
      - ``logic_setup`` (``flow.setup_slack_ns``, at least 0)
-     - +0.2385 ns
-     - -1.4342 ns (-1.2734 ns at the fast library)
+     - +0.2343 ns
+     - -1.4280 ns (-1.2751 ns at the fast library)
 
 The figures come from ``signoff sim -j 1 signoff/rovic.toml BENCH --corner tt`` on commit 1177ee1, once in the project and once in a copy with the patch applied. The ring and DAC figures are from the schematic. The logic figure is from the logic bench, which closes the Verilated logic around the loop model.
 
 The faults check of ``signoff run signoff/rovic.toml --only spec,faults -j 1`` on commit b066efc caught all three faults in 84 s, after 128 minutes of the clean specification check that it compares against. ``band_weight`` read -1.56% at tt, -1.83% at ss_hot and -1.11% at ff_cold, and ``dac_leg_phase`` read 124.8 mV, 118.3 mV and 131.0 mV. With ``--only faults`` alone the check runs the whole clean specification check again for every fault, so ``spec`` is named with it.
 
-The ``code_output_edge`` figures come from ``signoff sim -j 1 signoff/rovic.toml flow``, the routed logic with the flow's RC extraction, on commit 899e0fa and on a copy of commit 31c0941 with the patch applied (the flow, SDC and logic are the same in both commits). With the fault the code is required 1.1 ns before the rising edge that launches it, so the flow's repair finds ten violating endpoints at every stage and cannot mend them, and the ten code outputs set the worst slack at both libraries. Hold, routing and power stay as they were (+0.0195 ns, no violation, 0.792 mW). The copy's flow took 13.5 minutes. In the faults check of the run of ``.ci/run`` on commit bb17086 the fault was caught, and the goals read power_total_mw = 2.3543 mW and power_stretch_margin_mw = 13.646 mW. The same faults check took 1734 s, the flow's copy being the longest, and it could not judge ``band_weight``, because ``band_monotonic`` had no figure without the fault after its deck ran past its minutes (Design failures, "Benches ran past their minutes in a full run"). A slip that moves only the maximum delay is not caught by slack. With the minimum delay still on the rising edge, written after it without ``-add_delay``, OpenSTA found no setup path to the code pins at all. The flow bench then counts them in ``unconstrained_endpoints`` and names each one (Design failures, "Layout fault left the code outputs untimed").
+The ``code_output_edge`` figures come from the routed logic with the flow's RC extraction, without the fault from ``signoff sim -j 1 signoff/rovic.toml flow`` on commit 53adf57 and with it from ``sh flow/run.sh`` in a copy of commit 53adf57 with the patch applied. With the fault the code is required 1.1 ns before the rising edge that launches it, so the flow's repair finds ten violating endpoints at every stage and cannot mend them, and the code outputs set the worst slack at both libraries (``dac_code[1]`` at the slow one). Hold, routing and power stay as they were (+0.0178 ns, no violation, 0.832 mW). The copy's flow took 31 minutes while other simulations shared the machine, and its detailed router six iterations (1173, 88, 35, 4 and 4 violations, then none). In the faults check of the run of ``.ci/run`` on commit bb17086 the fault was caught, and the goals read power_total_mw = 2.3543 mW and power_stretch_margin_mw = 13.646 mW. The same faults check took 1734 s, the flow's copy being the longest, and it could not judge ``band_weight``, because ``band_monotonic`` had no figure without the fault after its deck ran past its minutes (Design failures, "Benches ran past their minutes in a full run"). A slip that moves only the maximum delay is not caught by slack. With the minimum delay still on the rising edge, written after it without ``-add_delay``, OpenSTA found no setup path to the code pins at all. The flow bench then counts them in ``unconstrained_endpoints`` and names each one (Design failures, "Layout fault left the code outputs untimed").
 
 Without ``dac_leg_phase`` the span is 236.9 mV at ss_hot and 262.4 mV at ff_cold. With it the step from code 511 to 512 still rises (1027 LSB of the shortened span), so ``dac_major_carry`` passes. Bit 8 is chosen because a slip in bit k narrows the span by 2^(k+1) LSB. Bits 0 to 6 would leave the span above 200 mV at every corner, and bit 7 about 197 mV at ff_cold, too near the limit to be a sure catch.
 
