@@ -23,7 +23,7 @@ Rows missed with doubled loads
 These rows are met with single loads and missed, or not measured, with doubled loads. Each is kept as a row and stands in the pending list.
 
 ``lock_typical`` (tt)
-   The logic's lock flag did not rise within the 270 ns transistor run. The ring runs slower on the same code, and the preset from the model's cold start at band 4, code 472 left 3013 ppm of frequency error on transistors, twice the 1510 ppm with single loads. The phase error settled within 3 raw steps at 97.4 ns (69.4 ns with single loads), which leaves too few of the 32 cycles in lock that the flag counts before the run ends.
+   The logic's lock flag did not rise within the 270 ns transistor run. The ring runs slower on the same code, and the preset from the model's cold start at band 4, code 472 left 3013 ppm of frequency error on transistors, twice the 1510 ppm with single loads. The phase error settled within 3 raw steps at 97.4 ns (69.4 ns with single loads). A rerun of the ``loop`` bench with doubled loads (``signoff sim -j 3 signoff/rovic.toml loop -D wire=double`` on the bench of commit 8b35252, where the tt run is the same whole transistor loop) repeated the preset, the settling at 97.364 ns and the missing flag, and its edge-measured phase error stayed within 1.5 raw steps from 117 ns to the end. The 32 cycles that the flag counts would then end near 245 ns, before the run's end, so the run's length does not explain the miss. Its cause has not been found. Words read a ring cycle short, which reset the count and of which the doubled ``tdc`` bench reads up to 6 in 64 gates at tt, are the suspect that was not checked.
 
 ``model_agreement`` (ff_cold)
    20.24% against 20%, from 16.07%. The preset residual on transistors rose from 1343 to 2148 ppm, and the trim set GAINMUL to 78 in place of 59. The row was already the closest at ff_cold, where one GAINMUL step moves it by several points (Design failures, "Loop bench staircase DAC sweep against the model bench's DC sweep").
