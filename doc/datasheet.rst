@@ -414,7 +414,7 @@ Each figure comes from ``signoff sim -j 1 signoff/rovic.toml BENCH --corner C``,
      - at most 300 ns
      - +227.3 ns
      - schematic
-     - ``loop``, 541894f
+     - ``.ci/run`` on 7b70cc1
      - met
    * - lock_count
      - 0 cycles
@@ -422,8 +422,8 @@ Each figure comes from ``signoff sim -j 1 signoff/rovic.toml BENCH --corner C``,
      - 0 cycles
      - 0
      - 0 cycles
-     - schematic
-     - ``loop``, 541894f
+     - schematic (phase-model run at ss_hot and ff_cold)
+     - ``.ci/run`` on 7b70cc1
      - met
    * - lock_sign
      - 1
@@ -431,8 +431,8 @@ Each figure comes from ``signoff sim -j 1 signoff/rovic.toml BENCH --corner C``,
      - 1
      - at least 1
      - 0
-     - schematic
-     - ``loop``, 541894f
+     - schematic (phase-model run at ss_hot and ff_cold)
+     - ``.ci/run`` on 7b70cc1
      - met
    * - model_agreement
      - 12.2%
@@ -445,12 +445,12 @@ Each figure comes from ``signoff sim -j 1 signoff/rovic.toml BENCH --corner C``,
      - met
    * - ref_spur
      - -55.1 dBc
-     - -58.6 dBc
-     - -44.8 dBc
+     - -50.8 dBc
+     - -46.6 dBc
      - at most -35 dBc
-     - +9.8 dB
-     - schematic
-     - ``loop``, 541894f
+     - +11.6 dB
+     - schematic (phase-model run at ss_hot and ff_cold)
+     - ``.ci/run`` on 7b70cc1
      - met
    * - power_analog
      - 1.56 mW
