@@ -14,7 +14,7 @@ ROVIC is an integer-N digital PLL that clocks the network-on-chip fabric of a sw
 
 ## Results
 
-Each figure names the run that made it. "Transistors" means the schematic subcircuits in `circuits/` with estimated wire loads (no analog block is laid out). "Model" means the C++ loop model around the Verilated logic, fitted by the `model` bench to transistor runs of the blocks at the same corner. "Routed logic" means the logic placed and routed by the stock OpenROAD flow, timed and measured with the flow's RC extraction. Every figure comes from `signoff sim -j 1 signoff/rovic.toml BENCH --corner C`, one bench at one corner: the `loop`, `model` and `logic` benches on commit 541894f (the `loop` bench printed the row of model_agreement then as `matched_step_error_pct`, renamed since without change), the `dco`, `tdc` and block decks on commit c3b52da, whose circuits are unchanged since, the `flow` bench (`signoff sim -j 1 signoff/rovic.toml flow`) on commit 899e0fa, and the GRO hold decks, which start from a generated full state since, on commit 23384af (`gro_hold`) and 2b4e73a (`gro_hold_loss`), with the GRO of commit 4e28519. The full run of `.ci/run` on a clean clone of commit c0bbec7, whose circuits, benches, logic and model are those of commit 899e0fa, with an empty HOME on 8 cores (with `make loop` running beside it for its first 18 minutes), gave the same figures, caught the three planted faults of that time (Planted faults), ended in SIGNOFF OPEN and took 27 minutes. It was made before the flow bench was added. A second full run on commit b8b35e5 gave the same figures in 40 minutes, with the `loop` bench started 17 minutes into the run. The run of `.ci/run` on a clean clone of commit bb17086, the first with the flow bench, repeated the flow bench's figures to the last digit, but its specification check ended in errors after 95 minutes, because several benches ran past their minutes on a loaded 8-core machine (Design failures, "Benches ran past their minutes in a full run"). The run of `.ci/run` on a clean clone of commit 1e76b57, with the loop started first at a higher priority and the block runs shared between the model and loop benches, ended in SIGNOFF OPEN with every planted fault caught, and took 79 minutes on the same machine (specification check 63 minutes, faults check 16). The run of `.ci/run` on a clean clone of commit 7b70cc1, with the phase-model runs at ss_hot and ff_cold, the revised flow configuration and the tdc bench's added step control, ended in SIGNOFF OPEN with every planted fault caught and took 69 minutes (specification check 55.8 minutes, faults check 13.4). lock_count, lock_sign and ref_spur at ss_hot and ff_cold come from that run, and every other figure it printed equals the one in the table. Rows that are not met are listed with their reasons in `signoff/pending`.
+Each figure names the run that made it. "Transistors" means the schematic subcircuits in `circuits/` with estimated wire loads (no analog block is laid out). "Model" means the C++ loop model around the Verilated logic, fitted by the `model` bench to transistor runs of the blocks at the same corner. "Routed logic" means the logic placed and routed by the stock OpenROAD flow, timed and measured with the flow's RC extraction. Every figure comes from `signoff sim -j 1 signoff/rovic.toml BENCH --corner C`, one bench at one corner: the `loop`, `model` and `logic` benches on commit 541894f (the `loop` bench printed the row of model_agreement then as `matched_step_error_pct`, renamed since without change), the `dco`, `tdc` and block decks on commit c3b52da, whose circuits are unchanged since, the `flow` bench (`signoff sim -j 1 signoff/rovic.toml flow`) on commit 899e0fa, and the GRO hold decks, which start from a generated full state since, on commit 23384af (`gro_hold`) and 2b4e73a (`gro_hold_loss`), with the GRO of commit 4e28519. The full run of `.ci/run` on a clean clone of commit c0bbec7, whose circuits, benches, logic and model are those of commit 899e0fa, with an empty HOME on 8 cores (with `make loop` running beside it for its first 18 minutes), gave the same figures, caught the three planted faults of that time (Planted faults), ended in SIGNOFF OPEN and took 27 minutes. It was made before the flow bench was added. A second full run on commit b8b35e5 gave the same figures in 40 minutes, with the `loop` bench started 17 minutes into the run. The run of `.ci/run` on a clean clone of commit bb17086, the first with the flow bench, repeated the flow bench's figures to the last digit, but its specification check ended in errors after 95 minutes, because several benches ran past their minutes on a loaded 8-core machine (Design failures, "Benches ran past their minutes in a full run"). The run of `.ci/run` on a clean clone of commit 1e76b57, with the loop started first at a higher priority and the block runs shared between the model and loop benches, ended in SIGNOFF OPEN with every planted fault caught, and took 79 minutes on the same machine (specification check 63 minutes, faults check 16). The run of `.ci/run` on a clean clone of commit 7b70cc1, with the phase-model runs at ss_hot and ff_cold, the revised flow configuration and the tdc bench's added step control, ended in SIGNOFF OPEN with every planted fault caught and took 69 minutes (specification check 55.8 minutes, faults check 13.4). lock_count, lock_sign and ref_spur at ss_hot and ff_cold come from that run, and the loop, dco, tdc, model, flow, bank and gate rows of the table were compared with it and agree to their printed digits. Rows that are not met are listed with their reasons in `signoff/pending`.
 
 | Row | Figure | tt | ss_hot | ff_cold | Limit | Source |
 |---|---|---|---|---|---|---|
