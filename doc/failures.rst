@@ -307,7 +307,7 @@ Stand-in divider stopped at its first time point
 Loop bench over its minutes
    In the run of ``.ci/run`` on commit 1e76b57 the ``loop`` bench was the longest path of the sign-off: 62.9 minutes at ff_cold, of which the transistor run near lock took 52.0, and 48.9 at tt, of which the whole transistor loop took 38.6. The whole macro costs about 8.6 CPU seconds a simulated nanosecond. A 14 ns oscillator run of the whole macro at tt took 4167 time points (3.4 ps on average under a 4.6 ps ceiling) and 16158 Newton iterations, with 89% of its time in loading the devices. A reltol of 2e-3 or an abstol of 1e-10 saved 9% and 3% of the iterations, trtol = 20 changed nothing, Gear integration moved the ring by 1830 ppm, and a 10 ps ceiling lost the time step, so none was taken.
 
-   Fix: at ss_hot and ff_cold the phase-model run (above) replaces the transistor run near lock and ends at 200 ns. The same 14 ns oscillator run with the phase-model ring, buffer and divider takes 3376 time points and 12407 iterations, and the GRO, gate, DAC and regulator set its step. At ff_cold the windows of 48 GHz sines around every reference edge hold the step near 0.94 ps for 1 ns of every cycle, so that run still takes about 45 CPU minutes for 270 ns (1.08 ps median step, 124283 time points). The tt block fits take four workers and the other corners two. The whole transistor loop at tt still takes about 31 CPU minutes.
+   Fix: at ss_hot and ff_cold the phase-model run (above) replaces the transistor run near lock and ends at 200 ns. The same 14 ns oscillator run with the phase-model ring, buffer and divider takes 3376 time points and 12407 iterations, and the GRO, gate, DAC and regulator set its step. At ff_cold the windows of 48 GHz sines around every reference edge hold the step near 0.94 ps for 1 ns of every cycle, so that run still takes about 45 CPU minutes for 270 ns (1.08 ps median step, 124283 time points). The tt block fits take four workers and the other corners two. In the run of ``.ci/run`` on a clean clone of commit 7b70cc1 the bench took 44.5 minutes at tt (the whole transistor loop 36.3), 25.4 at ss_hot and 48.2 at ff_cold, and the whole run 69 minutes against 79. It is still over its minutes: the tt loop alone is over 30, the ff_cold windows cost most of that corner's run, and the run used 490 CPU minutes on 8 cores, so the other long benches must shed CPU as well.
 
 Block benches
 -------------
