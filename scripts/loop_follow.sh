@@ -4,9 +4,10 @@
 set -u
 corner=${1:?corner}
 signoff=${SIGNOFF:-signoff}
-progress=build/signoff/rovic/spec/loop/$corner/progress.txt
+out=build/signoff/loop_$corner
+progress=$out/spec/loop/$corner/progress.txt
 
-$signoff sim signoff/rovic.toml loop --corner "$corner" &
+$signoff sim signoff/rovic.toml loop --corner "$corner" --out "$out" &
 sim=$!
 
 # the sign-off empties its folder first, so an old progress file is gone before the first look
