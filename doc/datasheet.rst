@@ -545,7 +545,7 @@ Each figure comes from ``signoff sim -j 1 signoff/rovic.toml BENCH --corner C``,
 
 Notes on the rows:
 
-* lock_typical is the logic's lock flag in the whole closed loop on the schematic, started in track mode at N = 16 with div 12 raw steps late and vdd fed through 1 nH and 0.5 ohm.
+* lock_typical is the logic's lock flag in the whole closed loop on the schematic, started in track mode at N = 16 with div 12 raw steps late and vdd fed through 1 nH and 0.5 ohm. In the run of ``.ci/run`` on commit 7b70cc1 the settling runs at ss_hot and ff_cold raised the flag at 200.7 and 197.0 ns, and the phase-model run at ff_cold at 192.9 ns (that run ends at 200 ns, which is too early for the flag at ss_hot).
 * At ss_hot and ff_cold two runs from the same start stand side by side. In the settling run the ring, buffer, divider, reference buffer, gate and GRO are behavioural stand-ins fitted at the corner, and the DAC, regulator and decoupling are on the schematic. It gives lock_settle and model_agreement there. In the phase-model run only the ring, output buffer and divider stand in, and the reference buffer, gate, GRO, DAC, regulator and decoupling are on the schematic. Its ring is a phase model whose frequency follows the rail with the slope of two transistor oscillator runs around the preset code and which draws the mean rail current of the transistor ring and buffer, and its divider's output is a sine of the divided phase 3% short of the rails, steepened by tanh to an edge of about 30 ps, because a sharp edge from a digital bridge into the transistor gate stops the transient. It runs to 200 ns and gives lock_count, lock_sign and ref_spur there, and prints its own settling as ``loop.phase_model_settle_ns``.
 * lock_settle is the settling within 3 raw steps, held to the end of the run, from the same start.
 * lock_count is the count of oscillator cycles over 10 reference cycles in lock, less 10 N, over the last 16 cycles of the run.
