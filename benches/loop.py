@@ -631,6 +631,18 @@ def cold_start(folder, fits):
     return band, code, gainmul, residual
 
 
+def matched_code(fits, band, code, model_ppm, frequency):
+    """Code at which the model's ring runs at a measured frequency, from the fitted band's local slope."""
+    values = dict(re.findall(r"(?m)^(\w+) = (.+)$", fits.read_text()))
+    codes = [float(x) for x in values["tuning_codes"].split()]
+    curve = [float(x) for x in values[f"tuning_band_{band}"].split()]
+    k = min(max(1, sum(point <= code for point in codes)), len(codes) - 1)
+    slope = (curve[k] - curve[k - 1]) / (codes[k] - codes[k - 1])
+    if slope <= 0:
+        raise BenchFailure(f"the fitted band {band} does not rise with the code near {code}")
+    return round(code + (frequency - N * FREF * (1 + model_ppm * 1e-6)) / slope)
+
+
 def agreement(folder, fits, band, code, gainmul, trace, name="model_step", start_hz=None):
     """The model's response to the same 12-step start against a transistor or settling trace, cycle by cycle,
     and the model's own figures."""
@@ -709,41 +721,29 @@ def measure(cells, name, step, late, stop, trace):
     return figures, notes
 
 
-def settling_run(folder, band, code, gainmul, step, preset, nearer, load):
-    """Settling from 12 raw steps late with the oscillator, dividers and clocked blocks behavioural.
+def standin_run(folder, name, standins, fitted, band, code, gainmul, step, stop, phase=False):
+    """The closed loop from 12 raw steps late with the ring fitted to the transistor runs at this corner.
 
-    The ring is fitted to the transistor runs at this corner around the preset code. It draws the rail
-    current of the transistor ring and output buffer (load, from rail_load), which sets the regulator's
-    pole and falling slew as in the block fits; without it the rail rose with a pole near 14 MHz against
-    the fitted 57 MHz and fell at 0.1 mV/ns against 2.9 at ss_hot. Its rail at the preset is taken from a
-    first run of the stand-ins, where the regulator's offset is the stand-ins' own.
+    Its rail at the preset is taken from a first run of the stand-ins, where the regulator's offset is the
+    stand-ins' own, and a second run gives the edge times from which the start is set 12 raw steps late.
+    In the settling run the ring, buffer, divider, reference buffer, gate and GRO stand in; in the phase-model
+    run only the ring, buffer and divider (phase=True), and the rest stays on transistors.
     """
-    fitted = {**ring_fit(preset, nearer, load), "gro_step": step, "div_delay": preset["div_delay"]}
-    unloaded = oscillator(Cells(folder, SETTLE_STANDINS, fitted), "fit_rail", band, code)
-    fitted["ring_vmid"] = unloaded["vreg"]
-    cells = Cells(folder, SETTLE_STANDINS, fitted)
+    unloaded = oscillator(Cells(folder, standins, fitted, phase), "fit_rail", band, code)
+    fitted = {**fitted, "ring_vmid": unloaded["vreg"]}
+    cells = Cells(folder, standins, fitted, phase)
     check = oscillator(cells, "fit_check", band, code)
-    closed_loop(cells, "settle", band, code, gainmul, step, check, LATE_STEPS, SETTLE_STOP)
+    closed_loop(cells, name, band, code, gainmul, step, check, LATE_STEPS, stop)
     return cells, fitted, check
 
 
-def phase_run(folder, band, code, gainmul, step, preset, nearer, load):
-    """The closed loop from 12 raw steps late with only the ring, output buffer and divider stood in.
-
-    The ring is the same fit as in the settling run, as a phase model whose phase the buffer and divider
-    stand-ins turn into their sines, so the reference buffer, gate, GRO, DAC and regulator stay on
-    transistors.
-    """
-    fitted = ring_fit(preset, nearer, load)
-    unloaded = oscillator(Cells(folder, PHASE_STANDINS, fitted, phase=True), "fit_rail", band, code)
-    fitted["ring_vmid"] = unloaded["vreg"]
-    cells = Cells(folder, PHASE_STANDINS, fitted, phase=True)
-    check = oscillator(cells, "fit_check", band, code)
-    closed_loop(cells, "lock", band, code, gainmul, step, check, LATE_STEPS, PHASE_STOP)
-    return cells, check
-
-
 def ring_fit(preset, nearer, load):
+    """The stand-in ring from the two transistor oscillator runs around the preset code.
+
+    It draws the rail current of the transistor ring and output buffer (load, from rail_load), which sets the
+    regulator's pole and falling slew as in the block fits; without it the rail rose with a pole near 14 MHz
+    against the fitted 57 MHz and fell at 0.1 mV/ns against 2.9 at ss_hot.
+    """
     swing = preset["vreg"] - nearer["vreg"]
     if abs(swing) < 1e-3:
         raise BenchFailure(f"the fit points lie {swing * 1e3:.2f} mV apart on the rail")
@@ -757,18 +757,6 @@ def report(figures, notes, names, prefix, run):
             print(f"{prefix}{name} = {figures[name]}")
     for note in notes:
         print(f"note: {run}: {note}")
-
-
-def matched_code(fits, band, code, model_ppm, frequency):
-    """Code at which the model's ring runs at a measured frequency, from the fitted band's local slope."""
-    values = dict(re.findall(r"(?m)^(\w+) = (.+)$", fits.read_text()))
-    codes = [float(x) for x in values["tuning_codes"].split()]
-    curve = [float(x) for x in values[f"tuning_band_{band}"].split()]
-    k = min(max(1, sum(point <= code for point in codes)), len(codes) - 1)
-    slope = (curve[k] - curve[k - 1]) / (codes[k] - codes[k - 1])
-    if slope <= 0:
-        raise BenchFailure(f"the fitted band {band} does not rise with the code near {code}")
-    return round(code + (frequency - N * FREF * (1 + model_ppm * 1e-6)) / slope)
 
 
 def matched(folder, fits, band, code, gainmul, model_ppm, preset, trace, prefix, run):
@@ -893,9 +881,13 @@ def main():
         clock.lap("model_agreement")
     else:
         load = rail_load(curves, band, code)
-        (settle_cells, fitted, check), (lock_cells, lock_check) = parallel(
-            lambda: settling_run(folder / "settle", band, code, gainmul, step, preset, nearer, load),
-            lambda: phase_run(folder / "lock", band, code, gainmul, step, preset, nearer, load))
+        ring = ring_fit(preset, nearer, load)
+        settling = {**ring, "gro_step": step, "div_delay": preset["div_delay"]}
+        (settle_cells, fitted, check), (lock_cells, _, lock_check) = parallel(
+            lambda: standin_run(folder / "settle", "settle", SETTLE_STANDINS, settling, band, code, gainmul, step,
+                                SETTLE_STOP),
+            lambda: standin_run(folder / "lock", "lock", PHASE_STANDINS, ring, band, code, gainmul, step,
+                                PHASE_STOP, phase=True))
         clock.lap("settling_and_phase_model_runs")
         settled, settle_notes = measure(settle_cells, "settle", step, LATE_STEPS, SETTLE_STOP, "settle_trace.csv")
         locked, lock_notes = measure(lock_cells, "lock", step, LATE_STEPS, PHASE_STOP, "lock_trace.csv")

@@ -172,7 +172,7 @@ double Oscillator::code_gain(int band, int code) const
 
 double Oscillator::period(double vreg)
 {
-    const double nominal = 1 / (scale_ * frequency(band_, vreg));
+    const double nominal = 1 / scaled_frequency(band_, vreg);
     if (!noisy_)
         return nominal;
 
@@ -180,7 +180,7 @@ double Oscillator::period(double vreg)
                         rail_flicker_.next(nominal, random_);
     const double ring = std::sqrt(levels_.ring_white / (2 * nominal)) * normal_(random_) +
                         ring_flicker_.next(nominal, random_);
-    return 1 / (scale_ * frequency(band_, vreg + rail) * (1 + ring));
+    return 1 / (scaled_frequency(band_, vreg + rail) * (1 + ring));
 }
 
 Divider::Divider(const Fit& fit) : counts_(fit.divider_counts), delay_(fit.divider_delay) {}

@@ -86,13 +86,14 @@ public:
     Oscillator(const Fit& fit, const Dac& dac, const Regulator& regulator, bool noisy, std::uint64_t seed);
 
     double frequency(int band, double vreg) const;
+    // the fitted frequency with the drift scale, as the running ring has it
+    double scaled_frequency(int band, double vreg) const { return scale_ * frequency(band, vreg); }
     double rail_gain(int band, double vreg) const;
     double code_frequency(int band, int code) const;
     double code_gain(int band, int code) const;
 
     void set_band(int band) { band_ = band; }
     void set_scale(double scale) { scale_ = scale; }
-    double scale() const { return scale_; }
     int band() const { return band_; }
     double period(double vreg);
 

@@ -142,7 +142,7 @@ void Loop::apply_outputs(const LogicOutputs& before)
         divider_.release();
         if (align_pending_ && osc_running_) {
             align_pending_ = false;
-            const double period = 1 / (oscillator_.scale() * oscillator_.frequency(outputs_.band, regulator_.value_at(time_)));
+            const double period = 1 / oscillator_.scaled_frequency(outputs_.band, regulator_.value_at(time_));
             const double target = time_ + period_ + align_lateness_ - divider_.delay();
             double first = target - (divider_.ratio() - 1) * period;
             while (first <= time_)
@@ -166,7 +166,7 @@ void Loop::on_osc()
     if (divider_.clock())
         schedule(time_ + divider_.delay(), Kind::div);
 
-    const double estimate = 1 / (oscillator_.scale() * oscillator_.frequency(oscillator_.band(), regulator_.value_at(time_)));
+    const double estimate = 1 / oscillator_.scaled_frequency(oscillator_.band(), regulator_.value_at(time_));
     const double period = oscillator_.period(regulator_.value_at(time_ + estimate / 2));
     schedule_osc(time_ + period);
 }
