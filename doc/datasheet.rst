@@ -556,7 +556,7 @@ Notes on the rows:
 * The tuning range at code 64 of the slowest band and code 960 of the fastest is 1.65 to 6.70 GHz at tt, 1.35 to 5.61 GHz at ss_hot and 2.27 to 8.01 GHz at ff_cold. periodic_jitter is for 10 mV at 100 MHz on vdd, worst of 3.0, 3.5 and 4.0 GHz.
 * logic_setup and logic_hold are the worst slacks over every endpoint of the routed logic, asynchronous checks included, at the slow and fast libraries with the 5% derate. Layout of the logic gives each corner.
 
-The project's own rows are all from the schematic, from the ``dco`` and ``tdc`` benches and the block decks on commit c3b52da and the ``ring_bands`` bench on commit 4da9d74. The full run of commit c0bbec7 gave the same figures.
+The project's own rows are all from the schematic, from the ``dco`` and ``tdc`` benches and the block decks on commit c3b52da, the ``ring_bands`` bench on commit 4da9d74 and the ``gro_fixed`` bench on the circuits of commit ffabd35. The full run of commit c0bbec7 gave the same figures.
 
 .. list-table::
    :header-rows: 1
@@ -735,6 +735,12 @@ The project's own rows are all from the schematic, from the ``dco`` and ``tdc`` 
      - 0.0326
      - 0.0197
      - at most 0.005 raw step, not met
+   * - gro_fixed_term
+     - ``gro_fixed.fixed_term_steps``
+     - 0.0888
+     - 0.0777
+     - 0.0444
+     - at most 0.005 raw step a gate, not met
    * - band_monotonic
      - ``ring_bands.band_step_min_pct``
      - 3.99%
@@ -1041,6 +1047,10 @@ The margin of a row is the distance from its worst figure to the nearest limit, 
      - -0.0278 raw steps (tt temp=125 vdd=0.735)
      - -0.0389 raw steps (tt temp=125 vdd=0.735)
      - -0.0293 raw steps (ss, passives 0.8)
+   * - gro_fixed_term
+     - -0.0838 raw steps (tt)
+     - not run
+     - not run
 
 
 Power
@@ -1177,7 +1187,7 @@ The on-chip capacitance is 477.2 pF, and its MOS capacitors take 98% of the esti
 Known limitations
 -----------------
 
-* The GRO's running sum drifts 3.0 to 4.1 raw steps over 64 gates at tt and up to 10.3 at ss_hot (three mismatch seeds), because en opens and closes the ring through paths whose offset every gate shares, so swap cannot cancel it. The TDC running-sum row is not met.
+* The GRO's running sum drifts 3.0 to 4.1 raw steps over 64 gates at tt and up to 10.3 at ss_hot (three mismatch seeds), because en opens and closes the ring through paths whose offset every gate shares, so swap cannot cancel it. The TDC running-sum row is not met. Three attempts on the circuit (chopped enable, matched enables, sharper enable edges), recorded in Design failures, left 1.90 to 3.62 raw steps at tt at best, and the GRO's own start and stop reads 0.0888 raw step a gate at tt against the project's 0.005 (``gro_fixed`` bench).
 * One GRO word of 64 reads short in the ``tdc`` bench at tt and at ss_hot (worst of three seeds), because the stage-0 latch closes with the ring and can miss a stage-0 edge in the last tap delay.
 * The GRO gains 0.0101 raw step over a 3.8 ns rest at tt and 0.0283 at ss_hot, against 0.005 (0.0044 at ff_cold), by subthreshold conduction of the floating stack nodes and the charge that the gating pair leaves on the held node as it stops (Design failures, GRO hold). No held word changed over the 1 us hold at any corner or at 125 C and 0.735 V. These figures are from ``signoff sim -j 1 signoff/rovic.toml gro_hold --corner C`` on commit 23384af and ``gro_hold_loss`` on commit 2b4e73a, both on the schematic with the GRO of commit 4e28519.
 * The DAC output noise is 4.7 nV/rtHz at tt and 6.3 nV/rtHz at ss_hot against a target of 4.

@@ -511,3 +511,10 @@ More misread words at ss_hot with the chopped gate
 
 Matched enables on the chopped gate
    On top of the chopped gate, an ``en_n`` output from the gate's mux copy to a new GRO input drove the headers through a chain equal to the footers', and the gate's fixed-width pair was re-trimmed (commits bbe7cc5 to 133b6d4, schematic, recorded in the history but not taken). The tdc bench read 1.98 to 3.10 raw steps at tt and 2.00 to 5.52 at ss_hot over seeds 1 to 3 (``signoff sim -j 1 signoff/rovic.toml tdc``, commits 5a9e24c and eae84af), and the ``gro_fixed`` bench read the GRO's own term at -0.065 to -0.100 raw step a gate at tt, -0.068 to -0.096 at ss_hot and -0.056 to -0.120 at ff_cold, a smaller spread between seeds but still about 20 times the 0.005 allowed. ``en_n`` takes the other driver in the mux copy, so it is 4 to 5 ps later than ``en`` with chop low and as much earlier with chop high. The model, loop and hold benches and the tdc bench at ff_cold were not run on it. Not mended.
+
+Sharper enable edges at the GRO's gating
+   The gating devices are sram devices, whose threshold lies above half the supply, so each starts late on the rise of ``en_foot`` or ``en_bar`` and stops early on the fall, by an amount set by the edge rate. On top of the matched enables, the GRO's two enable chains were widened from three and eight fins to eight and 32, and the gate's fixed-width pair was re-centred for the larger load on ``en`` and ``en_n`` (commit 25b70f2, schematic, recorded in the history but not taken). The ``gro_fixed`` bench (190 ps gates) read the GRO's own term at -0.027 to -0.055 raw step a gate at tt, -0.019 to -0.048 at ss_hot and +0.005 to -0.045 at ff_cold, against -0.065 to -0.100, -0.068 to -0.096 and -0.056 to -0.120 with the chains of three and eight fins (``signoff sim -j 1 signoff/rovic.toml gro_fixed --corner C`` on both circuits). Six and 24 fins read -0.034 to -0.064 at tt, and three and 16 fins -0.063 to -0.103, so the first stage's edge matters as much as the driver's. The mean halved, but the spread between seeds stayed near 0.8 ps a gate at tt and 1 ps at ss_hot and ff_cold.
+
+   The same bench with short gates of 160, 175, 205 and 220 ps beside 190 ps (chains of eight and 32 fins, tt, a bench copy with the width set by the environment) read -1.99 to +0.20 ps a gate for seed 1, -1.33 to -0.71 for seed 2 and -2.12 to -0.43 for seed 3, means of -0.83, -0.96 and -1.39 ps. The figure at one width therefore moves by up to 2.2 ps with the stages on which the four stops fall, as much as it moves between seeds, and the row's bench reads the term at one set of stop positions.
+
+   The heavier GRO inputs slowed the weak fall of ``en``, which made ``en`` 2.88 ps wider than its input at tt without mismatch against 0.47 ps before (``CHOP_NOMINAL_ONLY=1 signoff sim -j 1 benches/sweeps.toml gate_chop --corner tt``). A two-fin PMOS in the pair's first stage gave -1.18 ps, four fins -4.18 ps, and a three-fin NMOS in its second stage -4.08 ps. With two fins the tdc bench at tt read 4.18, 5.73 and 5.43 raw steps over seeds 1 to 3 (mean error +0.064, +0.087 and +0.053 raw step a gate). With three fins, the circuit recorded, it read 2.21, 1.90 and 3.62 at tt with 1, 0 and 4 misread words (mean error -0.014, +0.009 and -0.057), and 2.31, 4.31 and 1.99 at ss_hot with 0, 1 and 5 misread words (mean error -0.011, +0.056 and +0.002), against 1.98 to 3.10 and 2.00 to 5.52 with the matched enables alone (``TDC_WORKERS=3 signoff sim -j 1 signoff/rovic.toml tdc --corner C``, 26.6 CPU minutes at tt). Every seed still misses 1.5 raw steps. The seeds that read no misread word or one miss by 0.4 to 0.8 raw step with a mean error within 0.015 raw step a gate, and the worst seeds at each corner read four or five misread words, each about 2 raw steps off its input time. The tdc bench at ff_cold and the model, loop and hold benches were not run on it. Not mended.

@@ -241,10 +241,15 @@ For these seeds the gate's term, the GRO's term and the hold loss (+0.96 ps) add
 Open items
 ----------
 
-The running-sum row is not met. Three pieces of work stand before it.
+The running-sum row is not met after three recorded attempts on the circuit (Design failures, Chopped enable): the chopped enable, matched enables for the footers and headers with the fixed-width pair re-trimmed, and sharper enable edges at the gating devices with the pair re-centred. The last read 1.90 to 3.62 raw steps at tt and 1.99 to 4.31 at ss_hot over seeds 1 to 3. Four terms hold the sum above 1.5 raw steps.
 
-* The GRO's own start and stop. The footers switch on ``en_foot`` and the headers one inverter later on ``en_bar``, so the GRO's term changes with the kind of stage at which a gate stops. Driving the headers straight from ``en`` through a four-fin inverter moved the term at tt without mismatch from -1.98 to +1.70 ps a gate (a copy of the block, in the deck with 200 ps gates), so the footer and header timing sets most of its nominal part, and the seeds move it by about 2 ps a gate more. Footers and headers switched at the same moment need ``en`` and its complement from matched paths, which the gate already has (the driver and its complement ahead of the mux), but bringing both to the GRO needs a new port on both blocks.
-* The hold loss of the resting GRO, which alone spends 1.79 raw steps at ss_hot.
-* A ``gro_fixed`` deck that averages over more stop positions than four, so that its figure is the fixed term alone.
+* Misread words. A word read a ring cycle short or long (Design failures, "Words read short after a stop on a stage-0 edge") costs about 2 raw steps in the sum, and the worst seeds of the last attempt read four and five.
+* The GRO's own start and stop with mismatch. Sharper edges halved its mean, but the seeds still spread by about 0.8 ps a gate at tt and 1 ps at ss_hot and ff_cold, about 2 raw steps over 64 gates, which no fixed width can follow.
+* The hold loss of the resting GRO, 1.79 raw steps at ss_hot, whose mend (Design failures, "Hold loss, four changes") moves the GRO's start by about 10 ps a gate.
+* The bounded terms, which may take the whole 1.5 raw steps at their worst.
+
+A per-gate offset trimmed in the decoder, the usual remedy for an offset that follows mismatch, is not built. Its calibration must resolve about 0.005 raw step a gate, and because the GRO's count carries its phase from gate to gate, K calibration gates resolve about one raw step over K, so a few hundred gates of known width are needed. A tdc run of 64 gates takes about 27 CPU minutes a corner on the schematic, so such a calibration cannot run on transistors inside the sign-off's time.
+
+The ``gro_fixed`` bench reads the GRO's term at one set of four stop positions, and its figure at one gate width moves by up to 2.2 ps a gate with those positions (Design failures, "Sharper enable edges at the GRO's gating"), so it bounds the term rather than isolating it.
 
 The gate's properties were read again on commit d1384b9 at ff_cold: the ``gate`` deck gave a width shortfall of -0.90 ps (at most 25) with swap toggling inside the gate, and the ``gate_close`` deck put strobe 59.3 and 60.6 ps after ``en`` falls in its two gates, and the word at most 107.3 ps after it (at most 1000). The sign logic and the swap latch are unchanged. The reset delay was not measured again. Its chain is unchanged and carries two more gate inputs. Between gates ``en`` stayed below 7.8 mV at tt, 11.5 mV at ss_hot and 3.0 mV at ff_cold in the ``gate_chop`` runs, through every change of ``chop`` and every clear of the flops.

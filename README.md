@@ -14,7 +14,7 @@ ROVIC is an integer-N digital PLL that clocks the network-on-chip fabric of a sw
 
 ## Results
 
-Each figure names the run that made it. "Transistors" means the schematic subcircuits in `circuits/` with estimated wire loads (no analog block is laid out). "Model" means the C++ loop model around the Verilated logic, fitted by the `model` bench to transistor runs of the blocks at the same corner. "Routed logic" means the logic placed and routed by the stock OpenROAD flow, timed and measured with the flow's RC extraction. Every figure comes from `signoff sim -j 1 signoff/rovic.toml BENCH --corner C`, one bench at one corner: the `loop`, `model` and `logic` benches on commit 541894f (the `loop` bench printed the row of model_agreement then as `matched_step_error_pct`, renamed since without change), the `dco`, `tdc` and block decks on commit c3b52da, whose circuits are unchanged since, the `flow` bench (`signoff sim -j 1 signoff/rovic.toml flow`) on commit 899e0fa, and the GRO hold decks, which start from a generated full state since, on commit 23384af (`gro_hold`) and 2b4e73a (`gro_hold_loss`), with the GRO of commit 4e28519. The full run of `.ci/run` on a clean clone of commit c0bbec7, whose circuits, benches, logic and model are those of commit 899e0fa, with an empty HOME on 8 cores (with `make loop` running beside it for its first 18 minutes), gave the same figures, caught the three planted faults of that time (Planted faults), ended in SIGNOFF OPEN and took 27 minutes. It was made before the flow bench was added. A second full run on commit b8b35e5 gave the same figures in 40 minutes, with the `loop` bench started 17 minutes into the run. The run of `.ci/run` on a clean clone of commit bb17086, the first with the flow bench, repeated the flow bench's figures to the last digit, but its specification check ended in errors after 95 minutes, because several benches ran past their minutes on a loaded 8-core machine (Design failures, "Benches ran past their minutes in a full run"). The run of `.ci/run` on a clean clone of commit 1e76b57, with the loop started first at a higher priority and the block runs shared between the model and loop benches, ended in SIGNOFF OPEN with every planted fault caught, and took 79 minutes on the same machine (specification check 63 minutes, faults check 16). The run of `.ci/run` on a clean clone of commit 7b70cc1, with the phase-model runs at ss_hot and ff_cold, the revised flow configuration and the tdc bench's added step control, ended in SIGNOFF OPEN with every planted fault caught and took 69 minutes (specification check 55.8 minutes, faults check 13.4). lock_count, lock_sign and ref_spur at ss_hot and ff_cold come from that run, and the loop, dco, tdc, model, flow, bank and gate rows of the table were compared with it and agree to their printed digits. Rows that are not met are listed with their reasons in `signoff/pending`.
+Each figure names the run that made it. "Transistors" means the schematic subcircuits in `circuits/` with estimated wire loads (no analog block is laid out). "Model" means the C++ loop model around the Verilated logic, fitted by the `model` bench to transistor runs of the blocks at the same corner. "Routed logic" means the logic placed and routed by the stock OpenROAD flow, timed and measured with the flow's RC extraction. Every figure comes from `signoff sim -j 1 signoff/rovic.toml BENCH --corner C`, one bench at one corner: the `loop`, `model` and `logic` benches on commit 541894f (the `loop` bench printed the row of model_agreement then as `matched_step_error_pct`, renamed since without change), the `dco`, `tdc` and block decks on commit c3b52da, whose circuits are unchanged since, the `flow` bench (`signoff sim -j 1 signoff/rovic.toml flow`) on commit 899e0fa, and the GRO hold decks, which start from a generated full state since, on commit 23384af (`gro_hold`) and 2b4e73a (`gro_hold_loss`), with the GRO of commit 4e28519. The `gro_fixed` bench (`signoff sim -j 1 signoff/rovic.toml gro_fixed --corner C`) was run on the circuits of commit ffabd35, whose GRO is that of commit 4e28519. The full run of `.ci/run` on a clean clone of commit c0bbec7, whose circuits, benches, logic and model are those of commit 899e0fa, with an empty HOME on 8 cores (with `make loop` running beside it for its first 18 minutes), gave the same figures, caught the three planted faults of that time (Planted faults), ended in SIGNOFF OPEN and took 27 minutes. It was made before the flow bench was added. A second full run on commit b8b35e5 gave the same figures in 40 minutes, with the `loop` bench started 17 minutes into the run. The run of `.ci/run` on a clean clone of commit bb17086, the first with the flow bench, repeated the flow bench's figures to the last digit, but its specification check ended in errors after 95 minutes, because several benches ran past their minutes on a loaded 8-core machine (Design failures, "Benches ran past their minutes in a full run"). The run of `.ci/run` on a clean clone of commit 1e76b57, with the loop started first at a higher priority and the block runs shared between the model and loop benches, ended in SIGNOFF OPEN with every planted fault caught, and took 79 minutes on the same machine (specification check 63 minutes, faults check 16). The run of `.ci/run` on a clean clone of commit 7b70cc1, with the phase-model runs at ss_hot and ff_cold, the revised flow configuration and the tdc bench's added step control, ended in SIGNOFF OPEN with every planted fault caught and took 69 minutes (specification check 55.8 minutes, faults check 13.4). lock_count, lock_sign and ref_spur at ss_hot and ff_cold come from that run, and the loop, dco, tdc, model, flow, bank and gate rows of the table were compared with it and agree to their printed digits. Rows that are not met are listed with their reasons in `signoff/pending`.
 
 | Row | Figure | tt | ss_hot | ff_cold | Limit | Source |
 |---|---|---|---|---|---|---|
@@ -79,6 +79,7 @@ The project's own rows, all from transistors:
 | gro_hold_cover | `gro_hold.count_steps` | 3 | 3 | 3 | at least 3 |
 | gro_hold_loss | `gro_hold_loss.hold_loss_steps` | 0.0101 | 0.0283 | 0.0044 | at most 0.005 raw step, not met |
 | gro_hold_loss_hot | the same at 125 C, 0.735 V | 0.0328 | 0.0326 | 0.0197 | at most 0.005 raw step, not met |
+| gro_fixed_term | `gro_fixed.fixed_term_steps` | 0.0888 | 0.0777 | 0.0444 | at most 0.005 raw step a gate, not met |
 | band_monotonic | `ring_bands.band_step_min_pct` | 3.99% | 4.35% | 3.47% | at least 1% |
 | bank_low_hot | `ring_bands.f_band15_code256_ghz` at 125 C | 2.23 GHz | 1.52 GHz | 3.28 GHz | at most 3.0 GHz, not met |
 
@@ -144,6 +145,7 @@ The margin of a row is the distance from its worst figure to the nearest limit, 
 | gro_hold_cover | +0 gates (every corner) | +0 gates (every corner) | +0 gates (ff hot, 0.665 V) |
 | gro_hold_loss | -0.0233 raw steps (ss_hot) | -0.0225 raw steps (ss_hot) | -0.0334 raw steps (ss, passives 0.8) |
 | gro_hold_loss_hot | -0.0278 raw steps (tt temp=125 vdd=0.735) | -0.0389 raw steps (tt temp=125 vdd=0.735) | -0.0293 raw steps (ss, passives 0.8) |
+| gro_fixed_term | -0.0838 raw steps (tt) | not run | not run |
 
 
 The GRO, the loop and the routed logic are described in the datasheet, the model in Loop model, the review findings and what covers each in Design review, every design failure with its cause and fix in Design failures, the area estimate in Area report, the terms of the TDC's running sum in TDC error budget and the faults of the faults check in Planted faults. The plots are `doc/tuning_curves.png` (the `dco` bench at tt, ss_hot and ff_cold, transistors, from the `.ci/run` of commit 7b70cc1), `doc/lock_transient.png` (the `loop` bench at every corner from the same run: the whole transistor loop at tt and the phase-model run at ss_hot and ff_cold, where the two kicks near 60 ns are the DAC's carry glitch), `doc/phase_noise.png` (the `model` bench at tt, model) and `doc/logic_layout.png` (the flow bench's routed logic, drawn with KLayout under `$PYTHON_EXE`), each made by the script of the same name in `doc/plots/`.
