@@ -14,12 +14,12 @@ rdiv div_source div 1k
 vswap swap_source 0 pulse(0 {vdd} 1.1n 30p 30p 3.97n 8n)
 rswap swap_source swap 2k
 
-xgate ref div swap en strobe sign vdd 0 gro_gate
+xgate ref div swap en en_n strobe sign vdd 0 gro_gate
 
 * No operating point is found for the gate and GRO at ss_hot and ff_cold, so the run starts from
 * zero with the ring in its state 0.
 .ic v(xtdc.ring0)=0 v(xtdc.ring1)={vdd} v(xtdc.ring2)=0 v(xtdc.ring3)={vdd} v(xtdc.ring4)=0 v(xtdc.ring5)={vdd} v(xtdc.ring6)=0
-xtdc en strobe p0 p1 p2 p3 p4 p5 p6 c0 c1 c2 c3 vdd 0 gro_tdc
+xtdc en en_n strobe p0 p1 p2 p3 p4 p5 p6 c0 c1 c2 c3 vdd 0 gro_tdc
 
 .option method=trap
 .tran 2p 30n 0 2p uic

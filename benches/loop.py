@@ -418,9 +418,11 @@ def raw_step(cells):
         ".ic v(vdd)={vdd} v(vdd_tap)={vdd}",
         "ven en_source 0 pwl(0 0 0.5n 0 0.55n {vdd} 4.9n {vdd} 4.95n 0)",
         "ren en_source en 1k",
+        "ven_n en_n_source 0 pwl(0 {vdd} 0.5n {vdd} 0.55n 0 4.9n 0 4.95n {vdd})",
+        "ren_n en_n_source en_n 1k",
         "vstrobe strobe_source 0 pwl(0 {vdd} 0.45n {vdd} 0.5n 0)",
         "rstrobe strobe_source strobe 1k",
-        "xtdc en strobe p0 p1 p2 p3 p4 p5 p6 c0 c1 c2 c3 vdd 0 gro_tdc",
+        "xtdc en en_n strobe p0 p1 p2 p3 p4 p5 p6 c0 c1 c2 c3 vdd 0 gro_tdc",
         gro_start(cells, "xtdc"),
         ".meas tran cycle_first when v(xtdc.ring0)={vdd/2} rise=2 td=0.6n",
         ".meas tran cycle_last when v(xtdc.ring0)={vdd/2} rise=6 td=0.6n",
@@ -442,8 +444,8 @@ def load_block(name, ports):
 
 CLOCKED_LOADS = "\n".join([
     load_block("refbuf", ["ref_in", "ref"]),
-    load_block("gro_gate", ["ref", "div", "swap", "en", "strobe", "sign"]),
-    load_block("gro_tdc", ["en", "strobe", *(f"p{k}" for k in range(7)), *(f"c{k}" for k in range(4))]),
+    load_block("gro_gate", ["ref", "div", "swap", "en", "en_n", "strobe", "sign"]),
+    load_block("gro_tdc", ["en", "en_n", "strobe", *(f"p{k}" for k in range(7)), *(f"c{k}" for k in range(4))]),
     load_block("divider", ["clk", "s0", "s1", "restart", "div"]),
 ]) + "\n"
 

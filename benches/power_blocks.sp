@@ -32,8 +32,8 @@ vswap swap_source 0 pulse(0 {vdd} 1.1n 30p 30p 3.97n 8n)
 rswap swap_source swap {2k*rscale}
 
 xrefbuf ref_in ref vdd_refbuf 0 refbuf
-xgate ref div swap en strobe sign vdd_gate 0 gro_gate
-xtdc en strobe p0 p1 p2 p3 p4 p5 p6 c0 c1 c2 c3 vdd_tdc 0 gro_tdc
+xgate ref div swap en en_n strobe sign vdd_gate 0 gro_gate
+xtdc en en_n strobe p0 p1 p2 p3 p4 p5 p6 c0 c1 c2 c3 vdd_tdc 0 gro_tdc
 xdac high high high high high high low low low high vset vdd_dac 0 dac
 xregulator vset vreg vdd_regulator 0 regulator
 xring high low high low osc vreg_ring 0 ring
@@ -45,6 +45,7 @@ cw_ref ref 0 {cwire}
 croot ref 0 {2.34f*cscale}
 cw_div div 0 {cwire}
 cw_en en 0 {cwire}
+cw_en_n en_n 0 {cwire}
 cw_strobe strobe 0 {cwire}
 cw_sign sign 0 {cwire}
 cw_vset vset 0 {cwire}

@@ -18,9 +18,10 @@ cw_div div 0 {cwire}
 vswap swap_source 0 pulse(0 {vdd} 1.1n 30p 30p 3.97n 8n)
 rswap swap_source swap {2k*rscale}
 cw_swap swap 0 {cwire}
-xgate ref div swap en strobe sign vdd 0 gro_gate
-xtdc en strobe p0 p1 p2 p3 p4 p5 p6 c0 c1 c2 c3 vdd 0 gro_tdc
+xgate ref div swap en en_n strobe sign vdd 0 gro_gate
+xtdc en en_n strobe p0 p1 p2 p3 p4 p5 p6 c0 c1 c2 c3 vdd 0 gro_tdc
 cw_en en 0 {cwire}
+cw_en_n en_n 0 {cwire}
 cw_strobe strobe 0 {cwire}
 
 * the gate and the GRO have no operating point at the extreme corners, so the ring starts in its state 0

@@ -1,16 +1,22 @@
-.subckt gro_tdc en strobe p0 p1 p2 p3 p4 p5 p6 c0 c1 c2 c3 vdd vss
+.subckt gro_tdc en en_n strobe p0 p1 p2 p3 p4 p5 p6 c0 c1 c2 c3 vdd vss
 
 * enable buffers
-* an even chain keeps the rise and fall delays of en alike, and keeps the 84 fins of gating
-* off the gate's own en driver
-Nenbufp en_buf_n en vdd vdd pmos_lvt nfin=3 l=21n
-Nenbufn en_buf_n en vss vss nmos_lvt nfin=3 l=21n
-Nenfootp en_foot en_buf_n vdd vdd pmos_lvt nfin=8 l=21n  $ seven 6-fin footers and the header driver
-Nenfootn en_foot en_buf_n vss vss nmos_lvt nfin=8 l=21n
-Nenheadp en_bar en_foot vdd vdd pmos_lvt nfin=8 l=21n  $ seven 6-fin headers
-Nenheadn en_bar en_foot vss vss nmos_lvt nfin=8 l=21n
+* the footers take en and the headers en_n through equal two-stage chains, so both switch at the
+* same moment, and the 84 fins of gating stay off the gate's own drivers
+* the gating devices start and stop where their gates cross an sram threshold, so fast edges at
+* en_foot and en_bar keep that crossing close to the mid-rail of en
+Nenbufp en_buf_n en vdd vdd pmos_lvt nfin=8 l=21n  $ fanout of four into the driver
+Nenbufn en_buf_n en vss vss nmos_lvt nfin=8 l=21n
+Nenfootp en_foot en_buf_n vdd vdd pmos_lvt nfin=32 l=21n  $ seven 6-fin footers
+Nenfootn en_foot en_buf_n vss vss nmos_lvt nfin=32 l=21n
+Nenbarbufp en_bar_buf en_n vdd vdd pmos_lvt nfin=8 l=21n
+Nenbarbufn en_bar_buf en_n vss vss nmos_lvt nfin=8 l=21n
+Nenheadp en_bar en_bar_buf vdd vdd pmos_lvt nfin=32 l=21n  $ seven 6-fin headers
+Nenheadn en_bar en_bar_buf vss vss nmos_lvt nfin=32 l=21n
+Nenbarload vss en_bar vss vss nmos_lvt nfin=2 l=21n  $ matches the rest-timer clear on en_foot
 Cw_en_buf_n en_buf_n vss {cwire}
 Cw_en_foot en_foot vss {cwire}
+Cw_en_bar_buf en_bar_buf vss {cwire}
 Cw_en_bar en_bar vss {cwire}
 
 * gated ring

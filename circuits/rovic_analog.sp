@@ -1,8 +1,8 @@
 .subckt rovic_analog ref_in ref en sign p0 p1 p2 p3 p4 p5 p6 c0 c1 c2 c3 swap
 + d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 b0 b1 b2 b3 s0 s1 restart clk_out vdd vss
 xrefbuf ref_in ref vdd vss refbuf
-xgate ref div swap en strobe sign vdd vss gro_gate
-xtdc en strobe p0 p1 p2 p3 p4 p5 p6 c0 c1 c2 c3 vdd vss gro_tdc
+xgate ref div swap en en_n strobe sign vdd vss gro_gate
+xtdc en en_n strobe p0 p1 p2 p3 p4 p5 p6 c0 c1 c2 c3 vdd vss gro_tdc
 xdac d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 vset vdd vss dac
 xregulator vset vreg vdd vss regulator
 xring b0 b1 b2 b3 osc vreg vss ring
@@ -16,6 +16,7 @@ cw_ref ref vss {cwire}
 croot ref vss {2.34f*cscale}
 cw_div div vss {cwire}
 cw_en en vss {cwire}
+cw_en_n en_n vss {cwire}
 cw_strobe strobe vss {cwire}
 cw_sign sign vss {cwire}
 cw_vset vset vss {cwire}

@@ -25,8 +25,8 @@ HOLD_NS = 0.5
 SPICEINIT = f"set num_threads=1\nset ng_nomodcheck\nosdi {PDK.parent / 'osdi/bsimcmg.osdi'}\n"
 
 # ring in its state 0 (ring0 next to rise, tap0 low), every counter stage static on its clock level
-SEED = """.ic v(en)=0 v(xenbuf.ref_n)={vdd} v(strobe)=0 v(xstrobebuf.ref_n)={vdd}
-+ v(xtdc.en_buf_n)={vdd} v(xtdc.en_foot)=0 v(xtdc.en_bar)={vdd}
+SEED = """.ic v(en)=0 v(xenbuf.ref_n)={vdd} v(en_n)={vdd} v(xenbuf_n.ref_n)=0 v(strobe)=0 v(xstrobebuf.ref_n)={vdd}
++ v(xtdc.en_buf_n)={vdd} v(xtdc.en_foot)=0 v(xtdc.en_bar_buf)=0 v(xtdc.en_bar)={vdd}
 + v(xtdc.ring0)=0 v(xtdc.ring1)={vdd} v(xtdc.ring2)=0 v(xtdc.ring3)={vdd} v(xtdc.ring4)=0 v(xtdc.ring5)={vdd} v(xtdc.ring6)=0
 + v(xtdc.tap0_n)={vdd} v(xtdc.tap1_n)=0 v(xtdc.tap2_n)={vdd} v(xtdc.tap3_n)=0 v(xtdc.tap4_n)={vdd} v(xtdc.tap5_n)=0 v(xtdc.tap6_n)={vdd}
 + v(xtdc.top0)={vdd} v(xtdc.top1)={vdd} v(xtdc.top2)={vdd} v(xtdc.top3)={vdd} v(xtdc.top4)={vdd} v(xtdc.top5)={vdd} v(xtdc.top6)={vdd}

@@ -1,7 +1,7 @@
 .param gate_delay=10p gate_reset=30p gate_strobe=80p gate_edge=10p
 
 * swap is not used, because the stand-in ref and div paths are identical and have no mismatch to alternate
-.subckt gro_gate ref div swap en strobe sign vdd vss
+.subckt gro_gate ref div swap en en_n strobe sign vdd vss
 aslice [ref div] [ref_d div_d] slicer
 ahigh high pullup
 
@@ -15,11 +15,12 @@ aopen [ref_q div_q] en_q open_xor
 aorder ref_q div_q NULL NULL order_q NULL order_ff
 
 * strobe follows the fall of en and clears when the next gate opens
-aen_n en_q en_n inverter
-astrobe high en_n NULL en_q strobe_q NULL strobe_ff
+aen_n en_q en_q_n inverter
+astrobe high en_q_n NULL en_q strobe_q NULL strobe_ff
 asign order_q strobe_q NULL NULL sign_q NULL order_ff
 
 adrive [en_q strobe_q sign_q] [en strobe sign] drive
+een_n en_n vdd en vss -1
 
 .model slicer adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
 .model pullup d_pullup load=0

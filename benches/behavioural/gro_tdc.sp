@@ -1,6 +1,6 @@
 .param gro_step=25p gro_edge=10p
 
-.subckt gro_tdc en strobe p0 p1 p2 p3 p4 p5 p6 c0 c1 c2 c3 vdd vss
+.subckt gro_tdc en en_n strobe p0 p1 p2 p3 p4 p5 p6 c0 c1 c2 c3 vdd vss
 
 * phase in raw steps, held while en is low
 Bgro vss phase I = min(max(v(en,vss)/v(vdd,vss), 0), 1)
