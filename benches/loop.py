@@ -27,13 +27,23 @@ START_TOLERANCE = 1
 CEILING = [5e-12]
 
 # At ff_cold the near-lock run stopped with a time step too small about 80 ps after a div edge at the
-# 4 ps ceiling, as the tdc bench did, and passed at 3 ps. At the fast process every reference edge opens
-# a window in which bench-only 48 GHz sines on their own capacitors hold the step near 3 ps through the
-# truncation error; the rest of the cycle keeps the ceiling.
+# 4 ps ceiling, as the tdc bench did, and passed at 3 ps. At the fast process the first reference edge, where
+# the logic starts, opens a window in which bench-only 48 GHz sines on their own capacitors hold the step near
+# 1.2 ps through the truncation error. Such windows at every reference edge (0.1 ns before to 0.9 ns after it)
+# cost 1 ns of fine step in every 4 ns cycle; with 16 GHz sines there (2.9 ps) the phase-model run stopped the
+# same way at 41.3 ns, 53 ps after en fell, as strobe rose.
 FINE_FREQUENCY = {"ff": 48e9}
 FINE_LEAD = 100e-12
 FINE_TAIL = 900e-12
 FINE_RAMP = 20e-12
+# So every later cycle holds the fine step only where the gate closes and the word latches: from each rise of
+# div and each fall of en until CLOSE_TAIL after it, read from the run's own nets, because div lags ref by 160
+# to 410 ps over the run. Strobe rises about 80 ps after en falls and the word latches within 125 ps
+# (gate_close at ff_cold). With 60 GHz the step there stayed at most 1.39 ps over the 200 ns run (1.24 ps in
+# the reference-edge windows, 1.53 ps with 48 GHz over the first 40 ns), and the phase-model run took 16 minutes
+# in place of 25.
+CLOSE_FREQUENCY = {"ff": 60e9}
+CLOSE_TAIL = 250e-12
 
 # supply network between the ideal source and the IP's vdd pin
 SUPPLY_L = 1e-9
@@ -366,6 +376,26 @@ def fine_windows(edges, stop):
     return lines
 
 
+def close_windows():
+    """Sines that hold the step fine from each rise of div and each fall of en until CLOSE_TAIL after it.
+
+    Bench-only sources copy div and en onto nodes of their own, which load neither net, and a high-pass of each
+    copy holds the window open while its pulse stays above a fifth of vdd.
+    """
+    frequency = CLOSE_FREQUENCY.get(os.environ.get("SIGNOFF_PROCESS", ""))
+    if not frequency:
+        return []
+    lines = []
+    for name, net in (("div", "xana.div"), ("en", "en")):
+        lines += [f"bclose_{name} close_{name} 0 v = v({net})", f"cclose_{name} close_{name} close_{name}_hp 1p",
+                  f"rclose_{name} close_{name}_hp 0 {CLOSE_TAIL / math.log(5) / 1e-12:.6g}"]
+    lines.append("bclose close 0 v = min(1, max(0, (max(v(close_div_hp), -v(close_en_hp)) - 0.2 * {vdd}) / (0.05 * {vdd})))")
+    for k in range(3):
+        lines += [f"bclose{k} close{k} 0 v = v(close) * sin({2 * math.pi * frequency:.6e} * time + {k * math.pi / 3:.8f})",
+                  f"cclose{k} close{k} 0 1p"]
+    return lines
+
+
 def control(stop, saves, uic=False, ceiling=None):
     ceiling = ceiling or CEILING[0]
     return "\n".join([
@@ -681,7 +711,9 @@ def closed_loop(cells, name, band, code, gainmul, step, preset, late, stop):
     deck = "\n".join([
         f"rovic closed loop at N = {N}",
         top(cells, band, code, reference, start + "\n" + gro_start(cells, "xana.xtdc"), logic=name, current=current),
-        *(fine_windows(edges[1:], stop) if "gro_tdc" not in cells.standins else []),
+        *(fine_windows(edges[1:2], stop) + close_windows() if "gro_tdc" not in cells.standins else []),
+        # only the written vectors are kept, which gives the same rows in less time than keeping every node
+        ".save " + " ".join("vsupply#branch" if column == "i(vsupply)" else column for column in WAVE_COLUMNS),
         control(stop, [f"wrdata {name}.txt " + " ".join(WAVE_COLUMNS)], uic=True),
     ])
     cells.ngspice(name, deck, stop)

@@ -309,6 +309,11 @@ Loop bench over its minutes
 
    Fix: at ss_hot and ff_cold the phase-model run (above) replaces the transistor run near lock and ends at 200 ns. The same 14 ns oscillator run with the phase-model ring, buffer and divider takes 3376 time points and 12407 iterations, and the GRO, gate, DAC and regulator set its step. At ff_cold the windows of 48 GHz sines around every reference edge hold the step near 0.94 ps for 1 ns of every cycle, so that run still takes about 45 CPU minutes for 270 ns (1.08 ps median step, 124283 time points). The tt block fits take four workers and the other corners two. In the run of ``.ci/run`` on a clean clone of commit 7b70cc1 the bench took 44.5 minutes at tt (the whole transistor loop 36.3), 25.4 at ss_hot and 48.2 at ff_cold, and the whole run 69 minutes against 79. It is still over its minutes: the tt loop alone is over 30, the ff_cold windows cost most of that corner's run, and the run used 490 CPU minutes on 8 cores, so the other long benches must shed CPU as well.
 
+Coarser fine step at ff_cold stopped the phase-model run
+   With the sines of the reference-edge windows at 16 GHz in place of 48 (step near 2.9 ps in place of 1.2 ps inside the windows), the ff_cold phase-model run (``signoff sim -j 1 signoff/rovic.toml loop --corner ff_cold``) stopped with a time step too small at 41.32 ns, 85 ps after a div edge and 53 ps after en fell, as strobe rose, where the near-lock run had stopped at the 4 ps ceiling. Up to there it took 1132 time points a reference cycle against 1836 at 48 GHz. A shorter tail on the same windows was not tried, because div lags ref by 160 to 410 ps over the run and the word latches up to 125 ps after en falls, so a window fixed to the reference edge needs about 0.7 ns after it.
+
+   Fix: at ff_cold only the first reference edge keeps its fixed window, and every later cycle holds 60 GHz sines from each rise of div and each fall of en until 250 ps after it, read from the run's own nets through bench-only high-pass copies (``close_windows`` in benches/loop.py). The step after en falls stayed at most 1.39 ps (1.24 ps before), the run went through with 63412 time points against 91895, and the bench took 23.0 minutes against 31.3 in the same setting (phase-model part 16.3 against 24.7). The windows move the phase-model loop's own path: the spur read -42.70 dBc against -46.58 dBc (floor -85.28 against -74.37 dBc), the count and sign stayed at 0 and 1, the run's own settling moved from 60.92 to 68.92 ns, and its lock flag, which no row reads, no longer rose before 200 ns (192.94 ns before).
+
 Block benches
 -------------
 

@@ -1,3 +1,4 @@
+import math
 import sys
 import tempfile
 import unittest
@@ -137,6 +138,26 @@ class RailLoad(unittest.TestCase):
         for name in loop.rail_load(self.curves(), 2, 469):
             self.assertRegex(text, rf"(?m)^\.param\b.*\b{name}=")
         self.assertRegex(text, r"(?m)^Bload vreg vss I = ")
+
+
+class CloseWindows(unittest.TestCase):
+    def test_window_follows_div_and_en_for_its_tail(self):
+        with unittest.mock.patch.dict("os.environ", {"SIGNOFF_PROCESS": "ff"}):
+            lines = loop.close_windows()
+        text = "\n".join(lines)
+        self.assertIn("v = v(xana.div)", text)
+        self.assertIn("v = v(en)", text)
+        # each high-pass pulse falls to a fifth of its step CLOSE_TAIL after the edge
+        resistances = [float(line.split()[-1]) for line in lines if line.startswith("rclose_")]
+        self.assertEqual(len(resistances), 2)
+        for resistance in resistances:
+            self.assertAlmostEqual(resistance * 1e-12 * math.log(5), loop.CLOSE_TAIL, delta=1e-15)
+        self.assertEqual(sum(line.startswith("cclose") and line.endswith(" 0 1p") for line in lines), 3)
+
+    def test_no_window_at_other_processes(self):
+        for process in ("tt", "ss", ""):
+            with unittest.mock.patch.dict("os.environ", {"SIGNOFF_PROCESS": process}):
+                self.assertEqual(loop.close_windows(), [])
 
 
 if __name__ == "__main__":
