@@ -36,8 +36,8 @@ FINE_FREQUENCY = {"ff": 48e9}
 FINE_LEAD = 100e-12
 FINE_TAIL = 900e-12
 FINE_RAMP = 20e-12
-# So every later cycle holds the fine step only where the gate closes and the word latches: from each rise of
-# div and each fall of en until CLOSE_TAIL after it, read from the run's own nets, because div lags ref by 160
+# Every later cycle holds the fine step only where the gate closes and the word latches, from each rise of
+# div and each fall of en until CLOSE_TAIL after it, read from the run's own nets because div lags ref by 160
 # to 410 ps over the run. Strobe rises about 80 ps after en falls and the word latches within 125 ps
 # (gate_close at ff_cold). With 60 GHz the step there stayed at most 1.39 ps over the 200 ns run (1.24 ps in
 # the reference-edge windows, 1.53 ps with 48 GHz over the first 40 ns), and the phase-model run took 16 minutes
