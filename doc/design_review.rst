@@ -312,7 +312,7 @@ The calibrated loop (band search, gain trim, the model fitted at three corners, 
      - A chop ahead of the GRO cancels the gate's fixed 2 ps of extra width as well, leaving the GRO's own -2 ps a gate (about 5 raw steps over 64 gates at tt).
      - high
      - The polarity is undone at or before the GRO's en, the fixed width sits after that point, and the GRO's own term is held to 0.005 raw step a gate with mismatch from a two-instance deck.
-     - A row of the GRO's fixed term and ``tdc_running_sum``. Pending (``review_m11_gro_fixed_term``).
+     - ``gro_fixed_term`` (``gro_fixed`` bench, in the sign-off, not met) and ``tdc_running_sum``. Pending (``review_m11_gro_fixed_term``).
    * - M12
      - With one completion flag, a slow trim window at ss_hot still lets the gate measurement take its advance from a settling word.
      - high
