@@ -19,40 +19,40 @@ Rt2 t2 vreg {540*rscale}
 Rt3 t3 vreg {540*rscale}
 
 * fixed load
-* 6 fF holds band 0 near 5.4 GHz at ss_hot code 767, so the bank is not spent above 4.6 GHz
+* 6 fF holds band 0 near 4.9 GHz at ss, -40 C and code 767, so the bank is not spent above 4.6 GHz
 Cf1 n1 vss {6f*cscale}
 Cf2 n2 vss {6f*cscale}
 Cf3 osc vss {6f*cscale}
 
 * band banks
-* unit 2.3 fF puts band 15 at 2.7 GHz at ff_cold code 256, and gives about 20 ps of period a band step
-Ca0 n1 da0 {2.3f*cscale}
-Ca1 n1 da1 {4.6f*cscale}
-Ca2 n1 da2 {9.2f*cscale}
-Ca3 n1 da3 {18.4f*cscale}
-Cb0 n2 db0 {2.3f*cscale}
-Cb1 n2 db1 {4.6f*cscale}
-Cb2 n2 db2 {9.2f*cscale}
-Cb3 n2 db3 {18.4f*cscale}
-Cc0 osc dc0 {2.3f*cscale}
-Cc1 osc dc1 {4.6f*cscale}
-Cc2 osc dc2 {9.2f*cscale}
-Cc3 osc dc3 {18.4f*cscale}
+* unit 3.0 fF puts band 15 at 2.8 GHz at ff, 125 C and code 256, and gives about 24 ps of period a band step at tt
+Ca0 n1 da0 {3.0f*cscale}
+Ca1 n1 da1 {6.0f*cscale}
+Ca2 n1 da2 {12.0f*cscale}
+Ca3 n1 da3 {24.0f*cscale}
+Cb0 n2 db0 {3.0f*cscale}
+Cb1 n2 db1 {6.0f*cscale}
+Cb2 n2 db2 {12.0f*cscale}
+Cb3 n2 db3 {24.0f*cscale}
+Cc0 osc dc0 {3.0f*cscale}
+Cc1 osc dc1 {6.0f*cscale}
+Cc2 osc dc2 {12.0f*cscale}
+Cc3 osc dc3 {24.0f*cscale}
 
 * band switches
 * fins scale with the capacitor so every bit settles alike, min length for low on-resistance
-Nsa0 da0 b0 vss vss nmos_lvt nfin=3 l=21n
-Nsa1 da1 b1 vss vss nmos_lvt nfin=6 l=21n
-Nsa2 da2 b2 vss vss nmos_lvt nfin=12 l=21n
-Nsa3 da3 b3 vss vss nmos_lvt nfin=24 l=21n
-Nsb0 db0 b0 vss vss nmos_lvt nfin=3 l=21n
-Nsb1 db1 b1 vss vss nmos_lvt nfin=6 l=21n
-Nsb2 db2 b2 vss vss nmos_lvt nfin=12 l=21n
-Nsb3 db3 b3 vss vss nmos_lvt nfin=24 l=21n
-Nsc0 dc0 b0 vss vss nmos_lvt nfin=3 l=21n
-Nsc1 dc1 b1 vss vss nmos_lvt nfin=6 l=21n
-Nsc2 dc2 b2 vss vss nmos_lvt nfin=12 l=21n
-Nsc3 dc3 b3 vss vss nmos_lvt nfin=24 l=21n
+Nsa0 da0 b0 vss vss nmos_lvt nfin=4 l=21n
+Nsa1 da1 b1 vss vss nmos_lvt nfin=8 l=21n
+Nsa2 da2 b2 vss vss nmos_lvt nfin=16 l=21n
+Nsa3 da3 b3 vss vss nmos_lvt nfin=32 l=21n
+Nsb0 db0 b0 vss vss nmos_lvt nfin=4 l=21n
+Nsb1 db1 b1 vss vss nmos_lvt nfin=8 l=21n
+Nsb2 db2 b2 vss vss nmos_lvt nfin=16 l=21n
+Nsb3 db3 b3 vss vss nmos_lvt nfin=32 l=21n
+Nsc0 dc0 b0 vss vss nmos_lvt nfin=4 l=21n
+Nsc1 dc1 b1 vss vss nmos_lvt nfin=8 l=21n
+Nsc2 dc2 b2 vss vss nmos_lvt nfin=16 l=21n
+Nsc3 dc3 b3 vss vss nmos_lvt nfin=32 l=21n
 
 * wire loads
 Cw_n1 n1 vss {cwire}
