@@ -284,7 +284,7 @@ Specification rows
 
 The table gives every row of the specification and its two goals. A row is judged at tt, ss_hot and ff_cold unless the specification names one corner, and a row judged at one corner leaves the other two columns empty. The margin is the distance from the worst figure to the nearest limit, negative where the limit is missed. The source is the schematic (transistor simulation of the schematic subcircuits with estimated wire loads), the model (the C++ loop model around the Verilated logic, fitted by the ``model`` bench to transistor runs of the blocks at the same corner), the RTL, or the routed logic (the placed and routed standard cells with the flow's RC extraction).
 
-Each figure comes from ``signoff sim -j 1 signoff/rovic.toml BENCH --corner C``, one bench at one corner, on the commit in the run column. The ``loop``, ``model`` and ``logic`` benches ran on commit 541894f (the ``loop`` bench printed the model_agreement figure then as ``matched_step_error_pct``, renamed since without change). The ``dco`` and ``tdc`` benches and the block decks ran on commit c3b52da, whose circuits are unchanged since. The full run of ``.ci/run`` on a clean clone of commit c0bbec7, whose circuits, benches, logic and model are those of commit 899e0fa, gave the same figures. It was made before the flow bench was added. The flow rows come from ``signoff sim -j 1 signoff/rovic.toml flow`` on commit 53adf57, whose circuits, logic and flow are those of this datasheet. The flow bench runs once and prints the worst of the slow and fast libraries, which the table gives in the tt column.
+Each figure comes from ``signoff sim -j 1 signoff/rovic.toml BENCH --corner C``, one bench at one corner, on the commit in the run column. The ``loop``, ``model`` and ``logic`` benches ran on commit 541894f (the ``loop`` bench printed the model_agreement figure then as ``matched_step_error_pct``, renamed since without change). The ``dco`` bench ran on commit e636710, the first with the present band bank (all three corners in one call of ``signoff sim -j 1 signoff/rovic.toml dco``), and the ``tdc`` bench and the block decks on commit c3b52da, whose circuits are unchanged since. The ``loop`` and ``model`` figures were made with the earlier band bank of 2.3 fF units and have not been run again with the present one. The full run of ``.ci/run`` on a clean clone of commit c0bbec7, whose circuits, benches, logic and model are those of commit 899e0fa, gave the same figures. It was made before the flow bench was added. The flow rows come from ``signoff sim -j 1 signoff/rovic.toml flow`` on commit 899e0fa, whose circuits, logic and flow are those of this datasheet. The flow bench runs once and prints the worst of the slow and fast libraries, which the table gives in the tt column.
 
 .. list-table::
    :header-rows: 1
@@ -300,31 +300,31 @@ Each figure comes from ``signoff sim -j 1 signoff/rovic.toml BENCH --corner C``,
      - Run
      - Met
    * - range_low
-     - 1.65 GHz
-     - 1.35 GHz
-     - 2.27 GHz
+     - 1.37 GHz
+     - 1.11 GHz
+     - 1.92 GHz
      - at most 3.0 GHz
-     - +0.73 GHz
+     - +1.08 GHz
      - schematic
-     - ``dco``, c3b52da
+     - ``dco``, e636710
      - met
    * - range_high
-     - 6.70 GHz
-     - 5.61 GHz
-     - 8.01 GHz
+     - 6.65 GHz
+     - 5.57 GHz
+     - 7.95 GHz
      - at least 4.0 GHz
-     - +1.61 GHz
+     - +1.57 GHz
      - schematic
-     - ``dco``, c3b52da
+     - ``dco``, e636710
      - met
    * - band_overlap
-     - 1034 MHz
-     - 637 MHz
-     - 1523 MHz
+     - 869 MHz
+     - 523 MHz
+     - 1316 MHz
      - at least 1 MHz
-     - +636 MHz
+     - +522 MHz
      - schematic
-     - ``dco``, c3b52da
+     - ``dco``, e636710
      - met
    * - dac_monotonic
      - 0.73 LSB
@@ -333,16 +333,16 @@ Each figure comes from ``signoff sim -j 1 signoff/rovic.toml BENCH --corner C``,
      - at least 0.1 LSB
      - +0.12 LSB
      - schematic, worst of 3 seeds
-     - ``dco``, c3b52da
+     - ``dco``, e636710
      - met
    * - periodic_jitter
-     - 0.65 ps
-     - 1.50 ps
-     - 0.42 ps
+     - 0.72 ps
+     - 1.85 ps
+     - 0.45 ps
      - at most 4 ps
-     - +2.50 ps
+     - +2.15 ps
      - schematic
-     - ``dco``, c3b52da
+     - ``dco``, e636710
      - met
    * - tdc_running_sum
      - 4.07 steps
@@ -553,10 +553,10 @@ Notes on the rows:
 * model_agreement compares the model's response with the run that gives lock_settle, cycle by cycle, from the same 12-raw-step start, with the model moved to the whole code where its fitted ring runs at the measured frequency of the transistor preset. Beside it the bench prints the same comparison with the model's ring scaled to exactly the start frequency of the run, against the whole transistor loop at tt (``loop.exact_start_step_error_pct``) and against the phase-model run at ss_hot and ff_cold (``loop.phase_model_step_error_pct``), and the model's own error at the preset (``loop.model_preset_error_ppm``). At ff_cold the phase-model comparison misses 20%, because the DAC's carry glitch, which the model does not carry, kicks the loop (Design failures, "DAC carry glitch in the phase-model run").
 * bandwidth is the value nearest a limit over N = 12, 14 and 16 at 0.85, 1 and 1.15 of the trimmed gain, and peaking the worst over N and the same trim tolerance. lock_time is the worst over N from reset release to the lock flag.
 * jitter is integrated from 100 kHz to 100 MHz at 3.5 GHz, an estimate from simulated sensitivities and device noise. The ring's phase noise is its largest share (2.73 ps at tt, 3.85 ps at ss_hot). The reference is taken to have a phase noise floor of -150 dBc/Hz, which the model states as an input condition. The row does not carry the DAC's glitch at the major carry, which the sequencer keeps away from the start code (see Start-up).
-* The tuning range at code 64 of the slowest band and code 960 of the fastest is 1.65 to 6.70 GHz at tt, 1.35 to 5.61 GHz at ss_hot and 2.27 to 8.01 GHz at ff_cold. periodic_jitter is for 10 mV at 100 MHz on vdd, worst of 3.0, 3.5 and 4.0 GHz.
+* The tuning range at code 64 of the slowest band and code 960 of the fastest is 1.37 to 6.65 GHz at tt, 1.11 to 5.57 GHz at ss_hot and 1.92 to 7.95 GHz at ff_cold. periodic_jitter is for 10 mV at 100 MHz on vdd, worst of 3.0, 3.5 and 4.0 GHz.
 * logic_setup and logic_hold are the worst slacks over every endpoint of the routed logic, asynchronous checks included, at the slow and fast libraries with the 5% derate. Layout of the logic gives each corner.
 
-The project's own rows are all from the schematic, from the ``dco`` and ``tdc`` benches and the block decks on commit c3b52da, the ``ring_bands`` bench on commit 4da9d74 and the ``gro_fixed`` bench on the circuits of commit ffabd35. The full run of commit c0bbec7 gave the same figures.
+The project's own rows are all from the schematic. The ``dco`` rows come from ``signoff sim -j 1 signoff/rovic.toml dco`` and the ``ring_bands`` rows from ``signoff sim -j 3 signoff/rovic.toml ring_bands``, both on commit e636710, and the ``tdc`` bench and the block decks from commit c3b52da, where the full run of commit c0bbec7 gave the same figures.
 
 .. list-table::
    :header-rows: 1
@@ -569,21 +569,21 @@ The project's own rows are all from the schematic, from the ``dco`` and ``tdc`` 
      - Limit
    * - bank_low
      - ``dco.f_band15_code256_ghz``
-     - 1.93 GHz
-     - 1.52 GHz
-     - 2.70 GHz
+     - 1.61 GHz
+     - 1.25 GHz
+     - 2.28 GHz
      - at most 3.0 GHz
    * - bank_high
      - ``dco.f_band0_code767_ghz``
-     - 6.34 GHz
-     - 5.34 GHz
-     - 7.58 GHz
+     - 6.29 GHz
+     - 5.30 GHz
+     - 7.52 GHz
      - at least 4.6 GHz
    * - locked_rail_sensitivity
      - ``dco.kf_max_per_v``
-     - 2.52
-     - 1.98
-     - 2.58
+     - 2.36
+     - 2.13
+     - 2.53
      - at most 3.0 /V
    * - supply_pin_ripple
      - ``dco.supply_pp_mv``
@@ -606,7 +606,7 @@ The project's own rows are all from the schematic, from the ``dco`` and ``tdc`` 
    * - buffer_ripple_delay
      - ``dco.buffer_delay_pp_ps``
      - 0.24 ps
-     - 0.33 ps
+     - 0.34 ps
      - 0.18 ps
      - at most 0.5 ps
    * - buffer_duty
@@ -743,16 +743,22 @@ The project's own rows are all from the schematic, from the ``dco`` and ``tdc`` 
      - at most 0.005 raw step a gate, not met
    * - band_monotonic
      - ``ring_bands.band_step_min_pct``
-     - 3.99%
-     - 4.35%
-     - 3.47%
+     - 4.43%
+     - 4.75%
+     - 3.94%
      - at least 1%
    * - bank_low_hot
      - ``ring_bands.f_band15_code256_ghz`` at 125 C
-     - 2.23 GHz
-     - 1.52 GHz
-     - 3.28 GHz
-     - at most 3.0 GHz, not met
+     - 1.87 GHz
+     - 1.25 GHz
+     - 2.80 GHz
+     - at most 3.0 GHz
+   * - bank_high_cold
+     - ``ring_bands.f_band0_code767_ghz`` at -40 C
+     - 6.15 GHz
+     - 4.88 GHz
+     - 7.57 GHz
+     - at least 4.6 GHz
 
 Layout of the logic
 -------------------
@@ -814,7 +820,7 @@ The flow bench carries its own planted fault, ``code_output_edge``. It takes the
 Margins
 -------
 
-The margin of a row is the distance from its worst figure to the nearest limit, negative where the limit is missed. It is given with single wire loads (0.15 fF on every internal net), with doubled loads, and at the worst of the five corner crossings (ss at -40 C, ff at 125 C with 0.665 V and with 0.735 V, and ss and ff with the resistors and capacitors at the other end of their spread). The analog figures come from the schematic, and the model rows from the model fitted to it. The single-load figures are from the full sign-off run of commit 46002d3, with the ``tdc`` bench from ``signoff sim`` on commit 96d2fab and the ``ring_bands`` bench on commit 4da9d74. The doubled figures are from ``signoff run signoff/rovic.toml -D wire=double`` on commit 96d2fab and ``ring_bands`` on 4da9d74, with the ``tdc`` bench from ``signoff sim`` on commit d9b895d and the hold decks on 55dabed. The crossing figures are from the ``make crossings`` runs, in which the ``loop`` bench was not run and the ``model`` bench stopped before its bandwidth, peaking and lock-time rows. The flow rows have no wire-load or corner dependence, because the routed logic is timed at the library's own corners. Their margins, in the single-load column, are from the routed logic with the flow's RC extraction (``flow`` bench on commit 53adf57). The documents Wire loads, Corner crossings and Mismatch sweeps give every analog figure and the cause of each miss.
+The margin of a row is the distance from its worst figure to the nearest limit, negative where the limit is missed. It is given with single wire loads (0.15 fF on every internal net), with doubled loads, and at the worst of the five corner crossings (ss at -40 C, ff at 125 C with 0.665 V and with 0.735 V, and ss and ff with the resistors and capacitors at the other end of their spread). The analog figures come from the schematic, and the model rows from the model fitted to it. The single-load figures are from the full sign-off run of commit 46002d3, with the ``tdc`` bench from ``signoff sim`` on commit 96d2fab and the ``ring_bands`` bench on commit 4da9d74. The doubled figures are from ``signoff run signoff/rovic.toml -D wire=double`` on commit 96d2fab and ``ring_bands`` on 4da9d74. The crossing figures are from the ``make crossings`` runs, in which the ``loop`` bench was not run and the ``model`` bench stopped before its bandwidth, peaking and lock-time rows. The flow rows have no wire-load or corner dependence, because the routed logic is timed at the library's own corners. Their margins, in the single-load column, are from the routed logic with the flow's RC extraction (``flow`` bench on commit 899e0fa). The documents Wire loads, Corner crossings and Mismatch sweeps give every analog figure and the cause of each miss. These margins were taken before the band unit grew from 2.3 to 3.0 fF (commit e636710), so the rows of the ``dco`` and ``ring_bands`` benches give the earlier bank. The present figures of those rows are in the tables above.
 
 .. list-table::
    :header-rows: 1
@@ -1193,7 +1199,7 @@ Known limitations
 * The DAC output noise is 4.7 nV/rtHz at tt and 6.3 nV/rtHz at ss_hot against a target of 4.
 * The DAC's step from 511 to 512 carries a glitch of 217 LSB ns at tt. The carry guard holds only at the start. In lock and in track mode the code follows temperature and supply and can reach 512, which the rail rule (codes 64 and 959) does not see. Bands closer than about 64 codes or farther apart than about 220 codes leave the code next to 512.
 * The gate's flops have no power-on reset. The first reference edge clears them.
-* At the fast process and 125 C the ring runs faster at the bottom of its rail than when cold, because the threshold falls faster than the mobility near a 0.39 V rail. Band 15 then runs at 3.28 GHz at code 256 (``bank_low_hot``, ``ring_bands`` bench), and 3.0 GHz lies below the locked code window, so a cold start at N = 12 ends in error 2 at ff and 125 C. The band unit of 2.3 fF is too small by about a fifth.
+* The model's cold start at ff, 0.735 V, 125 C and at ss, 0.665 V, -40 C has not been run with the 3.0 fF band unit, so lock at N = 12, 14 and 16 is not yet shown at those crossings. With this unit the ``ring_bands`` bench (schematic, commit e636710) puts band 15 at 2.80 GHz at code 256 at the first crossing and band 0 at 4.88 GHz at code 767 at the second, so 3.0 and 4.0 GHz lie inside the locked code window at both.
 * With the resistors and capacitors 20% small at the slow process and 125 C, the DAC is not monotonic (-0.65 LSB with mismatch, 0.03 LSB without) and the vl reference reaches 2.05 ohm, because the switches do not scale with the ladder and the larger ladder current starves the vl follower's second stage.
 * With doubled wire loads the tt transistor loop did not raise the lock flag within its 270 ns run, and the model agreed with the ff_cold settling run within 20.24% against 20%.
 * Over 16 mismatch seeds the ``tdc`` bench misreads up to 3 words of 64 at ff_cold (7 of 16 seeds), where the three seeds of the sign-off run read none, and the smallest DAC step falls to 0.14 LSB at ss_hot (Mismatch sweeps).

@@ -414,7 +414,45 @@ DAC vl reference short of loop gain with small resistors
    At ss, 0.665 V, 125 C with rscale and cscale at 0.8 the vl reference reads 2.05 ohm against 2 ohm, at code 511 and at 1 kHz, so the follower's loop gain is short rather than its bandwidth. The 320 ohm bleed and the ladder draw 0.95 mA through the pass device ``Npl`` (0.64 mA at ss_hot), its gate rises from 0.37 to 0.45 V, and the 45 uA PMOS source ``Nsl`` is left 0.21 V, where its output conductance rises from 18 to 55 uS and the second stage's gain halves. A longer ``Nsl``, or a bleed that does not grow as the resistors shrink, is expected to restore the gain, but neither was tried. Not mended.
 
 Oscillator bank short of 3.0 GHz when fast and hot
-   At ff and 125 C the ring is faster at the low end of the rail than at ff_cold, because near a 0.39 V rail the drop in threshold with temperature outweighs the loss of mobility. In the model bench's tuning decks band 15 ran at 3.05 GHz at code 256 with a 0.665 V supply, where 3.0 GHz needs code 223, and at 3.30 GHz at code 256 and 3.00 GHz at code 64 with 0.735 V. 3.0 GHz therefore lies below the locked window of codes 256 to 767. The model's cold start at N = 12 ended with error code 2 at 0.665 V, and at 0.735 V the bench stopped before the loop with no band reaching 3 GHz between codes 64 and 960, so bandwidth, peaking and lock time were not read at either crossing. The dco bench agrees, with band 15 at code 256 at 3.04 GHz (0.665 V) and 3.29 GHz (0.735 V) against the 3.0 GHz of the bank_low row, and 3.0 GHz at codes 229 and 69. Covering 3.0 GHz there would take roughly 10% more load in the slowest band, or a lower rail at the bottom of the window. The band capacitors were then scaled from a 2.3 fF to a 2.8 fF unit in a copy of the ring, with the switches unchanged, and the ``ring_bands`` deck (schematic, commit b8b35e5 with that change) read band 15 at 2.94 GHz on the rail of code 256 at ff, 0.735 V, 125 C, against 3.28 GHz, band 0 unchanged at 6.93 GHz (ff_cold, code 512) and the smallest band step 3.84% against 3.47%. The change is not made, because it moves the presets, the model fits and every loop row, and needs a full rerun. A unit nearer 3 fF, with the switches scaled alike, would leave more than the 60 MHz of margin that 2.8 fF gives. Not mended.
+   At ff and 125 C the ring is faster at the low end of the rail than at ff_cold, because near a 0.39 V rail the drop in threshold with temperature outweighs the loss of mobility. In the model bench's tuning decks band 15 ran at 3.05 GHz at code 256 with a 0.665 V supply, where 3.0 GHz needs code 223, and at 3.30 GHz at code 256 and 3.00 GHz at code 64 with 0.735 V. 3.0 GHz therefore lies below the locked window of codes 256 to 767. The model's cold start at N = 12 ended with error code 2 at 0.665 V, and at 0.735 V the bench stopped before the loop with no band reaching 3 GHz between codes 64 and 960, so bandwidth, peaking and lock time were not read at either crossing. The dco bench agrees, with band 15 at code 256 at 3.04 GHz (0.665 V) and 3.29 GHz (0.735 V) against the 3.0 GHz of the bank_low row, and 3.0 GHz at codes 229 and 69. Covering 3.0 GHz there would take roughly 10% more load in the slowest band, or a lower rail at the bottom of the window. The band capacitors were then scaled from a 2.3 fF to a 2.8 fF unit in a copy of the ring, with the switches unchanged, and the ``ring_bands`` deck (schematic, commit b8b35e5 with that change) read band 15 at 2.94 GHz on the rail of code 256 at ff, 0.735 V, 125 C, against 3.28 GHz, band 0 unchanged at 6.93 GHz (ff_cold, code 512) and the smallest band step 3.84% against 3.47%. A unit nearer 3 fF, with the switches scaled alike, was expected to leave more margin than the 60 MHz that 2.8 fF gives.
+
+   The band unit is now 3.0 fF (3, 6, 12 and 24 fF a stage) and the band switches have 4, 8, 16 and 32 fins, about the same ratio of fins to capacitance as before. The ``ring_bands`` deck used to feed all its rings from one ideal follower of vset, and now drives every ring through a regulator of its own on transistors, from DACs at codes 512, 256 and 767, so each rail carries only its ring's load. With the new bank band 15 on the rail of code 256 runs at 2.80 GHz at ff, 0.735 V, 125 C, and band 0 on the rail of code 767 at 4.88 GHz at ss, 0.665 V, -40 C, the corner that sets the top of the bank. The first size tried met both rows, so no other was tried. The figures are from ``signoff sim -j 3 signoff/rovic.toml ring_bands`` on commit e636710 (schematic).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - tt
+        - ss_hot
+        - ff_cold
+        - Limit
+      * - ``f_band15_code256_ghz`` at 125 C (bank_low_hot)
+        - 1.87 GHz
+        - 1.25 GHz
+        - 2.80 GHz
+        - at most 3.0 GHz
+      * - ``f_band0_code767_ghz`` at -40 C (bank_high_cold)
+        - 6.15 GHz
+        - 4.88 GHz
+        - 7.57 GHz
+        - at least 4.6 GHz
+      * - ``band_step_min_pct`` (band_monotonic)
+        - 4.43%
+        - 4.75%
+        - 3.94%
+        - at least 1%
+      * - ``f_band0_ghz`` at code 512
+        - 5.77 GHz
+        - 4.93 GHz
+        - 6.89 GHz
+        -
+      * - ``f_band15_ghz`` at code 512
+        - 1.90 GHz
+        - 1.43 GHz
+        - 2.72 GHz
+        -
+
+   The ``dco`` bench on the new bank (``signoff sim -j 1 signoff/rovic.toml dco``, commit e636710, schematic) read the tuning range as 1.37 to 6.65 GHz at tt, 1.11 to 5.57 GHz at ss_hot and 1.92 to 7.95 GHz at ff_cold, band overlap 869, 523 and 1316 MHz, periodic jitter 0.72, 1.85 and 0.45 ps, band 15 at code 256 at 1.61, 1.25 and 2.28 GHz and band 0 at code 767 at 6.29, 5.30 and 7.52 GHz at tt, ss_hot and ff_cold, so range_low, range_high, band_overlap, periodic_jitter, bank_low and bank_high are met at every corner. The model and loop benches were not run again with the new bank, and neither was the model's cold start at the two crossings.
 
 Divider deck without an operating point at slow and cold
    At ss, 0.665 V, -40 C the model bench's divider deck at N = 16 found no operating point (gmin and source stepping failed, and the transient operating point stopped on the output buffer's squarer node ``sq1``), and at N = 12 and 14 it converged only through gmin stepping. The bench stops at the first failed deck, so no loop row was read there. The divider's dynamic nodes and the squarer, which the sine's offset biases at its trip point, are read as the cause, the same loss of convergence at -40 C on nodes held by leakage alone as in the hold decks. Not mended.

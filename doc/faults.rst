@@ -13,10 +13,10 @@ The sign-off configuration lists four faults. The faults check plants each one i
      - Without the fault (tt)
      - With the fault (tt)
    * - ``band_weight``
-     - The band capacitor ``Cc3`` of the ring is 9.2 fF, the weight of the bit-2 line, in place of 18.4 fF. Band code 8 then switches 46 fF into the ring against 48.3 fF for band code 7.
+     - The band capacitor ``Cc3`` of the ring is 12 fF, the weight of the bit-2 line, in place of 24 fF. Band code 8 then switches 60 fF into the ring against 63 fF for band code 7.
      - ``band_monotonic`` (``ring_bands.band_step_min_pct``, at least 1%)
-     - 3.99%
-     - -1.56% (band 8 at 3.472 GHz, band 7 at 3.418 GHz)
+     - 4.43%
+     - -2.26% (band 8 at 3.076 GHz, band 7 at 3.007 GHz)
    * - ``dac_leg_phase``
      - The bit-8 leg switches of the DAC take ``d8`` ahead of its inverter in place of ``b8``, so the leg connects vl when ``d8`` is high. Codes 0 and 1023 give the levels of codes 256 and 767.
      - ``dac_polarity`` (``dac.span_mv``, at least 200 mV)
@@ -33,7 +33,7 @@ The sign-off configuration lists four faults. The faults check plants each one i
      - +0.2343 ns
      - -1.4280 ns (-1.2751 ns at the fast library)
 
-The figures come from ``signoff sim -j 1 signoff/rovic.toml BENCH --corner tt`` on commit 1177ee1, once in the project and once in a copy with the patch applied. The ring and DAC figures are from the schematic. The logic figure is from the logic bench, which closes the Verilated logic around the loop model.
+The figures come from ``signoff sim -j 1 signoff/rovic.toml BENCH --corner tt`` on commit 1177ee1, once in the project and once in a copy with the patch applied. The ``band_weight`` figures are from the present bank of 3.0 fF units, from ``signoff sim -j 3 signoff/rovic.toml ring_bands`` on commit e636710 and ``signoff sim -j 1 signoff/rovic.toml ring_bands --corner tt`` in a copy of that commit with the patch applied. The faults check itself has not been run with the present bank, and its figures below are from the earlier bank of 2.3 fF units. The ring and DAC figures are from the schematic. The logic figure is from the logic bench, which closes the Verilated logic around the loop model.
 
 The faults check of ``signoff run signoff/rovic.toml --only spec,faults -j 1`` on commit b066efc caught all three faults in 84 s, after 128 minutes of the clean specification check that it compares against. ``band_weight`` read -1.56% at tt, -1.83% at ss_hot and -1.11% at ff_cold, and ``dac_leg_phase`` read 124.8 mV, 118.3 mV and 131.0 mV. With ``--only faults`` alone the check runs the whole clean specification check again for every fault, so ``spec`` is named with it.
 
@@ -46,7 +46,7 @@ With ``band_search_sign`` 16 cases of the logic bench miss. Every cold start, at
 Band order bench
 ----------------
 
-The ``ring_bands`` bench runs 16 copies of the ring, one for each band code, side by side in one transient. Every ring drives its own output buffer (``restart`` deasserted, fabric and divider loads as in the ``dco`` bench) and starts from the kick that the ``dco`` bench uses. The band bits reach the ring through 100 ohm to vdd or ground. All rings share one rail, which follows vset of a DAC at code 512 through an ideal buffer in place of the regulator. The trapezoidal step is at most 2 ps, which gives at least 50 steps a cycle up to 10 GHz. Each frequency is read over six cycles from the third rising edge of ``osc`` through half the rail. A measure that finds no edge voids the run, because every frequency rests on two of them.
+The ``ring_bands`` bench runs 16 copies of the ring, one for each band code, side by side in one transient, with two more for the ends of the locked code window (band 15 at code 256 and band 0 at code 767). Every ring drives its own output buffer (``restart`` deasserted, fabric and divider loads as in the ``dco`` bench) and starts from the kick that the ``dco`` bench uses. The band bits reach the ring through 100 ohm to vdd or ground. Every ring is fed by a regulator of its own on transistors, so each rail carries only its ring's load. The 16 band rings take vset from a DAC at code 512, and the two end rings from DACs at codes 256 and 767. The trapezoidal step is at most 2 ps, which gives at least 50 steps a cycle up to 10 GHz, and the run lasts 8 ns, so that band 15 at ss and -40 C still gives nine rising edges. Each frequency is read over six cycles from the third rising edge of ``osc`` (four cycles from the second for band 15 at code 256) through half of vset. A measure that finds no edge voids the run, because every frequency rests on two of them.
 
 ``band_step_min_pct`` is the smallest fall in frequency from band b to band b + 1 over the 15 steps. The ``band_monotonic`` row requires at least 1%, because the band search reads the bands as ordered.
 
@@ -54,35 +54,35 @@ The ``ring_bands`` bench runs 16 copies of the ring, one for each band code, sid
    :header-rows: 1
 
    * - Corner
-     - Rail (V)
+     - Rail of band 0 (V)
      - Band 0 (GHz)
      - Band 15 (GHz)
      - Smallest step (%)
      - Smallest step, ``dco`` curves (%)
      - Run time (s)
    * - tt
-     - 0.4748
-     - 5.800
-     - 2.270
-     - 3.99
-     - 3.96
-     - 41
+     - 0.4756
+     - 5.770
+     - 1.899
+     - 4.43
+     - 4.41
+     - 220
    * - ss_hot
-     - 0.4509
-     - 4.960
-     - 1.733
-     - 4.35
-     - 4.32
-     - 34
+     - 0.4522
+     - 4.931
+     - 1.432
+     - 4.75
+     - 4.75
+     - 178
    * - ff_cold
-     - 0.4986
-     - 6.925
-     - 3.197
-     - 3.47
-     - 3.46
-     - 54
+     - 0.4990
+     - 6.891
+     - 2.723
+     - 3.94
+     - 3.98
+     - 236
 
-The bench figures are from ``signoff sim -j 1`` on commit 1177ee1 (schematic), and the full run of commit b066efc gave the same smallest steps. The last column is from the tuning curves at code 512 that the ``dco`` bench wrote in the full run of commit 46002d3, where the regulated rail lay within 1.1 mV of the bench's rail. Every band frequency of the bench lies within 0.5% of those curves. In every corner the smallest step is the one from band 14 to band 15.
+The bench figures are from ``signoff sim -j 3 signoff/rovic.toml ring_bands`` on commit e636710 (schematic), three decks at a time beside other runs on the same 8 cores. The rail is the average of band 0's regulated rail from 1 to 8 ns. The column of the ``dco`` curves is read from the tuning curves at code 512 that the ``dco`` bench wrote in ``signoff sim -j 1 signoff/rovic.toml dco`` on the same commit, where every ring has the regulator too. Every band frequency of the bench lies within 0.8% of those curves. In every corner the smallest step is the one from band 14 to band 15.
 
 Effect of the band fault on the model
 -------------------------------------
@@ -123,4 +123,4 @@ Effect of the band fault on the model
      - band 7, code 561
      - band 8, code 526
 
-Both columns come from the ``model`` bench at tt (``signoff sim -j 1``, commit 1177ee1), with the loop model fitted to the schematic blocks, the second in a copy with the patch applied. The jitter estimate is taken at the 3.5 GHz point, which moves from band 7 to band 8, and its ring share rises from 2.73 ps to 2.92 ps.
+Both columns come from the ``model`` bench at tt (``signoff sim -j 1``, commit 1177ee1), with the loop model fitted to the schematic blocks, the second in a copy with the patch applied. They were made with the earlier bank of 2.3 fF units and were not run again with the present one. The jitter estimate is taken at the 3.5 GHz point, which moves from band 7 to band 8, and its ring share rises from 2.73 ps to 2.92 ps.

@@ -14,7 +14,7 @@ ROVIC is an integer-N digital PLL that clocks the network-on-chip fabric of a sw
 
 ## Results
 
-Each figure names the run that made it. "Transistors" means the schematic subcircuits in `circuits/` with estimated wire loads (no analog block is laid out). "Model" means the C++ loop model around the Verilated logic, fitted by the `model` bench to transistor runs of the blocks at the same corner. "Routed logic" means the logic placed and routed by the stock OpenROAD flow, timed and measured with the flow's RC extraction. Every figure comes from `signoff sim -j 1 signoff/rovic.toml BENCH --corner C`, one bench at one corner: the `loop`, `model` and `logic` benches on commit 541894f (the `loop` bench printed the row of model_agreement then as `matched_step_error_pct`, renamed since without change), the `dco`, `tdc` and block decks on commit c3b52da, whose circuits are unchanged since, the `flow` bench (`signoff sim -j 1 signoff/rovic.toml flow`) on commit 899e0fa, and the GRO hold decks, which start from a generated full state since, on commit 23384af (`gro_hold`) and 2b4e73a (`gro_hold_loss`), with the GRO of commit 4e28519. The `gro_fixed` bench (`signoff sim -j 1 signoff/rovic.toml gro_fixed --corner C`) was run on the circuits of commit ffabd35, whose GRO is that of commit 4e28519. The full run of `.ci/run` on a clean clone of commit c0bbec7, whose circuits, benches, logic and model are those of commit 899e0fa, with an empty HOME on 8 cores (with `make loop` running beside it for its first 18 minutes), gave the same figures, caught the three planted faults of that time (Planted faults), ended in SIGNOFF OPEN and took 27 minutes. It was made before the flow bench was added. A second full run on commit b8b35e5 gave the same figures in 40 minutes, with the `loop` bench started 17 minutes into the run. The run of `.ci/run` on a clean clone of commit bb17086, the first with the flow bench, repeated the flow bench's figures to the last digit, but its specification check ended in errors after 95 minutes, because several benches ran past their minutes on a loaded 8-core machine (Design failures, "Benches ran past their minutes in a full run"). The run of `.ci/run` on a clean clone of commit 1e76b57, with the loop started first at a higher priority and the block runs shared between the model and loop benches, ended in SIGNOFF OPEN with every planted fault caught, and took 79 minutes on the same machine (specification check 63 minutes, faults check 16). The run of `.ci/run` on a clean clone of commit 7b70cc1, with the phase-model runs at ss_hot and ff_cold, the revised flow configuration and the tdc bench's added step control, ended in SIGNOFF OPEN with every planted fault caught and took 69 minutes (specification check 55.8 minutes, faults check 13.4). lock_count, lock_sign and ref_spur at ss_hot and ff_cold come from that run, and the loop, dco, tdc, model, flow, bank and gate rows of the table were compared with it and agree to their printed digits. Rows that are not met are listed with their reasons in `signoff/pending`.
+Each figure names the run that made it. "Transistors" means the schematic subcircuits in `circuits/` with estimated wire loads (no analog block is laid out). "Model" means the C++ loop model around the Verilated logic, fitted by the `model` bench to transistor runs of the blocks at the same corner. "Routed logic" means the logic placed and routed by the stock OpenROAD flow, timed and measured with the flow's RC extraction. Every figure comes from `signoff sim -j 1 signoff/rovic.toml BENCH --corner C`, one bench at one corner: the `loop`, `model` and `logic` benches on commit 541894f (the `loop` bench printed the row of model_agreement then as `matched_step_error_pct`, renamed since without change), the `dco` bench on commit e636710, the first with the present band bank (all three corners in one call of `signoff sim -j 1 signoff/rovic.toml dco`), the `tdc` and block decks on commit c3b52da, whose circuits are unchanged since, the `flow` bench (`signoff sim -j 1 signoff/rovic.toml flow`) on commit 899e0fa, and the GRO hold decks, which start from a generated full state since, on commit 23384af (`gro_hold`) and 2b4e73a (`gro_hold_loss`), with the GRO of commit 4e28519. The full run of `.ci/run` on a clean clone of commit c0bbec7, whose circuits, benches, logic and model are those of commit 899e0fa, with an empty HOME on 8 cores (with `make loop` running beside it for its first 18 minutes), gave the same figures, caught the three planted faults of that time (Planted faults), ended in SIGNOFF OPEN and took 27 minutes. It was made before the flow bench was added. A second full run on commit b8b35e5 gave the same figures in 40 minutes, with the `loop` bench started 17 minutes into the run. The run of `.ci/run` on a clean clone of commit bb17086, the first with the flow bench, repeated the flow bench's figures to the last digit, but its specification check ended in errors after 95 minutes, because several benches ran past their minutes on a loaded 8-core machine (Design failures, "Benches ran past their minutes in a full run"). The run of `.ci/run` on a clean clone of commit 1e76b57, with the loop started first at a higher priority and the block runs shared between the model and loop benches, ended in SIGNOFF OPEN with every planted fault caught, and took 79 minutes on the same machine (specification check 63 minutes, faults check 16). The band bank's unit grew from 2.3 to 3.0 fF on commit e636710. The `loop` and `model` figures were made with the earlier bank and have not been run again with the present one. Rows that are not met are listed with their reasons in `signoff/pending`.
 
 | Row | Figure | tt | ss_hot | ff_cold | Limit | Source |
 |---|---|---|---|---|---|---|
@@ -25,11 +25,11 @@ Each figure names the run that made it. "Transistors" means the schematic subcir
 | ref_spur | `loop.ref_spur_dbc` | -55.1 dBc | -50.8 dBc | -46.6 dBc | at most -35 dBc | larger of the tones at fref and fref/2 over the last 16 cycles; transistors at tt, the phase-model run at ss_hot and ff_cold |
 | model_agreement | `loop.step_error_pct` | 12.2% | 9.7% | 16.1% | at most 20% | model against the tt transistor run, or the settling run at ss_hot and ff_cold |
 | power_analog | `loop.analog_power_mw` | 1.56 mW | 1.22 mW | 2.15 mW | at most 32 mW (stretch 16) | transistors, in lock at 4.0 GHz |
-| range_low | `dco.f_min_ghz` | 1.65 GHz | 1.35 GHz | 2.27 GHz | at most 3.0 GHz | transistors |
-| range_high | `dco.f_max_ghz` | 6.70 GHz | 5.61 GHz | 8.01 GHz | at least 4.0 GHz | transistors |
-| band_overlap | `dco.band_overlap_mhz` | 1034 MHz | 637 MHz | 1523 MHz | at least 1 MHz | transistors |
+| range_low | `dco.f_min_ghz` | 1.37 GHz | 1.11 GHz | 1.92 GHz | at most 3.0 GHz | transistors |
+| range_high | `dco.f_max_ghz` | 6.65 GHz | 5.57 GHz | 7.95 GHz | at least 4.0 GHz | transistors |
+| band_overlap | `dco.band_overlap_mhz` | 869 MHz | 523 MHz | 1316 MHz | at least 1 MHz | transistors |
 | dac_monotonic | `dco.dac_min_step_lsb` | 0.73 | 0.22 | 0.80 | at least 0.1 LSB | transistors, worst of 3 seeds |
-| periodic_jitter | `dco.pj_pp_ps` | 0.65 ps | 1.50 ps | 0.42 ps | at most 4 ps | transistors |
+| periodic_jitter | `dco.pj_pp_ps` | 0.72 ps | 1.85 ps | 0.45 ps | at most 4 ps | transistors |
 | tdc_running_sum | `tdc.sum_error_steps` | 4.07 | 10.3 | 3.92 | at most 1.5 raw steps | transistors, worst of 3 seeds, not met |
 | bandwidth | `model.bandwidth_mhz` | 5.39 MHz | 9.75 MHz | 5.44 MHz | 5 to 10 MHz | model, nearest a limit over N at 0.85, 1 and 1.15 of the trimmed gain |
 | peaking | `model.peaking_db` | 1.27 dB | 1.25 dB | 1.24 dB | at most 2 dB | model, worst over N and the trim tolerance |
@@ -47,17 +47,17 @@ Each figure names the run that made it. "Transistors" means the schematic subcir
 
 The flow bench prints the logic's power as the total of the flow's power report at the typical library, in mW, at the flow's default switching activity (no activity file is read). Its first run was refused by the sign-off as a figure that "seems not to be printed in mW", because 0.794 mW lies so far under the 32 mW limit, and the bench now declares the figure as printed (`as_printed`). The flow rows come from `signoff sim -j 1 signoff/rovic.toml flow` on commit 53adf57, the routed logic with the flow's RC extraction. The routed logic has 893 um2 of standard cells in a core of 2112 um2. The core is drawn at 40% utilization with padded cells, which keeps the detailed router's work short. At 50% utilization without padding the core was 1689 um2, so the layout costs 423 um2 more, 0.6% of the IP's estimated 75 291 um2. No LVS of the routed logic is run, because the flow's `make lvs` fails as installed, and no DRC beyond the detailed router's own check. The datasheet gives every flow figure in its section Layout of the logic.
 
-The project's own rows, all from transistors:
+The project's own rows, all from transistors. The `dco` rows come from the run of commit e636710 named above, and the `ring_bands` rows from `signoff sim -j 3 signoff/rovic.toml ring_bands` on the same commit.
 
 | Row | Figure | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|---|
-| bank_low | `dco.f_band15_code256_ghz` | 1.93 GHz | 1.52 GHz | 2.70 GHz | at most 3.0 GHz |
-| bank_high | `dco.f_band0_code767_ghz` | 6.34 GHz | 5.34 GHz | 7.58 GHz | at least 4.6 GHz |
-| locked_rail_sensitivity | `dco.kf_max_per_v` | 2.52 | 1.98 | 2.58 | at most 3.0 /V |
+| bank_low | `dco.f_band15_code256_ghz` | 1.61 GHz | 1.25 GHz | 2.28 GHz | at most 3.0 GHz |
+| bank_high | `dco.f_band0_code767_ghz` | 6.29 GHz | 5.30 GHz | 7.52 GHz | at least 4.6 GHz |
+| locked_rail_sensitivity | `dco.kf_max_per_v` | 2.36 | 2.13 | 2.53 | at most 3.0 /V |
 | supply_pin_ripple | `dco.supply_pp_mv` | 0.90 mV | | | at most 8 mV |
 | buffer_park_current | `dco.park_current_ua` | 0.15 uA | 1.88 uA | 0.01 uA | at most 10 uA |
 | buffer_park_level | `dco.park_clk_div_v` | 0.699 V | 0.664 V | 0.734 V | at least 0.6 V |
-| buffer_ripple_delay | `dco.buffer_delay_pp_ps` | 0.24 ps | 0.33 ps | 0.18 ps | at most 0.5 ps |
+| buffer_ripple_delay | `dco.buffer_delay_pp_ps` | 0.24 ps | 0.34 ps | 0.18 ps | at most 0.5 ps |
 | buffer_duty | `dco.duty_4p0` | 0.505 | 0.507 | 0.505 | 0.45 to 0.55 |
 | gate_swap | `gate.width_shortfall_ps` | -4.9 ps | -7.5 ps | -3.3 ps | at most 25 ps |
 | dac_polarity | `dac.span_mv` | 249.9 mV | 236.9 mV | 262.4 mV | at least 200 mV |
@@ -80,12 +80,13 @@ The project's own rows, all from transistors:
 | gro_hold_loss | `gro_hold_loss.hold_loss_steps` | 0.0101 | 0.0283 | 0.0044 | at most 0.005 raw step, not met |
 | gro_hold_loss_hot | the same at 125 C, 0.735 V | 0.0328 | 0.0326 | 0.0197 | at most 0.005 raw step, not met |
 | gro_fixed_term | `gro_fixed.fixed_term_steps` | 0.0888 | 0.0777 | 0.0444 | at most 0.005 raw step a gate, not met |
-| band_monotonic | `ring_bands.band_step_min_pct` | 3.99% | 4.35% | 3.47% | at least 1% |
-| bank_low_hot | `ring_bands.f_band15_code256_ghz` at 125 C | 2.23 GHz | 1.52 GHz | 3.28 GHz | at most 3.0 GHz, not met |
+| band_monotonic | `ring_bands.band_step_min_pct` | 4.43% | 4.75% | 3.94% | at least 1% |
+| bank_low_hot | `ring_bands.f_band15_code256_ghz` at 125 C | 1.87 GHz | 1.25 GHz | 2.80 GHz | at most 3.0 GHz |
+| bank_high_cold | `ring_bands.f_band0_code767_ghz` at -40 C | 6.15 GHz | 4.88 GHz | 7.57 GHz | at least 4.6 GHz |
 
 ### Margins
 
-The margin of a row is the distance from its worst figure to the nearest limit, negative where the limit is missed. The table gives it with single wire loads (0.15 fF on every internal net), with doubled loads, and at the worst of the five corner crossings, each with the corner or crossing where it is smallest. In all three the analog rows come from the schematic and the model rows from the model fitted to it. The flow rows come from the routed logic of the `flow` bench on commit 53adf57 and have no wire-load or corner dependence, because the routed logic is timed at the library's own corners. Single loads: the full run of `.ci/run` on a clean clone of commit 46002d3, with the `tdc` bench from `signoff sim` on commit 96d2fab (its fine-step windows changed in between) and the `ring_bands` bench on commit 4da9d74. Doubled loads: `signoff run signoff/rovic.toml -D wire=double` on commit 96d2fab, and `ring_bands` on 4da9d74, with the `tdc` bench from `signoff sim` on commit d9b895d and the hold decks on 55dabed. Crossings: the `make crossings` runs, where the `loop` bench was not run and the `model` bench stopped before its bandwidth, peaking and lock-time rows at every crossing. The table was printed by `scripts/margins.py` from those runs, and figures that a run left only in its logs are typed in with their source. The rows that miss with doubled loads and at the crossings are discussed in the documents Wire loads and Corner crossings, and the 16-seed mismatch sweeps of the `tdc` and `dco` benches in Mismatch sweeps.
+The margin of a row is the distance from its worst figure to the nearest limit, negative where the limit is missed. The table gives it with single wire loads (0.15 fF on every internal net), with doubled loads, and at the worst of the five corner crossings, each with the corner or crossing where it is smallest. In all three the analog rows come from the schematic and the model rows from the model fitted to it. The flow rows come from the routed logic of the `flow` bench on commit 899e0fa and have no wire-load or corner dependence, because the routed logic is timed at the library's own corners. Single loads: the full run of `.ci/run` on a clean clone of commit 46002d3, with the `tdc` bench from `signoff sim` on commit 96d2fab (its fine-step windows changed in between) and the `ring_bands` bench on commit 4da9d74. Doubled loads: `signoff run signoff/rovic.toml -D wire=double` on commit 96d2fab, and `ring_bands` on 4da9d74. Crossings: the `make crossings` runs, where the `loop` bench was not run and the `model` bench stopped before its bandwidth, peaking and lock-time rows at every crossing. The table was printed by `scripts/margins.py` from those runs, and figures that a run left only in its logs are typed in with their source. The rows that miss with doubled loads and at the crossings are discussed in the documents Wire loads and Corner crossings, and the 16-seed mismatch sweeps of the `tdc` and `dco` benches in Mismatch sweeps. These margins were taken before the band unit grew from 2.3 to 3.0 fF (commit e636710), so the rows of the `dco` and `ring_bands` benches give the earlier bank. The present figures of those rows are in the tables above.
 
 | Row | Single loads | Doubled loads | Worst crossing |
 |---|---|---|---|
