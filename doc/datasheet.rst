@@ -1199,7 +1199,7 @@ Known limitations
 * The DAC output noise is 4.7 nV/rtHz at tt and 6.3 nV/rtHz at ss_hot against a target of 4.
 * The DAC's step from 511 to 512 carries a glitch of 217 LSB ns at tt. The carry guard holds only at the start. In lock and in track mode the code follows temperature and supply and can reach 512, which the rail rule (codes 64 and 959) does not see. Bands closer than about 64 codes or farther apart than about 220 codes leave the code next to 512.
 * The gate's flops have no power-on reset. The first reference edge clears them.
-* The model's cold start at ff, 0.735 V, 125 C and at ss, 0.665 V, -40 C has not been run with the 3.0 fF band unit, so lock at N = 12, 14 and 16 is not yet shown at those crossings. With this unit the ``ring_bands`` bench (schematic, commit e636710) puts band 15 at 2.80 GHz at code 256 at the first crossing and band 0 at 4.88 GHz at code 767 at the second, so 3.0 and 4.0 GHz lie inside the locked code window at both.
+* The model's cold start at ss, 0.665 V, -40 C has not been run with the 3.0 fF band unit, so lock there is not yet shown. At ff, 0.735 V, 125 C it raises the lock flag at N = 12, 14 and 16 with error code 0 (model fitted to the schematic, commit fdee39b). With this unit the ``ring_bands`` bench (schematic, commit e636710) puts band 15 at 2.80 GHz at code 256 at ff, 0.735 V, 125 C and band 0 at 4.88 GHz at code 767 at ss, 0.665 V, -40 C, so 3.0 and 4.0 GHz lie inside the locked code window at both.
 * With the resistors and capacitors 20% small at the slow process and 125 C, the DAC is not monotonic (-0.65 LSB with mismatch, 0.03 LSB without) and the vl reference reaches 2.05 ohm, because the switches do not scale with the ladder and the larger ladder current starves the vl follower's second stage.
 * With doubled wire loads the tt transistor loop did not raise the lock flag within its 270 ns run, and the model agreed with the ff_cold settling run within 20.24% against 20%.
 * Over 16 mismatch seeds the ``tdc`` bench misreads up to 3 words of 64 at ff_cold (7 of 16 seeds), where the three seeds of the sign-off run read none, and the smallest DAC step falls to 0.14 LSB at ss_hot (Mismatch sweeps).

@@ -277,7 +277,7 @@ The calibrated loop (band search, gain trim, the model fitted at three corners, 
      - Band 15 at code 256 runs at 3.29 GHz at ff, 0.735 V, 125 C, so N = 12 ends in error 2 at a legal operating point, and bank_high's worst case (ss, -40 C) was never read.
      - high
      - A 3.0 fF band unit with its switches scaled to 4, 8, 16 and 32 fins, and the ring_bands deck driving the ring through the regulator.
-     - ``bank_low_hot`` and the new ``bank_high_cold`` row (band 0 at code 767, at least 4.6 GHz at -40 C), both met at every corner with the 3.0 fF unit and its 4, 8, 16 and 32 fin switches: band 15 at code 256 at 2.80 GHz at ff, 0.735 V, 125 C and band 0 at code 767 at 4.88 GHz at ss, 0.665 V, -40 C, with every ring fed by its own regulator on transistors (``signoff sim -j 3 signoff/rovic.toml ring_bands``, commit e636710, schematic). The ``dco`` bench (``signoff sim -j 1 signoff/rovic.toml dco``, same commit) meets range_low (1.92 GHz worst), range_high (5.57 GHz worst), band_overlap (523 MHz worst) and periodic_jitter (1.85 ps worst) at every corner. The model's cold start at N = 12, 14 and 16 at the two crossings was not run again with the new bank, and the model and loop benches were not run on it.
+     - ``bank_low_hot`` and the new ``bank_high_cold`` row (band 0 at code 767, at least 4.6 GHz at -40 C), both met at every corner with the 3.0 fF unit and its 4, 8, 16 and 32 fin switches: band 15 at code 256 at 2.80 GHz at ff, 0.735 V, 125 C and band 0 at code 767 at 4.88 GHz at ss, 0.665 V, -40 C, with every ring fed by its own regulator on transistors (``signoff sim -j 3 signoff/rovic.toml ring_bands``, commit e636710, schematic). The ``dco`` bench (``signoff sim -j 1 signoff/rovic.toml dco``, same commit) meets range_low (1.92 GHz worst), range_high (5.57 GHz worst), band_overlap (523 MHz worst) and periodic_jitter (1.85 ps worst) at every corner. At ff, 0.735 V, 125 C the model's cold start reaches the lock flag at N = 12, 14 and 16 with error code 0 (``signoff sim -j 1 signoff/rovic.toml model --corner ff_cold --at vdd=0.735 --at temp=125``, commit fdee39b, model fitted to the schematic blocks). The cold start at ss, 0.665 V, -40 C was not run, and the model and loop benches at the locked corners were not run on the new bank.
    * - M5
      - At ss, 125 C with passives at 0.8 the smallest DAC step is -0.65 LSB with mismatch, and in lock the code can drift onto the 217 LSB ns glitch of the major carry.
      - high

@@ -452,7 +452,7 @@ Oscillator bank short of 3.0 GHz when fast and hot
         - 2.72 GHz
         -
 
-   The ``dco`` bench on the new bank (``signoff sim -j 1 signoff/rovic.toml dco``, commit e636710, schematic) read the tuning range as 1.37 to 6.65 GHz at tt, 1.11 to 5.57 GHz at ss_hot and 1.92 to 7.95 GHz at ff_cold, band overlap 869, 523 and 1316 MHz, periodic jitter 0.72, 1.85 and 0.45 ps, band 15 at code 256 at 1.61, 1.25 and 2.28 GHz and band 0 at code 767 at 6.29, 5.30 and 7.52 GHz at tt, ss_hot and ff_cold, so range_low, range_high, band_overlap, periodic_jitter, bank_low and bank_high are met at every corner. The model and loop benches were not run again with the new bank, and neither was the model's cold start at the two crossings.
+   The ``dco`` bench on the new bank (``signoff sim -j 1 signoff/rovic.toml dco``, commit e636710, schematic) read the tuning range as 1.37 to 6.65 GHz at tt, 1.11 to 5.57 GHz at ss_hot and 1.92 to 7.95 GHz at ff_cold, band overlap 869, 523 and 1316 MHz, periodic jitter 0.72, 1.85 and 0.45 ps, band 15 at code 256 at 1.61, 1.25 and 2.28 GHz and band 0 at code 767 at 6.29, 5.30 and 7.52 GHz at tt, ss_hot and ff_cold, so range_low, range_high, band_overlap, periodic_jitter, bank_low and bank_high are met at every corner. At ff, 0.735 V, 125 C the model's cold start now raises the lock flag with error code 0 at N = 12 (band 15, code 420, 0.952 us), N = 14 (band 13, code 630, 1.124 us) and N = 16 (band 9, code 452, 0.880 us), and bandwidth, peaking, lock time, jitter and divider_modes are met there (``signoff sim -j 1 signoff/rovic.toml model --corner ff_cold --at vdd=0.735 --at temp=125``, commit fdee39b, model fitted to the schematic blocks). The cold start at ss, 0.665 V, -40 C and the model and loop benches at the locked corners were not run again with the new bank.
 
 Divider deck without an operating point at slow and cold
    At ss, 0.665 V, -40 C the model bench's divider deck at N = 16 found no operating point (gmin and source stepping failed, and the transient operating point stopped on the output buffer's squarer node ``sq1``), and at N = 12 and 14 it converged only through gmin stepping. The bench stops at the first failed deck, so no loop row was read there. The divider's dynamic nodes and the squarer, which the sine's offset biases at its trip point, are read as the cause, the same loss of convergence at -40 C on nodes held by leakage alone as in the hold decks. Not mended.
