@@ -3,6 +3,7 @@
 set -eu
 out=$(mkdir -p "${1:?run folder}" && cd "$1" && pwd)
 root=$(pwd)
+. "$root/scripts/cpu_minutes.sh"
 : "${FLOW_HOME:?FLOW_HOME must point at the OpenROAD flow}"
 results="$out/results/asap7/rovic/base"
 logs="$out/logs/asap7/rovic/base"
@@ -31,3 +32,4 @@ for corner in slow fast; do
 done
 
 python3 "$root/flow/figures.py" --logs "$logs" --reports "$reports" --timing "$out"/timing_slow.log "$out"/timing_fast.log
+cpu_minutes "note: the flow bench used %s CPU minutes"

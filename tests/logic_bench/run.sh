@@ -23,4 +23,6 @@ elif ! vvp -n "$scratch/tb_reset.vvp"; then
   status=1
 fi
 
+. scripts/cpu_minutes.sh
+cpu_minutes "note: the logic bench used %s CPU minutes"
 exit $status
