@@ -12,7 +12,7 @@ LOGIC_SOURCES := $(sort $(wildcard rtl/*.sv))
 
 .PHONY: all setup model logic test test-model test-logic test-benches flow timing-estimate signoff loop plot plots wire-loads area clean \
 	crossings crossings-decks crossings-corners crossings-tdc crossings-model crossings-dco crossings-doc \
-	sweeps sweep-tdc sweep-dco sweep-doc power-blocks hold-state hold-leakage
+	sweeps sweep-tdc sweep-dco sweep-doc power-blocks hold-state hold-leakage convergence
 
 all: setup model logic
 
@@ -44,6 +44,7 @@ test-benches:
 	$(PYTHON) tests/benches/test_mismatch_sweeps.py
 	$(PYTHON) tests/benches/test_flow_figures.py
 	$(PYTHON) tests/benches/test_area_report.py
+	$(PYTHON) tests/benches/test_convergence.py
 
 test-logic:
 	tests/logic/run.sh $(BUILD)/logic
@@ -165,6 +166,23 @@ sweep-tdc sweep-dco: sweep-%: all
 
 sweep-doc:
 	$(PYTHON) scripts/mismatch_sweeps.py --seeds $(SWEEP_SEEDS) $(SWEEPS) doc/mismatch_sweeps.rst
+
+# every transient bench at its worst corner with the normal and the tightened error control, outside CI;
+# a failed row still gives a figure, a run that stops does not
+CONVERGENCE := $(BUILD)/convergence
+CONVERGENCE_JOBS ?= 4
+CONVERGENCE_RUNS ?= refbuf:ss_hot gate:ff_cold gate_close:ss_hot gro_hold:ss_hot gro_hold_loss:ss_hot \
+	gro_fixed:tt tdc:ss_hot ring_bands:ff_cold regulator_ripple:ss_hot dac_power_up:ss_hot dco:ss_hot \
+	model:ss_hot loop:tt
+convergence: all
+	mkdir -p $(CONVERGENCE)
+	git describe --always --dirty --abbrev=12 > $(CONVERGENCE)/commit
+	for run in $(CONVERGENCE_RUNS); do for control in normal tight; do \
+		echo "$${run%%:*} $${run##*:} $$control"; done; done | \
+		xargs -P $(CONVERGENCE_JOBS) -n 3 sh -c '$(SIGNOFF) sim -j 1 signoff/rovic.toml $$0 --corner $$1 \
+			-D control=$$2 --out $(CONVERGENCE)/$$0-$$1-$$2 > $(CONVERGENCE)/$$0-$$1-$$2.out 2>&1; \
+			test $$? -le 1 || { echo "$$0 at $$1 ($$2 control) did not run"; exit 255; }'
+	$(PYTHON) scripts/convergence.py $(CONVERGENCE) doc/convergence.rst
 
 # supply power of each analog block at tt, open loop at 4.0 GHz, outside CI
 power-blocks:
