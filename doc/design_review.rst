@@ -338,3 +338,58 @@ The calibrated loop (band search, gain trim, the model fitted at three corners, 
      - medium
      - The stand-in's output is a smooth edge, a sine 3% short of the rails.
      - The phase-model divider's div is a sine of the divided phase 3% short of the rails, steepened by tanh to an edge of about 30 ps, and the ss_hot and ff_cold runs into the transistor gate reach their end.
+
+Review of the TDC plan after the flow
+-------------------------------------
+
+The TDC's error budget, the GRO, the gate, the decoder, the lock detector and the ramp measurement were read against the running-sum row, and the tdc deck and the tt closed loop were rerun with their time steps forced finer and with ngspice's own error control.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - The budget leaves 0.0039 raw step a gate after the first start, the last stop and the edge spread, not 0.008, and its bounded terms alone reach 1.44 to 1.51 raw steps at the worst seed. A trim handed to the loop as whole codes adds a sawtooth of up to one step.
+     - high
+     - The bounded circuit terms are cut first. The running sum with each seed's own mean drift removed, over 16 seeds, decides whether a per-gate trim can meet the row, and a trim passes its fractional bits to the loop error.
+     - Pending (``review_t1_decision_figure``).
+   * - T2
+     - The GRO's fixed term moved from -1.99 to +0.20 ps a gate between 160 and 220 ps gates, so a trim taken from wide calibration gates misses the operating width. The hold-loss mend raises the ss_hot raw step by 7.6%.
+     - high
+     - The trim's estimate contains a gate at the operating width, alternates the order of its displaced gates and keeps one trim for each stop parity. The mend's start term is measured at 150 and 358 ps and tdc_raw_step is read with doubled loads before the mend is taken.
+     - Pending (``review_t2_offset_dependence``).
+   * - T3
+     - With a later stage-0 latch the ff_cold gate 58 of seed 1 still read 13.52 steps, because the counter took part of a tap edge that its keeper pulled back. A toggle flop on p0's falling edge sees the same pulse.
+     - high
+     - A second counter clocked half a ring period from stage 0, the decoder choosing the counter whose edge lies farthest from the stop, and strobe after the later latch and a full carry at ss_hot. A misread is judged by the running error.
+     - Pending (``rovic:spec:tdc_misread``, ``review_t3_two_counters``).
+   * - T4
+     - A calibration gate of t0+4T at ss_hot and N = 12 settles after the falling-edge register, and the unmasked lock detector drops lock on four such gates.
+     - high
+     - Calibration gates no wider than 2T either side of t0, the filter and the lock detector masked on those cycles, and a pseudo-random schedule.
+     - Pending (``review_t4_calibration_gates``).
+   * - T5
+     - A trim checked against the ramp run's own drift reaches it by construction.
+     - medium
+     - The model takes the offset's measured dependence on width, stop state, swap and rest from separate transistor decks.
+     - Pending (``review_t4_calibration_gates``).
+   * - T6
+     - At ss_hot and ff_cold lock_settle and model_agreement come from a settling run with an ideal TDC, and no run on transistors alone is made.
+     - high
+     - lock_settle and model_agreement from the run with only the ring, buffer and divider stood in, and lock_count, lock_sign and ref_spur from sixteen cycles on transistors alone started in lock.
+     - Pending (``review_m6_transistor_tdc_in_loop``).
+   * - T7
+     - The tdc deck's words and running sum changed when its forcing sines ran twice as fast (1.134 to 1.571 raw steps at tt), because ngspice checked the truncation error only on charges above 1e-14 C and the sines alone held the step.
+     - high
+     - chgtol of 3e-18 C in every deck through the sign-off's spice includes, no forcing source in any deck, and only the step ceilings a measurement needs.
+     - Every bench of the sign-off, and the Convergence document (``make convergence``), which reruns each transient figure at its worst corner with the error control tightened.
+   * - T8
+     - In the tt loop at a 2.5 ps ceiling the code crossed 575/576 four times and the phase jumped by 30 to 35 ps each time, and with chgtol the lock flag did not rise within 270 ns.
+     - high
+     - The DAC's carry glitch is removed in the DAC, and the closed loop runs at 200 steps a ring cycle.
+     - The ``dac_glitch`` rows at every corner, and the loop rows on converged steps.
