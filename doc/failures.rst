@@ -561,3 +561,9 @@ Sharper enable edges at the GRO's gating
    The same bench with short gates of 160, 175, 205 and 220 ps beside 190 ps (chains of eight and 32 fins, tt, a bench copy with the width set by the environment) read -1.99 to +0.20 ps a gate for seed 1, -1.33 to -0.71 for seed 2 and -2.12 to -0.43 for seed 3, means of -0.83, -0.96 and -1.39 ps. The figure at one width therefore moves by up to 2.2 ps with the stages on which the four stops fall, as much as it moves between seeds, and the row's bench reads the term at one set of stop positions.
 
    The heavier GRO inputs slowed the weak fall of ``en``, which made ``en`` 2.88 ps wider than its input at tt without mismatch against 0.47 ps before (``CHOP_NOMINAL_ONLY=1 signoff sim -j 1 benches/sweeps.toml gate_chop --corner tt``). A two-fin PMOS in the pair's first stage gave -1.18 ps, four fins -4.18 ps, and a three-fin NMOS in its second stage -4.08 ps. With two fins the tdc bench at tt read 4.18, 5.73 and 5.43 raw steps over seeds 1 to 3 (mean error +0.064, +0.087 and +0.053 raw step a gate). With three fins, the circuit recorded, it read 2.21, 1.90 and 3.62 at tt with 1, 0 and 4 misread words (mean error -0.014, +0.009 and -0.057), and 2.31, 4.31 and 1.99 at ss_hot with 0, 1 and 5 misread words (mean error -0.011, +0.056 and +0.002), against 1.98 to 3.10 and 2.00 to 5.52 with the matched enables alone (``TDC_WORKERS=3 signoff sim -j 1 signoff/rovic.toml tdc --corner C``, 26.6 CPU minutes at tt). Every seed still misses 1.5 raw steps. The seeds that read no misread word or one miss by 0.4 to 0.8 raw step with a mean error within 0.015 raw step a gate, and the worst seeds at each corner read four or five misread words, each about 2 raw steps off its input time. The tdc bench at ff_cold and the model, loop and hold benches were not run on it. Not mended.
+
+Error control
+-------------
+
+Decks not converged in time step
+   ngspice checks the truncation error only on charges above ``chgtol``, 1e-14 C by default, and every device and wire charge of these blocks is about 1e-16 C, so the check never limited the step. The step grew until Newton failed with "Timestep too small", and the decks held it down with bench-only sines on 1 pF capacitors in windows around every edge, or with fixed ceilings. Those decks were not converged: the tdc deck of seed 1 cut to 8 ramp gates changed 4 of 11 words at tt and 2 at ff_cold when its sines ran twice as fast, and its running sum moved from 1.134 to 1.571 raw steps at tt. The tt whole transistor loop, rerun at half its 5 ps ceiling, took another code path and crossed a large DAC carry (see DAC carry kicks in the converged loop). rshunt, gear, gmin, abstol, reltol and trtol did not help. Every deck now takes ``chgtol`` of 3e-18 C from the sign-off's spice includes (benches/control_normal.sp), the forcing sines and the windows that placed them are gone, and each deck keeps only the step ceilings its measurement needs. ``make convergence`` reruns every transient figure at its worst corner with ``chgtol`` halved and ``reltol`` a tenth (Convergence).
