@@ -50,7 +50,8 @@ def logs(run, bench, corner):
 
 
 def cpu_minutes(text):
-    """The bench's own CPU note, or the summed analysis times of a deck's ngspice log."""
+    """The bench's own CPU note, or for a deck the summed analysis times of its ngspice log, which are the wall
+    time of a single-threaded run."""
     if found := CPU_NOTE.findall(text):
         return float(found[-1])
     if found := ANALYSIS_TIME.findall(text):
@@ -123,7 +124,8 @@ def render(body, costs, commit):
         verdict = "passes" if abs(move) < allowed else "moves too far"
         cells = (bench, corner, figure, f"{before:.6g}", f"{after:.6g}", f"{move:+.3g}", f"{allowed:.3g}", unit, verdict)
         out.append("   * - " + "\n     - ".join(cells))
-    out += ["", "CPU minutes of each run:", "", ".. list-table::", "   :header-rows: 1", "",
+    out += ["", "Minutes of each run, the bench's own CPU minutes where it prints them, and for a deck ngspice's "
+            "analysis time, the wall time of its single-threaded run:", "", ".. list-table::", "   :header-rows: 1", "",
             "   * - Bench\n     - Corner\n     - Normal\n     - Tightened"]
     for bench, corner, normal, tight in costs:
         out.append(f"   * - {bench}\n     - {corner}\n     - {normal:.1f}\n     - {tight:.1f}")
