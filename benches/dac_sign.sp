@@ -15,7 +15,7 @@ xfull high high high high high high high high high high vset1023 vdd 0 dac
 .nodeset v(xbelow.vh)={0.6*vdd/0.7} v(xbelow.vl)={0.35*vdd/0.7}
 .nodeset v(xabove.vh)={0.6*vdd/0.7} v(xabove.vl)={0.35*vdd/0.7}
 .nodeset v(xfull.vh)={0.6*vdd/0.7} v(xfull.vl)={0.35*vdd/0.7}
-.option reltol=1e-6 vntol=1e-9
+.option reltol=1e-5 vntol=1e-8
 
 .control
 op

@@ -79,143 +79,509 @@ Cw_vl vl vss {cwire}
 Cw_hesr hesr vss {cwire}
 Cw_lesr lesr vss {cwire}
 
-* bit complements
-* 8 fins drive the switch gates of each leg within about 50 ps
-Npc0 b0 d0 vdd vdd pmos_lvt nfin=8 l=21n
-Nnc0 b0 d0 vss vss nmos_lvt nfin=8 l=21n
-Npc1 b1 d1 vdd vdd pmos_lvt nfin=8 l=21n
-Nnc1 b1 d1 vss vss nmos_lvt nfin=8 l=21n
-Npc2 b2 d2 vdd vdd pmos_lvt nfin=8 l=21n
-Nnc2 b2 d2 vss vss nmos_lvt nfin=8 l=21n
-Npc3 b3 d3 vdd vdd pmos_lvt nfin=8 l=21n
-Nnc3 b3 d3 vss vss nmos_lvt nfin=8 l=21n
-Npc4 b4 d4 vdd vdd pmos_lvt nfin=8 l=21n
-Nnc4 b4 d4 vss vss nmos_lvt nfin=8 l=21n
-Npc5 b5 d5 vdd vdd pmos_lvt nfin=8 l=21n
-Nnc5 b5 d5 vss vss nmos_lvt nfin=8 l=21n
-Npc6 b6 d6 vdd vdd pmos_lvt nfin=8 l=21n
-Nnc6 b6 d6 vss vss nmos_lvt nfin=8 l=21n
-Npc7 b7 d7 vdd vdd pmos_lvt nfin=8 l=21n
-Nnc7 b7 d7 vss vss nmos_lvt nfin=8 l=21n
-Npc8 b8 d8 vdd vdd pmos_lvt nfin=8 l=21n
-Nnc8 b8 d8 vss vss nmos_lvt nfin=8 l=21n
-Npc9 b9 d9 vdd vdd pmos_lvt nfin=8 l=21n
-Nnc9 b9 d9 vss vss nmos_lvt nfin=8 l=21n
+* segmentation
+* d6 to d9 set 15 equal legs of 64 LSB through a thermometer decoder, and d0 to d5 a six-bit
+* r-2r ladder that forms the sixteenth branch at vset, so a carry into the upper bits moves one
+* leg against the ladder in place of 512 LSB of binary weight through nine ladder sections
+* the decoder's row and column lines are active low: rowb_r is low when d9 d8 >= r, colb_c
+* when d7 d6 >= c
+Nprow1a pu_row1 d9 vdd vdd pmos_lvt nfin=8 l=21n
+Nprow1b rowb1 d8 pu_row1 vdd pmos_lvt nfin=8 l=21n
+Nnrow1a rowb1 d9 vss vss nmos_lvt nfin=4 l=21n
+Nnrow1b rowb1 d8 vss vss nmos_lvt nfin=4 l=21n
+Nprow2 rowb2 d9 vdd vdd pmos_lvt nfin=4 l=21n
+Nnrow2 rowb2 d9 vss vss nmos_lvt nfin=4 l=21n
+Nprow3a rowb3 d9 vdd vdd pmos_lvt nfin=4 l=21n
+Nprow3b rowb3 d8 vdd vdd pmos_lvt nfin=4 l=21n
+Nnrow3a rowb3 d9 pd_row3 vss nmos_lvt nfin=8 l=21n
+Nnrow3b pd_row3 d8 vss vss nmos_lvt nfin=8 l=21n
+Npcol1a pu_col1 d7 vdd vdd pmos_lvt nfin=8 l=21n
+Npcol1b colb1 d6 pu_col1 vdd pmos_lvt nfin=8 l=21n
+Nncol1a colb1 d7 vss vss nmos_lvt nfin=4 l=21n
+Nncol1b colb1 d6 vss vss nmos_lvt nfin=4 l=21n
+Npcol2 colb2 d7 vdd vdd pmos_lvt nfin=4 l=21n
+Nncol2 colb2 d7 vss vss nmos_lvt nfin=4 l=21n
+Npcol3a colb3 d7 vdd vdd pmos_lvt nfin=4 l=21n
+Npcol3b colb3 d6 vdd vdd pmos_lvt nfin=4 l=21n
+Nncol3a colb3 d7 pd_col3 vss nmos_lvt nfin=8 l=21n
+Nncol3b pd_col3 d6 vss vss nmos_lvt nfin=8 l=21n
+
+* column-line loads
+* each column line drives four decoders against seven or eight on a row line, so it carries the
+* difference as dummy gates to arrive with the rows
+Nlcp1 vdd colb1 vdd vdd pmos_lvt nfin=48 l=21n
+Nlcn1 vss colb1 vss vss nmos_lvt nfin=48 l=21n
+Nlcp2 vdd colb2 vdd vdd pmos_lvt nfin=48 l=21n
+Nlcn2 vss colb2 vss vss nmos_lvt nfin=48 l=21n
+Nlcp3 vdd colb3 vdd vdd pmos_lvt nfin=48 l=21n
+Nlcn3 vss colb3 vss vss nmos_lvt nfin=48 l=21n
+
+* binary complements
+* each carries the gate load of a row line, so the six binary bits reach their switches with
+* the delay of the decoded legs
+Npbit0 db0 d0 vdd vdd pmos_lvt nfin=4 l=21n
+Nnbit0 db0 d0 vss vss nmos_lvt nfin=4 l=21n
+Npbit1 db1 d1 vdd vdd pmos_lvt nfin=4 l=21n
+Nnbit1 db1 d1 vss vss nmos_lvt nfin=4 l=21n
+Npbit2 db2 d2 vdd vdd pmos_lvt nfin=4 l=21n
+Nnbit2 db2 d2 vss vss nmos_lvt nfin=4 l=21n
+Npbit3 db3 d3 vdd vdd pmos_lvt nfin=4 l=21n
+Nnbit3 db3 d3 vss vss nmos_lvt nfin=4 l=21n
+Npbit4 db4 d4 vdd vdd pmos_lvt nfin=4 l=21n
+Nnbit4 db4 d4 vss vss nmos_lvt nfin=4 l=21n
+Npbit5 db5 d5 vdd vdd pmos_lvt nfin=4 l=21n
+Nnbit5 db5 d5 vss vss nmos_lvt nfin=4 l=21n
+Nlp0 vdd db0 vdd vdd pmos_lvt nfin=48 l=21n
+Nln0 vss db0 vss vss nmos_lvt nfin=48 l=21n
+Nlp1 vdd db1 vdd vdd pmos_lvt nfin=48 l=21n
+Nln1 vss db1 vss vss nmos_lvt nfin=48 l=21n
+Nlp2 vdd db2 vdd vdd pmos_lvt nfin=48 l=21n
+Nln2 vss db2 vss vss nmos_lvt nfin=48 l=21n
+Nlp3 vdd db3 vdd vdd pmos_lvt nfin=48 l=21n
+Nln3 vss db3 vss vss nmos_lvt nfin=48 l=21n
+Nlp4 vdd db4 vdd vdd pmos_lvt nfin=48 l=21n
+Nln4 vss db4 vss vss nmos_lvt nfin=48 l=21n
+Nlp5 vdd db5 vdd vdd pmos_lvt nfin=48 l=21n
+Nln5 vss db5 vss vss nmos_lvt nfin=48 l=21n
+
+* leg decoders
+* every leg takes the same oai21 gate, on = not((a or b) and c), with unused inputs tied off
+* leg u(4r+c) is on when d9..d6 >= 4r+c
+Npa_b0 pu_b0 db0 vdd vdd pmos_lvt nfin=8 l=21n
+Npb_b0 on_b0 vss pu_b0 vdd pmos_lvt nfin=8 l=21n
+Npc_b0 on_b0 vdd vdd vdd pmos_lvt nfin=4 l=21n
+Nna_b0 on_b0 db0 pd_b0 vss nmos_lvt nfin=8 l=21n
+Nnb_b0 on_b0 vss pd_b0 vss nmos_lvt nfin=8 l=21n
+Nnc_b0 pd_b0 vdd vss vss nmos_lvt nfin=8 l=21n
+Npa_b1 pu_b1 db1 vdd vdd pmos_lvt nfin=8 l=21n
+Npb_b1 on_b1 vss pu_b1 vdd pmos_lvt nfin=8 l=21n
+Npc_b1 on_b1 vdd vdd vdd pmos_lvt nfin=4 l=21n
+Nna_b1 on_b1 db1 pd_b1 vss nmos_lvt nfin=8 l=21n
+Nnb_b1 on_b1 vss pd_b1 vss nmos_lvt nfin=8 l=21n
+Nnc_b1 pd_b1 vdd vss vss nmos_lvt nfin=8 l=21n
+Npa_b2 pu_b2 db2 vdd vdd pmos_lvt nfin=8 l=21n
+Npb_b2 on_b2 vss pu_b2 vdd pmos_lvt nfin=8 l=21n
+Npc_b2 on_b2 vdd vdd vdd pmos_lvt nfin=4 l=21n
+Nna_b2 on_b2 db2 pd_b2 vss nmos_lvt nfin=8 l=21n
+Nnb_b2 on_b2 vss pd_b2 vss nmos_lvt nfin=8 l=21n
+Nnc_b2 pd_b2 vdd vss vss nmos_lvt nfin=8 l=21n
+Npa_b3 pu_b3 db3 vdd vdd pmos_lvt nfin=8 l=21n
+Npb_b3 on_b3 vss pu_b3 vdd pmos_lvt nfin=8 l=21n
+Npc_b3 on_b3 vdd vdd vdd pmos_lvt nfin=4 l=21n
+Nna_b3 on_b3 db3 pd_b3 vss nmos_lvt nfin=8 l=21n
+Nnb_b3 on_b3 vss pd_b3 vss nmos_lvt nfin=8 l=21n
+Nnc_b3 pd_b3 vdd vss vss nmos_lvt nfin=8 l=21n
+Npa_b4 pu_b4 db4 vdd vdd pmos_lvt nfin=8 l=21n
+Npb_b4 on_b4 vss pu_b4 vdd pmos_lvt nfin=8 l=21n
+Npc_b4 on_b4 vdd vdd vdd pmos_lvt nfin=4 l=21n
+Nna_b4 on_b4 db4 pd_b4 vss nmos_lvt nfin=8 l=21n
+Nnb_b4 on_b4 vss pd_b4 vss nmos_lvt nfin=8 l=21n
+Nnc_b4 pd_b4 vdd vss vss nmos_lvt nfin=8 l=21n
+Npa_b5 pu_b5 db5 vdd vdd pmos_lvt nfin=8 l=21n
+Npb_b5 on_b5 vss pu_b5 vdd pmos_lvt nfin=8 l=21n
+Npc_b5 on_b5 vdd vdd vdd pmos_lvt nfin=4 l=21n
+Nna_b5 on_b5 db5 pd_b5 vss nmos_lvt nfin=8 l=21n
+Nnb_b5 on_b5 vss pd_b5 vss nmos_lvt nfin=8 l=21n
+Nnc_b5 pd_b5 vdd vss vss nmos_lvt nfin=8 l=21n
+Npa_u1 pu_u1 vss vdd vdd pmos_lvt nfin=8 l=21n
+Npb_u1 on_u1 colb1 pu_u1 vdd pmos_lvt nfin=8 l=21n
+Npc_u1 on_u1 rowb1 vdd vdd pmos_lvt nfin=4 l=21n
+Nna_u1 on_u1 vss pd_u1 vss nmos_lvt nfin=8 l=21n
+Nnb_u1 on_u1 colb1 pd_u1 vss nmos_lvt nfin=8 l=21n
+Nnc_u1 pd_u1 rowb1 vss vss nmos_lvt nfin=8 l=21n
+Npa_u2 pu_u2 vss vdd vdd pmos_lvt nfin=8 l=21n
+Npb_u2 on_u2 colb2 pu_u2 vdd pmos_lvt nfin=8 l=21n
+Npc_u2 on_u2 rowb1 vdd vdd pmos_lvt nfin=4 l=21n
+Nna_u2 on_u2 vss pd_u2 vss nmos_lvt nfin=8 l=21n
+Nnb_u2 on_u2 colb2 pd_u2 vss nmos_lvt nfin=8 l=21n
+Nnc_u2 pd_u2 rowb1 vss vss nmos_lvt nfin=8 l=21n
+Npa_u3 pu_u3 vss vdd vdd pmos_lvt nfin=8 l=21n
+Npb_u3 on_u3 colb3 pu_u3 vdd pmos_lvt nfin=8 l=21n
+Npc_u3 on_u3 rowb1 vdd vdd pmos_lvt nfin=4 l=21n
+Nna_u3 on_u3 vss pd_u3 vss nmos_lvt nfin=8 l=21n
+Nnb_u3 on_u3 colb3 pd_u3 vss nmos_lvt nfin=8 l=21n
+Nnc_u3 pd_u3 rowb1 vss vss nmos_lvt nfin=8 l=21n
+Npa_u4 pu_u4 rowb1 vdd vdd pmos_lvt nfin=8 l=21n
+Npb_u4 on_u4 vss pu_u4 vdd pmos_lvt nfin=8 l=21n
+Npc_u4 on_u4 rowb2 vdd vdd pmos_lvt nfin=4 l=21n
+Nna_u4 on_u4 rowb1 pd_u4 vss nmos_lvt nfin=8 l=21n
+Nnb_u4 on_u4 vss pd_u4 vss nmos_lvt nfin=8 l=21n
+Nnc_u4 pd_u4 rowb2 vss vss nmos_lvt nfin=8 l=21n
+Npa_u5 pu_u5 rowb1 vdd vdd pmos_lvt nfin=8 l=21n
+Npb_u5 on_u5 colb1 pu_u5 vdd pmos_lvt nfin=8 l=21n
+Npc_u5 on_u5 rowb2 vdd vdd pmos_lvt nfin=4 l=21n
+Nna_u5 on_u5 rowb1 pd_u5 vss nmos_lvt nfin=8 l=21n
+Nnb_u5 on_u5 colb1 pd_u5 vss nmos_lvt nfin=8 l=21n
+Nnc_u5 pd_u5 rowb2 vss vss nmos_lvt nfin=8 l=21n
+Npa_u6 pu_u6 rowb1 vdd vdd pmos_lvt nfin=8 l=21n
+Npb_u6 on_u6 colb2 pu_u6 vdd pmos_lvt nfin=8 l=21n
+Npc_u6 on_u6 rowb2 vdd vdd pmos_lvt nfin=4 l=21n
+Nna_u6 on_u6 rowb1 pd_u6 vss nmos_lvt nfin=8 l=21n
+Nnb_u6 on_u6 colb2 pd_u6 vss nmos_lvt nfin=8 l=21n
+Nnc_u6 pd_u6 rowb2 vss vss nmos_lvt nfin=8 l=21n
+Npa_u7 pu_u7 rowb1 vdd vdd pmos_lvt nfin=8 l=21n
+Npb_u7 on_u7 colb3 pu_u7 vdd pmos_lvt nfin=8 l=21n
+Npc_u7 on_u7 rowb2 vdd vdd pmos_lvt nfin=4 l=21n
+Nna_u7 on_u7 rowb1 pd_u7 vss nmos_lvt nfin=8 l=21n
+Nnb_u7 on_u7 colb3 pd_u7 vss nmos_lvt nfin=8 l=21n
+Nnc_u7 pd_u7 rowb2 vss vss nmos_lvt nfin=8 l=21n
+Npa_u8 pu_u8 rowb2 vdd vdd pmos_lvt nfin=8 l=21n
+Npb_u8 on_u8 vss pu_u8 vdd pmos_lvt nfin=8 l=21n
+Npc_u8 on_u8 rowb3 vdd vdd pmos_lvt nfin=4 l=21n
+Nna_u8 on_u8 rowb2 pd_u8 vss nmos_lvt nfin=8 l=21n
+Nnb_u8 on_u8 vss pd_u8 vss nmos_lvt nfin=8 l=21n
+Nnc_u8 pd_u8 rowb3 vss vss nmos_lvt nfin=8 l=21n
+Npa_u9 pu_u9 rowb2 vdd vdd pmos_lvt nfin=8 l=21n
+Npb_u9 on_u9 colb1 pu_u9 vdd pmos_lvt nfin=8 l=21n
+Npc_u9 on_u9 rowb3 vdd vdd pmos_lvt nfin=4 l=21n
+Nna_u9 on_u9 rowb2 pd_u9 vss nmos_lvt nfin=8 l=21n
+Nnb_u9 on_u9 colb1 pd_u9 vss nmos_lvt nfin=8 l=21n
+Nnc_u9 pd_u9 rowb3 vss vss nmos_lvt nfin=8 l=21n
+Npa_u10 pu_u10 rowb2 vdd vdd pmos_lvt nfin=8 l=21n
+Npb_u10 on_u10 colb2 pu_u10 vdd pmos_lvt nfin=8 l=21n
+Npc_u10 on_u10 rowb3 vdd vdd pmos_lvt nfin=4 l=21n
+Nna_u10 on_u10 rowb2 pd_u10 vss nmos_lvt nfin=8 l=21n
+Nnb_u10 on_u10 colb2 pd_u10 vss nmos_lvt nfin=8 l=21n
+Nnc_u10 pd_u10 rowb3 vss vss nmos_lvt nfin=8 l=21n
+Npa_u11 pu_u11 rowb2 vdd vdd pmos_lvt nfin=8 l=21n
+Npb_u11 on_u11 colb3 pu_u11 vdd pmos_lvt nfin=8 l=21n
+Npc_u11 on_u11 rowb3 vdd vdd pmos_lvt nfin=4 l=21n
+Nna_u11 on_u11 rowb2 pd_u11 vss nmos_lvt nfin=8 l=21n
+Nnb_u11 on_u11 colb3 pd_u11 vss nmos_lvt nfin=8 l=21n
+Nnc_u11 pd_u11 rowb3 vss vss nmos_lvt nfin=8 l=21n
+Npa_u12 pu_u12 rowb3 vdd vdd pmos_lvt nfin=8 l=21n
+Npb_u12 on_u12 vss pu_u12 vdd pmos_lvt nfin=8 l=21n
+Npc_u12 on_u12 vdd vdd vdd pmos_lvt nfin=4 l=21n
+Nna_u12 on_u12 rowb3 pd_u12 vss nmos_lvt nfin=8 l=21n
+Nnb_u12 on_u12 vss pd_u12 vss nmos_lvt nfin=8 l=21n
+Nnc_u12 pd_u12 vdd vss vss nmos_lvt nfin=8 l=21n
+Npa_u13 pu_u13 rowb3 vdd vdd pmos_lvt nfin=8 l=21n
+Npb_u13 on_u13 colb1 pu_u13 vdd pmos_lvt nfin=8 l=21n
+Npc_u13 on_u13 vdd vdd vdd pmos_lvt nfin=4 l=21n
+Nna_u13 on_u13 rowb3 pd_u13 vss nmos_lvt nfin=8 l=21n
+Nnb_u13 on_u13 colb1 pd_u13 vss nmos_lvt nfin=8 l=21n
+Nnc_u13 pd_u13 vdd vss vss nmos_lvt nfin=8 l=21n
+Npa_u14 pu_u14 rowb3 vdd vdd pmos_lvt nfin=8 l=21n
+Npb_u14 on_u14 colb2 pu_u14 vdd pmos_lvt nfin=8 l=21n
+Npc_u14 on_u14 vdd vdd vdd pmos_lvt nfin=4 l=21n
+Nna_u14 on_u14 rowb3 pd_u14 vss nmos_lvt nfin=8 l=21n
+Nnb_u14 on_u14 colb2 pd_u14 vss nmos_lvt nfin=8 l=21n
+Nnc_u14 pd_u14 vdd vss vss nmos_lvt nfin=8 l=21n
+Npa_u15 pu_u15 rowb3 vdd vdd pmos_lvt nfin=8 l=21n
+Npb_u15 on_u15 colb3 pu_u15 vdd pmos_lvt nfin=8 l=21n
+Npc_u15 on_u15 vdd vdd vdd pmos_lvt nfin=4 l=21n
+Nna_u15 on_u15 rowb3 pd_u15 vss nmos_lvt nfin=8 l=21n
+Nnb_u15 on_u15 colb3 pd_u15 vss nmos_lvt nfin=8 l=21n
+Nnc_u15 pd_u15 vdd vss vss nmos_lvt nfin=8 l=21n
+
+* switch drivers
+* the wider pmos brings a leg's falling edge in line with its rising one
+Npdrv_b0 gate_b0 on_b0 vdd vdd pmos_lvt nfin=24 l=21n
+Nndrv_b0 gate_b0 on_b0 vss vss nmos_lvt nfin=16 l=21n
+Npdrv_b1 gate_b1 on_b1 vdd vdd pmos_lvt nfin=24 l=21n
+Nndrv_b1 gate_b1 on_b1 vss vss nmos_lvt nfin=16 l=21n
+Npdrv_b2 gate_b2 on_b2 vdd vdd pmos_lvt nfin=24 l=21n
+Nndrv_b2 gate_b2 on_b2 vss vss nmos_lvt nfin=16 l=21n
+Npdrv_b3 gate_b3 on_b3 vdd vdd pmos_lvt nfin=24 l=21n
+Nndrv_b3 gate_b3 on_b3 vss vss nmos_lvt nfin=16 l=21n
+Npdrv_b4 gate_b4 on_b4 vdd vdd pmos_lvt nfin=24 l=21n
+Nndrv_b4 gate_b4 on_b4 vss vss nmos_lvt nfin=16 l=21n
+Npdrv_b5 gate_b5 on_b5 vdd vdd pmos_lvt nfin=24 l=21n
+Nndrv_b5 gate_b5 on_b5 vss vss nmos_lvt nfin=16 l=21n
+Npdrv_u1 gate_u1 on_u1 vdd vdd pmos_lvt nfin=24 l=21n
+Nndrv_u1 gate_u1 on_u1 vss vss nmos_lvt nfin=16 l=21n
+Npdrv_u2 gate_u2 on_u2 vdd vdd pmos_lvt nfin=24 l=21n
+Nndrv_u2 gate_u2 on_u2 vss vss nmos_lvt nfin=16 l=21n
+Npdrv_u3 gate_u3 on_u3 vdd vdd pmos_lvt nfin=24 l=21n
+Nndrv_u3 gate_u3 on_u3 vss vss nmos_lvt nfin=16 l=21n
+Npdrv_u4 gate_u4 on_u4 vdd vdd pmos_lvt nfin=24 l=21n
+Nndrv_u4 gate_u4 on_u4 vss vss nmos_lvt nfin=16 l=21n
+Npdrv_u5 gate_u5 on_u5 vdd vdd pmos_lvt nfin=24 l=21n
+Nndrv_u5 gate_u5 on_u5 vss vss nmos_lvt nfin=16 l=21n
+Npdrv_u6 gate_u6 on_u6 vdd vdd pmos_lvt nfin=24 l=21n
+Nndrv_u6 gate_u6 on_u6 vss vss nmos_lvt nfin=16 l=21n
+Npdrv_u7 gate_u7 on_u7 vdd vdd pmos_lvt nfin=24 l=21n
+Nndrv_u7 gate_u7 on_u7 vss vss nmos_lvt nfin=16 l=21n
+Npdrv_u8 gate_u8 on_u8 vdd vdd pmos_lvt nfin=24 l=21n
+Nndrv_u8 gate_u8 on_u8 vss vss nmos_lvt nfin=16 l=21n
+Npdrv_u9 gate_u9 on_u9 vdd vdd pmos_lvt nfin=24 l=21n
+Nndrv_u9 gate_u9 on_u9 vss vss nmos_lvt nfin=16 l=21n
+Npdrv_u10 gate_u10 on_u10 vdd vdd pmos_lvt nfin=24 l=21n
+Nndrv_u10 gate_u10 on_u10 vss vss nmos_lvt nfin=16 l=21n
+Npdrv_u11 gate_u11 on_u11 vdd vdd pmos_lvt nfin=24 l=21n
+Nndrv_u11 gate_u11 on_u11 vss vss nmos_lvt nfin=16 l=21n
+Npdrv_u12 gate_u12 on_u12 vdd vdd pmos_lvt nfin=24 l=21n
+Nndrv_u12 gate_u12 on_u12 vss vss nmos_lvt nfin=16 l=21n
+Npdrv_u13 gate_u13 on_u13 vdd vdd pmos_lvt nfin=24 l=21n
+Nndrv_u13 gate_u13 on_u13 vss vss nmos_lvt nfin=16 l=21n
+Npdrv_u14 gate_u14 on_u14 vdd vdd pmos_lvt nfin=24 l=21n
+Nndrv_u14 gate_u14 on_u14 vss vss nmos_lvt nfin=16 l=21n
+Npdrv_u15 gate_u15 on_u15 vdd vdd pmos_lvt nfin=24 l=21n
+Nndrv_u15 gate_u15 on_u15 vss vss nmos_lvt nfin=16 l=21n
 
 * leg switches
-* the nmos has only vdd less vl of gate drive, and both devices run about 4.8 ohm at tt
-* and 7 to 7.6 ohm at ss_hot, twice the width that matching alone needs, because a
-* reference offset moves the pmos and nmos apart and that difference sets the carry error
-Nps0 s0 b0 vh vdd pmos_lvt nfin=1760 l=21n
-Nns0 s0 b0 vl vss nmos_slvt nfin=1880 l=21n
-Nps1 s1 b1 vh vdd pmos_lvt nfin=1760 l=21n
-Nns1 s1 b1 vl vss nmos_slvt nfin=1880 l=21n
-Nps2 s2 b2 vh vdd pmos_lvt nfin=1760 l=21n
-Nns2 s2 b2 vl vss nmos_slvt nfin=1880 l=21n
-Nps3 s3 b3 vh vdd pmos_lvt nfin=1760 l=21n
-Nns3 s3 b3 vl vss nmos_slvt nfin=1880 l=21n
-Nps4 s4 b4 vh vdd pmos_lvt nfin=1760 l=21n
-Nns4 s4 b4 vl vss nmos_slvt nfin=1880 l=21n
-Nps5 s5 b5 vh vdd pmos_lvt nfin=1760 l=21n
-Nns5 s5 b5 vl vss nmos_slvt nfin=1880 l=21n
-Nps6 s6 b6 vh vdd pmos_lvt nfin=1760 l=21n
-Nns6 s6 b6 vl vss nmos_slvt nfin=1880 l=21n
-Nps7 s7 b7 vh vdd pmos_lvt nfin=1760 l=21n
-Nns7 s7 b7 vl vss nmos_slvt nfin=1880 l=21n
-Nps8 s8 b8 vh vdd pmos_lvt nfin=1760 l=21n
-Nns8 s8 b8 vl vss nmos_slvt nfin=1880 l=21n
-Nps9 s9 b9 vh vdd pmos_lvt nfin=1760 l=21n
-Nns9 s9 b9 vl vss nmos_slvt nfin=1880 l=21n
+* about 1% of a leg at tt, so a switch's spread over corners moves a leg by a small fraction of
+* an lsb and the switches need no tracking gates on the ladder nodes, whose capacitance set the
+* old binary ladder's glitch
+Nps_b0 s_b0 gate_b0 vh vdd pmos_lvt nfin=132 l=21n
+Nns_b0 s_b0 gate_b0 vl vss nmos_slvt nfin=141 l=21n
+Nps_b1 s_b1 gate_b1 vh vdd pmos_lvt nfin=132 l=21n
+Nns_b1 s_b1 gate_b1 vl vss nmos_slvt nfin=141 l=21n
+Nps_b2 s_b2 gate_b2 vh vdd pmos_lvt nfin=132 l=21n
+Nns_b2 s_b2 gate_b2 vl vss nmos_slvt nfin=141 l=21n
+Nps_b3 s_b3 gate_b3 vh vdd pmos_lvt nfin=132 l=21n
+Nns_b3 s_b3 gate_b3 vl vss nmos_slvt nfin=141 l=21n
+Nps_b4 s_b4 gate_b4 vh vdd pmos_lvt nfin=132 l=21n
+Nns_b4 s_b4 gate_b4 vl vss nmos_slvt nfin=141 l=21n
+Nps_b5 s_b5 gate_b5 vh vdd pmos_lvt nfin=132 l=21n
+Nns_b5 s_b5 gate_b5 vl vss nmos_slvt nfin=141 l=21n
+Nps_u1 s_u1 gate_u1 vh vdd pmos_lvt nfin=132 l=21n
+Nns_u1 s_u1 gate_u1 vl vss nmos_slvt nfin=141 l=21n
+Nps_u2 s_u2 gate_u2 vh vdd pmos_lvt nfin=132 l=21n
+Nns_u2 s_u2 gate_u2 vl vss nmos_slvt nfin=141 l=21n
+Nps_u3 s_u3 gate_u3 vh vdd pmos_lvt nfin=132 l=21n
+Nns_u3 s_u3 gate_u3 vl vss nmos_slvt nfin=141 l=21n
+Nps_u4 s_u4 gate_u4 vh vdd pmos_lvt nfin=132 l=21n
+Nns_u4 s_u4 gate_u4 vl vss nmos_slvt nfin=141 l=21n
+Nps_u5 s_u5 gate_u5 vh vdd pmos_lvt nfin=132 l=21n
+Nns_u5 s_u5 gate_u5 vl vss nmos_slvt nfin=141 l=21n
+Nps_u6 s_u6 gate_u6 vh vdd pmos_lvt nfin=132 l=21n
+Nns_u6 s_u6 gate_u6 vl vss nmos_slvt nfin=141 l=21n
+Nps_u7 s_u7 gate_u7 vh vdd pmos_lvt nfin=132 l=21n
+Nns_u7 s_u7 gate_u7 vl vss nmos_slvt nfin=141 l=21n
+Nps_u8 s_u8 gate_u8 vh vdd pmos_lvt nfin=132 l=21n
+Nns_u8 s_u8 gate_u8 vl vss nmos_slvt nfin=141 l=21n
+Nps_u9 s_u9 gate_u9 vh vdd pmos_lvt nfin=132 l=21n
+Nns_u9 s_u9 gate_u9 vl vss nmos_slvt nfin=141 l=21n
+Nps_u10 s_u10 gate_u10 vh vdd pmos_lvt nfin=132 l=21n
+Nns_u10 s_u10 gate_u10 vl vss nmos_slvt nfin=141 l=21n
+Nps_u11 s_u11 gate_u11 vh vdd pmos_lvt nfin=132 l=21n
+Nns_u11 s_u11 gate_u11 vl vss nmos_slvt nfin=141 l=21n
+Nps_u12 s_u12 gate_u12 vh vdd pmos_lvt nfin=132 l=21n
+Nns_u12 s_u12 gate_u12 vl vss nmos_slvt nfin=141 l=21n
+Nps_u13 s_u13 gate_u13 vh vdd pmos_lvt nfin=132 l=21n
+Nns_u13 s_u13 gate_u13 vl vss nmos_slvt nfin=141 l=21n
+Nps_u14 s_u14 gate_u14 vh vdd pmos_lvt nfin=132 l=21n
+Nns_u14 s_u14 gate_u14 vl vss nmos_slvt nfin=141 l=21n
+Nps_u15 s_u15 gate_u15 vh vdd pmos_lvt nfin=132 l=21n
+Nns_u15 s_u15 gate_u15 vl vss nmos_slvt nfin=141 l=21n
 
-* r-2r ladder
-* unit 800 ohm holds the ladder noise near 3.6 nV/rtHz at tt
-* the termination carries an always-on nmos of a leg's size, and every rung a transmission
-* gate of twice a leg's widths, so each branch keeps its 2:1 ratio as the switches move
-* over corners and against rscale
-* the always-on gates take vdd through a low-pass, because 1.6 pF of gate capacitance
-* on the rung nodes otherwise couples supply ripple straight into vset
+* legs and ladder
+* the unit is 3.2 kohm, so vset sees 16 branches of 6.4 kohm (400 ohm), and each rung carries
+* half a switch resistance more so that every branch keeps its 2:1 ratio
+* the termination carries an always-on nmos of a leg's size, whose gate takes vdd through a
+* low-pass against supply ripple
 Rrung vdd rungon {100k*rscale}
 Crung rungon vss {2p*cscale}
 Cw_rungon rungon vss {cwire}
-Rl0 s0 n0 {1600*rscale}
-Rl1 s1 n1 {1600*rscale}
-Rl2 s2 n2 {1600*rscale}
-Rl3 s3 n3 {1600*rscale}
-Rl4 s4 n4 {1600*rscale}
-Rl5 s5 n5 {1600*rscale}
-Rl6 s6 n6 {1600*rscale}
-Rl7 s7 n7 {1600*rscale}
-Rl8 s8 n8 {1600*rscale}
-Rl9 s9 vset {1600*rscale}
-Rterm n0 term {1600*rscale}
-Nterm term rungon vl vss nmos_slvt nfin=1880 l=21n  $ a leg's nmos at a leg's gate drive
-Rs0 n0 r0 {800*rscale}
-Nrp0 r0 vss n1 vdd pmos_lvt nfin=3520 l=21n  $ twice a leg's pmos
-Nrn0 r0 rungon n1 vss nmos_slvt nfin=3760 l=21n  $ twice a leg's nmos
-Rs1 n1 r1 {800*rscale}
-Nrp1 r1 vss n2 vdd pmos_lvt nfin=3520 l=21n
-Nrn1 r1 rungon n2 vss nmos_slvt nfin=3760 l=21n
-Rs2 n2 r2 {800*rscale}
-Nrp2 r2 vss n3 vdd pmos_lvt nfin=3520 l=21n
-Nrn2 r2 rungon n3 vss nmos_slvt nfin=3760 l=21n
-Rs3 n3 r3 {800*rscale}
-Nrp3 r3 vss n4 vdd pmos_lvt nfin=3520 l=21n
-Nrn3 r3 rungon n4 vss nmos_slvt nfin=3760 l=21n
-Rs4 n4 r4 {800*rscale}
-Nrp4 r4 vss n5 vdd pmos_lvt nfin=3520 l=21n
-Nrn4 r4 rungon n5 vss nmos_slvt nfin=3760 l=21n
-Rs5 n5 r5 {800*rscale}
-Nrp5 r5 vss n6 vdd pmos_lvt nfin=3520 l=21n
-Nrn5 r5 rungon n6 vss nmos_slvt nfin=3760 l=21n
-Rs6 n6 r6 {800*rscale}
-Nrp6 r6 vss n7 vdd pmos_lvt nfin=3520 l=21n
-Nrn6 r6 rungon n7 vss nmos_slvt nfin=3760 l=21n
-Rs7 n7 r7 {800*rscale}
-Nrp7 r7 vss n8 vdd pmos_lvt nfin=3520 l=21n
-Nrn7 r7 rungon n8 vss nmos_slvt nfin=3760 l=21n
-Rs8 n8 r8 {800*rscale}
-Nrp8 r8 vss vset vdd pmos_lvt nfin=3520 l=21n
-Nrn8 r8 rungon vset vss nmos_slvt nfin=3760 l=21n
+Rterm n0 term {6400*rscale}
+Nterm term rungon vl vss nmos_slvt nfin=141 l=21n
+Rleg_b0 s_b0 n0 {6400*rscale}
+Rs0 n0 n1 {3232*rscale}
+Rleg_b1 s_b1 n1 {6400*rscale}
+Rs1 n1 n2 {3232*rscale}
+Rleg_b2 s_b2 n2 {6400*rscale}
+Rs2 n2 n3 {3232*rscale}
+Rleg_b3 s_b3 n3 {6400*rscale}
+Rs3 n3 n4 {3232*rscale}
+Rleg_b4 s_b4 n4 {6400*rscale}
+Rs4 n4 n5 {3232*rscale}
+Rleg_b5 s_b5 n5 {6400*rscale}
+Rs5 n5 vset {3232*rscale}
+Rleg_u1 s_u1 vset {6400*rscale}
+Rleg_u2 s_u2 vset {6400*rscale}
+Rleg_u3 s_u3 vset {6400*rscale}
+Rleg_u4 s_u4 vset {6400*rscale}
+Rleg_u5 s_u5 vset {6400*rscale}
+Rleg_u6 s_u6 vset {6400*rscale}
+Rleg_u7 s_u7 vset {6400*rscale}
+Rleg_u8 s_u8 vset {6400*rscale}
+Rleg_u9 s_u9 vset {6400*rscale}
+Rleg_u10 s_u10 vset {6400*rscale}
+Rleg_u11 s_u11 vset {6400*rscale}
+Rleg_u12 s_u12 vset {6400*rscale}
+Rleg_u13 s_u13 vset {6400*rscale}
+Rleg_u14 s_u14 vset {6400*rscale}
+Rleg_u15 s_u15 vset {6400*rscale}
+
+* stack keepers
+* 100 Mohm to the rail of each stack's middle node, because the kit's devices give a node between
+* two off transistors no dc path and the operating point then fails
+Rk_pu_row1 pu_row1 vdd {100meg*rscale}
+Rk_pd_row3 pd_row3 vss {100meg*rscale}
+Rk_pu_col1 pu_col1 vdd {100meg*rscale}
+Rk_pd_col3 pd_col3 vss {100meg*rscale}
+Rk_pu_b0 pu_b0 vdd {100meg*rscale}
+Rk_pu_b1 pu_b1 vdd {100meg*rscale}
+Rk_pu_b2 pu_b2 vdd {100meg*rscale}
+Rk_pu_b3 pu_b3 vdd {100meg*rscale}
+Rk_pu_b4 pu_b4 vdd {100meg*rscale}
+Rk_pu_b5 pu_b5 vdd {100meg*rscale}
+Rk_pu_u1 pu_u1 vdd {100meg*rscale}
+Rk_pu_u2 pu_u2 vdd {100meg*rscale}
+Rk_pu_u3 pu_u3 vdd {100meg*rscale}
+Rk_pu_u4 pu_u4 vdd {100meg*rscale}
+Rk_pu_u5 pu_u5 vdd {100meg*rscale}
+Rk_pu_u6 pu_u6 vdd {100meg*rscale}
+Rk_pu_u7 pu_u7 vdd {100meg*rscale}
+Rk_pu_u8 pu_u8 vdd {100meg*rscale}
+Rk_pu_u9 pu_u9 vdd {100meg*rscale}
+Rk_pu_u10 pu_u10 vdd {100meg*rscale}
+Rk_pu_u11 pu_u11 vdd {100meg*rscale}
+Rk_pu_u12 pu_u12 vdd {100meg*rscale}
+Rk_pu_u13 pu_u13 vdd {100meg*rscale}
+Rk_pu_u14 pu_u14 vdd {100meg*rscale}
+Rk_pu_u15 pu_u15 vdd {100meg*rscale}
+Rk_pd_b0 pd_b0 vss {100meg*rscale}
+Rk_pd_b1 pd_b1 vss {100meg*rscale}
+Rk_pd_b2 pd_b2 vss {100meg*rscale}
+Rk_pd_b3 pd_b3 vss {100meg*rscale}
+Rk_pd_b4 pd_b4 vss {100meg*rscale}
+Rk_pd_b5 pd_b5 vss {100meg*rscale}
+Rk_pd_u1 pd_u1 vss {100meg*rscale}
+Rk_pd_u2 pd_u2 vss {100meg*rscale}
+Rk_pd_u3 pd_u3 vss {100meg*rscale}
+Rk_pd_u4 pd_u4 vss {100meg*rscale}
+Rk_pd_u5 pd_u5 vss {100meg*rscale}
+Rk_pd_u6 pd_u6 vss {100meg*rscale}
+Rk_pd_u7 pd_u7 vss {100meg*rscale}
+Rk_pd_u8 pd_u8 vss {100meg*rscale}
+Rk_pd_u9 pd_u9 vss {100meg*rscale}
+Rk_pd_u10 pd_u10 vss {100meg*rscale}
+Rk_pd_u11 pd_u11 vss {100meg*rscale}
+Rk_pd_u12 pd_u12 vss {100meg*rscale}
+Rk_pd_u13 pd_u13 vss {100meg*rscale}
+Rk_pd_u14 pd_u14 vss {100meg*rscale}
+Rk_pd_u15 pd_u15 vss {100meg*rscale}
 
 * wire loads
 Cw_term term vss {cwire}
-Cw_r0 r0 vss {cwire}
-Cw_r1 r1 vss {cwire}
-Cw_r2 r2 vss {cwire}
-Cw_r3 r3 vss {cwire}
-Cw_r4 r4 vss {cwire}
-Cw_r5 r5 vss {cwire}
-Cw_r6 r6 vss {cwire}
-Cw_r7 r7 vss {cwire}
-Cw_r8 r8 vss {cwire}
-Cw_b0 b0 vss {cwire}
-Cw_b1 b1 vss {cwire}
-Cw_b2 b2 vss {cwire}
-Cw_b3 b3 vss {cwire}
-Cw_b4 b4 vss {cwire}
-Cw_b5 b5 vss {cwire}
-Cw_b6 b6 vss {cwire}
-Cw_b7 b7 vss {cwire}
-Cw_b8 b8 vss {cwire}
-Cw_b9 b9 vss {cwire}
-Cw_s0 s0 vss {cwire}
-Cw_s1 s1 vss {cwire}
-Cw_s2 s2 vss {cwire}
-Cw_s3 s3 vss {cwire}
-Cw_s4 s4 vss {cwire}
-Cw_s5 s5 vss {cwire}
-Cw_s6 s6 vss {cwire}
-Cw_s7 s7 vss {cwire}
-Cw_s8 s8 vss {cwire}
-Cw_s9 s9 vss {cwire}
+Cw_rowb1 rowb1 vss {cwire}
+Cw_rowb2 rowb2 vss {cwire}
+Cw_rowb3 rowb3 vss {cwire}
+Cw_colb1 colb1 vss {cwire}
+Cw_colb2 colb2 vss {cwire}
+Cw_colb3 colb3 vss {cwire}
+Cw_pu_row1 pu_row1 vss {cwire}
+Cw_pd_row3 pd_row3 vss {cwire}
+Cw_pu_col1 pu_col1 vss {cwire}
+Cw_pd_col3 pd_col3 vss {cwire}
+Cw_pu_b0 pu_b0 vss {cwire}
+Cw_pu_b1 pu_b1 vss {cwire}
+Cw_pu_b2 pu_b2 vss {cwire}
+Cw_pu_b3 pu_b3 vss {cwire}
+Cw_pu_b4 pu_b4 vss {cwire}
+Cw_pu_b5 pu_b5 vss {cwire}
+Cw_pu_u1 pu_u1 vss {cwire}
+Cw_pu_u2 pu_u2 vss {cwire}
+Cw_pu_u3 pu_u3 vss {cwire}
+Cw_pu_u4 pu_u4 vss {cwire}
+Cw_pu_u5 pu_u5 vss {cwire}
+Cw_pu_u6 pu_u6 vss {cwire}
+Cw_pu_u7 pu_u7 vss {cwire}
+Cw_pu_u8 pu_u8 vss {cwire}
+Cw_pu_u9 pu_u9 vss {cwire}
+Cw_pu_u10 pu_u10 vss {cwire}
+Cw_pu_u11 pu_u11 vss {cwire}
+Cw_pu_u12 pu_u12 vss {cwire}
+Cw_pu_u13 pu_u13 vss {cwire}
+Cw_pu_u14 pu_u14 vss {cwire}
+Cw_pu_u15 pu_u15 vss {cwire}
+Cw_pd_b0 pd_b0 vss {cwire}
+Cw_pd_b1 pd_b1 vss {cwire}
+Cw_pd_b2 pd_b2 vss {cwire}
+Cw_pd_b3 pd_b3 vss {cwire}
+Cw_pd_b4 pd_b4 vss {cwire}
+Cw_pd_b5 pd_b5 vss {cwire}
+Cw_pd_u1 pd_u1 vss {cwire}
+Cw_pd_u2 pd_u2 vss {cwire}
+Cw_pd_u3 pd_u3 vss {cwire}
+Cw_pd_u4 pd_u4 vss {cwire}
+Cw_pd_u5 pd_u5 vss {cwire}
+Cw_pd_u6 pd_u6 vss {cwire}
+Cw_pd_u7 pd_u7 vss {cwire}
+Cw_pd_u8 pd_u8 vss {cwire}
+Cw_pd_u9 pd_u9 vss {cwire}
+Cw_pd_u10 pd_u10 vss {cwire}
+Cw_pd_u11 pd_u11 vss {cwire}
+Cw_pd_u12 pd_u12 vss {cwire}
+Cw_pd_u13 pd_u13 vss {cwire}
+Cw_pd_u14 pd_u14 vss {cwire}
+Cw_pd_u15 pd_u15 vss {cwire}
+Cw_db0 db0 vss {cwire}
+Cw_db1 db1 vss {cwire}
+Cw_db2 db2 vss {cwire}
+Cw_db3 db3 vss {cwire}
+Cw_db4 db4 vss {cwire}
+Cw_db5 db5 vss {cwire}
+Cw_on_b0 on_b0 vss {cwire}
+Cw_on_b1 on_b1 vss {cwire}
+Cw_on_b2 on_b2 vss {cwire}
+Cw_on_b3 on_b3 vss {cwire}
+Cw_on_b4 on_b4 vss {cwire}
+Cw_on_b5 on_b5 vss {cwire}
+Cw_on_u1 on_u1 vss {cwire}
+Cw_on_u2 on_u2 vss {cwire}
+Cw_on_u3 on_u3 vss {cwire}
+Cw_on_u4 on_u4 vss {cwire}
+Cw_on_u5 on_u5 vss {cwire}
+Cw_on_u6 on_u6 vss {cwire}
+Cw_on_u7 on_u7 vss {cwire}
+Cw_on_u8 on_u8 vss {cwire}
+Cw_on_u9 on_u9 vss {cwire}
+Cw_on_u10 on_u10 vss {cwire}
+Cw_on_u11 on_u11 vss {cwire}
+Cw_on_u12 on_u12 vss {cwire}
+Cw_on_u13 on_u13 vss {cwire}
+Cw_on_u14 on_u14 vss {cwire}
+Cw_on_u15 on_u15 vss {cwire}
+Cw_gate_b0 gate_b0 vss {cwire}
+Cw_gate_b1 gate_b1 vss {cwire}
+Cw_gate_b2 gate_b2 vss {cwire}
+Cw_gate_b3 gate_b3 vss {cwire}
+Cw_gate_b4 gate_b4 vss {cwire}
+Cw_gate_b5 gate_b5 vss {cwire}
+Cw_gate_u1 gate_u1 vss {cwire}
+Cw_gate_u2 gate_u2 vss {cwire}
+Cw_gate_u3 gate_u3 vss {cwire}
+Cw_gate_u4 gate_u4 vss {cwire}
+Cw_gate_u5 gate_u5 vss {cwire}
+Cw_gate_u6 gate_u6 vss {cwire}
+Cw_gate_u7 gate_u7 vss {cwire}
+Cw_gate_u8 gate_u8 vss {cwire}
+Cw_gate_u9 gate_u9 vss {cwire}
+Cw_gate_u10 gate_u10 vss {cwire}
+Cw_gate_u11 gate_u11 vss {cwire}
+Cw_gate_u12 gate_u12 vss {cwire}
+Cw_gate_u13 gate_u13 vss {cwire}
+Cw_gate_u14 gate_u14 vss {cwire}
+Cw_gate_u15 gate_u15 vss {cwire}
+Cw_s_b0 s_b0 vss {cwire}
+Cw_s_b1 s_b1 vss {cwire}
+Cw_s_b2 s_b2 vss {cwire}
+Cw_s_b3 s_b3 vss {cwire}
+Cw_s_b4 s_b4 vss {cwire}
+Cw_s_b5 s_b5 vss {cwire}
+Cw_s_u1 s_u1 vss {cwire}
+Cw_s_u2 s_u2 vss {cwire}
+Cw_s_u3 s_u3 vss {cwire}
+Cw_s_u4 s_u4 vss {cwire}
+Cw_s_u5 s_u5 vss {cwire}
+Cw_s_u6 s_u6 vss {cwire}
+Cw_s_u7 s_u7 vss {cwire}
+Cw_s_u8 s_u8 vss {cwire}
+Cw_s_u9 s_u9 vss {cwire}
+Cw_s_u10 s_u10 vss {cwire}
+Cw_s_u11 s_u11 vss {cwire}
+Cw_s_u12 s_u12 vss {cwire}
+Cw_s_u13 s_u13 vss {cwire}
+Cw_s_u14 s_u14 vss {cwire}
+Cw_s_u15 s_u15 vss {cwire}
 Cw_n0 n0 vss {cwire}
 Cw_n1 n1 vss {cwire}
 Cw_n2 n2 vss {cwire}
 Cw_n3 n3 vss {cwire}
 Cw_n4 n4 vss {cwire}
 Cw_n5 n5 vss {cwire}
-Cw_n6 n6 vss {cwire}
-Cw_n7 n7 vss {cwire}
-Cw_n8 n8 vss {cwire}
 
 .ends dac
