@@ -108,13 +108,15 @@ Nncol3b pd_col3 d6 vss vss nmos_lvt nfin=8 l=21n
 
 * column-line loads
 * each column line drives four decoders against seven or eight on a row line, so it carries the
-* difference as dummy gates to arrive with the rows
-Nlcp1 vdd colb1 vdd vdd pmos_lvt nfin=48 l=21n
-Nlcn1 vss colb1 vss vss nmos_lvt nfin=48 l=21n
-Nlcp2 vdd colb2 vdd vdd pmos_lvt nfin=48 l=21n
-Nlcn2 vss colb2 vss vss nmos_lvt nfin=48 l=21n
-Nlcp3 vdd colb3 vdd vdd pmos_lvt nfin=48 l=21n
-Nlcn3 vss colb3 vss vss nmos_lvt nfin=48 l=21n
+* difference as a dummy inverter to arrive with the rows
+* the dummies are inverters, not gate capacitors, because a device with its drain on its source
+* leaves the kit's internal nodes singular in the operating point
+Npload_c1 load_c1 colb1 vdd vdd pmos_lvt nfin=48 l=21n
+Nnload_c1 load_c1 colb1 vss vss nmos_lvt nfin=48 l=21n
+Npload_c2 load_c2 colb2 vdd vdd pmos_lvt nfin=48 l=21n
+Nnload_c2 load_c2 colb2 vss vss nmos_lvt nfin=48 l=21n
+Npload_c3 load_c3 colb3 vdd vdd pmos_lvt nfin=48 l=21n
+Nnload_c3 load_c3 colb3 vss vss nmos_lvt nfin=48 l=21n
 
 * binary complements
 * each carries the gate load of a row line, so the six binary bits reach their switches with
@@ -131,18 +133,18 @@ Npbit4 db4 d4 vdd vdd pmos_lvt nfin=4 l=21n
 Nnbit4 db4 d4 vss vss nmos_lvt nfin=4 l=21n
 Npbit5 db5 d5 vdd vdd pmos_lvt nfin=4 l=21n
 Nnbit5 db5 d5 vss vss nmos_lvt nfin=4 l=21n
-Nlp0 vdd db0 vdd vdd pmos_lvt nfin=48 l=21n
-Nln0 vss db0 vss vss nmos_lvt nfin=48 l=21n
-Nlp1 vdd db1 vdd vdd pmos_lvt nfin=48 l=21n
-Nln1 vss db1 vss vss nmos_lvt nfin=48 l=21n
-Nlp2 vdd db2 vdd vdd pmos_lvt nfin=48 l=21n
-Nln2 vss db2 vss vss nmos_lvt nfin=48 l=21n
-Nlp3 vdd db3 vdd vdd pmos_lvt nfin=48 l=21n
-Nln3 vss db3 vss vss nmos_lvt nfin=48 l=21n
-Nlp4 vdd db4 vdd vdd pmos_lvt nfin=48 l=21n
-Nln4 vss db4 vss vss nmos_lvt nfin=48 l=21n
-Nlp5 vdd db5 vdd vdd pmos_lvt nfin=48 l=21n
-Nln5 vss db5 vss vss nmos_lvt nfin=48 l=21n
+Npload_b0 load_b0 db0 vdd vdd pmos_lvt nfin=48 l=21n
+Nnload_b0 load_b0 db0 vss vss nmos_lvt nfin=48 l=21n
+Npload_b1 load_b1 db1 vdd vdd pmos_lvt nfin=48 l=21n
+Nnload_b1 load_b1 db1 vss vss nmos_lvt nfin=48 l=21n
+Npload_b2 load_b2 db2 vdd vdd pmos_lvt nfin=48 l=21n
+Nnload_b2 load_b2 db2 vss vss nmos_lvt nfin=48 l=21n
+Npload_b3 load_b3 db3 vdd vdd pmos_lvt nfin=48 l=21n
+Nnload_b3 load_b3 db3 vss vss nmos_lvt nfin=48 l=21n
+Npload_b4 load_b4 db4 vdd vdd pmos_lvt nfin=48 l=21n
+Nnload_b4 load_b4 db4 vss vss nmos_lvt nfin=48 l=21n
+Npload_b5 load_b5 db5 vdd vdd pmos_lvt nfin=48 l=21n
+Nnload_b5 load_b5 db5 vss vss nmos_lvt nfin=48 l=21n
 
 * leg decoders
 * every leg takes the same oai21 gate, on = not((a or b) and c), with unused inputs tied off
@@ -405,54 +407,54 @@ Rleg_u14 s_u14 vset {6400*rscale}
 Rleg_u15 s_u15 vset {6400*rscale}
 
 * stack keepers
-* 100 Mohm to the rail of each stack's middle node, because the kit's devices give a node between
+* 1 Mohm to the rail of each stack's middle node, because the kit's devices give a node between
 * two off transistors no dc path and the operating point then fails
-Rk_pu_row1 pu_row1 vdd {100meg*rscale}
-Rk_pd_row3 pd_row3 vss {100meg*rscale}
-Rk_pu_col1 pu_col1 vdd {100meg*rscale}
-Rk_pd_col3 pd_col3 vss {100meg*rscale}
-Rk_pu_b0 pu_b0 vdd {100meg*rscale}
-Rk_pu_b1 pu_b1 vdd {100meg*rscale}
-Rk_pu_b2 pu_b2 vdd {100meg*rscale}
-Rk_pu_b3 pu_b3 vdd {100meg*rscale}
-Rk_pu_b4 pu_b4 vdd {100meg*rscale}
-Rk_pu_b5 pu_b5 vdd {100meg*rscale}
-Rk_pu_u1 pu_u1 vdd {100meg*rscale}
-Rk_pu_u2 pu_u2 vdd {100meg*rscale}
-Rk_pu_u3 pu_u3 vdd {100meg*rscale}
-Rk_pu_u4 pu_u4 vdd {100meg*rscale}
-Rk_pu_u5 pu_u5 vdd {100meg*rscale}
-Rk_pu_u6 pu_u6 vdd {100meg*rscale}
-Rk_pu_u7 pu_u7 vdd {100meg*rscale}
-Rk_pu_u8 pu_u8 vdd {100meg*rscale}
-Rk_pu_u9 pu_u9 vdd {100meg*rscale}
-Rk_pu_u10 pu_u10 vdd {100meg*rscale}
-Rk_pu_u11 pu_u11 vdd {100meg*rscale}
-Rk_pu_u12 pu_u12 vdd {100meg*rscale}
-Rk_pu_u13 pu_u13 vdd {100meg*rscale}
-Rk_pu_u14 pu_u14 vdd {100meg*rscale}
-Rk_pu_u15 pu_u15 vdd {100meg*rscale}
-Rk_pd_b0 pd_b0 vss {100meg*rscale}
-Rk_pd_b1 pd_b1 vss {100meg*rscale}
-Rk_pd_b2 pd_b2 vss {100meg*rscale}
-Rk_pd_b3 pd_b3 vss {100meg*rscale}
-Rk_pd_b4 pd_b4 vss {100meg*rscale}
-Rk_pd_b5 pd_b5 vss {100meg*rscale}
-Rk_pd_u1 pd_u1 vss {100meg*rscale}
-Rk_pd_u2 pd_u2 vss {100meg*rscale}
-Rk_pd_u3 pd_u3 vss {100meg*rscale}
-Rk_pd_u4 pd_u4 vss {100meg*rscale}
-Rk_pd_u5 pd_u5 vss {100meg*rscale}
-Rk_pd_u6 pd_u6 vss {100meg*rscale}
-Rk_pd_u7 pd_u7 vss {100meg*rscale}
-Rk_pd_u8 pd_u8 vss {100meg*rscale}
-Rk_pd_u9 pd_u9 vss {100meg*rscale}
-Rk_pd_u10 pd_u10 vss {100meg*rscale}
-Rk_pd_u11 pd_u11 vss {100meg*rscale}
-Rk_pd_u12 pd_u12 vss {100meg*rscale}
-Rk_pd_u13 pd_u13 vss {100meg*rscale}
-Rk_pd_u14 pd_u14 vss {100meg*rscale}
-Rk_pd_u15 pd_u15 vss {100meg*rscale}
+Rk_pu_row1 pu_row1 vdd {1meg*rscale}
+Rk_pd_row3 pd_row3 vss {1meg*rscale}
+Rk_pu_col1 pu_col1 vdd {1meg*rscale}
+Rk_pd_col3 pd_col3 vss {1meg*rscale}
+Rk_pu_b0 pu_b0 vdd {1meg*rscale}
+Rk_pu_b1 pu_b1 vdd {1meg*rscale}
+Rk_pu_b2 pu_b2 vdd {1meg*rscale}
+Rk_pu_b3 pu_b3 vdd {1meg*rscale}
+Rk_pu_b4 pu_b4 vdd {1meg*rscale}
+Rk_pu_b5 pu_b5 vdd {1meg*rscale}
+Rk_pu_u1 pu_u1 vdd {1meg*rscale}
+Rk_pu_u2 pu_u2 vdd {1meg*rscale}
+Rk_pu_u3 pu_u3 vdd {1meg*rscale}
+Rk_pu_u4 pu_u4 vdd {1meg*rscale}
+Rk_pu_u5 pu_u5 vdd {1meg*rscale}
+Rk_pu_u6 pu_u6 vdd {1meg*rscale}
+Rk_pu_u7 pu_u7 vdd {1meg*rscale}
+Rk_pu_u8 pu_u8 vdd {1meg*rscale}
+Rk_pu_u9 pu_u9 vdd {1meg*rscale}
+Rk_pu_u10 pu_u10 vdd {1meg*rscale}
+Rk_pu_u11 pu_u11 vdd {1meg*rscale}
+Rk_pu_u12 pu_u12 vdd {1meg*rscale}
+Rk_pu_u13 pu_u13 vdd {1meg*rscale}
+Rk_pu_u14 pu_u14 vdd {1meg*rscale}
+Rk_pu_u15 pu_u15 vdd {1meg*rscale}
+Rk_pd_b0 pd_b0 vss {1meg*rscale}
+Rk_pd_b1 pd_b1 vss {1meg*rscale}
+Rk_pd_b2 pd_b2 vss {1meg*rscale}
+Rk_pd_b3 pd_b3 vss {1meg*rscale}
+Rk_pd_b4 pd_b4 vss {1meg*rscale}
+Rk_pd_b5 pd_b5 vss {1meg*rscale}
+Rk_pd_u1 pd_u1 vss {1meg*rscale}
+Rk_pd_u2 pd_u2 vss {1meg*rscale}
+Rk_pd_u3 pd_u3 vss {1meg*rscale}
+Rk_pd_u4 pd_u4 vss {1meg*rscale}
+Rk_pd_u5 pd_u5 vss {1meg*rscale}
+Rk_pd_u6 pd_u6 vss {1meg*rscale}
+Rk_pd_u7 pd_u7 vss {1meg*rscale}
+Rk_pd_u8 pd_u8 vss {1meg*rscale}
+Rk_pd_u9 pd_u9 vss {1meg*rscale}
+Rk_pd_u10 pd_u10 vss {1meg*rscale}
+Rk_pd_u11 pd_u11 vss {1meg*rscale}
+Rk_pd_u12 pd_u12 vss {1meg*rscale}
+Rk_pd_u13 pd_u13 vss {1meg*rscale}
+Rk_pd_u14 pd_u14 vss {1meg*rscale}
+Rk_pd_u15 pd_u15 vss {1meg*rscale}
 
 * wire loads
 Cw_term term vss {cwire}
@@ -508,6 +510,15 @@ Cw_pd_u12 pd_u12 vss {cwire}
 Cw_pd_u13 pd_u13 vss {cwire}
 Cw_pd_u14 pd_u14 vss {cwire}
 Cw_pd_u15 pd_u15 vss {cwire}
+Cw_load_c1 load_c1 vss {cwire}
+Cw_load_c2 load_c2 vss {cwire}
+Cw_load_c3 load_c3 vss {cwire}
+Cw_load_b0 load_b0 vss {cwire}
+Cw_load_b1 load_b1 vss {cwire}
+Cw_load_b2 load_b2 vss {cwire}
+Cw_load_b3 load_b3 vss {cwire}
+Cw_load_b4 load_b4 vss {cwire}
+Cw_load_b5 load_b5 vss {cwire}
 Cw_db0 db0 vss {cwire}
 Cw_db1 db1 vss {cwire}
 Cw_db2 db2 vss {cwire}
