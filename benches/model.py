@@ -3,6 +3,7 @@ import concurrent.futures
 import math
 import os
 import re
+import resource
 import subprocess
 import sys
 import time
@@ -29,7 +30,18 @@ DRIVER = "{2k*rscale}"
 # the slowest band runs near 1.4 GHz at ss_hot, and three periods must follow the settling time
 TUNING_STOP = 6e-9
 SETTLE = 1e-9
+# the regulator run keeps a 5 ps ceiling, because with none the step grows while the rail settles and
+# Newton fails at the dac's bias node (xdac.vbn near 9 ns at tt)
 CEILING = 5e-12
+
+# step ceilings in steps a ring cycle
+STEPS_FREQUENCY = 50
+STEPS_PHASE = 200
+# band 0 at code 960 runs near 8 GHz at ff_cold, and the bank's fixed load sets the fall with the band code
+FASTEST_HZ = 9e9
+BANK_FIXED_UNITS = 9.0
+# the fastest gro cycle is 14 raw steps of 18 ps
+GRO_FASTEST_HZ = 1 / (14 * 18e-12)
 
 # regulator steps: small step up for the pole, then the gain trim's 96-code step down
 STEP_CODE = 512
@@ -129,10 +141,20 @@ class Bench:
 
     def tuning_point(self, band, code):
         """Frequency and rail of one band at one code, from a kicked start."""
+        expected = FASTEST_HZ * BANK_FIXED_UNITS / (BANK_FIXED_UNITS + band)
+        for _attempt in range(2):
+            found = self.tuning_run(band, code, 1 / (STEPS_FREQUENCY * expected))
+            if found["frequency"] <= expected:
+                return found
+            expected = 1.2 * found["frequency"]
+        raise FitFailure(f"band {band} code {code} ran at {found['frequency'] / 1e9:.3f} GHz, faster than its "
+                         f"step ceiling allows")
+
+    def tuning_run(self, band, code, ceiling):
         name = f"tune_{band}_{code}"
         lines = self.start(f"tuning point band {band} code {code}") + self.oscillator(band, code) + self.code_pins(code)
         lines += [".ic v(osc)=0"]
-        lines += self.tran(TUNING_STOP, CEILING, [
+        lines += self.tran(TUNING_STOP, ceiling, [
             f".meas tran first when v(clk_out)={{vdd/2}} rise=2 td={SETTLE:.3e}",
             f".meas tran last when v(clk_out)={{vdd/2}} rise=5 td={SETTLE:.3e}",
             f".meas tran rail avg v(rail) from={SETTLE:.3e} to={TUNING_STOP:.3e}",
@@ -233,13 +255,17 @@ class Bench:
                                                            **{f"c{k}": f"c{k}" for k in range(4)}}),
             ".ic " + " ".join(f"v(xtdc.ring{k})={{{'vdd' if k % 2 else 0}}}" for k in range(7)),
         ]
-        # the fast cold ring needs a 2 ps ceiling
-        lines += self.tran(stop, 2e-12, [
-            ".meas tran cycle_first when v(xtdc.ring0)={vdd/2} rise=2 td=0.6n",
-            ".meas tran cycle_last when v(xtdc.ring0)={vdd/2} rise=6 td=0.6n",
-        ], uic=True)
-        text = self.run("gro", lines, stop)
-        return (fit.measured(text, "cycle_last") - fit.measured(text, "cycle_first")) / (4 * 14)
+        ceiling = 1 / (STEPS_FREQUENCY * GRO_FASTEST_HZ)
+        for _attempt in range(2):
+            text = self.run("gro", lines + self.tran(stop, ceiling, [
+                ".meas tran cycle_first when v(xtdc.ring0)={vdd/2} rise=2 td=0.6n",
+                ".meas tran cycle_last when v(xtdc.ring0)={vdd/2} rise=6 td=0.6n",
+            ], uic=True), stop)
+            step = (fit.measured(text, "cycle_last") - fit.measured(text, "cycle_first")) / (4 * 14)
+            if 14 * step >= STEPS_FREQUENCY * ceiling:
+                return step
+            ceiling = 14 * step / (1.2 * STEPS_FREQUENCY)
+        raise FitFailure(f"the gro ran at a raw step of {step * 1e12:.2f} ps, faster than its step ceiling allows")
 
     def gate_delays(self):
         """Delay from each gate input pin to the en edge it causes, ref first, with swap low and high."""
@@ -280,6 +306,7 @@ class Bench:
                 f".meas tran open{index} when v(en)={{vdd/2}} rise=1 td={moment:.4e}",
                 f".meas tran close{index} when v(en)={{vdd/2}} fall=1 td={moment:.4e}",
             ]
+        # with no ceiling Newton fails on ref_in at the first gate's edge
         text = self.run("gate", lines + self.tran(stop, 2e-12, measures, uic=True), stop)
         found = {}
         for index in range(len(gates)):
@@ -325,7 +352,7 @@ class Bench:
                       f"meas tran last_before{index} when v(osc)={middle} rise=3 td={moment - 4 * period:.6e}",
                       f"meas tran after{index} when v(osc)={middle} rise=1 td={moment + 3 * period:.6e}",
                       f"meas tran last_after{index} when v(osc)={middle} rise=3 td={moment + 3 * period:.6e}"]
-        text = self.run("isf", lines + self.tran(stop, period / 100, extra=extra), stop)
+        text = self.run("isf", lines + self.tran(stop, period / STEPS_PHASE, extra=extra), stop)
 
         isf = {node: ([], []) for node in nodes}
         periods = []
@@ -549,7 +576,9 @@ def main():
         raise FitFailure(f"{MODEL.relative_to(ROOT)} is missing, so no model row can be printed; the fit file is "
                          f"{fits}")
     rows(folder, fits)
-    print(f"note: fits and model took {(time.time() - clock) / 60:.1f} minutes")
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"note: fits and model took {(time.time() - clock) / 60:.1f} minutes, "
+          f"{(children.ru_utime + children.ru_stime) / 60:.1f} CPU minutes in ngspice and the model")
     return 0
 
 
@@ -589,6 +618,12 @@ def rows(folder, fits):
         missing(["jitter_ps"], [14])
 
     colds, failed = every_mode(folder, fits, "cold")
+    for n, results in colds.items():
+        found = {key: results.get(key, math.nan) for key in ("lock", "error_code", "band", "code", "gainmul",
+                                                             "lock_time_us")}
+        print(f"note: cold start at N = {n}: lock {found['lock']:.0f}, error code {found['error_code']:.0f}, band "
+              f"{found['band']:.0f}, code {found['code']:.0f}, GAINMUL {found['gainmul']:.0f}, lock flag at "
+              f"{found['lock_time_us']:.4g} us")
     if failed:
         missing(["lock_time_us"], failed)
     else:

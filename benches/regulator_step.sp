@@ -18,8 +18,9 @@ cdivider clk_div 0 2f
 .ic v(osc)=0
 .option method=trap
 
+* 50 steps a cycle of the ring up to 4 GHz
 .control
-tran 1p 140n 0 2p
+tran 1p 140n 0 5p
 let final_time = time[length(time) - 1]
 print final_time
 
