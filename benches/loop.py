@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-import math
 import os
 import re
 import resource
@@ -23,27 +22,12 @@ FREF = 250e6
 SETPOINT = 8
 LATE_STEPS = 12
 START_TOLERANCE = 1
-# time step ceiling, at most 5 ps and a fifth of the raw step once that is known
-CEILING = [5e-12]
-
-# At ff_cold the near-lock run stopped with a time step too small about 80 ps after a div edge at the
-# 4 ps ceiling, as the tdc bench did, and passed at 3 ps. At the fast process the first reference edge, where
-# the logic starts, opens a window in which bench-only 48 GHz sines on their own capacitors hold the step near
-# 1.2 ps through the truncation error. Such windows at every reference edge (0.1 ns before to 0.9 ns after it)
-# cost 1 ns of fine step in every 4 ns cycle; with 16 GHz sines there (2.9 ps) the phase-model run stopped the
-# same way at 41.3 ns, 53 ps after en fell, as strobe rose.
-FINE_FREQUENCY = {"ff": 48e9}
-FINE_LEAD = 100e-12
-FINE_TAIL = 900e-12
-FINE_RAMP = 20e-12
-# Every later cycle holds the fine step only where the gate closes and the word latches, from each rise of
-# div and each fall of en until CLOSE_TAIL after it, read from the run's own nets because div lags ref by 160
-# to 410 ps over the run. Strobe rises about 80 ps after en falls and the word latches within 125 ps
-# (gate_close at ff_cold). With 60 GHz the step there stayed at most 1.39 ps over the 200 ns run (1.24 ps in
-# the reference-edge windows, 1.53 ps with 48 GHz over the first 40 ns), and the phase-model run took 16 minutes
-# in place of 25.
-CLOSE_FREQUENCY = {"ff": 60e9}
-CLOSE_TAIL = 250e-12
+# Step ceilings in ring cycles at N = 16. ngspice's truncation error, checked on charges above the
+# header's chgtol, sets the step below them; a deck that reads edge times for phase takes the fine one,
+# because at 50 steps a cycle the closed loop's phase was off by a quarter of a raw step.
+RING_PERIOD = 1 / (N * FREF)
+PHASE_CEILING = RING_PERIOD / 200
+FREQUENCY_CEILING = RING_PERIOD / 50
 
 # supply network between the ideal source and the IP's vdd pin
 SUPPLY_L = 1e-9
@@ -106,6 +90,9 @@ DRIVEN = LOGIC_OUTPUTS[:18]
 
 
 RUNNING = []
+STATISTICS = {}
+STATISTIC_LABELS = {"points": "Transient timepoints", "rejected": "Rejected timepoints",
+                    "iterations": "Transient iterations", "seconds": "Transient analysis time"}
 STARTED = time.time()
 PROGRESS_SECONDS = 60
 
@@ -162,7 +149,25 @@ def ngspice(folder, name, deck, stop):
     reached = [float(value) for value in re.findall(r"(?m)^final_time\s*=\s*(\S+)", text)]
     if not reached or reached[-1] < stop * 0.999:
         raise BenchFailure(f"the transient of {name} did not reach {stop * 1e9:g} ns; see {log}")
+    STATISTICS[str(log.relative_to(setting("DIR")).with_suffix(""))] = statistics(text, log)
     return text
+
+
+def statistics(text, log):
+    """Time points, Newton iterations and CPU seconds of a transient, from ngspice's rusage lines."""
+    found = {}
+    for key, label in STATISTIC_LABELS.items():
+        values = re.findall(rf"(?m)^{label}\s*=\s*(\S+)", text)
+        if not values:
+            raise BenchFailure(f"ngspice printed no '{label}' in {log}")
+        found[key] = float(values[-1])
+    return found
+
+
+def report_statistics():
+    for name, found in STATISTICS.items():
+        print(f"note: ngspice {name}: {found['points']:.0f} time points ({found['rejected']:.0f} rejected), "
+              f"{found['iterations']:.0f} Newton iterations, {found['seconds'] / 60:.1f} CPU minutes of transient")
 
 
 def measured(text, name):
@@ -313,7 +318,7 @@ def operating_point(cells, name, band, code, reference):
     nodes, so those start from zero and are cleared by the first reference edge.
     """
     deck = "\n".join([f"operating point at band {band} code {code}", top(cells, band, code, reference, core=True),
-                      control(10e-12, [f"wrdata {name}.txt all"])])
+                      control(10e-12, [f"wrdata {name}.txt all"], FREQUENCY_CEILING)])
     cells.ngspice(name, deck, 10e-12)
     rows = (cells.folder / f"{name}.txt").read_text().split("\n")
     names, values = rows[0].split(), rows[1].split()
@@ -359,45 +364,7 @@ def pulses(edges, stop, width=2e-9):
     return " ".join(f"{moment:.6e} {{{level}*vdd}}" for moment, level in points)
 
 
-def fine_windows(edges, stop):
-    """Sines that hold the step fine from just before each reference edge until the word has latched."""
-    frequency = FINE_FREQUENCY.get(os.environ.get("SIGNOFF_PROCESS", ""))
-    if not frequency:
-        return []
-    points = []
-    for edge in edges:
-        begin, end = edge - FINE_LEAD, min(edge + FINE_TAIL, stop)
-        if begin - FINE_RAMP > (points[-1][0] if points else 0):
-            points += [(begin - FINE_RAMP, 0), (begin, 1), (end, 1), (end + FINE_RAMP, 0)]
-    lines = [f"vfine fine 0 pwl({' '.join(f'{moment:.6e} {level}' for moment, level in points)})"]
-    for k in range(3):
-        lines += [f"bfine{k} fine{k} 0 v = v(fine) * sin({2 * math.pi * frequency:.6e} * time + {k * math.pi / 3:.8f})",
-                  f"cfine{k} fine{k} 0 1p"]
-    return lines
-
-
-def close_windows():
-    """Sines that hold the step fine from each rise of div and each fall of en until CLOSE_TAIL after it.
-
-    Bench-only sources copy div and en onto nodes of their own, which load neither net, and a high-pass of each
-    copy holds the window open while its pulse stays above a fifth of vdd.
-    """
-    frequency = CLOSE_FREQUENCY.get(os.environ.get("SIGNOFF_PROCESS", ""))
-    if not frequency:
-        return []
-    lines = []
-    for name, net in (("div", "xana.div"), ("en", "en")):
-        lines += [f"bclose_{name} close_{name} 0 v = v({net})", f"cclose_{name} close_{name} close_{name}_hp 1p",
-                  f"rclose_{name} close_{name}_hp 0 {CLOSE_TAIL / math.log(5) / 1e-12:.6g}"]
-    lines.append("bclose close 0 v = min(1, max(0, (max(v(close_div_hp), -v(close_en_hp)) - 0.2 * {vdd}) / (0.05 * {vdd})))")
-    for k in range(3):
-        lines += [f"bclose{k} close{k} 0 v = v(close) * sin({2 * math.pi * frequency:.6e} * time + {k * math.pi / 3:.8f})",
-                  f"cclose{k} close{k} 0 1p"]
-    return lines
-
-
-def control(stop, saves, uic=False, ceiling=None):
-    ceiling = ceiling or CEILING[0]
+def control(stop, saves, ceiling, uic=False):
     return "\n".join([
         f".tran {ceiling:.3g} {stop:.6e} 0 {ceiling:.3g}" + " uic" * uic,
         ".control",
@@ -407,6 +374,7 @@ def control(stop, saves, uic=False, ceiling=None):
         "run",
         "let final_time = time[length(time) - 1]",
         "print final_time",
+        "rusage traniter tranpoints accept rejected trantime",
         *saves,
         "quit",
         ".endc",
@@ -455,8 +423,7 @@ def raw_step(cells):
         ".meas tran cycle_first when v(xtdc.ring0)={vdd/2} rise=2 td=0.6n",
         ".meas tran cycle_last when v(xtdc.ring0)={vdd/2} rise=6 td=0.6n",
         ".meas tran gro_step_ps param='(cycle_last - cycle_first) / (4 * 14) * 1e12'",
-        # ngspice loses the fast cold ring at a 5 ps ceiling, so this short run takes 2 ps
-        control(stop, [], uic=True, ceiling=2e-12),
+        control(stop, [], FREQUENCY_CEILING, uic=True),
     ])
     return measured(cells.ngspice("gro", deck, stop), "gro_step_ps") * 1e-12
 
@@ -486,14 +453,13 @@ def oscillator(cells, name, band, code, stop=14e-9):
     deck = "\n".join([
         f"oscillator at band {band} code {code}",
         top(cells, band, code, reference, start, logic=name, current=current),
-        *(fine_windows([FIRST_REF], stop) if cells.phase else []),
         ".meas tran ref_pin when v(ref)={vdd/2} rise=2",
         ".meas tran div_first when v(xana.div)={vdd/2} rise=1 td=" + f"{FIRST_REF:.4e}",
         ".meas tran div_second when v(xana.div)={vdd/2} rise=2 td=" + f"{FIRST_REF:.4e}",
         ".meas tran div_third when v(xana.div)={vdd/2} rise=3 td=" + f"{FIRST_REF:.4e}",
         f".meas tran osc_start when v(clk_out)={{vdd/2}} rise=1 td={stop - 6e-9:.4e}",
         f".meas tran osc_stop when v(clk_out)={{vdd/2}} rise=17 td={stop - 6e-9:.4e}",
-        control(stop, [f"wrdata {name}_wave.txt v(clk_out) v(xana.div) v(xana.vreg)"], uic=True),
+        control(stop, [f"wrdata {name}_wave.txt v(clk_out) v(xana.div) v(xana.vreg)"], PHASE_CEILING, uic=True),
     ])
     text = cells.ngspice(name, deck, stop)
     found = {key: measured(text, key) for key in ("ref_pin", "div_first", "div_second", "div_third", "osc_start", "osc_stop")}
@@ -711,10 +677,9 @@ def closed_loop(cells, name, band, code, gainmul, step, preset, late, stop):
     deck = "\n".join([
         f"rovic closed loop at N = {N}",
         top(cells, band, code, reference, start + "\n" + gro_start(cells, "xana.xtdc"), logic=name, current=current),
-        *(fine_windows(edges[1:2], stop) + close_windows() if "gro_tdc" not in cells.standins else []),
         # only the written vectors are kept, which gives the same rows in less time than keeping every node
         ".save " + " ".join("vsupply#branch" if column == "i(vsupply)" else column for column in WAVE_COLUMNS),
-        control(stop, [f"wrdata {name}.txt " + " ".join(WAVE_COLUMNS)], uic=True),
+        control(stop, [f"wrdata {name}.txt " + " ".join(WAVE_COLUMNS)], PHASE_CEILING, uic=True),
     ])
     cells.ngspice(name, deck, stop)
 
@@ -885,7 +850,6 @@ def main():
     cells = Cells(folder, standins)
     if "gro_tdc" in standins:
         step = raw_step(cells)
-    CEILING[0] = min(5e-12, step / 5)
     split = corner in SPLIT_CORNERS and not standins
     if split:
         preset, nearer = parallel(lambda: oscillator(cells, f"dco_{band}_{code}", band, code),
@@ -956,6 +920,7 @@ def main():
 
     print(f"note: raw step {step * 1e12:.2f} ps, {len(standins)} stand-ins ({' '.join(standins) or 'none'}), "
           f"supply {SUPPLY_L * 1e9:g} nH and {SUPPLY_R:g} ohm, preset from the model's cold start at {corner}")
+    report_statistics()
     clock.report()
     return 0
 

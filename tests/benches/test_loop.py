@@ -1,4 +1,3 @@
-import math
 import sys
 import tempfile
 import unittest
@@ -140,24 +139,33 @@ class RailLoad(unittest.TestCase):
         self.assertRegex(text, r"(?m)^Bload vreg vss I = ")
 
 
-class CloseWindows(unittest.TestCase):
-    def test_window_follows_div_and_en_for_its_tail(self):
-        with unittest.mock.patch.dict("os.environ", {"SIGNOFF_PROCESS": "ff"}):
-            lines = loop.close_windows()
-        text = "\n".join(lines)
-        self.assertIn("v = v(xana.div)", text)
-        self.assertIn("v = v(en)", text)
-        # each high-pass pulse falls to a fifth of its step CLOSE_TAIL after the edge
-        resistances = [float(line.split()[-1]) for line in lines if line.startswith("rclose_")]
-        self.assertEqual(len(resistances), 2)
-        for resistance in resistances:
-            self.assertAlmostEqual(resistance * 1e-12 * math.log(5), loop.CLOSE_TAIL, delta=1e-15)
-        self.assertEqual(sum(line.startswith("cclose") and line.endswith(" 0 1p") for line in lines), 3)
+class Control(unittest.TestCase):
+    def test_ceilings_in_ring_cycles(self):
+        self.assertAlmostEqual(loop.PHASE_CEILING, 1.25e-12, delta=1e-18)
+        self.assertAlmostEqual(loop.FREQUENCY_CEILING, 5e-12, delta=1e-18)
 
-    def test_no_window_at_other_processes(self):
-        for process in ("tt", "ss", ""):
-            with unittest.mock.patch.dict("os.environ", {"SIGNOFF_PROCESS": process}):
-                self.assertEqual(loop.close_windows(), [])
+    def test_transient_takes_the_given_ceiling(self):
+        text = loop.control(270e-9, [], loop.PHASE_CEILING, uic=True)
+        self.assertRegex(text, r"(?m)^\.tran 1\.25e-12 2\.700000e-07 0 1\.25e-12 uic$")
+        self.assertIn("rusage traniter tranpoints accept rejected trantime", text)
+
+    def test_no_forcing_source_is_left(self):
+        source = Path(loop.__file__).read_text()
+        for name in ("fine_windows", "close_windows", "FINE_FREQUENCY", "CLOSE_FREQUENCY", "sin("):
+            self.assertNotIn(name, source)
+
+
+class Statistics(unittest.TestCase):
+    LOG = ("Transient iterations = 4174\n\nTransient timepoints = 2088\n\nAccepted timepoints = 2083\n\n"
+           "Rejected timepoints = 5\n\nTransient analysis time = 0.0113976\n")
+
+    def test_rusage_lines_are_read(self):
+        found = loop.statistics(self.LOG, "run.log")
+        self.assertEqual(found, {"points": 2088, "rejected": 5, "iterations": 4174, "seconds": 0.0113976})
+
+    def test_missing_line_fails(self):
+        with self.assertRaises(loop.BenchFailure):
+            loop.statistics(self.LOG.replace("Rejected timepoints = 5", ""), "run.log")
 
 
 if __name__ == "__main__":
