@@ -92,7 +92,7 @@ DRIVEN = LOGIC_OUTPUTS[:18]
 RUNNING = []
 STATISTICS = {}
 STATISTIC_LABELS = {"points": "Transient timepoints", "rejected": "Rejected timepoints",
-                    "iterations": "Transient iterations", "seconds": "Transient analysis time"}
+                    "iterations": "Transient iterations"}
 STARTED = time.time()
 PROGRESS_SECONDS = 60
 
@@ -127,12 +127,16 @@ def ngspice(folder, name, deck, stop):
         with open(log, "w") as stream:
             run = subprocess.Popen(["ngspice", f"{name}.sp"], cwd=folder, stdin=subprocess.DEVNULL, stdout=stream,
                                    stderr=subprocess.STDOUT)
-            shown = None
+            # reaped by wait4 for the process's own CPU time, because ngspice's analysis time is wall time
+            shown, looked = None, time.time()
             while True:
-                try:
-                    code = run.wait(timeout=PROGRESS_SECONDS)
+                pid, status, usage = os.wait4(run.pid, os.WNOHANG)
+                if pid:
+                    code = run.returncode = os.waitstatus_to_exitcode(status)
                     break
-                except subprocess.TimeoutExpired:
+                time.sleep(1)
+                if time.time() - looked >= PROGRESS_SECONDS:
+                    looked = time.time()
                     found = re.findall(r"(?m)^progress: (.*)$", log.read_text(errors="replace"))
                     if found and found[-1] != shown:
                         shown = found[-1]
@@ -149,12 +153,14 @@ def ngspice(folder, name, deck, stop):
     reached = [float(value) for value in re.findall(r"(?m)^final_time\s*=\s*(\S+)", text)]
     if not reached or reached[-1] < stop * 0.999:
         raise BenchFailure(f"the transient of {name} did not reach {stop * 1e9:g} ns; see {log}")
-    STATISTICS[str(log.relative_to(setting("DIR")).with_suffix(""))] = statistics(text, log)
+    found = statistics(text, log)
+    found["seconds"] = usage.ru_utime + usage.ru_stime
+    STATISTICS[str(log.relative_to(setting("DIR")).with_suffix(""))] = found
     return text
 
 
 def statistics(text, log):
-    """Time points, Newton iterations and CPU seconds of a transient, from ngspice's rusage lines."""
+    """Time points and Newton iterations of a transient, from ngspice's rusage lines."""
     found = {}
     for key, label in STATISTIC_LABELS.items():
         values = re.findall(rf"(?m)^{label}\s*=\s*(\S+)", text)
@@ -167,7 +173,7 @@ def statistics(text, log):
 def report_statistics():
     for name, found in STATISTICS.items():
         print(f"note: ngspice {name}: {found['points']:.0f} time points ({found['rejected']:.0f} rejected), "
-              f"{found['iterations']:.0f} Newton iterations, {found['seconds'] / 60:.1f} CPU minutes of transient")
+              f"{found['iterations']:.0f} Newton iterations, {found['seconds'] / 60:.1f} CPU minutes")
 
 
 def measured(text, name):
@@ -374,7 +380,7 @@ def control(stop, saves, ceiling, uic=False):
         "run",
         "let final_time = time[length(time) - 1]",
         "print final_time",
-        "rusage traniter tranpoints accept rejected trantime",
+        "rusage traniter tranpoints rejected",
         *saves,
         "quit",
         ".endc",

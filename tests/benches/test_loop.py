@@ -147,7 +147,7 @@ class Control(unittest.TestCase):
     def test_transient_takes_the_given_ceiling(self):
         text = loop.control(270e-9, [], loop.PHASE_CEILING, uic=True)
         self.assertRegex(text, r"(?m)^\.tran 1\.25e-12 2\.700000e-07 0 1\.25e-12 uic$")
-        self.assertIn("rusage traniter tranpoints accept rejected trantime", text)
+        self.assertIn("rusage traniter tranpoints rejected", text)
 
     def test_no_forcing_source_is_left(self):
         source = Path(loop.__file__).read_text()
@@ -161,7 +161,7 @@ class Statistics(unittest.TestCase):
 
     def test_rusage_lines_are_read(self):
         found = loop.statistics(self.LOG, "run.log")
-        self.assertEqual(found, {"points": 2088, "rejected": 5, "iterations": 4174, "seconds": 0.0113976})
+        self.assertEqual(found, {"points": 2088, "rejected": 5, "iterations": 4174})
 
     def test_missing_line_fails(self):
         with self.assertRaises(loop.BenchFailure):
