@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-import math
 import os
 import re
 import resource
@@ -29,30 +28,9 @@ RAMP_FIRST = 150e-12
 RAMP_SLOPE = 3.3e-12
 TAIL = 1.5e-9
 
-# ngspice stopped with a time step too small on this deck at ceilings of 10 ps and more while the gate
-# switched and just after it, so every gate and every input edge runs inside a window where three
-# bench-only sines on their own capacitors hold the step under about 5 ps (3 ps at the fast process)
-# through the truncation error; between the windows only the held GRO rests and the step may grow
-# to the coarse ceiling
-# at ff_cold a step near 3.5 ps stopped runs about 100 ps after the gate closed, with or without
-# trap damping and with 2 fF on the inputs, so the fast process takes 48 GHz sines
-# with doubled wire loads the word and its strobe still move 450 to 520 ps after an edge, and
-# windows of 400 and 200 ps lost the time step there at tt and ss_hot
-# a sense flop whose tap crosses vmid as strobe rises can hang for over a nanosecond and then
-# flip, and at ss_hot with doubled loads one flipped 1.2 ns after strobe inside a 40 ps step and lost
-# the time step, so the rest between the windows of a gate runs under sines 2.5 times slower
+# the header's chgtol sets the step where nodes move (2 to 3 ps in a gate); the ceiling binds only in the
+# rests, where the held GRO and the idle gate move by microvolts
 COARSE_CEILING = 40e-12
-SETTLE_SLOWDOWN = 2.5
-FINE_FREQUENCY = {"ff": 48e9}
-FINE_FREQUENCY_DEFAULT = 29e9
-LEAD = 80e-12
-OPEN_TAIL = 700e-12
-CLOSE_TAIL = 500e-12
-RAMP_TIME = 20e-12
-
-# the first nanosecond, where every node but the ring starts from zero, runs at about 2 ps
-STARTUP = 0.9e-9
-STARTUP_SPEEDUP = 2.5
 
 # logic flop input and wire on every output, and on ref the input of a BUFx12f clock root
 # (2.34 fF, A pin in the typical RVT Liberty of the kit) with 1 fF of wire
@@ -99,58 +77,6 @@ def swap_points(stop):
     return " ".join(f"{moment:.6e} {{{level}*vdd}}" for moment, level in points)
 
 
-def windows(stop):
-    """Spans that hold an input edge, a gate or the word latching after it, merged."""
-    spans = []
-    for open_time, width in gates():
-        close = open_time + width
-        spans.append((open_time - LEAD, close + OPEN_TAIL))
-        spans.append((open_time + HIGH - LEAD, close + HIGH + CLOSE_TAIL))
-    spans.sort()
-    merged = [list(spans[0])]
-    for begin, end in spans[1:]:
-        if begin <= merged[-1][1] + 2 * RAMP_TIME:
-            merged[-1][1] = max(merged[-1][1], end)
-        else:
-            merged.append([begin, end])
-    return [(begin, min(end, stop)) for begin, end in merged if begin < stop]
-
-
-def settle_spans(stop):
-    """Rests from the window after a gate opens to the window of the falling edges."""
-    spans = []
-    for open_time, width in gates():
-        begin, end = open_time + width + OPEN_TAIL, open_time + HIGH - LEAD
-        if begin < end and begin < stop:
-            spans.append((begin, min(end, stop)))
-    return spans
-
-
-def window_points(spans):
-    points = []
-    for begin, end in spans:
-        points += [(begin - RAMP_TIME, 0), (begin, 1), (end, 1), (end + RAMP_TIME, 0)]
-    return " ".join(f"{moment:.6e} {level}" for moment, level in points)
-
-
-def sines(name, window, frequency):
-    lines = []
-    for k in range(3):
-        lines += [f"b{name}{k} {name}{k} 0 v = v({window}) * sin({2 * math.pi * frequency:.6e} * time + {k * math.pi / 3:.8f})",
-                  f"c{name}{k} {name}{k} 0 1p"]
-    return lines
-
-
-def fine_sources(stop):
-    frequency = FINE_FREQUENCY.get(setting("PROCESS"), FINE_FREQUENCY_DEFAULT)
-    return [f"vstartup startup 0 pwl(0 1 {STARTUP:.6e} 1 {STARTUP + RAMP_TIME:.6e} 0)",
-            *sines("first", "startup", frequency * STARTUP_SPEEDUP),
-            f"vwindow window 0 pwl({window_points(windows(stop))})",
-            *sines("fine", "window", frequency),
-            f"vsettle settle 0 pwl({window_points(settle_spans(stop))})",
-            *sines("settle", "settle", frequency / SETTLE_SLOWDOWN)]
-
-
 def deck(seed, cells, stop):
     ref_edges = [open_time for open_time, _ in gates()]
     div_edges = [open_time + width for open_time, width in gates()]
@@ -185,8 +111,6 @@ def deck(seed, cells, stop):
         "cw_en en 0 {cwire}",
         "cw_strobe strobe 0 {cwire}",
         *(f"cload_{name} {name} 0 {{{LOGIC_LOAD}*cscale}}" for name in outputs),
-        "",
-        *fine_sources(stop),
         "",
         "* the gate and the GRO have no operating point at the extreme corners, so the ring starts in its state 0",
         f".ic {ring}",

@@ -41,39 +41,30 @@ class Misreads(unittest.TestCase):
                 tdc.misread_gates(text)
 
 
-class Windows(unittest.TestCase):
-    def test_every_edge_and_word_inside_a_window(self):
-        stop = tdc.gates()[-1][0] + tdc.TAIL
-        spans = tdc.windows(stop)
-        inside = lambda moment: any(begin <= moment <= end for begin, end in spans)
-        for open_time, width in tdc.gates():
-            close = open_time + width
-            for moment in (open_time, close, close + 300e-12, open_time + tdc.HIGH, close + tdc.HIGH,
-                           open_time + tdc.SWAP_DELAY):
-                if moment >= stop:
-                    continue
-                self.assertTrue(inside(moment), f"{moment * 1e9:.3f} ns lies outside every window")
+class Deck(unittest.TestCase):
+    def setUp(self):
+        os.environ["SIGNOFF_HEADER"] = "header.sp"
 
-    def test_windows_leave_most_of_the_ramp_coarse(self):
-        stop = tdc.gates()[-1][0] + tdc.TAIL
-        fine = sum(end - begin for begin, end in tdc.windows(stop) if begin >= tdc.RAMP_START)
-        self.assertLess(fine, 0.5 * (stop - tdc.RAMP_START))
-        self.assertGreater(fine, 0.2 * (stop - tdc.RAMP_START))
+    def tearDown(self):
+        os.environ.pop("SIGNOFF_HEADER", None)
 
-    def test_rest_between_the_windows_of_a_gate_settles(self):
-        stop = tdc.gates()[-1][0] + tdc.TAIL
-        covered = tdc.windows(stop) + tdc.settle_spans(stop)
-        inside = lambda moment: any(begin <= moment <= end for begin, end in covered)
-        for open_time, width in tdc.gates():
-            moment = open_time - tdc.LEAD
-            while moment < min(open_time + width + tdc.HIGH, stop):
-                self.assertTrue(inside(moment), f"{moment * 1e9:.3f} ns runs at the coarse ceiling")
-                moment += 10e-12
+    def deck(self):
+        return tdc.deck(1, "cells.sp", tdc.gates()[-1][0] + tdc.TAIL).split("\n")
 
-    def test_windows_merge_and_keep_order(self):
-        spans = tdc.windows(tdc.gates()[-1][0] + tdc.TAIL)
-        for (_, end), (begin, _) in zip(spans, spans[1:]):
-            self.assertGreater(begin, end)
+    def test_only_the_supply_and_the_inputs_are_sources(self):
+        sources = sorted(line.split()[0] for line in self.deck() if line[:1].lower() in ("v", "i", "b"))
+        self.assertEqual(sources, ["vdiv", "vref", "vsupply", "vswap"])
+
+    def test_no_capacitor_beyond_the_loads(self):
+        for line in self.deck():
+            if line[:1].lower() == "c":
+                self.assertRegex(line.split()[3], r"^\{(cwire|[0-9.]+f\*cscale)\}$", line)
+
+    def test_coarse_ceiling_on_the_transient(self):
+        (line,) = [line for line in self.deck() if line.startswith(".tran")]
+        fields = line.split()
+        self.assertAlmostEqual(float(fields[4]), tdc.COARSE_CEILING)
+        self.assertAlmostEqual(float(fields[2]), tdc.gates()[-1][0] + tdc.TAIL)
 
 
 class Workers(unittest.TestCase):
