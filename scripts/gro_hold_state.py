@@ -110,7 +110,7 @@ def last_point(raw):
 def state_block(voltages, vdd):
     entries = []
     for name, value in sorted(voltages.items()):
-        if not name.startswith("v(") or "#" in name or name.startswith("v(pace"):
+        if not name.startswith("v(") or "#" in name:
             continue
         fraction = value / vdd
         if abs(fraction) < 5e-5:
