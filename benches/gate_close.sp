@@ -41,7 +41,7 @@ cload_sign sign 0 {1f*cscale}
 * the gate and the GRO have no operating point at the extreme corners, so the ring starts in its state 0
 .ic v(xtdc.ring0)=0 v(xtdc.ring1)={vdd} v(xtdc.ring2)=0 v(xtdc.ring3)={vdd} v(xtdc.ring4)=0 v(xtdc.ring5)={vdd} v(xtdc.ring6)=0
 .option method=trap
-.tran 2p 12.5n 0 2p uic
+.tran 2p 12.5n 0 40p uic
 
 * gate a
 .meas tran ref_fall_a when v(ref)={vdd/2} fall=1 td=6.5n

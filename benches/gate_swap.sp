@@ -22,7 +22,7 @@ xgate ref div swap en strobe sign vdd 0 gro_gate
 xtdc en strobe p0 p1 p2 p3 p4 p5 p6 c0 c1 c2 c3 vdd 0 gro_tdc
 
 .option method=trap
-.tran 2p 30n 0 2p uic
+.tran 2p 30n 0 40p uic
 
 * en width of six gates, swap alternating
 .meas tran width1 trig v(en) val={vdd/2} rise=1 td=5.5n targ v(en) val={vdd/2} fall=1 td=5.5n

@@ -26,7 +26,7 @@ cw_strobe strobe 0 {cwire}
 * the gate and the GRO have no operating point at the extreme corners, so the ring starts in its state 0
 .ic v(xtdc.ring0)=0 v(xtdc.ring1)={vdd} v(xtdc.ring2)=0 v(xtdc.ring3)={vdd} v(xtdc.ring4)=0 v(xtdc.ring5)={vdd} v(xtdc.ring6)=0
 .option method=trap
-.tran 2p 14n 0 2p uic
+.tran 2p 14n 0 40p uic
 
 * third reference cycle
 .meas tran rise_first when v(ref)={vdd/2} rise=1 td=8.5n
