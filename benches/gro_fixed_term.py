@@ -25,7 +25,8 @@ SHORT_REST = 500e-12
 SHORT_GATES = 5
 READ = (7.0e-9, 1.0e-9)
 STOP = 8.3e-9
-CEILING = 2e-12
+# the figure is a phase of the ring, so 200 steps a ring cycle at ff_cold
+CEILING = 1.4e-12
 
 ABORTS = re.compile(r"Timestep too small|simulation\(s\) aborted|doAnalyses|^\s*Error|ERROR|Fatal|"
                     r"no such vector|Unable to open|cannot open|singular matrix|iteration limit", re.M)
