@@ -37,6 +37,10 @@ COARSE_CEILING = 40e-12
 LOGIC_LOAD = "1f"
 CLOCK_ROOT_LOAD = "3.4f"
 
+# output capacitance of the sources behind their resistors; without it the input node is far stiffer
+# than the step, trap rings on it, and at ff_cold the step collapsed on ref_in while a sense flop resolved
+DRIVER_LOAD = "10f"
+
 ABORTS = re.compile(r"Timestep too small|simulation\(s\) aborted|doAnalyses|^\s*Error|ERROR|Fatal|"
                     r"no such vector|Unable to open|cannot open|Too (few|many) parameters|"
                     r"singular matrix|iteration limit|measure .* failed", re.M)
@@ -94,9 +98,11 @@ def deck(seed, cells, stop):
         "* reference and divider edges through a source impedance into the buffers that drive the gate",
         f"vref ref_source 0 pwl({pulses(ref_edges, stop)})",
         "rref ref_source ref_in 500",
+        f"cdrive_ref ref_in 0 {{{DRIVER_LOAD}*cscale}}",
         "xrefbuf ref_in ref vdd 0 refbuf",
         f"vdiv div_source 0 pwl({pulses(div_edges, stop)})",
         "rdiv div_source div_in 500",
+        f"cdrive_div div_in 0 {{{DRIVER_LOAD}*cscale}}",
         "xdivbuf div_in div vdd 0 refbuf",
         f"cclock ref 0 {{{CLOCK_ROOT_LOAD}*cscale}}",
         "cw_ref ref 0 {cwire}",
@@ -104,6 +110,7 @@ def deck(seed, cells, stop):
         "",
         f"vswap swap_source 0 pwl({swap_points(stop)})",
         "rswap swap_source swap {2k*rscale}",
+        f"cdrive_swap swap 0 {{{DRIVER_LOAD}*cscale}}",
         "cw_swap swap 0 {cwire}",
         "",
         "xgate ref div swap en strobe sign vdd 0 gro_gate",
