@@ -7,10 +7,14 @@ vsupply vdd 0 {vdd}
 vref ref_source 0 pwl(0 0 1n 0 1.03n {vdd} 3n {vdd} 3.03n 0 5n 0 5.03n {vdd} 7n {vdd} 7.03n 0
 + 9n 0 9.03n {vdd} 11n {vdd} 11.03n 0)
 rref ref_source ref_in 500
+* output capacitance of the source, because trap rings on a bare input node behind the resistor
+* and the step collapses there
+cdrive_ref ref_in 0 {10f*cscale}
 xrefbuf ref_in ref vdd 0 refbuf
 vdiv div_source 0 pwl(0 0 1.2n 0 1.23n {vdd} 1.8n {vdd} 1.83n 0 6.93n 0 6.96n {vdd} 7.53n {vdd} 7.56n 0
 + 10.96n 0 10.99n {vdd} 11.56n {vdd} 11.59n 0)
 rdiv div_source div_in 500
+cdrive_div div_in 0 {10f*cscale}
 xdivbuf div_in div vdd 0 refbuf
 cclock ref 0 {3.4f*cscale}
 cw_ref ref 0 {cwire}
@@ -19,6 +23,7 @@ cw_div div 0 {cwire}
 * swap toggles 100 ps after every reference edge, as the logic drives it
 vswap swap_source 0 pulse(0 {vdd} 1.1n 30p 30p 3.97n 8n)
 rswap swap_source swap {2k*rscale}
+cdrive_swap swap 0 {10f*cscale}
 cw_swap swap 0 {cwire}
 
 xgate ref div swap en strobe sign vdd 0 gro_gate

@@ -7,12 +7,17 @@ vsupply vdd 0 {vdd}
 * widths are taken from the second on
 vref ref_source 0 pulse(0 {vdd} 1n 50p 50p 1.95n 4n)
 rref ref_source ref 1k
+* output capacitance of the source, because trap rings on a bare input node behind the resistor
+* and the step collapses there
+cdrive_ref ref 0 {10f*cscale}
 vdiv div_source 0 pulse(0 {vdd} 5.2n 50p 50p 1.95n 4n)
 rdiv div_source div 1k
+cdrive_div div 0 {10f*cscale}
 
 * the logic toggles swap 100 ps after every reference edge, inside the gate
 vswap swap_source 0 pulse(0 {vdd} 1.1n 30p 30p 3.97n 8n)
 rswap swap_source swap 2k
+cdrive_swap swap 0 {10f*cscale}
 
 xgate ref div swap en strobe sign vdd 0 gro_gate
 
