@@ -119,12 +119,14 @@ def crossings(times, values, level, rising):
 
 def ring_rises(times, values, vdd):
     """Rises of a ring node through mid-rail, counted once each even when a held node lingers near it."""
-    found, armed = [], values[0] < 0.4 * vdd
+    # a held high ring0 sagged to 0.4 vdd in a 0.5 ns rest at ff_cold and rose again with the next gate,
+    # so a rise re-arms only near the low rail
+    found, armed = [], values[0] < 0.1 * vdd
     for k in range(1, len(times)):
         if armed and values[k - 1] < vdd / 2 <= values[k]:
             found.append(times[k - 1] + (times[k] - times[k - 1]) * (vdd / 2 - values[k - 1]) / (values[k] - values[k - 1]))
             armed = False
-        elif values[k] < 0.4 * vdd:
+        elif values[k] < 0.1 * vdd:
             armed = True
     return found
 
