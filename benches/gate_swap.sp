@@ -26,7 +26,9 @@ xgate ref div swap en strobe sign vdd 0 gro_gate
 .ic v(xtdc.ring0)=0 v(xtdc.ring1)={vdd} v(xtdc.ring2)=0 v(xtdc.ring3)={vdd} v(xtdc.ring4)=0 v(xtdc.ring5)={vdd} v(xtdc.ring6)=0
 xtdc en strobe p0 p1 p2 p3 p4 p5 p6 c0 c1 c2 c3 vdd 0 gro_tdc
 
-.option method=trap
+* trap with a little damping, because pure trap rang on the bare input nodes and the step
+* collapsed at tt
+.option method=trap xmu=0.4
 .tran 2p 30n 0 40p uic
 
 * en width of six gates, swap alternating

@@ -30,7 +30,9 @@ cw_strobe strobe 0 {cwire}
 
 * the gate and the GRO have no operating point at the extreme corners, so the ring starts in its state 0
 .ic v(xtdc.ring0)=0 v(xtdc.ring1)={vdd} v(xtdc.ring2)=0 v(xtdc.ring3)={vdd} v(xtdc.ring4)=0 v(xtdc.ring5)={vdd} v(xtdc.ring6)=0
-.option method=trap
+* trap with a little damping, because pure trap rang on the bare input nodes and the step
+* collapsed at tt
+.option method=trap xmu=0.4
 .tran 2p 14n 0 40p uic
 
 * third reference cycle
