@@ -90,7 +90,33 @@ The part the chop reverses is a repeating term only without the chop. It is half
 
 The GRO's term comes from benches/gro_fixed_term.py (the ``gro_fixed`` bench, ``signoff sim -j 1 signoff/rovic.toml gro_fixed --corner C`` on commit f06a202, schematic). Two GRO instances share every transistor's threshold shift and are driven through 500 ohm from ideal sources with 30 ps edges. After a common 0.8 ns gate, instance a runs five 190 ps gates 0.5 ns apart and instance b one 950 ps gate that ends with a's last, and both then run a 1 ns gate in which the phase of ``ring0`` is read. The phase advance of a over b, less the difference of their ``en`` widths at the GRO pins, is four starts and stops, and the bench prints a quarter of it in raw steps, worst magnitude over the seeds, against the ``gro_fixed_term`` row (at most 0.005). The step ceiling is 1.4 ps, 200 steps a ring cycle at ff_cold. A rise of ``ring0`` is counted again only after the node has fallen below 0.1 vdd, because at ff_cold a held high ``ring0`` of seed 2 sagged to 0.4 vdd in a 0.5 ns rest and rose again with the next gate, which the earlier threshold of 0.4 vdd counted as a whole extra ring cycle (+3.47 raw steps a gate). The short gates are 190 ps, about seven and a half raw steps at tt, so that their stops fall on rising and falling stages alike. With 200 ps, close to an even number of raw steps at all three corners, every stop fell on the same kind of stage, and the figure then moved by up to 3.8 ps a gate between the run without mismatch and the seeds at ss_hot and ff_cold. The figures without mismatch were read from the forced deck of commit 49a7fd0, outside the sign-off, and were not read again.
 
-The hold loss comes from the ``gro_hold_loss`` deck (``signoff sim -j 1 signoff/rovic.toml gro_hold_loss --corner C`` on commit c10e94b, schematic), which reads the phase of the held ring under a 1.4 ps ceiling. In every corner the held ring gains phase over the long rest.
+The hold loss comes from the ``gro_hold_loss`` deck (``signoff sim -j 1 signoff/rovic.toml gro_hold_loss --corner C`` on commit c10e94b, schematic), which reads the phase of the held ring under a 1.4 ps ceiling. In every corner the held ring gains phase over the long rest. The forced figures are those of the deck before the change of error control (commit 0ef1c11, rerun here).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - tt
+     - ss_hot
+     - ff_cold
+   * - ``gro_hold_loss``, converged
+     - 0.0202
+     - 0.0289
+     - 0.0001
+   * - ``gro_hold_loss``, forced deck
+     - 0.0101
+     - 0.0283
+     - 0.0044
+   * - ``gro_hold_loss_hot`` (125 C, 0.735 V), converged
+     - 0.0351
+     - 0.0333
+     - 0.0209
+   * - ``gro_hold_loss_hot``, forced deck
+     - 0.0328
+     - 0.0326
+     - 0.0197
+
+The hold loss at tt doubled. The same deck without the 10 fF of source capacitance (commit 0659db1) read 0.0197 there, so the change comes from the error control and not from the capacitance. At ff_cold the loss nearly vanished and now meets the row's 0.005 raw step, while tt, ss_hot and every corner of the hot crossing still miss it.
 
 Bounded terms
 -------------
@@ -396,6 +422,51 @@ Each figure was run again at its worst corner with the tightened control of benc
      - 0, 2, 1
      - 0, 2, 1
      - none
+   * - GRO fixed term a gate, tt
+     - 1, 2, 3
+     - +0.00307, -0.08323, -0.07374
+     - +0.00307, -0.08096, -0.07452
+     - 0.0000, +0.0023, -0.0008
+   * - Hold loss, ss_hot
+     - none
+     - 0.0289
+     - 0.0287
+     - -0.0002
+   * - Hold loss, tt
+     - none
+     - 0.0202
+     - 0.0204
+     - +0.0002
+   * - Hold loss at 125 C and 0.735 V, tt
+     - none
+     - 0.0351
+     - 0.0349
+     - -0.0002
+
+The tdc bench ran at ss_hot, where the running sum is largest, the ``gro_fixed`` bench at tt, where its term is largest, and the hold-loss deck at ss_hot and tt, its worst corners without and with the hot crossing. The raw step, the mean error a gate, the GRO's fixed term and the hold loss each move by less than 0.003 raw step, and the edge spread of the ``gro_fixed`` bench moves by at most 0.001 raw step.
+
+The running sum moves by 0.42 to 1.29 raw steps and misses the 0.1 raw step. For seeds 1 and 2 the word latched after the 3 ns gate, from which the ramp starts, differs by one code between the two runs, so the whole running error shifts by one raw step; that stop fell within a small fraction of a picosecond of a stage edge. The ramp words agree in 60 to 63 of 64 gates, and each word that differs is one code off. The rest comes from the scale. The raw step moves by 0.04 to 0.05 ps (0.13%) and the ramp adds up about 458 raw steps of input time, so the running error at the last gate moves by about 0.55 raw step, less 0.1 to 0.2 raw step because the input widths at the gate pins read 0.09 to 0.23 ps a gate shorter under the tightened control. The running sum is therefore known to about one raw step. That leaves every seed at tt and ss_hot above the row's 1.5 raw steps, but the two seeds at ff_cold that read 1.83 and 1.84 cannot be told from the limit. No tightened tdc run was made at tt or ff_cold.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Normal control (CPU minutes)
+     - Tightened control (CPU minutes)
+   * - tdc, ss_hot, three seeds
+     - 12.8
+     - 36.0
+   * - gro_fixed, tt, three seeds
+     - 3.2
+     - 6.3
+   * - gro_hold_loss, ss_hot, both rows
+     - 5.7
+     - 7.6
+   * - gro_hold_loss, tt, both rows
+     - 6.0
+     - 8.7
+
+The tightened tdc run takes 79,200 time points a seed against 31,100, with a median step of 0.67 ps in the ramp gates. The CPU minutes are those of ``/usr/bin/time`` around each ``signoff sim`` command, on a machine shared with other runs.
 
 Open items
 ----------
