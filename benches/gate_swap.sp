@@ -7,17 +7,12 @@ vsupply vdd 0 {vdd}
 * widths are taken from the second on
 vref ref_source 0 pulse(0 {vdd} 1n 50p 50p 1.95n 4n)
 rref ref_source ref 1k
-* output capacitance of the source, because trap rings on a bare input node behind the resistor
-* and the step collapses there
-cdrive_ref ref 0 {10f*cscale}
 vdiv div_source 0 pulse(0 {vdd} 5.2n 50p 50p 1.95n 4n)
 rdiv div_source div 1k
-cdrive_div div 0 {10f*cscale}
 
 * the logic toggles swap 100 ps after every reference edge, inside the gate
 vswap swap_source 0 pulse(0 {vdd} 1.1n 30p 30p 3.97n 8n)
 rswap swap_source swap 2k
-cdrive_swap swap 0 {10f*cscale}
 
 xgate ref div swap en strobe sign vdd 0 gro_gate
 
@@ -26,10 +21,8 @@ xgate ref div swap en strobe sign vdd 0 gro_gate
 .ic v(xtdc.ring0)=0 v(xtdc.ring1)={vdd} v(xtdc.ring2)=0 v(xtdc.ring3)={vdd} v(xtdc.ring4)=0 v(xtdc.ring5)={vdd} v(xtdc.ring6)=0
 xtdc en strobe p0 p1 p2 p3 p4 p5 p6 c0 c1 c2 c3 vdd 0 gro_tdc
 
-* trap with a little damping, because pure trap rang on the bare input nodes and the step
-* collapsed at tt
-.option method=trap xmu=0.4
-.tran 2p 30n 0 40p uic
+.option method=trap
+.tran 2p 30n 0 2p uic
 
 * en width of six gates, swap alternating
 .meas tran width1 trig v(en) val={vdd/2} rise=1 td=5.5n targ v(en) val={vdd/2} fall=1 td=5.5n

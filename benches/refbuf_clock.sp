@@ -5,13 +5,9 @@ vsupply vdd 0 {vdd}
 * 250 MHz reference with 30 ps edges through the source impedance, and div 200 ps later
 vref ref_source 0 pulse(0 {vdd} 1n 30p 30p 1.97n 4n)
 rref ref_source ref_in 500
-* output capacitance of the source, because trap rings on a bare input node behind the resistor
-* and the step collapses there
-cdrive_ref ref_in 0 {10f*cscale}
 xrefbuf ref_in ref vdd 0 refbuf
 vdiv div_source 0 pulse(0 {vdd} 1.2n 30p 30p 1.97n 4n)
 rdiv div_source div_in 500
-cdrive_div div_in 0 {10f*cscale}
 xdivbuf div_in div vdd 0 refbuf
 
 * ref loads: the gate, and a BUFx12f clock root (2.34 fF, A pin in the typical RVT Liberty of the
@@ -21,7 +17,6 @@ cw_ref ref 0 {cwire}
 cw_div div 0 {cwire}
 vswap swap_source 0 pulse(0 {vdd} 1.1n 30p 30p 3.97n 8n)
 rswap swap_source swap {2k*rscale}
-cdrive_swap swap 0 {10f*cscale}
 cw_swap swap 0 {cwire}
 xgate ref div swap en strobe sign vdd 0 gro_gate
 xtdc en strobe p0 p1 p2 p3 p4 p5 p6 c0 c1 c2 c3 vdd 0 gro_tdc
@@ -30,10 +25,8 @@ cw_strobe strobe 0 {cwire}
 
 * the gate and the GRO have no operating point at the extreme corners, so the ring starts in its state 0
 .ic v(xtdc.ring0)=0 v(xtdc.ring1)={vdd} v(xtdc.ring2)=0 v(xtdc.ring3)={vdd} v(xtdc.ring4)=0 v(xtdc.ring5)={vdd} v(xtdc.ring6)=0
-* trap with a little damping, because pure trap rang on the bare input nodes and the step
-* collapsed at tt
-.option method=trap xmu=0.4
-.tran 2p 14n 0 40p uic
+.option method=trap
+.tran 2p 14n 0 2p uic
 
 * third reference cycle
 .meas tran rise_first when v(ref)={vdd/2} rise=1 td=8.5n
