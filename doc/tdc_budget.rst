@@ -363,13 +363,16 @@ ngspice checks the truncation error only on charges above ``chgtol``, 1e-14 C by
    * - gro_hold
      - 200 ps
      - the rest timer switches out of a slow ramp a few ns after the short gate
-   * - gate, gate_close, refbuf
+   * - gate_close
      - 40 ps
-     - read edge times only
+     - reads edge times only
+   * - gate, refbuf
+     - 2 ps
+     - the step collapsed at 40 ps (below)
 
 In the ramp gates of the tdc deck the truncation error holds the median step at 1.33 ps at tt, 1.8 ps at ss_hot and 0.97 ps at ff_cold, which is 240, 230 and 265 steps a ring cycle on average, and no single step exceeds 4.8, 7.4 and 3.4 ps. In the two long gates that set the raw step the mean step is 2.0, 3.1 and 1.4 ps (180, 155 and 200 steps a ring cycle). A seed takes 37,100, 31,100 and 44,000 time points.
 
-Without the sines three decks lost the time step, and each was mended in its own control:
+Without the sines, or with the 2 ps ceiling relaxed, four decks lost the time step:
 
 .. list-table::
    :header-rows: 1
@@ -380,14 +383,14 @@ Without the sines three decks lost the time step, and each was mended in its own
    * - tdc, ff_cold
      - ``ref_in``, seed 1 at 153.47 ns, while a sense flop of ramp gate 35 resolved with the step grown to 14 ps
      - 10 fF of source output capacitance on ``ref_in``, ``div_in`` and ``swap``
-   * - gate and refbuf, tt
-     - ``ref`` (0.15 ns and, with the capacitance, 5.46 ns) and ``ref_in`` (0.16 ns), while sense flops settled from the start or after a gate
-     - the same capacitance, and trap damped with ``xmu=0.4``
+   * - gate and refbuf, tt and ff_cold
+     - ``ref`` and ``ref_in``, 0.15 ns into the start while the sense flops settled from zero, or 0.2 to 0.3 ns after a gate closed
+     - the 2 ps ceiling kept
    * - gro_hold, ff_cold
      - ``xh0.en_in`` at 1006.4 ns, after 1 ns steps over the rest timer's slow ramp
      - 200 ps ceiling in place of 1 ns
 
-An input node behind a source resistor carries only a gate or a pass device, so its time constant is a fraction of a picosecond, and trap rings on it once the step grows to several picoseconds. A real driver has output capacitance, so every such source now carries 10 fF (scaled by ``cscale``), in gate_close and the hold decks as well. The ``gro_fixed`` deck drives the GRO's ``en`` pin directly and keeps it bare, because the edge at that pin is part of what it measures. In the gate and refbuf decks the capacitance alone did not hold, and damping did. In the hold deck neither damping nor gear held, and the 200 ps ceiling (or 100 ps) did, with the same held levels to 0.01 uV.
+In each case the step had grown to 10 ps or more while a sense flop or the rest timer was still moving, and ngspice then named an input node behind a source resistor. Such a node carries only a gate or a pass device, so its time constant is a fraction of a picosecond. A real driver has output capacitance, so the sources of the tdc, gate_close and hold decks now carry 10 fF (scaled by ``cscale``), and the tdc deck then ran at every corner. With the capacitance the gate and refbuf decks still stopped at tt, and with trap damped by ``xmu=0.4`` as well they ran at tt and ss_hot and stopped at ff_cold, so both decks keep their 2 ps ceiling, which costs under two CPU minutes a corner. In the hold deck neither damping nor gear held, and a 200 ps ceiling (or 100 ps) did, with the same held levels to 0.01 uV. The ``gro_fixed`` deck drives the GRO's ``en`` pin directly and keeps it bare, because the edge at that pin is part of what it measures.
 
 Convergence
 ~~~~~~~~~~~
