@@ -337,7 +337,7 @@ The product's gate and GRO were run through the tdc bench at the three corners w
      - +0.0279
      - 20.25, 1.26, 0
 
-Every seed still misses the row's 1.5 raw steps. Against the forced deck the running sum fell by 0.5 to 1.7 raw steps at tt, moved by -0.3 to +0.3 at ss_hot, and at ff_cold rose by 1.8 for seed 1 and fell by 2.1 for seed 2. The raw step moved by 0.05 ps at most.
+Every seed still misses the row's 1.5 raw steps. Against the forced deck the running sum fell by 0.5 to 1.7 raw steps at tt, moved by -0.3 to +0.3 at ss_hot, and at ff_cold rose by 1.8 and 0.6 for seeds 1 and 3 and fell by 2.1 for seed 2. The raw step moved by 0.05 ps at most.
 
 The misread words changed more. Each seed now reads one at tt, and at ff_cold seeds 2 and 3 read one and two where the forced deck read none, so the three CI seeds no longer read clean at any corner. Every misread word lies 2.02 to 2.25 raw steps from its input time, just beyond the bench's threshold of 2 raw steps, and in eight of the nine a neighbouring gate reads 1.65 to 1.85 raw steps the other way, so the running error dips or peaks for one gate and returns. That is the pattern of a stop on a stage-0 edge (Design failures, "Words read short after a stop on a stage-0 edge"), and it shows that the decoder change planned for it is needed at every corner, not only at tt and ss_hot.
 
@@ -446,9 +446,9 @@ Each figure was run again at its worst corner with the tightened control of benc
      - 0.0349
      - -0.0002
 
-The tdc bench ran at ss_hot, where the running sum is largest, the ``gro_fixed`` bench at tt, where its term is largest, and the hold-loss deck at ss_hot and tt, its worst corners without and with the hot crossing. The raw step, the mean error a gate, the GRO's fixed term and the hold loss each move by less than 0.003 raw step, and the edge spread of the ``gro_fixed`` bench moves by at most 0.001 raw step.
+The tdc bench ran at ss_hot, where the running sum is largest, the ``gro_fixed`` bench at tt, where its term is largest, and the hold-loss deck at ss_hot and tt, its worst corners without and with the hot crossing. The raw step, the GRO's fixed term and the hold loss each move by less than 0.003 raw step, the edge spread of the ``gro_fixed`` bench by at most 0.001 raw step, and the mean error a gate by at most 0.020 raw step, of which 0.016 comes from the first word (below). All of these meet the 0.1 raw step.
 
-The running sum moves by 0.42 to 1.29 raw steps and misses the 0.1 raw step. For seeds 1 and 2 the word latched after the 3 ns gate, from which the ramp starts, differs by one code between the two runs, so the whole running error shifts by one raw step; that stop fell within a small fraction of a picosecond of a stage edge. The ramp words agree in 60 to 63 of 64 gates, and each word that differs is one code off. The rest comes from the scale. The raw step moves by 0.04 to 0.05 ps (0.13%) and the ramp adds up about 458 raw steps of input time, so the running error at the last gate moves by about 0.55 raw step, less 0.1 to 0.2 raw step because the input widths at the gate pins read 0.09 to 0.23 ps a gate shorter under the tightened control. The running sum is therefore known to about one raw step. That leaves every seed at tt and ss_hot above the row's 1.5 raw steps, but the two seeds at ff_cold that read 1.83 and 1.84 cannot be told from the limit. No tightened tdc run was made at tt or ff_cold.
+The running sum moves by 0.42 to 1.29 raw steps and misses the 0.1 raw step. For seeds 1 and 2 the word latched after the 3 ns gate, from which the ramp starts, differs by one code between the two runs, so the whole running error shifts by one raw step; that stop fell within a small fraction of a picosecond of a stage edge. The ramp words agree in 60 to 63 of 64 gates, and each word that differs is one code off. The rest comes from the scale. The raw step moves by 0.04 to 0.05 ps (0.13%) and the ramp adds up about 458 raw steps of input time, so the running error at the last gate moves by about 0.55 raw step, less 0.1 to 0.2 raw step because the input widths at the gate pins read 0.09 to 0.23 ps a gate shorter under the tightened control. The running sum is therefore known to about one raw step. Every seed at ss_hot stays above the row's 1.5 raw steps (2.98 at best under the tightened control), but the best seeds at tt (2.34) and ff_cold (1.83 and 1.84) lie within that uncertainty of the limit. No tightened tdc run was made at tt or ff_cold.
 
 .. list-table::
    :header-rows: 1
