@@ -392,6 +392,34 @@ Without the sines, or with the 2 ps ceiling relaxed, four decks lost the time st
 
 In each case the step had grown to 10 ps or more while a sense flop or the rest timer was still moving, and ngspice then named an input node behind a source resistor. Such a node carries only a gate or a pass device, so its time constant is a fraction of a picosecond. A real driver has output capacitance, so the sources of the tdc, gate_close and hold decks now carry 10 fF (scaled by ``cscale``), and the tdc deck then ran at every corner. With the capacitance the gate and refbuf decks still stopped at tt, and with trap damped by ``xmu=0.4`` as well they ran at tt and ss_hot and stopped at ff_cold, so both decks keep their 2 ps ceiling, which costs under two CPU minutes a corner. In the hold deck neither damping nor gear held, and a 200 ps ceiling (or 100 ps) did, with the same held levels to 0.01 uV. The ``gro_fixed`` deck drives the GRO's ``en`` pin directly and keeps it bare, because the edge at that pin is part of what it measures.
 
+The other decks of the gate and the GRO read these rows, converged against forced (``signoff sim -j 1 signoff/rovic.toml BENCH --corner C``, schematic; gate_close on commit c10e94b, gate and refbuf on commit 8eedd78, gro_hold on commit f06a202, the forced figures on commit 0ef1c11):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - tt
+     - ss_hot
+     - ff_cold
+   * - ``gate_word_delay`` (ps)
+     - 156.2 against 156.3
+     - 197.0 against 199.4
+     - 124.6 against 125.0
+   * - ``gate_swap`` (ps)
+     - -5.02 against -4.89
+     - -7.51 against -7.53
+     - -3.38 against -3.28
+   * - ``refbuf_duty`` (%)
+     - 50.00 against 50.00
+     - 49.95 against 49.95
+     - 50.02 against 50.02
+   * - ``gro_hold_errors``, ``gro_hold_errors_hot``, ``gro_hold_cover``
+     - 0, 0, 3
+     - 0, 0, 3
+     - 0, 0, 3
+
+The hold deck's forced run was not repeated here, and the datasheet gives 0, 0 and 3 at every corner for it. Its held ring drifts by at most 0.20 mV over 1 us (ss_hot) and 0.16 mV at 125 C and 0.735 V.
+
 Convergence
 ~~~~~~~~~~~
 
