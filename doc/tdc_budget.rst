@@ -418,7 +418,7 @@ The other decks of the gate and the GRO read these rows, converged against force
      - 0, 0, 3
      - 0, 0, 3
 
-The hold deck's forced run was not repeated here, and the datasheet gives 0, 0 and 3 at every corner for it. Its held ring drifts by at most 0.20 mV over 1 us (ss_hot) and 0.16 mV at 125 C and 0.735 V.
+The hold deck's forced run was not repeated here, and the datasheet gives 0, 0 and 3 at every corner for it. Its held ring drifts by at most 0.20 mV over 1 us (ss_hot) and 0.17 mV at 125 C and 0.735 V.
 
 Convergence
 ~~~~~~~~~~~
