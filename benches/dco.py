@@ -13,6 +13,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
+import cpu  # noqa: E402
 from mismatch import seeds_from_environment  # noqa: E402
 
 TOOL = ROOT / "build/model/dco_measure"
@@ -401,6 +402,7 @@ def main():
 
 
 if __name__ == "__main__":
+    cpu.report_at_exit("dco")
     try:
         sys.exit(main())
     except BenchFailure as failure:

@@ -8,6 +8,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
+import cpu  # noqa: E402
 from mismatch import seeds_from_environment, with_mismatch  # noqa: E402
 
 SEEDS = (1, 2, 3)
@@ -236,6 +237,7 @@ def main():
 
 
 if __name__ == "__main__":
+    cpu.report_at_exit("gro_fixed")
     try:
         sys.exit(main())
     except BenchFailure as failure:

@@ -9,6 +9,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import cpu  # noqa: E402
 import fit  # noqa: E402
 import model as blocks  # noqa: E402
 
@@ -932,6 +933,7 @@ def main():
 
 
 if __name__ == "__main__":
+    cpu.report_at_exit("loop")
     try:
         sys.exit(main())
     except (BenchFailure, fit.FitFailure) as failure:

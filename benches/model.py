@@ -10,6 +10,7 @@ import time
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import cpu  # noqa: E402
 import dco_dac  # noqa: E402
 import fit  # noqa: E402
 from fit import FitFailure  # noqa: E402
@@ -672,6 +673,7 @@ def print_fits(values, curves, locked, divided, delays, steps, noise_point):
 
 
 if __name__ == "__main__":
+    cpu.report_at_exit("model")
     try:
         sys.exit(main())
     except FitFailure as failure:

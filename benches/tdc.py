@@ -10,6 +10,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
+import cpu  # noqa: E402
 from mismatch import seeds_from_environment, with_mismatch  # noqa: E402
 
 TOOL = ROOT / "build/model/tdc_ramp"
@@ -271,6 +272,7 @@ def main():
 
 
 if __name__ == "__main__":
+    cpu.report_at_exit("tdc")
     try:
         sys.exit(main())
     except BenchFailure as failure:
