@@ -323,8 +323,8 @@ Nndrv_u15 gate_u15 on_u15 vss vss nmos_lvt nfin=16 l=21n
 
 * leg switches
 * about 1% of a leg at tt, so a switch's spread over corners moves a leg by a small fraction of
-* an lsb and the switches need no tracking gates on the ladder nodes, whose capacitance set the
-* old binary ladder's glitch
+* an lsb, and the ladder needs no tracking gates, whose capacitance on the ladder nodes would
+* delay the low bits against the legs
 Nps_b0 s_b0 gate_b0 vh vdd pmos_lvt nfin=132 l=21n
 Nns_b0 s_b0 gate_b0 vl vss nmos_slvt nfin=141 l=21n
 Nps_b1 s_b1 gate_b1 vh vdd pmos_lvt nfin=132 l=21n
