@@ -453,6 +453,26 @@ Each figure was run again at its worst corner with the tightened control of benc
      - 0, 2, 1
      - 0, 2, 1
      - none
+   * - Raw step, ff_cold
+     - 1, 2, 3
+     - 20.20, 20.17, 20.23 ps
+     - 20.19, 20.16, 20.21 ps
+     - -0.0006, -0.0007, -0.0007
+   * - Running sum, ff_cold
+     - 1, 2, 3
+     - 3.97, 1.83, 1.84
+     - 4.01, 1.90, 1.98
+     - +0.04, +0.07, +0.14
+   * - Mean error a gate, ff_cold
+     - 1, 2, 3
+     - +0.0498, -0.0101, +0.0279
+     - +0.0504, -0.0117, +0.0239
+     - +0.001, -0.002, -0.004
+   * - Misread words, ff_cold
+     - 1, 2, 3
+     - 0, 1, 2
+     - 0, 1, 2
+     - none
    * - GRO fixed term a gate, tt
      - 1, 2, 3
      - +0.00307, -0.08323, -0.07374
@@ -474,9 +494,11 @@ Each figure was run again at its worst corner with the tightened control of benc
      - 0.0349
      - -0.0002
 
-The tdc bench ran at ss_hot, where the running sum is largest, the ``gro_fixed`` bench at tt, where its term is largest, and the hold-loss deck at ss_hot and tt, its worst corners without and with the hot crossing. The raw step, the GRO's fixed term and the hold loss each move by less than 0.003 raw step, the edge spread of the ``gro_fixed`` bench by at most 0.001 raw step, and the mean error a gate by at most 0.020 raw step, of which 0.016 comes from the first word (below). All of these meet the 0.1 raw step.
+The tdc bench ran at ss_hot, where the running sum is largest, and at ff_cold, where the seeds lie nearest the limit, the ``gro_fixed`` bench at tt, where its term is largest, and the hold-loss deck at ss_hot and tt, its worst corners without and with the hot crossing. The raw step, the GRO's fixed term and the hold loss each move by less than 0.003 raw step, the edge spread of the ``gro_fixed`` bench by at most 0.001 raw step, and the mean error a gate by at most 0.020 raw step, of which 0.016 comes from the first word (below). All of these meet the 0.1 raw step.
 
-The running sum moves by 0.42 to 1.29 raw steps and misses the 0.1 raw step. For seeds 1 and 2 the word latched after the 3 ns gate, from which the ramp starts, differs by one code between the two runs, so the whole running error shifts by one raw step; that stop fell within a small fraction of a picosecond of a stage edge. The ramp words agree in 60 to 63 of 64 gates, and each word that differs is one code off. The rest comes from the scale. The raw step moves by 0.04 to 0.05 ps (0.13%) and the ramp adds up about 458 raw steps of input time, so the running error at the last gate moves by about 0.55 raw step, less 0.1 to 0.2 raw step because the input widths at the gate pins read 0.09 to 0.23 ps a gate shorter under the tightened control. The running sum is therefore known to about one raw step. Every seed at ss_hot stays above the row's 1.5 raw steps (2.98 at best under the tightened control), but the best seeds at tt (2.34) and ff_cold (1.83 and 1.84) lie within that uncertainty of the limit. No tightened tdc run was made at tt or ff_cold.
+The running sum moves by 0.42 to 1.29 raw steps and misses the 0.1 raw step. For seeds 1 and 2 the word latched after the 3 ns gate, from which the ramp starts, differs by one code between the two runs, so the whole running error shifts by one raw step; that stop fell within a small fraction of a picosecond of a stage edge. The ramp words agree in 60 to 63 of 64 gates, and each word that differs is one code off. The rest comes from the scale. The raw step moves by 0.04 to 0.05 ps (0.13%) and the ramp adds up about 458 raw steps of input time, so the running error at the last gate moves by about 0.55 raw step, less 0.1 to 0.2 raw step because the input widths at the gate pins read 0.09 to 0.23 ps a gate shorter under the tightened control. The running sum is therefore known to about one raw step. Every seed at ss_hot stays above the row's 1.5 raw steps (2.98 at best under the tightened control), but the best seed at tt (2.34) lies within that uncertainty of the limit. No tightened tdc run was made at tt.
+
+At ff_cold the running sum moves by 0.04 to 0.14 raw step, so seed 3 misses the 0.1 raw step narrowly. There the first word held for seeds 1 and 3, but 2, 3 and 13 of the 64 ramp words differ by one code, and seed 2's first ramp word differs, so the agreement of the figure is partly a matter of where the extreme of the running error falls. Seeds 2 and 3 read 1.90 and 1.98 under the tightened control, still above 1.5 raw steps. Seed 3's misread words moved from gates 12 and 54 to gates 24 and 54.
 
 .. list-table::
    :header-rows: 1
@@ -487,6 +509,9 @@ The running sum moves by 0.42 to 1.29 raw steps and misses the 0.1 raw step. For
    * - tdc, ss_hot, three seeds
      - 12.8
      - 36.0
+   * - tdc, ff_cold, three seeds
+     - 19.6
+     - 60.3
    * - gro_fixed, tt, three seeds
      - 3.2
      - 6.3
@@ -497,7 +522,7 @@ The running sum moves by 0.42 to 1.29 raw steps and misses the 0.1 raw step. For
      - 6.0
      - 8.7
 
-The tightened tdc run takes 79,200 time points a seed against 31,100, with a median step of 0.67 ps in the ramp gates. The CPU minutes are those of ``/usr/bin/time`` around each ``signoff sim`` command, on a machine shared with other runs.
+The tightened tdc run takes 79,200 time points a seed against 31,100 at ss_hot, with a median step of 0.67 ps in the ramp gates, and 131,200 against 44,000 at ff_cold, with a median of 0.30 ps. The CPU minutes are those of ``/usr/bin/time`` around each ``signoff sim`` command, on a machine shared with other runs.
 
 Open items
 ----------
