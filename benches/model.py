@@ -142,25 +142,36 @@ class Bench:
     def tuning_point(self, band, code):
         """Frequency and rail of one band at one code, from a kicked start."""
         expected = FASTEST_HZ * BANK_FIXED_UNITS / (BANK_FIXED_UNITS + band)
-        for _attempt in range(2):
-            found = self.tuning_run(band, code, 1 / (STEPS_FREQUENCY * expected))
-            if found["frequency"] <= expected:
+        stop = TUNING_STOP
+        for _attempt in range(4):
+            found = self.tuning_run(band, code, 1 / (STEPS_FREQUENCY * expected), stop)
+            if found is None:
+                stop *= 2
+            elif found["frequency"] > expected:
+                expected = 1.2 * found["frequency"]
+            else:
                 return found
-            expected = 1.2 * found["frequency"]
-        raise FitFailure(f"band {band} code {code} ran at {found['frequency'] / 1e9:.3f} GHz, faster than its "
-                         f"step ceiling allows")
+        raise FitFailure(f"band {band} code {code} gave no frequency within {stop * 1e9:g} ns at 50 steps a cycle")
 
-    def tuning_run(self, band, code, ceiling):
+    def tuning_run(self, band, code, ceiling, stop):
+        """One tuning run, or None when the ring is too slow for three periods after the settling time."""
         name = f"tune_{band}_{code}"
         lines = self.start(f"tuning point band {band} code {code}") + self.oscillator(band, code) + self.code_pins(code)
         lines += [".ic v(osc)=0"]
-        lines += self.tran(TUNING_STOP, ceiling, [
+        lines += self.tran(stop, ceiling, [
             f".meas tran first when v(clk_out)={{vdd/2}} rise=2 td={SETTLE:.3e}",
             f".meas tran last when v(clk_out)={{vdd/2}} rise=5 td={SETTLE:.3e}",
-            f".meas tran rail avg v(rail) from={SETTLE:.3e} to={TUNING_STOP:.3e}",
-            f".meas tran ring_current avg i(vring) from={SETTLE:.3e} to={TUNING_STOP:.3e}",
+            f".meas tran rail avg v(rail) from={SETTLE:.3e} to={stop:.3e}",
+            f".meas tran ring_current avg i(vring) from={SETTLE:.3e} to={stop:.3e}",
         ])
-        text = self.run(name, lines, TUNING_STOP)
+        try:
+            text = self.run(name, lines, stop)
+        except FitFailure:
+            # the slow bands at ss, -40 C take more than 6 ns, so their run is made again twice as long
+            log = self.folder / name / f"{name}.log"
+            if log.exists() and re.search(r"measure\s+last\s+when.*out of interval", log.read_text(errors="replace")):
+                return None
+            raise
         first, last = fit.measured(text, "first"), fit.measured(text, "last")
         return {"frequency": 3 / (last - first), "rail": fit.measured(text, "rail"),
                 "current": fit.measured(text, "ring_current")}
