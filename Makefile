@@ -172,7 +172,7 @@ sweep-doc:
 CONVERGENCE := $(BUILD)/convergence
 CONVERGENCE_JOBS ?= 4
 CONVERGENCE_RUNS ?= refbuf:ss_hot gate:ff_cold gate_close:ss_hot gro_hold:ss_hot gro_hold_loss:ss_hot \
-	gro_fixed:tt tdc:ss_hot ring_bands:ff_cold regulator_ripple:ss_hot dac_power_up:ss_hot dco:ss_hot \
+	gro_fixed:tt tdc:ss_hot ring_bands:ff_cold regulator_ripple:ss_hot dac_power_up:ss_hot dac_glitch:ss_hot dco:ss_hot \
 	model:ss_hot loop:tt
 convergence: all
 	mkdir -p $(CONVERGENCE)

@@ -387,9 +387,9 @@ The TDC's error budget, the GRO, the gate, the decoder, the lock detector and th
      - The tdc deck's words and running sum changed when its forcing sines ran twice as fast (1.134 to 1.571 raw steps at tt), because ngspice checked the truncation error only on charges above 1e-14 C and the sines alone held the step.
      - high
      - chgtol of 3e-18 C in every deck through the sign-off's spice includes, no forcing source in any deck, and only the step ceilings a measurement needs.
-     - Every bench of the sign-off, and the Convergence document (``make convergence``), which reruns each transient figure at its worst corner with the error control tightened.
+     - Every bench of the sign-off, and the Convergence document (``make convergence``), which reruns each transient figure at its worst corner with the error control tightened. The tdc bench's running sum and the model's bandwidth and jitter move by more than the check allows, and the tt loop has not been rerun with the tightened control (Pending, ``convergence_tdc_running_sum``, ``convergence_model_trim``, ``convergence_loop``).
    * - T8
      - In the tt loop at a 2.5 ps ceiling the code crossed 575/576 four times and the phase jumped by 30 to 35 ps each time, and with chgtol the lock flag did not rise within 270 ns.
      - high
      - The DAC's carry glitch is removed in the DAC, and the closed loop runs at 200 steps a ring cycle.
-     - The ``dac_glitch`` rows at every corner, and the loop rows on converged steps.
+     - The ``dac_glitch`` rows at every corner (0.18 to 1.26 LSB ns), and the loop rows on converged steps. The rows assume the bits arrive within about 15 ps of each other (Pending, ``dac_input_skew``).

@@ -92,7 +92,7 @@ Regulator ripple through its bias
    The regulator's reference current came from a resistor to vdd, so a 100 MHz supply ripple moved the tail current, and the pass gate followed vdd by only 85%. The rail took -29.6 dB at ss_hot and code 767. The bias resistor is split around 5 pF, which gives -34.5 dB.
 
 DAC glitch at the major carry
-   Transients of the DAC schematic at tt, made outside CI with the DAC and load of the model bench's deck stepped at 8 ns a code over codes 440 to 599 in both directions, read vset 236 LSB high 0.5 ns after the step from 511 to 512, decaying with about 0.55 ns. The glitch areas are 217 LSB ns for that step, -52 LSB ns for the step back, and 16 to 33 LSB ns across each 16-code boundary from 447 to 592, against a median of 2 LSB ns. A test build of the model that adds the area of each code step as a vset offset held for one reference cycle (a step of several codes takes the sum of its single steps), with the settled DAC readings, gave ``jitter_simulated_ps`` of 3.47, 3.28 and 3.77 ps at N = 12, 14 and 16 on the tt transistor fit (3.49, 3.26 and 3.81 ps at seed 2). With band 9 moved down by 1.14%, so that the cold start at N = 12 locks at code 508 and the dither crosses 512, it gave 48.9 ps (49.0 ps at seed 2) against a linear estimate of 3.34 ps, ten times the 5 ps limit of the specification. The design therefore meets the jitter limit at the codes that the tt cold starts reach, but misses it wherever the locked code sits next to the major carry, and the jitter row, read at N = 14, does not catch that. The deck drives every bit through 2 kohm with 50 ps edges at the same instant, so the glitch of the real register outputs may differ. Not mended in the DAC. Thermometer-coded upper bits or matched bit timing would be needed there, and the model carries no glitch. The sequencer now keeps the start code away from 512 (see Locked code next to the major carry under Logic).
+   Transients of the DAC schematic at tt, made outside CI with the DAC and load of the model bench's deck stepped at 8 ns a code over codes 440 to 599 in both directions, read vset 236 LSB high 0.5 ns after the step from 511 to 512, decaying with about 0.55 ns. The glitch areas are 217 LSB ns for that step, -52 LSB ns for the step back, and 16 to 33 LSB ns across each 16-code boundary from 447 to 592, against a median of 2 LSB ns. A test build of the model that adds the area of each code step as a vset offset held for one reference cycle (a step of several codes takes the sum of its single steps), with the settled DAC readings, gave ``jitter_simulated_ps`` of 3.47, 3.28 and 3.77 ps at N = 12, 14 and 16 on the tt transistor fit (3.49, 3.26 and 3.81 ps at seed 2). With band 9 moved down by 1.14%, so that the cold start at N = 12 locks at code 508 and the dither crosses 512, it gave 48.9 ps (49.0 ps at seed 2) against a linear estimate of 3.34 ps, ten times the 5 ps limit of the specification. The design therefore meets the jitter limit at the codes that the tt cold starts reach, but misses it wherever the locked code sits next to the major carry, and the jitter row, read at N = 14, does not catch that. The deck drives every bit through 2 kohm with 50 ps edges at the same instant, so the glitch of the real register outputs may differ. Mended in the DAC since (see DAC carry glitch of the binary ladder, under Error control). The sequencer still keeps the start code away from 512 (see Locked code next to the major carry under Logic).
 
 Logic
 -----
@@ -299,7 +299,7 @@ Ideal TDC in the ss_hot and ff_cold settling runs
 DAC carry glitch in the phase-model run
    In the phase-model run at ff_cold (``signoff sim signoff/rovic.toml loop --corner ff_cold`` on the bench of commit ead3ae4, run to 270 ns) the code rose from 473 to 484 and came back through 480 and 479. Each step between 479 and 480, a carry of six bits, moved vset by +13 mV (down) or -10 mV (up) for about 2 ns, so the phase error fell by 2.6 raw steps in one cycle at cycles 14 and 16. The model has no glitch, so the comparison with the model's ring scaled to the run's start frequency read 26.07% (3.13 raw steps at cycle 16) against 20%, and 25.26% with the model moved to the whole code 471. The behavioural settling run crosses the same carry with the same transistor DAC, and there the scaled comparison read 24.89% and the whole-code comparison 23.97% at code 471, 15.47% at 472 and 17.36% at 473, so one code of the model's start moves the figure across the limit. At ss_hot the scaled comparison with the phase-model run read 9.05%.
 
-   Not mended. The row keeps the whole-code comparison with the settling run, which read 16.1% at ff_cold in the last full run, and the scaled comparison is printed beside it. The fix is the DAC's own (thermometer-coded upper bits or matched switch timing, Design review M5), or a glitch term in the model fitted from the DAC's transistor runs.
+   The DAC's glitch is mended since (see DAC carry glitch of the binary ladder, under Error control), and the runs above have not been made again on it. At the time the row kept the whole-code comparison with the settling run, which read 16.1% at ff_cold in the last full run, and the scaled comparison was printed beside it. The fix is the DAC's own (thermometer-coded upper bits or matched switch timing, Design review M5), or a glitch term in the model fitted from the DAC's transistor runs.
 
 Stand-in divider stopped at its first time point
    The first phase-model divider divided the phase by a node that held N. Under uic that node starts at zero, so the first Newton iteration divided by zero and the run stopped with a time step too small at its initial time point. N is now written into the expression from s0 and s1.
@@ -567,3 +567,40 @@ Error control
 
 Decks not converged in time step
    ngspice checks the truncation error only on charges above ``chgtol``, 1e-14 C by default, and every device and wire charge of these blocks is about 1e-16 C, so the check never limited the step. The step grew until Newton failed with "Timestep too small", and the decks held it down with bench-only sines on 1 pF capacitors in windows around every edge, or with fixed ceilings. Those decks were not converged: the tdc deck of seed 1 cut to 8 ramp gates changed 4 of 11 words at tt and 2 at ff_cold when its sines ran twice as fast, and its running sum moved from 1.134 to 1.571 raw steps at tt. The tt whole transistor loop, rerun at half its 5 ps ceiling, took another code path and crossed a large DAC carry (see DAC carry kicks in the converged loop). rshunt, gear, gmin, abstol, reltol and trtol did not help. Every deck now takes ``chgtol`` of 3e-18 C from the sign-off's spice includes (benches/control_normal.sp), the forcing sines and the windows that placed them are gone, and each deck keeps only the step ceilings its measurement needs. ``make convergence`` reruns every transient figure at its worst corner with ``chgtol`` halved and ``reltol`` a tenth (Convergence).
+
+DAC carry glitch of the binary ladder
+   A glitch deck on the ten-bit ladder (bits switched at one instant through 2 kohm with 15 ps edges, the regulator as load, commit f3b1dba, tt) read 205 LSB ns at 511/512 and 34 to 76 LSB ns at the other multiples of 64 from 256 to 768 and at 479/480. Three terms made it. Every ladder section added 0.15 to 0.2 ns of delay, set by the 0.25 pF of the rung transmission gates, so the bits' contributions reached vset at different times. Every leg fell about 144 ps later than it rose, which alone gives 511 x 0.144, about 74 LSB ns, at the major carry. Each toggled bit also kicked vset by about 4.7 LSB ns. In the tt closed loop at a finer step such a carry kicked the phase by 30 to 35 ps. Matched retiming of the bits would have removed none of these terms, because the bits already switched together. The upper four bits now drive fifteen equal legs of 64 LSB through a thermometer decoder, and the lower six a six-bit ladder without rung gates. Every leg, binary or decoded, takes the same gate and driver, and dummy loads make every path arrive together. The ``dac_glitch`` rows read 0.25 to 0.89 LSB ns at tt, 0.42 to 1.26 at ss_hot and 0.18 to 0.64 at ff_cold (``signoff sim -j 1 signoff/rovic.toml dac_glitch --corner C``, commit bdb137d, schematic). The rows hold only while the code's bits reach the DAC within about 15 ps of each other. With the upper four bits 28 ps late the areas reached 2.1 to 2.7 LSB ns at tt, and the routed logic's arrival spread at the DAC pins is 56 ps at the slow library and 25.5 ps at the fast one, so that spread is not yet bounded (Pending, ``dac_input_skew``).
+
+Paths through the DAC's decoder
+   The decoded legs first ran 18 ps later than the binary bits, and the legs on the column lines 19 ps earlier, which left up to 1.69 and 1.39 LSB ns at tt. Dummy inverter loads on the binary complements and on the column lines, and a 24-fin driver PMOS, brought every path within a few picoseconds (58 to 67 ps from bit to leg at tt).
+
+Operating point of the DAC's decoder
+   Stack nodes of the decoder gates with no DC path made the operating point fail at codes 32, 960 and 1023 at tt. MOS-capacitor dummies left the matrix singular, and 100 Mohm keepers still failed at ff_cold. Inverter dummies and 1 Mohm keepers on every stack node mended it.
+
+DAC sweep through the decoder
+   The dco bench's DAC sweep solved each code by dc continuation through each bit's threshold, with operating points of their own where it stopped. The decoded legs switch through three gate stages whose thresholds move with the other bits, so the continuation stopped at decoder switching points (at Gray indices 22 and 105 of its first 105) and ran about 5 minutes a hundred codes, and an operating point from scratch took about 4 s a code at tt on a loaded machine, over an hour a seed. The sweep is now a transient staircase with every code held 2 ns (8 ns after a carry of three or more bits) and vset read 20 ps before the next step, 4.6 minutes a seed at tt on a loaded machine. The model bench's DAC fit uses the same sweep.
+
+tdc bench stopped at ff_cold without its sines
+   Seed 1 lost the time step at 153.47 ns on ``ref_in`` while a sense flop of ramp gate 35 resolved (commit 165ad58). ``ref_in`` sits behind 500 ohm with only a gate on it, so its time constant is a fraction of a picosecond. 10 fF of source output capacitance behind each source resistor (``ref_in``, ``div_in`` and ``swap``, and in the gate_close and hold decks) mended it, and every seed runs at every corner.
+
+Gate and reference buffer decks with a coarse ceiling
+   With a 40 ps ceiling in place of 2 ps the step collapsed on ``ref`` and ``ref_in`` at tt, with the source capacitance too, and with trap damping (``xmu=0.4``) at ff_cold 0.2 ns after a gate. Both decks keep their 2 ps ceiling, under 2 CPU minutes a corner.
+
+Hold deck stopped at ff_cold
+   The ``gro_hold`` deck stopped at 1006.4 ns, and at 1003.9 ns at the hot crossing. Over the rest timer's slow ramp after the short gate the step had grown to the 1 ns ceiling, and the timer's squaring stage and keepers then switched inside one step. Trap damping and gear stopped at the same place. A 200 ps ceiling mended it, and a 100 ps ceiling gives the same held levels to 0.01 uV.
+
+GRO fixed-term bench counted a ring cycle twice
+   At ff_cold seed 2 read +3.47 raw steps a gate. In a 0.5 ns rest a held-high ``ring0`` sagged to 0.294 V, exactly 0.4 vdd where the bench re-armed its count of rises, so the next gate's rise was counted twice. A rise now re-arms below 0.1 vdd, and seed 2 reads -0.029.
+
+Model bench at ss, -40 C with the 3.0 fF bank
+   Bands 13 to 15 at code 64 run at 0.75 to 0.84 GHz there, so the fifth rise of ``clk_out`` fell beyond the 6 ns tuning run and its measure failed. A tuning run whose last edge lies outside the run is made again twice as long. The cold start then locked at N = 12, 14 and 16.
+
+Decks that need a ceiling under the new control
+   With ``chgtol`` of 3e-18 C and a 20 ps ceiling the model bench's gate, divider and regulator decks stopped on the time step at the first edge after a rest, because in rests the truncation check lets the step grow to the ceiling. They keep ceilings of 2, 2 and 5 ps. The gate delay moved by 0.02 ps against the tightened control, and the divider delay by 0.04 ps against a 1.25 ps ceiling.
+
+Model rows follow the discrete trim
+   At ss_hot the tightened control moved the block fits by at most 0.4%, but the gain trim's multipliers moved from 124 to 131, 161 to 151 and 161 to 166, and the bandwidth at 1.15 of the trimmed gain and the jitter estimate follow them, so both rows moved by more than a tenth of their margins (9.794 to 9.740 MHz, 4.329 to 4.422 ps). At tt a 0.17% change of the tuning points moved the cold start at N = 14 from band 4, code 369 to band 6, code 691. The rows carry the quantization of the band search and the trim as well as the simulation's error. Not mended (Pending, ``convergence_model_trim``).
+
+Running sum of the tdc bench under the tightened control
+   At ss_hot the tightened control moved the running sum by 1.17, 1.29 and 0.42 raw steps over seeds 1 to 3, and at ff_cold by up to 0.14, while the raw step, the mean error a gate and the misread words moved by at most 0.02 raw step. For seeds 1 and 2 the word latched after the 3 ns gate, which starts the ramp, differs by one code, which shifts the whole running error by a raw step, and the raw step moves by 0.13%, about 0.55 raw step over the 458 raw steps of input time. The running sum is therefore known to about one raw step. Not mended (Pending, ``convergence_tdc_running_sum``).
+
