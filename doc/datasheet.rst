@@ -1,7 +1,7 @@
 ROVIC datasheet
 ===============
 
-ROVIC is an integer-N digital PLL for the network-on-chip clock of a switch ASIC. It multiplies a 250 MHz reference by 12, 14 or 16 to give 3.0, 3.5 or 4.0 GHz, from one 0.7 V supply, on the ASAP7 predictive FinFET models. The phase detector is a gated ring oscillator TDC whose phase is held between gates. A digital proportional-integral filter sets a 10-bit R-2R DAC through a first-order delta-sigma modulator, and the DAC sets the regulated rail of a three-stage ring oscillator with 16 capacitor bands.
+ROVIC is an integer-N digital PLL for the network-on-chip clock of a switch ASIC. It multiplies a 250 MHz reference by 12, 14 or 16 to give 3.0, 3.5 or 4.0 GHz, from one 0.7 V supply, on the ASAP7 predictive FinFET models. The phase detector is a gated ring oscillator TDC whose phase is held between gates. A digital proportional-integral filter sets a 10-bit DAC through a first-order delta-sigma modulator (the four upper bits drive fifteen equal legs through a thermometer decoder, the six lower bits an R-2R ladder with inverter-switched legs, so no carry leaves a glitch), and the DAC sets the regulated rail of a three-stage ring oscillator with 16 capacitor bands.
 
 The analog blocks are schematic subcircuits with estimated wire loads and are not laid out. Their figures come from transistor simulation of the schematic, or from the loop model fitted to it. The logic is placed and routed by the stock OpenROAD flow, and its timing, route and power figures come from the routed layout with the flow's RC extraction. Every figure below names its run and its source.
 
@@ -183,7 +183,7 @@ Reset must be held low for at least 300 us after the supply is valid, so that th
 
 That is 213 to 299 reference cycles (0.85 to 1.20 us) from the release to the lock flag in the model's cold starts (``rovic_model cold``) on the three fits of the logic bench at N = 12, 14 and 16, within the 300 planned. The longest are the starts that move to a neighbouring band.
 
-The DAC's step from 511 to 512 carries a glitch about ten times larger in area than that of any other step, and a locked code whose dither crosses it misses the jitter limit. The sequencer therefore keeps the start code out of the two 32-code bins next to 512. If the code search ends in the bin below 512, the slower band is read at code 544, and if it ends in the bin above, the faster band is read at code 480. Band 0 and 15 have one neighbour only and always move inward. When the read places the target beyond the guard, that band's half of the window is searched and the trim runs there. The first band and bin are kept when the read does not clear the guard, or when the second search ends in a bin at either end of the window, so a target that no neighbour can move lands where it did before. The guard is one search bin, well beyond the dither of about one code and the few codes that the integrator wanders in lock, and it needs no finer search.
+The sequencer keeps the start code out of the two 32-code bins next to 512. The guard was placed when the DAC's step from 511 to 512 carried a glitch ten times larger in area than any other step; the segmented DAC leaves at most 1.3 LSB ns at any carry (``dac_glitch`` rows), and the guard stays as it was. If the code search ends in the bin below 512, the slower band is read at code 544, and if it ends in the bin above, the faster band is read at code 480. Band 0 and 15 have one neighbour only and always move inward. When the read places the target beyond the guard, that band's half of the window is searched and the trim runs there. The first band and bin are kept when the read does not clear the guard, or when the second search ends in a bin at either end of the window, so a target that no neighbour can move lands where it did before.
 
 With run and track set, the logic loads band, integrator and gain multiplier from BAND, CODE and GAINMUL, releases the divider on the next reference edge and closes the loop at once. The closed-loop transistor bench starts this way.
 
@@ -1197,7 +1197,7 @@ Known limitations
 * One GRO word of 64 reads short in the ``tdc`` bench at tt and at ss_hot (worst of three seeds), because the stage-0 latch closes with the ring and can miss a stage-0 edge in the last tap delay.
 * The GRO gains 0.0101 raw step over a 3.8 ns rest at tt and 0.0283 at ss_hot, against 0.005 (0.0044 at ff_cold), by subthreshold conduction of the floating stack nodes and the charge that the gating pair leaves on the held node as it stops (Design failures, GRO hold). No held word changed over the 1 us hold at any corner or at 125 C and 0.735 V. These figures are from ``signoff sim -j 1 signoff/rovic.toml gro_hold --corner C`` on commit 23384af and ``gro_hold_loss`` on commit 2b4e73a, both on the schematic with the GRO of commit 4e28519.
 * The DAC output noise is 4.7 nV/rtHz at tt and 6.3 nV/rtHz at ss_hot against a target of 4.
-* The DAC's step from 511 to 512 carries a glitch of 217 LSB ns at tt. The carry guard holds only at the start. In lock and in track mode the code follows temperature and supply and can reach 512, which the rail rule (codes 64 and 959) does not see. Bands closer than about 64 codes or farther apart than about 220 codes leave the code next to 512.
+* The ``dac_glitch`` rows hold only while the DAC's ten bits arrive within about 15 ps of each other. The routed logic's arrival spread at the DAC pins is 56 ps at the slow library and 25.5 ps at the fast one, and with the upper four bits 28 ps late the glitch areas reach 2.1 to 2.7 LSB ns at tt. The spread is not yet bounded in the flow's timing.
 * The gate's flops have no power-on reset. The first reference edge clears them.
 * The model's cold start at ss, 0.665 V, -40 C has not been run with the 3.0 fF band unit, so lock there is not yet shown. At ff, 0.735 V, 125 C it raises the lock flag at N = 12, 14 and 16 with error code 0 (model fitted to the schematic, commit fdee39b). With this unit the ``ring_bands`` bench (schematic, commit e636710) puts band 15 at 2.80 GHz at code 256 at ff, 0.735 V, 125 C and band 0 at 4.88 GHz at code 767 at ss, 0.665 V, -40 C, so 3.0 and 4.0 GHz lie inside the locked code window at both.
 * With the resistors and capacitors 20% small at the slow process and 125 C, the DAC is not monotonic (-0.65 LSB with mismatch, 0.03 LSB without) and the vl reference reaches 2.05 ohm, because the switches do not scale with the ladder and the larger ladder current starves the vl follower's second stage.

@@ -14,7 +14,15 @@ ROVIC is an integer-N digital PLL that clocks the network-on-chip fabric of a sw
 
 ## Results
 
-Each figure names the run that made it. "Transistors" means the schematic subcircuits in `circuits/` with estimated wire loads (no analog block is laid out). "Model" means the C++ loop model around the Verilated logic, fitted by the `model` bench to transistor runs of the blocks at the same corner. "Routed logic" means the logic placed and routed by the stock OpenROAD flow, timed and measured with the flow's RC extraction. Every figure comes from `signoff sim -j 1 signoff/rovic.toml BENCH --corner C`, one bench at one corner: the `loop`, `model` and `logic` benches on commit 541894f (the `loop` bench printed the row of model_agreement then as `matched_step_error_pct`, renamed since without change), the `dco` bench on commit e636710, the first with the present band bank (all three corners in one call of `signoff sim -j 1 signoff/rovic.toml dco`), the `tdc` and block decks on commit c3b52da, whose circuits are unchanged since, the `flow` bench (`signoff sim -j 1 signoff/rovic.toml flow`) on commit 899e0fa, and the GRO hold decks, which start from a generated full state since, on commit 23384af (`gro_hold`) and 2b4e73a (`gro_hold_loss`), with the GRO of commit 4e28519. The full run of `.ci/run` on a clean clone of commit c0bbec7, whose circuits, benches, logic and model are those of commit 899e0fa, with an empty HOME on 8 cores (with `make loop` running beside it for its first 18 minutes), gave the same figures, caught the three planted faults of that time (Planted faults), ended in SIGNOFF OPEN and took 27 minutes. It was made before the flow bench was added. A second full run on commit b8b35e5 gave the same figures in 40 minutes, with the `loop` bench started 17 minutes into the run. The run of `.ci/run` on a clean clone of commit bb17086, the first with the flow bench, repeated the flow bench's figures to the last digit, but its specification check ended in errors after 95 minutes, because several benches ran past their minutes on a loaded 8-core machine (Design failures, "Benches ran past their minutes in a full run"). The run of `.ci/run` on a clean clone of commit 1e76b57, with the loop started first at a higher priority and the block runs shared between the model and loop benches, ended in SIGNOFF OPEN with every planted fault caught, and took 79 minutes on the same machine (specification check 63 minutes, faults check 16). The band bank's unit grew from 2.3 to 3.0 fF on commit e636710. The `loop` and `model` figures were made with the earlier bank and have not been run again with the present one. Rows that are not met are listed with their reasons in `signoff/pending`.
+Each figure names the run that made it. "Transistors" means the schematic subcircuits in `circuits/` with estimated wire loads (no analog block is laid out). "Model" means the C++ loop model around the Verilated logic, fitted by the `model` bench to transistor runs of the blocks at the same corner. "Routed logic" means the logic placed and routed by the stock OpenROAD flow, timed and measured with the flow's RC extraction. Every deck runs under ngspice's own error control, with `chgtol` of 3e-18 C from the sign-off's spice includes and no forcing source, and keeps only the step ceilings its measurement needs. The figures of the tables below come from the CI run in the table of runs, unless a row names another. Rows that are not met are listed with their reasons in `signoff/pending`.
+
+| Run | Commit | Command | Host | Minutes | CPU minutes |
+|---|---|---|---|---|---|
+| CI | @CI_COMMIT@ | `.ci/run` on a clean clone, empty HOME | 8 cores, shared with the convergence run | @CI_MIN@ | @CI_CPU@ |
+| convergence | @CI_COMMIT@ | `make convergence` without the loop, four runs at a time at the lowest priority | 8 cores, shared with the CI run | @CONV_MIN@ | in Convergence |
+| loop, tightened control | dcdf84e | the tt whole transistor loop's deck with benches/control_tight.sp, run to 100 ns by hand | 8 cores, shared | not recorded | 53.8 |
+
+The CI run's total is the CPU time of every command it started, as `.ci/run` prints it. Of it the loop bench took about 84 CPU minutes at tt (the whole transistor loop 71 of them, 440 492 time points at a mean step of 0.78 ps), 47 at ss_hot and 67 at ff_cold in runs of the bench alone on commit dcdf84e, so the loop bench alone reaches the 200 CPU minutes that a machine of two cores can spend within 120 minutes.
 
 | Row | Figure | tt | ss_hot | ff_cold | Limit | Source |
 |---|---|---|---|---|---|---|
@@ -162,7 +170,7 @@ Two commands set everything up. Both first run `scripts/setup.sh`, which install
 | `make loop` | Builds the logic, the model and the measurement tools, runs the closed loop on transistors at the typical corner (`signoff sim ... loop --corner tt`), and plots `doc/lock_transient.png`. While the bench runs it prints each stage with its minutes and, every minute, the reference cycle the closed loop has reached (`scripts/loop_follow.sh` follows the bench's progress file). On a clean clone of commit 7206aeb with an empty HOME it took 36 minutes on 8 cores, printed its progress, and gave the figures of the CI run |
 | `make test` | Builds everything, runs the C++ tests, the bench arithmetic tests and the logic testbenches, then `signoff run -j 12 signoff/rovic.toml` at a lower priority (`nice -n 10`). Twelve slots start the closed loop with the first benches, the loop and model benches take back the normal priority, and every time-out is tripled by the configuration's `patience` |
 
-`make wire-loads` reruns every row with doubled wire loads and writes the table of Wire loads (it needs the single-load run of `make signoff` first). `make crossings` runs each block's benches at the five corner crossings and writes Corner crossings. `make sweeps` runs the `tdc` and `dco` mismatch cases over 16 seeds at every corner and writes Mismatch sweeps. These three take hours and stay outside CI. `make power-blocks` prints the supply power of each analog block at tt from the `power_blocks` deck in a few minutes, also outside CI (Power, Power by block). `make plots` runs every plot generator on the figures of the last sign-off run (CI does this after `make test`). `make flow` takes the logic through the stock OpenROAD flow and its sign-off timing into `build/flow`, as the `flow` bench does (23 minutes and 40 CPU-minutes on 8 cores that other simulations shared). `make area FLOW_LOG=... FLOW_RUN=...` writes the Area report from a flow bench's log. `make timing-estimate` synthesises the logic onto the kit's slow Liberty and times the word-to-code path. `make loop STANDIN=all` runs the closed loop with the behavioural stand-in of every block, and `STANDIN="dac ring"` swaps only those blocks. Figures of such a run are printed with a `behavioural_` prefix, so no specification row reads them. `make loop CORNER=ss_hot` runs another corner.
+`make wire-loads` reruns every row with doubled wire loads and writes the table of Wire loads (it needs the single-load run of `make signoff` first). `make crossings` runs each block's benches at the five corner crossings and writes Corner crossings. `make sweeps` runs the `tdc` and `dco` mismatch cases over 16 seeds at every corner and writes Mismatch sweeps. These three take hours and stay outside CI. `make convergence` reruns every transient bench at its worst corner with the normal and the tightened error control and writes Convergence, also outside CI (the list of runs is `CONVERGENCE_RUNS`, which holds the tt loop, about three hours of one core with the tightened control). `make power-blocks` prints the supply power of each analog block at tt from the `power_blocks` deck in a few minutes, also outside CI (Power, Power by block). `make plots` runs every plot generator on the figures of the last sign-off run (CI does this after `make test`). `make flow` takes the logic through the stock OpenROAD flow and its sign-off timing into `build/flow`, as the `flow` bench does (23 minutes and 40 CPU-minutes on 8 cores that other simulations shared). `make area FLOW_LOG=... FLOW_RUN=...` writes the Area report from a flow bench's log. `make timing-estimate` synthesises the logic onto the kit's slow Liberty and times the word-to-code path. `make loop STANDIN=all` runs the closed loop with the behavioural stand-in of every block, and `STANDIN="dac ring"` swaps only those blocks. Figures of such a run are printed with a `behavioural_` prefix, so no specification row reads them. `make loop CORNER=ss_hot` runs another corner.
 
 ## Layout of the repository
 
