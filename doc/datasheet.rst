@@ -183,7 +183,7 @@ Reset must be held low for at least 300 us after the supply is valid, so that th
 
 That is 213 to 299 reference cycles (0.85 to 1.20 us) from the release to the lock flag in the model's cold starts (``rovic_model cold``) on the three fits of the logic bench at N = 12, 14 and 16, within the 300 planned. The longest are the starts that move to a neighbouring band.
 
-The sequencer keeps the start code out of the two 32-code bins next to 512. The guard was placed when the DAC's step from 511 to 512 carried a glitch ten times larger in area than any other step; the segmented DAC leaves at most 1.3 LSB ns at any carry (``dac_glitch`` rows), and the guard stays as it was. If the code search ends in the bin below 512, the slower band is read at code 544, and if it ends in the bin above, the faster band is read at code 480. Band 0 and 15 have one neighbour only and always move inward. When the read places the target beyond the guard, that band's half of the window is searched and the trim runs there. The first band and bin are kept when the read does not clear the guard, or when the second search ends in a bin at either end of the window, so a target that no neighbour can move lands where it did before.
+The sequencer keeps the start code out of the two 32-code bins next to 512. The guard was placed when the DAC's step from 511 to 512 carried a glitch ten times larger in area than any other step. The segmented DAC leaves at most 1.3 LSB ns at any carry (``dac_glitch`` rows), and the guard stays as it was. If the code search ends in the bin below 512, the slower band is read at code 544, and if it ends in the bin above, the faster band is read at code 480. Band 0 and 15 have one neighbour only and always move inward. When the read places the target beyond the guard, that band's half of the window is searched and the trim runs there. The first band and bin are kept when the read does not clear the guard, or when the second search ends in a bin at either end of the window, so a target that no neighbour can move lands where it did before.
 
 With run and track set, the logic loads band, integrator and gain multiplier from BAND, CODE and GAINMUL, releases the divider on the next reference edge and closes the loop at once. The closed-loop transistor bench starts this way.
 
