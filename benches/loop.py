@@ -30,6 +30,12 @@ RING_PERIOD = 1 / (N * FREF)
 PHASE_CEILING = RING_PERIOD / 200
 FREQUENCY_CEILING = RING_PERIOD / 50
 
+# The closed loops take chgtol at this multiple of the header's, the cheapest control whose check passed:
+# over the first 100 ns of the tt whole loop, 1e-17 C against the header's 3e-18 C left settle_ns unchanged,
+# moved the start by 0.003 raw step and every cycle's phase error by at most 0.13 raw step (the tightened
+# control moved it by 0.25), and took a fifth less CPU time. The tightened header scales it down too.
+LOOP_CHGTOL_FACTOR = 10 / 3
+
 # supply network between the ideal source and the IP's vdd pin
 SUPPLY_L = 1e-9
 SUPPLY_R = 0.5
@@ -40,8 +46,10 @@ SPUR_CYCLES = 16
 SPUR_LIMIT = -35
 FLOOR_MARGIN = 20
 
-# tt: the whole transistor loop from 12 raw steps late, run on until the logic's lock flag has risen and held
-WHOLE_STOP = 270e-9
+# tt: the whole transistor loop from 12 raw steps late, run on until the logic's lock flag has risen and held;
+# the flag rose at 193 to 197 ns in the runs so far, and the spur's 16 cycles before the end lie after the
+# 32 in-window cycles that raise it
+WHOLE_STOP = 250e-9
 
 # ss_hot and ff_cold: a behavioural settling run beside a run with only the ring, output buffer and
 # divider stood in by a phase model, which replaces the transistor run near lock
@@ -686,9 +694,25 @@ def closed_loop(cells, name, band, code, gainmul, step, preset, late, stop):
         top(cells, band, code, reference, start + "\n" + gro_start(cells, "xana.xtdc"), logic=name, current=current),
         # only the written vectors are kept, which gives the same rows in less time than keeping every node
         ".save " + " ".join("vsupply#branch" if column == "i(vsupply)" else column for column in WAVE_COLUMNS),
+        f".option chgtol={loop_chgtol():.3g}",
         control(stop, [f"wrdata {name}.txt " + " ".join(WAVE_COLUMNS)], PHASE_CEILING, uic=True),
     ])
     cells.ngspice(name, deck, stop)
+
+
+def header_chgtol(header):
+    """The chgtol that the header's own includes set, the last one when several do."""
+    found = []
+    for path in re.findall(r'(?m)^\.include\s+"?([^"\s]+)"?', Path(header).read_text()):
+        if Path(path).is_file():
+            found += re.findall(r"(?mi)^\.options?\b.*\bchgtol=(\S+)", Path(path).read_text())
+    if not found:
+        raise BenchFailure(f"{header} includes no chgtol setting")
+    return float(found[-1])
+
+
+def loop_chgtol():
+    return LOOP_CHGTOL_FACTOR * header_chgtol(setting("HEADER"))
 
 
 def measure(cells, name, step, late, stop, trace):

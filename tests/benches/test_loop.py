@@ -8,6 +8,27 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "benches"))
 import loop  # noqa: E402
 
 
+class LoopChgtol(unittest.TestCase):
+    def headers(self, folder, control):
+        path = Path(folder) / "control.sp"
+        path.write_text(control)
+        header = Path(folder) / "header.spice"
+        header.write_text(f'.option seed=1\n.temp 25\n.include "{path}"\n')
+        return header
+
+    def test_normal_and_tightened_header(self):
+        with tempfile.TemporaryDirectory() as folder:
+            normal = loop.header_chgtol(self.headers(folder, "* normal\n.option chgtol=3e-18\n"))
+            self.assertAlmostEqual(normal * loop.LOOP_CHGTOL_FACTOR, 1e-17, delta=1e-21)
+            tight = loop.header_chgtol(self.headers(folder, ".option chgtol=1.5e-18 reltol=1e-4\n"))
+            self.assertLess(tight, normal)
+
+    def test_header_without_chgtol_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            with self.assertRaises(loop.BenchFailure):
+                loop.header_chgtol(self.headers(folder, ".option reltol=1e-4\n"))
+
+
 class Aborts(unittest.TestCase):
     def test_warning_in_gmin_stepping_passes(self):
         log = "Note: Starting dynamic gmin stepping\nWarning: singular matrix:  check node n.x#di\n" \
