@@ -26,6 +26,9 @@ CARRY_DWELL = 8e-9
 EDGE = 50e-12
 READ_BEFORE = 20e-12
 CEILING = 0.5e-9
+# output capacitance of the driving register, because behind 100 ohm a bare gate leaves a time constant
+# of a fraction of a picosecond and the step collapsed on d0 at ff_cold
+SOURCE_FARADS = "10f"
 ABORTS = re.compile(r"Timestep too small|simulation\(s\) aborted|doAnalyses|^\s*Error|ERROR|Fatal|"
                     r"singular matrix|iteration limit", re.M)
 
@@ -71,7 +74,8 @@ def staircase_deck(header, cells, vdd):
             if bit != level:
                 points += [f"{starts[code]:.6e} {level * vdd:.6f}", f"{starts[code] + EDGE:.6e} {bit * vdd:.6f}"]
                 level = bit
-        lines += [f"vb{index} d{index}s 0 pwl({' '.join(points)})", f"rd{index} d{index}s d{index} {SOURCE_OHMS}"]
+        lines += [f"vb{index} d{index}s 0 pwl({' '.join(points)})", f"rd{index} d{index}s d{index} {SOURCE_OHMS}",
+                  f"cd{index} d{index} 0 {{{SOURCE_FARADS}*cscale}}"]
     lines.append(f"x1 {' '.join(f'd{index}' for index in range(BITS))} vset vdd 0 dac")
     lines.append(".nodeset " + " ".join(PRESETS))
     lines.append(".option method=trap")

@@ -578,7 +578,7 @@ Operating point of the DAC's decoder
    Stack nodes of the decoder gates with no DC path made the operating point fail at codes 32, 960 and 1023 at tt. MOS-capacitor dummies left the matrix singular, and 100 Mohm keepers still failed at ff_cold. Inverter dummies and 1 Mohm keepers on every stack node mended it.
 
 DAC sweep through the decoder
-   The dco bench's DAC sweep solved each code by dc continuation through each bit's threshold, with operating points of their own where it stopped. The decoded legs switch through three gate stages whose thresholds move with the other bits, so the continuation stopped at decoder switching points (at Gray indices 22 and 105 of its first 105) and ran about 5 minutes a hundred codes, and an operating point from scratch took about 4 s a code at tt on a loaded machine, over an hour a seed. The sweep is now a transient staircase with every code held 2 ns (8 ns after a carry of three or more bits) and vset read 20 ps before the next step, 4.6 minutes a seed at tt on a loaded machine. The model bench's DAC fit uses the same sweep.
+   The dco bench's DAC sweep solved each code by dc continuation through each bit's threshold, with operating points of their own where it stopped. The decoded legs switch through three gate stages whose thresholds move with the other bits, so the continuation stopped at decoder switching points (at Gray indices 22 and 105 of its first 105) and ran about 5 minutes a hundred codes, and an operating point from scratch took about 4 s a code at tt on a loaded machine, over an hour a seed. The sweep is now a transient staircase with every code held 2 ns (8 ns after a carry of three or more bits) and vset read 20 ps before the next step, 4.6 minutes a seed at tt on a loaded machine. The model bench's DAC fit uses the same sweep. In the first full run the staircase stopped on the time step at ff_cold on ``d0``, which sat behind 100 ohm with only a gate on it, so each bit now carries 10 fF of its register's output capacitance, as the tdc bench's inputs do.
 
 tdc bench stopped at ff_cold without its sines
    Seed 1 lost the time step at 153.47 ns on ``ref_in`` while a sense flop of ramp gate 35 resolved (commit 165ad58). ``ref_in`` sits behind 500 ohm with only a gate on it, so its time constant is a fraction of a picosecond. 10 fF of source output capacitance behind each source resistor (``ref_in``, ``div_in`` and ``swap``, and in the gate_close and hold decks) mended it, and every seed runs at every corner.
