@@ -14,36 +14,40 @@ ROVIC is an integer-N digital PLL that clocks the network-on-chip fabric of a sw
 
 ## Results
 
-Each figure names the run that made it. "Transistors" means the schematic subcircuits in `circuits/` with estimated wire loads (no analog block is laid out). "Model" means the C++ loop model around the Verilated logic, fitted by the `model` bench to transistor runs of the blocks at the same corner. "Routed logic" means the logic placed and routed by the stock OpenROAD flow, timed and measured with the flow's RC extraction. Every deck runs under ngspice's own error control, with `chgtol` of 3e-18 C from the sign-off's spice includes and no forcing source, and keeps only the step ceilings its measurement needs. The figures of the tables below come from the CI run in the table of runs, unless a row names another. Rows that are not met are listed with their reasons in `signoff/pending`.
+Each figure names the run that made it. "Transistors" means the schematic subcircuits in `circuits/` with estimated wire loads (no analog block is laid out). "Model" means the C++ loop model around the Verilated logic, fitted by the `model` bench to transistor runs of the blocks at the same corner. "Routed logic" means the logic placed and routed by the stock OpenROAD flow, timed and measured with the flow's RC extraction. Every deck runs under ngspice's own error control, with `chgtol` of 3e-18 C from the sign-off's spice includes and no forcing source, and keeps only the step ceilings its measurement needs. The CI run of the product's commit did not end within the working session that made these changes, so the figures of the tables below come from the runs named in each row, listed in the table of runs. Those runs differ from the product where a row says so: the loop and model runs used the earlier ladder DAC, and the loop run took the header's chgtol and ran the tt loop to 270 ns, where the product's loop bench takes ten-thirds of it and stops at 250 ns. Rows that are not met are listed with their reasons in `signoff/pending`.
 
 | Run | Commit | Command | Host | Minutes | CPU minutes |
 |---|---|---|---|---|---|
-| CI | @CI_COMMIT@ | `.ci/run` on a clean clone, empty HOME | 8 cores, shared with the convergence run | @CI_MIN@ | @CI_CPU@ |
-| convergence | @CI_COMMIT@ | `make convergence` without the loop, four runs at a time at the lowest priority | 8 cores, shared with the CI run | @CONV_MIN@ | in Convergence |
-| loop, tightened control | dcdf84e | the tt whole transistor loop's deck with benches/control_tight.sp, run to 100 ns by hand | 8 cores, shared | not recorded | 53.8 |
+| CI | f885bd9 | `.ci/run` on a clean clone, empty HOME | 8 cores | not finished when this table was written | not finished |
+| loop | dcdf84e | `signoff sim -j 4 signoff/rovic.toml loop --corner C` at each corner, on the earlier ladder DAC, with the loop at the header's chgtol and the tt run to 270 ns | 8 cores at load 9 to 10 | 87, 50, 64 | 83.9, 46.7, 66.8 |
+| blocks | e0ac804 | `signoff sim -j 1 signoff/rovic.toml BENCH --corner C` for dco, model, ring_bands and the regulator decks, on the earlier ladder DAC | 8 cores, shared | | 13.5, 12.0, 14.3 (dco), 11.6, 10.2, 14.7 (model) |
+| tdc | c10e94b, f06a202, 8eedd78 | the same for tdc, gro_fixed, gro_hold, gro_hold_loss, gate_close, gate and refbuf | 8 cores, shared | | 16.7, 12.8, 19.6 (tdc) |
+| dac | bdb137d | the same for dac, dac_glitch, dac_zout, dac_noise and dac_power_up, on the segmented DAC | 8 cores, shared | | 0.8 a corner (dac_glitch) |
+| staircase | f885bd9 | the dco bench's DAC staircase alone, seed 0 at tt and seeds 0 and 2 at ss_hot and ff_cold | 8 cores, shared | 4.2 to 5.1 a seed | |
+| loop, tightened control | dcdf84e | the tt whole transistor loop's deck with benches/control_tight.sp, run to 100 ns by hand | 8 cores, shared | | 53.8 |
 
 The CI run's total is the CPU time of every command it started, as `.ci/run` prints it. Of it the loop bench took about 84 CPU minutes at tt (the whole transistor loop 71 of them, 440 492 time points at a mean step of 0.78 ps), 47 at ss_hot and 67 at ff_cold in runs of the bench alone on commit dcdf84e, so the loop bench alone reaches the 200 CPU minutes that a machine of two cores can spend within 120 minutes.
 
 | Row | Figure | tt | ss_hot | ff_cold | Limit | Source |
 |---|---|---|---|---|---|---|
-| lock_typical | `loop.lock_ns` | 197.4 ns | | | at most 300 ns | transistors, the logic's lock flag in the whole closed loop from 12 raw steps late |
-| lock_settle | `loop.settle_ns` | 69.4 ns | 72.7 ns | 65.0 ns | at most 300 ns | tt transistors; ss_hot and ff_cold the settling run with the ring, buffer, divider, gate and GRO fitted at the corner |
-| lock_count | `loop.count_error` | 0 | 0 | 0 | 0 | transistors at tt; at ss_hot and ff_cold the phase-model run (ring, buffer and divider stood in, the rest on transistors) |
-| lock_sign | `loop.correction_sign` | 1 | 1 | 1 | at least 1 | transistors at tt; the phase-model run at ss_hot and ff_cold |
-| ref_spur | `loop.ref_spur_dbc` | -55.1 dBc | -50.8 dBc | -46.6 dBc | at most -35 dBc | larger of the tones at fref and fref/2 over the last 16 cycles; transistors at tt, the phase-model run at ss_hot and ff_cold |
-| model_agreement | `loop.step_error_pct` | 12.2% | 9.7% | 16.1% | at most 20% | model against the tt transistor run, or the settling run at ss_hot and ff_cold |
-| power_analog | `loop.analog_power_mw` | 1.56 mW | 1.22 mW | 2.15 mW | at most 32 mW (stretch 16) | transistors, in lock at 4.0 GHz |
-| range_low | `dco.f_min_ghz` | 1.37 GHz | 1.11 GHz | 1.92 GHz | at most 3.0 GHz | transistors |
-| range_high | `dco.f_max_ghz` | 6.65 GHz | 5.57 GHz | 7.95 GHz | at least 4.0 GHz | transistors |
-| band_overlap | `dco.band_overlap_mhz` | 869 MHz | 523 MHz | 1316 MHz | at least 1 MHz | transistors |
-| dac_monotonic | `dco.dac_min_step_lsb` | 0.73 | 0.22 | 0.80 | at least 0.1 LSB | transistors, worst of 3 seeds |
-| periodic_jitter | `dco.pj_pp_ps` | 0.72 ps | 1.85 ps | 0.45 ps | at most 4 ps | transistors |
-| tdc_running_sum | `tdc.sum_error_steps` | 4.07 | 10.3 | 3.92 | at most 1.5 raw steps | transistors, worst of 3 seeds, not met |
-| bandwidth | `model.bandwidth_mhz` | 5.39 MHz | 9.75 MHz | 5.44 MHz | 5 to 10 MHz | model, nearest a limit over N at 0.85, 1 and 1.15 of the trimmed gain |
-| peaking | `model.peaking_db` | 1.27 dB | 1.25 dB | 1.24 dB | at most 2 dB | model, worst over N and the trim tolerance |
-| lock_time | `model.lock_time_us` | 1.04 us | 0.95 us | 1.10 us | at most 1.5 us | model, reset release to the lock flag, worst over N |
-| jitter | `model.jitter_ps` | 3.11 ps | 4.20 ps | 2.59 ps | at most 5 ps | model, an estimate from simulated sensitivities and device noise |
-| divider_modes | `model.divide_error` | 0 | 0 | 0 | 0 | model on transistor divider counts |
+| lock_typical | `loop.lock_ns` | 193.4 ns | | | at most 300 ns | loop run, transistors, the logic's lock flag in the whole closed loop from 12 raw steps late |
+| lock_settle | `loop.settle_ns` | 61.4 ns | 56.7 ns | 60.9 ns | at most 300 ns | loop run; tt transistors, ss_hot and ff_cold the settling run with the ring, buffer, divider, gate and GRO fitted at the corner |
+| lock_count | `loop.count_error` | 0 | 0 | 0 | 0 | loop run; transistors at tt, at ss_hot and ff_cold the phase-model run (ring, buffer and divider stood in, the rest on transistors) |
+| lock_sign | `loop.correction_sign` | 1 | 1 | 1 | at least 1 | loop run; transistors at tt, the phase-model run at ss_hot and ff_cold |
+| ref_spur | `loop.ref_spur_dbc` | -35.6 dBc | -48.9 dBc | -42.0 dBc | at most -35 dBc | loop run, larger of the tones at fref and fref/2 over the last 16 cycles; at tt the code toggled across the 431/432 carry of the earlier DAC in those cycles |
+| model_agreement | `loop.step_error_pct` | 11.6% | 13.4% | 16.4% | at most 20% | loop run, model against the tt transistor run, or the settling run at ss_hot and ff_cold |
+| power_analog | `loop.analog_power_mw` | 1.56 mW | | | at most 32 mW (stretch 16) | loop run, transistors, in lock at 4.0 GHz |
+| range_low | `dco.f_min_ghz` | 1.37 GHz | 1.11 GHz | 1.92 GHz | at most 3.0 GHz | blocks run, transistors |
+| range_high | `dco.f_max_ghz` | 6.65 GHz | 5.57 GHz | 7.95 GHz | at least 4.0 GHz | blocks run, transistors |
+| band_overlap | `dco.band_overlap_mhz` | 868 MHz | 523 MHz | 1316 MHz | at least 1 MHz | blocks run, transistors |
+| dac_monotonic | `dco.dac_min_step_lsb` | 0.94 | 0.63 | 0.94 | at least 0.1 LSB | staircase run, transistors, segmented DAC, worst of the seeds run (seed 0 at tt, seeds 0 and 2 elsewhere) |
+| periodic_jitter | `dco.pj_pp_ps` | 0.73 ps | 1.86 ps | 0.44 ps | at most 4 ps | blocks run, transistors |
+| tdc_running_sum | `tdc.sum_error_steps` | 2.83 | 9.99 | 3.97 | at most 1.5 raw steps | tdc run, transistors, worst of 3 seeds, not met |
+| bandwidth | `model.bandwidth_mhz` | 9.42 MHz | 9.79 MHz | 5.64 MHz | 5 to 10 MHz | blocks run, model, nearest a limit over N at 0.85, 1 and 1.15 of the trimmed gain |
+| peaking | `model.peaking_db` | 1.20 dB | 1.27 dB | 1.23 dB | at most 2 dB | blocks run, model, worst over N and the trim tolerance |
+| lock_time | `model.lock_time_us` | 1.06 us | 0.94 us | 1.10 us | at most 1.5 us | blocks run, model, reset release to the lock flag, worst over N |
+| jitter | `model.jitter_ps` | 3.24 ps | 4.33 ps | 2.55 ps | at most 5 ps | blocks run, model, an estimate from simulated sensitivities and device noise |
+| divider_modes | `model.divide_error` | 0 | 0 | 0 | 0 | blocks run, model on transistor divider counts |
 | logic_bench | `logic.failures` | 0 | | | 0 | Verilated logic around the model |
 | logic_reset | `logic.unknown_outputs` | 0 | | | 0 | Icarus |
 | logic_setup | `flow.setup_slack_ns` | +0.2343 ns | | | at least 0 | routed logic, worst of the slow (+0.2343 ns) and fast (+0.5249 ns) libraries with 5% derate |
@@ -55,42 +59,43 @@ The CI run's total is the CPU time of every command it started, as `.ci/run` pri
 
 The flow bench prints the logic's power as the total of the flow's power report at the typical library, in mW, at the flow's default switching activity (no activity file is read). Its first run was refused by the sign-off as a figure that "seems not to be printed in mW", because 0.794 mW lies so far under the 32 mW limit, and the bench now declares the figure as printed (`as_printed`). The flow rows come from `signoff sim -j 1 signoff/rovic.toml flow` on commit 53adf57, the routed logic with the flow's RC extraction. The routed logic has 893 um2 of standard cells in a core of 2112 um2. The core is drawn at 40% utilization with padded cells, which keeps the detailed router's work short. At 50% utilization without padding the core was 1689 um2, so the layout costs 423 um2 more, 0.6% of the IP's estimated 75 291 um2. No LVS of the routed logic is run, because the flow's `make lvs` fails as installed, and no DRC beyond the detailed router's own check. The datasheet gives every flow figure in its section Layout of the logic.
 
-The project's own rows, all from transistors. The `dco` rows come from the run of commit e636710 named above, and the `ring_bands` rows from `signoff sim -j 3 signoff/rovic.toml ring_bands` on the same commit.
+The project's own rows, all from transistors. The `dco`, `ring_bands` and regulator rows come from the blocks run, the `dac` rows from the dac run, and the `tdc`, gate, reference buffer and GRO rows from the tdc run of the table of runs.
 
 | Row | Figure | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|---|
 | bank_low | `dco.f_band15_code256_ghz` | 1.61 GHz | 1.25 GHz | 2.28 GHz | at most 3.0 GHz |
-| bank_high | `dco.f_band0_code767_ghz` | 6.29 GHz | 5.30 GHz | 7.52 GHz | at least 4.6 GHz |
+| bank_high | `dco.f_band0_code767_ghz` | 6.29 GHz | 5.31 GHz | 7.52 GHz | at least 4.6 GHz |
 | locked_rail_sensitivity | `dco.kf_max_per_v` | 2.36 | 2.13 | 2.53 | at most 3.0 /V |
 | supply_pin_ripple | `dco.supply_pp_mv` | 0.90 mV | | | at most 8 mV |
 | buffer_park_current | `dco.park_current_ua` | 0.15 uA | 1.88 uA | 0.01 uA | at most 10 uA |
 | buffer_park_level | `dco.park_clk_div_v` | 0.699 V | 0.664 V | 0.734 V | at least 0.6 V |
-| buffer_ripple_delay | `dco.buffer_delay_pp_ps` | 0.24 ps | 0.34 ps | 0.18 ps | at most 0.5 ps |
+| buffer_ripple_delay | `dco.buffer_delay_pp_ps` | 0.25 ps | 0.34 ps | 0.18 ps | at most 0.5 ps |
 | buffer_duty | `dco.duty_4p0` | 0.505 | 0.507 | 0.505 | 0.45 to 0.55 |
-| gate_swap | `gate.width_shortfall_ps` | -4.9 ps | -7.5 ps | -3.3 ps | at most 25 ps |
-| dac_polarity | `dac.span_mv` | 249.9 mV | 236.9 mV | 262.4 mV | at least 200 mV |
-| dac_major_carry | `dac.carry_step_lsb` | 0.89 LSB | 0.83 LSB | 0.90 LSB | at least 0.1 LSB |
+| gate_swap | `gate.width_shortfall_ps` | -5.0 ps | -7.5 ps | -3.4 ps | at most 25 ps |
+| dac_polarity | `dac.span_mv` | 249.9 mV | 237.0 mV | 262.4 mV | at least 200 mV |
+| dac_major_carry | `dac.carry_step_lsb` | 1.00 LSB | 0.89 LSB | 1.06 LSB | at least 0.1 LSB |
 | dac_reference_vh, dac_reference_vl | `dac_zout` up to 250 MHz | 0.33, 0.34 ohm | 1.43, 1.03 ohm | 0.16, 0.20 ohm | at most 2 ohm |
-| dac_noise | `dac_noise.dac_noise_nv` | 4.71 | 6.31 | 3.67 | at most 4 nV/rtHz, not met |
+| dac_noise | `dac_noise.dac_noise_nv` | 3.96 | 5.43 | 3.07 | at most 4 nV/rtHz, not met at ss_hot |
 | dac_power_up | `dac_power_up.settle_us` | 185 us | 265 us | 119 us | at most 300 us |
 | regulator_bandwidth | `regulator_ac.reg_bw_mhz` | 297 MHz | 96 MHz | 707 MHz | at least 60 MHz |
 | regulator_phase_margin | `regulator_ac.reg_pm_deg` | 79.9 | 88.5 | 71.5 | at least 60 degrees |
 | regulator_dropout | `regulator_ac.dropout_error_mv` | 0.30 mV | 1.35 mV | -0.21 mV | at most 5 mV |
 | regulator_noise | `regulator_noise.reg_noise_nv` | 2.59 | 3.84 | 1.85 | at most 5 nV/rtHz |
-| regulator_ripple | `regulator_ripple.ripple_vreg_mv` | 0.050 mV | 0.096 mV | 0.037 mV | at most 0.25 mV |
+| regulator_ripple | `regulator_ripple.ripple_vreg_mv` | 0.050 mV | 0.095 mV | 0.037 mV | at most 0.25 mV |
 | tdc_raw_step | `tdc.raw_step_ps` | 25.7 ps | 34.3 ps | 20.2 ps | 18 to 40 ps |
-| tdc_misread | `tdc.misread_words` | 1 | 1 | 0 | 0, not met |
-| gate_word_delay | `gate_close.word_delay_ps` | 156 ps | 199 ps | 125 ps | at most 1000 ps |
+| tdc_misread | `tdc.misread_words` | 1 | 2 | 2 | 0, not met |
+| gate_word_delay | `gate_close.word_delay_ps` | 156 ps | 197 ps | 125 ps | at most 1000 ps |
 | refbuf_duty | `refbuf.duty_pct` | 50.0% | 49.9% | 50.0% | 45 to 55% |
 | gro_hold_errors | `gro_hold.hold_errors` | 0 | 0 | 0 | 0 |
 | gro_hold_errors_hot | the same at 125 C, 0.735 V | 0 | 0 | 0 | 0 |
 | gro_hold_cover | `gro_hold.count_steps` | 3 | 3 | 3 | at least 3 |
-| gro_hold_loss | `gro_hold_loss.hold_loss_steps` | 0.0101 | 0.0283 | 0.0044 | at most 0.005 raw step, not met |
-| gro_hold_loss_hot | the same at 125 C, 0.735 V | 0.0328 | 0.0326 | 0.0197 | at most 0.005 raw step, not met |
-| gro_fixed_term | `gro_fixed.fixed_term_steps` | 0.0888 | 0.0777 | 0.0444 | at most 0.005 raw step a gate, not met |
+| gro_hold_loss | `gro_hold_loss.hold_loss_steps` | 0.0202 | 0.0289 | 0.0001 | at most 0.005 raw step, not met |
+| gro_hold_loss_hot | the same at 125 C, 0.735 V | 0.0351 | 0.0333 | 0.0209 | at most 0.005 raw step, not met |
+| gro_fixed_term | `gro_fixed.fixed_term_steps` | 0.0832 | 0.0773 | 0.0342 | at most 0.005 raw step a gate, not met |
 | band_monotonic | `ring_bands.band_step_min_pct` | 4.43% | 4.75% | 3.94% | at least 1% |
 | bank_low_hot | `ring_bands.f_band15_code256_ghz` at 125 C | 1.87 GHz | 1.25 GHz | 2.80 GHz | at most 3.0 GHz |
 | bank_high_cold | `ring_bands.f_band0_code767_ghz` at -40 C | 6.15 GHz | 4.88 GHz | 7.57 GHz | at least 4.6 GHz |
+| dac_glitch_256 to _768, _480 | `dac_glitch.glitch_*_lsb_ns`, worst of the ten | 0.89 | 1.26 | 0.64 | at most 2 LSB ns each |
 
 ### Margins
 
