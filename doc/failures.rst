@@ -604,3 +604,9 @@ Model rows follow the discrete trim
 Running sum of the tdc bench under the tightened control
    At ss_hot the tightened control moved the running sum by 1.17, 1.29 and 0.42 raw steps over seeds 1 to 3, and at ff_cold by up to 0.14, while the raw step, the mean error a gate and the misread words moved by at most 0.02 raw step. For seeds 1 and 2 the word latched after the 3 ns gate, which starts the ramp, differs by one code, which shifts the whole running error by a raw step, and the raw step moves by 0.13%, about 0.55 raw step over the 458 raw steps of input time. The running sum is therefore known to about one raw step. Not mended (Pending, ``convergence_tdc_running_sum``).
 
+
+Reference spur of the converged tt loop on the earlier DAC
+   With ngspice's own error control and the earlier ladder DAC, the tt whole transistor loop read -35.59 dBc at fref/2 against -35 (``signoff sim -j 4 signoff/rovic.toml loop --corner tt`` on commit dcdf84e, schematic), where the forced deck had read -55.1 dBc. In the spur window's last cycles the code toggled 430/432 across the 431/432 carry, five bits, and each step kicked the phase by 0.4 to 0.7 raw step. At ss_hot the preset code 637 sat three codes under the 639/640 carry, which both runs crossed three or four times by about 0.5 raw step each. The segmented DAC removes these kicks (DAC carry glitch of the binary ladder), and the loop bench has not yet been run to its end on it.
+
+Cost of the converged loop
+   The tt whole transistor loop took 70.9 CPU minutes under ``chgtol`` of 3e-18 C and the 1.25 ps phase ceiling, against 15.2 with the forcing sines (commit dcdf84e). ``chgtol``, not the ceiling, sets most steps (mean 0.78 ps), because the ring switches all through its cycle, so a coarser ceiling saved nothing in the preset oscillator's deck. Over the first 100 ns, ``chgtol`` of 1e-17 C gave the same settling time, moved the start by 0.003 raw step and each cycle's phase error by at most 0.13 raw step (the tightened control moved it by 0.25), and took a fifth less time. The closed loops now take ``chgtol`` at ten-thirds of the header's, and the whole loop stops at 250 ns in place of 270, 57 ns after the flag rose in the runs so far. The CI time stays listed (Pending, ``ci_time``).
