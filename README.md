@@ -14,11 +14,11 @@ ROVIC is an integer-N digital PLL that clocks the network-on-chip fabric of a sw
 
 ## Results
 
-Each figure names the run that made it. "Transistors" means the schematic subcircuits in `circuits/` with estimated wire loads (no analog block is laid out). "Model" means the C++ loop model around the Verilated logic, fitted by the `model` bench to transistor runs of the blocks at the same corner. "Routed logic" means the logic placed and routed by the stock OpenROAD flow, timed and measured with the flow's RC extraction. Every deck runs under ngspice's own error control, with `chgtol` of 3e-18 C from the sign-off's spice includes and no forcing source, and keeps only the step ceilings its measurement needs. The CI run of the product's commit did not end within the working session that made these changes, so the figures of the tables below come from the runs named in each row, listed in the table of runs. Those runs differ from the product where a row says so: the loop and model runs used the earlier ladder DAC, and the loop run took the header's chgtol and ran the tt loop to 270 ns, where the product's loop bench takes ten-thirds of it and stops at 250 ns. Rows that are not met are listed with their reasons in `signoff/pending`.
+Each figure names the run that made it. "Transistors" means the schematic subcircuits in `circuits/` with estimated wire loads (no analog block is laid out). "Model" means the C++ loop model around the Verilated logic, fitted by the `model` bench to transistor runs of the blocks at the same corner. "Routed logic" means the logic placed and routed by the stock OpenROAD flow, timed and measured with the flow's RC extraction. Every deck runs under ngspice's own error control, with `chgtol` of 3e-18 C from the sign-off's spice includes and no forcing source, and keeps only the step ceilings its measurement needs. The CI run of the product's commit did not end within the working session that made these changes, so the figures of the tables below come from the runs named in each row, listed in the table of runs. Those runs differ from the product where a row says so: the loop and blocks runs used the earlier ladder DAC (the model rows come from the CI run's model bench, which ended), and the loop run took the header's chgtol and ran the tt loop to 270 ns, where the product's loop bench takes ten-thirds of it and stops at 250 ns. Rows that are not met are listed with their reasons in `signoff/pending`.
 
 | Run | Commit | Command | Host | Minutes | CPU minutes |
 |---|---|---|---|---|---|
-| CI | f885bd9 | `.ci/run` on a clean clone, empty HOME | 8 cores | not finished when this table was written | not finished |
+| CI | f885bd9 | `.ci/run` on a clean clone, empty HOME; its model bench ended (12.1 to 15.9 CPU minutes a corner), the run as a whole had not | 8 cores, shared with the make loop run | not finished when this table was written | not finished |
 | loop | dcdf84e | `signoff sim -j 4 signoff/rovic.toml loop --corner C` at each corner, on the earlier ladder DAC, with the loop at the header's chgtol and the tt run to 270 ns | 8 cores at load 9 to 10 | 87, 50, 64 | 83.9, 46.7, 66.8 |
 | blocks | e0ac804 | `signoff sim -j 1 signoff/rovic.toml BENCH --corner C` for dco, model, ring_bands and the regulator decks, on the earlier ladder DAC | 8 cores, shared | | 13.5, 12.0, 14.3 (dco), 11.6, 10.2, 14.7 (model) |
 | tdc | c10e94b, f06a202, 8eedd78 | the same for tdc, gro_fixed, gro_hold, gro_hold_loss, gate_close, gate and refbuf | 8 cores, shared | | 16.7, 12.8, 19.6 (tdc) |
@@ -43,11 +43,11 @@ The CI run's total is the CPU time of every command it started, as `.ci/run` pri
 | dac_monotonic | `dco.dac_min_step_lsb` | 0.94 | 0.63 | 0.94 | at least 0.1 LSB | staircase run, transistors, segmented DAC, worst of the seeds run (seed 0 at tt, seeds 0 and 2 elsewhere) |
 | periodic_jitter | `dco.pj_pp_ps` | 0.73 ps | 1.86 ps | 0.44 ps | at most 4 ps | blocks run, transistors |
 | tdc_running_sum | `tdc.sum_error_steps` | 2.83 | 9.99 | 3.97 | at most 1.5 raw steps | tdc run, transistors, worst of 3 seeds, not met |
-| bandwidth | `model.bandwidth_mhz` | 9.42 MHz | 9.79 MHz | 5.64 MHz | 5 to 10 MHz | blocks run, model, nearest a limit over N at 0.85, 1 and 1.15 of the trimmed gain |
-| peaking | `model.peaking_db` | 1.20 dB | 1.27 dB | 1.23 dB | at most 2 dB | blocks run, model, worst over N and the trim tolerance |
-| lock_time | `model.lock_time_us` | 1.06 us | 0.94 us | 1.10 us | at most 1.5 us | blocks run, model, reset release to the lock flag, worst over N |
-| jitter | `model.jitter_ps` | 3.24 ps | 4.33 ps | 2.55 ps | at most 5 ps | blocks run, model, an estimate from simulated sensitivities and device noise |
-| divider_modes | `model.divide_error` | 0 | 0 | 0 | 0 | blocks run, model on transistor divider counts |
+| bandwidth | `model.bandwidth_mhz` | 5.20 MHz | 5.31 MHz | 5.48 MHz | 5 to 10 MHz | CI run (its model bench ended), model, nearest a limit over N at 0.85, 1 and 1.15 of the trimmed gain |
+| peaking | `model.peaking_db` | 1.23 dB | 1.27 dB | 1.20 dB | at most 2 dB | CI run, model, worst over N and the trim tolerance |
+| lock_time | `model.lock_time_us` | 1.16 us | 0.92 us | 1.19 us | at most 1.5 us | CI run, model, reset release to the lock flag, worst over N |
+| jitter | `model.jitter_ps` | 3.17 ps | 4.34 ps | 2.44 ps | at most 5 ps | CI run, model, an estimate from simulated sensitivities and device noise |
+| divider_modes | `model.divide_error` | 0 | 0 | 0 | 0 | CI run, model on transistor divider counts |
 | logic_bench | `logic.failures` | 0 | | | 0 | Verilated logic around the model |
 | logic_reset | `logic.unknown_outputs` | 0 | | | 0 | Icarus |
 | logic_setup | `flow.setup_slack_ns` | +0.2343 ns | | | at least 0 | routed logic, worst of the slow (+0.2343 ns) and fast (+0.5249 ns) libraries with 5% derate |
