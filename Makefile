@@ -70,8 +70,10 @@ loop: all
 	ROVIC_STANDIN="$(STANDIN)" SIGNOFF="$(SIGNOFF)" scripts/loop_follow.sh $(CORNER)
 	$(MAKE) plot
 
+# the plot of make loop goes under build/, beside the runs it shows; the committed plot is taken from a CI run
 plot:
-	$(PYTHON) doc/plots/lock_transient.py $(BUILD)/signoff doc/lock_transient.png
+	mkdir -p $(BUILD)/plots
+	$(PYTHON) doc/plots/lock_transient.py $(BUILD)/signoff $(BUILD)/plots/lock_transient_loop.png
 
 # every plot generator, from the figures of the last signoff run
 plots: setup

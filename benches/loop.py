@@ -30,11 +30,21 @@ RING_PERIOD = 1 / (N * FREF)
 PHASE_CEILING = RING_PERIOD / 200
 FREQUENCY_CEILING = RING_PERIOD / 50
 
-# The closed loops take chgtol at this multiple of the header's, the cheapest control whose check passed:
-# over the first 100 ns of the tt whole loop, 1e-17 C against the header's 3e-18 C left settle_ns unchanged,
-# moved the start by 0.003 raw step and every cycle's phase error by at most 0.13 raw step (the tightened
-# control moved it by 0.25), and took a fifth less CPU time. The tightened header scales it down too.
+# The closed loops take chgtol at this multiple of the header's, the cheapest control whose check passed.
+# Under trtol 1, over the first 100 ns of the tt whole loop, 1e-17 C against the header's 3e-18 C left
+# settle_ns unchanged, moved the start by 0.003 raw step and every cycle's phase error by at most 0.13 raw
+# step (the tightened control moved it by 0.25), and took a fifth less CPU time. Under trtol 7 (XTRTOL) the
+# phase ceiling sets most steps, and over the first 24 ns of the same run 1e-17 against 3e-18 C moved the
+# clock edges by 0.06 ps and took 13% less CPU time. The tightened header scales it down too.
 LOOP_CHGTOL_FACTOR = 10 / 3
+
+# ngspice lowers trtol from its default of 7 to 1 for the whole circuit when a deck holds an XSPICE
+# device, here the cosimulated logic and its bridges, which made the truncation check of the loop decks
+# seven times tighter than that of every other deck; xtrtol keeps the default. Over the first 24 ns of the
+# tt whole loop the steps then sit at the phase ceiling (20 735 points against 33 254, 724 rejected against
+# 6441), the run takes 36% less CPU time, and the clock and divider edges move by at most 0.49 ps, a fiftieth
+# of the 25.4 ps raw step.
+XTRTOL = 7
 
 # supply network between the ideal source and the IP's vdd pin
 SUPPLY_L = 1e-9
@@ -51,16 +61,19 @@ FLOOR_MARGIN = 20
 # 32 in-window cycles that raise it
 WHOLE_STOP = 250e-9
 
-# ss_hot and ff_cold: a behavioural settling run beside a run with only the ring, output buffer and
-# divider stood in by a phase model, which replaces the transistor run near lock
+# ss_hot and ff_cold, where the whole transistor loop takes over 30 minutes a corner, run the
+# specification's two runs in its place. The settling run stands in the ring, output buffer and divider by
+# a phase model fitted at the corner, with every other block on transistors, from 12 raw steps late; it
+# gives settle_ns and the model comparison, and settled within 73 ns at both corners, so it ends at 200 ns.
 SPLIT_CORNERS = ("ss_hot", "ff_cold")
-SETTLE_STOP = 250e-9
-SETTLE_STANDINS = ["refbuf", "gro_gate", "gro_tdc", "ring", "outbuf", "divider"]
+SETTLE_STOP = 200e-9
 PHASE_STANDINS = ["ring", "outbuf", "divider"]
 
-# No row reads the lock flag of the phase-model run, so it ends once the spur window has followed the
-# settling by a margin: it settled within 73 ns at ss_hot and ff_cold, and the window takes the last 66 ns.
-PHASE_STOP = 200e-9
+# The run in lock has every block on transistors and starts at the preset code with the divider 3 raw
+# steps late, inside the 3-step settling window, so that the first correction has a sign to show; the
+# count and the spur come from its last 16 reference cycles, which follow 3 cycles after the start.
+IN_LOCK_STEPS = 3
+IN_LOCK_CYCLES = SPUR_CYCLES + 3
 
 # The whole transistor loop at tt is the longest run of the sign-off, so its block fits take four
 # workers and the other corners two, eight in all.
@@ -282,6 +295,9 @@ def top(cells, band, code, reference, start=None, logic="rovic", current=None, c
         f".include {cells.core if core else cells.cells}",
         f".include {ROOT}/circuits/rovic_analog.sp",
         ".option method=trap",
+        # KLU for the sparse solve: the same edges to 0.002 ps over the first 24 ns of the tt whole loop and 6%
+        # less CPU time; no loop deck runs .noise, which KLU breaks
+        ".option klu",
         "",
         supply(current),
         f"vref ref_source 0 pwl({reference})",
@@ -384,6 +400,7 @@ def control(stop, saves, ceiling, uic=False):
         f".tran {ceiling:.3g} {stop:.6e} 0 {ceiling:.3g}" + " uic" * uic,
         ".control",
         "set num_threads=1",
+        f"set xtrtol={XTRTOL}",
         "set wr_singlescale",
         "set wr_vecnames",
         "run",
@@ -654,16 +671,16 @@ def matched_code(fits, band, code, model_ppm, frequency):
     return round(code + (frequency - N * FREF * (1 + model_ppm * 1e-6)) / slope)
 
 
-def agreement(folder, fits, band, code, gainmul, trace, name="model_step", start_hz=None):
-    """The model's response to the same 12-step start against a transistor or settling trace, cycle by cycle,
-    and the model's own figures."""
+def agreement(folder, fits, band, code, gainmul, trace, name="model_step", start_hz=None, late=LATE_STEPS):
+    """The model's response from a start late raw steps late against a transistor or settling trace, cycle by
+    cycle, as a share of the nominal 12-step start, and the model's own figures."""
     rows = [line.split(",") for line in (folder / trace).read_text().splitlines()[1:] if line.strip()]
     paired = [k for k, row in enumerate(rows) if row[1] != "nan"]
     if not paired:
         raise BenchFailure(f"{trace} holds no paired cycle")
     cycles = paired[-1] - paired[0] + 1
     arguments = ["step", "--fit", str(fits), "--n", str(N), "--band", str(band), "--code", str(code), "--gainmul",
-                 str(gainmul), "--late-steps", f"{LATE_STEPS:g}", "--cycles", str(cycles), "--csv", f"{name}.csv"]
+                 str(gainmul), "--late-steps", f"{late:g}", "--cycles", str(cycles), "--csv", f"{name}.csv"]
     if start_hz:
         arguments += ["--start-hz", f"{start_hz:.3f}"]
     model = rovic_model(folder, name, arguments)
@@ -787,30 +804,34 @@ def report(figures, notes, names, prefix, run):
         print(f"note: {run}: {note}")
 
 
-def matched(folder, fits, band, code, gainmul, model_ppm, preset, trace, prefix, run):
-    """The row's comparison: the model's ring starts at the transistor preset's measured frequency.
-
-    The transistors start with the preset's residual frequency error as well as the 12-step phase error, so the
-    model is moved to the code where its fitted ring has that same error, and both answer the same start.
-    """
-    moved = matched_code(fits, band, code, model_ppm, preset["frequency"])
-    compared, _ = agreement(folder, fits, band, moved, gainmul, trace, "model_step_matched")
-    report(compared, [], compared, prefix, run)
-    print(f"note: step_error_pct compares the model's step run with the {run}, cycle by cycle, with the model at "
-          f"code {moved} in place of the preset code {code}, where its fitted ring runs at the "
-          f"{preset['frequency'] / 1e9:.5f} GHz of the transistor preset")
-
-
-def exact_start(folder, fits, band, code, gainmul, start, trace, prefix, label, run):
-    """The same comparison with the model's ring scaled to the run's start frequency, and the model's own error."""
-    compared, model = agreement(folder, fits, band, code, gainmul, trace, f"model_step_{label}", start["frequency"])
+def exact_start(folder, fits, band, code, gainmul, start, figures, trace, prefix, run):
+    """The row's comparison: the model starts at the run's own start, its ring scaled to the frequency the run
+    starts at (start, an oscillator run at the preset code) and its divider as many raw steps late as the run's
+    first measured phase error. The model's own preset error, which the scaling takes out, is printed beside it."""
+    if "initial_error_steps" not in figures:
+        raise BenchFailure(f"the {run} gives no first phase error, so the model has no exact start")
+    late = float(figures["initial_error_steps"])
+    compared, model = agreement(folder, fits, band, code, gainmul, trace, "model_step_exact", start["frequency"],
+                                late)
     if "preset_error_ppm" not in model:
         raise BenchFailure("the model's step run printed no preset_error_ppm")
-    print(f"{prefix}{label}_step_error_pct = {compared['step_error_pct']}")
+    report(compared, [], compared, prefix, run)
     print(f"{prefix}model_preset_error_ppm = {model['preset_error_ppm']}")
-    print(f"note: {label}_step_error_pct compares the model with the {run}, with the model's ring scaled to the "
-          f"{start['frequency'] / 1e9:.6f} GHz of that run's start at code {code}, and is not the row; "
-          f"model_preset_error_ppm is the fitted ring's own error there")
+    print(f"note: step_error_pct compares the model's step run with the {run}, cycle by cycle, with the model's "
+          f"ring scaled to the {start['frequency'] / 1e9:.6f} GHz of that run's start at code {code} and its "
+          f"divider {late:g} raw steps late, as the run's first phase error; model_preset_error_ppm is the "
+          f"fitted ring's own error at that code, which the scaling takes out")
+
+
+def matched(folder, fits, band, code, gainmul, model_ppm, preset, trace, prefix, run):
+    """The earlier comparison, not the row: the model moved to the code where its fitted ring runs at the
+    start's frequency, from the nominal 12-step start."""
+    moved = matched_code(fits, band, code, model_ppm, preset["frequency"])
+    compared, _ = agreement(folder, fits, band, moved, gainmul, trace, "model_step_matched")
+    print(f"{prefix}matched_code_step_error_pct = {compared['step_error_pct']}")
+    print(f"note: matched_code_step_error_pct runs the model at code {moved} in place of the preset code {code}, "
+          f"where its fitted ring runs at the {preset['frequency'] / 1e9:.5f} GHz of the start, from "
+          f"{LATE_STEPS} raw steps late, and is not the row")
 
 
 def from_preset(folder, fits, band, code, gainmul, trace, prefix):
@@ -902,51 +923,49 @@ def main():
         (folder / "lock_trace.txt").write_text(f"closed loop at {corner}, {blocks_used}\n")
         run = f"closed loop from {LATE_STEPS} raw steps late, {blocks_used}, {WHOLE_STOP * 1e9:g} ns"
         report(figures, notes, figures, prefix, run)
+        exact_start(folder, fits, band, code, gainmul, preset, figures, "lock_trace.csv", prefix, run)
         matched(folder, fits, band, code, gainmul, model_ppm, preset, "lock_trace.csv", prefix, run)
-        exact_start(folder, fits, band, code, gainmul, preset, "lock_trace.csv", prefix, "exact_start", run)
         from_preset(folder, fits, band, code, gainmul, "lock_trace.csv", prefix)
         clock.lap("model_agreement")
     else:
         load = rail_load(curves, band, code)
         ring = ring_fit(preset, nearer, load)
-        settling = {**ring, "gro_step": step, "div_delay": preset["div_delay"]}
-        (settle_cells, fitted, check), (lock_cells, _, lock_check) = parallel(
-            lambda: standin_run(folder / "settle", "settle", SETTLE_STANDINS, settling, band, code, gainmul, step,
-                                SETTLE_STOP),
-            lambda: standin_run(folder / "lock", "lock", PHASE_STANDINS, ring, band, code, gainmul, step,
-                                PHASE_STOP, phase=True))
-        clock.lap("settling_and_phase_model_runs")
-        settled, settle_notes = measure(settle_cells, "settle", step, LATE_STEPS, SETTLE_STOP, "settle_trace.csv")
-        locked, lock_notes = measure(lock_cells, "lock", step, LATE_STEPS, PHASE_STOP, "lock_trace.csv")
-        (lock_cells.folder / "lock_trace.txt").write_text(
-            f"closed loop at {corner}, stand-ins for {', '.join(PHASE_STANDINS)}\n")
+        in_lock_stop = FIRST_REF + (IN_LOCK_CYCLES + 1) / FREF
+        (settle_cells, fitted, check), _ = parallel(
+            lambda: standin_run(folder / "settle", "settle", PHASE_STANDINS, ring, band, code, gainmul, step,
+                                SETTLE_STOP, phase=True),
+            lambda: closed_loop(cells, "in_lock", band, code, gainmul, step, preset, IN_LOCK_STEPS, in_lock_stop))
+        clock.lap("settling_and_in_lock_runs")
+        settled, settle_notes = measure(settle_cells, "settle", step, LATE_STEPS, SETTLE_STOP, "lock_trace.csv")
+        locked, lock_notes = measure(cells, "in_lock", step, IN_LOCK_STEPS, in_lock_stop, "in_lock_trace.csv")
+        (settle_cells.folder / "lock_trace.txt").write_text(
+            f"settling run at {corner}, phase model for {', '.join(PHASE_STANDINS)}\n")
+        (folder / "in_lock_trace.txt").write_text(f"run in lock at {corner}, every block on transistors\n")
 
-        settle_run = (f"settling run from {LATE_STEPS} raw steps late with stand-ins for "
-                      f"{', '.join(SETTLE_STANDINS)} fitted at {corner}")
-        lock_run = (f"closed loop from {LATE_STEPS} raw steps late to {PHASE_STOP * 1e9:g} ns with stand-ins for "
-                    f"{', '.join(PHASE_STANDINS)} fitted at {corner} and every other block on transistors")
-        report(settled, settle_notes, ["lock_ns", "settle_ns"], "", settle_run)
-        if "initial_error_steps" in settled:
-            print(f"settling_initial_error_steps = {settled['initial_error_steps']}")
-
-        # the stand-ins draw no supply current of their own, so that run's supply figures are not the IP's
-        lock_names = [name for name in locked if name not in ("lock_ns", "settle_ns", "analog_power_mw", "supply_pp_mv")]
+        settle_run = (f"settling run from {LATE_STEPS} raw steps late to {SETTLE_STOP * 1e9:g} ns with a phase model "
+                      f"for {', '.join(PHASE_STANDINS)} fitted at {corner} and every other block on transistors")
+        lock_run = (f"run in lock from {IN_LOCK_STEPS} raw steps late to {in_lock_stop * 1e9:g} ns with every block "
+                    f"on transistors")
+        report(settled, settle_notes, ["settle_ns", "initial_error_steps"], "", settle_run)
+        for name in ("lock_ns", "ref_spur_dbc", "count_error", "correction_sign"):
+            if name in settled:
+                print(f"settling_run_{name} = {settled[name]}")
+        lock_names = [name for name in locked if name not in ("lock_ns", "settle_ns", "initial_error_steps")]
         report(locked, lock_notes, lock_names, "", lock_run)
-        for name in ("lock_ns", "settle_ns"):
+        for name in ("lock_ns", "settle_ns", "initial_error_steps"):
             if name in locked:
-                print(f"phase_model_{name} = {locked[name]}")
-        matched(settle_cells.folder, fits, band, code, gainmul, model_ppm, preset, "settle_trace.csv", "", settle_run)
-        exact_start(lock_cells.folder, fits, band, code, gainmul, lock_check, "lock_trace.csv", "", "phase_model",
-                    lock_run)
-        from_preset(settle_cells.folder, fits, band, code, gainmul, "settle_trace.csv", "")
-        print(f"note: lock_ns, settle_ns and step_error_pct come from the {settle_run}; count_error, "
-              f"correction_sign and ref_spur_dbc from the {lock_run}, the count and the spur over its last "
+                print(f"in_lock_{name} = {locked[name]}")
+        exact_start(settle_cells.folder, fits, band, code, gainmul, check, settled, "lock_trace.csv", "", settle_run)
+        matched(settle_cells.folder, fits, band, code, gainmul, model_ppm, check, "lock_trace.csv", "", settle_run)
+        from_preset(settle_cells.folder, fits, band, code, gainmul, "lock_trace.csv", "")
+        print(f"note: settle_ns and step_error_pct come from the {settle_run}; count_error, correction_sign, "
+              f"ref_spur_dbc and the supply figures from the {lock_run}, the count and the spur over its last "
               f"{SPUR_CYCLES} reference cycles")
         print(f"note: fitted ring {fitted['ring_f0'] / 1e9:.4f} GHz at {fitted['ring_vmid']:.4f} V on the rail, "
               f"{fitted['ring_kvco'] / 1e9:.3f} GHz/V, rail current {fitted['ring_iload'] * 1e6:.1f} uA at "
               f"{fitted['ring_vload']:.4f} V and {fitted['ring_gload'] * 1e3:.3f} mA/V, divider delay "
-              f"{fitted['div_delay'] * 1e12:.1f} ps; stand-in oscillator at the preset {check['frequency'] / 1e9:.4f} "
-              f"GHz in the settling run and {lock_check['frequency'] / 1e9:.4f} GHz in the phase-model run")
+              f"{preset['div_delay'] * 1e12:.1f} ps; phase-model oscillator at the preset "
+              f"{check['frequency'] / 1e9:.4f} GHz against {preset['frequency'] / 1e9:.4f} GHz on transistors")
         clock.lap("model_agreement")
 
     print(f"note: raw step {step * 1e12:.2f} ps, {len(standins)} stand-ins ({' '.join(standins) or 'none'}), "
