@@ -126,8 +126,11 @@ def dac_nodesets(netlist):
     return lines
 
 
-def oscillator(band, code, supply, restart=0):
-    """DAC, regulator, ring, buffer and decoupling behind the package, with the logic's pins as sources."""
+def oscillator(band, code, supply, restart=0, vset=None):
+    """DAC, regulator, ring, buffer and decoupling behind the package, with the logic's pins as sources.
+
+    With vset, a source holds the DAC's output at that level in place of the DAC (held_level).
+    """
     pins = {f"d{k}": bit for k, bit in enumerate(bits(code, 10))}
     pins |= {f"b{k}": bit for k, bit in enumerate(bits(band, 4))}
     pins["restart"] = restart
@@ -145,7 +148,7 @@ def oscillator(band, code, supply, restart=0):
         *(f"vpin_{name} {name}_o 0 {{{'vdd' if level else 0}}}" for name, level in pins.items()),
         *(f"rdrive_{name} {name}_o {name} {{2k*rscale}}" for name in pins),
         "",
-        "xdac d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 vset vdd 0 dac",
+        "xdac d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 vset vdd 0 dac" if vset is None else f"vheld vset 0 {vset:.9g}",
         "xregulator vset vreg vdd 0 regulator",
         "xring b0 b1 b2 b3 osc vreg 0 ring",
         "xoutbuf osc clk_out clk_div restart vreg vdd 0 outbuf",
@@ -157,7 +160,7 @@ def oscillator(band, code, supply, restart=0):
         "",
         "* wires between blocks",
         *(f"cw_{net} {net} 0 {{cwire}}" for net in ("vset", "vreg", "osc", "clk_out", "clk_div")),
-        *dac_nodesets(Path(setting("NETLIST")).read_text()),
+        *(dac_nodesets(Path(setting("NETLIST")).read_text()) if vset is None else []),
     ]
     return lines
 
@@ -183,11 +186,30 @@ def transient(step, stop, saves):
 KICK = ".ic v(osc)=0 v(xring.n1)={0.5*vdd} v(xring.n2)=0"
 
 
+def held_level(folder, band, code):
+    """vset at the start of a tuning run, from the run's own starting operating point with the DAC on transistors.
+
+    The DAC holds its code through a tuning run, and its reference filters (8 us) hold vset at this level for
+    the run's 5 ns, so the tuning run takes the level through a source in place of the DAC. The DAC's devices
+    were five sixths of a tuning run's CPU time; at band 3, code 256, tt the frequency with the source moved by
+    0.2 ppm from the run with the DAC.
+    """
+    name = f"level_{band}_{code}"
+    deck = [f"dac level at band {band} code {code}", *oscillator(band, code, "{vdd}"), KICK,
+            ".tran 1e-15 2e-15", ".control", "set num_threads=1", "run", "print v(vset)[0]", "quit", ".endc", ".end"]
+    text = ngspice(folder, name, "\n".join(deck))
+    found = re.findall(r"(?m)^v\(vset\)\[0\]\s*=\s*(\S+)", text)
+    if len(found) != 1:
+        raise BenchFailure(f"{name} printed no starting level of vset")
+    return float(found[0])
+
+
 def tuning_point(base, band, code, step):
     folder = worker_folder(base)
     name = f"tune_{band}_{code}"
-    deck = [f"tuning at band {band} code {code}", *oscillator(band, code, "{vdd}"), KICK,
-            *transient(step, TUNE_STOP, ["v(clk_out)", "v(vreg)"])]
+    vset = held_level(folder, band, code)
+    deck = [f"tuning at band {band} code {code}, vset held at {vset:.6f} V", *oscillator(band, code, "{vdd}", vset=vset),
+            KICK, *transient(step, TUNE_STOP, ["v(clk_out)", "v(vreg)"])]
     ngspice(folder, name, "\n".join(deck), TUNE_STOP)
     (folder / "wave.txt").rename(folder / f"{name}.txt")
     found = measure(folder, ["--wave", f"{name}.txt", "--begin", f"{TUNE_BEGIN:g}", "--end", f"{TUNE_STOP:g}",

@@ -106,11 +106,14 @@ class Bench:
             return [".nodeset v(xdac.vh)={0.6*vdd/0.7} v(xdac.vl)={0.35*vdd/0.7}"]
         return []
 
-    def oscillator(self, band, code):
-        """DAC, regulator, ring and output buffer, the ring's rail through an ammeter."""
-        return [
+    def oscillator(self, band, code, vset=None):
+        """DAC, regulator, ring and output buffer, the ring's rail through an ammeter; with vset, a source holds
+        the DAC's output at that level in place of the DAC (held_level)."""
+        dac = [f"vheld vset 0 {vset:.9g}"] if vset is not None else [
             fit.instance(self.netlist, "xdac", "dac", {**{f"d{k}": f"d{k}" for k in range(10)},
-                                                       "vset": "vset", "vdd": "vdd", "vss": "0"}),
+                                                       "vset": "vset", "vdd": "vdd", "vss": "0"})]
+        return [
+            *dac,
             fit.instance(self.netlist, "xregulator", "regulator", {"vset": "vset", "vreg": "vreg", "vdd": "vdd",
                                                                    "vss": "0"}),
             "vring vreg rail 0",
@@ -124,7 +127,7 @@ class Bench:
             "cdivider clk_div 0 3f",
             *self.pins({"restart": 0}),
             *self.pins({f"b{k}": (band >> k) & 1 for k in range(4)}),
-            *self.dac_start(),
+            *(self.dac_start() if vset is None else []),
         ]
 
     def code_pins(self, code):
@@ -154,10 +157,29 @@ class Bench:
                 return found
         raise FitFailure(f"band {band} code {code} gave no frequency within {stop * 1e9:g} ns at 50 steps a cycle")
 
+    def held_level(self, band, code):
+        """vset at the start of a tuning run, from the run's own starting operating point with the DAC on transistors.
+
+        The DAC holds its code through a tuning run, and its reference filters (8 us) hold vset at this level for
+        the run, so the tuning run takes the level through a source in place of the DAC, whose devices were five
+        sixths of a tuning run's CPU time (the dco bench's tuning runs, Design failures, "Tuning runs spent their
+        time in the held DAC").
+        """
+        name = f"level_{band}_{code}"
+        lines = self.start(f"dac level at band {band} code {code}") + self.oscillator(band, code) + self.code_pins(code)
+        lines += [".ic v(osc)=0", ".tran 1e-15 2e-15", ".control", "run", "print v(vset)[0]", "quit", ".endc", ".end"]
+        text = self.run(name, lines)
+        found = re.findall(r"(?m)^v\(vset\)\[0\]\s*=\s*(\S+)", text)
+        if len(found) != 1:
+            raise FitFailure(f"{name} printed no starting level of vset")
+        return float(found[0])
+
     def tuning_run(self, band, code, ceiling, stop):
         """One tuning run, or None when the ring is too slow for three periods after the settling time."""
         name = f"tune_{band}_{code}"
-        lines = self.start(f"tuning point band {band} code {code}") + self.oscillator(band, code) + self.code_pins(code)
+        vset = self.held_level(band, code)
+        lines = self.start(f"tuning point band {band} code {code}, vset held at {vset:.6f} V")
+        lines += self.oscillator(band, code, vset) + self.code_pins(code)
         lines += [".ic v(osc)=0"]
         lines += self.tran(stop, ceiling, [
             f".meas tran first when v(clk_out)={{vdd/2}} rise=2 td={SETTLE:.3e}",
