@@ -299,7 +299,9 @@ def parked(base):
 
 
 def dac_workers():
-    value = os.environ.get("DAC_WORKERS", "1")
+    """The DAC sweeps run side by side by default, all four before the tuning runs: one at a time, each took 47
+    minutes under the load of a whole sign-off run, and four in series took the bench towards its time-out."""
+    value = os.environ.get("DAC_WORKERS", "4")
     if not value.isdigit() or int(value) < 1:
         raise BenchFailure(f"DAC_WORKERS is '{value}', not a positive count")
     return int(value)

@@ -295,9 +295,6 @@ def top(cells, band, code, reference, start=None, logic="rovic", current=None, c
         f".include {cells.core if core else cells.cells}",
         f".include {ROOT}/circuits/rovic_analog.sp",
         ".option method=trap",
-        # KLU for the sparse solve: the same edges to 0.002 ps over the first 24 ns of the tt whole loop and 6%
-        # less CPU time; no loop deck runs .noise, which KLU breaks
-        ".option klu",
         "",
         supply(current),
         f"vref ref_source 0 pwl({reference})",

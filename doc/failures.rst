@@ -610,3 +610,9 @@ Reference spur of the converged tt loop on the earlier DAC
 
 Cost of the converged loop
    The tt whole transistor loop took 70.9 CPU minutes under ``chgtol`` of 3e-18 C and the 1.25 ps phase ceiling, against 15.2 with the forcing sines (commit dcdf84e). ``chgtol``, not the ceiling, sets most steps (mean 0.78 ps), because the ring switches all through its cycle, so a coarser ceiling saved nothing in the preset oscillator's deck. Over the first 100 ns, ``chgtol`` of 1e-17 C gave the same settling time, moved the start by 0.003 raw step and each cycle's phase error by at most 0.13 raw step (the tightened control moved it by 0.25), and took a fifth less time. The closed loops now take ``chgtol`` at ten-thirds of the header's, and the whole loop stops at 250 ns in place of 270, 57 ns after the flag rose in the runs so far. The CI time stays listed (Pending, ``ci_time``).
+
+Loop decks under a seven times tighter truncation check
+   ngspice lowers ``trtol`` from its default of 7 to 1 for the whole circuit when a deck holds an XSPICE device ("Reducing trtol to 1 for xspice 'A' devices" in every loop log), and every loop deck holds the cosimulated logic and its bridges. So the loop decks ran under a truncation check seven times tighter than every other deck, and with ``chgtol`` at ten-thirds of the header's about twice as tight as the tightened control of the other decks. Over the first 24 ns of the tt whole transistor loop (deck of commit f885bd9 cut to 24 ns, run alone) the default run took 430 CPU seconds, 33 254 time points and 6441 rejected. With ``set xtrtol=7`` it took 276 seconds and 20 735 points with 724 rejected, almost every step at the 1.25 ps phase ceiling, and the clock and divider edges moved by at most 0.49 ps, a fiftieth of the 25.4 ps raw step; ``chgtol`` of 3e-18 in place of 1e-17 C moved the edges by 0.06 ps for 13% more time. KLU in place of the sparse solver took a further 6% off with the same edges to 0.002 ps, but the phase-model oscillator runs at ss_hot and ff_cold stopped under it with "doAnalyses: out of memory" before their first step, so the loop decks keep the sparse solver. Every loop deck now sets ``xtrtol`` to 7 and keeps ``chgtol`` at ten-thirds of the header's.
+
+Tuning runs spent their time in the held DAC
+   A tuning run holds one code for 5 ns, and the DAC's 279 devices, evaluated at every iteration, were five sixths of its CPU time: 12.5 CPU seconds at band 3, code 256, tt against 2.0 with vset held by a source at the level of the run's own start. The DAC's reference filters (8 us) hold vset at that level through the run. A tuning run now takes vset from its own starting operating point with the DAC on transistors (a run of 2 fs) and holds it through a source. Against the run with the DAC, at bands 0, 8 and 15 at codes 767, 512 and 64 at the three corners, the rail moved by at most 0.01 mV and the frequency by 5 to 105 ppm, the resolution of a 5 ns tuning run at 50 steps a cycle, while the run took 2 to 4 s against 6 to 23 s. The ripple and parked-buffer runs, where the supply moves, keep the DAC.

@@ -166,7 +166,7 @@ class Settings(unittest.TestCase):
 
     def test_dac_workers(self):
         os.environ.pop("DAC_WORKERS", None)
-        self.assertEqual(dco.dac_workers(), 1)
+        self.assertEqual(dco.dac_workers(), 4)
         for value in ("0", "two", "-1", "1.5", ""):
             os.environ["DAC_WORKERS"] = value
             with self.assertRaises(dco.BenchFailure):
