@@ -616,6 +616,21 @@ def main():
     return 0
 
 
+# codes on either side of the locked code over which the step spread is read, more than the dither's reach
+DITHER_SPAN = 8
+
+
+def dac_step_spread(fits, code, span):
+    """Largest departure of a code step from the table's mean step within span codes of code, in LSB."""
+    values = dict(re.findall(r"(?m)^(\w+) = (.+)$", Path(fits).read_text()))
+    if "dac_vset_v" not in values:
+        raise FitFailure(f"{fits} holds no DAC table")
+    vset = [float(value) for value in values["dac_vset_v"].split()]
+    lsb = (vset[-1] - vset[0]) / (len(vset) - 1)
+    low, high = max(0, code - span), min(len(vset) - 1, code + span)
+    return max(abs((vset[k + 1] - vset[k]) / lsb - 1) for k in range(low, high))
+
+
 def rows(folder, fits):
     note = "note: from the model, fitted to transistor block runs at this corner"
     loops, failed = every_mode(folder, fits, "loop", lambda n: ["--csv", str(folder / f"phase_noise_{n}.csv")])
@@ -663,6 +678,15 @@ def rows(folder, fits):
     else:
         value, n = worst(colds, "lock_time_us", "cold")
         print(f"lock_time_us = {value:.4g}")
+    if 14 in colds and not math.isnan(colds[14].get("code", math.nan)):
+        code = int(colds[14]["code"])
+        spread = dac_step_spread(fits, code, DITHER_SPAN)
+        print(f"dac_step_spread_lsb = {spread:.3f}")
+        print(f"note: jitter_ps is the linear estimate; its DAC term takes the code gain from the measured DAC table "
+              f"and the dither as a uniform one-LSB quantizer, so it leaves out the spread of the measured steps around "
+              f"the locked code (dac_step_spread_lsb, the largest departure of a step from the mean LSB within "
+              f"{DITHER_SPAN} codes of code {code}, the cold start's at N = 14) and the glitch area of each code step "
+              f"(the dac_glitch rows); the event-driven lock and step runs use the measured table, steps included")
         print(f"{note}; reset release to the lock flag, worst at N = {n}")
 
     dividers, failed = every_mode(folder, fits, "divider")
