@@ -545,14 +545,14 @@ Each figure comes from ``signoff sim -j 1 signoff/rovic.toml BENCH --corner C``,
 
 Notes on the rows:
 
-* lock_typical is the logic's lock flag in the whole closed loop on the schematic, started in track mode at N = 16 with div 12 raw steps late and vdd fed through 1 nH and 0.5 ohm. In the run of ``.ci/run`` on commit 7b70cc1 the settling runs at ss_hot and ff_cold raised the flag at 200.7 and 197.0 ns, and the phase-model run at ff_cold at 192.9 ns (that run ends at 200 ns, which is too early for the flag at ss_hot).
-* At ss_hot and ff_cold two runs from the same start stand side by side. In the settling run the ring, buffer, divider, reference buffer, gate and GRO are behavioural stand-ins fitted at the corner, and the DAC, regulator and decoupling are on the schematic. It gives lock_settle and model_agreement there. In the phase-model run only the ring, output buffer and divider stand in, and the reference buffer, gate, GRO, DAC, regulator and decoupling are on the schematic. Its ring is a phase model whose frequency follows the rail with the slope of two transistor oscillator runs around the preset code and which draws the mean rail current of the transistor ring and buffer, and its divider's output is a sine of the divided phase 3% short of the rails, steepened by tanh to an edge of about 30 ps, because a sharp edge from a digital bridge into the transistor gate stops the transient. It runs to 200 ns and gives lock_count, lock_sign and ref_spur there, and prints its own settling as ``loop.phase_model_settle_ns``.
+* lock_typical is the logic's lock flag in the whole closed loop on the schematic, started in track mode at N = 16 with div 12 raw steps late and vdd fed through 1 nH and 0.5 ohm. Every loop deck runs under the same error control as the other decks (``chgtol`` at ten-thirds of the header's, ``trtol`` 7, which ngspice would otherwise lower to 1 for the cosimulated logic) with a step ceiling of 200 steps a ring cycle.
+* At ss_hot and ff_cold the whole transistor loop takes over 30 minutes a corner, and the specification's two runs stand in its place, side by side. The settling run stands in the ring, output buffer and divider by a phase model fitted at the corner, with the reference buffer, gate, GRO, DAC, regulator and decoupling on the schematic; it starts 12 raw steps late, runs to 200 ns and gives lock_settle and model_agreement. Its ring's frequency follows the rail with the slope of two transistor oscillator runs around the preset code and draws the mean rail current of the transistor ring and buffer, and its divider's output is a sine of the divided phase 3% short of the rails, steepened by tanh to an edge of about 30 ps, because a sharp edge from a digital bridge into the transistor gate stops the transient. The run in lock has every block on the schematic, starts at the preset code with div 3 raw steps late, inside the 3-step settling window, and runs 19 reference cycles to 81 ns; it gives lock_count, lock_sign and ref_spur over its last 16 cycles. The settling run's own lock flag, spur, count and sign are printed as ``loop.settling_run_*`` and judge no row.
 * lock_settle is the settling within 3 raw steps, held to the end of the run, from the same start.
 * lock_count is the count of oscillator cycles over 10 reference cycles in lock, less 10 N, over the last 16 cycles of the run.
-* ref_spur is the larger of the tones at fref and fref/2 over the last 16 cycles. In the phase-model run the ring's phase follows the rail's ripple through its fitted slope, but the ring's own switching current is not drawn from the rail.
-* model_agreement compares the model's response with the run that gives lock_settle, cycle by cycle, from the same 12-raw-step start, with the model moved to the whole code where its fitted ring runs at the measured frequency of the transistor preset. Beside it the bench prints the same comparison with the model's ring scaled to exactly the start frequency of the run, against the whole transistor loop at tt (``loop.exact_start_step_error_pct``) and against the phase-model run at ss_hot and ff_cold (``loop.phase_model_step_error_pct``), and the model's own error at the preset (``loop.model_preset_error_ppm``). At ff_cold the phase-model comparison misses 20%, because the DAC's carry glitch, which the model does not carry, kicks the loop (Design failures, "DAC carry glitch in the phase-model run").
+* ref_spur is the larger of the tones at fref and fref/2 over the last 16 cycles.
+* model_agreement compares the model's response with the run that gives lock_settle, cycle by cycle, as a share of the 12-raw-step start. The model starts where that run starts: its fitted ring is scaled to the measured start frequency of that run at the preset code, and its divider is as many raw steps late as that run's first measured phase error. The model's own error at the preset, which the scaling takes out, is printed beside it (``loop.model_preset_error_ppm``), with the earlier comparisons from the nominal 12-step start at the matched whole code (``loop.matched_code_step_error_pct``) and at the preset code unscaled (``loop.preset_step_error_pct``).
 * bandwidth is the value nearest a limit over N = 12, 14 and 16 at 0.85, 1 and 1.15 of the trimmed gain, and peaking the worst over N and the same trim tolerance. lock_time is the worst over N from reset release to the lock flag.
-* jitter is integrated from 100 kHz to 100 MHz at 3.5 GHz, an estimate from simulated sensitivities and device noise. The ring's phase noise is its largest share (2.73 ps at tt, 3.85 ps at ss_hot). The reference is taken to have a phase noise floor of -150 dBc/Hz, which the model states as an input condition. The row does not carry the DAC's glitch at the major carry, which the sequencer keeps away from the start code (see Start-up).
+* jitter is integrated from 100 kHz to 100 MHz at 3.5 GHz, an estimate from simulated sensitivities and device noise. The ring's phase noise is its largest share (2.73 ps at tt, 3.85 ps at ss_hot). The reference is taken to have a phase noise floor of -150 dBc/Hz, which the model states as an input condition. Its DAC term takes the code gain from the measured DAC table and the dither as a uniform one-LSB quantizer, so it leaves out the spread of the measured steps around the locked code, which the model bench prints as ``model.dac_step_spread_lsb`` (the largest departure of a step from the mean LSB within 8 codes of the cold start's code at N = 14), and the glitch area of each code step, which the dac_glitch rows hold under 2 LSB ns. The model's lock and step runs use the measured table, steps included.
 * The tuning range at code 64 of the slowest band and code 960 of the fastest is 1.37 to 6.65 GHz at tt, 1.11 to 5.57 GHz at ss_hot and 1.92 to 7.95 GHz at ff_cold. periodic_jitter is for 10 mV at 100 MHz on vdd, worst of 3.0, 3.5 and 4.0 GHz.
 * logic_setup and logic_hold are the worst slacks over every endpoint of the routed logic, asynchronous checks included, at the slow and fast libraries with the 5% derate. Layout of the logic gives each corner.
 

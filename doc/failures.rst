@@ -616,3 +616,6 @@ Loop decks under a seven times tighter truncation check
 
 Tuning runs spent their time in the held DAC
    A tuning run holds one code for 5 ns, and the DAC's 279 devices, evaluated at every iteration, were five sixths of its CPU time: 12.5 CPU seconds at band 3, code 256, tt against 2.0 with vset held by a source at the level of the run's own start. The DAC's reference filters (8 us) hold vset at that level through the run. A tuning run now takes vset from its own starting operating point with the DAC on transistors (a run of 2 fs) and holds it through a source. Against the run with the DAC, at bands 0, 8 and 15 at codes 767, 512 and 64 at the three corners, the rail moved by at most 0.01 mV and the frequency by 5 to 105 ppm, the resolution of a 5 ns tuning run at 50 steps a cycle, while the run took 2 to 4 s against 6 to 23 s. The ripple and parked-buffer runs, where the supply moves, keep the DAC.
+
+Landing run over two hours of CPU per core
+   The landing run of ``.ci/run`` on commit 33a6fd1 ended in SIGNOFF FAIL on the specification check after 112 minutes and 747 CPU minutes; the part of its output on record does not name the failed row. A run of the same commit here (8 cores, empty HOME) was stopped 55 minutes into its specification check. By then the load stood at 22 to 26 on 8 cores, the tt closed loop had reached reference cycle 24 of 64 in 30 minutes, and the dco bench had finished one of its four DAC staircases a corner in 47 minutes each, the four run one after another, against a time-out of 135 minutes. The loop decks' trtol and the tuning runs' held DAC (above) cut the two largest costs, and the dco bench now runs its four DAC staircases side by side before its tuning runs; the run's other benches (model 11.4, 21.8 and 27.1 CPU minutes, tdc 18.8 and 15.2 at tt and ss_hot) were not changed.
