@@ -71,9 +71,12 @@ PHASE_STANDINS = ["ring", "outbuf", "divider"]
 
 # The run in lock has every block on transistors and starts at the preset code with the divider 3 raw
 # steps late, inside the 3-step settling window, so that the first correction has a sign to show; the
-# count and the spur come from its last 16 reference cycles, which follow 3 cycles after the start.
+# count and the spur come from its last 16 reference cycles. The spur is read only after the run has
+# settled, which took 33.8 ns at ss_hot and 41.6 ns at ff_cold, because the preset runs 1100 to 1400 ppm
+# slow and the integrator walks the code while the phase leaves the window; the run lasts 32 cycles to
+# 133 ns, so that the 16 cycles begin 25 ns after the later of the two.
 IN_LOCK_STEPS = 3
-IN_LOCK_CYCLES = SPUR_CYCLES + 3
+IN_LOCK_CYCLES = SPUR_CYCLES + 16
 
 # The whole transistor loop at tt is the longest run of the sign-off, so its block fits take four
 # workers and the other corners two, eight in all.

@@ -546,7 +546,7 @@ Each figure comes from ``signoff sim -j 1 signoff/rovic.toml BENCH --corner C``,
 Notes on the rows:
 
 * lock_typical is the logic's lock flag in the whole closed loop on the schematic, started in track mode at N = 16 with div 12 raw steps late and vdd fed through 1 nH and 0.5 ohm. Every loop deck runs under the same error control as the other decks (``chgtol`` at ten-thirds of the header's, ``trtol`` 7, which ngspice would otherwise lower to 1 for the cosimulated logic) with a step ceiling of 200 steps a ring cycle.
-* At ss_hot and ff_cold the whole transistor loop takes over 30 minutes a corner, and the specification's two runs stand in its place, side by side. The settling run stands in the ring, output buffer and divider by a phase model fitted at the corner, with the reference buffer, gate, GRO, DAC, regulator and decoupling on the schematic; it starts 12 raw steps late, runs to 200 ns and gives lock_settle and model_agreement. Its ring's frequency follows the rail with the slope of two transistor oscillator runs around the preset code and draws the mean rail current of the transistor ring and buffer, and its divider's output is a sine of the divided phase 3% short of the rails, steepened by tanh to an edge of about 30 ps, because a sharp edge from a digital bridge into the transistor gate stops the transient. The run in lock has every block on the schematic, starts at the preset code with div 3 raw steps late, inside the 3-step settling window, and runs 19 reference cycles to 81 ns; it gives lock_count, lock_sign and ref_spur over its last 16 cycles. The settling run's own lock flag, spur, count and sign are printed as ``loop.settling_run_*`` and judge no row.
+* At ss_hot and ff_cold the whole transistor loop takes over 30 minutes a corner, and the specification's two runs stand in its place, side by side. The settling run stands in the ring, output buffer and divider by a phase model fitted at the corner, with the reference buffer, gate, GRO, DAC, regulator and decoupling on the schematic; it starts 12 raw steps late, runs to 200 ns and gives lock_settle and model_agreement. Its ring's frequency follows the rail with the slope of two transistor oscillator runs around the preset code and draws the mean rail current of the transistor ring and buffer, and its divider's output is a sine of the divided phase 3% short of the rails, steepened by tanh to an edge of about 30 ps, because a sharp edge from a digital bridge into the transistor gate stops the transient. The run in lock has every block on the schematic, starts at the preset code with div 3 raw steps late, inside the 3-step settling window, and runs 32 reference cycles to 133 ns; it gives lock_count, lock_sign and ref_spur over its last 16 cycles, which the measurement takes only after the run has settled. The settling run's own lock flag, spur, count and sign are printed as ``loop.settling_run_*`` and judge no row.
 * lock_settle is the settling within 3 raw steps, held to the end of the run, from the same start.
 * lock_count is the count of oscillator cycles over 10 reference cycles in lock, less 10 N, over the last 16 cycles of the run.
 * ref_spur is the larger of the tones at fref and fref/2 over the last 16 cycles.

@@ -619,3 +619,6 @@ Tuning runs spent their time in the held DAC
 
 Landing run over two hours of CPU per core
    The landing run of ``.ci/run`` on commit 33a6fd1 ended in SIGNOFF FAIL on the specification check after 112 minutes and 747 CPU minutes; the part of its output on record does not name the failed row. A run of the same commit here (8 cores, empty HOME) was stopped 55 minutes into its specification check. By then the load stood at 22 to 26 on 8 cores, the tt closed loop had reached reference cycle 24 of 64 in 30 minutes, and the dco bench had finished one of its four DAC staircases a corner in 47 minutes each, the four run one after another, against a time-out of 135 minutes. The loop decks' trtol and the tuning runs' held DAC (above) cut the two largest costs, and the dco bench now runs its four DAC staircases side by side before its tuning runs; the run's other benches (model 11.4, 21.8 and 27.1 CPU minutes, tdc 18.8 and 15.2 at tt and ss_hot) were not changed.
+
+Run in lock too short for the spur
+   The first run in lock at ss_hot (every block on transistors, from 3 raw steps late at the preset code, 19 reference cycles to 81 ns) gave lock_count 0 and lock_sign 1 but no ref_spur: the measurement reads the spur only after a run has settled, and the run's phase error left the 3-step window after the start and settled at 33.8 ns, which left 10 whole cycles where 16 are needed; at ff_cold it settled at 41.6 ns and left 8. The preset runs 1100 to 1400 ppm slow there, so the integrator walks the code while the phase leaves the window. The run now lasts 32 cycles, to 133 ns, so that its last 16 cycles begin 25 ns after the later settling.
