@@ -173,9 +173,10 @@ sweep-doc:
 # a failed row still gives a figure, a run that stops does not
 CONVERGENCE := $(BUILD)/convergence
 CONVERGENCE_JOBS ?= 4
-CONVERGENCE_RUNS ?= refbuf:ss_hot gate:ff_cold gate_close:ss_hot gro_hold:ss_hot gro_hold_loss:ss_hot \
+CONVERGENCE_ALL := refbuf:ss_hot gate:ff_cold gate_close:ss_hot gro_hold:ss_hot gro_hold_loss:ss_hot \
 	gro_fixed:tt tdc:ss_hot ring_bands:ff_cold regulator_ripple:ss_hot dac_power_up:ss_hot dac_glitch:ss_hot dco:ss_hot \
 	model:ss_hot loop:tt
+CONVERGENCE_RUNS ?= $(CONVERGENCE_ALL)
 convergence: all
 	mkdir -p $(CONVERGENCE)
 	git describe --always --dirty --abbrev=12 > $(CONVERGENCE)/commit
@@ -184,7 +185,7 @@ convergence: all
 		xargs -P $(CONVERGENCE_JOBS) -n 3 sh -c '$(SIGNOFF) sim -j 1 signoff/rovic.toml $$0 --corner $$1 \
 			-D control=$$2 --out $(CONVERGENCE)/$$0-$$1-$$2 > $(CONVERGENCE)/$$0-$$1-$$2.out 2>&1; \
 			test $$? -le 1 || { echo "$$0 at $$1 ($$2 control) did not run"; exit 255; }'
-	$(PYTHON) scripts/convergence.py $(CONVERGENCE) doc/convergence.rst
+	$(PYTHON) scripts/convergence.py $(CONVERGENCE) doc/convergence.rst --expected "$(CONVERGENCE_ALL)"
 
 # supply power of each analog block at tt, open loop at 4.0 GHz, outside CI
 power-blocks:

@@ -287,12 +287,12 @@ The calibrated loop (band search, gain trim, the model fitted at three corners, 
      - The ss_hot and ff_cold settling runs replace the reference buffer, the gate and the GRO with an ideal integrator, so lock_settle and model_agreement there compare the model with another model.
      - high
      - The whole transistor loop at every corner where it fits in 30 minutes, elsewhere stand-ins only for the ring, the output buffer and the divider.
-     - In part. At ss_hot and ff_cold the ``loop`` bench closes the loop on the schematic reference buffer, gate, GRO, DAC and regulator with a phase-model ring, buffer and divider fitted at the corner, and lock_count, lock_sign and ref_spur come from that run. lock_settle and model_agreement there still come from the behavioural settling run, because against the phase-model run at ff_cold the model misses 20% on the DAC's carry glitch (Design failures, "DAC carry glitch in the phase-model run"). Pending (``review_m6_transistor_tdc_in_loop``).
+     - At ss_hot and ff_cold the ``loop`` bench takes lock_settle and model_agreement from the settling run with only the ring, output buffer and divider stood in by a phase model fitted at the corner, and the reference buffer, gate, GRO, DAC, regulator and decoupling on the schematic; the run with an ideal TDC is removed. In the bench runs of commit 753b358 the settling run met lock_settle (56.6 and 72.9 ns) and model_agreement (10.02% and 9.12%) at ss_hot and ff_cold. Covered.
    * - M7
      - The model's agreement starts the model at a rounded code and hides its own frequency error (1343 to 2265 ppm at the preset).
      - medium
      - Both runs answer the same pure 12-raw-step phase step, and the model's preset error is printed beside the row.
-     - In part. The comparison with the model's ring scaled to the measured start frequency (``rovic_model step --start-hz``) and the model's own preset error (``loop.model_preset_error_ppm``) are printed beside the row at every corner, and a model test checks that the scaled start still lands 12 raw steps late. The row keeps the whole-code start, because with the scaled start the ff_cold figure misses on the DAC's carry glitch. Pending (``review_m7_agreement_start``).
+     - model_agreement starts the model at the run's exact start: its fitted ring scaled to the run's measured start frequency and its divider as many raw steps late as the run's first measured phase error, with the model's preset error printed beside it (``loop.model_preset_error_ppm``). Met at every corner in the bench runs: 10.04% at tt (commit 6f56978, against the whole transistor loop), 10.02% at ss_hot and 9.12% at ff_cold (commit 753b358, against the settling run). Covered.
    * - M8
      - The hold decks solve for an operating point that is singular at tt and ff_cold, so their rows are read at ss_hot only.
      - medium
@@ -337,7 +337,7 @@ The calibrated loop (band search, gain trim, the model fitted at three corners, 
      - A sharp stand-in divider edge into the transistor gate stops the transient.
      - medium
      - The stand-in's output is a smooth edge, a sine 3% short of the rails.
-     - The phase-model divider's div is a sine of the divided phase 3% short of the rails, steepened by tanh to an edge of about 30 ps, and the ss_hot and ff_cold runs into the transistor gate reach their end.
+     - The phase-model divider's div is a sine of the divided phase 3% short of the rails, steepened by tanh to an edge of about 30 ps, and the settling runs at ss_hot and ff_cold into the transistor gate reach their end (bench runs of commit 753b358). Covered.
 
 Review of the TDC plan after the flow
 -------------------------------------
@@ -382,7 +382,7 @@ The TDC's error budget, the GRO, the gate, the decoder, the lock detector and th
      - At ss_hot and ff_cold lock_settle and model_agreement come from a settling run with an ideal TDC, and no run on transistors alone is made.
      - high
      - lock_settle and model_agreement from the run with only the ring, buffer and divider stood in, and lock_count, lock_sign and ref_spur from sixteen cycles on transistors alone started in lock.
-     - Pending (``review_m6_transistor_tdc_in_loop``).
+     - At ss_hot and ff_cold lock_settle and model_agreement come from the settling run (M6), and lock_count, lock_sign and ref_spur from a run in lock with every block on the schematic, started at the preset code 3 raw steps late and run for 32 reference cycles, the last 16 of which give the count and the spur. In the bench runs of commit 753b358, whose run in lock lasted 19 cycles, it gave lock_count 0 (ss_hot) and lock_sign 1 at both corners, but settled too late for a spur (Design failures, "Run in lock too short for the spur"); the 32-cycle run is in the CI run named in the README. Covered, with the in-lock start at the preset code, not at the code that matches the reference, listed (``review_t6_in_lock_start``).
    * - T7
      - The tdc deck's words and running sum changed when its forcing sines ran twice as fast (1.134 to 1.571 raw steps at tt), because ngspice checked the truncation error only on charges above 1e-14 C and the sines alone held the step.
      - high

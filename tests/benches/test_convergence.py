@@ -100,11 +100,19 @@ class Table(unittest.TestCase):
         with self.assertRaises(convergence.TableFailure):
             convergence.table(self.root / "runs", self.config)
 
-    def test_log_without_cost_fails(self):
+    def test_count_at_its_limit_passes_unmoved(self):
+        self.assertTrue(convergence.passes(0, 0))
+        self.assertFalse(convergence.passes(1, 0))
+        self.assertFalse(convergence.passes(-0.2, 0.1))
+
+    def test_log_without_cost_says_so(self):
         run(self.root / "runs", "loop-tt-normal", "loop", [("ref_spur", -55)], "ref_spur_dbc = -55\n")
         run(self.root / "runs", "loop-tt-tight", "loop", [("ref_spur", -55)], "ref_spur_dbc = -55\n")
-        with self.assertRaises(convergence.TableFailure):
-            convergence.table(self.root / "runs", self.config)
+        body, costs = convergence.table(self.root / "runs", self.config)
+        self.assertEqual(costs, [("loop", "tt", None, None)])
+        text = convergence.render(body, costs, "abc", [("loop", "tt"), ("tdc", "ss_hot")])
+        self.assertIn("not printed", text)
+        self.assertIn("Not run for this table, although ``make convergence`` names them: tdc at ss_hot.", text)
 
     def test_empty_folder_fails(self):
         self.assertEqual(convergence.main([str(self.root / "runs"), str(self.root / "out.rst"),

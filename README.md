@@ -172,7 +172,7 @@ Two commands set everything up. Both first run `scripts/setup.sh`, which install
 
 | Command | What it does |
 |---|---|
-| `make loop` | Builds the logic, the model and the measurement tools, runs the closed loop on transistors at the typical corner (`signoff sim ... loop --corner tt`), and plots `doc/lock_transient.png`. While the bench runs it prints each stage with its minutes and, every minute, the reference cycle the closed loop has reached (`scripts/loop_follow.sh` follows the bench's progress file). On a clean clone of commit acf6de0 with an empty HOME it set itself up, built, ran the block fits (6.8 minutes) and the preset oscillator (5.4 minutes) and printed every stage and eight reference cycles every 9 to 10 minutes of the closed loop, on 8 cores shared with a CI run; it had not ended when this page was written, so the closed loop on ngspice's own error control takes over an hour there |
+| `make loop` | Builds the logic, the model and the measurement tools, runs the loop bench at the typical corner (`signoff sim ... loop --corner tt`, or `make loop CORNER=ss_hot`), and plots the run under `build/plots/lock_transient_loop.png`, leaving the committed plot as it is. While the bench runs it prints each stage with its minutes and, every minute, the reference cycle each closed loop has reached (`scripts/loop_follow.sh` follows the bench's progress file). At tt the bench took 59 minutes of wall time and 77.6 CPU minutes on commit 6f56978 (block fits 26.2, preset oscillator 2.8, the whole transistor loop 48.5), on 8 cores shared with other runs; `make loop` itself was not run again on a clean clone after its plot moved under build/ |
 | `make test` | Builds everything, runs the C++ tests, the bench arithmetic tests and the logic testbenches, then `signoff run -j 12 signoff/rovic.toml` at a lower priority (`nice -n 10`). Twelve slots start the closed loop with the first benches, the loop and model benches take back the normal priority, and every time-out is tripled by the configuration's `patience` |
 
 `make wire-loads` reruns every row with doubled wire loads and writes the table of Wire loads (it needs the single-load run of `make signoff` first). `make crossings` runs each block's benches at the five corner crossings and writes Corner crossings. `make sweeps` runs the `tdc` and `dco` mismatch cases over 16 seeds at every corner and writes Mismatch sweeps. These three take hours and stay outside CI. `make convergence` reruns every transient bench at its worst corner with the normal and the tightened error control and writes Convergence, also outside CI (the list of runs is `CONVERGENCE_RUNS`, which holds the tt loop, about three hours of one core with the tightened control). `make power-blocks` prints the supply power of each analog block at tt from the `power_blocks` deck in a few minutes, also outside CI (Power, Power by block). `make plots` runs every plot generator on the figures of the last sign-off run (CI does this after `make test`). `make flow` takes the logic through the stock OpenROAD flow and its sign-off timing into `build/flow`, as the `flow` bench does (23 minutes and 40 CPU-minutes on 8 cores that other simulations shared). `make area FLOW_LOG=... FLOW_RUN=...` writes the Area report from a flow bench's log. `make timing-estimate` synthesises the logic onto the kit's slow Liberty and times the word-to-code path. `make loop STANDIN=all` runs the closed loop with the behavioural stand-in of every block, and `STANDIN="dac ring"` swaps only those blocks. Figures of such a run are printed with a `behavioural_` prefix, so no specification row reads them. `make loop CORNER=ss_hot` runs another corner.
