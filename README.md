@@ -162,7 +162,7 @@ The margin of a row is the distance from its worst figure to the nearest limit, 
 | gro_fixed_term | -0.0838 raw steps (tt) | not run | not run |
 
 
-The GRO, the loop and the routed logic are described in the datasheet, the model in Loop model, the review findings and what covers each in Design review, every design failure with its cause and fix in Design failures, the area estimate in Area report, the terms of the TDC's running sum in TDC error budget and the faults of the faults check in Planted faults. The plots are `doc/tuning_curves.png` (the `dco` bench at tt, ss_hot and ff_cold, transistors, from the `.ci/run` of commit 7b70cc1), `doc/lock_transient.png` (the `loop` bench at every corner from the same run: the whole transistor loop at tt and the phase-model run at ss_hot and ff_cold, where the two kicks near 60 ns are the DAC's carry glitch), `doc/phase_noise.png` (the `model` bench at tt, model) and `doc/logic_layout.png` (the flow bench's routed logic, drawn with KLayout under `$PYTHON_EXE`), each made by the script of the same name in `doc/plots/`.
+The GRO, the loop and the routed logic are described in the datasheet, the model in Loop model, the review findings and what covers each in Design review, every design failure with its cause and fix in Design failures, the area estimate in Area report, the terms of the TDC's running sum in TDC error budget and the faults of the faults check in Planted faults. The plots are `doc/tuning_curves.png` (the `dco` bench at tt, ss_hot and ff_cold, transistors, from the `.ci/run` of commit 7b70cc1), `doc/lock_transient.png` (the `loop` bench at every corner from the `.ci/run` of commit 72329b1: the whole transistor loop at tt and the settling run with the phase-model ring, buffer and divider at ss_hot and ff_cold, the runs that give lock_settle and model_agreement), `doc/phase_noise.png` (the `model` bench at tt, model) and `doc/logic_layout.png` (the flow bench's routed logic, drawn with KLayout under `$PYTHON_EXE`), each made by the script of the same name in `doc/plots/`.
 
 ## Using it
 
