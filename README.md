@@ -14,7 +14,7 @@ ROVIC is an integer-N digital PLL that clocks the network-on-chip fabric of a sw
 
 ## Results
 
-Each figure names the run that made it. "Transistors" means the schematic subcircuits in `circuits/` with estimated wire loads (no analog block is laid out). "Model" means the C++ loop model around the Verilated logic, fitted by the `model` bench to transistor runs of the blocks at the same corner. "Routed logic" means the logic placed and routed by the stock OpenROAD flow, timed and measured with the flow's RC extraction. Every deck runs under ngspice's own error control, with `chgtol` of 3e-18 C from the sign-off's spice includes and no forcing source, and keeps only the step ceilings its measurement needs. The CI run of the product's commit did not end within the working session that made these changes, so the figures of the tables below come from the runs named in each row, listed in the table of runs. Those runs differ from the product where a row says so: the loop and blocks runs used the earlier ladder DAC (the model rows come from the CI run's model bench, which ended), and the loop run took the header's chgtol and ran the tt loop to 270 ns, where the product's loop bench takes ten-thirds of it and stops at 250 ns. Rows that are not met are listed with their reasons in `signoff/pending`.
+Each figure names the run that made it. "Transistors" means the schematic subcircuits in `circuits/` with estimated wire loads (no analog block is laid out). "Model" means the C++ loop model around the Verilated logic, fitted by the `model` bench to transistor runs of the blocks at the same corner. "Routed logic" means the logic placed and routed by the stock OpenROAD flow, timed and measured with the flow's RC extraction. Every deck runs under ngspice's own error control, with `chgtol` of 3e-18 C from the sign-off's spice includes and no forcing source, and keeps only the step ceilings its measurement needs. The loop rows below come from the CI run of commit 72329b1, the first row of the table of runs; the other rows still name the earlier runs they came from, because that CI run stopped in the dco bench at ff_cold and its other figures were not brought into this table. Rows that are not met are listed with their reasons in `signoff/pending`.
 
 | Run | Commit | Command | Host | Minutes | CPU minutes |
 |---|---|---|---|---|---|
@@ -30,13 +30,13 @@ The CI run's total is the CPU time of every command it started, as `.ci/run` pri
 
 | Row | Figure | tt | ss_hot | ff_cold | Limit | Source |
 |---|---|---|---|---|---|---|
-| lock_typical | `loop.lock_ns` | 193.4 ns | | | at most 300 ns | loop run, transistors, the logic's lock flag in the whole closed loop from 12 raw steps late |
-| lock_settle | `loop.settle_ns` | 61.4 ns | 56.7 ns | 60.9 ns | at most 300 ns | loop run; tt transistors, ss_hot and ff_cold the settling run with the ring, buffer, divider, gate and GRO fitted at the corner |
-| lock_count | `loop.count_error` | 0 | 0 | 0 | 0 | loop run; transistors at tt, at ss_hot and ff_cold the phase-model run (ring, buffer and divider stood in, the rest on transistors) |
-| lock_sign | `loop.correction_sign` | 1 | 1 | 1 | at least 1 | loop run; transistors at tt, the phase-model run at ss_hot and ff_cold |
-| ref_spur | `loop.ref_spur_dbc` | -35.6 dBc | -48.9 dBc | -42.0 dBc | at most -35 dBc | loop run, larger of the tones at fref and fref/2 over the last 16 cycles; at tt the code toggled across the 431/432 carry of the earlier DAC in those cycles |
-| model_agreement | `loop.step_error_pct` | 11.6% | 13.4% | 16.4% | at most 20% | loop run, model against the tt transistor run, or the settling run at ss_hot and ff_cold |
-| power_analog | `loop.analog_power_mw` | 1.56 mW | | | at most 32 mW (stretch 16) | loop run, transistors, in lock at 4.0 GHz |
+| lock_typical | `loop.lock_ns` | 189.4 ns | | | at most 300 ns | CI run, transistors, the logic's lock flag in the whole closed loop from 12 raw steps late |
+| lock_settle | `loop.settle_ns` | 61.4 ns | 56.6 ns | 72.9 ns | at most 300 ns | CI run; tt the whole transistor loop, ss_hot and ff_cold the settling run with a phase model for the ring, buffer and divider and every other block on transistors |
+| lock_count | `loop.count_error` | 0 | 0 | 0 | 0 | CI run; tt the whole transistor loop, ss_hot and ff_cold the run in lock with every block on transistors |
+| lock_sign | `loop.correction_sign` | 1 | 1 | 1 | at least 1 | CI run; the same runs as lock_count |
+| ref_spur | `loop.ref_spur_dbc` | -59.2 dBc | -55.0 dBc | -60.5 dBc | at most -35 dBc | CI run; the same runs as lock_count, larger of the tones at fref and fref/2 over the last 16 cycles |
+| model_agreement | `loop.step_error_pct` | 10.07% | 10.02% | 9.12% | at most 20% | CI run, model started at the run's exact start frequency and phase, against the tt whole transistor loop and the ss_hot and ff_cold settling runs |
+| power_analog | `loop.analog_power_mw` | 1.47 mW | | | at most 32 mW (stretch 16) | CI run, transistors, in lock at 4.0 GHz |
 | range_low | `dco.f_min_ghz` | 1.37 GHz | 1.11 GHz | 1.92 GHz | at most 3.0 GHz | blocks run, transistors |
 | range_high | `dco.f_max_ghz` | 6.65 GHz | 5.57 GHz | 7.95 GHz | at least 4.0 GHz | blocks run, transistors |
 | band_overlap | `dco.band_overlap_mhz` | 868 MHz | 523 MHz | 1316 MHz | at least 1 MHz | blocks run, transistors |
@@ -114,13 +114,13 @@ The margin of a row is the distance from its worst figure to the nearest limit, 
 | lock_time | +0.396 us (ff_cold) | +0.344 us (ff_cold) | not read (model bench stopped) |
 | jitter | +0.798 ps (ss_hot) | +0.112 ps (ss_hot) | +1.44 ps (ff hot, 0.665 V) |
 | divider_modes | +0 cycles (ff_cold) | +0 cycles (ff_cold) | +0 cycles (ff hot, 0.665 V) |
-| lock_typical | +103 ns (tt) | not measured (no lock flag within the run) | loop not run at the crossings |
-| lock_settle | +227 ns (ss_hot) | +203 ns (tt) | loop not run at the crossings |
-| lock_count | +0 cycles (ff_cold) | +0 cycles (ff_cold) | loop not run at the crossings |
-| lock_sign | +0 (ff_cold) | +0 (ff_cold) | loop not run at the crossings |
-| model_agreement | +3.93% (ff_cold) | -0.24% (ff_cold) | loop not run at the crossings |
-| ref_spur | +9.79 dBc (ff_cold) | +3.67 dBc (ff_cold) | loop not run at the crossings |
-| power_analog | +30.4 mW (tt) | +30.5 mW (tt) | loop not run at the crossings |
+| lock_typical | `loop.lock_ns` | 189.4 ns | | | at most 300 ns | CI run, transistors, the logic's lock flag in the whole closed loop from 12 raw steps late |
+| lock_settle | `loop.settle_ns` | 61.4 ns | 56.6 ns | 72.9 ns | at most 300 ns | CI run; tt the whole transistor loop, ss_hot and ff_cold the settling run with a phase model for the ring, buffer and divider and every other block on transistors |
+| lock_count | `loop.count_error` | 0 | 0 | 0 | 0 | CI run; tt the whole transistor loop, ss_hot and ff_cold the run in lock with every block on transistors |
+| lock_sign | `loop.correction_sign` | 1 | 1 | 1 | at least 1 | CI run; the same runs as lock_count |
+| model_agreement | `loop.step_error_pct` | 10.07% | 10.02% | 9.12% | at most 20% | CI run, model started at the run's exact start frequency and phase, against the tt whole transistor loop and the ss_hot and ff_cold settling runs |
+| ref_spur | `loop.ref_spur_dbc` | -59.2 dBc | -55.0 dBc | -60.5 dBc | at most -35 dBc | CI run; the same runs as lock_count, larger of the tones at fref and fref/2 over the last 16 cycles |
+| power_analog | `loop.analog_power_mw` | 1.47 mW | | | at most 32 mW (stretch 16) | CI run, transistors, in lock at 4.0 GHz |
 | power_analog_stretch | +14.4 mW (tt) | +14.5 mW (tt) | loop not run at the crossings |
 | logic_bench | +0 checks (tt) | +0 checks (tt) | no corners |
 | logic_reset | +0 outputs (tt) | +0 outputs (tt) | no corners |
