@@ -114,13 +114,13 @@ The margin of a row is the distance from its worst figure to the nearest limit, 
 | lock_time | +0.396 us (ff_cold) | +0.344 us (ff_cold) | not read (model bench stopped) |
 | jitter | +0.798 ps (ss_hot) | +0.112 ps (ss_hot) | +1.44 ps (ff hot, 0.665 V) |
 | divider_modes | +0 cycles (ff_cold) | +0 cycles (ff_cold) | +0 cycles (ff hot, 0.665 V) |
-| lock_typical | `loop.lock_ns` | 189.4 ns | | | at most 300 ns | CI run, transistors, the logic's lock flag in the whole closed loop from 12 raw steps late |
-| lock_settle | `loop.settle_ns` | 61.4 ns | 56.6 ns | 72.9 ns | at most 300 ns | CI run; tt the whole transistor loop, ss_hot and ff_cold the settling run with a phase model for the ring, buffer and divider and every other block on transistors |
-| lock_count | `loop.count_error` | 0 | 0 | 0 | 0 | CI run; tt the whole transistor loop, ss_hot and ff_cold the run in lock with every block on transistors |
-| lock_sign | `loop.correction_sign` | 1 | 1 | 1 | at least 1 | CI run; the same runs as lock_count |
-| model_agreement | `loop.step_error_pct` | 10.07% | 10.02% | 9.12% | at most 20% | CI run, model started at the run's exact start frequency and phase, against the tt whole transistor loop and the ss_hot and ff_cold settling runs |
-| ref_spur | `loop.ref_spur_dbc` | -59.2 dBc | -55.0 dBc | -60.5 dBc | at most -35 dBc | CI run; the same runs as lock_count, larger of the tones at fref and fref/2 over the last 16 cycles |
-| power_analog | `loop.analog_power_mw` | 1.47 mW | | | at most 32 mW (stretch 16) | CI run, transistors, in lock at 4.0 GHz |
+| lock_typical | +103 ns (tt) | not measured (no lock flag within the run) | loop not run at the crossings |
+| lock_settle | +227 ns (ss_hot) | +203 ns (tt) | loop not run at the crossings |
+| lock_count | +0 cycles (ff_cold) | +0 cycles (ff_cold) | loop not run at the crossings |
+| lock_sign | +0 (ff_cold) | +0 (ff_cold) | loop not run at the crossings |
+| model_agreement | +3.93% (ff_cold) | -0.24% (ff_cold) | loop not run at the crossings |
+| ref_spur | +9.79 dBc (ff_cold) | +3.67 dBc (ff_cold) | loop not run at the crossings |
+| power_analog | +30.4 mW (tt) | +30.5 mW (tt) | loop not run at the crossings |
 | power_analog_stretch | +14.4 mW (tt) | +14.5 mW (tt) | loop not run at the crossings |
 | logic_bench | +0 checks (tt) | +0 checks (tt) | no corners |
 | logic_reset | +0 outputs (tt) | +0 outputs (tt) | no corners |
