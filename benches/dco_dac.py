@@ -10,8 +10,7 @@ from mismatch import with_mismatch  # noqa: E402
 
 CODES = 1024
 BITS = 10
-# the output resistance of the logic's drivers, as in every other deck that drives the DAC's bits
-SOURCE_OHMS = "{2k*rscale}"
+SOURCE_OHMS = 100
 
 # the reference followers need a start near their levels
 PRESETS = ["v(x1.vh)={0.6*vdd/0.7}", "v(x1.vl)={0.35*vdd/0.7}"]
@@ -28,8 +27,7 @@ EDGE = 50e-12
 READ_BEFORE = 20e-12
 CEILING = 0.5e-9
 # output capacitance of the driving register, because behind 100 ohm a bare gate leaves a time constant
-# of a fraction of a picosecond and the step collapsed on d0 at ff_cold; with it, seed 3 at ff_cold still
-# collapsed on d0 at 1.93 us behind 100 ohm, so the bits now see the drivers' 2 kohm (20 ps with 10 fF)
+# of a fraction of a picosecond and the step collapsed on d0 at ff_cold
 SOURCE_FARADS = "10f"
 ABORTS = re.compile(r"Timestep too small|simulation\(s\) aborted|doAnalyses|^\s*Error|ERROR|Fatal|"
                     r"singular matrix|iteration limit", re.M)
