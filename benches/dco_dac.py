@@ -25,7 +25,8 @@ DWELL = 2e-9
 CARRY_DWELL = 8e-9
 EDGE = 50e-12
 READ_BEFORE = 20e-12
-CEILING = 0.5e-9
+# at 0.5 ns the step grew so far in a dwell that the next edge collapsed it on d0 at ff_cold, seed 3 (1.93 us)
+CEILING = 0.1e-9
 # output capacitance of the driving register, because behind 100 ohm a bare gate leaves a time constant
 # of a fraction of a picosecond and the step collapsed on d0 at ff_cold
 SOURCE_FARADS = "10f"

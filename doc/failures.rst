@@ -624,4 +624,4 @@ Run in lock too short for the spur
    The first run in lock at ss_hot (every block on transistors, from 3 raw steps late at the preset code, 19 reference cycles to 81 ns) gave lock_count 0 and lock_sign 1 but no ref_spur: the measurement reads the spur only after a run has settled, and the run's phase error left the 3-step window after the start and settled at 33.8 ns, which left 10 whole cycles where 16 are needed; at ff_cold it settled at 41.6 ns and left 8. The preset runs 1100 to 1400 ppm slow there, so the integrator walks the code while the phase leaves the window. The run now lasts 32 cycles, to 133 ns, so that its last 16 cycles begin 25 ns after the later settling.
 
 DAC staircase lost its step on d0 at ff_cold, seed 3
-   The run of ``.ci/run`` on a clean clone of commit 72329b1 (80 minutes, 579.6 CPU minutes, 8 cores) ended in SIGNOFF FAIL only because the dco bench at ff_cold stopped: its DAC staircase of mismatch seed 3 lost the time step on ``d0`` at 1.93 us ("Timestep too small ... trouble with node d0"), behind the staircase's 100 ohm source and 10 fF. The deck is the one of commit 33a6fd1, whose landing run failed its specification check too. A mend that gave the staircase's bits the 2 kohm of the logic's drivers, with the same 10 fF, made it worse: the dco bench on it (commit bf7247a) lost the step on ``d0`` at ff_cold for seeds 0, 1 and 3 (at 1.226 us) and at tt for seed 1, and was taken back. A step ceiling of 0.1 ns in place of 0.5 ns on the seed-3 deck was started at the end of the working session. Not mended (Pending, ``dac_staircase_ff_cold``).
+   The run of ``.ci/run`` on a clean clone of commit 72329b1 (80 minutes, 579.6 CPU minutes, 8 cores) ended in SIGNOFF FAIL only because the dco bench at ff_cold stopped: its DAC staircase of mismatch seed 3 lost the time step on ``d0`` at 1.93 us ("Timestep too small ... trouble with node d0"), behind the staircase's 100 ohm source and 10 fF. The deck is the one of commit 33a6fd1, whose landing run failed its specification check too. A mend that gave the staircase's bits the 2 kohm of the logic's drivers, with the same 10 fF, made it worse: the dco bench on it (commit bf7247a) lost the step on ``d0`` at ff_cold for seeds 0, 1 and 3 (at 1.226 us) and at tt for seed 1, and was taken back. With a step ceiling of 0.1 ns in place of 0.5 ns the staircase reached its end for all four seeds at tt, ss_hot and ff_cold (the twelve decks of that CI run rerun by hand with the ceiling changed, 339 to 472 s each, schematic); the staircase now takes that ceiling. The dco bench as a whole and a whole run of ``.ci/run`` were not made on it.

@@ -18,7 +18,7 @@ Each figure names the run that made it. "Transistors" means the schematic subcir
 
 | Run | Commit | Command | Host | Minutes | CPU minutes |
 |---|---|---|---|---|---|
-| CI | 72329b1 | `.ci/run` on a clean clone, empty HOME: SIGNOFF FAIL, only on the dco bench at ff_cold, whose DAC staircase of seed 3 lost its step (not mended, listed in signoff/pending as dac_staircase_ff_cold); loop rows met at every corner (tt lock 189.4 ns, settle 61.4 / 56.6 / 72.9 ns, count 0, sign 1, spur -59.2 / -55.0 / -60.5 dBc, model_agreement 10.07 / 10.02 / 9.12%, power 1.47 mW); faults 4 of 4 | 8 cores, otherwise idle | 80 | 579.6 |
+| CI | 72329b1 | `.ci/run` on a clean clone, empty HOME: SIGNOFF FAIL, only on the dco bench at ff_cold, whose DAC staircase of seed 3 lost its step (the staircase now takes a 0.1 ns ceiling, with which its twelve decks of that run reach their end; not rerun whole, dac_staircase_ff_cold in signoff/pending); loop rows met at every corner (tt lock 189.4 ns, settle 61.4 / 56.6 / 72.9 ns, count 0, sign 1, spur -59.2 / -55.0 / -60.5 dBc, model_agreement 10.07 / 10.02 / 9.12%, power 1.47 mW); faults 4 of 4 | 8 cores, otherwise idle | 80 | 579.6 |
 | loop | dcdf84e | `signoff sim -j 4 signoff/rovic.toml loop --corner C` at each corner, on the earlier ladder DAC, with the loop at the header's chgtol and the tt run to 270 ns | 8 cores at load 9 to 10 | 87, 50, 64 | 83.9, 46.7, 66.8 |
 | blocks | e0ac804 | `signoff sim -j 1 signoff/rovic.toml BENCH --corner C` for dco, model, ring_bands and the regulator decks, on the earlier ladder DAC | 8 cores, shared | | 13.5, 12.0, 14.3 (dco), 11.6, 10.2, 14.7 (model) |
 | tdc | c10e94b, f06a202, 8eedd78 | the same for tdc, gro_fixed, gro_hold, gro_hold_loss, gate_close, gate and refbuf | 8 cores, shared | | 16.7, 12.8, 19.6 (tdc) |
