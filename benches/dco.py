@@ -204,10 +204,9 @@ def held_level(folder, band, code):
     return float(found[0])
 
 
-def tuning_point(base, band, code, step):
+def tuning_point(base, band, code, step, vset):
     folder = worker_folder(base)
     name = f"tune_{band}_{code}"
-    vset = held_level(folder, band, code)
     deck = [f"tuning at band {band} code {code}, vset held at {vset:.6f} V", *oscillator(band, code, "{vdd}", vset=vset),
             KICK, *transient(step, TUNE_STOP, ["v(clk_out)", "v(vreg)"])]
     ngspice(folder, name, "\n".join(deck), TUNE_STOP)
@@ -221,8 +220,9 @@ def tuning_point(base, band, code, step):
 
 def tune(base, band, code):
     step = 1 / (STEPS_TUNE * 1.2 * TUNE_GUESS_HZ * BANK_FIXED_UNITS / (BANK_FIXED_UNITS + band))
+    vset = held_level(worker_folder(base), band, code)
     for attempt in range(TUNE_RETRIES + 1):
-        found = tuning_point(base, band, code, step)
+        found = tuning_point(base, band, code, step, vset)
         if found["steps_per_cycle"] >= STEPS_TUNE:
             return band, code, found
         step = 1 / (STEPS_TUNE * 1.2 * found["frequency_ghz"] * 1e9)

@@ -147,8 +147,9 @@ class Bench:
         """Frequency and rail of one band at one code, from a kicked start."""
         expected = FASTEST_HZ * BANK_FIXED_UNITS / (BANK_FIXED_UNITS + band)
         stop = TUNING_STOP
+        vset = self.held_level(band, code)
         for _attempt in range(4):
-            found = self.tuning_run(band, code, 1 / (STEPS_FREQUENCY * expected), stop)
+            found = self.tuning_run(band, code, vset, 1 / (STEPS_FREQUENCY * expected), stop)
             if found is None:
                 stop *= 2
             elif found["frequency"] > expected:
@@ -174,10 +175,10 @@ class Bench:
             raise FitFailure(f"{name} printed no starting level of vset")
         return float(found[0])
 
-    def tuning_run(self, band, code, ceiling, stop):
-        """One tuning run, or None when the ring is too slow for three periods after the settling time."""
+    def tuning_run(self, band, code, vset, ceiling, stop):
+        """One tuning run with vset held, or None when the ring is too slow for three periods after the settling
+        time."""
         name = f"tune_{band}_{code}"
-        vset = self.held_level(band, code)
         lines = self.start(f"tuning point band {band} code {code}, vset held at {vset:.6f} V")
         lines += self.oscillator(band, code, vset) + self.code_pins(code)
         lines += [".ic v(osc)=0"]
@@ -678,6 +679,7 @@ def rows(folder, fits):
     else:
         value, n = worst(colds, "lock_time_us", "cold")
         print(f"lock_time_us = {value:.4g}")
+        print(f"{note}; reset release to the lock flag, worst at N = {n}")
     if 14 in colds and not math.isnan(colds[14].get("code", math.nan)):
         code = int(colds[14]["code"])
         spread = dac_step_spread(fits, code, DITHER_SPAN)
@@ -687,7 +689,6 @@ def rows(folder, fits):
               f"the locked code (dac_step_spread_lsb, the largest departure of a step from the mean LSB within "
               f"{DITHER_SPAN} codes of code {code}, the cold start's at N = 14) and the glitch area of each code step "
               f"(the dac_glitch rows); the event-driven lock and step runs use the measured table, steps included")
-        print(f"{note}; reset release to the lock flag, worst at N = {n}")
 
     dividers, failed = every_mode(folder, fits, "divider")
     if failed:

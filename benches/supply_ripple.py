@@ -47,7 +47,7 @@ def main():
         label = f"{target / 1e9:.1f}".replace(".", "p")
         if rail is None:
             # the input threshold of the delay is half the rail, read from the tuning run at that point
-            rail = dco.tuning_point(base, band, code, 1 / (dco.STEPS_TUNE * 1.2 * target))["rail_v"]
+            rail = dco.tune(base, band, code)[2]["rail_v"]
         found = dco.ripple_run(base, label, band, code, rail, target)
         print(f"frequency_ghz_{label} = {found['frequency_ghz']:.4f}")
         print(f"pj_pp_ps_{label} = {found['tie_pp_ps']:.3f}")
