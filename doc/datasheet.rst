@@ -18,7 +18,7 @@ Operating and input conditions
    * - Decoupling inside the IP
      - a bare 20 pF, and 80 pF in series with 3.9 ohm, across vdd
    * - Junction temperature
-     - -40 to 125 C
+     - -40 to 125 C. A calibration does not hold across the whole range at every corner (see Start-up, the rail rule).
    * - Reference
      - 250 MHz, 150 ps edges, 500 ohm source, phase noise floor taken as -150 dBc/Hz
    * - Reference duty at the logic clock
@@ -55,7 +55,7 @@ Pins
    * - wr_en, wr_addr, wr_data
      - in
      - 1, 4, 8
-     - register write port, synchronous to the reference
+     - register write port, synchronous to the reference. Writes are taken from the third rising reference edge after rst_n rises. A write on the first or second edge is ignored, with no flag.
    * - lock, error, error_code
      - out
      - 1, 1, 2
@@ -188,6 +188,8 @@ The sequencer keeps the start code out of the two 32-code bins next to 512. The 
 With run and track set, the logic loads band, integrator and gain multiplier from BAND, CODE and GAINMUL, releases the divider on the next reference edge and closes the loop at once. The closed-loop transistor bench starts this way.
 
 The code is loaded one reference cycle after the TDC word is sampled, because the half-cycle path from the falling-edge word register could not close at the slow corner. ``lock`` rises after 32 consecutive errors within LOCKWIN of the set point and falls after 4 consecutive errors beyond four times LOCKWIN, after which the loop acquires again. A gate that is still open at the falling edge counts as a late error of 64 raw steps, so a stopped oscillator drops ``lock`` within a few cycles. An integrator held above code 959 or below 64 for 8 cycles in acquisition or lock starts the band search again.
+
+A calibration does not hold across the whole junction range at every corner. At the slow process, 0.665 V and N = 16, a band chosen at -40 C runs out of code before the junction reaches 125 C, so lock falls and the band search runs again, with clk_out at the search bands' frequencies until lock is flagged.
 
 Logic interface
 ---------------
