@@ -18,7 +18,7 @@ Operating and input conditions
    * - Decoupling inside the IP
      - a bare 20 pF, and 80 pF in series with 3.9 ohm, across vdd
    * - Junction temperature
-     - -40 to 125 C. A calibration does not hold across the whole range at every corner (see Start-up, the rail rule).
+     - -40 to 125 C (a calibration carried across the range: see Start-up, after the rail rule)
    * - Reference
      - 250 MHz, 150 ps edges, 500 ohm source, phase noise floor taken as -150 dBc/Hz
    * - Reference duty at the logic clock
